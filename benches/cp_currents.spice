@@ -1,0 +1,83 @@
+* cp_currents: pump currents, matching and idle buffer tracking over the vctrl window
+.include corner.inc
+.include cells/cp.spice
+
+Vdd vdd 0 {vdd}
+Vddc vddc 0 {vdd}
+Vhi hi 0 {vdd}
+Vlo lo 0 0
+Vc vc 0 0.6
+
+* The clamp reference sits at 0.25 V here so that the clamp stays off at the 0.35 V end of the sweep.
+Vcl vcl0 0 0.25
+Rcl vcl0 vcl 50k
+Vpr vpr0 0 {0.58*vdd}
+Rpr vpr0 vpr 15k
+
+* up only, down only, both idle, both on at 25 uA
+Xup25 hi lo lo hi lo lo vpr vcl icpu25 vcu25 vdd 0 cp
+Xdn25 lo hi hi lo lo lo vpr vcl icpd25 vcd25 vdd 0 cp
+Xid25 lo hi lo hi lo lo vpr vcl icpi25 vci25 vddc 0 cp
+Xon25 hi lo hi lo lo lo vpr vcl icpo25 vco25 vdd 0 cp
+Iu25 icpu25 0 25u
+Id25 icpd25 0 25u
+Ii25 icpi25 0 25u
+Io25 icpo25 0 25u
+Vmu25 vc vcu25 0
+Vmd25 vc vcd25 0
+Vmi25 vc vci25 0
+Vmo25 vc vco25 0
+
+* the same at 50 uA
+Xup50 hi lo lo hi lo lo vpr vcl icpu50 vcu50 vdd 0 cp
+Xdn50 lo hi hi lo lo lo vpr vcl icpd50 vcd50 vdd 0 cp
+Xid50 lo hi lo hi lo lo vpr vcl icpi50 vci50 vdd 0 cp
+Xon50 hi lo hi lo lo lo vpr vcl icpo50 vco50 vdd 0 cp
+Iu50 icpu50 0 50u
+Id50 icpd50 0 50u
+Ii50 icpi50 0 50u
+Io50 icpo50 0 50u
+Vmu50 vc vcu50 0
+Vmd50 vc vcd50 0
+Vmi50 vc vci50 0
+Vmo50 vc vco50 0
+
+.control
+set num_threads=1
+dc Vc 0.35 0.80 0.01
+
+* currents into vctrl, positive for up
+let iup25 = -i(Vmu25)
+let idn25 = i(Vmd25)
+let iup50 = -i(Vmu50)
+let idn50 = i(Vmd50)
+let mis25 = 200*(iup25 - idn25)/(iup25 + idn25)
+let mis50 = 200*(iup50 - idn50)/(iup50 + idn50)
+let cp_iup25_ua = 1e6*iup25[22]
+let cp_idn25_ua = 1e6*idn25[22]
+let cp_iup50_ua = 1e6*iup50[22]
+let cp_idn50_ua = 1e6*idn50[22]
+let cp_mismatch25_pct = vecmax(abs(mis25))
+let cp_mismatch50_pct = vecmax(abs(mis50))
+let cp_mismatch_pct = max(cp_mismatch25_pct, cp_mismatch50_pct)
+print cp_iup25_ua cp_idn25_ua cp_iup50_ua cp_idn50_ua
+print cp_mismatch25_pct cp_mismatch50_pct cp_mismatch_pct
+
+* idle buffer error, both sources idle and both on
+let eidle = v(xid25.idle) - v(vc)
+let eon = v(xon25.idle) - v(vc)
+let eidle50 = v(xid50.idle) - v(vc)
+let eon50 = v(xon50.idle) - v(vc)
+let cp_idle_error_mv = 1e3*max(max(vecmax(abs(eidle)), vecmax(abs(eon))), max(vecmax(abs(eidle50)), vecmax(abs(eon50))))
+let cp_idle_error_on_mv = 1e3*vecmax(abs(eon))
+print cp_idle_error_mv cp_idle_error_on_mv
+
+* supply power of one idle pump at 25 uA, line current included
+let cp_power_uw = 1e6*vecmax(-i(Vddc))*v(vddc)[0]
+print cp_power_uw
+
+* leakage of the pump net at vctrl, both idle (clamp off)
+let cp_idle_leak_na = 1e9*vecmax(abs(i(Vmi25)))
+print cp_idle_leak_na
+.endc
+.end

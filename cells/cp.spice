@@ -1,0 +1,103 @@
+* cp: current-steering charge pump with idle buffer, preset gate and low clamp
+.subckt cp up upb dn dnb fwin preset vpre vclamp icp vctrl vdd vss
+
+* pump current mirror
+XMP0 icp icp vdd vdd sg13_lv_pmos w=24u l=1u ng=1 ad=6.96p as=6.96p pd=48.58u ps=48.58u $ long for matching, saturated at 60 uA
+XMP1 srcup icp vdd vdd sg13_lv_pmos w=24u l=1u ng=1 ad=6.96p as=6.96p pd=48.58u ps=48.58u $ copy of XMP0, up source
+XMP2 nrefx icp vdd vdd sg13_lv_pmos w=24u l=1u ng=1 ad=6.96p as=6.96p pd=48.58u ps=48.58u $ copy of XMP0, feeds down mirror
+XMP3 srcfw icp vdd vdd sg13_lv_pmos w=24u l=1u ng=1 ad=6.96p as=6.96p pd=48.58u ps=48.58u $ copy of XMP0, fwin source
+XMP4 srcrep icp vdd vdd sg13_lv_pmos w=24u l=1u ng=1 ad=6.96p as=6.96p pd=48.58u ps=48.58u $ copy of XMP0, replica source
+XMK nrefx nrefx nref vss sg13_lv_nmos w=16u l=0.5u ng=1 ad=4.64p as=4.64p pd=32.58u ps=32.58u $ level shift, keeps the trim outputs saturated
+XMN0 nref nref vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long for matching
+XMN1 snkdn nref vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ copy of XMN0, down sink
+XMN2 snkrep nref vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ copy of XMN0, replica sink
+
+* replica branch
+* The amplifier below trims the current into nref and nrefx until the replica node equals vctrl,
+* so the up and down currents match at whatever drain voltage vctrl sets.
+XMR1 rep vss srcrep vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ as XMS1, always on
+XMR2 rep vdd snkrep vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ as XMS3, always on
+XCR rep vss cap_cmim w=26u l=26u $ 1 pF, dominant pole of the trim loop
+
+* steering switches
+XMS1 vctrl upb srcup vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ low drop at 60 uA
+XMS2 idle up srcup vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ same as XMS1
+XMS3 vctrl dn snkdn vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ low drop at 60 uA
+XMS4 idle dnb snkdn vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ same as XMS3
+
+* fwin pump
+* The extra source dumps into vss while fwin is low, so the idle buffer never carries it.
+XMI1 fwinb fwin vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ logic inverter
+XMI2 fwinb fwin vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ logic inverter
+XMS5 vctrl fwinb srcfw vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ as XMS1
+XMS6 vss fwin srcfw vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ as XMS1
+
+* bias, about 10 uA
+XRB vdd nb vss rppd w=0.5u l=27u b=4 $ 70 kOhm
+XMB0 nb nb vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ long for mirror accuracy
+XMB2 pb nb vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ 10 uA to the PMOS bias
+XMB4 pb pb vdd vdd sg13_lv_pmos w=6u l=1u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u $ PMOS bias diode
+
+* idle buffer, NMOS half
+XMB1 tn nb vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ 20 uA tail
+XMA1 pa vctrl tn vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ narrow, keeps the load side saturated at 0.8 V
+XMA2 idle idle tn vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ pair with XMA1
+XMA3 pa pa vdd vdd sg13_lv_pmos w=40u l=2u ng=1 ad=11.6p as=11.6p pd=80.58u ps=80.58u $ load, wide and long for low offset
+XMA4 idle pa vdd vdd sg13_lv_pmos w=40u l=2u ng=1 ad=11.6p as=11.6p pd=80.58u ps=80.58u $ load, wide and long for low offset
+
+* idle buffer, PMOS half
+XMB3 tp pb vdd vdd sg13_lv_pmos w=12u l=1u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u $ 20 uA tail
+XMA5 qa vctrl tp tp sg13_lv_pmos w=40u l=1u ng=1 ad=11.6p as=11.6p pd=80.58u ps=80.58u $ wide, own well for input range
+XMA6 idle idle tp tp sg13_lv_pmos w=40u l=1u ng=1 ad=11.6p as=11.6p pd=80.58u ps=80.58u $ pair with XMA5
+XMA7 qa qa vss vss sg13_lv_nmos w=12u l=2u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u $ load, wide and long for low offset
+XMA8 idle qa vss vss sg13_lv_nmos w=12u l=2u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u $ load, wide and long for low offset
+XCI idle vss cap_cmim w=18u l=18u $ 0.5 pF, buffer stability and switch kicks
+
+* replica amplifier, NMOS half
+XMB5 tn2 nb vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ 10 uA tail
+XMR3 ra rep tn2 vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ narrow, keeps the load side saturated at 0.8 V
+XMR4 nrefx vctrl tn2 vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ pair with XMR3
+XMR5 ra ra vdd vdd sg13_lv_pmos w=40u l=2u ng=1 ad=11.6p as=11.6p pd=80.58u ps=80.58u $ load, wide and long for low offset
+XMR6 nrefx ra vdd vdd sg13_lv_pmos w=40u l=2u ng=1 ad=11.6p as=11.6p pd=80.58u ps=80.58u $ load, wide and long for low offset
+
+* replica amplifier, PMOS half
+XMB6 tp2 pb vdd vdd sg13_lv_pmos w=6u l=1u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u $ 10 uA tail
+XMR7 rb rep tp2 tp2 sg13_lv_pmos w=40u l=1u ng=1 ad=11.6p as=11.6p pd=80.58u ps=80.58u $ wide, own well for input range
+XMR8 nref vctrl tp2 tp2 sg13_lv_pmos w=40u l=1u ng=1 ad=11.6p as=11.6p pd=80.58u ps=80.58u $ pair with XMR7
+XMR9 rb rb vss vss sg13_lv_nmos w=12u l=2u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u $ load, wide and long for low offset
+XMR10 nref rb vss vss sg13_lv_nmos w=12u l=2u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u $ load, wide and long for low offset
+
+* preset gate
+XMI3 presetb preset vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ logic inverter
+XMI4 presetb preset vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ logic inverter
+XMT1 vctrl preset vpre vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ well below 15 kOhm at 0.7 V
+XMT2 vctrl presetb vpre vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ well below 15 kOhm at 0.7 V
+
+* clamp comparator
+XCV vclamp vss cap_cmim w=18u l=18u $ 0.5 pF, filters kickback into the ladder
+XMC0 tc pb vdd vdd sg13_lv_pmos w=24u l=1u ng=1 ad=6.96p as=6.96p pd=48.58u ps=48.58u $ 40 uA tail, fast enough to catch vctrl
+XMC1 c1 vclamp tc tc sg13_lv_pmos w=10u l=0.5u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u $ own well, input near 0.35 V
+XMC2 c2 vctrl tc tc sg13_lv_pmos w=10u l=0.5u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u $ pair with XMC1
+XMC3 c1 c1 vss vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ wide, XMC4 sinks the full tail near vss
+XMC4 c2 c1 vss vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ same as XMC3
+
+* Rz gives the fast path that the vctrl integrator needs for phase margin, Cz the integral one.
+XRZ c2 cz vss rppd w=0.5u l=19u b=1 $ 20 kOhm, tail times Rz pulls c2 to vss when off
+XCZ cz vss cap_cmim w=20u l=21u $ 0.63 pF, integral gain
+* Cz is held near 0.4 V while the clamp is off, so it does not wind up to vss and
+* delay the clamp by tens of ns when vctrl comes down.
+XMW vdd tc cz vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ follower, one VGS below tc
+
+* clamp output
+XMC5 c3 c2 cs vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ long for low leakage when off
+XRS cs vss vss rppd w=0.5u l=19u b=0 $ 10 kOhm, limits loop gain
+XMC6 c3 c3 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ mirror input
+* While c2 is below about 0.25 V the clamp is off, and XMO ties c3 to vdd so that
+* XMC7 leaks only its VSG = 0 current into vctrl.
+XMD1 d1 c2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ strong, low switching point
+XMD2 d1 c2 vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ weak, low switching point
+XMD3 d2 d1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ logic inverter
+XMD4 d2 d1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ logic inverter
+XMO c3 d2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ outruns XMC5 leakage
+XMC7 vctrl c3 vdd vdd sg13_lv_pmos w=12u l=0.5u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u $ 3x XMC6, up to about 100 uA
+.ends cp

@@ -1,0 +1,54 @@
+import numpy as np
+import pytest
+
+from weave.predict import bandwidth_fraction, decay_tau, loop_gain, step_errors
+
+PS = 1e-12
+
+
+def test_loop_gain():
+    assert loop_gain(26e-6, 40e-9, 4e-12) == pytest.approx(0.26)
+    assert loop_gain(52e-6, 40e-9, 4e-12) == pytest.approx(0.52)
+
+
+@pytest.mark.parametrize("args", [(0, 40e-9, 4e-12), (26e-6, -40e-9, 4e-12), (26e-6, 40e-9, np.nan)])
+def test_loop_gain_bad_input(args):
+    with pytest.raises(ValueError):
+        loop_gain(*args)
+
+
+def test_step_errors():
+    np.testing.assert_allclose(step_errors(0.26, 500 * PS, 4), np.array([-500, 130, 96.2, 71.188]) * PS)
+    np.testing.assert_allclose(step_errors(0.5, -100 * PS, 3), np.array([100, -50, -25]) * PS)
+    assert step_errors(0.26, 500 * PS, 1).tolist() == [-500 * PS]
+
+
+@pytest.mark.parametrize("args", [(0, 1e-12, 3), (1, 1e-12, 3), (0.3, np.inf, 3), (0.3, 1e-12, 0), (0.3, 1e-12, 2.0)])
+def test_step_errors_bad_input(args):
+    with pytest.raises(ValueError):
+        step_errors(*args)
+
+
+def test_decay_tau():
+    assert decay_tau(0.26) == pytest.approx(3.3211, rel=1e-4)
+    assert np.exp(-1 / decay_tau(0.145)) == pytest.approx(0.855)
+    with pytest.raises(ValueError):
+        decay_tau(1.2)
+
+
+@pytest.mark.parametrize("a, fraction", [(0.145, 1 / 40), (0.456, 1 / 10)])
+def test_bandwidth_known_answers(a, fraction):
+    assert bandwidth_fraction(a) == pytest.approx(fraction, rel=0.03)
+
+
+def test_bandwidth_closed_form():
+    a = 0.26
+    cosine = (1 + (1 - a) ** 2 - 2 * a**2) / (2 * (1 - a))
+    assert bandwidth_fraction(a) == pytest.approx(np.arccos(cosine) / (2 * np.pi), rel=1e-9)
+
+
+def test_bandwidth_bad_input():
+    with pytest.raises(ValueError):
+        bandwidth_fraction(0.9)
+    with pytest.raises(ValueError):
+        bandwidth_fraction(0)

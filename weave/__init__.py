@@ -1,0 +1,1 @@
+"""Waveform extraction and phase-domain prediction for the apus-weave DLL."""

@@ -1,0 +1,68 @@
+"""Running ngspice decks from Python benches."""
+
+import os
+import re
+import subprocess
+import time
+from pathlib import Path
+
+ERROR = re.compile(
+    r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|"
+    r"no such vector|Unable to open input file|^Too (few|many) parameters|"
+    r"could not find a valid modelname|unknown subckt|failed!",
+    re.M,
+)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def run(deck, folder, name, minutes=60):
+    """Write deck as folder/name.spice, run ngspice in batch, return (log text, cpu seconds)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.spice"
+    log = folder / f"{name}.log"
+    path.write_text(deck)
+
+    start = os.times()
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
+    end = os.times()
+    text = done.stdout + done.stderr
+    log.write_text(text)
+
+    if done.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {done.returncode}, see {log}")
+    if found := ERROR.search(text):
+        raise SimulationError(f"{name}: ngspice said '{found.group(0).strip()}', see {log}")
+    return text, end.children_user + end.children_system - start.children_user - start.children_system
+
+
+def values(text, names):
+    """The last value printed as 'name = number' for each name; a missing one is an error."""
+    found = {}
+    for key, number in VALUE.findall(text):
+        found[key.lower()] = float(number)
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise SimulationError(f"ngspice printed no value for {', '.join(missing)}")
+    return {name: found[name.lower()] for name in names}
+
+
+def header_and_netlist():
+    """The model header and the cells' netlist that signoff hands a command bench."""
+    try:
+        return Path(os.environ["SIGNOFF_HEADER"]).read_text(), Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    except KeyError as missing:
+        raise SimulationError(f"{missing} is not set; run this bench through signoff") from None
+
+
+def stopwatch():
+    start = time.monotonic()
+    return lambda: time.monotonic() - start
