@@ -18,7 +18,33 @@ Every analog block is a transistor netlist in `cells/`, and `cells/dll_core.spic
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (transistor netlists with estimated wire loads). The closed-loop figures are from bench `loop` under `signoff`, which runs the whole macro at 50 MHz, x12.
+
+| figure | result | limit | run |
+|---|---|---|---|
+| closed loop locked (`loop.locked`) | 1 at tt, 0 at slow, 1 at fast | 1 | bench `loop`, schematic |
+| deterministic jitter, x12 | 45.9 ps p-p (tt), 51.7 (slow), 34.2 (fast) | 60 ps | bench `loop`, schematic |
+| static phase error, last 10 cycles | 8.3 ps (tt), 18.2 (slow), -5.9 (fast) | | bench `loop`, schematic |
+| power at 50 MHz, x12 | 1.48 mW (tt) | 12 mW | bench `loop`, schematic |
+| settling, transistors against model | 12.8 % (tt), 1.4 % (slow), 189 % (fast) | 20 % | bench `loop`, schematic |
+| loop gain a at lock | 0.277 (tt), 0.203 (slow), 0.260 (fast) | 0.145 to 0.456 | bench `loop`, from measured I_cp and K_DL |
+| range covered | 16.5 to 89.6 MHz (tt), 14.7 to 73.6 (slow), 20.0 to 110.9 (fast) | 25 to 50 MHz | `make line_tuning`, by hand |
+| smallest band overlap | 29.6 % (tt), 21.8 % (slow), 29.0 % (fast) | 10 % | `make line_tuning`, by hand |
+| loop gain a at 50 MHz | 0.264 | 0.145 to 0.456 | `make line_tuning`, tt |
+| window detector, tap 23 at 0.9T / 1.1T / 1.6T / 2.0T | free / free / forced shorter / forced shorter (all three corners) | free, free, forced, forced | `make hlock_window` |
+| sampler thresholds | -41 / +71 ps (tt), -75 / +117 (slow), -24 / +41 (fast) | bracket zero | `make sampler_window` |
+| PFD reset width | 234 ps (tt), 331 (slow), 172 (fast) | 150 at fast, 250 at slow | `make pfd_reset` |
+| pump mismatch, 25 / 50 uA | 0.50 / 1.07 % (tt), 0.78 / 3.29 % (slow) | 3 % | `make cp_currents` |
+| mult duty and spacing error, ideal phases | 0.45 % and 0.97 % (tt) | 4 % and 8 % | `make mult_pulses` |
+| mult set/reset skew | 4.6 ps (tt), 7.0 (slow), 4.3 (fast) | 8 ps | `make mult_pulses` |
+
+Figures at slow and fast from the block benches were run once by hand. The mismatch rows, the model rows, the window bench of the configuration and the logic are not built yet, and `signoff/pending` lists them.
+
+### CPU time
+
+The loop bench's closed-loop transient (34 reference cycles, about 1,400 MOS devices) took 3,088 s of CPU at tt, 2,911 s at slow and 3,351 s at fast, after 160 to 170 s of line and pump measurements (runs outside CI of the same bench and netlists). It is over the 30-minute target, and the two-run split that the specification allows comes next. The 35 MHz record (`make loop-35mhz`, tt) is given below. Block benches at tt took, in CPU seconds: `line_tuning` 676, `line_taps` 76, `cp_currents` 4, `cp_clamp` 41, `pfd_reset` 359, `hlock_window` 326, `sampler_window` 427, `satcmp_levels` 330, `refrx_edge` 7, `mult_pulses` 362, `mult_cin` 150, `mult_outen` 348, and the behavioural development loop 53.
+
+CIROW
 
 ## Running it
 
