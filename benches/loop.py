@@ -15,7 +15,7 @@ from weave import predict, spice, waves  # noqa: E402
 # 50 MHz in CI; the 35 MHz record sets APUS_FREF_MHZ
 FREF = float(os.environ.get("APUS_FREF_MHZ", "50")) * 1e6
 PERIOD = 1 / FREF
-LOOP_CAP = 4e-12  # nominal loopcap, also read back from the netlist below
+LOOP_CAP = 4e-12  # loopcap as sized; the gate load of the pump and comparators on vctrl is left out
 STEP = 0.5e-9
 START_OFFSET = 0.015  # V of vctrl above lock at the start
 HOLD_CYCLES = 2

@@ -21,7 +21,7 @@ The plan was reviewed twice before design work. The first review worked concrete
      - A long DN pulse at the fast corner starves the line, ph0 stops, every ph0-clocked flag freezes and TRACK has no exit.
      - serious
      - Fixed line current that runs at vctrl = 0, a pump clamp above v_lo - 50 mV, satcmp clocked by ref_clk, a ph0 freshness toggle and a 64-cycle TRACK time-out.
-     - ``make cp_clamp`` holds DN on and checks that the clamp holds (run at typical). satcmp is clocked by ref_clk in the netlist. The logic cases (stopped reference, missing edge, 50 to 25 MHz step) and the model's lock-from-reset sweep are pending with the logic and the model.
+     - ``make cp_clamp`` holds DN on (run at typical): the clamp catches ``vctrl`` after a 78 mV dip under its threshold and settles within 19 mV of it, which stands as an open budget item. satcmp is clocked by ref_clk in the netlist. The logic cases (stopped reference, missing edge, 50 to 25 MHz step) and the model's lock-from-reset sweep are pending with the logic and the model.
    * - R3
      - A lock a few mV under v_hi plus comparator offset steps the band past 3, sets cal_fail and restarts the search forever.
      - serious
@@ -76,7 +76,7 @@ The plan was reviewed twice before design work. The first review worked concrete
      - Neither the loop's lock figure nor any row looks at the sampler, so a sampler whose setup time leaves ``late`` high at perfect lock would never let the logic declare lock.
      - serious
      - ``loop.locked`` also needs ``early`` and ``late`` low over the last 10 cycles. Both sampler thresholds are measured on transistors so the model can take them.
-     - Bench ``loop`` requires both flags low (run). ``make sampler_window`` prints both thresholds (run at typical, slow and fast where recorded). Passing them to the model is pending with the model.
+     - Bench ``loop`` requires both flags low (run; both stayed low at every corner). ``make sampler_window`` prints both thresholds (run at typical, slow and fast). Passing them to the model is pending with the model.
    * - S2
      - With one hold pin fed by ``pfd_hold`` alone, D = 1.6T paired fb-first balances a 0.4T down pulse against the 0.4T forced up pulse and sticks.
      - serious
@@ -86,4 +86,4 @@ The plan was reviewed twice before design work. The first review worked concrete
      - Settling time read as the time to stay within 10 % of the step hardly depends on loop gain, so a = 0.15 and a = 0.45 can read as equal.
      - serious
      - Settling time is the decay time constant fitted to the ph24 errors from the second comparison after the step onward, in both the transistors and the model.
-     - Bench ``loop`` fits the constant and compares it with -1/ln(1 - a) from the measured a (run). The fit is tested in ``tests/test_waves.py``.
+     - Bench ``loop`` fits the constant and compares it with -1/ln(1 - a) from the measured a (run; met at tt and slow, missed at fast because the baseline before the step had not settled, which is pending). The fit is tested in ``tests/test_waves.py``.

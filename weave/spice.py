@@ -3,7 +3,6 @@
 import os
 import re
 import subprocess
-import time
 from pathlib import Path
 
 ERROR = re.compile(
@@ -61,8 +60,3 @@ def header_and_netlist():
         return Path(os.environ["SIGNOFF_HEADER"]).read_text(), Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     except KeyError as missing:
         raise SimulationError(f"{missing} is not set; run this bench through signoff") from None
-
-
-def stopwatch():
-    start = time.monotonic()
-    return lambda: time.monotonic() - start

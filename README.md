@@ -14,7 +14,7 @@ apus-weave is a multiplying-DLL clock generator for IHP SG13G2 at 1.2 V. A 25 to
      ph0 .. ph23 -> mult (24 pulse generators, combiner, keeper, buffer) -> clk_out
 ```
 
-Every analog block is a transistor netlist in `cells/`, and `cells/dll_core.spice` wires them with estimated wire loads. The design is described in `doc/design.md`, the review findings and their tests in `doc/design_review.rst`, and the failures met on the way in `doc/failures.md`.
+Every analog block is a transistor netlist in `cells/`, and `cells/dll_core.spice` wires them with estimated wire loads. The plots `doc/tuning_curves.png` (line tuning at tt) and `doc/lock_transient.png` (the closed loop at tt) are made by `scripts/plots.py` from a `line_tuning` log and a loop run folder. The design is described in `doc/design.md`, the review findings and their tests in `doc/design_review.rst`, and the failures met on the way in `doc/failures.md`.
 
 ## Results
 
@@ -38,11 +38,15 @@ Every figure below comes from the schematic (transistor netlists with estimated 
 | mult duty and spacing error, ideal phases | 0.45 % and 0.97 % (tt) | 4 % and 8 % | `make mult_pulses` |
 | mult set/reset skew | 4.6 ps (tt), 7.0 (slow), 4.3 (fast) | 8 ps | `make mult_pulses` |
 
-Figures at slow and fast from the block benches were run once by hand. The mismatch rows, the model rows, the window bench of the configuration and the logic are not built yet, and `signoff/pending` lists them.
+Block-bench figures at tt were run with `make` on this tree. Those at slow and fast were run once by hand while designing, some on an earlier revision of the block (the line's slow run predates the last resize of its pump-current device, which does not enter the range), and `mult_outen` was not run at fast. The mismatch rows, the model rows, the window bench of the configuration and the logic are not built yet, and `signoff/pending` lists them.
 
 ### CPU time
 
-The loop bench's closed-loop transient (34 reference cycles, about 1,400 MOS devices) took 3,088 s of CPU at tt, 2,911 s at slow and 3,351 s at fast, after 160 to 170 s of line and pump measurements (runs outside CI of the same bench and netlists). It is over the 30-minute target, and the two-run split that the specification allows comes next. The 35 MHz record (`make loop-35mhz`, tt) is given below. Block benches at tt took, in CPU seconds: `line_tuning` 676, `line_taps` 76, `cp_currents` 4, `cp_clamp` 41, `pfd_reset` 359, `hlock_window` 326, `sampler_window` 427, `satcmp_levels` 330, `refrx_edge` 7, `mult_pulses` 362, `mult_cin` 150, `mult_outen` 348, and the behavioural development loop 53.
+The loop bench's closed-loop transient (34 reference cycles, about 1,400 MOS devices) took 3,088 s of CPU at tt, 2,911 s at slow and 3,351 s at fast, after 160 to 170 s of line and pump measurements (runs outside CI of the same bench and netlists). It is over the 30-minute target, and the two-run split that the specification allows comes next.  Block benches at tt took, in CPU seconds: `line_tuning` 676, `line_taps` 76, `cp_currents` 4, `cp_clamp` 41, `pfd_reset` 359, `hlock_window` 326, `sampler_window` 427, `satcmp_levels` 330, `refrx_edge` 7, `mult_pulses` 362, `mult_cin` 150, `mult_outen` 348, and the behavioural development loop 53.
+
+### The loop at 35 MHz
+
+One run of the same bench at 35 MHz, tt, was recorded outside CI (`make loop-35mhz`, schematic). It locked in band 1 with a = 0.282 (I_cp 22.0 uA, K_DL 51.1 ns/V), static phase error 6.9 ps, settling 28.4 % away from the model, and 71.9 ps p-p of deterministic jitter on the 420 MHz output, with 3,889 s of CPU for the loop. The loop gain at 35 MHz is within 2 % of that at 50 MHz, as the pump current taken from the line current intends.
 
 CIROW
 

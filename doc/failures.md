@@ -44,6 +44,18 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Sampler window too wide.** With delta taken from a plain inverter pair the window was 154 ps at tt, and 186 ps when the slow and fast pairs ended in different inverters. Both pairs now end in the same driver and differ only in their first stage, giving 112 ps.
 
+## Closed loop
+
+**The device count sets the loop's CPU time.** The first full-macro delay search ran 90 ns transients of about 1,400 PSP devices at a 20 ps step and took over 4 minutes a point, at about 12 us a device evaluation. The search now runs the receiver and line alone and takes the delay to ph6 four times, since the stages are identical and the tap buffers keep the ph loads off them. The loop itself runs at 33 ps steps while settling, and a dummy source with a breakpoint every 32 ps refines only the last cycles, where jitter is measured, to about 8 ps.
+
+**The step comes too late for the slow corner.** With a = 0.20 at slow the error after the 0.5 ns step decays by 0.8 a cycle, and the run ends 7 comparisons after the step. The error was still 39 ps ten cycles before the end, so `loop.locked` reads 0 at slow although the loop is settling normally (bench `loop`, slow). The step must come earlier in the run.
+
+**An unsettled baseline spoils the settling fit.** At fast the 15 mV start offset gave a 1.75 ns error that had not settled when the step came, so the baseline taken from the five errors before the step was 47 ps off and the fitted time constant read 9.6 cycles against 3.3 from the model (bench `loop`, fast). The baseline must come from the settled errors at the end of the run, and the start offset should have the same sign as the step's tail so that the two transients add.
+
+**The step change shows in the phase.** Where the maximum step drops from 33 to 8 ps, the measured ph24 error jumps by about 20 ps (from +12 to -8 ps at tt). The coarse step therefore carries about that much error in absolute phase. Jitter is measured only in the fine part, but the lock window still spans both.
+
+**Vectors lost between operating points.** In the pump-current deck each `op` made a new plot, and a vector set with `let` after the first `op` was gone by the time it was printed. Each value is now printed right after its own `op`.
+
 ## Tools and benches
 
 **Inline `*` is not a comment on a device line.** ngspice reads `name=value` text after an inline `*` as an instance parameter, so a comment holding `w=10u` resized the device. Size comments use `$` or `;`.
