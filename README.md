@@ -48,7 +48,9 @@ The loop bench's closed-loop transient (34 reference cycles, about 1,400 MOS dev
 
 One run of the same bench at 35 MHz, tt, was recorded outside CI (`make loop-35mhz`, schematic). It locked in band 1 with a = 0.282 (I_cp 22.0 uA, K_DL 51.1 ns/V), static phase error 6.9 ps, settling 28.4 % away from the model, and 71.9 ps p-p of deterministic jitter on the 420 MHz output, with 3,889 s of CPU for the loop. The loop gain at 35 MHz is within 2 % of that at 50 MHz, as the pump current taken from the line current intends.
 
-CIROW
+### CI
+
+One run of `.ci/run` on a clean clone with an empty HOME took 3,527 s of wall time on 8 cores, nearly all of it the three corners of bench `loop` running side by side. It ended SIGNOFF OPEN, with rows `lock_tt`, `deterministic_jitter` and `power` met and every other miss on the pending list. The closed-loop figures above are the ones that run printed, and runs of the same bench outside CI gave the same numbers.
 
 ## Running it
 
