@@ -4,7 +4,7 @@ PYTHON ?= python3
 RUNS = build/bench
 BENCHES = line_tuning line_taps cp_currents cp_clamp pfd_reset hlock_window sampler_window satcmp_levels refrx_edge mult_pulses mult_cin mult_outen loop_behavioural
 
-.PHONY: all test loop loop-35mhz signoff benches $(BENCHES) clean
+.PHONY: all test loop loop-35mhz loop-halfstep loop-full signoff benches $(BENCHES) clean
 
 all: test
 
@@ -13,11 +13,20 @@ test:
 
 # closed loop at one corner, as CI runs it
 loop:
-	signoff sim signoff/apus_weave.toml loop --corner $(CORNER)
+	signoff sim signoff/apus_weave.toml loop --corner $(CORNER) --out build/signoff/loop
 
 # recorded outside CI: the same loop at 35 MHz
 loop-35mhz:
-	APUS_FREF_MHZ=35 signoff sim signoff/apus_weave.toml loop --corner $(CORNER)
+	APUS_FREF_MHZ=35 signoff sim signoff/apus_weave.toml loop --corner $(CORNER) --out build/signoff/loop-35mhz
+
+# recorded outside CI, after make loop: both runs again at half the time step, and the phase errors of the two compared
+loop-halfstep:
+	APUS_MAX_STEP_PS=10 signoff sim signoff/apus_weave.toml loop --corner $(CORNER) --out build/signoff/loop-halfstep
+	$(PYTHON) -m weave.loop_bench build/signoff/loop/spec/loop/$(CORNER) build/signoff/loop-halfstep/spec/loop/$(CORNER)
+
+# recorded outside CI: the whole macro on transistors from the preset voltage, 40 cycles
+loop-full:
+	APUS_LOOP_RUN=full signoff sim signoff/apus_weave.toml loop --corner $(CORNER) --out build/signoff/loop-full
 
 signoff:
 	signoff run signoff/apus_weave.toml

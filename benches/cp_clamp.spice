@@ -6,7 +6,7 @@
 Vdd vdd 0 {vdd}
 Vhi hi 0 {vdd}
 Vlo lo 0 0
-Vcl vcl0 0 {0.292*vdd}
+Vcl vcl0 0 {13/48*vdd}
 Rcl vcl0 vcl 50k
 Vpr vpr0 0 {0.58*vdd}
 Rpr vpr0 vpr 15k

@@ -44,6 +44,7 @@ Vmo50 vc vco50 0
 
 .control
 set num_threads=1
+save all @n.xid25.xmc8.nsg13_lv_nmos[ids] @n.xid25.xmc8.nsg13_lv_nmos[idb] @n.xid25.xmc8.nsg13_lv_nmos[igd]
 dc Vc 0.35 0.80 0.01
 
 * currents into vctrl, positive for up
@@ -76,8 +77,26 @@ print cp_idle_error_mv cp_idle_error_on_mv
 let cp_power_uw = 1e6*vecmax(-i(Vddc))*v(vddc)[0]
 print cp_power_uw
 
-* leakage of the pump net at vctrl, both idle (clamp off)
-let cp_idle_leak_na = 1e9*vecmax(abs(i(Vmi25)))
+* quiescent current into vctrl, both idle, at 0.35 to 0.80 V in 50 mV steps
+let iq = -1e9*i(Vmi25)
+let cp_quiescent_0p35_na = iq[0]
+let cp_quiescent_0p40_na = iq[5]
+let cp_quiescent_0p45_na = iq[10]
+let cp_quiescent_0p50_na = iq[15]
+let cp_quiescent_0p55_na = iq[20]
+let cp_quiescent_0p60_na = iq[25]
+let cp_quiescent_0p65_na = iq[30]
+let cp_quiescent_0p70_na = iq[35]
+let cp_quiescent_0p75_na = iq[40]
+let cp_quiescent_0p80_na = iq[45]
+let cp_idle_leak_na = vecmax(abs(iq))
+print cp_quiescent_0p35_na cp_quiescent_0p40_na cp_quiescent_0p45_na cp_quiescent_0p50_na cp_quiescent_0p55_na
+print cp_quiescent_0p60_na cp_quiescent_0p65_na cp_quiescent_0p70_na cp_quiescent_0p75_na cp_quiescent_0p80_na
 print cp_idle_leak_na
+
+* the clamp's share, every current at the drain of its output switch
+let clamp = abs(@n.xid25.xmc8.nsg13_lv_nmos[ids]) + abs(@n.xid25.xmc8.nsg13_lv_nmos[idb]) + abs(@n.xid25.xmc8.nsg13_lv_nmos[igd])
+let cp_clamp_off_leak_na = 1e9*vecmax(clamp)
+print cp_clamp_off_leak_na
 .endc
 .end

@@ -27,7 +27,7 @@ Vb1 band1 0 0
 
 * pump input: diode PMOS as in the charge pump
 Vicp vdd icps 0
-XMPL icp icp icps vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XMPL icp icp icps vdd sg13_lv_pmos w=24u l=1u ng=1 ad=6.96p as=6.96p pd=48.58u ps=48.58u
 
 XL in ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12
 + ph13 ph14 ph15 ph16 ph17 ph18 ph19 ph20 ph21 ph22 ph23 ph24
@@ -62,7 +62,7 @@ XG24 ph24 vdd 0 gateload
 
 * Start Newton near the bias point, because gmin stepping fails from zero
 * and source stepping costs seconds on every run.
-.nodeset v(xl.core)=0.55 v(xl.vbn)=0.35 v(xl.vbp)=0.6 v(xl.nf)=0.42
+.nodeset v(xl.core)=0.8 v(xl.vbn)=0.3 v(xl.vbp)=0.7 v(xl.nf)=0.4
 
 .control
 set num_threads=1
@@ -267,7 +267,7 @@ else
   op
   let const.iicp = i(vicp)
   destroy all
-  let gain = iicp*kdl/4p
+  let gain = iicp*kdl/4.06p
   let kdl_ns = kdl*1e9
   let iicp_ua = iicp*1e6
   echo "band_20ns = $&pick"

@@ -15,13 +15,15 @@ XMN2 snkrep nref vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u 
 * replica branch
 * The amplifier below trims the current into nref and nrefx until the replica node equals vctrl,
 * so the up and down currents match at whatever drain voltage vctrl sets.
-XMR1 rep vss srcrep vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ as XMS1, always on
+XMR1 rep vss srcrep srcrep sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ as XMS1, always on
 XMR2 rep vdd snkrep vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ as XMS3, always on
 XCR rep vss cap_cmim w=26u l=26u $ 1 pF, dominant pole of the trim loop
 
 * steering switches
-XMS1 vctrl upb srcup vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ low drop at 60 uA
-XMS2 idle up srcup vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ same as XMS1
+* The up pair sits in its own well at srcup, which the idle side holds at vctrl, so
+* the drain junction on vctrl has no reverse bias and leaks nothing when hot.
+XMS1 vctrl upb srcup srcup sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ low drop at 60 uA, own well
+XMS2 idle up srcup srcup sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ same as XMS1
 XMS3 vctrl dn snkdn vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ low drop at 60 uA
 XMS4 idle dnb snkdn vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ same as XMS3
 
@@ -92,12 +94,13 @@ XMW vdd tc cz vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.
 XMC5 c3 c2 cs vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ long for low leakage when off
 XRS cs vss vss rppd w=0.5u l=19u b=0 $ 10 kOhm, limits loop gain
 XMC6 c3 c3 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ mirror input
-* While c2 is below about 0.25 V the clamp is off, and XMO ties c3 to vdd so that
-* XMC7 leaks only its VSG = 0 current into vctrl.
+* While c2 is low the clamp is off. XMO ties c3 to vdd and XMC8 opens, so
+* XMC7's channel and drain junction leak into cout and not into vctrl.
 XMD1 d1 c2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ strong, low switching point
 XMD2 d1 c2 vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ weak, low switching point
 XMD3 d2 d1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ logic inverter
 XMD4 d2 d1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ logic inverter
 XMO c3 d2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ outruns XMC5 leakage
-XMC7 vctrl c3 vdd vdd sg13_lv_pmos w=12u l=0.5u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u $ 3x XMC6, up to about 100 uA
+XMC7 cout c3 vdd vdd sg13_lv_pmos w=12u l=0.5u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u $ 3x XMC6, up to about 100 uA
+XMC8 vctrl d2 cout vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ off at VGS = -vctrl, its n+ drain leaks tens of pA at most
 .ends cp

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Make the datasheet plots from finished runs: plots.py LOOP_FOLDER LINE_TUNING_LOG OUT_FOLDER."""
+"""Datasheet plots from finished runs: plots.py LOOP_FOLDER LINE_TUNING_LOG OUT_FOLDER, or plots.py phase-noise MODEL_RUN_FOLDER OUT_FOLDER."""
 
 import re
 import sys
@@ -61,7 +61,35 @@ def tuning_curves(log, out):
     figure.savefig(out, dpi=90)
 
 
+def phase_noise(folder, out):
+    table = Path(folder) / "phase_noise.txt"
+    header = table.read_text().splitlines()[0]
+    data = numpy.loadtxt(table)
+    if data.ndim != 2 or data.shape[1] != 4 or not numpy.all(numpy.isfinite(data)):
+        raise SystemExit(f"{table}: expected four finite columns")
+    corner = re.search(r"model estimate, (\w+)", header)
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for column, source in enumerate(("line", "pump", "receiver"), start=1):
+        axes.semilogx(data[:, 0], data[:, column], label=source)
+    total = 10 * numpy.log10(numpy.sum(10 ** (data[:, 1:] / 10), axis=1))
+    axes.semilogx(data[:, 0], total, "k--", linewidth=0.8, label="sum")
+    axes.set_xlabel("offset frequency (Hz)")
+    axes.set_ylabel("phase noise of the 600 MHz output (dBc/Hz)")
+    axes.set_title(f"x12 at 50 MHz, {corner.group(1) if corner else '?'} corner, schematic (bench model)\n"
+                   "model estimate from .noise and the stage's response to charge kicks", fontsize=8)
+    axes.legend(fontsize=7)
+    axes.grid(True, which="both", linewidth=0.3)
+    figure.text(0.01, 0.005, f"{NOTE} {table}", fontsize=6, color="grey")
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
 if __name__ == "__main__":
+    if sys.argv[1:2] == ["phase-noise"]:
+        model_folder, out = sys.argv[2:4]
+        Path(out).mkdir(parents=True, exist_ok=True)
+        phase_noise(model_folder, Path(out) / "phase_noise.png")
+        sys.exit(0)
     loop_folder, tuning_log, out = sys.argv[1:4]
     Path(out).mkdir(parents=True, exist_ok=True)
     lock_transient(loop_folder, Path(out) / "lock_transient.png")

@@ -11,9 +11,16 @@ def test_loop_gain():
     assert loop_gain(52e-6, 40e-9, 4e-12) == pytest.approx(0.52)
 
 
-@pytest.mark.parametrize("args", [(0, 40e-9, 4e-12), (26e-6, -40e-9, 4e-12), (26e-6, 40e-9, np.nan)])
-def test_loop_gain_bad_input(args):
-    with pytest.raises(ValueError):
+@pytest.mark.parametrize("args, name", [
+    ((0, 40e-9, 4e-12), "i_cp"),
+    ((26e-6, -40e-9, 4e-12), "k_dl"),
+    ((26e-6, 40e-9, np.nan), "capacitance"),
+    ((np.inf, 40e-9, 4e-12), "i_cp"),
+    ((26e-6, np.inf, 4e-12), "k_dl"),
+    ((26e-6, 40e-9, -4e-12), "capacitance"),
+])
+def test_loop_gain_bad_input(args, name):
+    with pytest.raises(ValueError, match=f"{name} must be positive"):
         loop_gain(*args)
 
 
@@ -23,16 +30,24 @@ def test_step_errors():
     assert step_errors(0.26, 500 * PS, 1).tolist() == [-500 * PS]
 
 
-@pytest.mark.parametrize("args", [(0, 1e-12, 3), (1, 1e-12, 3), (0.3, np.inf, 3), (0.3, 1e-12, 0), (0.3, 1e-12, 2.0)])
-def test_step_errors_bad_input(args):
-    with pytest.raises(ValueError):
+@pytest.mark.parametrize("args, reason", [
+    ((0, 1e-12, 3), "loop gain"),
+    ((1, 1e-12, 3), "loop gain"),
+    ((np.nan, 1e-12, 3), "loop gain"),
+    ((0.3, np.inf, 3), "step"),
+    ((0.3, np.nan, 3), "step"),
+    ((0.3, 1e-12, 0), "count"),
+    ((0.3, 1e-12, 2.0), "count"),
+])
+def test_step_errors_bad_input(args, reason):
+    with pytest.raises(ValueError, match=reason):
         step_errors(*args)
 
 
 def test_decay_tau():
     assert decay_tau(0.26) == pytest.approx(3.3211, rel=1e-4)
     assert np.exp(-1 / decay_tau(0.145)) == pytest.approx(0.855)
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="loop gain"):
         decay_tau(1.2)
 
 
@@ -48,7 +63,7 @@ def test_bandwidth_closed_form():
 
 
 def test_bandwidth_bad_input():
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="stays above -3 dB"):
         bandwidth_fraction(0.9)
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="loop gain"):
         bandwidth_fraction(0)

@@ -38,16 +38,27 @@ def clock(rises, falls, stop, edge=50 * PS, vdd=1.2):
 def test_read_wrdata_columns():
     data = read_wrdata(CASES / "good.txt")
     assert list(data) == ["time", "v(ph0)", "v(xcore.vctrl)"]
-    assert data["time"][1] == pytest.approx(10 * PS)
-    assert data["v(xcore.vctrl)"][2] == pytest.approx(0.5502)
+    np.testing.assert_array_equal(data["time"], [0, 10 * PS, 20 * PS])
+    np.testing.assert_array_equal(data["v(ph0)"], [0, 0.6, 1.2])
+    np.testing.assert_array_equal(data["v(xcore.vctrl)"], [0.55, 0.5501, 0.5502])
 
 
-@pytest.mark.parametrize("name", [
-    "empty.txt", "no_header.txt", "non_numeric.txt", "ragged.txt", "one_row.txt",
-    "time_backwards.txt", "time_repeated.txt", "repeated_name.txt",
+# Each file is garbled in one way only, so that the named check alone must catch it.
+@pytest.mark.parametrize("name, reason", [
+    ("empty.txt", "empty file"),
+    ("no_header.txt", "not a header"),
+    ("non_numeric.txt", "line 3: non-numeric"),
+    ("ragged.txt", "line 3: 2 fields, header has 3"),
+    ("one_row.txt", "fewer than 2 rows"),
+    ("time_backwards.txt", "not strictly increasing"),
+    ("time_repeated.txt", "not strictly increasing"),
+    ("repeated_name.txt", "repeated vector name"),
+    ("nan.txt", "non-finite"),
+    ("nan_time.txt", "non-finite"),
+    ("inf.txt", "non-finite"),
 ])
-def test_read_wrdata_garbled(name):
-    with pytest.raises(ValueError):
+def test_read_wrdata_garbled(name, reason):
+    with pytest.raises(ValueError, match=reason):
         read_wrdata(CASES / name)
 
 
@@ -95,6 +106,9 @@ def test_edge_needs_other_side_before():
     ([0, 1, 1], [0, 1, 0]),
     ([0], [0]),
     ([0, 1, 2], [0, np.nan, 1]),
+    ([0, 1, 2], [0, np.inf, 0]),
+    ([0, 1, np.inf], [0, 1.2, 0]),
+    ([0, np.nan, 2], [0, 1.2, 0]),
 ])
 def test_edges_bad_input(time, volts):
     with pytest.raises(ValueError):
@@ -115,9 +129,10 @@ def test_phase_error_sign():
     ref = np.arange(6) * PERIOD + 1 * NS
     times, late = phase_errors(ref, ref + 300 * PS)
     np.testing.assert_allclose(times, ref)
-    np.testing.assert_allclose(late, 300 * PS)
-    _, early = phase_errors(ref, ref - 200 * PS)
-    np.testing.assert_allclose(early, -200 * PS)
+    np.testing.assert_allclose(late, np.full(6, 300 * PS))
+    times, early = phase_errors(ref, ref - 200 * PS)
+    np.testing.assert_allclose(times, ref)
+    np.testing.assert_allclose(early, np.full(6, -200 * PS))
 
 
 def test_phase_error_from_clock_waveforms():
@@ -127,6 +142,16 @@ def test_phase_error_from_clock_waveforms():
     _, ph24 = clock(fb, fb + PERIOD / 2, 4 * PERIOD)
     _, errors = phase_errors(rising_edges(time, ph0, 0.6), rising_edges(time, ph24, 0.6))
     np.testing.assert_allclose(errors, fb - ref, atol=1e-16)
+
+
+def test_phase_error_with_unequal_ref_periods():
+    # Periods of 30, 20, 22, 18 and 40 ns put the pairing window at half the median (11 ns),
+    # which the mean, the first, the last or the shortest period would each move.
+    ref = np.array([0, 30, 50, 72, 90, 130]) * NS
+    fb = np.array([0.3, 18, 60.5, 71.5, 90.2, 130.1]) * NS
+    times, errors = phase_errors(ref, fb)
+    np.testing.assert_allclose(times, ref[[0, 2, 3, 4, 5]], rtol=0, atol=1e-18)
+    np.testing.assert_allclose(errors, np.array([0.3, 10.5, -0.5, 0.2, 0.1]) * NS, rtol=0, atol=1e-18)
 
 
 def test_phase_error_drops_unpaired_ref_edges():
@@ -139,14 +164,36 @@ def test_phase_error_drops_unpaired_ref_edges():
 
 def test_phase_error_bad_input():
     ref = np.arange(5) * PERIOD
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="ref_edges must be a 1-D array"):
+        phase_errors(np.stack([ref, ref]), ref)
+    with pytest.raises(ValueError, match="no fb edge"):
         phase_errors(ref, [ref[-1] + 3 * PERIOD])
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="need at least 2"):
         phase_errors(ref[:1], ref[:1])
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="need at least 1"):
         phase_errors(ref, [])
-    with pytest.raises(ValueError):
-        phase_errors(ref[::-1], ref)
+
+
+# Two neighbouring edges swapped leave the median period and every pairing intact,
+# so only the order check can catch them.
+@pytest.mark.parametrize("which", ["ref", "fb"])
+@pytest.mark.parametrize("order", [[0, 1, 3, 2, 4, 5], [5, 4, 3, 2, 1, 0]])
+def test_phase_error_edges_out_of_order(which, order):
+    ref = np.arange(6) * PERIOD
+    edges = {"ref": ref, "fb": ref + 100 * PS}
+    edges[which] = edges[which][order]
+    with pytest.raises(ValueError, match=f"{which}_edges: edge times are not strictly increasing"):
+        phase_errors(edges["ref"], edges["fb"])
+
+
+@pytest.mark.parametrize("index, bad", [(2, np.nan), (5, np.inf), (0, -np.inf)])
+@pytest.mark.parametrize("which", ["ref", "fb"])
+def test_phase_error_non_finite_edge(which, index, bad):
+    ref = np.arange(6) * PERIOD
+    edges = {"ref": ref, "fb": ref + 100 * PS}
+    edges[which][index] = bad
+    with pytest.raises(ValueError, match=f"{which}_edges: non-finite"):
+        phase_errors(edges["ref"], edges["fb"])
 
 
 # jitter
@@ -178,8 +225,17 @@ def test_jitter_bad_edges(edges):
 
 
 def test_jitter_bad_period():
-    with pytest.raises(ValueError):
-        deterministic_jitter_pp(np.arange(4) * PERIOD, 0)
+    for period in [0, -PERIOD, np.nan, np.inf]:
+        with pytest.raises(ValueError, match="period"):
+            deterministic_jitter_pp(np.arange(4) * PERIOD, period)
+
+
+@pytest.mark.parametrize("index, bad", [(2, np.nan), (4, np.inf), (0, -np.inf)])
+def test_jitter_non_finite_edge(index, bad):
+    edges = np.arange(5) * PERIOD
+    edges[index] = bad
+    with pytest.raises(ValueError, match="non-finite"):
+        deterministic_jitter_pp(edges, PERIOD)
 
 
 # duty cycle
@@ -206,6 +262,19 @@ def test_duty_worst_in_both_orders(duties, worst):
     assert duty_error_pct(*cycles(duties)) == pytest.approx(worst, abs=1e-9)
 
 
+@pytest.mark.parametrize("which", ["rises", "falls"])
+@pytest.mark.parametrize("index, bad", [(1, np.nan), (-1, np.inf)])
+def test_duty_non_finite_edge(which, index, bad):
+    edges = dict(zip(["rises", "falls"], cycles([50, 50, 50])))
+    edges[which][index] = bad
+    with pytest.raises(ValueError, match=f"{which}: non-finite"):
+        duty_error_pct(edges["rises"], edges["falls"])
+
+
+def test_duty_one_cycle():
+    assert duty_error_pct([0, PERIOD], [0.45 * PERIOD]) == pytest.approx(5.0, rel=1e-9)
+
+
 def test_duty_missing_or_extra_fall():
     rises, falls = cycles([50, 50, 50])
     with pytest.raises(ValueError):
@@ -218,17 +287,21 @@ def test_duty_missing_or_extra_fall():
 
 # edge spacing
 
-def test_spacing_error_worst_first_and_last():
+# Moving fall k by d changes the spacings on both sides of it by +d and -d, except at the last
+# edge. The larger move gives the worst, which must win whether it comes first or last.
+@pytest.mark.parametrize("worst, other", [
+    ((0, 0.15), (2, -0.05)),
+    ((0, -0.15), (2, 0.05)),
+    ((3, -0.15), (0, 0.05)),
+    ((3, 0.15), (1, -0.05)),
+])
+def test_spacing_worst_in_both_orders(worst, other):
     ideal = 5 * NS
     rises = np.arange(4) * 2 * ideal
     falls = rises + ideal
-    first = falls.copy()
-    first[0] += 0.1 * NS
-    assert spacing_error_pct(rises, first, ideal) == pytest.approx(2.0, rel=1e-9)
-    last = falls.copy()
-    last[-1] -= 0.15 * NS
-    last[0] += 0.05 * NS
-    assert spacing_error_pct(rises, last, ideal) == pytest.approx(3.0, rel=1e-9)
+    for index, shift in [worst, other]:
+        falls[index] += shift * NS
+    assert spacing_error_pct(rises, falls, ideal) == pytest.approx(3.0, rel=1e-9)
 
 
 def test_spacing_from_waveform():
@@ -241,12 +314,23 @@ def test_spacing_from_waveform():
 
 
 def test_spacing_needs_alternation():
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="alternate"):
         spacing_error_pct([0, 1 * NS], [3 * NS], 1 * NS)
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="alternate"):
+        spacing_error_pct([0, 2 * NS], [2 * NS], 1 * NS)
+    with pytest.raises(ValueError, match="at least 2"):
         spacing_error_pct([0], [], 1 * NS)
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="ideal"):
         spacing_error_pct([0], [1 * NS], 0)
+
+
+@pytest.mark.parametrize("which", ["rises", "falls"])
+@pytest.mark.parametrize("index, bad", [(1, np.nan), (-1, np.inf)])
+def test_spacing_non_finite_edge(which, index, bad):
+    edges = {"rises": np.array([0, 10, 20]) * NS, "falls": np.array([5, 15, 25]) * NS}
+    edges[which][index] = bad
+    with pytest.raises(ValueError, match=f"{which}: non-finite"):
+        spacing_error_pct(edges["rises"], edges["falls"], 5 * NS)
 
 
 # settling
@@ -261,19 +345,39 @@ def test_settling_tau_matches_model():
 
 
 def test_settling_tau_baseline_is_median():
+    # The five errors before the step have a median of zero offset but a mean of 7.8 ps,
+    # a first of +2 ps and a last of -2 ps. The +50 ps before them is outside the baseline.
     errors = stepped(0.26)
-    errors[:6] += np.array([40, -1, 1, 0, -1, 1]) * PS
+    errors[:6] += np.array([50, 2, 40, -1, 0, -2]) * PS
     assert settling_tau(errors, 6) == pytest.approx(decay_tau(0.26), rel=1e-6)
+    assert settle_cycles(errors, 6) == 5
+
+
+def test_settling_tau_small_step():
+    # A 100 ps step at a = 0.75 leaves 75, 18.8 and 4.7 ps, just three errors above the 3 ps floor.
+    assert settling_tau(stepped(0.75, step=100 * PS), 6) == pytest.approx(decay_tau(0.75), rel=1e-6)
+
+
+def test_settling_first_and_last_step_index():
+    errors = stepped(0.26, before=1)
+    assert settling_tau(errors, 1) == pytest.approx(decay_tau(0.26), rel=1e-6)
+    assert settle_cycles(errors, 1) == 5
+    errors = np.array([0, 0, 0, -500, 1]) * PS
+    assert settle_cycles(errors, 3) == 1
+    with pytest.raises(ValueError, match="one after it"):
+        settle_cycles(errors, 4)
 
 
 def test_settling_tau_fails():
+    with pytest.raises(ValueError, match="finite"):
+        settling_tau(np.where(np.arange(36) == 20, np.nan, stepped(0.26)), 6)
     with pytest.raises(ValueError, match="decay"):
         settling_tau(np.concatenate([np.zeros(3), [-500 * PS], 20 * PS * 1.2 ** np.arange(10)]), 3)
     with pytest.raises(ValueError, match="floor"):
         settling_tau(stepped(0.9), 6)
     with pytest.raises(ValueError):
         settling_tau(stepped(0.26), 0)
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="no step"):
         settling_tau(np.zeros(10), 5)
 
 
@@ -281,6 +385,12 @@ def test_settle_cycles():
     errors = stepped(0.26)
     assert settle_cycles(errors, 6) == 5
     assert settle_cycles(errors, 6, fraction=0.2) == 2
+
+
+def test_settle_cycles_with_offset_baseline():
+    # The step is taken from the baseline, so an offset of 100 ps either way changes nothing.
+    assert settle_cycles(stepped(0.26, baseline=100 * PS), 6) == 5
+    assert settle_cycles(stepped(0.26, baseline=-100 * PS), 6) == 5
 
 
 def test_settle_cycles_counts_late_excursion():
@@ -292,5 +402,6 @@ def test_settle_cycles_counts_late_excursion():
 def test_settle_cycles_fails():
     with pytest.raises(ValueError, match="settled"):
         settle_cycles(stepped(0.26, after=4), 6)
-    with pytest.raises(ValueError):
-        settle_cycles(stepped(0.26), 6, fraction=0)
+    for fraction in [0, 1]:
+        with pytest.raises(ValueError, match="fraction"):
+            settle_cycles(stepped(0.26), 6, fraction=fraction)

@@ -41,7 +41,7 @@ def reference_source(edges, period, vdd, rise=250e-12, node="ref_in", name="vref
 
 def bias_guess(prefix):
     """Start the line's bias near its operating point; from zero the operating point needs source stepping."""
-    nodes = {"core": 0.55, "vbn": 0.35, "vbp": 0.6, "nf": 0.42}
+    nodes = {"core": 0.8, "vbn": 0.3, "vbp": 0.7, "nf": 0.4}
     return ".nodeset " + " ".join(f"v({prefix}.{node})={volts}" for node, volts in nodes.items())
 
 

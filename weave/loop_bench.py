@@ -1,281 +1,635 @@
-"""Bench loop: the whole transistor macro at 50 MHz, x12, locking and answering a phase step."""
+"""Bench loop: the settling run and the transistor run at 50 MHz, x12."""
 
 import os
 from pathlib import Path
 
 import numpy
 
-from weave import predict, spice, waves
+from weave import behavioural, decks, line, predict, spice, waves
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = decks.ROOT
 
 # 50 MHz in CI; the 35 MHz record sets APUS_FREF_MHZ
 FREF = float(os.environ.get("APUS_FREF_MHZ", "50")) * 1e6
 PERIOD = 1 / FREF
-LOOP_CAP = 4e-12  # loopcap as sized; the gate load of the pump and comparators on vctrl is left out
-STEP = 0.5e-9
-START_OFFSET = 0.015  # V of vctrl above lock at the start
-HOLD_CYCLES = 2
-STEP_CYCLE = 18
-CYCLES = 34
-MEASURED = 4
-COARSE = 33e-12  # 50 steps an output cycle while settling
-FINE = 32e-12  # breakpoint spacing that gives about 200 steps an output cycle
-TAPS = " ".join(f"ph{k}" for k in range(25))
+FIRST_EDGE = 1e-9
+PHASE_STEP = 0.5e-9
+LOCK_WINDOW = 25e-12
+WIRE_VCTRL = 16e-15  # cw_vctrl of dll_core
+
+# transistor run: reference cycles, the edge whose ph8 rise releases the PFD, the first delayed
+# edge, first and last ph0 edge of the locked cycles, and the start voltage ("lock" or "preset")
+RUNS = {"ci": (14, 2, 7, 3, 6, "lock"), "full": (40, 0, 28, 20, 27, "preset")}
+CYCLES, RELEASE_EDGE, STEP_EDGE, LOCKED_FIRST, LOCKED_LAST, START = RUNS[os.environ.get("APUS_LOOP_RUN", "ci")]
+MAX_STEP = float(os.environ.get("APUS_MAX_STEP_PS", "20")) * 1e-12
+EDGE_STEP = MAX_STEP / 4
+EDGE_WINDOW = (-0.7e-9, 0.3e-9)  # around ph0, so that ph24 of the step comparison is inside
+
+# settling run
+SETTLE_CYCLES = 80
+RESET_CYCLES = 2
+SETTLED_COMPARISONS = 8
+
+LOGIC_INPUTS = ["ref_clk", "rst_n", "ph0", "early", "late", "long", "inper", "sat_lo", "sat_hi",
+                "mult1", "mult0", "ovr_en", "ovr1", "ovr0"]
+LOGIC_OUTPUTS = (["band1", "band0", "preset", "pfd_hold", "hlock_en", "out_en"]
+                 + [f"set_en{k}" for k in range(23, -1, -1)] + [f"rst_en{k}" for k in range(23, -1, -1)]
+                 + ["lock", "cal_fail", "state1", "state0"])
+LOCKED_STATE = 2
 
 
-def bias_guess(prefix):
-    """Start the line's bias near its operating point; from zero the operating point needs source stepping."""
-    nodes = {"core": 0.55, "vbn": 0.35, "vbp": 0.6, "nf": 0.42}
-    return ".nodeset " + " ".join(f"v({prefix}.{node})={volts}" for node, volts in nodes.items())
+# line and pump figures
+
+def delay_slope(vctrls, delays, at):
+    """K_DL = -dD/dvctrl at `at` from a quadratic through the nearest points, positive as designed."""
+    vctrls = numpy.asarray(vctrls, dtype=float)
+    delays = numpy.asarray(delays, dtype=float)
+    if vctrls.shape != delays.shape or vctrls.size < 3 or not numpy.all(numpy.isfinite(delays)):
+        raise ValueError("need three or more finite delays, one per vctrl")
+    if not vctrls[0] <= at <= vctrls[-1]:
+        raise ValueError(f"{at:.4f} V lies outside the measured vctrl range")
+    nearest = numpy.sort(numpy.argsort(numpy.abs(vctrls - at))[:3])
+    coefficients = numpy.polyfit(vctrls[nearest], delays[nearest], 2)
+    slope = -numpy.polyval(numpy.polyder(coefficients), at)
+    if not slope > 0:
+        raise ValueError(f"the line gets longer as vctrl rises (dD/dv = {-slope:.3g} s/V)")
+    return float(slope)
 
 
-def core_instance(vdd, band, x12=True):
-    sets = " ".join("vdd" if x12 and k % 2 == 0 else "0" for k in range(24))
-    resets = " ".join("vdd" if x12 and k % 2 == 1 else "0" for k in range(24))
-    bits = ["vdd" if band >> bit & 1 else "0" for bit in (0, 1)]
-    return "\n".join([
-        f"xc ref_in {bits[0]} {bits[1]} preset pfd_hold hlock_en",
-        f"+ {sets}",
-        f"+ {resets}",
-        "+ vdd clk_out ref_clk ph0 ph24 vctrl early late long inper sat_lo sat_hi vdd 0 dll_core",
-        "cload clk_out 0 100f",
-    ])
+def lock_voltage(vctrls, delays, period):
+    """vctrl at which D equals the period, interpolated on log D, which is near linear in vctrl."""
+    vctrls = numpy.asarray(vctrls, dtype=float)
+    delays = numpy.asarray(delays, dtype=float)
+    if vctrls.shape != delays.shape or vctrls.size < 2 or not numpy.all(delays > 0):
+        raise ValueError("need two or more positive delays, one per vctrl")
+    if numpy.any(numpy.diff(delays) >= 0):
+        raise ValueError("delays must fall as vctrl rises")
+    if not delays[-1] <= period <= delays[0]:
+        raise ValueError(f"{period * 1e9:.2f} ns lies outside {delays[-1] * 1e9:.2f} to {delays[0] * 1e9:.2f} ns")
+    return float(numpy.interp(numpy.log(period), numpy.log(delays[::-1]), vctrls[::-1]))
 
 
-def deck_head(header, netlist, vdd, title):
-    return "\n".join([
-        title,
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        f'.include "{ROOT}/cells/dll_core.spice"',
-        f"vsupply vdd 0 {vdd}",
-        "vpreset preset 0 0",
-        "vhlock hlock_en 0 {vdd}",
-    ])
+def pump_current(i_up, i_dn):
+    """Mean of the up current pushed into vctrl and the down current pulled out, both positive."""
+    for name, value in (("up", i_up), ("down", i_dn)):
+        if not (numpy.isfinite(value) and value > 0):
+            raise ValueError(f"{name} current {value!r} A has the wrong sign or is missing")
+    return (i_up + i_dn) / 2
 
 
-def reference_source(edges, vdd, rise=250e-12):
-    """PWL reference through 1 kOhm: rising at each time in edges, falling half a period later."""
-    points = [(0.0, 0.0)]
-    for time in edges:
-        for at, level in ((time, 0), (time + rise, vdd), (time + PERIOD / 2, vdd), (time + PERIOD / 2 + rise, 0)):
-            points.append((at, level))
-    text = " ".join(f"{at:.6e} {level:g}" for at, level in points)
-    return f"vref ref_src 0 pwl({text})\nrref ref_src ref_in 1k"
+def band_for(centres, period):
+    """Band whose delay at mid-window lies nearest the period on a log scale."""
+    centres = numpy.asarray(centres, dtype=float)
+    if centres.shape != (4,) or not numpy.all(centres > 0):
+        raise ValueError("need a positive delay for each of the 4 bands")
+    return int(numpy.argmin(numpy.abs(numpy.log(centres / period))))
 
 
-def delay_sweep(folder, header, netlist, vdd, band, vctrls, name):
-    """ph0 to ph24 delay of one rising reference edge at each vctrl, from the receiver and line alone.
+# waveform figures
 
-    The stages are identical and their tap buffers keep the ph loads off the stages, so the delay to
-    ph6 is taken four times rather than running the edge all the way to ph24.
+def _window(time, start, stop):
+    time = numpy.asarray(time, dtype=float)
+    if not (numpy.isfinite(start) and numpy.isfinite(stop) and start < stop):
+        raise ValueError("window must run forward")
+    if start < time[0] or stop > time[-1]:
+        raise ValueError("window reaches outside the run")
+    return (time >= start) & (time <= stop)
+
+
+def rises_per_cycle(rises, ph0):
+    """Number of rises in each cycle from one ph0 edge to the next."""
+    rises = numpy.asarray(rises, dtype=float)
+    ph0 = numpy.asarray(ph0, dtype=float)
+    if ph0.size < 2:
+        raise ValueError("need two ph0 edges or more")
+    return numpy.histogram(rises, bins=ph0)[0]
+
+
+def edges_in(edges, start, stop):
+    """Edges at or after start and before stop."""
+    edges = numpy.asarray(edges, dtype=float)
+    if not start < stop:
+        raise ValueError("window must run forward")
+    return edges[(edges >= start) & (edges < stop)]
+
+
+def taps_in_order(tap_rises, ph0):
+    """True when, in every cycle between ph0 edges, taps 1 to 24 each rise once and in order.
+
+    tap_rises[k] holds the rising edges of tap k; a cycle runs from a ph0 edge to
+    that edge plus 1.5 of its cycles, so that ph24 of the same edge is inside it.
     """
-    loads = "\n".join(f"cph{k} ph{k} 0 {load}f" for k, load in ((0, 9.0), (6, 7.0)))
-    lines = ["* line delay",
-             f'.include "{header}"',
-             f'.include "{netlist}"',
-             f"vsupply vdd 0 {vdd}",
-             reference_source([0.5e-9], vdd),
-             "xrefrx ref_in ref_clk vdd 0 refrx",
-             f"xline ref_clk {TAPS} vctrl {'vdd' if band & 1 else '0'} {'vdd' if band & 2 else '0'} icp vdd 0 line",
-             "vicp icp 0 0.7",
-             bias_guess("xline"),
-             loads,
-             "vctl vctrl 0 0.5",
-             ".control",
-             "set num_threads=1",
-             "let index = 0"]
-    for volts in vctrls:
-        lines += [f"alter vctl dc = {volts:.5f}",
-                  "tran 20p 40n 0 40p",
-                  f"meas tran quarter trig v(ph0) val={vdd / 2} rise=1 targ v(ph6) val={vdd / 2} rise=1",
-                  "let delay = 4 * quarter",
-                  'echo "delay$&index = $&delay"',
-                  "let index = index + 1",
-                  "destroy all"]
-    lines += [".endc", ".end"]
-    text, cpu = spice.run("\n".join(lines) + "\n", folder, name)
-    found = spice.values(text, [f"delay{n}" for n in range(len(vctrls))])
-    return numpy.array([found[f"delay{n}"] for n in range(len(vctrls))]), cpu
+    if len(tap_rises) != 25:
+        raise ValueError("need the rising edges of all 25 taps")
+    ph0 = numpy.asarray(ph0, dtype=float)
+    if ph0.size < 2:
+        raise ValueError("need two ph0 edges or more")
+    for start, stop in zip(ph0[:-1], ph0[1:]):
+        previous = start
+        for tap in range(1, 25):
+            edges = numpy.asarray(tap_rises[tap], dtype=float)
+            later = edges[edges > previous]
+            if later.size == 0 or later[0] > start + 1.5 * (stop - start):
+                return False
+            previous = later[0]
+        if previous < stop - 0.5 * (stop - start):
+            return False
+    return True
 
 
-def pump_currents(folder, header, netlist, vdd, band, vctrl):
-    """Up and down pump currents into vctrl held at the lock voltage, from the line's own icp."""
-    idle = f"{vdd}"
-    lines = [
-        "* pump current at lock",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        f"vsupply vdd 0 {vdd}",
-        "vin in 0 0",
-        f"xline in {TAPS} vctrl {'vdd' if band & 1 else '0'} {'vdd' if band & 2 else '0'} icp vdd 0 line",
-        "xcp up upb dn dnb 0 0 vpre vclamp icp vctrl vdd 0 cp",
-        bias_guess("xline"),
-        f"vctl vctrl 0 {vctrl}",
-        f"vpre vpre 0 {0.583 * vdd}",
-        f"vclamp vclamp 0 {0.292 * vdd}",
-        "vup up 0 0", f"vupb upb 0 {idle}", "vdn dn 0 0", f"vdnb dnb 0 {idle}",
-        ".control",
-        "set num_threads=1",
-        "op",
-        "let i_quiet = i(vctl)", 'echo "i_quiet = $&i_quiet"',
-        f"alter vup dc = {vdd}", "alter vupb dc = 0",
-        "op",
-        "let i_up = i(vctl)", 'echo "i_up = $&i_up"',
-        "alter vup dc = 0", f"alter vupb dc = {vdd}", f"alter vdn dc = {vdd}", "alter vdnb dc = 0",
-        "op",
-        "let i_dn = i(vctl)", 'echo "i_dn = $&i_dn"',
-        ".endc", ".end",
-    ]
-    text, cpu = spice.run("\n".join(lines) + "\n", folder, "pump")
-    found = spice.values(text, ["i_quiet", "i_up", "i_dn"])
-    # current pushed into vctrl flows into the source's positive node, so down reads negative
-    return found["i_up"] - found["i_quiet"], found["i_quiet"] - found["i_dn"], cpu
+def average_power(time, current, vdd, start, stop):
+    """Mean power drawn from the supply between start and stop.
+
+    ngspice gives the current into the source's positive node, so a supply that
+    delivers power reads negative current.
+    """
+    time = numpy.asarray(time, dtype=float)
+    current = numpy.asarray(current, dtype=float)
+    if time.shape != current.shape or not numpy.all(numpy.isfinite(current)):
+        raise ValueError("current must be finite and sampled with time")
+    inside = _window(time, start, stop)
+    span = numpy.concatenate([[start], time[inside], [stop]])
+    drawn = numpy.interp(span, time, -current)
+    power = vdd * numpy.trapezoid(drawn, span) / (stop - start)
+    if not power > 0:
+        raise ValueError(f"supply power {power:.3g} W is not positive")
+    return float(power)
 
 
-def find_lock(folder, header, netlist, vdd):
-    """Band and vctrl that put D at one reference period, and K_DL there."""
-    low, high = 0.333 * vdd, 0.625 * vdd
-    middle = (low + high) / 2
+def vctrl_ripple(time, vctrl, ph0):
+    """Worst peak-to-peak vctrl within one cycle between consecutive ph0 edges."""
+    time = numpy.asarray(time, dtype=float)
+    vctrl = numpy.asarray(vctrl, dtype=float)
+    ph0 = numpy.asarray(ph0, dtype=float)
+    if time.shape != vctrl.shape or not numpy.all(numpy.isfinite(vctrl)):
+        raise ValueError("vctrl must be finite and sampled with time")
+    if ph0.size < 2:
+        raise ValueError("need two ph0 edges or more")
+    worst = 0.0
+    for start, stop in zip(ph0[:-1], ph0[1:]):
+        inside = _window(time, start, stop)
+        if numpy.count_nonzero(inside) < 2:
+            raise ValueError("too few samples in a cycle")
+        worst = max(worst, float(numpy.ptp(vctrl[inside])))
+    return worst
+
+
+def step_corrected(errors, step_index, vctrl_before, vctrl_after):
+    """True when a reference delayed by a step is answered by a longer line.
+
+    The delayed edge shows ph24 early once; the pump must then lower vctrl, so the
+    next errors are late and shrink toward the baseline of the settled errors before the step.
+    """
+    errors = numpy.asarray(errors, dtype=float)
+    if not 1 <= step_index < errors.size - 2:
+        raise ValueError("need errors before the step and two after it")
+    baseline = numpy.median(errors[:step_index])
+    residual = errors[step_index + 1:] - baseline
+    early = errors[step_index] - baseline < -PHASE_STEP / 2
+    lengthened = residual[0] > 0 and vctrl_after < vctrl_before
+    shrinking = abs(residual[-1]) < abs(residual[0]) / 2
+    return bool(early and lengthened and shrinking)
+
+
+def settled(errors, count=SETTLED_COMPARISONS, window=LOCK_WINDOW):
+    """True when the last `count` errors all lie within the lock window."""
+    errors = numpy.asarray(errors, dtype=float)
+    if errors.size < count or not numpy.all(numpy.isfinite(errors)):
+        raise ValueError(f"need {count} finite errors")
+    return bool(numpy.all(numpy.abs(errors[-count:]) < window))
+
+
+def first_at(times, values, wanted):
+    """First time at which a sampled code equals `wanted`, or None."""
+    times = numpy.asarray(times, dtype=float)
+    values = numpy.asarray(values)
+    hits = numpy.flatnonzero(values == wanted)
+    return float(times[hits[0]]) if hits.size else None
+
+
+def code(vdd, bits):
+    """Integer code from sampled logic levels, most significant bit first; a level near vdd/2 fails."""
+    levels = numpy.asarray([numpy.asarray(bit, dtype=float) for bit in bits])
+    if numpy.any(numpy.abs(levels - vdd / 2) < 0.3 * vdd):
+        raise ValueError("a logic level lies between the rails")
+    value = numpy.zeros(levels.shape[1:], dtype=int)
+    for level in levels:
+        value = 2 * value + (level > vdd / 2)
+    return value
+
+
+def locked(settle_checks, transistor_checks):
+    """loop.locked: both runs must pass every one of their own checks."""
+    checks = {**settle_checks, **transistor_checks}
+    if not settle_checks or not transistor_checks:
+        raise ValueError("both runs must report their checks")
+    return int(all(bool(value) for value in checks.values()))
+
+
+# line measurements
+
+def line_grid(vdd):
+    low, high = decks.V_LO * vdd, decks.V_HI * vdd
+    return numpy.linspace(low - 0.08, high + 0.04, 9)
+
+
+def measure_line(folder, header, netlist, vdd):
+    """Band for the reference, its delay table with the macro's tap loads, and the lock voltage."""
+    middle = (decks.V_LO + decks.V_HI) / 2 * vdd
     cpu = 0.0
-
-    # band whose middle lies nearest the period
     centres = []
     for band in range(4):
-        (delay,), used = delay_sweep(folder, header, netlist, vdd, band, [middle], f"band{band}")
+        (delay,), used = line.delays(folder, header, netlist, vdd, band, [middle], f"band{band}")
         cpu += used
         centres.append(delay)
-    band = int(numpy.argmin(numpy.abs(numpy.log(numpy.array(centres) / PERIOD))))
-
-    # secant on log delay, which is close to linear in vctrl
-    (other,), used = delay_sweep(folder, header, netlist, vdd, band, [middle + 0.05], "second")
+    band = band_for(centres, PERIOD)
+    grid = line_grid(vdd)
+    delays, used = line.delays(folder, header, netlist, vdd, band, grid, "table")
     cpu += used
-    points = [(middle, centres[band]), (middle + 0.05, other)]
-    for attempt in range(5):
-        (v1, d1), (v2, d2) = points[-2:]
-        guess = v1 + (numpy.log(PERIOD) - numpy.log(d1)) * (v2 - v1) / (numpy.log(d2) - numpy.log(d1))
-        guess = float(numpy.clip(guess, low - 0.05, high + 0.05))
-        (delay,), used = delay_sweep(folder, header, netlist, vdd, band, [guess], f"search{attempt}")
-        cpu += used
-        points.append((guess, delay))
-        if abs(delay - PERIOD) < 20e-12:
-            break
-    vlock, delay = points[-1]
-    if abs(delay - PERIOD) > 0.01 * PERIOD:
-        raise spice.SimulationError(f"band {band} reaches no {PERIOD * 1e9:.1f} ns delay near {vlock:.3f} V")
-    (near_low, near_high), used = delay_sweep(folder, header, netlist, vdd, band, [vlock - 0.01, vlock + 0.01], "slope")
-    cpu += used
-    k_dl = (near_low - near_high) / 0.02
-    return band, vlock, k_dl, cpu
+    vlock = lock_voltage(grid, delays, PERIOD)
+    return band, grid, delays, vlock, cpu
 
 
-def loop_run(folder, header, netlist, vdd, band, vstart):
-    edges = [1e-9 + k * PERIOD + (STEP if k >= STEP_CYCLE else 0.0) for k in range(CYCLES + 1)]
-    release = 1e-9 + HOLD_CYCLES * PERIOD + PERIOD / 4
-    stop = edges[-1] + 3e-9
+def lock_point(folder, header, netlist, vdd, band, vlock):
+    """D at vlock with the loop's time step once the line runs at the reference, the rise and
+    fall times of a middle tap, and ph0's delay from the reference source.
 
-    # ngspice takes a few short steps after every breakpoint, so a dummy source with a
-    # breakpoint every 32 ps refines only the measured cycles to about 8 ps a step
-    fine_start = edges[CYCLES - MEASURED - 1]
-    fine = " ".join(f"{fine_start + n * FINE:.6e} {n % 2}" for n in range(int((stop - fine_start) / FINE)))
-    probes = "v(ref_in) v(ph0) v(ph24) v(vctrl) v(clk_out) v(early) v(late) v(long) v(inper) i(vsupply)"
-    lines = [deck_head(header, netlist, vdd, "* closed loop, x12"),
-             core_instance(vdd, band),
-             reference_source(edges, vdd),
+    A line that has run for a few cycles is about 0.6 % slower than one met by a single edge
+    (tt, 50 MHz), because its bias takes two or three cycles to settle, so D is taken on the fourth edge.
+    """
+    level, low, high = vdd / 2, 0.1 * vdd, 0.9 * vdd
+    reference = decks.reference_source([FIRST_EDGE + k * PERIOD for k in range(4)], PERIOD, vdd)
+    commands = [f"tran {MAX_STEP:.3e} {FIRST_EDGE + 4.5 * PERIOD:.4e} 0 {MAX_STEP:.3e}",
+                f"meas tran start when v(ph0)={level:.4f} rise=1",
+                f"meas tran first when v(ph0)={level:.4f} rise=4",
+                f"meas tran last when v(ph24)={level:.4f} rise=4",
+                f"let ph0_delay = start - {FIRST_EDGE:.4e}",
+                'echo "ph0_delay = $&ph0_delay"',
+                f"meas tran rise trig v(ph12) val={low:.4f} rise=3 targ v(ph12) val={high:.4f} rise=3",
+                f"meas tran fall trig v(ph12) val={high:.4f} fall=3 targ v(ph12) val={low:.4f} fall=3",
+                "let delay = last - first",
+                'echo "delay = $&delay"', 'echo "rise = $&rise"', 'echo "fall = $&fall"']
+    deck = line.line_deck("* line at lock", header, netlist, vdd, band, reference, vctrl=vlock)
+    text, cpu = spice.run(deck + "\n" + decks.control(*commands), folder, "lock_point")
+    found = spice.values(text, ["delay", "rise", "fall", "ph0_delay"])
+    if not all(value > 0 for value in found.values()):
+        raise spice.SimulationError(f"lock_point: non-positive time in {found}")
+    return found, cpu
+
+
+def pump_sweep(folder, header, netlist, vdd, band, vctrls):
+    """Line reference current icp, and the pump's up and down currents, against vctrl."""
+    bits = decks.band_bits(band)
+    lines = [decks.head("* pump currents", header, netlist, vdd),
+             "vin in 0 0",
+             f"xline in {decks.TAPS} vctrl {bits[0]} {bits[1]} icpl vdd 0 line",
+             "vicp icp icpl 0",
+             "xcp up upb dn dnb 0 0 vpre vclamp icp vctrl vdd 0 cp",
+             decks.bias_guess("xline"),
+             "vctl vctrl 0 0.5",
+             f"vpre vpre 0 {decks.V_PRE * vdd:.4f}",
+             f"vclamp vclamp 0 {(decks.V_LO * vdd - 0.05):.4f}",
+             "vup up 0 0", f"vupb upb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}"]
+    commands = []
+    for index, volts in enumerate(vctrls):
+        commands += [f"alter vctl dc = {volts:.5f}",
+                     "alter vup dc = 0", f"alter vupb dc = {vdd}", "alter vdn dc = 0", f"alter vdnb dc = {vdd}",
+                     "op",
+                     "let icp = i(vicp)", "let quiet = i(vctl)",
+                     f'echo "icp{index} = $&icp"', f'echo "quiet{index} = $&quiet"',
+                     f"alter vup dc = {vdd}", "alter vupb dc = 0",
+                     "op",
+                     "let up = i(vctl)", f'echo "up{index} = $&up"',
+                     "alter vup dc = 0", f"alter vupb dc = {vdd}", f"alter vdn dc = {vdd}", "alter vdnb dc = 0",
+                     "op",
+                     "let down = i(vctl)", f'echo "down{index} = $&down"']
+    text, cpu = spice.run("\n".join(lines) + "\n" + decks.control(*commands), folder, "pump_sweep")
+    count = len(vctrls)
+    names = [f"{kind}{index}" for kind in ("icp", "quiet", "up", "down") for index in range(count)]
+    found = spice.values(text, names)
+    table = {kind: numpy.array([found[f"{kind}{index}"] for index in range(count)])
+             for kind in ("icp", "quiet", "up", "down")}
+    # current pushed into vctrl flows into the source's positive node, so up reads positive
+    return table["icp"], table["up"] - table["quiet"], table["quiet"] - table["down"], cpu
+
+
+def loop_capacitance(folder, header, netlist, vdd):
+    """Loop capacitor at this corner from a 1 MHz AC run, plus the wire estimate on vctrl."""
+    lines = [decks.head("* loop capacitance", header, netlist, vdd),
+             "xcap vctrl 0 loopcap",
+             f"vctl vctrl 0 dc {0.5 * vdd:.3f} ac 1"]
+    commands = ["ac lin 1 1meg 1meg", "let cap = -imag(i(vctl))/(2*pi*1e6)", 'echo "cap = $&cap"']
+    text, cpu = spice.run("\n".join(lines) + "\n" + decks.control(*commands), folder, "loop_capacitance")
+    cap = spice.values(text, ["cap"])["cap"]
+    if not 1e-12 < cap < 20e-12:
+        raise spice.SimulationError(f"loopcap: {cap:.3g} F is not a loop capacitor")
+    return cap + WIRE_VCTRL, cpu
+
+
+# transistor run
+
+def core_wiring():
+    """dll_core without its includes, so that the blocks come from the signoff netlist alone."""
+    text = (ROOT / "cells" / "dll_core.spice").read_text()
+    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
+
+
+def line_path():
+    """Hierarchical name of the line inside instance xc of dll_core."""
+    text = (ROOT / "cells" / "dll_core.spice").read_text().lower()
+    return "xc.xloop.xline" if ".subckt dll_loop" in text else "xc.xline"
+
+
+def transistor_edges():
+    return [FIRST_EDGE + k * PERIOD + (PHASE_STEP if k >= STEP_EDGE else 0.0) for k in range(CYCLES + 1)]
+
+
+def fine_source(windows, spacing):
+    """A dummy PWL source whose breakpoints hold the step to `spacing` inside each window."""
+    points = []
+    for start, stop in windows:
+        count = int(numpy.ceil((stop - start) / spacing))
+        points += [start + n * spacing for n in range(count + 1)]
+    points = sorted(set(round(point, 15) for point in points))
+    text = " ".join(f"{point:.6e} {n % 2}" for n, point in enumerate(points))
+    return f"vfine fine 0 pwl(0 0 {text})\nrfine fine 0 1meg"
+
+
+def transistor_deck(header, netlist, vdd, band, vstart, ph0_delay):
+    """The whole macro at x12, started in lock; ph0 and ph24 edges run at a fine step."""
+    edges = transistor_edges()
+    release = FIRST_EDGE + RELEASE_EDGE * PERIOD + PERIOD / 4
+    stop = edges[-1] + ph0_delay + 2e-9
+    bits = decks.band_bits(band)
+    sets = " ".join("vdd" if k % 2 == 0 else "0" for k in range(24))
+    resets = " ".join("vdd" if k % 2 == 1 else "0" for k in range(24))
+    windows = [(edge + ph0_delay + EDGE_WINDOW[0], edge + ph0_delay + EDGE_WINDOW[1]) for edge in edges]
+    taps = " ".join(f"v(ph{k})" if k in (0, 24) else f"v(xc.ph{k})" for k in range(25))
+    lines = [decks.head("* transistor run, x12", header, netlist, vdd),
+             core_wiring(),
+             f"xc ref_in {bits[0]} {bits[1]} 0 pfd_hold vdd",
+             f"+ {sets}",
+             f"+ {resets}",
+             "+ vdd clk_out ref_clk ph0 ph24 vctrl early late long inper sat_lo sat_hi vdd 0 dll_core",
+             "cload clk_out 0 100f",
+             decks.reference_source(edges, PERIOD, vdd),
+             # The PFD is released at a ph8 rise as after PRESET, and only once the line's bias
+             # has settled from its operating point, which takes two or three cycles.
              f"vhold hold_src 0 pwl(0 {vdd} {release:.4e} {vdd} {release + 200e-12:.4e} 0)",
              "rhold hold_src pfd_hold 1k",
-             f"vfine fine 0 pwl(0 0 {fine})",
-             "rfine fine 0 1meg",
+             fine_source(windows, EDGE_STEP),
+             decks.bias_guess(line_path()),
              f".ic v(vctrl)={vstart:.5f}",
-             bias_guess("xc.xline"),
-             ".option method=trap",
-             ".control",
-             "set num_threads=1",
-             "set wr_singlescale",
-             "set wr_vecnames",
-             "option numdgt=10",
-             f"tran {COARSE:.3e} {stop:.4e} 0 {COARSE:.3e}",
-             "rusage totiter traniter tranpoints",
-             f"wrdata loop.txt {probes}",
-             ".endc", ".end"]
-    _, cpu = spice.run("\n".join(lines) + "\n", folder, "loop", minutes=85)
-    return waves.read_wrdata(Path(folder) / "loop.txt"), edges, cpu
+             ".option method=trap"]
+    commands = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+                f"tran {MAX_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}",
+                "rusage traniter tranpoints",
+                f"wrdata transistor.txt {taps} v(vctrl) v(clk_out) v(early) v(late) i(vsupply)"]
+    return "\n".join(lines) + "\n" + decks.control(*commands), edges
 
 
-def sampled(time, values, instants):
-    return numpy.interp(instants, time, values)
+def transistor_figures(data, vdd, edges, a):
+    time = data["time"]
+    level = vdd / 2
+    taps = [waves.rising_edges(time, data[f"v(ph{k})" if k in (0, 24) else f"v(xc.ph{k})"], level)
+            for k in range(25)]
+    ph0 = taps[0]
+    ref_times, errors = waves.phase_errors(ph0, taps[24])
+
+    # comparisons from the first locked edge on
+    first = int(numpy.searchsorted(ref_times, ph0[LOCKED_FIRST] - PERIOD / 4))
+    ref_times, errors = ref_times[first:], errors[first:]
+    step_index = int(numpy.searchsorted(ref_times, edges[STEP_EDGE]))
+    locked_ph0 = ph0[LOCKED_FIRST:LOCKED_LAST + 1]
+    start, stop = locked_ph0[0], locked_ph0[-1]
+
+    rises = waves.rising_edges(time, data["v(clk_out)"], level)
+    counts = rises_per_cycle(rises, ph0[1:])
+    flag_times = ref_times[:step_index] + 1.5e-9
+    early = numpy.interp(flag_times, time, data["v(early)"])
+    late = numpy.interp(flag_times, time, data["v(late)"])
+    vctrl_before = numpy.interp(ref_times[step_index] - 1e-9, time, data["v(vctrl)"])
+    vctrl_after = numpy.interp(ref_times[step_index + 1] - 1e-9, time, data["v(vctrl)"])
+
+    # a response that does not decay leaves the agreement unmeasured and the run unlocked
+    try:
+        tau = waves.settling_tau(errors, step_index)
+    except ValueError:
+        tau = None
+    tau_model = predict.decay_tau(a)
+    checks = {
+        "transistor_count_ok": bool(numpy.all(counts == 12)),
+        "transistor_taps_ok": taps_in_order(taps, ph0[1:]),
+        "transistor_step_ok": step_corrected(errors, step_index, vctrl_before, vctrl_after),
+        "transistor_flags_ok": bool(numpy.all(early < level) and numpy.all(late < level)),
+        "transistor_settled_ok": bool(numpy.all(numpy.abs(errors[:step_index]) < LOCK_WINDOW)),
+        "transistor_decay_ok": tau is not None,
+    }
+    figures = {
+        "dj_pp_ps": waves.deterministic_jitter_pp(edges_in(rises, start, stop), PERIOD / 12) * 1e12,
+        "power_mw": average_power(time, data["i(vsupply)"], vdd, start, stop) * 1e3,
+        "vctrl_ripple_mv": vctrl_ripple(time, data["v(vctrl)"], locked_ph0) * 1e3,
+        "model_tau_cycles": tau_model,
+        "transistor_static_phase_ps": float(numpy.mean(errors[:step_index])) * 1e12,
+        "transistor_rises_min": int(counts.min()),
+        "transistor_rises_max": int(counts.max()),
+        "transistor_first_step_error_ps": errors[step_index] * 1e12,
+        "transistor_next_error_ps": errors[step_index + 1] * 1e12,
+        "transistor_last_error_ps": errors[-1] * 1e12,
+    }
+    if tau is not None:
+        figures["settle_error_pct"] = 100 * abs(tau - tau_model) / tau_model
+        figures["transistor_tau_cycles"] = tau
+    return checks, figures, ref_times, errors
+
+
+# settling run
+
+def wire_loads(nets):
+    """The estimated wire capacitors of dll_core on the given nets."""
+    loads = []
+    for text in (ROOT / "cells" / "dll_core.spice").read_text().splitlines():
+        fields = text.split()
+        if len(fields) >= 4 and fields[0].lower().startswith("cw_") and fields[1] in nets:
+            loads.append(" ".join([fields[0], fields[1], "0" if fields[2] == "vss" else fields[2], fields[3]]))
+    return "\n".join(sorted(set(loads)))
+
+
+def logic_block(vdd, band, compiled):
+    """dll_ctrl through d_cosim: bridges in, the RTL, bridges out, and 1 kOhm into the analog inputs."""
+    bits = decks.band_bits(band)
+    lines = [f"vrst rst_n_src 0 pwl(0 0 {FIRST_EDGE + RESET_CYCLES * PERIOD - PERIOD / 2:.4e} 0 "
+             f"{FIRST_EDGE + RESET_CYCLES * PERIOD - PERIOD / 2 + 200e-12:.4e} {vdd})",
+             "rrst rst_n_src rst_n 1k",
+             f"vmult1 mult1 0 {vdd}", f"vmult0 mult0 0 {vdd}", f"vovr_en ovr_en 0 {vdd}",
+             f"vovr1 ovr1 0 {vdd if bits[1] == 'vdd' else 0}",
+             f"vovr0 ovr0 0 {vdd if bits[0] == 'vdd' else 0}",
+             f"alogic_in [{' '.join(LOGIC_INPUTS)}] [{' '.join('d_' + name for name in LOGIC_INPUTS)}] logic_in",
+             f"alogic [{' '.join('d_' + name for name in LOGIC_INPUTS)}] "
+             f"[{' '.join('d_' + name for name in LOGIC_OUTPUTS)}] logic",
+             f"alogic_out [{' '.join('d_' + name for name in LOGIC_OUTPUTS)}] "
+             f"[{' '.join('a_' + name for name in LOGIC_OUTPUTS)}] logic_out",
+             f".model logic_in adc_bridge(in_low={vdd / 2:.3f} in_high={vdd / 2:.3f} rise_delay=1p fall_delay=1p)",
+             f'.model logic d_cosim simulation="ivlng" sim_args=["{compiled}"] delay=1e-12',
+             f".model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)"]
+    for name in LOGIC_OUTPUTS:
+        target = {"preset": "preset", "pfd_hold": "pfd_hold", "hlock_en": "hlock_en"}.get(name)
+        if target:
+            lines.append(f"rl_{name} a_{name} {target} 1k")
+    return "\n".join(lines)
+
+
+def settle_deck(header, netlist, vdd, band, model, compiled, vstart):
+    edges = [FIRST_EDGE + k * PERIOD for k in range(SETTLE_CYCLES + 1)]
+    stop = edges[-1] + PERIOD / 2
+    nets = {"ref_clk", "vctrl", "icp", "up", "upb", "dn", "dnb", "fwin", "vpre", "vclamp", "long",
+            "ph0", "ph6", "ph8", "ph16", "ph23", "ph24", "early", "late", "inper", "sat_lo", "sat_hi"}
+    probes = ("v(ref_clk) v(ph0) v(ph24) v(vctrl) v(early) v(late) v(long) v(inper) v(sat_lo) v(sat_hi) "
+              "v(a_band1) v(a_band0) v(a_preset) v(a_pfd_hold) v(a_out_en) v(a_lock) v(a_state1) v(a_state0)")
+    lines = [decks.head("* settling run, behavioural line", header, netlist, vdd),
+             model,
+             decks.reference_source(edges, PERIOD, vdd),
+             "xrefrx ref_in ref_clk vdd 0 refrx",
+             f"xline ref_clk {decks.TAPS} vctrl icp vdd 0 line_model",
+             behavioural.input_loads(vdd),
+             "xpfd ph0 ph24 pfd_hold long ph8 up upb dn dnb vdd 0 pfd",
+             "xcp up upb dn dnb fwin preset vpre vclamp icp vctrl vdd 0 cp",
+             "xloopcap vctrl 0 loopcap",
+             "xhlock ph0 ph6 ph8 ph16 ph23 hlock_en long inper fwin vdd 0 hlock",
+             "xsampler ph0 ph24 early late vdd 0 sampler",
+             "xsatcmp vctrl ref_clk sat_lo sat_hi vpre vclamp vdd 0 satcmp",
+             wire_loads(nets),
+             logic_block(vdd, band, compiled),
+             f".ic v(vctrl)={vstart:.4f}",
+             # 10 GOhm from every node to ground lets the operating point start where the
+             # behavioural stages saturate; it leaks 0.06 nA from vctrl
+             ".option method=trap rshunt=1e10"]
+    commands = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+                f"tran {MAX_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}",
+                "rusage traniter tranpoints",
+                f"wrdata settle.txt {probes}"]
+    return "\n".join(lines) + "\n" + decks.control(*commands), edges
+
+
+def settle_figures(data, vdd, band, edges):
+    time = data["time"]
+    level = vdd / 2
+    ref_clk = waves.rising_edges(time, data["v(ref_clk)"], level)
+    samples = ref_clk[1:] + PERIOD / 4
+    state = code(vdd, [numpy.interp(samples, time, data[f"v(a_state{bit})"]) for bit in (1, 0)])
+    bands = code(vdd, [numpy.interp(samples, time, data[f"v(a_band{bit})"]) for bit in (1, 0)])
+    out_en = numpy.interp(samples, time, data["v(a_out_en)"]) > level
+    reached = first_at(samples, state, LOCKED_STATE)
+
+    ph0 = waves.rising_edges(time, data["v(ph0)"], level)
+    ref_times, errors = waves.phase_errors(ph0, waves.rising_edges(time, data["v(ph24)"], level))
+    checks = {
+        "settle_locked_ok": reached is not None and state[-1] == LOCKED_STATE,
+        "settle_out_en_ok": bool(out_en[-1]),
+        "settle_band_ok": bool(numpy.all(bands[-SETTLED_COMPARISONS:] == band)),
+        "settle_error_ok": settled(errors),
+    }
+    figures = {
+        "settle_lock_cycle": (reached - edges[0]) / PERIOD if reached is not None else -1,
+        "settle_static_phase_ps": float(numpy.mean(errors[-SETTLED_COMPARISONS:])) * 1e12,
+        "settle_error_max_last_ps": float(numpy.max(numpy.abs(errors[-SETTLED_COMPARISONS:]))) * 1e12,
+    }
+    return checks, figures, ref_times, errors
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/loop")).resolve()
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    header_text, netlist_text = spice.header_and_netlist()
+    spice.header_and_netlist()
     header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    assert header_text and netlist_text
 
-    band, vlock, k_dl, cpu_search = find_lock(folder, header, netlist, vdd)
-    i_up, i_dn, cpu_pump = pump_currents(folder, header, netlist, vdd, band, vlock)
-    i_cp = (i_up + i_dn) / 2
-    a = predict.loop_gain(i_cp, k_dl, LOOP_CAP)
+    # line and pump at this corner
+    band, grid, delays, vlock, cpu_line = measure_line(folder, header, netlist, vdd)
+    point, used = lock_point(folder, header, netlist, vdd, band, vlock)
+    cpu_line += used
+    delays = delays * point["delay"] / PERIOD
+    k_dl = delay_slope(grid, delays, vlock)
+    vlock += (point["delay"] - PERIOD) / k_dl
+    icp, i_up, i_dn, used = pump_sweep(folder, header, netlist, vdd, band, grid)
+    cpu_line += used
+    cap, used = loop_capacitance(folder, header, netlist, vdd)
+    cpu_line += used
+    up, down = float(numpy.interp(vlock, grid, i_up)), float(numpy.interp(vlock, grid, i_dn))
+    a = predict.loop_gain(pump_current(up, down), k_dl, cap)
 
-    data, edges, cpu_loop = loop_run(folder, header, netlist, vdd, band, vlock + START_OFFSET)
-    time = data["time"]
-    level = vdd / 2
-    ph0 = waves.rising_edges(time, data["v(ph0)"], level)
-    ph24 = waves.rising_edges(time, data["v(ph24)"], level)
-    ref_times, errors = waves.phase_errors(ph0, ph24)
+    # settling run
+    model, misfit, cpu_settle = behavioural.fit_line(folder / "fit", grid, delays, icp, (point["rise"] + point["fall"]) / 2,
+                                                       vdd, PERIOD)
+    compiled = behavioural.compile_logic(folder)
+    deck, settle_edges = settle_deck(header, netlist, vdd, band, model, compiled, decks.V_LO * vdd)
+    _, used = spice.run(deck, folder, "settle", minutes=30)
+    cpu_settle += used
+    settle_checks, settle, settle_refs, settle_errors = settle_figures(
+        waves.read_wrdata(folder / "settle.txt"), vdd, band, settle_edges)
 
-    # comparisons and cycle windows
-    step_time = edges[STEP_CYCLE]
-    step_index = int(numpy.searchsorted(ref_times, step_time))
-    last = ref_times[-10:]
-    # vctrl just before each comparison, flags once the sampler has settled after it
-    vctrl_samples = sampled(time, data["v(vctrl)"], last - 1e-9)
-    early = sampled(time, data["v(early)"], last + 1.5e-9)
-    late = sampled(time, data["v(late)"], last + 1.5e-9)
-    held = bool(numpy.all(numpy.abs(errors[-10:]) < 25e-12))
-    quiet = bool(numpy.ptp(vctrl_samples) < 2e-3)
-    centred = bool(numpy.all(early < level) and numpy.all(late < level))
-    locked = held and quiet and centred
+    # transistor run
+    vstart = vlock if START == "lock" else decks.V_PRE * vdd
+    deck, edges = transistor_deck(header, netlist, vdd, band, vstart, point["ph0_delay"])
+    _, cpu_transistor = spice.run(deck, folder, "transistor", minutes=40)
+    transistor_checks, transistor, refs, errors = transistor_figures(
+        waves.read_wrdata(folder / "transistor.txt"), vdd, edges, a)
 
-    window = (time >= ref_times[-MEASURED - 1]) & (time <= ref_times[-1])
-    out_rises = waves.rising_edges(time[window], data["v(clk_out)"][window], level)
-    dj = waves.deterministic_jitter_pp(out_rises, PERIOD / 12)
-    span = time[window]
-    supply = -data["i(vsupply)"][window]
-    power = vdd * numpy.trapezoid(supply, span) / (span[-1] - span[0])
-
-    tau_transistor = waves.settling_tau(errors, step_index)
-    tau_model = predict.decay_tau(a)
-    settle_error = 100 * abs(tau_transistor - tau_model) / tau_model
+    for name, times, values in (("settle_errors.txt", settle_refs, settle_errors), ("transistor_errors.txt", refs, errors)):
+        with open(folder / name, "w") as table:
+            table.write("# ph0 time (s), ph24 - ph0 (s)\n")
+            table.writelines(f"{at:.6e} {error:.6e}\n" for at, error in zip(times, values))
 
     figures = {
-        "locked": int(locked),
-        "dj_pp_ps": dj * 1e12,
-        "power_mw": power * 1e3,
-        "settle_error_pct": settle_error,
+        "locked": locked(settle_checks, transistor_checks),
+        **{name: int(value) for name, value in {**settle_checks, **transistor_checks}.items()},
+        **transistor,
+        **settle,
         "band": band,
         "vctrl_lock_v": vlock,
         "k_dl_ns_per_v": k_dl * 1e9,
-        "i_up_ua": i_up * 1e6,
-        "i_dn_ua": i_dn * 1e6,
+        "i_up_ua": up * 1e6,
+        "i_dn_ua": down * 1e6,
+        "loop_cap_pf": cap * 1e12,
         "loop_gain": a,
-        "tau_model_cycles": tau_model,
-        "tau_transistor_cycles": tau_transistor,
-        "static_phase_ps": float(numpy.mean(errors[-10:])) * 1e12,
-        "phase_error_max_last10_ps": float(numpy.max(numpy.abs(errors[-10:]))) * 1e12,
-        "vctrl_spread_last10_mv": float(numpy.ptp(vctrl_samples)) * 1e3,
-        "early_last10": int(numpy.any(early > level)),
-        "late_last10": int(numpy.any(late > level)),
-        "cpu_search_s": cpu_search + cpu_pump,
-        "cpu_loop_s": cpu_loop,
+        "settle_line_misfit_pct": 100 * misfit,
+        "cpu_measure_s": cpu_line,
+        "cpu_settle_s": cpu_settle,
+        "cpu_transistor_s": cpu_transistor,
     }
-    with open(folder / "errors.txt", "w") as table:
-        table.write("# ph0 time (s), ph24 - ph0 (s)\n")
-        for at, error in zip(ref_times, errors):
-            table.write(f"{at:.6e} {error:.6e}\n")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 
+def error_difference(times_a, errors_a, times_b, errors_b):
+    """Largest change of the phase error between two runs of the same deck, comparison by comparison."""
+    times_a, errors_a, times_b, errors_b = (numpy.asarray(values, dtype=float)
+                                            for values in (times_a, errors_a, times_b, errors_b))
+    if times_a.shape != errors_a.shape or times_b.shape != errors_b.shape or times_a.size == 0:
+        raise ValueError("each run needs as many errors as comparison times")
+    if not all(numpy.all(numpy.isfinite(values)) for values in (times_a, errors_a, times_b, errors_b)):
+        raise ValueError("non-finite comparison")
+    nearest = numpy.abs(times_b[None, :] - times_a[:, None]).argmin(axis=1)
+    if numpy.any(numpy.abs(times_b[nearest] - times_a) > PERIOD / 4) or times_a.size != times_b.size:
+        raise ValueError("the two runs do not make the same comparisons")
+    return float(numpy.max(numpy.abs(errors_b[nearest] - errors_a)))
+
+
+def compare(first, second):
+    """Print how far the phase errors of two runs of the bench lie apart, run by run."""
+    for run in ("settle", "transistor"):
+        tables = []
+        for folder in (first, second):
+            path = Path(folder) / f"{run}_errors.txt"
+            if not path.is_file():
+                raise ValueError(f"{path}: no such file")
+            tables.append(numpy.loadtxt(path, ndmin=2))
+        difference = error_difference(tables[0][:, 0], tables[0][:, 1], tables[1][:, 0], tables[1][:, 1])
+        print(f"{run}_error_change_ps = {difference * 1e12:.3f}")
+
+
+if __name__ == "__main__":
+    import sys
+
+    if len(sys.argv) != 3:
+        sys.exit(f"usage: python3 -m weave.loop_bench RUN_FOLDER HALF_STEP_RUN_FOLDER")
+    compare(*sys.argv[1:])

@@ -1,5 +1,6 @@
 """Running ngspice decks from Python benches."""
 
+import math
 import os
 import re
 import subprocess
@@ -11,7 +12,7 @@ ERROR = re.compile(
     r"could not find a valid modelname|unknown subckt|failed!",
     re.M,
 )
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.M)
 
 
 class SimulationError(RuntimeError):
@@ -32,26 +33,43 @@ def run(deck, folder, name, minutes=60):
                               timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
+    except OSError as problem:
+        raise SimulationError(f"{name}: ngspice did not start ({problem})") from None
     end = os.times()
-    text = done.stdout + done.stderr
+
+    # An unterminated last line of stdout would hide an error at the start of stderr.
+    text = done.stdout
+    if text and not text.endswith("\n"):
+        text += "\n"
+    text += done.stderr
     log.write_text(text)
 
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {done.returncode}, see {log}")
     if found := ERROR.search(text):
-        raise SimulationError(f"{name}: ngspice said '{found.group(0).strip()}', see {log}")
-    return text, end.children_user + end.children_system - start.children_user - start.children_system
+        line = text[text.rfind("\n", 0, found.start()) + 1:].partition("\n")[0]
+        raise SimulationError(f"{name}: ngspice said '{line.strip()}', see {log}")
+    return text, (end.children_user - start.children_user) + (end.children_system - start.children_system)
 
 
 def values(text, names):
-    """The last value printed as 'name = number' for each name; a missing one is an error."""
-    found = {}
-    for key, number in VALUE.findall(text):
-        found[key.lower()] = float(number)
-    missing = [name for name in names if name.lower() not in found]
+    """The last value printed as 'name = number' for each name. A missing or non-finite one is an error."""
+    printed = {key.lower(): word for key, word in VALUE.findall(text)}
+    missing = [name for name in names if name.lower() not in printed]
     if missing:
         raise SimulationError(f"ngspice printed no value for {', '.join(missing)}")
-    return {name: found[name.lower()] for name in names}
+
+    # A figure printed as INF or nan fails here rather than letting an earlier value of it stand.
+    found = {}
+    for name in names:
+        word = printed[name.lower()]
+        try:
+            found[name] = float(word)
+        except ValueError:
+            raise SimulationError(f"ngspice printed '{word}' for {name}") from None
+        if not math.isfinite(found[name]):
+            raise SimulationError(f"ngspice printed '{word}' for {name}")
+    return found
 
 
 def header_and_netlist():

@@ -1,0 +1,306 @@
+`timescale 1ns/1ps
+
+// Start-up sequencer, band search and lock detector of the DLL, clocked by the
+// reference. Every band is entered through PRESET, which parks vctrl at vpre
+// with the PFD and the window detector held. TRACK then reads the sampler,
+// window and saturation flags once per cycle to step the band, give up on it or
+// declare LOCKED, and LOCKED keeps clk_out enabled through phase hits until the
+// error persists. A toggle flop on ph0 is the only logic on a line tap, and it
+// tells the reference domain whether the ph0 flags it captured are new.
+module dll_ctrl #(
+  // vpre has about 9.4 kOhm behind it, so vctrl settles toward it with a time
+  // constant of about 52 ns on the loop capacitor. From vctrl at ground, the
+  // worst start, 10 mV of vpre (0.665 V at 1.14 V) takes 4.2 time constants or
+  // 218 ns, which is 11 cycles at 50 MHz, and one more cycle is kept spare.
+  parameter int PRESET_CYCLES = 12
+) (
+  input  logic        ref_clk, rst_n,
+  input  logic        ph0,
+  input  logic        early, late, long_delay, inper, sat_lo, sat_hi,
+  input  logic [1:0]  mult_code,
+  input  logic        band_ovr_en,
+  input  logic [1:0]  band_ovr,
+  output logic [1:0]  band,
+  output logic        preset, pfd_hold, hlock_en, out_en,
+  output logic [23:0] set_en, rst_en,
+  output logic        lock, cal_fail,
+  output logic [1:0]  state
+);
+
+  localparam logic [1:0] PRESET = 2'd0, TRACK = 2'd1, LOCKED = 2'd2;
+
+  // Eight captures, not four: at the bottom of band 0 K_DL is about 136 ns/V, so the
+  // sampler's window is 0.3 mV of vctrl and a settling loop spends about six captures
+  // below a comparator moved 10 mV up while still early.
+  localparam int STEP_CAPTURES = 8;
+  localparam int LOCK_CAPTURES = 16;
+  localparam int MISS_CAPTURES = 16;
+  localparam int LONG_CAPTURES = 2;
+  localparam int STALL_CYCLES = 2;
+  localparam int IGNORED_CAPTURES = 2;
+  localparam int TRACK_CYCLES = 64;
+  localparam int PRESET_WIDTH = $clog2(PRESET_CYCLES + 1);
+  localparam int STEP_WIDTH = $clog2(STEP_CAPTURES + 1);
+  localparam int LOCK_WIDTH = $clog2(LOCK_CAPTURES + 1);
+  localparam int MISS_WIDTH = $clog2(MISS_CAPTURES + 1);
+  localparam int LONG_WIDTH = $clog2(LONG_CAPTURES + 1);
+  localparam int STALL_WIDTH = $clog2(STALL_CYCLES + 1);
+  localparam int TRACK_WIDTH = $clog2(TRACK_CYCLES + 1);
+
+  // reset, asserted at once and released on ref_clk
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
+
+  // ph0 toggle, the only flop on a line tap
+  logic ph0_toggle;
+
+  always_ff @(posedge ph0 or negedge rst_n)
+    if (!rst_n) ph0_toggle <= 1'b0;
+    else        ph0_toggle <= ~ph0_toggle;
+
+  // The ph0 flags and the toggle change one stage delay after a ref_clk rise,
+  // a few ns even in the slowest band, so one capture at the next rise meets
+  // timing while the line runs.
+  logic early_q, late_q, long_q, inper_q, sat_lo_q, sat_hi_q;
+  logic toggle_q, toggle_seen;
+
+  always_ff @(posedge ref_clk or negedge reset_n)
+    if (!reset_n) begin
+      {early_q, late_q, long_q, inper_q, sat_lo_q, sat_hi_q} <= '0;
+      toggle_q    <= 1'b0;
+      toggle_seen <= 1'b0;
+    end else begin
+      {early_q, late_q, long_q, inper_q, sat_lo_q, sat_hi_q} <=
+          {early, late, long_delay, inper, sat_lo, sat_hi};
+      toggle_q    <= ph0_toggle;
+      toggle_seen <= toggle_q;
+    end
+
+  // configuration synchronisers
+  logic [1:0] mult_meta, mult_sync, ovr_meta, ovr_sync;
+  logic       ovr_en_meta, ovr_en_sync;
+
+  always_ff @(posedge ref_clk or negedge reset_n)
+    if (!reset_n) begin
+      {mult_meta, mult_sync} <= {2'b11, 2'b11};
+      {ovr_en_meta, ovr_en_sync} <= 2'b00;
+      {ovr_meta, ovr_sync} <= 4'b0000;
+    end else begin
+      {mult_meta, mult_sync} <= {mult_code, mult_meta};
+      {ovr_en_meta, ovr_en_sync} <= {band_ovr_en, ovr_en_meta};
+      {ovr_meta, ovr_sync} <= {band_ovr, ovr_meta};
+    end
+
+  // capture qualifiers
+  logic [1:0] ignore_count;
+  logic fresh, counted, in_window, settled, too_fast, too_slow;
+
+  assign fresh     = toggle_q ^ toggle_seen;
+  assign counted   = fresh && ignore_count == 0;
+  assign in_window = !early_q && !late_q;
+  assign settled   = in_window && inper_q && !long_q;
+  assign too_fast  = sat_lo_q && early_q;
+  assign too_slow  = sat_hi_q && (late_q || long_q);
+
+  // sequencer state
+  logic [PRESET_WIDTH-1:0] preset_count;
+  logic [TRACK_WIDTH-1:0]  track_count;
+  logic [LOCK_WIDTH-1:0]   settled_count;
+  logic [MISS_WIDTH-1:0]   miss_count;
+  logic [STEP_WIDTH-1:0]   down_count, up_count;
+  logic [LONG_WIDTH-1:0]   long_count;
+  logic [STALL_WIDTH-1:0]  stall_count;
+  logic                    out_armed;
+
+  // next state
+  logic [1:0] state_next, band_next;
+  logic       to_preset, to_track, to_locked, fail_next;
+  logic       stalled, search_wraps;
+  logic [1:0] search_band;
+
+  assign stalled = !fresh && stall_count == STALL_CYCLES - 1;
+
+  // the search walks from the fast band down and wraps to band 3
+  always_comb begin
+    search_band  = band - 2'd1;
+    search_wraps = 1'b0;
+    if (ovr_en_sync) begin
+      search_band = ovr_sync;
+    end else if (band == 2'd0) begin
+      search_band  = 2'd3;
+      search_wraps = 1'b1;
+    end
+  end
+
+  always_comb begin
+    state_next = state;
+    band_next  = band;
+    fail_next  = cal_fail;
+
+    case (state)
+      PRESET:
+        if (preset_count == PRESET_WIDTH'(PRESET_CYCLES - 1)) state_next = TRACK;
+
+      TRACK:
+        if (stalled) begin
+          state_next = PRESET;
+          band_next  = search_band;
+          if (search_wraps) fail_next = 1'b1;
+        end else if (!ovr_en_sync && counted && too_fast && down_count == STEP_CAPTURES - 1) begin
+          state_next = PRESET;
+          if (band == 2'd0) begin
+            band_next = 2'd3;
+            fail_next = 1'b1;
+          end else begin
+            band_next = band - 2'd1;
+          end
+        end else if (!ovr_en_sync && counted && too_slow && up_count == STEP_CAPTURES - 1) begin
+          state_next = PRESET;
+          if (band == 2'd3) fail_next = 1'b1;
+          else              band_next = band + 2'd1;
+        end else if (counted && settled && settled_count == LOCK_CAPTURES - 1) begin
+          state_next = LOCKED;
+          fail_next  = 1'b0;
+        end else if (track_count == TRACK_CYCLES - 1) begin
+          state_next = PRESET;
+          band_next  = search_band;
+          if (search_wraps) fail_next = 1'b1;
+        end
+
+      LOCKED:
+        if (stalled
+            || (counted && !in_window && miss_count == MISS_CAPTURES - 1)
+            || (counted && long_q && long_count == LONG_CAPTURES - 1))
+          state_next = TRACK;
+
+      default:
+        state_next = PRESET;
+    endcase
+
+    // a new override band restarts PRESET from any state
+    if (ovr_en_sync && ovr_sync != band_next) begin
+      state_next = PRESET;
+      band_next  = ovr_sync;
+    end
+  end
+
+  assign to_preset = state_next == PRESET && (state != PRESET || band_next != band);
+  assign to_track  = state_next == TRACK && state != TRACK;
+  assign to_locked = state_next == LOCKED && state != LOCKED;
+
+  // out_en from the first lock until the next PRESET
+  logic armed_next;
+
+  assign armed_next = to_preset ? 1'b0 : (to_locked ? 1'b1 : out_armed);
+
+  // sequencer registers
+  always_ff @(posedge ref_clk or negedge reset_n)
+    if (!reset_n) begin
+      state         <= PRESET;
+      band          <= 2'd3;
+      cal_fail      <= 1'b0;
+      preset        <= 1'b1;
+      pfd_hold      <= 1'b1;
+      hlock_en      <= 1'b0;
+      lock          <= 1'b0;
+      out_armed     <= 1'b0;
+      preset_count  <= '0;
+      ignore_count  <= 2'd0;
+      track_count   <= '0;
+      settled_count <= '0;
+      miss_count    <= '0;
+      down_count    <= '0;
+      up_count      <= '0;
+      long_count    <= '0;
+      stall_count   <= '0;
+    end else begin
+      state    <= state_next;
+      band     <= band_next;
+      cal_fail <= fail_next;
+      preset   <= state_next == PRESET;
+      pfd_hold <= state_next == PRESET;
+      hlock_en <= state_next != PRESET;
+      lock     <= state_next == LOCKED;
+
+      out_armed <= armed_next;
+
+      // PRESET length
+      if (to_preset || state_next != PRESET) preset_count <= '0;
+      else                                   preset_count <= preset_count + 1'b1;
+
+      // The capture taken on the edge that ends PRESET still holds PRESET's
+      // flags, so it is skipped on top of the two that follow.
+      if (to_track && state == PRESET) ignore_count <= 2'(IGNORED_CAPTURES + 1);
+      else if (ignore_count != 0)     ignore_count <= ignore_count - 2'd1;
+
+      // ph0 stall
+      if (state_next == PRESET || to_track || to_locked || fresh) stall_count <= '0;
+      else if (stall_count != STALL_WIDTH'(STALL_CYCLES)) stall_count <= stall_count + 1'b1;
+
+      // TRACK counters
+      if (to_track || state_next != TRACK) begin
+        track_count   <= '0;
+        settled_count <= '0;
+        down_count    <= '0;
+        up_count      <= '0;
+      end else begin
+        track_count <= track_count + 1'b1;
+        if (counted) begin
+          settled_count <= settled ? settled_count + 1'b1 : '0;
+          down_count    <= too_fast ? down_count + 1'b1 : '0;
+          up_count      <= too_slow ? up_count + 1'b1 : '0;
+        end
+      end
+
+      // LOCKED counters
+      if (to_locked || state_next != LOCKED) begin
+        miss_count <= '0;
+        long_count <= '0;
+      end else if (counted) begin
+        miss_count <= in_window ? '0 : miss_count + 1'b1;
+        long_count <= long_q ? long_count + 1'b1 : '0;
+      end
+    end
+
+  // multiplication code, changed with out_en low for two cycles
+  logic [1:0] mult_active;
+  logic [1:0] change_phase;
+  logic [1:0] change_next;
+
+  always_comb begin
+    change_next = 2'd0;
+    if (change_phase == 2'd1)           change_next = 2'd2;
+    else if (mult_sync != mult_active)  change_next = 2'd1;
+  end
+
+  // ph0, and with it the tap-0 set pulse, follows ref_clk by one stage delay
+  // (0.83 ns at 50 MHz), so out_en must settle within that time to avoid
+  // cutting a set pulse short.
+  always_ff @(posedge ref_clk or negedge reset_n)
+    if (!reset_n) begin
+      mult_active  <= 2'b11;
+      change_phase <= 2'd0;
+      out_en       <= 1'b0;
+      set_en       <= 24'h555555;
+      rst_en       <= 24'haaaaaa;
+    end else begin
+      change_phase <= change_next;
+      out_en       <= armed_next && change_next == 2'd0;
+      if (change_phase == 2'd1) begin
+        mult_active <= mult_sync;
+        case (mult_sync)
+          2'b00: begin set_en <= 24'h001001; rst_en <= 24'h040040; end
+          2'b01: begin set_en <= 24'h041041; rst_en <= 24'h208208; end
+          2'b10: begin set_en <= 24'h111111; rst_en <= 24'h444444; end
+          default: begin set_en <= 24'h555555; rst_en <= 24'haaaaaa; end
+        endcase
+      end
+    end
+
+endmodule

@@ -1,0 +1,403 @@
+"""Cases of bench logic: dll_ctrl closed around the phase-domain model."""
+
+import cocotb
+from cocotb.triggers import Timer
+
+from harness import LOCKED, PRESET, TRACK, Bench, case, enables, params
+
+LOCK_LIMIT = 200
+SETTLED_PS = 25  # |ph24 - ph0| in lock, as in the closed-loop bench
+PRESET_CYCLES = 12
+STEP_CAPTURES = 8
+SYNC = 2  # reset synchroniser
+LATENCY = 2  # the Nth capture of changed flags is acted on N + 2 edges after the change
+IGNORED = 3  # the capture taken as PRESET ends and the two after it
+
+
+def fref_at(fit, band, vctrl):
+    return 1 / fit.line_delay(band, vctrl)
+
+
+def band_for(fit, fref):
+    """Fastest band whose window holds D = T, as the search from band 3 finds it."""
+    for band in (3, 2, 1, 0):
+        if fit.v_lo < fit.vctrl_for(band, 1 / fref) < fit.v_hi:
+            return band
+    raise ValueError(f"no band holds {fref / 1e6:.1f} MHz")
+
+
+def at_t(codes):
+    return abs(codes["delay"] / codes["period"] - 1) < 0.01
+
+
+async def lock_from_reset(dut, current, fref, **config):
+    bench = Bench(dut, fref)
+    await bench.reset(**config)
+    cycles = await bench.lock(LOCK_LIMIT)
+    current.check("locked from reset", cycles is not None, f"{cycles} cycles at {fref / 1e6:.2f} MHz")
+    return bench, cycles
+
+
+async def settle(bench, current, cycles=40):
+    await bench.run(cycles)
+    last = bench.history[-1]
+    current.check("settled", last["state"] == LOCKED and abs(last["error"]) * 1e12 < SETTLED_PS,
+                  bench.describe(last))
+
+
+async def relock(bench, current, name, cycles=LOCK_LIMIT):
+    """Run on after a disturbance; the loop must end LOCKED with D at T and the error settled."""
+    start = len(bench.history)
+    await bench.run(cycles)
+    after = bench.since(start)
+    entry = next((index for index in range(len(after) - 1, -1, -1) if after[index]["state"] != LOCKED), -1) + 1
+    last = after[-1]
+    current.check(name, last["state"] == LOCKED and at_t(last) and abs(last["error"]) * 1e12 < SETTLED_PS,
+                  f"LOCKED from {entry} cycles on, {bench.describe(last)}")
+    return start
+
+
+# lock from reset
+async def lock_at(dut, current, fref):
+    bench, cycles = await lock_from_reset(dut, current, fref)
+    if cycles is None:
+        return
+    first_lock = next(codes["cycle"] for codes in bench.history if codes["state"] == LOCKED)
+    first_out = next((codes["cycle"] for codes in bench.history if codes["out_en"]), None)
+    current.check("out_en rises with the first lock", first_out == first_lock, f"{first_out} against {first_lock}")
+    current.check("cal_fail low", not any(codes["cal_fail"] for codes in bench.history))
+    await settle(bench, current)
+    current.check("D at T", at_t(bench.history[-1]), bench.describe(bench.history[-1]))
+
+
+@cocotb.test()
+@case
+async def lock_50mhz(dut, current):
+    await lock_at(dut, current, 50e6)
+
+
+@cocotb.test()
+@case
+async def lock_25mhz(dut, current):
+    await lock_at(dut, current, 25e6)
+
+
+# band search
+@cocotb.test()
+@case
+async def search_down(dut, current):
+    fit = params()
+    fref = 0.95 * fref_at(fit, 2, fit.v_lo)
+    bench, cycles = await lock_from_reset(dut, current, fref)
+    visited = bench.bands()
+    current.check("bands stepped down one at a time", visited == list(range(3, visited[-1] - 1, -1))
+                  and visited[-1] < 2, visited)
+    current.check("cal_fail low", not any(codes["cal_fail"] for codes in bench.history))
+
+
+@cocotb.test()
+@case
+async def search_up(dut, current):
+    bench = Bench(dut, 50e6)
+    await bench.reset(band_ovr_en=1, band_ovr=0)
+    await bench.run(40, lambda codes: codes["band"] == 0 and codes["state"] != PRESET)
+    start = len(bench.history)
+    bench.configure(band_ovr_en=0)
+    found = await bench.run(LOCK_LIMIT, lambda codes: codes["state"] == LOCKED)
+    visited = bench.bands(start)
+    current.check("locked", found, bench.describe(bench.history[-1]))
+    current.check("bands stepped up one at a time", visited == list(range(0, visited[-1] + 1))
+                  and visited[-1] > 0, visited)
+    current.check("cal_fail low", not any(codes["cal_fail"] for codes in bench.history))
+
+
+@cocotb.test()
+@case
+async def start_near_2t(dut, current):
+    # locked at 25 MHz, the line meets a 50 MHz reference with D = 2T
+    bench, cycles = await lock_from_reset(dut, current, 25e6)
+    await bench.run(20)
+    bench.loop.set_reference(20e-9)
+    start = await relock(bench, current, "relocked at T")
+    ratios = [codes["delay"] / codes["period"] for codes in bench.since(start)]
+    current.check("started near 2T", 1.8 < ratios[0] < 2.2, f"D/T {ratios[0]:.2f}")
+    after = bench.since(start)
+    current.check("no lock at 2T", not any(
+        now["state"] == LOCKED and before["state"] != LOCKED and now["delay"] > 1.5 * now["period"]
+        for before, now in zip(after, after[1:])))
+
+
+# references out of range
+async def out_of_range(dut, current, fref, back):
+    bench = Bench(dut, fref)
+    await bench.reset()
+    await bench.run(700)
+    history = bench.history
+    current.check("cal_fail rises", any(codes["cal_fail"] for codes in history))
+    current.check("never locked", not any(codes["state"] == LOCKED for codes in history))
+    wraps = sum(1 for before, after in zip(history, history[1:])
+                if after["state"] == PRESET and before["state"] != PRESET and after["band"] == 3 and after["cal_fail"])
+    current.check("search wraps to band 3 and goes on", wraps >= 2, f"{wraps} restarts in band 3 with cal_fail")
+
+    bench.loop.set_reference(1 / back)
+    start = await relock(bench, current, f"locks once the reference is back at {back / 1e6:.0f} MHz")
+    locked = next((codes for codes in bench.since(start) if codes["state"] == LOCKED), None)
+    current.check("lock clears cal_fail", locked is not None and not locked["cal_fail"]
+                  and not bench.history[-1]["cal_fail"])
+
+
+@cocotb.test()
+@case
+async def below_range(dut, current):
+    fit = params()
+    await out_of_range(dut, current, 0.8 * fref_at(fit, 0, fit.v_lo), 25e6)
+
+
+@cocotb.test()
+@case
+async def above_range(dut, current):
+    fit = params()
+    await out_of_range(dut, current, 1.25 * fref_at(fit, 3, fit.v_hi), 50e6)
+
+
+# Lock 5 mV inside an outer band edge, with a comparator offset that fires there.
+# These references lie outside 25 to 50 MHz, where the lock-time limit does not
+# apply, and below D = T/2 the sampler reads late, so the search down to band 0
+# goes by timeouts. The lock is therefore allowed twice the usual cycles.
+async def band_edge(dut, current, band, vctrl, offset):
+    fit = params()
+    fref = fref_at(fit, band, vctrl)
+    bench = Bench(dut, fref)
+    bench.loop.offsets(offset, offset)
+    await bench.reset()
+    cycles = await bench.lock(2 * LOCK_LIMIT)
+    current.check("locked", cycles is not None, f"{cycles} cycles at {fref / 1e6:.2f} MHz")
+    await bench.run(100)
+    current.check("cal_fail low", not any(codes["cal_fail"] for codes in bench.history))
+    current.check("stays locked in its band", cycles is not None and all(
+        codes["state"] == LOCKED and codes["band"] == band for codes in bench.history[cycles:]),
+        bench.describe(bench.history[-1]))
+
+
+@cocotb.test()
+@case
+async def band_edge_plus_10mv(dut, current):
+    fit = params()
+    await band_edge(dut, current, 0, fit.v_lo + 0.005, 0.010)
+
+
+@cocotb.test()
+@case
+async def band_edge_minus_10mv(dut, current):
+    fit = params()
+    await band_edge(dut, current, 3, fit.v_hi - 0.005, -0.010)
+
+
+# disturbances in lock
+@cocotb.test()
+@case
+async def phase_step(dut, current):
+    bench, cycles = await lock_from_reset(dut, current, 50e6)
+    await settle(bench, current)
+    start = len(bench.history)
+    bench.loop.phase_step(0.5e-9)
+    await bench.run(60)
+    after = bench.since(start)
+    current.check("out_en stays high", all(codes["out_en"] for codes in after),
+                  [codes["cycle"] for codes in after if not codes["out_en"]])
+    current.check("error seen", max(abs(codes["error"]) for codes in after) > 0.4e-9)
+    current.check("settled again", after[-1]["state"] == LOCKED and abs(after[-1]["error"]) * 1e12 < SETTLED_PS,
+                  bench.describe(after[-1]))
+
+
+@cocotb.test()
+@case
+async def stopped_reference(dut, current):
+    bench, cycles = await lock_from_reset(dut, current, 50e6)
+    await settle(bench, current, 20)
+    before = dict(bench.history[-1])
+    start = len(bench.history)
+    bench.loop.set_reference(None)
+    await bench.run(20)
+    keys = ("state", "band", "lock", "out_en", "cal_fail", "preset")
+    current.check("codes hold while the reference is away", all(
+        all(codes[key] == before[key] for key in keys) for codes in bench.since(start)))
+    bench.loop.set_reference(20e-9)
+    await relock(bench, current, "relocked")
+    current.check("error seen", max(abs(codes["error"]) for codes in bench.since(start)) > 0.2e-9)
+
+
+@cocotb.test()
+@case
+async def missing_edge(dut, current):
+    bench, cycles = await lock_from_reset(dut, current, 50e6)
+    await settle(bench, current, 20)
+    band = bench.history[-1]["band"]
+    bench.skip_edge()
+    start = await relock(bench, current, "locked after the missing edge", 120)
+    current.check("error seen", max(abs(codes["error"]) for codes in bench.since(start)) > 0.2e-9)
+    current.check("band kept", all(codes["band"] == band for codes in bench.since(start)))
+    current.check("cal_fail low", not any(codes["cal_fail"] for codes in bench.history))
+
+
+@cocotb.test()
+@case
+async def step_50_to_25mhz(dut, current):
+    bench, cycles = await lock_from_reset(dut, current, 50e6)
+    await settle(bench, current, 20)
+    high_band = bench.history[-1]["band"]
+    bench.loop.set_reference(40e-9)
+    start = await relock(bench, current, "relocked at 25 MHz")
+    current.check("slower band", bench.history[-1]["band"] < high_band, bench.bands(start))
+
+
+# configuration
+@cocotb.test()
+@case
+async def mult_code_change(dut, current):
+    bench, cycles = await lock_from_reset(dut, current, 50e6)
+    await bench.run(10)
+    last = bench.history[-1]
+    current.check("x12 enables after reset", (last["set_en"], last["rst_en"]) == enables(3),
+                  f"{last['set_en']:06x} {last['rst_en']:06x}")
+    for code in (0, 1, 2, 3):
+        start = len(bench.history)
+        old = (bench.history[-1]["set_en"], bench.history[-1]["rst_en"])
+        bench.configure(mult_code=code)
+        await bench.run(8)
+        after = bench.since(start)
+        low = [index for index, codes in enumerate(after) if not codes["out_en"]]
+        current.check(f"out_en low two cycles for code {code}",
+                      len(low) == 2 and low[1] == low[0] + 1 and after[-1]["out_en"], low)
+        changed = [index for index, codes in enumerate(after) if (codes["set_en"], codes["rst_en"]) != old]
+        current.check(f"enables of code {code}", (after[-1]["set_en"], after[-1]["rst_en"]) == enables(code)
+                      and changed and low and low[0] < changed[0] <= low[-1],
+                      f"{after[-1]['set_en']:06x} {after[-1]['rst_en']:06x}, low {low}, changed {changed[:1]}")
+
+
+@cocotb.test()
+@case
+async def band_override(dut, current):
+    fit = params()
+    band = band_for(fit, 50e6)
+    bench, cycles = await lock_from_reset(dut, current, 50e6, band_ovr_en=1, band_ovr=band)
+    await bench.run(40)
+    current.check("band fixed", bench.bands() in ([band], [3, band]), bench.bands())
+    current.check("D at T", at_t(bench.history[-1]), bench.describe(bench.history[-1]))
+
+    # a new override band is entered through PRESET and kept
+    start = len(bench.history)
+    other = 0 if band else 3
+    bench.configure(band_ovr_en=1, band_ovr=other)
+    await bench.run(150)
+    after = bench.since(start)
+    moved = next((index for index, codes in enumerate(after) if codes["band"] == other), None)
+    current.check("new override band through PRESET", moved is not None and after[moved]["state"] == PRESET
+                  and all(codes["band"] == other for codes in after[moved:]), bench.bands(start))
+    current.check("cal_fail low", not any(codes["cal_fail"] for codes in bench.history))
+
+
+@cocotb.test()
+@case
+async def reset_mid_lock(dut, current):
+    bench, cycles = await lock_from_reset(dut, current, 50e6)
+    await bench.run(10)
+    bench.drive(rst_n=0)
+    await Timer(1, "ps")
+    codes = bench.read()
+    expected = {"state": PRESET, "band": 3, "preset": 1, "pfd_hold": 1, "hlock_en": 0, "lock": 0, "out_en": 0,
+                "cal_fail": 0}
+    wrong = {key: codes[key] for key, value in expected.items() if codes[key] != value}
+    current.check("reset acts before the next edge", not wrong, wrong)
+    await bench.run(3)
+    bench.drive(rst_n=1)
+    bench.cycles = 0
+    start = len(bench.history)
+    found = await bench.run(LOCK_LIMIT, lambda codes: codes["state"] == LOCKED)
+    current.check("locks again after reset", found, bench.describe(bench.history[-1]))
+    current.check("PRESET first after reset", bench.history[start]["state"] == PRESET)
+
+
+# every count of the sequencer, with the flags forced by the bench
+def state_is(state):
+    return lambda codes: codes["state"] == state
+
+
+@cocotb.test()
+@case
+async def rule_counts(dut, current):
+    bench = Bench(dut, 50e6)
+    too_fast, settled = {"sat_lo": True, "early": True}, {"inper": True}
+
+    # step down after the ignored captures and the counted ones
+    bench.forced = too_fast
+    await bench.reset()
+    track = await bench.until(state_is(TRACK), 40)
+    current.check("PRESET after reset", track == SYNC + PRESET_CYCLES, track)
+    step = await bench.until(state_is(PRESET), 40)
+    current.check("band - 1 after STEP_CAPTURES of sat_lo with early", step is not None and step - track == IGNORED + STEP_CAPTURES
+                  and bench.history[-1]["band"] == 2, f"{step} after {track}, band {bench.history[-1]['band']}")
+
+    # PRESET length and lock count
+    bench.forced = settled
+    track = await bench.until(state_is(TRACK), 40)
+    current.check("PRESET lasts PRESET_CYCLES", track is not None and track - step == PRESET_CYCLES, track)
+    locked = await bench.until(state_is(LOCKED), 60)
+    last = bench.history[-1]
+    current.check("LOCKED after 16 settled captures", locked is not None and locked - track == IGNORED + 16,
+                  f"{locked} after {track}")
+    current.check("lock and out_en with LOCKED", last["lock"] and last["out_en"] and not last["preset"])
+
+    # captures outside the window
+    bench.forced = {"inper": True, "early": True}
+    left = await bench.until(state_is(TRACK), 40)
+    last = bench.history[-1]
+    current.check("LOCKED left after 16 captures outside the window", left is not None
+                  and left - locked == LATENCY + 16, f"{left} after {locked}")
+    current.check("lock low and out_en high in TRACK", not last["lock"] and last["out_en"])
+
+    # timeout to the next band of the search
+    timeout = await bench.until(state_is(PRESET), 80)
+    last = bench.history[-1]
+    current.check("64 cycles without lock: next band", timeout is not None and timeout - left == 64
+                  and last["band"] == 1 and not last["out_en"], f"{timeout} after {left}, band {last['band']}")
+
+    # two captures of long
+    bench.forced = settled
+    locked = await bench.until(state_is(LOCKED), 60)
+    bench.forced = {"inper": True, "long_delay": True}
+    left = await bench.until(state_is(TRACK), 20)
+    current.check("LOCKED left after 2 captures of long", locked is not None and left is not None
+                  and left - locked == LATENCY + 2, f"{left} after {locked}")
+
+    # ph0 stalled in LOCKED, then in TRACK
+    bench.forced = settled
+    locked = await bench.until(state_is(LOCKED), 60)
+    bench.ph0_stalled = True
+    left = await bench.until(state_is(TRACK), 20)
+    current.check("LOCKED left after ph0 stalled 2 cycles", locked is not None and left is not None
+                  and left - locked == LATENCY + 2, f"{left} after {locked}")
+    stalled = await bench.until(state_is(PRESET), 20)
+    last = bench.history[-1]
+    current.check("TRACK with ph0 stalled 2 cycles: next band", stalled is not None and stalled - left == 2
+                  and last["band"] == 0, f"{stalled} after {left}, band {last['band']}")
+    bench.ph0_stalled = False
+
+    # a step past band 0 wraps to band 3 with cal_fail, and lock clears it
+    bench.forced = too_fast
+    wrapped = await bench.until(lambda codes: codes["band"] == 3, 60)
+    last = bench.history[-1]
+    current.check("step past band 0: band 3 and cal_fail", wrapped is not None and last["cal_fail"]
+                  and last["state"] == PRESET, bench.describe(last))
+    bench.forced = settled
+    locked = await bench.until(state_is(LOCKED), 60)
+    current.check("lock clears cal_fail", locked is not None and not bench.history[-1]["cal_fail"]
+                  and bench.history[-2]["cal_fail"])
+
+    # a step past band 3 stays in band 3 with cal_fail
+    bench.forced = {"inper": True, "sat_hi": True, "late": True}
+    await bench.until(state_is(TRACK), 40)
+    step = await bench.until(state_is(PRESET), 40)
+    last = bench.history[-1]
+    current.check("step past band 3: band 3 and cal_fail", step is not None and last["band"] == 3
+                  and last["cal_fail"], bench.describe(last))

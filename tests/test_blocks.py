@@ -1,0 +1,185 @@
+import math
+
+import numpy as np
+import pytest
+
+from weave import blocks, spice
+
+PS = 1e-12
+
+
+def test_pump_currents_from_source_currents():
+    quiet = np.array([1e-10, -2e-10])
+    found = {"quiet": quiet, "up": quiet + [25e-6, 30e-6], "down": quiet - [24e-6, 31e-6], "fwin": quiet + 26e-6}
+    currents = blocks.pump_from_source_currents(found)
+    np.testing.assert_allclose(currents["i_up"], [25e-6, 30e-6])
+    np.testing.assert_allclose(currents["i_dn"], [24e-6, 31e-6])
+    np.testing.assert_allclose(currents["i_fwin"], [26e-6, 26e-6])
+    np.testing.assert_allclose(currents["leakage"], quiet)
+
+
+def test_pump_currents_swapped_sign_fails():
+    quiet = np.zeros(2)
+    with pytest.raises(spice.SimulationError):
+        blocks.pump_from_source_currents({"quiet": quiet, "up": quiet + 25e-6, "down": quiet + 25e-6,
+                                          "fwin": quiet + 25e-6})
+    with pytest.raises(ValueError):
+        blocks.pump_from_source_currents({"quiet": [np.nan, 0], "up": quiet, "down": quiet, "fwin": quiet})
+
+
+def test_capacitance():
+    assert blocks.capacitance(-2 * math.pi * 1e6 * 4.3e-12, 1e6) == pytest.approx(4.3e-12)
+    with pytest.raises(spice.SimulationError):
+        blocks.capacitance(2 * math.pi * 1e6 * 4.3e-12, 1e6)
+    with pytest.raises(spice.SimulationError):
+        blocks.capacitance(float("nan"), 1e6)
+
+
+def test_pulse_width():
+    assert blocks.pulse_width(230 * PS, 240 * PS) == pytest.approx(235 * PS)
+    for up, down in ((0.0, 240 * PS), (230 * PS, 2e-9), (float("nan"), 240 * PS)):
+        with pytest.raises(spice.SimulationError):
+            blocks.pulse_width(up, down)
+
+
+def bisection(early, late, span=250 * PS):
+    return {"early_threshold": early, "late_threshold": late, "early_low": early - 1 * PS, "early_high": early + 1 * PS,
+            "late_low": late - 1 * PS, "late_high": late + 1 * PS}
+
+
+def test_sampler_thresholds():
+    assert blocks.thresholds(bisection(-41 * PS, 72 * PS), 250 * PS) == {"early": -41 * PS, "late": 72 * PS}
+
+
+def test_sampler_flag_that_never_switched_fails():
+    found = bisection(-41 * PS, 72 * PS)
+    found["late_high"] = 250 * PS
+    with pytest.raises(spice.SimulationError):
+        blocks.thresholds(found, 250 * PS)
+
+
+def test_sampler_thresholds_out_of_order_fail():
+    with pytest.raises(spice.SimulationError):
+        blocks.thresholds(bisection(72 * PS, -41 * PS), 250 * PS)
+
+
+def ladder(v_lo=0.401, v_hi=0.749):
+    return {"vclamp": 0.325, "v_lo": v_lo, "vpre": 0.7, "v_hi": v_hi, "lo_low": v_lo - 0.0002,
+            "lo_high": v_lo + 0.0002, "hi_low": v_hi - 0.0002, "hi_high": v_hi + 0.0002}
+
+
+def test_comparator_levels():
+    assert blocks.levels(ladder(), 1.2, 0.06) == {"vclamp": 0.325, "v_lo": 0.401, "vpre": 0.7, "v_hi": 0.749}
+
+
+def test_comparator_that_never_tripped_fails():
+    found = ladder()
+    found["hi_high"] = 0.75 + 0.06
+    with pytest.raises(spice.SimulationError):
+        blocks.levels(found, 1.2, 0.06)
+
+
+def test_levels_out_of_order_fail():
+    found = ladder()
+    found["vpre"] = 0.76
+    with pytest.raises(spice.SimulationError):
+        blocks.levels(found, 1.2, 0.06)
+
+
+@pytest.mark.parametrize("start, final", [(0.325, 0.7), (0.9, 0.7)])
+def test_settling_tau_known_answer(start, final):
+    time = np.linspace(0, 400e-9, 2001)
+    begin = 2e-9
+    vctrl = np.where(time < begin, start, final + (start - final) * np.exp(-(time - begin) / 30e-9))
+    assert blocks.settling_tau(time, vctrl, begin) == pytest.approx(30e-9, rel=0.01)
+
+
+def test_settling_tau_bad_input():
+    time = np.linspace(0, 400e-9, 2001)
+    with pytest.raises(ValueError):
+        blocks.settling_tau(time, np.full_like(time, 0.7), 2e-9)
+    with pytest.raises(ValueError):
+        blocks.settling_tau(time, np.full(10, 0.7), 2e-9)
+    broken = 0.7 - 0.3 * np.exp(-time / 30e-9)
+    broken[50] = np.nan
+    with pytest.raises(ValueError):
+        blocks.settling_tau(time, broken, 2e-9)
+
+
+OLD_LINE = """
+.subckt line_stage in out vbp vbn vdd vss
+XMPI st in sp vdd sg13_lv_pmos w=2u l=0.13u
+XMNI st in sn vss sg13_lv_nmos w=1u l=0.13u
+.ends line_stage
+"""
+
+SPLIT_LINE = """
+.subckt line_half in out vbp vbn vdd vss
+XMPI st in sp vdd sg13_lv_pmos w=2u l=0.13u $ switch
+XC st vss cap_cmim w=2.8u l=2.8u
+.ends line_half
+* delay stage
+.subckt line_stage in out vbp vbn vdd vss
+XA in mid vbp vbn vdd vss line_half
+XB mid out vbp vbn vdd vss line_half
+.ends line_stage
+"""
+
+
+def test_starved_nodes():
+    assert blocks.starved_nodes(OLD_LINE) == ["st"]
+    assert blocks.starved_nodes(SPLIT_LINE) == ["xa.st", "xb.st"]
+    with pytest.raises(ValueError):
+        blocks.starved_nodes(SPLIT_LINE.replace(" st ", " node "))
+    with pytest.raises(ValueError):
+        blocks.starved_nodes("")
+
+
+def test_split_noise():
+    frequency = np.array([1e3, 1e6, 1e9])
+    split = blocks.split_noise(frequency, [4e-22, 2e-24, 1e-24], [3e-22, 1e-24, 1e-24])
+    np.testing.assert_allclose(split["bias"], [1e-22, 1e-24, 0], atol=1e-40)
+    np.testing.assert_allclose(split["own"], [3e-22, 1e-24, 1e-24])
+
+
+@pytest.mark.parametrize("total, own", [([1e-24] * 3, [2e-24] * 3), ([1e-24] * 3, [0.0] * 3),
+                                        ([1e-24, np.nan, 1e-24], [1e-24] * 3), ([1e-24] * 2, [1e-24] * 2)])
+def test_split_noise_bad_input(total, own):
+    with pytest.raises(ValueError):
+        blocks.split_noise([1e3, 1e6, 1e9], total, own)
+
+
+def test_voltage_over_slew():
+    assert blocks.voltage_over_slew(1e-3, 1e10) == pytest.approx(1e-13)
+    with pytest.raises(spice.SimulationError):
+        blocks.voltage_over_slew(1e-3, 0.0)
+
+
+def test_kick_response_known_answer():
+    first = np.arange(13) * 10e-9
+    drift = np.linspace(0, 6, 13) * PS
+    shifts = np.array([0, 0, 5, 0, 0, 20, 0.5, 0, 10, 0, 0, -2, 0]) * PS
+    later = first + 6.6e-9 + drift + shifts
+    expected = (np.array([5, 20, 10, -2]) + 0.5) * PS / 2e-15
+    np.testing.assert_allclose(blocks.kick_response(first, later, 4, 2e-15), expected)
+
+
+def test_kick_response_bad_input():
+    first = np.arange(13) * 10e-9
+    with pytest.raises(spice.SimulationError):
+        blocks.kick_response(first, first[:12] + 6.6e-9, 4, 2e-15)
+    scattered = first + 6.6e-9 + np.array([0, 3, 4, -3, 3, 5, 0, -3, 4, 3, -3, 2, 0]) * PS
+    with pytest.raises(spice.SimulationError):
+        blocks.kick_response(first, scattered, 4, 2e-15)
+    with pytest.raises(spice.SimulationError):
+        blocks.kick_response(first, first - 1e-9, 4, 2e-15)
+
+
+def test_sensitivity_integrals():
+    offsets = np.linspace(-1e-9, 1e-9, 201)
+    response = np.where(np.abs(offsets) <= 0.25e-9, 5e4, 0.0)
+    mean, square = blocks.sensitivity_integrals(offsets, response)
+    assert mean == pytest.approx(5e4 * 0.5e-9, rel=0.03)
+    assert square == pytest.approx(5e4 ** 2 * 0.5e-9, rel=0.03)
+    with pytest.raises(ValueError):
+        blocks.sensitivity_integrals(offsets[::-1], response)

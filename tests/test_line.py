@@ -1,0 +1,116 @@
+import numpy as np
+import pytest
+
+from weave import line, spice
+
+NS = 1e-9
+
+
+# band edges
+
+SLOW = np.array([40.0, 28.0, 19.5, 13.5]) * NS
+FAST = np.array([21.0, 14.5, 10.0, 7.0]) * NS
+
+
+def test_band_edges_known():
+    bands = line.band_figures(SLOW, FAST)
+    assert bands["fmin"][0] == pytest.approx(25e6)
+    assert bands["fmax"][3] == pytest.approx(1 / (7 * NS))
+    assert bands["span"][0] == pytest.approx(40 / 21)
+    assert bands["overlap"][0] == pytest.approx(100 * (28 / 21 - 1))
+
+
+def test_worst_overlap_first_and_last():
+    low_first = line.band_figures([40e-9, 25e-9, 19.5e-9, 13.5e-9], FAST)
+    assert low_first["overlap_min"] == pytest.approx(100 * (25 / 21 - 1))
+    low_last = line.band_figures([40e-9, 28e-9, 19.5e-9, 10.5e-9], FAST)
+    assert low_last["overlap_min"] == pytest.approx(100 * (10.5 / 10 - 1))
+
+
+def test_gap_between_bands_is_negative():
+    bands = line.band_figures([40e-9, 15e-9, 10e-9, 8e-9], [21e-9, 12e-9, 8.5e-9, 6e-9])
+    assert bands["overlap"][0] == pytest.approx(100 * (15 / 21 - 1))
+    assert bands["overlap_min"] < 0
+
+
+def test_band_edges_swapped_fail():
+    with pytest.raises(ValueError):
+        line.band_figures(FAST, SLOW)
+
+
+@pytest.mark.parametrize("bad", [[40e-9, 28e-9, 19.5e-9], [40e-9, np.nan, 19.5e-9, 13.5e-9], "garbage"])
+def test_band_edges_garbled_fail(bad):
+    with pytest.raises(ValueError):
+        line.band_figures(bad, FAST)
+
+
+# loop gain
+
+def test_slope_and_gain_known():
+    slope = line.gain_slope(30e-9, 28.5e-9, 0.03)
+    assert slope == pytest.approx(50e-9)
+    assert line.loop_gain(20e-6, slope) == pytest.approx(20e-6 * 50e-9 / 4.06e-12)
+
+
+def test_slope_with_wrong_sign_fails():
+    with pytest.raises(ValueError):
+        line.gain_slope(28.5e-9, 30e-9, 0.03)
+
+
+@pytest.mark.parametrize("pump", [0.0, -20e-6, np.nan])
+def test_gain_needs_positive_pump(pump):
+    with pytest.raises(ValueError):
+        line.loop_gain(pump, 50e-9)
+
+
+# ph24 high time
+
+def test_lowest_share_either_order():
+    assert line.lowest_share([[0.49, 0.41], [0.48, 0.47]]) == pytest.approx(0.41)
+    assert line.lowest_share([[0.48, 0.47], [0.41, 0.49]]) == pytest.approx(0.41)
+
+
+@pytest.mark.parametrize("bad", [[], [[0.49, np.nan]], [[0.49, 1.2]], [[0.0, 0.4]]])
+def test_lowest_share_garbled_fails(bad):
+    with pytest.raises(ValueError):
+        line.lowest_share(bad)
+
+
+# deck pieces
+
+def test_every_tap_loaded_like_the_macro():
+    text = line.tap_loads()
+    for tap in range(25):
+        assert f"cwire{tap} ph{tap} 0 " in text
+        assert f"xload{tap}_0 ph{tap} " in text
+    assert text.count("rx_pfd\n") == 1 + 3
+    assert "xload0_3 ph0" in text and "xload0_4" not in text
+
+
+def test_pulse_source_is_fifty_percent():
+    text = line.pulse_source(40e-9, 1.2)
+    fields = text.split("pulse(")[1].split(")")[0].split()
+    rise, width, period = float(fields[3]), float(fields[5]), float(fields[6])
+    assert period == pytest.approx(40e-9)
+    assert width + rise == pytest.approx(20e-9)
+    assert "1k" in text
+
+
+def test_bad_vctrls_fail():
+    with pytest.raises(ValueError):
+        line.delays("unused", "none.inc", "none.spice", 1.2, 0, [], "empty")
+
+
+def test_missing_header_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        line.delays(tmp_path, tmp_path / "missing.inc", tmp_path / "missing.spice", 1.2, 0, [0.5], "missing")
+
+
+def test_high_shares_need_points():
+    with pytest.raises(ValueError):
+        line.high_shares("unused", "none.inc", "none.spice", 1.2, 0, [], "empty")
+
+
+def test_sweep_tap_must_divide_the_line():
+    with pytest.raises(ValueError):
+        line.sweep("unused", "none.inc", "none.spice", 1.2, 0, [0.5], "odd", tap=7)

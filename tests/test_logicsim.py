@@ -1,0 +1,58 @@
+from pathlib import Path
+
+import pytest
+
+from weave.logicsim import ResultsError, read_lock_results, tally
+
+CASES = Path(__file__).parent / "cases"
+
+
+# bench records
+def test_tally_counts_cases_failures_and_unknown_bits():
+    cases, failed, unknown = tally(CASES / "logic_records_good.jsonl")
+    assert cases == 2
+    assert failed == ["lock_50mhz: D at T", "reset: inputs at X", "reset: inputs at 0"]
+    assert unknown == 3
+
+
+def test_a_case_that_never_ended_is_a_failure():
+    cases, failed, unknown = tally(CASES / "logic_records_crashed.jsonl")
+    assert cases == 2
+    assert failed == ["lock_25mhz: did not finish"]
+    assert unknown == 0
+
+
+def test_missing_records_fail(tmp_path):
+    with pytest.raises(ResultsError, match="no results file"):
+        tally(tmp_path / "records.jsonl")
+
+
+@pytest.mark.parametrize("name", ["empty.txt", "logic_records_garbled.jsonl", "logic_records_no_verdict.jsonl",
+                                  "logic_records_check_first.jsonl", "logic_records_bad_unknown.jsonl",
+                                  "logic_lock_good.jsonl"])
+def test_garbled_records_fail(name):
+    with pytest.raises(ResultsError):
+        tally(CASES / name)
+
+
+# lock runs for the model bench
+def test_lock_results_in_run_order():
+    rows = read_lock_results(CASES / "logic_lock_good.jsonl", 3)
+    assert rows == [(25e6, 0.015, -0.015, 131), (50e6, 0.015, -0.015, 47), (25e6, -0.015, 0.015, None)]
+
+
+def test_lock_results_must_cover_every_run():
+    with pytest.raises(ResultsError, match="3 lock records against 4 runs"):
+        read_lock_results(CASES / "logic_lock_good.jsonl", 4)
+
+
+def test_missing_lock_results_fail(tmp_path):
+    with pytest.raises(ResultsError):
+        read_lock_results(tmp_path / "lock_results.jsonl", 1)
+
+
+@pytest.mark.parametrize("name", ["empty.txt", "logic_lock_bad_cycles.jsonl", "logic_lock_no_fref.jsonl",
+                                  "logic_lock_nan.jsonl", "logic_records_good.jsonl"])
+def test_garbled_lock_results_fail(name):
+    with pytest.raises(ResultsError):
+        read_lock_results(CASES / name, 1)

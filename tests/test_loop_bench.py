@@ -1,0 +1,276 @@
+import numpy as np
+import pytest
+
+from weave import loop_bench as lb
+from weave.predict import step_errors
+from weave.waves import deterministic_jitter_pp
+
+PS = 1e-12
+NS = 1e-9
+PERIOD = 20 * NS
+
+
+# K_DL, lock voltage, pump current, band
+
+def test_delay_slope_known():
+    vctrls = np.linspace(0.3, 0.8, 6)
+    delays = 40 * NS - 36 * NS * (vctrls - 0.3)
+    assert lb.delay_slope(vctrls, delays, 0.55) == pytest.approx(36 * NS)
+
+
+def test_delay_slope_wrong_sign():
+    vctrls = np.linspace(0.3, 0.8, 6)
+    with pytest.raises(ValueError, match="longer"):
+        lb.delay_slope(vctrls, 20 * NS + 36 * NS * vctrls, 0.55)
+
+
+@pytest.mark.parametrize("at", [0.2, 0.9, np.nan])
+def test_delay_slope_outside(at):
+    vctrls = np.linspace(0.3, 0.8, 6)
+    with pytest.raises(ValueError):
+        lb.delay_slope(vctrls, 40 * NS - 36 * NS * vctrls, at)
+
+
+def test_delay_slope_garbled():
+    vctrls = np.linspace(0.3, 0.8, 6)
+    delays = 40 * NS - 36 * NS * vctrls
+    delays[2] = np.nan
+    with pytest.raises(ValueError):
+        lb.delay_slope(vctrls, delays, 0.55)
+
+
+def test_lock_voltage_exponential():
+    vctrls = np.linspace(0.3, 0.8, 6)
+    delays = 30 * NS * np.exp(-(vctrls - 0.3) / 0.5)
+    expected = 0.3 + 0.5 * np.log(30 / 20)
+    assert lb.lock_voltage(vctrls, delays, PERIOD) == pytest.approx(expected, abs=1e-6)
+
+
+def test_lock_voltage_out_of_band():
+    vctrls = np.linspace(0.3, 0.8, 6)
+    with pytest.raises(ValueError, match="outside"):
+        lb.lock_voltage(vctrls, 60 * NS - 10 * NS * vctrls, PERIOD)
+
+
+def test_lock_voltage_not_monotonic():
+    with pytest.raises(ValueError):
+        lb.lock_voltage([0.3, 0.4, 0.5], [25 * NS, 26 * NS, 15 * NS], PERIOD)
+
+
+def test_pump_current():
+    assert lb.pump_current(26e-6, 24e-6) == pytest.approx(25e-6)
+    assert lb.pump_current(24e-6, 26e-6) == pytest.approx(25e-6)
+
+
+@pytest.mark.parametrize("up, down", [(-26e-6, 24e-6), (26e-6, -24e-6), (np.nan, 24e-6), (0.0, 24e-6)])
+def test_pump_current_sign(up, down):
+    with pytest.raises(ValueError):
+        lb.pump_current(up, down)
+
+
+def test_band_for_both_orders():
+    assert lb.band_for([60 * NS, 41 * NS, 21 * NS, 14 * NS], PERIOD) == 2
+    assert lb.band_for([14 * NS, 21 * NS, 41 * NS, 60 * NS], PERIOD) == 1
+
+
+def test_band_for_garbled():
+    with pytest.raises(ValueError):
+        lb.band_for([60 * NS, 41 * NS, 21 * NS], PERIOD)
+
+
+# counts and tap order
+
+def test_rises_per_cycle():
+    ph0 = np.array([0, 20, 40]) * NS
+    rises = np.concatenate([np.arange(12) * PERIOD / 12 + 0.1 * NS, 20 * NS + np.arange(11) * PERIOD / 12])
+    assert lb.rises_per_cycle(rises, ph0).tolist() == [12, 11]
+
+
+def ideal_taps(cycles=3, skew=None):
+    taps = [np.array([k * PERIOD / 24 + c * PERIOD for c in range(cycles + 1)]) for k in range(25)]
+    if skew:
+        for tap, shift in skew.items():
+            taps[tap] = taps[tap] + shift
+    return taps
+
+
+def test_taps_in_order():
+    taps = ideal_taps()
+    assert lb.taps_in_order(taps, taps[0][:3])
+
+
+def test_taps_swapped():
+    taps = ideal_taps()
+    taps[7], taps[8] = taps[8], taps[7]
+    assert not lb.taps_in_order(taps, taps[0][:3])
+
+
+def test_taps_missing_edge():
+    taps = ideal_taps()
+    taps[24] = taps[24][:1]
+    assert not lb.taps_in_order(taps, taps[0][:3])
+
+
+def test_taps_wrong_count():
+    with pytest.raises(ValueError):
+        lb.taps_in_order(ideal_taps()[:24], np.array([0, PERIOD]))
+
+
+# DJ window
+
+def test_dj_window_static_phase():
+    grid = np.arange(48) * PERIOD / 12
+    rises = grid + np.where(np.arange(48) % 12 == 0, 10 * PS, 0.0)
+    window = lb.edges_in(rises, 0.0, 3 * PERIOD)
+    assert window.size == 36
+    assert deterministic_jitter_pp(window, PERIOD / 12) * 1e12 == pytest.approx(10, abs=1e-6)
+
+
+def test_dj_window_bounds():
+    rises = np.arange(48) * PERIOD / 12
+    assert lb.edges_in(rises, PERIOD, 2 * PERIOD).tolist() == pytest.approx(rises[12:24].tolist())
+    with pytest.raises(ValueError):
+        lb.edges_in(rises, 2 * PERIOD, PERIOD)
+
+
+# power
+
+def test_average_power_known():
+    time = np.linspace(0, 40 * NS, 401)
+    current = np.where(time < 20 * NS, -1e-3, -2e-3)
+    assert lb.average_power(time, current, 1.2, 0, 15 * NS) == pytest.approx(1.2e-3, rel=1e-6)
+    assert lb.average_power(time, current, 1.2, 0, 40 * NS) == pytest.approx(1.8e-3, rel=1e-2)
+
+
+def test_average_power_sign():
+    time = np.linspace(0, 40 * NS, 401)
+    with pytest.raises(ValueError, match="not positive"):
+        lb.average_power(time, np.full(time.shape, 1e-3), 1.2, 0, 20 * NS)
+
+
+@pytest.mark.parametrize("start, stop", [(-NS, 20 * NS), (0, 50 * NS), (20 * NS, 10 * NS)])
+def test_average_power_window(start, stop):
+    time = np.linspace(0, 40 * NS, 401)
+    with pytest.raises(ValueError):
+        lb.average_power(time, np.full(time.shape, -1e-3), 1.2, start, stop)
+
+
+def test_average_power_garbled():
+    time = np.linspace(0, 40 * NS, 401)
+    current = np.full(time.shape, -1e-3)
+    current[50] = np.nan
+    with pytest.raises(ValueError):
+        lb.average_power(time, current, 1.2, 0, 20 * NS)
+
+
+# ripple
+
+def square_ripple(heights):
+    time = np.linspace(0, len(heights) * PERIOD, 200 * len(heights) + 1)
+    cycle = np.minimum((time // PERIOD).astype(int), len(heights) - 1)
+    phase = (time % PERIOD) / PERIOD
+    vctrl = 0.55 + np.where((phase > 0.25) & (phase < 0.75), np.array(heights)[cycle], 0.0)
+    return time, vctrl, np.arange(len(heights) + 1) * PERIOD
+
+
+@pytest.mark.parametrize("heights", [[2e-3, 1e-3, 0.5e-3], [0.5e-3, 1e-3, 2e-3]])
+def test_vctrl_ripple_worst_either_order(heights):
+    time, vctrl, ph0 = square_ripple(heights)
+    assert lb.vctrl_ripple(time, vctrl, ph0) == pytest.approx(2e-3)
+
+
+def test_vctrl_ripple_garbled():
+    time, vctrl, ph0 = square_ripple([1e-3])
+    vctrl[10] = np.inf
+    with pytest.raises(ValueError):
+        lb.vctrl_ripple(time, vctrl, ph0)
+    with pytest.raises(ValueError):
+        lb.vctrl_ripple(time, vctrl[:-1], ph0)
+
+
+# step response
+
+def stepped(a=0.26, before=4, after=8, baseline=5 * PS):
+    return np.concatenate([np.full(before, baseline), baseline + step_errors(a, 500 * PS, after)])
+
+
+def test_step_corrected():
+    assert lb.step_corrected(stepped(), 4, 0.571, 0.566)
+
+
+def test_step_wrong_sign():
+    errors = stepped()
+    errors[5:] = 2 * errors[4 - 1] - errors[5:]
+    assert not lb.step_corrected(errors, 4, 0.571, 0.566)
+    assert not lb.step_corrected(stepped(), 4, 0.566, 0.571)
+
+
+def test_step_not_decaying():
+    errors = stepped()
+    errors[-1] = errors[5]
+    assert not lb.step_corrected(errors, 4, 0.571, 0.566)
+
+
+def test_step_index_garbled():
+    with pytest.raises(ValueError):
+        lb.step_corrected(stepped(), 0, 0.571, 0.566)
+
+
+# settled, codes and the verdict
+
+def test_settled():
+    assert lb.settled(np.concatenate([[-3 * NS, -1 * NS], np.full(8, 10 * PS)]))
+    assert not lb.settled(np.concatenate([np.full(8, 10 * PS), [30 * PS]]))
+    with pytest.raises(ValueError):
+        lb.settled(np.full(5, 10 * PS))
+
+
+def test_code_msb_first():
+    high, low = np.array([1.2, 0.0]), np.array([0.0, 1.2])
+    assert lb.code(1.2, [high, low]).tolist() == [2, 1]
+
+
+def test_code_mid_level():
+    with pytest.raises(ValueError):
+        lb.code(1.2, [np.array([0.6]), np.array([0.0])])
+
+
+def test_first_at():
+    assert lb.first_at([1, 2, 3, 4], [0, 1, 2, 2], 2) == 3
+    assert lb.first_at([1, 2, 3], [0, 1, 1], 2) is None
+
+
+def test_locked():
+    settle = {"settle_locked_ok": True, "settle_error_ok": True}
+    transistor = {"transistor_count_ok": True, "transistor_step_ok": True}
+    assert lb.locked(settle, transistor) == 1
+    assert lb.locked({**settle, "settle_error_ok": False}, transistor) == 0
+    assert lb.locked(settle, {**transistor, "transistor_count_ok": False}) == 0
+    with pytest.raises(ValueError):
+        lb.locked({}, transistor)
+
+
+# step halving
+
+def test_error_difference_either_order():
+    times = np.array([22, 42, 62]) * NS
+    coarse = np.array([10, -490, 130]) * PS
+    fine = np.array([9, -487, 131]) * PS
+    assert lb.error_difference(times, coarse, times + 5 * PS, fine) == pytest.approx(3 * PS)
+    assert lb.error_difference(times, fine, times, coarse) == pytest.approx(3 * PS)
+
+
+def test_error_difference_mismatched_runs():
+    times = np.array([22, 42, 62]) * NS
+    errors = np.array([10, -490, 130]) * PS
+    with pytest.raises(ValueError):
+        lb.error_difference(times, errors, times[:2], errors[:2])
+    with pytest.raises(ValueError):
+        lb.error_difference(times, errors, times + 10 * NS, errors)
+    with pytest.raises(ValueError):
+        lb.error_difference(times, np.array([10, np.nan, 130]) * PS, times, errors)
+
+
+def test_compare_missing_run(tmp_path):
+    with pytest.raises(ValueError, match="no such file"):
+        lb.compare(tmp_path, tmp_path)

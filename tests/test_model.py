@@ -1,0 +1,320 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from weave import model, model_bench, predict
+
+PS = 1e-12
+SPAN = 0.35 / math.log(1.9)  # V per e-fold of delay, a 1.9:1 band between v_lo and v_hi
+
+
+def synthetic(up_ratio=1.0, leakage=0.0, **changes):
+    """Four bands 1.45 apart, log D linear in vctrl, pump current giving a = 0.26 everywhere."""
+    line_vctrl = [0.0, 0.3, 0.4, 0.575, 0.75, 1.2]
+    pump_vctrl = list(np.linspace(0.0, 1.2, 13))
+
+    def delay(band, vctrl):
+        return 20e-9 * 1.45 ** (3 - band) * math.exp(-(vctrl - 0.575) / SPAN)
+
+    def current(band, vctrl):
+        return 0.26 * 4e-12 * SPAN / delay(band, vctrl)
+
+    fields = dict(corner="synthetic", vdd=1.2, line_vctrl=line_vctrl,
+                  delay=[[delay(band, v) for v in line_vctrl] for band in range(4)], pump_vctrl=pump_vctrl,
+                  i_up=[[up_ratio * current(band, v) for v in pump_vctrl] for band in range(4)],
+                  i_dn=[[current(band, v) for v in pump_vctrl] for band in range(4)],
+                  i_fwin=[[current(band, v) for v in pump_vctrl] for band in range(4)],
+                  leakage=[[leakage] * len(pump_vctrl) for _ in range(4)], reset_width=250 * PS, loop_cap=4e-12,
+                  v_lo=0.4, v_hi=0.75, vpre=0.7, vclamp=0.35, preset_tau=30e-9, early=-40 * PS, late=70 * PS)
+    fields.update(changes)
+    return model.Params(**fields)
+
+
+def frozen(params, band, delay, fref, cycles=3):
+    """A loop held at one delay with the PFD held and the forced pump off; returns the last flags."""
+    loop = model.Loop(params, fref, band=band, vctrl=params.vctrl_for(band, delay))
+    for _ in range(cycles):
+        flags = loop.cycle(band, False, True, False)
+    return loop, flags
+
+
+# fit
+def test_line_delay_and_gain_known_answers():
+    params = synthetic()
+    assert params.line_delay(3, 0.575) == pytest.approx(20e-9, rel=1e-6)
+    assert params.line_delay(2, 0.575 + SPAN) == pytest.approx(20e-9 * 1.45 / math.e, rel=1e-3)
+    assert params.k_dl(3, 0.6) == pytest.approx(params.line_delay(3, 0.6) / SPAN, rel=1e-3)
+    assert params.loop_gain(1, 0.5) == pytest.approx(0.26, rel=1e-3)
+    assert params.vctrl_for(3, 20e-9) == pytest.approx(0.575, abs=1e-6)
+
+
+def test_k_dl_at_a_pair_is_their_secant():
+    params = synthetic(line_vctrl=[0.3, 0.74, 0.76, 1.2],
+                       delay=[[30e-9, 12e-9, 11.6e-9, 10e-9]] * 4)
+    assert params.k_dl(0, 0.75) == pytest.approx(0.4e-9 / 0.02 * params.line_delay(0, 0.75) / 11.8e-9, rel=0.01)
+
+
+def test_bandwidths_match_the_sampled_response():
+    found = model.bandwidths(synthetic())
+    assert len(found) == 8
+    for value in found.values():
+        assert value == pytest.approx(predict.bandwidth_fraction(0.26), rel=0.01)
+
+
+def test_save_and_load(tmp_path):
+    params = synthetic()
+    params.save(tmp_path / "fit.json", comment="generated for a test")
+    again = model.Params.load(tmp_path / "fit.json")
+    assert again.line_delay(1, 0.5) == params.line_delay(1, 0.5)
+    assert json.loads((tmp_path / "fit.json").read_text())["comment"] == "generated for a test"
+
+
+@pytest.mark.parametrize("changes", [
+    {"delay": [[1e-8] * 6] * 4},
+    {"delay": [[1e-8] * 5] * 4},
+    {"i_up": [[float("nan")] * 13] * 4},
+    {"i_dn": [[-1e-6] * 13] * 4},
+    {"vpre": 0.8},
+    {"early": 80 * PS},
+    {"reset_width": 0.0},
+    {"line_vctrl": [0.0, 0.3, 0.3, 0.575, 0.75, 1.2]},
+])
+def test_garbled_fit_fails(changes):
+    with pytest.raises(ValueError):
+        synthetic(**changes)
+
+
+def test_load_of_a_file_missing_a_field_fails(tmp_path):
+    data = json.loads(json.dumps(synthetic().__dict__, default=str))
+    data = {key: value for key, value in data.items() if not key.startswith("_") and key != "loop_cap"}
+    (tmp_path / "fit.json").write_text(json.dumps(data))
+    with pytest.raises(TypeError):
+        model.Params.load(tmp_path / "fit.json")
+
+
+# loop
+@pytest.mark.parametrize("start", [0.9, 1.2])
+def test_lock_from_a_held_start(start):
+    params = synthetic()
+    period = 20e-9
+    loop = model.Loop(params, 1 / period, band=3, vctrl=params.vctrl_for(3, start * period))
+    loop.cycle(3, False, True, True)
+    assert model_bench.settles(loop)
+    assert loop.delay == pytest.approx(period, rel=0.002)
+
+
+def test_static_phase_from_pump_mismatch():
+    # up 4 % strong over a 250 ps reset: the loop parks ph24 early by 0.04 * 250 ps
+    params = synthetic(up_ratio=1.04)
+    loop = model.Loop(params, 1 / 20e-9, band=3, vctrl=params.vctrl_for(3, 20e-9))
+    loop.cycle(3, False, True, True)
+    for _ in range(120):
+        loop.cycle(3, False, False, True)
+    assert loop.error == pytest.approx(-10 * PS, abs=0.5 * PS)
+
+
+def test_static_phase_from_leakage():
+    # 1 nA into vctrl for 20 ns is balanced by a down pulse of 20 fC / I_dn
+    params = synthetic(leakage=1e-9)
+    loop = model.Loop(params, 1 / 20e-9, band=3, vctrl=params.vctrl_for(3, 20e-9))
+    loop.cycle(3, False, True, True)
+    for _ in range(120):
+        loop.cycle(3, False, False, True)
+    current = params.pump(3, loop.vctrl)[1]
+    assert loop.error == pytest.approx(-1e-9 * 20e-9 / current, rel=0.05)
+
+
+def test_phase_step_decays_at_the_loop_gain():
+    params = synthetic()
+    loop = model.Loop(params, 1 / 20e-9, band=3, vctrl=params.vctrl_for(3, 20e-9))
+    loop.cycle(3, False, True, True)
+    for _ in range(60):
+        loop.cycle(3, False, False, True)
+    base = loop.error
+    loop.phase_step(500 * PS)
+    errors = []
+    for _ in range(8):
+        loop.cycle(3, False, False, True)
+        errors.append(loop.error - base)
+    # the step's own cycle ends late, so its comparison lands one cycle on
+    a = params.loop_gain(3, loop.vctrl)
+    np.testing.assert_allclose(errors[1:], predict.step_errors(a, 500 * PS, 7), atol=3 * PS)
+
+
+@pytest.mark.parametrize("ratio, long_delay", [(1.4, False), (1.6, True), (2.0, True), (0.9, False)])
+def test_long_flag(ratio, long_delay):
+    _, flags = frozen(synthetic(), 2, ratio * 20e-9, 50e6)
+    assert flags.long_delay is long_delay
+
+
+@pytest.mark.parametrize("ratio, inper", [(0.9, True), (1.0, True), (1.1, False), (1.3, False)])
+def test_inper_flag(ratio, inper):
+    _, flags = frozen(synthetic(), 2, ratio * 20e-9, 50e6)
+    assert flags.inper is inper
+
+
+@pytest.mark.parametrize("offset, early, late", [(-60, True, False), (-30, False, False), (60, False, False),
+                                                 (90, False, True)])
+def test_sampler_flags(offset, early, late):
+    _, flags = frozen(synthetic(), 2, 20e-9 + offset * PS, 50e6)
+    assert (flags.early, flags.late) == (early, late)
+
+
+def test_comparators_and_offsets():
+    params = synthetic()
+    loop = model.Loop(params, 50e6, band=3, vctrl=0.39)
+    assert loop.cycle(3, False, True, False).sat_lo
+    loop = model.Loop(params, 50e6, band=3, vctrl=0.41)
+    assert not loop.cycle(3, False, True, False).sat_lo
+    loop.offsets(lo=0.015)
+    assert loop.cycle(3, False, True, False).sat_lo
+    loop = model.Loop(params, 50e6, band=3, vctrl=0.76)
+    loop.offsets(hi=0.015)
+    assert not loop.cycle(3, False, True, False).sat_hi
+
+
+def test_preset_pulls_toward_vpre():
+    params = synthetic()
+    loop = model.Loop(params, 50e6, band=3, vctrl=0.4)
+    loop.cycle(3, True, True, False)
+    assert loop.vctrl == pytest.approx(0.7 - 0.3 * math.exp(-20e-9 / 30e-9), abs=1e-3)
+
+
+def test_clamp_holds_vctrl_up():
+    loop = model.Loop(synthetic(), 50e6, band=3, vctrl=0.2)
+    loop.cycle(3, False, True, False)
+    assert loop.vctrl == pytest.approx(0.35)
+
+
+def test_missing_and_stopped_reference():
+    loop = model.Loop(synthetic(), 50e6, band=3)
+    assert loop.cycle(3, False, False, True).ph0_edges == 1
+    loop.skip_edge()
+    assert loop.cycle(3, False, False, True).ph0_edges == 0
+    loop.set_reference(None)
+    assert loop.cycle(3, False, False, True).ph0_edges == 0
+    with pytest.raises(ValueError):
+        loop.set_reference(-1.0)
+
+
+def test_forced_pump_shortens_a_long_line():
+    params = synthetic()
+    loop = model.Loop(params, 50e6, band=2, vctrl=params.vctrl_for(2, 1.8 * 20e-9))
+    loop.cycle(2, False, True, True)
+    start = loop.delay
+    for _ in range(6):
+        loop.cycle(2, False, False, True)
+    assert loop.delay < start - 0.2 * 20e-9
+
+
+def test_free_start_paired_fb_first_recovers_through_the_detector():
+    params = synthetic()
+    loop = model.Loop(params, 50e6, band=2, vctrl=params.vctrl_for(2, 1.3 * 20e-9))
+    loop.release("fb")
+    assert model_bench.settles(loop)
+
+
+def test_free_start_paired_ref_first_below_t_sticks():
+    params = synthetic()
+    loop = model.Loop(params, 50e6, band=2, vctrl=params.vctrl_for(2, 0.8 * 20e-9))
+    loop.release("ref")
+    assert not model_bench.settles(loop, limit=150)
+
+
+def test_start_sweep_counts_every_start():
+    count, failures = model_bench.start_sweep(synthetic(), points=10)
+    assert count == 80
+    assert failures == []
+
+
+# bench figures
+def test_worst_lock_both_orders():
+    rows = [(25e6, 0.015, 0.015, 120), (50e6, -0.015, 0.015, 80)]
+    assert model_bench.worst_lock(rows, 400) == 120
+    assert model_bench.worst_lock(rows[::-1], 400) == 120
+    assert model_bench.worst_lock(rows + [(30e6, 0.0, 0.0, None)], 400) == 400
+    with pytest.raises(ValueError):
+        model_bench.worst_lock([], 400)
+
+
+def test_lock_frequencies_hold_the_band_edges_inside_range():
+    frequencies = model_bench.lock_frequencies(synthetic())
+    assert frequencies[0] == 25e6 and frequencies[-1] == 50e6
+    edge = 1 / synthetic().line_delay(2, 0.4)
+    assert any(abs(frequency - edge) < 1e3 for frequency in frequencies) == (25e6 <= edge <= 50e6)
+
+
+def test_write_case_needs_a_tt_run(tmp_path):
+    folder = tmp_path / "run" / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    synthetic(corner="tt").save(folder / model_bench.FIT_NAME)
+    model_bench.write_case(tmp_path / "run", tmp_path / "model_tt.json")
+    assert "Generated" in json.loads((tmp_path / "model_tt.json").read_text())["comment"]
+    synthetic(corner="slow").save(folder / model_bench.FIT_NAME)
+    with pytest.raises(SystemExit):
+        model_bench.write_case(tmp_path / "run", tmp_path / "model_tt.json")
+
+
+# random jitter
+def noisy(nodes=1, own=1e-24, pump=1e-24, receiver=0.0):
+    frequency = list(np.logspace(3, 10, 36))
+    node = {"node": "st", "own": [own] * 36, "bias": [0.0] * 36, "isf_mean": 5e-5, "isf_square": 2.0}
+    params = synthetic()
+    params.noise = {"frequency": frequency, "nodes": [dict(node) for _ in range(nodes)], "pump": [pump] * 36,
+                    "receiver_jitter": receiver, "band": 3, "vctrl": 0.575, "fref": 50e6}
+    return params
+
+
+def test_receiver_jitter_passes_straight_through():
+    params = noisy(own=1e-40, pump=1e-40, receiver=2 * PS)
+    spectrum = model.output_spectrum(params, 50e6, np.linspace(0, 25e6, 2001))
+    assert model.rms_jitter(spectrum, ["receiver"], low=0.0) == pytest.approx(2 * PS, rel=1e-3)
+
+
+@pytest.mark.parametrize("nodes", [1, 2])
+def test_line_white_noise_known_answer(nodes):
+    # 24 stages of sigma^2 = S/2 * integral of h^2 for each node, averaged over the set taps (11 stages), high-passed
+    params = noisy(nodes=nodes, pump=1e-40)
+    frequency = np.linspace(0, 25e6, 4001)
+    spectrum = model.output_spectrum(params, 50e6, frequency)
+    a = params.loop_gain(3, 0.575)
+    z = np.exp(2j * np.pi * frequency / 50e6)
+    gain = np.trapezoid(np.abs((z - 1) / (z - 1 + a)) ** 2, frequency) / 25e6
+    expected = math.sqrt(nodes * 11 * 1e-24 / 2 * 2.0 * gain)
+    assert model.rms_jitter(spectrum, ["line"], low=0.0) == pytest.approx(expected, rel=1e-3)
+    assert model.edge_jitter(params.noise) == pytest.approx(math.sqrt(nodes * 24 * 1e-24 / 2 * 2.0))
+
+
+def test_bias_noise_adds_across_stages_in_amplitude():
+    params = noisy(own=1e-40, pump=1e-40)
+    params.noise["nodes"][0]["bias"] = [1e-24] * 36
+    frequency = np.array([1e4, 1e5])
+    spectrum = model.output_spectrum(params, 50e6, frequency)
+    a = params.loop_gain(3, 0.575)
+    z = np.exp(2j * np.pi * frequency / 50e6)
+    square = np.mean((np.arange(0, 24, 2) / 24) ** 2)
+    expected = square * (24 * 5e-5) ** 2 * 1e-24 * np.abs((z - 1) / (z - 1 + a)) ** 2
+    np.testing.assert_allclose(spectrum["line"], expected, rtol=1e-6)
+
+
+def test_spectrum_without_noise_fails():
+    with pytest.raises(ValueError):
+        model.output_spectrum(synthetic(), 50e6)
+
+
+def test_bandwidth_of_a_loop_gain_above_one_is_half_the_reference():
+    params = synthetic(i_up=[[1e-4] * 13] * 4, i_dn=[[1e-4] * 13] * 4)
+    assert params.loop_gain(0, 0.4) > 1
+    assert model.bandwidths(params)[(0, "lo")] == 0.5
+
+
+def test_relock_figures():
+    done = {"case": "relock", "locked_before": True, "cycles": 120, "delay": 20.8e-9, "period": 1 / 48e6}
+    assert model_bench.relock_figures([done], 600) == (120, 0)
+    assert model_bench.relock_figures([{**done, "delay": 2 / 48e6}], 600) == (120, 1)
+    assert model_bench.relock_figures([{**done, "cycles": None}], 600) == (600, 1)
+    for bad in ([], [done, done], [{**done, "locked_before": False}], [{**done, "cycles": -3}]):
+        with pytest.raises(ValueError):
+            model_bench.relock_figures(bad, 600)

@@ -1,0 +1,554 @@
+"""Block decks for the phase-domain model and the measurements taken from them."""
+
+import math
+
+import numpy
+
+from weave import decks, line, spice, waves
+
+LEVELS = {"vclamp": 7 / 24, "v_lo": 8 / 24, "vpre": 14 / 24, "v_hi": 15 / 24}
+
+
+def _finite(values, name):
+    array = numpy.asarray(values, dtype=float)
+    if array.size == 0 or not numpy.all(numpy.isfinite(array)):
+        raise ValueError(f"{name}: missing or non-finite values")
+    return array
+
+
+def _series(text, stem, count):
+    found = spice.values(text, [f"{stem}{index}" for index in range(count)])
+    return _finite([found[f"{stem}{index}"] for index in range(count)], stem)
+
+
+def _flop_loads(*nets):
+    return "\n".join(f"xload_{net}{n} {net} vdd 0 rx_gate" for net in nets for n in (1, 2))
+
+
+# pump
+def pump_deck(header, netlist, vdd, band, vctrl, ladder):
+    bits = decks.band_bits(band)
+    return "\n".join([
+        decks.head("* pump currents for the model", header, netlist, vdd),
+        "vin in 0 0",
+        f"xline in {decks.TAPS} vctrl {bits[0]} {bits[1]} icp vdd 0 line",
+        "xcp up upb dn dnb fwin 0 vpre vclamp icp vctrl vdd 0 cp",
+        decks.bias_guess("xline"),
+        f"vctl vctrl 0 {vctrl:.4f}",
+        f"vpre vpre 0 {ladder['vpre']:.4f}",
+        f"vclamp vclamp 0 {ladder['vclamp']:.4f}",
+        "vup up 0 0", f"vupb upb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}", "vfw fwin 0 0",
+    ])
+
+
+STATES = {"quiet": {}, "up": {"vup": 1, "vupb": 0}, "down": {"vdn": 1, "vdnb": 0}, "fwin": {"vfw": 1}}
+RESTING = {"vup": 0, "vupb": 1, "vdn": 0, "vdnb": 1, "vfw": 0}
+
+
+def pump_currents(folder, header, netlist, vdd, band, vctrls, ladder, name):
+    """Up, down, fwin and idle currents into vctrl at each vctrl (A), from DC sweeps."""
+    values = _finite(vctrls, "vctrls")
+    steps = numpy.diff(values)
+    if values.size < 2 or not numpy.allclose(steps, steps[0], rtol=1e-6) or steps[0] <= 0:
+        raise ValueError("pump sweep needs evenly spaced rising vctrl")
+    commands = []
+    for state, switches in STATES.items():
+        for source, level in {**RESTING, **switches}.items():
+            commands.append(f"alter {source} dc = {level * vdd:.4f}")
+        commands += [f"dc vctl {values[0]:.5f} {values[-1] + steps[0] / 2:.5f} {steps[0]:.5f}",
+                     "let current = i(vctl)"]
+        for k in range(values.size):
+            commands += [f"let {state}{k} = current[{k}]", f'echo "{state}{k} = ${state}{k}"'.replace("$", "$&")]
+        commands.append("destroy all")
+    text, cpu = spice.run(pump_deck(header, netlist, vdd, band, values[0], ladder) + "\n" + decks.control(*commands),
+                          folder, name)
+    found = {state: _series(text, state, values.size) for state in STATES}
+    return pump_from_source_currents(found), cpu
+
+
+def pump_from_source_currents(found):
+    """Pump currents from the vctrl source's current in each switch state.
+
+    Current that the pump pushes into vctrl enters the source's positive node, which ngspice
+    reads as positive, so down reads negative.
+    """
+    quiet = _finite(found["quiet"], "quiet")
+    currents = {"i_up": found["up"] - quiet, "i_dn": quiet - found["down"], "i_fwin": found["fwin"] - quiet,
+                "leakage": quiet}
+    for key in ("i_up", "i_dn", "i_fwin"):
+        if not numpy.all(_finite(currents[key], key) > 0):
+            raise spice.SimulationError(f"pump {key} is not positive: {currents[key]}")
+    return currents
+
+
+# loop capacitance
+def loop_capacitance(folder, header, netlist, vdd, band, vctrl, name, frequency=1e6):
+    """Small-signal capacitance on vctrl: loopcap, pump, comparators and the line's V-to-I."""
+    bits = decks.band_bits(band)
+    deck = "\n".join([
+        decks.head("* vctrl capacitance", header, netlist, vdd),
+        "vin in 0 0",
+        f"xline in {decks.TAPS} vctrl {bits[0]} {bits[1]} icp vdd 0 line",
+        "xcp 0 vdd 0 vdd 0 0 vpre vclamp icp vctrl vdd 0 cp",
+        "xloopcap vctrl 0 loopcap",
+        "xsatcmp vctrl 0 sat_lo sat_hi vpre vclamp vdd 0 satcmp",
+        decks.bias_guess("xline"),
+        f"vctl vctrl 0 dc {vctrl:.4f} ac 1",
+    ])
+    commands = [f"ac lin 1 {frequency:g} {frequency:g}", "let admittance = imag(i(vctl))",
+                'echo "admittance = $&admittance"']
+    text, cpu = spice.run(deck + "\n" + decks.control(*commands), folder, name)
+    return capacitance(spice.values(text, ["admittance"])["admittance"], frequency), cpu
+
+
+def capacitance(admittance, frequency):
+    """C from the imaginary current of a 1 V AC source driving it; the current leaves the source's + node."""
+    value = -float(admittance) / (2 * math.pi * frequency)
+    if not (math.isfinite(value) and value > 0):
+        raise spice.SimulationError(f"vctrl capacitance is not positive: {value}")
+    return value
+
+
+# PFD reset width
+def reset_width(folder, header, netlist, vdd, name):
+    """Width of the up and down pulses when ref and fb rise together (s), with a pump as the load."""
+    edge = 80e-12
+    sources = "\n".join(
+        f"v{net} {net}_src 0 pulse(0 {vdd} {start:.3e} {edge:.2e} {edge:.2e} 5n 10n)\nr{net} {net}_src {net} 1k"
+        for net, start in (("ref", 1.5e-9), ("fb", 1.5e-9), ("ph8", 0.5e-9)))
+    deck = "\n".join([
+        decks.head("* pfd reset width", header, netlist, vdd),
+        sources,
+        "xpfd ref fb 0 0 ph8 up upb dn dnb vdd 0 pfd",
+        "xcp up upb dn dnb 0 0 vpre vclamp icp vctrl vdd 0 cp",
+        "ricp icp 0 20k",
+        f"vctl vctrl 0 {0.5 * vdd:.4f}",
+        f"vpre vpre 0 {LEVELS['vpre'] * vdd:.4f}",
+        f"vclamp vclamp 0 {LEVELS['vclamp'] * vdd:.4f}",
+        ".option method=trap",
+    ])
+    level = vdd / 2
+    commands = ["tran 1p 3n 0 2p"]
+    for net in ("up", "dn"):
+        commands += [f"meas tran {net}_rise when v({net})={level:.4f} rise=1",
+                     f"meas tran {net}_fall when v({net})={level:.4f} fall=1",
+                     f"let {net}_width = {net}_fall - {net}_rise", f'echo "{net}_width = $&{net}_width"']
+    text, cpu = spice.run(deck + "\n" + decks.control(*commands), folder, name)
+    found = spice.values(text, ["up_width", "dn_width"])
+    return pulse_width(found["up_width"], found["dn_width"]), cpu
+
+
+def pulse_width(up, down):
+    """The reset width as the mean of the two coincident pulses; both must be positive and under 1 ns."""
+    for value in (up, down):
+        if not (math.isfinite(value) and 0 < value < 1e-9):
+            raise spice.SimulationError(f"PFD pulse width out of range: {value}")
+    return (up + down) / 2
+
+
+# sampler thresholds
+def sampler_thresholds(folder, header, netlist, vdd, name, span=250e-12, steps=9):
+    """ph24 - ph0 at which early falls and late rises (s), bisected inside +/-span."""
+    edge = 100e-12
+    deck = "\n".join([
+        decks.head("* sampler thresholds", header, netlist, vdd),
+        line.LOAD_RECEIVERS,
+        ".param offset=0",
+        f"vph0 ph0_src 0 pulse(0 {vdd} 0.6n {edge:.2e} {edge:.2e} 5n 20n)",
+        f"vph24 ph24_src 0 pulse(0 {vdd} {{0.6n+offset}} {edge:.2e} {edge:.2e} 5n 20n)",
+        "rph0 ph0_src ph0 1k", "rph24 ph24_src ph24 1k",
+        "xsampler ph0 ph24 early late vdd 0 sampler",
+        _flop_loads("early", "late"),
+        ".option method=trap",
+    ])
+    level = vdd / 2
+    commands = ["let skew = 0", "let low = 0", "let high = 0", "let step = 0", "let trial = 0"]
+    for flag, set_side in (("early", "low"), ("late", "high")):
+        clear_side = "high" if set_side == "low" else "low"
+        commands += [f"let low = {-span:.4e}", f"let high = {span:.4e}", "let step = 0",
+                     f"while step lt {steps}",
+                     "let trial = (low + high) / 2",
+                     "alterparam offset = $&trial",
+                     "reset",
+                     "tran 1p 1.6n 0 2p",
+                     f"meas tran bit find v({flag}) at=1.55n",
+                     f"meas tran skew_start when v(ph0)={level:.4f} rise=1",
+                     f"meas tran skew_end when v(ph24)={level:.4f} rise=1",
+                     "let skew = skew_end - skew_start - trial",
+                     f"if bit gt {level:.4f}",
+                     f"let {set_side} = trial",
+                     "else",
+                     f"let {clear_side} = trial",
+                     "end",
+                     "destroy all",
+                     "let step = step + 1",
+                     "end",
+                     f"let {flag}_threshold = (low + high) / 2 + skew",
+                     f'echo "{flag}_threshold = $&{flag}_threshold"',
+                     f"let {flag}_low = low", f"let {flag}_high = high",
+                     f'echo "{flag}_low = $&{flag}_low"', f'echo "{flag}_high = $&{flag}_high"']
+    text, cpu = spice.run(deck + "\n" + decks.control(*commands), folder, name)
+    found = spice.values(text, ["early_threshold", "late_threshold", "early_low", "early_high",
+                                "late_low", "late_high"])
+    return thresholds(found, span), cpu
+
+
+def thresholds(found, span):
+    """Early and late thresholds from a bisection; one that ran to the edge of its bracket never switched."""
+    result = {}
+    for flag in ("early", "late"):
+        low, high = found[f"{flag}_low"], found[f"{flag}_high"]
+        if not (-span < low < high < span):
+            raise spice.SimulationError(f"sampler {flag} flag did not switch inside +/-{span * 1e12:.0f} ps")
+        result[flag] = _finite([found[f"{flag}_threshold"]], flag)[0]
+    if not result["early"] < result["late"]:
+        raise spice.SimulationError(f"sampler thresholds out of order: {result}")
+    return result
+
+
+# comparators and ladder
+def comparator_levels(folder, header, netlist, vdd, name, span=0.06, steps=8, period=20e-9):
+    """Trip points of sat_lo and sat_hi with vctrl held through the loop capacitor, vpre and vclamp (V)."""
+    edge = 200e-12
+    deck = "\n".join([
+        decks.head("* comparator trip points", header, netlist, vdd),
+        line.LOAD_RECEIVERS,
+        ".param vlow=0.4 vhigh=0.75",
+        f"vclk ref_src 0 pulse(0 {vdd} 5n {edge:.2e} {edge:.2e} {period / 2 - edge:.3e} {period:.3e})",
+        "rclk ref_src ref_clk 1k",
+        "vlow low_src 0 {vlow}", "rlow low_src vctrl_lo 10k", "xcaplo vctrl_lo 0 loopcap",
+        "vhigh high_src 0 {vhigh}", "rhigh high_src vctrl_hi 10k", "xcaphi vctrl_hi 0 loopcap",
+        "xlow vctrl_lo ref_clk sat_lo unused_hi vpre_lo vclamp_lo vdd 0 satcmp",
+        "xhigh vctrl_hi ref_clk unused_lo sat_hi vpre vclamp vdd 0 satcmp",
+        _flop_loads("sat_lo", "sat_hi"),
+        ".option method=trap",
+    ])
+    level = vdd / 2
+    stop = 5e-9 + 2 * period
+    commands = [f"let lo_low = {(LEVELS['v_lo'] * vdd - span):.4f}", f"let lo_high = {(LEVELS['v_lo'] * vdd + span):.4f}",
+                f"let hi_low = {(LEVELS['v_hi'] * vdd - span):.4f}", f"let hi_high = {(LEVELS['v_hi'] * vdd + span):.4f}",
+                "let step = 0", "let lo_trial = 0", "let hi_trial = 0",
+                "op", "let vpre_level = v(vpre)", "let vclamp_level = v(vclamp)",
+                'echo "vpre = $&vpre_level"', 'echo "vclamp = $&vclamp_level"', "destroy all",
+                f"while step lt {steps}",
+                "let lo_trial = (lo_low + lo_high) / 2", "let hi_trial = (hi_low + hi_high) / 2",
+                "alterparam vlow = $&lo_trial", "alterparam vhigh = $&hi_trial", "reset",
+                f"tran 20p {stop:.4e} 0 20p",
+                f"meas tran lo_bit find v(sat_lo) at={stop - 1e-9:.4e}",
+                f"meas tran hi_bit find v(sat_hi) at={stop - 1e-9:.4e}",
+                # sat_lo is set below its trip point, sat_hi above its own
+                f"if lo_bit gt {level:.4f}", "let lo_low = lo_trial", "else", "let lo_high = lo_trial", "end",
+                f"if hi_bit gt {level:.4f}", "let hi_high = hi_trial", "else", "let hi_low = hi_trial", "end",
+                "destroy all", "let step = step + 1", "end",
+                "let v_lo = (lo_low + lo_high) / 2", "let v_hi = (hi_low + hi_high) / 2",
+                'echo "v_lo = $&v_lo"', 'echo "v_hi = $&v_hi"',
+                'echo "lo_low = $&lo_low"', 'echo "lo_high = $&lo_high"',
+                'echo "hi_low = $&hi_low"', 'echo "hi_high = $&hi_high"']
+    text, cpu = spice.run(deck + "\n" + decks.control(*commands), folder, name)
+    found = spice.values(text, ["vpre", "vclamp", "v_lo", "v_hi", "lo_low", "lo_high", "hi_low", "hi_high"])
+    return levels(found, vdd, span), cpu
+
+
+def levels(found, vdd, span):
+    """Comparator trip points and ladder taps; a bisection stuck at its bracket edge never tripped."""
+    for key, nominal in (("lo", LEVELS["v_lo"]), ("hi", LEVELS["v_hi"])):
+        low, high = found[f"{key}_low"], found[f"{key}_high"]
+        if not (nominal * vdd - span + 1e-6 < low < high < nominal * vdd + span - 1e-6):
+            raise spice.SimulationError(f"comparator sat_{key} did not trip within +/-{span * 1e3:.0f} mV")
+    result = {key: float(_finite([found[key]], key)[0]) for key in ("vclamp", "v_lo", "vpre", "v_hi")}
+    if not 0 < result["vclamp"] < result["v_lo"] < result["vpre"] < result["v_hi"] < vdd:
+        raise spice.SimulationError(f"ladder and trip points out of order: {result}")
+    return result
+
+
+# preset
+def preset_settling(folder, header, netlist, vdd, band, start, name, stop=400e-9):
+    """vctrl against time after preset rises with vctrl at start, and its time constant (s)."""
+    bits = decks.band_bits(band)
+    deck = "\n".join([
+        decks.head("* preset settling", header, netlist, vdd),
+        "vin in 0 0",
+        f"xline in {decks.TAPS} vctrl {bits[0]} {bits[1]} icp vdd 0 line",
+        "xcp 0 vdd 0 vdd 0 preset vpre vclamp icp vctrl vdd 0 cp",
+        "xloopcap vctrl 0 loopcap",
+        "vclk ref_src 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)".replace("{vdd}", f"{vdd}"),
+        "rclk ref_src ref_clk 1k",
+        "xsatcmp vctrl ref_clk sat_lo sat_hi vpre vclamp vdd 0 satcmp",
+        f"vpreset preset_src 0 pwl(0 0 2n 0 2.1n {vdd})",
+        "rpreset preset_src preset 1k",
+        decks.bias_guess("xline"),
+        f".ic v(vctrl)={start:.4f}",
+        ".option method=trap",
+    ])
+    commands = ["set wr_singlescale", "set wr_vecnames", "option numdgt=8",
+                f"tran 0.2n {stop:.4e} 0 0.5n", f"wrdata {name}.txt v(vctrl) v(vpre)"]
+    _, cpu = spice.run(deck + "\n" + decks.control(*commands), folder, name)
+    data = waves.read_wrdata(f"{folder}/{name}.txt")
+    return settling_tau(data["time"], data["v(vctrl)"], 2.1e-9), cpu
+
+
+def settling_tau(time, vctrl, start):
+    """Time constant of vctrl toward its final value: the time from start to 1/e of the first difference."""
+    time = _finite(time, "time")
+    vctrl = _finite(vctrl, "vctrl")
+    if time.shape != vctrl.shape or time.size < 10:
+        raise ValueError("settling needs matching time and vctrl of ten points or more")
+    final = numpy.mean(vctrl[time >= time[-1] - 0.05 * (time[-1] - start)])
+    begin = numpy.interp(start, time, vctrl)
+    if abs(begin - final) < 1e-3:
+        raise ValueError("vctrl starts at its final value, so no time constant can be read")
+    remaining = (vctrl - final) / (begin - final)
+    after = (time >= start) & (remaining <= math.exp(-1))
+    if not numpy.any(after):
+        raise ValueError("vctrl never comes within 1/e of its final value")
+    index = int(numpy.argmax(after))
+    crossing = numpy.interp(math.exp(-1), [remaining[index], remaining[index - 1]], [time[index], time[index - 1]])
+    return crossing - start
+
+
+# line noise
+STAGE = 12
+WAKE = 9  # edges after rest whose delay is still settling
+NOISE_POINTS = (0.25, 0.5, 0.75)
+
+
+def starved_nodes(netlist_text, top="line_stage"):
+    """Paths from one line stage to its starved nodes (nets named st), for example ['xa.st', 'xb.st']."""
+    bodies, current = {}, None
+    for raw in netlist_text.splitlines():
+        words = raw.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            current = words[1].lower()
+            bodies[current] = []
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None and words[0][0] in "xX":
+            terms = [word for word in words[1:] if "=" not in word and not word.startswith("$")]
+            bodies[current].append((words[0].lower(), [term.lower() for term in terms[:-1]], terms[-1].lower()))
+
+    def below(name, depth=0):
+        if depth > 4 or name not in bodies:
+            return []
+        if any("st" in nets for _, nets, _ in bodies[name]):
+            return ["st"]
+        return [f"{instance}.{path}" for instance, _, model in bodies[name] for path in below(model, depth + 1)]
+
+    found = below(top.lower())
+    if not found:
+        raise ValueError(f"no starved node (st) found below {top}")
+    return found
+
+
+def _noise_runs(count, stem, folder):
+    spectra = []
+    for index in range(count):
+        data = waves.read_wrdata(f"{folder}/{stem}{index}.txt")
+        spectra.append(data["onoise_spectrum"] ** 2)
+    return data["frequency"], numpy.array(spectra)
+
+
+def stage_noise(folder, header, netlist, vdd, band, vctrl, path, name):
+    """Noise current (A^2/Hz) into one starved node of a stage at NOISE_POINTS of vdd, with the
+    line input high so that the path a rising edge uses drives the node.
+
+    The node is held by a source whose current a noiseless CCVS reads. A second run pins the
+    line's bias nodes at their operating point, which leaves the stage's own devices; the
+    difference is the bias noise that every stage sees at once.
+    """
+    bits = decks.band_bits(band)
+    node = f"xline.x{STAGE}.{path}"
+
+    def deck(pins):
+        return "\n".join([
+            decks.head("* stage noise", header, netlist, vdd),
+            f"vin in 0 {vdd}",
+            f"xline in {decks.TAPS} vctrl {bits[0]} {bits[1]} icp vdd 0 line",
+            "vicp vdd icps 0",
+            "XMPL icp icp icps vdd sg13_lv_pmos w=24u l=1u ng=1 ad=6.96p as=6.96p pd=48.58u ps=48.58u",
+            f"vctl vctrl 0 dc {vctrl:.4f} ac 1",
+            f"vhold {node} 0 dc {NOISE_POINTS[0] * vdd:.4f}",
+            "hsense sense 0 vhold 1",
+            *pins,
+            decks.bias_guess("xline"),
+        ])
+
+    def commands(stem):
+        lines = ["set wr_singlescale", "set wr_vecnames", "option numdgt=8", "op",
+                 "let bias_n = v(xline.vbn)", "let bias_p = v(xline.vbp)",
+                 'echo "bias_n = $&bias_n"', 'echo "bias_p = $&bias_p"', "destroy all"]
+        for index, fraction in enumerate(NOISE_POINTS):
+            lines += [f"alter vhold dc = {fraction * vdd:.4f}", "noise v(sense) vctl dec 5 1e3 1e10",
+                      f"setplot noise{2 * index + 1}", f"wrdata {stem}{index}.txt onoise_spectrum"]
+        return lines
+
+    text, cpu_total = spice.run(deck([]) + "\n" + decks.control(*commands(f"{name}_total")), folder, f"{name}_total")
+    bias = spice.values(text, ["bias_n", "bias_p"])
+    pins = [f"vpin_n xline.vbn 0 {bias['bias_n']:.6f}", f"vpin_p xline.vbp 0 {bias['bias_p']:.6f}"]
+    _, cpu_own = spice.run(deck(pins) + "\n" + decks.control(*commands(f"{name}_own")), folder, f"{name}_own")
+    frequency, total = _noise_runs(len(NOISE_POINTS), f"{name}_total", folder)
+    _, own = _noise_runs(len(NOISE_POINTS), f"{name}_own", folder)
+    return split_noise(frequency, total.mean(axis=0), own.mean(axis=0)), cpu_total + cpu_own
+
+
+def split_noise(frequency, total, own):
+    """Own and shared (bias) noise of a stage; the shared part is what pinning the bias removed."""
+    frequency = _finite(frequency, "frequency")
+    total = _finite(total, "total noise")
+    own = _finite(own, "own noise")
+    if not (frequency.shape == total.shape == own.shape) or numpy.any(numpy.diff(frequency) <= 0):
+        raise ValueError("noise spectra must share one rising frequency grid")
+    if numpy.any(own <= 0) or numpy.any(own > 1.05 * total):
+        raise ValueError("own noise must be positive and not above the total")
+    return {"frequency": frequency.tolist(), "own": own.tolist(), "bias": numpy.clip(total - own, 0.0, None).tolist()}
+
+
+def pump_noise(folder, header, netlist, vdd, band, vctrl, ladder, name):
+    """Noise current (A^2/Hz) into vctrl with up and down both on, as during the PFD's reset pulse."""
+    deck = pump_deck(header, netlist, vdd, band, vctrl, ladder).replace(f"vctl vctrl 0 {vctrl:.4f}", "")
+    deck = deck.replace("vup up 0 0", f"vup up 0 {vdd}").replace(f"vupb upb 0 {vdd}", "vupb upb 0 0")
+    deck = deck.replace("vdn dn 0 0", f"vdn dn 0 {vdd}").replace(f"vdnb dnb 0 {vdd}", "vdnb dnb 0 0")
+    deck += "\n" + "\n".join([f"vctl vctrl 0 dc {vctrl:.4f}", "hsense sense 0 vctl 1",
+                              f"vnoise vpre_ac 0 dc 0 ac 1", "rnoise vpre_ac 0 1k"])
+    commands = ["set wr_singlescale", "set wr_vecnames", "option numdgt=8",
+                "noise v(sense) vnoise dec 5 1e3 1e10", "setplot noise1", f"wrdata {name}0.txt onoise_spectrum"]
+    _, cpu = spice.run(deck + "\n" + decks.control(*commands), folder, name)
+    frequency, spectra = _noise_runs(1, name, folder)
+    return {"frequency": frequency.tolist(), "pump": spectra[0].tolist()}, cpu
+
+
+def receiver_jitter(folder, header, netlist, vdd, name, edge=200e-12):
+    """Random jitter of one receiver edge (s rms): output noise at the trip point over the output slew."""
+    deck = "\n".join([
+        decks.head("* receiver jitter", header, netlist, vdd),
+        f"vin in 0 dc {vdd / 2:.4f} ac 1",
+        "xrefrx in ref_clk vdd 0 refrx",
+        "xload ref_clk icp vdd 0 rx_load",
+        ".subckt rx_load a b vdd vss",
+        "XMP b a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u",
+        "XMN b a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u",
+        ".ends rx_load",
+        "cwire ref_clk 0 13f",
+    ])
+    level = vdd / 2
+    commands = [f"dc vin 0 {vdd} {vdd / 600:.5f}",
+                f"meas dc trip when v(ref_clk)={level:.4f}", 'echo "trip = $&trip"',
+                "alter vin dc = $&trip", "destroy dc1",
+                "noise v(ref_clk) vin dec 10 1e3 1e11", "setplot noise2", "let sigma_v = onoise_total",
+                'echo "sigma_v = $&sigma_v"']
+    text, cpu = spice.run(deck + "\n" + decks.control(*commands), folder, name)
+    found = spice.values(text, ["trip", "sigma_v"])
+
+    # output slew at the crossing for a real edge through 1 kOhm
+    ramp = "\n".join([
+        decks.head("* receiver slew", header, netlist, vdd),
+        decks.reference_source([0.5e-9], 4e-9, vdd, rise=edge),
+        "xrefrx ref_in ref_clk vdd 0 refrx",
+        "xload ref_clk icp vdd 0 rx_load",
+        ".subckt rx_load a b vdd vss",
+        "XMP b a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u",
+        "XMN b a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u",
+        ".ends rx_load",
+        "cwire ref_clk 0 13f",
+        ".option method=trap",
+    ])
+    lines = ["tran 1p 2n 0 2p",
+             f"meas tran early when v(ref_clk)={0.4 * vdd:.4f} rise=1",
+             f"meas tran late when v(ref_clk)={0.6 * vdd:.4f} rise=1",
+             f"let slew = {0.2 * vdd:.5f} / (late - early)", 'echo "slew = $&slew"']
+    text, used = spice.run(ramp + "\n" + decks.control(*lines), folder, f"{name}_slew")
+    slew = spice.values(text, ["slew"])["slew"]
+    return voltage_over_slew(found["sigma_v"], slew), cpu + used
+
+
+def voltage_over_slew(sigma_v, slew):
+    """Timing noise of an edge from the rms voltage noise at its crossing and its slew rate (V/s)."""
+    if not (math.isfinite(sigma_v) and sigma_v > 0 and math.isfinite(slew) and slew > 0):
+        raise spice.SimulationError(f"receiver noise {sigma_v} V or slew {slew} V/s is not positive")
+    return sigma_v / slew
+
+
+def impulse_sensitivity(folder, header, netlist, vdd, band, vctrl, delay, paths, name, kicks=8, charge=2e-15,
+                        period=6e-9, width=40e-12, stage=2, tap=5):
+    """Delay to a later tap against the time of a small charge kick into each starved node of a stage (s/C).
+
+    A first run finds when each node crosses mid-supply for an unkicked rising edge. The
+    second sends rising edges through the line, wakes it with WAKE of them, and then kicks
+    every third edge once, taking the nodes in turn, with kicks spread from one stage delay
+    before the crossing to 0.6 after it. The shift is read a few stages on rather than at
+    ph24, so the reference pulses can be short. Returns the offsets (s) and the response
+    h (s/C) of each node.
+    """
+    nodes = [f"xline.x{stage}.{path}" for path in paths]
+    level = vdd / 2
+    stop = 1e-9 + delay * (tap + 2) / 24 + 2e-9
+    probe = line.line_deck("* stage timing", header, netlist, vdd, band,
+                           decks.reference_source([1e-9], 4 * stop, vdd), vctrl)
+    lines = [f"tran 20p {stop:.4e} 0 20p", f"meas tran arrival when v(ph{tap})={level:.4f} rise=1",
+             'echo "arrival = $&arrival"']
+    for index, node in enumerate(nodes):
+        lines += [f"meas tran cross{index} when v({node})={level:.4f} cross=1", f'echo "cross{index} = $&cross{index}"']
+    text, cpu = spice.run(probe + "\n" + decks.control(*lines), folder, f"{name}_probe")
+    crossings = _series(text, "cross", len(nodes)) - 1e-9
+    arrival = spice.values(text, ["arrival"])["arrival"] - 1e-9
+
+    total = kicks * len(nodes)
+    edges = [1e-9 + index * period for index in range(WAKE + 3 * total + 1)]
+    offsets = numpy.linspace(-1.0, 0.6, kicks) * delay / 24
+    sources = []
+    for which, node in enumerate(nodes):
+        points = [(0.0, 0.0)]
+        for number, offset in enumerate(offsets):
+            centre = edges[WAKE + 2 + 3 * (number * len(nodes) + which)] + crossings[which] + offset
+            points += [(centre - width / 2, 0.0), (centre, 2 * charge / width), (centre + width / 2, 0.0)]
+        pwl = " ".join(f"{at:.6e} {value:.6e}" for at, value in points)
+        sources.append(f"ikick{which} 0 {node} pwl({pwl})")
+    stop = edges[-1] + 1.2 * arrival + 1e-9
+    deck = line.line_deck("* stage impulse sensitivity", header, netlist, vdd, band,
+                          decks.reference_source(edges, period, vdd), vctrl)
+    lines = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+             f"tran 30p {stop:.4e} 0 30p", f"wrdata {name}.txt v(ph0) v(ph{tap})"]
+    _, used = spice.run(deck + "\n" + "\n".join(sources) + "\n" + decks.control(*lines), folder, name)
+    data = waves.read_wrdata(f"{folder}/{name}.txt")
+    first = waves.rising_edges(data["time"], data["v(ph0)"], level)
+    later = waves.rising_edges(data["time"], data[f"v(ph{tap})"], level)
+    response = kick_response(first[WAKE:], later[WAKE:], total, charge)
+    return offsets, [response[which::len(nodes)] for which in range(len(nodes))], cpu + used
+
+
+def kick_response(first, later, kicks, charge, margin=8.0):
+    """h = (delay of each kicked edge - delay of the unkicked edge before it) / charge.
+
+    Each kick comes after two unkicked edges, and one unkicked edge ends the run. A kick
+    leaves some charge in the starving devices' drains for the next edges, so the baseline
+    is the second edge after the kick before. Edges close together also move each other by
+    a few ps through the shared bias, so the two unkicked edges of every kick give the
+    baseline's scatter, and the largest shift must stand margin times above it.
+    """
+    first = numpy.asarray(first, dtype=float)
+    later = numpy.asarray(later, dtype=float)
+    count = 3 * kicks + 1
+    if first.size != count or later.size != count:
+        raise spice.SimulationError(f"expected {count} edges at both taps, got {first.size} and {later.size}")
+    _finite(first, "first tap edges")
+    _finite(later, "later tap edges")
+    delays = later - first
+    if numpy.any(delays <= 0):
+        raise spice.SimulationError("a later tap rises before its first tap")
+    before, baseline, kicked = delays[0:-1:3], delays[1::3], delays[2::3]
+    scatter = numpy.sqrt(numpy.mean((baseline - before) ** 2))
+    shifts = kicked - baseline
+    if numpy.max(numpy.abs(shifts)) < margin * scatter:
+        raise spice.SimulationError(f"kick shifts of at most {numpy.max(numpy.abs(shifts)) * 1e12:.1f} ps against "
+                                    f"{scatter * 1e12:.1f} ps of baseline scatter")
+    return shifts / charge
+
+
+def sensitivity_integrals(offsets, response):
+    """Integrals of h and of h squared over the kick offsets."""
+    offsets = _finite(offsets, "offsets")
+    response = _finite(response, "response")
+    if offsets.shape != response.shape or offsets.size < 3 or numpy.any(numpy.diff(offsets) <= 0):
+        raise ValueError("sensitivity needs three or more rising offsets with one response each")
+    return float(numpy.trapezoid(response, offsets)), float(numpy.trapezoid(response ** 2, offsets))

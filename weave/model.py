@@ -1,0 +1,526 @@
+"""Phase-domain model of the DLL, stepped one reference cycle at a time."""
+
+import json
+import math
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import numpy
+
+from weave import predict
+
+STAGES = 24
+TABLE_STEP = 1e-3  # V between the points of the lookup tables
+TAPS = (6, 8, 16, 23, 24)
+
+
+@dataclass
+class Params:
+    """Blocks of one corner, as measured by the block decks and fitted here."""
+
+    corner: str
+    vdd: float
+    line_vctrl: list  # V, ascending
+    delay: list  # [band][point], ph0 to ph24 (s)
+    pump_vctrl: list  # V, ascending
+    i_up: list  # [band][point], A into vctrl
+    i_dn: list  # [band][point], A out of vctrl
+    i_fwin: list  # [band][point], A into vctrl while fwin is high
+    leakage: list  # [band][point], A into vctrl with the pump idle
+    reset_width: float  # s
+    loop_cap: float  # F
+    v_lo: float
+    v_hi: float
+    vpre: float
+    vclamp: float
+    preset_tau: float  # s, vctrl toward vpre while preset is high
+    early: float  # s, ph24 - ph0 below which early is set
+    late: float  # s, ph24 - ph0 above which late is set
+    edge_jitter: float = 0.0  # s rms, random part of one edge's trip down the line
+    noise: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        self.check()
+        self._tables = None
+
+    def check(self):
+        bands = len(self.delay)
+        if bands != 4:
+            raise ValueError(f"{self.corner}: 4 bands of line delay needed, got {bands}")
+        for name in ("line_vctrl", "pump_vctrl"):
+            grid = numpy.asarray(getattr(self, name), dtype=float)
+            if grid.ndim != 1 or len(grid) < 2 or not numpy.all(numpy.diff(grid) > 0):
+                raise ValueError(f"{self.corner}: {name} must rise and hold two points or more")
+        for name, grid, positive in (("delay", self.line_vctrl, True), ("i_up", self.pump_vctrl, True),
+                                     ("i_dn", self.pump_vctrl, True), ("i_fwin", self.pump_vctrl, True),
+                                     ("leakage", self.pump_vctrl, False)):
+            table = numpy.asarray(getattr(self, name), dtype=float)
+            if table.shape != (4, len(grid)):
+                raise ValueError(f"{self.corner}: {name} must be 4 bands of {len(grid)} points, got {table.shape}")
+            if not numpy.all(numpy.isfinite(table)) or (positive and not numpy.all(table > 0)):
+                raise ValueError(f"{self.corner}: {name} holds a value that is not finite{' and positive' * positive}")
+        for band in range(4):
+            if not numpy.all(numpy.diff(self.delay[band]) < 0):
+                raise ValueError(f"{self.corner}: band {band} delay does not fall as vctrl rises")
+        scalars = ("vdd", "reset_width", "loop_cap", "v_lo", "v_hi", "vpre", "vclamp", "preset_tau", "late")
+        for name in scalars + ("early", "edge_jitter"):
+            value = getattr(self, name)
+            if not (isinstance(value, (int, float)) and math.isfinite(value)):
+                raise ValueError(f"{self.corner}: {name} is not a finite number: {value!r}")
+        for name in scalars:
+            if getattr(self, name) <= 0:
+                raise ValueError(f"{self.corner}: {name} must be positive")
+        if not self.vclamp < self.v_lo < self.vpre < self.v_hi < self.vdd:
+            raise ValueError(f"{self.corner}: levels out of order (vclamp < v_lo < vpre < v_hi < vdd)")
+        if not self.early < self.late:
+            raise ValueError(f"{self.corner}: sampler early threshold must lie below the late one")
+
+    # files
+    @classmethod
+    def load(cls, path):
+        data = json.loads(Path(path).read_text())
+        data.pop("comment", None)
+        return cls(**data)
+
+    def save(self, path, comment=""):
+        data = {"comment": comment} if comment else {}
+        data.update({key: value for key, value in asdict(self).items() if not key.startswith("_")})
+        Path(path).write_text(json.dumps(data, indent=1) + "\n")
+
+    # fitted blocks
+    def _build(self):
+        grid = numpy.arange(0.0, self.vdd + TABLE_STEP / 2, TABLE_STEP)
+        line = numpy.asarray(self.line_vctrl)
+        pump = numpy.asarray(self.pump_vctrl)
+        tables = {"log_delay": [], "k_dl": [], "i_up": [], "i_dn": [], "i_fwin": [], "leakage": []}
+        for band in range(4):
+            # log D is interpolated linearly between the measured points and extended along the end segments
+            log_points = numpy.log(self.delay[band])
+            slopes = numpy.diff(log_points) / numpy.diff(line)
+            segment = numpy.clip(numpy.searchsorted(line, grid, side="right") - 1, 0, len(slopes) - 1)
+            log_delay = log_points[segment] + slopes[segment] * (grid - line[segment])
+            tables["log_delay"].append(log_delay.tolist())
+            tables["k_dl"].append((-slopes[segment] * numpy.exp(log_delay)).tolist())
+            for name in ("i_up", "i_dn", "i_fwin", "leakage"):
+                tables[name].append(numpy.interp(grid, pump, getattr(self, name)[band]).tolist())
+        self._tables = tables
+
+    def _lookup(self, name, band, vctrl):
+        if self._tables is None:
+            self._build()
+        table = self._tables[name][band]
+        position = min(max(vctrl, 0.0), self.vdd) / TABLE_STEP
+        index = min(int(position), len(table) - 2)
+        part = position - index
+        return table[index] + part * (table[index + 1] - table[index])
+
+    def line_delay(self, band, vctrl):
+        """D, ph0 to ph24 (s)."""
+        return math.exp(self._lookup("log_delay", band, vctrl))
+
+    def k_dl(self, band, vctrl):
+        """-dD/dvctrl (s/V)."""
+        return self._lookup("k_dl", band, vctrl)
+
+    def pump(self, band, vctrl):
+        """Up, down, fwin and leakage currents (A)."""
+        return tuple(self._lookup(name, band, vctrl) for name in ("i_up", "i_dn", "i_fwin", "leakage"))
+
+    def loop_gain(self, band, vctrl):
+        """a = I_cp * K_DL / C, with I_cp the mean of up and down."""
+        up, down, _, _ = self.pump(band, vctrl)
+        return predict.loop_gain((up + down) / 2, self.k_dl(band, vctrl), self.loop_cap)
+
+    def vctrl_for(self, band, delay):
+        """vctrl that gives a line delay, by bisection over 0 to vdd; clipped at the ends."""
+        low, high = 0.0, self.vdd
+        if delay >= self.line_delay(band, low):
+            return low
+        if delay <= self.line_delay(band, high):
+            return high
+        for _ in range(50):
+            middle = (low + high) / 2
+            if self.line_delay(band, middle) > delay:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
+
+
+@dataclass
+class Flags:
+    early: bool
+    late: bool
+    long_delay: bool
+    inper: bool
+    sat_lo: bool
+    sat_hi: bool
+    ph0_edges: int
+
+
+class Edge:
+    """One reference edge travelling down the line."""
+
+    __slots__ = ("position", "high", "next_tap")
+
+    def __init__(self, position, high):
+        self.position = position
+        self.high = high
+        self.next_tap = next(tap for tap in TAPS if tap > position)
+
+
+class Loop:
+    """The analog loop: line, PFD, pump, clamp, preset, detector, sampler and comparators.
+
+    Each call to cycle() runs from one reference edge to the next. Within a cycle the
+    line moves every edge in flight at the rate set by vctrl at that moment, so an edge
+    that is already part-way down sees only the rest of a vctrl change.
+    """
+
+    def __init__(self, params, fref, band=3, vctrl=None, seed=0):
+        self.params = params
+        self.period = 1 / fref
+        self.reference = self.period
+        self.band = band
+        self.vctrl = params.vpre if vctrl is None else float(vctrl)
+        self.random = numpy.random.default_rng(seed)
+        self.offset_lo = 0.0
+        self.offset_hi = 0.0
+
+        self.now = 0.0
+        self.shift = 0.0
+        self.skip = False
+        self.edges = []
+        self._rises = []
+        self.last_ph0 = None
+        self.error = 0.0
+
+        # PFD
+        self.up = False
+        self.down = False
+        self.enabled = False
+        self.resetting_until = None
+        self.hold = True
+
+        # detector and sampler registers
+        self.window_long = False
+        self.window_per = False
+        self.window_force = False
+        self.hit8 = True
+        self.hit23 = True
+        self.long = False
+        self.inper = False
+        self.early = False
+        self.late = False
+        self.sat_lo = False
+        self.sat_hi = False
+        self.pending = []
+        self.hold_input = True
+        self.hlock_en = False
+        self.preset = False
+
+        self._fill_line()
+
+    @property
+    def delay(self):
+        return self.params.line_delay(self.band, self.vctrl)
+
+    # reference control
+    def set_reference(self, period):
+        """New reference period (s); None stops the reference."""
+        if period is not None and not period > 0:
+            raise ValueError(f"reference period must be positive, got {period!r}")
+        self.reference = period
+        if period is not None:
+            self.period = period
+
+    def skip_edge(self):
+        self.skip = True
+
+    def phase_step(self, seconds):
+        """Delay every later reference edge by seconds (negative: earlier)."""
+        if not abs(seconds) < self.period:
+            raise ValueError("a phase step must be shorter than a period")
+        self.shift += seconds
+
+    def release(self, first="fb"):
+        """Free the PFD now, paired as if ph24 ("fb") or ph0 ("ref") had just set its flop."""
+        if first not in ("fb", "ref"):
+            raise ValueError(f"first must be 'fb' or 'ref', got {first!r}")
+        self.hold_input = self.hold = False
+        self.enabled = True
+        self.up, self.down = first == "ref", first == "fb"
+
+    def offsets(self, lo=0.0, hi=0.0):
+        """Comparator threshold offsets (V)."""
+        self.offset_lo = lo
+        self.offset_hi = hi
+
+    # line
+    def _fill_line(self):
+        """Edges of earlier reference cycles still in flight, as if vctrl had been steady."""
+        delay = self.delay
+        back = 1
+        while STAGES * back * self.period / delay < STAGES:
+            self.edges.insert(0, Edge(STAGES * back * self.period / delay, self.period / 2))
+            back += 1
+        self._rises = [(delay % self.period - self.period, self.period / 2)]
+
+    def _ph24_high(self, time):
+        return any(rise <= time < rise + high for rise, high in self._rises)
+
+    # one reference cycle
+    def cycle(self, band=None, preset=False, pfd_hold=False, hlock_en=True):
+        p = self.params
+        if band is not None:
+            self.band = band
+        self.hold_input = bool(pfd_hold)
+        self.hlock_en = bool(hlock_en)
+        self.preset = bool(preset)
+
+        start = self.now
+        running = self.reference is not None
+        ph0_edges = 0
+        if running and not self.skip:
+            # comparators decide at the ref_clk rise
+            self.sat_lo = self.vctrl < p.v_lo + self.offset_lo
+            self.sat_hi = self.vctrl > p.v_hi + self.offset_hi
+            self._update_hold(start)
+            self._ph0(start)
+            ph0_edges = 1
+        else:
+            self._update_hold(start)
+        self.skip = False
+
+        end = start + self.period + self.shift
+        self.shift = 0.0
+        self._run(start, end)
+        self.now = end
+        return Flags(self.early, self.late, self.long, self.inper, self.sat_lo, self.sat_hi, ph0_edges)
+
+    def _update_hold(self, time):
+        hold = self.hold_input or self.long
+        if hold:
+            self.up = self.down = False
+            self.enabled = False
+            self.resetting_until = None
+        self.hold = hold
+
+    def _run(self, start, end):
+        p = self.params
+        time = start
+        step_limit = self.period / 64
+        while time < end:
+            vctrl = self.vctrl
+            rate = STAGES / p.line_delay(self.band, vctrl)
+
+            # next event: a tap, a pending sample, the PFD reset or the cycle end
+            stop = end
+            moving = None
+            for edge in self.edges:
+                at = time + (edge.next_tap - edge.position) / rate
+                if at < stop:
+                    stop, moving = at, edge
+            for at, _ in self.pending:
+                if at < stop:
+                    stop, moving = at, None
+            if self.resetting_until is not None and self.resetting_until < stop:
+                stop, moving = self.resetting_until, None
+
+            fwin = self.hlock_en and self.window_force and not self.hit8
+            pumping = self.up or self.down or fwin or self.preset
+            if pumping and stop - time > step_limit:
+                stop, moving = time + step_limit, None
+
+            # charge and line progress over the step
+            span = stop - time
+            up, down, forced, leak = p.pump(self.band, vctrl)
+            current = leak + (up if self.up else 0.0) - (down if self.down else 0.0) + (forced if fwin else 0.0)
+            vctrl += current * span / p.loop_cap
+            if self.preset:
+                vctrl = p.vpre + (vctrl - p.vpre) * math.exp(-span / p.preset_tau)
+            self.vctrl = min(max(vctrl, p.vclamp), p.vdd)
+            for edge in self.edges:
+                edge.position += rate * span
+            time = stop
+
+            # events at the new time
+            if moving is not None:
+                moving.position = moving.next_tap
+                self._tap(moving, time)
+            if self.resetting_until is not None and time >= self.resetting_until:
+                self.up = self.down = False
+                self.resetting_until = None
+            due = [item for item in self.pending if item[0] <= time]
+            if due:
+                self.pending = [item for item in self.pending if item[0] > time]
+                for at, name in due:
+                    self._sample(name, at)
+
+    # taps
+    def _ph0(self, time):
+        p = self.params
+        jitter = self.random.normal(0.0, p.edge_jitter) * STAGES / self.delay if p.edge_jitter else 0.0
+        self.edges.append(Edge(-jitter, self.period / 2))
+        self.last_ph0 = time
+
+        # registers clocked by ph0, then the windows it opens and closes
+        self.long = not self.hit8
+        self.inper = self.hit23
+        self.window_long = True
+        self.window_per = False
+        self.window_force = True
+        for name, threshold in (("early", self.params.early), ("late", self.params.late)):
+            if threshold <= 0:
+                self._sample(name, time + threshold)
+            else:
+                self.pending.append((time + threshold, name))
+
+        # nearest ph24 comes before this ph0
+        if self._rises and time - self._rises[-1][0] < self.period / 2:
+            self.error = self._rises[-1][0] - time
+
+        self._update_hold(time)
+        if self.enabled and self.resetting_until is None:
+            self.up = True
+            self._both(time)
+
+    def _tap(self, edge, time):
+        if edge.next_tap == 24:
+            self.edges.remove(edge)
+            self._rises.append((time, edge.high))
+            del self._rises[:-4]
+            if self.last_ph0 is not None and time - self.last_ph0 <= self.period / 2:
+                self.error = time - self.last_ph0
+            if self.enabled and self.resetting_until is None:
+                self.down = True
+                self._both(time)
+            return
+        tap = edge.next_tap
+        edge.next_tap = next(later for later in TAPS if later > tap)
+        if tap == 6:
+            self.window_force = False
+        elif tap == 8:
+            self.hit8 = self.window_long
+            self.window_per = True
+            if not self.hold:
+                self.enabled = True
+        elif tap == 16:
+            self.window_long = False
+        elif tap == 23:
+            self.hit23 = self.window_per
+
+    def _both(self, time):
+        if self.up and self.down:
+            self.resetting_until = time + self.params.reset_width
+
+    def _sample(self, name, time):
+        high = self._ph24_high(time)
+        if name == "early":
+            self.early = high
+        else:
+            self.late = not high
+
+
+def bandwidths(params):
+    """Loop bandwidth as a fraction of fref at v_lo and v_hi of every band: {(band, end): fraction}.
+
+    From a = 2/(1 + sqrt 2), about 0.83, the sampled response stays above -3 dB up to
+    fref/2, so the bandwidth is given as 0.5, the most a sampled loop can show.
+    """
+    found = {}
+    for band in range(4):
+        for end, vctrl in (("lo", params.v_lo), ("hi", params.v_hi)):
+            a = params.loop_gain(band, vctrl)
+            found[(band, end)] = 0.5 if a >= 2 / (1 + math.sqrt(2)) else predict.bandwidth_fraction(a)
+    return found
+
+
+# random jitter
+SOURCES = ("line", "pump", "receiver")
+SET_TAPS = numpy.arange(0, 24, 2)
+
+
+def white_level(frequency, spectrum, low=1e8, high=1e9):
+    """Median of a noise spectrum between low and high (Hz), taken as its white level."""
+    frequency = numpy.asarray(frequency, dtype=float)
+    inside = (frequency >= low) & (frequency <= high)
+    if not numpy.any(inside):
+        raise ValueError(f"no noise points between {low:g} and {high:g} Hz")
+    return float(numpy.median(numpy.asarray(spectrum, dtype=float)[inside]))
+
+
+def edge_jitter(sources):
+    """Random jitter of one edge down the whole line from the stages' own white noise (s rms)."""
+    if not sources:
+        return 0.0
+    variance = sum(white_level(sources["frequency"], node["own"]) / 2 * node["isf_square"]
+                   for node in sources["nodes"])
+    return math.sqrt(STAGES * variance)
+
+
+def output_spectrum(params, fref, frequency=None):
+    """Estimated time-error spectra (s^2/Hz, one-sided) of the x12 output edges by source, averaged over its set taps.
+
+    Each reference edge samples the noise once, so every spectrum lives on 0 to fref/2. The
+    line's own stage noise is independent stage to stage and node to node, and the loop takes
+    out its slow part; its bias noise moves every starved node of every stage together. Pump noise flows only for the reset width each
+    cycle and reaches the taps through the loop's low-pass. Receiver noise moves every tap alike.
+    """
+    sources = params.noise
+    if not sources:
+        raise ValueError(f"{params.corner}: the fit holds no noise measurements")
+    if frequency is None:
+        frequency = numpy.logspace(4, math.log10(fref / 2), 200)
+    frequency = numpy.asarray(frequency, dtype=float)
+    band, vctrl = sources["band"], sources["vctrl"]
+    a = params.loop_gain(band, vctrl)
+    z = numpy.exp(2j * math.pi * frequency / fref)
+    high_pass = numpy.abs((z - 1) / (z - 1 + a)) ** 2
+    low_pass = numpy.abs(1 / (z - 1 + a)) ** 2
+    linear = numpy.mean(SET_TAPS / STAGES)
+    square = numpy.mean((SET_TAPS / STAGES) ** 2)
+
+    grid = numpy.asarray(sources["frequency"], dtype=float)
+
+    def at(spectrum):
+        return numpy.exp(numpy.interp(numpy.log(numpy.maximum(frequency, grid[0])), numpy.log(grid), numpy.log(
+            numpy.maximum(numpy.asarray(spectrum, dtype=float), 1e-60))))
+
+    # line: own white and flicker per stage, and bias noise common to all stages
+    stage_white = numpy.zeros_like(frequency)
+    stage_flicker = numpy.zeros_like(frequency)
+    shared = numpy.zeros_like(frequency)
+    for node in sources["nodes"]:
+        own_white = white_level(grid, node["own"])
+        stage_white += own_white / 2 * node["isf_square"] * 2 / fref
+        stage_flicker += numpy.maximum(at(node["own"]) - own_white, 0.0) * node["isf_mean"] ** 2
+        shared += node["isf_mean"] * numpy.sqrt(at(node["bias"]))
+    bias = (STAGES * shared) ** 2
+    line_noise = (STAGES * linear * (stage_white + stage_flicker) + square * bias) * high_pass
+
+    # pump: charge noise in each reset pulse, as a delay step through K_DL
+    width = params.reset_width
+    pump_white = white_level(grid, sources["pump"])
+    charge = pump_white * width / fref + numpy.maximum(at(sources["pump"]) - pump_white, 0.0) * width ** 2
+    step = (params.k_dl(band, vctrl) / params.loop_cap) ** 2 * charge
+    pump_noise = square * step * low_pass
+
+    receiver = numpy.full_like(frequency, 2 * sources["receiver_jitter"] ** 2 / fref)
+    return {"frequency": frequency, "line": line_noise, "pump": pump_noise, "receiver": receiver}
+
+
+def rms_jitter(spectrum, sources=SOURCES, low=1e4, high=None):
+    """rms time error (s) of the chosen sources between low and high (Hz, default the top of the spectrum)."""
+    frequency = spectrum["frequency"]
+    high = frequency[-1] if high is None else high
+    inside = (frequency >= low) & (frequency <= high)
+    if inside.sum() < 2:
+        raise ValueError("fewer than two spectrum points inside the band")
+    total = sum(numpy.asarray(spectrum[source])[inside] for source in sources)
+    return math.sqrt(numpy.trapezoid(total, frequency[inside]))
+
+
+def phase_noise_dbc(spectrum, source, carrier):
+    """Single-sideband phase noise (dBc/Hz) of a carrier (Hz) from a time-error spectrum."""
+    return 10 * numpy.log10((2 * math.pi * carrier) ** 2 * numpy.asarray(spectrum[source]) / 2)

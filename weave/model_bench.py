@@ -1,0 +1,307 @@
+"""Bench model: the blocks measured at the corner, the phase-domain fit, and the model's figures."""
+
+import argparse
+import json
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+from weave import blocks, line, model, spice
+
+FIT_NAME = "model_fit.json"
+START_POINTS = 200
+SETTLE_LIMIT = 300
+HELD_FOR = 16
+LOCK_FREQUENCIES = [25e6, 30e6, 35e6, 40e6, 45e6, 50e6]
+OFFSETS = [(0.015, 0.015), (-0.015, -0.015), (0.015, -0.015), (-0.015, 0.015)]
+JITTER_FREF = 50e6
+RELOCK = (30e6, 48e6)
+RELOCK_LIMIT = 600
+
+
+# block measurements and fit
+def measure(folder, header, netlist, vdd, corner):
+    """Every block figure the model needs, at the corner of header; returns (Params, cpu seconds)."""
+    cpu = 0.0
+    level, used = blocks.comparator_levels(folder, header, netlist, vdd, "levels")
+    cpu += used
+
+    low, high = level["v_lo"], level["v_hi"]
+    # K_DL at the band ends comes from the pairs 20 mV apart around v_lo and v_hi
+    line_grid = [level["vclamp"], low - 0.01, low + 0.01, (low + high) / 2, high - 0.01, high + 0.01, vdd]
+    pump_grid = numpy.arange(round(level["vclamp"] + 0.025, 3), vdd - 0.12, 0.025)
+    delays, up, down, forced, leakage = [], [], [], [], []
+    for band in range(4):
+        values, used = line.delays(folder, header, netlist, vdd, band, line_grid, f"line{band}")
+        cpu += used
+        delays.append(values.tolist())
+        currents, used = blocks.pump_currents(folder, header, netlist, vdd, band, pump_grid, level, f"pump{band}")
+        cpu += used
+        up.append(currents["i_up"].tolist())
+        down.append(currents["i_dn"].tolist())
+        forced.append(currents["i_fwin"].tolist())
+        leakage.append(currents["leakage"].tolist())
+
+    capacitance, used = blocks.loop_capacitance(folder, header, netlist, vdd, 3, (low + high) / 2, "capacitance")
+    cpu += used
+    width, used = blocks.reset_width(folder, header, netlist, vdd, "reset")
+    cpu += used
+    sampler, used = blocks.sampler_thresholds(folder, header, netlist, vdd, "sampler")
+    cpu += used
+    tau, used = blocks.preset_settling(folder, header, netlist, vdd, 3, level["vclamp"], "preset")
+    cpu += used
+
+    params = model.Params(
+        corner=corner, vdd=vdd, line_vctrl=line_grid, delay=delays, pump_vctrl=pump_grid.tolist(),
+        i_up=up, i_dn=down, i_fwin=forced, leakage=leakage, reset_width=width, loop_cap=capacitance,
+        v_lo=low, v_hi=high, vpre=level["vpre"], vclamp=level["vclamp"], preset_tau=tau,
+        early=float(sampler["early"]), late=float(sampler["late"]))
+
+    sources, used = noise_sources(folder, header, netlist, params, JITTER_FREF)
+    cpu += used
+    params.noise = sources
+    params.edge_jitter = model.edge_jitter(sources)
+    return params, cpu
+
+
+def jitter_band(params, fref):
+    """The band whose lock voltage for fref lies nearest the middle of the comparator window."""
+    middle = (params.v_lo + params.v_hi) / 2
+    return min(range(4), key=lambda band: abs(params.vctrl_for(band, 1 / fref) - middle))
+
+
+def noise_sources(folder, header, netlist, params, fref):
+    """Noise of each starved node of a stage, pump and receiver noise, and each node's kick response,
+    at the lock point for fref."""
+    vdd = params.vdd
+    band = jitter_band(params, fref)
+    vctrl = params.vctrl_for(band, 1 / fref)
+    paths = blocks.starved_nodes(Path(netlist).read_text())
+    offsets, responses, cpu = blocks.impulse_sensitivity(folder, header, netlist, vdd, band, vctrl, 1 / fref, paths,
+                                                         "kicks")
+    nodes, frequency = [], None
+    for index, (path, response) in enumerate(zip(paths, responses)):
+        spectra, used = blocks.stage_noise(folder, header, netlist, vdd, band, vctrl, path, f"stage_noise{index}")
+        cpu += used
+        mean, square = blocks.sensitivity_integrals(offsets, response)
+        frequency = spectra.pop("frequency")
+        nodes.append({"node": path, **spectra, "isf_mean": mean, "isf_square": square,
+                      "isf_offsets": offsets.tolist(), "isf_response": response.tolist()})
+    levels = {"vpre": params.vpre, "vclamp": params.vclamp}
+    pump, used = blocks.pump_noise(folder, header, netlist, vdd, band, vctrl, levels, "pump_noise")
+    cpu += used
+    if not numpy.allclose(pump["frequency"], frequency):
+        raise ValueError("pump and stage noise were run on different frequency grids")
+    receiver, used = blocks.receiver_jitter(folder, header, netlist, vdd, "receiver")
+    cpu += used
+    return {"frequency": frequency, "nodes": nodes, "pump": pump["pump"], "receiver_jitter": receiver,
+            "band": band, "vctrl": vctrl, "fref": fref}, cpu
+
+
+# harmonic sweep
+def settles(loop, limit=SETTLE_LIMIT):
+    """True once D stays within 1 % of T with the comparison error under 1 % of T for HELD_FOR cycles."""
+    run = 0
+    for _ in range(limit):
+        loop.cycle(loop.band, False, False, True)
+        good = abs(loop.delay - loop.period) < 0.01 * loop.period and abs(loop.error) < 0.01 * loop.period
+        run = run + 1 if good else 0
+        if run >= HELD_FOR:
+            return True
+    return False
+
+
+def start_sweep(params, points=START_POINTS):
+    """Starts from the line minimum to 2.2 periods in every band, each held then released at ph8
+    and free with the PFD paired fb-first; the period is the band's delay at v_hi.
+
+    A start sets vctrl for its delay and fills the line with edges as if vctrl had been there
+    for a while. Delays longer than the line gives at vclamp start with vctrl under the clamp,
+    as after power-up, and the clamp lifts vctrl in the first cycle while those edges are
+    still in flight. Returns (starts, failures as (band, start delay / T, state)).
+    """
+    failures = []
+    count = 0
+    for band in range(4):
+        period = params.line_delay(band, params.v_hi)
+        shortest = params.line_delay(band, params.vdd)
+        for start in numpy.linspace(shortest, 2.2 * period, points):
+            for state in ("held", "free"):
+                loop = model.Loop(params, 1 / period, band=band, vctrl=params.vctrl_for(band, start))
+                if state == "held":
+                    loop.cycle(band, False, True, True)
+                else:
+                    loop.release("fb")
+                count += 1
+                if not settles(loop):
+                    failures.append((band, start / period, state))
+    return count, failures
+
+
+def bandwidths(params):
+    """Loop bandwidth in % of fref at v_lo and v_hi of every band."""
+    return {key: 100 * value for key, value in model.bandwidths(params).items()}
+
+
+# lock from reset and after a reference step, with the RTL
+def lock_frequencies(params):
+    """25 to 50 MHz in 5 MHz steps, and every band edge inside that range."""
+    edges = [1 / params.line_delay(band, vctrl) for band in range(4) for vctrl in (params.v_lo, params.v_hi)]
+    inside = [frequency for frequency in edges if LOCK_FREQUENCIES[0] <= frequency <= LOCK_FREQUENCIES[-1]]
+    return sorted(set(LOCK_FREQUENCIES) | {round(frequency, -3) for frequency in inside})
+
+
+def worst_lock(rows, limit):
+    """Worst cycles to LOCKED over the runs; a run that never locked counts as the limit."""
+    if not rows:
+        raise ValueError("no lock runs")
+    worst = 0
+    for _, _, _, cycles in rows:
+        worst = max(worst, limit if cycles is None else cycles)
+    return worst
+
+
+def lock_time(params_path, params, folder):
+    from weave import logicsim
+
+    rows = logicsim.lock_cycles(params_path, lock_frequencies(params), OFFSETS, Path(folder) / "lock")
+    for fref, low, high, cycles in rows:
+        if cycles is None:
+            print(f"no lock within {logicsim.LOCK_LIMIT} cycles at {fref / 1e6:.2f} MHz, offsets "
+                  f"{low * 1e3:+.0f}/{high * 1e3:+.0f} mV", file=sys.stderr)
+    return worst_lock(rows, logicsim.LOCK_LIMIT)
+
+
+def relock_figures(records, limit):
+    """(cycles from the step to LOCKED again, 1 if it settled anywhere but D = T) from the relock record.
+
+    A run that never locked again counts as the limit and as a false lock.
+    """
+    if len(records) != 1:
+        raise ValueError(f"expected one relock record, got {len(records)}")
+    found = records[0]
+    if found.get("locked_before") is not True:
+        raise ValueError("the loop never locked before the reference step")
+    cycles = found.get("cycles")
+    if cycles is None:
+        return limit, 1
+    if not isinstance(cycles, int) or cycles <= 0:
+        raise ValueError(f"bad relock cycle count {cycles!r}")
+    delay, period = float(found["delay"]), float(found["period"])
+    if not (delay > 0 and period > 0):
+        raise ValueError("relock record without a positive delay and period")
+    return cycles, int(abs(delay - period) > 0.01 * period)
+
+
+def relock(params_path, folder):
+    from weave import logicsim
+
+    build = Path(folder) / "relock"
+    build.mkdir(parents=True, exist_ok=True)
+    job = build / "relock_job.json"
+    job.write_text(json.dumps({"params": str(Path(params_path).resolve()), "before": RELOCK[0], "after": RELOCK[1],
+                               "limit": RELOCK_LIMIT}))
+    records = build / "relock_results.jsonl"
+    records.unlink(missing_ok=True)
+    logicsim.simulate("weave.relock", build, {"RELOCK_JOB": job.resolve(), "LOGIC_RECORDS": records.resolve()})
+    return relock_figures(logicsim.read_records(records), RELOCK_LIMIT)
+
+
+# figures
+def figures(params, folder, params_path):
+    found = {}
+    count, failures = start_sweep(params)
+    found["starts"] = count
+    found["false_locks"] = len(failures)
+    for band, ratio, state in failures[:10]:
+        print(f"false lock: band {band}, start D = {ratio:.3f} T, {state}", file=sys.stderr)
+
+    widths = bandwidths(params)
+    found["bw_min_pct"] = min(widths.values())
+    found["bw_max_pct"] = max(widths.values())
+    for (band, end), value in sorted(widths.items()):
+        found[f"bw_b{band}_{end}_pct"] = value
+
+    found["lock_cycles"] = lock_time(params_path, params, folder)
+    found["relock_cycles"], found["relock_false_locks"] = relock(params_path, folder)
+
+    spectrum = model.output_spectrum(params, JITTER_FREF)
+    found["rj_ps"] = model.rms_jitter(spectrum) * 1e12
+    for source in model.SOURCES:
+        found[f"rj_{source}_ps"] = model.rms_jitter(spectrum, [source]) * 1e12
+    carrier = 12 * JITTER_FREF
+    columns = [spectrum["frequency"]] + [model.phase_noise_dbc(spectrum, source, carrier) for source in model.SOURCES]
+    numpy.savetxt(Path(folder) / "phase_noise.txt", numpy.column_stack(columns),
+                  header=f"model estimate, {params.corner}: frequency (Hz), then phase noise (dBc/Hz) of the "
+                         f"{carrier / 1e6:.0f} MHz output from " + ", ".join(model.SOURCES))
+    return found
+
+
+def fitted(params):
+    """The fitted parameters a reader can hold against the block benches."""
+    found = {"loop_cap_pf": params.loop_cap * 1e12, "reset_width_ps": params.reset_width * 1e12,
+             "early_ps": params.early * 1e12, "late_ps": params.late * 1e12, "v_lo_mv": params.v_lo * 1e3,
+             "v_hi_mv": params.v_hi * 1e3, "vpre_mv": params.vpre * 1e3, "vclamp_mv": params.vclamp * 1e3,
+             "preset_tau_ns": params.preset_tau * 1e9, "edge_jitter_ps": params.edge_jitter * 1e12}
+    for band in range(4):
+        for end, vctrl in (("lo", params.v_lo), ("hi", params.v_hi)):
+            up, down, _, leak = params.pump(band, vctrl)
+            found[f"d_b{band}_{end}_ns"] = params.line_delay(band, vctrl) * 1e9
+            found[f"k_dl_b{band}_{end}_ns_per_v"] = params.k_dl(band, vctrl) * 1e9
+            found[f"i_up_b{band}_{end}_ua"] = up * 1e6
+            found[f"i_dn_b{band}_{end}_ua"] = down * 1e6
+            found[f"leak_b{band}_{end}_na"] = leak * 1e9
+            found[f"a_b{band}_{end}"] = params.loop_gain(band, vctrl)
+    return found
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--write", help="stamp the tt fit of a finished bench run into this file")
+    parser.add_argument("--run", help="with --write: the --out folder of 'signoff sim ... model --corner tt'")
+    arguments = parser.parse_args(sys.argv[2:] if sys.argv[0].endswith("loop.py") else sys.argv[1:])
+    if arguments.write:
+        write_case(arguments.run, arguments.write)
+        return
+
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/model")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    spice.header_and_netlist()
+    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+
+    params, cpu_blocks = measure(folder, header, netlist, vdd, corner)
+    params_path = folder / FIT_NAME
+    params.save(params_path)
+
+    found = figures(params, folder, params_path)
+    found.update(fitted(params))
+    found["cpu_blocks_s"] = cpu_blocks
+    times = os.times()
+    found["cpu_s"] = times.user + times.system + times.children_user + times.children_system
+    print("rj_ps is an estimate from .noise at the stage's bias points and the stage's response to charge "
+          "kicks, not from a transient, because ngspice devices are silent in transient")
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+
+
+def write_case(run, path):
+    """Copy the fit of a finished tt run of bench model into path, saying where it came from."""
+    if not run:
+        raise SystemExit("--write needs --run, the --out folder of 'signoff sim signoff/apus_weave.toml model --corner tt'")
+    source = Path(run) / "spec" / "model" / "tt" / FIT_NAME
+    params = model.Params.load(source)
+    if params.corner != "tt":
+        raise SystemExit(f"{source} holds corner {params.corner}, not tt")
+    params.save(path, comment=(
+        "Generated file, do not edit. The typical-corner fit of bench model, copied by "
+        "'python3 -m weave.model_bench --write tests/cases/model_tt.json --run RUN' from RUN, the output "
+        "folder of 'signoff sim signoff/apus_weave.toml model --corner tt'."))
+    print(f"wrote {path} from {source}")
+
+
+if __name__ == "__main__":
+    main()
