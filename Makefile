@@ -2,9 +2,10 @@
 CORNER ?= tt
 PYTHON ?= python3
 RUNS = build/bench
+SIGNOFF_BENCHES = line window model logic reset vctrl_ripple
 BENCHES = line_tuning line_taps cp_currents cp_clamp pfd_reset hlock_window sampler_window satcmp_levels refrx_edge mult_pulses mult_cin mult_outen loop_behavioural
 
-.PHONY: all test loop loop-35mhz loop-halfstep loop-full signoff benches $(BENCHES) clean
+.PHONY: all test loop loop-35mhz loop-halfstep loop-full signoff benches $(BENCHES) $(SIGNOFF_BENCHES) clean
 
 all: test
 
@@ -27,6 +28,10 @@ loop-halfstep:
 # recorded outside CI: the whole macro on transistors from the preset voltage, 40 cycles
 loop-full:
 	APUS_LOOP_RUN=full signoff sim signoff/apus_weave.toml loop --corner $(CORNER) --out build/signoff/loop-full
+
+# one bench of the configuration at one corner
+$(SIGNOFF_BENCHES):
+	signoff sim signoff/apus_weave.toml $@ --corner $(CORNER) --out build/signoff/$@-$(CORNER)
 
 signoff:
 	signoff run signoff/apus_weave.toml

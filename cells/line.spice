@@ -73,6 +73,8 @@ XMNA1 en3b band0 and1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.
 XMNA2 and1 band1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ series pair
 XMPE3 en3 en3b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ minimum
 XMNE3 en3 en3b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ minimum
+XMPE2 band1b band1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ minimum
+XMNE2 band1b band1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ minimum
 
 * band mirror, 8 units always on plus 3, 3 and 5 for bands 1 to 3
 * The legs are switched at their gates, because a series switch at vbn would
@@ -91,18 +93,21 @@ XA8 vbn core vdd line_pmir
 
 XMSN1 core en1 gate1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ pass, no DC current
 XMSP1 gate1 en1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ holds the leg off
+XMSQ1 core en1b gate1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ pass, carries the leg's gate charge
 XB1 vbn gate1 vdd line_pmir
 XB2 vbn gate1 vdd line_pmir
 XB3 vbn gate1 vdd line_pmir
 
 XMSN2 core band1 gate2 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ pass, no DC current
 XMSP2 gate2 band1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ holds the leg off
+XMSQ2 core band1b gate2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ pass, carries the leg's gate charge
 XD1 vbn gate2 vdd line_pmir
 XD2 vbn gate2 vdd line_pmir
 XD3 vbn gate2 vdd line_pmir
 
 XMSN3 core en3 gate3 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ pass, no DC current
 XMSP3 gate3 en3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ holds the leg off
+XMSQ3 core en3b gate3 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ pass, carries the leg's gate charge
 XE1 vbn gate3 vdd line_pmir
 XE2 vbn gate3 vdd line_pmir
 XE3 vbn gate3 vdd line_pmir

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed twice before design work. The first review worked concrete cases through the plan by hand (R1 to R12), and the second added three cases (S1 to S3). Every serious finding has a test or a run here, or a pending row where it belongs to a part not built yet. The state column says what the current tree runs.
+The plan was reviewed twice before design work. The first review worked concrete cases through the plan by hand (R1 to R12), and the second added three cases (S1 to S3). The first closed loop was then reviewed from its netlists, benches and waveforms (T1 to T10). Every serious finding has a test or a run here, or a pending row where it belongs to a part not built yet. The state column says what the current tree runs.
 
 .. list-table::
    :header-rows: 1
@@ -16,22 +16,22 @@ The plan was reviewed twice before design work. The first review worked concrete
      - A plain NMOS V-to-I spans 6 to 13:1 across the saturation window, so with a fixed pump current the loop gain runs from 0.28 to over 2 and a 35 MHz lock at typical diverges.
      - serious
      - Replica bias of a fixed current plus an rppd-degenerated V-to-I, bands of 1.7 to 2:1, pump current taken from the line current, bandwidth from the exact sampled response.
-     - ``make line_tuning`` measures span and loop gain per band at typical (run). Bench ``loop`` measures a at lock and compares settling with the model (run at every corner). The 35 MHz loop is ``make loop-35mhz``, recorded in the README. Line bench at every corner and the model's bandwidth rows are pending.
+     - Bench ``line`` measures span, coverage and a at both ends of every band at every corner (run). Bench ``model`` holds the bandwidth rows at both ends of every band (run; missed at slow at the top of band 3, listed). Bench ``loop`` measures a at lock (run at every corner). The 35 MHz loop (``make loop-35mhz``) was recorded with the first line and is not rerun on this one.
    * - R2
      - A long DN pulse at the fast corner starves the line, ph0 stops, every ph0-clocked flag freezes and TRACK has no exit.
      - serious
      - Fixed line current that runs at vctrl = 0, a pump clamp above v_lo - 50 mV, satcmp clocked by ref_clk, a ph0 freshness toggle and a 64-cycle TRACK time-out.
-     - ``make cp_clamp`` holds DN on (run at typical): the clamp catches ``vctrl`` after a 78 mV dip under its threshold and settles within 19 mV of it, which stands as an open budget item. satcmp is clocked by ref_clk in the netlist. The logic cases (stopped reference, missing edge, 50 to 25 MHz step) and the model's lock-from-reset sweep are pending with the logic and the model.
+     - ``make cp_clamp`` holds DN on (run at typical): the clamp catches ``vctrl`` after a 78 mV dip under its threshold and settles within 19 mV of it, which stands as an open budget item. satcmp is clocked by ref_clk in the netlist. Bench ``logic`` runs a stopped reference, one missing edge and a 50 to 25 MHz step around the model (run, all pass). Bench ``model`` runs lock from reset with the RTL from 25 to 50 MHz at every corner (run, 92 to 110 cycles). The transistor run from PRESET at 25 MHz at fast is pending.
    * - R3
      - A lock a few mV under v_hi plus comparator offset steps the band past 3, sets cal_fail and restarts the search forever.
      - serious
      - A band step needs a saturation flag together with the sampler's verdict for 4 captures, vpre 50 mV under v_hi, flags ignored for two captures after PRESET, range designed with thresholds 30 mV inward.
-     - Thresholds and vpre are measured by ``make satcmp_levels`` (run at typical). The lock-time row with thresholds moved by 15 mV and the band-edge logic case are pending with the model and the logic.
+     - Thresholds and vpre are measured by ``make satcmp_levels`` (run at typical). Bench ``model`` moves the thresholds by 15 mV in its lock-time sweep (run, met at every corner). Bench ``logic`` has a band-edge case for each sign of a 10 mV offset: the one at the top of band 3 passes, and the one at the bottom of band 0 (16.6 MHz at tt, under the range) steps past band 0 and is a listed miss.
    * - R4
      - ``out_en`` followed LOCKED, so the loop bench's own 0.5 ns phase step would stop clk_out for about 16 cycles.
      - serious
      - ``out_en`` rises at first lock and stays high until PRESET; LOCKED is left only after 16 captures outside the window or 2 of ``long``.
-     - Bench ``loop`` keeps ``out_en`` high through its phase step and measures clk_out after it (run). The logic-bench phase-step case is pending with the logic.
+     - Bench ``loop`` keeps ``out_en`` high through its phase step and counts 12 clk_out rises in every cycle (run). Bench ``logic`` has a 0.5 ns phase-step case that must keep ``out_en`` high (run, passes).
    * - R5
      - Short starving devices give 3.9 % stage-current sigma, so 3.5 sigma spacing error is 14 % against 8 %.
      - serious
@@ -71,19 +71,69 @@ The plan was reviewed twice before design work. The first review worked concrete
      - Wide bands let D reach 4T, where ``long`` aliases and a x3 output passes every lock test.
      - minor
      - Bands of at most 2:1 keep D under 3T during a search. The datasheet says that a band override can still reach it.
-     - The model's harmonic sweep is pending with the model.
+     - Bench ``model`` runs 1,600 starts up to 2.2 periods in every band at every corner (run, no false lock).
    * - S1
      - Neither the loop's lock figure nor any row looks at the sampler, so a sampler whose setup time leaves ``late`` high at perfect lock would never let the logic declare lock.
      - serious
      - ``loop.locked`` also needs ``early`` and ``late`` low over the last 10 cycles. Both sampler thresholds are measured on transistors so the model can take them.
-     - Bench ``loop`` requires both flags low (run; both stayed low at every corner). ``make sampler_window`` prints both thresholds (run at typical, slow and fast). Passing them to the model is pending with the model.
+     - Bench ``loop`` requires both flags low (run; both stayed low at every corner). ``make sampler_window`` prints both thresholds (run at typical, slow and fast). Bench ``model`` measures both thresholds at its corner and the model uses them (run).
    * - S2
      - With one hold pin fed by ``pfd_hold`` alone, D = 1.6T paired fb-first balances a 0.4T down pulse against the 0.4T forced up pulse and sticks.
      - serious
      - The PFD has two hold inputs, ``hold`` and ``long``, ORed inside, and both release at the next ph8 rise.
-     - ``make pfd_reset`` checks the release for both inputs (run at typical). The window bench with ``pfd``, ``cp`` and ``loopcap`` in it, started fb-first and requiring vctrl to rise at 1.6T and 2.0T, is pending with the window bench.
+     - ``make pfd_reset`` checks the release for both inputs (run at typical). Bench ``window`` runs ``dll_loop`` with the PFD started fb-first at 1.6T and reads ``vctrl`` rising at 1.6T and 2.0T (run at every corner, met). At 2.0T a ph8 release always pairs ref-first, so the 1.6T case carries the fb-first start.
    * - S3
      - Settling time read as the time to stay within 10 % of the step hardly depends on loop gain, so a = 0.15 and a = 0.45 can read as equal.
      - serious
      - Settling time is the decay time constant fitted to the ph24 errors from the second comparison after the step onward, in both the transistors and the model.
-     - Bench ``loop`` fits the constant and compares it with -1/ln(1 - a) from the measured a (run; met at tt and slow, missed at fast because the baseline before the step had not settled, which is pending). The fit is tested in ``tests/test_waves.py``.
+     - Bench ``loop`` fits the constant after the step in the transistor run and compares it with -1/ln(1 - a) from the measured a (run; missed at every corner because the line's bias lags ``vctrl``, listed). The fit is tested in ``tests/test_waves.py``.
+   * - T1
+     - At slow with ``vctrl`` at v_hi the V-to-I device leaves saturation above 0.615 V, gm/I falls 2.1:1 inside a band and a at the top of band 3 is about 0.104.
+     - serious
+     - Band-mirror unit 16u/0.5u, which lowers the core diode's VSG, so the V-to-I stays saturated up to v_hi with at least 38 mV of margin at every corner and crossing (DC sweeps).
+     - Bench ``model`` prints the bandwidth at both ends of every band (run at every corner): met at tt (2.96 to 8.26 %) and fast (2.53 to 9.66 %), missed at slow, where the top of band 3 gives 2.24 % (a = 0.131, K_DL 17.1 ns/V against 54.8 at v_lo), listed in ``signoff/pending``. Bench ``line`` prints a at both ends of every band.
+   * - T2
+     - Unequal tap loads (ph0 26.1 fF, other taps 6 fF) skew the x12 edges; the rise from ph2 sat 30 ps early at tt, most of the 45.9 ps of DJ.
+     - serious
+     - Dummy gates and a cap_cmim inside ``line`` bring every ``ph`` output to the ph0 load, and an extra stage drives stage 0 so that it sees a starved edge like every other stage.
+     - ``make line_taps`` prints the spread of the 24 tap spacings under the real loads: 10.6 ps (1.08 %) at tt and 12.1 ps at slow (run). Bench ``loop`` prints DJ at every corner (run, see README).
+   * - T3
+     - The clamp's off leakage into ``vctrl`` (2.8 to 4.1 nA at slow, 14 to 18 nA at fast process, 1.14 V, 125 C) turns into up to 51 ps of static phase at 25 MHz, and ``vclamp`` sat only 47.5 mV under v_lo.
+     - serious
+     - A series NMOS that turns off with the clamp, the up switches in their own well, and a 48-unit ladder with ``vclamp`` at 13/48 vdd, 71 mV under v_lo at 1.14 V.
+     - ``make cp_currents`` prints the clamp's off leakage (under 0.04 nA at every corner and both crossings) and the whole pump's quiescent current (at most 1.40 nA at slow and 1.82 nA at fast process, 1.14 V, 125 C); run by hand. Bench ``model`` measures the pump's leakage at its corner. The crossing runs at 25 MHz are pending.
+   * - T4
+     - The loop bench's coarse step carried about 20 ps of phase error.
+     - serious
+     - A 20 ps maximum step with 5 ps around every ph0 and ph24 comparison in the transistor run, and ``make loop-halfstep`` records the change when both steps are halved.
+     - Recorded once at tt on an intermediate line: the settling run's settled errors move by 0.73 ps, the transistor run's pre-step errors by up to 4.6 ps against the 2 ps asked. The half step costs 1,737 s of CPU a corner, over the bench's budget, so the miss is listed in ``signoff/pending``.
+   * - T5
+     - A 2 mV square wave on ``vctrl`` each reference cycle, present while the PFD is held.
+     - serious
+     - Removing one block at a time from a held loop showed that the comparators' input devices took about 7.5 fC from ``vctrl`` at each ``ref_clk`` edge. Continuous preamps now sit between ``vctrl`` and the latches.
+     - Bench ``vctrl_ripple`` (held loop): 2.08 mV before, 0.21 mV at tt and 0.17 mV at slow after. Bench ``loop`` prints the ripple within a locked cycle of the transistor run (see README).
+   * - T6
+     - ``weave/spice.py`` had no tests, seven of its mutations passed every test, and the loop figures were untested.
+     - serious
+     - Tests with known answers, both orders of a worst, and garbled input for every measurement that decides a row.
+     - The test suite (``make test``). The mutation pass over ``weave/`` is recorded in the README.
+   * - T7
+     - The line ate the reference's high pulse: fall over rise delay of 0.51 to 0.81, and at fast process, 1.14 V, 125 C ph23 and ph24 never rose.
+     - serious
+     - Each stage is two inverting halves, a starved inverter and two restoring inverters each, so every edge meets one N-limited and one P-limited starved transition.
+     - Row ``line_high_time`` of the project's configuration, bench ``line``: ph24 high for 50.3 % (tt), 49.8 % (slow) and 49.6 % (fast) of the period at worst; run once at fast process, 1.14 V, 125 C (48.2 %) and slow process, 1.14 V, -40 C (49.9 %).
+   * - T8
+     - Four PRESET cycles left ``vctrl`` about 50 mV under ``vpre``.
+     - minor
+     - PRESET lasts ``PRESET_CYCLES`` = 12, from the measured settling at slow (136 ns from 0.35 V, 7 cycles at 50 MHz) with the new ladder's lower source resistance.
+     - Bench ``vctrl_ripple`` prints the settling time, and the settling run of bench ``loop`` starts from reset through PRESET (run at every corner).
+   * - T9
+     - README figures from earlier revisions or with misses not written as misses.
+     - minor
+     - Every figure names its run on this tree, and misses are written as misses.
+     - The README's results table.
+   * - T10
+     - The crossings and the transistor run from PRESET at 25 MHz at fast were promised but neither built nor listed.
+     - minor
+     - Listed until they run.
+     - ``signoff/pending``. The line bench was run once at both crossings: fast process, 1.14 V, 125 C misses ``range_low`` (30.6 MHz) and slow process, 1.14 V, -40 C misses ``range_high`` (35.5 MHz), listed.

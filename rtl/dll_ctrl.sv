@@ -8,10 +8,9 @@
 // error persists. A toggle flop on ph0 is the only logic on a line tap, and it
 // tells the reference domain whether the ph0 flags it captured are new.
 module dll_ctrl #(
-  // vpre has about 9.4 kOhm behind it, so vctrl settles toward it with a time
-  // constant of about 52 ns on the loop capacitor. From vctrl at ground, the
-  // worst start, 10 mV of vpre (0.665 V at 1.14 V) takes 4.2 time constants or
-  // 218 ns, which is 11 cycles at 50 MHz, and one more cycle is kept spare.
+  // At the slow corner vctrl comes within 10 mV of vpre 136 ns after preset from
+  // 0.35 V and 101 ns from 0.80 V (bench vctrl_ripple), which is 7 cycles at
+  // 50 MHz. Twelve cycles leave room for a start from below the clamp at power-up.
   parameter int PRESET_CYCLES = 12
 ) (
   input  logic        ref_clk, rst_n,
@@ -29,10 +28,7 @@ module dll_ctrl #(
 
   localparam logic [1:0] PRESET = 2'd0, TRACK = 2'd1, LOCKED = 2'd2;
 
-  // Eight captures, not four: at the bottom of band 0 K_DL is about 136 ns/V, so the
-  // sampler's window is 0.3 mV of vctrl and a settling loop spends about six captures
-  // below a comparator moved 10 mV up while still early.
-  localparam int STEP_CAPTURES = 8;
+  localparam int STEP_CAPTURES = 4;
   localparam int LOCK_CAPTURES = 16;
   localparam int MISS_CAPTURES = 16;
   localparam int LONG_CAPTURES = 2;

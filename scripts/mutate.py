@@ -221,7 +221,7 @@ def main():
         label = {"failed": "killed", "timeout": "killed by time-out", "passed": "SURVIVED", "broken": "broke pytest"}
         for (line, column), description, outcome, detail in results:
             text = code[line - 1].strip() if 0 < line <= len(code) else ""
-            lines.append(f"{label[outcome]:<18} {line:>4}:{column:<3} {description:<22} {detail or text}")
+            lines.append(f"{label[outcome]:<18} {line:>4}:{column:<4} {description:<22}  {detail or text}")
         lines.append("")
         options.out.parent.mkdir(parents=True, exist_ok=True)
         options.out.write_text("\n".join(lines) + "\n")

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from finished runs: plots.py LOOP_FOLDER LINE_TUNING_LOG OUT_FOLDER, or plots.py phase-noise MODEL_RUN_FOLDER OUT_FOLDER."""
+"""Datasheet plots from finished runs: plots.py LOOP_RUN_FOLDER LINE_TUNING_LOG OUT_FOLDER, or plots.py phase-noise MODEL_RUN_FOLDER OUT_FOLDER."""
 
 import re
 import sys
@@ -20,8 +20,9 @@ NOTE = "made by scripts/plots.py from"
 
 
 def lock_transient(folder, out):
-    data = waves.read_wrdata(Path(folder) / "loop.txt")
-    errors = numpy.loadtxt(Path(folder) / "errors.txt")
+    """The settling run of bench loop: from reset through PRESET to lock."""
+    data = waves.read_wrdata(Path(folder) / "settle.txt")
+    errors = numpy.loadtxt(Path(folder) / "settle_errors.txt")
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
     top.plot(errors[:, 0] * 1e9, errors[:, 1] * 1e12, "o-", markersize=3)
     top.axhline(25, color="grey", linewidth=0.5)
@@ -31,7 +32,8 @@ def lock_transient(folder, out):
     bottom.plot(data["time"] * 1e9, data["v(vctrl)"] * 1e3, linewidth=0.7)
     bottom.set_ylabel("vctrl (mV)")
     bottom.set_xlabel("time (ns)")
-    top.set_title("closed loop, 50 MHz x12, typical, schematic (bench loop)", fontsize=9)
+    top.set_title("settling run from reset, 50 MHz, typical (bench loop)\n"
+                  "RTL in Icarus, behavioural line, other blocks schematic", fontsize=8)
     figure.text(0.01, 0.005, f"{NOTE} {Path(folder).name}", fontsize=6, color="grey")
     figure.tight_layout()
     figure.savefig(out, dpi=90)

@@ -211,6 +211,18 @@ def test_step_not_decaying():
     assert not lb.step_corrected(errors, 4, 0.571, 0.566)
 
 
+def test_step_lagged():
+    errors = stepped()
+    errors[5], errors[6] = errors[6] / 4, errors[5]
+    assert lb.step_corrected(errors, 4, 0.571, 0.566)
+
+
+def test_step_peak_too_late():
+    errors = stepped()
+    errors[5:] = errors[5:][::-1]
+    assert not lb.step_corrected(errors, 4, 0.571, 0.566)
+
+
 def test_step_index_garbled():
     with pytest.raises(ValueError):
         lb.step_corrected(stepped(), 0, 0.571, 0.566)

@@ -15,6 +15,7 @@ PERIOD = 1 / FREF
 FIRST_EDGE = 1e-9
 PHASE_STEP = 0.5e-9
 LOCK_WINDOW = 25e-12
+PEAK_COMPARISONS = 3  # after a step, the late error peaks within this many comparisons
 WIRE_VCTRL = 16e-15  # cw_vctrl of dll_core
 
 # transistor run: reference cycles, the edge whose ph8 rise releases the PFD, the first delayed
@@ -179,6 +180,9 @@ def step_corrected(errors, step_index, vctrl_before, vctrl_after):
 
     The delayed edge shows ph24 early once; the pump must then lower vctrl, so the
     next errors are late and shrink toward the baseline of the settled errors before the step.
+    The line's bias follows vctrl with a lag of about half a reference period, so the
+    late error may grow for a comparison or two before it shrinks; the largest one must
+    come within PEAK_COMPARISONS and the last must be under half of it.
     """
     errors = numpy.asarray(errors, dtype=float)
     if not 1 <= step_index < errors.size - 2:
@@ -187,7 +191,8 @@ def step_corrected(errors, step_index, vctrl_before, vctrl_after):
     residual = errors[step_index + 1:] - baseline
     early = errors[step_index] - baseline < -PHASE_STEP / 2
     lengthened = residual[0] > 0 and vctrl_after < vctrl_before
-    shrinking = abs(residual[-1]) < abs(residual[0]) / 2
+    peak = int(numpy.argmax(residual))
+    shrinking = peak < PEAK_COMPARISONS and abs(residual[-1]) < residual[peak] / 2
     return bool(early and lengthened and shrinking)
 
 
@@ -331,7 +336,7 @@ def loop_capacitance(folder, header, netlist, vdd):
 def core_wiring():
     """dll_core without its includes, so that the blocks come from the signoff netlist alone."""
     text = (ROOT / "cells" / "dll_core.spice").read_text()
-    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
+    return "\n".join(row for row in text.splitlines() if not row.lower().startswith(".include"))
 
 
 def line_path():
@@ -631,5 +636,5 @@ if __name__ == "__main__":
     import sys
 
     if len(sys.argv) != 3:
-        sys.exit(f"usage: python3 -m weave.loop_bench RUN_FOLDER HALF_STEP_RUN_FOLDER")
+        sys.exit("usage: python3 -m weave.loop_bench RUN_FOLDER HALF_STEP_RUN_FOLDER")
     compare(*sys.argv[1:])

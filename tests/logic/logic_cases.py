@@ -8,7 +8,7 @@ from harness import LOCKED, PRESET, TRACK, Bench, case, enables, params
 LOCK_LIMIT = 200
 SETTLED_PS = 25  # |ph24 - ph0| in lock, as in the closed-loop bench
 PRESET_CYCLES = 12
-STEP_CAPTURES = 8
+STEP_CAPTURES = 4
 SYNC = 2  # reset synchroniser
 LATENCY = 2  # the Nth capture of changed flags is acted on N + 2 edges after the change
 IGNORED = 3  # the capture taken as PRESET ends and the two after it

@@ -3,7 +3,7 @@
 apus-weave is a multiplying-DLL clock generator for IHP SG13G2 at 1.2 V. A 25 to 50 MHz reference runs down a 24-stage current-starved line that is locked to one reference period, and a pulse combiner turns the rising edges of the selected taps into a x2, x4, x6 or x12 clock of up to 600 MHz. Two taps of the line feed a harmonic-lock window detector that keeps the loop away from 2T locks and a stuck line minimum.
 
 ```
- ref_in -> refrx -> ref_clk -----------------------------------------------> dll_ctrl (RTL, not yet written)
+ ref_in -> refrx -> ref_clk -----------------------------------------------> dll_ctrl (RTL)
                        |            \-> satcmp (vctrl) -> sat_lo, sat_hi ->  |
                        v                                                     | band[1:0] preset pfd_hold
             line: stage 0 .. stage 24 (replica bias, band[1:0]) <- vctrl     | out_en set_en/rst_en[23:0]
@@ -14,56 +14,103 @@ apus-weave is a multiplying-DLL clock generator for IHP SG13G2 at 1.2 V. A 25 to
      ph0 .. ph23 -> mult (24 pulse generators, combiner, keeper, buffer) -> clk_out
 ```
 
-Every analog block is a transistor netlist in `cells/`, and `cells/dll_core.spice` wires them with estimated wire loads. The plots `doc/tuning_curves.png` (line tuning at tt) and `doc/lock_transient.png` (the closed loop at tt) are made by `scripts/plots.py` from a `line_tuning` log and a loop run folder. The design is described in `doc/design.md`, the review findings and their tests in `doc/design_review.rst`, and the failures met on the way in `doc/failures.md`.
+Every analog block is a transistor netlist in `cells/`, and `cells/dll_core.spice` wires them with estimated wire loads. The control logic is `rtl/dll_ctrl.sv` and the phase-domain model `weave/model.py`. The plots `doc/tuning_curves.png` (line tuning at tt), `doc/lock_transient.png` (the settling run of bench `loop` at tt) and `doc/phase_noise.png` (the model's phase noise by source at slow) are made by `scripts/plots.py` from a `line_tuning` log, a loop run folder and a model run folder. The design is described in `doc/design.md`, the review findings and their tests in `doc/design_review.rst`, and the failures met on the way in `doc/failures.md`.
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with estimated wire loads). The closed-loop figures are from bench `loop` under `signoff`, which runs the whole macro at 50 MHz, x12.
+Every figure below is from the schematic (transistor netlists with estimated wire loads) or from the phase-domain model fitted to schematic blocks, as its run says. Each run was made with `signoff sim`, one bench at one corner, on this tree's netlists. The line, window and model runs were made before transmission gates replaced the NMOS pass devices of the line's band legs, which changes no operating point but speeds up the band legs' gates. The loop runs were made after it, but before the transistor run's step check was changed to allow the line's bias lag (below), so their `locked` is recomputed from their own phase errors with the committed check.
 
-| figure | result | limit | run |
+| figure | tt | slow | fast | limit | run |
+|---|---|---|---|---|---|
+| lowest frequency, band 0 at v_lo | 16.5 MHz | 13.9 | 22.4 | 25 MHz or less | bench `line` |
+| highest frequency, band 3 at v_hi | 69.8 MHz | 54.5 | 95.1 | 50 MHz or more | bench `line` |
+| smallest band overlap | 33.0 % | 27.2 | 31.8 | 10 % | bench `line` |
+| ph24 high time, 50 % reference, worst band end | 50.3 % | 49.8 | 49.6 | 40 % (project row) | bench `line` |
+| detector with tap 23 at 0.9T / 1.1T | free / free | free / free | free / free | free | bench `window` |
+| detector with tap 23 at 1.6T / 2.0T | shorter / shorter | shorter / shorter | shorter / shorter | forced shorter | bench `window` |
+| harmonic or stuck locks of 1,600 starts | 0 | 0 | 0 | 0 | bench `model` |
+| loop bandwidth, both ends of every band | 2.96 to 8.26 % of fref | 2.24 to 6.53 (miss) | 2.53 to 9.66 | 2.5 to 10 % | bench `model` |
+| lock from reset, 25 to 50 MHz, thresholds +-15 mV | 92 cycles | 98 | 110 | 200 | bench `model`, RTL in Icarus |
+| random jitter, x12, 10 kHz to 25 MHz (estimate) | 6.47 ps rms | 6.10 | 6.68 | 15 ps at slow | bench `model` |
+| relock, 30 to 48 MHz step (stretch) | 68 cycles, no false lock | 70 | 70 | 300 | bench `model`, RTL in Icarus |
+| closed loop locked | 1 | 1 | 1 | 1 | bench `loop`, both runs |
+| deterministic jitter, x12 | 31.2 ps p-p | 21.9 | 32.2 | 60 ps | bench `loop`, transistor run |
+| power at 50 MHz, x12 | 1.68 mW | 1.50 | 1.92 | 12 mW at tt | bench `loop`, transistor run |
+| settling, transistors against model | 78.8 % (miss) | 88.1 (miss) | 580 (miss) | 20 % | bench `loop` |
+| loop gain a at lock, 50 MHz | 0.287 | 0.169 | 0.287 | 0.145 to 0.456 | bench `loop`, measured I_cp, K_DL and C |
+| vctrl ripple within a locked cycle | 0.69 mV | 0.75 | 0.82 | 10 ps share of DJ | bench `loop`, transistor run |
+| static phase error, transistor run | 9.7 ps | -4.2 | -4.7 | | bench `loop` |
+| lock in the settling run, from reset | cycle 48 | 45 | 52 | 200 | bench `loop`, settling run |
+| logic bench | 17 cases, 3 failed checks (miss) | | | 0 failed | bench `logic` |
+| unknown outputs after reset | 0 | | | 0 | bench `reset` |
+
+The model rows come from `signoff sim` runs of bench `model` on this tree's netlists. The loop's CPU time was 1,521 s at tt, 1,557 s at slow and 1,500 s at fast (measurements 156 to 168 s, settling run 460 to 487 s, transistor run 850 to 940 s), just over the 25-minute target at slow. Bench `line` took 150 to 174 s a corner, `window` 229 to 274 s, `model` 360 to 417 s, `vctrl_ripple` about 220 s, `logic` 3 s and `reset` 2 s.
+
+### Misses
+
+- **Bandwidth at slow.** At the top of band 3 the loop gain is 0.131 (2.24 % of fref), because K_DL at v_hi is 17.1 ns/V against 54.8 at v_lo. Charge sharing between each starved node and its starver's channel at switch-on compresses the fast end of every band.
+- **Settling against the model.** The line's bias follows `vctrl` with a time constant of about 10 ns, so after the 0.5 ns reference step the late error peaks one or two comparisons later (115 ps at tt, two comparisons after the step) and the fitted decay is slower than the first-order model's. The loop still corrects the step with the right sign at every corner, and the transistor run's step check takes the largest late error within three comparisons as its reference. The model has no bias lag yet.
+- **Logic bench.** Case `band_edge_plus_10mv` puts the reference 5 mV above v_lo in band 0 (16.6 MHz at tt, under the specified range) with the comparators 10 mV high. The settling loop spends more than four captures with `sat_lo` and `early`, so the band steps past 0 and `cal_fail` rises. The case stays in as a listed miss.
+
+### Block benches
+
+| figure | result | budget | run |
 |---|---|---|---|
-| closed loop locked (`loop.locked`) | 1 at tt, 0 at slow, 1 at fast | 1 | bench `loop`, schematic |
-| deterministic jitter, x12 | 45.9 ps p-p (tt), 51.7 (slow), 34.2 (fast) | 60 ps | bench `loop`, schematic |
-| static phase error, last 10 cycles | 8.3 ps (tt), 18.2 (slow), -5.9 (fast) | | bench `loop`, schematic |
-| power at 50 MHz, x12 | 1.48 mW (tt) | 12 mW | bench `loop`, schematic |
-| settling, transistors against model | 12.8 % (tt), 1.4 % (slow), 189 % (fast) | 20 % | bench `loop`, schematic |
-| loop gain a at lock | 0.277 (tt), 0.203 (slow), 0.260 (fast) | 0.145 to 0.456 | bench `loop`, from measured I_cp and K_DL |
-| range covered | 16.5 to 89.6 MHz (tt), 14.7 to 73.6 (slow), 20.0 to 110.9 (fast) | 25 to 50 MHz | `make line_tuning`, by hand |
-| smallest band overlap | 29.6 % (tt), 21.8 % (slow), 29.0 % (fast) | 10 % | `make line_tuning`, by hand |
-| loop gain a at 50 MHz | 0.264 | 0.145 to 0.456 | `make line_tuning`, tt |
-| window detector, tap 23 at 0.9T / 1.1T / 1.6T / 2.0T | free / free / forced shorter / forced shorter (all three corners) | free, free, forced, forced | `make hlock_window` |
-| sampler thresholds | -41 / +71 ps (tt), -75 / +117 (slow), -24 / +41 (fast) | bracket zero | `make sampler_window` |
+| tap spacing spread under the real loads | 10.6 ps (1.08 %) at tt, 12.1 ps at slow | | `make line_taps` |
+| clamp off leakage into vctrl | under 0.04 nA at every corner and both crossings | 1 nA | `make cp_currents` |
+| pump quiescent current into vctrl, 0.35 to 0.80 V | -0.02 to 0.10 nA at tt, 0.54 to 1.40 at slow | | `make cp_currents` |
+| pump mismatch, 50 uA | 1.13 % at tt, 3.40 % at slow | 3 % | `make cp_currents` |
+| idle buffer error | 8.5 mV at tt, 12.7 at slow | 10 mV | `make cp_currents` |
+| comparator thresholds | 399.2 / 750.2 mV at tt, 380.1 / 713.0 at slow; the fast run stops (timestep too small) | v_lo, v_hi | `make satcmp_levels` |
+| vctrl ripple, held loop | 0.21 mV at tt, 0.17 at slow | | bench `vctrl_ripple` |
+| PRESET settling to within 10 mV of vpre | 136 ns from 0.35 V and 101 ns from 0.80 V at slow | 12 cycles | bench `vctrl_ripple` |
 | PFD reset width | 234 ps (tt), 331 (slow), 172 (fast) | 150 at fast, 250 at slow | `make pfd_reset` |
-| pump mismatch, 25 / 50 uA | 0.50 / 1.07 % (tt), 0.78 / 3.29 % (slow) | 3 % | `make cp_currents` |
 | mult duty and spacing error, ideal phases | 0.45 % and 0.97 % (tt) | 4 % and 8 % | `make mult_pulses` |
 | mult set/reset skew | 4.6 ps (tt), 7.0 (slow), 4.3 (fast) | 8 ps | `make mult_pulses` |
 
-Block-bench figures at tt were run with `make` on this tree. Those at slow and fast were run once by hand while designing, some on an earlier revision of the block (the line's slow run predates the last resize of its pump-current device, which does not enter the range), and `mult_outen` was not run at fast. The mismatch rows, the model rows, the window bench of the configuration and the logic are not built yet, and `signoff/pending` lists them.
+The block benches were run by hand on the committed blocks. The `pfd` and `mult` netlists have not changed since their figures were taken, and `mult_outen` was not run at fast.
 
-### CPU time
+### Crossings
 
-The loop bench's closed-loop transient (34 reference cycles, about 1,400 MOS devices) took 3,088 s of CPU at tt, 2,911 s at slow and 3,351 s at fast, after 160 to 170 s of line and pump measurements (runs outside CI of the same bench and netlists). It is over the 30-minute target, and the two-run split that the specification allows comes next.  Block benches at tt took, in CPU seconds: `line_tuning` 676, `line_taps` 76, `cp_currents` 4, `cp_clamp` 41, `pfd_reset` 359, `hlock_window` 326, `sampler_window` 427, `satcmp_levels` 330, `refrx_edge` 7, `mult_pulses` 362, `mult_cin` 150, `mult_outen` 348, and the behavioural development loop 53.
+Bench `line` was run once at fast process, 1.14 V, 125 C and at slow process, 1.14 V, -40 C. The line keeps its high time there (48.2 % and 49.9 %), but the lowest frequency is 30.6 MHz at the first and the highest 35.5 MHz at the second, so the range rows miss at both crossings. The bias is set by an rppd resistor and the supply, so the line delay moves about 4:1 between them. The pump's clamp leakage was also run at both crossings. The other blocks' crossings are not run yet and are listed.
 
-### The loop at 35 MHz
+### Step convergence
 
-One run of the same bench at 35 MHz, tt, was recorded outside CI (`make loop-35mhz`, schematic). It locked in band 1 with a = 0.282 (I_cp 22.0 uA, K_DL 51.1 ns/V), static phase error 6.9 ps, settling 28.4 % away from the model, and 71.9 ps p-p of deterministic jitter on the 420 MHz output, with 3,889 s of CPU for the loop. The loop gain at 35 MHz is within 2 % of that at 50 MHz, as the pump current taken from the line current intends.
+`make loop-halfstep` reruns both runs of bench `loop` at half the time step and compares the phase errors. Run once at tt on an intermediate line, the settling run's settled errors moved by 0.73 ps and the transistor run's errors before the step by up to 4.6 ps, against the 2 ps aimed at. The half step costs 1,737 s of CPU, so the miss is listed.
 
-### CI
+### Mutation pass
 
-One run of `.ci/run` on a clean clone with an empty HOME took 3,527 s of wall time on 8 cores, nearly all of it the three corners of bench `loop` running side by side. It ended SIGNOFF OPEN, with rows `lock_tt`, `deterministic_jitter` and `power` met and every other miss on the pending list. The closed-loop figures above are the ones that run printed, and runs of the same bench outside CI gave the same numbers.
+`scripts/mutate.py` applied simple mutations (a flipped comparison, a swapped sign, a doubled constant, `min` for `max`, a dropped `raise`, first index for last) one at a time to a copy of the tree and ran the tests, once, over every module of `weave/` as it stood before the last changes to `line`, `loop_bench` and `decks`. Up to 90 evenly spread mutants a module were run.
+
+| module | run | killed | survived |
+|---|---|---|---|
+| spice | 18 | 18 | 0 |
+| waves | 90 | 89 | 1 (equivalent) |
+| predict | 30 | 28 | 2 (equivalent) |
+| model | 90 | 66 | 24 |
+| window | 90 | 63 | 27 |
+| pump | 90 | 43 | 47 |
+| logicsim | 41 | 23 | 18 |
+| blocks | 90 | 35 | 55 |
+| line | 90 | 32 | 58 |
+| loop_bench | 90 | 29 | 61 |
+| model_bench | 90 | 26 | 64 |
+| behavioural | 52 | 23 | 29 |
+| decks | 25 | 10 | 15 |
+| relock | 9 | 0 | 9 |
+
+Most survivors in the bench modules are printed unit scalings, deck sizes and `raise` statements on paths that only a simulation reaches. They are not covered by tests yet.
 
 ## Running it
 
-The main job runs the closed transistor loop at the typical corner and prints its figures:
-
-    make loop
-
-The tests (the waveform extractors and the phase-domain prediction) run with:
+The tests (the measurements of `weave/`, the logic's result parsing and the model) run with:
 
     make test
 
-The block testbenches run by hand, at typical unless `CORNER=slow` or `CORNER=fast` is given: `make line_tuning`, `make cp_currents`, `make cp_clamp`, `make pfd_reset`, `make hlock_window`, `make sampler_window`, `make satcmp_levels`, `make refrx_edge`, `make mult_pulses` and `make mult_outen`. `make loop-35mhz` runs the closed loop at 35 MHz.
+Each bench of the sign-off configuration runs on its own at one corner, typical unless `CORNER=slow` or `CORNER=fast` is given: `make line`, `make window`, `make model`, `make loop`, `make logic`, `make reset` and `make vctrl_ripple`. `make signoff` runs the whole configuration at every corner. Outside CI, `make loop-halfstep` checks the loop's step convergence, `make loop-full` runs the whole transistor loop from vpre for 40 cycles, and `make loop-35mhz` runs bench `loop` at 35 MHz.
+
+The block testbenches are plain decks run by hand: `make line_tuning`, `make line_taps`, `make cp_currents`, `make cp_clamp`, `make pfd_reset`, `make hlock_window`, `make sampler_window`, `make satcmp_levels`, `make refrx_edge`, `make mult_pulses`, `make mult_cin` and `make mult_outen`.
 
 ## Tools
 
-The project needs ngspice 45 with the OSDI PSP models of the IHP SG13G2 PDK (`$PDK_ROOT/ihp-sg13g2`), Python 3.11 with the packages in `requirements.txt`, and the sign-off command `signoff`. `signoff run signoff/apus_weave.toml` judges every row of the specification, and only a last line of SIGNOFF PASS is signed off. Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints. `.ci/run` installs the Python packages, runs the tests and then `signoff run` on every configuration in `signoff/`.
+The project needs ngspice 45 with the OSDI PSP models of the IHP SG13G2 PDK (`$PDK_ROOT/ihp-sg13g2`), Python 3.11 with the packages in `requirements.txt` (cocotb among them), Icarus Verilog 13 for the logic benches and the settling run's `d_cosim`, and the sign-off command `signoff`. `signoff run signoff/apus_weave.toml` judges every row of the specification, and only a last line of SIGNOFF PASS is signed off. Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints. `.ci/run` installs the Python packages, runs the tests and then `signoff run` on every configuration in `signoff/`.

@@ -16,6 +16,19 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Reset width.** A two-inverter delay in the PFD's reset gave 306 ps at tt. Gate delay alone gives 234 ps at tt but still 331 ps at slow (`pfd_reset`), because the gate delay spreads 1.9:1 from fast to slow. This stays open against the 250 ps budget.
 
+
+**The clamp output leaked when off.** XMC7 sat at VSG = 0 with its drain on `vctrl`, so its channel and drain junction leaked 2.0 nA at slow and 13.5 nA at fast process, 1.14 V, 125 C (`cp_currents`). A series NMOS (XMC8) gated by the clamp detector now opens with the clamp, and the clamp's leak is under 0.04 nA at every corner and crossing.
+
+**PMOS drain junctions leak when hot.** Each 8 um PMOS on `vctrl` leaks about 0.5 nA through its drain-to-well junction at 125 C. The up switch pair now sits in its own well at `srcup`, which cuts the slow total at 0.35 V from 1.87 to 1.40 nA. The fwin switch and the preset gate still leak, and the whole pump's quiescent current into `vctrl` is printed by `cp_currents`.
+
+**A square wave on `vctrl` came from the comparators.** Taking blocks out of a held loop one at a time (bench `vctrl_ripple`, tt) showed that only the satcmp clock mattered: the StrongARM input devices on `vctrl` took about 7.5 fC at each rising `ref_clk` and gave it back at the fall, a 2.08 mV square wave. Continuous preamps between `vctrl` and the latches bring it to 0.21 mV at tt and 0.17 mV at slow.
+
+**A filter on the comparator input joined the loop filter.** 50 kOhm into 2 pF ahead of the latches cut the ripple to 0.04 mV, but the 2 pF became part of the loop filter, with a pole-zero pair near 1.6 MHz inside the loop band, and PRESET slowed to 328 ns at tt. It was not kept.
+
+**The comparator bench stops at nearly balanced decisions.** With the preamps, `satcmp_levels` stops at fast with "timestep too small" at the v_lo decision, and the original latches stopped at slow after only the ladder changed. Runs retried under gear integration completed, so it looks like trap-integration fragility at a balanced latch, but it is not mended.
+
+**More clamp gain made it oscillate.** Doubling the zero resistor and halving the series one cut the clamp's dip to about 60 mV at tt and slow, but at fast with 25 uA it oscillated with 25 mV of ripple. The old compensation stays, and the dip of 79 mV at tt stays a budget item.
+
 ## Line
 
 **Ratios set by width were wrong.** A single-finger sg13_lv_pmos of 60u carries 3.5 uA/um against 8.3 for 6u, and the NMOS current per micron rises from 3.4 to 6.3 between 1u and 60u, so replica ratios set by width were off by up to 2x. Every ratio is now built from identical unit devices.
@@ -25,6 +38,22 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **No headroom in the first bias chain.** NMOS legs pulling `vbp` down to 0.16 V went into triode and band 3 spanned only 1.27:1. PMOS thermometer legs now feed the NMOS replica, and `vbp` comes from a copy.
 
 **Slow operating point.** gmin stepping failed from zero and source stepping cost about 6 s a run. Benches set `.nodeset` on the bias nodes.
+
+**Non-inverting halves ate the high time again.** The first two-part stage was a starved inverter plus one restoring inverter, twice. Each half was non-inverting, so a rising edge met two N-limited transitions and a falling edge two P-limited ones, falling edges ran about 30 % faster and ph24 stayed high for only 7 to 22 % of the period (bench `line`, development runs). A second restoring inverter makes each half invert, so every edge meets one N-limited and one P-limited starved transition.
+
+**The fast end of each band is compressed.** While a starved inverter idles, its starver's drain collapses to the rail and the long starver's channel holds tens of fF, which the starved node shares at switch-on (a jump of about 0.45 V in 100 to 200 ps whatever the current). K_DL at v_hi therefore falls below D*gm/I, and band 3 spans only 1.59:1 at slow. A lower restoring threshold (1u P, 2u N), a node near 30 fF and a lower stage current reduced it, and the rest stays open as a budget item.
+
+**A switch at the rail side left the output charging.** With the switch on the rail and the starver beside the output, the floating starver source kept charging the output after the input edge, about 8 ns a stage. It was abandoned.
+
+**A 40 ps step was too coarse at fast.** Delays were up to 2 % off and K_DL up to 30 %, so a at v_lo came out below a at v_hi in band 2. A 25 ps step with the delay taken to ph6 agrees with ph24 at 10 ps within 0.4 % and K_DL within 2 %.
+
+**A stale nodeset lost the fast operating point.** After the band mirror grew, gmin and source stepping failed at fast from the old `.nodeset` (core 0.55 V against about 0.8 V now). The shared bias guess was moved to the new operating point.
+
+**A time limit scaled from the tap was too short when cold.** At slow process, 1.14 V, -40 C the delay reached about 140 ns and ph6 never arrived inside a stop time scaled from the first tap. The stop time now covers the whole sweep.
+
+**NMOS pass devices left the band legs lagging.** The switched band legs took their gates from the core diode through NMOS pass devices. With the 16u/0.5u units the core sits near 0.8 V, so with body effect the 1u NMOS hardly conducted and the legs' gates followed `vctrl` over several reference cycles (after a vctrl step at tt, D moved by 37, 68, 77, 85, 94 and 100 ps over six edges against about 144 ps expected). In the closed loop the error after a phase step then peaked 2 to 5 comparisons late. PMOS pass devices in parallel (transmission gates) bring the next edge to 55 % of the change and the one after to 93 %.
+
+**The bias still lags by about 10 ns.** With two starved halves a stage, `vbn` and `vbp` carry the gates of 51 starvers each, and the bias follows `vctrl` with a time constant of about 10 ns at tt. Doubling the replica's current moved the next edge only from 55 to 63 % of a step's change (line alone, tt). The lag stays open, and it is why the transistor loop's settling disagrees with the first-order model.
 
 **Coarse time step.** A 0.5 ns maximum step put D 4 % off, and 0.1 ns brings it within 0.8 % of a 10 ps reference (`line_tuning`, tt).
 
@@ -54,7 +83,50 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **The step change shows in the phase.** Where the maximum step drops from 33 to 8 ps, the measured ph24 error jumps by about 20 ps (from +12 to -8 ps at tt). The coarse step therefore carries about that much error in absolute phase. Jitter is measured only in the fine part, but the lock window still spans both.
 
+**Decks named after cells shadowed the cells.** A bench deck named `loopcap.spice` in the run folder was picked up by `dll_core`'s `.include loopcap.spice` in place of the cell, because ngspice looks in the working folder first, and the run failed on a second `vsupply`. Bench decks are now named after what they measure, and the transistor deck holds `dll_core`'s wiring without its includes.
+
+**A single edge is faster than a running line.** Started at the lock voltage of a single edge, the line ran about 0.6 % long (errors of 26 to 141 ps at tt) and had not settled when the step came, because its bias needs two or three cycles after the first edge. The lock voltage now comes from the fourth edge of a running line, and the PFD is released after two cycles.
+
+**The behavioural line left the operating point singular.** Its tanh stages saturate, and the wire loads copied from `dll_core` tied to a floating top-level `vss`. Each behavioural stage has 100 MOhm to ground, the run uses `rshunt=1e10` (0.06 nA from `vctrl`), and `vss` is ground.
+
+**The step check assumed no lag.** The transistor run first required the last error after the step to be under half of the first. With the line's bias lag the first late error is the small one (28 ps at tt, then 115 ps), so a loop that corrected the step with the right sign failed the check. The check now takes the largest late error within three comparisons.
+
 **Vectors lost between operating points.** In the pump-current deck each `op` made a new plot, and a vector set with `let` after the first `op` was gone by the time it was printed. Each value is now printed right after its own `op`.
+
+
+## Model and window benches
+
+**The pump sweep read the clamp's current as leakage.** The deck held `vclamp` at the old 7/24 vdd while the ladder now gives 0.325 V, so the first point at 0.35 V read the clamp's 24.6 uA as leakage. The deck now takes `vpre` and `vclamp` from the comparator deck.
+
+**K_DL at v_hi came out at half its local value.** A smooth fit through v_hi and vdd, 0.45 V apart, gave 7.1 ns/V against a local 12.6 ns/V. Delays are now measured in pairs 20 mV apart around v_lo and v_hi, so K_DL at a band end is the pair's secant.
+
+**Kick runs need a running line.** On the first line a 4 ns high time did not survive to ph24 (review finding T7), and on the new line the first edges after rest run about 1.4 % fast for about 8 edges while a kick's charge moves the next two edges. The kick run now has 9 wake edges 6 ns apart, a kick on every third edge with the edge before as its baseline, and the largest shift must stand 8 times above the baseline scatter.
+
+**`.noise` found no input.** It aborted with "ac input not found" until the input source had `ac 1`.
+
+**The window bench read the first line wrongly.** With the line that ate the high pulse, the 1.1T start at tt got its first tap-23 rise 3.08 periods late, and the 1.6T start read "shorter" only because the PFD saw no ph24 and pumped up. The bench now refuses a start whose tap 23 is more than 0.05 periods off its case or whose ph24 misses an edge.
+
+**A coarse step made the line fast in the window bench.** Tap 23 of the 2.0T start read 1.943 periods at a 200 ps maximum step, 1.961 at 100 ps and 1.981 at 50 ps. The bench runs at 100 ps, inside its start check, to stay within 5 minutes of CPU.
+
+## Measurement code
+
+**An error after an unterminated line was missed.** stdout and stderr were joined directly, so an error at the start of stderr followed stdout's last line without a break and the line-anchored pattern missed it. A line break now goes between them.
+
+**An INF figure let an earlier value stand.** ngspice prints an overflowed figure as `INF`, which the value pattern skipped, so an earlier value of the same name was used. The last value of a requested name must now be a finite number.
+
+**Unrelated output crashed the value parser.** Any line such as `name = 1.2.3` crashed it with a bare `ValueError`. Only requested names are parsed now, and a missing ngspice raises `SimulationError` instead of `FileNotFoundError`.
+
+## Logic
+
+**Counters sized by hand.** The band-step counters were 3 bits wide, so a trial with a larger step count made the step unreachable without any error. Every counter width now comes from its count through `$clog2`.
+
+**The capture at the end of PRESET carries PRESET's flags.** The flags captured on the edge that ends PRESET were sampled while the PFD and detector were still held. That capture is skipped in addition to the two that the logic ignores after PRESET.
+
+**The bench's relock check passed on the old lock.** A relock check was first satisfied by the LOCKED state from before the disturbance. It is now judged at the end of a fixed run, with the state LOCKED, D within 1 % of T and the error under 25 ps.
+
+**A reference under the range steps band 0 past its bottom.** With the model fitted at tt, a reference that locks 5 mV above v_lo in band 0 (16.6 MHz) and a comparator 10 mV high spends more than four captures with both `sat_lo` and `early` while it settles, because K_DL is about 128 ns/V there, so the band steps past 0, `cal_fail` rises and the search restarts (bench `logic`, case `band_edge_plus_10mv`). Eight captures passed with an earlier fit and failed with the current one. The case stays in as a listed miss.
+
+**The sampler misreads a line shorter than half a period.** With a 50 % reference and D < T/2, ph24 is low at ph0, so `early` reads as `late`, `sat_lo` with `early` never fires, and the search leaves such a band only through the 64-cycle time-out (bench `logic`, 16.6 MHz). This costs lock time wherever band 3 at the clamp stays under T/2.
 
 ## Tools and benches
 
