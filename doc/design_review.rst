@@ -91,7 +91,7 @@ The plan was reviewed twice before design work. The first review worked concrete
      - At slow with ``vctrl`` at v_hi the V-to-I device leaves saturation above 0.615 V, gm/I falls 2.1:1 inside a band and a at the top of band 3 is about 0.104.
      - serious
      - Band-mirror unit 16u/0.5u, which lowers the core diode's VSG, so the V-to-I stays saturated up to v_hi with at least 38 mV of margin at every corner and crossing (DC sweeps).
-     - Bench ``model`` prints the bandwidth at both ends of every band (run at every corner): met at tt (2.96 to 8.26 %) and fast (2.53 to 9.66 %), missed at slow, where the top of band 3 gives 2.24 % (a = 0.131, K_DL 17.1 ns/V against 54.8 at v_lo), listed in ``signoff/pending``. Bench ``line`` prints a at both ends of every band.
+     - Bench ``model`` prints the bandwidth at both ends of every band (run at every corner): met at tt (2.96 to 8.31 %) and fast (2.58 to 9.63 %), missed at slow, where the top of band 3 gives 2.23 % (a about 0.13, K_DL 17.1 ns/V against 54.8 at v_lo), listed in ``signoff/pending``. Bench ``line`` prints a at both ends of every band.
    * - T2
      - Unequal tap loads (ph0 26.1 fF, other taps 6 fF) skew the x12 edges; the rise from ph2 sat 30 ps early at tt, most of the 45.9 ps of DJ.
      - serious

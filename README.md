@@ -18,21 +18,21 @@ Every analog block is a transistor netlist in `cells/`, and `cells/dll_core.spic
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with estimated wire loads) or from the phase-domain model fitted to schematic blocks, as its run says. Each run was made with `signoff sim`, one bench at one corner, on this tree's netlists. The line, window and model runs were made before transmission gates replaced the NMOS pass devices of the line's band legs, which changes no operating point but speeds up the band legs' gates. The loop runs were made after it, but before the transistor run's step check was changed to allow the line's bias lag (below), so their `locked` is recomputed from their own phase errors with the committed check.
+Every figure below is from the schematic (transistor netlists with estimated wire loads) or from the phase-domain model fitted to schematic blocks, as its run says. The rows of the table are from the one CI run of this tree (`signoff run`, described below) unless the run column says otherwise.
 
 | figure | tt | slow | fast | limit | run |
 |---|---|---|---|---|---|
 | lowest frequency, band 0 at v_lo | 16.5 MHz | 13.9 | 22.4 | 25 MHz or less | bench `line` |
-| highest frequency, band 3 at v_hi | 69.8 MHz | 54.5 | 95.1 | 50 MHz or more | bench `line` |
-| smallest band overlap | 33.0 % | 27.2 | 31.8 | 10 % | bench `line` |
-| ph24 high time, 50 % reference, worst band end | 50.3 % | 49.8 | 49.6 | 40 % (project row) | bench `line` |
+| highest frequency, band 3 at v_hi | 69.9 MHz | 54.5 | 95.2 | 50 MHz or more | bench `line` |
+| smallest band overlap | 33.0 % | 27.1 | 31.9 | 10 % | bench `line` |
+| ph24 high time, 50 % reference, worst band end | 50.3 % | 49.7 | 50.0 | 40 % (project row) | bench `line` |
 | detector with tap 23 at 0.9T / 1.1T | free / free | free / free | free / free | free | bench `window` |
 | detector with tap 23 at 1.6T / 2.0T | shorter / shorter | shorter / shorter | shorter / shorter | forced shorter | bench `window` |
 | harmonic or stuck locks of 1,600 starts | 0 | 0 | 0 | 0 | bench `model` |
-| loop bandwidth, both ends of every band | 2.96 to 8.26 % of fref | 2.24 to 6.53 (miss) | 2.53 to 9.66 | 2.5 to 10 % | bench `model` |
+| loop bandwidth, both ends of every band | 2.96 to 8.31 % of fref | 2.23 to 6.53 (miss) | 2.58 to 9.63 | 2.5 to 10 % | bench `model` |
 | lock from reset, 25 to 50 MHz, thresholds +-15 mV | 92 cycles | 98 | 110 | 200 | bench `model`, RTL in Icarus |
-| random jitter, x12, 10 kHz to 25 MHz (estimate) | 6.47 ps rms | 6.10 | 6.68 | 15 ps at slow | bench `model` |
-| relock, 30 to 48 MHz step (stretch) | 68 cycles, no false lock | 70 | 70 | 300 | bench `model`, RTL in Icarus |
+| random jitter, x12, 10 kHz to 25 MHz (estimate) | | 6.56 ps rms | | 15 ps at slow | bench `model` |
+| relock, 30 to 48 MHz step (stretch) | 68 cycles, no false lock | 70 | 69 | 300 | bench `model`, RTL in Icarus |
 | closed loop locked | 1 | 1 | 1 | 1 | bench `loop`, both runs |
 | deterministic jitter, x12 | 31.2 ps p-p | 21.9 | 32.2 | 60 ps | bench `loop`, transistor run |
 | power at 50 MHz, x12 | 1.68 mW | 1.50 | 1.92 | 12 mW at tt | bench `loop`, transistor run |
@@ -40,15 +40,15 @@ Every figure below is from the schematic (transistor netlists with estimated wir
 | loop gain a at lock, 50 MHz | 0.287 | 0.169 | 0.287 | 0.145 to 0.456 | bench `loop`, measured I_cp, K_DL and C |
 | vctrl ripple within a locked cycle | 0.69 mV | 0.75 | 0.82 | 10 ps share of DJ | bench `loop`, transistor run |
 | static phase error, transistor run | 9.7 ps | -4.2 | -4.7 | | bench `loop` |
-| lock in the settling run, from reset | cycle 48 | 45 | 52 | 200 | bench `loop`, settling run |
-| logic bench | 17 cases, 3 failed checks (miss) | | | 0 failed | bench `logic` |
+| lock in the settling run, from reset, band override | cycle 48 | 45 | 52 | | bench `loop`, settling run |
+| logic bench | 17 cases, 3 failed checks (miss) | | | 0 failed | bench `logic`, model fitted at tt |
 | unknown outputs after reset | 0 | | | 0 | bench `reset` |
 
-The model rows come from `signoff sim` runs of bench `model` on this tree's netlists. The loop's CPU time was 1,521 s at tt, 1,557 s at slow and 1,500 s at fast (measurements 156 to 168 s, settling run 460 to 487 s, transistor run 850 to 940 s), just over the 25-minute target at slow. Bench `line` took 150 to 174 s a corner, `window` 229 to 274 s, `model` 360 to 417 s, `vctrl_ripple` about 220 s, `logic` 3 s and `reset` 2 s.
+In the CI run bench `loop` took 1,876 s of CPU at tt, 1,933 s at slow and 1,765 s at fast (measurements 181 to 237 s, settling run 567 to 593 s, transistor run 991 to 1,185 s), over its 25-minute target with all eight cores busy; run alone by `signoff sim` the same bench took 1,500 to 1,557 s. In the same CI run bench `line` took 244 to 271 s a corner, `window` 420 to 445 s and `model` 571 to 645 s, each over its target from the bench table of the plan (3, 5 and 8 minutes), while run alone they took 150 to 174 s, 229 to 274 s and 360 to 417 s. `vctrl_ripple` took about 220 s alone, and `logic` (3 s) and `reset` (2 s) do not print their CPU time yet. Bench `vctrl_ripple` holds no row, so `signoff run` leaves it out and it is run with `make vctrl_ripple`.
 
 ### Misses
 
-- **Bandwidth at slow.** At the top of band 3 the loop gain is 0.131 (2.24 % of fref), because K_DL at v_hi is 17.1 ns/V against 54.8 at v_lo. Charge sharing between each starved node and its starver's channel at switch-on compresses the fast end of every band.
+- **Bandwidth at slow.** At the top of band 3 the loop gain is about 0.13 (2.23 % of fref in the CI run), because K_DL at v_hi is 17.1 ns/V against 54.8 at v_lo (bench `model`, slow, run alone). Charge sharing between each starved node and its starver's channel at switch-on compresses the fast end of every band.
 - **Settling against the model.** The line's bias follows `vctrl` with a time constant of about 10 ns, so after the 0.5 ns reference step the late error peaks one or two comparisons later (115 ps at tt, two comparisons after the step) and the fitted decay is slower than the first-order model's. The loop still corrects the step with the right sign at every corner, and the transistor run's step check takes the largest late error within three comparisons as its reference. The model has no bias lag yet.
 - **Logic bench.** Case `band_edge_plus_10mv` puts the reference 5 mV above v_lo in band 0 (16.6 MHz at tt, under the specified range) with the comparators 10 mV high. The settling loop spends more than four captures with `sat_lo` and `early`, so the band steps past 0 and `cal_fail` rises. The case stays in as a listed miss.
 
@@ -100,6 +100,10 @@ Bench `line` was run once at fast process, 1.14 V, 125 C and at slow process, 1.
 | relock | 9 | 0 | 9 |
 
 Most survivors in the bench modules are printed unit scalings, deck sizes and `raise` statements on paths that only a simulation reaches. They are not covered by tests yet.
+
+### CI
+
+One run of `.ci/run` on a clean clone of this tree with an empty HOME and a copy of the shared folder beside it took 3,193 s of wall time on 8 cores: 357 tests passed, the sign-off's spec check took 2,266 s (set by the three corners of bench `loop` side by side) and its faults check 922 s. It ended SIGNOFF OPEN with every miss on the pending list. The faults `pump_mirror` and `detector_tap` were caught, and `band_search` can't be judged while `logic_bench` fails without it. The wall time is over the 40 minutes aimed at. The only changes after that run are to the README, the documents, `doc/tuning_curves.png`, the reasons of `signoff/pending` and two of its rows under the project's own keys, none of which the run reads.
 
 ## Running it
 
