@@ -360,6 +360,14 @@ def fine_source(windows, spacing):
     return f"vfine fine 0 pwl(0 0 {text})\nrfine fine 0 1meg"
 
 
+def transient(stop, table, probes):
+    """Control section of both runs: the transient at MAX_STEP, written to table."""
+    return decks.control("set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+                         f"tran {MAX_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}",
+                         "rusage traniter tranpoints",
+                         f"wrdata {table} {probes}")
+
+
 def transistor_deck(header, netlist, vdd, band, vstart, ph0_delay):
     """The whole macro at x12, started in lock; ph0 and ph24 edges run at a fine step."""
     edges = transistor_edges()
@@ -386,11 +394,8 @@ def transistor_deck(header, netlist, vdd, band, vstart, ph0_delay):
              decks.bias_guess(line_path()),
              f".ic v(vctrl)={vstart:.5f}",
              ".option method=trap"]
-    commands = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-                f"tran {MAX_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}",
-                "rusage traniter tranpoints",
-                f"wrdata transistor.txt {taps} v(vctrl) v(clk_out) v(early) v(late) i(vsupply)"]
-    return "\n".join(lines) + "\n" + decks.control(*commands), edges
+    probes = f"{taps} v(vctrl) v(clk_out) v(early) v(late) i(vsupply)"
+    return "\n".join(lines) + "\n" + transient(stop, "transistor.txt", probes), edges
 
 
 def transistor_figures(data, vdd, edges, a):
@@ -509,11 +514,7 @@ def settle_deck(header, netlist, vdd, band, model, compiled, vstart):
              # 10 GOhm from every node to ground lets the operating point start where the
              # behavioural stages saturate; it leaks 0.06 nA from vctrl
              ".option method=trap rshunt=1e10"]
-    commands = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-                f"tran {MAX_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}",
-                "rusage traniter tranpoints",
-                f"wrdata settle.txt {probes}"]
-    return "\n".join(lines) + "\n" + decks.control(*commands), edges
+    return "\n".join(lines) + "\n" + transient(stop, "settle.txt", probes), edges
 
 
 def settle_figures(data, vdd, band, edges):
