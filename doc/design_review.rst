@@ -121,7 +121,7 @@ The plan was reviewed twice before design work. The first review worked concrete
      - The line ate the reference's high pulse: fall over rise delay of 0.51 to 0.81, and at fast process, 1.14 V, 125 C ph23 and ph24 never rose.
      - serious
      - Each stage is two inverting halves, a starved inverter and two restoring inverters each, so every edge meets one N-limited and one P-limited starved transition.
-     - Row ``line_high_time`` of the project's configuration, bench ``line``: ph24 high for 50.3 % (tt), 49.8 % (slow) and 49.6 % (fast) of the period at worst; run once at fast process, 1.14 V, 125 C (48.2 %) and slow process, 1.14 V, -40 C (49.9 %).
+     - Row ``line_high_time`` of the project's configuration, bench ``line``: ph24 high for 50.3 % (tt), 49.7 % (slow) and 50.0 % (fast) of the period at worst in the CI run; run once at fast process, 1.14 V, 125 C (48.2 %) and slow process, 1.14 V, -40 C (49.9 %).
    * - T8
      - Four PRESET cycles left ``vctrl`` about 50 mV under ``vpre``.
      - minor

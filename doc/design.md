@@ -104,7 +104,7 @@ The line's bias follows `vctrl` with a time constant of about 10 ns at tt. After
 | idle buffer error | 10 mV | 8.5 mV at tt, 12.7 mV at slow (`cp_currents`) |
 | clamp | `vctrl` held above v_lo - 50 mV with DN held on, off leakage under 1 nA | dips 78.6 mV under `vclamp` at tt before catching it, leaks under 0.04 nA off (`cp_clamp`, `cp_currents`) |
 | tap spacing under the real loads | equal loads on every tap | spread of 10.6 ps at tt, 12.1 ps at slow (`line_taps`) |
-| ph24 high time | at least 40 % of the period | 49.6 % or more at every corner (bench `line`) |
+| ph24 high time | at least 40 % of the period | 49.7 % or more at every corner (bench `line`, CI run) |
 | vctrl ripple | 10 ps share of DJ | 0.69 mV at tt in a locked cycle (bench `loop`) |
 | mult pulse width | 150 to 350 ps | 164 ps at fast to 338 ps at slow (`mult_pulses`) |
 | set/reset skew | at most 8 ps | 4.6 ps at tt, 7.0 ps at slow (`mult_pulses`) |
