@@ -25,8 +25,8 @@ The plan was reviewed twice before design work. The first review worked concrete
    * - R3
      - A lock a few mV under v_hi plus comparator offset steps the band past 3, sets cal_fail and restarts the search forever.
      - serious
-     - A band step needs a saturation flag together with the sampler's verdict for 4 captures, vpre 50 mV under v_hi, flags ignored for two captures after PRESET, range designed with thresholds 30 mV inward.
-     - Thresholds and vpre are measured by ``make satcmp_levels`` (run at typical). Bench ``model`` moves the thresholds by 15 mV in its lock-time sweep (run, met at every corner). Bench ``logic`` has a band-edge case for each sign of a 10 mV offset: the one at the top of band 3 passes, and the one at the bottom of band 0 (16.6 MHz at tt, under the range) steps past band 0 and is a listed miss.
+     - A band step needs a saturation flag together with the sampler's verdict for 4 captures, and 32 for a step past band 0 or band 3, vpre 50 mV under v_hi, flags ignored for two captures after PRESET, range designed with thresholds 30 mV inward.
+     - Thresholds and vpre are measured by ``make satcmp_levels`` (run at typical). Bench ``model`` moves the thresholds by 15 mV in its lock-time sweep (run, met at every corner). Bench ``logic`` has a band-edge case for each sign of a 10 mV offset, at the top of band 3 and at the bottom of band 0 (16.6 MHz at tt, under the range). Both pass since a step past an outer band waits 32 captures (run on the model fitted at tt); with 4 captures the band-0 case stepped past band 0 and set ``cal_fail``.
    * - R4
      - ``out_en`` followed LOCKED, so the loop bench's own 0.5 ns phase step would stop clk_out for about 16 cycles.
      - serious
@@ -85,8 +85,8 @@ The plan was reviewed twice before design work. The first review worked concrete
    * - S3
      - Settling time read as the time to stay within 10 % of the step hardly depends on loop gain, so a = 0.15 and a = 0.45 can read as equal.
      - serious
-     - Settling time is the decay time constant fitted to the ph24 errors from the second comparison after the step onward, in both the transistors and the model.
-     - Bench ``loop`` fits the constant after the step in the transistor run and compares it with -1/ln(1 - a) from the measured a (run; missed at every corner because the line's bias lags ``vctrl``, listed). The fit is tested in ``tests/test_waves.py``.
+     - Settling time is the decay time constant fitted to the ph24 errors after the step, in both the transistors and the model. The fit starts at the largest error after the step comparison, which is the first one in a loop without lag.
+     - Bench ``loop`` fits the constant after the step in the transistor run and in the sampled model with the line's bias lag measured at the same corner, started from the same first error (run at every corner; see the README for the figures and ``signoff/pending`` for the miss). The fit is tested in ``tests/test_waves.py`` and the lagged model in ``tests/test_predict.py``.
    * - T1
      - At slow with ``vctrl`` at v_hi the V-to-I device leaves saturation above 0.615 V, gm/I falls 2.1:1 inside a band and a at the top of band 3 is about 0.104.
      - serious

@@ -29,6 +29,12 @@ module dll_ctrl #(
   localparam logic [1:0] PRESET = 2'd0, TRACK = 2'd1, LOCKED = 2'd2;
 
   localparam int STEP_CAPTURES = 4;
+  // A step past band 0 or band 3 only sets cal_fail and restarts the search, so
+  // it waits for 32 captures. A loop that locks just inside a comparator threshold
+  // moved by its offset reads sat with early or late until it has settled. With
+  // 15 mV offsets the model shows up to 8 such captures at tt, slow and fast, and
+  // 24 with the loop gain cut to 0.145, the least that the bandwidth rows allow.
+  localparam int FAIL_CAPTURES = 32;
   localparam int LOCK_CAPTURES = 16;
   localparam int MISS_CAPTURES = 16;
   localparam int LONG_CAPTURES = 2;
@@ -36,7 +42,7 @@ module dll_ctrl #(
   localparam int IGNORED_CAPTURES = 2;
   localparam int TRACK_CYCLES = 64;
   localparam int PRESET_WIDTH = $clog2(PRESET_CYCLES + 1);
-  localparam int STEP_WIDTH = $clog2(STEP_CAPTURES + 1);
+  localparam int STEP_WIDTH = $clog2(FAIL_CAPTURES + 1);
   localparam int LOCK_WIDTH = $clog2(LOCK_CAPTURES + 1);
   localparam int MISS_WIDTH = $clog2(MISS_CAPTURES + 1);
   localparam int LONG_WIDTH = $clog2(LONG_CAPTURES + 1);
@@ -112,6 +118,7 @@ module dll_ctrl #(
   logic [STEP_WIDTH-1:0]   down_count, up_count;
   logic [LONG_WIDTH-1:0]   long_count;
   logic [STALL_WIDTH-1:0]  stall_count;
+  logic [STEP_WIDTH-1:0]   down_needed, up_needed;
   logic                    out_armed;
 
   // next state
@@ -121,6 +128,10 @@ module dll_ctrl #(
   logic [1:0] search_band;
 
   assign stalled = !fresh && stall_count == STALL_CYCLES - 1;
+
+  // captures before a band step, longer where the step leaves the range
+  assign down_needed = STEP_WIDTH'(band == 2'd0 ? FAIL_CAPTURES - 1 : STEP_CAPTURES - 1);
+  assign up_needed   = STEP_WIDTH'(band == 2'd3 ? FAIL_CAPTURES - 1 : STEP_CAPTURES - 1);
 
   // the search walks from the fast band down and wraps to band 3
   always_comb begin
@@ -148,7 +159,7 @@ module dll_ctrl #(
           state_next = PRESET;
           band_next  = search_band;
           if (search_wraps) fail_next = 1'b1;
-        end else if (!ovr_en_sync && counted && too_fast && down_count == STEP_CAPTURES - 1) begin
+        end else if (!ovr_en_sync && counted && too_fast && down_count == down_needed) begin
           state_next = PRESET;
           if (band == 2'd0) begin
             band_next = 2'd3;
@@ -156,7 +167,7 @@ module dll_ctrl #(
           end else begin
             band_next = band - 2'd1;
           end
-        end else if (!ovr_en_sync && counted && too_slow && up_count == STEP_CAPTURES - 1) begin
+        end else if (!ovr_en_sync && counted && too_slow && up_count == up_needed) begin
           state_next = PRESET;
           if (band == 2'd3) fail_next = 1'b1;
           else              band_next = band + 2'd1;

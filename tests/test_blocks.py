@@ -35,6 +35,25 @@ def test_capacitance():
         blocks.capacitance(float("nan"), 1e6)
 
 
+def test_capacitances_from_a_log():
+    admittance = -2 * math.pi * 1e6 * np.array([4.3e-12, 3.9e-12])
+    text = "".join(f"admittance{index} = {value:.6e}\n" for index, value in enumerate(admittance))
+    np.testing.assert_allclose(blocks.capacitances(text, 2, 1e6), [4.3e-12, 3.9e-12], rtol=1e-5)
+    np.testing.assert_allclose(blocks.capacitances(text, 2, 2e6), [2.15e-12, 1.95e-12], rtol=1e-5)
+    with pytest.raises(spice.SimulationError):
+        blocks.capacitances(text, 3, 1e6)
+    with pytest.raises(spice.SimulationError):
+        blocks.capacitances("admittance0 = nan\nadmittance1 = -2.4e-5\n", 2, 1e6)
+    with pytest.raises(spice.SimulationError):
+        blocks.capacitances("admittance0 = -2.7e-5\nadmittance1 = 2.4e-5\n", 2, 1e6)
+
+
+@pytest.mark.parametrize("vctrls", [[0.6, 0.4], [0.4], [0.4, float("nan")]])
+def test_loop_capacitance_needs_rising_points(tmp_path, vctrls):
+    with pytest.raises(ValueError):
+        blocks.loop_capacitance(tmp_path, "nokit_header.spice", "cells.spice", 1.2, 3, vctrls, "capacitance")
+
+
 def test_pulse_width():
     assert blocks.pulse_width(230 * PS, 240 * PS) == pytest.approx(235 * PS)
     for up, down in ((0.0, 240 * PS), (230 * PS, 2e-9), (float("nan"), 240 * PS)):

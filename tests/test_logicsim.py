@@ -1,8 +1,10 @@
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-from weave.logicsim import ResultsError, read_lock_results, tally
+from weave.logicsim import ResultsError, child_cpu, read_lock_results, tally
 
 CASES = Path(__file__).parent / "cases"
 
@@ -56,3 +58,12 @@ def test_missing_lock_results_fail(tmp_path):
 def test_garbled_lock_results_fail(name):
     with pytest.raises(ResultsError):
         read_lock_results(CASES / name, 1)
+
+
+# CPU time
+def test_child_cpu_counts_a_finished_child():
+    before = child_cpu()
+    spin = "import time\nend = time.process_time() + 0.3\nwhile time.process_time() < end: pass"
+    subprocess.run([sys.executable, "-c", spin], check=True)
+    used = child_cpu() - before
+    assert 0.28 < used < 0.5

@@ -286,3 +286,23 @@ def test_error_difference_mismatched_runs():
 def test_compare_missing_run(tmp_path):
     with pytest.raises(ValueError, match="no such file"):
         lb.compare(tmp_path, tmp_path)
+
+
+# bias lag from the lock point run
+
+def test_bias_lag_known():
+    from weave.predict import seen_fraction
+    starts = np.array([0.3, 20.3, 40.3, 60.3]) * NS
+    shares = [seen_fraction(10 * NS, start, PERIOD) for start in starts[:-1]]
+    delays = PERIOD + 350 * PS * np.array([0.0, *shares, 1.0])
+    lag, misfit = lb.bias_lag(starts, delays)
+    assert lag == pytest.approx(10 * NS, rel=0.02)
+    assert misfit < 0.01
+    # the same shares seen by a shortening step give the same lag
+    lag, _ = lb.bias_lag(starts, PERIOD - 350 * PS * np.array([0.0, *shares, 1.0]))
+    assert lag == pytest.approx(10 * NS, rel=0.02)
+
+
+def test_bias_lag_no_change():
+    with pytest.raises(ValueError, match="moved the delay"):
+        lb.bias_lag(np.array([0.3, 20.3, 40.3, 60.3]) * NS, np.full(5, PERIOD))

@@ -26,7 +26,8 @@ def synthetic(up_ratio=1.0, leakage=0.0, **changes):
                   i_up=[[up_ratio * current(band, v) for v in pump_vctrl] for band in range(4)],
                   i_dn=[[current(band, v) for v in pump_vctrl] for band in range(4)],
                   i_fwin=[[current(band, v) for v in pump_vctrl] for band in range(4)],
-                  leakage=[[leakage] * len(pump_vctrl) for _ in range(4)], reset_width=250 * PS, loop_cap=4e-12,
+                  leakage=[[leakage] * len(pump_vctrl) for _ in range(4)], reset_width=250 * PS,
+                  cap_vctrl=[0.0, 1.2], loop_cap=[4e-12, 4e-12],
                   v_lo=0.4, v_hi=0.75, vpre=0.7, vclamp=0.35, preset_tau=30e-9, early=-40 * PS, late=70 * PS)
     fields.update(changes)
     return model.Params(**fields)
@@ -63,11 +64,58 @@ def test_bandwidths_match_the_sampled_response():
         assert value == pytest.approx(predict.bandwidth_fraction(0.26), rel=0.01)
 
 
+def falling_cap(low=4e-12, high=2e-12, **changes):
+    """Loop capacitance falling linearly from low at 0.4 V to high at 0.75 V, flat outside."""
+    return synthetic(cap_vctrl=[0.4, 0.75], loop_cap=[low, high], **changes)
+
+
+def test_loop_gain_uses_the_capacitance_at_vctrl():
+    flat, falling = synthetic(), falling_cap()
+    assert falling.capacitance(0.575) == pytest.approx(3e-12, rel=1e-6)
+    assert falling.capacitance(0.2) == pytest.approx(4e-12, rel=1e-6)
+    assert falling.capacitance(1.0) == pytest.approx(2e-12, rel=1e-6)
+    assert falling.loop_gain(2, 0.4) == pytest.approx(flat.loop_gain(2, 0.4), rel=1e-3)
+    assert falling.loop_gain(2, 0.75) == pytest.approx(2 * flat.loop_gain(2, 0.75), rel=1e-3)
+    low = model.bandwidths(falling)[(1, "lo")]
+    high = model.bandwidths(falling)[(1, "hi")]
+    assert low == pytest.approx(predict.bandwidth_fraction(0.26), rel=0.01)
+    assert high == pytest.approx(predict.bandwidth_fraction(0.52), rel=0.01)
+
+
+@pytest.mark.parametrize("vctrl, capacitance", [(0.37, 4e-12), (0.9, 2e-12)])
+def test_charge_integration_uses_the_capacitance_at_vctrl(vctrl, capacitance):
+    # 1 uA for one 20 ns cycle with the PFD held: 20 fC on C
+    params = falling_cap(leakage=1e-6)
+    loop = model.Loop(params, 1 / 20e-9, band=3, vctrl=vctrl)
+    loop.cycle(3, False, True, False)
+    assert loop.vctrl - vctrl == pytest.approx(20e-15 / capacitance, rel=1e-3)
+
+
+def test_pump_noise_follows_the_capacitance_at_the_noise_point():
+    flat, halved = noisy(own=1e-40), noisy(own=1e-40, cap=2e-12)
+    frequency = np.array([1e4, 1e5])
+    ratio = model.output_spectrum(halved, 50e6, frequency)["pump"] / model.output_spectrum(flat, 50e6, frequency)["pump"]
+    a_flat, a_halved = flat.loop_gain(3, 0.575), halved.loop_gain(3, 0.575)
+    z = np.exp(2j * np.pi * frequency / 50e6)
+    expected = 4 * np.abs(z - 1 + a_flat) ** 2 / np.abs(z - 1 + a_halved) ** 2
+    np.testing.assert_allclose(ratio, expected, rtol=1e-6)
+
+
+def test_capacitance_points_cover_the_window_and_beyond():
+    points = model_bench.capacitance_points({"vclamp": 0.35, "v_lo": 0.4, "v_hi": 0.75}, 1.2)
+    assert points[0] == pytest.approx(0.375) and points[-2] == pytest.approx(0.775) and points[-1] == 1.2
+    assert len(points) == 10 and np.all(np.diff(points) > 0)
+    assert np.sum((points >= 0.4) & (points <= 0.75)) == 7
+    with pytest.raises(ValueError):
+        model_bench.capacitance_points({"vclamp": 0.39, "v_lo": 0.4, "v_hi": 0.75}, 1.2)
+
+
 def test_save_and_load(tmp_path):
     params = synthetic()
     params.save(tmp_path / "fit.json", comment="generated for a test")
     again = model.Params.load(tmp_path / "fit.json")
     assert again.line_delay(1, 0.5) == params.line_delay(1, 0.5)
+    assert again.capacitance(0.5) == params.capacitance(0.5)
     assert json.loads((tmp_path / "fit.json").read_text())["comment"] == "generated for a test"
 
 
@@ -80,6 +128,12 @@ def test_save_and_load(tmp_path):
     {"early": 80 * PS},
     {"reset_width": 0.0},
     {"line_vctrl": [0.0, 0.3, 0.3, 0.575, 0.75, 1.2]},
+    {"cap_vctrl": [0.75, 0.4], "loop_cap": [4e-12, 2e-12]},
+    {"cap_vctrl": [0.4], "loop_cap": [4e-12]},
+    {"cap_vctrl": [0.4, 0.75], "loop_cap": [4e-12]},
+    {"cap_vctrl": [0.4, 0.75], "loop_cap": [4e-12, float("nan")]},
+    {"cap_vctrl": [0.4, 0.75], "loop_cap": [4e-12, -2e-12]},
+    {"cap_vctrl": [0.4, 0.75], "loop_cap": 4e-12},
 ])
 def test_garbled_fit_fails(changes):
     with pytest.raises(ValueError):
@@ -258,10 +312,10 @@ def test_write_case_needs_a_tt_run(tmp_path):
 
 
 # random jitter
-def noisy(nodes=1, own=1e-24, pump=1e-24, receiver=0.0):
+def noisy(nodes=1, own=1e-24, pump=1e-24, receiver=0.0, cap=4e-12):
     frequency = list(np.logspace(3, 10, 36))
     node = {"node": "st", "own": [own] * 36, "bias": [0.0] * 36, "isf_mean": 5e-5, "isf_square": 2.0}
-    params = synthetic()
+    params = synthetic(loop_cap=[cap, cap])
     params.noise = {"frequency": frequency, "nodes": [dict(node) for _ in range(nodes)], "pump": [pump] * 36,
                     "receiver_jitter": receiver, "band": 3, "vctrl": 0.575, "fref": 50e6}
     return params

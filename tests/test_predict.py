@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from weave.predict import bandwidth_fraction, decay_tau, loop_gain, step_errors
+from weave.predict import (bandwidth_fraction, decay_tau, fit_lag, lagged_errors, lagged_step_errors, loop_gain,
+                           seen_fraction, step_errors)
 
 PS = 1e-12
 
@@ -67,3 +68,102 @@ def test_bandwidth_bad_input():
         bandwidth_fraction(0.9)
     with pytest.raises(ValueError, match="loop gain"):
         bandwidth_fraction(0)
+
+
+# bias lag
+
+NS = 1e-9
+
+
+def test_seen_fraction_known():
+    # the edge launched with the step sees 1 - (lag / D)(1 - exp(-D / lag))
+    assert seen_fraction(10 * NS, 0, 20 * NS) == pytest.approx(1 - 0.5 * (1 - np.exp(-2)))
+    assert seen_fraction(10 * NS, 20 * NS, 20 * NS) == pytest.approx(1 - 0.5 * np.exp(-2) * (1 - np.exp(-2)))
+    assert seen_fraction(0, 0, 20 * NS) == 1
+    assert seen_fraction(0, -5 * NS, 20 * NS) == pytest.approx(0.75)
+    assert seen_fraction(10 * NS, -30 * NS, 20 * NS) == 0
+
+
+def test_seen_fraction_grows_with_start_and_falls_with_lag():
+    assert seen_fraction(10 * NS, 0, 20 * NS) < seen_fraction(10 * NS, 5 * NS, 20 * NS)
+    assert seen_fraction(20 * NS, 0, 20 * NS) < seen_fraction(10 * NS, 0, 20 * NS)
+
+
+@pytest.mark.parametrize("args, reason", [
+    ((-1 * NS, 0, 20 * NS), "lag"),
+    ((np.nan, 0, 20 * NS), "lag"),
+    ((10 * NS, np.inf, 20 * NS), "start"),
+    ((10 * NS, 0, 0), "delay"),
+])
+def test_seen_fraction_bad_input(args, reason):
+    with pytest.raises(ValueError, match=reason):
+        seen_fraction(*args)
+
+
+def test_fit_lag_finds_known_lag():
+    starts = np.array([0.3, 20.3, 40.3]) * NS
+    shares = [seen_fraction(8 * NS, start, 20 * NS) for start in starts]
+    lag, misfit = fit_lag(starts, shares, 20 * NS)
+    assert lag == pytest.approx(8 * NS, rel=1e-3)
+    assert misfit < 1e-4
+    lag, _ = fit_lag(starts, [seen_fraction(16 * NS, start, 20 * NS) for start in starts], 20 * NS)
+    assert lag == pytest.approx(16 * NS, rel=1e-3)
+
+
+@pytest.mark.parametrize("starts, shares", [
+    ([0, 20 * NS], [0.5]),
+    ([0], [0.5]),
+    ([0, np.nan], [0.5, 0.9]),
+    ([0, 20 * NS], [0.5, np.inf]),
+])
+def test_fit_lag_bad_input(starts, shares):
+    with pytest.raises(ValueError):
+        fit_lag(starts, shares, 20 * NS)
+
+
+def test_lagged_step_errors_without_lag_is_first_order():
+    np.testing.assert_allclose(lagged_step_errors(0.26, 0, 20 * NS, 500 * PS, 6), step_errors(0.26, 500 * PS, 6))
+
+
+def test_lagged_step_errors_known():
+    first = seen_fraction(10 * NS, 0, 20 * NS)
+    second = seen_fraction(10 * NS, 20 * NS, 20 * NS)
+    errors = lagged_step_errors(0.3, 10 * NS, 20 * NS, 500 * PS, 3)
+    assert errors[0] == -500 * PS
+    assert errors[1] == pytest.approx(0.3 * 500 * PS * first)
+    assert errors[2] == pytest.approx(0.3 * 500 * PS * second - 0.3 * errors[1] * first)
+    # the lag delays the peak of the late error by a comparison
+    assert np.argmax(errors) == 2
+
+
+@pytest.mark.parametrize("args, reason", [
+    ((1.2, 10 * NS, 20 * NS, 500 * PS, 3), "loop gain"),
+    ((0.3, -1 * NS, 20 * NS, 500 * PS, 3), "lag"),
+    ((0.3, 10 * NS, 0, 500 * PS, 3), "period"),
+    ((0.3, 10 * NS, 20 * NS, np.nan, 3), "step"),
+    ((0.3, 10 * NS, 20 * NS, 500 * PS, 0), "count"),
+])
+def test_lagged_step_errors_bad_input(args, reason):
+    with pytest.raises(ValueError, match=reason):
+        lagged_step_errors(*args)
+
+
+def test_lagged_errors_from_an_offset():
+    # without a step, an initial error decays by 1 - a per comparison when nothing lags
+    errors = lagged_errors(0.25, 0, 20 * NS, 4, 3, 0.0, 40 * PS)
+    np.testing.assert_allclose(errors, np.array([40, 30, 22.5, 16.875]) * PS)
+    # the step lands on its own comparison, on top of the decaying offset
+    stepped = lagged_errors(0.25, 0, 20 * NS, 4, 2, 500 * PS, 40 * PS)
+    assert stepped[2] == pytest.approx(22.5 * PS - 500 * PS)
+    np.testing.assert_allclose(lagged_errors(0.3, 10 * NS, 20 * NS, 5, 0, 500 * PS),
+                               lagged_step_errors(0.3, 10 * NS, 20 * NS, 500 * PS, 5))
+
+
+@pytest.mark.parametrize("args, reason", [
+    ((0.3, 0, 20 * NS, 4, 4, 0.0), "step_index"),
+    ((0.3, 0, 20 * NS, 4, -1, 0.0), "step_index"),
+    ((0.3, 0, 20 * NS, 4, 1, 0.0, np.nan), "initial"),
+])
+def test_lagged_errors_bad_input(args, reason):
+    with pytest.raises(ValueError, match=reason):
+        lagged_errors(*args)

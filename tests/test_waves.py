@@ -12,6 +12,7 @@ from weave.waves import (
     read_wrdata,
     rising_edges,
     settle_cycles,
+    settling_time,
     settling_tau,
     spacing_error_pct,
 )
@@ -405,3 +406,43 @@ def test_settle_cycles_fails():
     for fraction in [0, 1]:
         with pytest.raises(ValueError, match="fraction"):
             settle_cycles(stepped(0.26), 6, fraction=fraction)
+
+
+def test_settling_time_known():
+    # 130 ps after the step, falling by 0.74 a comparison, crosses 50 ps at 1 + ln(2.6) / ln(1 / 0.74)
+    expected = 1 + np.log(2.6) / np.log(1 / 0.74)
+    assert settling_time(stepped(0.26), 6) == pytest.approx(expected, rel=1e-6)
+    assert settling_time(stepped(0.26, baseline=-100 * PS), 6) == pytest.approx(expected, rel=1e-6)
+    assert settling_time(stepped(0.26), 6, fraction=0.2) < expected
+
+
+def test_settling_time_counts_late_excursion():
+    errors = stepped(0.26)
+    errors[14] += 200 * PS
+    assert settling_time(errors, 6) > 8
+
+
+def test_settling_time_within_one_comparison():
+    # interpolated from the step itself: ln(500 / 50) / ln(500 / 20)
+    errors = np.concatenate([np.zeros(6), [-500 * PS, 20 * PS, 5 * PS, 1 * PS, 0, 0]])
+    assert settling_time(errors, 6) == pytest.approx(np.log(10) / np.log(25), rel=1e-9)
+    assert settling_time(stepped(0.95), 6) == pytest.approx(1 + np.log(9.5) / np.log(20), rel=1e-6)
+
+
+def test_settling_time_fails():
+    with pytest.raises(ValueError, match="not settled"):
+        settling_time(stepped(0.26, after=4), 6)
+    with pytest.raises(ValueError, match="finite"):
+        settling_time(np.where(np.arange(36) == 20, np.nan, stepped(0.26)), 6)
+    with pytest.raises(ValueError, match="fraction"):
+        settling_time(stepped(0.26), 6, fraction=1.5)
+
+
+def test_settling_tau_starts_at_the_peak():
+    # a late error that first grows, then decays by 0.7 a comparison
+    tail = 100 * PS * 0.7 ** np.arange(12)
+    errors = np.concatenate([np.zeros(5), [-500 * PS, 20 * PS, 60 * PS], tail])
+    assert settling_tau(errors, 5) == pytest.approx(-1 / np.log(0.7), rel=1e-6)
+    # the same tail one comparison later reads the same
+    later = np.concatenate([np.zeros(5), [-500 * PS, 20 * PS, 40 * PS, 60 * PS], tail])
+    assert settling_tau(later, 5) == pytest.approx(-1 / np.log(0.7), rel=1e-6)

@@ -33,6 +33,8 @@ def pump_deck(header, netlist, vdd, band, vctrl, ladder):
         "vin in 0 0",
         f"xline in {decks.TAPS} vctrl {bits[0]} {bits[1]} icp vdd 0 line",
         "xcp up upb dn dnb fwin 0 vpre vclamp icp vctrl vdd 0 cp",
+        "xloopcap vctrl 0 loopcap",
+        "xsatcmp vctrl 0 sat_lo sat_hi ladder_pre ladder_clamp vdd 0 satcmp",
         decks.bias_guess("xline"),
         f"vctl vctrl 0 {vctrl:.4f}",
         f"vpre vpre 0 {ladder['vpre']:.4f}",
@@ -46,7 +48,10 @@ RESTING = {"vup": 0, "vupb": 1, "vdn": 0, "vdnb": 1, "vfw": 0}
 
 
 def pump_currents(folder, header, netlist, vdd, band, vctrls, ladder, name):
-    """Up, down, fwin and idle currents into vctrl at each vctrl (A), from DC sweeps."""
+    """Up, down, fwin and idle currents into vctrl at each vctrl (A), from DC sweeps.
+
+    The idle current holds every leak on vctrl: pump, line, comparator inputs and loop capacitor.
+    """
     values = _finite(vctrls, "vctrls")
     steps = numpy.diff(values)
     if values.size < 2 or not numpy.allclose(steps, steps[0], rtol=1e-6) or steps[0] <= 0:
@@ -82,8 +87,11 @@ def pump_from_source_currents(found):
 
 
 # loop capacitance
-def loop_capacitance(folder, header, netlist, vdd, band, vctrl, name, frequency=1e6):
-    """Small-signal capacitance on vctrl: loopcap, pump, comparators and the line's V-to-I."""
+def loop_capacitance(folder, header, netlist, vdd, band, vctrls, name, frequency=1e6):
+    """Small-signal capacitance on vctrl at each of vctrls (F): loopcap, pump, comparators and the line's V-to-I."""
+    values = _finite(vctrls, "vctrls")
+    if values.size < 2 or numpy.any(numpy.diff(values) <= 0):
+        raise ValueError("loop capacitance needs two or more rising vctrl points")
     bits = decks.band_bits(band)
     deck = "\n".join([
         decks.head("* vctrl capacitance", header, netlist, vdd),
@@ -93,12 +101,21 @@ def loop_capacitance(folder, header, netlist, vdd, band, vctrl, name, frequency=
         "xloopcap vctrl 0 loopcap",
         "xsatcmp vctrl 0 sat_lo sat_hi vpre vclamp vdd 0 satcmp",
         decks.bias_guess("xline"),
-        f"vctl vctrl 0 dc {vctrl:.4f} ac 1",
+        f"vctl vctrl 0 dc {values[0]:.4f} ac 1",
     ])
-    commands = [f"ac lin 1 {frequency:g} {frequency:g}", "let admittance = imag(i(vctl))",
-                'echo "admittance = $&admittance"']
+    commands = []
+    for index, vctrl in enumerate(values):
+        commands += [f"alter vctl dc = {vctrl:.4f}", f"ac lin 1 {frequency:g} {frequency:g}",
+                     f"let admittance{index} = imag(i(vctl))", f'echo "admittance{index} = $&admittance{index}"',
+                     "destroy all"]
     text, cpu = spice.run(deck + "\n" + decks.control(*commands), folder, name)
-    return capacitance(spice.values(text, ["admittance"])["admittance"], frequency), cpu
+    return capacitances(text, values.size, frequency), cpu
+
+
+def capacitances(text, count, frequency):
+    """C at each of count AC runs from the admittance0, admittance1, ... lines of an ngspice log."""
+    found = spice.values(text, [f"admittance{index}" for index in range(count)])
+    return numpy.array([capacitance(found[f"admittance{index}"], frequency) for index in range(count)])
 
 
 def capacitance(admittance, frequency):

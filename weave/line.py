@@ -50,7 +50,10 @@ def tap_loads(loads=None):
 
 
 def line_deck(title, header, netlist, vdd, band, reference, vctrl=0.5, loads=None):
-    """Receiver, line with its pump mirror input and the macro's tap loads, driven by a PWL reference."""
+    """Receiver, line with its pump mirror input and the macro's tap loads, driven by a PWL reference.
+
+    vctrl is a level in V or the text of a source, such as "pwl(...)".
+    """
     bits = decks.band_bits(band)
     return "\n".join([
         decks.head(title, header, netlist, vdd),
@@ -58,7 +61,7 @@ def line_deck(title, header, netlist, vdd, band, reference, vctrl=0.5, loads=Non
         reference,
         "xrefrx ref_in ref_clk vdd 0 refrx",
         f"xline ref_clk {TAPS} vctrl {bits[0]} {bits[1]} icp vddl 0 line",
-        f"vctl vctrl 0 {vctrl:.5f}",
+        f"vctl vctrl 0 {vctrl:.5f}" if isinstance(vctrl, (int, float)) else f"vctl vctrl 0 {vctrl}",
         # the pump's diode input, with a source to read I_cp
         "vicp vdd icps 0",
         "XMPL icp icp icps vdd sg13_lv_pmos w=24u l=1u ng=1 ad=6.96p as=6.96p pd=48.58u ps=48.58u",

@@ -3,6 +3,7 @@
 import json
 import math
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -59,6 +60,12 @@ def simulate(module, build, env):
     except RuntimeError as problem:
         raise SimulationError(f"{module}: no cocotb results ({problem}), see {build}") from None
     return results
+
+
+def child_cpu():
+    """CPU seconds, user and system, of every finished child process (compiler and simulator)."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def read_records(path):
@@ -182,7 +189,7 @@ def run_cases(module, name, params_path=MODEL_TT):
 
 
 def main(params_path=MODEL_TT):
-    """Bench logic: prints cases and failures; exits non-zero if the simulation did not run."""
+    """Bench logic: prints cases, failures and the CPU time of Icarus; exits non-zero if the simulation did not run."""
     try:
         cases, failed, _ = run_cases("logic_cases", "logic", params_path)
     except (SimulationError, ResultsError) as problem:
@@ -192,10 +199,14 @@ def main(params_path=MODEL_TT):
         print(f"failed check: {check}", file=sys.stderr)
     print(f"cases = {cases}")
     print(f"failures = {len(failed)}")
+    print(f"cpu_s = {child_cpu():.3f}")
 
 
 def reset_main():
-    """Bench reset: prints unknown_outputs; a reset case that did not finish is a bench that did not run."""
+    """Bench reset: prints unknown_outputs and the CPU time of Icarus.
+
+    A reset case that did not finish is a bench that did not run.
+    """
     try:
         cases, failed, unknown = run_cases("reset_cases", "reset", params_path=None)
     except (SimulationError, ResultsError) as problem:
@@ -208,3 +219,4 @@ def reset_main():
     for check in failed:
         print(f"unknown outputs: {check}", file=sys.stderr)
     print(f"unknown_outputs = {unknown}")
+    print(f"cpu_s = {child_cpu():.3f}")

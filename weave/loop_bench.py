@@ -1,6 +1,7 @@
 """Bench loop: the settling run and the transistor run at 50 MHz, x12."""
 
 import os
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -16,6 +17,8 @@ FIRST_EDGE = 1e-9
 PHASE_STEP = 0.5e-9
 LOCK_WINDOW = 25e-12
 PEAK_COMPARISONS = 3  # after a step, the late error peaks within this many comparisons
+SETTLED_SHARE = 0.1  # printed settling time: the error stays within this share of the step
+BIAS_EDGES, BIAS_BEFORE, BIAS_STEP = 8, 4, -0.01  # lock point run: edges, edges before the step, step (V)
 WIRE_VCTRL = 16e-15  # cw_vctrl of dll_core
 
 # transistor run: reference cycles, the edge whose ph8 rise releases the PFD, the first delayed
@@ -241,45 +244,64 @@ def line_grid(vdd):
 def measure_line(folder, header, netlist, vdd):
     """Band for the reference, its delay table with the macro's tap loads, and the lock voltage."""
     middle = (decks.V_LO + decks.V_HI) / 2 * vdd
-    cpu = 0.0
-    centres = []
-    for band in range(4):
-        (delay,), used = line.delays(folder, header, netlist, vdd, band, [middle], f"band{band}")
-        cpu += used
-        centres.append(delay)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(line.delays, folder, header, netlist, vdd, band, [middle], f"band{band}") for band in range(4)]
+        centres = [run.result()[0][0] for run in runs]
     band = band_for(centres, PERIOD)
     grid = line_grid(vdd)
-    delays, used = line.delays(folder, header, netlist, vdd, band, grid, "table")
-    cpu += used
+    delays, _ = line.delays(folder, header, netlist, vdd, band, grid, "table")
     vlock = lock_voltage(grid, delays, PERIOD)
-    return band, grid, delays, vlock, cpu
+    return band, grid, delays, vlock
 
 
 def lock_point(folder, header, netlist, vdd, band, vlock):
     """D at vlock with the loop's time step once the line runs at the reference, the rise and
-    fall times of a middle tap, and ph0's delay from the reference source.
+    fall times of a middle tap, ph0's delay from the reference source, and the lag of the
+    line's bias behind a small vctrl step.
 
     A line that has run for a few cycles is about 0.6 % slower than one met by a single edge
     (tt, 50 MHz), because its bias takes two or three cycles to settle, so D is taken on the fourth edge.
+    vctrl then drops by BIAS_STEP as the fifth edge is launched, as the pump would move it after
+    a delayed reference, and the next edges show how much of that change each one sees.
     """
     level, low, high = vdd / 2, 0.1 * vdd, 0.9 * vdd
-    reference = decks.reference_source([FIRST_EDGE + k * PERIOD for k in range(4)], PERIOD, vdd)
-    commands = [f"tran {MAX_STEP:.3e} {FIRST_EDGE + 4.5 * PERIOD:.4e} 0 {MAX_STEP:.3e}",
-                f"meas tran start when v(ph0)={level:.4f} rise=1",
-                f"meas tran first when v(ph0)={level:.4f} rise=4",
-                f"meas tran last when v(ph24)={level:.4f} rise=4",
-                f"let ph0_delay = start - {FIRST_EDGE:.4e}",
-                'echo "ph0_delay = $&ph0_delay"',
+    # one more edge than measured, because launching the next edge speeds up the one arriving
+    # by about 10 ps, and the last edge of a run would miss that
+    edges = [FIRST_EDGE + k * PERIOD for k in range(BIAS_EDGES + 1)]
+    moved = edges[BIAS_BEFORE]
+    reference = decks.reference_source(edges, PERIOD, vdd)
+    source = f"pwl(0 {vlock:.5f} {moved:.4e} {vlock:.5f} {moved + 50e-12:.4e} {vlock + BIAS_STEP:.5f})"
+    commands = [f"tran {MAX_STEP:.3e} {edges[-2] + 1.5 * PERIOD:.4e} 0 {MAX_STEP:.3e}",
                 f"meas tran rise trig v(ph12) val={low:.4f} rise=3 targ v(ph12) val={high:.4f} rise=3",
                 f"meas tran fall trig v(ph12) val={high:.4f} fall=3 targ v(ph12) val={low:.4f} fall=3",
-                "let delay = last - first",
-                'echo "delay = $&delay"', 'echo "rise = $&rise"', 'echo "fall = $&fall"']
-    deck = line.line_deck("* line at lock", header, netlist, vdd, band, reference, vctrl=vlock)
+                'echo "rise = $&rise"', 'echo "fall = $&fall"']
+    for k in range(1, BIAS_EDGES + 1):
+        commands += [f"meas tran launch{k} when v(ph0)={level:.4f} rise={k}",
+                     f"meas tran arrive{k} when v(ph24)={level:.4f} rise={k}",
+                     f'echo "launch{k} = $&launch{k}"', f'echo "arrive{k} = $&arrive{k}"']
+    deck = line.line_deck("* line at lock", header, netlist, vdd, band, reference, vctrl=source)
     text, cpu = spice.run(deck + "\n" + decks.control(*commands), folder, "lock_point")
-    found = spice.values(text, ["delay", "rise", "fall", "ph0_delay"])
-    if not all(value > 0 for value in found.values()):
-        raise spice.SimulationError(f"lock_point: non-positive time in {found}")
-    return found, cpu
+    names = ["rise", "fall"] + [f"{kind}{k}" for k in range(1, BIAS_EDGES + 1) for kind in ("launch", "arrive")]
+    found = spice.values(text, names)
+    launches = numpy.array([found[f"launch{k}"] for k in range(1, BIAS_EDGES + 1)])
+    delays = numpy.array([found[f"arrive{k}"] for k in range(1, BIAS_EDGES + 1)]) - launches
+    point = {"delay": delays[BIAS_BEFORE - 1], "rise": found["rise"], "fall": found["fall"],
+             "ph0_delay": launches[0] - FIRST_EDGE}
+    if not all(value > 0 for value in point.values()):
+        raise spice.SimulationError(f"lock_point: non-positive time in {point}")
+    point["lag"], point["lag_misfit"] = bias_lag(launches[BIAS_BEFORE:] - moved, delays[BIAS_BEFORE - 1:])
+    return point, cpu
+
+
+def bias_lag(starts, delays):
+    """Bias time constant from the delays of the edge before a vctrl step and of the edges
+    launched `starts` after it; the last edge is taken as settled. Returns (lag, rms misfit)."""
+    delays = numpy.asarray(delays, dtype=float)
+    change = delays[-1] - delays[0]
+    if not abs(change) > 20e-12:
+        raise ValueError(f"the vctrl step moved the delay by only {change * 1e12:.1f} ps")
+    shares = (delays[1:-1] - delays[0]) / change
+    return predict.fit_lag(numpy.asarray(starts, dtype=float)[:-1], shares, delays[0])
 
 
 def pump_sweep(folder, header, netlist, vdd, band, vctrls):
@@ -318,11 +340,11 @@ def pump_sweep(folder, header, netlist, vdd, band, vctrls):
     return table["icp"], table["up"] - table["quiet"], table["quiet"] - table["down"], cpu
 
 
-def loop_capacitance(folder, header, netlist, vdd):
-    """Loop capacitor at this corner from a 1 MHz AC run, plus the wire estimate on vctrl."""
+def loop_capacitance(folder, header, netlist, vdd, vctrl):
+    """Loop capacitor at vctrl at this corner from a 1 MHz AC run, plus the wire estimate on vctrl."""
     lines = [decks.head("* loop capacitance", header, netlist, vdd),
              "xcap vctrl 0 loopcap",
-             f"vctl vctrl 0 dc {0.5 * vdd:.3f} ac 1"]
+             f"vctl vctrl 0 dc {vctrl:.4f} ac 1"]
     commands = ["ac lin 1 1meg 1meg", "let cap = -imag(i(vctl))/(2*pi*1e6)", 'echo "cap = $&cap"']
     text, cpu = spice.run("\n".join(lines) + "\n" + decks.control(*commands), folder, "loop_capacitance")
     cap = spice.values(text, ["cap"])["cap"]
@@ -398,7 +420,7 @@ def transistor_deck(header, netlist, vdd, band, vstart, ph0_delay):
     return "\n".join(lines) + "\n" + transient(stop, "transistor.txt", probes), edges
 
 
-def transistor_figures(data, vdd, edges, a):
+def transistor_figures(data, vdd, edges, a, lag):
     time = data["time"]
     level = vdd / 2
     taps = [waves.rising_edges(time, data[f"v(ph{k})" if k in (0, 24) else f"v(xc.ph{k})"], level)
@@ -421,12 +443,13 @@ def transistor_figures(data, vdd, edges, a):
     vctrl_before = numpy.interp(ref_times[step_index] - 1e-9, time, data["v(vctrl)"])
     vctrl_after = numpy.interp(ref_times[step_index + 1] - 1e-9, time, data["v(vctrl)"])
 
-    # a response that does not decay leaves the agreement unmeasured and the run unlocked
-    try:
-        tau = waves.settling_tau(errors, step_index)
-    except ValueError:
-        tau = None
-    tau_model = predict.decay_tau(a)
+    # decay after the step against the phase-domain model with the measured bias lag, started
+    # from the same first error; a response that does not decay leaves the agreement unmeasured
+    model_errors = predict.lagged_errors(a, lag, PERIOD, errors.size, step_index, PHASE_STEP, errors[0])
+    tau_model = waves.settling_tau(model_errors, step_index)
+    tau = _or_none(waves.settling_tau, errors, step_index)
+    settle = _or_none(waves.settling_time, errors, step_index, SETTLED_SHARE)
+    model_settle = _or_none(waves.settling_time, model_errors, step_index, SETTLED_SHARE)
     checks = {
         "transistor_count_ok": bool(numpy.all(counts == 12)),
         "transistor_taps_ok": taps_in_order(taps, ph0[1:]),
@@ -450,7 +473,18 @@ def transistor_figures(data, vdd, edges, a):
     if tau is not None:
         figures["settle_error_pct"] = 100 * abs(tau - tau_model) / tau_model
         figures["transistor_tau_cycles"] = tau
+    for name, value in (("model_settle_cycles", model_settle), ("transistor_settle_cycles", settle)):
+        if value is not None:
+            figures[name] = value
     return checks, figures, ref_times, errors
+
+
+def _or_none(measure, *args):
+    """A figure, or None where the errors do not settle or decay within the run."""
+    try:
+        return measure(*args)
+    except ValueError:
+        return None
 
 
 # settling run
@@ -549,36 +583,43 @@ def main():
     spice.header_and_netlist()
     header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
 
-    # line and pump at this corner
-    band, grid, delays, vlock, cpu_line = measure_line(folder, header, netlist, vdd)
-    point, used = lock_point(folder, header, netlist, vdd, band, vlock)
-    cpu_line += used
+    # line and pump at this corner, two decks at a time
+    before = os.times()
+    band, grid, delays, vlock = measure_line(folder, header, netlist, vdd)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        locking = pool.submit(lock_point, folder, header, netlist, vdd, band, vlock)
+        pumping = pool.submit(pump_sweep, folder, header, netlist, vdd, band, grid)
+        point, _ = locking.result()
+        icp, i_up, i_dn, _ = pumping.result()
     delays = delays * point["delay"] / PERIOD
     k_dl = delay_slope(grid, delays, vlock)
     vlock += (point["delay"] - PERIOD) / k_dl
-    icp, i_up, i_dn, used = pump_sweep(folder, header, netlist, vdd, band, grid)
-    cpu_line += used
-    cap, used = loop_capacitance(folder, header, netlist, vdd)
-    cpu_line += used
+    cap, _ = loop_capacitance(folder, header, netlist, vdd, vlock)
+    after = os.times()
+    cpu_line = (after.children_user - before.children_user) + (after.children_system - before.children_system)
     up, down = float(numpy.interp(vlock, grid, i_up)), float(numpy.interp(vlock, grid, i_dn))
     a = predict.loop_gain(pump_current(up, down), k_dl, cap)
 
-    # settling run
-    model, misfit, cpu_settle = behavioural.fit_line(folder / "fit", grid, delays, icp, (point["rise"] + point["fall"]) / 2,
-                                                       vdd, PERIOD)
+    # settling and transistor runs side by side, one ngspice each
+    model, misfit, cpu_fit = behavioural.fit_line(folder / "fit", grid, delays, icp, (point["rise"] + point["fall"]) / 2,
+                                                  vdd, PERIOD)
     compiled = behavioural.compile_logic(folder)
-    deck, settle_edges = settle_deck(header, netlist, vdd, band, model, compiled, decks.V_LO * vdd)
-    _, used = spice.run(deck, folder, "settle", minutes=30)
-    cpu_settle += used
+    settle_text, settle_edges = settle_deck(header, netlist, vdd, band, model, compiled, decks.V_LO * vdd)
+    vstart = vlock if START == "lock" else decks.V_PRE * vdd
+    transistor_text, edges = transistor_deck(header, netlist, vdd, band, vstart, point["ph0_delay"])
+    before = os.times()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(spice.run, settle_text, folder, "settle", 30),
+                pool.submit(spice.run, transistor_text, folder, "transistor", 40)]
+        for run in runs:
+            run.result()
+    after = os.times()
+    cpu_runs = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+
     settle_checks, settle, settle_refs, settle_errors = settle_figures(
         waves.read_wrdata(folder / "settle.txt"), vdd, band, settle_edges)
-
-    # transistor run
-    vstart = vlock if START == "lock" else decks.V_PRE * vdd
-    deck, edges = transistor_deck(header, netlist, vdd, band, vstart, point["ph0_delay"])
-    _, cpu_transistor = spice.run(deck, folder, "transistor", minutes=40)
     transistor_checks, transistor, refs, errors = transistor_figures(
-        waves.read_wrdata(folder / "transistor.txt"), vdd, edges, a)
+        waves.read_wrdata(folder / "transistor.txt"), vdd, edges, a, point["lag"])
 
     for name, times, values in (("settle_errors.txt", settle_refs, settle_errors), ("transistor_errors.txt", refs, errors)):
         with open(folder / name, "w") as table:
@@ -597,10 +638,13 @@ def main():
         "i_dn_ua": down * 1e6,
         "loop_cap_pf": cap * 1e12,
         "loop_gain": a,
+        "bias_lag_ns": point["lag"] * 1e9,
+        "bias_lag_misfit": point["lag_misfit"],
         "settle_line_misfit_pct": 100 * misfit,
         "cpu_measure_s": cpu_line,
-        "cpu_settle_s": cpu_settle,
-        "cpu_transistor_s": cpu_transistor,
+        "cpu_fit_s": cpu_fit,
+        "cpu_runs_s": cpu_runs,
+        "cpu_s": cpu_line + cpu_fit + cpu_runs,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

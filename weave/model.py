@@ -28,7 +28,8 @@ class Params:
     i_fwin: list  # [band][point], A into vctrl while fwin is high
     leakage: list  # [band][point], A into vctrl with the pump idle
     reset_width: float  # s
-    loop_cap: float  # F
+    cap_vctrl: list  # V, ascending
+    loop_cap: list  # F at each cap_vctrl point
     v_lo: float
     v_hi: float
     vpre: float
@@ -62,7 +63,15 @@ class Params:
         for band in range(4):
             if not numpy.all(numpy.diff(self.delay[band]) < 0):
                 raise ValueError(f"{self.corner}: band {band} delay does not fall as vctrl rises")
-        scalars = ("vdd", "reset_width", "loop_cap", "v_lo", "v_hi", "vpre", "vclamp", "preset_tau", "late")
+        grid = numpy.asarray(self.cap_vctrl, dtype=float)
+        if grid.ndim != 1 or len(grid) < 2 or not numpy.all(numpy.diff(grid) > 0):
+            raise ValueError(f"{self.corner}: cap_vctrl must rise and hold two points or more")
+        table = numpy.asarray(self.loop_cap, dtype=float)
+        if table.shape != grid.shape:
+            raise ValueError(f"{self.corner}: loop_cap must hold one value per cap_vctrl point, got {table.shape}")
+        if not numpy.all(numpy.isfinite(table) & (table > 0)):
+            raise ValueError(f"{self.corner}: loop_cap holds a value that is not finite and positive")
+        scalars = ("vdd", "reset_width", "v_lo", "v_hi", "vpre", "vclamp", "preset_tau", "late")
         for name in scalars + ("early", "edge_jitter"):
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value)):
@@ -103,12 +112,13 @@ class Params:
             tables["k_dl"].append((-slopes[segment] * numpy.exp(log_delay)).tolist())
             for name in ("i_up", "i_dn", "i_fwin", "leakage"):
                 tables[name].append(numpy.interp(grid, pump, getattr(self, name)[band]).tolist())
+        tables["loop_cap"] = numpy.interp(grid, self.cap_vctrl, self.loop_cap).tolist()
         self._tables = tables
 
     def _lookup(self, name, band, vctrl):
         if self._tables is None:
             self._build()
-        table = self._tables[name][band]
+        table = self._tables[name] if band is None else self._tables[name][band]
         position = min(max(vctrl, 0.0), self.vdd) / TABLE_STEP
         index = min(int(position), len(table) - 2)
         part = position - index
@@ -126,10 +136,14 @@ class Params:
         """Up, down, fwin and leakage currents (A)."""
         return tuple(self._lookup(name, band, vctrl) for name in ("i_up", "i_dn", "i_fwin", "leakage"))
 
+    def capacitance(self, vctrl):
+        """Small-signal loop capacitance at vctrl (F); held at the end values outside the measured points."""
+        return self._lookup("loop_cap", None, vctrl)
+
     def loop_gain(self, band, vctrl):
-        """a = I_cp * K_DL / C, with I_cp the mean of up and down."""
+        """a = I_cp * K_DL / C, with I_cp the mean of up and down and C at the same vctrl."""
         up, down, _, _ = self.pump(band, vctrl)
-        return predict.loop_gain((up + down) / 2, self.k_dl(band, vctrl), self.loop_cap)
+        return predict.loop_gain((up + down) / 2, self.k_dl(band, vctrl), self.capacitance(vctrl))
 
     def vctrl_for(self, band, delay):
         """vctrl that gives a line delay, by bisection over 0 to vdd; clipped at the ends."""
@@ -336,7 +350,7 @@ class Loop:
             span = stop - time
             up, down, forced, leak = p.pump(self.band, vctrl)
             current = leak + (up if self.up else 0.0) - (down if self.down else 0.0) + (forced if fwin else 0.0)
-            vctrl += current * span / p.loop_cap
+            vctrl += current * span / p.capacitance(vctrl)
             if self.preset:
                 vctrl = p.vpre + (vctrl - p.vpre) * math.exp(-span / p.preset_tau)
             self.vctrl = min(max(vctrl, p.vclamp), p.vdd)
@@ -503,7 +517,7 @@ def output_spectrum(params, fref, frequency=None):
     width = params.reset_width
     pump_white = white_level(grid, sources["pump"])
     charge = pump_white * width / fref + numpy.maximum(at(sources["pump"]) - pump_white, 0.0) * width ** 2
-    step = (params.k_dl(band, vctrl) / params.loop_cap) ** 2 * charge
+    step = (params.k_dl(band, vctrl) / params.capacitance(vctrl)) ** 2 * charge
     pump_noise = square * step * low_pass
 
     receiver = numpy.full_like(frequency, 2 * sources["receiver_jitter"] ** 2 / fref)

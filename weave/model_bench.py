@@ -4,6 +4,7 @@ import argparse
 import json
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -19,51 +20,62 @@ OFFSETS = [(0.015, 0.015), (-0.015, -0.015), (0.015, -0.015), (-0.015, 0.015)]
 JITTER_FREF = 50e6
 RELOCK = (30e6, 48e6)
 RELOCK_LIMIT = 600
+WORKERS = 2  # block decks run side by side, one ngspice each
 
 
 # block measurements and fit
 def measure(folder, header, netlist, vdd, corner):
-    """Every block figure the model needs, at the corner of header; returns (Params, cpu seconds)."""
-    cpu = 0.0
-    level, used = blocks.comparator_levels(folder, header, netlist, vdd, "levels")
-    cpu += used
+    """Every block figure the model needs, at the corner of header; returns (Params, cpu seconds).
+
+    The block decks run two at a time, each in its own ngspice, so the CPU is taken over the
+    whole measurement rather than summed from the runs.
+    """
+    before = os.times()
+    level, _ = blocks.comparator_levels(folder, header, netlist, vdd, "levels")
 
     low, high = level["v_lo"], level["v_hi"]
     # K_DL at the band ends comes from the pairs 20 mV apart around v_lo and v_hi
     line_grid = [level["vclamp"], low - 0.01, low + 0.01, (low + high) / 2, high - 0.01, high + 0.01, vdd]
     pump_grid = numpy.arange(round(level["vclamp"] + 0.025, 3), vdd - 0.12, 0.025)
-    delays, up, down, forced, leakage = [], [], [], [], []
-    for band in range(4):
-        values, used = line.delays(folder, header, netlist, vdd, band, line_grid, f"line{band}")
-        cpu += used
-        delays.append(values.tolist())
-        currents, used = blocks.pump_currents(folder, header, netlist, vdd, band, pump_grid, level, f"pump{band}")
-        cpu += used
-        up.append(currents["i_up"].tolist())
-        down.append(currents["i_dn"].tolist())
-        forced.append(currents["i_fwin"].tolist())
-        leakage.append(currents["leakage"].tolist())
-
-    capacitance, used = blocks.loop_capacitance(folder, header, netlist, vdd, 3, (low + high) / 2, "capacitance")
-    cpu += used
-    width, used = blocks.reset_width(folder, header, netlist, vdd, "reset")
-    cpu += used
-    sampler, used = blocks.sampler_thresholds(folder, header, netlist, vdd, "sampler")
-    cpu += used
-    tau, used = blocks.preset_settling(folder, header, netlist, vdd, 3, level["vclamp"], "preset")
-    cpu += used
+    cap_grid = capacitance_points(level, vdd)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        lines = [pool.submit(line.delays, folder, header, netlist, vdd, band, line_grid, f"line{band}")
+                 for band in range(4)]
+        pumps = [pool.submit(blocks.pump_currents, folder, header, netlist, vdd, band, pump_grid, level, f"pump{band}")
+                 for band in range(4)]
+        capacitance = pool.submit(blocks.loop_capacitance, folder, header, netlist, vdd, 3, cap_grid, "capacitance")
+        width = pool.submit(blocks.reset_width, folder, header, netlist, vdd, "reset")
+        sampler = pool.submit(blocks.sampler_thresholds, folder, header, netlist, vdd, "sampler")
+        tau = pool.submit(blocks.preset_settling, folder, header, netlist, vdd, 3, level["vclamp"], "preset")
+        delays = [run.result()[0].tolist() for run in lines]
+        currents = [run.result()[0] for run in pumps]
+        capacitance, width, sampler, tau = (run.result()[0] for run in (capacitance, width, sampler, tau))
 
     params = model.Params(
         corner=corner, vdd=vdd, line_vctrl=line_grid, delay=delays, pump_vctrl=pump_grid.tolist(),
-        i_up=up, i_dn=down, i_fwin=forced, leakage=leakage, reset_width=width, loop_cap=capacitance,
+        i_up=[item["i_up"].tolist() for item in currents], i_dn=[item["i_dn"].tolist() for item in currents],
+        i_fwin=[item["i_fwin"].tolist() for item in currents], leakage=[item["leakage"].tolist() for item in currents],
+        reset_width=width, cap_vctrl=cap_grid.tolist(), loop_cap=capacitance.tolist(),
         v_lo=low, v_hi=high, vpre=level["vpre"], vclamp=level["vclamp"], preset_tau=tau,
         early=float(sampler["early"]), late=float(sampler["late"]))
 
-    sources, used = noise_sources(folder, header, netlist, params, JITTER_FREF)
-    cpu += used
-    params.noise = sources
-    params.edge_jitter = model.edge_jitter(sources)
-    return params, cpu
+    params.noise = noise_sources(folder, header, netlist, params, JITTER_FREF)
+    params.edge_jitter = model.edge_jitter(params.noise)
+    after = os.times()
+    return params, (after.children_user - before.children_user) + (after.children_system - before.children_system)
+
+
+def capacitance_points(level, vdd, inside=9, outside=0.025):
+    """vctrl points for the loop capacitance: evenly across the comparator window and a little beyond
+    both ends, and vdd.
+
+    No point is taken at vclamp, because the clamp's amplifier holds vctrl there and the AC current
+    it draws reads as a negative capacitance; the model holds the lowest point's value below it.
+    """
+    if not level["vclamp"] < level["v_lo"] - outside:
+        raise ValueError("the lowest capacitance point would lie under vclamp")
+    window = numpy.linspace(level["v_lo"] - outside, level["v_hi"] + outside, inside)
+    return numpy.concatenate([window, [vdd]])
 
 
 def jitter_band(params, fref):
@@ -79,25 +91,28 @@ def noise_sources(folder, header, netlist, params, fref):
     band = jitter_band(params, fref)
     vctrl = params.vctrl_for(band, 1 / fref)
     paths = blocks.starved_nodes(Path(netlist).read_text())
-    offsets, responses, cpu = blocks.impulse_sensitivity(folder, header, netlist, vdd, band, vctrl, 1 / fref, paths,
-                                                         "kicks")
-    nodes, frequency = [], None
-    for index, (path, response) in enumerate(zip(paths, responses)):
-        spectra, used = blocks.stage_noise(folder, header, netlist, vdd, band, vctrl, path, f"stage_noise{index}")
-        cpu += used
-        mean, square = blocks.sensitivity_integrals(offsets, response)
-        frequency = spectra.pop("frequency")
-        nodes.append({"node": path, **spectra, "isf_mean": mean, "isf_square": square,
-                      "isf_offsets": offsets.tolist(), "isf_response": response.tolist()})
     levels = {"vpre": params.vpre, "vclamp": params.vclamp}
-    pump, used = blocks.pump_noise(folder, header, netlist, vdd, band, vctrl, levels, "pump_noise")
-    cpu += used
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        kicks = pool.submit(blocks.impulse_sensitivity, folder, header, netlist, vdd, band, vctrl, 1 / fref, paths,
+                            "kicks")
+        stages = [pool.submit(blocks.stage_noise, folder, header, netlist, vdd, band, vctrl, path, f"stage_noise{index}")
+                  for index, path in enumerate(paths)]
+        pump = pool.submit(blocks.pump_noise, folder, header, netlist, vdd, band, vctrl, levels, "pump_noise")
+        receiver = pool.submit(blocks.receiver_jitter, folder, header, netlist, vdd, "receiver")
+        offsets, responses, _ = kicks.result()
+        spectra = [run.result()[0] for run in stages]
+        pump, receiver = pump.result()[0], receiver.result()[0]
+
+    nodes, frequency = [], None
+    for path, response, spectrum in zip(paths, responses, spectra):
+        mean, square = blocks.sensitivity_integrals(offsets, response)
+        frequency = spectrum.pop("frequency")
+        nodes.append({"node": path, **spectrum, "isf_mean": mean, "isf_square": square,
+                      "isf_offsets": offsets.tolist(), "isf_response": response.tolist()})
     if not numpy.allclose(pump["frequency"], frequency):
         raise ValueError("pump and stage noise were run on different frequency grids")
-    receiver, used = blocks.receiver_jitter(folder, header, netlist, vdd, "receiver")
-    cpu += used
     return {"frequency": frequency, "nodes": nodes, "pump": pump["pump"], "receiver_jitter": receiver,
-            "band": band, "vctrl": vctrl, "fref": fref}, cpu
+            "band": band, "vctrl": vctrl, "fref": fref}
 
 
 # harmonic sweep
@@ -241,7 +256,8 @@ def figures(params, folder, params_path):
 
 def fitted(params):
     """The fitted parameters a reader can hold against the block benches."""
-    found = {"loop_cap_pf": params.loop_cap * 1e12, "reset_width_ps": params.reset_width * 1e12,
+    found = {"loop_cap_lo_pf": params.capacitance(params.v_lo) * 1e12,
+             "loop_cap_hi_pf": params.capacitance(params.v_hi) * 1e12, "reset_width_ps": params.reset_width * 1e12,
              "early_ps": params.early * 1e12, "late_ps": params.late * 1e12, "v_lo_mv": params.v_lo * 1e3,
              "v_hi_mv": params.v_hi * 1e3, "vpre_mv": params.vpre * 1e3, "vclamp_mv": params.vclamp * 1e3,
              "preset_tau_ns": params.preset_tau * 1e9, "edge_jitter_ps": params.edge_jitter * 1e12}
@@ -254,6 +270,8 @@ def fitted(params):
             found[f"i_dn_b{band}_{end}_ua"] = down * 1e6
             found[f"leak_b{band}_{end}_na"] = leak * 1e9
             found[f"a_b{band}_{end}"] = params.loop_gain(band, vctrl)
+    inside = [index for index, vctrl in enumerate(params.pump_vctrl) if params.v_lo <= vctrl <= params.v_hi]
+    found["leak_max_na"] = max(abs(params.leakage[band][index]) for band in range(4) for index in inside) * 1e9
     return found
 
 

@@ -1,7 +1,7 @@
 """First-order sampled model of the DLL loop."""
 
 import numpy as np
-from scipy.optimize import brentq
+from scipy.optimize import brentq, minimize_scalar
 
 
 def _positive(value, name):
@@ -35,6 +35,75 @@ def step_errors(a, step, count):
     errors = a * step * (1 - a) ** np.arange(-1, count - 1, dtype=float)
     errors[0] = -step
     return errors
+
+
+def seen_fraction(lag, start, delay):
+    """Share of a vctrl step at time 0 in the delay of an edge launched at `start`.
+
+    The line's bias follows vctrl with the time constant `lag`, and an edge spends
+    `delay` in the line at an even pace, so it sees the bias averaged over its transit.
+    """
+    delay = _positive(delay, "delay")
+    if not (np.isfinite(lag) and lag >= 0):
+        raise ValueError(f"lag must be finite and not negative, got {lag!r}")
+    if not np.isfinite(start):
+        raise ValueError("start must be finite")
+    low, high = max(start, 0.0), start + delay
+    if high <= low:
+        return 0.0
+    if lag == 0:
+        return (high - low) / delay
+    return ((high - low) - lag * (np.exp(-low / lag) - np.exp(-high / lag))) / delay
+
+
+def fit_lag(starts, fractions, delay):
+    """Bias time constant that best gives the measured shares of a vctrl step seen by
+    edges launched at `starts` (s after the step); returns (lag, rms misfit)."""
+    starts = np.asarray(starts, dtype=float)
+    fractions = np.asarray(fractions, dtype=float)
+    if starts.shape != fractions.shape or starts.ndim != 1 or starts.size < 2:
+        raise ValueError("need two or more (start, fraction) pairs of equal length")
+    if not (np.all(np.isfinite(starts)) and np.all(np.isfinite(fractions))):
+        raise ValueError("starts and fractions must be finite")
+    delay = _positive(delay, "delay")
+
+    def misfit(lag):
+        model = np.array([seen_fraction(lag, start, delay) for start in starts])
+        return float(np.sqrt(np.mean((model - fractions) ** 2)))
+
+    found = minimize_scalar(misfit, bounds=(0.0, 5 * delay), method="bounded", options={"xatol": 1e-12})
+    return float(found.x), misfit(found.x)
+
+
+def lagged_errors(a, lag, period, count, step_index, step, initial=0.0):
+    """Phase errors per comparison of a loop whose line bias follows vctrl with the time constant `lag`.
+
+    The first comparison reads `initial`, with no correction yet in flight, and the reference
+    edges from comparison step_index on are delayed by `step`. The pump acts at each comparison,
+    as the edge of that cycle enters the line, and the edge compared next sees the share
+    seen_fraction() of every earlier correction.
+    """
+    a = _gain(a)
+    period = _positive(period, "period")
+    if not (np.isfinite(step) and np.isfinite(initial)):
+        raise ValueError("step and initial must be finite")
+    if not (isinstance(count, (int, np.integer)) and count >= 1):
+        raise ValueError("count must be a positive integer")
+    if not (isinstance(step_index, (int, np.integer)) and 0 <= step_index < count):
+        raise ValueError("step_index must lie inside the count")
+    errors = np.zeros(count)
+    corrections = []
+    for index in range(count):
+        line = initial + sum(correction * seen_fraction(lag, (index - 1 - made) * period, period)
+                             for made, correction in enumerate(corrections))
+        errors[index] = line - (step if index == step_index else 0.0)
+        corrections.append(-a * errors[index])
+    return errors
+
+
+def lagged_step_errors(a, lag, period, step, count):
+    """step_errors for a line whose bias lags vctrl; with lag = 0 it is step_errors()."""
+    return lagged_errors(a, lag, period, count, 0, step)
 
 
 def decay_tau(a):

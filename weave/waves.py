@@ -189,12 +189,18 @@ def _step_reference(errors, step_index):
 def settling_tau(errors, step_index):
     """Decay time constant in comparison cycles after a reference phase step.
 
-    The fit starts at the second comparison after the step, because the first
-    one carries the whole step.
+    The fit starts at the largest error after the step comparison, which carries the
+    whole step. In a first-order loop that is the next comparison; where the line's
+    bias lags vctrl the error grows for a comparison or two first, and those errors
+    follow the lag rather than the loop gain.
     """
     errors, baseline, step = _step_reference(errors, step_index)
     floor = max(3e-12, 0.02 * step)
     residual = np.abs(errors[step_index + 1:] - baseline)
+    peak = int(np.argmax(residual))
+    if peak == residual.size - 1:
+        raise ValueError("errors do not decay after the step")
+    residual = residual[peak:]
     under = np.flatnonzero(residual <= floor)
     count = under[0] if under.size else residual.size
     if count < 3:
@@ -205,6 +211,26 @@ def settling_tau(errors, step_index):
     if slope >= 0:
         raise ValueError("errors do not decay after the step")
     return float(-1 / slope)
+
+
+def settling_time(errors, step_index, fraction=0.1):
+    """Comparisons after the step until the error stays within `fraction` of the step.
+
+    The crossing is interpolated on a log scale between the last comparison outside and
+    the next one, so two runs that settle alike give close figures even when they
+    cross in the same cycle.
+    """
+    if not (0 < fraction < 1):
+        raise ValueError("fraction must be between 0 and 1")
+    errors, baseline, step = _step_reference(errors, step_index)
+    level = fraction * step
+    residual = np.concatenate([[step], np.abs(errors[step_index + 1:] - baseline)])
+    outside = np.flatnonzero(residual > level)
+    last = outside[-1]
+    if last == residual.size - 1:
+        raise ValueError("error has not settled by the last comparison")
+    upper, lower = residual[last], max(residual[last + 1], 1e-3 * level)
+    return float(last + np.log(upper / level) / np.log(upper / lower))
 
 
 def settle_cycles(errors, step_index, fraction=0.1):

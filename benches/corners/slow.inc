@@ -1,5 +1,6 @@
 * slow corner for hand-run decks
 .lib cornerMOSlv.lib mos_ss
+.lib cornerMOShv.lib mos_ss
 .lib cornerRES.lib res_wcs
 .lib cornerCAP.lib cap_wcs
 .temp 125

@@ -9,6 +9,7 @@ LOCK_LIMIT = 200
 SETTLED_PS = 25  # |ph24 - ph0| in lock, as in the closed-loop bench
 PRESET_CYCLES = 12
 STEP_CAPTURES = 4
+FAIL_CAPTURES = 32  # a step past band 0 or band 3
 SYNC = 2  # reset synchroniser
 LATENCY = 2  # the Nth capture of changed flags is acted on N + 2 edges after the change
 IGNORED = 3  # the capture taken as PRESET ends and the two after it
@@ -385,19 +386,24 @@ async def rule_counts(dut, current):
 
     # a step past band 0 wraps to band 3 with cal_fail, and lock clears it
     bench.forced = too_fast
+    track = await bench.until(state_is(TRACK), 20)
     wrapped = await bench.until(lambda codes: codes["band"] == 3, 60)
     last = bench.history[-1]
     current.check("step past band 0: band 3 and cal_fail", wrapped is not None and last["cal_fail"]
                   and last["state"] == PRESET, bench.describe(last))
+    current.check("step past band 0 after FAIL_CAPTURES", track is not None and wrapped is not None
+                  and wrapped - track == IGNORED + FAIL_CAPTURES, f"{wrapped} after {track}")
     bench.forced = settled
     locked = await bench.until(state_is(LOCKED), 60)
     current.check("lock clears cal_fail", locked is not None and not bench.history[-1]["cal_fail"]
                   and bench.history[-2]["cal_fail"])
 
-    # a step past band 3 stays in band 3 with cal_fail
+    # a step past band 3 stays in band 3 with cal_fail; TRACK entered from LOCKED ignores no capture
     bench.forced = {"inper": True, "sat_hi": True, "late": True}
-    await bench.until(state_is(TRACK), 40)
+    track = await bench.until(state_is(TRACK), 40)
     step = await bench.until(state_is(PRESET), 40)
     last = bench.history[-1]
     current.check("step past band 3: band 3 and cal_fail", step is not None and last["band"] == 3
                   and last["cal_fail"], bench.describe(last))
+    current.check("step past band 3 after FAIL_CAPTURES", track is not None and step is not None
+                  and step - track == FAIL_CAPTURES, f"{step} after {track}")

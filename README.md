@@ -8,7 +8,7 @@ apus-weave is a multiplying-DLL clock generator for IHP SG13G2 at 1.2 V. A 25 to
                        v                                                     | band[1:0] preset pfd_hold
             line: stage 0 .. stage 24 (replica bias, band[1:0]) <- vctrl     | out_en set_en/rst_en[23:0]
                        | ph0 .. ph24           I_cp = k*I_line  |    ^       |
-     ph0,ph24 -> pfd -> up/dn -----------------------------> cp -+----+-- loopcap (cap_cmim)
+     ph0,ph24 -> pfd -> up/dn -----------------------------> cp -+----+-- loopcap (hv PMOS)
      ph0,ph6,ph8,ph16,ph23 -> hlock -> long, inper, fwin -> cp, pfd hold
      ph0,ph24 -> sampler -> early, late ---------------------------------> dll_ctrl
      ph0 .. ph23 -> mult (24 pulse generators, combiner, keeper, buffer) -> clk_out

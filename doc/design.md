@@ -12,7 +12,7 @@ Every analog block is a hand-written transistor netlist in `cells/`, one block a
 | `line` | in ph0..ph24 vctrl band0 band1 icp vdd vss | 25 stages of two inverting halves, a stage ahead of stage 0 and a dummy after stage 24, equal tap loads, replica bias, thermometer band mirror, `icp` sink |
 | `pfd` | ref fb hold long ph8 up upb dn dnb vdd vss | two static flops, NAND reset, ph8-clocked enable cleared by `hold` or `long` |
 | `cp` | up upb dn dnb fwin preset vpre vclamp icp vctrl vdd vss | current steering with a rail-to-rail idle buffer, replica trim, `fwin` source, preset gate, low clamp |
-| `loopcap` | vctrl vss | one cap_cmim, 52 x 52 um, 4.06 pF |
+| `loopcap` | vctrl vss | two sg13_hv_pmos in depletion, 20 x 59 um each, n-well on `vctrl`, about 3.9 to 3.8 pF across the window at tt |
 | `hlock` | ph0 ph6 ph8 ph16 ph23 en long inper fwin vdd vss | window flops, `long` and `inper` registered at ph0, `fwin` gated to ph0..ph6 |
 | `sampler` | ph0 ph24 early late vdd vss | two flops clocked by ph0, delta from matched inverter pairs |
 | `satcmp` | vctrl ref_clk sat_lo sat_hi vpre vclamp vdd vss | two continuous preamps, two clocked comparators with SR latches, rppd ladder for thresholds, `vpre` and `vclamp` |
@@ -40,6 +40,10 @@ The pump current is a copy of about 1.6 starver units taken from the replica, so
 The PFD uses two static D = 1 flops with an asynchronous clear. Each arms while its clock is low and sets on the rising edge, so a reset released mid-pulse waits for the next edge. The clear is the NAND of both outputs, NANDed with an enable, and gate delays alone set the coincident pulse width. The enable comes from the same flop type clocked by ph8 and cleared while `hold` or `long` is high, so after either falls the first pair compared is a ph24 edge and the following ph0 edge. Each output's complement goes through a transmission gate rather than an extra inverter, so the switch gates cross together.
 
 The pump steers two always-on copies of the line's current into `vctrl` or into an idle node that a rail-to-rail unity-gain buffer holds at `vctrl`. The buffer is an NMOS-input and a PMOS-input amplifier in parallel, because neither alone covers 0.35 to 0.80 V at 1.14 V. Up and down currents are matched by a replica of the pump whose middle node a second amplifier forces to `vctrl`, trimming the NMOS mirror so that matching does not rest on output resistance. While `fwin` is high a third copy is steered into `vctrl`, and `preset` connects `vctrl` to `vpre` through a transmission gate. The low clamp is a comparator with a proportional-plus-integral network driving a PMOS mirror into `vctrl` through a series NMOS that turns off with the clamp. It is held hard off more than about 50 mV above `vclamp`, because its leakage becomes static phase error, and the series device keeps its off leakage under 0.04 nA at every corner. The up switches sit in their own well at their source, which the idle side holds near `vctrl`, to cut their drain junction leakage when hot.
+
+The loop capacitor is two thick-oxide PMOS devices with their n-well on `vctrl` and gate, source and drain on ground. Across the window the surface stays depleted, so the capacitance falls about 8 % from v_lo to v_hi, and it moves only about 1 % over the corners. A cap_cmim of the same value moved about 10 % with the corner in the wrong sense for the loop gain (up at slow, where K_DL is already low at v_hi), and the top of band 3 at slow gave 2.23 % of fref. Together with the rest of the load on `vctrl` (mostly the line's V-to-I input, which grows from about 0.15 to 0.37 pF across the window) the model reads C at every `vctrl` point. The devices are long and narrow because their reverse-biased drains set the leakage, about 0.1 to 0.16 nA at slow. A thin-oxide device of the same value leaked about 1 nA per 100 um2 at slow, and the kit's varactor gave no capacitance at 125 C. A capacitor from `vctrl` to vdd would have let the capacitance fall further across the window (a trial gave 3.3 to 6.5 % bandwidth at every corner), but it couples the supply straight onto `vctrl`, while the line's V-to-I takes `vctrl` against ground, so we kept both plates on the ground side. Note that the kit's model leaves out the n-well's capacitance to the substrate and its resistance.
+
+The total idle current into `vctrl` (pump, clamp, comparators and capacitor) reaches 1.22 nA at slow, 125 C (bench `model`), mostly the pump's steering switches when hot. At 25 MHz in band 0 it costs about 5 ps of static phase.
 
 ## Multiplier
 
@@ -71,10 +75,10 @@ Each tap buffers its phase through one small inverter, so every `ph` input sees 
 | state | what the logic drives | leaves when |
 |---|---|---|
 | PRESET (0) | `preset`, `pfd_hold`, detector off, for `PRESET_CYCLES` = 12 | the count is done: TRACK |
-| TRACK (1) | PFD and detector active | `sat_lo` with `early` for 4 captures: band - 1 and PRESET. `sat_hi` with `late` or `long` for 4 captures: band + 1 and PRESET. 16 captures with neither `early` nor `late`, `inper` high and `long` low: LOCKED. 64 cycles without lock, or no ph0 edge for 2 cycles: PRESET in the next band of the search |
+| TRACK (1) | PFD and detector active | `sat_lo` with `early` for 4 captures (32 in band 0): band - 1 and PRESET. `sat_hi` with `late` or `long` for 4 captures (32 in band 3): band + 1 and PRESET. 16 captures with neither `early` nor `late`, `inper` high and `long` low: LOCKED. 64 cycles without lock, or no ph0 edge for 2 cycles: PRESET in the next band of the search |
 | LOCKED (2) | `lock` high | 16 captures outside the window, 2 of `long`, or no ph0 edge: TRACK with `lock` low |
 
-The capture taken on the edge that ends PRESET and the two after it are ignored, because the first holds PRESET's flags and the next two are still settling. A step past band 0 or band 3 sets `cal_fail` and restarts the search from band 3, so the loop locks once the reference is back in range, and lock clears `cal_fail`. `out_en` rises at the first lock and stays high until the next PRESET, so a phase hit shows on `lock` without stopping `clk_out`. With `band_ovr_en` the band is `band_ovr` and the search is skipped. `mult_code`, `band_ovr_en` and `band_ovr` pass two synchronising flops, and a new `mult_code` takes effect with `out_en` low for two cycles. While the reference is absent the logic has no clock, so `lock` keeps its last value.
+The capture taken on the edge that ends PRESET and the two after it are ignored, because the first holds PRESET's flags and the next two are still settling. A step past band 0 or band 3 sets `cal_fail` and restarts the search from band 3, so the loop locks once the reference is back in range, and lock clears `cal_fail`. That step waits for 32 captures rather than 4. A loop that locks a few mV inside a comparator threshold with an offset reads the saturation flag together with `early` or `late` until it has settled, which took 7 captures in bench `logic` (case `band_edge_plus_10mv`, 10 mV offset at the bottom of band 0) and up to 24 in trial runs of the model with 15 mV offsets and the loop capacitance scaled to a = 0.145, the least loop gain the bandwidth rows allow. Stepping early past an outer band gains nothing, because it only restarts the search, while inner bands overlap, so their step keeps 4 captures and the lock times stay as they were. `out_en` rises at the first lock and stays high until the next PRESET, so a phase hit shows on `lock` without stopping `clk_out`. With `band_ovr_en` the band is `band_ovr` and the search is skipped. `mult_code`, `band_ovr_en` and `band_ovr` pass two synchronising flops, and a new `mult_code` takes effect with `out_en` low for two cycles. While the reference is absent the logic has no clock, so `lock` keeps its last value.
 
 `PRESET_CYCLES` comes from the settling of `vctrl` toward `vpre` at the slow corner, 136 ns from 0.35 V (bench `vctrl_ripple`), which is 7 cycles at 50 MHz; 12 leave room for a start from below the clamp at power-up. Note that `out_en` must settle within one stage delay after a `ref_clk` rise, or it can shorten the set pulse of tap 0.
 
@@ -86,11 +90,13 @@ The bandwidth is the -3 dB point of a/(z - 1 + a) at both ends of every band, wi
 
 ## Loop
 
-The loop gain per reference cycle is a = I_cp*K_DL/C, and the sampled response a/(z - 1 + a) puts the bandwidth between fref/40 and fref/10 for a between 0.145 and 0.456. A reference phase step enters the line as well as the PFD, so the first comparison after a step of s sees the whole step and the following ones see a*s, a(1-a)*s and so on. We therefore compare the model and the transistors on the decay time constant -1/ln(1 - a), fitted to the ph24 errors after the step.
+The loop gain per reference cycle is a = I_cp*K_DL/C, and the sampled response a/(z - 1 + a) puts the bandwidth between fref/40 and fref/10 for a between 0.145 and 0.456. A reference phase step enters the line as well as the PFD, so the first comparison after a step of s sees the whole step, and without any lag the following ones would see a*s, a(1-a)*s and so on. We compare the model and the transistors on the decay time constant fitted to the ph24 errors after the step, because the time to stay within 10 % of the step hardly depends on a.
 
 The whole transistor loop took 49 to 56 minutes of CPU a corner, so bench `loop` runs it in two parts. The settling run starts from reset with the RTL in ngspice through `d_cosim` and Icarus, the band override at the band that the line measurements give for 50 MHz, a behavioural line fitted to that corner's measured D(vctrl) and every other loop block on transistors. The logic presets `vctrl`, releases the PFD, and must reach LOCKED and raise `out_en` with the error settled (`doc/lock_transient.png`). The transistor run is the whole macro for 14 cycles, started at the lock voltage with the locked codes. Its locked cycles give DJ, power and the `vctrl` ripple, and a 0.5 ns reference step must be corrected with the right sign: the error goes late after the step, peaks within three comparisons, and falls under half its peak by the end. `loop.locked` needs both runs' checks.
 
-The line's bias follows `vctrl` with a time constant of about 10 ns at tt. After a step of `vctrl`, the next edge sees about 55 % of the delay change and the one after 93 %, so the late error after a phase step peaks a comparison or two after the step (at tt 28, 115, 108, 81 ps and so on), and the first-order model predicts a faster decay than the transistors give. Doubling the replica's current only moved the first edge to 63 %. The bias is set by 51 starved halves' gates on `vbn` and `vbp`, twice as many as with one starved inverter a stage.
+The line's bias follows `vctrl` with a lag. The bias is set by 51 starved halves' gates on `vbn` and `vbp`, twice as many as with one starved inverter a stage, and doubling the replica's current only moved the first edge's share of a step from 55 to 63 % at tt. Bench `loop` measures the lag at its corner on the running line: `vctrl` drops by 10 mV as the fifth edge is launched, and the next three edges give the share of the change that each one sees, against the eighth. An edge travels the line at an even pace, so it sees the bias averaged over its transit, and a first-order lag fitted to the three shares gives the time constant. The run launches a ninth edge that is not measured, because the launch of the next edge speeds up the arriving one by about 10 ps, and the last edge of a run would miss that.
+
+With the lag, the late error after a phase step peaks a comparison or two after the step instead of right after it (at tt 34, 129, 113, 83 ps and so on). The model that bench `loop` compares with is the sampled loop with that lag: the pump acts at each comparison as the edge of that cycle enters the line, and every later edge sees the share of each correction that its transit allows. It starts from the transistor run's first locked error, so that a start a few ps off lock shows in both alike. The decay constant is fitted from the largest late error onward in both, since before it the errors follow the lag rather than the loop gain, and for a loop without lag that is the first error after the step, as before.
 
 ## Budgets
 

@@ -91,6 +91,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **The step check assumed no lag.** The transistor run first required the last error after the step to be under half of the first. With the line's bias lag the first late error is the small one (28 ps at tt, then 115 ps), so a loop that corrected the step with the right sign failed the check. The check now takes the largest late error within three comparisons.
 
+**The first-order model could not follow the lagged loop.** Compared with -1/ln(1 - a), the transistor run's decay after the phase step read 78.8 to 580 % off (CI run, every corner), because the line's bias lags `vctrl` by 10 to 18 ns and the late error peaks a comparison or two after the step. In a later run at tt the first late error (34 ps) sat under the fit's 10 ps floor above a baseline of 19 ps, so the fit from the second comparison would not have run at all. Bench `loop` now measures the lag, compares with the sampled model that carries it, starts that model from the transistor run's first error, and fits both decays from the largest late error. At slow the transistors still decay faster than the model (listed).
+
+**The last edge of a run reads long.** In the lock point run the eighth and last edge took about 11 ps longer than the ones before it had settled to, which made the bias look slower (18 ns against 16 ns at slow). Launching the next edge speeds up the arriving one, and the last edge has no next edge. The run now launches one edge more than it measures.
+
 **Vectors lost between operating points.** In the pump-current deck each `op` made a new plot, and a vector set with `let` after the first `op` was gone by the time it was printed. Each value is now printed right after its own `op`.
 
 
@@ -108,6 +112,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **A coarse step made the line fast in the window bench.** Tap 23 of the 2.0T start read 1.943 periods at a 200 ps maximum step, 1.961 at 100 ps and 1.981 at 50 ps. The bench runs at 100 ps, inside its start check, to stay within 5 minutes of CPU.
 
+**The capacitance read negative at the clamp.** The first capacitance table had a point at `vclamp`, where the clamp amplifier holds `vctrl`, and its AC current read as -0.8 to -2.9 pF, so bench `model` stopped at every corner. The table now starts 25 mV under v_lo, and the model holds that value below it.
+
+**One capacitance in mid-window hid a rising part.** The rest of the load on `vctrl`, mostly the line's V-to-I input, grows from about 0.15 pF at v_lo to 0.37 pF at v_hi. It eats about half of the new capacitor's fall, and at fast the total dips and rises again inside the window (3.91, 3.75 and 3.80 pF). The model now reads C at each `vctrl`.
+
 ## Measurement code
 
 **An error after an unterminated line was missed.** stdout and stderr were joined directly, so an error at the start of stderr followed stdout's last line without a break and the line-anchored pattern missed it. A line break now goes between them.
@@ -124,7 +132,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **The bench's relock check passed on the old lock.** A relock check was first satisfied by the LOCKED state from before the disturbance. It is now judged at the end of a fixed run, with the state LOCKED, D within 1 % of T and the error under 25 ps.
 
-**A reference under the range steps band 0 past its bottom.** With the model fitted at tt, a reference that locks 5 mV above v_lo in band 0 (16.6 MHz) and a comparator 10 mV high spends more than four captures with both `sat_lo` and `early` while it settles, because K_DL is about 128 ns/V there, so the band steps past 0, `cal_fail` rises and the search restarts (bench `logic`, case `band_edge_plus_10mv`). Eight captures passed with an earlier fit and failed with the current one. The case stays in as a listed miss.
+**A reference at the bottom of band 0 stepped past it.** With the comparators 10 mV high, a reference that locks 5 mV above v_lo in band 0 (16.6 MHz at tt) read `sat_lo` with `early` for 7 captures while it settled, because K_DL is about 128 ns/V there. The four-capture rule stepped past band 0, set `cal_fail` and restarted the search (bench `logic`, case `band_edge_plus_10mv`, on two successive fits at tt). Eight captures had passed on one fit and failed on the next, since the time spent inside an offset threshold goes as the log of K_DL times the offset over the loop gain. A step past band 0 or band 3 now waits for 32 captures, and steps between inner bands keep 4.
 
 **The sampler misreads a line shorter than half a period.** With a 50 % reference and D < T/2, ph24 is low at ph0, so `early` reads as `late`, `sat_lo` with `early` never fires, and the search leaves such a band only through the 64-cycle time-out (bench `logic`, 16.6 MHz). This costs lock time wherever band 3 at the clamp stays under T/2.
 
@@ -137,6 +145,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **`tstep` caps the time step.** `tran 1p` on the whole multiplier took 27 minutes, and `tran 20p` on the comparators 19 minutes. Benches use a step that gives 50 to 200 points an output cycle.
 
 **A shared driver faked a PFD mismatch.** One 1 kOhm reference resistor driving five PFD copies delayed ref by 54 ps. Each copy now has its own source resistor.
+
+**Hand-run corners had no thick-oxide models.** The corner files of the hand-run decks loaded only the thin-oxide MOS library, so `make cp_clamp` stopped with "unknown subckt sg13_hv_pmos" once the loop capacitor became a thick-oxide device. Each corner file now loads both MOS libraries.
 
 **`uic` lost a start voltage.** With `uic`, an `.ic` on a cap_cmim top plate is lost through the model's internal 55 mOhm series resistor. The clamp bench starts from an operating point instead.
 
