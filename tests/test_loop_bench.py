@@ -306,3 +306,37 @@ def test_bias_lag_known():
 def test_bias_lag_no_change():
     with pytest.raises(ValueError, match="moved the delay"):
         lb.bias_lag(np.array([0.3, 20.3, 40.3, 60.3]) * NS, np.full(5, PERIOD))
+
+
+# PFD and pump gain
+
+def test_pump_gains_known():
+    errors = [0, 0, 100 * PS, 100 * PS, 100 * PS, -500 * PS, 0]
+    # 10 mV/ns late, 9 mV/ns early, on a 0.02 mV offset a cycle
+    moves = [0.05e-3, 0.02e-3, 1.02e-3, 1.02e-3, 1.02e-3, -4.48e-3, 0.02e-3]
+    volts = 0.6 + np.concatenate([[0], np.cumsum(moves)])
+    late, early, balance = lb.pump_gains(errors, volts)
+    assert late == pytest.approx(10e-3 / NS)
+    assert early == pytest.approx(9e-3 / NS)
+    # an up offset balances at an early error, under the early gain
+    assert balance == pytest.approx(-0.02e-3 / (9e-3 / NS))
+    # a stronger down current reads as the larger early gain
+    moves = [0.05e-3, 0.02e-3, 0.92e-3, 0.92e-3, 0.92e-3, -4.98e-3, 0.02e-3]
+    late, early, balance = lb.pump_gains(errors, 0.6 + np.concatenate([[0], np.cumsum(moves)]))
+    assert late == pytest.approx(9e-3 / NS)
+    assert early == pytest.approx(10e-3 / NS)
+    # a down offset balances at a late error
+    moves = [0.05e-3, -0.1e-3, 0.9e-3, 0.9e-3, 0.9e-3, -5.1e-3, -0.1e-3]
+    _, _, balance = lb.pump_gains(errors, 0.6 + np.concatenate([[0], np.cumsum(moves)]))
+    assert balance == pytest.approx(0.1e-3 / (10e-3 / NS))
+
+
+@pytest.mark.parametrize("errors, volts, reason", [
+    ([0, 0, 100 * PS, -500 * PS], [0.6, 0.6, 0.6, 0.601], "finite vctrl"),
+    ([0, 0, 100 * PS, -500 * PS], [0.6, 0.6, 0.6, np.nan, 0.6], "finite vctrl"),
+    ([0, 100 * PS, -500 * PS], [0.6, 0.6, 0.601, 0.597], "two zero"),
+    ([0, 0, 100 * PS, -500 * PS], [0.6, 0.6, 0.6, 0.599, 0.603], "wrong way"),
+])
+def test_pump_gains_bad_input(errors, volts, reason):
+    with pytest.raises(ValueError, match=reason):
+        lb.pump_gains(errors, volts)

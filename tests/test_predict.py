@@ -167,3 +167,23 @@ def test_lagged_errors_from_an_offset():
 def test_lagged_errors_bad_input(args, reason):
     with pytest.raises(ValueError, match=reason):
         lagged_errors(*args)
+
+
+def test_lagged_errors_early_gain():
+    # the step is corrected with the early gain, the late errors after it with the late gain
+    errors = lagged_errors(0.3, 0, 20 * NS, 4, 0, 500 * PS, a_early=0.2)
+    np.testing.assert_allclose(errors, np.array([-500, 100, 70, 49]) * PS)
+    swapped = lagged_errors(0.2, 0, 20 * NS, 4, 0, 500 * PS, a_early=0.3)
+    np.testing.assert_allclose(swapped, np.array([-500, 150, 120, 96]) * PS)
+    with pytest.raises(ValueError, match="loop gain"):
+        lagged_errors(0.3, 0, 20 * NS, 4, 0, 500 * PS, a_early=1.5)
+
+
+def test_lagged_errors_balance():
+    # errors settle at the balance, and the step response rides on it
+    errors = lagged_errors(0.25, 0, 20 * NS, 4, 3, 0.0, 0.0, balance=8 * PS)
+    np.testing.assert_allclose(errors, np.array([0, 2, 3.5, 4.625]) * PS)
+    shifted = lagged_errors(0.3, 10 * NS, 20 * NS, 6, 1, 500 * PS, 8 * PS, balance=8 * PS)
+    np.testing.assert_allclose(shifted - 8 * PS, lagged_errors(0.3, 10 * NS, 20 * NS, 6, 1, 500 * PS), atol=1e-18)
+    with pytest.raises(ValueError, match="balance"):
+        lagged_errors(0.3, 0, 20 * NS, 4, 0, 500 * PS, balance=np.nan)

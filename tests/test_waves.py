@@ -446,3 +446,12 @@ def test_settling_tau_starts_at_the_peak():
     # the same tail one comparison later reads the same
     later = np.concatenate([np.zeros(5), [-500 * PS, 20 * PS, 40 * PS, 60 * PS], tail])
     assert settling_tau(later, 5) == pytest.approx(-1 / np.log(0.7), rel=1e-6)
+
+
+def test_settling_tau_flat_top_reads_alike():
+    # two near-equal errors at the top, in either order, then a decay by 0.7 a comparison
+    tail = 95 * PS * 0.7 ** np.arange(1, 10)
+    higher_first = np.concatenate([np.zeros(5), [-500 * PS, 20 * PS, 100 * PS, 95 * PS], tail])
+    higher_last = np.concatenate([np.zeros(5), [-500 * PS, 20 * PS, 95 * PS, 100 * PS], 100 / 95 * tail])
+    assert settling_tau(higher_first, 5) == pytest.approx(-1 / np.log(0.7), rel=1e-6)
+    assert settling_tau(higher_last, 5) == pytest.approx(-1 / np.log(0.7), rel=1e-6)

@@ -19,6 +19,8 @@ LOCK_WINDOW = 25e-12
 PEAK_COMPARISONS = 3  # after a step, the late error peaks within this many comparisons
 SETTLED_SHARE = 0.1  # printed settling time: the error stays within this share of the step
 BIAS_EDGES, BIAS_BEFORE, BIAS_STEP = 8, 4, -0.01  # lock point run: edges, edges before the step, step (V)
+# PFD and pump gain: ph24 against ph0 at each comparison, late errors as after the step, early as the step
+PUMP_ERRORS = (0.0, 0.0, 100e-12, 100e-12, 100e-12, -PHASE_STEP, 0.0)
 WIRE_VCTRL = 16e-15  # cw_vctrl of dll_core
 
 # transistor run: reference cycles, the edge whose ph8 rise releases the PFD, the first delayed
@@ -340,6 +342,69 @@ def pump_sweep(folder, header, netlist, vdd, band, vctrls):
     return table["icp"], table["up"] - table["quiet"], table["quiet"] - table["down"], cpu
 
 
+def pump_gain_deck(header, netlist, vdd, band, vlock):
+    """PFD, pump and loop capacitor at vlock, with ph0, ph24 and ph8 from sources at the
+    errors of PUMP_ERRORS, one comparison a reference cycle; the line only draws icp."""
+    bits = decks.band_bits(band)
+    ph0 = [FIRST_EDGE + k * PERIOD for k in range(len(PUMP_ERRORS) + 1)]
+    ph24 = [ph0[0]] + [at + error for at, error in zip(ph0[1:], PUMP_ERRORS)]
+    ph8 = [at + PERIOD / 3 for at in ph0]
+    taps = " ".join(f"lt{k}" for k in range(25))
+    lines = [decks.head("* PFD and pump gain", header, netlist, vdd),
+             "vin in 0 0",
+             f"xline in {taps} vctrl {bits[0]} {bits[1]} icp vdd 0 line",
+             "xpfd ph0 ph24 0 0 ph8 up upb dn dnb vdd 0 pfd",
+             "xcp up upb dn dnb 0 0 vpre vclamp icp vctrl vdd 0 cp",
+             "xcap vctrl 0 loopcap",
+             f"cwire vctrl 0 {WIRE_VCTRL:.3e}",
+             f"vpre vpre 0 {decks.V_PRE * vdd:.4f}",
+             f"vclamp vclamp 0 {(decks.V_LO * vdd - 0.05):.4f}",
+             decks.reference_source(ph0, PERIOD, vdd, node="ph0", name="vph0"),
+             decks.reference_source(ph24, PERIOD, vdd, node="ph24", name="vph24"),
+             decks.reference_source(ph8, PERIOD, vdd, node="ph8", name="vph8"),
+             fine_source([(at - 0.7e-9, at + 0.7e-9) for at in ph0[1:]], EDGE_STEP),
+             decks.bias_guess("xline"),
+             f".ic v(vctrl)={vlock:.5f}",
+             ".option method=trap"]
+    samples = [at - 1e-9 for at in ph0[1:]] + [ph0[-1] + PERIOD - 1e-9]
+    commands = [f"tran {MAX_STEP:.3e} {ph0[-1] + PERIOD:.4e} 0 {MAX_STEP:.3e}"]
+    for index, at in enumerate(samples):
+        commands += [f"meas tran v{index} find v(vctrl) at={at:.5e}", f'echo "v{index} = $&v{index}"']
+    return "\n".join(lines) + "\n" + decks.control(*commands), len(samples)
+
+
+def pump_gains(errors, volts):
+    """vctrl moved per second of phase error by the PFD and pump, late (positive) and early,
+    and the error at which the pump's up and down charges cancel (s).
+
+    `volts` holds vctrl before each comparison of `errors` and after the last. The move at a
+    zero error (the pump's offset) is taken from the zero-error comparisons after the first.
+    """
+    errors = numpy.asarray(errors, dtype=float)
+    volts = numpy.asarray(volts, dtype=float)
+    if volts.shape != (errors.size + 1,) or not numpy.all(numpy.isfinite(volts)):
+        raise ValueError("need a finite vctrl before every comparison and after the last")
+    moves = numpy.diff(volts)
+    zero = numpy.flatnonzero(errors == 0)[1:]
+    late, early = errors > 0, errors < 0
+    if zero.size == 0 or not late.any() or not early.any():
+        raise ValueError("need zero, late and early errors, and two zero ones")
+    offset = moves[zero].mean()
+    gains = (numpy.mean((moves[late] - offset) / errors[late]), numpy.mean((moves[early] - offset) / errors[early]))
+    if not all(gain > 0 for gain in gains):
+        raise ValueError(f"the pump moves vctrl the wrong way: {gains} V/s")
+    balance = -offset / (gains[0] if offset <= 0 else gains[1])
+    return gains[0], gains[1], balance
+
+
+def pump_gain(folder, header, netlist, vdd, band, vlock):
+    """Late and early gains of the PFD and pump in V/s and their balance error, from pump_gain_deck."""
+    deck, count = pump_gain_deck(header, netlist, vdd, band, vlock)
+    text, cpu = spice.run(deck, folder, "pump_gain")
+    found = spice.values(text, [f"v{index}" for index in range(count)])
+    return pump_gains(PUMP_ERRORS, [found[f"v{index}"] for index in range(count)]), cpu
+
+
 def loop_capacitance(folder, header, netlist, vdd, vctrl):
     """Loop capacitor at vctrl at this corner from a 1 MHz AC run, plus the wire estimate on vctrl."""
     lines = [decks.head("* loop capacitance", header, netlist, vdd),
@@ -420,7 +485,7 @@ def transistor_deck(header, netlist, vdd, band, vstart, ph0_delay):
     return "\n".join(lines) + "\n" + transient(stop, "transistor.txt", probes), edges
 
 
-def transistor_figures(data, vdd, edges, a, lag):
+def transistor_figures(data, vdd, edges, gains, lag):
     time = data["time"]
     level = vdd / 2
     taps = [waves.rising_edges(time, data[f"v(ph{k})" if k in (0, 24) else f"v(xc.ph{k})"], level)
@@ -443,9 +508,11 @@ def transistor_figures(data, vdd, edges, a, lag):
     vctrl_before = numpy.interp(ref_times[step_index] - 1e-9, time, data["v(vctrl)"])
     vctrl_after = numpy.interp(ref_times[step_index + 1] - 1e-9, time, data["v(vctrl)"])
 
-    # decay after the step against the phase-domain model with the measured bias lag, started
-    # from the same first error; a response that does not decay leaves the agreement unmeasured
-    model_errors = predict.lagged_errors(a, lag, PERIOD, errors.size, step_index, PHASE_STEP, errors[0])
+    # decay after the step against the phase-domain model with the measured bias lag and the
+    # PFD and pump gains, started from the same first error; a response that does not decay
+    # leaves the agreement unmeasured
+    model_errors = predict.lagged_errors(gains[0], lag, PERIOD, errors.size, step_index, PHASE_STEP, errors[0],
+                                         a_early=gains[1], balance=gains[2])
     tau_model = waves.settling_tau(model_errors, step_index)
     tau = _or_none(waves.settling_tau, errors, step_index)
     settle = _or_none(waves.settling_time, errors, step_index, SETTLED_SHARE)
@@ -589,8 +656,10 @@ def main():
     with ThreadPoolExecutor(max_workers=2) as pool:
         locking = pool.submit(lock_point, folder, header, netlist, vdd, band, vlock)
         pumping = pool.submit(pump_sweep, folder, header, netlist, vdd, band, grid)
+        gaining = pool.submit(pump_gain, folder, header, netlist, vdd, band, vlock)
         point, _ = locking.result()
         icp, i_up, i_dn, _ = pumping.result()
+        (late_gain, early_gain, balance), _ = gaining.result()
     delays = delays * point["delay"] / PERIOD
     k_dl = delay_slope(grid, delays, vlock)
     vlock += (point["delay"] - PERIOD) / k_dl
@@ -599,6 +668,7 @@ def main():
     cpu_line = (after.children_user - before.children_user) + (after.children_system - before.children_system)
     up, down = float(numpy.interp(vlock, grid, i_up)), float(numpy.interp(vlock, grid, i_dn))
     a = predict.loop_gain(pump_current(up, down), k_dl, cap)
+    gains = (late_gain * k_dl, early_gain * k_dl, balance)
 
     # settling and transistor runs side by side, one ngspice each
     model, misfit, cpu_fit = behavioural.fit_line(folder / "fit", grid, delays, icp, (point["rise"] + point["fall"]) / 2,
@@ -619,7 +689,7 @@ def main():
     settle_checks, settle, settle_refs, settle_errors = settle_figures(
         waves.read_wrdata(folder / "settle.txt"), vdd, band, settle_edges)
     transistor_checks, transistor, refs, errors = transistor_figures(
-        waves.read_wrdata(folder / "transistor.txt"), vdd, edges, a, point["lag"])
+        waves.read_wrdata(folder / "transistor.txt"), vdd, edges, gains, point["lag"])
 
     for name, times, values in (("settle_errors.txt", settle_refs, settle_errors), ("transistor_errors.txt", refs, errors)):
         with open(folder / name, "w") as table:
@@ -638,6 +708,9 @@ def main():
         "i_dn_ua": down * 1e6,
         "loop_cap_pf": cap * 1e12,
         "loop_gain": a,
+        "loop_gain_late": gains[0],
+        "loop_gain_early": gains[1],
+        "pump_balance_ps": gains[2] * 1e12,
         "bias_lag_ns": point["lag"] * 1e9,
         "bias_lag_misfit": point["lag_misfit"],
         "settle_line_misfit_pct": 100 * misfit,

@@ -186,21 +186,25 @@ def _step_reference(errors, step_index):
     return errors, baseline, step
 
 
+TOP_SHARE = 0.9
+
+
 def settling_tau(errors, step_index):
     """Decay time constant in comparison cycles after a reference phase step.
 
-    The fit starts at the largest error after the step comparison, which carries the
-    whole step. In a first-order loop that is the next comparison; where the line's
-    bias lags vctrl the error grows for a comparison or two first, and those errors
-    follow the lag rather than the loop gain.
+    The step comparison carries the whole step, and where the line's bias lags vctrl
+    the error then grows for a comparison or two, following the lag rather than the
+    loop gain. The fit therefore starts at the last error within TOP_SHARE of the
+    largest, so a flat top fits the same whichever of its errors is larger. In a
+    first-order loop that is the first error after the step.
     """
     errors, baseline, step = _step_reference(errors, step_index)
     floor = max(3e-12, 0.02 * step)
     residual = np.abs(errors[step_index + 1:] - baseline)
-    peak = int(np.argmax(residual))
-    if peak == residual.size - 1:
+    start = int(np.flatnonzero(residual >= TOP_SHARE * residual.max())[-1])
+    if start == residual.size - 1:
         raise ValueError("errors do not decay after the step")
-    residual = residual[peak:]
+    residual = residual[start:]
     under = np.flatnonzero(residual <= floor)
     count = under[0] if under.size else residual.size
     if count < 3:

@@ -48,9 +48,13 @@ In the CI run bench `loop` took 1,876 s of CPU at tt, 1,933 s at slow and 1,765 
 
 ### Misses
 
-- **Bandwidth at slow.** At the top of band 3 the loop gain is about 0.13 (2.23 % of fref in the CI run), because K_DL at v_hi is 17.1 ns/V against 54.8 at v_lo (bench `model`, slow, run alone). Charge sharing between each starved node and its starver's channel at switch-on compresses the fast end of every band.
-- **Settling against the model.** The line's bias follows `vctrl` with a time constant of about 10 ns, so after the 0.5 ns reference step the late error peaks one or two comparisons later (115 ps at tt, two comparisons after the step) and the fitted decay is slower than the first-order model's. The loop still corrects the step with the right sign at every corner, and the transistor run's step check takes the largest late error within three comparisons as its reference. The model has no bias lag yet.
-- **Logic bench.** Case `band_edge_plus_10mv` puts the reference 5 mV above v_lo in band 0 (16.6 MHz at tt, under the specified range) with the comparators 10 mV high. The settling loop spends more than four captures with `sat_lo` and `early`, so the band steps past 0 and `cal_fail` rises. The case stays in as a listed miss.
+- **Settling against the model at slow.** The transistor run's error after the 0.5 ns step decays with a fitted constant of SLOW_TR comparisons at slow, against SLOW_MODEL from the sampled model with the bias lag measured at that corner (SLOW_PCT %, bench `loop`, CI run). The two error sequences lie within about 15 ps of each other comparison by comparison, but the transistors' tail falls by about 0.72 a comparison where the model's falls by 0.8, as if the loop gain were about 30 % above the 0.21 that the measured pump current, K_DL and capacitance give. This is the second recorded attempt; the first compared with the first-order model (88.1 % at slow).
+
+The line's bias lags `vctrl` (13.8 ns at tt, 16.1 at slow and 8.2 at fast, fitted to a 10 mV step on the running line), so after a phase step the late error peaks a comparison or two later. Bench `loop` compares the transistors with the sampled model that carries this lag and starts from the same first error, and fits both decays from the largest late error. Before the lag was measured the comparison used the first-order model and missed at every corner (78.8 to 580 %).
+
+### 35 MHz and 25 MHz runs
+
+`make loop-35mhz` ran bench `loop` once at 35 MHz at tt on this tree (band 1, a = 0.338): both runs passed their checks, DJ was 53.2 ps p-p, power 1.29 mW and the model agreement 11.7 %. That run fitted the bias lag with the eighth edge as the settled one, before the lock point run launched a ninth (see `doc/failures.md`). The transistor run from PRESET at 25 MHz at the fast corner (`APUS_FREF_MHZ=25 make loop-full CORNER=fast`) was started once and stopped at the bench's 35-minute limit, so review case R2 stays listed.
 
 ### Block benches
 

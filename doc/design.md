@@ -96,7 +96,7 @@ The whole transistor loop took 49 to 56 minutes of CPU a corner, so bench `loop`
 
 The line's bias follows `vctrl` with a lag. The bias is set by 51 starved halves' gates on `vbn` and `vbp`, twice as many as with one starved inverter a stage, and doubling the replica's current only moved the first edge's share of a step from 55 to 63 % at tt. Bench `loop` measures the lag at its corner on the running line: `vctrl` drops by 10 mV as the fifth edge is launched, and the next three edges give the share of the change that each one sees, against the eighth. An edge travels the line at an even pace, so it sees the bias averaged over its transit, and a first-order lag fitted to the three shares gives the time constant. The run launches a ninth edge that is not measured, because the launch of the next edge speeds up the arriving one by about 10 ps, and the last edge of a run would miss that.
 
-With the lag, the late error after a phase step peaks a comparison or two after the step instead of right after it (at tt 34, 129, 113, 83 ps and so on). The model that bench `loop` compares with is the sampled loop with that lag: the pump acts at each comparison as the edge of that cycle enters the line, and every later edge sees the share of each correction that its transit allows. It starts from the transistor run's first locked error, so that a start a few ps off lock shows in both alike. The decay constant is fitted from the largest late error onward in both, since before it the errors follow the lag rather than the loop gain, and for a loop without lag that is the first error after the step, as before.
+With the lag, the late error after a phase step peaks a comparison or two after the step instead of right after it (at tt 34, 129, 113, 83 ps and so on). The model that bench `loop` compares with is the sampled loop with that lag: the pump acts at each comparison as the edge of that cycle enters the line, and every later edge sees the share of each correction that its transit allows. Its gains come from a deck of the PFD, pump and loop capacitor driven by ph0, ph24 and ph8 sources with late errors of 100 ps and the 0.5 ns early step, because the PFD and pump move more charge per ns of late error than their DC currents suggest (11.4 against 9.2 mV/ns at slow), and from the same deck the error at which the pump's up and down charges balance (about 9 ps at slow). The model starts from the transistor run's first locked error, so that a start a few ps off lock shows in both alike. The decay constant is fitted in both from the last error within 10 % of the largest, since before the top the errors follow the lag rather than the loop gain, and a flat top must not decide the fit by which of its errors is a ps larger. For a loop without lag that is the first error after the step, as before.
 
 ## Budgets
 

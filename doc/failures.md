@@ -93,6 +93,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **The first-order model could not follow the lagged loop.** Compared with -1/ln(1 - a), the transistor run's decay after the phase step read 78.8 to 580 % off (CI run, every corner), because the line's bias lags `vctrl` by 10 to 18 ns and the late error peaks a comparison or two after the step. In a later run at tt the first late error (34 ps) sat under the fit's 10 ps floor above a baseline of 19 ps, so the fit from the second comparison would not have run at all. Bench `loop` now measures the lag, compares with the sampled model that carries it, starts that model from the transistor run's first error, and fits both decays from the largest late error. At slow the transistors still decay faster than the model (listed).
 
+**The PFD and pump move more charge than their DC currents.** At slow the transistor loop decayed as if its gain were about 30 % above the 0.211 from the DC up and down currents, K_DL and C. A deck of the PFD, pump and loop capacitor driven by ph0, ph24 and ph8 sources showed 11.4 mV per ns of late error against the 9.2 mV/ns that the DC current gives, 8.7 mV/ns for the early step, and an offset that balances at a late error of about 9 ps (slow). The model in bench `loop` now takes its gains and balance from that deck.
+
+**A flat top decided the fit.** With the measured gains the model's error sequence at slow lay within 3 ps of the transistors' from the peak on, yet its fitted constant read 4.58 comparisons against 3.20, because the model's two top errors were 82.5 and 82.3 ps and the fit started at the first, while the transistors' were 87.6 and 89.0 ps and it started at the second. The fit now starts at the last error within 10 % of the largest. This was changed after the runs had shown the two fits. With it and the measured gains the row still misses at slow and fast (README), because a few ps of drift toward the pump's balance and of step-size error move a fit over five or six errors by 20 to 30 %.
+
 **The last edge of a run reads long.** In the lock point run the eighth and last edge took about 11 ps longer than the ones before it had settled to, which made the bias look slower (18 ns against 16 ns at slow). Launching the next edge speeds up the arriving one, and the last edge has no next edge. The run now launches one edge more than it measures.
 
 **Vectors lost between operating points.** In the pump-current deck each `op` made a new plot, and a vector set with `let` after the first `op` was gone by the time it was printed. Each value is now printed right after its own `op`.
