@@ -85,13 +85,13 @@ The plan was reviewed twice before design work. The first review worked concrete
    * - S3
      - Settling time read as the time to stay within 10 % of the step hardly depends on loop gain, so a = 0.15 and a = 0.45 can read as equal.
      - serious
-     - Settling time is the decay time constant fitted to the ph24 errors after the step, in both the transistors and the model. The fit starts at the largest error after the step comparison, which is the first one in a loop without lag.
-     - Bench ``loop`` fits the constant after the step in the transistor run and in the sampled model with the line's bias lag measured at the same corner, started from the same first error (run at every corner; see the README for the figures and ``signoff/pending`` for the miss). The fit is tested in ``tests/test_waves.py`` and the lagged model in ``tests/test_predict.py``.
+     - Settling time is the decay time constant fitted to the ph24 errors after the step, in both the transistors and the model. The fit starts at the last error within 10 % of the largest after the step comparison, which is the first one in a loop without lag.
+     - Bench ``loop`` fits the constant after the step in the transistor run and in the sampled model with the line's bias lag and the PFD and pump gains measured at the same corner, started from the same first error (run at every corner; see the README for the figures and ``signoff/pending`` for the miss). The fit is tested in ``tests/test_waves.py`` and the lagged model in ``tests/test_predict.py``.
    * - T1
      - At slow with ``vctrl`` at v_hi the V-to-I device leaves saturation above 0.615 V, gm/I falls 2.1:1 inside a band and a at the top of band 3 is about 0.104.
      - serious
      - Band-mirror unit 16u/0.5u, which lowers the core diode's VSG, so the V-to-I stays saturated up to v_hi with at least 38 mV of margin at every corner and crossing (DC sweeps).
-     - Bench ``model`` prints the bandwidth at both ends of every band (run at every corner): met at tt (2.96 to 8.31 %) and fast (2.58 to 9.63 %), missed at slow, where the top of band 3 gives 2.23 % (a about 0.13, K_DL 17.1 ns/V against 54.8 at v_lo), listed in ``signoff/pending``. Bench ``line`` prints a at both ends of every band.
+     - Bench ``model`` prints the bandwidth at both ends of every band (run at every corner). With a cap_cmim loop capacitor the top of band 3 gave 2.23 % at slow (a about 0.13, K_DL 17.1 ns/V against 54.8 at v_lo). The loop capacitor is now a thick-oxide PMOS in depletion, whose capacitance falls toward v_hi and hardly moves with the corner, and the row is met at every corner (see the README). Bench ``line`` prints a at both ends of every band.
    * - T2
      - Unequal tap loads (ph0 26.1 fF, other taps 6 fF) skew the x12 edges; the rise from ph2 sat 30 ps early at tt, most of the 45.9 ps of DJ.
      - serious
@@ -106,12 +106,12 @@ The plan was reviewed twice before design work. The first review worked concrete
      - The loop bench's coarse step carried about 20 ps of phase error.
      - serious
      - A 20 ps maximum step with 5 ps around every ph0 and ph24 comparison in the transistor run, and ``make loop-halfstep`` records the change when both steps are halved.
-     - Recorded once at tt on an intermediate line: the settling run's settled errors move by 0.73 ps, the transistor run's pre-step errors by up to 4.6 ps against the 2 ps asked. The half step costs 1,737 s of CPU a corner, over the bench's budget, so the miss is listed in ``signoff/pending``.
+     - Recorded once at tt on an intermediate line: the settling run's settled errors move by 0.73 ps, the transistor run's pre-step errors by up to 4.6 ps against the 2 ps asked. On the present tree the transistor deck at half the step with the same start moved the errors after the step by up to 7 ps and DJ from 39.4 to 29.1 ps (tt, run once). The half step costs about 1,600 s of CPU for the transistor run alone, over the bench's budget, so the miss is listed in ``signoff/pending``.
    * - T5
      - A 2 mV square wave on ``vctrl`` each reference cycle, present while the PFD is held.
      - serious
      - Removing one block at a time from a held loop showed that the comparators' input devices took about 7.5 fC from ``vctrl`` at each ``ref_clk`` edge. Continuous preamps now sit between ``vctrl`` and the latches.
-     - Bench ``vctrl_ripple`` (held loop): 2.08 mV before, 0.21 mV at tt and 0.17 mV at slow after. Bench ``loop`` prints the ripple within a locked cycle of the transistor run (see README).
+     - Bench ``vctrl_ripple`` (held loop): 2.08 mV before, 0.21 mV at tt and 0.17 mV at slow after. Bench ``loop`` prints the ripple within a locked cycle of the transistor run (see README). With the thick-oxide loop capacitor that ripple is narrow spikes of 3.6 to 5.0 mV when the pump switches, listed as a budget item.
    * - T6
      - ``weave/spice.py`` had no tests, seven of its mutations passed every test, and the loop figures were untested.
      - serious
@@ -136,4 +136,4 @@ The plan was reviewed twice before design work. The first review worked concrete
      - The crossings and the transistor run from PRESET at 25 MHz at fast were promised but neither built nor listed.
      - minor
      - Listed until they run.
-     - ``signoff/pending``. The line bench was run once at both crossings: fast process, 1.14 V, 125 C misses ``range_low`` (30.6 MHz) and slow process, 1.14 V, -40 C misses ``range_high`` (35.5 MHz), listed.
+     - ``signoff/pending``. The line bench was run once at both crossings: fast process, 1.14 V, 125 C misses ``range_low`` (30.6 MHz) and slow process, 1.14 V, -40 C misses ``range_high`` (35.5 MHz), listed. The transistor run from PRESET at 25 MHz at fast was started once and stopped at the bench's 35-minute limit, listed.

@@ -29,32 +29,35 @@ Every figure below is from the schematic (transistor netlists with estimated wir
 | detector with tap 23 at 0.9T / 1.1T | free / free | free / free | free / free | free | bench `window` |
 | detector with tap 23 at 1.6T / 2.0T | shorter / shorter | shorter / shorter | shorter / shorter | forced shorter | bench `window` |
 | harmonic or stuck locks of 1,600 starts | 0 | 0 | 0 | 0 | bench `model` |
-| loop bandwidth, both ends of every band | 2.96 to 8.31 % of fref | 2.23 to 6.53 (miss) | 2.58 to 9.63 | 2.5 to 10 % | bench `model` |
-| lock from reset, 25 to 50 MHz, thresholds +-15 mV | 92 cycles | 98 | 110 | 200 | bench `model`, RTL in Icarus |
-| random jitter, x12, 10 kHz to 25 MHz (estimate) | | 6.56 ps rms | | 15 ps at slow | bench `model` |
-| relock, 30 to 48 MHz step (stretch) | 68 cycles, no false lock | 70 | 69 | 300 | bench `model`, RTL in Icarus |
+| loop bandwidth, both ends of every band | 3.39 to 9.51 % of fref | 2.78 to 8.19 | 2.64 to 9.56 | 2.5 to 10 % | bench `model` |
+| loop capacitance at v_lo / v_hi, all of vctrl's load | 3.93 / 3.83 pF | 4.00 / 3.89 | 3.88 / 3.80 | | bench `model` |
+| idle current into vctrl, largest | 0.10 nA | 1.22 | 0.19 | | bench `model` |
+| lock from reset, 25 to 50 MHz, thresholds +-15 mV | 88 cycles | 92 | 109 | 200 | bench `model`, RTL in Icarus |
+| random jitter, x12, 10 kHz to 25 MHz (estimate) | 7.63 ps rms | 6.62 | 7.16 | 15 ps at slow | bench `model` |
+| relock, 30 to 48 MHz step (stretch) | 37 cycles, no false lock | 67 | 69 | 300 | bench `model`, RTL in Icarus |
 | closed loop locked | 1 | 1 | 1 | 1 | bench `loop`, both runs |
-| deterministic jitter, x12 | 31.2 ps p-p | 21.9 | 32.2 | 60 ps | bench `loop`, transistor run |
+| deterministic jitter, x12 | 39.4 ps p-p (29.1 at half the step) | 22.9 | 45.2 | 60 ps | bench `loop`, transistor run |
 | power at 50 MHz, x12 | 1.68 mW | 1.50 | 1.92 | 12 mW at tt | bench `loop`, transistor run |
-| settling, transistors against model | 78.8 % (miss) | 88.1 (miss) | 580 (miss) | 20 % | bench `loop` |
-| loop gain a at lock, 50 MHz | 0.287 | 0.169 | 0.287 | 0.145 to 0.456 | bench `loop`, measured I_cp, K_DL and C |
-| vctrl ripple within a locked cycle | 0.69 mV | 0.75 | 0.82 | 10 ps share of DJ | bench `loop`, transistor run |
-| static phase error, transistor run | 9.7 ps | -4.2 | -4.7 | | bench `loop` |
-| lock in the settling run, from reset, band override | cycle 48 | 45 | 52 | | bench `loop`, settling run |
-| logic bench | 17 cases, 3 failed checks (miss) | | | 0 failed | bench `logic`, model fitted at tt |
+| settling, transistors against model | 9.6 % | 23.9 (miss) | 31.3 (miss) | 20 % | bench `loop` |
+| decay constant after the step, transistors / model | 1.77 / 1.96 cycles | 3.19 / 4.20 | 2.24 / 1.70 | | bench `loop` |
+| loop gain a at lock from DC currents, K_DL and C | 0.320 | 0.211 | 0.301 | 0.145 to 0.456 | bench `loop` |
+| loop gain from the PFD and pump deck, late / early | 0.385 / 0.314 | 0.260 / 0.198 | 0.332 / 0.278 | | bench `loop` |
+| line bias lag behind vctrl | 13.8 ns | 16.1 | 8.2 | | bench `loop`, lock point run |
+| vctrl ripple within a locked cycle | 3.60 mV | 4.78 | 5.01 | 10 ps share of DJ | bench `loop`, transistor run |
+| static phase error, transistor run | 18.2 ps | -0.1 | 7.1 | | bench `loop` |
+| lock in the settling run, from reset, band override | cycle 46 | 42 | 52 | | bench `loop`, settling run |
+| logic bench | 17 cases, 0 failed checks | | | 0 failed | bench `logic`, model fitted at tt |
 | unknown outputs after reset | 0 | | | 0 | bench `reset` |
 
-In the CI run bench `loop` took 1,876 s of CPU at tt, 1,933 s at slow and 1,765 s at fast (measurements 181 to 237 s, settling run 567 to 593 s, transistor run 991 to 1,185 s), over its 25-minute target with all eight cores busy; run alone by `signoff sim` the same bench took 1,500 to 1,557 s. In the same CI run bench `line` took 244 to 271 s a corner, `window` 420 to 445 s and `model` 571 to 645 s, each over its target from the bench table of the plan (3, 5 and 8 minutes), while run alone they took 150 to 174 s, 229 to 274 s and 360 to 417 s. `vctrl_ripple` took about 220 s alone, and `logic` (3 s) and `reset` (2 s) do not print their CPU time yet. Bench `vctrl_ripple` holds no row, so `signoff run` leaves it out and it is run with `make vctrl_ripple`.
+In the CI run bench `loop` took 1,552 s of CPU at tt, 1,571 s at slow and 1,537 s at fast, just over its 25-minute target: its measurements (275 to 335 s, two decks at a time) and then the settling and transistor runs side by side (1,206 to 1,277 s together), which keeps its wall time near 20 minutes. Bench `line` took 176 to 203 s a corner (target 3 minutes), `window` 320 to 347 s (5 minutes) and `model` 455 to 540 s (8 minutes), with the block decks of `model` also two at a time, and `logic` and `reset` took 2.7 and 2.6 s. These figures were taken with all eight cores busy, which raises each process's CPU time. Bench `vctrl_ripple` holds no row, so `signoff run` leaves it out and it is run with `make vctrl_ripple`.
 
 ### Misses
 
-- **Settling against the model at slow.** The transistor run's error after the 0.5 ns step decays with a fitted constant of SLOW_TR comparisons at slow, against SLOW_MODEL from the sampled model with the bias lag measured at that corner (SLOW_PCT %, bench `loop`, CI run). The two error sequences lie within about 15 ps of each other comparison by comparison, but the transistors' tail falls by about 0.72 a comparison where the model's falls by 0.8, as if the loop gain were about 30 % above the 0.21 that the measured pump current, K_DL and capacitance give. This is the second recorded attempt; the first compared with the first-order model (88.1 % at slow).
-
-The line's bias lags `vctrl` (13.8 ns at tt, 16.1 at slow and 8.2 at fast, fitted to a 10 mV step on the running line), so after a phase step the late error peaks a comparison or two later. Bench `loop` compares the transistors with the sampled model that carries this lag and starts from the same first error, and fits both decays from the largest late error. Before the lag was measured the comparison used the first-order model and missed at every corner (78.8 to 580 %).
+- **Settling against the model at slow and fast.** The line's bias lags `vctrl` (13.8 ns at tt, 16.1 at slow and 8.2 at fast, fitted to a 10 mV step on the running line), so after a phase step the late error peaks a comparison or two later. Bench `loop` compares the transistor run with the sampled loop that carries this lag, the PFD and pump gains and balance from their own deck, and the transistors' first error, and fits both decays from the last error within 10 % of the top. The error sequences agree within about 15 ps a comparison at every corner, but the fitted constants differ by 9.6 % at tt, 23.9 % at slow and 31.3 % at fast (CI run), because the fit has five or six errors after the top, and a few ps of the transistor run's drift toward the pump's balance and of step-size error move it by that much. Three attempts are recorded: the first-order model (78.8, 88.1 and 580 %), the model with the bias lag and the fit from the largest error (8.3, 29.4 and 17.3 %, `signoff sim`), and the present one. A longer run after the step, with a converged step, is the next thing to try.
 
 ### 35 MHz and 25 MHz runs
 
-`make loop-35mhz` ran bench `loop` once at 35 MHz at tt on this tree (band 1, a = 0.338): both runs passed their checks, DJ was 53.2 ps p-p, power 1.29 mW and the model agreement 11.7 %. That run fitted the bias lag with the eighth edge as the settled one, before the lock point run launched a ninth (see `doc/failures.md`). The transistor run from PRESET at 25 MHz at the fast corner (`APUS_FREF_MHZ=25 make loop-full CORNER=fast`) was started once and stopped at the bench's 35-minute limit, so review case R2 stays listed.
+`make loop-35mhz` ran bench `loop` once at 35 MHz at tt with the present cells and logic (band 1, a = 0.338 from DC currents): both runs passed their checks, DJ was 53.2 ps p-p, power 1.29 mW and the model agreement 11.7 %. That run came before the PFD and pump deck, and it fitted the bias lag with the eighth edge as the settled one, before the lock point run launched a ninth (see `doc/failures.md`), so its agreement figure is from the second attempt's model. The transistor run from PRESET at 25 MHz at the fast corner (`APUS_FREF_MHZ=25 make loop-full CORNER=fast`) was started once and stopped at the bench's 35-minute limit, so review case R2 stays listed.
 
 ### Block benches
 
@@ -72,7 +75,7 @@ The line's bias lags `vctrl` (13.8 ns at tt, 16.1 at slow and 8.2 at fast, fitte
 | mult duty and spacing error, ideal phases | 0.45 % and 0.97 % (tt) | 4 % and 8 % | `make mult_pulses` |
 | mult set/reset skew | 4.6 ps (tt), 7.0 (slow), 4.3 (fast) | 8 ps | `make mult_pulses` |
 
-The block benches were run by hand on the committed blocks. The `pfd` and `mult` netlists have not changed since their figures were taken, and `mult_outen` was not run at fast.
+The block benches were run by hand on the committed blocks, except that bench `vctrl_ripple` (held-loop ripple and PRESET settling) was run with the earlier cap_cmim loop capacitor and not rerun since. The `pfd` and `mult` netlists have not changed since their figures were taken, and `mult_outen` was not run at fast.
 
 ### Crossings
 
@@ -80,11 +83,11 @@ Bench `line` was run once at fast process, 1.14 V, 125 C and at slow process, 1.
 
 ### Step convergence
 
-`make loop-halfstep` reruns both runs of bench `loop` at half the time step and compares the phase errors. Run once at tt on an intermediate line, the settling run's settled errors moved by 0.73 ps and the transistor run's errors before the step by up to 4.6 ps, against the 2 ps aimed at. The half step costs 1,737 s of CPU, so the miss is listed.
+The transistor run is not converged at its 20 ps maximum step with 5 ps around the comparisons. Its deck from the CI run at tt, rebuilt at 10 and 2.5 ps with the same start voltage and run once outside CI, moved the errors after the phase step by up to 7 ps and DJ from 39.4 to 29.1 ps p-p, against the 2 ps aimed at. The errors before the step moved by up to 39 ps, because the line's delay at a given `vctrl` moves by about 27 ps between the two steps (0.13 %, lock point deck) and the start voltage came from the 20 ps lock point. The model agreement moved from 9.6 to 8.3 %. The half-step transistor run took 1,589 s of CPU on its own, so `make loop-halfstep`, which reruns the whole bench, would pass the bench's 35-minute limit. The miss is listed.
 
 ### Mutation pass
 
-`scripts/mutate.py` applied simple mutations (a flipped comparison, a swapped sign, a doubled constant, `min` for `max`, a dropped `raise`, first index for last) one at a time to a copy of the tree and ran the tests, once, over every module of `weave/` as it stood before the last changes to `line`, `loop_bench` and `decks`. Up to 90 evenly spread mutants a module were run.
+`scripts/mutate.py` applied simple mutations (a flipped comparison, a swapped sign, a doubled constant, `min` for `max`, a dropped `raise`, first index for last) one at a time to a copy of the tree and ran the tests, once, over every module of `weave/` at an earlier revision, before the changes to `line`, `loop_bench` and `decks` for the mended line and before the bias-lag model, the PFD and pump deck and the loop capacitance against `vctrl`. It has not been run again since. Up to 90 evenly spread mutants a module were run.
 
 | module | run | killed | survived |
 |---|---|---|---|
@@ -107,7 +110,7 @@ Most survivors in the bench modules are printed unit scalings, deck sizes and `r
 
 ### CI
 
-One run of `.ci/run` on a clean clone of this tree with an empty HOME and a copy of the shared folder beside it took 3,193 s of wall time on 8 cores: 357 tests passed, the sign-off's spec check took 2,266 s (set by the three corners of bench `loop` side by side) and its faults check 922 s. It ended SIGNOFF OPEN with every miss on the pending list. The faults `pump_mirror` and `detector_tap` were caught, and `band_search` can't be judged while `logic_bench` fails without it. The wall time is over the 40 minutes aimed at. The only changes after that run are to the README, the documents, `doc/tuning_curves.png`, the reasons of `signoff/pending` and two of its rows under the project's own keys, none of which the run reads.
+One run of `.ci/run` on a clean clone of commit ab6737f with an empty HOME and a copy of the shared folder beside it took 2,170 s of wall time on 8 cores: 410 tests passed, the sign-off's spec check took 1,419 s (set by the three corners of bench `loop` side by side) and its faults check 747 s, and it ended SIGNOFF OPEN with every miss on the pending list. The faults `pump_mirror` (bandwidth 50 % of fref at every corner), `detector_tap` (no forced pump at 1.6T at every corner) and `band_search` (12 failed checks) were caught. The changes after that run are to the README, the documents, `doc/lock_transient.png` (redrawn from that run's loop folder at tt) and the reasons and project-key rows of `signoff/pending`, none of which changes what the run judges.
 
 ## Running it
 

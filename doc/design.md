@@ -102,16 +102,16 @@ With the lag, the late error after a phase step peaks a comparison or two after 
 
 | quantity | budget | as built (bench, corner, schematic) |
 |---|---|---|
-| range | 25 to 50 MHz at every corner, overlap 10 % | 16.5 to 69.8 MHz at tt, 13.9 to 54.5 at slow, 22.4 to 95.1 at fast, overlap 27.2 % or more (bench `line`) |
-| band span | 1.7 to 2:1 | 1.69 to 1.93 at tt, 1.59 in band 3 at slow (bench `line`) |
-| loop gain at 50 MHz | 0.145 to 0.456, 0.26 aimed | 0.287 at tt, 0.169 at slow, 0.287 at fast (bench `loop`) |
+| range | 25 to 50 MHz at every corner, overlap 10 % | 16.5 to 69.9 MHz at tt, 13.9 to 54.5 at slow, 22.4 to 95.2 at fast, overlap 27.1 % or more (bench `line`, CI run) |
+| band span | 1.7 to 2:1 | 1.69 to 1.93 at tt, 1.59 in band 3 at slow (bench `line`, CI run) |
+| loop gain at 50 MHz | 0.145 to 0.456, 0.26 aimed | 0.320 at tt, 0.211 at slow, 0.301 at fast from DC currents, and 0.385, 0.260 and 0.332 for late errors from the PFD and pump deck (bench `loop`, CI run) |
 | PFD reset width | 150 ps at fast, at most 250 ps at slow | 172 ps at fast, 234 at tt, 331 at slow (`pfd_reset`) |
 | pump matching | 3 % over 0.35 to 0.80 V at 1.14 V | 1.13 % at tt, 3.40 % at slow with 50 uA (`cp_currents`) |
 | idle buffer error | 10 mV | 8.5 mV at tt, 12.7 mV at slow (`cp_currents`) |
-| clamp | `vctrl` held above v_lo - 50 mV with DN held on, off leakage under 1 nA | dips 78.6 mV under `vclamp` at tt before catching it, leaks under 0.04 nA off (`cp_clamp`, `cp_currents`) |
+| clamp | `vctrl` held above v_lo - 50 mV with DN held on, off leakage under 1 nA | dips 78.3 mV under `vclamp` at tt before catching it with the thick-oxide loop capacitor, leaks under 0.04 nA off (`cp_clamp`, `cp_currents`) |
 | tap spacing under the real loads | equal loads on every tap | spread of 10.6 ps at tt, 12.1 ps at slow (`line_taps`) |
 | ph24 high time | at least 40 % of the period | 49.7 % or more at every corner (bench `line`, CI run) |
-| vctrl ripple | 10 ps share of DJ | 0.69 mV at tt in a locked cycle (bench `loop`) |
+| vctrl ripple | 10 ps share of DJ | spikes of 3.6 mV at tt to 5.0 mV at fast when the pump switches in a locked cycle (bench `loop`, CI run), 0.21 mV in a held loop (`vctrl_ripple`) |
 | mult pulse width | 150 to 350 ps | 164 ps at fast to 338 ps at slow (`mult_pulses`) |
 | set/reset skew | at most 8 ps | 4.6 ps at tt, 7.0 ps at slow (`mult_pulses`) |
 | comparator thresholds | `v_lo` 400 mV, `v_hi` 750 mV at tt | 399.2 and 750.2 mV (`satcmp_levels`, tt) |
