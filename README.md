@@ -110,7 +110,7 @@ Most survivors in the bench modules are printed unit scalings, deck sizes and `r
 
 ### CI
 
-One run of `.ci/run` on a clean clone of commit ab6737f with an empty HOME and a copy of the shared folder beside it took 2,170 s of wall time on 8 cores: 410 tests passed, the sign-off's spec check took 1,419 s (set by the three corners of bench `loop` side by side) and its faults check 747 s, and it ended SIGNOFF OPEN with every miss on the pending list. The faults `pump_mirror` (bandwidth 50 % of fref at every corner), `detector_tap` (no forced pump at 1.6T at every corner) and `band_search` (12 failed checks) were caught. The changes after that run are to the README, the documents, `doc/lock_transient.png` (redrawn from that run's loop folder at tt) and the reasons and project-key rows of `signoff/pending`, none of which changes what the run judges.
+One run of `.ci/run` on a clean clone of commit ab6737f with an empty HOME and a copy of the shared folder beside it took 2,170 s of wall time on 8 cores: 410 tests passed, the sign-off's spec check took 1,419 s (set by the three corners of bench `loop` side by side) and its faults check 747 s, and it ended SIGNOFF OPEN with every miss on the pending list. The faults `pump_mirror` (bandwidth 50 % of fref at every corner), `detector_tap` (no forced pump at 1.6T at every corner) and `band_search` (12 failed checks) were caught. The changes after that run are to the README, the documents, `doc/lock_transient.png` (redrawn from that run's loop folder at tt) and the reasons and project-key rows of `signoff/pending`, none of which changes what the run judges. A second run on a clean clone of 9c20e11, which differs from ab6737f only in those files, gave the same figures and verdict but took 2,488 s (spec 1,725 s, faults 759 s), because every bench took 25 to 30 % more CPU on the host that time, so the wall time is listed against the 40 minutes aimed at.
 
 ## Running it
 
