@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from weave.predict import (bandwidth_fraction, decay_tau, fit_lag, lagged_errors, lagged_step_errors, loop_gain,
+from weave.predict import (bandwidth_fraction, decay_tau, fit_lag, lagged_errors, loop_gain,
                            seen_fraction, step_errors)
 
 PS = 1e-12
@@ -122,13 +122,13 @@ def test_fit_lag_bad_input(starts, shares):
 
 
 def test_lagged_step_errors_without_lag_is_first_order():
-    np.testing.assert_allclose(lagged_step_errors(0.26, 0, 20 * NS, 500 * PS, 6), step_errors(0.26, 500 * PS, 6))
+    np.testing.assert_allclose(lagged_errors(0.26, 0, 20 * NS, 6, 0, 500 * PS), step_errors(0.26, 500 * PS, 6))
 
 
 def test_lagged_step_errors_known():
     first = seen_fraction(10 * NS, 0, 20 * NS)
     second = seen_fraction(10 * NS, 20 * NS, 20 * NS)
-    errors = lagged_step_errors(0.3, 10 * NS, 20 * NS, 500 * PS, 3)
+    errors = lagged_errors(0.3, 10 * NS, 20 * NS, 3, 0, 500 * PS)
     assert errors[0] == -500 * PS
     assert errors[1] == pytest.approx(0.3 * 500 * PS * first)
     assert errors[2] == pytest.approx(0.3 * 500 * PS * second - 0.3 * errors[1] * first)
@@ -137,15 +137,15 @@ def test_lagged_step_errors_known():
 
 
 @pytest.mark.parametrize("args, reason", [
-    ((1.2, 10 * NS, 20 * NS, 500 * PS, 3), "loop gain"),
-    ((0.3, -1 * NS, 20 * NS, 500 * PS, 3), "lag"),
-    ((0.3, 10 * NS, 0, 500 * PS, 3), "period"),
-    ((0.3, 10 * NS, 20 * NS, np.nan, 3), "step"),
-    ((0.3, 10 * NS, 20 * NS, 500 * PS, 0), "count"),
+    ((1.2, 10 * NS, 20 * NS, 3, 0, 500 * PS), "loop gain"),
+    ((0.3, -1 * NS, 20 * NS, 3, 0, 500 * PS), "lag"),
+    ((0.3, 10 * NS, 0, 3, 0, 500 * PS), "period"),
+    ((0.3, 10 * NS, 20 * NS, 3, 0, np.nan), "step"),
+    ((0.3, 10 * NS, 20 * NS, 0, 0, 500 * PS), "count"),
 ])
 def test_lagged_step_errors_bad_input(args, reason):
     with pytest.raises(ValueError, match=reason):
-        lagged_step_errors(*args)
+        lagged_errors(*args)
 
 
 def test_lagged_errors_from_an_offset():
@@ -155,8 +155,6 @@ def test_lagged_errors_from_an_offset():
     # the step lands on its own comparison, on top of the decaying offset
     stepped = lagged_errors(0.25, 0, 20 * NS, 4, 2, 500 * PS, 40 * PS)
     assert stepped[2] == pytest.approx(22.5 * PS - 500 * PS)
-    np.testing.assert_allclose(lagged_errors(0.3, 10 * NS, 20 * NS, 5, 0, 500 * PS),
-                               lagged_step_errors(0.3, 10 * NS, 20 * NS, 500 * PS, 5))
 
 
 @pytest.mark.parametrize("args, reason", [

@@ -664,8 +664,7 @@ def main():
     k_dl = delay_slope(grid, delays, vlock)
     vlock += (point["delay"] - PERIOD) / k_dl
     cap, _ = loop_capacitance(folder, header, netlist, vdd, vlock)
-    after = os.times()
-    cpu_line = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    cpu_line = spice.child_cpu(before)
     up, down = float(numpy.interp(vlock, grid, i_up)), float(numpy.interp(vlock, grid, i_dn))
     a = predict.loop_gain(pump_current(up, down), k_dl, cap)
     gains = (late_gain * k_dl, early_gain * k_dl, balance)
@@ -683,8 +682,7 @@ def main():
                 pool.submit(spice.run, transistor_text, folder, "transistor", 40)]
         for run in runs:
             run.result()
-    after = os.times()
-    cpu_runs = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    cpu_runs = spice.child_cpu(before)
 
     settle_checks, settle, settle_refs, settle_errors = settle_figures(
         waves.read_wrdata(folder / "settle.txt"), vdd, band, settle_edges)

@@ -61,8 +61,7 @@ def measure(folder, header, netlist, vdd, corner):
 
     params.noise = noise_sources(folder, header, netlist, params, JITTER_FREF)
     params.edge_jitter = model.edge_jitter(params.noise)
-    after = os.times()
-    return params, (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    return params, spice.child_cpu(before)
 
 
 def capacitance_points(level, vdd, inside=9, outside=0.025):

@@ -105,11 +105,6 @@ def lagged_errors(a, lag, period, count, step_index, step, initial=0.0, a_early=
     return errors
 
 
-def lagged_step_errors(a, lag, period, step, count):
-    """step_errors for a line whose bias lags vctrl; with lag = 0 it is step_errors()."""
-    return lagged_errors(a, lag, period, count, 0, step)
-
-
 def decay_tau(a):
     """Decay time constant in comparison cycles."""
     return -1 / np.log(1 - _gain(a))

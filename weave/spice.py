@@ -49,7 +49,13 @@ def run(deck, folder, name, minutes=60):
     if found := ERROR.search(text):
         line = text[text.rfind("\n", 0, found.start()) + 1:].partition("\n")[0]
         raise SimulationError(f"{name}: ngspice said '{line.strip()}', see {log}")
-    return text, (end.children_user - start.children_user) + (end.children_system - start.children_system)
+    return text, child_cpu(start, end)
+
+
+def child_cpu(before, after=None):
+    """CPU seconds of the child processes that finished between two os.times() readings."""
+    after = os.times() if after is None else after
+    return (after.children_user - before.children_user) + (after.children_system - before.children_system)
 
 
 def values(text, names):
