@@ -22,12 +22,12 @@ loop-35mhz:
 
 # recorded outside CI, after make loop: both runs again at half the time step, and the phase errors of the two compared
 loop-halfstep:
-	APUS_MAX_STEP_PS=10 signoff sim signoff/apus_weave.toml loop --corner $(CORNER) --out build/signoff/loop-halfstep
-	$(PYTHON) -m weave.loop_bench build/signoff/loop/spec/loop/$(CORNER) build/signoff/loop-halfstep/spec/loop/$(CORNER)
+	signoff sim signoff/apus_weave.toml loop_halfstep --corner $(CORNER) --out build/signoff/loop-halfstep
+	$(PYTHON) -m weave.loop_bench build/signoff/loop/spec/loop/$(CORNER) build/signoff/loop-halfstep/spec/loop_halfstep/$(CORNER)
 
-# recorded outside CI: the whole macro on transistors from the preset voltage, 40 cycles
+# recorded outside CI: the whole macro on transistors from the preset voltage, 40 cycles (APUS_FREF_MHZ=25 for review case R2)
 loop-full:
-	APUS_LOOP_RUN=full signoff sim signoff/apus_weave.toml loop --corner $(CORNER) --out build/signoff/loop-full
+	signoff sim signoff/apus_weave.toml loop_full --corner $(CORNER) --out build/signoff/loop-full
 
 # one bench of the configuration at one corner
 $(SIGNOFF_BENCHES):

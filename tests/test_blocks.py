@@ -202,3 +202,34 @@ def test_sensitivity_integrals():
     assert square == pytest.approx(5e4 ** 2 * 0.5e-9, rel=0.03)
     with pytest.raises(ValueError):
         blocks.sensitivity_integrals(offsets[::-1], response)
+
+
+def test_kick_deck_sends_ten_kicks_a_node(monkeypatch, tmp_path):
+    decks = []
+
+    def fake_run(deck, folder, name):
+        decks.append(deck)
+        if name.endswith("_probe"):
+            return "arrival = 5.2e-9\ncross0 = 1.9e-9\ncross1 = 2.3e-9\n", 1.0
+        raise spice.SimulationError("stop after the kick deck is written")
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    with pytest.raises(spice.SimulationError, match="stop after"):
+        blocks.impulse_sensitivity(tmp_path, "header.spice", "cells.spice", 1.2, 3, 0.5, 20e-9, ["xa.st", "xb.st"],
+                                   "kicks")
+    peaks = {}
+    for text in decks[1].splitlines():
+        if text.startswith("ikick"):
+            words = text.split("pwl(")[1].rstrip(")").split()
+            points = zip(map(float, words[::2]), map(float, words[1::2]))
+            peaks[text.split()[0]] = [at for at, current in points if current > 0]
+    assert sorted(peaks) == ["ikick0", "ikick1"]
+    assert [len(times) for times in peaks.values()] == [10, 10]
+    crossings = {"ikick0": 0.9e-9, "ikick1": 1.3e-9}
+    for source, times in peaks.items():
+        offsets = np.array(times) - 1e-9 - crossings[source]
+        edges = np.round(offsets / 6e-9)
+        offsets -= edges * 6e-9
+        np.testing.assert_allclose(offsets, np.linspace(-1.0, 0.6, 10) * 20e-9 / 24, atol=0.1 * PS)
+        first = blocks.WAKE + 2 + (source == "ikick1") * 3
+        np.testing.assert_array_equal(edges, first + 6 * np.arange(10))

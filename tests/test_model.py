@@ -1,10 +1,13 @@
 import json
 import math
+import threading
+import time
+from concurrent.futures import Future
 
 import numpy as np
 import pytest
 
-from weave import model, model_bench, predict
+from weave import model, model_bench, predict, spice
 
 PS = 1e-12
 SPAN = 0.35 / math.log(1.9)  # V per e-fold of delay, a 1.9:1 band between v_lo and v_hi
@@ -99,6 +102,133 @@ def test_pump_noise_follows_the_capacitance_at_the_noise_point():
     z = np.exp(2j * np.pi * frequency / 50e6)
     expected = 4 * np.abs(z - 1 + a_flat) ** 2 / np.abs(z - 1 + a_halved) ** 2
     np.testing.assert_allclose(ratio, expected, rtol=1e-6)
+
+
+def test_line_fit_matches_params():
+    params = synthetic(line_vctrl=[0.3, 0.4, 0.45, 0.6, 1.2],
+                       delay=[[70e-9, 40e-9, 31e-9, 22e-9, 9e-9], [50e-9, 30e-9, 24e-9, 16e-9, 7e-9],
+                              [36e-9, 22e-9, 18e-9, 12e-9, 5e-9], [26e-9, 16e-9, 13e-9, 9e-9, 4e-9]])
+    fit = model.LineFit(params.vdd, params.line_vctrl, params.delay)
+    for band in range(4):
+        for vctrl in (0.0, 0.35, 0.4004, 0.52, 1.2, 1.5):
+            assert fit.line_delay(band, vctrl) == params.line_delay(band, vctrl)
+        for delay in (3e-9, 20e-9, 33e-9, 90e-9):
+            assert fit.vctrl_for(band, delay) == params.vctrl_for(band, delay)
+
+
+class Levels:
+    def __init__(self, levels):
+        self.levels = levels
+
+    def vctrl_for(self, band, delay):
+        return self.levels[band]
+
+
+def test_lock_point_nearest_the_window_middle_both_orders():
+    assert model_bench.lock_point(Levels([0.9, 0.6, 0.52, 0.3]), 0.4, 0.75, 50e6) == (1, 0.6)
+    assert model_bench.lock_point(Levels([0.3, 0.52, 0.6, 0.9]), 0.4, 0.75, 50e6) == (2, 0.6)
+    band, vctrl = model_bench.lock_point(synthetic(), 0.4, 0.75, 50e6)
+    assert band == 3 and vctrl == pytest.approx(0.575, abs=1e-6)
+
+
+def fake_blocks(monkeypatch, events):
+    """Block measurements that sleep briefly and return synthetic values, noting when each starts and ends."""
+    lock = threading.Lock()
+    running = []
+    frequency = list(np.logspace(3, 10, 36))
+    shape = synthetic()
+
+    def timed(name, result, seconds=0.02):
+        with lock:
+            running.append(name)
+            events.append(("start", name, len(running)))
+        time.sleep(seconds)
+        with lock:
+            running.remove(name)
+            events.append(("end", name, len(running)))
+        return result, 1.0
+
+    def delays(folder, header, netlist, vdd, band, vctrls, name):
+        return timed(name, np.array([shape.line_delay(band, vctrl) for vctrl in vctrls]), 0.05)
+
+    def pumps(folder, header, netlist, vdd, band, vctrls, level, name):
+        current = np.full(len(vctrls), 20e-6)
+        return timed(name, {"i_up": current, "i_dn": current, "i_fwin": current, "leakage": 0 * current})
+
+    def kicks(folder, header, netlist, vdd, band, vctrl, delay, paths, name):
+        events.append(("lock point", band, vctrl, delay))
+        offsets = np.linspace(-1e-9, 0.5e-9, 10)
+        responses, cpu = timed(name, [np.full(10, 2e4), np.full(10, 1e4)], 1.0)
+        return offsets, responses, cpu
+
+    def stage(folder, header, netlist, vdd, band, vctrl, path, name):
+        return timed(name, {"frequency": frequency, "own": [1e-24] * 36, "bias": [0.0] * 36})
+
+    levels = {"vclamp": 0.35, "v_lo": 0.4, "vpre": 0.7, "v_hi": 0.75}
+    for target, function in [
+            ("comparator_levels", lambda *args: timed(args[-1], levels)),
+            ("pump_currents", pumps),
+            ("loop_capacitance", lambda *args: timed(args[-1], np.full(len(args[-2]), 4e-12))),
+            ("reset_width", lambda *args: timed(args[-1], 250 * PS)),
+            ("sampler_thresholds", lambda *args: timed(args[-1], {"early": -40 * PS, "late": 70 * PS})),
+            ("preset_settling", lambda *args: timed(args[-1], 30e-9)),
+            ("impulse_sensitivity", kicks),
+            ("stage_noise", stage),
+            ("pump_noise", lambda *args: timed(args[-1], {"frequency": frequency, "pump": [1e-24] * 36})),
+            ("receiver_jitter", lambda *args: timed(args[-1], 2 * PS))]:
+        monkeypatch.setattr(model_bench.blocks, target, function)
+    monkeypatch.setattr(model_bench.line, "delays", delays)
+    monkeypatch.setattr(model_bench.blocks, "starved_nodes", lambda text: ["xa.st", "xb.st"])
+
+
+def test_measure_starts_the_kicks_once_the_line_is_measured(monkeypatch, tmp_path):
+    events = []
+    fake_blocks(monkeypatch, events)
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    params, _ = model_bench.measure(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.2, "tt")
+
+    order = [event[:2] for event in events]
+    starts = [name for kind, name in order if kind == "start"]
+    lines = {f"line{band}" for band in range(4)}
+    assert max(event[2] for event in events if event[0] == "start") == model_bench.LINE_WORKERS
+    assert max(event[2] for event in events if event[0] == "start" and event[1] not in lines) <= model_bench.WORKERS + 1
+    assert set(starts[:3]) == {"levels", "reset", "sampler"} and set(starts[3:7]) == lines
+    assert order.index(("end", "levels")) < min(order.index(("start", name)) for name in lines)
+    assert "kicks" in starts[7:9] and starts.index("kicks") < starts.index("pump0")
+    assert max(order.index(("end", f"line{band}")) for band in range(4)) < order.index(("start", "kicks"))
+    assert order.index(("end", "preset")) < order.index(("end", "kicks"))
+    assert len(starts) == len(set(starts)) == 18 and all(("end", name) in order for name in starts)
+
+    lock_point = next(event for event in events if event[0] == "lock point")
+    assert lock_point[1] == 3 and lock_point[2] == pytest.approx(0.575, abs=1e-3) and lock_point[3] == 20e-9
+    assert params.noise["band"] == 3 and params.noise["vctrl"] == lock_point[2]
+    assert [node["node"] for node in params.noise["nodes"]] == ["xa.st", "xb.st"]
+    assert [node["isf_mean"] for node in params.noise["nodes"]] == pytest.approx([3e-5, 1.5e-5])
+    assert params.edge_jitter > 0 and params.reset_width == 250 * PS and params.preset_tau == 30e-9
+
+
+def test_measure_fails_with_a_failed_kick_run(monkeypatch, tmp_path):
+    fake_blocks(monkeypatch, [])
+
+    def broken(*args):
+        raise spice.SimulationError("kicks: ngspice exited 1")
+
+    monkeypatch.setattr(model_bench.blocks, "impulse_sensitivity", broken)
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    with pytest.raises(spice.SimulationError, match="kicks"):
+        model_bench.measure(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.2, "tt")
+
+
+def test_noise_on_two_frequency_grids_fails():
+    runs = {}
+    for name, result in [("kicks", (np.linspace(-1e-9, 0.5e-9, 10), [np.full(10, 1e4)], 1.0)),
+                         ("pump", ({"frequency": [1e3, 1e4], "pump": [1e-24] * 2}, 1.0)), ("receiver", (2 * PS, 1.0))]:
+        runs[name] = Future()
+        runs[name].set_result(result)
+    runs["stages"] = [Future()]
+    runs["stages"][0].set_result(({"frequency": [1e3, 1e5], "own": [1e-24] * 2, "bias": [0.0] * 2}, 1.0))
+    with pytest.raises(ValueError, match="frequency grids"):
+        model_bench.noise_sources(runs, ["xa.st"], 3, 0.575, 50e6)
 
 
 def test_capacitance_points_cover_the_window_and_beyond():

@@ -486,7 +486,7 @@ def voltage_over_slew(sigma_v, slew):
     return sigma_v / slew
 
 
-def impulse_sensitivity(folder, header, netlist, vdd, band, vctrl, delay, paths, name, kicks=8, charge=2e-15,
+def impulse_sensitivity(folder, header, netlist, vdd, band, vctrl, delay, paths, name, kicks=10, charge=2e-15,
                         period=6e-9, width=40e-12, stage=2, tap=5):
     """Delay to a later tap against the time of a small charge kick into each starved node of a stage (s/C).
 

@@ -1,6 +1,7 @@
 """Line decks and measurements: delay against vctrl, band edges, high time and loop gain."""
 
 import os
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -229,6 +230,16 @@ def loop_gain(pump, slope, capacitance=LOOP_CAP):
     return pump * slope / capacitance
 
 
+def band_run(folder, header, netlist, vdd, band, grid):
+    """Delay and pump current at the grid's points, then ph24's high time and the line's power at both
+    ends; returns (delays, pump currents, high shares, powers)."""
+    delay, pump, _ = sweep(folder, header, netlist, vdd, band, grid, f"delay_b{band}")
+    low, high = grid[0], grid[-1]
+    share, power, _ = high_shares(folder, header, netlist, vdd, band, [(low, delay[0]), (high, delay[-1])],
+                                  f"high_b{band}")
+    return delay, pump, share, power
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/line/bench")).resolve()
     spice.header_and_netlist()
@@ -236,26 +247,17 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     low, high = decks.V_LO * vdd, decks.V_HI * vdd
     grid = [low, low + INWARD, high - INWARD, high]
-    cpu = 0.0
     figures = {}
 
-    # delay and pump current at both thresholds and just inside them
-    table = []
-    for band in range(BANDS):
-        delay, pump, used = sweep(folder, header, netlist, vdd, band, grid, f"delay_b{band}")
-        cpu += used
-        table.append((delay, pump))
+    # every band on its own worker, so the bench ends soon and the loop bench can start
+    with ThreadPoolExecutor(max_workers=BANDS) as pool:
+        runs = [pool.submit(band_run, folder, header, netlist, vdd, band, grid) for band in range(BANDS)]
+        results = [run.result() for run in runs]
+    table = [(delay, pump) for delay, pump, _, _ in results]
+    shares = [share for _, _, share, _ in results]
+    powers = [power for _, _, _, power in results]
     bands = band_figures([row[0][0] for row in table], [row[0][3] for row in table])
     inward = band_figures([row[0][1] for row in table], [row[0][2] for row in table])
-
-    # ph24 high time and line power at both ends of every band
-    shares, powers = [], []
-    for band, (delay, _) in enumerate(table):
-        share, power, used = high_shares(folder, header, netlist, vdd, band,
-                                         [(low, delay[0]), (high, delay[3])], f"high_b{band}")
-        cpu += used
-        shares.append(share)
-        powers.append(power)
 
     figures["fmin_mhz"] = bands["fmin"][0] / 1e6
     figures["fmax_mhz"] = bands["fmax"][-1] / 1e6
@@ -281,6 +283,6 @@ def main():
         figures[f"high_hi_b{band}_pct"] = 100 * shares[band][1]
         if band < BANDS - 1:
             figures[f"overlap_b{band}_pct"] = bands["overlap"][band]
-    figures["cpu_s"] = cpu
+    figures["cpu_s"] = sum(os.times()[:4])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

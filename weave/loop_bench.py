@@ -1,5 +1,6 @@
 """Bench loop: the settling run and the transistor run at 50 MHz, x12."""
 
+import math
 import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -21,6 +22,8 @@ SETTLED_SHARE = 0.1  # printed settling time: the error stays within this share 
 BIAS_EDGES, BIAS_BEFORE, BIAS_STEP = 8, 4, -0.01  # lock point run: edges, edges before the step, step (V)
 # PFD and pump gain: ph24 against ph0 at each comparison, late errors as after the step, early as the step
 PUMP_ERRORS = (0.0, 0.0, 100e-12, 100e-12, 100e-12, -PHASE_STEP, 0.0)
+# between the comparisons vctrl only drifts, so that deck's step may grow to this outside the fine windows
+PUMP_MAX_STEP = 100e-12
 WIRE_VCTRL = 16e-15  # cw_vctrl of dll_core
 
 # transistor run: reference cycles, the edge whose ph8 rise releases the PFD, the first delayed
@@ -28,6 +31,10 @@ WIRE_VCTRL = 16e-15  # cw_vctrl of dll_core
 RUNS = {"ci": (14, 2, 7, 3, 6, "lock"), "full": (40, 0, 28, 20, 27, "preset")}
 CYCLES, RELEASE_EDGE, STEP_EDGE, LOCKED_FIRST, LOCKED_LAST, START = RUNS[os.environ.get("APUS_LOOP_RUN", "ci")]
 MAX_STEP = float(os.environ.get("APUS_MAX_STEP_PS", "20")) * 1e-12
+# ngspice time-outs of the two runs, scaled from the CI run's by their length and step
+STRETCH = 50e6 / FREF * 20e-12 / MAX_STEP
+TRANSISTOR_MINUTES = math.ceil(40 * STRETCH * CYCLES / RUNS["ci"][0])
+SETTLE_MINUTES = math.ceil(30 * STRETCH)
 EDGE_STEP = MAX_STEP / 4
 EDGE_WINDOW = (-0.7e-9, 0.3e-9)  # around ph0, so that ph24 of the step comparison is inside
 
@@ -367,7 +374,7 @@ def pump_gain_deck(header, netlist, vdd, band, vlock):
              f".ic v(vctrl)={vlock:.5f}",
              ".option method=trap"]
     samples = [at - 1e-9 for at in ph0[1:]] + [ph0[-1] + PERIOD - 1e-9]
-    commands = [f"tran {MAX_STEP:.3e} {ph0[-1] + PERIOD:.4e} 0 {MAX_STEP:.3e}"]
+    commands = [f"tran {MAX_STEP:.3e} {ph0[-1] + PERIOD:.4e} 0 {PUMP_MAX_STEP:.3e}"]
     for index, at in enumerate(samples):
         commands += [f"meas tran v{index} find v(vctrl) at={at:.5e}", f'echo "v{index} = $&v{index}"']
     return "\n".join(lines) + "\n" + decks.control(*commands), len(samples)
@@ -650,39 +657,35 @@ def main():
     spice.header_and_netlist()
     header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
 
-    # line and pump at this corner, two decks at a time
-    before = os.times()
+    # line and pump at this corner; the transistor run, the longest, starts once the lock point is in
     band, grid, delays, vlock = measure_line(folder, header, netlist, vdd)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        locking = pool.submit(lock_point, folder, header, netlist, vdd, band, vlock)
-        pumping = pool.submit(pump_sweep, folder, header, netlist, vdd, band, grid)
-        gaining = pool.submit(pump_gain, folder, header, netlist, vdd, band, vlock)
+    with ThreadPoolExecutor(max_workers=2) as measuring, ThreadPoolExecutor(max_workers=2) as running:
+        locking = measuring.submit(lock_point, folder, header, netlist, vdd, band, vlock)
+        gaining = measuring.submit(pump_gain, folder, header, netlist, vdd, band, vlock)
+        pumping = measuring.submit(pump_sweep, folder, header, netlist, vdd, band, grid)
+
         point, _ = locking.result()
+        delays = delays * point["delay"] / PERIOD
+        k_dl = delay_slope(grid, delays, vlock)
+        vlock += (point["delay"] - PERIOD) / k_dl
+        vstart = vlock if START == "lock" else decks.V_PRE * vdd
+        transistor_text, edges = transistor_deck(header, netlist, vdd, band, vstart, point["ph0_delay"])
+        transistor_run = running.submit(spice.run, transistor_text, folder, "transistor", TRANSISTOR_MINUTES)
+        cap, _ = loop_capacitance(folder, header, netlist, vdd, vlock)
+
         icp, i_up, i_dn, _ = pumping.result()
+        model, misfit, _ = behavioural.fit_line(folder / "fit", grid, delays, icp,
+                                                (point["rise"] + point["fall"]) / 2, vdd, PERIOD)
+        compiled = behavioural.compile_logic(folder)
+        settle_text, settle_edges = settle_deck(header, netlist, vdd, band, model, compiled, decks.V_LO * vdd)
+        settle_run = running.submit(spice.run, settle_text, folder, "settle", SETTLE_MINUTES)
         (late_gain, early_gain, balance), _ = gaining.result()
-    delays = delays * point["delay"] / PERIOD
-    k_dl = delay_slope(grid, delays, vlock)
-    vlock += (point["delay"] - PERIOD) / k_dl
-    cap, _ = loop_capacitance(folder, header, netlist, vdd, vlock)
-    cpu_line = spice.child_cpu(before)
+        for run in (transistor_run, settle_run):
+            run.result()
+
     up, down = float(numpy.interp(vlock, grid, i_up)), float(numpy.interp(vlock, grid, i_dn))
     a = predict.loop_gain(pump_current(up, down), k_dl, cap)
     gains = (late_gain * k_dl, early_gain * k_dl, balance)
-
-    # settling and transistor runs side by side, one ngspice each
-    model, misfit, cpu_fit = behavioural.fit_line(folder / "fit", grid, delays, icp, (point["rise"] + point["fall"]) / 2,
-                                                  vdd, PERIOD)
-    compiled = behavioural.compile_logic(folder)
-    settle_text, settle_edges = settle_deck(header, netlist, vdd, band, model, compiled, decks.V_LO * vdd)
-    vstart = vlock if START == "lock" else decks.V_PRE * vdd
-    transistor_text, edges = transistor_deck(header, netlist, vdd, band, vstart, point["ph0_delay"])
-    before = os.times()
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = [pool.submit(spice.run, settle_text, folder, "settle", 30),
-                pool.submit(spice.run, transistor_text, folder, "transistor", 40)]
-        for run in runs:
-            run.result()
-    cpu_runs = spice.child_cpu(before)
 
     settle_checks, settle, settle_refs, settle_errors = settle_figures(
         waves.read_wrdata(folder / "settle.txt"), vdd, band, settle_edges)
@@ -712,10 +715,7 @@ def main():
         "bias_lag_ns": point["lag"] * 1e9,
         "bias_lag_misfit": point["lag_misfit"],
         "settle_line_misfit_pct": 100 * misfit,
-        "cpu_measure_s": cpu_line,
-        "cpu_fit_s": cpu_fit,
-        "cpu_runs_s": cpu_runs,
-        "cpu_s": cpu_line + cpu_fit + cpu_runs,
+        "cpu_s": sum(os.times()[:4]),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -98,18 +98,13 @@ class Params:
 
     # fitted blocks
     def _build(self):
-        grid = numpy.arange(0.0, self.vdd + TABLE_STEP / 2, TABLE_STEP)
-        line = numpy.asarray(self.line_vctrl)
+        grid = _grid(self.vdd)
         pump = numpy.asarray(self.pump_vctrl)
         tables = {"log_delay": [], "k_dl": [], "i_up": [], "i_dn": [], "i_fwin": [], "leakage": []}
         for band in range(4):
-            # log D is interpolated linearly between the measured points and extended along the end segments
-            log_points = numpy.log(self.delay[band])
-            slopes = numpy.diff(log_points) / numpy.diff(line)
-            segment = numpy.clip(numpy.searchsorted(line, grid, side="right") - 1, 0, len(slopes) - 1)
-            log_delay = log_points[segment] + slopes[segment] * (grid - line[segment])
-            tables["log_delay"].append(log_delay.tolist())
-            tables["k_dl"].append((-slopes[segment] * numpy.exp(log_delay)).tolist())
+            log_delay, k_dl = _line_tables(self.line_vctrl, self.delay[band], grid)
+            tables["log_delay"].append(log_delay)
+            tables["k_dl"].append(k_dl)
             for name in ("i_up", "i_dn", "i_fwin", "leakage"):
                 tables[name].append(numpy.interp(grid, pump, getattr(self, name)[band]).tolist())
         tables["loop_cap"] = numpy.interp(grid, self.cap_vctrl, self.loop_cap).tolist()
@@ -119,10 +114,7 @@ class Params:
         if self._tables is None:
             self._build()
         table = self._tables[name] if band is None else self._tables[name][band]
-        position = min(max(vctrl, 0.0), self.vdd) / TABLE_STEP
-        index = min(int(position), len(table) - 2)
-        part = position - index
-        return table[index] + part * (table[index + 1] - table[index])
+        return _interpolate(table, vctrl, self.vdd)
 
     def line_delay(self, band, vctrl):
         """D, ph0 to ph24 (s)."""
@@ -159,6 +151,45 @@ class Params:
             else:
                 high = middle
         return (low + high) / 2
+
+
+class LineFit:
+    """Line delay against vctrl in every band, fitted exactly as Params fits it, from the line decks alone."""
+
+    def __init__(self, vdd, line_vctrl, delay):
+        self.vdd = vdd
+        self._log_delay = [_line_tables(line_vctrl, points, _grid(vdd))[0] for points in delay]
+
+    def line_delay(self, band, vctrl):
+        """D, ph0 to ph24 (s)."""
+        return math.exp(_interpolate(self._log_delay[band], vctrl, self.vdd))
+
+    vctrl_for = Params.vctrl_for
+
+
+# lookup tables
+def _grid(vdd):
+    return numpy.arange(0.0, vdd + TABLE_STEP / 2, TABLE_STEP)
+
+
+def _line_tables(line_vctrl, delay, grid):
+    """log D and K_DL of one band on grid.
+
+    log D is interpolated linearly between the measured points and extended along the end segments.
+    """
+    line = numpy.asarray(line_vctrl)
+    log_points = numpy.log(delay)
+    slopes = numpy.diff(log_points) / numpy.diff(line)
+    segment = numpy.clip(numpy.searchsorted(line, grid, side="right") - 1, 0, len(slopes) - 1)
+    log_delay = log_points[segment] + slopes[segment] * (grid - line[segment])
+    return log_delay.tolist(), (-slopes[segment] * numpy.exp(log_delay)).tolist()
+
+
+def _interpolate(table, vctrl, vdd):
+    position = min(max(vctrl, 0.0), vdd) / TABLE_STEP
+    index = min(int(position), len(table) - 2)
+    part = position - index
+    return table[index] + part * (table[index + 1] - table[index])
 
 
 @dataclass

@@ -21,35 +21,44 @@ JITTER_FREF = 50e6
 RELOCK = (30e6, 48e6)
 RELOCK_LIMIT = 600
 WORKERS = 2  # block decks run side by side, one ngspice each
+LINE_WORKERS = 4  # the kick deck waits for the line decks, so those four run at once
 
 
 # block measurements and fit
 def measure(folder, header, netlist, vdd, corner):
     """Every block figure the model needs, at the corner of header; returns (Params, cpu seconds).
 
-    The block decks run two at a time, each in its own ngspice, so the CPU is taken over the
-    whole measurement rather than summed from the runs.
+    The block decks run two at a time and the four line decks at once, each in its own ngspice,
+    so the CPU is taken over the whole measurement rather than summed from the runs.
     """
     before = os.times()
-    level, _ = blocks.comparator_levels(folder, header, netlist, vdd, "levels")
-
-    low, high = level["v_lo"], level["v_hi"]
-    # K_DL at the band ends comes from the pairs 20 mV apart around v_lo and v_hi
-    line_grid = [level["vclamp"], low - 0.01, low + 0.01, (low + high) / 2, high - 0.01, high + 0.01, vdd]
-    pump_grid = numpy.arange(round(level["vclamp"] + 0.025, 3), vdd - 0.12, 0.025)
-    cap_grid = capacitance_points(level, vdd)
+    paths = blocks.starved_nodes(Path(netlist).read_text())
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        lines = [pool.submit(line.delays, folder, header, netlist, vdd, band, line_grid, f"line{band}")
-                 for band in range(4)]
+        width = pool.submit(blocks.reset_width, folder, header, netlist, vdd, "reset")
+        sampler = pool.submit(blocks.sampler_thresholds, folder, header, netlist, vdd, "sampler")
+        level, _ = blocks.comparator_levels(folder, header, netlist, vdd, "levels")
+
+        low, high = level["v_lo"], level["v_hi"]
+        # K_DL at the band ends comes from the pairs 20 mV apart around v_lo and v_hi
+        line_grid = [level["vclamp"], low - 0.01, low + 0.01, (low + high) / 2, high - 0.01, high + 0.01, vdd]
+        pump_grid = numpy.arange(round(level["vclamp"] + 0.025, 3), vdd - 0.12, 0.025)
+        cap_grid = capacitance_points(level, vdd)
+        with ThreadPoolExecutor(max_workers=LINE_WORKERS) as burst:
+            lines = [burst.submit(line.delays, folder, header, netlist, vdd, band, line_grid, f"line{band}")
+                     for band in range(4)]
+            delays = [run.result()[0].tolist() for run in lines]
+
+        # The noise decks start as soon as the line is measured, because their lock point needs only
+        # the line and the kick deck is the longest of all.
+        lock_band, lock_vctrl = lock_point(model.LineFit(vdd, line_grid, delays), low, high, JITTER_FREF)
+        noise = start_noise(pool, folder, header, netlist, vdd, lock_band, lock_vctrl, paths, level, JITTER_FREF)
         pumps = [pool.submit(blocks.pump_currents, folder, header, netlist, vdd, band, pump_grid, level, f"pump{band}")
                  for band in range(4)]
         capacitance = pool.submit(blocks.loop_capacitance, folder, header, netlist, vdd, 3, cap_grid, "capacitance")
-        width = pool.submit(blocks.reset_width, folder, header, netlist, vdd, "reset")
-        sampler = pool.submit(blocks.sampler_thresholds, folder, header, netlist, vdd, "sampler")
         tau = pool.submit(blocks.preset_settling, folder, header, netlist, vdd, 3, level["vclamp"], "preset")
-        delays = [run.result()[0].tolist() for run in lines]
         currents = [run.result()[0] for run in pumps]
         capacitance, width, sampler, tau = (run.result()[0] for run in (capacitance, width, sampler, tau))
+        noise = noise_sources(noise, paths, lock_band, lock_vctrl, JITTER_FREF)
 
     params = model.Params(
         corner=corner, vdd=vdd, line_vctrl=line_grid, delay=delays, pump_vctrl=pump_grid.tolist(),
@@ -59,7 +68,7 @@ def measure(folder, header, netlist, vdd, corner):
         v_lo=low, v_hi=high, vpre=level["vpre"], vclamp=level["vclamp"], preset_tau=tau,
         early=float(sampler["early"]), late=float(sampler["late"]))
 
-    params.noise = noise_sources(folder, header, netlist, params, JITTER_FREF)
+    params.noise = noise
     params.edge_jitter = model.edge_jitter(params.noise)
     return params, spice.child_cpu(before)
 
@@ -77,30 +86,31 @@ def capacitance_points(level, vdd, inside=9, outside=0.025):
     return numpy.concatenate([window, [vdd]])
 
 
-def jitter_band(params, fref):
-    """The band whose lock voltage for fref lies nearest the middle of the comparator window."""
-    middle = (params.v_lo + params.v_hi) / 2
-    return min(range(4), key=lambda band: abs(params.vctrl_for(band, 1 / fref) - middle))
+def lock_point(fit, v_lo, v_hi, fref):
+    """(band, vctrl) of the lock for fref in the band whose lock voltage lies nearest the middle of the
+    comparator window. fit can be a Params or a LineFit."""
+    middle = (v_lo + v_hi) / 2
+    band = min(range(4), key=lambda band: abs(fit.vctrl_for(band, 1 / fref) - middle))
+    return band, fit.vctrl_for(band, 1 / fref)
 
 
-def noise_sources(folder, header, netlist, params, fref):
+def start_noise(pool, folder, header, netlist, vdd, band, vctrl, paths, level, fref):
+    """Submits the noise decks at the lock point to pool, the kick deck first, and returns their futures."""
+    ladder = {"vpre": level["vpre"], "vclamp": level["vclamp"]}
+    return {"kicks": pool.submit(blocks.impulse_sensitivity, folder, header, netlist, vdd, band, vctrl, 1 / fref,
+                                 paths, "kicks"),
+            "stages": [pool.submit(blocks.stage_noise, folder, header, netlist, vdd, band, vctrl, path,
+                                   f"stage_noise{index}") for index, path in enumerate(paths)],
+            "pump": pool.submit(blocks.pump_noise, folder, header, netlist, vdd, band, vctrl, ladder, "pump_noise"),
+            "receiver": pool.submit(blocks.receiver_jitter, folder, header, netlist, vdd, "receiver")}
+
+
+def noise_sources(runs, paths, band, vctrl, fref):
     """Noise of each starved node of a stage, pump and receiver noise, and each node's kick response,
-    at the lock point for fref."""
-    vdd = params.vdd
-    band = jitter_band(params, fref)
-    vctrl = params.vctrl_for(band, 1 / fref)
-    paths = blocks.starved_nodes(Path(netlist).read_text())
-    levels = {"vpre": params.vpre, "vclamp": params.vclamp}
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        kicks = pool.submit(blocks.impulse_sensitivity, folder, header, netlist, vdd, band, vctrl, 1 / fref, paths,
-                            "kicks")
-        stages = [pool.submit(blocks.stage_noise, folder, header, netlist, vdd, band, vctrl, path, f"stage_noise{index}")
-                  for index, path in enumerate(paths)]
-        pump = pool.submit(blocks.pump_noise, folder, header, netlist, vdd, band, vctrl, levels, "pump_noise")
-        receiver = pool.submit(blocks.receiver_jitter, folder, header, netlist, vdd, "receiver")
-        offsets, responses, _ = kicks.result()
-        spectra = [run.result()[0] for run in stages]
-        pump, receiver = pump.result()[0], receiver.result()[0]
+    from the futures of start_noise."""
+    offsets, responses, _ = runs["kicks"].result()
+    spectra = [run.result()[0] for run in runs["stages"]]
+    pump, receiver = runs["pump"].result()[0], runs["receiver"].result()[0]
 
     nodes, frequency = [], None
     for path, response, spectrum in zip(paths, responses, spectra):

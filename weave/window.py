@@ -2,6 +2,7 @@
 
 import math
 import os
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -267,6 +268,31 @@ def case_figures(data, vdd, delay, ratio, release, period=PERIOD):
 
 # bench
 
+def case_run(folder, header, netlist, vdd, case, ratio, period, band, vstart):
+    """Figures of one start, run in the case's own folder."""
+    delay = target_delay(ratio, period)
+    deck, release = case_deck(header, netlist, vdd, band, vstart, delay, period)
+    spice.run(deck, folder / case, "window")
+    data = waves.read_wrdata(folder / case / "window.txt")
+    try:
+        found = case_figures(data, vdd, delay, ratio, release, period)
+    except ValueError as problem:
+        raise ValueError(f"case {case}: {problem}") from None
+
+    figures = {}
+    if case in FORCED:
+        figures[f"shorter_{case}"] = found["shorter"]
+    else:
+        figures[f"forced_{case}"] = found["forced"]
+    figures[f"tap23_{case}"] = found["tap23"]
+    figures[f"period_ns_{case}"] = period * 1e9
+    figures[f"band_{case}"] = band
+    figures[f"vstart_{case}"] = vstart
+    figures[f"fwin_ns_{case}"] = found["fwin_ns"]
+    figures[f"dvctrl_mv_{case}"] = found["dvctrl_mv"]
+    return figures
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/window")).resolve()
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
@@ -275,44 +301,36 @@ def main():
     low, high = decks.V_LO * vdd, decks.V_HI * vdd
     vctrls = [low, high]
 
-    # line delay in every band
-    cpu_delay = 0.0
-    measured = {}
-    for band in range(4):
-        measured[band], used = line.delays(folder, header, netlist, vdd, band, vctrls, f"delay{band}")
-        cpu_delay += used
+    # line delay in every band, then at each start, two decks at a time
+    before = os.times()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(line.delays, folder, header, netlist, vdd, band, vctrls, f"delay{band}")
+                for band in range(4)]
+        measured = {band: run.result()[0] for band, run in enumerate(runs)}
 
-    figures = {}
-    cpu_window = 0.0
-    for case, ratio in CASES.items():
-        period, band, vstart = choose_case(measured, vctrls, ratio, low, high)
-        delay = target_delay(ratio, period)
+    # one more point at the start, since log D bends a little between the measured ones
+    starts = {case: choose_case(measured, vctrls, ratio, low, high) for case, ratio in CASES.items()}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = {case: pool.submit(line.delays, folder, header, netlist, vdd, band, [vstart], f"start_{case}")
+                for case, (_, band, vstart) in starts.items()}
+        found_delays = {case: float(run.result()[0][0]) for case, run in runs.items()}
+    cpu_delay = spice.child_cpu(before)
 
-        # one more point at the start, since log D bends a little between the measured ones
-        (found_delay,), used = line.delays(folder, header, netlist, vdd, band, [vstart], f"start_{case}")
-        cpu_delay += used
-        vstart = refine(vstart, found_delay, delay, log_slope(measured[band], vctrls, vstart), low, high)
+    # the four starts, two at a time in their own folders
+    before = os.times()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = []
+        for case, ratio in CASES.items():
+            period, band, vstart = starts[case]
+            slope = log_slope(measured[band], vctrls, vstart)
+            vstart = refine(vstart, found_delays[case], target_delay(ratio, period), slope, low, high)
+            runs.append(pool.submit(case_run, folder, header, netlist, vdd, case, ratio, period, band, vstart))
+        figures = {name: value for run in runs for name, value in run.result().items()}
+    cpu_window = spice.child_cpu(before)
 
-        deck, release = case_deck(header, netlist, vdd, band, vstart, delay, period)
-        _, used = spice.run(deck, folder / case, "window")
-        cpu_window += used
-        data = waves.read_wrdata(folder / case / "window.txt")
-        try:
-            found = case_figures(data, vdd, delay, ratio, release, period)
-        except ValueError as problem:
-            raise ValueError(f"case {case}: {problem}") from None
-        if case in FORCED:
-            figures[f"shorter_{case}"] = found["shorter"]
-        else:
-            figures[f"forced_{case}"] = found["forced"]
-        figures[f"tap23_{case}"] = found["tap23"]
-        figures[f"period_ns_{case}"] = period * 1e9
-        figures[f"band_{case}"] = band
-        figures[f"vstart_{case}"] = vstart
-        figures[f"fwin_ns_{case}"] = found["fwin_ns"]
-        figures[f"dvctrl_mv_{case}"] = found["dvctrl_mv"]
     figures["cpu_delay_s"] = cpu_delay
     figures["cpu_window_s"] = cpu_window
+    figures["cpu_s"] = cpu_delay + cpu_window
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
