@@ -105,8 +105,8 @@ The plan was reviewed twice before design work. The first review worked concrete
    * - T4
      - The loop bench's coarse step carried about 20 ps of phase error.
      - serious
-     - A 20 ps maximum step with 5 ps around every ph0 and ph24 comparison in the transistor run, and ``make loop-halfstep`` records the change when both steps are halved.
-     - Recorded once at tt on an intermediate line: the settling run's settled errors move by 0.73 ps, the transistor run's pre-step errors by up to 4.6 ps against the 2 ps asked. On the present tree the transistor deck at half the step with the same start moved the errors after the step by up to 7 ps and DJ from 39.4 to 29.1 ps (tt, run once). The half step costs about 1,600 s of CPU for the transistor run alone, over the bench's budget, so the miss is listed in ``signoff/pending``.
+     - A 20 ps maximum step in both runs of bench ``loop``, with 5 ps around every ph0 and ph24 comparison of the transistor run, and ``make loop-halfstep`` (bench ``loop_halfstep``) reruns the whole bench at half the step and compares the errors.
+     - Run once at tt outside CI, the whole bench at 20, 10 and 5 ps, each from its own lock point. The settling run is converged at 20 ps: its settled errors move by 0.46 ps at 10 ps, while its deck rerun at 30 and 40 ps moved them by 22 and 15 ps. The transistor run is not: against the 5 ps run its errors move by up to 17 ps before the step and 3.9 ps after it at 20 ps, and by 4.4 and 1.8 ps at 10 ps, and DJ reads 39.4, 32.8 and 30.0 ps. A 10 ps transistor run takes about 1.8 times the CPU of the 20 ps one, which the bench's CPU target and the CI time do not allow, so the miss is listed in ``signoff/pending``.
    * - T5
      - A 2 mV square wave on ``vctrl`` each reference cycle, present while the PFD is held.
      - serious
@@ -136,4 +136,4 @@ The plan was reviewed twice before design work. The first review worked concrete
      - The crossings and the transistor run from PRESET at 25 MHz at fast were promised but neither built nor listed.
      - minor
      - Listed until they run.
-     - ``signoff/pending``. The line bench was run once at both crossings: fast process, 1.14 V, 125 C misses ``range_low`` (30.6 MHz) and slow process, 1.14 V, -40 C misses ``range_high`` (35.5 MHz), listed. The transistor run from PRESET at 25 MHz at fast was started once and stopped at the bench's 35-minute limit, listed.
+     - ``signoff/pending``. The line bench was run once at both crossings: fast process, 1.14 V, 125 C misses ``range_low`` (30.6 MHz) and slow process, 1.14 V, -40 C misses ``range_high`` (35.5 MHz), listed. The transistor run from PRESET at 25 MHz at fast was started once and stopped at bench ``loop``'s 35-minute limit. ``make loop-full`` now runs it as bench ``loop_full``, which no row uses and which allows 300 minutes; it has not been run again, so it stays listed.

@@ -22,9 +22,8 @@ SETTLED_SHARE = 0.1  # printed settling time: the error stays within this share 
 BIAS_EDGES, BIAS_BEFORE, BIAS_STEP = 8, 4, -0.01  # lock point run: edges, edges before the step, step (V)
 # PFD and pump gain: ph24 against ph0 at each comparison, late errors as after the step, early as the step
 PUMP_ERRORS = (0.0, 0.0, 100e-12, 100e-12, 100e-12, -PHASE_STEP, 0.0)
-# between the comparisons vctrl only drifts, so that deck's step may grow to this outside the fine windows
-PUMP_MAX_STEP = 100e-12
 WIRE_VCTRL = 16e-15  # cw_vctrl of dll_core
+TABLE_PARTS = 3
 
 # transistor run: reference cycles, the edge whose ph8 rise releases the PFD, the first delayed
 # edge, first and last ph0 edge of the locked cycles, and the start voltage ("lock" or "preset")
@@ -253,53 +252,75 @@ def line_grid(vdd):
 def measure_line(folder, header, netlist, vdd):
     """Band for the reference, its delay table with the macro's tap loads, and the lock voltage."""
     middle = (decks.V_LO + decks.V_HI) / 2 * vdd
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=4) as pool:
         runs = [pool.submit(line.delays, folder, header, netlist, vdd, band, [middle], f"band{band}") for band in range(4)]
         centres = [run.result()[0][0] for run in runs]
     band = band_for(centres, PERIOD)
     grid = line_grid(vdd)
-    delays, _ = line.delays(folder, header, netlist, vdd, band, grid, "table")
+
+    # every point is its own transient, so the table splits into decks that run at once
+    with ThreadPoolExecutor(max_workers=TABLE_PARTS) as pool:
+        runs = [pool.submit(line.delays, folder, header, netlist, vdd, band, part, f"table{index}")
+                for index, part in enumerate(numpy.array_split(grid, TABLE_PARTS))]
+        delays = numpy.concatenate([run.result()[0] for run in runs])
     vlock = lock_voltage(grid, delays, PERIOD)
     return band, grid, delays, vlock
 
 
-def lock_point(folder, header, netlist, vdd, band, vlock):
-    """D at vlock with the loop's time step once the line runs at the reference, the rise and
-    fall times of a middle tap, ph0's delay from the reference source, and the lag of the
-    line's bias behind a small vctrl step.
+def running_edges(folder, header, netlist, vdd, band, vctrl, count, name):
+    """Launch and arrival times of the first `count` rising edges of the line running at the
+    reference, vctrl a level or a source, and the rise and fall times of a middle tap.
 
-    A line that has run for a few cycles is about 0.6 % slower than one met by a single edge
-    (tt, 50 MHz), because its bias takes two or three cycles to settle, so D is taken on the fourth edge.
-    vctrl then drops by BIAS_STEP as the fifth edge is launched, as the pump would move it after
-    a delayed reference, and the next edges show how much of that change each one sees.
+    One edge more than measured is launched, because launching the next edge speeds up the
+    one arriving by about 10 ps, and the last edge of a run would miss that.
     """
     level, low, high = vdd / 2, 0.1 * vdd, 0.9 * vdd
-    # one more edge than measured, because launching the next edge speeds up the one arriving
-    # by about 10 ps, and the last edge of a run would miss that
-    edges = [FIRST_EDGE + k * PERIOD for k in range(BIAS_EDGES + 1)]
-    moved = edges[BIAS_BEFORE]
+    edges = [FIRST_EDGE + k * PERIOD for k in range(count + 1)]
     reference = decks.reference_source(edges, PERIOD, vdd)
-    source = f"pwl(0 {vlock:.5f} {moved:.4e} {vlock:.5f} {moved + 50e-12:.4e} {vlock + BIAS_STEP:.5f})"
     commands = [f"tran {MAX_STEP:.3e} {edges[-2] + 1.5 * PERIOD:.4e} 0 {MAX_STEP:.3e}",
                 f"meas tran rise trig v(ph12) val={low:.4f} rise=3 targ v(ph12) val={high:.4f} rise=3",
                 f"meas tran fall trig v(ph12) val={high:.4f} fall=3 targ v(ph12) val={low:.4f} fall=3",
                 'echo "rise = $&rise"', 'echo "fall = $&fall"']
-    for k in range(1, BIAS_EDGES + 1):
+    for k in range(1, count + 1):
         commands += [f"meas tran launch{k} when v(ph0)={level:.4f} rise={k}",
                      f"meas tran arrive{k} when v(ph24)={level:.4f} rise={k}",
                      f'echo "launch{k} = $&launch{k}"', f'echo "arrive{k} = $&arrive{k}"']
-    deck = line.line_deck("* line at lock", header, netlist, vdd, band, reference, vctrl=source)
-    text, cpu = spice.run(deck + "\n" + decks.control(*commands), folder, "lock_point")
-    names = ["rise", "fall"] + [f"{kind}{k}" for k in range(1, BIAS_EDGES + 1) for kind in ("launch", "arrive")]
+    deck = line.line_deck(f"* line at lock, {name}", header, netlist, vdd, band, reference, vctrl=vctrl)
+    text, cpu = spice.run(deck + "\n" + decks.control(*commands), folder, name)
+    names = ["rise", "fall"] + [f"{kind}{k}" for k in range(1, count + 1) for kind in ("launch", "arrive")]
     found = spice.values(text, names)
-    launches = numpy.array([found[f"launch{k}"] for k in range(1, BIAS_EDGES + 1)])
-    delays = numpy.array([found[f"arrive{k}"] for k in range(1, BIAS_EDGES + 1)]) - launches
-    point = {"delay": delays[BIAS_BEFORE - 1], "rise": found["rise"], "fall": found["fall"],
-             "ph0_delay": launches[0] - FIRST_EDGE}
+    launches = numpy.array([found[f"launch{k}"] for k in range(1, count + 1)])
+    arrivals = numpy.array([found[f"arrive{k}"] for k in range(1, count + 1)])
+    return launches, arrivals, found["rise"], found["fall"], cpu
+
+
+def lock_point(folder, header, netlist, vdd, band, vlock):
+    """D at vlock with the loop's time step once the line runs at the reference, the rise and
+    fall times of a middle tap, and ph0's delay from the reference source.
+
+    A line that has run for a few cycles is about 0.6 % slower than one met by a single edge
+    (tt, 50 MHz), because its bias takes two or three cycles to settle, so D is taken on the fourth edge.
+    """
+    launches, arrivals, rise, fall, cpu = running_edges(folder, header, netlist, vdd, band, vlock, BIAS_BEFORE,
+                                                        "lock_point")
+    point = {"delay": arrivals[-1] - launches[-1], "rise": rise, "fall": fall, "ph0_delay": launches[0] - FIRST_EDGE}
     if not all(value > 0 for value in point.values()):
         raise spice.SimulationError(f"lock_point: non-positive time in {point}")
-    point["lag"], point["lag_misfit"] = bias_lag(launches[BIAS_BEFORE:] - moved, delays[BIAS_BEFORE - 1:])
     return point, cpu
+
+
+def lag_run(folder, header, netlist, vdd, band, vlock):
+    """Lag of the line's bias behind a small vctrl step at vlock; returns (lag, rms misfit, cpu).
+
+    vctrl drops by BIAS_STEP as the fifth edge is launched, as the pump would move it after a
+    delayed reference, and the next edges show how much of that change each one sees.
+    """
+    moved = FIRST_EDGE + BIAS_BEFORE * PERIOD
+    source = f"pwl(0 {vlock:.5f} {moved:.4e} {vlock:.5f} {moved + 50e-12:.4e} {vlock + BIAS_STEP:.5f})"
+    launches, arrivals, _, _, cpu = running_edges(folder, header, netlist, vdd, band, source, BIAS_EDGES, "bias_lag")
+    delays = arrivals - launches
+    lag, misfit = bias_lag(launches[BIAS_BEFORE:] - moved, delays[BIAS_BEFORE - 1:])
+    return lag, misfit, cpu
 
 
 def bias_lag(starts, delays):
@@ -374,7 +395,7 @@ def pump_gain_deck(header, netlist, vdd, band, vlock):
              f".ic v(vctrl)={vlock:.5f}",
              ".option method=trap"]
     samples = [at - 1e-9 for at in ph0[1:]] + [ph0[-1] + PERIOD - 1e-9]
-    commands = [f"tran {MAX_STEP:.3e} {ph0[-1] + PERIOD:.4e} 0 {PUMP_MAX_STEP:.3e}"]
+    commands = [f"tran {MAX_STEP:.3e} {ph0[-1] + PERIOD:.4e} 0 {MAX_STEP:.3e}"]
     for index, at in enumerate(samples):
         commands += [f"meas tran v{index} find v(vctrl) at={at:.5e}", f'echo "v{index} = $&v{index}"']
     return "\n".join(lines) + "\n" + decks.control(*commands), len(samples)
@@ -660,7 +681,8 @@ def main():
     # line and pump at this corner; the transistor run, the longest, starts once the lock point is in
     band, grid, delays, vlock = measure_line(folder, header, netlist, vdd)
     with ThreadPoolExecutor(max_workers=2) as measuring, ThreadPoolExecutor(max_workers=2) as running:
-        locking = measuring.submit(lock_point, folder, header, netlist, vdd, band, vlock)
+        locking = running.submit(lock_point, folder, header, netlist, vdd, band, vlock)
+        lagging = measuring.submit(lag_run, folder, header, netlist, vdd, band, vlock)
         gaining = measuring.submit(pump_gain, folder, header, netlist, vdd, band, vlock)
         pumping = measuring.submit(pump_sweep, folder, header, netlist, vdd, band, grid)
 
@@ -680,6 +702,7 @@ def main():
         settle_text, settle_edges = settle_deck(header, netlist, vdd, band, model, compiled, decks.V_LO * vdd)
         settle_run = running.submit(spice.run, settle_text, folder, "settle", SETTLE_MINUTES)
         (late_gain, early_gain, balance), _ = gaining.result()
+        lag, lag_misfit, _ = lagging.result()
         for run in (transistor_run, settle_run):
             run.result()
 
@@ -690,7 +713,7 @@ def main():
     settle_checks, settle, settle_refs, settle_errors = settle_figures(
         waves.read_wrdata(folder / "settle.txt"), vdd, band, settle_edges)
     transistor_checks, transistor, refs, errors = transistor_figures(
-        waves.read_wrdata(folder / "transistor.txt"), vdd, edges, gains, point["lag"])
+        waves.read_wrdata(folder / "transistor.txt"), vdd, edges, gains, lag)
 
     for name, times, values in (("settle_errors.txt", settle_refs, settle_errors), ("transistor_errors.txt", refs, errors)):
         with open(folder / name, "w") as table:
@@ -712,8 +735,8 @@ def main():
         "loop_gain_late": gains[0],
         "loop_gain_early": gains[1],
         "pump_balance_ps": gains[2] * 1e12,
-        "bias_lag_ns": point["lag"] * 1e9,
-        "bias_lag_misfit": point["lag_misfit"],
+        "bias_lag_ns": lag * 1e9,
+        "bias_lag_misfit": lag_misfit,
         "settle_line_misfit_pct": 100 * misfit,
         "cpu_s": sum(os.times()[:4]),
     }

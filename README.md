@@ -57,7 +57,7 @@ In the CI run bench `loop` took 1,552 s of CPU at tt, 1,571 s at slow and 1,537 
 
 ### 35 MHz and 25 MHz runs
 
-`make loop-35mhz` ran bench `loop` once at 35 MHz at tt with the present cells and logic (band 1, a = 0.338 from DC currents): both runs passed their checks, DJ was 53.2 ps p-p, power 1.29 mW and the model agreement 11.7 %. That run came before the PFD and pump deck, and it fitted the bias lag with the eighth edge as the settled one, before the lock point run launched a ninth (see `doc/failures.md`), so its agreement figure is from the second attempt's model. The transistor run from PRESET at 25 MHz at the fast corner (`APUS_FREF_MHZ=25 make loop-full CORNER=fast`) was started once and stopped at the bench's 35-minute limit, so review case R2 stays listed.
+`make loop-35mhz` ran bench `loop` once at 35 MHz at tt with the present cells and logic (band 1, a = 0.338 from DC currents): both runs passed their checks, DJ was 53.2 ps p-p, power 1.29 mW and the model agreement 11.7 %. That run came before the PFD and pump deck, and it fitted the bias lag with the eighth edge as the settled one, before the lock point run launched a ninth (see `doc/failures.md`), so its agreement figure is from the second attempt's model. The transistor run from PRESET at 25 MHz at the fast corner (`APUS_FREF_MHZ=25 make loop-full CORNER=fast`) was started once and stopped at bench `loop`'s 35-minute limit. `make loop-full` now runs bench `loop_full`, which no row uses and which allows 300 minutes, but the run has not been made again, so review case R2 stays listed.
 
 ### Block benches
 
@@ -83,7 +83,18 @@ Bench `line` was run once at fast process, 1.14 V, 125 C and at slow process, 1.
 
 ### Step convergence
 
-The transistor run is not converged at its 20 ps maximum step with 5 ps around the comparisons. Its deck from the CI run at tt, rebuilt at 10 and 2.5 ps with the same start voltage and run once outside CI, moved the errors after the phase step by up to 7 ps and DJ from 39.4 to 29.1 ps p-p, against the 2 ps aimed at. The errors before the step moved by up to 39 ps, because the line's delay at a given `vctrl` moves by about 27 ps between the two steps (0.13 %, lock point deck) and the start voltage came from the 20 ps lock point. The model agreement moved from 9.6 to 8.3 %. The half-step transistor run took 1,589 s of CPU on its own, so `make loop-halfstep`, which reruns the whole bench, would pass the bench's 35-minute limit. The miss is listed.
+Bench `loop` runs at a 20 ps maximum step, with 5 ps around every comparison of the transistor run. It was run whole once at tt outside CI at 20, 10 and 5 ps with the decks of commit 197c875, each run from its own lock point and measurements, with the bench's environment but without `signoff sim`'s time-out (the 5 ps transistor run took 3,515 s on its own). The settling run is converged at 20 ps: its last eight errors moved by 0.46 ps at 10 ps and its lock cycle not at all, while its deck rerun at 30 and 40 ps moved them by 22 and 15 ps. The transistor run is not converged at 20 ps:
+
+| transistor run, tt | 20 ps | 10 ps | 5 ps |
+|---|---|---|---|
+| errors before the step, ps | 19.5, 20.8, 18.7, 13.8 | 6.5, 12.0, 11.9, 9.4 | 2.1, 8.2, 8.8, 8.6 |
+| largest change after the step against 5 ps | 3.9 ps | 1.8 ps | |
+| DJ, x12 | 39.4 ps p-p | 32.8 | 30.0 |
+| decay constant, transistors / model | 1.78 / 1.96 cycles | 2.25 / 1.72 | 2.31 / 1.88 |
+| model agreement | 9.6 % | 31.1 % | 23.0 % |
+| transistor run CPU | 1,057 s | 1,939 s | 3,515 s |
+
+The line alone shows the cause: ph0 to ph24 at the lock voltage reads 20,144, 20,117, 20,112 and 20,113 ps at 20, 10, 5 and 2.5 ps, and the line-alone lock point deck and the macro do not carry the same share of that error, so the run starts off lock by a step-dependent few ps. Tighter tolerances at 20 ps did no better than a smaller step for the CPU (`doc/failures.md`). At 10 ps the errors after the step are within 2 ps of the 5 ps run, but the transistor run takes about 1.8 times as long, which would put bench `loop` near twice its CPU target and CI past 40 minutes, so CI keeps 20 ps and the miss is listed. DJ and the static phase read high at 20 ps, and the model agreement at tt, met at 20 ps, misses at the converged steps. `make loop-halfstep` runs the whole bench at 10 ps as bench `loop_halfstep` and prints how far its errors lie from those of `make loop`. The 5 ps figures were read from the run's logs by the bench's own functions, because its settling run was stopped to free a core.
 
 ### Mutation pass
 
@@ -118,7 +129,7 @@ The tests (the measurements of `weave/`, the logic's result parsing and the mode
 
     make test
 
-Each bench of the sign-off configuration runs on its own at one corner, typical unless `CORNER=slow` or `CORNER=fast` is given: `make line`, `make window`, `make model`, `make loop`, `make logic`, `make reset` and `make vctrl_ripple`. `make signoff` runs the whole configuration at every corner. Outside CI, `make loop-halfstep` checks the loop's step convergence, `make loop-full` runs the whole transistor loop from vpre for 40 cycles, and `make loop-35mhz` runs bench `loop` at 35 MHz.
+Each bench of the sign-off configuration runs on its own at one corner, typical unless `CORNER=slow` or `CORNER=fast` is given: `make line`, `make window`, `make model`, `make loop`, `make logic`, `make reset` and `make vctrl_ripple`. `make signoff` runs the whole configuration at every corner. Outside CI, `make loop-halfstep` reruns bench `loop` at half the step and compares the errors with those of `make loop`, `make loop-full` runs the whole transistor loop from vpre for 40 cycles, and `make loop-35mhz` runs bench `loop` at 35 MHz. The first two are benches `loop_halfstep` and `loop_full` of the configuration, which no row uses and `signoff run` leaves out.
 
 The block testbenches are plain decks run by hand: `make line_tuning`, `make line_taps`, `make cp_currents`, `make cp_clamp`, `make pfd_reset`, `make hlock_window`, `make sampler_window`, `make satcmp_levels`, `make refrx_edge`, `make mult_pulses`, `make mult_cin` and `make mult_outen`.
 

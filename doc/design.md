@@ -98,6 +98,8 @@ The line's bias follows `vctrl` with a lag. The bias is set by 51 starved halves
 
 With the lag, the late error after a phase step peaks a comparison or two after the step instead of right after it (at tt 34, 129, 113, 83 ps and so on). The model that bench `loop` compares with is the sampled loop with that lag: the pump acts at each comparison as the edge of that cycle enters the line, and every later edge sees the share of each correction that its transit allows. Its gains come from a deck of the PFD, pump and loop capacitor driven by ph0, ph24 and ph8 sources with late errors of 100 ps and the 0.5 ns early step, because the PFD and pump move more charge per ns of late error than their DC currents suggest (11.4 against 9.2 mV/ns at slow), and from the same deck the error at which the pump's up and down charges balance (about 9 ps at slow). The model starts from the transistor run's first locked error, so that a start a few ps off lock shows in both alike. The decay constant is fitted in both from the last error within 10 % of the largest, since before the top the errors follow the lag rather than the loop gain, and a flat top must not decide the fit by which of its errors is a ps larger. For a loop without lag that is the first error after the step, as before.
 
+Both runs step at most 20 ps, and the transistor run 5 ps around every comparison. That is converged for the settling run, whose settled errors move by 0.46 ps at 10 ps, but not for the transistor run. The line's delay carries a step error of about 30 ps at 20 ps (0.15 %), and the line-alone lock point deck and the macro carry different shares of it, so the run starts a few ps off lock by an amount that depends on the step. Against a 5 ps run at tt, the 20 ps transistor run starts up to 17 ps further off lock, its errors after the phase step lie within 3.9 ps, and it reads DJ as 39.4 against 30.0 ps and the static phase as 18.2 against 6.9 ps, so the DJ and lock figures of bench `loop` lean to the pessimistic side. A 10 ps run comes within 1.8 ps after the step but takes about 1.8 times the CPU, more than the bench's budget allows.
+
 ## Budgets
 
 | quantity | budget | as built (bench, corner, schematic) |

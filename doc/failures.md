@@ -99,6 +99,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **The last edge of a run reads long.** In the lock point run the eighth and last edge took about 11 ps longer than the ones before it had settled to, which made the bias look slower (18 ns against 16 ns at slow). Launching the next edge speeds up the arriving one, and the last edge has no next edge. The run now launches one edge more than it measures.
 
+**The lock point and the macro carry different step errors.** Run whole at tt at 20, 10 and 5 ps, each from its own lock point, the transistor run's first locked error read 19.5, 6.5 and 2.1 ps, and its errors after the phase step lay up to 3.9 ps (20 ps) and 1.8 ps (10 ps) from the 5 ps run. The line alone puts ph0 to ph24 at the lock voltage at 20,144, 20,117, 20,112 and 20,113 ps at 20, 10, 5 and 2.5 ps. The macro's line, with its real loads and fine windows around the comparisons, does not carry the same error as the line-alone lock point deck, so the run starts a few ps off lock by an amount that depends on the step. Tighter tolerances at 20 ps (trtol down to 0.1, reltol 1e-4, chgtol 1e-18) moved the line's delay by 5 to 26 ps at 1.5 to 4.7 times the CPU, no better than halving the step. A 10 ps transistor run costs about 1.8 times the CPU, which the bench's budget does not allow, so the bench stays at 20 ps and the miss is listed.
+
+**A coarse step between comparisons moved the pump gain at slow.** Letting the PFD and pump deck step 100 ps between its comparisons (5 ps inside them) left every `vctrl` reading at tt within 1 uV of the 20 ps run, but at slow it moved the late gain from 0.260 to 0.240 and the model agreement from 23.9 to 30.0 % (CI run of b6763a3). The deck is back at 20 ps.
+
 **Vectors lost between operating points.** In the pump-current deck each `op` made a new plot, and a vector set with `let` after the first `op` was gone by the time it was printed. Each value is now printed right after its own `op`.
 
 
@@ -109,6 +113,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **K_DL at v_hi came out at half its local value.** A smooth fit through v_hi and vdd, 0.45 V apart, gave 7.1 ns/V against a local 12.6 ns/V. Delays are now measured in pairs 20 mV apart around v_lo and v_hi, so K_DL at a band end is the pair's secant.
 
 **Kick runs need a running line.** On the first line a 4 ns high time did not survive to ph24 (review finding T7), and on the new line the first edges after rest run about 1.4 % fast for about 8 edges while a kick's charge moves the next two edges. The kick run now has 9 wake edges 6 ns apart, a kick on every third edge with the edge before as its baseline, and the largest shift must stand 8 times above the baseline scatter.
+
+**Sixteen charge kicks.** The kick run took 8 kicks into each of the two starved nodes, 16 in all, under the 20 to 50 in one transient that the architecture asks for (apus-weave architecture, Benches and CPU). It now takes 10 a node, which moved `rj_ps` at tt from 7.63 to 7.74 ps (bench `model`, `signoff sim`).
 
 **`.noise` found no input.** It aborted with "ac input not found" until the input source had `ac 1`.
 
@@ -153,6 +159,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Hand-run corners had no thick-oxide models.** The corner files of the hand-run decks loaded only the thin-oxide MOS library, so `make cp_clamp` stopped with "unknown subckt sg13_hv_pmos" once the loop capacitor became a thick-oxide device. Each corner file now loads both MOS libraries.
 
 **`uic` lost a start voltage.** With `uic`, an `.ic` on a cap_cmim top plate is lost through the model's internal 55 mOhm series resistor. The clamp bench starts from an operating point instead.
+
+**Bench `loop` started last in CI.** signoff starts a configuration's runs in the order of its rows, eight at a time on eight cores, so the corners of bench `loop`, whose rows come after those of `line`, `window` and `model`, started 250 to 520 s into the spec check (CI runs of 9c20e11 and b6763a3), and its measurements before the transistor run then took 330 to 350 s among the other benches. Bench `line` now runs its four bands at once, `window` and `model` run their decks two at a time with the kick run started as soon as the line decks end, and bench `loop` measures its bands and delay table at once and starts the transistor run from a short lock point deck, with the bias lag in a deck of its own alongside.
 
 ## Behavioural loop
 
