@@ -111,7 +111,7 @@ The plan was reviewed twice before design work. The first review worked concrete
      - A 2 mV square wave on ``vctrl`` each reference cycle, present while the PFD is held.
      - serious
      - Removing one block at a time from a held loop showed that the comparators' input devices took about 7.5 fC from ``vctrl`` at each ``ref_clk`` edge. Continuous preamps now sit between ``vctrl`` and the latches.
-     - Bench ``vctrl_ripple`` (held loop): 2.08 mV before, 0.21 mV at tt and 0.17 mV at slow after. Bench ``loop`` prints the ripple within a locked cycle of the transistor run (see README). With the thick-oxide loop capacitor that ripple is narrow spikes of 3.6 to 5.0 mV when the pump switches, listed as a budget item.
+     - Bench ``vctrl_ripple`` (held loop): 2.08 mV before, 0.21 mV at tt and 0.17 mV at slow after. Bench ``loop`` prints the ripple within a locked cycle of the transistor run (see README). With the thick-oxide loop capacitor that ripple is narrow spikes of 3.6 to 4.8 mV when the pump switches, listed as a budget item.
    * - T6
      - ``weave/spice.py`` had no tests, seven of its mutations passed every test, and the loop figures were untested.
      - serious

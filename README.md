@@ -31,29 +31,29 @@ Every figure below is from the schematic (transistor netlists with estimated wir
 | harmonic or stuck locks of 1,600 starts | 0 | 0 | 0 | 0 | bench `model` |
 | loop bandwidth, both ends of every band | 3.39 to 9.51 % of fref | 2.78 to 8.19 | 2.64 to 9.56 | 2.5 to 10 % | bench `model` |
 | loop capacitance at v_lo / v_hi, all of vctrl's load | 3.93 / 3.83 pF | 4.00 / 3.89 | 3.88 / 3.80 | | bench `model` |
-| idle current into vctrl, largest | 0.10 nA | 1.22 | 0.19 | | bench `model` |
+| idle current into vctrl, largest | 0.10 nA | 1.23 | 0.19 | | bench `model` |
 | lock from reset, 25 to 50 MHz, thresholds +-15 mV | 88 cycles | 92 | 109 | 200 | bench `model`, RTL in Icarus |
-| random jitter, x12, 10 kHz to 25 MHz (estimate) | 7.63 ps rms | 6.62 | 7.16 | 15 ps at slow | bench `model` |
+| random jitter, x12, 10 kHz to 25 MHz (estimate) | 7.74 ps rms | 6.48 | 8.20 | 15 ps at slow | bench `model` |
 | relock, 30 to 48 MHz step (stretch) | 37 cycles, no false lock | 67 | 69 | 300 | bench `model`, RTL in Icarus |
 | closed loop locked | 1 | 1 | 1 | 1 | bench `loop`, both runs |
-| deterministic jitter, x12 | 39.4 ps p-p (29.1 at half the step) | 22.9 | 45.2 | 60 ps | bench `loop`, transistor run |
+| deterministic jitter, x12 | 39.4 ps p-p (30.0 at a 5 ps step) | 22.8 | 44.2 | 60 ps | bench `loop`, transistor run |
 | power at 50 MHz, x12 | 1.68 mW | 1.50 | 1.92 | 12 mW at tt | bench `loop`, transistor run |
-| settling, transistors against model | 9.6 % | 23.9 (miss) | 31.3 (miss) | 20 % | bench `loop` |
-| decay constant after the step, transistors / model | 1.77 / 1.96 cycles | 3.19 / 4.20 | 2.24 / 1.70 | | bench `loop` |
+| settling, transistors against model | 9.6 % (23.0 at a 5 ps step) | 23.3 (miss) | 40.9 (miss) | 20 % | bench `loop` |
+| decay constant after the step, transistors / model | 1.78 / 1.96 cycles | 3.24 / 4.23 | 2.06 / 1.46 | | bench `loop` |
 | loop gain a at lock from DC currents, K_DL and C | 0.320 | 0.211 | 0.301 | 0.145 to 0.456 | bench `loop` |
 | loop gain from the PFD and pump deck, late / early | 0.385 / 0.314 | 0.260 / 0.198 | 0.332 / 0.278 | | bench `loop` |
-| line bias lag behind vctrl | 13.8 ns | 16.1 | 8.2 | | bench `loop`, lock point run |
-| vctrl ripple within a locked cycle | 3.60 mV | 4.78 | 5.01 | 10 ps share of DJ | bench `loop`, transistor run |
-| static phase error, transistor run | 18.2 ps | -0.1 | 7.1 | | bench `loop` |
+| line bias lag behind vctrl | 13.8 ns | 16.1 | 8.2 | | bench `loop`, bias lag run |
+| vctrl ripple within a locked cycle | 3.60 mV | 4.82 | 4.84 | 10 ps share of DJ | bench `loop`, transistor run |
+| static phase error, transistor run | 18.2 ps (6.9 at a 5 ps step) | -0.7 | 7.0 | | bench `loop` |
 | lock in the settling run, from reset, band override | cycle 46 | 42 | 52 | | bench `loop`, settling run |
 | logic bench | 17 cases, 0 failed checks | | | 0 failed | bench `logic`, model fitted at tt |
 | unknown outputs after reset | 0 | | | 0 | bench `reset` |
 
-In the CI run bench `loop` took 1,552 s of CPU at tt, 1,571 s at slow and 1,537 s at fast, just over its 25-minute target: its measurements (275 to 335 s, two decks at a time) and then the settling and transistor runs side by side (1,206 to 1,277 s together), which keeps its wall time near 20 minutes. Bench `line` took 176 to 203 s a corner (target 3 minutes), `window` 320 to 347 s (5 minutes) and `model` 455 to 540 s (8 minutes), with the block decks of `model` also two at a time, and `logic` and `reset` took 2.7 and 2.6 s. These figures were taken with all eight cores busy, which raises each process's CPU time. Bench `vctrl_ripple` holds no row, so `signoff run` leaves it out and it is run with `make vctrl_ripple`.
+In the CI run bench `loop` took 1,884 to 1,903 s of CPU a corner against its 25-minute target, with its bands, delay table and lock point at once, the bias lag, the PFD and pump deck and the pump currents two at a time beside them, and the transistor run started as soon as the lock point is in, beside the settling run. That keeps its wall time at 1,117 to 1,213 s from its start to its end. Bench `line` took 236 to 267 s of CPU a corner (target 3 minutes) with its four bands at once, `window` 386 to 417 s (5 minutes) and `model` 578 to 706 s (8 minutes) with their decks two at a time, and `logic` and `reset` took 3.2 and 2.4 s. These figures were taken with all eight cores busy, which raises each process's CPU time, the more so the more decks run at once. Bench `vctrl_ripple` holds no row, so `signoff run` leaves it out and it is run with `make vctrl_ripple`.
 
 ### Misses
 
-- **Settling against the model at slow and fast.** The line's bias lags `vctrl` (13.8 ns at tt, 16.1 at slow and 8.2 at fast, fitted to a 10 mV step on the running line), so after a phase step the late error peaks a comparison or two later. Bench `loop` compares the transistor run with the sampled loop that carries this lag, the PFD and pump gains and balance from their own deck, and the transistors' first error, and fits both decays from the last error within 10 % of the top. The error sequences agree within about 15 ps a comparison at every corner, but the fitted constants differ by 9.6 % at tt, 23.9 % at slow and 31.3 % at fast (CI run), because the fit has five or six errors after the top, and a few ps of the transistor run's drift toward the pump's balance and of step-size error move it by that much. Three attempts are recorded: the first-order model (78.8, 88.1 and 580 %), the model with the bias lag and the fit from the largest error (8.3, 29.4 and 17.3 %, `signoff sim`), and the present one. A longer run after the step, with a converged step, is the next thing to try.
+- **Settling against the model.** The line's bias lags `vctrl` (13.8 ns at tt, 16.1 at slow and 8.2 at fast, fitted to a 10 mV step on the running line), so after a phase step the late error peaks a comparison or two later. Bench `loop` compares the transistor run with the sampled loop that carries this lag, the PFD and pump gains and balance from their own deck, and the transistors' first error, and fits both decays from the last error within 10 % of the top. The error sequences agree within about 15 ps a comparison at every corner, but the fitted constants differ by 9.6 % at tt, 23.3 % at slow and 40.9 % at fast (CI run), because the fit has five or six errors after the top, and a few ps of the transistor run's drift toward the pump's balance and of step-size error move it by that much. The CI run of b6763a3, whose PFD and pump deck stepped 100 ps between comparisons, read 29.95 % at slow, and the one of 27ccf39, whose transistor run starts from a shorter lock point deck with the same D at tt, read 40.9 % at fast against 31.3 % before. At tt the row is met only at the 20 ps step: the same bench at 10 and 5 ps read 31.1 and 23.0 % (see Step convergence). Three attempts are recorded: the first-order model (78.8, 88.1 and 580 %), the model with the bias lag and the fit from the largest error (8.3, 29.4 and 17.3 %, `signoff sim`), and the present one (9.6, 23.9 and 31.3 % in the CI run of ab6737f). A longer run after the step, with a converged step, is the next thing to try, and it does not fit the bench's CPU target.
 
 ### 35 MHz and 25 MHz runs
 
@@ -83,7 +83,7 @@ Bench `line` was run once at fast process, 1.14 V, 125 C and at slow process, 1.
 
 ### Step convergence
 
-Bench `loop` runs at a 20 ps maximum step, with 5 ps around every comparison of the transistor run. It was run whole once at tt outside CI at 20, 10 and 5 ps with the decks of commit 197c875, each run from its own lock point and measurements, with the bench's environment but without `signoff sim`'s time-out (the 5 ps transistor run took 3,515 s on its own). The settling run is converged at 20 ps: its last eight errors moved by 0.46 ps at 10 ps and its lock cycle not at all, while its deck rerun at 30 and 40 ps moved them by 22 and 15 ps. The transistor run is not converged at 20 ps:
+Bench `loop` runs at a 20 ps maximum step, with 5 ps around every comparison of the transistor run. It was run whole once at tt outside CI at 20, 10 and 5 ps with the decks of commit 197c875, each run from its own lock point and measurements, with the bench's environment but without `signoff sim`'s time-out (the 5 ps transistor run alone took 3,515 s). The settling run is converged at 20 ps: its last eight errors moved by 0.46 ps at 10 ps and its lock cycle not at all, while its deck rerun at 30 and 40 ps moved them by 22 and 15 ps. The transistor run is not converged at 20 ps:
 
 | transistor run, tt | 20 ps | 10 ps | 5 ps |
 |---|---|---|---|
@@ -92,9 +92,9 @@ Bench `loop` runs at a 20 ps maximum step, with 5 ps around every comparison of 
 | DJ, x12 | 39.4 ps p-p | 32.8 | 30.0 |
 | decay constant, transistors / model | 1.78 / 1.96 cycles | 2.25 / 1.72 | 2.31 / 1.88 |
 | model agreement | 9.6 % | 31.1 % | 23.0 % |
-| transistor run CPU | 1,057 s | 1,939 s | 3,515 s |
+| transistor run, wall time on one core | 1,057 s | 1,939 s | 3,515 s |
 
-The line alone shows the cause: ph0 to ph24 at the lock voltage reads 20,144, 20,117, 20,112 and 20,113 ps at 20, 10, 5 and 2.5 ps, and the line-alone lock point deck and the macro do not carry the same share of that error, so the run starts off lock by a step-dependent few ps. Tighter tolerances at 20 ps did no better than a smaller step for the CPU (`doc/failures.md`). At 10 ps the errors after the step are within 2 ps of the 5 ps run, but the transistor run takes about 1.8 times as long, which would put bench `loop` near twice its CPU target and CI past 40 minutes, so CI keeps 20 ps and the miss is listed. DJ and the static phase read high at 20 ps, and the model agreement at tt, met at 20 ps, misses at the converged steps. `make loop-halfstep` runs the whole bench at 10 ps as bench `loop_halfstep` and prints how far its errors lie from those of `make loop`. The 5 ps figures were read from the run's logs by the bench's own functions, because its settling run was stopped to free a core.
+The line alone shows the cause: ph0 to ph24 at the lock voltage reads 20,144, 20,117, 20,112 and 20,113 ps at 20, 10, 5 and 2.5 ps, and the line-alone lock point deck and the macro do not carry the same share of that error, so the run starts off lock by a step-dependent few ps. Tighter tolerances at 20 ps did no better than a smaller step for the CPU (`doc/failures.md`). At 10 ps the errors after the step are within 2 ps of the 5 ps run, but the transistor run takes about 1.8 times as long, which would put bench `loop` near twice its CPU target and CI past 40 minutes, so CI keeps 20 ps and the miss is listed. DJ and the static phase read high at 20 ps, and the model agreement at tt, met at 20 ps, misses at the finer steps. `make loop-halfstep` runs the whole bench at 10 ps as bench `loop_halfstep` and prints how far its errors lie from those of `make loop`. The 5 ps figures were read from the run's logs by the bench's own functions, because its settling run was stopped to free a core.
 
 ### Mutation pass
 
@@ -121,7 +121,9 @@ Most survivors in the bench modules are printed unit scalings, deck sizes and `r
 
 ### CI
 
-One run of `.ci/run` on a clean clone of commit ab6737f with an empty HOME and a copy of the shared folder beside it took 2,170 s of wall time on 8 cores: 410 tests passed, the sign-off's spec check took 1,419 s (set by the three corners of bench `loop` side by side) and its faults check 747 s, and it ended SIGNOFF OPEN with every miss on the pending list. The faults `pump_mirror` (bandwidth 50 % of fref at every corner), `detector_tap` (no forced pump at 1.6T at every corner) and `band_search` (12 failed checks) were caught. The changes after that run are to the README, the documents, `doc/lock_transient.png` (redrawn from that run's loop folder at tt) and the reasons and project-key rows of `signoff/pending`, none of which changes what the run judges. A second run on a clean clone of 9c20e11, which differs from ab6737f only in those files, gave the same figures and verdict but took 2,488 s (spec 1,725 s, faults 759 s), because every bench took 25 to 30 % more CPU on the host that time, so the wall time is listed against the 40 minutes aimed at.
+The last run of `.ci/run`, on a clean clone of commit 27ccf39 with an empty HOME and a copy of the shared folder beside it, took 2,239 s of wall time on 8 cores: 416 tests passed, the sign-off's spec check took 1,598 s and its faults check 635 s, and it ended SIGNOFF OPEN with every miss on the pending list. The faults `pump_mirror` (bandwidth 50 % of fref at every corner), `detector_tap` (no shorter line at 1.6T at every corner) and `band_search` (12 failed checks) were caught. The commit after it changes only the README, the documents and `signoff/pending`. A run of b6763a3 earlier the same day took 2,254 s, and two runs of the previous revision took 2,170 and 2,488 s, so the host moves the time by some 15 %.
+
+signoff starts a configuration's runs in the order of its rows, eight at a time on eight cores, so the three corners of bench `loop` start only when the `line` and `window` benches end, 225 to 481 s into the spec check, and the spec check ends with them. The faults check runs each fault's bench at its three corners two at a time, so it takes two rounds of bench `model` at one corner (335 and 347 s in the last run).
 
 ## Running it
 

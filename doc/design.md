@@ -102,6 +102,8 @@ Both runs step at most 20 ps, and the transistor run 5 ps around every compariso
 
 ## Budgets
 
+A CI run below is the run of `.ci/run` on commit 27ccf39 that the README describes.
+
 | quantity | budget | as built (bench, corner, schematic) |
 |---|---|---|
 | range | 25 to 50 MHz at every corner, overlap 10 % | 16.5 to 69.9 MHz at tt, 13.9 to 54.5 at slow, 22.4 to 95.2 at fast, overlap 27.1 % or more (bench `line`, CI run) |
@@ -113,7 +115,7 @@ Both runs step at most 20 ps, and the transistor run 5 ps around every compariso
 | clamp | `vctrl` held above v_lo - 50 mV with DN held on, off leakage under 1 nA | dips 78.3 mV under `vclamp` at tt before catching it with the thick-oxide loop capacitor, leaks under 0.04 nA off (`cp_clamp`, `cp_currents`) |
 | tap spacing under the real loads | equal loads on every tap | spread of 10.6 ps at tt, 12.1 ps at slow (`line_taps`) |
 | ph24 high time | at least 40 % of the period | 49.7 % or more at every corner (bench `line`, CI run) |
-| vctrl ripple | 10 ps share of DJ | spikes of 3.6 mV at tt to 5.0 mV at fast when the pump switches in a locked cycle (bench `loop`, CI run), 0.21 mV in a held loop (`vctrl_ripple`) |
+| vctrl ripple | 10 ps share of DJ | spikes of 3.6 mV at tt to 4.8 mV at slow and fast when the pump switches in a locked cycle (bench `loop`, CI run), 0.21 mV in a held loop (`vctrl_ripple`) |
 | mult pulse width | 150 to 350 ps | 164 ps at fast to 338 ps at slow (`mult_pulses`) |
 | set/reset skew | at most 8 ps | 4.6 ps at tt, 7.0 ps at slow (`mult_pulses`) |
 | comparator thresholds | `v_lo` 400 mV, `v_hi` 750 mV at tt | 399.2 and 750.2 mV (`satcmp_levels`, tt) |
