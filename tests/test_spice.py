@@ -79,6 +79,12 @@ def test_run_cpu_seconds(tmp_path, monkeypatch):
     assert cpu == pytest.approx(user + system, abs=1e-9)
 
 
+def test_bench_cpu_counts_own_and_children(monkeypatch):
+    fields = os.times_result((1.0, 2.0, 4.0, 8.0, 100.0))
+    monkeypatch.setattr(spice.os, "times", lambda: fields)
+    assert spice.bench_cpu() == 15.0
+
+
 @pytest.mark.parametrize("body, reason", [
     ("echo 'vout = 0.9'\nexit 3", "exited 3"),
     ("echo 'vout = 0.9'\nkill -SEGV $$", "exited -11"),

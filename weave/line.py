@@ -283,6 +283,6 @@ def main():
         figures[f"high_hi_b{band}_pct"] = 100 * shares[band][1]
         if band < BANDS - 1:
             figures[f"overlap_b{band}_pct"] = bands["overlap"][band]
-    figures["cpu_s"] = sum(os.times()[:4])
+    figures["cpu_s"] = spice.bench_cpu()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

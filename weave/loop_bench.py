@@ -19,7 +19,7 @@ PHASE_STEP = 0.5e-9
 LOCK_WINDOW = 25e-12
 PEAK_COMPARISONS = 3  # after a step, the late error peaks within this many comparisons
 SETTLED_SHARE = 0.1  # printed settling time: the error stays within this share of the step
-BIAS_EDGES, BIAS_BEFORE, BIAS_STEP = 8, 4, -0.01  # lock point run: edges, edges before the step, step (V)
+BIAS_EDGES, BIAS_BEFORE, BIAS_STEP = 8, 4, -0.01  # bias lag run: edges, edges before the step, step (V); the lock point run stops after BIAS_BEFORE
 # PFD and pump gain: ph24 against ph0 at each comparison, late errors as after the step, early as the step
 PUMP_ERRORS = (0.0, 0.0, 100e-12, 100e-12, 100e-12, -PHASE_STEP, 0.0)
 WIRE_VCTRL = 16e-15  # cw_vctrl of dll_core
@@ -738,7 +738,7 @@ def main():
         "bias_lag_ns": lag * 1e9,
         "bias_lag_misfit": lag_misfit,
         "settle_line_misfit_pct": 100 * misfit,
-        "cpu_s": sum(os.times()[:4]),
+        "cpu_s": spice.bench_cpu(),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -307,8 +307,7 @@ def main():
     found = figures(params, folder, params_path)
     found.update(fitted(params))
     found["cpu_blocks_s"] = cpu_blocks
-    times = os.times()
-    found["cpu_s"] = times.user + times.system + times.children_user + times.children_system
+    found["cpu_s"] = spice.bench_cpu()
     print("rj_ps is an estimate from .noise at the stage's bias points and the stage's response to charge "
           "kicks, not from a transient, because ngspice devices are silent in transient")
     for name, value in found.items():

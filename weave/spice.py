@@ -58,6 +58,12 @@ def child_cpu(before, after=None):
     return (after.children_user - before.children_user) + (after.children_system - before.children_system)
 
 
+def bench_cpu():
+    """CPU seconds of this process and every child that has finished, since the bench started."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
 def values(text, names):
     """The last value printed as 'name = number' for each name. A missing or non-finite one is an error."""
     printed = {key.lower(): word for key, word in VALUE.findall(text)}
