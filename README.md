@@ -121,9 +121,9 @@ Most survivors in the bench modules are printed unit scalings, deck sizes and `r
 
 ### CI
 
-The last run of `.ci/run`, on a clean clone of commit 27ccf39 with an empty HOME and a copy of the shared folder beside it, took 2,239 s of wall time on 8 cores: 416 tests passed, the sign-off's spec check took 1,598 s and its faults check 635 s, and it ended SIGNOFF OPEN with every miss on the pending list. The faults `pump_mirror` (bandwidth 50 % of fref at every corner), `detector_tap` (no shorter line at 1.6T at every corner) and `band_search` (12 failed checks) were caught. The commit after it changes only the README, the documents and `signoff/pending`. A run of b6763a3 earlier the same day took 2,254 s, and two runs of the previous revision took 2,170 and 2,488 s, so the host moves the time by some 15 %.
+The run of `.ci/run` on a clean clone of commit 27ccf39 with an empty HOME and a copy of the shared folder beside it took 2,239 s of wall time on 8 cores: 416 tests passed, the sign-off's spec check took 1,598 s and its faults check 635 s, and it ended SIGNOFF OPEN with every miss on the pending list. The faults `pump_mirror` (bandwidth 50 % of fref at every corner), `detector_tap` (no shorter line at 1.6T at every corner) and `band_search` (12 failed checks) were caught. The figures above are from that run. The last run, on a clean clone of 2389578, which differs from 27ccf39 in the documents and in one helper for the benches' printed CPU time, gave the same figures, verdict and caught faults with 417 tests, but took 2,477 s (spec 1,699 s, faults 773 s), with every bench taking 5 to 8 % more CPU on the host. A run of b6763a3 took 2,254 s, and two runs of the previous revision 2,170 and 2,488 s. The 40 minutes aimed at are therefore met only on a quick host, and the miss is listed.
 
-signoff starts a configuration's runs in the order of its rows, eight at a time on eight cores, so the three corners of bench `loop` start only when the `line` and `window` benches end, 225 to 481 s into the spec check, and the spec check ends with them. The faults check runs each fault's bench at its three corners two at a time, so it takes two rounds of bench `model` at one corner (335 and 347 s in the last run).
+signoff starts a configuration's runs in the order of its rows, eight at a time on eight cores, so the three corners of bench `loop` start only when the `line` and `window` benches end, 218 to 492 s into the spec check, and the spec check ends with them. The faults check runs each fault's bench at its three corners two at a time, so it takes two rounds of bench `model` at one corner (384 and 442 s in the last run).
 
 ## Running it
 
