@@ -5,9 +5,13 @@ RUNS = build/bench
 SIGNOFF_BENCHES = line window model logic reset vctrl_ripple
 BENCHES = line_tuning line_taps cp_currents cp_clamp pfd_reset hlock_window sampler_window satcmp_levels refrx_edge mult_pulses mult_cin mult_outen loop_behavioural
 
-.PHONY: all test loop loop-35mhz loop-halfstep loop-full signoff benches $(BENCHES) $(SIGNOFF_BENCHES) clean
+.PHONY: all setup test loop loop-35mhz loop-halfstep loop-full signoff benches $(BENCHES) $(SIGNOFF_BENCHES) clean
 
 all: test
+
+# Python packages the benches and tests import
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 test:
 	$(PYTHON) -m pytest -q tests
