@@ -26,9 +26,9 @@ xpfd ph0 ph24 pfd_hold long ph8 up upb dn dnb vdd vss pfd
 xcp up upb dn dnb fwin preset vpre vclamp icp vctrl vdd vss cp
 xloopcap vctrl vss loopcap
 
-* harmonic detector, tap-24 sampler, saturation comparators
+* harmonic detector, sampler, saturation comparators
 xhlock ph0 ph6 ph8 ph16 ph23 hlock_en long inper fwin vdd vss hlock
-xsampler ph0 ph24 early late vdd vss sampler
+xsampler ph0 ph12 ph24 early late vdd vss sampler
 xsatcmp vctrl ref_clk sat_lo sat_hi vpre vclamp vdd vss satcmp
 
 * estimated wire loads, 1 fF plus 0.1 fF per um of route
@@ -46,6 +46,7 @@ cw_long long vss 7.0f $ 60 um, detector to PFD and logic
 cw_ph0 ph0 vss 9.0f $ 80 um
 cw_ph6 ph6 vss 7.0f $ 60 um
 cw_ph8 ph8 vss 8.0f $ 70 um
+cw_ph12 ph12 vss 7.0f $ 60 um
 cw_ph16 ph16 vss 7.0f $ 60 um
 cw_ph23 ph23 vss 7.0f $ 60 um
 cw_ph24 ph24 vss 5.0f $ 40 um
@@ -81,7 +82,6 @@ cw_ph7 ph7 vss 3.0f $ 20 um
 cw_ph9 ph9 vss 3.0f $ 20 um
 cw_ph10 ph10 vss 3.0f $ 20 um
 cw_ph11 ph11 vss 3.0f $ 20 um
-cw_ph12 ph12 vss 3.0f $ 20 um
 cw_ph13 ph13 vss 3.0f $ 20 um
 cw_ph14 ph14 vss 3.0f $ 20 um
 cw_ph15 ph15 vss 3.0f $ 20 um

@@ -1,13 +1,13 @@
-* sampler: early/late flags of ph24 against ph0
+* sampler: early/late flags of the ph24 rise against the ph0 rise
 
 * static master-slave flop, rising edge
 .subckt sampler_dff d ck q qb vdd vss
 
 * clock phases
-XM1 ckb ck vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u  ; small local clock
-XM2 ckb ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u  ; 2x for pmos mobility
-XM3 cki ckb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u  ; as XM1
-XM4 cki ckb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u  ; as XM2
+XM1 ckb ck vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u  ; 3x, closes the master early
+XM2 ckb ck vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u  ; 2x for pmos mobility
+XM3 cki ckb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u  ; as XM1
+XM4 cki ckb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u  ; as XM2
 
 * master, open while ck is low
 XM5 d ckb m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u  ; min pass gate
@@ -45,33 +45,83 @@ XM2 y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.5
 .ends sampler_drv
 
 .subckt sampler_slow a y vdd vss
-XM1 y a vss vss sg13_lv_nmos w=0.5u l=0.45u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u  ; long, sets delta
-XM2 y a vdd vdd sg13_lv_pmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u  ; long, sets delta
+XM1 y a vss vss sg13_lv_nmos w=0.5u l=0.23u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u  ; long, sets delta
+XM2 y a vdd vdd sg13_lv_pmos w=1u l=0.23u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u  ; long, sets delta
 .ends sampler_slow
 
-.subckt sampler ph0 ph24 early late vdd vss
+.subckt sampler_pulseinv a y vdd vss
+XM1 y a vss vss sg13_lv_nmos w=0.3u l=0.4u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u  ; long, sets the pulse width
+XM2 y a vdd vdd sg13_lv_pmos w=0.6u l=0.4u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u  ; long, sets the pulse width
+.ends sampler_pulseinv
 
-* tap receivers
-Xrx0 ph0 ck0b vdd vss sampler_inv
-Xrx1 ck0b ck0 vdd vss sampler_inv
-Xrx2 ph24 dat0b vdd vss sampler_inv
-Xrx3 dat0b dat0 vdd vss sampler_inv
+.subckt sampler_nand2 a b y vdd vss
+XM1 y a n1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u  ; stacked, 2x
+XM2 n1 b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u  ; stacked, 2x
+XM3 y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u  ; as the inverter pull-up
+XM4 y b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u  ; as the inverter pull-up
+.ends sampler_nand2
+
+* rising edge to a short low pulse
+.subckt sampler_edge a pb vdd vss
+Xd1 a d1 vdd vss sampler_pulseinv
+Xd2 d1 d2 vdd vss sampler_pulseinv
+Xd3 d2 d3 vdd vss sampler_pulseinv
+Xg a d3 pb vdd vss sampler_nand2
+.ends sampler_edge
+
+* set-reset latch, low-active inputs
+.subckt sampler_latch sb rb q qb vdd vss
+Xg1 sb qb q vdd vss sampler_nand2
+Xg2 rb q qb vdd vss sampler_nand2
+.ends sampler_latch
+
+.subckt sampler ph0 ph12 ph24 early late vdd vss
+
+* tap receivers, one small inverter on each tap
+Xrx0a ph0 p0b vdd vss sampler_inv
+Xrx0b p0b p0 vdd vss sampler_inv
+Xrx12a ph12 p12b vdd vss sampler_inv
+Xrx12b p12b p12 vdd vss sampler_inv
+Xrx24a ph24 p24b vdd vss sampler_inv
+Xrx24b p24b p24 vdd vss sampler_inv
+
+* rising-edge pulses
+Xe0 p0 e0b vdd vss sampler_edge
+Xe24 p24 e24b vdd vss sampler_edge
+Xe12 p12 e12b vdd vss sampler_edge
+
+* late set of the window latch
+* The window latch is set two long inverters after the clock latch, so
+* its output moves only after the flops' clocks have fallen and the
+* masters are open. Set together, the late flop's fast data would race
+* its slow clock's falling edge through the slave.
+Xsd1 p12 p12db vdd vss sampler_slow
+Xsd2 p12db p12d vdd vss sampler_slow
+Xe12d p12d e12db vdd vss sampler_edge
+
+* window latch, set by ph12 and cleared by ph24
+Xwin e12db e24b win winb vdd vss sampler_latch
+
+* clock latch, set by ph12 and cleared by ph0
+* It copies the window latch, so the ph0 rise reaches the flops through
+* the same gates and loads as the ph24 rise reaches their data.
+Xclk e12b e0b clk clkb vdd vss sampler_latch
 
 * slow and fast pairs
 * delta is the slow pair delay less the fast pair delay. The early flop
 * gets slow data and a fast clock, the late flop fast data and a slow
 * clock. Both pairs end in the same driver, so the flops see the same edge
 * rates and their setup time shifts the window rather than widening it.
-Xsd1 dat0 sdb vdd vss sampler_slow
-Xsd2 sdb sd vdd vss sampler_drv
-Xfd1 dat0 fdb vdd vss sampler_drv
+Xsd3 winb sdb vdd vss sampler_slow
+Xsd4 sdb sd vdd vss sampler_drv
+Xfd1 winb fdb vdd vss sampler_drv
 Xfd2 fdb fd vdd vss sampler_drv
-Xsc1 ck0 scb vdd vss sampler_slow
+Xsc1 clkb scb vdd vss sampler_slow
 Xsc2 scb sc vdd vss sampler_drv
-Xfc1 ck0 fcb vdd vss sampler_drv
+Xfc1 clkb fcb vdd vss sampler_drv
 Xfc2 fcb fc vdd vss sampler_drv
 
-* flags
+* flags: winb high means the window was cleared
 Xearly sd fc early earlyb vdd vss sampler_dff
 Xlate fd sc lateq late vdd vss sampler_dff
 

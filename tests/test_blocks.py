@@ -67,11 +67,11 @@ def bisection(early, late, span=250 * PS):
 
 
 def test_sampler_thresholds():
-    assert blocks.thresholds(bisection(-41 * PS, 72 * PS), 250 * PS) == {"early": -41 * PS, "late": 72 * PS}
+    assert blocks.thresholds(bisection(-29 * PS, 25 * PS), 250 * PS) == {"early": -29 * PS, "late": 25 * PS}
 
 
 def test_sampler_flag_that_never_switched_fails():
-    found = bisection(-41 * PS, 72 * PS)
+    found = bisection(-29 * PS, 25 * PS)
     found["late_high"] = 250 * PS
     with pytest.raises(spice.SimulationError):
         blocks.thresholds(found, 250 * PS)
@@ -79,7 +79,44 @@ def test_sampler_flag_that_never_switched_fails():
 
 def test_sampler_thresholds_out_of_order_fail():
     with pytest.raises(spice.SimulationError):
-        blocks.thresholds(bisection(72 * PS, -41 * PS), 250 * PS)
+        blocks.thresholds(bisection(25 * PS, -29 * PS), 250 * PS)
+
+
+def test_sampler_thresholds_garbled_fail():
+    found = bisection(-29 * PS, 25 * PS)
+    found["early_threshold"] = float("nan")
+    with pytest.raises(ValueError):
+        blocks.thresholds(found, 250 * PS)
+    with pytest.raises(spice.SimulationError):
+        blocks.thresholds(bisection(float("nan"), 25 * PS), 250 * PS)
+    found = bisection(-29 * PS, 25 * PS)
+    del found["early_low"]
+    with pytest.raises(KeyError):
+        blocks.thresholds(found, 250 * PS)
+
+
+def pulse_starts(deck):
+    """Start of each tap's pulse source as written, by net."""
+    starts = {}
+    for text in deck.splitlines():
+        fields = text.split()
+        if fields and fields[0].startswith("vph"):
+            starts[fields[1].removesuffix("_src")] = text.split("pulse(")[1].split()[2]
+    return starts
+
+
+def test_sampler_deck_edges():
+    deck = blocks.sampler_deck("nokit_header.spice", "cells.spice", 1.2)
+    assert "xsampler ph0 ph12 ph24 early late vdd 0 sampler" in deck
+    starts = pulse_starts(deck)
+    assert set(starts) == {"ph0", "ph12", "ph24"}
+    # ph12 sets the latch well ahead of ph0, and ph24 follows ph0 by the swept offset
+    ph0 = float(starts["ph0"])
+    assert ph0 == pytest.approx(blocks.SAMPLER_START)
+    assert float(starts["ph12"].removesuffix("n")) * 1e-9 < ph0 - 1e-9
+    assert starts["ph24"] == f"{{{starts['ph0']}+offset}}"
+    for net in ("ph0", "ph12", "ph24"):
+        assert f"r{net} {net}_src {net} 1k" in deck
 
 
 def ladder(v_lo=0.401, v_hi=0.749):

@@ -164,21 +164,31 @@ def pulse_width(up, down):
 
 
 # sampler thresholds
-def sampler_thresholds(folder, header, netlist, vdd, name, span=250e-12, steps=9):
-    """ph24 - ph0 at which early falls and late rises (s), bisected inside +/-span."""
-    edge = 100e-12
-    deck = "\n".join([
+SAMPLER_START = 1.5e-9  # ph0 rise, with ph12 at 0.1 ns
+
+
+def sampler_deck(header, netlist, vdd, edge=100e-12):
+    """ph12 sets the window latch, then ph0 and ph24 rise offset apart, each through 1 kOhm."""
+    starts = {"ph12": "0.1n", "ph0": f"{SAMPLER_START:.3e}", "ph24": f"{{{SAMPLER_START:.3e}+offset}}"}
+    sources = []
+    for net, start in starts.items():
+        sources += [f"v{net} {net}_src 0 pulse(0 {vdd} {start} {edge:.2e} {edge:.2e} 5n 20n)",
+                    f"r{net} {net}_src {net} 1k"]
+    return "\n".join([
         decks.head("* sampler thresholds", header, netlist, vdd),
         line.LOAD_RECEIVERS,
         ".param offset=0",
-        f"vph0 ph0_src 0 pulse(0 {vdd} 0.6n {edge:.2e} {edge:.2e} 5n 20n)",
-        f"vph24 ph24_src 0 pulse(0 {vdd} {{0.6n+offset}} {edge:.2e} {edge:.2e} 5n 20n)",
-        "rph0 ph0_src ph0 1k", "rph24 ph24_src ph24 1k",
-        "xsampler ph0 ph24 early late vdd 0 sampler",
+        *sources,
+        "xsampler ph0 ph12 ph24 early late vdd 0 sampler",
         _flop_loads("early", "late"),
         ".option method=trap",
     ])
+
+
+def sampler_thresholds(folder, header, netlist, vdd, name, span=250e-12, steps=9):
+    """ph24 - ph0 at which early falls and late rises (s), bisected inside +/-span."""
     level = vdd / 2
+    stop = SAMPLER_START + 1.3e-9
     commands = ["let skew = 0", "let low = 0", "let high = 0", "let step = 0", "let trial = 0"]
     for flag, set_side in (("early", "low"), ("late", "high")):
         clear_side = "high" if set_side == "low" else "low"
@@ -187,10 +197,16 @@ def sampler_thresholds(folder, header, netlist, vdd, name, span=250e-12, steps=9
                      "let trial = (low + high) / 2",
                      "alterparam offset = $&trial",
                      "reset",
-                     "tran 1p 1.6n 0 2p",
-                     f"meas tran bit find v({flag}) at=1.55n",
+                     f"tran 1p {stop:.4e} 0 5p",
+                     "let bit = -99", "let skew_start = -99", "let skew_end = -99",
+                     f"meas tran bit find v({flag}) at={stop - 50e-12:.4e}",
                      f"meas tran skew_start when v(ph0)={level:.4f} rise=1",
                      f"meas tran skew_end when v(ph24)={level:.4f} rise=1",
+                     # a failed measure keeps its old value, so the run stops instead
+                     "if bit lt -9 or skew_start lt -9 or skew_end lt -9",
+                     'echo "sampler: a measure failed at offset $&trial"',
+                     "quit 1",
+                     "end",
                      "let skew = skew_end - skew_start - trial",
                      f"if bit gt {level:.4f}",
                      f"let {set_side} = trial",
@@ -204,7 +220,7 @@ def sampler_thresholds(folder, header, netlist, vdd, name, span=250e-12, steps=9
                      f'echo "{flag}_threshold = $&{flag}_threshold"',
                      f"let {flag}_low = low", f"let {flag}_high = high",
                      f'echo "{flag}_low = $&{flag}_low"', f'echo "{flag}_high = $&{flag}_high"']
-    text, cpu = spice.run(deck + "\n" + decks.control(*commands), folder, name)
+    text, cpu = spice.run(sampler_deck(header, netlist, vdd) + "\n" + decks.control(*commands), folder, name)
     found = spice.values(text, ["early_threshold", "late_threshold", "early_low", "early_high",
                                 "late_low", "late_high"])
     return thresholds(found, span), cpu

@@ -635,7 +635,7 @@ def settle_deck(header, netlist, vdd, band, model, compiled, vstart):
              "xcp up upb dn dnb fwin preset vpre vclamp icp vctrl vdd 0 cp",
              "xloopcap vctrl 0 loopcap",
              "xhlock ph0 ph6 ph8 ph16 ph23 hlock_en long inper fwin vdd 0 hlock",
-             "xsampler ph0 ph24 early late vdd 0 sampler",
+             "xsampler ph0 ph12 ph24 early late vdd 0 sampler",
              "xsatcmp vctrl ref_clk sat_lo sat_hi vpre vclamp vdd 0 satcmp",
              wire_loads(nets),
              logic_block(vdd, band, compiled),
