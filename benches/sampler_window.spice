@@ -35,8 +35,8 @@ set num_threads=1
 let period = 20e-9
 
 * coarse sweep of D - T at 50 % duty, 10 ps steps
-* The ph0 rise at 22 ns is the one read; the one at 2 ns meets a latch
-* that no ph12 rise has set yet.
+* The ph0 rise at 22 ns is read. At 2 ns no ph12 rise has set the latch
+* yet.
 let points = 41
 let offset = vector(points)*10e-12 - 200e-12
 let early_bit = vector(points)
@@ -259,7 +259,8 @@ while group lt 3
   end
   let group = group + 1
 end
-print case_ratio case_duty0 case_duty24 case_early case_late
+print case_ratio case_duty0 case_duty24
+print case_early case_late
 print cases
 print duty_cases_right
 .endc

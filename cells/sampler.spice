@@ -4,10 +4,13 @@
 .subckt sampler_dff d ck q qb vdd vss
 
 * clock phases
-XM1 ckb ck vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u  ; 3x, closes the master early
+* The clock inverters are 3x and 2x so that the master closes soon after
+* ck rises. With 1x inverters the flop took data 16 ps after its clock at
+* tt, which moved the whole window late.
+XM1 ckb ck vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u  ; 3x, drives five gates
 XM2 ckb ck vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u  ; 2x for pmos mobility
-XM3 cki ckb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u  ; as XM1
-XM4 cki ckb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u  ; as XM2
+XM3 cki ckb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u  ; 2x, drives four gates
+XM4 cki ckb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u  ; 2x for pmos mobility
 
 * master, open while ck is low
 XM5 d ckb m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u  ; min pass gate
@@ -95,8 +98,8 @@ Xe12 p12 e12b vdd vss sampler_edge
 * its output moves only after the flops' clocks have fallen and the
 * masters are open. Set together, the late flop's fast data would race
 * its slow clock's falling edge through the slave.
-Xsd1 p12 p12db vdd vss sampler_slow
-Xsd2 p12db p12d vdd vss sampler_slow
+Xset1 p12 p12db vdd vss sampler_slow
+Xset2 p12db p12d vdd vss sampler_slow
 Xe12d p12d e12db vdd vss sampler_edge
 
 * window latch, set by ph12 and cleared by ph24

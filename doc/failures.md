@@ -167,3 +167,13 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Delay quantised to the time step.** With 20 mV-wide comparator edges the behavioural line's delay moved in 5 ps jumps as `vctrl` changed. Edges 100 mV wide make the delay continuous.
 
 **PFD residue from the time grid.** The XSPICE PFD only sees edges at simulator time points, which left 2 to 5 ps of static error. The behavioural deck runs at a 5 ps step.
+
+## Sampler
+
+**Level samples of ph24 followed the reference duty.** Flops clocked by ph0 sampled ph24's level, so a line shorter than (1 - duty)T read `late`. The sampler now decides on rising edges: ph12 sets a latch, ph24 clears it, and the flops read the latch at ph0 - delta and ph0 + delta. With 25 % and 75 % duty, and with ph0 at 25 % and ph24 at 75 %, D of 0.2T and 0.5T reads `early` at every corner (`sampler_window`).
+
+**Data buffers in the flop moved the window too far.** To center the window, which sat 16 ps late at tt, two small inverters were put ahead of the master. The window moved 58 ps early (-96 to +11 ps at tt), and two 2x inverters still moved it 46 ps, far more than two gate delays. Larger clock inverters in the flop (3x and 2x) close the master sooner instead, and the middle of the window now lies within 4 ps of zero at tt, slow, fast and both crossings.
+
+**Data from the latch's other output.** Taking the flops' data from the window latch's `win` output, while the clock came from the clock latch's `clkb`, put the early threshold at -164 ps at tt. The two outputs carry different loads and edges. Data and clock now come from the same output of identical latches with identical loads.
+
+**The threshold deck took twice the CPU.** With a latch to set before ph0, the deck runs 2.8 ns instead of 1.6 ns, and at a 2 ps step it took 68 s of CPU at tt against 26 s before. A 5 ps step gives the same thresholds to 0.1 ps at tt in 32 s.
