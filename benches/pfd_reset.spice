@@ -82,6 +82,14 @@ let reset_width_ps = 1e12*(wuz + wdz)/2
 let reset_mismatch_ps = 1e12*(wuz - wdz)
 print reset_width_ps reset_mismatch_ps
 
+* no dead zone: the coincident pulse takes every switch gate within 10 % of the rail
+meas tran pkup max v(upz) from=69n to=71n
+meas tran pkdn max v(dnz) from=69n to=71n
+meas tran pkupb min v(upbz) from=69n to=71n
+meas tran pkdnb min v(dnbz) from=69n to=71n
+let reset_swing_pct = 100*min(min(pkup, pkdn), vfull - max(pkupb, pkdnb))/vfull
+print reset_swing_pct
+
 * fb 200 ps late and 200 ps early
 meas tran wul trig v(upl) val=$&half rise=1 td=69n targ v(upl) val=$&half fall=1 td=69n
 meas tran wdl trig v(dnl) val=$&half rise=1 td=69n targ v(dnl) val=$&half fall=1 td=69n
