@@ -8,9 +8,9 @@ XMP2 nrefx icp vdd vdd sg13_lv_pmos w=24u l=1u ng=1 ad=6.96p as=6.96p pd=48.58u 
 XMP3 srcfw icp vdd vdd sg13_lv_pmos w=24u l=1u ng=1 ad=6.96p as=6.96p pd=48.58u ps=48.58u $ copy of XMP0, fwin source
 XMP4 srcrep icp vdd vdd sg13_lv_pmos w=24u l=1u ng=1 ad=6.96p as=6.96p pd=48.58u ps=48.58u $ copy of XMP0, replica source
 XMK nrefx nrefx nref vss sg13_lv_nmos w=16u l=0.5u ng=1 ad=4.64p as=4.64p pd=32.58u ps=32.58u $ level shift, keeps the trim outputs saturated
-XMN0 nref nref vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long for matching
-XMN1 snkdn nref vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ copy of XMN0, down sink
-XMN2 snkrep nref vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ copy of XMN0, replica sink
+XMN0 nref nref vss vss sg13_lv_nmos w=6u l=1u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u $ long for matching, wide to keep nrefx low
+XMN1 snkdn nref vss vss sg13_lv_nmos w=6u l=1u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u $ copy of XMN0, down sink
+XMN2 snkrep nref vss vss sg13_lv_nmos w=6u l=1u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u $ copy of XMN0, replica sink
 
 * replica branch
 * The amplifier below trims the current into nref and nrefx until the replica node equals vctrl,
@@ -31,7 +31,7 @@ XMS4 idle dnb snkdn vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58
 * The extra source dumps into vss while fwin is low, so the idle buffer never carries it.
 XMI1 fwinb fwin vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ logic inverter
 XMI2 fwinb fwin vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ logic inverter
-XMS5 vctrl fwinb srcfw vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ as XMS1
+XMS5 vctrl fwinb srcfw vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ narrow, its drain junction leaks into vctrl
 XMS6 vss fwin srcfw vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ as XMS1
 
 * bias, about 10 uA
@@ -56,24 +56,26 @@ XMA8 idle qa vss vss sg13_lv_nmos w=12u l=2u ng=1 ad=3.48p as=3.48p pd=24.58u ps
 XCI idle vss cap_cmim w=18u l=18u $ 0.5 pF, buffer stability and switch kicks
 
 * replica amplifier, NMOS half
-XMB5 tn2 nb vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ 10 uA tail
-XMR3 ra rep tn2 vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ narrow, keeps the load side saturated at 0.8 V
-XMR4 nrefx vctrl tn2 vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ pair with XMR3
-XMR5 ra ra vdd vdd sg13_lv_pmos w=40u l=2u ng=1 ad=11.6p as=11.6p pd=80.58u ps=80.58u $ load, wide and long for low offset
-XMR6 nrefx ra vdd vdd sg13_lv_pmos w=40u l=2u ng=1 ad=11.6p as=11.6p pd=80.58u ps=80.58u $ load, wide and long for low offset
+* At 50 uA XMP2 sits near triode and delivers a few uA short, so the amplifiers run 20 uA
+* with wide inputs to supply that trim with little error at rep.
+XMB5 tn2 nb vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ 20 uA tail
+XMR3 ra rep tn2 vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ wide for gain
+XMR4 nrefx vctrl tn2 vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ pair with XMR3
+XMR5 ra ra vdd vdd sg13_lv_pmos w=40u l=1u ng=1 ad=11.6p as=11.6p pd=80.58u ps=80.58u $ load, wide for low offset
+XMR6 nrefx ra vdd vdd sg13_lv_pmos w=40u l=1u ng=1 ad=11.6p as=11.6p pd=80.58u ps=80.58u $ load, wide for low offset
 
 * replica amplifier, PMOS half
-XMB6 tp2 pb vdd vdd sg13_lv_pmos w=6u l=1u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u $ 10 uA tail
+XMB6 tp2 pb vdd vdd sg13_lv_pmos w=12u l=1u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u $ 20 uA tail
 XMR7 rb rep tp2 tp2 sg13_lv_pmos w=40u l=1u ng=1 ad=11.6p as=11.6p pd=80.58u ps=80.58u $ wide, own well for input range
 XMR8 nref vctrl tp2 tp2 sg13_lv_pmos w=40u l=1u ng=1 ad=11.6p as=11.6p pd=80.58u ps=80.58u $ pair with XMR7
-XMR9 rb rb vss vss sg13_lv_nmos w=12u l=2u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u $ load, wide and long for low offset
-XMR10 nref rb vss vss sg13_lv_nmos w=12u l=2u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u $ load, wide and long for low offset
+XMR9 rb rb vss vss sg13_lv_nmos w=12u l=1u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u $ load, wide for low offset
+XMR10 nref rb vss vss sg13_lv_nmos w=12u l=1u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u $ load, wide for low offset
 
 * preset gate
 XMI3 presetb preset vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ logic inverter
 XMI4 presetb preset vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ logic inverter
 XMT1 vctrl preset vpre vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ well below 15 kOhm at 0.7 V
-XMT2 vctrl presetb vpre vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ well below 15 kOhm at 0.7 V
+XMT2 vctrl presetb vpre vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u $ narrow for low drain leakage, still a few kOhm at 0.7 V
 
 * clamp comparator
 XCV vclamp vss cap_cmim w=18u l=18u $ 0.5 pF, filters kickback into the ladder
