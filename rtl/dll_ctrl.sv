@@ -8,10 +8,10 @@
 // error persists. A toggle flop on ph0 is the only logic on a line tap, and it
 // tells the reference domain whether the ph0 flags it captured are new.
 module dll_ctrl #(
-  // At the slow corner vctrl comes within 10 mV of vpre 136 ns after preset from
-  // 0.35 V and 101 ns from 0.80 V (bench vctrl_ripple), which is 7 cycles at
-  // 50 MHz. Twelve cycles leave room for a start from below the clamp at power-up.
-  parameter int PRESET_CYCLES = 12
+  // The worst start is the clamp's dip, 0.19 V at slow process, -40 C, 1.14 V,
+  // from where vctrl comes within 10 mV of vpre in 259 ns (13 cycles at 50 MHz)
+  // on the 4 pF loop capacitor. Sixteen cycles give about 20 % margin.
+  parameter int PRESET_CYCLES = 16
 ) (
   input  logic        ref_clk, rst_n,
   input  logic        ph0,

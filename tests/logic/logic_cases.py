@@ -7,7 +7,7 @@ from harness import LOCKED, PRESET, TRACK, Bench, case, enables, params
 
 LOCK_LIMIT = 200
 SETTLED_PS = 25  # |ph24 - ph0| in lock, as in the closed-loop bench
-PRESET_CYCLES = 12
+PRESET_CYCLES = 16
 STEP_CAPTURES = 4
 FAIL_CAPTURES = 32  # a step past band 0 or band 3
 SYNC = 2  # reset synchroniser
