@@ -166,7 +166,10 @@ def case_deck(header, netlist, vdd, band, vctrl, delay, period=PERIOD):
 
         f".ic v(vctrl)={vctrl:.5f}",
         decks.bias_guess("xw.xline"),
-        ".option method=trap",
+
+        # Gmin stepping fails on most starts and costs about 40 s before source stepping
+        # finds the same operating point, so we go straight to source stepping.
+        ".option method=trap gminsteps=0",
     ]
     commands = [
         f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",

@@ -167,3 +167,19 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Delay quantised to the time step.** With 20 mV-wide comparator edges the behavioural line's delay moved in 5 ps jumps as `vctrl` changed. Edges 100 mV wide make the delay continuous.
 
 **PFD residue from the time grid.** The XSPICE PFD only sees edges at simulator time points, which left 2 to 5 ps of static error. The behavioural deck runs at a 5 ps step.
+
+## PFD reset, pump matching and PRESET with the cap_cmim loop capacitor
+
+**Reset pulse of 331 ps at slow.** The clear devices on the flops' outputs were 0.5 um wide and the reset NAND's 2 um pull-up drove all eight clear gates, so `uq` took 126 ps to fall after `rst` rose (`pfd_reset`, slow). Clear devices of 1.5 um on `uq` and `vq`, 1 um on `ua` and `va`, and a 3 um pull-up give 221 ps at slow and 119 ps at fast, with every switch gate taken to the rail in the coincident pulse. Widening the first NAND's stack as well gave 149 ps at slow but only 82 ps at fast, so it stays at 1 um.
+
+**Pump mismatch of 3.4 % at slow and 3.9 % at slow process, -40 C.** At 50 uA the PMOS copy that feeds the NMOS reference sat at 0.19 V VSD through the level shift, in triode and about 6 uA short. The trim amplifiers, with 10 uA tails and 2u/2u inputs, could only make that up with the replica node 50 to 100 mV off `vctrl` (`cp_currents`, slow). A 6 um NMOS mirror lowers the reference, and tails of 20 uA with 8u/1u NMOS inputs bring the worst mismatch to 1.15 % at the corners and crossings.
+
+**Idle current of 1.4 nA at slow and 1.8 nA at fast process, 1.14 V, 125 C.** Most of it was the p+ drain junctions on `vctrl` of the fwin switch and the preset PMOS, 8 um each with their wells on vdd, about 0.7 nA apiece when hot. They are now 2 um and 3 um, which gives 0.56 and 0.85 nA. The narrower preset PMOS costs 16 ns of PRESET settling at slow.
+
+**Idle buffer error of 11 to 17 mV.** Each half of the buffer is a single-stage follower with a loop gain near 30, so `idle` trails `vctrl` by about 3 % of `vctrl` (`cp_currents`, slow, fast process at 1.14 V and 125 C). Resizing the pairs and loads moved where the error crosses zero but not its slope, and wide NMOS inputs push XMA1 into triode at 0.8 V. This stays open; a buffer with cascoded loads or a second gain stage is needed.
+
+**PRESET sized from the earlier capacitor.** With one cap_cmim of 52 x 52 um the clamp's dip reaches 0.19 V at slow process, -40 C, 1.14 V (`cp_clamp`), and from there `vctrl` takes 259 ns to come within 10 mV of `vpre`, because the ladder behind `vpre` (about 16 kOhm) recharges the whole loop capacitor and `vpre` itself is pulled down 0.45 V at the start. `PRESET_CYCLES` is now 16.
+
+**Bench `vctrl_ripple` does not run at slow process, -40 C, 1.14 V.** Its lock point needs 20 ns of line delay and the line reaches only 25.9 ns there. The PRESET settling at that crossing was run on its own.
+
+**Gmin stepping failed in the window bench.** Three of the four starts fell through dynamic and true gmin stepping to source stepping, which left the operating point at about half of a start's CPU. The starts now go straight to source stepping, which reaches the same operating point.
