@@ -1,0 +1,187 @@
+import numpy as np
+import pytest
+
+from weave import mismatch
+
+PS = 1e-12
+NS = 1e-9
+T = mismatch.PERIOD
+START = 3 * NS
+MULT_DELAY = 250 * PS
+
+
+def edges(delay=T, moved=None, cycles=2):
+    """Tap and clk_out edges of a line of delay `delay` run at T, every tap delay/24 apart.
+
+    moved maps a tap to a shift of its clk_out edge in every cycle.
+    """
+    moved = moved or {}
+    ph0 = START + T * np.arange(cycles + 1)
+    ph24 = ph0[:-1] + delay
+    rises, falls = [], []
+    for launch in ph0[:-1]:
+        for tap in range(24):
+            at = launch + tap * delay / 24 + MULT_DELAY + moved.get(tap, 0.0)
+            (rises if tap % 2 == 0 else falls).append(at)
+    rises.append(ph0[-1] + MULT_DELAY + moved.get(0, 0.0))
+    return ph0, ph24, np.array(rises), np.array(falls)
+
+
+def clock(rises, falls, stop, edge=40 * PS, vdd=1.2):
+    corners = [(0.0, 0.0)]
+    for when, low, high in sorted([(t, 0.0, vdd) for t in rises] + [(t, vdd, 0.0) for t in falls]):
+        corners += [(when - edge / 2, low), (when + edge / 2, high)]
+    corners.append((stop, corners[-1][1]))
+    knots, levels = zip(*corners)
+    return knots, levels
+
+
+def table(ph0, ph24, rises, falls, vdd=1.2):
+    """A wrdata-like table of the three probes, sampled every 1 ps."""
+    stop = rises[-1] + 1 * NS
+    time = np.arange(0, stop, PS)
+    half = T / 2
+    data = {"time": time}
+    for name, starts in (("v(ph0)", ph0), ("v(ph24)", ph24)):
+        knots, levels = clock(starts, starts + half, stop)
+        data[name] = np.interp(time, knots, levels)
+    knots, levels = clock(rises, falls, stop)
+    data["v(clk_out)"] = np.interp(time, knots, levels)
+    return data
+
+
+def spacing_of(delay):
+    return delay / 24
+
+
+# known answers
+
+def test_even_taps_give_no_error():
+    result = mismatch.figures(table(*edges()), 1.2)
+    assert result["duty_error_pct"] == pytest.approx(0, abs=1e-3)
+    assert result["spacing_error_pct"] == pytest.approx(0, abs=1e-3)
+    assert result["delay_ns"] == pytest.approx(T / NS, abs=1e-5)
+
+
+def test_one_late_fall():
+    # fall of tap 5 late by 50 ps: that cycle is high 50 ps longer out of 2 spacings
+    spacing = spacing_of(T)
+    result = mismatch.figures(table(*edges(moved={5: 50 * PS})), 1.2)
+    assert result["duty_error_pct"] == pytest.approx(100 * 50 * PS / (2 * spacing), rel=1e-3)
+    assert result["spacing_error_pct"] == pytest.approx(100 * 50 * PS / spacing, rel=1e-3)
+
+
+def test_late_rise_from_tap_zero():
+    # a late rise shortens that cycle's high time and its period alike
+    spacing = spacing_of(T)
+    late = 30 * PS
+    result = mismatch.figures(table(*edges(moved={0: late})), 1.2)
+    assert result["spacing_error_pct"] == pytest.approx(100 * late / spacing, rel=1e-3)
+    assert result["duty_error_pct"] == pytest.approx(100 * (late / 2) / (2 * spacing - late), rel=1e-3)
+
+
+def test_long_line_taken_to_lock():
+    # D 0.5 % over T: every spacing is D/24, and ph0 rises 100 ps early against ph24
+    delay = 1.005 * T
+    result = mismatch.figures(table(*edges(delay=delay)), 1.2)
+    assert result["spacing_error_pct"] == pytest.approx(0, abs=1e-3)
+    assert result["duty_error_pct"] == pytest.approx(0, abs=1e-3)
+    assert result["delay_ns"] == pytest.approx(delay / NS, abs=1e-5)
+    assert result["delay_error_ps"] == pytest.approx(100, abs=0.01)
+
+
+def test_short_line_taken_to_lock():
+    delay = 0.996 * T
+    result = mismatch.figures(table(*edges(delay=delay, moved={12: -20 * PS})), 1.2)
+    assert result["spacing_error_pct"] == pytest.approx(100 * 20 * PS / spacing_of(delay), rel=1e-3)
+    assert result["delay_error_ps"] == pytest.approx(-80, abs=0.01)
+
+
+# the worst is picked whichever comes first
+
+@pytest.mark.parametrize("moved, spacing_worst, duty_worst", [
+    ({3: 40 * PS, 17: -15 * PS}, 40, 20),
+    ({3: -15 * PS, 17: 40 * PS}, 40, 20),
+])
+def test_worst_in_both_orders(moved, spacing_worst, duty_worst):
+    spacing = spacing_of(T)
+    ph0, ph24, rises, falls = edges(moved=moved)
+    result = mismatch.cycle_edges(ph0, ph24, rises, falls, 1)
+    cycle, inside, delay = result
+    assert cycle.size == 13 and inside.size == 12
+    figures = mismatch.figures(table(ph0, ph24, rises, falls), 1.2)
+    assert figures["spacing_error_pct"] == pytest.approx(100 * spacing_worst * PS / spacing, rel=1e-3)
+    assert figures["duty_error_pct"] == pytest.approx(100 * duty_worst * PS / spacing, rel=1e-3)
+
+
+# missing or garbled input fails
+
+def test_missing_rise_fails():
+    ph0, ph24, rises, falls = edges()
+    with pytest.raises(ValueError, match="rise 12 times"):
+        mismatch.cycle_edges(ph0, ph24, np.delete(rises, 16), falls, 1)
+
+
+def test_missing_fall_fails():
+    ph0, ph24, rises, falls = edges()
+    with pytest.raises(ValueError, match="falls 11 times"):
+        mismatch.cycle_edges(ph0, ph24, rises, np.delete(falls, 15), 1)
+
+
+def test_missing_ph24_fails():
+    ph0, ph24, rises, falls = edges()
+    with pytest.raises(ValueError, match="0 ph24 rises"):
+        mismatch.cycle_edges(ph0, ph24[:1], rises, falls, 1)
+
+
+def test_too_few_ph0_fails():
+    ph0, ph24, rises, falls = edges()
+    with pytest.raises(ValueError, match="ph0"):
+        mismatch.cycle_edges(ph0[:2], ph24, rises, falls, 1)
+
+
+def test_far_miss_fails():
+    with pytest.raises(ValueError, match="misses the next ph0"):
+        mismatch.figures(table(*edges(delay=1.03 * T)), 1.2)
+
+
+def test_nan_edge_fails():
+    ph0, ph24, rises, falls = edges()
+    rises[5] = np.nan
+    with pytest.raises(ValueError, match="non-finite or out of order"):
+        mismatch.cycle_edges(ph0, ph24, rises, falls, 1)
+
+
+def test_flat_output_fails():
+    data = table(*edges())
+    data["v(clk_out)"] = np.zeros_like(data["time"])
+    with pytest.raises(ValueError):
+        mismatch.figures(data, 1.2)
+
+
+# lock point
+
+def test_crossing_known_answer():
+    # D falls by 1.6 over 0.29 V and meets 20 ns a quarter of the way along on a log scale
+    high_delay = 20 * NS / 1.6 ** 0.75
+    volts, slope = mismatch.crossing((0.43, 20 * NS * 1.6 ** 0.25), (0.72, high_delay))
+    assert volts == pytest.approx(0.43 + 0.25 * 0.29, abs=1e-9)
+    assert slope == pytest.approx(20 * NS * np.log(1.6) / 0.29, rel=1e-9)
+
+
+def test_crossing_either_order_and_outside():
+    first, second = (0.5, 21 * NS), (0.55, 20.5 * NS)
+    assert mismatch.crossing(first, second) == mismatch.crossing(second, first)
+    volts, _ = mismatch.crossing(first, second)
+    assert volts > 0.55
+
+
+@pytest.mark.parametrize("first, second, reason", [
+    ((0.5, 21 * NS), (0.5, 20 * NS), "different vctrls"),
+    ((0.5, 21 * NS), (0.6, np.nan), "finite"),
+    ((0.5, 19 * NS), (0.6, 21 * NS), "shorten"),
+    ((0.5, -1 * NS), (0.6, -2 * NS), "positive"),
+])
+def test_crossing_garbled(first, second, reason):
+    with pytest.raises(ValueError, match=reason):
+        mismatch.crossing(first, second)
