@@ -185,3 +185,32 @@ def test_crossing_either_order_and_outside():
 def test_crossing_garbled(first, second, reason):
     with pytest.raises(ValueError, match=reason):
         mismatch.crossing(first, second)
+
+
+# deck
+
+def test_combiner_loads_leave_mult_inputs_out():
+    loads = mismatch.combiner_loads()
+    for tap, (receivers, wire) in mismatch.line.MACRO_LOADS.items():
+        expected = list(receivers)
+        if tap < 24:
+            expected.remove("rx_gate")
+        assert loads[tap] == (expected, wire)
+
+
+def test_deck_sets_on_even_taps_and_resets_on_odd():
+    text = mismatch.deck("header.spice", "cells.spice", 1.2, 3, 0.5, "x12.txt")
+    lines = text.splitlines()
+    start = next(index for index, row in enumerate(lines) if row.startswith("xmult "))
+    taps = lines[start].split()[1:]
+    sets = lines[start + 1].split()[1:]
+    resets = lines[start + 2].split()[1:]
+    tail = lines[start + 3].split()[1:]
+    assert taps == [f"ph{k}" for k in range(24)]
+    assert sets == ["vdd" if k % 2 == 0 else "0" for k in range(24)]
+    assert resets == ["0" if k % 2 == 0 else "vdd" for k in range(24)]
+    assert tail == ["vdd", "clk_out", "vdd", "0", "mult"]
+    assert "cload clk_out 0 100f" in lines
+    assert "set num_threads=1" in lines
+    assert not any(row.startswith(".nodeset") for row in lines)
+    assert "alter vband0 dc = 1.2" in lines and "alter vband1 dc = 1.2" in lines

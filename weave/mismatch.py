@@ -234,9 +234,11 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     band, vctrl, slope = lock_point(folder, header, netlist, vdd)
+    lock_cpu = spice.bench_cpu()
 
-    spice.run(deck(header, netlist, vdd, band, vctrl, "x12.txt"), folder, "x12")
+    _, run_cpu = spice.run(deck(header, netlist, vdd, band, vctrl, "x12.txt"), folder, "x12")
     result = figures(waves.read_wrdata(folder / "x12.txt"), vdd)
-    result.update({"band": band, "vctrl_v": vctrl, "k_dl_ns_per_v": slope * 1e9, "cpu_s": spice.bench_cpu()})
+    result.update({"band": band, "vctrl_v": vctrl, "k_dl_ns_per_v": slope * 1e9, "lock_point_cpu_s": lock_cpu,
+                   "x12_cpu_s": run_cpu, "cpu_s": spice.bench_cpu()})
     for name, value in result.items():
         print(f"{name} = {value:.6g}")

@@ -167,3 +167,11 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Delay quantised to the time step.** With 20 mV-wide comparator edges the behavioural line's delay moved in 5 ps jumps as `vctrl` changed. Edges 100 mV wide make the delay continuous.
 
 **PFD residue from the time grid.** The XSPICE PFD only sees edges at simulator time points, which left 2 to 5 ps of static error. The behavioural deck runs at a 5 ps step.
+
+## Mismatch bench
+
+**A stale nodeset slowed the operating point.** The line's nodeset in the shared deck pieces puts `vbn` at 0.3 V and `vbp` at 0.7 V, while the present line rests at 0.456 and 0.441 V (tt, band 3). On the line-and-mult deck it made gmin stepping fail, and source stepping took 3,394 iterations (36 s). Without it dynamic gmin stepping converged in 625 iterations (6.7 s). The mismatch bench sets no nodeset, since it must not depend on the line's inner nodes.
+
+**The sparse solver lost a mismatch sample's operating point.** At tt, sample 1, every node went to NaN in the first gmin step, and gmin stepping, source stepping and the transient operating point all failed, for the line alone as for the whole deck. With KLU the same deck converged in 2.4 s. The mismatch decks now select KLU.
+
+**A vctrl search on the whole deck did not fit the budget.** One run of the line and mult over three reference edges takes about 75 s of CPU, so a search of two or three such runs would have cost several minutes a sample. The bench finds the lock point on the line alone from single edges and reads the output against the measured D instead. A single edge crosses the line about 0.6 % faster than an edge of a running line, so D ends up 127 ps long at tt and 34 ps short at slow.
