@@ -176,6 +176,23 @@ def test_crossing_either_order_and_outside():
     assert volts > 0.55
 
 
+def curved(volts):
+    """A band whose log D bends: 24 ns at 0.43 V, 15 ns at 0.72 V."""
+    share = (volts - 0.43) / 0.29
+    return 24 * NS * np.exp(np.log(15 / 24) * share ** 0.8)
+
+
+@pytest.mark.parametrize("target", [16 * NS, 19 * NS, 22 * NS])
+def test_refine_takes_the_bracketing_end(target):
+    low_end, high_end = (0.43, curved(0.43)), (0.72, curved(0.72))
+    guess, _ = mismatch.crossing(low_end, high_end, target)
+    middle = (guess, curved(guess))
+    volts, _ = mismatch.refine(middle, low_end, high_end, target)
+    assert abs(curved(volts) / target - 1) < 0.25 * abs(middle[1] / target - 1)
+    side = low_end if middle[1] < target else high_end
+    assert min(side[0], guess) < volts < max(side[0], guess)
+
+
 @pytest.mark.parametrize("first, second, reason", [
     ((0.5, 21 * NS), (0.5, 20 * NS), "different vctrls"),
     ((0.5, 21 * NS), (0.6, np.nan), "finite"),

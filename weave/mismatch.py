@@ -73,30 +73,31 @@ def start_grid(vdd):
     return [low + INWARD, high - INWARD]
 
 
-def start_deck(header, netlist, vdd, band, vctrls, tap):
-    """Delay of one edge from ph0 to ph`tap`, scaled to 24 stages, at each vctrl."""
-    reference = decks.reference_source([FIRST_EDGE], 8 * PERIOD, vdd)
+def start_deck(header, netlist, vdd, band, vctrls, tap, edges=1):
+    """Delay of the last of `edges` reference edges from ph0 to ph`tap`, scaled to 24 stages, at each vctrl."""
+    launches = [FIRST_EDGE + k * PERIOD for k in range(edges)]
+    reference = decks.reference_source(launches, PERIOD, vdd)
     level = vdd / 2
+    # one edge stops at its arrival; a running line is followed until 10 % past a period
+    run = ([f"stop when v(ph{tap}) > {0.9 * vdd:.4f}", f"tran {START_STEP:.3e} {4 * PERIOD:.4e} 0 {START_STEP:.3e}"]
+           if edges == 1 else
+           [f"tran {START_STEP:.3e} {launches[-1] + 1.1 * PERIOD * tap / TAPS + 3e-9:.4e} 0 {START_STEP:.3e}"])
     commands = band_commands(vdd, band)
     for index, volts in enumerate(vctrls):
-        commands += [
-            f"alter vctl dc = {volts:.5f}",
-            f"stop when v(ph{tap}) > {0.9 * vdd:.4f}",
-            f"tran {START_STEP:.3e} {4 * PERIOD:.4e} 0 {START_STEP:.3e}",
-            f"meas tran first when v(ph0)={level:.4f} rise=1",
-            f"meas tran last when v(ph{tap})={level:.4f} rise=1",
-            f"let delay = (last - first) * {TAPS // tap}",
-            f'echo "delay{index} = $&delay"',
-            "destroy all",
-            "delete all",
-        ]
+        commands += [f"alter vctl dc = {volts:.5f}", *run,
+                     f"meas tran first when v(ph0)={level:.4f} rise={edges}",
+                     f"meas tran last when v(ph{tap})={level:.4f} rise={edges}",
+                     f"let delay = (last - first) * {TAPS // tap}",
+                     f'echo "delay{index} = $&delay"',
+                     "destroy all",
+                     "delete all"]
     return line_part(header, netlist, vdd, reference, vctrls[0], None) + "\n" + decks.control(*commands)
 
 
-def start_delays(folder, header, netlist, vdd, band, vctrls, tap, name):
-    if tap not in (12, 24):
-        raise ValueError(f"tap must be 12 or 24, got {tap!r}")
-    text, _ = spice.run(start_deck(header, netlist, vdd, band, vctrls, tap), folder, name)
+def start_delays(folder, header, netlist, vdd, band, vctrls, tap, name, edges=1):
+    if tap not in (6, 12, 24):
+        raise ValueError(f"tap must be 6, 12 or 24, got {tap!r}")
+    text, _ = spice.run(start_deck(header, netlist, vdd, band, vctrls, tap, edges), folder, name)
     found = spice.values(text, [f"delay{index}" for index in range(len(vctrls))])
     delays = [found[f"delay{index}"] for index in range(len(vctrls))]
     if not all(delay > 0 for delay in delays):
@@ -119,25 +120,31 @@ def crossing(first, second, period=PERIOD):
 
 
 def lock_point(folder, header, netlist, vdd):
-    """Band and vctrl at which one edge crosses the line in a period.
+    """Band and vctrl at which the running line's D meets the period, and K_DL there.
 
     The band search of the logic starts in band 3 and steps down while the line at v_lo is
-    still shorter than the period, so the same rule picks the band here. The crossing found
-    between the band's ends is then measured and refined against the nearer end.
+    still shorter than the period, so the same rule picks the band here, from single edges.
+    The crossing found between the band's ends is then measured on the second of two edges
+    and refined against the nearer end. A single edge crosses about 0.6 % faster (tt),
+    because the line's bias takes a cycle or two to settle once edges run through it.
     """
     low, high = start_grid(vdd)
     for band in range(3, -1, -1):
-        ends = start_delays(folder, header, netlist, vdd, band, [low, high], 12, f"ends_b{band}")
+        ends = start_delays(folder, header, netlist, vdd, band, [low, high], 6, f"ends_b{band}")
         if ends[0] >= PERIOD:
             break
     guess, _ = crossing((low, ends[0]), (high, ends[1]))
     if not low - INWARD <= guess <= high + INWARD:
         raise spice.SimulationError(f"no band reaches {PERIOD * 1e9:.3g} ns inside v_lo to v_hi "
                                     f"(band {band} would need {guess:.3f} V)")
-    middle = start_delays(folder, header, netlist, vdd, band, [guess], 24, "lock")[0]
-    nearer = (low, ends[0]) if middle > PERIOD else (high, ends[1])
-    volts, slope = crossing((guess, middle), nearer)
+    middle = start_delays(folder, header, netlist, vdd, band, [guess], 24, "lock", edges=2)[0]
+    volts, slope = refine((guess, middle), (low, ends[0]), (high, ends[1]))
     return band, volts, slope
+
+
+def refine(middle, low_end, high_end, period=PERIOD):
+    """The crossing between a measured middle point and the end on the far side of the period."""
+    return crossing(middle, low_end if middle[1] < period else high_end, period)
 
 
 # the measured run

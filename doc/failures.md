@@ -174,4 +174,4 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **The sparse solver lost a mismatch sample's operating point.** At tt, sample 1, every node went to NaN in the first gmin step, and gmin stepping, source stepping and the transient operating point all failed, for the line alone as for the whole deck. With KLU the same deck converged in 2.4 s. The mismatch decks now select KLU.
 
-**A vctrl search on the whole deck did not fit the budget.** One run of the line and mult over three reference edges takes about 75 s of CPU, so a search of two or three such runs would have cost several minutes a sample. The bench finds the lock point on the line alone from single edges and reads the output against the measured D instead. A single edge crosses the line about 0.6 % faster than an edge of a running line, so D ends up 127 ps long at tt and 34 ps short at slow.
+**A vctrl search on the whole deck did not fit the budget.** One run of the line and mult over three reference edges takes about 75 s of CPU, so a search of two or three such runs would have cost several minutes a sample. The bench finds the lock point on the line alone from single edges and reads the output against the measured D instead. A single edge crosses the line about 0.6 % faster than an edge of a running line (tt), and with the interpolation's own error D ended 127 ps long at tt and 34 ps short at slow.
