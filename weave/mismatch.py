@@ -125,8 +125,8 @@ def lock_point(folder, header, netlist, vdd):
     The band search of the logic starts in band 3 and steps down while the line at v_lo is
     still shorter than the period, so the same rule picks the band here, from single edges.
     The crossing found between the band's ends is then measured on the second of two edges
-    and refined against the nearer end. A single edge crosses about 0.6 % faster (tt),
-    because the line's bias takes a cycle or two to settle once edges run through it.
+    and refined against the end beyond the period. A single edge crosses about 0.6 % faster
+    (tt), because the line's bias takes a cycle or two to settle once edges run through it.
     """
     low, high = start_grid(vdd)
     for band in range(3, -1, -1):
