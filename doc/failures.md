@@ -174,4 +174,6 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **The sparse solver lost a mismatch sample's operating point.** At tt, sample 1, every node went to NaN in the first gmin step, and gmin stepping, source stepping and the transient operating point all failed, for the line alone as for the whole deck. With KLU the same deck converged in 2.4 s. The mismatch decks now select KLU.
 
-**A vctrl search on the whole deck did not fit the budget.** One run of the line and mult over three reference edges takes about 75 s of CPU, so a search of two or three such runs would have cost several minutes a sample. The bench finds the lock point on the line alone from single edges and reads the output against the measured D instead. A single edge crosses the line about 0.6 % faster than an edge of a running line (tt), and with the interpolation's own error D ended 127 ps long at tt and 34 ps short at slow.
+**A vctrl search on the whole deck did not fit the budget.** One run of the line and mult over three reference edges takes 67 to 114 s of CPU on this host, depending on its load, so a search of two or three such runs would have cost several minutes a sample. The bench finds the lock point on the line alone and reads the output against the measured D instead. A first version took the lock point from single edges, which cross the line about 0.6 % faster than the edges of a running line (tt), and D came out 127 to 211 ps long (tt and three samples). The lock point is now measured on the second of two edges, and D lands within 160 ps of the period at tt, slow and fast and in 25 samples at tt.
+
+**Samples ran past an 8-minute time-out.** With the host loaded to 12 on 8 cores, three samples of the 30-sample run at tt were still in their line-and-mult run after 8 minutes of wall time, although each needs only about 2 minutes of CPU. The bench's time-out is now 15 minutes.
