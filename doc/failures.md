@@ -192,3 +192,12 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Bench `vctrl_ripple` does not run at slow process, -40 C, 1.14 V.** Its lock point needs 20 ns of line delay and the line reaches only 25.9 ns there. The PRESET settling at that crossing was run on its own.
 
 **Gmin stepping failed in the window bench.** Three of the four starts fell through dynamic and true gmin stepping to source stepping, which left the operating point at about half of a start's CPU. The starts now go straight to source stepping, which reaches the same operating point.
+## Mismatch bench
+
+**A stale nodeset slowed the operating point.** The line's nodeset in the shared deck pieces puts `vbn` at 0.3 V and `vbp` at 0.7 V, while the present line rests at 0.456 and 0.441 V (tt, band 3). On the line-and-mult deck it made gmin stepping fail, and source stepping took 3,394 iterations (36 s). Without it dynamic gmin stepping converged in 625 iterations (6.7 s). The mismatch bench sets no nodeset, since it must not depend on the line's inner nodes.
+
+**The sparse solver lost a mismatch sample's operating point.** At tt, sample 1, every node went to NaN in the first gmin step, and gmin stepping, source stepping and the transient operating point all failed, for the line alone as for the whole deck. With KLU the same deck converged in 2.4 s. The mismatch decks now select KLU.
+
+**A vctrl search on the whole deck did not fit the budget.** One run of the line and mult over three reference edges takes 67 to 114 s of CPU on this host, depending on its load, so a search of two or three such runs would have cost several minutes a sample. The bench finds the lock point on the line alone and reads the output against the measured D instead. A first version took the lock point from single edges, which cross the line about 0.6 % faster than the edges of a running line (tt), and D came out 127 to 211 ps long (tt and three samples). The lock point is now measured on the second of two edges, and D lands within 160 ps of the period at tt, slow and fast and in 25 samples at tt.
+
+**Samples ran past an 8-minute time-out.** With the host loaded to 12 on 8 cores, three samples of the 30-sample run at tt were still in their line-and-mult run after 8 minutes of wall time, although each needs only about 2 minutes of CPU. The bench's time-out is now 15 minutes.
