@@ -3,9 +3,10 @@ CORNER ?= tt
 PYTHON ?= python3
 RUNS = build/bench
 SIGNOFF_BENCHES = line window model logic reset vctrl_ripple
+MISMATCH_SAMPLES ?= 30
 BENCHES = line_tuning line_taps cp_currents cp_clamp pfd_reset hlock_window sampler_window satcmp_levels refrx_edge mult_pulses mult_cin mult_outen loop_behavioural
 
-.PHONY: all setup test loop loop-35mhz loop-halfstep loop-full signoff benches $(BENCHES) $(SIGNOFF_BENCHES) clean
+.PHONY: all setup test mismatch mismatch-samples loop loop-35mhz loop-halfstep loop-full signoff benches $(BENCHES) $(SIGNOFF_BENCHES) clean
 
 all: test
 
@@ -36,6 +37,13 @@ loop-full:
 # one bench of the configuration at one corner
 $(SIGNOFF_BENCHES):
 	signoff sim signoff/apus_weave.toml $@ --corner $(CORNER) --out build/signoff/$@-$(CORNER)
+
+# bench mismatch nominal at one corner, and its fixed-seed samples at typical as signoff runs them
+mismatch:
+	signoff sim signoff/apus_weave.toml mismatch --corner $(CORNER) --samples 0 --out build/signoff/mismatch-$(CORNER)
+
+mismatch-samples:
+	signoff sim signoff/apus_weave.toml mismatch --corner tt --samples $(MISMATCH_SAMPLES) --out build/signoff/mismatch-samples
 
 signoff:
 	signoff run signoff/apus_weave.toml
