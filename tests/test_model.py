@@ -13,6 +13,14 @@ PS = 1e-12
 SPAN = 0.35 / math.log(1.9)  # V per e-fold of delay, a 1.9:1 band between v_lo and v_hi
 
 
+def natural_pfd(up, down, leakage, width=250 * PS, capacitance=4e-12, period=20e-9):
+    """Gains and balance of a PFD deck for pump currents that act exactly as their DC values."""
+    late, early = up / capacitance, down / capacitance
+    offset = (up * width - down * width + leakage * period) / capacitance
+    balance = -offset / (late if offset <= 0 else early)
+    return {"gain_late": late, "gain_early": early, "balance": balance}
+
+
 def synthetic(up_ratio=1.0, leakage=0.0, **changes):
     """Four bands 1.45 apart, log D linear in vctrl, pump current giving a = 0.26 everywhere."""
     line_vctrl = [0.0, 0.3, 0.4, 0.575, 0.75, 1.2]
@@ -31,8 +39,15 @@ def synthetic(up_ratio=1.0, leakage=0.0, **changes):
                   i_fwin=[[current(band, v) for v in pump_vctrl] for band in range(4)],
                   leakage=[[leakage] * len(pump_vctrl) for _ in range(4)], reset_width=250 * PS,
                   cap_vctrl=[0.0, 1.2], loop_cap=[4e-12, 4e-12],
-                  v_lo=0.4, v_hi=0.75, vpre=0.7, vclamp=0.35, preset_tau=30e-9, early=-40 * PS, late=70 * PS)
+                  v_lo=0.4, v_hi=0.75, vpre=0.7, vclamp=0.35, preset_tau=30e-9, early=-40 * PS, late=70 * PS,
+                  bias_lag=0.0, gain_band=3, gain_vctrl=0.575, gain_period=20e-9,
+                  **natural_pfd(up_ratio * current(3, 0.575), current(3, 0.575), leakage))
     fields.update(changes)
+    if not {"gain_late", "gain_early", "balance"} & set(changes):
+        # the deck's figures from the tables as the model interpolates them
+        dc = model.Params(**fields)
+        up, down, leak = dc.pump_dc(dc.gain_band, dc.gain_vctrl)
+        fields.update(natural_pfd(up, down, leak, dc.reset_width, dc.capacitance(dc.gain_vctrl), dc.gain_period))
     return model.Params(**fields)
 
 
@@ -161,6 +176,14 @@ def fake_blocks(monkeypatch, events):
         responses, cpu = timed(name, [np.full(10, 2e4), np.full(10, 1e4)], 1.0)
         return offsets, responses, cpu
 
+    def running_line(folder, header, netlist, vdd, band, vctrl, period, step, name):
+        # a 2 ns lag seen by edges launched 0.5 ns before the step and 19.5, 39.5 and 59.5 ns after it
+        starts = np.array([-0.5, 19.5, 39.5, 59.5]) * 1e-9
+        shares = [predict.seen_fraction(2e-9, start, 20e-9) for start in starts[:-1]]
+        lagged = 20e-9 - 300 * PS * np.array([0.0, *shares, 1.0])
+        (point, starts, lagged), cpu = timed(name, ({"delay": 20e-9}, starts, lagged))
+        return point, starts, lagged, cpu
+
     def stage(folder, header, netlist, vdd, band, vctrl, path, name):
         return timed(name, {"frequency": frequency, "own": [1e-24] * 36, "bias": [0.0] * 36})
 
@@ -175,7 +198,9 @@ def fake_blocks(monkeypatch, events):
             ("impulse_sensitivity", kicks),
             ("stage_noise", stage),
             ("pump_noise", lambda *args: timed(args[-1], {"frequency": frequency, "pump": [1e-24] * 36})),
-            ("receiver_jitter", lambda *args: timed(args[-1], 2 * PS))]:
+            ("receiver_jitter", lambda *args: timed(args[-1], 2 * PS)),
+            ("running_line", running_line),
+            ("pump_gain", lambda *args: timed(args[-1], tuple(natural_pfd(20e-6, 20e-6, 0.0).values())))]:
         monkeypatch.setattr(model_bench.blocks, target, function)
     monkeypatch.setattr(model_bench.line, "delays", delays)
     monkeypatch.setattr(model_bench.blocks, "starved_nodes", lambda text: ["xa.st", "xb.st"])
@@ -190,14 +215,13 @@ def test_measure_starts_the_kicks_once_the_line_is_measured(monkeypatch, tmp_pat
     order = [event[:2] for event in events]
     starts = [name for kind, name in order if kind == "start"]
     lines = {f"line{band}" for band in range(4)}
-    assert max(event[2] for event in events if event[0] == "start") == model_bench.LINE_WORKERS
-    assert max(event[2] for event in events if event[0] == "start" and event[1] not in lines) <= model_bench.WORKERS + 1
-    assert set(starts[:3]) == {"levels", "reset", "sampler"} and set(starts[3:7]) == lines
+    assert max(event[2] for event in events if event[0] == "start") == model_bench.WORKERS == 3
+    assert starts[:3] == ["levels", "reset", "sampler"] and set(starts[3:7]) == lines
     assert order.index(("end", "levels")) < min(order.index(("start", name)) for name in lines)
-    assert "kicks" in starts[7:9] and starts.index("kicks") < starts.index("pump0")
+    assert starts.index("kicks") < starts.index("bias_lag") < starts.index("pump_gain") < starts.index("pump0")
     assert max(order.index(("end", f"line{band}")) for band in range(4)) < order.index(("start", "kicks"))
     assert order.index(("end", "preset")) < order.index(("end", "kicks"))
-    assert len(starts) == len(set(starts)) == 18 and all(("end", name) in order for name in starts)
+    assert len(starts) == len(set(starts)) == 20 and all(("end", name) in order for name in starts)
 
     lock_point = next(event for event in events if event[0] == "lock point")
     assert lock_point[1] == 3 and lock_point[2] == pytest.approx(0.575, abs=1e-3) and lock_point[3] == 20e-9
@@ -205,6 +229,8 @@ def test_measure_starts_the_kicks_once_the_line_is_measured(monkeypatch, tmp_pat
     assert [node["node"] for node in params.noise["nodes"]] == ["xa.st", "xb.st"]
     assert [node["isf_mean"] for node in params.noise["nodes"]] == pytest.approx([3e-5, 1.5e-5])
     assert params.edge_jitter > 0 and params.reset_width == 250 * PS and params.preset_tau == 30e-9
+    assert params.bias_lag == pytest.approx(2e-9, rel=1e-3)
+    assert (params.gain_band, params.gain_vctrl, params.gain_period) == (3, lock_point[2], 20e-9)
 
 
 def test_measure_fails_with_a_failed_kick_run(monkeypatch, tmp_path):

@@ -4,7 +4,7 @@ import math
 
 import numpy
 
-from weave import decks, line, spice, waves
+from weave import decks, line, predict, spice, waves
 
 LEVELS = {"vclamp": 7 / 24, "v_lo": 8 / 24, "vpre": 14 / 24, "v_hi": 15 / 24}
 
@@ -221,6 +221,146 @@ def thresholds(found, span):
     if not result["early"] < result["late"]:
         raise spice.SimulationError(f"sampler thresholds out of order: {result}")
     return result
+
+
+# running line: lock point and bias lag
+FIRST_EDGE = 1e-9
+EDGE_WINDOW = (-0.7e-9, 0.3e-9)  # fine step around each ph0, so that ph24 of the same comparison is inside
+LAG_BEFORE, LAG_AFTER, LAG_STEP = 4, 4, -0.01  # edges before and after the vctrl step, and the step (V)
+
+
+def fine_source(windows, spacing):
+    """A dummy PWL source whose breakpoints hold the step to `spacing` inside each window."""
+    points = []
+    for start, stop in windows:
+        if not stop > start:
+            raise ValueError("a fine window must run forward")
+        count = int(numpy.ceil((stop - start) / spacing))
+        points += [start + n * spacing for n in range(count + 1)]
+    points = sorted(set(round(point, 15) for point in points))
+    text = " ".join(f"{point:.6e} {n % 2}" for n, point in enumerate(points))
+    return f"vfine fine 0 pwl(0 0 {text})\nrfine fine 0 1meg"
+
+
+def running_line(folder, header, netlist, vdd, band, vlock, period, step, name, loads=None):
+    """The line running at the reference with vctrl at vlock, then LAG_STEP lower once LAG_BEFORE edges
+    have arrived. Returns ({delay, rise, fall, ph0_delay} at lock, starts of the later edges after the
+    vctrl step, their delays from the last edge before it on, cpu).
+
+    The step waits 1.5 ns past the ph0 of edge LAG_BEFORE, so that the edge before it has left the line
+    and the lock point is read on the fourth edge, once the bias has settled from its operating point.
+    Around each ph0 the step is held to a quarter of `step`, as in the loop's transistor run, so that
+    both carry the same share of the line's step error. One edge more than measured is launched,
+    because launching the next edge speeds up the one arriving by about 10 ps.
+    """
+    count = LAG_BEFORE + LAG_AFTER
+    edges = [FIRST_EDGE + k * period for k in range(count + 1)]
+    moved = edges[LAG_BEFORE] + 1.5e-9
+    source = f"pwl(0 {vlock:.5f} {moved:.4e} {vlock:.5f} {moved + 50e-12:.4e} {vlock + LAG_STEP:.5f})"
+    level, low, high = vdd / 2, 0.1 * vdd, 0.9 * vdd
+    reference = decks.reference_source(edges, period, vdd)
+    windows = [(edge + EDGE_WINDOW[0], edge + EDGE_WINDOW[1] + 0.5e-9) for edge in edges]
+    commands = [f"tran {step:.3e} {edges[-2] + 1.5 * period:.4e} 0 {step:.3e}",
+                f"meas tran rise trig v(ph12) val={low:.4f} rise=3 targ v(ph12) val={high:.4f} rise=3",
+                f"meas tran fall trig v(ph12) val={high:.4f} fall=3 targ v(ph12) val={low:.4f} fall=3",
+                'echo "rise = $&rise"', 'echo "fall = $&fall"']
+    for k in range(1, count + 1):
+        commands += [f"meas tran launch{k} when v(ph0)={level:.4f} rise={k}",
+                     f"meas tran arrive{k} when v(ph24)={level:.4f} rise={k}",
+                     f'echo "launch{k} = $&launch{k}"', f'echo "arrive{k} = $&arrive{k}"']
+    deck = line.line_deck(f"* running line, {name}", header, netlist, vdd, band, reference, vctrl=source,
+                          loads=loads)
+    deck += "\n" + fine_source(windows, step / 4)
+    text, cpu = spice.run(deck + "\n" + decks.control(*commands), folder, name)
+    names = ["rise", "fall"] + [f"{kind}{k}" for k in range(1, count + 1) for kind in ("launch", "arrive")]
+    found = spice.values(text, names)
+    launches = numpy.array([found[f"launch{k}"] for k in range(1, count + 1)])
+    arrivals = numpy.array([found[f"arrive{k}"] for k in range(1, count + 1)])
+    delays = arrivals - launches
+    point = {"delay": delays[LAG_BEFORE - 1], "rise": found["rise"], "fall": found["fall"],
+             "ph0_delay": launches[0] - FIRST_EDGE}
+    if not all(value > 0 for value in point.values()):
+        raise spice.SimulationError(f"{name}: non-positive time in {point}")
+    return point, launches[LAG_BEFORE:] - moved, delays[LAG_BEFORE - 1:], cpu
+
+
+def bias_lag(starts, delays):
+    """Bias time constant from the delays of the edge before a vctrl step and of the edges
+    launched `starts` after it; the last edge is taken as settled. Returns (lag, rms misfit)."""
+    delays = numpy.asarray(delays, dtype=float)
+    change = delays[-1] - delays[0]
+    if not abs(change) > 20e-12:
+        raise ValueError(f"the vctrl step moved the delay by only {change * 1e12:.1f} ps")
+    shares = (delays[1:-1] - delays[0]) / change
+    return predict.fit_lag(numpy.asarray(starts, dtype=float)[:-1], shares, delays[0])
+
+
+# PFD and pump as the loop drives them
+WIRE_VCTRL = 16e-15  # cw_vctrl of dll_core
+PUMP_ERRORS = (0.0, 0.0, 100e-12, 100e-12, 100e-12, -0.5e-9, 0.0)  # late errors as after a phase step, early as the step
+
+
+def pump_gain_deck(header, netlist, vdd, band, vctrl, ladder, period, step):
+    """PFD, pump and loop capacitor at vctrl, with ph0, ph24 and ph8 from sources at the errors of
+    PUMP_ERRORS, one comparison a reference cycle; the line only draws icp."""
+    bits = decks.band_bits(band)
+    ph0 = [FIRST_EDGE + k * period for k in range(len(PUMP_ERRORS) + 1)]
+    ph24 = [ph0[0]] + [at + error for at, error in zip(ph0[1:], PUMP_ERRORS)]
+    ph8 = [at + period / 3 for at in ph0]
+    taps = " ".join(f"lt{k}" for k in range(25))
+    lines = [decks.head("* PFD and pump gain", header, netlist, vdd),
+             "vin in 0 0",
+             f"xline in {taps} vctrl {bits[0]} {bits[1]} icp vdd 0 line",
+             "xpfd ph0 ph24 0 0 ph8 up upb dn dnb vdd 0 pfd",
+             "xcp up upb dn dnb 0 0 vpre vclamp icp vctrl vdd 0 cp",
+             "xcap vctrl 0 loopcap",
+             f"cwire vctrl 0 {WIRE_VCTRL:.3e}",
+             f"vpre vpre 0 {ladder['vpre']:.4f}",
+             f"vclamp vclamp 0 {ladder['vclamp']:.4f}",
+             decks.reference_source(ph0, period, vdd, node="ph0", name="vph0"),
+             decks.reference_source(ph24, period, vdd, node="ph24", name="vph24"),
+             decks.reference_source(ph8, period, vdd, node="ph8", name="vph8"),
+             fine_source([(at - 0.7e-9, at + 0.7e-9) for at in ph0[1:]], step / 4),
+             decks.bias_guess("xline"),
+             f".ic v(vctrl)={vctrl:.5f}",
+             ".option method=trap"]
+    samples = [at - 1e-9 for at in ph0[1:]] + [ph0[-1] + period - 1e-9]
+    commands = [f"tran {step:.3e} {ph0[-1] + period:.4e} 0 {step:.3e}"]
+    for index, at in enumerate(samples):
+        commands += [f"meas tran v{index} find v(vctrl) at={at:.5e}", f'echo "v{index} = $&v{index}"']
+    return "\n".join(lines) + "\n" + decks.control(*commands), len(samples)
+
+
+def pump_gains(errors, volts):
+    """vctrl moved per second of phase error by the PFD and pump, late (positive) and early,
+    and the error at which the pump's up and down charges cancel (s).
+
+    `volts` holds vctrl before each comparison of `errors` and after the last. The move at a
+    zero error (the pump's offset) is taken from the zero-error comparisons after the first.
+    """
+    errors = numpy.asarray(errors, dtype=float)
+    volts = numpy.asarray(volts, dtype=float)
+    if volts.shape != (errors.size + 1,) or not numpy.all(numpy.isfinite(volts)):
+        raise ValueError("need a finite vctrl before every comparison and after the last")
+    moves = numpy.diff(volts)
+    zero = numpy.flatnonzero(errors == 0)[1:]
+    late, early = errors > 0, errors < 0
+    if zero.size == 0 or not late.any() or not early.any():
+        raise ValueError("need zero, late and early errors, and two zero ones")
+    offset = moves[zero].mean()
+    gains = (numpy.mean((moves[late] - offset) / errors[late]), numpy.mean((moves[early] - offset) / errors[early]))
+    if not all(gain > 0 for gain in gains):
+        raise ValueError(f"the pump moves vctrl the wrong way: {gains} V/s")
+    balance = -offset / (gains[0] if offset <= 0 else gains[1])
+    return float(gains[0]), float(gains[1]), float(balance)
+
+
+def pump_gain(folder, header, netlist, vdd, band, vctrl, ladder, period, step, name):
+    """Late and early gains of the PFD and pump in V/s and their balance error, from pump_gain_deck."""
+    deck, count = pump_gain_deck(header, netlist, vdd, band, vctrl, ladder, period, step)
+    text, cpu = spice.run(deck, folder, name)
+    found = spice.values(text, [f"v{index}" for index in range(count)])
+    return pump_gains(PUMP_ERRORS, [found[f"v{index}"] for index in range(count)]), cpu
 
 
 # comparators and ladder

@@ -6,12 +6,13 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 import numpy
+from scipy.optimize import brentq
 
 from weave import predict
 
 STAGES = 24
 TABLE_STEP = 1e-3  # V between the points of the lookup tables
-TAPS = (6, 8, 16, 23, 24)
+TAPS = (6, 8, 12, 16, 23, 24)
 
 
 @dataclass
@@ -34,20 +35,35 @@ class Params:
     v_hi: float
     vpre: float
     vclamp: float
-    preset_tau: float  # s, vctrl toward vpre while preset is high
+    preset_tau: float  # s, vctrl toward vpre while preset is high; None where not measured
     early: float  # s, ph24 - ph0 below which early is set
     late: float  # s, ph24 - ph0 above which late is set
+    bias_lag: float  # s, the line's bias behind vctrl
+    gain_band: int  # band and vctrl of the PFD and pump deck
+    gain_vctrl: float
+    gain_period: float  # s, its reference period
+    gain_late: float  # V/s, vctrl moved per second of late error
+    gain_early: float  # V/s, the same for an early error
+    balance: float  # s, error at which up and down charges cancel
     edge_jitter: float = 0.0  # s rms, random part of one edge's trip down the line
     noise: dict = field(default_factory=dict)
 
     def __post_init__(self):
         self.check()
         self._tables = None
+        self._pfd = None
+
+    def bands(self):
+        """Bands whose line and pump were measured."""
+        return [band for band in range(4) if self.delay[band] is not None]
 
     def check(self):
         bands = len(self.delay)
         if bands != 4:
             raise ValueError(f"{self.corner}: 4 bands of line delay needed, got {bands}")
+        measured = self.bands()
+        if not measured:
+            raise ValueError(f"{self.corner}: no band of line delay")
         for name in ("line_vctrl", "pump_vctrl"):
             grid = numpy.asarray(getattr(self, name), dtype=float)
             if grid.ndim != 1 or len(grid) < 2 or not numpy.all(numpy.diff(grid) > 0):
@@ -55,12 +71,15 @@ class Params:
         for name, grid, positive in (("delay", self.line_vctrl, True), ("i_up", self.pump_vctrl, True),
                                      ("i_dn", self.pump_vctrl, True), ("i_fwin", self.pump_vctrl, True),
                                      ("leakage", self.pump_vctrl, False)):
-            table = numpy.asarray(getattr(self, name), dtype=float)
-            if table.shape != (4, len(grid)):
-                raise ValueError(f"{self.corner}: {name} must be 4 bands of {len(grid)} points, got {table.shape}")
+            rows = getattr(self, name)
+            if len(rows) != 4 or [band for band in range(4) if rows[band] is not None] != measured:
+                raise ValueError(f"{self.corner}: {name} must hold bands {measured} and no other")
+            table = numpy.asarray([rows[band] for band in measured], dtype=float)
+            if table.shape != (len(measured), len(grid)):
+                raise ValueError(f"{self.corner}: {name} must be bands of {len(grid)} points, got {table.shape}")
             if not numpy.all(numpy.isfinite(table)) or (positive and not numpy.all(table > 0)):
                 raise ValueError(f"{self.corner}: {name} holds a value that is not finite{' and positive' * positive}")
-        for band in range(4):
+        for band in measured:
             if not numpy.all(numpy.diff(self.delay[band]) < 0):
                 raise ValueError(f"{self.corner}: band {band} delay does not fall as vctrl rises")
         grid = numpy.asarray(self.cap_vctrl, dtype=float)
@@ -71,18 +90,28 @@ class Params:
             raise ValueError(f"{self.corner}: loop_cap must hold one value per cap_vctrl point, got {table.shape}")
         if not numpy.all(numpy.isfinite(table) & (table > 0)):
             raise ValueError(f"{self.corner}: loop_cap holds a value that is not finite and positive")
-        scalars = ("vdd", "reset_width", "v_lo", "v_hi", "vpre", "vclamp", "preset_tau", "late")
-        for name in scalars + ("early", "edge_jitter"):
+        scalars = ("vdd", "reset_width", "v_lo", "v_hi", "vpre", "vclamp", "late", "gain_vctrl", "gain_period",
+                   "gain_late", "gain_early")
+        optional = ("preset_tau",) if self.preset_tau is None else ()
+        for name in scalars + ("preset_tau", "early", "edge_jitter", "bias_lag", "balance"):
             value = getattr(self, name)
-            if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            if name in optional:
+                continue
+            if isinstance(value, bool) or not (isinstance(value, (int, float)) and math.isfinite(value)):
                 raise ValueError(f"{self.corner}: {name} is not a finite number: {value!r}")
-        for name in scalars:
-            if getattr(self, name) <= 0:
+        for name in scalars + ("preset_tau",):
+            if name not in optional and getattr(self, name) <= 0:
                 raise ValueError(f"{self.corner}: {name} must be positive")
+        if self.bias_lag < 0:
+            raise ValueError(f"{self.corner}: bias_lag must not be negative")
         if not self.vclamp < self.v_lo < self.vpre < self.v_hi < self.vdd:
             raise ValueError(f"{self.corner}: levels out of order (vclamp < v_lo < vpre < v_hi < vdd)")
         if not self.early < self.late:
             raise ValueError(f"{self.corner}: sampler early threshold must lie below the late one")
+        if self.gain_band not in measured or isinstance(self.gain_band, bool):
+            raise ValueError(f"{self.corner}: the PFD and pump deck's band {self.gain_band!r} was not measured")
+        if not abs(self.balance) < self.gain_period / 4:
+            raise ValueError(f"{self.corner}: pump balance {self.balance!r} s is not a phase error")
 
     # files
     @classmethod
@@ -102,6 +131,10 @@ class Params:
         pump = numpy.asarray(self.pump_vctrl)
         tables = {"log_delay": [], "k_dl": [], "i_up": [], "i_dn": [], "i_fwin": [], "leakage": []}
         for band in range(4):
+            if self.delay[band] is None:
+                for name in tables:
+                    tables[name].append(None)
+                continue
             log_delay, k_dl = _line_tables(self.line_vctrl, self.delay[band], grid)
             tables["log_delay"].append(log_delay)
             tables["k_dl"].append(k_dl)
@@ -114,7 +147,22 @@ class Params:
         if self._tables is None:
             self._build()
         table = self._tables[name] if band is None else self._tables[name][band]
+        if table is None:
+            raise ValueError(f"{self.corner}: band {band} was not measured")
         return _interpolate(table, vctrl, self.vdd)
+
+    def pfd(self):
+        """(up scale, down scale, up overlap): the PFD and pump as the deck measured them.
+
+        The DC currents are scaled so that the model moves vctrl exactly as the deck did for a late and an
+        early error, and the up pulse after the later edge is given its own width so that up and down cancel
+        at the deck's balance error. Both carry over to every band and vctrl as ratios.
+        """
+        if self._pfd is None:
+            self._pfd = pfd_scales(self.gain_late, self.gain_early, self.balance, self.reset_width,
+                                   self.gain_period, self.capacitance(self.gain_vctrl),
+                                   *self.pump_dc(self.gain_band, self.gain_vctrl))
+        return self._pfd
 
     def line_delay(self, band, vctrl):
         """D, ph0 to ph24 (s)."""
@@ -124,16 +172,22 @@ class Params:
         """-dD/dvctrl (s/V)."""
         return self._lookup("k_dl", band, vctrl)
 
+    def pump_dc(self, band, vctrl):
+        """Up, down and leakage currents from the DC sweeps (A)."""
+        return tuple(self._lookup(name, band, vctrl) for name in ("i_up", "i_dn", "leakage"))
+
     def pump(self, band, vctrl):
-        """Up, down, fwin and leakage currents (A)."""
-        return tuple(self._lookup(name, band, vctrl) for name in ("i_up", "i_dn", "i_fwin", "leakage"))
+        """Up and down currents as the PFD drives them, fwin and leakage currents (A)."""
+        up_scale, down_scale, _ = self.pfd()
+        return (up_scale * self._lookup("i_up", band, vctrl), down_scale * self._lookup("i_dn", band, vctrl),
+                self._lookup("i_fwin", band, vctrl), self._lookup("leakage", band, vctrl))
 
     def capacitance(self, vctrl):
         """Small-signal loop capacitance at vctrl (F); held at the end values outside the measured points."""
         return self._lookup("loop_cap", None, vctrl)
 
     def loop_gain(self, band, vctrl):
-        """a = I_cp * K_DL / C, with I_cp the mean of up and down and C at the same vctrl."""
+        """a = I_cp * K_DL / C, with I_cp the mean of up and down as the PFD drives them and C at the same vctrl."""
         up, down, _, _ = self.pump(band, vctrl)
         return predict.loop_gain((up + down) / 2, self.k_dl(band, vctrl), self.capacitance(vctrl))
 
@@ -165,6 +219,29 @@ class LineFit:
         return math.exp(_interpolate(self._log_delay[band], vctrl, self.vdd))
 
     vctrl_for = Params.vctrl_for
+
+
+def pfd_scales(gain_late, gain_early, balance, reset_width, period, capacitance, up, down, leakage):
+    """Up and down current scales and the up overlap (s) that reproduce a PFD and pump deck.
+
+    A late error e moves vctrl by gain_late * e plus the offset of a zero error, an early one by
+    gain_early * e plus the same offset, and the offset is what puts the balance at `balance`.
+    In the model a comparison moves C * dv = s_up * up * (e + w_up) - s_down * down * w + leakage * T
+    for e >= 0, where w is the reset width.
+    """
+    for name, value in (("gain_late", gain_late), ("gain_early", gain_early), ("reset_width", reset_width),
+                        ("period", period), ("capacitance", capacitance), ("up", up), ("down", down)):
+        if isinstance(value, bool) or not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{name} must be positive and finite, got {value!r}")
+    if not (math.isfinite(balance) and math.isfinite(leakage)):
+        raise ValueError("balance and leakage must be finite")
+    up_scale = gain_late * capacitance / up
+    down_scale = gain_early * capacitance / down
+    offset = -capacitance * (gain_late if balance >= 0 else gain_early) * balance
+    overlap = (offset + down_scale * down * reset_width - leakage * period) / (up_scale * up)
+    if not overlap > 0:
+        raise ValueError(f"a balance of {balance * 1e12:.1f} ps needs an up pulse of {overlap * 1e12:.1f} ps")
+    return up_scale, down_scale, overlap
 
 
 # lookup tables
@@ -218,8 +295,9 @@ class Loop:
     """The analog loop: line, PFD, pump, clamp, preset, detector, sampler and comparators.
 
     Each call to cycle() runs from one reference edge to the next. Within a cycle the
-    line moves every edge in flight at the rate set by vctrl at that moment, so an edge
-    that is already part-way down sees only the rest of a vctrl change.
+    line moves every edge in flight at the rate set by its bias at that moment, and the
+    bias follows vctrl with the measured lag, so an edge that is already part-way down
+    sees only the rest of a vctrl change, and only as far as the bias has followed it.
     """
 
     def __init__(self, params, fref, band=3, vctrl=None, seed=0):
@@ -228,6 +306,7 @@ class Loop:
         self.reference = self.period
         self.band = band
         self.vctrl = params.vpre if vctrl is None else float(vctrl)
+        self.bias = self.vctrl
         self.random = numpy.random.default_rng(seed)
         self.offset_lo = 0.0
         self.offset_hi = 0.0
@@ -237,6 +316,7 @@ class Loop:
         self.skip = False
         self.edges = []
         self._rises = []
+        self._latch = []
         self.last_ph0 = None
         self.error = 0.0
 
@@ -245,6 +325,8 @@ class Loop:
         self.down = False
         self.enabled = False
         self.resetting_until = None
+        self.up_until = None
+        self.down_until = None
         self.hold = True
 
         # detector and sampler registers
@@ -268,7 +350,8 @@ class Loop:
 
     @property
     def delay(self):
-        return self.params.line_delay(self.band, self.vctrl)
+        """D that the line's bias gives now (s)."""
+        return self.params.line_delay(self.band, self.bias)
 
     # reference control
     def set_reference(self, period):
@@ -311,8 +394,16 @@ class Loop:
             back += 1
         self._rises = [(delay % self.period - self.period, self.period / 2)]
 
-    def _ph24_high(self, time):
-        return any(rise <= time < rise + high for rise, high in self._rises)
+        # the sampler's latch: set by each ph12 rise and cleared by each ph24 rise
+        past = []
+        for back in range(1, math.ceil(2 * delay / self.period) + 2):
+            launch = -back * self.period
+            past += [(launch + delay / 2, True), (launch + delay, False)]
+        self._latch = sorted(event for event in past if event[0] < 0)[-4:]
+
+    def _latch_at(self, time):
+        before = [state for at, state in self._latch if at <= time]
+        return before[-1] if before else False
 
     # one reference cycle
     def cycle(self, band=None, preset=False, pfd_hold=False, hlock_en=True):
@@ -348,16 +439,17 @@ class Loop:
         if hold:
             self.up = self.down = False
             self.enabled = False
-            self.resetting_until = None
+            self.resetting_until = self.up_until = self.down_until = None
         self.hold = hold
 
     def _run(self, start, end):
         p = self.params
         time = start
         step_limit = self.period / 64
+        lag = p.bias_lag
         while time < end:
             vctrl = self.vctrl
-            rate = STAGES / p.line_delay(self.band, vctrl)
+            rate = STAGES / p.line_delay(self.band, self.bias)
 
             # next event: a tap, a pending sample, the PFD reset or the cycle end
             stop = end
@@ -369,22 +461,31 @@ class Loop:
             for at, _ in self.pending:
                 if at < stop:
                     stop, moving = at, None
-            if self.resetting_until is not None and self.resetting_until < stop:
-                stop, moving = self.resetting_until, None
+            for until in (self.up_until, self.down_until, self.resetting_until):
+                if until is not None and until < stop:
+                    stop, moving = until, None
 
             fwin = self.hlock_en and self.window_force and not self.hit8
             pumping = self.up or self.down or fwin or self.preset
-            if pumping and stop - time > step_limit:
-                stop, moving = time + step_limit, None
+            following = lag > 0 and abs(vctrl - self.bias) > 1e-6
+            limit = step_limit if pumping else 4 * step_limit if following else None
+            if limit is not None and stop - time > limit:
+                stop, moving = time + limit, None
 
-            # charge and line progress over the step
+            # charge, bias and line progress over the step
             span = stop - time
             up, down, forced, leak = p.pump(self.band, vctrl)
             current = leak + (up if self.up else 0.0) - (down if self.down else 0.0) + (forced if fwin else 0.0)
             vctrl += current * span / p.capacitance(vctrl)
             if self.preset:
+                if p.preset_tau is None:
+                    raise ValueError(f"{p.corner}: preset asked of a fit without preset_tau")
                 vctrl = p.vpre + (vctrl - p.vpre) * math.exp(-span / p.preset_tau)
-            self.vctrl = min(max(vctrl, p.vclamp), p.vdd)
+            vctrl = min(max(vctrl, p.vclamp), p.vdd)
+            mean_bias, self.bias = follow(self.bias, self.vctrl, vctrl, span, lag)
+            self.vctrl = vctrl
+            if lag > 0:
+                rate = STAGES / p.line_delay(self.band, mean_bias)
             for edge in self.edges:
                 edge.position += rate * span
             time = stop
@@ -393,6 +494,10 @@ class Loop:
             if moving is not None:
                 moving.position = moving.next_tap
                 self._tap(moving, time)
+            if self.up_until is not None and time >= self.up_until:
+                self.up, self.up_until = False, None
+            if self.down_until is not None and time >= self.down_until:
+                self.down, self.down_until = False, None
             if self.resetting_until is not None and time >= self.resetting_until:
                 self.up = self.down = False
                 self.resetting_until = None
@@ -435,6 +540,7 @@ class Loop:
             self.edges.remove(edge)
             self._rises.append((time, edge.high))
             del self._rises[:-4]
+            self._latch = self._latch[-3:] + [(time, False)]
             if self.last_ph0 is not None and time - self.last_ph0 <= self.period / 2:
                 self.error = time - self.last_ph0
             if self.enabled and self.resetting_until is None:
@@ -445,6 +551,8 @@ class Loop:
         edge.next_tap = next(later for later in TAPS if later > tap)
         if tap == 6:
             self.window_force = False
+        elif tap == 12:
+            self._latch = self._latch[-3:] + [(time, True)]
         elif tap == 8:
             self.hit8 = self.window_long
             self.window_per = True
@@ -457,27 +565,84 @@ class Loop:
 
     def _both(self, time):
         if self.up and self.down:
-            self.resetting_until = time + self.params.reset_width
+            overlap, width = self.params.pfd()[2], self.params.reset_width
+            self.up_until, self.down_until = time + overlap, time + width
+            self.resetting_until = time + max(overlap, width)
 
     def _sample(self, name, time):
-        high = self._ph24_high(time)
+        """The sampler's flops at ph0 - delta (early: the latch was cleared) and ph0 + delta (late: still set)."""
+        latch = self._latch_at(time)
         if name == "early":
-            self.early = high
+            self.early = not latch
         else:
-            self.late = not high
+            self.late = latch
+
+
+def follow(bias, start, end, span, lag):
+    """(mean bias over the span, bias at its end) for a bias that follows vctrl with the time constant lag,
+    while vctrl moves at an even rate from start to end over span."""
+    if lag <= 0 or span <= 0:
+        return end, end
+    slope = (end - start) / span
+    gap = bias - start + slope * lag
+    decay = math.exp(-span / lag)
+    final = end - slope * lag + gap * decay
+    mean = start + slope * span / 2 - slope * lag + gap * lag / span * (1 - decay)
+    return mean, final
+
+
+def line_response(z, lag, period):
+    """G(z) = (z - 1) F(z), where F(z) is the line delay's response, comparison by comparison, to a
+    vctrl step made at a comparison.
+
+    The edge launched as the pump acts sees the share f(0) of the step averaged over its transit, and
+    the edge launched j periods later f(jT) = 1 - beta q^j, with q = exp(-T/lag) and
+    beta = (lag/T)(1 - q). So F(z) = 1/(z - 1) - beta/(z - q), G(z) = 1 - beta (z - 1)/(z - q),
+    and G = 1 without lag, which gives the first-order a/(z - 1 + a).
+    """
+    if not (math.isfinite(lag) and lag >= 0 and math.isfinite(period) and period > 0):
+        raise ValueError(f"lag must be finite and not negative and period positive, got {lag!r}, {period!r}")
+    z = numpy.asarray(z, dtype=complex)
+    if lag == 0:
+        return numpy.ones_like(z)
+    q = math.exp(-period / lag)
+    beta = lag / period * (1 - q)
+    return 1 - beta * (z - 1) / (z - q)
+
+
+def tracking(fraction, a, lag, period):
+    """|a G / (z - 1 + a G)| at a frequency given as a fraction of fref: how the line's phase follows the reference's."""
+    z = numpy.exp(2j * math.pi * numpy.asarray(fraction, dtype=float))
+    gain = a * line_response(z, lag, period)
+    return numpy.abs(gain / (z - 1 + gain))
+
+
+def bandwidth_fraction(a, lag, period):
+    """First frequency, as a fraction of fref, at which the tracking response falls under -3 dB; 0.5 if it
+    never does below fref/2, the most a sampled loop can show."""
+    if not (math.isfinite(a) and a > 0):
+        raise ValueError(f"loop gain must be positive, got {a!r}")
+    level = 1 / math.sqrt(2)
+    grid = numpy.geomspace(1e-5, 0.5, 2000)
+    below = numpy.flatnonzero(tracking(grid, a, lag, period) < level)
+    if below.size == 0:
+        return 0.5
+    if below[0] == 0:
+        raise ValueError(f"the response with a = {a} is under -3 dB at {grid[0]:g} fref")
+    low, high = grid[below[0] - 1], grid[below[0]]
+    return float(brentq(lambda fraction: tracking(fraction, a, lag, period) - level, low, high, xtol=1e-12))
 
 
 def bandwidths(params):
     """Loop bandwidth as a fraction of fref at v_lo and v_hi of every band: {(band, end): fraction}.
 
-    From a = 2/(1 + sqrt 2), about 0.83, the sampled response stays above -3 dB up to
-    fref/2, so the bandwidth is given as 0.5, the most a sampled loop can show.
+    Each end is taken with the reference at the line's delay there, with the bias lag.
     """
     found = {}
     for band in range(4):
         for end, vctrl in (("lo", params.v_lo), ("hi", params.v_hi)):
-            a = params.loop_gain(band, vctrl)
-            found[(band, end)] = 0.5 if a >= 2 / (1 + math.sqrt(2)) else predict.bandwidth_fraction(a)
+            found[(band, end)] = bandwidth_fraction(params.loop_gain(band, vctrl), params.bias_lag,
+                                                    params.line_delay(band, vctrl))
     return found
 
 
@@ -521,8 +686,9 @@ def output_spectrum(params, fref, frequency=None):
     band, vctrl = sources["band"], sources["vctrl"]
     a = params.loop_gain(band, vctrl)
     z = numpy.exp(2j * math.pi * frequency / fref)
-    high_pass = numpy.abs((z - 1) / (z - 1 + a)) ** 2
-    low_pass = numpy.abs(1 / (z - 1 + a)) ** 2
+    line = line_response(z, params.bias_lag, 1 / fref)
+    high_pass = numpy.abs((z - 1) / (z - 1 + a * line)) ** 2
+    low_pass = numpy.abs(line / (z - 1 + a * line)) ** 2
     linear = numpy.mean(SET_TAPS / STAGES)
     square = numpy.mean((SET_TAPS / STAGES) ** 2)
 

@@ -20,57 +20,83 @@ OFFSETS = [(0.015, 0.015), (-0.015, -0.015), (0.015, -0.015), (-0.015, 0.015)]
 JITTER_FREF = 50e6
 RELOCK = (30e6, 48e6)
 RELOCK_LIMIT = 600
-WORKERS = 2  # block decks run side by side, one ngspice each
-LINE_WORKERS = 4  # the kick deck waits for the line decks, so those four run at once
+WORKERS = 3  # block decks run side by side, one ngspice each
+STEP = 20e-12  # maximum step of the running line and the PFD and pump deck
 
 
 # block measurements and fit
 def measure(folder, header, netlist, vdd, corner):
     """Every block figure the model needs, at the corner of header; returns (Params, cpu seconds).
 
-    The block decks run two at a time and the four line decks at once, each in its own ngspice,
-    so the CPU is taken over the whole measurement rather than summed from the runs.
+    The decks run three at a time, each in its own ngspice, so the CPU is taken over the whole
+    measurement rather than summed from the runs.
     """
     before = os.times()
     paths = blocks.starved_nodes(Path(netlist).read_text())
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        level = pool.submit(blocks.comparator_levels, folder, header, netlist, vdd, "levels")
         width = pool.submit(blocks.reset_width, folder, header, netlist, vdd, "reset")
         sampler = pool.submit(blocks.sampler_thresholds, folder, header, netlist, vdd, "sampler")
-        level, _ = blocks.comparator_levels(folder, header, netlist, vdd, "levels")
+        level = level.result()[0]
 
         low, high = level["v_lo"], level["v_hi"]
         # K_DL at the band ends comes from the pairs 20 mV apart around v_lo and v_hi
         line_grid = [level["vclamp"], low - 0.01, low + 0.01, (low + high) / 2, high - 0.01, high + 0.01, vdd]
-        pump_grid = numpy.arange(round(level["vclamp"] + 0.025, 3), vdd - 0.12, 0.025)
+        grid = pump_points(level, vdd)
         cap_grid = capacitance_points(level, vdd)
-        with ThreadPoolExecutor(max_workers=LINE_WORKERS) as burst:
-            lines = [burst.submit(line.delays, folder, header, netlist, vdd, band, line_grid, f"line{band}")
-                     for band in range(4)]
-            delays = [run.result()[0].tolist() for run in lines]
+        lines = [pool.submit(line.delays, folder, header, netlist, vdd, band, line_grid, f"line{band}")
+                 for band in range(4)]
+        delays = [run.result()[0].tolist() for run in lines]
 
         # The noise decks start as soon as the line is measured, because their lock point needs only
         # the line and the kick deck is the longest of all.
         lock_band, lock_vctrl = lock_point(model.LineFit(vdd, line_grid, delays), low, high, JITTER_FREF)
         noise = start_noise(pool, folder, header, netlist, vdd, lock_band, lock_vctrl, paths, level, JITTER_FREF)
-        pumps = [pool.submit(blocks.pump_currents, folder, header, netlist, vdd, band, pump_grid, level, f"pump{band}")
+        running = pool.submit(blocks.running_line, folder, header, netlist, vdd, lock_band, lock_vctrl,
+                              1 / JITTER_FREF, STEP, "bias_lag")
+        gain = pool.submit(blocks.pump_gain, folder, header, netlist, vdd, lock_band, lock_vctrl, level,
+                           1 / JITTER_FREF, STEP, "pump_gain")
+        pumps = [pool.submit(blocks.pump_currents, folder, header, netlist, vdd, band, grid, level, f"pump{band}")
                  for band in range(4)]
         capacitance = pool.submit(blocks.loop_capacitance, folder, header, netlist, vdd, 3, cap_grid, "capacitance")
         tau = pool.submit(blocks.preset_settling, folder, header, netlist, vdd, 3, level["vclamp"], "preset")
         currents = [run.result()[0] for run in pumps]
         capacitance, width, sampler, tau = (run.result()[0] for run in (capacitance, width, sampler, tau))
+        _, starts, lagged, _ = running.result()
+        lag, _ = blocks.bias_lag(starts, lagged)
+        gains = gain.result()[0]
         noise = noise_sources(noise, paths, lock_band, lock_vctrl, JITTER_FREF)
 
-    params = model.Params(
-        corner=corner, vdd=vdd, line_vctrl=line_grid, delay=delays, pump_vctrl=pump_grid.tolist(),
-        i_up=[item["i_up"].tolist() for item in currents], i_dn=[item["i_dn"].tolist() for item in currents],
-        i_fwin=[item["i_fwin"].tolist() for item in currents], leakage=[item["leakage"].tolist() for item in currents],
-        reset_width=width, cap_vctrl=cap_grid.tolist(), loop_cap=capacitance.tolist(),
-        v_lo=low, v_hi=high, vpre=level["vpre"], vclamp=level["vclamp"], preset_tau=tau,
-        early=float(sampler["early"]), late=float(sampler["late"]))
-
+    params = fit(corner, vdd, line_grid, delays, grid, currents, width, cap_grid, capacitance, level, tau,
+                 sampler, lag, (lock_band, lock_vctrl, 1 / JITTER_FREF), gains)
     params.noise = noise
     params.edge_jitter = model.edge_jitter(params.noise)
     return params, spice.child_cpu(before)
+
+
+def fit(corner, vdd, line_grid, delays, pump_grid, currents, width, cap_grid, capacitance, level, tau, sampler,
+        lag, point, gains):
+    """Params from the block measurements; a band left out of delays and currents (None) was not measured.
+
+    point is the band, vctrl and period of the PFD and pump deck, gains its late and early gains and balance.
+    """
+    def rows(key):
+        return [None if item is None else numpy.asarray(item[key], dtype=float).tolist() for item in currents]
+
+    return model.Params(
+        corner=corner, vdd=vdd, line_vctrl=list(line_grid),
+        delay=[None if row is None else list(row) for row in delays], pump_vctrl=list(pump_grid),
+        i_up=rows("i_up"), i_dn=rows("i_dn"), i_fwin=rows("i_fwin"), leakage=rows("leakage"),
+        reset_width=width, cap_vctrl=list(cap_grid), loop_cap=list(capacitance),
+        v_lo=level["v_lo"], v_hi=level["v_hi"], vpre=level["vpre"], vclamp=level["vclamp"], preset_tau=tau,
+        early=float(sampler["early"]), late=float(sampler["late"]), bias_lag=lag,
+        gain_band=point[0], gain_vctrl=point[1], gain_period=point[2],
+        gain_late=gains[0], gain_early=gains[1], balance=gains[2])
+
+
+def pump_points(level, vdd):
+    """vctrl points of the pump sweeps: 25 mV apart from just above vclamp to 120 mV under vdd."""
+    return [float(value) for value in numpy.arange(round(level["vclamp"] + 0.025, 3), vdd - 0.12, 0.025)]
 
 
 def capacitance_points(level, vdd, inside=9, outside=0.025):
@@ -269,7 +295,11 @@ def fitted(params):
              "loop_cap_hi_pf": params.capacitance(params.v_hi) * 1e12, "reset_width_ps": params.reset_width * 1e12,
              "early_ps": params.early * 1e12, "late_ps": params.late * 1e12, "v_lo_mv": params.v_lo * 1e3,
              "v_hi_mv": params.v_hi * 1e3, "vpre_mv": params.vpre * 1e3, "vclamp_mv": params.vclamp * 1e3,
-             "preset_tau_ns": params.preset_tau * 1e9, "edge_jitter_ps": params.edge_jitter * 1e12}
+             "preset_tau_ns": params.preset_tau * 1e9, "edge_jitter_ps": params.edge_jitter * 1e12,
+             "bias_lag_ns": params.bias_lag * 1e9, "gain_late_v_per_ns": params.gain_late * 1e-9,
+             "gain_early_v_per_ns": params.gain_early * 1e-9, "pump_balance_ps": params.balance * 1e12}
+    up_scale, down_scale, overlap = params.pfd()
+    found.update({"pump_up_scale": up_scale, "pump_down_scale": down_scale, "pump_up_overlap_ps": overlap * 1e12})
     for band in range(4):
         for end, vctrl in (("lo", params.v_lo), ("hi", params.v_hi)):
             up, down, _, leak = params.pump(band, vctrl)
