@@ -233,3 +233,14 @@ def test_kick_deck_sends_ten_kicks_a_node(monkeypatch, tmp_path):
         np.testing.assert_allclose(offsets, np.linspace(-1.0, 0.6, 10) * 20e-9 / 24, atol=0.1 * PS)
         first = blocks.WAKE + 2 + (source == "ikick1") * 3
         np.testing.assert_array_equal(edges, first + 6 * np.arange(10))
+
+
+# fine step windows
+def test_fine_source_breakpoints_inside_windows():
+    text = blocks.fine_source([(1e-9, 1.02e-9), (3e-9, 3.01e-9)], 5e-12)
+    values = [float(value) for value in text.split("pwl(")[1].split(")")[0].split()]
+    times = values[2::2]
+    assert times == pytest.approx([1e-9, 1.005e-9, 1.01e-9, 1.015e-9, 1.02e-9, 3e-9, 3.005e-9, 3.01e-9])
+    assert "rfine fine 0" in text
+    with pytest.raises(ValueError):
+        blocks.fine_source([(2e-9, 1e-9)], 5e-12)

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from weave import blocks
 from weave import loop_bench as lb
 from weave.predict import step_errors
 from weave.waves import deterministic_jitter_pp
@@ -295,17 +296,17 @@ def test_bias_lag_known():
     starts = np.array([0.3, 20.3, 40.3, 60.3]) * NS
     shares = [seen_fraction(10 * NS, start, PERIOD) for start in starts[:-1]]
     delays = PERIOD + 350 * PS * np.array([0.0, *shares, 1.0])
-    lag, misfit = lb.bias_lag(starts, delays)
+    lag, misfit = blocks.bias_lag(starts, delays)
     assert lag == pytest.approx(10 * NS, rel=0.02)
     assert misfit < 0.01
     # the same shares seen by a shortening step give the same lag
-    lag, _ = lb.bias_lag(starts, PERIOD - 350 * PS * np.array([0.0, *shares, 1.0]))
+    lag, _ = blocks.bias_lag(starts, PERIOD - 350 * PS * np.array([0.0, *shares, 1.0]))
     assert lag == pytest.approx(10 * NS, rel=0.02)
 
 
 def test_bias_lag_no_change():
     with pytest.raises(ValueError, match="moved the delay"):
-        lb.bias_lag(np.array([0.3, 20.3, 40.3, 60.3]) * NS, np.full(5, PERIOD))
+        blocks.bias_lag(np.array([0.3, 20.3, 40.3, 60.3]) * NS, np.full(5, PERIOD))
 
 
 # PFD and pump gain
@@ -315,19 +316,19 @@ def test_pump_gains_known():
     # 10 mV/ns late, 9 mV/ns early, on a 0.02 mV offset a cycle
     moves = [0.05e-3, 0.02e-3, 1.02e-3, 1.02e-3, 1.02e-3, -4.48e-3, 0.02e-3]
     volts = 0.6 + np.concatenate([[0], np.cumsum(moves)])
-    late, early, balance = lb.pump_gains(errors, volts)
+    late, early, balance = blocks.pump_gains(errors, volts)
     assert late == pytest.approx(10e-3 / NS)
     assert early == pytest.approx(9e-3 / NS)
     # an up offset balances at an early error, under the early gain
     assert balance == pytest.approx(-0.02e-3 / (9e-3 / NS))
     # a stronger down current reads as the larger early gain
     moves = [0.05e-3, 0.02e-3, 0.92e-3, 0.92e-3, 0.92e-3, -4.98e-3, 0.02e-3]
-    late, early, balance = lb.pump_gains(errors, 0.6 + np.concatenate([[0], np.cumsum(moves)]))
+    late, early, balance = blocks.pump_gains(errors, 0.6 + np.concatenate([[0], np.cumsum(moves)]))
     assert late == pytest.approx(9e-3 / NS)
     assert early == pytest.approx(10e-3 / NS)
     # a down offset balances at a late error
     moves = [0.05e-3, -0.1e-3, 0.9e-3, 0.9e-3, 0.9e-3, -5.1e-3, -0.1e-3]
-    _, _, balance = lb.pump_gains(errors, 0.6 + np.concatenate([[0], np.cumsum(moves)]))
+    _, _, balance = blocks.pump_gains(errors, 0.6 + np.concatenate([[0], np.cumsum(moves)]))
     assert balance == pytest.approx(0.1e-3 / (10e-3 / NS))
 
 
@@ -339,4 +340,78 @@ def test_pump_gains_known():
 ])
 def test_pump_gains_bad_input(errors, volts, reason):
     with pytest.raises(ValueError, match=reason):
-        lb.pump_gains(errors, volts)
+        blocks.pump_gains(errors, volts)
+
+
+# settling against the model
+
+def first_order(a, before=3, after=5, baseline=6 * PS, step=500 * PS):
+    """Errors of a first-order loop: settled before the step, the step's own comparison, then the decay."""
+    return baseline + np.concatenate([np.zeros(before), step_errors(a, step, after + 1)])
+
+
+def test_mean_settling_first_order_known():
+    # k * a (1 - a)^(k - 1) summed over five comparisons
+    for a in (0.26, 0.5):
+        expected = sum(k * a * (1 - a) ** (k - 1) for k in range(1, 6))
+        assert lb.mean_settling(first_order(a), 3) == pytest.approx(expected, rel=1e-9)
+    # a slower loop settles later, and a long run gives 1/a
+    assert lb.mean_settling(first_order(0.26), 3) > lb.mean_settling(first_order(0.5), 3)
+    assert lb.mean_settling(first_order(0.26, after=80), 3) == pytest.approx(1 / 0.26, rel=1e-6)
+
+
+def test_mean_settling_is_well_conditioned():
+    errors = first_order(0.26)
+    noisy = errors + 2 * PS * np.array([1, -1, 1, -1, 1, -1, 1, -1, 1])
+    assert lb.mean_settling(noisy, 3) == pytest.approx(lb.mean_settling(errors, 3), abs=0.05)
+
+
+@pytest.mark.parametrize("errors, step_index, reason", [
+    (first_order(0.26), 0, "before the step"),
+    (first_order(0.26), 6, "three after"),
+    (first_order(0.26, step=-500 * PS), 3, "does not show the step"),
+    (np.where(np.arange(9) == 5, np.nan, first_order(0.26)), 3, "finite"),
+    (first_order(0.26)[None, :], 3, "1-D"),
+])
+def test_mean_settling_garbled(errors, step_index, reason):
+    with pytest.raises(ValueError, match=reason):
+        lb.mean_settling(errors, step_index)
+
+
+def test_agreement_known():
+    assert lb.agreement_pct(3.3, 3.0) == pytest.approx(10.0)
+    assert lb.agreement_pct(2.7, 3.0) == pytest.approx(10.0)
+    # the model is the reference
+    assert lb.agreement_pct(3.0, 2.5) == pytest.approx(20.0)
+    for bad in ((3.0, 0.0), (np.nan, 3.0), (-1.0, 3.0)):
+        with pytest.raises(ValueError):
+            lb.agreement_pct(*bad)
+
+
+def test_sequence_difference_worst_either_order():
+    model = first_order(0.26)
+    early = model + np.array([0, 0, 0, 0, 30, 5, 0, 0, 0]) * PS
+    late = model + np.array([0, 0, 0, 0, 5, 0, 0, 0, 30]) * PS
+    assert lb.sequence_difference(early, model, 3) == pytest.approx(30 * PS / (500 * PS))
+    assert lb.sequence_difference(late, model, 3) == pytest.approx(30 * PS / (500 * PS))
+    # each run is taken from its own baseline
+    assert lb.sequence_difference(model + 10 * PS, model, 3) == pytest.approx(0, abs=1e-12)
+    with pytest.raises(ValueError):
+        lb.sequence_difference(model[:-1], model, 3)
+
+
+def test_model_errors_first_order_known():
+    from test_model import synthetic
+
+    params = synthetic()
+    errors = lb.model_errors(params, 3, 0.0, 10, 4)
+    # released at lock, the step's comparison, then the decay at the loop gain
+    a = params.loop_gain(3, params.vctrl_for(3, PERIOD))
+    assert np.all(np.abs(errors[:4]) < 1 * PS)
+    np.testing.assert_allclose(errors[4:], step_errors(a, 500 * PS, 6), atol=3 * PS)
+    assert lb.mean_settling(errors, 4) == pytest.approx(sum(k * a * (1 - a) ** (k - 1) for k in range(1, 6)), rel=0.03)
+    # a lagging bias makes it settle later
+    lagged = lb.model_errors(synthetic(bias_lag=10 * NS), 3, 0.0, 10, 4)
+    assert lb.mean_settling(lagged, 4) > lb.mean_settling(errors, 4) + 0.3
+    with pytest.raises(ValueError):
+        lb.model_errors(params, 3, 0.0, 10, 0)

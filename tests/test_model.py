@@ -528,3 +528,133 @@ def test_relock_figures():
     for bad in ([], [done, done], [{**done, "locked_before": False}], [{**done, "cycles": -3}]):
         with pytest.raises(ValueError):
             model_bench.relock_figures(bad, 600)
+
+
+# bias lag
+def test_follow_known_answers():
+    # a held vctrl: the bias closes the gap by exp(-span/lag), and its mean by the integral
+    mean, end = model.follow(0.5, 0.6, 0.6, 2e-9, 2e-9)
+    assert end == pytest.approx(0.6 - 0.1 * math.exp(-1))
+    assert mean == pytest.approx(0.6 - 0.1 * (1 - math.exp(-1)))
+    # a ramp from a settled bias ends lag * slope behind, less the part not yet built up
+    mean, end = model.follow(0.5, 0.5, 0.6, 20e-9, 1e-9)
+    assert end == pytest.approx(0.6 - 0.1 / 20 * (1 - math.exp(-20)))
+    assert model.follow(0.5, 0.6, 0.6, 1e-9, 0.0) == (0.6, 0.6)
+
+
+def test_line_response_is_the_seen_fractions():
+    lag, period = 6e-9, 20e-9
+    z = 1.1 * np.exp(2j * math.pi * 0.13)
+    # F(z) = sum of f(jT) z^-(j+1), with f the share of a step seen by the edge launched jT after it;
+    # the sum converges outside the unit circle
+    series = sum(predict.seen_fraction(lag, j * period, period) * z ** -(j + 1) for j in range(400))
+    assert model.line_response(z, lag, period) / (z - 1) == pytest.approx(series, rel=1e-6)
+    assert model.line_response(z, 0.0, period) == 1
+
+
+def test_bandwidth_without_lag_is_the_first_order_one():
+    for a in (0.145, 0.26, 0.456):
+        assert model.bandwidth_fraction(a, 0.0, 20e-9) == pytest.approx(predict.bandwidth_fraction(a), rel=1e-6)
+    assert model.bandwidth_fraction(0.9, 0.0, 20e-9) == 0.5
+    # a lag far shorter than the period changes little, a long one peaks the response and widens it
+    assert model.bandwidth_fraction(0.26, 0.2e-9, 20e-9) == pytest.approx(predict.bandwidth_fraction(0.26), rel=0.02)
+    assert model.bandwidth_fraction(0.26, 14e-9, 20e-9) > 1.1 * predict.bandwidth_fraction(0.26)
+    with pytest.raises(ValueError):
+        model.bandwidth_fraction(0.0, 0.0, 20e-9)
+
+
+def test_bandwidths_carry_the_lag():
+    plain = model.bandwidths(synthetic())
+    lagged = model.bandwidths(synthetic(bias_lag=10e-9))
+    assert all(lagged[key] > plain[key] for key in plain)
+
+
+def test_lagged_step_peaks_later():
+    def step_response(lag):
+        params = synthetic(bias_lag=lag)
+        loop = model.Loop(params, 1 / 20e-9, band=3, vctrl=params.vctrl_for(3, 20e-9))
+        loop.cycle(3, False, True, True)
+        for _ in range(40):
+            loop.cycle(3, False, False, True)
+        loop.phase_step(500 * PS)
+        errors = []
+        for _ in range(8):
+            loop.cycle(3, False, False, True)
+            errors.append(loop.error)
+        return np.array(errors)
+
+    # the step's comparison lands one cycle on, the first late error one more
+    plain, lagged = step_response(0.0), step_response(15e-9)
+    assert plain[1] == pytest.approx(-500 * PS, abs=2 * PS) and lagged[1] == pytest.approx(-500 * PS, abs=2 * PS)
+    assert int(np.argmax(plain)) == 2 and int(np.argmax(lagged)) > 2
+    # the first late error carries only the share of the correction that its edge saw
+    first = predict.seen_fraction(15e-9, 0.0, 20e-9)
+    assert lagged[2] == pytest.approx(first * plain[2], rel=0.1)
+
+
+# PFD and pump from their own deck
+def test_pfd_scales_round_trip():
+    up, down, leak, width, period, cap = 20e-6, 18e-6, 1e-9, 250 * PS, 20e-9, 4e-12
+    up_scale, down_scale, overlap = model.pfd_scales(1.15 * up / cap, 1.1 * down / cap, 8 * PS, width, period,
+                                                     cap, up, down, leak)
+    assert (up_scale, down_scale) == pytest.approx((1.15, 1.1))
+    # a comparison at the balance moves no charge
+    charge = up_scale * up * (8 * PS + overlap) - down_scale * down * width + leak * period
+    assert charge == pytest.approx(0, abs=1e-20)
+    # an early balance, under the early gain
+    _, _, overlap = model.pfd_scales(up / cap, down / cap, -8 * PS, width, period, cap, up, down, 0.0)
+    assert up * overlap - down * (width + 8 * PS) == pytest.approx(0, abs=1e-20)
+    with pytest.raises(ValueError):
+        model.pfd_scales(up / cap, down / cap, 400 * PS, width, period, cap, up, down, 0.0)
+    with pytest.raises(ValueError):
+        model.pfd_scales(-up / cap, down / cap, 0.0, width, period, cap, up, down, 0.0)
+
+
+@pytest.mark.parametrize("balance", [12 * PS, -12 * PS])
+def test_loop_settles_at_the_decks_balance(balance):
+    dc = synthetic()
+    up, down, _ = dc.pump_dc(3, dc.gain_vctrl)
+    cap = dc.capacitance(dc.gain_vctrl)
+    params = synthetic(gain_late=1.2 * up / cap, gain_early=0.9 * down / cap, balance=balance)
+    loop = model.Loop(params, 1 / 20e-9, band=3, vctrl=params.vctrl_for(3, 20e-9))
+    loop.cycle(3, False, True, True)
+    for _ in range(120):
+        loop.cycle(3, False, False, True)
+    assert loop.error == pytest.approx(balance, abs=0.5 * PS)
+    # the PFD's gains, not the DC currents, set the loop gain
+    assert params.loop_gain(3, 0.575) == pytest.approx(1.05 * dc.loop_gain(3, 0.575), rel=1e-6)
+
+
+# sampler latch
+@pytest.mark.parametrize("ratio, early, late", [(0.5, True, False), (0.97, True, False), (1.0, False, False),
+                                                (1.03, False, True), (1.6, False, True), (1.9, False, True)])
+def test_sampler_latch_over_two_periods(ratio, early, late):
+    # rising edges only: the reference duty never enters, so D from 0.5T to 1.9T reads by its sign alone
+    _, flags = frozen(synthetic(), 2, ratio * 20e-9, 50e6)
+    assert (flags.early, flags.late) == (early, late)
+
+
+# a fit of one band, as bench loop makes it
+def test_one_band_fit():
+    full = synthetic()
+    fields = {key: value for key, value in full.__dict__.items() if not key.startswith("_")}
+    rows = {name: [fields[name][band] if band == 3 else None for band in range(4)]
+            for name in ("delay", "i_up", "i_dn", "i_fwin", "leakage")}
+    params = model.Params(**{**fields, **rows, "preset_tau": None})
+    assert params.bands() == [3]
+    assert params.line_delay(3, 0.6) == full.line_delay(3, 0.6)
+    with pytest.raises(ValueError, match="not measured"):
+        params.line_delay(2, 0.6)
+    with pytest.raises(ValueError, match="preset_tau"):
+        model.Loop(params, 50e6, band=3).cycle(3, True, True, False)
+    with pytest.raises(ValueError):
+        model.Params(**{**fields, **rows, "i_up": full.i_up})
+
+
+@pytest.mark.parametrize("changes", [
+    {"bias_lag": -1e-9}, {"bias_lag": float("nan")}, {"gain_band": 5}, {"gain_late": 0.0},
+    {"balance": 6e-9}, {"gain_period": -20e-9}, {"delay": [None] * 4},
+])
+def test_garbled_lag_and_gains_fail(changes):
+    with pytest.raises(ValueError):
+        synthetic(**changes)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from weave.predict import (bandwidth_fraction, decay_tau, fit_lag, lagged_errors, loop_gain,
+from weave.predict import (bandwidth_fraction, decay_tau, fit_lag, loop_gain,
                            seen_fraction, step_errors)
 
 PS = 1e-12
@@ -119,69 +119,3 @@ def test_fit_lag_finds_known_lag():
 def test_fit_lag_bad_input(starts, shares):
     with pytest.raises(ValueError):
         fit_lag(starts, shares, 20 * NS)
-
-
-def test_lagged_step_errors_without_lag_is_first_order():
-    np.testing.assert_allclose(lagged_errors(0.26, 0, 20 * NS, 6, 0, 500 * PS), step_errors(0.26, 500 * PS, 6))
-
-
-def test_lagged_step_errors_known():
-    first = seen_fraction(10 * NS, 0, 20 * NS)
-    second = seen_fraction(10 * NS, 20 * NS, 20 * NS)
-    errors = lagged_errors(0.3, 10 * NS, 20 * NS, 3, 0, 500 * PS)
-    assert errors[0] == -500 * PS
-    assert errors[1] == pytest.approx(0.3 * 500 * PS * first)
-    assert errors[2] == pytest.approx(0.3 * 500 * PS * second - 0.3 * errors[1] * first)
-    # the lag delays the peak of the late error by a comparison
-    assert np.argmax(errors) == 2
-
-
-@pytest.mark.parametrize("args, reason", [
-    ((1.2, 10 * NS, 20 * NS, 3, 0, 500 * PS), "loop gain"),
-    ((0.3, -1 * NS, 20 * NS, 3, 0, 500 * PS), "lag"),
-    ((0.3, 10 * NS, 0, 3, 0, 500 * PS), "period"),
-    ((0.3, 10 * NS, 20 * NS, 3, 0, np.nan), "step"),
-    ((0.3, 10 * NS, 20 * NS, 0, 0, 500 * PS), "count"),
-])
-def test_lagged_step_errors_bad_input(args, reason):
-    with pytest.raises(ValueError, match=reason):
-        lagged_errors(*args)
-
-
-def test_lagged_errors_from_an_offset():
-    # without a step, an initial error decays by 1 - a per comparison when nothing lags
-    errors = lagged_errors(0.25, 0, 20 * NS, 4, 3, 0.0, 40 * PS)
-    np.testing.assert_allclose(errors, np.array([40, 30, 22.5, 16.875]) * PS)
-    # the step lands on its own comparison, on top of the decaying offset
-    stepped = lagged_errors(0.25, 0, 20 * NS, 4, 2, 500 * PS, 40 * PS)
-    assert stepped[2] == pytest.approx(22.5 * PS - 500 * PS)
-
-
-@pytest.mark.parametrize("args, reason", [
-    ((0.3, 0, 20 * NS, 4, 4, 0.0), "step_index"),
-    ((0.3, 0, 20 * NS, 4, -1, 0.0), "step_index"),
-    ((0.3, 0, 20 * NS, 4, 1, 0.0, np.nan), "initial"),
-])
-def test_lagged_errors_bad_input(args, reason):
-    with pytest.raises(ValueError, match=reason):
-        lagged_errors(*args)
-
-
-def test_lagged_errors_early_gain():
-    # the step is corrected with the early gain, the late errors after it with the late gain
-    errors = lagged_errors(0.3, 0, 20 * NS, 4, 0, 500 * PS, a_early=0.2)
-    np.testing.assert_allclose(errors, np.array([-500, 100, 70, 49]) * PS)
-    swapped = lagged_errors(0.2, 0, 20 * NS, 4, 0, 500 * PS, a_early=0.3)
-    np.testing.assert_allclose(swapped, np.array([-500, 150, 120, 96]) * PS)
-    with pytest.raises(ValueError, match="loop gain"):
-        lagged_errors(0.3, 0, 20 * NS, 4, 0, 500 * PS, a_early=1.5)
-
-
-def test_lagged_errors_balance():
-    # errors settle at the balance, and the step response rides on it
-    errors = lagged_errors(0.25, 0, 20 * NS, 4, 3, 0.0, 0.0, balance=8 * PS)
-    np.testing.assert_allclose(errors, np.array([0, 2, 3.5, 4.625]) * PS)
-    shifted = lagged_errors(0.3, 10 * NS, 20 * NS, 6, 1, 500 * PS, 8 * PS, balance=8 * PS)
-    np.testing.assert_allclose(shifted - 8 * PS, lagged_errors(0.3, 10 * NS, 20 * NS, 6, 1, 500 * PS), atol=1e-18)
-    with pytest.raises(ValueError, match="balance"):
-        lagged_errors(0.3, 0, 20 * NS, 4, 0, 500 * PS, balance=np.nan)

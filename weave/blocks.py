@@ -31,7 +31,8 @@ def pump_deck(header, netlist, vdd, band, vctrl, ladder):
     return "\n".join([
         decks.head("* pump currents for the model", header, netlist, vdd),
         "vin in 0 0",
-        f"xline in {decks.TAPS} vctrl {bits[0]} {bits[1]} icp vdd 0 line",
+        f"xline in {decks.TAPS} vctrl {bits[0]} {bits[1]} icpl vdd 0 line",
+        "vicp icp icpl 0",
         "xcp up upb dn dnb fwin 0 vpre vclamp icp vctrl vdd 0 cp",
         "xloopcap vctrl 0 loopcap",
         "xsatcmp vctrl 0 sat_lo sat_hi ladder_pre ladder_clamp vdd 0 satcmp",
@@ -48,7 +49,8 @@ RESTING = {"vup": 0, "vupb": 1, "vdn": 0, "vdnb": 1, "vfw": 0}
 
 
 def pump_currents(folder, header, netlist, vdd, band, vctrls, ladder, name):
-    """Up, down, fwin and idle currents into vctrl at each vctrl (A), from DC sweeps.
+    """Up, down, fwin and idle currents into vctrl at each vctrl (A), from DC sweeps, and the line's
+    reference current to the pump (icp).
 
     The idle current holds every leak on vctrl: pump, line, comparator inputs and loop capacitor.
     """
@@ -61,14 +63,18 @@ def pump_currents(folder, header, netlist, vdd, band, vctrls, ladder, name):
         for source, level in {**RESTING, **switches}.items():
             commands.append(f"alter {source} dc = {level * vdd:.4f}")
         commands += [f"dc vctl {values[0]:.5f} {values[-1] + steps[0] / 2:.5f} {steps[0]:.5f}",
-                     "let current = i(vctl)"]
+                     "let current = i(vctl)", "let mirror = i(vicp)"]
         for k in range(values.size):
             commands += [f"let {state}{k} = current[{k}]", f'echo "{state}{k} = ${state}{k}"'.replace("$", "$&")]
+            if state == "quiet":
+                commands += [f"let icp{k} = mirror[{k}]", f'echo "icp{k} = $&icp{k}"']
         commands.append("destroy all")
     text, cpu = spice.run(pump_deck(header, netlist, vdd, band, values[0], ladder) + "\n" + decks.control(*commands),
                           folder, name)
     found = {state: _series(text, state, values.size) for state in STATES}
-    return pump_from_source_currents(found), cpu
+    currents = pump_from_source_currents(found)
+    currents["icp"] = _series(text, "icp", values.size)
+    return currents, cpu
 
 
 def pump_from_source_currents(found):
@@ -235,7 +241,7 @@ def fine_source(windows, spacing):
     for start, stop in windows:
         if not stop > start:
             raise ValueError("a fine window must run forward")
-        count = int(numpy.ceil((stop - start) / spacing))
+        count = int(numpy.ceil((stop - start) / spacing - 1e-6))
         points += [start + n * spacing for n in range(count + 1)]
     points = sorted(set(round(point, 15) for point in points))
     text = " ".join(f"{point:.6e} {n % 2}" for n, point in enumerate(points))
@@ -247,7 +253,7 @@ def running_line(folder, header, netlist, vdd, band, vlock, period, step, name, 
     have arrived. Returns ({delay, rise, fall, ph0_delay} at lock, starts of the later edges after the
     vctrl step, their delays from the last edge before it on, cpu).
 
-    The step waits 1.5 ns past the ph0 of edge LAG_BEFORE, so that the edge before it has left the line
+    The step waits 1.5 ns past reference edge LAG_BEFORE, so that the edge before it has left the line
     and the lock point is read on the fourth edge, once the bias has settled from its operating point.
     Around each ph0 the step is held to a quarter of `step`, as in the loop's transistor run, so that
     both carry the same share of the line's step error. One edge more than measured is launched,
@@ -259,7 +265,9 @@ def running_line(folder, header, netlist, vdd, band, vlock, period, step, name, 
     source = f"pwl(0 {vlock:.5f} {moved:.4e} {vlock:.5f} {moved + 50e-12:.4e} {vlock + LAG_STEP:.5f})"
     level, low, high = vdd / 2, 0.1 * vdd, 0.9 * vdd
     reference = decks.reference_source(edges, period, vdd)
-    windows = [(edge + EDGE_WINDOW[0], edge + EDGE_WINDOW[1] + 0.5e-9) for edge in edges]
+    # ph0 follows the reference by about a stage and the receiver, so the windows allow 0.3 ns either way
+    ph0 = period / 24 + 0.1e-9
+    windows = [(edge + ph0 + EDGE_WINDOW[0] - 0.3e-9, edge + ph0 + EDGE_WINDOW[1] + 0.3e-9) for edge in edges]
     commands = [f"tran {step:.3e} {edges[-2] + 1.5 * period:.4e} 0 {step:.3e}",
                 f"meas tran rise trig v(ph12) val={low:.4f} rise=3 targ v(ph12) val={high:.4f} rise=3",
                 f"meas tran fall trig v(ph12) val={high:.4f} fall=3 targ v(ph12) val={low:.4f} fall=3",

@@ -7,38 +7,34 @@ from pathlib import Path
 
 import numpy
 
-from weave import behavioural, decks, line, predict, spice, waves
+from weave import behavioural, blocks, decks, line, model, model_bench, spice, waves
 
 ROOT = decks.ROOT
 
 # 50 MHz in CI; the 35 MHz record sets APUS_FREF_MHZ
 FREF = float(os.environ.get("APUS_FREF_MHZ", "50")) * 1e6
 PERIOD = 1 / FREF
-FIRST_EDGE = 1e-9
+FIRST_EDGE = blocks.FIRST_EDGE
 PHASE_STEP = 0.5e-9
 LOCK_WINDOW = 25e-12
 PEAK_COMPARISONS = 3  # after a step, the late error peaks within this many comparisons
-SETTLED_SHARE = 0.1  # printed settling time: the error stays within this share of the step
-BIAS_EDGES, BIAS_BEFORE, BIAS_STEP = 8, 4, -0.01  # bias lag run: edges, edges before the step, step (V); the lock point run stops after BIAS_BEFORE
-# PFD and pump gain: ph24 against ph0 at each comparison, late errors as after the step, early as the step
-PUMP_ERRORS = (0.0, 0.0, 100e-12, 100e-12, 100e-12, -PHASE_STEP, 0.0)
-WIRE_VCTRL = 16e-15  # cw_vctrl of dll_core
 TABLE_PARTS = 3
+WORKERS = 3  # ngspice runs at once, the transistor and settling runs included
 
 # transistor run: reference cycles, the edge whose ph8 rise releases the PFD, the first delayed
 # edge, first and last ph0 edge of the locked cycles, and the start voltage ("lock" or "preset")
-RUNS = {"ci": (14, 2, 7, 3, 6, "lock"), "full": (40, 0, 28, 20, 27, "preset")}
+RUNS = {"ci": (12, 2, 7, 3, 6, "lock"), "full": (40, 0, 28, 20, 27, "preset")}
 CYCLES, RELEASE_EDGE, STEP_EDGE, LOCKED_FIRST, LOCKED_LAST, START = RUNS[os.environ.get("APUS_LOOP_RUN", "ci")]
 MAX_STEP = float(os.environ.get("APUS_MAX_STEP_PS", "20")) * 1e-12
 # ngspice time-outs of the two runs, scaled from the CI run's by their length and step
 STRETCH = 50e6 / FREF * 20e-12 / MAX_STEP
-TRANSISTOR_MINUTES = math.ceil(40 * STRETCH * CYCLES / RUNS["ci"][0])
+TRANSISTOR_MINUTES = math.ceil(40 * STRETCH * CYCLES / 14)
 SETTLE_MINUTES = math.ceil(30 * STRETCH)
 EDGE_STEP = MAX_STEP / 4
-EDGE_WINDOW = (-0.7e-9, 0.3e-9)  # around ph0, so that ph24 of the step comparison is inside
+EDGE_WINDOW = blocks.EDGE_WINDOW
 
 # settling run
-SETTLE_CYCLES = 80
+SETTLE_CYCLES = 72
 RESET_CYCLES = 2
 SETTLED_COMPARISONS = 8
 
@@ -252,198 +248,19 @@ def line_grid(vdd):
 def measure_line(folder, header, netlist, vdd):
     """Band for the reference, its delay table with the macro's tap loads, and the lock voltage."""
     middle = (decks.V_LO + decks.V_HI) / 2 * vdd
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         runs = [pool.submit(line.delays, folder, header, netlist, vdd, band, [middle], f"band{band}") for band in range(4)]
         centres = [run.result()[0][0] for run in runs]
     band = band_for(centres, PERIOD)
     grid = line_grid(vdd)
 
     # every point is its own transient, so the table splits into decks that run at once
-    with ThreadPoolExecutor(max_workers=TABLE_PARTS) as pool:
+    with ThreadPoolExecutor(max_workers=min(TABLE_PARTS, WORKERS)) as pool:
         runs = [pool.submit(line.delays, folder, header, netlist, vdd, band, part, f"table{index}")
                 for index, part in enumerate(numpy.array_split(grid, TABLE_PARTS))]
         delays = numpy.concatenate([run.result()[0] for run in runs])
     vlock = lock_voltage(grid, delays, PERIOD)
     return band, grid, delays, vlock
-
-
-def running_edges(folder, header, netlist, vdd, band, vctrl, count, name):
-    """Launch and arrival times of the first `count` rising edges of the line running at the
-    reference, vctrl a level or a source, and the rise and fall times of a middle tap.
-
-    One edge more than measured is launched, because launching the next edge speeds up the
-    one arriving by about 10 ps, and the last edge of a run would miss that.
-    """
-    level, low, high = vdd / 2, 0.1 * vdd, 0.9 * vdd
-    edges = [FIRST_EDGE + k * PERIOD for k in range(count + 1)]
-    reference = decks.reference_source(edges, PERIOD, vdd)
-    commands = [f"tran {MAX_STEP:.3e} {edges[-2] + 1.5 * PERIOD:.4e} 0 {MAX_STEP:.3e}",
-                f"meas tran rise trig v(ph12) val={low:.4f} rise=3 targ v(ph12) val={high:.4f} rise=3",
-                f"meas tran fall trig v(ph12) val={high:.4f} fall=3 targ v(ph12) val={low:.4f} fall=3",
-                'echo "rise = $&rise"', 'echo "fall = $&fall"']
-    for k in range(1, count + 1):
-        commands += [f"meas tran launch{k} when v(ph0)={level:.4f} rise={k}",
-                     f"meas tran arrive{k} when v(ph24)={level:.4f} rise={k}",
-                     f'echo "launch{k} = $&launch{k}"', f'echo "arrive{k} = $&arrive{k}"']
-    deck = line.line_deck(f"* line at lock, {name}", header, netlist, vdd, band, reference, vctrl=vctrl)
-    text, cpu = spice.run(deck + "\n" + decks.control(*commands), folder, name)
-    names = ["rise", "fall"] + [f"{kind}{k}" for k in range(1, count + 1) for kind in ("launch", "arrive")]
-    found = spice.values(text, names)
-    launches = numpy.array([found[f"launch{k}"] for k in range(1, count + 1)])
-    arrivals = numpy.array([found[f"arrive{k}"] for k in range(1, count + 1)])
-    return launches, arrivals, found["rise"], found["fall"], cpu
-
-
-def lock_point(folder, header, netlist, vdd, band, vlock):
-    """D at vlock with the loop's time step once the line runs at the reference, the rise and
-    fall times of a middle tap, and ph0's delay from the reference source.
-
-    A line that has run for a few cycles is about 0.6 % slower than one met by a single edge
-    (tt, 50 MHz), because its bias takes two or three cycles to settle, so D is taken on the fourth edge.
-    """
-    launches, arrivals, rise, fall, cpu = running_edges(folder, header, netlist, vdd, band, vlock, BIAS_BEFORE,
-                                                        "lock_point")
-    point = {"delay": arrivals[-1] - launches[-1], "rise": rise, "fall": fall, "ph0_delay": launches[0] - FIRST_EDGE}
-    if not all(value > 0 for value in point.values()):
-        raise spice.SimulationError(f"lock_point: non-positive time in {point}")
-    return point, cpu
-
-
-def lag_run(folder, header, netlist, vdd, band, vlock):
-    """Lag of the line's bias behind a small vctrl step at vlock; returns (lag, rms misfit, cpu).
-
-    vctrl drops by BIAS_STEP as the fifth edge is launched, as the pump would move it after a
-    delayed reference, and the next edges show how much of that change each one sees.
-    """
-    moved = FIRST_EDGE + BIAS_BEFORE * PERIOD
-    source = f"pwl(0 {vlock:.5f} {moved:.4e} {vlock:.5f} {moved + 50e-12:.4e} {vlock + BIAS_STEP:.5f})"
-    launches, arrivals, _, _, cpu = running_edges(folder, header, netlist, vdd, band, source, BIAS_EDGES, "bias_lag")
-    delays = arrivals - launches
-    lag, misfit = bias_lag(launches[BIAS_BEFORE:] - moved, delays[BIAS_BEFORE - 1:])
-    return lag, misfit, cpu
-
-
-def bias_lag(starts, delays):
-    """Bias time constant from the delays of the edge before a vctrl step and of the edges
-    launched `starts` after it; the last edge is taken as settled. Returns (lag, rms misfit)."""
-    delays = numpy.asarray(delays, dtype=float)
-    change = delays[-1] - delays[0]
-    if not abs(change) > 20e-12:
-        raise ValueError(f"the vctrl step moved the delay by only {change * 1e12:.1f} ps")
-    shares = (delays[1:-1] - delays[0]) / change
-    return predict.fit_lag(numpy.asarray(starts, dtype=float)[:-1], shares, delays[0])
-
-
-def pump_sweep(folder, header, netlist, vdd, band, vctrls):
-    """Line reference current icp, and the pump's up and down currents, against vctrl."""
-    bits = decks.band_bits(band)
-    lines = [decks.head("* pump currents", header, netlist, vdd),
-             "vin in 0 0",
-             f"xline in {decks.TAPS} vctrl {bits[0]} {bits[1]} icpl vdd 0 line",
-             "vicp icp icpl 0",
-             "xcp up upb dn dnb 0 0 vpre vclamp icp vctrl vdd 0 cp",
-             decks.bias_guess("xline"),
-             "vctl vctrl 0 0.5",
-             f"vpre vpre 0 {decks.V_PRE * vdd:.4f}",
-             f"vclamp vclamp 0 {(decks.V_LO * vdd - 0.05):.4f}",
-             "vup up 0 0", f"vupb upb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}"]
-    commands = []
-    for index, volts in enumerate(vctrls):
-        commands += [f"alter vctl dc = {volts:.5f}",
-                     "alter vup dc = 0", f"alter vupb dc = {vdd}", "alter vdn dc = 0", f"alter vdnb dc = {vdd}",
-                     "op",
-                     "let icp = i(vicp)", "let quiet = i(vctl)",
-                     f'echo "icp{index} = $&icp"', f'echo "quiet{index} = $&quiet"',
-                     f"alter vup dc = {vdd}", "alter vupb dc = 0",
-                     "op",
-                     "let up = i(vctl)", f'echo "up{index} = $&up"',
-                     "alter vup dc = 0", f"alter vupb dc = {vdd}", f"alter vdn dc = {vdd}", "alter vdnb dc = 0",
-                     "op",
-                     "let down = i(vctl)", f'echo "down{index} = $&down"']
-    text, cpu = spice.run("\n".join(lines) + "\n" + decks.control(*commands), folder, "pump_sweep")
-    count = len(vctrls)
-    names = [f"{kind}{index}" for kind in ("icp", "quiet", "up", "down") for index in range(count)]
-    found = spice.values(text, names)
-    table = {kind: numpy.array([found[f"{kind}{index}"] for index in range(count)])
-             for kind in ("icp", "quiet", "up", "down")}
-    # current pushed into vctrl flows into the source's positive node, so up reads positive
-    return table["icp"], table["up"] - table["quiet"], table["quiet"] - table["down"], cpu
-
-
-def pump_gain_deck(header, netlist, vdd, band, vlock):
-    """PFD, pump and loop capacitor at vlock, with ph0, ph24 and ph8 from sources at the
-    errors of PUMP_ERRORS, one comparison a reference cycle; the line only draws icp."""
-    bits = decks.band_bits(band)
-    ph0 = [FIRST_EDGE + k * PERIOD for k in range(len(PUMP_ERRORS) + 1)]
-    ph24 = [ph0[0]] + [at + error for at, error in zip(ph0[1:], PUMP_ERRORS)]
-    ph8 = [at + PERIOD / 3 for at in ph0]
-    taps = " ".join(f"lt{k}" for k in range(25))
-    lines = [decks.head("* PFD and pump gain", header, netlist, vdd),
-             "vin in 0 0",
-             f"xline in {taps} vctrl {bits[0]} {bits[1]} icp vdd 0 line",
-             "xpfd ph0 ph24 0 0 ph8 up upb dn dnb vdd 0 pfd",
-             "xcp up upb dn dnb 0 0 vpre vclamp icp vctrl vdd 0 cp",
-             "xcap vctrl 0 loopcap",
-             f"cwire vctrl 0 {WIRE_VCTRL:.3e}",
-             f"vpre vpre 0 {decks.V_PRE * vdd:.4f}",
-             f"vclamp vclamp 0 {(decks.V_LO * vdd - 0.05):.4f}",
-             decks.reference_source(ph0, PERIOD, vdd, node="ph0", name="vph0"),
-             decks.reference_source(ph24, PERIOD, vdd, node="ph24", name="vph24"),
-             decks.reference_source(ph8, PERIOD, vdd, node="ph8", name="vph8"),
-             fine_source([(at - 0.7e-9, at + 0.7e-9) for at in ph0[1:]], EDGE_STEP),
-             decks.bias_guess("xline"),
-             f".ic v(vctrl)={vlock:.5f}",
-             ".option method=trap"]
-    samples = [at - 1e-9 for at in ph0[1:]] + [ph0[-1] + PERIOD - 1e-9]
-    commands = [f"tran {MAX_STEP:.3e} {ph0[-1] + PERIOD:.4e} 0 {MAX_STEP:.3e}"]
-    for index, at in enumerate(samples):
-        commands += [f"meas tran v{index} find v(vctrl) at={at:.5e}", f'echo "v{index} = $&v{index}"']
-    return "\n".join(lines) + "\n" + decks.control(*commands), len(samples)
-
-
-def pump_gains(errors, volts):
-    """vctrl moved per second of phase error by the PFD and pump, late (positive) and early,
-    and the error at which the pump's up and down charges cancel (s).
-
-    `volts` holds vctrl before each comparison of `errors` and after the last. The move at a
-    zero error (the pump's offset) is taken from the zero-error comparisons after the first.
-    """
-    errors = numpy.asarray(errors, dtype=float)
-    volts = numpy.asarray(volts, dtype=float)
-    if volts.shape != (errors.size + 1,) or not numpy.all(numpy.isfinite(volts)):
-        raise ValueError("need a finite vctrl before every comparison and after the last")
-    moves = numpy.diff(volts)
-    zero = numpy.flatnonzero(errors == 0)[1:]
-    late, early = errors > 0, errors < 0
-    if zero.size == 0 or not late.any() or not early.any():
-        raise ValueError("need zero, late and early errors, and two zero ones")
-    offset = moves[zero].mean()
-    gains = (numpy.mean((moves[late] - offset) / errors[late]), numpy.mean((moves[early] - offset) / errors[early]))
-    if not all(gain > 0 for gain in gains):
-        raise ValueError(f"the pump moves vctrl the wrong way: {gains} V/s")
-    balance = -offset / (gains[0] if offset <= 0 else gains[1])
-    return gains[0], gains[1], balance
-
-
-def pump_gain(folder, header, netlist, vdd, band, vlock):
-    """Late and early gains of the PFD and pump in V/s and their balance error, from pump_gain_deck."""
-    deck, count = pump_gain_deck(header, netlist, vdd, band, vlock)
-    text, cpu = spice.run(deck, folder, "pump_gain")
-    found = spice.values(text, [f"v{index}" for index in range(count)])
-    return pump_gains(PUMP_ERRORS, [found[f"v{index}"] for index in range(count)]), cpu
-
-
-def loop_capacitance(folder, header, netlist, vdd, vctrl):
-    """Loop capacitor at vctrl at this corner from a 1 MHz AC run, plus the wire estimate on vctrl."""
-    lines = [decks.head("* loop capacitance", header, netlist, vdd),
-             "xcap vctrl 0 loopcap",
-             f"vctl vctrl 0 dc {vctrl:.4f} ac 1"]
-    commands = ["ac lin 1 1meg 1meg", "let cap = -imag(i(vctl))/(2*pi*1e6)", 'echo "cap = $&cap"']
-    text, cpu = spice.run("\n".join(lines) + "\n" + decks.control(*commands), folder, "loop_capacitance")
-    cap = spice.values(text, ["cap"])["cap"]
-    if not 1e-12 < cap < 20e-12:
-        raise spice.SimulationError(f"loopcap: {cap:.3g} F is not a loop capacitor")
-    return cap + WIRE_VCTRL, cpu
 
 
 # transistor run
@@ -462,17 +279,6 @@ def line_path():
 
 def transistor_edges():
     return [FIRST_EDGE + k * PERIOD + (PHASE_STEP if k >= STEP_EDGE else 0.0) for k in range(CYCLES + 1)]
-
-
-def fine_source(windows, spacing):
-    """A dummy PWL source whose breakpoints hold the step to `spacing` inside each window."""
-    points = []
-    for start, stop in windows:
-        count = int(numpy.ceil((stop - start) / spacing))
-        points += [start + n * spacing for n in range(count + 1)]
-    points = sorted(set(round(point, 15) for point in points))
-    text = " ".join(f"{point:.6e} {n % 2}" for n, point in enumerate(points))
-    return f"vfine fine 0 pwl(0 0 {text})\nrfine fine 0 1meg"
 
 
 def transient(stop, table, probes):
@@ -505,7 +311,7 @@ def transistor_deck(header, netlist, vdd, band, vstart, ph0_delay):
              # has settled from its operating point, which takes two or three cycles.
              f"vhold hold_src 0 pwl(0 {vdd} {release:.4e} {vdd} {release + 200e-12:.4e} 0)",
              "rhold hold_src pfd_hold 1k",
-             fine_source(windows, EDGE_STEP),
+             blocks.fine_source(windows, EDGE_STEP),
              decks.bias_guess(line_path()),
              f".ic v(vctrl)={vstart:.5f}",
              ".option method=trap"]
@@ -513,7 +319,7 @@ def transistor_deck(header, netlist, vdd, band, vstart, ph0_delay):
     return "\n".join(lines) + "\n" + transient(stop, "transistor.txt", probes), edges
 
 
-def transistor_figures(data, vdd, edges, gains, lag):
+def transistor_figures(data, vdd, edges):
     time = data["time"]
     level = vdd / 2
     taps = [waves.rising_edges(time, data[f"v(ph{k})" if k in (0, 24) else f"v(xc.ph{k})"], level)
@@ -535,29 +341,17 @@ def transistor_figures(data, vdd, edges, gains, lag):
     late = numpy.interp(flag_times, time, data["v(late)"])
     vctrl_before = numpy.interp(ref_times[step_index] - 1e-9, time, data["v(vctrl)"])
     vctrl_after = numpy.interp(ref_times[step_index + 1] - 1e-9, time, data["v(vctrl)"])
-
-    # decay after the step against the phase-domain model with the measured bias lag and the
-    # PFD and pump gains, started from the same first error; a response that does not decay
-    # leaves the agreement unmeasured
-    model_errors = predict.lagged_errors(gains[0], lag, PERIOD, errors.size, step_index, PHASE_STEP, errors[0],
-                                         a_early=gains[1], balance=gains[2])
-    tau_model = waves.settling_tau(model_errors, step_index)
-    tau = _or_none(waves.settling_tau, errors, step_index)
-    settle = _or_none(waves.settling_time, errors, step_index, SETTLED_SHARE)
-    model_settle = _or_none(waves.settling_time, model_errors, step_index, SETTLED_SHARE)
     checks = {
         "transistor_count_ok": bool(numpy.all(counts == 12)),
         "transistor_taps_ok": taps_in_order(taps, ph0[1:]),
         "transistor_step_ok": step_corrected(errors, step_index, vctrl_before, vctrl_after),
         "transistor_flags_ok": bool(numpy.all(early < level) and numpy.all(late < level)),
         "transistor_settled_ok": bool(numpy.all(numpy.abs(errors[:step_index]) < LOCK_WINDOW)),
-        "transistor_decay_ok": tau is not None,
     }
     figures = {
         "dj_pp_ps": waves.deterministic_jitter_pp(edges_in(rises, start, stop), PERIOD / 12) * 1e12,
         "power_mw": average_power(time, data["i(vsupply)"], vdd, start, stop) * 1e3,
         "vctrl_ripple_mv": vctrl_ripple(time, data["v(vctrl)"], locked_ph0) * 1e3,
-        "model_tau_cycles": tau_model,
         "transistor_static_phase_ps": float(numpy.mean(errors[:step_index])) * 1e12,
         "transistor_rises_min": int(counts.min()),
         "transistor_rises_max": int(counts.max()),
@@ -565,21 +359,71 @@ def transistor_figures(data, vdd, edges, gains, lag):
         "transistor_next_error_ps": errors[step_index + 1] * 1e12,
         "transistor_last_error_ps": errors[-1] * 1e12,
     }
-    if tau is not None:
-        figures["settle_error_pct"] = 100 * abs(tau - tau_model) / tau_model
-        figures["transistor_tau_cycles"] = tau
-    for name, value in (("model_settle_cycles", model_settle), ("transistor_settle_cycles", settle)):
-        if value is not None:
-            figures[name] = value
-    return checks, figures, ref_times, errors
+    return checks, figures, ref_times, errors, step_index
 
 
-def _or_none(measure, *args):
-    """A figure, or None where the errors do not settle or decay within the run."""
-    try:
-        return measure(*args)
-    except ValueError:
-        return None
+# comparison with the model
+
+def model_errors(params, band, first_error, count, step_index, step=PHASE_STEP):
+    """The model's phase errors over the transistor run's comparisons.
+
+    The model starts at the line delay of the transistors' first locked comparison, with its PFD released
+    at a ph8 rise two cycles before as in the transistor run, and the reference edge of comparison
+    step_index is delayed by step.
+    """
+    if not (isinstance(count, (int, numpy.integer)) and 1 <= step_index < count):
+        raise ValueError("the step must fall inside the comparisons, after the first")
+    loop = model.Loop(params, 1 / PERIOD, band=band, vctrl=params.vctrl_for(band, PERIOD + first_error))
+    loop.cycle(band, False, True, True)
+    loop.cycle(band, False, False, True)
+    errors = []
+    for index in range(count):
+        if index == step_index - 1:
+            loop.phase_step(step)
+        loop.cycle(band, False, False, True)
+        errors.append(loop.error)
+    return numpy.array(errors)
+
+
+def mean_settling(errors, step_index, step=PHASE_STEP):
+    """Mean settling time after a reference phase step, in comparisons: sum of k * e_k over the
+    comparisons k = 1, 2, ... after the step's own, with e_k the error less the median of the errors
+    before the step, divided by the step.
+
+    A first-order loop of gain a gives 1/a over a long run. The figure is a weighted sum of the
+    largest errors, so a few ps on any of them moves it by a few thousandths of a comparison.
+    """
+    errors = numpy.asarray(errors, dtype=float)
+    if errors.ndim != 1 or not numpy.all(numpy.isfinite(errors)):
+        raise ValueError("errors must be a 1-D array of finite values")
+    if not (isinstance(step_index, (int, numpy.integer)) and 1 <= step_index <= errors.size - 4):
+        raise ValueError("need an error before the step and three after it")
+    if not (numpy.isfinite(step) and step > 0):
+        raise ValueError("the step must be positive")
+    baseline = numpy.median(errors[:step_index])
+    if not errors[step_index] - baseline < -step / 2:
+        raise ValueError("the step comparison does not show the step")
+    after = errors[step_index + 1:] - baseline
+    return float(numpy.sum(numpy.arange(1, after.size + 1) * after) / step)
+
+
+def agreement_pct(transistor, modelled):
+    """|transistor - model| / model in %, of two mean settling times."""
+    for name, value in (("transistor", transistor), ("model", modelled)):
+        if not (numpy.isfinite(value) and value > 0):
+            raise ValueError(f"{name} settling time {value!r} is not positive")
+    return float(100 * abs(transistor - modelled) / modelled)
+
+
+def sequence_difference(transistor, modelled, step_index, step=PHASE_STEP):
+    """Largest difference of the two error sequences after the step, each less its median before the step,
+    as a share of the step."""
+    transistor, modelled = (numpy.asarray(values, dtype=float) for values in (transistor, modelled))
+    if transistor.shape != modelled.shape or not 1 <= step_index < transistor.size - 1:
+        raise ValueError("the two runs need the same comparisons around the step")
+    difference = ((transistor[step_index + 1:] - numpy.median(transistor[:step_index]))
+                  - (modelled[step_index + 1:] - numpy.median(modelled[:step_index])))
+    return float(numpy.max(numpy.abs(difference)) / step)
 
 
 # settling run
@@ -618,7 +462,7 @@ def logic_block(vdd, band, compiled):
     return "\n".join(lines)
 
 
-def settle_deck(header, netlist, vdd, band, model, compiled, vstart):
+def settle_deck(header, netlist, vdd, band, line_model, compiled, vstart):
     edges = [FIRST_EDGE + k * PERIOD for k in range(SETTLE_CYCLES + 1)]
     stop = edges[-1] + PERIOD / 2
     nets = {"ref_clk", "vctrl", "icp", "up", "upb", "dn", "dnb", "fwin", "vpre", "vclamp", "long",
@@ -626,7 +470,7 @@ def settle_deck(header, netlist, vdd, band, model, compiled, vstart):
     probes = ("v(ref_clk) v(ph0) v(ph24) v(vctrl) v(early) v(late) v(long) v(inper) v(sat_lo) v(sat_hi) "
               "v(a_band1) v(a_band0) v(a_preset) v(a_pfd_hold) v(a_out_en) v(a_lock) v(a_state1) v(a_state0)")
     lines = [decks.head("* settling run, behavioural line", header, netlist, vdd),
-             model,
+             line_model,
              decks.reference_source(edges, PERIOD, vdd),
              "xrefrx ref_in ref_clk vdd 0 refrx",
              f"xline ref_clk {decks.TAPS} vctrl icp vdd 0 line_model",
@@ -674,70 +518,98 @@ def settle_figures(data, vdd, band, edges):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/loop")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
     spice.header_and_netlist()
     header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
 
-    # line and pump at this corner; the transistor run, the longest, starts once the lock point is in
+    # Every deck goes through one pool, in the order submitted. The transistor run, the longest,
+    # starts once the running line has given the lock point, and the settling run once the pump
+    # sweep and the behavioural line's fit are in.
     band, grid, delays, vlock = measure_line(folder, header, netlist, vdd)
-    with ThreadPoolExecutor(max_workers=2) as measuring, ThreadPoolExecutor(max_workers=2) as running:
-        locking = running.submit(lock_point, folder, header, netlist, vdd, band, vlock)
-        lagging = measuring.submit(lag_run, folder, header, netlist, vdd, band, vlock)
-        gaining = measuring.submit(pump_gain, folder, header, netlist, vdd, band, vlock)
-        pumping = measuring.submit(pump_sweep, folder, header, netlist, vdd, band, grid)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        running = pool.submit(blocks.running_line, folder, header, netlist, vdd, band, vlock, PERIOD, MAX_STEP,
+                              "running_line")
+        levels = pool.submit(blocks.comparator_levels, folder, header, netlist, vdd, "levels")
+        sampler = pool.submit(blocks.sampler_thresholds, folder, header, netlist, vdd, "sampler")
+        level = levels.result()[0]
+        gain_vctrl = vlock
+        gaining = pool.submit(blocks.pump_gain, folder, header, netlist, vdd, band, gain_vctrl, level, PERIOD,
+                              MAX_STEP, "pump_gain")
+        pumping = pool.submit(blocks.pump_currents, folder, header, netlist, vdd, band, grid, level, "pump_currents")
 
-        point, _ = locking.result()
+        point, starts, lagged, _ = running.result()
         delays = delays * point["delay"] / PERIOD
         k_dl = delay_slope(grid, delays, vlock)
         vlock += (point["delay"] - PERIOD) / k_dl
         vstart = vlock if START == "lock" else decks.V_PRE * vdd
         transistor_text, edges = transistor_deck(header, netlist, vdd, band, vstart, point["ph0_delay"])
-        transistor_run = running.submit(spice.run, transistor_text, folder, "transistor", TRANSISTOR_MINUTES)
-        cap, _ = loop_capacitance(folder, header, netlist, vdd, vlock)
+        transistor_run = pool.submit(spice.run, transistor_text, folder, "transistor", TRANSISTOR_MINUTES)
+        cap_grid = model_bench.capacitance_points(level, vdd)
+        capacitance = pool.submit(blocks.loop_capacitance, folder, header, netlist, vdd, band, cap_grid, "capacitance")
+        width = pool.submit(blocks.reset_width, folder, header, netlist, vdd, "reset")
 
-        icp, i_up, i_dn, _ = pumping.result()
-        model, misfit, _ = behavioural.fit_line(folder / "fit", grid, delays, icp,
-                                                (point["rise"] + point["fall"]) / 2, vdd, PERIOD)
+        currents = pumping.result()[0]
+        fitting = pool.submit(behavioural.fit_line, folder / "fit", grid, delays, currents["icp"],
+                              (point["rise"] + point["fall"]) / 2, vdd, PERIOD)
         compiled = behavioural.compile_logic(folder)
-        settle_text, settle_edges = settle_deck(header, netlist, vdd, band, model, compiled, decks.V_LO * vdd)
-        settle_run = running.submit(spice.run, settle_text, folder, "settle", SETTLE_MINUTES)
-        (late_gain, early_gain, balance), _ = gaining.result()
-        lag, lag_misfit, _ = lagging.result()
+        line_model, misfit, _ = fitting.result()
+        settle_text, settle_edges = settle_deck(header, netlist, vdd, band, line_model, compiled, decks.V_LO * vdd)
+        settle_run = pool.submit(spice.run, settle_text, folder, "settle", SETTLE_MINUTES)
+        gains = gaining.result()[0]
+        lag, lag_misfit = blocks.bias_lag(starts, lagged)
+        capacitance, width, sampler = (run.result()[0] for run in (capacitance, width, sampler))
         for run in (transistor_run, settle_run):
             run.result()
 
-    up, down = float(numpy.interp(vlock, grid, i_up)), float(numpy.interp(vlock, grid, i_dn))
-    a = predict.loop_gain(pump_current(up, down), k_dl, cap)
-    gains = (late_gain * k_dl, early_gain * k_dl, balance)
+    # the model at this corner, from this bench's own measurements of the band in use
+    pump_points = grid > level["vclamp"] + 0.02
+    params = model_bench.fit(
+        corner, vdd, grid, [delays.tolist() if index == band else None for index in range(4)], grid[pump_points],
+        [{key: currents[key][pump_points] for key in ("i_up", "i_dn", "i_fwin", "leakage")} if index == band
+         else None for index in range(4)],
+        width, cap_grid, capacitance, level, None, sampler, lag, (band, gain_vctrl, PERIOD), gains)
+    params.save(folder / "loop_model.json", comment=f"model of bench loop at {corner}, band {band} only")
 
     settle_checks, settle, settle_refs, settle_errors = settle_figures(
         waves.read_wrdata(folder / "settle.txt"), vdd, band, settle_edges)
-    transistor_checks, transistor, refs, errors = transistor_figures(
-        waves.read_wrdata(folder / "transistor.txt"), vdd, edges, gains, lag)
+    transistor_checks, transistor, refs, errors, step_index = transistor_figures(
+        waves.read_wrdata(folder / "transistor.txt"), vdd, edges)
+    modelled = model_errors(params, band, errors[0], errors.size, step_index)
+    settling = {"transistor_settle_cycles": mean_settling(errors, step_index),
+                "model_settle_cycles": mean_settling(modelled, step_index)}
+    settling["settle_error_pct"] = agreement_pct(settling["transistor_settle_cycles"], settling["model_settle_cycles"])
+    settling["settle_sequence_pct"] = 100 * sequence_difference(errors, modelled, step_index)
 
-    for name, times, values in (("settle_errors.txt", settle_refs, settle_errors), ("transistor_errors.txt", refs, errors)):
+    for name, times, values in (("settle_errors.txt", settle_refs, settle_errors),
+                                ("transistor_errors.txt", refs, errors), ("model_errors.txt", refs, modelled)):
         with open(folder / name, "w") as table:
             table.write("# ph0 time (s), ph24 - ph0 (s)\n")
             table.writelines(f"{at:.6e} {error:.6e}\n" for at, error in zip(times, values))
 
+    up, down, _ = params.pump_dc(band, vlock)
     figures = {
         "locked": locked(settle_checks, transistor_checks),
         **{name: int(value) for name, value in {**settle_checks, **transistor_checks}.items()},
         **transistor,
+        **settling,
         **settle,
         "band": band,
         "vctrl_lock_v": vlock,
         "k_dl_ns_per_v": k_dl * 1e9,
         "i_up_ua": up * 1e6,
         "i_dn_ua": down * 1e6,
-        "loop_cap_pf": cap * 1e12,
-        "loop_gain": a,
-        "loop_gain_late": gains[0],
-        "loop_gain_early": gains[1],
+        "loop_cap_pf": params.capacitance(vlock) * 1e12,
+        "loop_gain_dc": pump_current(up, down) * k_dl / params.capacitance(vlock),
+        "loop_gain": params.loop_gain(band, vlock),
+        "loop_gain_late": gains[0] * k_dl,
+        "loop_gain_early": gains[1] * k_dl,
         "pump_balance_ps": gains[2] * 1e12,
         "bias_lag_ns": lag * 1e9,
         "bias_lag_misfit": lag_misfit,
         "settle_line_misfit_pct": 100 * misfit,
+        "max_step_ps": MAX_STEP * 1e12,
         "cpu_s": spice.bench_cpu(),
     }
     for name, value in figures.items():

@@ -75,36 +75,6 @@ def fit_lag(starts, fractions, delay):
     return float(found.x), misfit(found.x)
 
 
-def lagged_errors(a, lag, period, count, step_index, step, initial=0.0, a_early=None, balance=0.0):
-    """Phase errors per comparison of a loop whose line bias follows vctrl with the time constant `lag`.
-
-    The first comparison reads `initial`, with no correction yet in flight, and the reference
-    edges from comparison step_index on are delayed by `step`. The pump acts at each comparison,
-    as the edge of that cycle enters the line, and the edge compared next sees the share
-    seen_fraction() of every earlier correction. The pump corrects the error's distance from
-    `balance`, the error at which its up and down charges cancel, with gain a above it and
-    a_early (a when not given) below it.
-    """
-    a = _gain(a)
-    a_early = a if a_early is None else _gain(a_early)
-    period = _positive(period, "period")
-    if not (np.isfinite(step) and np.isfinite(initial) and np.isfinite(balance)):
-        raise ValueError("step, initial and balance must be finite")
-    if not (isinstance(count, (int, np.integer)) and count >= 1):
-        raise ValueError("count must be a positive integer")
-    if not (isinstance(step_index, (int, np.integer)) and 0 <= step_index < count):
-        raise ValueError("step_index must lie inside the count")
-    errors = np.zeros(count)
-    corrections = []
-    for index in range(count):
-        line = initial + sum(correction * seen_fraction(lag, (index - 1 - made) * period, period)
-                             for made, correction in enumerate(corrections))
-        errors[index] = line - (step if index == step_index else 0.0)
-        offset = errors[index] - balance
-        corrections.append(-(a if offset >= 0 else a_early) * offset)
-    return errors
-
-
 def decay_tau(a):
     """Decay time constant in comparison cycles."""
     return -1 / np.log(1 - _gain(a))
