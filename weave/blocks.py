@@ -253,7 +253,7 @@ def running_line(folder, header, netlist, vdd, band, vlock, period, step, name, 
     have arrived. Returns ({delay, rise, fall, ph0_delay} at lock, starts of the later edges after the
     vctrl step, their delays from the last edge before it on, cpu).
 
-    The step waits 1.5 ns past reference edge LAG_BEFORE, so that the edge before it has left the line
+    The step waits a stage and 2 ns past reference edge LAG_BEFORE, so that the edge before it has left the line
     and the lock point is read on the fourth edge, once the bias has settled from its operating point.
     Around each ph0 the step is held to a quarter of `step`, as in the loop's transistor run, so that
     both carry the same share of the line's step error. One edge more than measured is launched,
@@ -261,13 +261,13 @@ def running_line(folder, header, netlist, vdd, band, vlock, period, step, name, 
     """
     count = LAG_BEFORE + LAG_AFTER
     edges = [FIRST_EDGE + k * period for k in range(count + 1)]
-    moved = edges[LAG_BEFORE] + 1.5e-9
+    moved = edges[LAG_BEFORE] + period / 24 + 2e-9
     source = f"pwl(0 {vlock:.5f} {moved:.4e} {vlock:.5f} {moved + 50e-12:.4e} {vlock + LAG_STEP:.5f})"
     level, low, high = vdd / 2, 0.1 * vdd, 0.9 * vdd
     reference = decks.reference_source(edges, period, vdd)
-    # ph0 follows the reference by about a stage and the receiver, so the windows allow 0.3 ns either way
-    ph0 = period / 24 + 0.1e-9
-    windows = [(edge + ph0 + EDGE_WINDOW[0] - 0.3e-9, edge + ph0 + EDGE_WINDOW[1] + 0.3e-9) for edge in edges]
+    # ph0 follows the reference by a stage and 0.9 to 1.7 ns of receiver and edge, so the windows
+    # hold the loop's own window around ph0 over that span
+    windows = [(edge + period / 24 + 0.2e-9, edge + period / 24 + 2e-9) for edge in edges]
     commands = [f"tran {step:.3e} {edges[-2] + 1.5 * period:.4e} 0 {step:.3e}",
                 f"meas tran rise trig v(ph12) val={low:.4f} rise=3 targ v(ph12) val={high:.4f} rise=3",
                 f"meas tran fall trig v(ph12) val={high:.4f} fall=3 targ v(ph12) val={low:.4f} fall=3",
