@@ -176,7 +176,7 @@ def fake_blocks(monkeypatch, events):
         responses, cpu = timed(name, [np.full(10, 2e4), np.full(10, 1e4)], 1.0)
         return offsets, responses, cpu
 
-    def running_line(folder, header, netlist, vdd, band, vctrl, period, step, name):
+    def running_line(folder, header, netlist, vdd, band, vctrl, period, step, name, fine=True):
         # a 2 ns lag seen by edges launched 0.5 ns before the step and 19.5, 39.5 and 59.5 ns after it
         starts = np.array([-0.5, 19.5, 39.5, 59.5]) * 1e-9
         shares = [predict.seen_fraction(2e-9, start, 20e-9) for start in starts[:-1]]
@@ -658,3 +658,15 @@ def test_one_band_fit():
 def test_garbled_lag_and_gains_fail(changes):
     with pytest.raises(ValueError):
         synthetic(**changes)
+
+
+def test_bandwidth_extremes_both_orders():
+    widths = {(band, end): 5.0 for band in range(4) for end in ("lo", "hi")}
+    widths[(0, "lo")], widths[(3, "hi")] = 11.0, 2.0
+    assert model_bench.bandwidth_extremes(widths) == (2.0, 11.0)
+    widths[(0, "lo")], widths[(3, "hi")] = 2.0, 11.0
+    assert model_bench.bandwidth_extremes(widths) == (2.0, 11.0)
+    with pytest.raises(ValueError):
+        model_bench.bandwidth_extremes({key: value for key, value in widths.items() if key != (2, "lo")})
+    with pytest.raises(ValueError):
+        model_bench.bandwidth_extremes({**widths, (1, "hi"): float("nan")})

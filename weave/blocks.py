@@ -248,15 +248,15 @@ def fine_source(windows, spacing):
     return f"vfine fine 0 pwl(0 0 {text})\nrfine fine 0 1meg"
 
 
-def running_line(folder, header, netlist, vdd, band, vlock, period, step, name, loads=None):
+def running_line(folder, header, netlist, vdd, band, vlock, period, step, name, fine=True):
     """The line running at the reference with vctrl at vlock, then LAG_STEP lower once LAG_BEFORE edges
     have arrived. Returns ({delay, rise, fall, ph0_delay} at lock, starts of the later edges after the
     vctrl step, their delays from the last edge before it on, cpu).
 
     The step waits a stage and 2 ns past reference edge LAG_BEFORE, so that the edge before it has left the line
     and the lock point is read on the fourth edge, once the bias has settled from its operating point.
-    Around each ph0 the step is held to a quarter of `step`, as in the loop's transistor run, so that
-    both carry the same share of the line's step error. One edge more than measured is launched,
+    With `fine`, the step is held to a quarter of `step` around each ph0, as in the loop's transistor
+    run, so that both carry the same share of the line's step error in the lock point. One edge more than measured is launched,
     because launching the next edge speeds up the one arriving by about 10 ps.
     """
     count = LAG_BEFORE + LAG_AFTER
@@ -276,9 +276,9 @@ def running_line(folder, header, netlist, vdd, band, vlock, period, step, name, 
         commands += [f"meas tran launch{k} when v(ph0)={level:.4f} rise={k}",
                      f"meas tran arrive{k} when v(ph24)={level:.4f} rise={k}",
                      f'echo "launch{k} = $&launch{k}"', f'echo "arrive{k} = $&arrive{k}"']
-    deck = line.line_deck(f"* running line, {name}", header, netlist, vdd, band, reference, vctrl=source,
-                          loads=loads)
-    deck += "\n" + fine_source(windows, step / 4)
+    deck = line.line_deck(f"* running line, {name}", header, netlist, vdd, band, reference, vctrl=source)
+    if fine:
+        deck += "\n" + fine_source(windows, step / 4)
     text, cpu = spice.run(deck + "\n" + decks.control(*commands), folder, name)
     names = ["rise", "fall"] + [f"{kind}{k}" for k in range(1, count + 1) for kind in ("launch", "arrive")]
     found = spice.values(text, names)

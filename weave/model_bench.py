@@ -53,7 +53,7 @@ def measure(folder, header, netlist, vdd, corner):
         lock_band, lock_vctrl = lock_point(model.LineFit(vdd, line_grid, delays), low, high, JITTER_FREF)
         noise = start_noise(pool, folder, header, netlist, vdd, lock_band, lock_vctrl, paths, level, JITTER_FREF)
         running = pool.submit(blocks.running_line, folder, header, netlist, vdd, lock_band, lock_vctrl,
-                              1 / JITTER_FREF, STEP, "bias_lag")
+                              1 / JITTER_FREF, STEP, "bias_lag", False)
         gain = pool.submit(blocks.pump_gain, folder, header, netlist, vdd, lock_band, lock_vctrl, level,
                            1 / JITTER_FREF, STEP, "pump_gain")
         pumps = [pool.submit(blocks.pump_currents, folder, header, netlist, vdd, band, grid, level, f"pump{band}")
@@ -195,6 +195,17 @@ def bandwidths(params):
     return {key: 100 * value for key, value in model.bandwidths(params).items()}
 
 
+def bandwidth_extremes(widths):
+    """(smallest, largest) bandwidth in % of fref over both ends of all four bands."""
+    expected = {(band, end) for band in range(4) for end in ("lo", "hi")}
+    if set(widths) != expected:
+        raise ValueError(f"need both ends of every band, got {sorted(widths)}")
+    values = numpy.array([widths[key] for key in sorted(expected)], dtype=float)
+    if not numpy.all(numpy.isfinite(values) & (values > 0)):
+        raise ValueError("a bandwidth is not finite and positive")
+    return float(values.min()), float(values.max())
+
+
 # lock from reset and after a reference step, with the RTL
 def lock_frequencies(params):
     """25 to 50 MHz in 5 MHz steps, and every band edge inside that range."""
@@ -269,8 +280,7 @@ def figures(params, folder, params_path):
         print(f"false lock: band {band}, start D = {ratio:.3f} T, {state}", file=sys.stderr)
 
     widths = bandwidths(params)
-    found["bw_min_pct"] = min(widths.values())
-    found["bw_max_pct"] = max(widths.values())
+    found["bw_min_pct"], found["bw_max_pct"] = bandwidth_extremes(widths)
     for (band, end), value in sorted(widths.items()):
         found[f"bw_b{band}_{end}_pct"] = value
 
