@@ -19,7 +19,8 @@ PHASE_STEP = 0.5e-9
 LOCK_WINDOW = 25e-12
 PEAK_COMPARISONS = 3  # after a step, the late error peaks within this many comparisons
 TABLE_PARTS = 3
-WORKERS = 3  # ngspice runs at once, the transistor and settling runs included
+# ngspice runs at once, the transistor and settling runs included; a hand run beside others can set fewer
+WORKERS = int(os.environ.get("APUS_WORKERS", "3"))
 
 # transistor run: reference cycles, the edge whose ph8 rise releases the PFD, the first delayed
 # edge, first and last ph0 edge of the locked cycles, and the start voltage ("lock" or "preset")

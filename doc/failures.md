@@ -167,3 +167,11 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Delay quantised to the time step.** With 20 mV-wide comparator edges the behavioural line's delay moved in 5 ps jumps as `vctrl` changed. Edges 100 mV wide make the delay continuous.
 
 **PFD residue from the time grid.** The XSPICE PFD only sees edges at simulator time points, which left 2 to 5 ps of static error. The behavioural deck runs at a 5 ps step.
+
+## One model
+
+**The bandwidth rows miss once the model carries the lag and the PFD's gains.** With the DC pump currents and no lag, bench `model` at tt put the largest bandwidth at 9.51 % of fref (band 0 at v_lo). The same fit with the PFD and pump deck's gains, 1.28 times the DC up current for a late error and 1.04 times the down current for an early one, gives 11.9 %, and the bias lag of 12.4 ns peaks the sampled response and puts it at 13.3 % against 10 %. The pump ratio must come down by about 15 % at tt once the faster bias has landed, and the lag must shrink as planned, before the row can be met.
+
+**The running line's windows missed ph0.** The lag run's fine windows were first placed about 1 ns after each reference edge, while ph0 follows the reference by 2.0 ns at tt, and its `vctrl` step came 0.4 ns before the fourth edge reached ph24. The windows now cover a stage plus 0.2 to 2.0 ns after each reference edge, and the step waits a stage plus 2 ns.
+
+**Bench `model` ran six decks at once.** The four line decks ran together beside the two block decks, which raised every deck's CPU time on a loaded host. All decks of benches `model` and `loop` now go through one pool of three.
