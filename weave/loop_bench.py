@@ -530,8 +530,10 @@ def main():
     # sweep and the behavioural line's fit are in.
     band, grid, delays, vlock = measure_line(folder, header, netlist, vdd)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        # The lock point is taken without the transistor run's fine windows: with them the line alone
+        # came 5 ps shorter at 20 ps, and the transistor run started 5 ps further off lock (tt).
         running = pool.submit(blocks.running_line, folder, header, netlist, vdd, band, vlock, PERIOD, MAX_STEP,
-                              "running_line")
+                              "running_line", False)
         levels = pool.submit(blocks.comparator_levels, folder, header, netlist, vdd, "levels")
         sampler = pool.submit(blocks.sampler_thresholds, folder, header, netlist, vdd, "sampler")
         level = levels.result()[0]

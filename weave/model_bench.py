@@ -20,7 +20,8 @@ OFFSETS = [(0.015, 0.015), (-0.015, -0.015), (0.015, -0.015), (-0.015, 0.015)]
 JITTER_FREF = 50e6
 RELOCK = (30e6, 48e6)
 RELOCK_LIMIT = 600
-WORKERS = 3  # block decks run side by side, one ngspice each
+# block decks run side by side, one ngspice each; a hand run beside others can set fewer
+WORKERS = int(os.environ.get("APUS_WORKERS", "3"))
 STEP = 20e-12  # maximum step of the running line and the PFD and pump deck
 
 
