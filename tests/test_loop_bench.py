@@ -398,6 +398,13 @@ def test_sequence_difference_worst_either_order():
     assert lb.sequence_difference(model + 10 * PS, model, 3) == pytest.approx(0, abs=1e-12)
     with pytest.raises(ValueError):
         lb.sequence_difference(model[:-1], model, 3)
+    with pytest.raises(ValueError):
+        lb.sequence_difference(np.where(np.arange(9) == 6, np.nan, model), model, 3)
+    with pytest.raises(ValueError):
+        lb.sequence_difference(model, model, 0)
+    # 2 ps on every error moves it by at most 0.8 % of the step
+    wobble = 2 * PS * np.array([1, -1, 1, -1, -1, 1, -1, 1, -1])
+    assert lb.sequence_difference(model + wobble, model, 3) <= 0.008 + 1e-12
 
 
 def test_model_errors_first_order_known():

@@ -391,8 +391,9 @@ def mean_settling(errors, step_index, step=PHASE_STEP):
     comparisons k = 1, 2, ... after the step's own, with e_k the error less the median of the errors
     before the step, divided by the step.
 
-    A first-order loop of gain a gives 1/a over a long run. The figure is a weighted sum of the
-    largest errors, so a few ps on any of them moves it by a few thousandths of a comparison.
+    A first-order loop of gain a gives 1/a over a long run. It is printed beside the agreement
+    figure, not used for it: 2 ps on every error and on the baseline moves it by about 0.1 of a
+    comparison over five comparisons, which is several % of a settling time near two comparisons.
     """
     errors = numpy.asarray(errors, dtype=float)
     if errors.ndim != 1 or not numpy.all(numpy.isfinite(errors)):
@@ -418,10 +419,19 @@ def agreement_pct(transistor, modelled):
 
 def sequence_difference(transistor, modelled, step_index, step=PHASE_STEP):
     """Largest difference of the two error sequences after the step, each less its median before the step,
-    as a share of the step."""
+    as a share of the step.
+
+    This is the agreement figure. Each comparison enters once and unweighted, so 2 ps on any error
+    moves it by at most 0.8 % of a 0.5 ns step, where a decay constant fitted to the small errors of
+    the tail moved by 20 to 40 %.
+    """
     transistor, modelled = (numpy.asarray(values, dtype=float) for values in (transistor, modelled))
-    if transistor.shape != modelled.shape or not 1 <= step_index < transistor.size - 1:
+    if transistor.shape != modelled.shape or transistor.ndim != 1 or not 1 <= step_index < transistor.size - 1:
         raise ValueError("the two runs need the same comparisons around the step")
+    if not (numpy.all(numpy.isfinite(transistor)) and numpy.all(numpy.isfinite(modelled))):
+        raise ValueError("errors must be finite")
+    if not (numpy.isfinite(step) and step > 0):
+        raise ValueError("the step must be positive")
     difference = ((transistor[step_index + 1:] - numpy.median(transistor[:step_index]))
                   - (modelled[step_index + 1:] - numpy.median(modelled[:step_index])))
     return float(numpy.max(numpy.abs(difference)) / step)
@@ -530,10 +540,8 @@ def main():
     # sweep and the behavioural line's fit are in.
     band, grid, delays, vlock = measure_line(folder, header, netlist, vdd)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        # The lock point is taken without the transistor run's fine windows: with them the line alone
-        # came 5 ps shorter at 20 ps, and the transistor run started 5 ps further off lock (tt).
         running = pool.submit(blocks.running_line, folder, header, netlist, vdd, band, vlock, PERIOD, MAX_STEP,
-                              "running_line", False)
+                              "running_line")
         levels = pool.submit(blocks.comparator_levels, folder, header, netlist, vdd, "levels")
         sampler = pool.submit(blocks.sampler_thresholds, folder, header, netlist, vdd, "sampler")
         level = levels.result()[0]
@@ -582,8 +590,9 @@ def main():
     modelled = model_errors(params, band, errors[0], errors.size, step_index)
     settling = {"transistor_settle_cycles": mean_settling(errors, step_index),
                 "model_settle_cycles": mean_settling(modelled, step_index)}
-    settling["settle_error_pct"] = agreement_pct(settling["transistor_settle_cycles"], settling["model_settle_cycles"])
-    settling["settle_sequence_pct"] = 100 * sequence_difference(errors, modelled, step_index)
+    settling["settle_error_pct"] = 100 * sequence_difference(errors, modelled, step_index)
+    settling["settle_mean_error_pct"] = agreement_pct(settling["transistor_settle_cycles"],
+                                                      settling["model_settle_cycles"])
 
     for name, times, values in (("settle_errors.txt", settle_refs, settle_errors),
                                 ("transistor_errors.txt", refs, errors), ("model_errors.txt", refs, modelled)):
