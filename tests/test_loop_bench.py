@@ -422,3 +422,20 @@ def test_model_errors_first_order_known():
     assert lb.mean_settling(lagged, 4) > lb.mean_settling(errors, 4) + 0.3
     with pytest.raises(ValueError):
         lb.model_errors(params, 3, 0.0, 10, 0)
+
+
+def test_compare_splits_at_the_step(tmp_path, capsys):
+    times = np.array([lb.transistor_edges()[k] for k in range(lb.LOCKED_FIRST, lb.CYCLES + 1)]) + 1 * NS
+    coarse = np.full(times.size, 10 * PS)
+    fine = coarse.copy()
+    fine[0] += 6 * PS
+    fine[-1] -= 1.5 * PS
+    for folder, errors in (("a", coarse), ("b", fine)):
+        (tmp_path / folder).mkdir()
+        for run in ("settle", "transistor"):
+            np.savetxt(tmp_path / folder / f"{run}_errors.txt", np.column_stack([times, errors]))
+    lb.compare(tmp_path / "a", tmp_path / "b")
+    printed = capsys.readouterr().out
+    assert "transistor_error_change_ps = 6.000" in printed
+    assert "transistor_error_change_before_step_ps = 6.000" in printed
+    assert "transistor_error_change_after_step_ps = 1.500" in printed

@@ -653,6 +653,12 @@ def compare(first, second):
             tables.append(numpy.loadtxt(path, ndmin=2))
         difference = error_difference(tables[0][:, 0], tables[0][:, 1], tables[1][:, 0], tables[1][:, 1])
         print(f"{run}_error_change_ps = {difference * 1e12:.3f}")
+        if run == "transistor":
+            # before the step the errors carry the start; after it, the comparisons the agreement uses
+            after = tables[0][:, 0] > transistor_edges()[STEP_EDGE]
+            for name, part in (("before", ~after), ("after", after)):
+                change = error_difference(tables[0][part, 0], tables[0][part, 1], tables[1][part, 0], tables[1][part, 1])
+                print(f"transistor_error_change_{name}_step_ps = {change * 1e12:.3f}")
 
 
 if __name__ == "__main__":

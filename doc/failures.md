@@ -170,8 +170,12 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## One model
 
-**The bandwidth rows miss once the model carries the lag and the PFD's gains.** With the DC pump currents and no lag, bench `model` at tt put the largest bandwidth at 9.51 % of fref (band 0 at v_lo). The same fit with the PFD and pump deck's gains, 1.28 times the DC up current for a late error and 1.04 times the down current for an early one, gives 11.9 %, and the bias lag of 12.4 ns peaks the sampled response and puts it at 13.3 % against 10 %. The pump ratio must come down by about 15 % at tt once the faster bias has landed, and the lag must shrink as planned, before the row can be met.
+**The bandwidth rows miss once the model carries the lag and the PFD's gains.** With the DC pump currents and no lag, bench `model` at tt put the largest bandwidth at 9.51 % of fref (band 0 at v_lo). The same fit with the PFD and pump deck's gains, 1.28 times the DC up current for a late error and 1.04 times the down current for an early one, gives 11.9 %, and the bias lag of 12.4 ns peaks the sampled response and puts it at 13.3 % against 10 %. At tt the loop gain at the top of band 0 must come down by at least 11 % even with no lag, so the pump ratio has to be re-centred on the PFD's gains once the faster bias has landed.
 
 **The running line's windows missed ph0.** The lag run's fine windows were first placed about 1 ns after each reference edge, while ph0 follows the reference by 2.0 ns at tt, and its `vctrl` step came 0.4 ns before the fourth edge reached ph24. The windows now cover a stage plus 0.2 to 2.0 ns after each reference edge, and the step waits a stage plus 2 ns.
 
 **Bench `model` ran six decks at once.** The four line decks ran together beside the two block decks, which raised every deck's CPU time on a loaded host. All decks of benches `model` and `loop` now go through one pool of three.
+
+**A single lag overstates what the first edge sees.** After the 0.5 ns step at tt (bench `loop`, 20 ps step) the transistors' first late error was 11 ps over their baseline against 58 ps in the model, while the next four agreed within 5 ps. The bias of this line has three poles of 2.5 to 6 ns, so it starts slower than the single 13.7 ns time constant fitted to the running line, and the edge launched as the pump acts sees less of the correction than the fit gives. The faster bias should leave one pole, which the fit describes.
+
+**The transistor run's lock point depends on the step.** With the fine windows of the transistor run added to the running line, the line alone read a shorter D at 20 ps, and the transistor run started 25.0 and 26.4 ps late against 19.5 and 20.8 ps before, so `transistor_settled_ok` failed at tt by 1.4 ps. The two decks do not carry the same step error at 20 ps, whatever windows they share.
