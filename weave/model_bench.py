@@ -239,13 +239,17 @@ def lock_time(params_path, params, folder):
 def relock_figures(records, limit):
     """(cycles from the step to LOCKED again, 1 if it settled anywhere but D = T) from the relock record.
 
-    A run that never locked again counts as the limit and as a false lock.
+    A run that never locked again, or never locked before the step, counts as the limit and as a
+    false lock, so that it fails the relock rows alone and the bench's other rows keep their values.
     """
     if len(records) != 1:
         raise ValueError(f"expected one relock record, got {len(records)}")
     found = records[0]
+    if found.get("locked_before") is False:
+        print("the loop never locked before the reference step", file=sys.stderr)
+        return limit, 1
     if found.get("locked_before") is not True:
-        raise ValueError("the loop never locked before the reference step")
+        raise ValueError(f"relock record without a locked_before flag: {found}")
     cycles = found.get("cycles")
     if cycles is None:
         return limit, 1
