@@ -179,3 +179,5 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **A single lag overstates what the first edge sees.** After the 0.5 ns step at tt (bench `loop`, 20 ps step) the transistors' first late error was 11 ps over their baseline against 58 ps in the model, while the next four agreed within 5 ps. The bias of this line has three poles of 2.5 to 6 ns, so it starts slower than the single 13.7 ns time constant fitted to the running line, and the edge launched as the pump acts sees less of the correction than the fit gives. The faster bias should leave one pole, which the fit describes.
 
 **The transistor run's lock point depends on the step.** With the fine windows of the transistor run added to the running line, the line alone read a shorter D at 20 ps, and the transistor run started 25.0 and 26.4 ps late against 19.5 and 20.8 ps before, so `transistor_settled_ok` failed at tt by 1.4 ps. The two decks do not carry the same step error at 20 ps, whatever windows they share.
+
+**The 20 ps step is still not converged.** Bench `loop` at tt was run whole at 20 ps (`signoff sim`) and again at 10 ps from its own lock point with the same decks (by hand, with the header and netlist of the first run). The transistor run's errors before the phase step moved by up to 15.5 ps (25.0, 26.4, 20.2 and 14.7 ps against 9.5, 13.5, 12.1 and 10.6 ps), and those after it by up to 5.1 ps, so neither part is within 2 ps. DJ read 44.6 against 33.3 ps. The agreement figure moved from 9.45 to 8.66 %, where the decay constant fitted before moved from 9.6 to 31.1 % between the same steps.
