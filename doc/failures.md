@@ -201,3 +201,16 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **A vctrl search on the whole deck did not fit the budget.** One run of the line and mult over three reference edges takes 67 to 114 s of CPU on this host, depending on its load, so a search of two or three such runs would have cost several minutes a sample. The bench finds the lock point on the line alone and reads the output against the measured D instead. A first version took the lock point from single edges, which cross the line about 0.6 % faster than the edges of a running line (tt), and D came out 127 to 211 ps long (tt and three samples). The lock point is now measured on the second of two edges, and D lands within 160 ps of the period at tt, slow and fast and in 25 samples at tt.
 
 **Samples ran past an 8-minute time-out.** With the host loaded to 12 on 8 cores, three samples of the 30-sample run at tt were still in their line-and-mult run after 8 minutes of wall time, although each needs only about 2 minutes of CPU. The bench's time-out is now 15 minutes.
+## One model
+
+**The bandwidth rows miss once the model carries the lag and the PFD's gains.** With the DC pump currents and no lag, bench `model` at tt put the largest bandwidth at 9.51 % of fref (band 0 at v_lo). The same fit with the PFD and pump deck's gains, 1.28 times the DC up current for a late error and 1.04 times the down current for an early one, gives 11.9 %, and the bias lag of 12.4 ns peaks the sampled response and puts it at 13.3 % against 10 %. At tt the loop gain at the top of band 0 must come down by at least 11 % even with no lag, so the pump ratio has to be re-centred on the PFD's gains once the faster bias has landed.
+
+**The running line's windows missed ph0.** The lag run's fine windows were first placed about 1 ns after each reference edge, while ph0 follows the reference by 2.0 ns at tt, and its `vctrl` step came 0.4 ns before the fourth edge reached ph24. The windows now cover a stage plus 0.2 to 2.0 ns after each reference edge, and the step waits a stage plus 2 ns.
+
+**Bench `model` ran six decks at once.** The four line decks ran together beside the two block decks, which raised every deck's CPU time on a loaded host. All decks of benches `model` and `loop` now go through one pool of three.
+
+**A single lag overstates what the first edge sees.** After the 0.5 ns step at tt (bench `loop`, 20 ps step) the transistors' first late error was 11 ps over their baseline against 58 ps in the model, while the next four agreed within 5 ps. The bias of this line has three poles of 2.5 to 6 ns, so it starts slower than the single 13.7 ns time constant fitted to the running line, and the edge launched as the pump acts sees less of the correction than the fit gives. The faster bias should leave one pole, which the fit describes.
+
+**The transistor run's lock point depends on the step.** With the fine windows of the transistor run added to the running line, the line alone read a shorter D at 20 ps, and the transistor run started 25.0 and 26.4 ps late against 19.5 and 20.8 ps before, so `transistor_settled_ok` failed at tt by 1.4 ps. The two decks do not carry the same step error at 20 ps, whatever windows they share.
+
+**The 20 ps step is still not converged.** Bench `loop` at tt was run whole at 20 ps (`signoff sim`) and again at 10 ps from its own lock point with the same decks (by hand, with the header and netlist of the first run). The transistor run's errors before the phase step moved by up to 15.5 ps (25.0, 26.4, 20.2 and 14.7 ps against 9.5, 13.5, 12.1 and 10.6 ps), and those after it by up to 5.1 ps, so neither part is within 2 ps. DJ read 44.6 against 33.3 ps. The agreement figure moved from 9.45 to 8.66 %, where the decay constant fitted before moved from 9.6 to 31.1 % between the same steps.
