@@ -477,7 +477,7 @@ def settle_deck(header, netlist, vdd, band, line_model, compiled, vstart):
     edges = [FIRST_EDGE + k * PERIOD for k in range(SETTLE_CYCLES + 1)]
     stop = edges[-1] + PERIOD / 2
     nets = {"ref_clk", "vctrl", "icp", "up", "upb", "dn", "dnb", "fwin", "vpre", "vclamp", "long",
-            "ph0", "ph6", "ph8", "ph16", "ph23", "ph24", "early", "late", "inper", "sat_lo", "sat_hi"}
+            "ph0", "ph6", "ph8", "ph12", "ph16", "ph23", "ph24", "early", "late", "inper", "sat_lo", "sat_hi"}
     probes = ("v(ref_clk) v(ph0) v(ph24) v(vctrl) v(early) v(late) v(long) v(inper) v(sat_lo) v(sat_hi) "
               "v(a_band1) v(a_band0) v(a_preset) v(a_pfd_hold) v(a_out_en) v(a_lock) v(a_state1) v(a_state0)")
     lines = [decks.head("* settling run, behavioural line", header, netlist, vdd),

@@ -22,7 +22,7 @@ PROBED = ("line", "cp", "loopcap", "satcmp")
 # wire loads of dll_core on the nets this deck keeps
 WIRES = {"ref_clk": 13.0, "vctrl": 16.0, "icp": 9.0, "up": 3.0, "upb": 3.0, "dn": 3.0, "dnb": 3.0,
          "fwin": 7.0, "vpre": 7.0, "vclamp": 7.0, "long": 7.0, "ph0": 9.0, "ph6": 7.0, "ph8": 8.0,
-         "ph16": 7.0, "ph23": 7.0, "ph24": 5.0, "early": 9.0, "late": 9.0, "inper": 9.0,
+         "ph12": 7.0, "ph16": 7.0, "ph23": 7.0, "ph24": 5.0, "early": 9.0, "late": 9.0, "inper": 9.0,
          "sat_lo": 9.0, "sat_hi": 9.0}
 
 
