@@ -407,6 +407,30 @@ def test_sequence_difference_worst_either_order():
     assert lb.sequence_difference(model + wobble, model, 3) <= 0.008 + 1e-12
 
 
+def test_settling_difference_known():
+    model = first_order(0.30)
+    # each run is taken from its own baseline, so equal settling reads zero
+    assert lb.settling_difference(model + 10 * PS, model, 3) == pytest.approx(0, abs=1e-12)
+    # a loop gain 20 % high reads near 17 %, and half the settling reads 100 %
+    assert 0.12 < lb.settling_difference(first_order(0.36), model, 3) < 0.22
+    half = first_order(0.30, step=250 * PS)
+    assert lb.settling_difference(model, half, 3) == pytest.approx(0.5, rel=1e-9)
+    assert lb.settling_difference(half, model, 3) == pytest.approx(1.0, rel=1e-9)
+    # one comparison 30 ps off, early or late in the settling, counts the same
+    for where in (4, 8):
+        bumped = model + np.where(np.arange(9) == where, 30 * PS, 0.0)
+        scale = np.sqrt(np.mean((bumped[4:] - bumped[0]) ** 2))
+        assert lb.settling_difference(bumped, model, 3) == pytest.approx(30 * PS / np.sqrt(5) / scale, rel=1e-6)
+    with pytest.raises(ValueError):
+        lb.settling_difference(model[:-1], model, 3)
+    with pytest.raises(ValueError):
+        lb.settling_difference(np.where(np.arange(9) == 6, np.nan, model), model, 3)
+    with pytest.raises(ValueError):
+        lb.settling_difference(model, model, 0)
+    with pytest.raises(ValueError):
+        lb.settling_difference(np.full(9, 5 * PS), model, 3)
+
+
 def test_model_errors_first_order_known():
     from test_model import synthetic
 

@@ -417,6 +417,422 @@ def agreement_pct(transistor, modelled):
     return float(100 * abs(transistor - modelled) / modelled)
 
 
+def _settling(transistor, modelled, step_index):
+    """Both error sequences after the step's own comparison, each less its median before the step."""
+    transistor, modelled = (numpy.asarray(values, dtype=float) for values in (transistor, modelled))
+    if transistor.shape != modelled.shape or transistor.ndim != 1 or not 1 <= step_index < transistor.size - 1:
+        raise ValueError("the two runs need the same comparisons around the step")
+    if not (numpy.all(numpy.isfinite(transistor)) and numpy.all(numpy.isfinite(modelled))):
+        raise ValueError("errors must be finite")
+    return ((transistor[step_index + 1:] - numpy.median(transistor[:step_index])),
+            (modelled[step_index + 1:] - numpy.median(modelled[:step_index])))
+
+
+def settling_difference(transistor, modelled, step_index):
+    """Rms difference of the two settling sequences as a share of the transistors' rms settling error.
+
+    This is the agreement figure. A loop gain 20 % off gives about 17 %, and 2 ps on every error
+    moves it by about 3 % of a settling that peaks near 100 ps, where a decay constant fitted to the
+    small errors of the tail moved by 20 to 40 %.
+    """
+    settled, model = _settling(transistor, modelled, step_index)
+    scale = numpy.sqrt(numpy.mean(settled ** 2))
+    if not scale > 0:
+        raise ValueError("the transistors did not move after the step")
+    return float(numpy.sqrt(numpy.mean((settled - model) ** 2)) / scale)
+
+
+def sequence_difference(transistor, modelled, step_index, step=PHASE_STEP):
+    """Largest difference of the two settling sequences as a share of the step."""
+    if not (numpy.isfinite(step) and step > 0):
+        raise ValueError("the step must be positive")
+    settled, model = _settling(transistor, modelled, step_index)
+    return float(numpy.max(numpy.abs(settled - model)) / step)
+
+
+# settling run
+SETTLE_CYCLES = 72
+RESET_CYCLES = 2
+SETTLED_COMPARISONS = 8
+
+LOGIC_INPUTS = ["ref_clk", "rst_n", "ph0", "early", "late", "long", "inper", "sat_lo", "sat_hi",
+                "mult1", "mult0", "ovr_en", "ovr1", "ovr0"]
+LOGIC_OUTPUTS = (["band1", "band0", "preset", "pfd_hold", "hlock_en", "out_en"]
+                 + [f"set_en{k}" for k in range(23, -1, -1)] + [f"rst_en{k}" for k in range(23, -1, -1)]
+                 + ["lock", "cal_fail", "state1", "state0"])
+LOCKED_STATE = 2
+
+
+# line and pump figures
+
+def delay_slope(vctrls, delays, at):
+    """K_DL = -dD/dvctrl at `at` from a quadratic through the nearest points, positive as designed."""
+    vctrls = numpy.asarray(vctrls, dtype=float)
+    delays = numpy.asarray(delays, dtype=float)
+    if vctrls.shape != delays.shape or vctrls.size < 3 or not numpy.all(numpy.isfinite(delays)):
+        raise ValueError("need three or more finite delays, one per vctrl")
+    if not vctrls[0] <= at <= vctrls[-1]:
+        raise ValueError(f"{at:.4f} V lies outside the measured vctrl range")
+    nearest = numpy.sort(numpy.argsort(numpy.abs(vctrls - at))[:3])
+    coefficients = numpy.polyfit(vctrls[nearest], delays[nearest], 2)
+    slope = -numpy.polyval(numpy.polyder(coefficients), at)
+    if not slope > 0:
+        raise ValueError(f"the line gets longer as vctrl rises (dD/dv = {-slope:.3g} s/V)")
+    return float(slope)
+
+
+def lock_voltage(vctrls, delays, period):
+    """vctrl at which D equals the period, interpolated on log D, which is near linear in vctrl."""
+    vctrls = numpy.asarray(vctrls, dtype=float)
+    delays = numpy.asarray(delays, dtype=float)
+    if vctrls.shape != delays.shape or vctrls.size < 2 or not numpy.all(delays > 0):
+        raise ValueError("need two or more positive delays, one per vctrl")
+    if numpy.any(numpy.diff(delays) >= 0):
+        raise ValueError("delays must fall as vctrl rises")
+    if not delays[-1] <= period <= delays[0]:
+        raise ValueError(f"{period * 1e9:.2f} ns lies outside {delays[-1] * 1e9:.2f} to {delays[0] * 1e9:.2f} ns")
+    return float(numpy.interp(numpy.log(period), numpy.log(delays[::-1]), vctrls[::-1]))
+
+
+def pump_current(i_up, i_dn):
+    """Mean of the up current pushed into vctrl and the down current pulled out, both positive."""
+    for name, value in (("up", i_up), ("down", i_dn)):
+        if not (numpy.isfinite(value) and value > 0):
+            raise ValueError(f"{name} current {value!r} A has the wrong sign or is missing")
+    return (i_up + i_dn) / 2
+
+
+def band_for(centres, period):
+    """Band whose delay at mid-window lies nearest the period on a log scale."""
+    centres = numpy.asarray(centres, dtype=float)
+    if centres.shape != (4,) or not numpy.all(centres > 0):
+        raise ValueError("need a positive delay for each of the 4 bands")
+    return int(numpy.argmin(numpy.abs(numpy.log(centres / period))))
+
+
+# waveform figures
+
+def _window(time, start, stop):
+    time = numpy.asarray(time, dtype=float)
+    if not (numpy.isfinite(start) and numpy.isfinite(stop) and start < stop):
+        raise ValueError("window must run forward")
+    if start < time[0] or stop > time[-1]:
+        raise ValueError("window reaches outside the run")
+    return (time >= start) & (time <= stop)
+
+
+def rises_per_cycle(rises, ph0):
+    """Number of rises in each cycle from one ph0 edge to the next."""
+    rises = numpy.asarray(rises, dtype=float)
+    ph0 = numpy.asarray(ph0, dtype=float)
+    if ph0.size < 2:
+        raise ValueError("need two ph0 edges or more")
+    return numpy.histogram(rises, bins=ph0)[0]
+
+
+def edges_in(edges, start, stop):
+    """Edges at or after start and before stop."""
+    edges = numpy.asarray(edges, dtype=float)
+    if not start < stop:
+        raise ValueError("window must run forward")
+    return edges[(edges >= start) & (edges < stop)]
+
+
+def taps_in_order(tap_rises, ph0):
+    """True when, in every cycle between ph0 edges, taps 1 to 24 each rise once and in order.
+
+    tap_rises[k] holds the rising edges of tap k; a cycle runs from a ph0 edge to
+    that edge plus 1.5 of its cycles, so that ph24 of the same edge is inside it.
+    """
+    if len(tap_rises) != 25:
+        raise ValueError("need the rising edges of all 25 taps")
+    ph0 = numpy.asarray(ph0, dtype=float)
+    if ph0.size < 2:
+        raise ValueError("need two ph0 edges or more")
+    for start, stop in zip(ph0[:-1], ph0[1:]):
+        previous = start
+        for tap in range(1, 25):
+            edges = numpy.asarray(tap_rises[tap], dtype=float)
+            later = edges[edges > previous]
+            if later.size == 0 or later[0] > start + 1.5 * (stop - start):
+                return False
+            previous = later[0]
+        if previous < stop - 0.5 * (stop - start):
+            return False
+    return True
+
+
+def average_power(time, current, vdd, start, stop):
+    """Mean power drawn from the supply between start and stop.
+
+    ngspice gives the current into the source's positive node, so a supply that
+    delivers power reads negative current.
+    """
+    time = numpy.asarray(time, dtype=float)
+    current = numpy.asarray(current, dtype=float)
+    if time.shape != current.shape or not numpy.all(numpy.isfinite(current)):
+        raise ValueError("current must be finite and sampled with time")
+    inside = _window(time, start, stop)
+    span = numpy.concatenate([[start], time[inside], [stop]])
+    drawn = numpy.interp(span, time, -current)
+    power = vdd * numpy.trapezoid(drawn, span) / (stop - start)
+    if not power > 0:
+        raise ValueError(f"supply power {power:.3g} W is not positive")
+    return float(power)
+
+
+def vctrl_ripple(time, vctrl, ph0):
+    """Worst peak-to-peak vctrl within one cycle between consecutive ph0 edges."""
+    time = numpy.asarray(time, dtype=float)
+    vctrl = numpy.asarray(vctrl, dtype=float)
+    ph0 = numpy.asarray(ph0, dtype=float)
+    if time.shape != vctrl.shape or not numpy.all(numpy.isfinite(vctrl)):
+        raise ValueError("vctrl must be finite and sampled with time")
+    if ph0.size < 2:
+        raise ValueError("need two ph0 edges or more")
+    worst = 0.0
+    for start, stop in zip(ph0[:-1], ph0[1:]):
+        inside = _window(time, start, stop)
+        if numpy.count_nonzero(inside) < 2:
+            raise ValueError("too few samples in a cycle")
+        worst = max(worst, float(numpy.ptp(vctrl[inside])))
+    return worst
+
+
+def step_corrected(errors, step_index, vctrl_before, vctrl_after):
+    """True when a reference delayed by a step is answered by a longer line.
+
+    The delayed edge shows ph24 early once; the pump must then lower vctrl, so the
+    next errors are late and shrink toward the baseline of the settled errors before the step.
+    The line's bias follows vctrl with a lag of about half a reference period, so the
+    late error may grow for a comparison or two before it shrinks; the largest one must
+    come within PEAK_COMPARISONS and the last must be under half of it.
+    """
+    errors = numpy.asarray(errors, dtype=float)
+    if not 1 <= step_index < errors.size - 2:
+        raise ValueError("need errors before the step and two after it")
+    baseline = numpy.median(errors[:step_index])
+    residual = errors[step_index + 1:] - baseline
+    early = errors[step_index] - baseline < -PHASE_STEP / 2
+    lengthened = residual[0] > 0 and vctrl_after < vctrl_before
+    peak = int(numpy.argmax(residual))
+    shrinking = peak < PEAK_COMPARISONS and abs(residual[-1]) < residual[peak] / 2
+    return bool(early and lengthened and shrinking)
+
+
+def settled(errors, count=SETTLED_COMPARISONS, window=LOCK_WINDOW):
+    """True when the last `count` errors all lie within the lock window."""
+    errors = numpy.asarray(errors, dtype=float)
+    if errors.size < count or not numpy.all(numpy.isfinite(errors)):
+        raise ValueError(f"need {count} finite errors")
+    return bool(numpy.all(numpy.abs(errors[-count:]) < window))
+
+
+def first_at(times, values, wanted):
+    """First time at which a sampled code equals `wanted`, or None."""
+    times = numpy.asarray(times, dtype=float)
+    values = numpy.asarray(values)
+    hits = numpy.flatnonzero(values == wanted)
+    return float(times[hits[0]]) if hits.size else None
+
+
+def code(vdd, bits):
+    """Integer code from sampled logic levels, most significant bit first; a level near vdd/2 fails."""
+    levels = numpy.asarray([numpy.asarray(bit, dtype=float) for bit in bits])
+    if numpy.any(numpy.abs(levels - vdd / 2) < 0.3 * vdd):
+        raise ValueError("a logic level lies between the rails")
+    value = numpy.zeros(levels.shape[1:], dtype=int)
+    for level in levels:
+        value = 2 * value + (level > vdd / 2)
+    return value
+
+
+def locked(settle_checks, transistor_checks):
+    """loop.locked: both runs must pass every one of their own checks."""
+    checks = {**settle_checks, **transistor_checks}
+    if not settle_checks or not transistor_checks:
+        raise ValueError("both runs must report their checks")
+    return int(all(bool(value) for value in checks.values()))
+
+
+# line measurements
+
+def line_grid(vdd):
+    low, high = decks.V_LO * vdd, decks.V_HI * vdd
+    return numpy.linspace(low - 0.08, high + 0.04, 9)
+
+
+def measure_line(folder, header, netlist, vdd):
+    """Band for the reference, its delay table with the macro's tap loads, and the lock voltage."""
+    middle = (decks.V_LO + decks.V_HI) / 2 * vdd
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = [pool.submit(line.delays, folder, header, netlist, vdd, band, [middle], f"band{band}") for band in range(4)]
+        centres = [run.result()[0][0] for run in runs]
+    band = band_for(centres, PERIOD)
+    grid = line_grid(vdd)
+
+    # every point is its own transient, so the table splits into decks that run at once
+    with ThreadPoolExecutor(max_workers=min(TABLE_PARTS, WORKERS)) as pool:
+        runs = [pool.submit(line.delays, folder, header, netlist, vdd, band, part, f"table{index}")
+                for index, part in enumerate(numpy.array_split(grid, TABLE_PARTS))]
+        delays = numpy.concatenate([run.result()[0] for run in runs])
+    vlock = lock_voltage(grid, delays, PERIOD)
+    return band, grid, delays, vlock
+
+
+# transistor run
+
+def core_wiring():
+    """dll_core without its includes, so that the blocks come from the signoff netlist alone."""
+    text = (ROOT / "cells" / "dll_core.spice").read_text()
+    return "\n".join(row for row in text.splitlines() if not row.lower().startswith(".include"))
+
+
+def line_path():
+    """Hierarchical name of the line inside instance xc of dll_core."""
+    text = (ROOT / "cells" / "dll_core.spice").read_text().lower()
+    return "xc.xloop.xline" if ".subckt dll_loop" in text else "xc.xline"
+
+
+def transistor_edges():
+    return [FIRST_EDGE + k * PERIOD + (PHASE_STEP if k >= STEP_EDGE else 0.0) for k in range(CYCLES + 1)]
+
+
+def transient(stop, table, probes):
+    """Control section of both runs: the transient at MAX_STEP, written to table."""
+    return decks.control("set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+                         f"tran {MAX_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}",
+                         "rusage traniter tranpoints",
+                         f"wrdata {table} {probes}")
+
+
+def transistor_deck(header, netlist, vdd, band, vstart, ph0_delay):
+    """The whole macro at x12, started in lock; ph0 and ph24 edges run at a fine step."""
+    edges = transistor_edges()
+    release = FIRST_EDGE + RELEASE_EDGE * PERIOD + PERIOD / 4
+    stop = edges[-1] + ph0_delay + 2e-9
+    bits = decks.band_bits(band)
+    sets = " ".join("vdd" if k % 2 == 0 else "0" for k in range(24))
+    resets = " ".join("vdd" if k % 2 == 1 else "0" for k in range(24))
+    windows = [(edge + ph0_delay + EDGE_WINDOW[0], edge + ph0_delay + EDGE_WINDOW[1]) for edge in edges]
+    taps = " ".join(f"v(ph{k})" if k in (0, 24) else f"v(xc.ph{k})" for k in range(25))
+    lines = [decks.head("* transistor run, x12", header, netlist, vdd),
+             core_wiring(),
+             f"xc ref_in {bits[0]} {bits[1]} 0 pfd_hold vdd",
+             f"+ {sets}",
+             f"+ {resets}",
+             "+ vdd clk_out ref_clk ph0 ph24 vctrl early late long inper sat_lo sat_hi vdd 0 dll_core",
+             "cload clk_out 0 100f",
+             decks.reference_source(edges, PERIOD, vdd),
+             # The PFD is released at a ph8 rise as after PRESET, and only once the line's bias
+             # has settled from its operating point, which takes two or three cycles.
+             f"vhold hold_src 0 pwl(0 {vdd} {release:.4e} {vdd} {release + 200e-12:.4e} 0)",
+             "rhold hold_src pfd_hold 1k",
+             blocks.fine_source(windows, EDGE_STEP),
+             decks.bias_guess(line_path()),
+             f".ic v(vctrl)={vstart:.5f}",
+             ".option method=trap"]
+    probes = f"{taps} v(vctrl) v(clk_out) v(early) v(late) i(vsupply)"
+    return "\n".join(lines) + "\n" + transient(stop, "transistor.txt", probes), edges
+
+
+def transistor_figures(data, vdd, edges):
+    time = data["time"]
+    level = vdd / 2
+    taps = [waves.rising_edges(time, data[f"v(ph{k})" if k in (0, 24) else f"v(xc.ph{k})"], level)
+            for k in range(25)]
+    ph0 = taps[0]
+    ref_times, errors = waves.phase_errors(ph0, taps[24])
+
+    # comparisons from the first locked edge on
+    first = int(numpy.searchsorted(ref_times, ph0[LOCKED_FIRST] - PERIOD / 4))
+    ref_times, errors = ref_times[first:], errors[first:]
+    step_index = int(numpy.searchsorted(ref_times, edges[STEP_EDGE]))
+    locked_ph0 = ph0[LOCKED_FIRST:LOCKED_LAST + 1]
+    start, stop = locked_ph0[0], locked_ph0[-1]
+
+    rises = waves.rising_edges(time, data["v(clk_out)"], level)
+    counts = rises_per_cycle(rises, ph0[1:])
+    flag_times = ref_times[:step_index] + 1.5e-9
+    early = numpy.interp(flag_times, time, data["v(early)"])
+    late = numpy.interp(flag_times, time, data["v(late)"])
+    vctrl_before = numpy.interp(ref_times[step_index] - 1e-9, time, data["v(vctrl)"])
+    vctrl_after = numpy.interp(ref_times[step_index + 1] - 1e-9, time, data["v(vctrl)"])
+    checks = {
+        "transistor_count_ok": bool(numpy.all(counts == 12)),
+        "transistor_taps_ok": taps_in_order(taps, ph0[1:]),
+        "transistor_step_ok": step_corrected(errors, step_index, vctrl_before, vctrl_after),
+        "transistor_flags_ok": bool(numpy.all(early < level) and numpy.all(late < level)),
+        "transistor_settled_ok": bool(numpy.all(numpy.abs(errors[:step_index]) < LOCK_WINDOW)),
+    }
+    figures = {
+        "dj_pp_ps": waves.deterministic_jitter_pp(edges_in(rises, start, stop), PERIOD / 12) * 1e12,
+        "power_mw": average_power(time, data["i(vsupply)"], vdd, start, stop) * 1e3,
+        "vctrl_ripple_mv": vctrl_ripple(time, data["v(vctrl)"], locked_ph0) * 1e3,
+        "transistor_static_phase_ps": float(numpy.mean(errors[:step_index])) * 1e12,
+        "transistor_rises_min": int(counts.min()),
+        "transistor_rises_max": int(counts.max()),
+        "transistor_first_step_error_ps": errors[step_index] * 1e12,
+        "transistor_next_error_ps": errors[step_index + 1] * 1e12,
+        "transistor_last_error_ps": errors[-1] * 1e12,
+    }
+    return checks, figures, ref_times, errors, step_index
+
+
+# comparison with the model
+
+def model_errors(params, band, first_error, count, step_index, step=PHASE_STEP):
+    """The model's phase errors over the transistor run's comparisons.
+
+    The model starts at the line delay of the transistors' first locked comparison, with its PFD released
+    at a ph8 rise two cycles before as in the transistor run, and the reference edge of comparison
+    step_index is delayed by step.
+    """
+    if not (isinstance(count, (int, numpy.integer)) and 1 <= step_index < count):
+        raise ValueError("the step must fall inside the comparisons, after the first")
+    loop = model.Loop(params, 1 / PERIOD, band=band, vctrl=params.vctrl_for(band, PERIOD + first_error))
+    loop.cycle(band, False, True, True)
+    loop.cycle(band, False, False, True)
+    errors = []
+    for index in range(count):
+        if index == step_index - 1:
+            loop.phase_step(step)
+        loop.cycle(band, False, False, True)
+        errors.append(loop.error)
+    return numpy.array(errors)
+
+
+def mean_settling(errors, step_index, step=PHASE_STEP):
+    """Mean settling time after a reference phase step, in comparisons: sum of k * e_k over the
+    comparisons k = 1, 2, ... after the step's own, with e_k the error less the median of the errors
+    before the step, divided by the step.
+
+    A first-order loop of gain a gives 1/a over a long run. It is printed beside the agreement
+    figure, not used for it: 2 ps on every error and on the baseline moves it by about 0.1 of a
+    comparison over five comparisons, which is several % of a settling time near two comparisons.
+    """
+    errors = numpy.asarray(errors, dtype=float)
+    if errors.ndim != 1 or not numpy.all(numpy.isfinite(errors)):
+        raise ValueError("errors must be a 1-D array of finite values")
+    if not (isinstance(step_index, (int, numpy.integer)) and 1 <= step_index <= errors.size - 4):
+        raise ValueError("need an error before the step and three after it")
+    if not (numpy.isfinite(step) and step > 0):
+        raise ValueError("the step must be positive")
+    baseline = numpy.median(errors[:step_index])
+    if not errors[step_index] - baseline < -step / 2:
+        raise ValueError("the step comparison does not show the step")
+    after = errors[step_index + 1:] - baseline
+    return float(numpy.sum(numpy.arange(1, after.size + 1) * after) / step)
+
+
+def agreement_pct(transistor, modelled):
+    """|transistor - model| / model in %, of two mean settling times."""
+    for name, value in (("transistor", transistor), ("model", modelled)):
+        if not (numpy.isfinite(value) and value > 0):
+            raise ValueError(f"{name} settling time {value!r} is not positive")
+    return float(100 * abs(transistor - modelled) / modelled)
+
+
 def sequence_difference(transistor, modelled, step_index, step=PHASE_STEP):
     """Largest difference of the two error sequences after the step, each less its median before the step,
     as a share of the step.
@@ -590,7 +1006,8 @@ def main():
     modelled = model_errors(params, band, errors[0], errors.size, step_index)
     settling = {"transistor_settle_cycles": mean_settling(errors, step_index),
                 "model_settle_cycles": mean_settling(modelled, step_index)}
-    settling["settle_error_pct"] = 100 * sequence_difference(errors, modelled, step_index)
+    settling["settle_error_pct"] = 100 * settling_difference(errors, modelled, step_index)
+    settling["settle_step_share_pct"] = 100 * sequence_difference(errors, modelled, step_index)
     settling["settle_mean_error_pct"] = agreement_pct(settling["transistor_settle_cycles"],
                                                       settling["model_settle_cycles"])
 
