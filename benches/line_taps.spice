@@ -102,9 +102,10 @@ Cw24 ph24 0 5f
 
 * starver unit copy on the line's vbn, drain held at mid swing
 Vunit unit 0 'vdd/2'
-XMU unit xl.vbn 0 0 sg13_lv_nmos w=5u l=2.5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+XMU unit xl.vbn 0 0 sg13_lv_nmos w=6u l=1u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u
 
-.nodeset v(xl.core)=0.8 v(xl.vbn)=0.3 v(xl.vbp)=0.7 v(xl.nf)=0.4
+.nodeset v(xl.vbn)=0.42 v(xl.vbp)=0.61 v(xl.gv)=0.7 v(xl.gf)=0.61 v(xl.gs)=0.63 v(xl.vs)=0.33 v(xl.vf)=0.55
+.option noopiter rshunt=1e12
 
 .control
 set num_threads=1

@@ -62,7 +62,8 @@ XG24 ph24 vdd 0 gateload
 
 * Start Newton near the bias point, because gmin stepping fails from zero
 * and source stepping costs seconds on every run.
-.nodeset v(xl.core)=0.8 v(xl.vbn)=0.3 v(xl.vbp)=0.7 v(xl.nf)=0.4
+.nodeset v(xl.vbn)=0.42 v(xl.vbp)=0.61 v(xl.gv)=0.7 v(xl.gf)=0.61 v(xl.gs)=0.63 v(xl.vs)=0.33 v(xl.vf)=0.55
+.option noopiter rshunt=1e12
 
 .control
 set num_threads=1

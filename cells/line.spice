@@ -4,34 +4,29 @@
 + ph13 ph14 ph15 ph16 ph17 ph18 ph19 ph20 ph21 ph22 ph23 ph24
 + vctrl band0 band1 icp vdd vss
 
-* Ratios are made by counting identical units. In this kit a wide single-finger
-* device does not carry W times the current of a narrow one, so W ratios drift.
+* Ratios are made by counting identical units or fingers. In this kit a wide
+* single-finger device does not carry W times the current of a narrow one.
 
-* starver units, shared by the stages and the replica
+* starver units, shared by the stages and the replicas
 .subckt line_nstarve d g vss
-XM d g vss vss sg13_lv_nmos w=5u l=2.5u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u $ long for 1 % current matching
+XM d g vss vss sg13_lv_nmos w=6u l=1u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u $ WL for about 1 % current sigma, short for a fast vbn
 .ends line_nstarve
 
 .subckt line_pstarve d g vdd
-XM d g vdd vdd sg13_lv_pmos w=6u l=2u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u $ long for 1 % matching, wide for headroom
+XM d g vdd vdd sg13_lv_pmos w=12u l=0.6u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u $ PMOS matches better, so less area and less gate charge on vbp
 .ends line_pstarve
-
-* band mirror unit
-.subckt line_pmir d g vdd
-XM d g vdd vdd sg13_lv_pmos w=16u l=0.5u ng=1 ad=4.64p as=4.64p pd=32.58u ps=32.58u $ low VSG keeps XMNV saturated up to v_hi
-.ends line_pmir
 
 * starved inverter and two restoring inverters, inverting overall
 .subckt line_half in out vbp vbn vdd vss
 XP sp vbp vdd line_pstarve
-XMPI st in sp vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ switch, small beside the starver
-XMNI st in sn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ switch, small beside the starver
+XMPI st in sp vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ switch, small beside the starver
+XMNI st in sn vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ switch, small beside the starver
 XN sn vbn vss line_nstarve
-XC st vss cap_cmim w=2.8u l=2.8u $ about 12 fF, brings st above 30 fF for random jitter
-XMPR rs st vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ low threshold, so more of the fall on st is set by the starver
-XMNR rs st vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ low threshold, so more of the fall on st is set by the starver
-XMPO out rs vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ sharp edge for the next switches
-XMNO out rs vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ sharp edge for the next switches
+XC st vss cap_cmim w=3.5u l=3.5u $ about 19 fF, two thirds of the node, so the delay goes as R*C
+XMPR rs st vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ quick to follow the ramp on st
+XMNR rs st vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ quick to follow the ramp on st
+XMPO out rs vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u $ sharp edge for the next switches
+XMNO out rs vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u $ sharp edge for the next switches
 .ends line_half
 
 * delay stage
@@ -51,106 +46,146 @@ XMP2 out mid vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 ad=3.48p as=3.48p pd=24.58u
 XMN2 out mid vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u $ drives about 26 fF of receivers and dummies
 .ends line_tapbuf
 
-* fixed current
-XRF vdd nf vss rppd w=0.5u l=160u b=0 $ sets the current at vctrl = 0 and with it the band span
-XMNF nf nf vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ 1:1 with the copy
-XMNG core nf vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ 1:1 with the diode
+* bias amplifier, NMOS and PMOS pairs side by side
+* out follows plus. One pair or the other keeps working from 0.3 V to 0.85 V
+* at 1.14 V, which vctrl needs, so the same amplifier serves every bias loop.
+* The PMOS pair works into NMOS diodes only and reaches out through mirrors,
+* because a PMOS drain on out is cut off when out sits above the pair's tail.
+.subckt line_amp plus minus out nb pb vdd vss
+XMNT tn nb vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ 2 bias units
+XMN1 dn plus tn vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ small, keeps the pole on its input node high
+XMN2 out minus tn vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMPL1 dn dn vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ long for a small systematic offset
+XMPL2 out dn vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ long for a small systematic offset
+XMPT tp pb vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ 2 bias units
+XMP1 dp plus tp tp sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ own well for input range, small
+XMP2 dq minus tp tp sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ own well for input range, small
+XMNL1 dp dp vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XMNL2 out dp vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XMNL3 dq dq vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XMNL4 dn dq vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+.ends line_amp
 
-* vctrl to current
-XMNV core vctrl deg vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ wide, so vctrl sets the current through the degeneration
-XRV deg vss vss rppd w=0.5u l=30u b=0 $ sets the band span
+* PMOS-input amplifier for vs, which sits near 0.3 V; out follows plus
+.subckt line_amp_low plus minus out pb vdd vss
+XMPT tp pb vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ 2 bias units
+XMP1 dp plus tp tp sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ own well
+XMP2 out minus tp tp sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ own well
+XMNL1 dp dp vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XMNL2 out dp vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+.ends line_amp_low
+
+* amplifier bias, about 20 uA
+XRA vdd nb vss rppd w=0.5u l=60u b=0
+XMA1 nb nb vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMA2 pb nb vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMA3 pb pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+
+* ladder: tb at 3/11 and tf at 5/11 of vdd
+XL1 vdd l1 vss rppd w=0.5u l=20u b=0
+XL2 l1 l2 vss rppd w=0.5u l=20u b=0
+XL3 l2 l3 vss rppd w=0.5u l=20u b=0
+XL4 l3 l4 vss rppd w=0.5u l=20u b=0
+XL5 l4 l5 vss rppd w=0.5u l=20u b=0
+XL6 l5 tf vss rppd w=0.5u l=20u b=0
+XL7 tf l7 vss rppd w=0.5u l=20u b=0
+XL8 l7 tb vss rppd w=0.5u l=20u b=0
+XL9 tb l9 vss rppd w=0.5u l=20u b=0
+XL10 l9 l10 vss rppd w=0.5u l=20u b=0
+XL11 l10 vss vss rppd w=0.5u l=20u b=0
+
+* vctrl to current, (vctrl - tb)/R_V
+* XMV sources from vdd, so va stays held up to 0.8 V at 1.14 V. XMS puts
+* tb/R_V into va, so XMV carries only (vctrl - tb)/R_V and turns off below tb,
+* leaving the fixed current. The three loops share no node.
+XAV va vctrl gv nb pb vdd vss line_amp
+XMV va gv vdd vdd sg13_lv_pmos w=48u l=0.5u ng=16 ad=13.9p as=13.9p pd=105.3u ps=105.3u $ 16 leg fingers
+XMSV va gs vdd vdd sg13_lv_pmos w=16u l=2u ng=1 ad=4.64p as=4.64p pd=32.58u ps=32.58u $ copy of XMS, long for its drain swing
+XRV1 va rv1 vss rppd w=2u l=6.5u b=0
+XRV2 rv1 rv2 vss rppd w=2u l=6.5u b=0
+XRV3 rv2 rv3 vss rppd w=2u l=6.5u b=0
+XRV4 rv3 rv4 vss rppd w=2u l=6.5u b=0
+XRV5 rv4 vss vss rppd w=2u l=6.5u b=0
+
+* tb/R_V
+XAS vs tb gs pb vdd vss line_amp_low
+XMS vs gs vdd vdd sg13_lv_pmos w=16u l=2u ng=1 ad=4.64p as=4.64p pd=32.58u ps=32.58u $ long for matching with XMSV
+XCS gs vdd cap_cmim w=10u l=10u $ dominant pole, holds VSG against supply steps
+XRS1 vs rs1 vss rppd w=2u l=6.5u b=0
+XRS2 rs1 rs2 vss rppd w=2u l=6.5u b=0
+XRS3 rs2 rs3 vss rppd w=2u l=6.5u b=0
+XRS4 rs3 rs4 vss rppd w=2u l=6.5u b=0
+XRS5 rs4 vss vss rppd w=2u l=6.5u b=0
+
+* fixed current, tf/R_F
+XAF vf tf gf nb pb vdd vss line_amp
+XMF vf gf vdd vdd sg13_lv_pmos w=48u l=0.5u ng=16 ad=13.9p as=13.9p pd=105.3u ps=105.3u $ 16 leg fingers
+XCF gf vdd cap_cmim w=10u l=10u $ keeps the fixed loop slow and its VSG steady
+XRF1 vf rf1 vss rppd w=2u l=6.5u b=0
+XRF2 rf1 rf2 vss rppd w=2u l=6.5u b=0
+XRF3 rf2 rf3 vss rppd w=2u l=6.5u b=0
+XRF4 rf3 rf4 vss rppd w=2u l=6.5u b=0
+XRF5 rf4 rf5 vss rppd w=2u l=6.5u b=0
+XRF6 rf5 rf6 vss rppd w=2u l=6.5u b=0
+XRF7 rf6 rf7 vss rppd w=2u l=6.5u b=0
+XRF8 rf7 rf8 vss rppd w=2u l=6.5u b=0
+XRF9 rf8 rf9 vss rppd w=2u l=6.5u b=0
+XRF10 rf9 vss vss rppd w=2u l=6.5u b=0
 
 * band decode, one enable per thermometer leg
 XMPO1 nor1 band0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ series pair
 XMPO2 en1b band1 nor1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ series pair
 XMNO1 en1b band0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ minimum
 XMNO2 en1b band1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ minimum
-XMPE1 en1 en1b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ minimum
-XMNE1 en1 en1b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ minimum
 XMPA1 en3b band0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ minimum
 XMPA2 en3b band1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ minimum
 XMNA1 en3b band0 and1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ series pair
 XMNA2 and1 band1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ series pair
-XMPE3 en3 en3b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ minimum
-XMNE3 en3 en3b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ minimum
 XMPE2 band1b band1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ minimum
 XMNE2 band1b band1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ minimum
 
-* band mirror, 8 units always on plus 3, 3 and 5 for bands 1 to 3
-* The legs are switched at their gates, because a series switch at vbn would
-* starve itself (its source sits near 0.4 V) and spoil the ratio.
-XC1 core core vdd line_pmir
-XC2 core core vdd line_pmir
+* band legs, vctrl fingers on gv and fixed fingers on gf into vbn's replica
+* The faster bands take more vctrl fingers, because their unstarved delay is a
+* larger share of D and needs a wider current span. The gates stay on the
+* amplifier outputs and a wide switch in each drain picks the band, since a
+* pass gate in the gate line would add its RC to the bias lag.
+XPV0 vbn gv vdd vdd sg13_lv_pmos w=48u l=0.5u ng=16 ad=13.9p as=13.9p pd=105.3u ps=105.3u
+XPF0 vbn gf vdd vdd sg13_lv_pmos w=48u l=0.5u ng=16 ad=13.9p as=13.9p pd=105.3u ps=105.3u
+XPV1 dp1 gv vdd vdd sg13_lv_pmos w=33u l=0.5u ng=11 ad=9.57p as=9.57p pd=72.38u ps=72.38u
+XPF1 dp1 gf vdd vdd sg13_lv_pmos w=24u l=0.5u ng=8 ad=6.96p as=6.96p pd=52.64u ps=52.64u
+XPS1 vbn en1b dp1 vdd sg13_lv_pmos w=12u l=0.13u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u $ under 30 mV at 150 uA
+XPV2 dp2 gv vdd vdd sg13_lv_pmos w=54u l=0.5u ng=18 ad=15.7p as=15.7p pd=118.4u ps=118.4u
+XPF2 dp2 gf vdd vdd sg13_lv_pmos w=39u l=0.5u ng=13 ad=11.3p as=11.3p pd=85.54u ps=85.54u
+XPS2 vbn band1b dp2 vdd sg13_lv_pmos w=16u l=0.13u ng=1 ad=4.64p as=4.64p pd=32.58u ps=32.58u $ under 30 mV at 250 uA
+XPV3 dp3 gv vdd vdd sg13_lv_pmos w=93u l=0.5u ng=31 ad=27p as=27p pd=204u ps=204u
+XPF3 dp3 gf vdd vdd sg13_lv_pmos w=57u l=0.5u ng=19 ad=16.5p as=16.5p pd=125u ps=125u
+XPS3 vbn en3b dp3 vdd sg13_lv_pmos w=24u l=0.13u ng=1 ad=6.96p as=6.96p pd=48.58u ps=48.58u $ under 30 mV at 400 uA
 
-XA1 vbn core vdd line_pmir
-XA2 vbn core vdd line_pmir
-XA3 vbn core vdd line_pmir
-XA4 vbn core vdd line_pmir
-XA5 vbn core vdd line_pmir
-XA6 vbn core vdd line_pmir
-XA7 vbn core vdd line_pmir
-XA8 vbn core vdd line_pmir
-
-XMSN1 core en1 gate1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ pass, no DC current
-XMSP1 gate1 en1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ holds the leg off
-XMSQ1 core en1b gate1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ pass, carries the leg's gate charge
-XB1 vbn gate1 vdd line_pmir
-XB2 vbn gate1 vdd line_pmir
-XB3 vbn gate1 vdd line_pmir
-
-XMSN2 core band1 gate2 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ pass, no DC current
-XMSP2 gate2 band1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ holds the leg off
-XMSQ2 core band1b gate2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ pass, carries the leg's gate charge
-XD1 vbn gate2 vdd line_pmir
-XD2 vbn gate2 vdd line_pmir
-XD3 vbn gate2 vdd line_pmir
-
-XMSN3 core en3 gate3 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ pass, no DC current
-XMSP3 gate3 en3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ holds the leg off
-XMSQ3 core en3b gate3 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ pass, carries the leg's gate charge
-XE1 vbn gate3 vdd line_pmir
-XE2 vbn gate3 vdd line_pmir
-XE3 vbn gate3 vdd line_pmir
-XE4 vbn gate3 vdd line_pmir
-XE5 vbn gate3 vdd line_pmir
-
-* replica, 11 starver units per side
-XR1 vbn vbn vss line_nstarve
-XR2 vbn vbn vss line_nstarve
-XR3 vbn vbn vss line_nstarve
-XR4 vbn vbn vss line_nstarve
-XR5 vbn vbn vss line_nstarve
-XR6 vbn vbn vss line_nstarve
-XR7 vbn vbn vss line_nstarve
-XR8 vbn vbn vss line_nstarve
-XR9 vbn vbn vss line_nstarve
-XR10 vbn vbn vss line_nstarve
-XR11 vbn vbn vss line_nstarve
-XK1 vbp vbn vss line_nstarve
-XK2 vbp vbn vss line_nstarve
-XK3 vbp vbn vss line_nstarve
-XK4 vbp vbn vss line_nstarve
-XK5 vbp vbn vss line_nstarve
-XK6 vbp vbn vss line_nstarve
-XK7 vbp vbn vss line_nstarve
-XK8 vbp vbn vss line_nstarve
-XK9 vbp vbn vss line_nstarve
-XK10 vbp vbn vss line_nstarve
-XK11 vbp vbn vss line_nstarve
-XP1 vbp vbp vdd line_pstarve
-XP2 vbp vbp vdd line_pstarve
-XP3 vbp vbp vdd line_pstarve
-XP4 vbp vbp vdd line_pstarve
-XP5 vbp vbp vdd line_pstarve
-XP6 vbp vbp vdd line_pstarve
-XP7 vbp vbp vdd line_pstarve
-XP8 vbp vbp vdd line_pstarve
-XP9 vbp vbp vdd line_pstarve
-XP10 vbp vbp vdd line_pstarve
-XP11 vbp vbp vdd line_pstarve
+* replicas, 6 starver units per side
+* vbp's replica is fed by copies of vbn's, so both halves of a stage carry the
+* same current. At 6 times a stage's current the replicas keep vbn and vbp low
+* in impedance against the gates of the 51 starved halves.
+XRN1 vbn vbn vss line_nstarve
+XRN2 vbn vbn vss line_nstarve
+XRN3 vbn vbn vss line_nstarve
+XRN4 vbn vbn vss line_nstarve
+XRN5 vbn vbn vss line_nstarve
+XRN6 vbn vbn vss line_nstarve
+XCN1 vbp vbn vss line_nstarve
+XCN2 vbp vbn vss line_nstarve
+XCN3 vbp vbn vss line_nstarve
+XCN4 vbp vbn vss line_nstarve
+XCN5 vbp vbn vss line_nstarve
+XCN6 vbp vbn vss line_nstarve
+XRP1 vbp vbp vdd line_pstarve
+XRP2 vbp vbp vdd line_pstarve
+XRP3 vbp vbp vdd line_pstarve
+XRP4 vbp vbp vdd line_pstarve
+XRP5 vbp vbp vdd line_pstarve
+XRP6 vbp vbp vdd line_pstarve
 
 * pump current
-XMNI icp vbn vss vss sg13_lv_nmos w=8u l=2.5u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ 1.6 starver units by W, centres the loop gain window
+XK icp vbn vss vss sg13_lv_nmos w=3.5u l=1u ng=1 ad=1.02p as=1.02p pd=7.58u ps=7.58u $ about 0.6 of a starver unit, centres the loop gain window
 
 * stages
 * Stage XS gives stage 0 the same starved input edge as every later stage.
@@ -246,9 +281,9 @@ XCL10 ph10 vss cap_cmim w=2u l=2u
 XMPL11 dl11 ph11 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u $ PFD, detector and sampler inputs and 6 fF of wire
 XMNL11 dl11 ph11 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
 XCL11 ph11 vss cap_cmim w=2u l=2u
-XMPL12 dl12 ph12 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u $ PFD, detector and sampler inputs and 6 fF of wire
-XMNL12 dl12 ph12 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
-XCL12 ph12 vss cap_cmim w=2u l=2u
+XMPL12 dl12 ph12 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u $ PFD and sampler inputs and 2 fF of wire
+XMNL12 dl12 ph12 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.725p as=0.725p pd=5.58u ps=5.58u
+XCL12 ph12 vss cap_cmim w=1.16u l=1.16u
 XMPL13 dl13 ph13 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u $ PFD, detector and sampler inputs and 6 fF of wire
 XMNL13 dl13 ph13 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
 XCL13 ph13 vss cap_cmim w=2u l=2u

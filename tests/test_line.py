@@ -49,7 +49,7 @@ def test_band_edges_garbled_fail(bad):
 def test_slope_and_gain_known():
     slope = line.gain_slope(30e-9, 28.5e-9, 0.03)
     assert slope == pytest.approx(50e-9)
-    assert line.loop_gain(20e-6, slope) == pytest.approx(20e-6 * 50e-9 / 4.06e-12)
+    assert line.loop_gain(20e-6, slope) == pytest.approx(20e-6 * 50e-9 / 4.064e-12)
 
 
 def test_slope_with_wrong_sign_fails():
@@ -114,3 +114,35 @@ def test_high_shares_need_points():
 def test_sweep_tap_must_divide_the_line():
     with pytest.raises(ValueError):
         line.sweep("unused", "none.inc", "none.spice", 1.2, 0, [0.5], "odd", tap=7)
+
+
+# V-to-I slope above v_hi
+
+def test_vti_slopes_known():
+    slopes, ratio = line.vti_slopes([0.72, 0.75, 0.78], [90e-6, 96e-6, 99e-6])
+    assert slopes == pytest.approx([200e-6, 100e-6])
+    assert ratio == pytest.approx(0.5)
+
+
+def test_vti_ratio_is_upper_over_lower():
+    _, steep_below = line.vti_slopes([0.72, 0.75, 0.78], [90e-6, 99e-6, 102e-6])
+    _, steep_above = line.vti_slopes([0.72, 0.75, 0.78], [90e-6, 93e-6, 102e-6])
+    assert steep_below == pytest.approx(1 / 3)
+    assert steep_above == pytest.approx(3.0)
+
+
+def test_vti_collapse_shows_as_small_ratio():
+    _, ratio = line.vti_slopes([0.72, 0.75, 0.78], [90e-6, 96e-6, 96.1e-6])
+    assert ratio < 0.05
+
+
+@pytest.mark.parametrize("volts, amps", [
+    ([0.72, 0.75], [90e-6, 96e-6]),
+    ([0.72, 0.75, 0.78], [90e-6, 96e-6]),
+    ([0.75, 0.72, 0.78], [90e-6, 96e-6, 99e-6]),
+    ([0.72, 0.75, 0.78], [90e-6, float("nan"), 99e-6]),
+    ([0.72, 0.75, 0.78], [96e-6, 90e-6, 99e-6]),
+])
+def test_vti_garbled_input_fails(volts, amps):
+    with pytest.raises(ValueError):
+        line.vti_slopes(volts, amps)

@@ -39,10 +39,16 @@ def reference_source(edges, period, vdd, rise=250e-12, node="ref_in", name="vref
     return f"{name} {node}_src 0 pwl({text})\nr{name} {node}_src {node} 1k"
 
 
-def bias_guess(prefix):
-    """Start the line's bias near its operating point; from zero the operating point needs source stepping."""
-    nodes = {"core": 0.8, "vbn": 0.3, "vbp": 0.7, "nf": 0.4}
-    return ".nodeset " + " ".join(f"v({prefix}.{node})={volts}" for node, volts in nodes.items())
+def bias_guess(prefix, vdd=1.2):
+    """Start the line's bias near its operating point.
+
+    At slow process and -40 C the operating point still failed now and then from this
+    guess, so gmin stepping is taken at once (noopiter) and every node gets 1 TOhm to
+    ground (rshunt), which moves no current that the benches read.
+    """
+    shares = {"vbn": 0.35, "vbp": 0.51, "gv": 0.58, "gf": 0.51, "gs": 0.53, "vs": 0.273, "vf": 0.455}
+    guess = " ".join(f"v({prefix}.{node})={share * vdd:.3f}" for node, share in shares.items())
+    return f".nodeset {guess}\n.option noopiter rshunt=1e12"
 
 
 def control(*commands):

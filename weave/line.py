@@ -9,9 +9,12 @@ import numpy
 from weave import decks, spice
 
 TAPS = decks.TAPS
-LOOP_CAP = 4.06e-12
+LOOP_CAP = 4.064e-12
 INWARD = 0.03
 BANDS = 4
+# band and vctrl/vdd of the one delay that compares corners
+FIXED_BAND = 1
+FIXED_SHARE = 0.5
 LOAD_RECEIVERS = """\
 .subckt rx_gate a vdd vss
 XMP y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
@@ -33,6 +36,7 @@ MACRO_LOADS.update({
     0: (["rx_pfd", "rx_gate", "rx_gate", "rx_gate"], 9.0),
     6: (["rx_gate", "rx_gate"], 7.0),
     8: (["rx_pfd", "rx_gate", "rx_gate"], 8.0),
+    12: (["rx_gate", "rx_gate"], 7.0),
     16: (["rx_gate", "rx_gate"], 7.0),
     23: (["rx_gate", "rx_gate"], 7.0),
     24: (["rx_pfd", "rx_gate"], 5.0),
@@ -67,7 +71,7 @@ def line_deck(title, header, netlist, vdd, band, reference, vctrl=0.5, loads=Non
         "vicp vdd icps 0",
         "XMPL icp icp icps vdd sg13_lv_pmos w=24u l=1u ng=1 ad=6.96p as=6.96p pd=48.58u ps=48.58u",
         tap_loads(loads),
-        decks.bias_guess("xline"),
+        decks.bias_guess("xline", vdd),
         ".option method=trap",
     ])
 
@@ -230,14 +234,54 @@ def loop_gain(pump, slope, capacitance=LOOP_CAP):
     return pump * slope / capacitance
 
 
-def band_run(folder, header, netlist, vdd, band, grid):
-    """Delay and pump current at the grid's points, then ph24's high time and the line's power at both
-    ends; returns (delays, pump currents, high shares, powers)."""
-    delay, pump, _ = sweep(folder, header, netlist, vdd, band, grid, f"delay_b{band}")
+def pump_currents(folder, header, netlist, vdd, band, vctrls, name):
+    """I_cp at each vctrl from operating points alone, the line resting; returns (amperes, CPU seconds)."""
+    values = _check_vctrls(vctrls)
+    commands = []
+    for index, volts in enumerate(values):
+        commands += [f"alter vctl dc = {volts:.5f}", "op", "let pump = i(vicp)", f'echo "pump{index} = $&pump"',
+                     "destroy all"]
+    reference = decks.reference_source([1e-9], 1e-6, vdd)
+    deck = line_deck("* pump current", header, netlist, vdd, band, reference) + "\n" + decks.control(*commands)
+    text, cpu = spice.run(deck, folder, name)
+    found = spice.values(text, [f"pump{index}" for index in range(values.size)])
+    currents = numpy.array([found[f"pump{index}"] for index in range(values.size)])
+    if not numpy.all(numpy.isfinite(currents) & (currents > 0)):
+        raise spice.SimulationError(f"{name}: pump current not positive and finite: {currents}")
+    return currents, cpu
+
+
+def vti_slopes(vctrls, currents):
+    """Slopes (A/V) of the V-to-I between successive vctrl points, and the last slope over the one before it.
+
+    A V-to-I that leaves saturation above v_hi shows as a ratio well under 1.
+    """
+    volts = numpy.asarray(vctrls, dtype=float)
+    amps = numpy.asarray(currents, dtype=float)
+    if volts.ndim != 1 or volts.shape != amps.shape or volts.size < 3:
+        raise ValueError("need at least three vctrl points, each with one current")
+    if not (numpy.all(numpy.isfinite(volts)) and numpy.all(numpy.isfinite(amps))):
+        raise ValueError("vctrl points and currents must be finite")
+    if numpy.any(numpy.diff(volts) <= 0):
+        raise ValueError(f"vctrl points must rise: {volts}")
+    slopes = numpy.diff(amps) / numpy.diff(volts)
+    if slopes[-2] <= 0:
+        raise ValueError(f"the current does not rise with vctrl below the last point: {amps}")
+    return slopes, float(slopes[-1] / slopes[-2])
+
+
+def band_run(folder, header, netlist, vdd, band, grid, extra=()):
+    """Delay and pump current at the grid's points and at any extra vctrl, ph24's high time and the line's
+    power at the grid's ends, and I_cp around v_hi; returns (delays, pumps, shares, powers, extra delays,
+    V-to-I currents)."""
+    delay, pump, _ = sweep(folder, header, netlist, vdd, band, list(grid) + list(extra), f"delay_b{band}")
+    delay, extra_delay, pump = delay[:len(grid)], delay[len(grid):], pump[:len(grid)]
     low, high = grid[0], grid[-1]
     share, power, _ = high_shares(folder, header, netlist, vdd, band, [(low, delay[0]), (high, delay[-1])],
                                   f"high_b{band}")
-    return delay, pump, share, power
+    currents, _ = pump_currents(folder, header, netlist, vdd, band, [high - INWARD, high, high + INWARD],
+                                f"vti_b{band}")
+    return delay, pump, share, power, extra_delay, currents
 
 
 def main():
@@ -251,11 +295,12 @@ def main():
 
     # every band on its own worker, so the bench ends soon and the loop bench can start
     with ThreadPoolExecutor(max_workers=BANDS) as pool:
-        runs = [pool.submit(band_run, folder, header, netlist, vdd, band, grid) for band in range(BANDS)]
+        runs = [pool.submit(band_run, folder, header, netlist, vdd, band, grid,
+                            [FIXED_SHARE * vdd] if band == FIXED_BAND else []) for band in range(BANDS)]
         results = [run.result() for run in runs]
-    table = [(delay, pump) for delay, pump, _, _ in results]
-    shares = [share for _, _, share, _ in results]
-    powers = [power for _, _, _, power in results]
+    table = [(result[0], result[1]) for result in results]
+    shares = [result[2] for result in results]
+    powers = [result[3] for result in results]
     bands = band_figures([row[0][0] for row in table], [row[0][3] for row in table])
     inward = band_figures([row[0][1] for row in table], [row[0][2] for row in table])
 
@@ -281,8 +326,12 @@ def main():
         figures[f"a_hi_b{band}"] = loop_gain(pump[3], slope_high)
         figures[f"high_lo_b{band}_pct"] = 100 * shares[band][0]
         figures[f"high_hi_b{band}_pct"] = 100 * shares[band][1]
+        slopes, ratio = vti_slopes([high - INWARD, high, high + INWARD], results[band][5])
+        figures[f"vti_slope_hi_b{band}_ua_per_v"] = slopes[-1] * 1e6
+        figures[f"vti_ratio_hi_b{band}"] = ratio
         if band < BANDS - 1:
             figures[f"overlap_b{band}_pct"] = bands["overlap"][band]
+    figures[f"delay_fixed_b{FIXED_BAND}_ns"] = results[FIXED_BAND][4][0] * 1e9
     figures["cpu_s"] = spice.bench_cpu()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -167,3 +167,13 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Delay quantised to the time step.** With 20 mV-wide comparator edges the behavioural line's delay moved in 5 ps jumps as `vctrl` changed. Edges 100 mV wide make the delay continuous.
 
 **PFD residue from the time grid.** The XSPICE PFD only sees edges at simulator time points, which left 2 to 5 ps of static error. The behavioural deck runs at a 5 ps step.
+
+## Threshold-free line bias
+
+**A shared low node made the bias oscillate.** In the first threshold-free bias, R_V and R_F met at one node held near 0.3 V by an NMOS sink and a PMOS-input amplifier. That loop had two poles of similar size (the amplifier output and the node itself) and oscillated with 0.8 V on the sink's gate (`benches/line_bias_step.spice`, tt), which cut the ph24 high time to 41 % (pinning vbn and vbp at their operating point gave 49.7 %). With 2 pF on the gate it became a slow growing oscillation in which va and vf rode on the shared node, because on that time scale they were held by current sources only. R_V and R_F now return to vss and a third PMOS loop puts tb/R_V into va, so no two loops share a node.
+
+**A PMOS drain on the amplifier output was cut off.** The first rail-to-rail amplifier had its PMOS pair's output device on the output node. At fast process, 125 C and v_lo, gv sat above that pair's tail, so the device was off and va settled 80 mV above vctrl. The PMOS pair now works into NMOS diodes and reaches the output through mirrors. A systematic offset of 5 to 20 mV remains from the amplifier's finite gain.
+
+**The unstarved delay compressed the fast bands.** Two restoring inverters driven by the slow ramp on st take about 0.25 ns a stage (6 ns of D at tt), which is 30 to 45 % of D in band 3 at v_hi. With equal vctrl and fixed legs the spans fell from 1.59 in band 0 to 1.39 in band 3 at tt. The faster bands now take more vctrl fingers than fixed ones, which widens their current span, at the cost of a higher loop gain at their v_lo.
+
+**The operating point failed at slow process and -40 C.** The line deck stopped with "Transient op failed, timestep too small" (trouble at node ref_in) for one vctrl of a sweep even with a nodeset on every bias node. The line's decks now take gmin stepping at once and put 1 TOhm from every node to ground (`.option noopiter rshunt=1e12`).
