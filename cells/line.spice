@@ -13,7 +13,7 @@ XM d g vss vss sg13_lv_nmos w=6u l=1u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u
 .ends line_nstarve
 
 .subckt line_pstarve d g vdd
-XM d g vdd vdd sg13_lv_pmos w=12u l=0.6u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u $ PMOS matches better, so less area and less gate charge on vbp
+XM d g vdd vdd sg13_lv_pmos w=8u l=0.45u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ PMOS matches better, so 3.6 um2 keeps 1 % with little charge on vbp
 .ends line_pstarve
 
 * starved inverter and two restoring inverters, inverting overall
@@ -66,6 +66,23 @@ XMNL3 dq dq vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.
 XMNL4 dn dq vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 .ends line_amp
 
+* the same amplifier at twice the current, for the vctrl loop, whose speed
+* sets most of the bias lag at slow process
+.subckt line_amp_fast plus minus out nb pb vdd vss
+XMNT tn nb vss vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ 4 bias units
+XMN1 dn plus tn vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ small, keeps the pole on its input node high
+XMN2 out minus tn vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XMPL1 dn dn vdd vdd sg13_lv_pmos w=16u l=1u ng=1 ad=4.64p as=4.64p pd=32.58u ps=32.58u $ long for a small systematic offset
+XMPL2 out dn vdd vdd sg13_lv_pmos w=16u l=1u ng=1 ad=4.64p as=4.64p pd=32.58u ps=32.58u $ long for a small systematic offset
+XMPT tp pb vdd vdd sg13_lv_pmos w=16u l=1u ng=1 ad=4.64p as=4.64p pd=32.58u ps=32.58u $ 4 bias units
+XMP1 dp plus tp tp sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ own well for input range, small
+XMP2 dq minus tp tp sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ own well for input range, small
+XMNL1 dp dp vss vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u
+XMNL2 out dp vss vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u
+XMNL3 dq dq vss vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u
+XMNL4 dn dq vss vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u
+.ends line_amp_fast
+
 * PMOS-input amplifier for vs, which sits near 0.3 V; out follows plus
 .subckt line_amp_low plus minus out pb vdd vss
 XMPT tp pb vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ 2 bias units
@@ -95,11 +112,12 @@ XL10 l9 l10 vss rppd w=0.5u l=20u b=0
 XL11 l10 vss vss rppd w=0.5u l=20u b=0
 
 * vctrl to current, (vctrl - tb)/R_V
-* XMV sources from vdd, so va stays held up to 0.8 V at 1.14 V. XMS puts
-* tb/R_V into va, so XMV carries only (vctrl - tb)/R_V and turns off below tb,
-* leaving the fixed current. The three loops share no node.
-XAV va vctrl gv nb pb vdd vss line_amp
-XMV va gv vdd vdd sg13_lv_pmos w=48u l=0.5u ng=16 ad=13.9p as=13.9p pd=105.3u ps=105.3u $ 16 leg fingers
+* XMV sources from vdd, so va stays held up to 0.8 V at 1.14 V. XMSV copies
+* tb/R_V from XMS into va, so XMV carries only (vctrl - tb)/R_V and turns off
+* below tb, which leaves the fixed current. The three loops share no node,
+* because a shared node near 0.3 V made them oscillate.
+XAV va vctrl gv nb pb vdd vss line_amp_fast
+XMV va gv vdd vdd sg13_lv_pmos w=45u l=0.5u ng=15 ad=13.1p as=13.1p pd=98.7u ps=98.7u $ 15 leg fingers
 XMSV va gs vdd vdd sg13_lv_pmos w=16u l=2u ng=1 ad=4.64p as=4.64p pd=32.58u ps=32.58u $ copy of XMS, long for its drain swing
 XRV1 va rv1 vss rppd w=2u l=6.5u b=0
 XRV2 rv1 rv2 vss rppd w=2u l=6.5u b=0
@@ -119,7 +137,7 @@ XRS5 rs4 vss vss rppd w=2u l=6.5u b=0
 
 * fixed current, tf/R_F
 XAF vf tf gf nb pb vdd vss line_amp
-XMF vf gf vdd vdd sg13_lv_pmos w=48u l=0.5u ng=16 ad=13.9p as=13.9p pd=105.3u ps=105.3u $ 16 leg fingers
+XMF vf gf vdd vdd sg13_lv_pmos w=45u l=0.5u ng=15 ad=13.1p as=13.1p pd=98.7u ps=98.7u $ 15 leg fingers
 XCF gf vdd cap_cmim w=10u l=10u $ keeps the fixed loop slow and its VSG steady
 XRF1 vf rf1 vss rppd w=2u l=6.5u b=0
 XRF2 rf1 rf2 vss rppd w=2u l=6.5u b=0
@@ -149,16 +167,16 @@ XMNE2 band1b band1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p 
 * larger share of D and needs a wider current span. The gates stay on the
 * amplifier outputs and a wide switch in each drain picks the band, since a
 * pass gate in the gate line would add its RC to the bias lag.
-XPV0 vbn gv vdd vdd sg13_lv_pmos w=48u l=0.5u ng=16 ad=13.9p as=13.9p pd=105.3u ps=105.3u
+XPV0 vbn gv vdd vdd sg13_lv_pmos w=54u l=0.5u ng=18 ad=15.7p as=15.7p pd=118.4u ps=118.4u
 XPF0 vbn gf vdd vdd sg13_lv_pmos w=48u l=0.5u ng=16 ad=13.9p as=13.9p pd=105.3u ps=105.3u
-XPV1 dp1 gv vdd vdd sg13_lv_pmos w=33u l=0.5u ng=11 ad=9.57p as=9.57p pd=72.38u ps=72.38u
+XPV1 dp1 gv vdd vdd sg13_lv_pmos w=30u l=0.5u ng=10 ad=8.7p as=8.7p pd=65.8u ps=65.8u
 XPF1 dp1 gf vdd vdd sg13_lv_pmos w=24u l=0.5u ng=8 ad=6.96p as=6.96p pd=52.64u ps=52.64u
 XPS1 vbn en1b dp1 vdd sg13_lv_pmos w=12u l=0.13u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u $ under 30 mV at 150 uA
-XPV2 dp2 gv vdd vdd sg13_lv_pmos w=54u l=0.5u ng=18 ad=15.7p as=15.7p pd=118.4u ps=118.4u
+XPV2 dp2 gv vdd vdd sg13_lv_pmos w=51u l=0.5u ng=17 ad=14.8p as=14.8p pd=111.9u ps=111.9u
 XPF2 dp2 gf vdd vdd sg13_lv_pmos w=39u l=0.5u ng=13 ad=11.3p as=11.3p pd=85.54u ps=85.54u
 XPS2 vbn band1b dp2 vdd sg13_lv_pmos w=16u l=0.13u ng=1 ad=4.64p as=4.64p pd=32.58u ps=32.58u $ under 30 mV at 250 uA
 XPV3 dp3 gv vdd vdd sg13_lv_pmos w=93u l=0.5u ng=31 ad=27p as=27p pd=204u ps=204u
-XPF3 dp3 gf vdd vdd sg13_lv_pmos w=57u l=0.5u ng=19 ad=16.5p as=16.5p pd=125u ps=125u
+XPF3 dp3 gf vdd vdd sg13_lv_pmos w=75u l=0.5u ng=25 ad=21.8p as=21.8p pd=164.5u ps=164.5u
 XPS3 vbn en3b dp3 vdd sg13_lv_pmos w=24u l=0.13u ng=1 ad=6.96p as=6.96p pd=48.58u ps=48.58u $ under 30 mV at 400 uA
 
 * replicas, 6 starver units per side
@@ -185,7 +203,7 @@ XRP5 vbp vbp vdd line_pstarve
 XRP6 vbp vbp vdd line_pstarve
 
 * pump current
-XK icp vbn vss vss sg13_lv_nmos w=3.5u l=1u ng=1 ad=1.02p as=1.02p pd=7.58u ps=7.58u $ about 0.6 of a starver unit, centres the loop gain window
+XK icp vbn vss vss sg13_lv_nmos w=3.3u l=1u ng=1 ad=0.96p as=0.96p pd=7.18u ps=7.18u $ 0.55 of a starver unit by W, centres the loop gain window
 
 * stages
 * Stage XS gives stage 0 the same starved input edge as every later stage.

@@ -177,3 +177,5 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **The unstarved delay compressed the fast bands.** Two restoring inverters driven by the slow ramp on st take about 0.25 ns a stage (6 ns of D at tt), which is 30 to 45 % of D in band 3 at v_hi. With equal vctrl and fixed legs the spans fell from 1.59 in band 0 to 1.39 in band 3 at tt. The faster bands now take more vctrl fingers than fixed ones, which widens their current span, at the cost of a higher loop gain at their v_lo.
 
 **The operating point failed at slow process and -40 C.** The line deck stopped with "Transient op failed, timestep too small" (trouble at node ref_in) for one vctrl of a sweep even with a nodeset on every bias node. The line's decks now take gmin stepping at once and put 1 TOhm from every node to ground (`.option noopiter rshunt=1e12`).
+
+**The vctrl loop set most of the bias lag at slow process.** After a 10 mV vctrl step at slow process (line at rest, band 1), va reached 39 % of its step in 2 ns and the pump current's 63 % point came 5.5 ns after the step, with vbp a further 2 ns behind (`benches/line_bias_step.spice`). The vctrl amplifier now runs at twice the current, and the PMOS starver unit is 8/0.45 um instead of 12/0.6 um, which halves the charge on vbp. That gave 3.8 ns at slow and 2.4 ns at tt in the same deck.
