@@ -22,7 +22,7 @@ XP sp vbp vdd line_pstarve
 XMPI st in sp vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ switch, small beside the starver
 XMNI st in sn vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ switch, small beside the starver
 XN sn vbn vss line_nstarve
-XC st vss cap_cmim w=3.5u l=3.5u $ about 19 fF, two thirds of the node, so the delay goes as R*C
+XC st vss cap_cmim w=3.5u l=3.5u $ about 19 fF of some 30 fF on st, so the delay goes as R*C
 XMPR rs st vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ quick to follow the ramp on st
 XMNR rs st vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ quick to follow the ramp on st
 XMPO out rs vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u $ sharp edge for the next switches
@@ -54,16 +54,16 @@ XMN2 out mid vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=1.74p as=1.74p pd=12.58u 
 .subckt line_amp plus minus out nb pb vdd vss
 XMNT tn nb vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ 2 bias units
 XMN1 dn plus tn vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ small, keeps the pole on its input node high
-XMN2 out minus tn vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMN2 out minus tn vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ pair with XMN1
 XMPL1 dn dn vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ long for a small systematic offset
 XMPL2 out dn vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ long for a small systematic offset
 XMPT tp pb vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ 2 bias units
 XMP1 dp plus tp tp sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ own well for input range, small
 XMP2 dq minus tp tp sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ own well for input range, small
-XMNL1 dp dp vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-XMNL2 out dp vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-XMNL3 dq dq vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-XMNL4 dn dq vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XMNL1 dp dp vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long for a small systematic offset
+XMNL2 out dp vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long for a small systematic offset
+XMNL3 dq dq vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long for a small systematic offset
+XMNL4 dn dq vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long for a small systematic offset
 .ends line_amp
 
 * the same amplifier at twice the current, for the vctrl loop, whose speed
@@ -71,16 +71,16 @@ XMNL4 dn dq vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.
 .subckt line_amp_fast plus minus out nb pb vdd vss
 XMNT tn nb vss vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ 4 bias units
 XMN1 dn plus tn vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ small, keeps the pole on its input node high
-XMN2 out minus tn vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XMN2 out minus tn vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ pair with XMN1
 XMPL1 dn dn vdd vdd sg13_lv_pmos w=16u l=1u ng=1 ad=4.64p as=4.64p pd=32.58u ps=32.58u $ long for a small systematic offset
 XMPL2 out dn vdd vdd sg13_lv_pmos w=16u l=1u ng=1 ad=4.64p as=4.64p pd=32.58u ps=32.58u $ long for a small systematic offset
 XMPT tp pb vdd vdd sg13_lv_pmos w=16u l=1u ng=1 ad=4.64p as=4.64p pd=32.58u ps=32.58u $ 4 bias units
 XMP1 dp plus tp tp sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ own well for input range, small
 XMP2 dq minus tp tp sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ own well for input range, small
-XMNL1 dp dp vss vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u
-XMNL2 out dp vss vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u
-XMNL3 dq dq vss vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u
-XMNL4 dn dq vss vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u
+XMNL1 dp dp vss vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ long for a small systematic offset
+XMNL2 out dp vss vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ long for a small systematic offset
+XMNL3 dq dq vss vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ long for a small systematic offset
+XMNL4 dn dq vss vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ long for a small systematic offset
 .ends line_amp_fast
 
 * PMOS-input amplifier for vs, which sits near 0.3 V; out follows plus
@@ -88,28 +88,28 @@ XMNL4 dn dq vss vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.32p as=2.32p pd=16.58u ps=1
 XMPT tp pb vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ 2 bias units
 XMP1 dp plus tp tp sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ own well
 XMP2 out minus tp tp sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ own well
-XMNL1 dp dp vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-XMNL2 out dp vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XMNL1 dp dp vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long for a small systematic offset
+XMNL2 out dp vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long for a small systematic offset
 .ends line_amp_low
 
 * amplifier bias, about 20 uA
-XRA vdd nb vss rppd w=0.5u l=60u b=0
-XMA1 nb nb vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMA2 pb nb vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMA3 pb pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XRA vdd nb vss rppd w=0.5u l=60u b=0 $ about 20 uA, precision not needed
+XMA1 nb nb vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ bias unit, long for mirror accuracy
+XMA2 pb nb vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ bias unit, feeds the PMOS diode
+XMA3 pb pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ PMOS bias unit
 
 * ladder: tb at 3/11 and tf at 5/11 of vdd
-XL1 vdd l1 vss rppd w=0.5u l=20u b=0
-XL2 l1 l2 vss rppd w=0.5u l=20u b=0
-XL3 l2 l3 vss rppd w=0.5u l=20u b=0
-XL4 l3 l4 vss rppd w=0.5u l=20u b=0
-XL5 l4 l5 vss rppd w=0.5u l=20u b=0
-XL6 l5 tf vss rppd w=0.5u l=20u b=0
-XL7 tf l7 vss rppd w=0.5u l=20u b=0
-XL8 l7 tb vss rppd w=0.5u l=20u b=0
-XL9 tb l9 vss rppd w=0.5u l=20u b=0
-XL10 l9 l10 vss rppd w=0.5u l=20u b=0
-XL11 l10 vss vss rppd w=0.5u l=20u b=0
+XL1 vdd l1 vss rppd w=0.5u l=20u b=0 $ ladder unit, ratios by count
+XL2 l1 l2 vss rppd w=0.5u l=20u b=0 $ ladder unit, ratios by count
+XL3 l2 l3 vss rppd w=0.5u l=20u b=0 $ ladder unit, ratios by count
+XL4 l3 l4 vss rppd w=0.5u l=20u b=0 $ ladder unit, ratios by count
+XL5 l4 l5 vss rppd w=0.5u l=20u b=0 $ ladder unit, ratios by count
+XL6 l5 tf vss rppd w=0.5u l=20u b=0 $ ladder unit, ratios by count
+XL7 tf l7 vss rppd w=0.5u l=20u b=0 $ ladder unit, ratios by count
+XL8 l7 tb vss rppd w=0.5u l=20u b=0 $ ladder unit, ratios by count
+XL9 tb l9 vss rppd w=0.5u l=20u b=0 $ ladder unit, ratios by count
+XL10 l9 l10 vss rppd w=0.5u l=20u b=0 $ ladder unit, ratios by count
+XL11 l10 vss vss rppd w=0.5u l=20u b=0 $ ladder unit, ratios by count
 
 * vctrl to current, (vctrl - tb)/R_V
 * XMV sources from vdd, so va stays held up to 0.8 V at 1.14 V. XMSV copies
@@ -119,36 +119,36 @@ XL11 l10 vss vss rppd w=0.5u l=20u b=0
 XAV va vctrl gv nb pb vdd vss line_amp_fast
 XMV va gv vdd vdd sg13_lv_pmos w=45u l=0.5u ng=15 ad=13.1p as=13.1p pd=98.7u ps=98.7u $ 15 leg fingers
 XMSV va gs vdd vdd sg13_lv_pmos w=16u l=2u ng=1 ad=4.64p as=4.64p pd=32.58u ps=32.58u $ copy of XMS, long for its drain swing
-XRV1 va rv1 vss rppd w=2u l=6.5u b=0
-XRV2 rv1 rv2 vss rppd w=2u l=6.5u b=0
-XRV3 rv2 rv3 vss rppd w=2u l=6.5u b=0
-XRV4 rv3 rv4 vss rppd w=2u l=6.5u b=0
-XRV5 rv4 vss vss rppd w=2u l=6.5u b=0
+XRV1 va rv1 vss rppd w=2u l=6.5u b=0 $ R unit, R_V, R_S and R_F are counts of it
+XRV2 rv1 rv2 vss rppd w=2u l=6.5u b=0 $ R unit, R_V, R_S and R_F are counts of it
+XRV3 rv2 rv3 vss rppd w=2u l=6.5u b=0 $ R unit, R_V, R_S and R_F are counts of it
+XRV4 rv3 rv4 vss rppd w=2u l=6.5u b=0 $ R unit, R_V, R_S and R_F are counts of it
+XRV5 rv4 vss vss rppd w=2u l=6.5u b=0 $ R unit, R_V, R_S and R_F are counts of it
 
 * tb/R_V
 XAS vs tb gs pb vdd vss line_amp_low
 XMS vs gs vdd vdd sg13_lv_pmos w=16u l=2u ng=1 ad=4.64p as=4.64p pd=32.58u ps=32.58u $ long for matching with XMSV
 XCS gs vdd cap_cmim w=10u l=10u $ dominant pole, holds VSG against supply steps
-XRS1 vs rs1 vss rppd w=2u l=6.5u b=0
-XRS2 rs1 rs2 vss rppd w=2u l=6.5u b=0
-XRS3 rs2 rs3 vss rppd w=2u l=6.5u b=0
-XRS4 rs3 rs4 vss rppd w=2u l=6.5u b=0
-XRS5 rs4 vss vss rppd w=2u l=6.5u b=0
+XRS1 vs rs1 vss rppd w=2u l=6.5u b=0 $ R unit, R_V, R_S and R_F are counts of it
+XRS2 rs1 rs2 vss rppd w=2u l=6.5u b=0 $ R unit, R_V, R_S and R_F are counts of it
+XRS3 rs2 rs3 vss rppd w=2u l=6.5u b=0 $ R unit, R_V, R_S and R_F are counts of it
+XRS4 rs3 rs4 vss rppd w=2u l=6.5u b=0 $ R unit, R_V, R_S and R_F are counts of it
+XRS5 rs4 vss vss rppd w=2u l=6.5u b=0 $ R unit, R_V, R_S and R_F are counts of it
 
 * fixed current, tf/R_F
 XAF vf tf gf nb pb vdd vss line_amp
 XMF vf gf vdd vdd sg13_lv_pmos w=45u l=0.5u ng=15 ad=13.1p as=13.1p pd=98.7u ps=98.7u $ 15 leg fingers
 XCF gf vdd cap_cmim w=10u l=10u $ keeps the fixed loop slow and its VSG steady
-XRF1 vf rf1 vss rppd w=2u l=6.5u b=0
-XRF2 rf1 rf2 vss rppd w=2u l=6.5u b=0
-XRF3 rf2 rf3 vss rppd w=2u l=6.5u b=0
-XRF4 rf3 rf4 vss rppd w=2u l=6.5u b=0
-XRF5 rf4 rf5 vss rppd w=2u l=6.5u b=0
-XRF6 rf5 rf6 vss rppd w=2u l=6.5u b=0
-XRF7 rf6 rf7 vss rppd w=2u l=6.5u b=0
-XRF8 rf7 rf8 vss rppd w=2u l=6.5u b=0
-XRF9 rf8 rf9 vss rppd w=2u l=6.5u b=0
-XRF10 rf9 vss vss rppd w=2u l=6.5u b=0
+XRF1 vf rf1 vss rppd w=2u l=6.5u b=0 $ R unit, R_V, R_S and R_F are counts of it
+XRF2 rf1 rf2 vss rppd w=2u l=6.5u b=0 $ R unit, R_V, R_S and R_F are counts of it
+XRF3 rf2 rf3 vss rppd w=2u l=6.5u b=0 $ R unit, R_V, R_S and R_F are counts of it
+XRF4 rf3 rf4 vss rppd w=2u l=6.5u b=0 $ R unit, R_V, R_S and R_F are counts of it
+XRF5 rf4 rf5 vss rppd w=2u l=6.5u b=0 $ R unit, R_V, R_S and R_F are counts of it
+XRF6 rf5 rf6 vss rppd w=2u l=6.5u b=0 $ R unit, R_V, R_S and R_F are counts of it
+XRF7 rf6 rf7 vss rppd w=2u l=6.5u b=0 $ R unit, R_V, R_S and R_F are counts of it
+XRF8 rf7 rf8 vss rppd w=2u l=6.5u b=0 $ R unit, R_V, R_S and R_F are counts of it
+XRF9 rf8 rf9 vss rppd w=2u l=6.5u b=0 $ R unit, R_V, R_S and R_F are counts of it
+XRF10 rf9 vss vss rppd w=2u l=6.5u b=0 $ R unit, R_V, R_S and R_F are counts of it
 
 * band decode, one enable per thermometer leg
 XMPO1 nor1 band0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ series pair
@@ -167,16 +167,16 @@ XMNE2 band1b band1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p 
 * larger share of D and needs a wider current span. The gates stay on the
 * amplifier outputs and a wide switch in each drain picks the band, since a
 * pass gate in the gate line would add its RC to the bias lag.
-XPV0 vbn gv vdd vdd sg13_lv_pmos w=54u l=0.5u ng=18 ad=15.7p as=15.7p pd=118.4u ps=118.4u
-XPF0 vbn gf vdd vdd sg13_lv_pmos w=48u l=0.5u ng=16 ad=13.9p as=13.9p pd=105.3u ps=105.3u
-XPV1 dp1 gv vdd vdd sg13_lv_pmos w=30u l=0.5u ng=10 ad=8.7p as=8.7p pd=65.8u ps=65.8u
-XPF1 dp1 gf vdd vdd sg13_lv_pmos w=24u l=0.5u ng=8 ad=6.96p as=6.96p pd=52.64u ps=52.64u
+XPV0 vbn gv vdd vdd sg13_lv_pmos w=54u l=0.5u ng=18 ad=15.7p as=15.7p pd=118.4u ps=118.4u $ 3/0.5 um fingers like XMV, small gate charge on gv
+XPF0 vbn gf vdd vdd sg13_lv_pmos w=48u l=0.5u ng=16 ad=13.9p as=13.9p pd=105.3u ps=105.3u $ 3/0.5 um fingers like XMF
+XPV1 dp1 gv vdd vdd sg13_lv_pmos w=30u l=0.5u ng=10 ad=8.7p as=8.7p pd=65.8u ps=65.8u $ 3/0.5 um fingers like XMV, small gate charge on gv
+XPF1 dp1 gf vdd vdd sg13_lv_pmos w=24u l=0.5u ng=8 ad=6.96p as=6.96p pd=52.64u ps=52.64u $ 3/0.5 um fingers like XMF
 XPS1 vbn en1b dp1 vdd sg13_lv_pmos w=12u l=0.13u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u $ under 30 mV at 150 uA
-XPV2 dp2 gv vdd vdd sg13_lv_pmos w=51u l=0.5u ng=17 ad=14.8p as=14.8p pd=111.9u ps=111.9u
-XPF2 dp2 gf vdd vdd sg13_lv_pmos w=39u l=0.5u ng=13 ad=11.3p as=11.3p pd=85.54u ps=85.54u
+XPV2 dp2 gv vdd vdd sg13_lv_pmos w=51u l=0.5u ng=17 ad=14.8p as=14.8p pd=111.9u ps=111.9u $ 3/0.5 um fingers like XMV, small gate charge on gv
+XPF2 dp2 gf vdd vdd sg13_lv_pmos w=39u l=0.5u ng=13 ad=11.3p as=11.3p pd=85.54u ps=85.54u $ 3/0.5 um fingers like XMF
 XPS2 vbn band1b dp2 vdd sg13_lv_pmos w=16u l=0.13u ng=1 ad=4.64p as=4.64p pd=32.58u ps=32.58u $ under 30 mV at 250 uA
-XPV3 dp3 gv vdd vdd sg13_lv_pmos w=93u l=0.5u ng=31 ad=27p as=27p pd=204u ps=204u
-XPF3 dp3 gf vdd vdd sg13_lv_pmos w=75u l=0.5u ng=25 ad=21.8p as=21.8p pd=164.5u ps=164.5u
+XPV3 dp3 gv vdd vdd sg13_lv_pmos w=93u l=0.5u ng=31 ad=27p as=27p pd=204u ps=204u $ 3/0.5 um fingers like XMV, small gate charge on gv
+XPF3 dp3 gf vdd vdd sg13_lv_pmos w=75u l=0.5u ng=25 ad=21.8p as=21.8p pd=164.5u ps=164.5u $ 3/0.5 um fingers like XMF
 XPS3 vbn en3b dp3 vdd sg13_lv_pmos w=24u l=0.13u ng=1 ad=6.96p as=6.96p pd=48.58u ps=48.58u $ under 30 mV at 400 uA
 
 * replicas, 6 starver units per side
@@ -268,16 +268,16 @@ XTB24 t24 ph24 vdd vss line_tapbuf
 * mult inputs and 9 fF of wire in dll_core): a gate for the missing receivers
 * and a cap_cmim for the missing wire. Update them with the receivers.
 XMPL1 dl1 ph1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u $ PFD, detector and sampler inputs and 6 fF of wire
-XMNL1 dl1 ph1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
+XMNL1 dl1 ph1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u $ long for a small systematic offset
 XCL1 ph1 vss cap_cmim w=2u l=2u
 XMPL2 dl2 ph2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u $ PFD, detector and sampler inputs and 6 fF of wire
-XMNL2 dl2 ph2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
+XMNL2 dl2 ph2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u $ long for a small systematic offset
 XCL2 ph2 vss cap_cmim w=2u l=2u
 XMPL3 dl3 ph3 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u $ PFD, detector and sampler inputs and 6 fF of wire
-XMNL3 dl3 ph3 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
+XMNL3 dl3 ph3 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u $ long for a small systematic offset
 XCL3 ph3 vss cap_cmim w=2u l=2u
 XMPL4 dl4 ph4 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u $ PFD, detector and sampler inputs and 6 fF of wire
-XMNL4 dl4 ph4 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
+XMNL4 dl4 ph4 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u $ long for a small systematic offset
 XCL4 ph4 vss cap_cmim w=2u l=2u
 XMPL5 dl5 ph5 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u $ PFD, detector and sampler inputs and 6 fF of wire
 XMNL5 dl5 ph5 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
