@@ -214,3 +214,14 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **The transistor run's lock point depends on the step.** With the fine windows of the transistor run added to the running line, the line alone read a shorter D at 20 ps, and the transistor run started 25.0 and 26.4 ps late against 19.5 and 20.8 ps before, so `transistor_settled_ok` failed at tt by 1.4 ps. The two decks do not carry the same step error at 20 ps, whatever windows they share.
 
 **The 20 ps step is still not converged.** Bench `loop` at tt was run whole at 20 ps (`signoff sim`) and again at 10 ps from its own lock point with the same decks (by hand, with the header and netlist of the first run). The transistor run's errors before the phase step moved by up to 15.5 ps (25.0, 26.4, 20.2 and 14.7 ps against 9.5, 13.5, 12.1 and 10.6 ps), and those after it by up to 5.1 ps, so neither part is within 2 ps. DJ read 44.6 against 33.3 ps. The agreement figure moved from 9.45 to 8.66 %, where the decay constant fitted before moved from 9.6 to 31.1 % between the same steps.
+## Threshold-free line bias
+
+**A shared low node made the bias oscillate.** In the first threshold-free bias, R_V and R_F met at one node held near 0.3 V by an NMOS sink and a PMOS-input amplifier. That loop had two poles of similar size (the amplifier output and the node itself) and oscillated with 0.8 V on the sink's gate (`benches/line_bias_step.spice`, tt), which cut the ph24 high time to 41 % (pinning vbn and vbp at their operating point gave 49.7 %). With 2 pF on the gate it became a slow growing oscillation in which va and vf rode on the shared node, because on that time scale they were held by current sources only. R_V and R_F now return to vss and a third PMOS loop puts tb/R_V into va, so no two loops share a node.
+
+**A PMOS drain on the amplifier output was cut off.** The first rail-to-rail amplifier had its PMOS pair's output device on the output node. At fast process, 125 C and v_lo, gv sat above that pair's tail, so the device was off and va settled 80 mV above vctrl. The PMOS pair now works into NMOS diodes and reaches the output through mirrors. A systematic offset of 5 to 20 mV remains from the amplifier's finite gain.
+
+**The unstarved delay compressed the fast bands.** Two restoring inverters driven by the slow ramp on st take about 0.25 ns a stage (6 ns of D at tt), which is 30 to 45 % of D in band 3 at v_hi. With equal vctrl and fixed legs the spans fell from 1.59 in band 0 to 1.39 in band 3 at tt. The faster bands now take more vctrl fingers than fixed ones, which widens their current span, at the cost of a higher loop gain at their v_lo.
+
+**The operating point failed at slow process and -40 C.** The line deck stopped with "Transient op failed, timestep too small" (trouble at node ref_in) for one vctrl of a sweep even with a nodeset on every bias node. The line's decks now take gmin stepping at once and put 1 TOhm from every node to ground (`.option noopiter rshunt=1e12`).
+
+**The vctrl loop set most of the bias lag at slow process.** After a 10 mV vctrl step at slow process (line at rest, band 1), va reached 39 % of its step in 2 ns and the pump current's 63 % point came 5.5 ns after the step, with vbp a further 2 ns behind (`benches/line_bias_step.spice`). The vctrl amplifier now runs at twice the current, and the PMOS starver unit is 8/0.45 um instead of 12/0.6 um, which halves the charge on vbp. That gave 3.8 ns at slow and 2.4 ns at tt in the same deck.
