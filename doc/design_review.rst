@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed twice before design work. The first review worked concrete cases through the plan by hand (R1 to R12), and the second added three cases (S1 to S3). The first closed loop was then reviewed from its netlists, benches and waveforms (T1 to T10). Every serious finding has a test or a run here, or a pending row where it belongs to a part not built yet. The state column says what the current tree runs.
+The plan was reviewed twice before design work. The first review worked concrete cases through the plan by hand (R1 to R12), and the second added three cases (S1 to S3). The first closed loop was then reviewed from its netlists, benches and waveforms (T1 to T10), the landing of the logic, model and corners from its netlists, benches, documents and CI reports (U1 to U11), and the plan as revised after that review once more by hand (V1 to V4). Every serious finding has a test or a run here, or a pending row where it belongs to a part not built yet. The state column says what the current tree runs.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,78 @@ The plan was reviewed twice before design work. The first review worked concrete
      - minor
      - Listed until they run.
      - ``signoff/pending``. The line bench was run once at both crossings: fast process, 1.14 V, 125 C misses ``range_low`` (30.6 MHz) and slow process, 1.14 V, -40 C misses ``range_high`` (35.5 MHz), listed. The transistor run from PRESET at 25 MHz at fast was started once and stopped at bench ``loop``'s 35-minute limit. ``make loop-full`` now runs it as bench ``loop_full``, which no row uses and which allows 300 minutes; it has not been run again, so it stays listed.
+   * - U1
+     - The line missed 25 to 50 MHz at the crossings (30.5 and 32.3 MHz at its slowest at fast process, 125 C; 35.5 MHz at its fastest at slow process, -40 C, 1.14 V), because its bias was set by device thresholds and the supply, and bench ``line`` did not run at slow process, -40 C.
+     - serious
+     - A bias of rppd currents set from fractions of vdd by amplifier loops, a stage whose starved node is mostly cap_cmim, bands re-centred, and ``.option noopiter`` with new nodesets for the cold operating point.
+     - Locked rows ``range_low_hot``, ``range_high_cold``, ``band_overlap_hot``, ``band_overlap_cold`` and ``high_time_hot`` run bench ``line`` at the crossings in CI. STATE_U1
+   * - U2
+     - The loop capacitor was two thick-oxide PMOS devices, not one of the specification's devices.
+     - serious
+     - One cap_cmim of 52 x 52 um, with the loop gain a ratio of like devices through the cap_cmim stage node.
+     - Every cell uses sg13_lv_nmos, sg13_lv_pmos, rsil, rppd and cap_cmim only. The bandwidth rows of bench ``model``. STATE_U2
+   * - U3
+     - The bias lagged ``vctrl`` by 8 to 16 ns, so the loop was second order and the fitted decay moved 20 to 40 % with a few ps.
+     - serious
+     - Three amplifier loops hold the bias nodes from vdd and drive the band legs' gates directly, so only the ``vbn`` and ``vbp`` diodes remain in the path.
+     - Project row ``bias_lag`` on ``loop.bias_lag_ns`` (at most 2.5 ns). STATE_U3
+   * - U4
+     - The rows and the comparison used two different models, one without the lag and with DC pump currents.
+     - serious
+     - One model in ``weave/model.py`` with the measured lag, the PFD and pump gains and balance, and the rising-edge sampler; bench ``loop`` fits it from its own decks and compares it through the rms difference of the settling sequences.
+     - Bench ``model`` rows and ``model_agreement``. STATE_U4
+   * - U5
+     - Most of the code that assembles a row's figure had no test (18 mutants of a copy survived).
+     - serious
+     - Open: belongs to the next piece of work.
+     - Open. New figure functions of this change have known-answer tests; the mutation pass is not rerun.
+   * - U6
+     - A reference that stops and restarts can leave the PFD paired the wrong way.
+     - serious
+     - Open: the wrong-pairing rule in ``dll_ctrl`` belongs to the next piece of work.
+     - Open.
+   * - U7
+     - Static phase over its share: 331 ps of PFD reset and 3.40 % pump mismatch at slow.
+     - minor
+     - A wider clear path in the PFD, and a stronger replica trim and wider NMOS mirror in the pump.
+     - ``make pfd_reset``: 160, 221 and 119 ps at tt, slow and fast, 213 and 151 ps at the cold and hot crossings. ``make cp_currents``: mismatch within 1.15 % at every corner and crossing, idle current under 0.85 nA. The idle buffer still reads 12.7 mV at slow and 16.9 mV at the hot crossing against 10 mV (listed).
+   * - U8
+     - ``PRESET_CYCLES`` came from a run with an earlier loop capacitor, and the clamp's dip at slow process, -40 C reaches about 0.2 V.
+     - minor
+     - ``PRESET_CYCLES`` = 16 from the worst start with the cap_cmim loop capacitor.
+     - ``make cp_clamp`` at every corner and both crossings (lowest 0.191 V at the cold crossing), and the preset run of bench ``vctrl_ripple``'s decks from that dip: 259 ns to within 10 mV of ``vpre``. Bench ``vctrl_ripple`` itself stops at the cold crossing, because its lock point at 50 MHz is outside the old line's range there; it was not rerun on the new line at that crossing.
+   * - U9
+     - The README quoted 40 minutes as the CI aim, and the harmonic sweep's start states were not stated.
+     - minor
+     - The README quotes the specification's 30 minutes and gives the start states as they are.
+     - The README and ``doc/design.md`` (Model).
+   * - U10
+     - ``make test`` failed on a fresh machine, and the README named neither ``$PDK_ROOT`` nor the wall time.
+     - minor
+     - The README opens with the two commands (``bash .ci/run`` and ``make setup test``) and what they need.
+     - The README.
+   * - U11
+     - CI failed on a host twice as slow: benches ``window``, ``model`` and ``loop`` passed their time-outs.
+     - serious
+     - Time-outs of about three times each bench's loaded wall time; CPU figures printed by every bench.
+     - ``.ci/run`` on a clean clone. STATE_U11
+   * - V1
+     - An NMOS follower cannot hold the V-to-I's resistor at ``vctrl`` at slow process, -40 C.
+     - serious
+     - The ``vctrl`` end of R_V is held by a PMOS sourcing from vdd with an amplifier, and no node is held by a regulated NMOS.
+     - Rows ``range_high_cold`` and ``band_overlap_cold``; bench ``line`` prints the V-to-I's slope at v_hi + 30 mV over the slope below v_hi (1.02 to 1.07 at every corner and crossing).
+   * - V2
+     - Level samples of ph24 alias with the reference duty, and the wrong-pairing rule could loop.
+     - serious
+     - The sampler decides on rising edges (a latch set by ph12 and cleared by ph24, sampled at ph0 - delta and ph0 + delta), and the model decides it the same way. The wrong-pairing rule and its priority belong to the next piece of work.
+     - ``make sampler_window``: 18 duty and delay cases right at every corner and both crossings. The logic cases at 25 MHz with 40 % duty, 15 MHz and 120 MHz are open.
+   * - V3
+     - Four bands of 1.6:1 could not hold the plan's margin.
+     - minor
+     - Bands of 1.7 to 1.8:1 with a band ratio near 1.45.
+     - Bench ``line``: spans 1.64 to 1.80 at tt, band 3 at 1.54 at slow (listed), inward range 12.9 to 98.9 MHz over the corners and crossings.
+   * - V4
+     - The CI estimate left out the converged step and the faults check.
+     - minor
+     - The README gives CI's CPU with the faults check and an estimate for a host twice as slow and for 2 cores.
+     - ``.ci/run`` on a clean clone. STATE_V4

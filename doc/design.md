@@ -9,12 +9,12 @@ Every analog block is a hand-written transistor netlist in `cells/`, one block a
 | block | ports | as built |
 |---|---|---|
 | `refrx` | in out vdd vss | two inverters, 2u/1u then 6u/3u |
-| `line` | in ph0..ph24 vctrl band0 band1 icp vdd vss | 25 stages of two inverting halves, a stage ahead of stage 0 and a dummy after stage 24, equal tap loads, replica bias, thermometer band mirror, `icp` sink |
+| `line` | in ph0..ph24 vctrl band0 band1 icp vdd vss | 25 stages of two inverting halves with cap_cmim on every starved node, a stage ahead of stage 0 and a dummy after stage 24, equal tap loads, a bias of rppd currents set from fractions of vdd by three amplifier loops, band legs of unit PMOS fingers, `icp` sink |
 | `pfd` | ref fb hold long ph8 up upb dn dnb vdd vss | two static flops, NAND reset, ph8-clocked enable cleared by `hold` or `long` |
 | `cp` | up upb dn dnb fwin preset vpre vclamp icp vctrl vdd vss | current steering with a rail-to-rail idle buffer, replica trim, `fwin` source, preset gate, low clamp |
-| `loopcap` | vctrl vss | two sg13_hv_pmos in depletion, 20 x 59 um each, n-well on `vctrl`, about 3.9 to 3.8 pF across the window at tt |
+| `loopcap` | vctrl vss | one cap_cmim, 52 x 52 um, 4.06 pF at tt |
 | `hlock` | ph0 ph6 ph8 ph16 ph23 en long inper fwin vdd vss | window flops, `long` and `inper` registered at ph0, `fwin` gated to ph0..ph6 |
-| `sampler` | ph0 ph24 early late vdd vss | two flops clocked by ph0, delta from matched inverter pairs |
+| `sampler` | ph0 ph12 ph24 early late vdd vss | window latch set by the ph12 rise and cleared by the ph24 rise, sampled by two flops at ph0 - delta and ph0 + delta |
 | `satcmp` | vctrl ref_clk sat_lo sat_hi vpre vclamp vdd vss | two continuous preamps, two clocked comparators with SR latches, rppd ladder for thresholds, `vpre` and `vclamp` |
 | `mult` | ph0..ph23 set_en0..23 rst_en0..23 out_en clk_out vdd vss | pulse generator per tap, groups of three merged, combiner with keeper, two-inverter buffer |
 | `dll_ctrl` (RTL) | ref_clk rst_n ph0 early late long_delay inper sat_lo sat_hi mult_code band_ovr_en band_ovr band preset pfd_hold hlock_en out_en set_en rst_en lock cal_fail state | start-up sequencer, band search, lock detection, configuration synchronisers, `mult_code` decode |
@@ -27,13 +27,39 @@ Every analog block is a hand-written transistor netlist in `cells/`, one block a
 
 ## Line
 
-Each of the 25 stages is two inverting halves, and each half is an inverter starved on both sides (NMOS 5u/2.5u, PMOS 6u/2u) followed by two restoring inverters. An edge therefore passes one N-limited and one P-limited starved transition in every stage, so the rising and falling delays stay equal whatever the thresholds and the P/N current ratio do at a corner, and the reference's high time survives the line. With a single starved inverter and one restoring inverter a stage lost about 0.36 ns of high time, and at fast process, 1.14 V, 125 C the last taps never rose. Each starved node carries a cap_cmim, about 32 fF in all, for the random-jitter budget.
+Each of the 25 stages is two inverting halves, and each half is an inverter starved on both sides (NMOS 6u/1u, PMOS 8u/0.45u) with 19 fF of cap_cmim on its starved node `st`, followed by two restoring inverters. An edge therefore passes one N-limited and one P-limited starved transition in every stage, so the rising and falling delays stay equal whatever the thresholds and the P/N current ratio do at a corner, and the reference's high time survives the line (49.1 % or more at every corner and crossing, bench `line`). The cap_cmim is about two thirds of the starved node by the sum of the device estimates, so the stage delay goes as the node capacitance over the bias current. Note that `line_taps` at tt reads an effective node of 42 fF, because the starver's current sags during the ramp, so that share has not been measured.
 
-An extra stage ahead of stage 0 gives ph0 the same starved input edge as every other tap, and a dummy stage after stage 24 gives tap 24 the same load. Every tap drives the next stage and a two-inverter buffer that makes `ph<k>`. Dummy gates and a small cap_cmim inside `line` bring every `ph` output up to the load of ph0, which carries the PFD, the sampler, the detector and a multiplier input, so the taps that the loop's detectors use are no longer late. The dummies copy today's receivers and the wire loads of `dll_core`, so a change there needs the same change here.
+An extra stage ahead of stage 0 gives ph0 the same starved input edge as every other tap, and a dummy stage after stage 24 gives tap 24 the same load. Every tap drives the next stage and a two-inverter buffer that makes `ph<k>`. Dummy gates and a small cap_cmim inside `line` bring every `ph` output up to the load of ph0, which carries the PFD, the sampler, the detector and a multiplier input. The dummies copy the receivers and the wire loads of `dll_core` (ph12 now carries a sampler input, like ph6, ph16 and ph23 carry detector inputs), so a change there needs the same change here.
 
-The starvers are biased from a replica of 11 starver units per side. Its current is a fixed rppd-set current plus an NMOS V-to-I degenerated by an rppd, scaled by a thermometer mirror of 8, 11, 14 and 19 identical 16u/0.5u PMOS units for bands 0 to 3. The wide, short units need little VSG, so the core diode sits high enough to keep the V-to-I saturated up to v_hi at every corner. The switched legs are enabled at their gates through transmission gates, because an NMOS pass device alone hardly conducts at the core's 0.8 V and left the band legs following `vctrl` with a time constant of several reference cycles. The fixed current keeps the line running at `vctrl` = 0. Every ratio is built from identical unit devices, because the kit's per-micron current changes with width.
+### Bias
 
-The pump current is a copy of about 1.6 starver units taken from the replica, so I_cp follows the line current. Since the line delay is N*Q/I_line, the loop gain a = I_cp*K_DL/C changes with gm/I of the V-to-I inside a band but not with the band or the reference frequency.
+Every bias current is an rppd current set by a fraction of vdd, so it goes as vdd/R and the stage delay as R*C, whatever the device thresholds do. An 11-unit rppd ladder gives `tb` at 3/11 and `tf` at 5/11 of vdd. Three loops hold their nodes, each with a PMOS sourcing from vdd and an amplifier:
+
+| node | held at | resistor | current |
+|---|---|---|---|
+| `va` | `vctrl` | R_V to vss | vctrl/R_V, less a copy of the `vs` current injected into `va` |
+| `vs` | `tb` | R_S = R_V to vss | tb/R_V |
+| `vf` | `tf` | R_F to vss | tf/R_F, the fixed current |
+
+The `vctrl` PMOS therefore carries (vctrl - tb)/R_V. It turns off below `tb`, and the fixed current keeps the line running, so the line never stops, even at `vctrl` = 0. No loop shares a node with another and no node is held by a regulated NMOS. A first version joined R_V and R_F at one low node held by an NMOS sink, and that loop oscillated. The amplifier has an NMOS and a PMOS input pair side by side, so it works from 0.3 to 0.85 V at 1.14 V, and the PMOS pair reaches the output through NMOS mirrors because a PMOS drain on the output cut off at fast process and 125 C. The `vctrl` amplifier runs at twice the current of the others, because its loop set most of the lag at slow.
+
+The band legs are 3u/0.5u PMOS fingers on the `vctrl` and fixed gates, each band's group switched in its drain by a wide PMOS. Bands 0 to 3 add 18/16, 28/24, 45/37 and 76/62 fingers (`vctrl`/fixed). The faster bands take a larger share of `vctrl` fingers, because the unstarved part of their delay is larger and needs a wider current span. The legs feed a replica of 6 NMOS starver units on `vbn`, and 6 copies of it feed 6 PMOS starver units on `vbp`, so both starving gates are driven by diodes of six units each. The pump mirror is one 3.3u/1u NMOS on `vbn`, about 0.55 of a starver unit, so I_cp follows the line current.
+
+At a fixed band and vctrl/vdd the delay spreads 1.82:1 over process, supply and temperature (band 1 at vctrl = 0.5 vdd, 23.1 ns at fast process, 125 C, 1.26 V against 42.2 ns at slow process, -40 C, 1.14 V, bench `line`). The passives set most of it: rppd over its corners and temperature moves about 1.32:1 and cap_cmim about 1.22:1. The rest, about 1.13:1, comes from the amplifiers' finite-gain offsets, the unstarved gate delay (about 0.25 ns a stage) and the replica-to-stage mirror. The first bias, set by device thresholds and the supply, spread 3.9:1.
+
+### Bias dynamics
+
+The bias must follow `vctrl` within 2.5 ns, so that the loop stays first order. Bench `loop` measures the lag on the running line at lock from a 10 mV `vctrl` step, and `benches/line_bias_step.spice` steps `vctrl` by 10 mV and the supply by 30 mV with the line at rest (band 1, vctrl = 0.5 vdd):
+
+| | tt | slow | fast |
+|---|---|---|---|
+| lag on the running line (time constant) | 1.24 ns | 4.92 ns | under 0.1 ns, poor fit |
+| pump current after a 10 mV `vctrl` step, 63 % time | 2.39 ns | 3.76 ns | 1.70 ns |
+| overshoot of that step | 0.5 % | 0.08 % | 0.6 % |
+| supply +30 mV in 100 ps, current peak | +4.5 % | +4.5 % | +4.3 % |
+| left of the supply step after 5 / 20 ns | 0.9 / under 0.01 % | 1.3 / 0.08 % | 0.46 / 0 % |
+
+Neither step rings, so the bias loops are stable at every corner. At slow `va` reaches 70 % of its step in 2 ns, `vbn` follows 0.5 ns later and `vbp` follows `vbn` through its own diode 1.5 to 2 ns behind, so the lag at slow misses 2.5 ns. A `vbp` path in parallel with `vbn` rather than behind it would mend that, and more replica current would break the line's power budget. The lag on the running line comes from `weave.loop_bench.lag_run` and the rest from `benches/line_bias_step.spice`, both run on the schematic of the committed line. Bench `loop` prints the lag at its own lock point, and the README gives that figure.
 
 ## PFD and pump
 
@@ -41,9 +67,11 @@ The PFD uses two static D = 1 flops with an asynchronous clear. Each arms while 
 
 The pump steers two always-on copies of the line's current into `vctrl` or into an idle node that a rail-to-rail unity-gain buffer holds at `vctrl`. The buffer is an NMOS-input and a PMOS-input amplifier in parallel, because neither alone covers 0.35 to 0.80 V at 1.14 V. Up and down currents are matched by a replica of the pump whose middle node a second amplifier forces to `vctrl`, trimming the NMOS mirror so that matching does not rest on output resistance. While `fwin` is high a third copy is steered into `vctrl`, and `preset` connects `vctrl` to `vpre` through a transmission gate. The low clamp is a comparator with a proportional-plus-integral network driving a PMOS mirror into `vctrl` through a series NMOS that turns off with the clamp. It is held hard off more than about 50 mV above `vclamp`, because its leakage becomes static phase error, and the series device keeps its off leakage under 0.04 nA at every corner. The up switches sit in their own well at their source, which the idle side holds near `vctrl`, to cut their drain junction leakage when hot.
 
-The loop capacitor is two thick-oxide PMOS devices with their n-well on `vctrl` and gate, source and drain on ground. Across the window the surface stays depleted, so the capacitance falls about 8 % from v_lo to v_hi, and it moves only about 1 % over the corners. A cap_cmim of the same value moved about 10 % with the corner in the wrong sense for the loop gain (up at slow, where K_DL is already low at v_hi), and the top of band 3 at slow gave 2.23 % of fref. Together with the rest of the load on `vctrl` (mostly the line's V-to-I input, which grows from about 0.15 to 0.37 pF across the window) the model reads C at every `vctrl` point. The devices are long and narrow because their reverse-biased drains set the leakage, about 0.1 to 0.16 nA at slow. A thin-oxide device of the same value leaked about 1 nA per 100 um2 at slow, and the kit's varactor gave no capacitance at 125 C. A capacitor from `vctrl` to vdd would have let the capacitance fall further across the window (a trial gave 3.3 to 6.5 % bandwidth at every corner), but it couples the supply straight onto `vctrl`, while the line's V-to-I takes `vctrl` against ground, so we kept both plates on the ground side. Note that the kit's model leaves out the n-well's capacitance to the substrate and its resistance.
-
 The total idle current into `vctrl` (pump, clamp, comparators and capacitor) reaches 1.22 nA at slow, 125 C (bench `model`), mostly the pump's steering switches when hot. At 25 MHz in band 0 it costs about 5 ps of static phase.
+
+The clear path was widened (1.5 um devices on `uq` and `vq`, 1 um on `ua` and `va`, and a 3 um pull-up in the reset NAND), so the coincident pulse is 160 ps at tt, 221 ps at slow and 119 ps at fast, and every switch gate still reaches the rail inside it (`pfd_reset`). The pump's replica trim amplifiers run 20 uA tails with 8u/1u NMOS inputs, and the NMOS mirror is 6 um wide, which keeps the PMOS copy that feeds the mirror out of triode at 50 uA, so up and down match within 1.2 % at every corner and crossing (`cp_currents`). The `fwin` switch and the preset PMOS are 2 and 3 um wide, because their drain junctions on `vctrl` set most of the idle current when hot.
+
+The loop capacitor is one cap_cmim of 52 x 52 um (4.06 pF at tt, 4.47 pF at slow and 3.66 pF at fast). The stage nodes are mostly cap_cmim too, so a = k*N*C_node*(gm/I)/C is a ratio of like devices and the capacitor's corner spread largely cancels. The thick-oxide capacitor that stood here before is not one of the specification's devices.
 
 ## Multiplier
 
@@ -60,7 +88,7 @@ Each tap buffers its phase through one small inverter, so every `ph` input sees 
 
 `hlock` decides harmonic lock from rising edges only, so the taps' duty cycle does not matter. ph0 opens a window that ph16 closes, and a flop clocked by ph8 records whether ph8 rose inside it. For any delay below three periods, ph8 misses the window exactly when D > 1.5T. A flop clocked by ph0 registers the result as `long`. `inper` works the same way, with ph23 tested against the window from ph8 to the next ph0. The windows are NAND set-reset latches driven by short pulses made from rising edges. `fwin` is the window from ph0 to ph6, gated by `en` and by the ph8 flop rather than by the registered `long`, because the ph8 flop only changes after ph6 and so `fwin` cannot glitch when `long` changes at ph0. The forced pump pulse therefore lasts about D/4 (8.35 ns with tap 23 at 1.6T).
 
-`sampler` uses two flops clocked by ph0 to compare ph24 against ph0 plus or minus delta. Delta is the difference between a slow and a fast inverter pair that end in the same driver. The early flop sees slow data and a fast clock and the late flop the reverse, so the flops' own setup time shifts the window but does not widen it. Dummy flops balance the loads of the pairs. The window runs from -41 to +71 ps at tt (`sampler_window`), wider and later than the nominal 50 ps because the flop samples about 15 ps after its clock edge, and it brackets zero at every corner.
+`sampler` decides on rising edges only, so the reference duty never enters the band search. Each of ph0, ph12 and ph24 drives one small inverter (the same load as a receiver gate, 3 fF), and a pulse generator turns each rising edge into a short low pulse. A window latch of two NAND gates is set by the ph12 pulse and cleared by the ph24 pulse. An identical latch with identical loads is set by ph12 and cleared by ph0, and its output clocks the flops, so the ph0 rise reaches the flops through the same gates as the ph24 rise reaches their data. Delta is the delay of a slow inverter pair less that of a fast pair: the early flop gets slow data and a fast clock, and the late flop fast data and a slow clock. `early` means the latch was already cleared at ph0 - delta (D < T), and `late` that it was still set at ph0 + delta (D > T). For T < D < 2T the ph24 rise of the edge before last clears the latch before the previous edge's ph12 rise sets it, so the latch reads set at ph0. The window latch is set two long inverters after the clock latch, so that its data changes only after the flops' clocks have fallen. The window runs from -29 to +25 ps at tt, -47 to +43 ps at slow and -17 to +17 ps at fast (bench `model`'s threshold deck), and `make sampler_window` shows both thresholds and 18 duty and delay cases (25 % and 75 % duty, D from 0.2T to 1.9T) right at every corner and both crossings. A level sample of ph24 read `late` for D < (1 - duty)T and misled the search.
 
 `satcmp` has a ladder of 48 equal rppd units that gives `v_hi`, `vpre`, `v_lo` and `vclamp` at 30/48, 28/48, 16/48 and 13/48 of vdd, so `vclamp` sits 71 mV under `v_lo` at 1.14 V, with about 5 kOhm behind `vpre`. Two StrongARM comparators clocked by `ref_clk` flag `vctrl` above `v_hi` and below `v_lo`. Each is fed by a continuous preamp (an NMOS pair for `v_hi`, a PMOS pair in its own well for `v_lo`, with 40 kOhm rppd loads), because StrongARM input devices on `vctrl` took about 7.5 fC from it at every `ref_clk` edge and made a 2 mV square wave on the loop capacitor. Equal inverters isolate each latch from its SR output latch to avoid state-dependent hysteresis.
 
@@ -80,25 +108,29 @@ Each tap buffers its phase through one small inverter, so every `ph` input sees 
 
 The capture taken on the edge that ends PRESET and the two after it are ignored, because the first holds PRESET's flags and the next two are still settling. A step past band 0 or band 3 sets `cal_fail` and restarts the search from band 3, so the loop locks once the reference is back in range, and lock clears `cal_fail`. That step waits for 32 captures rather than 4. A loop that locks a few mV inside a comparator threshold with an offset reads the saturation flag together with `early` or `late` until it has settled, which took 7 captures in bench `logic` (case `band_edge_plus_10mv`, 10 mV offset at the bottom of band 0) and up to 24 in trial runs of the model with 15 mV offsets and the loop capacitance scaled to a = 0.145, the least loop gain the bandwidth rows allow. Stepping early past an outer band gains nothing, because it only restarts the search, while inner bands overlap, so their step keeps 4 captures and the lock times stay as they were. `out_en` rises at the first lock and stays high until the next PRESET, so a phase hit shows on `lock` without stopping `clk_out`. With `band_ovr_en` the band is `band_ovr` and the search is skipped. `mult_code`, `band_ovr_en` and `band_ovr` pass two synchronising flops, and a new `mult_code` takes effect with `out_en` low for two cycles. While the reference is absent the logic has no clock, so `lock` keeps its last value.
 
-`PRESET_CYCLES` comes from the settling of `vctrl` toward `vpre` at the slow corner, 136 ns from 0.35 V (bench `vctrl_ripple`), which is 7 cycles at 50 MHz; 12 leave room for a start from below the clamp at power-up. Note that `out_en` must settle within one stage delay after a `ref_clk` rise, or it can shorten the set pulse of tap 0.
+`PRESET_CYCLES` = 16 comes from the worst start, the clamp's dip at slow process, -40 C, 1.14 V, where `vctrl` falls to 0.191 V with DN held on and then takes 259 ns to come within 10 mV of `vpre` with the cap_cmim loop capacitor (`cp_clamp`, and the preset run of bench `vctrl_ripple`'s decks at that crossing). That is 13 cycles at 50 MHz, and 16 leave 24 % margin. The ladder behind `vpre` (about 16 kOhm) charging the loop capacitor sets that time. Note that `out_en` must settle within one stage delay after a `ref_clk` rise, or it can shorten the set pulse of tap 0.
 
 ## Model
 
-`weave/model.py` steps the loop one reference cycle at a time from the blocks measured at its corner (`weave/blocks.py`, bench `model`). The line delay D(vctrl) of each band is interpolated in log D between measured points, and an edge already in the line sees the part of a `vctrl` change that reaches the stages it has still to pass. The PFD is three-state with both hold inputs and the release at a ph8 rise. The pump's up, down, forced and idle currents are tables against `vctrl`, with the reset width adding its mismatch charge, the clamp holding `vctrl` above `vclamp` and preset pulling it toward `vpre` with its measured time constant. `long`, `inper` and `fwin` are decided from the tap edges as the transistors decide them, the sampler from both measured thresholds, and the comparators from their measured thresholds at each `ref_clk` edge.
+`weave/model.py` is the one model of the loop. It steps the loop one reference cycle at a time from the blocks measured at its corner (`weave/blocks.py`), and it decides every row of bench `model` and is the model that bench `loop` compares with the transistors. The line delay D(vctrl) of each band is interpolated in log D between measured points, and the line runs on a bias that follows `vctrl` with the lag measured on the running line, so an edge already in the line sees the part of a `vctrl` change that reaches the stages it has still to pass. The PFD is three-state with both hold inputs and the release at a ph8 rise. The pump's up and down currents are the DC sweeps scaled so that a late and an early error move `vctrl` exactly as the PFD and pump deck measured, because the PFD and pump move more charge per ns of error than their DC currents give, and the up pulse after the later edge gets its own width so that the charges cancel at the deck's balance error. The forced and idle currents, the clamp and the preset pull are tables or time constants from their decks. `long`, `inper` and `fwin` are decided from the tap edges as the transistors decide them, the sampler as a latch set by the ph12 rise and cleared by the ph24 rise read at ph0 - delta and ph0 + delta with the measured thresholds, and the comparators from their measured thresholds at each `ref_clk` edge.
 
-The bandwidth is the -3 dB point of a/(z - 1 + a) at both ends of every band, with a from the measured pump current, K_DL and the capacitance on `vctrl`. Random jitter is an estimate: `.noise` gives the stage's and the pump's noise at the stage's bias points over a cycle, 20 to 50 small charge kicks in one transient give the stage's impulse sensitivity, and the loop's high-pass response to line noise and low-pass response to reference and pump noise shape them. ngspice devices are silent in transient, so no noiseless run is read as random jitter. The cocotb bench of the logic closes `dll_ctrl` around this model, fitted at typical (`tests/cases/model_tt.json`, written by `python3 -m weave.model_bench --write`).
+The bandwidth is the -3 dB point of aG/(z - 1 + aG) at both ends of every band, where G = 1 - beta(z - 1)/(z - q) is the lag's response and a comes from the measured pump gains, K_DL and the capacitance on `vctrl`. Without lag this is a/(z - 1 + a). Random jitter is an estimate: `.noise` gives the stage's and the pump's noise at the stage's bias points over a cycle, 20 to 50 small charge kicks in one transient give the stage's impulse sensitivity, and the loop's responses, with the same G, shape them. ngspice devices are silent in transient, so no noiseless run is read as random jitter. The harmonic sweep starts the loop from 200 delays in every band with the PFD held and released at ph8, and with a free PFD paired fb-first; the ref-first pairing of a free PFD is not started yet. The cocotb bench of the logic closes `dll_ctrl` around this model, fitted at typical (`tests/cases/model_tt.json`, written by `python3 -m weave.model_bench --write`).
 
 ## Loop
 
-The loop gain per reference cycle is a = I_cp*K_DL/C, and the sampled response a/(z - 1 + a) puts the bandwidth between fref/40 and fref/10 for a between 0.145 and 0.456. A reference phase step enters the line as well as the PFD, so the first comparison after a step of s sees the whole step, and without any lag the following ones would see a*s, a(1-a)*s and so on. We compare the model and the transistors on the decay time constant fitted to the ph24 errors after the step, because the time to stay within 10 % of the step hardly depends on a.
+The loop gain per reference cycle is a = I_cp*K_DL/C, and the sampled response a/(z - 1 + a) puts the bandwidth between fref/40 and fref/10 for a between 0.145 and 0.456. A reference phase step enters the line as well as the PFD, so the first comparison after a step of s sees the whole step, and with a bias that follows at once the following ones see a*s, a(1-a)*s and so on.
 
-The whole transistor loop took 49 to 56 minutes of CPU a corner, so bench `loop` runs it in two parts. The settling run starts from reset with the RTL in ngspice through `d_cosim` and Icarus, the band override at the band that the line measurements give for 50 MHz, a behavioural line fitted to that corner's measured D(vctrl) and every other loop block on transistors. The logic presets `vctrl`, releases the PFD, and must reach LOCKED and raise `out_en` with the error settled (`doc/lock_transient.png`). The transistor run is the whole macro for 14 cycles, started at the lock voltage with the locked codes. Its locked cycles give DJ, power and the `vctrl` ripple, and a 0.5 ns reference step must be corrected with the right sign: the error goes late after the step, peaks within three comparisons, and falls under half its peak by the end. `loop.locked` needs both runs' checks.
+The whole transistor loop took 49 to 56 minutes of CPU a corner, so bench `loop` runs it in two parts. The settling run starts from reset with the RTL in ngspice through `d_cosim` and Icarus, the band override at the band that the line measurements give for 50 MHz, a behavioural line fitted to that corner's measured D(vctrl) and every other loop block on transistors, for 72 cycles. The logic presets `vctrl`, releases the PFD, and must reach LOCKED and raise `out_en` with the error settled (`doc/lock_transient.png`). The transistor run is the whole macro for 12 cycles, started at the lock voltage with the locked codes. Its locked cycles give DJ, power and the `vctrl` ripple, and a 0.5 ns reference step must be corrected with the right sign. `loop.locked` needs both runs' checks.
 
-The line's bias follows `vctrl` with a lag. The bias is set by 51 starved halves' gates on `vbn` and `vbp`, twice as many as with one starved inverter a stage, and doubling the replica's current only moved the first edge's share of a step from 55 to 63 % at tt. Bench `loop` measures the lag at its corner on the running line: `vctrl` drops by 10 mV as the fifth edge is launched, and the next three edges give the share of the change that each one sees, against the eighth. An edge travels the line at an even pace, so it sees the bias averaged over its transit, and a first-order lag fitted to the three shares gives the time constant. The run launches a ninth edge that is not measured, because the launch of the next edge speeds up the arriving one by about 10 ps, and the last edge of a run would miss that.
+Bench `loop` fits the same model from its own decks of the band in use (line delays, pump currents, the PFD and pump deck, the lag on the running line at its lock point), starts it at the transistors' first locked error, and releases and steps it as in the transistor run. The agreement figure is the rms difference of the two error sequences over the comparisons after the step's own, each taken from its median before the step, as a share of the transistors' rms settling error. A loop gain 20 % off reads about 17 %, and 2 ps on every error moves the figure by about 3 % of a settling that peaks near 100 ps, so the figure is well conditioned. A decay constant fitted to five or six errors near the noise floor, which we used before, moved by 20 to 40 % with a few ps of step-size error. The largest difference as a share of the step (`settle_step_share_pct`) and the mean settling times (`transistor_settle_cycles`, `model_settle_cycles`) are printed beside it. The step's share is the looser of the two, since the settling after a 0.5 ns step peaks near 100 ps: a model that misses the first error after the step by 50 ps reads 10 % of the step there and about 38 % on the rms figure.
 
-With the lag, the late error after a phase step peaks a comparison or two after the step instead of right after it (at tt 34, 129, 113, 83 ps and so on). The model that bench `loop` compares with is the sampled loop with that lag: the pump acts at each comparison as the edge of that cycle enters the line, and every later edge sees the share of each correction that its transit allows. Its gains come from a deck of the PFD, pump and loop capacitor driven by ph0, ph24 and ph8 sources with late errors of 100 ps and the 0.5 ns early step, because the PFD and pump move more charge per ns of late error than their DC currents suggest (11.4 against 9.2 mV/ns at slow), and from the same deck the error at which the pump's up and down charges balance (about 9 ps at slow). The model starts from the transistor run's first locked error, so that a start a few ps off lock shows in both alike. The decay constant is fitted in both from the last error within 10 % of the largest, since before the top the errors follow the lag rather than the loop gain, and a flat top must not decide the fit by which of its errors is a ps larger. For a loop without lag that is the first error after the step, as before.
+Both runs step at most 20 ps, and the transistor run 5 ps around every comparison. That is converged for the settling run, whose settled errors move by 0.12 ps at 10 ps, but not for the transistor run, whose errors moved by up to 15.5 ps before the step and 5.1 ps after it at 10 ps (tt, line before its rebuild). A 10 ps run costs about 1.8 times the CPU, so CI keeps 20 ps and the miss is listed.
 
-Both runs step at most 20 ps, and the transistor run 5 ps around every comparison. That is converged for the settling run, whose settled errors move by 0.46 ps at 10 ps, but not for the transistor run. The line's delay carries a step error of about 30 ps at 20 ps (0.15 %), and the line-alone lock point deck and the macro carry different shares of it, so the run starts a few ps off lock by an amount that depends on the step. Against a 5 ps run at tt, the 20 ps transistor run starts up to 17 ps further off lock, its errors after the phase step lie within 3.9 ps, and it reads DJ as 39.4 against 30.0 ps and the static phase as 18.2 against 6.9 ps, so the DJ and lock figures of bench `loop` lean to the pessimistic side. A 10 ps run comes within 1.8 ps after the step but takes about 1.8 times the CPU, more than the bench's budget allows.
+## Mismatch
+
+Bench `mismatch` runs `refrx`, `line` and `mult` on transistors at 50 MHz and x12 with no trim (set pulses on even taps, reset on odd, `out_en` high), each tap loaded as in the macro and `clk_out` driving 100 fF. It looks for the lock point on the line alone (the band as the logic's search would pick it, then `vctrl` where one edge in a running line gives D = T), runs three reference edges and reads the second cycle, because the bias settles over the first. The 12 duty cycles and 24 spacings of that cycle go through `waves.duty_error_pct` and `waves.spacing_error_pct`. signoff runs it with 30 fixed-seed mismatch samples at typical and nominal at every corner.
+
+With mismatch the line no longer gives D = T at the nominal `vctrl`, and a search on the whole deck would cost 70 to 110 s of CPU a step, so the spacings are read against D/24 instead of T/24. In lock the loop moves only `vctrl`, and every starved stage takes its current from the same bias, so the loop reaches D = T by scaling every stage delay by T/D, and a spacing's error against T/24 in lock is its error against D/24 here. The one spacing that the reference sets rather than the line, ph23 to the next ph0, is taken with the next ph0 moved onto ph24, as lock puts it. The multiplier's own delays do not scale, but they enter only through (1 - T/D), under 0.01 % for a 1 % miss, and a miss over 1.5 % of T fails the bench. Runs with D 24 ps short and 127 ps long agreed within 0.1 % of the period on duty and 0.25 % of the ideal spacing.
 
 ## Budgets
 
