@@ -650,15 +650,17 @@ def voltage_over_slew(sigma_v, slew):
     return sigma_v / slew
 
 
-def impulse_sensitivity(folder, header, netlist, vdd, band, vctrl, delay, paths, name, kicks=10, charge=2e-15,
+def impulse_sensitivity(folder, header, netlist, vdd, band, vctrl, delay, paths, name, kicks=10, charge=4e-15,
                         period=6e-9, width=40e-12, stage=2, tap=5):
     """Delay to a later tap against the time of a small charge kick into each starved node of a stage (s/C).
 
     A first run finds when each node crosses mid-supply for an unkicked rising edge. The
     second sends rising edges through the line, wakes it with WAKE of them, and then kicks
     every third edge once, taking the nodes in turn, with kicks spread from one stage delay
-    before the crossing to 0.6 after it. The shift is read a few stages on rather than at
-    ph24, so the reference pulses can be short. Returns the offsets (s) and the response
+    before the crossing to 0.6 after it. Each kick is 4 fC, about a tenth of the starved node's
+    swing charge, because the amplifier-held bias lets edges in flight move each other by about
+    5 ps rms and 2 fC left the largest shift under eight times that. The shift is read a few
+    stages on rather than at ph24, so the reference pulses can be short. Returns the offsets (s) and the response
     h (s/C) of each node.
     """
     nodes = [f"xline.x{stage}.{path}" for path in paths]
