@@ -141,22 +141,22 @@ The plan was reviewed twice before design work. The first review worked concrete
      - The line missed 25 to 50 MHz at the crossings (30.5 and 32.3 MHz at its slowest at fast process, 125 C; 35.5 MHz at its fastest at slow process, -40 C, 1.14 V), because its bias was set by device thresholds and the supply, and bench ``line`` did not run at slow process, -40 C.
      - serious
      - A bias of rppd currents set from fractions of vdd by amplifier loops, a stage whose starved node is mostly cap_cmim, bands re-centred, and ``.option noopiter`` with new nodesets for the cold operating point.
-     - Locked rows ``range_low_hot``, ``range_high_cold``, ``band_overlap_hot``, ``band_overlap_cold`` and ``high_time_hot`` run bench ``line`` at the crossings in CI. STATE_U1
+     - Locked rows ``range_low_hot``, ``range_high_cold``, ``band_overlap_hot``, ``band_overlap_cold`` and ``high_time_hot`` run bench ``line`` at the crossings in CI. Met at every corner and crossing in the CI run of e2ceba5: lowest frequency 12.0 to 21.5 MHz, highest 55.2 to 101.8 MHz, overlap 17.4 % or more, ph24 high 49.1 % or more, and the delay spread S 1.82:1 at a fixed band and vctrl/vdd.
    * - U2
      - The loop capacitor was two thick-oxide PMOS devices, not one of the specification's devices.
      - serious
      - One cap_cmim of 52 x 52 um, with the loop gain a ratio of like devices through the cap_cmim stage node.
-     - Every cell uses sg13_lv_nmos, sg13_lv_pmos, rsil, rppd and cap_cmim only. The bandwidth rows of bench ``model``. STATE_U2
+     - Every cell uses sg13_lv_nmos, sg13_lv_pmos, rsil, rppd and cap_cmim only. The bandwidth rows of bench ``model``. One cap_cmim (4.06 pF at tt). Bench ``model`` reads 2.85 to 8.80 % of fref at every corner (CI run of e2ceba5).
    * - U3
      - The bias lagged ``vctrl`` by 8 to 16 ns, so the loop was second order and the fitted decay moved 20 to 40 % with a few ps.
      - serious
      - Three amplifier loops hold the bias nodes from vdd and drive the band legs' gates directly, so only the ``vbn`` and ``vbp`` diodes remain in the path.
-     - Project row ``bias_lag`` on ``loop.bias_lag_ns`` (at most 2.5 ns). STATE_U3
+     - Project row ``bias_lag`` on ``loop.bias_lag_ns`` (at most 2.5 ns). Missed at slow: 1.84, 3.08 and 1.33 ns at tt, slow and fast (bench ``loop``, CI run of e2ceba5), listed; ``vbp`` follows ``vbn`` through its own diode.
    * - U4
      - The rows and the comparison used two different models, one without the lag and with DC pump currents.
      - serious
      - One model in ``weave/model.py`` with the measured lag, the PFD and pump gains and balance, and the rising-edge sampler; bench ``loop`` fits it from its own decks and compares it through the rms difference of the settling sequences.
-     - Bench ``model`` rows and ``model_agreement``. STATE_U4
+     - Bench ``model`` rows and ``model_agreement``. Built. The harmonic, bandwidth and jitter rows are met at every corner (CI run of e2ceba5). ``lock_time`` misses at fast, because the PFD and pump deck's balance of -20.8 ps lies outside the sampler's -17.1 ps threshold, and ``model_agreement`` misses at 30.9 to 44.3 %; both are listed.
    * - U5
      - Most of the code that assembles a row's figure had no test (18 mutants of a copy survived).
      - serious
@@ -191,7 +191,7 @@ The plan was reviewed twice before design work. The first review worked concrete
      - CI failed on a host twice as slow: benches ``window``, ``model`` and ``loop`` passed their time-outs.
      - serious
      - Time-outs of about three times each bench's loaded wall time; CPU figures printed by every bench.
-     - ``.ci/run`` on a clean clone. STATE_U11
+     - ``.ci/run`` on a clean clone. Met at every corner and crossing in the CI run of e2ceba5: lowest frequency 12.0 to 21.5 MHz, highest 55.2 to 101.8 MHz, overlap 17.4 % or more, ph24 high 49.1 % or more, and the delay spread S 1.82:1 at a fixed band and vctrl/vdd.1
    * - V1
      - An NMOS follower cannot hold the V-to-I's resistor at ``vctrl`` at slow process, -40 C.
      - serious
@@ -211,4 +211,4 @@ The plan was reviewed twice before design work. The first review worked concrete
      - The CI estimate left out the converged step and the faults check.
      - minor
      - The README gives CI's CPU with the faults check and an estimate for a host twice as slow and for 2 cores.
-     - ``.ci/run`` on a clean clone. STATE_V4
+     - ``.ci/run`` on a clean clone. The CI run of e2ceba5 took CIWALL s on 8 cores, and the README gives its CPU and the estimate for a slower host.

@@ -1,6 +1,17 @@
 # apus-weave
 
-apus-weave is a multiplying-DLL clock generator for IHP SG13G2 at 1.2 V. A 25 to 50 MHz reference runs down a 24-stage current-starved line that is locked to one reference period, and a pulse combiner turns the rising edges of the selected taps into a x2, x4, x6 or x12 clock of up to 600 MHz. Two taps of the line feed a harmonic-lock window detector that keeps the loop away from 2T locks and a stuck line minimum.
+apus-weave is a multiplying-DLL clock generator IP for IHP SG13G2 at 1.2 V. A 25 to 50 MHz reference runs down a 24-stage current-starved line that is locked to one reference period, and a pulse combiner turns the rising edges of the selected taps into a x2, x4, x6 or x12 clock of up to 600 MHz. Two taps of the line feed a harmonic-lock window detector that keeps the loop away from 2T locks and a stuck line minimum, and a band search, lock detection and start-up sequencer in SystemVerilog run the loop from reset.
+
+## Getting started
+
+On a fresh machine with the tools below, two commands do everything:
+
+    bash .ci/run          # installs the Python packages, runs the tests, then signs off every configuration
+    make setup test       # installs the Python packages and runs the tests only
+
+They need the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2` (ngspice models and OSDI PSP models), ngspice 45, Icarus Verilog 13, Python 3.11 and the sign-off command `signoff`. `.ci/run` stops at once if ngspice, Icarus or signoff is missing. Its wall time on 8 cores is given under CI below (about an hour); the tests alone take a few seconds.
+
+`signoff run signoff/apus_weave.toml` judges every row of the specification, and only a last line of SIGNOFF PASS is signed off. Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 ```
  ref_in -> refrx -> ref_clk -----------------------------------------------> dll_ctrl (RTL)
@@ -8,133 +19,110 @@ apus-weave is a multiplying-DLL clock generator for IHP SG13G2 at 1.2 V. A 25 to
                        v                                                     | band[1:0] preset pfd_hold
             line: stage 0 .. stage 24 (replica bias, band[1:0]) <- vctrl     | out_en set_en/rst_en[23:0]
                        | ph0 .. ph24           I_cp = k*I_line  |    ^       |
-     ph0,ph24 -> pfd -> up/dn -----------------------------> cp -+----+-- loopcap (hv PMOS)
+     ph0,ph24 -> pfd -> up/dn -----------------------------> cp -+----+-- loopcap (cap_cmim)
      ph0,ph6,ph8,ph16,ph23 -> hlock -> long, inper, fwin -> cp, pfd hold
-     ph0,ph24 -> sampler -> early, late ---------------------------------> dll_ctrl
+     ph0,ph12,ph24 -> sampler -> early, late ----------------------------> dll_ctrl
      ph0 .. ph23 -> mult (24 pulse generators, combiner, keeper, buffer) -> clk_out
 ```
 
-Every analog block is a transistor netlist in `cells/`, and `cells/dll_core.spice` wires them with estimated wire loads. The control logic is `rtl/dll_ctrl.sv` and the phase-domain model `weave/model.py`. The plots `doc/tuning_curves.png` (line tuning at tt), `doc/lock_transient.png` (the settling run of bench `loop` at tt) and `doc/phase_noise.png` (the model's phase noise by source at slow) are made by `scripts/plots.py` from a `line_tuning` log, a loop run folder and a model run folder. The design is described in `doc/design.md`, the review findings and their tests in `doc/design_review.rst`, and the failures met on the way in `doc/failures.md`.
+Every analog block is a transistor netlist in `cells/` on sg13_lv_nmos, sg13_lv_pmos, rsil, rppd and cap_cmim only, and `cells/dll_core.spice` wires them with estimated wire loads. The control logic is `rtl/dll_ctrl.sv` and the phase-domain model `weave/model.py`. The design is described in `doc/design.md`, the review findings and their tests in `doc/design_review.rst`, and the failures met on the way in `doc/failures.md`. The plots `doc/tuning_curves.png`, `doc/lock_transient.png` and `doc/phase_noise.png` were made by `scripts/plots.py` from runs of the earlier line and are not redrawn for the rebuilt one yet.
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with estimated wire loads) or from the phase-domain model fitted to schematic blocks, as its run says. The rows of the table are from the one CI run of this tree (`signoff run`, described below) unless the run column says otherwise.
+Every figure below is from the schematic (transistor netlists with estimated wire loads) or from the phase-domain model fitted to schematic blocks at that corner, as its run says. "CI run" is the run of `.ci/run` on a clean clone of e2ceba5 described under CI.
 
 | figure | tt | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| lowest frequency, band 0 at v_lo | 16.5 MHz | 13.9 | 22.4 | 25 MHz or less | bench `line` |
-| highest frequency, band 3 at v_hi | 69.9 MHz | 54.5 | 95.2 | 50 MHz or more | bench `line` |
-| smallest band overlap | 33.0 % | 27.1 | 31.9 | 10 % | bench `line` |
-| ph24 high time, 50 % reference, worst band end | 50.3 % | 49.7 | 50.0 | 40 % (project row) | bench `line` |
+| lowest frequency, band 0 at v_lo | 16.7 MHz | 14.0 | 20.5 | 25 MHz or less | bench `line` |
+| highest frequency, band 3 at v_hi | 76.1 MHz | 58.4 | 97.9 | 50 MHz or more | bench `line` |
+| smallest band overlap | 19.8 % | 17.4 | 21.4 | 10 % | bench `line` |
+| ph24 high time, 50 % reference, worst band end | 49.3 % | 49.5 | 49.6 | 40 % (project row) | bench `line` |
+| line power with its bias, worst band end | 3.22 mW | 2.47 | 4.22 | 3.5 mW at tt (budget) | bench `line` |
 | detector with tap 23 at 0.9T / 1.1T | free / free | free / free | free / free | free | bench `window` |
 | detector with tap 23 at 1.6T / 2.0T | shorter / shorter | shorter / shorter | shorter / shorter | forced shorter | bench `window` |
 | harmonic or stuck locks of 1,600 starts | 0 | 0 | 0 | 0 | bench `model` |
-| loop bandwidth, both ends of every band | 3.39 to 9.51 % of fref | 2.78 to 8.19 | 2.64 to 9.56 | 2.5 to 10 % | bench `model` |
-| loop capacitance at v_lo / v_hi, all of vctrl's load | 3.93 / 3.83 pF | 4.00 / 3.89 | 3.88 / 3.80 | | bench `model` |
-| idle current into vctrl, largest | 0.10 nA | 1.23 | 0.19 | | bench `model` |
-| lock from reset, 25 to 50 MHz, thresholds +-15 mV | 88 cycles | 92 | 109 | 200 | bench `model`, RTL in Icarus |
-| random jitter, x12, 10 kHz to 25 MHz (estimate) | 7.74 ps rms | 6.48 | 8.20 | 15 ps at slow | bench `model` |
-| relock, 30 to 48 MHz step (stretch) | 37 cycles, no false lock | 67 | 69 | 300 | bench `model`, RTL in Icarus |
-| closed loop locked | 1 | 1 | 1 | 1 | bench `loop`, both runs |
-| deterministic jitter, x12 | 39.4 ps p-p (30.0 at a 5 ps step) | 22.8 | 44.2 | 60 ps | bench `loop`, transistor run |
-| power at 50 MHz, x12 | 1.68 mW | 1.50 | 1.92 | 12 mW at tt | bench `loop`, transistor run |
-| settling, transistors against model | 9.6 % (23.0 at a 5 ps step) | 23.3 (miss) | 40.9 (miss) | 20 % | bench `loop` |
-| decay constant after the step, transistors / model | 1.78 / 1.96 cycles | 3.24 / 4.23 | 2.06 / 1.46 | | bench `loop` |
-| loop gain a at lock from DC currents, K_DL and C | 0.320 | 0.211 | 0.301 | 0.145 to 0.456 | bench `loop` |
-| loop gain from the PFD and pump deck, late / early | 0.385 / 0.314 | 0.260 / 0.198 | 0.332 / 0.278 | | bench `loop` |
-| line bias lag behind vctrl | 13.8 ns | 16.1 | 8.2 | | bench `loop`, bias lag run |
-| vctrl ripple within a locked cycle | 3.60 mV | 4.82 | 4.84 | 10 ps share of DJ | bench `loop`, transistor run |
-| static phase error, transistor run | 18.2 ps (6.9 at a 5 ps step) | -0.7 | 7.0 | | bench `loop` |
-| lock in the settling run, from reset, band override | cycle 46 | 42 | 52 | | bench `loop`, settling run |
-| logic bench | 17 cases, 0 failed checks | | | 0 failed | bench `logic`, model fitted at tt |
+| loop bandwidth, both ends of every band | 3.02 to 7.74 % of fref | 2.85 to 7.54 | 2.87 to 8.80 | 2.5 to 10 % | bench `model` |
+| lock from reset, 25 to 50 MHz, thresholds +-15 mV | 115 cycles | 110 | no lock in 400 (miss) | 200 | bench `model`, RTL in Icarus |
+| random jitter, x12, 10 kHz to 25 MHz (estimate) | 3.27 ps rms | 3.05 | 3.26 | 15 ps at slow | bench `model` |
+| relock, 30 to 48 MHz step (stretch) | 65 cycles, no false lock | 71, none | no relock in 600, one false lock | 300 | bench `model`, RTL in Icarus |
+| closed loop locked | 0 (step check, miss) | 0 (step check, miss) | 1 | 1 | bench `loop`, both runs |
+| deterministic jitter, x12 | 22.5 ps p-p | 28.1 | 29.3 | 60 ps | bench `loop`, transistor run |
+| power at 50 MHz, x12 | 2.96 mW | 2.77 | 3.37 | 12 mW at tt | bench `loop`, transistor run |
+| settling, transistors against model (rms) | 44.3 % (miss) | 30.9 (miss) | 44.1 (miss) | 20 % | bench `loop` |
+| largest settling difference over the step | 11.6 % | 9.5 | 11.7 | | bench `loop` |
+| line bias lag at lock | 1.84 ns | 3.08 (miss) | 1.33 | 2.5 ns (project row) | bench `loop`, running line |
+| loop gain a at lock, DC currents / PFD and pump deck | 0.200 / 0.221 | 0.207 / 0.226 | 0.278 / 0.296 | 0.145 to 0.456 | bench `loop` |
+| pump balance error in the PFD and pump deck | 1.3 ps | 17.3 | -20.8 | | bench `loop` |
+| static phase error, transistor run | 2.9 ps | 6.5 | -0.6 | | bench `loop` |
+| vctrl ripple within a locked cycle | 0.63 mV | 0.76 | 0.72 | | bench `loop`, transistor run |
+| lock in the settling run, from reset | cycle 53 | 52 | 57 | | bench `loop`, settling run |
+| x12 duty error, nominal / worst of 30 samples | 0.53 % / 1.83 % | 0.72 | 0.51 | 4 % | bench `mismatch` |
+| x12 spacing error, nominal / worst of 30 samples | 1.15 % / 4.29 % | 1.62 | 1.26 | 8 % | bench `mismatch` |
+| logic bench | 17 cases, 3 failed checks (miss) | | | 0 failed | bench `logic`, model fitted at tt |
 | unknown outputs after reset | 0 | | | 0 | bench `reset` |
 
-In the CI run bench `loop` took 1,884 to 1,903 s of CPU a corner against its 25-minute target, with its bands, delay table and lock point at once, the bias lag, the PFD and pump deck and the pump currents two at a time beside them, and the transistor run started as soon as the lock point is in, beside the settling run. That keeps its wall time at 1,117 to 1,213 s from its start to its end. Bench `line` took 236 to 267 s of CPU a corner (target 3 minutes) with its four bands at once, `window` 386 to 417 s (5 minutes) and `model` 578 to 706 s (8 minutes) with their decks two at a time, and `logic` and `reset` took 3.2 and 2.4 s. These figures were taken with all eight cores busy, which raises each process's CPU time, the more so the more decks run at once. Bench `vctrl_ripple` holds no row, so `signoff run` leaves it out and it is run with `make vctrl_ripple`.
+Over the 30 mismatch samples at typical the duty error averages 1.10 % (sigma 0.30) and the spacing error 3.15 % (sigma 0.62).
 
-### Misses
+### Line at the crossings
 
-- **Settling against the model.** The line's bias lags `vctrl` (13.8 ns at tt, 16.1 at slow and 8.2 at fast, fitted to a 10 mV step on the running line), so after a phase step the late error peaks a comparison or two later. Bench `loop` compares the transistor run with the sampled loop that carries this lag, the PFD and pump gains and balance from their own deck, and the transistors' first error, and fits both decays from the last error within 10 % of the top. The error sequences agree within about 15 ps a comparison at every corner, but the fitted constants differ by 9.6 % at tt, 23.3 % at slow and 40.9 % at fast (CI run), because the fit has five or six errors after the top, and a few ps of the transistor run's drift toward the pump's balance and of step-size error move it by that much. The CI run of b6763a3, whose PFD and pump deck stepped 100 ps between comparisons, read 29.95 % at slow, and the one of 27ccf39, whose transistor run starts from a shorter lock point deck with the same D at tt, read 40.9 % at fast against 31.3 % before. At tt the row is met only at the 20 ps step: the same bench at 10 and 5 ps read 31.1 and 23.0 % (see Step convergence). Three attempts are recorded: the first-order model (78.8, 88.1 and 580 %), the model with the bias lag and the fit from the largest error (8.3, 29.4 and 17.3 %, `signoff sim`), and the present one (9.6, 23.9 and 31.3 % in the CI run of ab6737f). A longer run after the step, with a converged step, is the next thing to try, and it does not fit the bench's CPU target.
+The line's bias is made of rppd currents set from fractions of vdd, so its delay at a fixed band and vctrl/vdd spreads 1.82:1 over process, supply and temperature, where the first bias spread 3.9:1. Bench `line` runs at the crossings in CI through the locked rows:
 
-### 35 MHz and 25 MHz runs
+| figure | fast, 125 C, 1.14 V | fast, 125 C, 1.26 V | slow, -40 C, 1.14 V | limit |
+|---|---|---|---|---|
+| lowest frequency | 20.9 MHz | 21.5 | 12.0 | 25 MHz or less |
+| highest frequency | 92.4 MHz | 101.8 | 55.2 | 50 MHz or more |
+| range with both thresholds 30 mV inward | 22.3 to 89.9 MHz | 22.8 to 98.9 | 12.9 to 53.5 | |
+| smallest band overlap | 17.7 % | 18.5 | 21.1 | 10 % |
+| ph24 high time | 49.7 % | 49.2 | 49.1 | 40 % |
 
-`make loop-35mhz` ran bench `loop` once at 35 MHz at tt with the present cells and logic (band 1, a = 0.338 from DC currents): both runs passed their checks, DJ was 53.2 ps p-p, power 1.29 mW and the model agreement 11.7 %. That run came before the PFD and pump deck, and it fitted the bias lag with the eighth edge as the settled one, before the lock point run launched a ninth (see `doc/failures.md`), so its agreement figure is from the second attempt's model. The transistor run from PRESET at 25 MHz at the fast corner (`APUS_FREF_MHZ=25 make loop-full CORNER=fast`) was started once and stopped at bench `loop`'s 35-minute limit. `make loop-full` now runs bench `loop_full`, which no row uses and which allows 300 minutes, but the run has not been made again, so review case R2 stays listed.
+These are from the CI run. The PFD, pump, clamp and sampler were run once at the cold and hot crossings at 1.14 V (block benches below). The window, model and mismatch benches and the passives against the transistors have not been run at the crossings.
 
 ### Block benches
 
 | figure | result | budget | run |
 |---|---|---|---|
-| tap spacing spread under the real loads | 10.6 ps (1.08 %) at tt, 12.1 ps at slow | | `make line_taps` |
-| clamp off leakage into vctrl | under 0.04 nA at every corner and both crossings | 1 nA | `make cp_currents` |
-| pump quiescent current into vctrl, 0.35 to 0.80 V | -0.02 to 0.10 nA at tt, 0.54 to 1.40 at slow | | `make cp_currents` |
-| pump mismatch, 50 uA | 1.13 % at tt, 3.40 % at slow | 3 % | `make cp_currents` |
-| idle buffer error | 8.5 mV at tt, 12.7 at slow | 10 mV | `make cp_currents` |
-| comparator thresholds | 399.2 / 750.2 mV at tt, 380.1 / 713.0 at slow; the fast run stops (timestep too small) | v_lo, v_hi | `make satcmp_levels` |
-| vctrl ripple, held loop | 0.21 mV at tt, 0.17 at slow | | bench `vctrl_ripple` |
-| PRESET settling to within 10 mV of vpre | 136 ns from 0.35 V and 101 ns from 0.80 V at slow | 12 cycles | bench `vctrl_ripple` |
-| PFD reset width | 234 ps (tt), 331 (slow), 172 (fast) | 150 at fast, 250 at slow | `make pfd_reset` |
+| PFD reset width | 160 ps (tt), 221 (slow), 119 (fast), 213 and 151 at the cold and hot crossings | 150 at fast, 250 at slow | `make pfd_reset` |
+| pump mismatch, 50 uA | 0.60 % at tt, 1.11 % at slow, 1.15 % at worst over the corners and crossings | 3 % | `make cp_currents` |
+| idle current into vctrl | 0.11 nA at tt, 0.56 at slow, 0.85 at fast process, 125 C | 1 nA | `make cp_currents` |
+| idle buffer error | 8.0 mV at tt, 12.7 at slow, 16.9 at fast process, 125 C (miss) | 10 mV | `make cp_currents` |
+| clamp, DN held on | lowest vctrl 0.241 V at tt, 0.203 at slow, 0.191 at slow process, -40 C | | `make cp_clamp` |
+| PRESET settling to within 10 mV of vpre | 259 ns from the clamp's dip at slow process, -40 C, so `PRESET_CYCLES` = 16 | 16 cycles | `pump.preset_run` on the decks of bench `vctrl_ripple` |
+| vctrl ripple, held loop | 0.16 mV at slow | | bench `vctrl_ripple` |
+| sampler window | -29/+25 ps at tt, -47/+43 at slow, -17/+17 at fast, 18 duty and delay cases right at every corner and crossing | about +-50 ps | `make sampler_window`, bench `model` |
+| line bias, 10 mV vctrl step with the line at rest | 63 % in 2.39 ns (tt), 3.76 (slow), 1.70 (fast), overshoot under 1 % | | `benches/line_bias_step.spice` |
+| line bias lag on the running line | 1.24 ns (tt), 4.92 (slow) | 2.5 ns | `weave.loop_bench.lag_run` |
 | mult duty and spacing error, ideal phases | 0.45 % and 0.97 % (tt) | 4 % and 8 % | `make mult_pulses` |
 | mult set/reset skew | 4.6 ps (tt), 7.0 (slow), 4.3 (fast) | 8 ps | `make mult_pulses` |
 
-The block benches were run by hand on the committed blocks, except that bench `vctrl_ripple` (held-loop ripple and PRESET settling) was run with the earlier cap_cmim loop capacitor and not rerun since. The `pfd` and `mult` netlists have not changed since their figures were taken, and `mult_outen` was not run at fast.
+These were run by hand on the committed blocks. The `mult` and `satcmp` netlists have not changed since their figures were taken, and `satcmp_levels` still stops at fast (listed).
 
-### Crossings
+### Misses
 
-Bench `line` was run once at fast process, 1.14 V, 125 C and at slow process, 1.14 V, -40 C. The line keeps its high time there (48.2 % and 49.9 %), but the lowest frequency is 30.6 MHz at the first and the highest 35.5 MHz at the second, so the range rows miss at both crossings. The bias is set by an rppd resistor and the supply, so the line delay moves about 4:1 between them. The pump's clamp leakage was also run at both crossings. The other blocks' crossings are not run yet and are listed.
+- **Closed loop at tt and slow.** The transistor run's step check needs the last error after the 0.5 ns step under half its peak. The run was cut from 14 to 12 reference cycles to save CPU, and with the rebuilt line's loop gain near 0.22 and its bias lag the last error is 53 % of the peak at tt. Every other check of both runs passes at every corner, and fast passes whole.
+- **Lock from reset at fast.** The PFD and pump deck puts the pump's balance at -20.8 ps, outside the rebuilt sampler's early threshold of -17.1 ps, so the modelled sampler reads `early` at lock and the logic never counts 16 quiet captures. The same balance is over the static-phase budget, and its cause at fast is not found.
+- **Settling against the model.** The transistors answer a phase step more slowly at the first comparison than the one model does, which carries a single first-order lag while the line's bias has two poles in series. The rms figure reads 30.9 to 44.3 %.
+- **Bias lag at slow.** 3.08 ns in bench `loop` and 4.92 ns from `lag_run` on the line in band 3, because `vbp` follows `vbn` through its own diode.
+- **Logic bench.** Case `above_range` (a reference 1.25 times band 3's fastest frequency) locks in the model fitted at tt instead of raising `cal_fail`. The fit in `tests/cases/model_tt.json` was made on the earlier line.
+- **CPU.** CI took far more CPU than the 10,000 s aimed at (see CI below), and every bench is over its target.
+
+Each is in `signoff/pending` with its figures.
 
 ### Step convergence
 
-Bench `loop` runs at a 20 ps maximum step, with 5 ps around every comparison of the transistor run. It was run whole once at tt outside CI at 20, 10 and 5 ps with the decks of commit 197c875, each run from its own lock point and measurements, with the bench's environment but without `signoff sim`'s time-out (the 5 ps transistor run alone took 3,515 s). The settling run is converged at 20 ps: its last eight errors moved by 0.46 ps at 10 ps and its lock cycle not at all, while its deck rerun at 30 and 40 ps moved them by 22 and 15 ps. The transistor run is not converged at 20 ps:
-
-| transistor run, tt | 20 ps | 10 ps | 5 ps |
-|---|---|---|---|
-| errors before the step, ps | 19.5, 20.8, 18.7, 13.8 | 6.5, 12.0, 11.9, 9.4 | 2.1, 8.2, 8.8, 8.6 |
-| largest change after the step against 5 ps | 3.9 ps | 1.8 ps | |
-| DJ, x12 | 39.4 ps p-p | 32.8 | 30.0 |
-| decay constant, transistors / model | 1.78 / 1.96 cycles | 2.25 / 1.72 | 2.31 / 1.88 |
-| model agreement | 9.6 % | 31.1 % | 23.0 % |
-| transistor run, wall time on one core | 1,057 s | 1,939 s | 3,515 s |
-
-The line alone shows the cause: ph0 to ph24 at the lock voltage reads 20,144, 20,117, 20,112 and 20,113 ps at 20, 10, 5 and 2.5 ps, and the line-alone lock point deck and the macro do not carry the same share of that error, so the run starts off lock by a step-dependent few ps. Tighter tolerances at 20 ps did no better than a smaller step for the CPU (`doc/failures.md`). At 10 ps the errors after the step are within 2 ps of the 5 ps run, but the transistor run takes about 1.8 times as long, which would put bench `loop` near twice its CPU target and CI past 40 minutes, so CI keeps 20 ps and the miss is listed. DJ and the static phase read high at 20 ps, and the model agreement at tt, met at 20 ps, misses at the finer steps. `make loop-halfstep` runs the whole bench at 10 ps as bench `loop_halfstep` and prints how far its errors lie from those of `make loop`. The 5 ps figures were read from the run's logs by the bench's own functions, because its settling run was stopped to free a core.
+Both runs of bench `loop` step at most 20 ps, and the transistor run 5 ps around every comparison. On the earlier line at tt the settling run was converged (its last eight errors moved 0.12 ps at 10 ps) and the transistor run was not: its errors moved by up to 15.5 ps before the phase step and 5.1 ps after it at 10 ps (`make loop-halfstep`). A 10 ps run takes about 1.8 times the CPU, so CI keeps 20 ps and the miss is listed. It has not been rerun on the rebuilt line.
 
 ### Mutation pass
 
-`scripts/mutate.py` applied simple mutations (a flipped comparison, a swapped sign, a doubled constant, `min` for `max`, a dropped `raise`, first index for last) one at a time to a copy of the tree and ran the tests, once, over every module of `weave/` at an earlier revision, before the changes to `line`, `loop_bench` and `decks` for the mended line and before the bias-lag model, the PFD and pump deck and the loop capacitance against `vctrl`. It has not been run again since. Up to 90 evenly spread mutants a module were run.
-
-| module | run | killed | survived |
-|---|---|---|---|
-| spice | 18 | 18 | 0 |
-| waves | 90 | 89 | 1 (equivalent) |
-| predict | 30 | 28 | 2 (equivalent) |
-| model | 90 | 66 | 24 |
-| window | 90 | 63 | 27 |
-| pump | 90 | 43 | 47 |
-| logicsim | 41 | 23 | 18 |
-| blocks | 90 | 35 | 55 |
-| line | 90 | 32 | 58 |
-| loop_bench | 90 | 29 | 61 |
-| model_bench | 90 | 26 | 64 |
-| behavioural | 52 | 23 | 29 |
-| decks | 25 | 10 | 15 |
-| relock | 9 | 0 | 9 |
-
-Most survivors in the bench modules are printed unit scalings, deck sizes and `raise` statements on paths that only a simulation reaches. They are not covered by tests yet.
+`scripts/mutate.py` was run once over `weave/` at an earlier revision, before the one model, the rebuilt line's measurements and the mismatch bench. It has not been run again, so its counts (for example 18 of 18 mutants of `spice` and 89 of 90 of `waves` killed, while most survivors sat in the bench modules) describe that revision only.
 
 ### CI
 
-The run of `.ci/run` on a clean clone of commit 27ccf39 with an empty HOME and a copy of the shared folder beside it took 2,239 s of wall time on 8 cores: 416 tests passed, the sign-off's spec check took 1,598 s and its faults check 635 s, and it ended SIGNOFF OPEN with every miss on the pending list. The faults `pump_mirror` (bandwidth 50 % of fref at every corner), `detector_tap` (no shorter line at 1.6T at every corner) and `band_search` (12 failed checks) were caught. The figures above are from that run. The last run, on a clean clone of 2389578, which differs from 27ccf39 in the documents and in one helper for the benches' printed CPU time, gave the same figures, verdict and caught faults with 417 tests, but took 2,477 s (spec 1,699 s, faults 773 s), with every bench taking 5 to 8 % more CPU on the host. A run of b6763a3 took 2,254 s, and two runs of the previous revision 2,170 and 2,488 s. The 40 minutes aimed at are therefore met only on a quick host, and the miss is listed.
+The run of `.ci/run` on a clean clone of e2ceba5, with an empty HOME and a copy of the shared folder beside it, took CIWALL s of wall time on 8 cores. 475 tests passed. The spec check took 2,671 s and ended FAIL, because four rows that the run showed missing (`lock_tt`, `lock`, `lock_time` and `logic_bench`) were not yet in `signoff/pending`; FAULTS_TEXT The commit after that run adds those rows to `signoff/pending` with their figures, prints every bench's CPU from `.ci/run`, and brings the documents up to date. It changes no circuit, bench or model, and `.ci/run` was not rerun on it.
 
-signoff starts a configuration's runs in the order of its rows, eight at a time on eight cores, so the three corners of bench `loop` start only when the `line` and `window` benches end, 218 to 492 s into the spec check, and the spec check ends with them. The faults check runs each fault's bench at its three corners two at a time, so it takes two rounds of bench `model` at one corner (384 and 442 s in the last run).
+The spec check's benches printed 19,620 s of CPU in all: bench `loop` 2,728 to 2,842 s a corner, `mismatch` 78 to 159 s a sample (4,193 s for its 33 runs), `model` 1,131 to 1,182 s, `window` 438 to 493 s, `line` 344 to 421 s a corner and 336 to 398 s at each crossing, and `logic` and `reset` a few seconds. The faults check reruns bench `model` and bench `window` at three corners, about 4,900 s more, so CI takes about 24,500 s of CPU against the 10,000 s aimed at. On a host twice as slow with 2 cores that would be about 24,500 s, near 7 hours of wall time, far over CI's 120 minutes, and on this host the wall time is over the 45 minutes allowed and the specification's aim of 30. Both are listed. Each bench's time-out is about three times its wall time with all eight cores busy (bench `loop` took about 30 minutes of wall time and has 90).
 
 ## Running it
 
-The tests (the measurements of `weave/`, the logic's result parsing and the model) run with:
+Each bench of the sign-off configuration runs on its own at one corner, typical unless `CORNER=slow` or `CORNER=fast` is given: `make line`, `make window`, `make model`, `make loop`, `make mismatch`, `make logic`, `make reset` and `make vctrl_ripple`. `make mismatch-samples` runs the 30 fixed-seed mismatch samples at typical, and `make signoff` the whole configuration at every corner. Note that `signoff sim` runs every `at` crossing of a bench's rows too, so `make line` runs bench `line` at the crossings as well. Outside CI, `make loop-halfstep` reruns bench `loop` at half the step and compares the errors with those of `make loop`, `make loop-full` runs the whole transistor loop from vpre for 40 cycles, and `make loop-35mhz` runs bench `loop` at 35 MHz.
 
-    make test
-
-Each bench of the sign-off configuration runs on its own at one corner, typical unless `CORNER=slow` or `CORNER=fast` is given: `make line`, `make window`, `make model`, `make loop`, `make logic`, `make reset` and `make vctrl_ripple`. `make signoff` runs the whole configuration at every corner. Outside CI, `make loop-halfstep` reruns bench `loop` at half the step and compares the errors with those of `make loop`, `make loop-full` runs the whole transistor loop from vpre for 40 cycles, and `make loop-35mhz` runs bench `loop` at 35 MHz. The first two are benches `loop_halfstep` and `loop_full` of the configuration, which no row uses and `signoff run` leaves out.
-
-The block testbenches are plain decks run by hand: `make line_tuning`, `make line_taps`, `make cp_currents`, `make cp_clamp`, `make pfd_reset`, `make hlock_window`, `make sampler_window`, `make satcmp_levels`, `make refrx_edge`, `make mult_pulses`, `make mult_cin` and `make mult_outen`.
-
-## Tools
-
-The project needs ngspice 45 with the OSDI PSP models of the IHP SG13G2 PDK (`$PDK_ROOT/ihp-sg13g2`), Python 3.11 with the packages in `requirements.txt` (cocotb among them), Icarus Verilog 13 for the logic benches and the settling run's `d_cosim`, and the sign-off command `signoff`. `signoff run signoff/apus_weave.toml` judges every row of the specification, and only a last line of SIGNOFF PASS is signed off. Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints. `.ci/run` installs the Python packages, runs the tests and then `signoff run` on every configuration in `signoff/`.
+The block testbenches are plain decks run by hand: `make line_tuning`, `make line_taps`, `make cp_currents`, `make cp_clamp`, `make pfd_reset`, `make hlock_window`, `make sampler_window`, `make satcmp_levels`, `make refrx_edge`, `make mult_pulses`, `make mult_cin` and `make mult_outen`, and `scripts/runbench benches/line_bias_step.spice tt build/...` for the bias steps.

@@ -134,21 +134,23 @@ With mismatch the line no longer gives D = T at the nominal `vctrl`, and a searc
 
 ## Budgets
 
-A CI run below is the run of `.ci/run` on commit 27ccf39 that the README describes.
+"CI run" below is the clean-clone run of `.ci/run` on commit e2ceba5 that the README describes.
 
 | quantity | budget | as built (bench, corner, schematic) |
 |---|---|---|
-| range | 25 to 50 MHz at every corner, overlap 10 % | 16.5 to 69.9 MHz at tt, 13.9 to 54.5 at slow, 22.4 to 95.2 at fast, overlap 27.1 % or more (bench `line`, CI run) |
-| band span | 1.7 to 2:1 | 1.69 to 1.93 at tt, 1.59 in band 3 at slow (bench `line`, CI run) |
-| loop gain at 50 MHz | 0.145 to 0.456, 0.26 aimed | 0.320 at tt, 0.211 at slow, 0.301 at fast from DC currents, and 0.385, 0.260 and 0.332 for late errors from the PFD and pump deck (bench `loop`, CI run) |
-| PFD reset width | 150 ps at fast, at most 250 ps at slow | 172 ps at fast, 234 at tt, 331 at slow (`pfd_reset`) |
-| pump matching | 3 % over 0.35 to 0.80 V at 1.14 V | 1.13 % at tt, 3.40 % at slow with 50 uA (`cp_currents`) |
-| idle buffer error | 10 mV | 8.5 mV at tt, 12.7 mV at slow (`cp_currents`) |
-| clamp | `vctrl` held above v_lo - 50 mV with DN held on, off leakage under 1 nA | dips 78.3 mV under `vclamp` at tt before catching it with the thick-oxide loop capacitor, leaks under 0.04 nA off (`cp_clamp`, `cp_currents`) |
-| tap spacing under the real loads | equal loads on every tap | spread of 10.6 ps at tt, 12.1 ps at slow (`line_taps`) |
-| ph24 high time | at least 40 % of the period | 49.7 % or more at every corner (bench `line`, CI run) |
-| vctrl ripple | 10 ps share of DJ | spikes of 3.6 mV at tt to 4.8 mV at slow and fast when the pump switches in a locked cycle (bench `loop`, CI run), 0.21 mV in a held loop (`vctrl_ripple`) |
+| range | 25 to 50 MHz at every corner and crossing, overlap 10 % | 16.7 to 76.1 MHz at tt, 14.0 to 58.4 at slow, 20.5 to 97.9 at fast, overlap 17.4 % or more (bench `line`, CI run); 12.0 to 55.2 MHz at slow process, -40 C and 20.9 to 101.8 MHz at fast process, 125 C (bench `line` at the crossings) |
+| delay spread S | at most 2:1 at a fixed band and vctrl/vdd | 1.82:1 (band 1 at vctrl = 0.5 vdd over the corners and crossings, bench `line`) |
+| band span | 1.7 to 1.8:1 | 1.64 to 1.77 at tt, 1.54 to 1.74 at slow, 1.70 to 1.80 at fast (bench `line`, CI run) |
+| loop gain | 0.145 to 0.456, 0.26 aimed | 0.18 to 0.33 at tt, 0.19 to 0.34 at slow, 0.18 to 0.31 at fast at the band ends from DC currents (bench `line`, CI run), up to 0.39 at slow process, -40 C |
+| bias lag | 2.5 ns | see the README (bench `loop`, CI run); 1.24 ns at tt and 4.92 ns at slow from `lag_run` on the committed line |
+| PFD reset width | 150 ps at fast, at most 250 ps at slow | 119 ps at fast, 160 at tt, 221 at slow, 213 and 151 at the cold and hot crossings (`pfd_reset`) |
+| pump matching | 3 % | 0.60 % at tt, 1.11 % at slow, at most 1.15 % at every corner and crossing (`cp_currents`) |
+| idle buffer error | 10 mV | 8.0 mV at tt, 12.7 mV at slow, 16.9 mV at fast process, 125 C (`cp_currents`, miss) |
+| idle current into `vctrl` | 1 nA | 0.11 nA at tt, 0.56 at slow, 0.85 at fast process, 125 C (`cp_currents`) |
+| clamp | `vctrl` held above v_lo - 50 mV with DN held on | dips to 0.241 V at tt and 0.191 V at slow process, -40 C before the clamp catches it (`cp_clamp`) |
+| ph24 high time | at least 40 % of the period | 49.1 % or more at every corner and crossing (bench `line`) |
+| sampler window | about +-50 ps | -29/+25 ps at tt, -47/+43 at slow, -17/+17 at fast (bench `model`, CI run) |
 | mult pulse width | 150 to 350 ps | 164 ps at fast to 338 ps at slow (`mult_pulses`) |
 | set/reset skew | at most 8 ps | 4.6 ps at tt, 7.0 ps at slow (`mult_pulses`) |
 | comparator thresholds | `v_lo` 400 mV, `v_hi` 750 mV at tt | 399.2 and 750.2 mV (`satcmp_levels`, tt) |
-| line power | 1.5 mW | 1.29 mW at tt, 1.86 mW at fast in band 3 at v_hi (bench `line`) |
+| line power | 3.5 mW with the bias drivers | 3.22 mW at tt, 4.22 mW at fast (bench `line`, CI run, band 3 at v_hi) |
