@@ -211,4 +211,4 @@ The plan was reviewed twice before design work. The first review worked concrete
      - The CI estimate left out the converged step and the faults check.
      - minor
      - The README gives CI's CPU with the faults check and an estimate for a host twice as slow and for 2 cores.
-     - ``.ci/run`` on a clean clone. The CI run of e2ceba5 took CIWALL s on 8 cores, and the README gives its CPU and the estimate for a slower host.
+     - ``.ci/run`` on a clean clone. The CI run of e2ceba5 took 3,671 s on 8 cores, and the README gives its CPU and the estimate for a slower host.
