@@ -117,7 +117,7 @@ Both runs of bench `loop` step at most 20 ps, and the transistor run 5 ps around
 
 ### CI
 
-The run of `.ci/run` on a clean clone of e2ceba5, with an empty HOME and a copy of the shared folder beside it, took 3,671 s of wall time on 8 cores. 475 tests passed. The spec check took 2,671 s and ended FAIL, because four rows that the run showed missing (`lock_tt`, `lock`, `lock_time` and `logic_bench`) were not yet in `signoff/pending`. The faults check took 982 s. `pump_mirror` was caught (bandwidth 50 % of fref at every corner). `detector_tap` could not run, because its patch no longer applied to `cells/dll_core.spice` once the sampler's ph12 was wired there, and `band_search` can catch nothing while `logic_bench` fails without it (9 failed checks with the patch against 3 without, listed). The commit after that run adds those rows to `signoff/pending` with their figures, prints every bench's CPU from `.ci/run`, and brings the documents up to date. The detector_tap patch is regenerated against the present `cells/dll_core.spice`, and bench `loop` and `model` get time-outs of three times their wall time in that run. No circuit, bench or model changes, and `.ci/run` was not rerun on it.
+The run of `.ci/run` on a clean clone of e2ceba5, with an empty HOME and a copy of the shared folder beside it, took 3,671 s of wall time on 8 cores. 475 tests passed. The spec check took 2,671 s and ended FAIL, because four rows that the run showed missing (`lock_tt`, `lock`, `lock_time` and `logic_bench`) were not yet in `signoff/pending`. The faults check took 982 s. `pump_mirror` was caught (bandwidth 50 % of fref at every corner). `detector_tap` could not run, because its patch no longer applied to `cells/dll_core.spice` once the sampler's ph12 was wired there, and `band_search` can catch nothing while `logic_bench` fails without it (9 failed checks with the patch against 3 without, listed). The commit after that run adds those rows to `signoff/pending` with their figures, prints every bench's CPU from `.ci/run`, and brings the documents up to date. The detector_tap patch is regenerated against the present `cells/dll_core.spice` and was applied to a clone, where bench `window` at tt read `shorter_1p6` = 0 (the row fails, so the fault is caught there; slow and fast were not run with it), and bench `loop` and `model` get time-outs of three times their wall time in that run. No circuit, bench or model changes, and `.ci/run` was not rerun on it.
 
 The spec check's benches printed 19,620 s of CPU in all: bench `loop` 2,728 to 2,842 s a corner, `mismatch` 78 to 159 s a sample (4,193 s for its 33 runs), `model` 1,131 to 1,182 s, `window` 438 to 493 s, `line` 344 to 421 s a corner and 336 to 398 s at each crossing, and `logic` and `reset` a few seconds. The faults check reruns bench `model` and bench `window` at three corners, about 4,900 s more when every fault runs, so CI takes about 24,500 s of CPU against the 10,000 s aimed at. On a host twice as slow with 2 cores that would be about 24,500 s, near 7 hours of wall time, far over CI's 120 minutes, and on this host the wall time is over the 45 minutes allowed and the specification's aim of 30. Both are listed. Each bench's time-out is about three times its wall time with all eight cores busy (in that run bench `loop` took 35 to 37 minutes of wall time a corner and now has 115, bench `model` 18 minutes and has 55, bench `window` 10 and has 30, bench `line` 4.5 and has 20, and a mismatch sample 4.6 and has 15).
 
