@@ -396,12 +396,6 @@ def test_sequence_difference_worst_either_order():
     assert lb.sequence_difference(late, model, 3) == pytest.approx(30 * PS / (500 * PS))
     # each run is taken from its own baseline
     assert lb.sequence_difference(model + 10 * PS, model, 3) == pytest.approx(0, abs=1e-12)
-    with pytest.raises(ValueError):
-        lb.sequence_difference(model[:-1], model, 3)
-    with pytest.raises(ValueError):
-        lb.sequence_difference(np.where(np.arange(9) == 6, np.nan, model), model, 3)
-    with pytest.raises(ValueError):
-        lb.sequence_difference(model, model, 0)
     # 2 ps on every error moves it by at most 0.8 % of the step
     wobble = 2 * PS * np.array([1, -1, 1, -1, -1, 1, -1, 1, -1])
     assert lb.sequence_difference(model + wobble, model, 3) <= 0.008 + 1e-12
@@ -422,13 +416,18 @@ def test_settling_difference_known():
         scale = np.sqrt(np.mean((bumped[4:] - bumped[0]) ** 2))
         assert lb.settling_difference(bumped, model, 3) == pytest.approx(30 * PS / np.sqrt(5) / scale, rel=1e-6)
     with pytest.raises(ValueError):
-        lb.settling_difference(model[:-1], model, 3)
-    with pytest.raises(ValueError):
-        lb.settling_difference(np.where(np.arange(9) == 6, np.nan, model), model, 3)
-    with pytest.raises(ValueError):
-        lb.settling_difference(model, model, 0)
-    with pytest.raises(ValueError):
         lb.settling_difference(np.full(9, 5 * PS), model, 3)
+
+
+@pytest.mark.parametrize("figure", [lb.sequence_difference, lb.settling_difference])
+def test_settling_figures_reject_garbled(figure):
+    model = first_order(0.26)
+    with pytest.raises(ValueError):
+        figure(model[:-1], model, 3)
+    with pytest.raises(ValueError):
+        figure(np.where(np.arange(9) == 6, np.nan, model), model, 3)
+    with pytest.raises(ValueError):
+        figure(model, model, 0)
 
 
 def test_model_errors_first_order_known():
