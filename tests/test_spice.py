@@ -76,7 +76,9 @@ def test_run_cpu_seconds(tmp_path, monkeypatch):
     user = after.children_user - before.children_user
     system = after.children_system - before.children_system
     assert user > 0.02 and system > 0.02
-    assert cpu == pytest.approx(user + system, abs=1e-9)
+    # wait4 reads the child's own rusage, os.times counts whole clock ticks
+    assert cpu == pytest.approx(user + system, abs=0.02)
+    assert f"cpu of this ngspice run: {cpu:.1f} s" in (tmp_path / "divider.log").read_text()
 
 
 def test_bench_cpu_counts_own_and_children(monkeypatch):
@@ -130,14 +132,14 @@ def test_run_time_out(tmp_path, monkeypatch):
 @pytest.mark.parametrize("minutes, seconds", [({}, 3600), ({"minutes": 85}, 5100)])
 def test_run_time_limit(tmp_path, monkeypatch, minutes, seconds):
     limits = []
-    real = spice.subprocess.run
+    real = spice.threading.Timer
 
-    def spy(*args, **options):
-        limits.append(options["timeout"])
-        return real(*args, **options)
+    def spy(interval, action):
+        limits.append(interval)
+        return real(interval, action)
 
     fake_ngspice(tmp_path, monkeypatch, "exit 0")
-    monkeypatch.setattr(spice.subprocess, "run", spy)
+    monkeypatch.setattr(spice.threading, "Timer", spy)
     spice.run(DIVIDER.format(extra=""), tmp_path, "divider", **minutes)
     assert limits == [seconds]
 

@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 ERROR = re.compile(
@@ -27,29 +28,41 @@ def run(deck, folder, name, minutes=60):
     log = folder / f"{name}.log"
     path.write_text(deck)
 
-    start = os.times()
+    # ngspice's output goes to files and the process is reaped with wait4, so that each run's own
+    # CPU is known even while other decks run from other threads of the bench.
+    out, err = folder / f"{name}.stdout", folder / f"{name}.stderr"
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
+        with open(out, "w") as stdout, open(err, "w") as stderr:
+            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=stdout, stderr=stderr,
+                                       stdin=subprocess.DEVNULL)
     except OSError as problem:
         raise SimulationError(f"{name}: ngspice did not start ({problem})") from None
-    end = os.times()
-
+    killed = []
+    timer = threading.Timer(minutes * 60, lambda: (killed.append(True), process.kill()))
+    timer.start()
+    try:
+        _, status, usage = os.wait4(process.pid, 0)
+    finally:
+        timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    text = out.read_text(errors="replace")
+    out.unlink()
     # An unterminated last line of stdout would hide an error at the start of stderr.
-    text = done.stdout
     if text and not text.endswith("\n"):
         text += "\n"
-    text += done.stderr
+    text += err.read_text(errors="replace")
+    err.unlink()
+    text += f"* cpu of this ngspice run: {cpu:.1f} s\n"
     log.write_text(text)
-
-    if done.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited {done.returncode}, see {log}")
+    if killed:
+        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes")
+    if process.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {process.returncode}, see {log}")
     if found := ERROR.search(text):
         line = text[text.rfind("\n", 0, found.start()) + 1:].partition("\n")[0]
         raise SimulationError(f"{name}: ngspice said '{line.strip()}', see {log}")
-    return text, child_cpu(start, end)
+    return text, cpu
 
 
 def child_cpu(before, after=None):
