@@ -229,3 +229,13 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 ## Charge kicks on the rebuilt line
 
 Bench `model` stopped at every corner in its charge-kick deck on the rebuilt line (clean-clone `signoff run` of 6769591): the largest shift from a 2 fC kick stood only 5.8 (slow), 7.6 (tt) and 6.7 (fast) times above the scatter of the unkicked edges (4.1 to 6.6 ps rms), against the eight times that the deck asks for. The amplifier-held bias lets edges in flight move each other by a few ps, where the diode-held bias did not. The kicks are now 4 fC, about a tenth of the starved node's swing charge, which passed the check at slow in a run of the deck alone (largest response 12,800 s/C against 11,900 s/C at 2 fC, so the response is near linear). A longer gap between edges was tried beside it and not finished in time.
+
+## Logic bench and the pump's balance on the rebuilt line
+
+**A stale fit decided the out-of-range case.** Case `above_range` of the logic bench failed three checks on a `tests/cases/model_tt.json` made on the earlier line. In that fit band 3 still reached a reference 1.25 times its fastest frequency at about 1.09 V, and the loop held there with `late` flickering, so the step past band 3 never counted its 32 captures and the search went back and forth between bands 3 and 2 with `cal_fail` low. With the file made again by bench `model` at tt on the rebuilt line, all 17 cases pass.
+
+**That pass rests on one segment of the line above v_hi.** The fit interpolates log D over a single segment from v_hi + 10 mV to vdd. A band-3 line deck at tt with points every 50 mV above v_hi gives 10.97 ns at 0.95 V and 10.37 ns at 1.00 V, so the line reaches the case's 10.52 ns near 0.99 V, where the fit's up current as the PFD drives it (96 uA) is still above its down current (87 uA). The fit puts that delay at 1.06 V, where the up current has already fallen below the down current, so the modelled loop cannot hold it and `cal_fail` rises. With the measured band-3 points added to a copy of the fit, the loop locks at 0.988 V and the case fails the same three checks. Nothing bounds `vctrl` above v_hi, and a lock there carries the same flags as case `band_edge_minus_10mv` (lock 5 mV inside v_hi with the comparators 10 mV low), which must stay locked. A reference above the top band can therefore only be refused if `vctrl` is held near v_hi, for example by a clamp about 50 mV above v_hi in the pump, mirroring the low clamp.
+
+**The pump's balance is not one number.** Bench `model` at fast puts the balance of the PFD and pump deck at -20.7 ps (band 2, 0.548 V, 50 MHz), outside the sampler's early threshold of -17.1 ps, so the modelled loop never counts 16 quiet captures. We checked the deck by hand at fast: `vctrl` rises 0.170 mV every comparison at zero error, the same with a 20, 10 or 5 ps step, with 56 ps instead of 250 ps edges on ph0 and ph24, and with the line running from a reference in step with ph0, while a held PFD moves it by 1 uV. Current probes on the two `vctrl` switches read 3.66 fC up against 3.00 fC down per comparison at fast, and 5.43 against 5.74 fC at slow (band 2, 0.55 V), with the idle node 4 and 6 mV under `vctrl`. The deck is therefore right and the offset is the pump's own.
+
+**The pump's offset grows as its current falls.** At tt the same deck gives +0.7 ps in band 3 at 0.442 V (the 50 MHz lock), -33.5 ps in band 1 at 0.444 V (the 25 MHz lock, against an early threshold of -28.8 ps) and -42.8 ps in band 0 at 0.60 V. At fast it gives -76 ps at the 25 MHz lock (band 0, 0.526 V) and -25.5 ps at 40 MHz (band 2, 0.425 V), and -51 ps at slow in band 0 at 0.41 V, so none of the three lock points measured at fast (25, 40 and 50 MHz) lies inside its sampler window. At tt the extra up charge per comparison reads 0.73, 0.60, 0.51 and 0.0 fC at pump currents of 9.5, 13.6, 14.4 and 35 uA, close to 0.95 fC less 27 ps times the current. So the pump carries a fixed up charge of about 1 fC and a down term that grows with the current, which cancel only near 35 uA. We take the first to be the steering switches' gate charge and the second their timing (at the start of a pulse `dnb` falls about 6 ps before `dn` rises), but neither has been isolated. Both must go for the balance to stay small in every band. The model takes the balance at one point and turns it into an up-pulse width, so it scales the offset with the pump current and reads far less than the transistors in the low bands. Its lock figures at tt and slow come from that one point too. Halving the up switch pair (8 to 4 um) moved the offset by about -0.26 fC at both fast and slow, so sizing alone cannot centre both corners. The transistor settling run that locks at fast runs at a 20 ps step with no fine windows, which is not converged (see above), so it does not show the balance.
