@@ -116,6 +116,29 @@ def test_sweep_tap_must_divide_the_line():
         line.sweep("unused", "none.inc", "none.spice", 1.2, 0, [0.5], "odd", tap=7)
 
 
+@pytest.mark.parametrize("band, bits", [(1, ("1.2", "0")), (2, ("0", "1.2"))])
+def test_band_commands_known(band, bits):
+    assert line.band_commands(1.2, band) == [f"alter vband0 dc = {bits[0]}", f"alter vband1 dc = {bits[1]}"]
+
+
+def test_sweep_needs_one_band_a_point():
+    with pytest.raises(ValueError):
+        line.sweep("unused", "none.inc", "none.spice", 1.2, [0, 1], [0.5], "bands")
+
+
+@pytest.mark.parametrize("ops", [[np.nan], ["garbage"]])
+def test_sweep_garbled_ops_fail(ops):
+    with pytest.raises(ValueError):
+        line.sweep("unused", "none.inc", "none.spice", 1.2, 0, [0.5], "ops", ops=ops)
+
+
+def test_band_sources_only_without_a_band():
+    tied = line.line_deck("* t", "h", "n", 1.2, 3, "")
+    free = line.line_deck("* t", "h", "n", 1.2, None, "")
+    assert "vband0" not in tied and " vdd vdd icp vddl 0 line" in tied
+    assert "vband0 band0 0 0" in free and " band0 band1 icp vddl 0 line" in free
+
+
 # V-to-I slope above v_hi
 
 def test_vti_slopes_known():

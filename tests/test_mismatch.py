@@ -231,3 +231,13 @@ def test_deck_sets_on_even_taps_and_resets_on_odd():
     assert "set num_threads=1" in lines
     assert not any(row.startswith(".nodeset") for row in lines)
     assert "alter vband0 dc = 1.2" in lines and "alter vband1 dc = 1.2" in lines
+
+
+
+def test_runs_keep_only_the_measured_vectors():
+    text = mismatch.deck("header.spice", "cells.spice", 1.2, 3, 0.5, "x12.txt")
+    assert "save v(ph0) v(ph24) v(clk_out)" in text.splitlines()
+    lines = mismatch.start_deck("header.spice", "cells.spice", 1.2, 3, [0.5, 0.6], 6).splitlines()
+    # delete all drops a save, so every run sets its own
+    assert lines.count("save v(ph0) v(ph6)") == 2
+    assert lines.index("delete all") < len(lines) - 1 - lines[::-1].index("save v(ph0) v(ph6)")

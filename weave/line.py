@@ -12,6 +12,7 @@ TAPS = decks.TAPS
 LOOP_CAP = 4.064e-12
 INWARD = 0.03
 BANDS = 4
+WORKERS = int(os.environ.get("APUS_WORKERS", str(BANDS)))
 # band and vctrl/vdd of the one delay that compares corners
 FIXED_BAND = 1
 FIXED_SHARE = 0.5
@@ -57,12 +58,14 @@ def tap_loads(loads=None):
 def line_deck(title, header, netlist, vdd, band, reference, vctrl=0.5, loads=None):
     """Receiver, line with its pump mirror input and the macro's tap loads, driven by a PWL reference.
 
-    vctrl is a level in V or the text of a source, such as "pwl(...)".
+    vctrl is a level in V or the text of a source, such as "pwl(...)". With band None the band
+    bits come from the sources vband0 and vband1, which band_commands sets.
     """
-    bits = decks.band_bits(band)
+    bits = decks.band_bits(band) if band is not None else ["band0", "band1"]
     return "\n".join([
         decks.head(title, header, netlist, vdd),
         f"vline vddl 0 {vdd}",
+        *([] if band is not None else ["vband0 band0 0 0", "vband1 band1 0 0"]),
         reference,
         "xrefrx ref_in ref_clk vdd 0 refrx",
         f"xline ref_clk {TAPS} vctrl {bits[0]} {bits[1]} icp vddl 0 line",
@@ -76,6 +79,11 @@ def line_deck(title, header, netlist, vdd, band, reference, vctrl=0.5, loads=Non
     ])
 
 
+def band_commands(vdd, band):
+    """Control lines that set the band sources of a deck built with band None."""
+    return [f"alter vband{bit} dc = {vdd if node == 'vdd' else 0}" for bit, node in enumerate(decks.band_bits(band))]
+
+
 def _check_vctrls(vctrls):
     values = numpy.asarray(vctrls, dtype=float)
     if values.ndim != 1 or values.size == 0 or not numpy.all(numpy.isfinite(values)):
@@ -83,23 +91,34 @@ def _check_vctrls(vctrls):
     return values
 
 
-def sweep(folder, header, netlist, vdd, band, vctrls, name, tap=6, stop=150e-9, step=25e-12):
+def sweep(folder, header, netlist, vdd, band, vctrls, name, tap=6, stop=150e-9, step=25e-12, ops=()):
     """ph0 to ph24 delay of one rising reference edge and the pump current at each vctrl.
 
     Returns (delays in s, I_cp in A, CPU seconds). I_cp is read at the operating point
     before the edge, from the pump's diode input on `icp`. The edge is followed to ph`tap`
     and the delay scaled by 24 / tap, which holds within 0.6 % because every stage and tap
     load is the same (the single edge speeds up slightly as the bias settles along the line).
+
+    band is one band for every point or a list with one band a point. Any vctrl in ops gets
+    an operating point alone, whose I_cp follows the others in the returned currents.
     """
     if tap not in (6, 8, 12, 24):
         raise ValueError(f"tap must divide 24 evenly and be 6 or more, got {tap!r}")
     values = _check_vctrls(vctrls)
+    extra = _check_vctrls(ops) if len(ops) else numpy.zeros(0)
+    bands = list(band) if isinstance(band, (list, tuple)) else None
+    if bands is not None and len(bands) != values.size:
+        raise ValueError(f"need one band a point, got {band!r} for {values.size} points")
     level = vdd / 2
     reference = decks.reference_source([1e-9], 4 * stop, vdd)
+
+    # only the measured vectors are kept; delete all drops the saves with the stop, so each run sets both
     commands = []
     for index, volts in enumerate(values):
         commands += [
+            *(band_commands(vdd, bands[index]) if bands is not None else []),
             f"alter vctl dc = {volts:.5f}",
+            f"save v(ph0) v(ph{tap}) vicp#branch",
             f"stop when v(ph{tap}) > {0.9 * vdd:.4f}",
             f"tran {step:.3e} {stop:.4e}",
             f"meas tran first when v(ph0)={level:.4f} rise=1",
@@ -111,12 +130,18 @@ def sweep(folder, header, netlist, vdd, band, vctrls, name, tap=6, stop=150e-9, 
             "destroy all",
             "delete all",
         ]
-    deck = line_deck("* line delay", header, netlist, vdd, band, reference) + "\n" + decks.control(*commands)
+    for index, volts in enumerate(extra, start=values.size):
+        commands += [f"alter vctl dc = {volts:.5f}", "save vicp#branch", "op", "let pump = i(vicp)",
+                     f'echo "pump{index} = $&pump"', "destroy all", "delete all"]
+    deck = (line_deck("* line delay", header, netlist, vdd, None if bands is not None else band, reference)
+            + "\n" + decks.control(*commands))
     text, cpu = spice.run(deck, folder, name)
-    names = [f"{kind}{index}" for index in range(values.size) for kind in ("delay", "pump")]
-    found = spice.values(text, names)
+
+    count = values.size + extra.size
+    found = spice.values(text, [f"delay{index}" for index in range(values.size)]
+                         + [f"pump{index}" for index in range(count)])
     delay = numpy.array([found[f"delay{index}"] for index in range(values.size)])
-    pump = numpy.array([found[f"pump{index}"] for index in range(values.size)])
+    pump = numpy.array([found[f"pump{index}"] for index in range(count)])
     if not numpy.all(numpy.isfinite(delay) & (delay > 0)):
         raise spice.SimulationError(f"{name}: delay not positive and finite: {delay}")
     if not numpy.all(numpy.isfinite(pump) & (pump > 0)):
@@ -162,6 +187,7 @@ def high_shares(folder, header, netlist, vdd, band, points, name, step=200e-12):
         commands += [
             f"alter vctl dc = {volts:.5f}",
             f"alter @vref[pulse] = [ 0 {vdd} {start:g} 250e-12 250e-12 {width:.6e} {4 * period:.6e} ]",
+            "save v(ph24) vline#branch",
             f"tran {step:.3e} {stop:.4e}",
             f"meas tran rises when v(ph24)={level:.4f} rise=1",
             f"meas tran falls when v(ph24)={level:.4f} fall=1",
@@ -172,6 +198,7 @@ def high_shares(folder, header, netlist, vdd, band, points, name, step=200e-12):
             f'echo "share{index} = $&share"',
             f'echo "power{index} = $&power"',
             "destroy all",
+            "delete all",
         ]
     period = points[0][1]
     deck = (line_deck("* ph24 high time", header, netlist, vdd, band, pulse_source(period, vdd))
@@ -234,23 +261,6 @@ def loop_gain(pump, slope, capacitance=LOOP_CAP):
     return pump * slope / capacitance
 
 
-def pump_currents(folder, header, netlist, vdd, band, vctrls, name):
-    """I_cp at each vctrl from operating points alone, the line resting; returns (amperes, CPU seconds)."""
-    values = _check_vctrls(vctrls)
-    commands = []
-    for index, volts in enumerate(values):
-        commands += [f"alter vctl dc = {volts:.5f}", "op", "let pump = i(vicp)", f'echo "pump{index} = $&pump"',
-                     "destroy all"]
-    reference = decks.reference_source([1e-9], 1e-6, vdd)
-    deck = line_deck("* pump current", header, netlist, vdd, band, reference) + "\n" + decks.control(*commands)
-    text, cpu = spice.run(deck, folder, name)
-    found = spice.values(text, [f"pump{index}" for index in range(values.size)])
-    currents = numpy.array([found[f"pump{index}"] for index in range(values.size)])
-    if not numpy.all(numpy.isfinite(currents) & (currents > 0)):
-        raise spice.SimulationError(f"{name}: pump current not positive and finite: {currents}")
-    return currents, cpu
-
-
 def vti_slopes(vctrls, currents):
     """Slopes (A/V) of the V-to-I between successive vctrl points, and the last slope over the one before it.
 
@@ -274,13 +284,16 @@ def band_run(folder, header, netlist, vdd, band, grid, extra=()):
     """Delay and pump current at the grid's points and at any extra vctrl, ph24's high time and the line's
     power at the grid's ends, and I_cp around v_hi; returns (delays, pumps, shares, powers, extra delays,
     V-to-I currents)."""
-    delay, pump, _ = sweep(folder, header, netlist, vdd, band, list(grid) + list(extra), f"delay_b{band}")
-    delay, extra_delay, pump = delay[:len(grid)], delay[len(grid):], pump[:len(grid)]
     low, high = grid[0], grid[-1]
+    points = list(grid) + list(extra)
+
+    # the V-to-I around v_hi shares the sweep's deck, and its middle point is the sweep's own at v_hi
+    delay, pump, _ = sweep(folder, header, netlist, vdd, band, points, f"delay_b{band}",
+                           ops=[high - INWARD, high + INWARD])
+    currents = numpy.array([pump[len(points)], pump[len(grid) - 1], pump[len(points) + 1]])
+    delay, extra_delay, pump = delay[:len(grid)], delay[len(grid):], pump[:len(grid)]
     share, power, _ = high_shares(folder, header, netlist, vdd, band, [(low, delay[0]), (high, delay[-1])],
                                   f"high_b{band}")
-    currents, _ = pump_currents(folder, header, netlist, vdd, band, [high - INWARD, high, high + INWARD],
-                                f"vti_b{band}")
     return delay, pump, share, power, extra_delay, currents
 
 
@@ -294,7 +307,7 @@ def main():
     figures = {}
 
     # every band on its own worker, so the bench ends soon and the loop bench can start
-    with ThreadPoolExecutor(max_workers=BANDS) as pool:
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         runs = [pool.submit(band_run, folder, header, netlist, vdd, band, grid,
                             [FIXED_SHARE * vdd] if band == FIXED_BAND else []) for band in range(BANDS)]
         results = [run.result() for run in runs]

@@ -78,13 +78,15 @@ def start_deck(header, netlist, vdd, band, vctrls, tap, edges=1):
     launches = [FIRST_EDGE + k * PERIOD for k in range(edges)]
     reference = decks.reference_source(launches, PERIOD, vdd)
     level = vdd / 2
-    # one edge stops at its arrival; a running line is followed until 10 % past a period
+    # One edge stops at its arrival; a running line is followed until 10 % past a period. A stop
+    # on time would move the time steps, and the delay with them (15 ps on the lock run at tt).
     run = ([f"stop when v(ph{tap}) > {0.9 * vdd:.4f}", f"tran {START_STEP:.3e} {4 * PERIOD:.4e} 0 {START_STEP:.3e}"]
            if edges == 1 else
            [f"tran {START_STEP:.3e} {launches[-1] + 1.1 * PERIOD * tap / TAPS + 3e-9:.4e} 0 {START_STEP:.3e}"])
+    # delete all drops the saves with the stop, so each run sets both
     commands = band_commands(vdd, band)
     for index, volts in enumerate(vctrls):
-        commands += [f"alter vctl dc = {volts:.5f}", *run,
+        commands += [f"alter vctl dc = {volts:.5f}", f"save v(ph0) v(ph{tap})", *run,
                      f"meas tran first when v(ph0)={level:.4f} rise={edges}",
                      f"meas tran last when v(ph{tap})={level:.4f} rise={edges}",
                      f"let delay = (last - first) * {TAPS // tap}",
@@ -168,6 +170,7 @@ def deck(header, netlist, vdd, band, vctrl, table):
              f"cload clk_out 0 {LOAD * 1e15:g}f"]
     control = decks.control(*band_commands(vdd, band), "set wr_singlescale", "set wr_vecnames",
                             "option numdgt=10",
+                            "save v(ph0) v(ph24) v(clk_out)",
                             f"tran {MAX_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}",
                             f"wrdata {table} v(ph0) v(ph24) v(clk_out)")
     return "\n".join(lines) + "\n" + control

@@ -15,6 +15,7 @@ PERIODS = (20e-9, 25e-9, 30e-9, 35e-9, 40e-9)
 CASES = {"0p9": 0.9, "1p1": 1.1, "1p6": 1.6, "2p0": 2.0}
 FORCED = ("1p6", "2p0")
 STAGES = 24
+WORKERS = int(os.environ.get("APUS_WORKERS", "2"))
 TAP = 23
 FIRST_EDGE = 1e-9
 CYCLES = 3
@@ -172,6 +173,7 @@ def case_deck(header, netlist, vdd, band, vctrl, delay, period=PERIOD):
         ".option method=trap gminsteps=0",
     ]
     commands = [
+        f"save {probes}",
         f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -304,24 +306,23 @@ def main():
     low, high = decks.V_LO * vdd, decks.V_HI * vdd
     vctrls = [low, high]
 
-    # line delay in every band, then at each start, two decks at a time
+    # line delay at both ends of every band in one deck, then at every start in another
     before = os.times()
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = [pool.submit(line.delays, folder, header, netlist, vdd, band, vctrls, f"delay{band}")
-                for band in range(4)]
-        measured = {band: run.result()[0] for band, run in enumerate(runs)}
+    ends = [(band, volts) for band in range(4) for volts in vctrls]
+    delays, _, _ = line.sweep(folder, header, netlist, vdd, [band for band, _ in ends], [volts for _, volts in ends],
+                              "delay")
+    measured = {band: list(delays[2 * band:2 * band + 2]) for band in range(4)}
 
     # one more point at the start, since log D bends a little between the measured ones
     starts = {case: choose_case(measured, vctrls, ratio, low, high) for case, ratio in CASES.items()}
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = {case: pool.submit(line.delays, folder, header, netlist, vdd, band, [vstart], f"start_{case}")
-                for case, (_, band, vstart) in starts.items()}
-        found_delays = {case: float(run.result()[0][0]) for case, run in runs.items()}
+    delays, _, _ = line.sweep(folder, header, netlist, vdd, [band for _, band, _ in starts.values()],
+                              [vstart for _, _, vstart in starts.values()], "start")
+    found_delays = dict(zip(starts, map(float, delays)))
     cpu_delay = spice.child_cpu(before)
 
     # the four starts, two at a time in their own folders
     before = os.times()
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         runs = []
         for case, ratio in CASES.items():
             period, band, vstart = starts[case]
