@@ -116,27 +116,32 @@ def test_sweep_tap_must_divide_the_line():
         line.sweep("unused", "none.inc", "none.spice", 1.2, 0, [0.5], "odd", tap=7)
 
 
-@pytest.mark.parametrize("band, bits", [(1, ("1.2", "0")), (2, ("0", "1.2"))])
-def test_band_commands_known(band, bits):
-    assert line.band_commands(1.2, band) == [f"alter vband0 dc = {bits[0]}", f"alter vband1 dc = {bits[1]}"]
-
-
-def test_sweep_needs_one_band_a_point():
-    with pytest.raises(ValueError):
-        line.sweep("unused", "none.inc", "none.spice", 1.2, [0, 1], [0.5], "bands")
-
-
 @pytest.mark.parametrize("ops", [[np.nan], ["garbage"]])
 def test_sweep_garbled_ops_fail(ops):
     with pytest.raises(ValueError):
         line.sweep("unused", "none.inc", "none.spice", 1.2, 0, [0.5], "ops", ops=ops)
 
 
-def test_band_sources_only_without_a_band():
-    tied = line.line_deck("* t", "h", "n", 1.2, 3, "")
-    free = line.line_deck("* t", "h", "n", 1.2, None, "")
-    assert "vband0" not in tied and " vdd vdd icp vddl 0 line" in tied
-    assert "vband0 band0 0 0" in free and " band0 band1 icp vddl 0 line" in free
+def test_sweep_deck_keeps_only_measured_vectors(tmp_path, monkeypatch):
+    decks_seen = []
+
+    def fake_run(deck, folder, name):
+        decks_seen.append(deck)
+        return "delay0 = 2e-8\ndelay1 = 1.5e-8\npump0 = 1e-5\npump1 = 2e-5\npump2 = 2.1e-5\n", 1.0
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    delay, pump, _ = line.sweep(tmp_path, "h", "n", 1.2, 1, [0.4, 0.7], "s", ops=[0.73])
+    assert list(delay) == [2e-8, 1.5e-8] and list(pump) == [1e-5, 2e-5, 2.1e-5]
+    lines = decks_seen[0].splitlines()
+    # delete all drops a save, so every run sets its own
+    assert lines.count("save v(ph0) v(ph6) vicp#branch") == 2 and lines.count("save vicp#branch") == 1
+    assert lines.index("op") > lines.index("alter vctl dc = 0.73000")
+
+
+def test_sweep_missing_op_current_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: ("delay0 = 2e-8\npump0 = 1e-5\n", 1.0))
+    with pytest.raises(spice.SimulationError):
+        line.sweep(tmp_path, "h", "n", 1.2, 1, [0.4], "s", ops=[0.73])
 
 
 # V-to-I slope above v_hi

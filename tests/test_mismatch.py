@@ -241,3 +241,11 @@ def test_runs_keep_only_the_measured_vectors():
     # delete all drops a save, so every run sets its own
     assert lines.count("save v(ph0) v(ph6)") == 2
     assert lines.index("delete all") < len(lines) - 1 - lines[::-1].index("save v(ph0) v(ph6)")
+
+
+def test_x12_run_stops_on_the_last_reference_edge():
+    text = mismatch.deck("header.spice", "cells.spice", 1.2, 3, 0.5, "x12.txt")
+    row = next(row for row in text.splitlines() if row.startswith("stop when time >"))
+    assert float(row.split()[4]) == pytest.approx(mismatch.reference_edges()[-1], abs=1e-15)
+    assert row.endswith("when v(ph0) > 1.0800 when v(ph24) > 1.0800 when v(clk_out) > 1.0800")
+    assert f"{mismatch.reference_edges()[-1]:.6e} 0 " in text

@@ -58,14 +58,12 @@ def tap_loads(loads=None):
 def line_deck(title, header, netlist, vdd, band, reference, vctrl=0.5, loads=None):
     """Receiver, line with its pump mirror input and the macro's tap loads, driven by a PWL reference.
 
-    vctrl is a level in V or the text of a source, such as "pwl(...)". With band None the band
-    bits come from the sources vband0 and vband1, which band_commands sets.
+    vctrl is a level in V or the text of a source, such as "pwl(...)".
     """
-    bits = decks.band_bits(band) if band is not None else ["band0", "band1"]
+    bits = decks.band_bits(band)
     return "\n".join([
         decks.head(title, header, netlist, vdd),
         f"vline vddl 0 {vdd}",
-        *([] if band is not None else ["vband0 band0 0 0", "vband1 band1 0 0"]),
         reference,
         "xrefrx ref_in ref_clk vdd 0 refrx",
         f"xline ref_clk {TAPS} vctrl {bits[0]} {bits[1]} icp vddl 0 line",
@@ -77,11 +75,6 @@ def line_deck(title, header, netlist, vdd, band, reference, vctrl=0.5, loads=Non
         decks.bias_guess("xline", vdd),
         ".option method=trap",
     ])
-
-
-def band_commands(vdd, band):
-    """Control lines that set the band sources of a deck built with band None."""
-    return [f"alter vband{bit} dc = {vdd if node == 'vdd' else 0}" for bit, node in enumerate(decks.band_bits(band))]
 
 
 def _check_vctrls(vctrls):
@@ -99,16 +92,13 @@ def sweep(folder, header, netlist, vdd, band, vctrls, name, tap=6, stop=150e-9, 
     and the delay scaled by 24 / tap, which holds within 0.6 % because every stage and tap
     load is the same (the single edge speeds up slightly as the bias settles along the line).
 
-    band is one band for every point or a list with one band a point. Any vctrl in ops gets
-    an operating point alone, whose I_cp follows the others in the returned currents.
+    Any vctrl in ops gets an operating point alone, whose I_cp follows the others in the
+    returned currents.
     """
     if tap not in (6, 8, 12, 24):
         raise ValueError(f"tap must divide 24 evenly and be 6 or more, got {tap!r}")
     values = _check_vctrls(vctrls)
     extra = _check_vctrls(ops) if len(ops) else numpy.zeros(0)
-    bands = list(band) if isinstance(band, (list, tuple)) else None
-    if bands is not None and len(bands) != values.size:
-        raise ValueError(f"need one band a point, got {band!r} for {values.size} points")
     level = vdd / 2
     reference = decks.reference_source([1e-9], 4 * stop, vdd)
 
@@ -116,7 +106,6 @@ def sweep(folder, header, netlist, vdd, band, vctrls, name, tap=6, stop=150e-9, 
     commands = []
     for index, volts in enumerate(values):
         commands += [
-            *(band_commands(vdd, bands[index]) if bands is not None else []),
             f"alter vctl dc = {volts:.5f}",
             f"save v(ph0) v(ph{tap}) vicp#branch",
             f"stop when v(ph{tap}) > {0.9 * vdd:.4f}",
@@ -133,8 +122,7 @@ def sweep(folder, header, netlist, vdd, band, vctrls, name, tap=6, stop=150e-9, 
     for index, volts in enumerate(extra, start=values.size):
         commands += [f"alter vctl dc = {volts:.5f}", "save vicp#branch", "op", "let pump = i(vicp)",
                      f'echo "pump{index} = $&pump"', "destroy all", "delete all"]
-    deck = (line_deck("* line delay", header, netlist, vdd, None if bands is not None else band, reference)
-            + "\n" + decks.control(*commands))
+    deck = line_deck("* line delay", header, netlist, vdd, band, reference) + "\n" + decks.control(*commands)
     text, cpu = spice.run(deck, folder, name)
 
     count = values.size + extra.size

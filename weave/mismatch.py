@@ -79,7 +79,7 @@ def start_deck(header, netlist, vdd, band, vctrls, tap, edges=1):
     reference = decks.reference_source(launches, PERIOD, vdd)
     level = vdd / 2
     # One edge stops at its arrival; a running line is followed until 10 % past a period. A stop
-    # on time would move the time steps, and the delay with them (15 ps on the lock run at tt).
+    # on time would add a breakpoint and move the delay (by 15 ps on the lock run at tt).
     run = ([f"stop when v(ph{tap}) > {0.9 * vdd:.4f}", f"tran {START_STEP:.3e} {4 * PERIOD:.4e} 0 {START_STEP:.3e}"]
            if edges == 1 else
            [f"tran {START_STEP:.3e} {launches[-1] + 1.1 * PERIOD * tap / TAPS + 3e-9:.4e} 0 {START_STEP:.3e}"])
@@ -168,9 +168,15 @@ def deck(header, netlist, vdd, band, vctrl, table):
              f"+ {resets}",
              "+ vdd clk_out vdd 0 mult",
              f"cload clk_out 0 {LOAD * 1e15:g}f"]
+    # The run ends at the clk_out rise made by ph0 of the last edge, once ph24 has arrived. Its time
+    # condition sits on the last reference edge, which is a breakpoint already, because a stop on
+    # any other time adds one and moves the steps after it.
+    high = 0.9 * vdd
     control = decks.control(*band_commands(vdd, band), "set wr_singlescale", "set wr_vecnames",
                             "option numdgt=10",
                             "save v(ph0) v(ph24) v(clk_out)",
+                            f"stop when time > {edges[-1]:.6e} when v(ph0) > {high:.4f} when v(ph24) > {high:.4f}"
+                            f" when v(clk_out) > {high:.4f}",
                             f"tran {MAX_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}",
                             f"wrdata {table} v(ph0) v(ph24) v(clk_out)")
     return "\n".join(lines) + "\n" + control

@@ -306,21 +306,22 @@ def main():
     low, high = decks.V_LO * vdd, decks.V_HI * vdd
     vctrls = [low, high]
 
-    # line delay at both ends of every band in one deck, then at every start in another
+    # line delay in every band, then at each start
     before = os.times()
-    ends = [(band, volts) for band in range(4) for volts in vctrls]
-    delays, _, _ = line.sweep(folder, header, netlist, vdd, [band for band, _ in ends], [volts for _, volts in ends],
-                              "delay")
-    measured = {band: list(delays[2 * band:2 * band + 2]) for band in range(4)}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = [pool.submit(line.delays, folder, header, netlist, vdd, band, vctrls, f"delay{band}")
+                for band in range(4)]
+        measured = {band: run.result()[0] for band, run in enumerate(runs)}
 
     # one more point at the start, since log D bends a little between the measured ones
     starts = {case: choose_case(measured, vctrls, ratio, low, high) for case, ratio in CASES.items()}
-    delays, _, _ = line.sweep(folder, header, netlist, vdd, [band for _, band, _ in starts.values()],
-                              [vstart for _, _, vstart in starts.values()], "start")
-    found_delays = dict(zip(starts, map(float, delays)))
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = {case: pool.submit(line.delays, folder, header, netlist, vdd, band, [vstart], f"start_{case}")
+                for case, (_, band, vstart) in starts.items()}
+        found_delays = {case: float(run.result()[0][0]) for case, run in runs.items()}
     cpu_delay = spice.child_cpu(before)
 
-    # the four starts, two at a time in their own folders
+    # the four starts in their own folders
     before = os.times()
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         runs = []
