@@ -229,3 +229,15 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 ## Charge kicks on the rebuilt line
 
 Bench `model` stopped at every corner in its charge-kick deck on the rebuilt line (clean-clone `signoff run` of 6769591): the largest shift from a 2 fC kick stood only 5.8 (slow), 7.6 (tt) and 6.7 (fast) times above the scatter of the unkicked edges (4.1 to 6.6 ps rms), against the eight times that the deck asks for. The amplifier-held bias lets edges in flight move each other by a few ps, where the diode-held bias did not. The kicks are now 4 fC, about a tenth of the starved node's swing charge, which passed the check at slow in a run of the deck alone (largest response 12,800 s/C against 11,900 s/C at 2 fC, so the response is near linear). A longer gap between edges was tried beside it and not finished in time.
+
+## Bench CPU
+
+**A stop on time moved the lock point.** A `stop when time > ...` condition on the mismatch bench's lock run, meant to end it at the second arrival on ph24, moved the measured D by 15 ps at tt (19.8541 to 19.8391 ns), because ngspice puts a breakpoint at that time and the steps after it change. The x12 run stops on the last reference edge, which is a breakpoint already, and its figures did not move. The lock run keeps its fixed end.
+
+**`delete all` drops the saves.** The decks that remove a `stop when` with `delete all` lost their `save` with it, so every run after the first kept every vector. Each run now sets its own `save`.
+
+**The x12 figures move with the step.** At tt with nominal devices and the same vctrl, the x12 run at 40 ps read 1.04 % duty and 2.24 % spacing error against 0.53 and 1.15 % at 20 ps. A coarser step was not taken, and 10 ps was not run.
+
+**Band sources moved the window's figures.** Band bits from sources in one deck, where the committed decks tie them to vdd or ground, moved the line's delays by up to 2 ps. Through a start 7 uV away this moved tap 23 of the 0.9 case by 0.1 % and its vctrl change by 0.4 mV. The band decks keep tied bits.
+
+**CPU time follows the host's load.** The same x12 deck took 44.6 and 67.3 s of CPU in two runs ten minutes apart, with the host loaded to 12 to 14 on 8 cores, so a saving under about 30 % can't be shown from one run of each version.
