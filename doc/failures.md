@@ -236,7 +236,7 @@ Bench `model` stopped at every corner in its charge-kick deck on the rebuilt lin
 
 **`delete all` drops the saves.** The decks that remove a `stop when` with `delete all` lost their `save` with it, so every run after the first kept every vector. Each run now sets its own `save`.
 
-**The x12 figures move with the step.** At tt with nominal devices and the same vctrl, the x12 run at 40 ps read 1.04 % duty and 2.24 % spacing error against 0.53 and 1.15 % at 20 ps. A coarser step was not taken, and 10 ps was not run.
+**The x12 figures move with the step.** At tt with nominal devices and the same vctrl, the x12 run read 0.46 % duty and 1.02 % spacing error at 10 ps, 0.53 and 1.15 % at 20 ps and 1.04 and 2.24 % at 40 ps, and D moved by 7 ps between 10 and 20 ps. The bench keeps 20 ps, since a coarser step doubles both figures.
 
 **Band sources moved the window's figures.** Band bits from sources in one deck, where the committed decks tie them to vdd or ground, moved the line's delays by up to 2 ps. Through a start 7 uV away this moved tap 23 of the 0.9 case by 0.1 % and its vctrl change by 0.4 mV. The band decks keep tied bits.
 
