@@ -116,6 +116,34 @@ def test_sweep_tap_must_divide_the_line():
         line.sweep("unused", "none.inc", "none.spice", 1.2, 0, [0.5], "odd", tap=7)
 
 
+@pytest.mark.parametrize("ops", [[np.nan], ["garbage"]])
+def test_sweep_garbled_ops_fail(ops):
+    with pytest.raises(ValueError):
+        line.sweep("unused", "none.inc", "none.spice", 1.2, 0, [0.5], "ops", ops=ops)
+
+
+def test_sweep_deck_keeps_only_measured_vectors(tmp_path, monkeypatch):
+    decks_seen = []
+
+    def fake_run(deck, folder, name):
+        decks_seen.append(deck)
+        return "delay0 = 2e-8\ndelay1 = 1.5e-8\npump0 = 1e-5\npump1 = 2e-5\npump2 = 2.1e-5\n", 1.0
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    delay, pump, _ = line.sweep(tmp_path, "h", "n", 1.2, 1, [0.4, 0.7], "s", ops=[0.73])
+    assert list(delay) == [2e-8, 1.5e-8] and list(pump) == [1e-5, 2e-5, 2.1e-5]
+    lines = decks_seen[0].splitlines()
+    # delete all drops a save, so every run sets its own
+    assert lines.count("save v(ph0) v(ph6) vicp#branch") == 2 and lines.count("save vicp#branch") == 1
+    assert lines.index("op") > lines.index("alter vctl dc = 0.73000")
+
+
+def test_sweep_missing_op_current_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: ("delay0 = 2e-8\npump0 = 1e-5\n", 1.0))
+    with pytest.raises(spice.SimulationError):
+        line.sweep(tmp_path, "h", "n", 1.2, 1, [0.4], "s", ops=[0.73])
+
+
 # V-to-I slope above v_hi
 
 def test_vti_slopes_known():

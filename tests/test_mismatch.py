@@ -231,3 +231,21 @@ def test_deck_sets_on_even_taps_and_resets_on_odd():
     assert "set num_threads=1" in lines
     assert not any(row.startswith(".nodeset") for row in lines)
     assert "alter vband0 dc = 1.2" in lines and "alter vband1 dc = 1.2" in lines
+
+
+
+def test_runs_keep_only_the_measured_vectors():
+    text = mismatch.deck("header.spice", "cells.spice", 1.2, 3, 0.5, "x12.txt")
+    assert "save v(ph0) v(ph24) v(clk_out)" in text.splitlines()
+    lines = mismatch.start_deck("header.spice", "cells.spice", 1.2, 3, [0.5, 0.6], 6).splitlines()
+    # delete all drops a save, so every run sets its own
+    assert lines.count("save v(ph0) v(ph6)") == 2
+    assert lines.index("delete all") < len(lines) - 1 - lines[::-1].index("save v(ph0) v(ph6)")
+
+
+def test_x12_run_stops_on_the_last_reference_edge():
+    text = mismatch.deck("header.spice", "cells.spice", 1.2, 3, 0.5, "x12.txt")
+    row = next(row for row in text.splitlines() if row.startswith("stop when time >"))
+    assert float(row.split()[4]) == pytest.approx(mismatch.reference_edges()[-1], abs=1e-15)
+    assert row.endswith("when v(ph0) > 1.0800 when v(ph24) > 1.0800 when v(clk_out) > 1.0800")
+    assert f"{mismatch.reference_edges()[-1]:.6e} 0 " in text

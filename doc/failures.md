@@ -239,3 +239,14 @@ Bench `model` stopped at every corner in its charge-kick deck on the rebuilt lin
 **The pump's balance is not one number.** Bench `model` at fast puts the balance of the PFD and pump deck at -20.7 ps (band 2, 0.548 V, 50 MHz), outside the sampler's early threshold of -17.1 ps, so the modelled loop never counts 16 quiet captures. We checked the deck by hand at fast: `vctrl` rises 0.170 mV every comparison at zero error, the same with a 20, 10 or 5 ps step, with 56 ps instead of 250 ps edges on ph0 and ph24, and with the line running from a reference in step with ph0, while a held PFD moves it by 1 uV. Current probes on the two `vctrl` switches read 3.66 fC up against 3.00 fC down per comparison at fast, and 5.43 against 5.74 fC at slow (band 2, 0.55 V), with the idle node 4 and 6 mV under `vctrl`. The deck is therefore right and the offset is the pump's own.
 
 **The pump's offset grows as its current falls.** At tt the same deck gives +0.7 ps in band 3 at 0.442 V (the 50 MHz lock), -33.5 ps in band 1 at 0.444 V (the 25 MHz lock, against an early threshold of -28.8 ps) and -42.8 ps in band 0 at 0.60 V. At fast it gives -76 ps at the 25 MHz lock (band 0, 0.526 V) and -25.5 ps at 40 MHz (band 2, 0.425 V), and -51 ps at slow in band 0 at 0.41 V, so none of the three lock points measured at fast (25, 40 and 50 MHz) lies inside its sampler window. At tt the extra up charge per comparison reads 0.73, 0.60, 0.51 and 0.0 fC at pump currents of 9.5, 13.6, 14.4 and 35 uA, close to 0.95 fC less 27 ps times the current. So the pump carries a fixed up charge of about 1 fC and a down term that grows with the current, which cancel only near 35 uA. We take the first to be the steering switches' gate charge and the second their timing (at the start of a pulse `dnb` falls about 6 ps before `dn` rises), but neither has been isolated. Both must go for the balance to stay small in every band. The model takes the balance at one point and turns it into an up-pulse width, so it scales the offset with the pump current and reads far less than the transistors in the low bands. Its lock figures at tt and slow come from that one point too. Halving the up switch pair (8 to 4 um) moved the offset by about -0.26 fC at both fast and slow, so sizing alone cannot centre both corners. The transistor settling run that locks at fast runs at a 20 ps step with no fine windows, which is not converged (see above), so it does not show the balance.
+## Bench CPU
+
+**A stop on time moved the lock point.** A `stop when time > ...` condition on the mismatch bench's lock run, meant to end it at the second arrival on ph24, moved the measured D by 15 ps at tt (19.8541 to 19.8391 ns), because ngspice puts a breakpoint at that time and the steps after it change. The x12 run stops on the last reference edge, which is a breakpoint already, and its figures did not move. The lock run keeps its fixed end.
+
+**`delete all` drops the saves.** The decks that remove a `stop when` with `delete all` lost their `save` with it, so every run after the first kept every vector. Each run now sets its own `save`.
+
+**The x12 figures move with the step.** At tt with nominal devices and the same vctrl, the x12 run read 0.46 % duty and 1.02 % spacing error at 10 ps, 0.53 and 1.15 % at 20 ps and 1.04 and 2.24 % at 40 ps, and D moved by 7 ps between 10 and 20 ps. The bench keeps 20 ps, since a coarser step doubles both figures.
+
+**Band sources moved the window's figures.** Band bits from sources in one deck, where the committed decks tie them to vdd or ground, moved the line's delays by up to 2 ps. Through a start 7 uV away this moved tap 23 of the 0.9 case by 0.1 % and its vctrl change by 0.4 mV. The band decks keep tied bits.
+
+**CPU time follows the host's load.** The same x12 deck took 44.6 and 67.3 s of CPU in two runs ten minutes apart, with the host loaded to 12 to 14 on 8 cores, so a saving under about 30 % can't be shown from one run of each version.
