@@ -24,7 +24,7 @@ WORKERS = int(os.environ.get("APUS_WORKERS", "3"))
 
 # transistor run: reference cycles, the edge whose ph8 rise releases the PFD, the first delayed
 # edge, first and last ph0 edge of the locked cycles, and the start voltage ("lock" or "preset")
-RUNS = {"ci": (12, 2, 7, 3, 6, "lock"), "full": (40, 0, 28, 20, 27, "preset")}
+RUNS = {"ci": (13, 1, 6, 2, 5, "lock"), "full": (40, 0, 28, 20, 27, "preset")}
 CYCLES, RELEASE_EDGE, STEP_EDGE, LOCKED_FIRST, LOCKED_LAST, START = RUNS[os.environ.get("APUS_LOOP_RUN", "ci")]
 MAX_STEP = float(os.environ.get("APUS_MAX_STEP_PS", "20")) * 1e-12
 # ngspice time-outs of the two runs, scaled from the CI run's by their length and step
@@ -309,7 +309,8 @@ def transistor_deck(header, netlist, vdd, band, vstart, ph0_delay):
              "cload clk_out 0 100f",
              decks.reference_source(edges, PERIOD, vdd),
              # The PFD is released at a ph8 rise as after PRESET, and only once the line's bias
-             # has settled from its operating point, which takes two or three cycles.
+             # has settled from its operating point. The first edge through the line is about
+             # 35 ps off at tt and the second is on time, so the release follows edge 1.
              f"vhold hold_src 0 pwl(0 {vdd} {release:.4e} {vdd} {release + 200e-12:.4e} 0)",
              "rhold hold_src pfd_hold 1k",
              blocks.fine_source(windows, EDGE_STEP),
