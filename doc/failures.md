@@ -229,3 +229,11 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 ## Charge kicks on the rebuilt line
 
 Bench `model` stopped at every corner in its charge-kick deck on the rebuilt line (clean-clone `signoff run` of 6769591): the largest shift from a 2 fC kick stood only 5.8 (slow), 7.6 (tt) and 6.7 (fast) times above the scatter of the unkicked edges (4.1 to 6.6 ps rms), against the eight times that the deck asks for. The amplifier-held bias lets edges in flight move each other by a few ps, where the diode-held bias did not. The kicks are now 4 fC, about a tenth of the starved node's swing charge, which passed the check at slow in a run of the deck alone (largest response 12,800 s/C against 11,900 s/C at 2 fC, so the response is near linear). A longer gap between edges was tried beside it and not finished in time.
+
+## Transistor run and CPU of bench loop
+
+**Five comparisons after the step were too few.** Cut from 14 to 12 cycles, the transistor run stepped the reference at edge 7 and left five comparisons after it. With the rebuilt line (a near 0.22 and its bias lag) the error peaked at the second of them and fell only to 53 % of that peak by the fifth (39.5, 86.5, 70.4, 62.0 and 47.7 ps at tt), so `transistor_step_ok` failed at tt and slow while the loop corrected normally. The rebuilt line's second edge already arrives on time (the first is 36 ps early while the bias leaves its operating point, the second 0.2 ps off), so the PFD is now released after edge 1 and the step comes at edge 6 of 13. That leaves seven comparisons (39.8, 79.6, 79.0, 58.9, 48.2, 37.1 and 27.4 ps at tt) for about 8 % more time points.
+
+**A longer step breaks the settling run.** The settling run took 789 s of CPU at tt, and its 82,883 time points over 72 cycles are nearly all set by the 20 ps step. Run by hand at 50 ps, its last eight errors spread from -13 to +37 ps, against 3.5 to 10.3 ps at 20 ps, and at 100 ps it never reached LOCKED. Each behavioural stage switches its slewing current within a few ps, and the step does not shrink there by itself, probably because 10 fF on a stage node holds less charge than ngspice's default charge tolerance. The settling run stays at 20 ps.
+
+**KLU and saved vectors did not shorten the runs.** The first 30 ns of the transistor deck took 127 s of CPU with KLU against 122 s with the default solver, and saving only the probed vectors cut the first 300 ns of the settling deck by under 2 %. The PSP device evaluations set the transistor run's CPU, at about 45 ms a time point.
