@@ -250,3 +250,10 @@ Bench `model` stopped at every corner in its charge-kick deck on the rebuilt lin
 **Band sources moved the window's figures.** Band bits from sources in one deck, where the committed decks tie them to vdd or ground, moved the line's delays by up to 2 ps. Through a start 7 uV away this moved tap 23 of the 0.9 case by 0.1 % and its vctrl change by 0.4 mV. The band decks keep tied bits.
 
 **CPU time follows the host's load.** The same x12 deck took 44.6 and 67.3 s of CPU in two runs ten minutes apart, with the host loaded to 12 to 14 on 8 cores, so a saving under about 30 % can't be shown from one run of each version.
+## Transistor run and CPU of bench loop
+
+**Five comparisons after the step were too few.** Cut from 14 to 12 cycles, the transistor run stepped the reference at edge 7 and left five comparisons after it. With the rebuilt line (a near 0.22 and its bias lag) the error peaked at the second of them and fell only to 53 % of that peak by the fifth (39.5, 86.5, 70.4, 62.0 and 47.7 ps at tt), so `transistor_step_ok` failed at tt and slow while the loop corrected normally. The rebuilt line's second edge already arrives on time (the first is 36 ps early while the bias leaves its operating point, the second 0.2 ps off), so the PFD is now released after edge 1 and the step comes at edge 6 of 13. That leaves seven comparisons (39.8, 79.6, 79.0, 58.9, 48.2, 37.1 and 27.4 ps at tt) for about 8 % more time points.
+
+**A longer step breaks the settling run.** The settling run took 789 s of CPU at tt, and its 82,883 time points over 72 cycles are nearly all set by the 20 ps step. Run by hand at 50 ps, its last eight errors spread from -13 to +37 ps, against 3.5 to 10.3 ps at 20 ps, and at 100 ps it never reached LOCKED. Each behavioural stage switches its slewing current within a few ps, and the step does not shrink there by itself, probably because 10 fF on a stage node holds less charge than ngspice's default charge tolerance. The settling run stays at 20 ps.
+
+**KLU and saved vectors did not shorten the runs.** The first 30 ns of the transistor deck took 127 s of CPU with KLU against 122 s with the default solver, and saving only the probed vectors cut the first 300 ns of the settling deck by under 2 %. The PSP device evaluations set the transistor run's CPU, at about 45 ms a time point.
