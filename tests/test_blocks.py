@@ -281,3 +281,19 @@ def test_fine_source_breakpoints_inside_windows():
     assert "rfine fine 0" in text
     with pytest.raises(ValueError):
         blocks.fine_source([(2e-9, 1e-9)], 5e-12)
+
+
+def test_pump_gain_deck_steps():
+    ladder = {"vpre": 0.7, "vclamp": 0.35}
+    deck, count = blocks.pump_gain_deck("header.spice", "cells.spice", 1.2, 2, 0.6, ladder, 20e-9, 20e-12)
+    assert count == len(blocks.PUMP_ERRORS) + 1
+    tran = next(line for line in deck.splitlines() if line.startswith("tran "))
+    assert [float(word) for word in tran.split()[1:]] == pytest.approx([20e-12, 8 * 20e-9 + 1e-9, 0, 200e-12])
+
+    # a quarter of the step from 0.7 ns before every comparison to 0.7 ns after it
+    fine = next(line for line in deck.splitlines() if line.startswith("vfine"))
+    times = np.array([float(word) for word in fine.split("pwl(")[1].rstrip(")").split()[2::2]])
+    for comparison in 1e-9 + 20e-9 * np.arange(1, count):
+        inside = times[(times >= comparison - 0.7e-9 - 1e-15) & (times <= comparison + 0.7e-9 + 1e-15)]
+        assert inside[0] == pytest.approx(comparison - 0.7e-9) and inside[-1] == pytest.approx(comparison + 0.7e-9)
+        assert np.diff(inside) == pytest.approx(5e-12)

@@ -191,7 +191,7 @@ def sampler_deck(header, netlist, vdd, edge=100e-12):
     ])
 
 
-def sampler_thresholds(folder, header, netlist, vdd, name, span=250e-12, steps=9):
+def sampler_thresholds(folder, header, netlist, vdd, name, span=125e-12, steps=8):
     """ph24 - ph0 at which early falls and late rises (s), bisected inside +/-span."""
     level = vdd / 2
     stop = SAMPLER_START + 1.3e-9
@@ -284,7 +284,7 @@ def running_line(folder, header, netlist, vdd, band, vlock, period, step, name, 
     # ph0 follows the reference by a stage and 0.9 to 1.7 ns of receiver and edge, so the windows
     # hold the loop's own window around ph0 over that span
     windows = [(edge + period / 24 + 0.2e-9, edge + period / 24 + 2e-9) for edge in edges]
-    commands = [f"tran {step:.3e} {edges[-2] + 1.5 * period:.4e} 0 {step:.3e}",
+    commands = [f"tran {step:.3e} {edges[-2] + 1.25 * period:.4e} 0 {step:.3e}",
                 f"meas tran rise trig v(ph12) val={low:.4f} rise=3 targ v(ph12) val={high:.4f} rise=3",
                 f"meas tran fall trig v(ph12) val={high:.4f} fall=3 targ v(ph12) val={low:.4f} fall=3",
                 'echo "rise = $&rise"', 'echo "fall = $&fall"']
@@ -322,6 +322,7 @@ def bias_lag(starts, delays):
 # PFD and pump as the loop drives them
 WIRE_VCTRL = 16e-15  # cw_vctrl of dll_core
 PUMP_ERRORS = (0.0, 0.0, 100e-12, 100e-12, 100e-12, -0.5e-9, 0.0)  # late errors as after a phase step, early as the step
+QUIET_STEPS = 10
 
 
 def pump_gain_deck(header, netlist, vdd, band, vctrl, ladder, period, step):
@@ -349,7 +350,9 @@ def pump_gain_deck(header, netlist, vdd, band, vctrl, ladder, period, step):
              f".ic v(vctrl)={vctrl:.5f}",
              ".option method=trap"]
     samples = [at - 1e-9 for at in ph0[1:]] + [ph0[-1] + period - 1e-9]
-    commands = [f"tran {step:.3e} {ph0[-1] + period:.4e} 0 {step:.3e}"]
+    # Between comparisons vctrl only leaks, so the step there may grow to QUIET_STEPS times step;
+    # the fine windows still hold it to a quarter of step around every comparison.
+    commands = [f"tran {step:.3e} {ph0[-1] + period:.4e} 0 {QUIET_STEPS * step:.3e}"]
     for index, at in enumerate(samples):
         commands += [f"meas tran v{index} find v(vctrl) at={at:.5e}", f'echo "v{index} = $&v{index}"']
     return "\n".join(lines) + "\n" + decks.control(*commands), len(samples)
@@ -388,7 +391,7 @@ def pump_gain(folder, header, netlist, vdd, band, vctrl, ladder, period, step, n
 
 
 # comparators and ladder
-def comparator_levels(folder, header, netlist, vdd, name, span=0.06, steps=8, period=20e-9):
+def comparator_levels(folder, header, netlist, vdd, name, span=0.03, steps=7, period=20e-9):
     """Trip points of sat_lo and sat_hi with vctrl held through the loop capacitor, vpre and vclamp (V)."""
     edge = 200e-12
     deck = "\n".join([
@@ -443,7 +446,7 @@ def levels(found, vdd, span):
 
 
 # preset
-def preset_settling(folder, header, netlist, vdd, band, start, name, stop=400e-9):
+def preset_settling(folder, header, netlist, vdd, band, start, name, stop=300e-9):
     """vctrl against time after preset rises with vctrl at start, and its time constant (s)."""
     bits = decks.band_bits(band)
     deck = "\n".join([
