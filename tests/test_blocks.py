@@ -288,7 +288,7 @@ def test_pump_gain_deck_steps():
     deck, count = blocks.pump_gain_deck("header.spice", "cells.spice", 1.2, 2, 0.6, ladder, 20e-9, 20e-12)
     assert count == len(blocks.PUMP_ERRORS) + 1
     tran = next(line for line in deck.splitlines() if line.startswith("tran "))
-    assert [float(word) for word in tran.split()[1:]] == pytest.approx([20e-12, 8 * 20e-9 + 1e-9, 0, 200e-12])
+    assert [float(word) for word in tran.split()[1:]] == pytest.approx([20e-12, 8 * 20e-9 + 1e-9, 0, 20e-12])
 
     # a quarter of the step from 0.7 ns before every comparison to 0.7 ns after it
     fine = next(line for line in deck.splitlines() if line.startswith("vfine"))

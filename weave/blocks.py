@@ -322,7 +322,6 @@ def bias_lag(starts, delays):
 # PFD and pump as the loop drives them
 WIRE_VCTRL = 16e-15  # cw_vctrl of dll_core
 PUMP_ERRORS = (0.0, 0.0, 100e-12, 100e-12, 100e-12, -0.5e-9, 0.0)  # late errors as after a phase step, early as the step
-QUIET_STEPS = 10
 
 
 def pump_gain_deck(header, netlist, vdd, band, vctrl, ladder, period, step):
@@ -350,9 +349,7 @@ def pump_gain_deck(header, netlist, vdd, band, vctrl, ladder, period, step):
              f".ic v(vctrl)={vctrl:.5f}",
              ".option method=trap"]
     samples = [at - 1e-9 for at in ph0[1:]] + [ph0[-1] + period - 1e-9]
-    # Between comparisons vctrl only leaks, so the step there may grow to QUIET_STEPS times step;
-    # the fine windows still hold it to a quarter of step around every comparison.
-    commands = [f"tran {step:.3e} {ph0[-1] + period:.4e} 0 {QUIET_STEPS * step:.3e}"]
+    commands = [f"tran {step:.3e} {ph0[-1] + period:.4e} 0 {step:.3e}"]
     for index, at in enumerate(samples):
         commands += [f"meas tran v{index} find v(vctrl) at={at:.5e}", f'echo "v{index} = $&v{index}"']
     return "\n".join(lines) + "\n" + decks.control(*commands), len(samples)
