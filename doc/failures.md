@@ -229,3 +229,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 ## Charge kicks on the rebuilt line
 
 Bench `model` stopped at every corner in its charge-kick deck on the rebuilt line (clean-clone `signoff run` of 6769591): the largest shift from a 2 fC kick stood only 5.8 (slow), 7.6 (tt) and 6.7 (fast) times above the scatter of the unkicked edges (4.1 to 6.6 ps rms), against the eight times that the deck asks for. The amplifier-held bias lets edges in flight move each other by a few ps, where the diode-held bias did not. The kicks are now 4 fC, about a tenth of the starved node's swing charge, which passed the check at slow in a run of the deck alone (largest response 12,800 s/C against 11,900 s/C at 2 fC, so the response is near linear). A longer gap between edges was tried beside it and not finished in time.
+
+## CPU of bench model
+
+**Three block figures move with the time step more than they are held to.** While cutting the CPU of bench `model`, we ran its decks by hand with the header and netlist of a `signoff sim` run and only the step changed. The PFD and pump deck's late gain at slow read 9.96 mV/ns at 20 ps throughout, but 9.78, 9.80 and 10.04 mV/ns with 40, 100 and 200 ps between the comparisons (the last with 20 ps for 3 ns after each fine window), while tt and fast moved by at most 0.1 %. The running line's bias lag at tt read 2.37 ns at 10 ps, 2.21 ns at 20 ps and 2.87 ns at 40 ps, so the 20 ps figure is about 7 % under the finer one. The charge-kick deck's isf_square moved by up to 23 % for one node when the edges came 4 ns apart instead of 6 ns, and by 9 % with 5 wake edges instead of 9, which moved rj_ps by -7.2 % and -3.4 %. These decks therefore keep their steps, and their figures carry that scatter.
