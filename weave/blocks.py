@@ -191,7 +191,7 @@ def sampler_deck(header, netlist, vdd, edge=100e-12):
     ])
 
 
-def sampler_thresholds(folder, header, netlist, vdd, name, span=250e-12, steps=9):
+def sampler_thresholds(folder, header, netlist, vdd, name, span=125e-12, steps=8):
     """ph24 - ph0 at which early falls and late rises (s), bisected inside +/-span."""
     level = vdd / 2
     stop = SAMPLER_START + 1.3e-9
@@ -284,7 +284,7 @@ def running_line(folder, header, netlist, vdd, band, vlock, period, step, name, 
     # ph0 follows the reference by a stage and 0.9 to 1.7 ns of receiver and edge, so the windows
     # hold the loop's own window around ph0 over that span
     windows = [(edge + period / 24 + 0.2e-9, edge + period / 24 + 2e-9) for edge in edges]
-    commands = [f"tran {step:.3e} {edges[-2] + 1.5 * period:.4e} 0 {step:.3e}",
+    commands = [f"tran {step:.3e} {edges[-2] + 1.25 * period:.4e} 0 {step:.3e}",
                 f"meas tran rise trig v(ph12) val={low:.4f} rise=3 targ v(ph12) val={high:.4f} rise=3",
                 f"meas tran fall trig v(ph12) val={high:.4f} fall=3 targ v(ph12) val={low:.4f} fall=3",
                 'echo "rise = $&rise"', 'echo "fall = $&fall"']
@@ -388,7 +388,7 @@ def pump_gain(folder, header, netlist, vdd, band, vctrl, ladder, period, step, n
 
 
 # comparators and ladder
-def comparator_levels(folder, header, netlist, vdd, name, span=0.06, steps=8, period=20e-9):
+def comparator_levels(folder, header, netlist, vdd, name, span=0.03, steps=7, period=20e-9):
     """Trip points of sat_lo and sat_hi with vctrl held through the loop capacitor, vpre and vclamp (V)."""
     edge = 200e-12
     deck = "\n".join([
@@ -443,7 +443,7 @@ def levels(found, vdd, span):
 
 
 # preset
-def preset_settling(folder, header, netlist, vdd, band, start, name, stop=400e-9):
+def preset_settling(folder, header, netlist, vdd, band, start, name, stop=300e-9):
     """vctrl against time after preset rises with vctrl at start, and its time constant (s)."""
     bits = decks.band_bits(band)
     deck = "\n".join([

@@ -257,3 +257,6 @@ Bench `model` stopped at every corner in its charge-kick deck on the rebuilt lin
 **A longer step breaks the settling run.** The settling run took 789 s of CPU at tt, and its 82,883 time points over 72 cycles are nearly all set by the 20 ps step. Run by hand at 50 ps, its last eight errors spread from -13 to +37 ps, against 3.5 to 10.3 ps at 20 ps, and at 100 ps it never reached LOCKED. Each behavioural stage switches its slewing current within a few ps, and the step does not shrink there by itself, probably because 10 fF on a stage node holds less charge than ngspice's default charge tolerance. The settling run stays at 20 ps.
 
 **KLU and saved vectors did not shorten the runs.** The first 30 ns of the transistor deck took 127 s of CPU with KLU against 122 s with the default solver, and saving only the probed vectors cut the first 300 ns of the settling deck by under 2 %. The PSP device evaluations set the transistor run's CPU, at about 45 ms a time point.
+## CPU of bench model
+
+**Three block figures move with the time step more than they are held to.** While cutting the CPU of bench `model`, we ran its decks by hand with the header and netlist of a `signoff sim` run and only the step changed. The PFD and pump deck's late gain at slow read 9.96 mV/ns at 20 ps throughout, but 9.78, 9.80 and 10.04 mV/ns with 40, 100 and 200 ps between the comparisons (the last with 20 ps for 3 ns after each fine window), while tt and fast moved by at most 0.1 %. The running line's bias lag at tt read 2.37 ns at 10 ps, 2.21 ns at 20 ps and 2.87 ns at 40 ps, so the 20 ps figure is about 7 % under the finer one. The charge-kick deck's isf_square moved by up to 23 % for one node when the edges came 4 ns apart instead of 6 ns, and by 9 % with 5 wake edges instead of 9, which moved rj_ps by -7.2 % and -3.4 %. These decks therefore keep their steps, and their figures carry that scatter.
