@@ -83,6 +83,23 @@ XMNL3 dq dq vss vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.32p as=2.32p pd=16.58u ps=1
 XMNL4 dn dq vss vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ long for a small systematic offset
 .ends line_amp_fast
 
+* the same amplifier at half the current, for the fixed loop, whose speed
+* does not enter the bias lag
+.subckt line_amp_half plus minus out nb pb vdd vss
+XMNT tn nb vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ 1 bias unit
+XMN1 dn plus tn vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ as in line_amp
+XMN2 out minus tn vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ pair with XMN1
+XMPL1 dn dn vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long for a small systematic offset
+XMPL2 out dn vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long for a small systematic offset
+XMPT tp pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ 1 bias unit
+XMP1 dp plus tp tp sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ as in line_amp
+XMP2 dq minus tp tp sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ as in line_amp
+XMNL1 dp dp vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ long for a small systematic offset
+XMNL2 out dp vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ long for a small systematic offset
+XMNL3 dq dq vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ long for a small systematic offset
+XMNL4 dn dq vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ long for a small systematic offset
+.ends line_amp_half
+
 * PMOS-input amplifier for vs, which sits near 0.3 V; out follows plus
 .subckt line_amp_low plus minus out pb vdd vss
 XMPT tp pb vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ 2 bias units
@@ -117,7 +134,7 @@ XL11 l10 vss vss rppd w=0.5u l=20u b=0 $ ladder unit, ratios by count
 * below tb, which leaves the fixed current. The three loops share no node,
 * because a shared node near 0.3 V made them oscillate.
 XAV va vctrl gv nb pb vdd vss line_amp_fast
-XMV va gv vdd vdd sg13_lv_pmos w=45u l=0.5u ng=15 ad=13.1p as=13.1p pd=98.7u ps=98.7u $ 15 leg fingers
+XMV va gv vdd vdd sg13_lv_pmos w=31.5u l=0.35u ng=15 ad=9.13p as=9.13p pd=71.7u ps=71.7u $ 15 leg fingers, 2.1/0.35 um for half the gate area of 3/0.5 on gv
 XMSV va gs vdd vdd sg13_lv_pmos w=16u l=2u ng=1 ad=4.64p as=4.64p pd=32.58u ps=32.58u $ copy of XMS, long for its drain swing
 XRV1 va rv1 vss rppd w=2u l=6.5u b=0 $ R unit, R_V, R_S and R_F are counts of it
 XRV2 rv1 rv2 vss rppd w=2u l=6.5u b=0 $ R unit, R_V, R_S and R_F are counts of it
@@ -136,7 +153,7 @@ XRS4 rs3 rs4 vss rppd w=2u l=6.5u b=0 $ R unit, R_V, R_S and R_F are counts of i
 XRS5 rs4 vss vss rppd w=2u l=6.5u b=0 $ R unit, R_V, R_S and R_F are counts of it
 
 * fixed current, tf/R_F
-XAF vf tf gf nb pb vdd vss line_amp
+XAF vf tf gf nb pb vdd vss line_amp_half
 XMF vf gf vdd vdd sg13_lv_pmos w=45u l=0.5u ng=15 ad=13.1p as=13.1p pd=98.7u ps=98.7u $ 15 leg fingers
 XCF gf vdd cap_cmim w=10u l=10u $ keeps the fixed loop slow and its VSG steady
 XRF1 vf rf1 vss rppd w=2u l=6.5u b=0 $ R unit, R_V, R_S and R_F are counts of it
@@ -167,40 +184,56 @@ XMNE2 band1b band1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p 
 * larger share of D and needs a wider current span. The gates stay on the
 * amplifier outputs and a wide switch in each drain picks the band, since a
 * pass gate in the gate line would add its RC to the bias lag.
-XPV0 vbn gv vdd vdd sg13_lv_pmos w=54u l=0.5u ng=18 ad=15.7p as=15.7p pd=118.4u ps=118.4u $ 3/0.5 um fingers like XMV, small gate charge on gv
+XPV0 vbn gv vdd vdd sg13_lv_pmos w=37.8u l=0.35u ng=18 ad=11p as=11p pd=86.04u ps=86.04u $ 2.1/0.35 um fingers like XMV, since the charge on gv sets the vctrl loop's speed
 XPF0 vbn gf vdd vdd sg13_lv_pmos w=48u l=0.5u ng=16 ad=13.9p as=13.9p pd=105.3u ps=105.3u $ 3/0.5 um fingers like XMF
-XPV1 dp1 gv vdd vdd sg13_lv_pmos w=30u l=0.5u ng=10 ad=8.7p as=8.7p pd=65.8u ps=65.8u $ 3/0.5 um fingers like XMV, small gate charge on gv
+XPV1 dp1 gv vdd vdd sg13_lv_pmos w=21u l=0.35u ng=10 ad=6.09p as=6.09p pd=47.8u ps=47.8u $ 2.1/0.35 um fingers like XMV, since the charge on gv sets the vctrl loop's speed
 XPF1 dp1 gf vdd vdd sg13_lv_pmos w=24u l=0.5u ng=8 ad=6.96p as=6.96p pd=52.64u ps=52.64u $ 3/0.5 um fingers like XMF
 XPS1 vbn en1b dp1 vdd sg13_lv_pmos w=12u l=0.13u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u $ under 30 mV at 150 uA
-XPV2 dp2 gv vdd vdd sg13_lv_pmos w=51u l=0.5u ng=17 ad=14.8p as=14.8p pd=111.9u ps=111.9u $ 3/0.5 um fingers like XMV, small gate charge on gv
+XPV2 dp2 gv vdd vdd sg13_lv_pmos w=35.7u l=0.35u ng=17 ad=10.4p as=10.4p pd=81.26u ps=81.26u $ 2.1/0.35 um fingers like XMV, since the charge on gv sets the vctrl loop's speed
 XPF2 dp2 gf vdd vdd sg13_lv_pmos w=39u l=0.5u ng=13 ad=11.3p as=11.3p pd=85.54u ps=85.54u $ 3/0.5 um fingers like XMF
 XPS2 vbn band1b dp2 vdd sg13_lv_pmos w=16u l=0.13u ng=1 ad=4.64p as=4.64p pd=32.58u ps=32.58u $ under 30 mV at 250 uA
-XPV3 dp3 gv vdd vdd sg13_lv_pmos w=93u l=0.5u ng=31 ad=27p as=27p pd=204u ps=204u $ 3/0.5 um fingers like XMV, small gate charge on gv
+XPV3 dp3 gv vdd vdd sg13_lv_pmos w=65.1u l=0.35u ng=31 ad=18.9p as=18.9p pd=148.2u ps=148.2u $ 2.1/0.35 um fingers like XMV, since the charge on gv sets the vctrl loop's speed
 XPF3 dp3 gf vdd vdd sg13_lv_pmos w=75u l=0.5u ng=25 ad=21.8p as=21.8p pd=164.5u ps=164.5u $ 3/0.5 um fingers like XMF
 XPS3 vbn en3b dp3 vdd sg13_lv_pmos w=24u l=0.13u ng=1 ad=6.96p as=6.96p pd=48.58u ps=48.58u $ under 30 mV at 400 uA
 
-* replicas, 6 starver units per side
-* vbp's replica is fed by copies of vbn's, so both halves of a stage carry the
-* same current. At 6 times a stage's current the replicas keep vbn and vbp low
-* in impedance against the gates of the 51 starved halves.
+* vbp's legs, a third of vbn's into 2 units on vbx
+* vbx carries little gate charge, so XCN follows gv about as fast as vbn does
+* and vbp no longer waits for vbn. Each band's totals are vbn's over 3 rounded
+* down, so vbp's side runs up to about 3 % under vbn's current.
+XQV0 vbx gv vdd vdd sg13_lv_pmos w=12.6u l=0.35u ng=6 ad=3.65p as=3.65p pd=28.7u ps=28.7u $ fingers like XPV0
+XQF0 vbx gf vdd vdd sg13_lv_pmos w=15u l=0.5u ng=5 ad=4.35p as=4.35p pd=32.9u ps=32.9u $ fingers like XPF0
+XQV1 dq1 gv vdd vdd sg13_lv_pmos w=6.3u l=0.35u ng=3 ad=1.83p as=1.83p pd=14.3u ps=14.3u $ fingers like XPV0
+XQF1 dq1 gf vdd vdd sg13_lv_pmos w=9u l=0.5u ng=3 ad=2.61p as=2.61p pd=19.7u ps=19.7u $ fingers like XPF0
+XQS1 vbx en1b dq1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ a third of XPS1
+XQV2 dq2 gv vdd vdd sg13_lv_pmos w=12.6u l=0.35u ng=6 ad=3.65p as=3.65p pd=28.7u ps=28.7u $ fingers like XPV0
+XQF2 dq2 gf vdd vdd sg13_lv_pmos w=12u l=0.5u ng=4 ad=3.48p as=3.48p pd=26.3u ps=26.3u $ fingers like XPF0
+XQS2 vbx band1b dq2 vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u $ a third of XPS2
+XQV3 dq3 gv vdd vdd sg13_lv_pmos w=21u l=0.35u ng=10 ad=6.09p as=6.09p pd=47.8u ps=47.8u $ fingers like XPV0
+XQF3 dq3 gf vdd vdd sg13_lv_pmos w=24u l=0.5u ng=8 ad=6.96p as=6.96p pd=52.64u ps=52.64u $ fingers like XPF0
+XQS3 vbx en3b dq3 vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ a third of XPS3
+XRX1 vbx vbx vss line_nstarve
+XRX2 vbx vbx vss line_nstarve
+
+* replicas, 6 starver units on vbn and 5 on vbp
+* XCN copies vbx's current into vbp's diode, so both halves of a stage carry
+* the same current. Five units on vbp keep the line within its power with
+* vbx's legs added.
 XRN1 vbn vbn vss line_nstarve
 XRN2 vbn vbn vss line_nstarve
 XRN3 vbn vbn vss line_nstarve
 XRN4 vbn vbn vss line_nstarve
 XRN5 vbn vbn vss line_nstarve
 XRN6 vbn vbn vss line_nstarve
-XCN1 vbp vbn vss line_nstarve
-XCN2 vbp vbn vss line_nstarve
-XCN3 vbp vbn vss line_nstarve
-XCN4 vbp vbn vss line_nstarve
-XCN5 vbp vbn vss line_nstarve
-XCN6 vbp vbn vss line_nstarve
+XCN1 vbp vbx vss line_nstarve
+XCN2 vbp vbx vss line_nstarve
+XCN3 vbp vbx vss line_nstarve
+XCN4 vbp vbx vss line_nstarve
+XCN5 vbp vbx vss line_nstarve
 XRP1 vbp vbp vdd line_pstarve
 XRP2 vbp vbp vdd line_pstarve
 XRP3 vbp vbp vdd line_pstarve
 XRP4 vbp vbp vdd line_pstarve
 XRP5 vbp vbp vdd line_pstarve
-XRP6 vbp vbp vdd line_pstarve
 
 * pump current
 XK icp vbn vss vss sg13_lv_nmos w=3.3u l=1u ng=1 ad=0.96p as=0.96p pd=7.18u ps=7.18u $ 0.55 of a starver unit by W, centres the loop gain window

@@ -46,7 +46,7 @@ def bias_guess(prefix, vdd=1.2):
     guess, so gmin stepping is taken at once (noopiter) and every node gets 1 TOhm to
     ground (rshunt), which moves no current that the benches read.
     """
-    shares = {"vbn": 0.35, "vbp": 0.51, "gv": 0.58, "gf": 0.51, "gs": 0.53, "vs": 0.273, "vf": 0.455}
+    shares = {"vbn": 0.35, "vbx": 0.35, "vbp": 0.51, "gv": 0.58, "gf": 0.51, "gs": 0.53, "vs": 0.273, "vf": 0.455}
     guess = " ".join(f"v({prefix}.{node})={share * vdd:.3f}" for node, share in shares.items())
     return f".nodeset {guess}\n.option noopiter rshunt=1e12"
 

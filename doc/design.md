@@ -43,9 +43,9 @@ Every bias current is an rppd current set by a fraction of vdd, so it goes as vd
 
 The `vctrl` PMOS therefore carries (vctrl - tb)/R_V. It turns off below `tb`, and the fixed current keeps the line running, so the line never stops, even at `vctrl` = 0. No loop shares a node with another and no node is held by a regulated NMOS. A first version joined R_V and R_F at one low node held by an NMOS sink, and that loop oscillated. The amplifier has an NMOS and a PMOS input pair side by side, so it works from 0.3 to 0.85 V at 1.14 V, and the PMOS pair reaches the output through NMOS mirrors because a PMOS drain on the output cut off at fast process and 125 C. The `vctrl` amplifier runs at twice the current of the others, because its loop set most of the lag at slow.
 
-The band legs are 3u/0.5u PMOS fingers on the `vctrl` and fixed gates, each band's group switched in its drain by a wide PMOS. Bands 0 to 3 add 18/16, 28/24, 45/37 and 76/62 fingers (`vctrl`/fixed). The faster bands take a larger share of `vctrl` fingers, because the unstarved part of their delay is larger and needs a wider current span. The legs feed a replica of 6 NMOS starver units on `vbn`, and 6 copies of it feed 6 PMOS starver units on `vbp`, so both starving gates are driven by diodes of six units each. The pump mirror is one 3.3u/1u NMOS on `vbn`, about 0.55 of a starver unit, so I_cp follows the line current.
+The band legs are PMOS fingers on the `vctrl` and fixed gates, each band's group switched in its drain by a wide PMOS. Bands 0 to 3 add 18/16, 28/24, 45/37 and 76/62 fingers (`vctrl`/fixed). The faster bands take a larger share of `vctrl` fingers, because the unstarved part of their delay is larger and needs a wider current span. The `vctrl` fingers (and XMV) are 2.1u/0.35u and the fixed ones 3u/0.5u. Every `vctrl` finger hangs on `gv` in every band, so their gate charge sets the speed of the `vctrl` loop, and the shorter fingers carry half the charge of 3u/0.5u at the same W/L. The legs feed a replica of 6 NMOS starver units on `vbn`. A second set of legs, a third of the first (each band's totals divided by 3 and rounded down), feeds 2 starver units on a small node `vbx`, and 5 copies of `vbx` feed 5 PMOS starver units on `vbp`. Both starving gates are therefore driven by diodes, and `vbp` follows `gv` beside `vbn` rather than behind it. The rounding leaves the PMOS side up to about 3 % under the NMOS side's current, which the two halves of every stage share evenly, so the high time does not move. The pump mirror is one 3.3u/1u NMOS on `vbn`, about 0.55 of a starver unit, so I_cp follows the line current. The fixed loop's amplifier runs at half the current of the others, which pays for part of the second set of legs.
 
-At a fixed band and vctrl/vdd the delay spreads 1.82:1 over process, supply and temperature (band 1 at vctrl = 0.5 vdd, 23.1 ns at fast process, 125 C, 1.26 V against 42.2 ns at slow process, -40 C, 1.14 V, bench `line`). The passives set most of it: rppd over its corners and temperature moves about 1.32:1 and cap_cmim about 1.22:1. The rest, about 1.13:1, comes from the amplifiers' finite-gain offsets, the unstarved gate delay (about 0.25 ns a stage) and the replica-to-stage mirror. The first bias, set by device thresholds and the supply, spread 3.9:1.
+At a fixed band and vctrl/vdd the delay spreads 1.83:1 over process, supply and temperature (band 1 at vctrl = 0.5 vdd, 23.3 ns at fast process, 125 C, 1.26 V against 42.6 ns at slow process, -40 C, 1.14 V, bench `line`). The passives set most of it: rppd over its corners and temperature moves about 1.32:1 and cap_cmim about 1.22:1. The rest, about 1.13:1, comes from the amplifiers' finite-gain offsets, the unstarved gate delay (about 0.25 ns a stage) and the replica-to-stage mirror. The first bias, set by device thresholds and the supply, spread 3.9:1.
 
 ### Bias dynamics
 

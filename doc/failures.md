@@ -229,3 +229,9 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 ## Charge kicks on the rebuilt line
 
 Bench `model` stopped at every corner in its charge-kick deck on the rebuilt line (clean-clone `signoff run` of 6769591): the largest shift from a 2 fC kick stood only 5.8 (slow), 7.6 (tt) and 6.7 (fast) times above the scatter of the unkicked edges (4.1 to 6.6 ps rms), against the eight times that the deck asks for. The amplifier-held bias lets edges in flight move each other by a few ps, where the diode-held bias did not. The kicks are now 4 fC, about a tenth of the starved node's swing charge, which passed the check at slow in a run of the deck alone (largest response 12,800 s/C against 11,900 s/C at 2 fC, so the response is near linear). A longer gap between edges was tried beside it and not finished in time.
+
+## Bias lag at slow process
+
+**A full second set of legs slowed the vctrl loop.** The first parallel path for `vbp` copied every band leg into its own six-unit diode. That doubled the gate charge on `gv`, so after a 10 mV `vctrl` step at slow process (line at rest, band 3) `gv` reached 63 % in 2.09 ns against 1.27 ns, `vbn` in 3.81 against 2.83 ns, and `vbp` gained only 0.2 ns. Every `vctrl` finger sits on `gv` whatever the band, so that charge sets the loop's speed. The `vctrl` fingers are now 2.1u/0.35u, and the second set of legs is a third of the first, into two units on `vbx`.
+
+**The vctrl loop rings.** On the committed line in band 3 at fast process, `gv` overshot a 10 mV `vctrl` step by 53 % and `vbn` by 11 % (line at rest). The shorter fingers raised the loop's speed and the overshoot of `gv` with it. Mirrors of half the length inside the `vctrl` amplifier took the overshoot at slow process from 35 to 24 %, but the lag on the running line came out 2.17 ns against 1.99 ns without them, with 2 mV more offset, so they were left out. The diode nodes filter the ringing, so the line sees a few per cent at most.
