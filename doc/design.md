@@ -49,17 +49,28 @@ At a fixed band and vctrl/vdd the delay spreads 1.83:1 over process, supply and 
 
 ### Bias dynamics
 
-The bias must follow `vctrl` within 2.5 ns, so that the loop stays first order. Bench `loop` measures the lag on the running line at lock from a 10 mV `vctrl` step, and `benches/line_bias_step.spice` steps `vctrl` by 10 mV and the supply by 30 mV with the line at rest (band 1, vctrl = 0.5 vdd):
+The bias must follow `vctrl` within 2.5 ns, so that the loop stays first order. Bench `loop` measures the lag on the running line at its own lock point (50 MHz) from a 10 mV `vctrl` step, and the README gives that figure. The same deck (`weave.blocks.running_line` and `bias_lag`) was run at lock points at both ends of each band's share of 25 to 50 MHz, on the schematic of the committed line:
+
+| corner | band 0 | band 1 | band 2 | band 3 |
+|---|---|---|---|---|
+| slow | does not reach 25 MHz | 2.38 ns at 25 MHz, 1.39 at 32.3 | 1.47 at 26.5, 1.88 at 44 | 2.32 at 38, 2.07 at 50 |
+| tt | 0.53 at 29.3 | 0.73 at 40 | 0.55 at 32, 0.80 at 50 | 0.90 at 46.2, 1.58 at 50 |
+| fast | 3.59 at 25, 1.28 at 36.5 | 0.0 at 28.5 (no fit), 1.20 at 50 | 0.45 at 39.5, 1.39 at 50 | above 50 MHz |
+
+The tt points at 25 MHz in bands 0 and 1 were not run. At 25 MHz only the edge in flight during the step sees the bias move, because the next edge starts 40 ns later, so the fit rests on that one edge. The 3.59 ns at fast read 4.59 ns on the previous line at the same point, and its cause is not found yet.
+
+`benches/line_bias_step_band3.spice` steps `vctrl` down by 10 mV and then the supply up by 30 mV with the line at rest in band 3 (vctrl = 0.5 vdd):
 
 | | tt | slow | fast |
 |---|---|---|---|
-| lag on the running line (time constant) | 1.24 ns | 4.92 ns | under 0.1 ns, poor fit |
-| pump current after a 10 mV `vctrl` step, 63 % time | 2.39 ns | 3.76 ns | 1.70 ns |
-| overshoot of that step | 0.5 % | 0.08 % | 0.6 % |
-| supply +30 mV in 100 ps, current peak | +4.5 % | +4.5 % | +4.3 % |
-| left of the supply step after 5 / 20 ns | 0.9 / under 0.01 % | 1.3 / 0.08 % | 0.46 / 0 % |
+| `vbn` 63 % time | 1.42 ns | 2.24 ns | 1.01 ns |
+| `vbp` 63 % time | 1.70 ns | 2.53 ns | 1.26 ns |
+| overshoot of `vbn` / `vbp` | 6.0 / 6.5 % | 2.6 / 6.2 % | 10.1 / 8.8 % |
+| overshoot of `gv` | 48 % | 34 % | 60 % |
+| supply +30 mV in 100 ps, pump current peak | +2.6 % | +2.6 % | +2.6 % |
+| left of the supply step after 5 / 20 ns | 0.83 / under 0.01 % | 1.07 / 0.06 % | 0.31 / 0 % |
 
-Neither step rings, so the bias loops are stable at every corner. At slow `va` reaches 70 % of its step in 2 ns, `vbn` follows 0.5 ns later and `vbp` follows `vbn` through its own diode 1.5 to 2 ns behind, so the lag at slow misses 2.5 ns. A `vbp` path in parallel with `vbn` rather than behind it would mend that, and more replica current would break the line's power budget. The lag on the running line comes from `weave.loop_bench.lag_run` and the rest from `benches/line_bias_step.spice`, both run on the schematic of the committed line. Bench `loop` prints the lag at its own lock point, and the README gives that figure.
+Both steps settle without sustained ringing, so the bias loops are stable at every corner. The `vctrl` loop is underdamped, since `gv` overshoots by a third to two thirds, but the diodes on `vbn` and `vbp` filter it to a few per cent. Before `vbp` had its own legs it followed `vbn` through its diode about 1 ns behind in this deck at slow, and the lag on the running line read 3.04 ns at slow in band 3 at 50 MHz.
 
 ## PFD and pump
 
@@ -138,19 +149,19 @@ With mismatch the line no longer gives D = T at the nominal `vctrl`, and a searc
 
 | quantity | budget | as built (bench, corner, schematic) |
 |---|---|---|
-| range | 25 to 50 MHz at every corner and crossing, overlap 10 % | 16.7 to 76.1 MHz at tt, 14.0 to 58.4 at slow, 20.5 to 97.9 at fast, overlap 17.4 % or more (bench `line`, CI run); 12.0 to 55.2 MHz at slow process, -40 C and 20.9 to 101.8 MHz at fast process, 125 C (bench `line` at the crossings) |
-| delay spread S | at most 2:1 at a fixed band and vctrl/vdd | 1.82:1 (band 1 at vctrl = 0.5 vdd over the corners and crossings, bench `line`) |
-| band span | 1.7 to 1.8:1 | 1.64 to 1.77 at tt, 1.54 to 1.74 at slow, 1.70 to 1.80 at fast (bench `line`, CI run) |
-| loop gain | 0.145 to 0.456, 0.26 aimed | 0.18 to 0.33 at tt, 0.19 to 0.34 at slow, 0.18 to 0.31 at fast at the band ends from DC currents (bench `line`, CI run), up to 0.39 at slow process, -40 C |
-| bias lag | 2.5 ns | see the README (bench `loop`, CI run); 1.24 ns at tt and 4.92 ns at slow from `lag_run` on the committed line |
+| range | 25 to 50 MHz at every corner and crossing, overlap 10 % | 16.4 to 75.8 MHz at tt, 13.7 to 58.2 at slow, 20.1 to 97.7 at fast, overlap 18.3 % or more at every corner and crossing; 11.8 to 55.0 MHz at slow process, -40 C and 20.5 to 101.4 MHz at fast process, 125 C (bench `line`, `signoff sim` with its crossings) |
+| delay spread S | at most 2:1 at a fixed band and vctrl/vdd | 1.83:1 (band 1 at vctrl = 0.5 vdd over the corners and crossings, bench `line`) |
+| band span | 1.7 to 1.8:1 | 1.66 to 1.80 at tt, 1.55 to 1.76 at slow, 1.71 to 1.83 at fast (bench `line`) |
+| loop gain | 0.145 to 0.456, 0.26 aimed | 0.19 to 0.34 at tt, 0.19 to 0.35 at slow, 0.18 to 0.32 at fast at the band ends from DC currents (bench `line`), up to 0.40 at slow process, -40 C |
+| bias lag | 2.5 ns | 1.58 ns at tt, 2.07 at slow and 1.39 at fast at 50 MHz on the running line, 2.38 ns at most at slow over 25 to 50 MHz and 3.59 ns at fast in band 0 at 25 MHz (see Bias dynamics) |
 | PFD reset width | 150 ps at fast, at most 250 ps at slow | 119 ps at fast, 160 at tt, 221 at slow, 213 and 151 at the cold and hot crossings (`pfd_reset`) |
 | pump matching | 3 % | 0.60 % at tt, 1.11 % at slow, at most 1.15 % at every corner and crossing (`cp_currents`) |
 | idle buffer error | 10 mV | 8.0 mV at tt, 12.7 mV at slow, 16.9 mV at fast process, 125 C (`cp_currents`, miss) |
 | idle current into `vctrl` | 1 nA | 0.11 nA at tt, 0.56 at slow, 0.85 at fast process, 125 C (`cp_currents`) |
 | clamp | `vctrl` held above v_lo - 50 mV with DN held on | dips to 0.241 V at tt and 0.191 V at slow process, -40 C before the clamp catches it (`cp_clamp`) |
-| ph24 high time | at least 40 % of the period | 49.1 % or more at every corner and crossing (bench `line`) |
+| ph24 high time | at least 40 % of the period | 49.2 % or more at every corner and crossing (bench `line`) |
 | sampler window | about +-50 ps | -29/+25 ps at tt, -47/+43 at slow, -17/+17 at fast (bench `model`, CI run) |
 | mult pulse width | 150 to 350 ps | 164 ps at fast to 338 ps at slow (`mult_pulses`) |
 | set/reset skew | at most 8 ps | 4.6 ps at tt, 7.0 ps at slow (`mult_pulses`) |
 | comparator thresholds | `v_lo` 400 mV, `v_hi` 750 mV at tt | 399.2 and 750.2 mV (`satcmp_levels`, tt) |
-| line power | 3.5 mW with the bias drivers | 3.22 mW at tt, 4.22 mW at fast (bench `line`, CI run, band 3 at v_hi) |
+| line power | 3.5 mW with the bias drivers | 3.33 mW at tt, 4.33 mW at fast (bench `line`, band 3 at v_hi) |
