@@ -260,3 +260,8 @@ Bench `model` stopped at every corner in its charge-kick deck on the rebuilt lin
 ## CPU of bench model
 
 **Three block figures move with the time step more than they are held to.** While cutting the CPU of bench `model`, we ran its decks by hand with the header and netlist of a `signoff sim` run and only the step changed. The PFD and pump deck's late gain at slow read 9.96 mV/ns at 20 ps throughout, but 9.78, 9.80 and 10.04 mV/ns with 40, 100 and 200 ps between the comparisons (the last with 20 ps for 3 ns after each fine window), while tt and fast moved by at most 0.1 %. The running line's bias lag at tt read 2.37 ns at 10 ps, 2.21 ns at 20 ps and 2.87 ns at 40 ps, so the 20 ps figure is about 7 % under the finer one. The charge-kick deck's isf_square moved by up to 23 % for one node when the edges came 4 ns apart instead of 6 ns, and by 9 % with 5 wake edges instead of 9, which moved rj_ps by -7.2 % and -3.4 %. These decks therefore keep their steps, and their figures carry that scatter.
+## Bias lag at slow process
+
+**A full second set of legs slowed the vctrl loop.** The first parallel path for `vbp` copied every band leg into its own six-unit diode. That doubled the gate charge on `gv`, so after a 10 mV `vctrl` step at slow process (line at rest, band 3) `gv` reached 63 % in 2.09 ns against 1.27 ns, `vbn` in 3.81 against 2.83 ns, and `vbp` gained only 0.2 ns. Every `vctrl` finger sits on `gv` whatever the band, so that charge sets the loop's speed. The `vctrl` fingers are now 2.1u/0.35u, and the second set of legs is a third of the first, into two units on `vbx`.
+
+**The vctrl loop rings.** On the committed line in band 3 at fast process, `gv` overshot a 10 mV `vctrl` step by 53 % and `vbn` by 11 % (line at rest). The shorter fingers raised the loop's speed and the overshoot of `gv` with it. Mirrors of half the length inside the `vctrl` amplifier took the overshoot at slow process from 35 to 24 %, but the lag on the running line came out 2.17 ns against 1.99 ns without them, with 2 mV more offset, so they were left out. The diode nodes filter the ringing, so the line sees a few per cent at most.
