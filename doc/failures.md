@@ -229,3 +229,13 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 ## Charge kicks on the rebuilt line
 
 Bench `model` stopped at every corner in its charge-kick deck on the rebuilt line (clean-clone `signoff run` of 6769591): the largest shift from a 2 fC kick stood only 5.8 (slow), 7.6 (tt) and 6.7 (fast) times above the scatter of the unkicked edges (4.1 to 6.6 ps rms), against the eight times that the deck asks for. The amplifier-held bias lets edges in flight move each other by a few ps, where the diode-held bias did not. The kicks are now 4 fC, about a tenth of the starved node's swing charge, which passed the check at slow in a run of the deck alone (largest response 12,800 s/C against 11,900 s/C at 2 fC, so the response is near linear). A longer gap between edges was tried beside it and not finished in time.
+
+## Pump balance
+
+**The balance is a fixed charge per comparison, not a pulse-width error.** With current probes on the two vctrl switches in the PFD and pump gain deck (bench `model`'s netlists, zero phase error), the up and down pulses measured where each complementary pair crosses differed by only 1.6 to 3.4 ps at tt (band 1, 0.444 V), fast (band 2, 0.548 V) and slow (band 2, 0.55 V). The net charge was +0.51, +0.65 and -0.32 fC per comparison, against pump currents of 10 to 29 uA, so it sets tens of ps of balance on its own. It comes from the switch pairs' own channel charge and from their source nodes (srcup, snkdn), which swing by 50 to 200 mV during each hand-over and settle through the switches' on-resistance. Its sign and size move with the corner and with vctrl, which is why the balance followed the band and the pump current.
+
+**Make-before-break drivers made it worse.** Skewing the PFD's last inverters so that each switch pair overlaps while handing over (strong pull-down and weak pull-up on up and upb, the reverse on dn and dnb) raised the net up charge to +1.75 fC at tt, band 1 and +2.95 fC at fast, band 2. Doubling the up and upb drivers to match the twice-wider up switches delayed the start of the up pulse by 30 to 40 ps against dn, because uq then carried the larger first stage, and the charge error stayed.
+
+**The idle buffer's offset is a small part.** Tying the idle-side switches to vctrl in the same deck moved the net charge at slow, band 2 by only 0.09 fC.
+
+**Narrower switch pairs.** Halving both switch pairs and the replica switches (up 4 um, down 2 um) roughly halves their channel charge and the switch part of the source nodes' capacitance. In the PFD and pump gain deck the balance went from -20.7 to +6.8 ps at fast, band 2, 0.548 V, from -51 to +3.4 ps at slow, band 0, 0.41 V and from +0.7 to +14.8 ps at tt, band 3, 0.442 V, while slow, band 2, 0.55 V reached +32.3 ps. The spread over the lock points narrowed, but every point moved towards a positive balance, so the 9 ps budget is still missed.
