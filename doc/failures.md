@@ -238,4 +238,4 @@ Bench `model` stopped at every corner in its charge-kick deck on the rebuilt lin
 
 **The idle buffer's offset is a small part.** Tying the idle-side switches to vctrl in the same deck moved the net charge at slow, band 2 by only 0.09 fC.
 
-**Narrower switch pairs.** Halving both switch pairs and the replica switches (up 4 um, down 2 um) roughly halves their channel charge and the switch part of the source nodes' capacitance. In the PFD and pump gain deck the balance went from -20.7 to +6.8 ps at fast, band 2, 0.548 V, from -51 to +3.4 ps at slow, band 0, 0.41 V and from +0.7 to +14.8 ps at tt, band 3, 0.442 V, while slow, band 2, 0.55 V reached +32.3 ps. The spread over the lock points narrowed, but every point moved towards a positive balance, so the 9 ps budget is still missed.
+**Narrower switch pairs.** Halving both switch pairs and the replica switches (up 4 um, down 2 um) roughly halves their channel charge and the switch part of the source nodes' capacitance. In the PFD and pump gain deck the balance went from -33.5 to +1.3 ps at tt, band 1, 0.444 V, from -76 to -15.3 ps at fast, band 0, 0.526 V, from -20.7 to +6.8 ps at fast, band 2, 0.548 V and from -51 to +3.4 ps at slow, band 0, 0.41 V. It went from +0.7 to +14.8 ps at tt, band 3, 0.442 V, and slow, band 2, 0.55 V reached +32.3 ps. The spread over the lock points narrowed, but every point moved towards a positive balance, so the 9 ps budget is still missed.
