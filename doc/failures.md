@@ -265,3 +265,12 @@ Bench `model` stopped at every corner in its charge-kick deck on the rebuilt lin
 **A full second set of legs slowed the vctrl loop.** The first parallel path for `vbp` copied every band leg into its own six-unit diode. That doubled the gate charge on `gv`, so after a 10 mV `vctrl` step at slow process (line at rest, band 3) `gv` reached 63 % in 2.09 ns against 1.27 ns, `vbn` in 3.81 against 2.83 ns, and `vbp` gained only 0.2 ns. Every `vctrl` finger sits on `gv` whatever the band, so that charge sets the loop's speed. The `vctrl` fingers are now 2.1u/0.35u, and the second set of legs is a third of the first, into two units on `vbx`.
 
 **The vctrl loop rings.** On the committed line in band 3 at fast process, `gv` overshot a 10 mV `vctrl` step by 53 % and `vbn` by 11 % (line at rest). The shorter fingers raised the loop's speed and the overshoot of `gv` with it. Mirrors of half the length inside the `vctrl` amplifier took the overshoot at slow process from 35 to 24 %, but the lag on the running line came out 2.17 ns against 1.99 ns without them, with 2 mV more offset, so they were left out. The diode nodes filter the ringing, so the line sees a few per cent at most.
+## Pump balance
+
+**The balance is a fixed charge per comparison, not a pulse-width error.** With current probes on the two vctrl switches in the PFD and pump gain deck (bench `model`'s netlists, zero phase error), the up and down pulses measured where each complementary pair crosses differed by only 1.6 to 3.4 ps at tt (band 1, 0.444 V), fast (band 2, 0.548 V) and slow (band 2, 0.55 V). The net charge was +0.51, +0.65 and -0.32 fC per comparison, against pump currents of 10 to 29 uA, so it sets tens of ps of balance on its own. It comes from the switch pairs' own channel charge and from their source nodes (srcup, snkdn), which swing by 50 to 200 mV during each hand-over and settle through the switches' on-resistance. Its sign and size move with the corner and with vctrl, which is why the balance followed the band and the pump current.
+
+**Make-before-break drivers made it worse.** Skewing the PFD's last inverters so that each switch pair overlaps while handing over (strong pull-down and weak pull-up on up and upb, the reverse on dn and dnb) raised the net up charge to +1.75 fC at tt, band 1 and +2.95 fC at fast, band 2. Doubling the up and upb drivers to match the twice-wider up switches delayed the start of the up pulse by 30 to 40 ps against dn, because uq then carried the larger first stage, and the charge error stayed.
+
+**The idle buffer's offset is a small part.** Tying the idle-side switches to vctrl in the same deck moved the net charge at slow, band 2 by only 0.09 fC.
+
+**Narrower switch pairs.** Halving both switch pairs and the replica switches (up 4 um, down 2 um) roughly halves their channel charge and the switch part of the source nodes' capacitance. In the PFD and pump gain deck the balance went from -33.5 to +1.3 ps at tt, band 1, 0.444 V, from -76 to -15.3 ps at fast, band 0, 0.526 V, from -20.7 to +6.8 ps at fast, band 2, 0.548 V and from -51 to +3.4 ps at slow, band 0, 0.41 V. It went from +0.7 to +14.8 ps at tt, band 3, 0.442 V, and slow, band 2, 0.55 V reached +32.3 ps. The spread over the lock points narrowed, but every point moved towards a positive balance, so the 9 ps budget is still missed.
