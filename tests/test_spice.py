@@ -214,3 +214,38 @@ def test_header_and_netlist_outside_signoff(tmp_path, monkeypatch, unset):
     monkeypatch.delenv(unset)
     with pytest.raises(SimulationError, match=unset):
         spice.header_and_netlist()
+
+
+# operating point retried with the plain start
+
+GMIN_DECK = DIVIDER.replace("r2 out 0 3k\n", "r2 out 0 3k\n.option noopiter rshunt=1e12\n")
+OP_FAILURE = "echo 'Error: Transient op failed, timestep too small'"
+
+
+def test_run_retries_failed_op_without_noopiter(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, f"if grep -q noopiter \"$2\"; then {OP_FAILURE}; else echo 'vout = 0.9'; fi")
+    text, _ = spice.run(GMIN_DECK.format(extra=""), tmp_path, "divider")
+    assert spice.values(text, ["vout"]) == {"vout": 0.9}
+    assert "op failed" in (tmp_path / "divider.first.log").read_text()
+    assert ".option rshunt=1e12" in (tmp_path / "divider.spice").read_text()
+
+
+def test_run_op_failing_both_ways(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, OP_FAILURE)
+    with pytest.raises(SimulationError, match="op failed"):
+        spice.run(GMIN_DECK.format(extra=""), tmp_path, "divider")
+    assert (tmp_path / "divider.first.log").exists()
+
+
+def test_run_no_retry_without_noopiter(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, f"echo run >> {tmp_path}/calls\n{OP_FAILURE}")
+    with pytest.raises(SimulationError, match="op failed"):
+        spice.run(DIVIDER.format(extra=""), tmp_path, "divider")
+    assert (tmp_path / "calls").read_text() == "run\n"
+
+
+def test_run_no_retry_on_other_errors(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, f"echo run >> {tmp_path}/calls\necho 'Error: no such vector v(x)'")
+    with pytest.raises(SimulationError, match="no such vector"):
+        spice.run(GMIN_DECK.format(extra=""), tmp_path, "divider")
+    assert (tmp_path / "calls").read_text() == "run\n"

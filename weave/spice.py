@@ -13,15 +13,38 @@ ERROR = re.compile(
     r"could not find a valid modelname|unknown subckt|failed!",
     re.M,
 )
+OP_FAILED = re.compile(r"Transient op failed|operating point could not be simulated")
+GMIN_FIRST = ".option noopiter "
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.M)
 
 
 class SimulationError(RuntimeError):
-    pass
+    def __init__(self, message, log_text="", cpu=0.0):
+        super().__init__(message)
+        self.log_text = log_text
+        self.cpu = cpu
 
 
 def run(deck, folder, name, minutes=60):
-    """Write deck as folder/name.spice, run ngspice in batch, return (log text, cpu seconds)."""
+    """Write deck as folder/name.spice, run ngspice in batch, return (log text, cpu seconds).
+
+    The line's bias has single points where gmin stepping alone finds no operating point
+    (band 1 at v_lo - 10 mV at tt) and others where the plain Newton start fails (band 3
+    at 0.325 V at fast), so a deck that starts with gmin stepping and fails its operating
+    point is run once more with the plain start, its first log kept as name.first.log.
+    """
+    try:
+        return _run_once(deck, folder, name, minutes)
+    except SimulationError as problem:
+        if GMIN_FIRST not in deck or not OP_FAILED.search(str(problem.log_text)):
+            raise
+        first = Path(folder) / f"{name}.log"
+        first.rename(Path(folder) / f"{name}.first.log")
+        text, cpu = _run_once(deck.replace(GMIN_FIRST, ".option "), folder, name, minutes)
+        return text, cpu + problem.cpu
+
+
+def _run_once(deck, folder, name, minutes):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.spice"
@@ -58,10 +81,10 @@ def run(deck, folder, name, minutes=60):
     if killed:
         raise SimulationError(f"{name}: ngspice ran past {minutes} minutes")
     if process.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited {process.returncode}, see {log}")
+        raise SimulationError(f"{name}: ngspice exited {process.returncode}, see {log}", text, cpu)
     if found := ERROR.search(text):
         line = text[text.rfind("\n", 0, found.start()) + 1:].partition("\n")[0]
-        raise SimulationError(f"{name}: ngspice said '{line.strip()}', see {log}")
+        raise SimulationError(f"{name}: ngspice said '{line.strip()}', see {log}", text, cpu)
     return text, cpu
 
 

@@ -274,3 +274,7 @@ Bench `model` stopped at every corner in its charge-kick deck on the rebuilt lin
 **The idle buffer's offset is a small part.** Tying the idle-side switches to vctrl in the same deck moved the net charge at slow, band 2 by only 0.09 fC.
 
 **Narrower switch pairs.** Halving both switch pairs and the replica switches (up 4 um, down 2 um) roughly halves their channel charge and the switch part of the source nodes' capacitance. In the PFD and pump gain deck the balance went from -33.5 to +1.3 ps at tt, band 1, 0.444 V, from -76 to -15.3 ps at fast, band 0, 0.526 V, from -20.7 to +6.8 ps at fast, band 2, 0.548 V and from -51 to +3.4 ps at slow, band 0, 0.41 V. It went from +0.7 to +14.8 ps at tt, band 3, 0.442 V, and slow, band 2, 0.55 V reached +32.3 ps. The spread over the lock points narrowed, but every point moved towards a positive balance, so the 9 ps budget is still missed.
+
+## Operating point of the line with vbp's own legs
+
+**Bench model stopped at tt in its band-1 line deck.** After vbp got its own legs, the operating point at vctrl = v_lo - 10 mV in band 1 at tt failed with "Transient op failed, timestep too small": dynamic and true gmin stepping and source stepping all failed from the bias nodesets. We ran the operating point alone at every point of bench model's line grid, in every band, at tt, slow, fast and the two crossings (140 points). With `noopiter` only that one point failed, and without it only band 3 at 0.325 V at fast failed. Twenty gmin steps mended the first and broke two others (band 1 at fast process, 125 C and band 2 at 0.325 V at tt), and nodesets moved to the new bias's values did not help. So `spice.run` now runs a deck whose operating point fails once more without `noopiter`, and keeps the first log beside the second. The two sets of failing points share no deck, so every point of the grid has an operating point from one start or the other.
