@@ -15,17 +15,17 @@ XMN2 snkrep nref vss vss sg13_lv_nmos w=6u l=1u ng=1 ad=1.74p as=1.74p pd=12.58u
 * replica branch
 * The amplifier below trims the current into nref and nrefx until the replica node equals vctrl,
 * so the up and down currents match at whatever drain voltage vctrl sets.
-XMR1 rep vss srcrep srcrep sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ as XMS1, always on
-XMR2 rep vdd snkrep vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ as XMS3, always on
+XMR1 rep vss srcrep srcrep sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ as XMS1, always on
+XMR2 rep vdd snkrep vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ as XMS3, always on
 XCR rep vss cap_cmim w=26u l=26u $ 1 pF, dominant pole of the trim loop
 
 * steering switches
 * The up pair sits in its own well at srcup, which the idle side holds at vctrl, so
 * the drain junction on vctrl has no reverse bias and leaks nothing when hot.
-XMS1 vctrl upb srcup srcup sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ narrow for little channel charge, own well
-XMS2 idle up srcup srcup sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ same as XMS1
-XMS3 vctrl dn snkdn vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ narrow for little channel charge
-XMS4 idle dnb snkdn vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ same as XMS3
+XMS1 vctrl upb srcup srcup sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ low drop at 60 uA, own well
+XMS2 idle up srcup srcup sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ same as XMS1
+XMS3 vctrl dn snkdn vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ low drop at 60 uA
+XMS4 idle dnb snkdn vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ same as XMS3
 
 * fwin pump
 * The extra source dumps into vss while fwin is low, so the idle buffer never carries it.

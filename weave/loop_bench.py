@@ -27,10 +27,11 @@ WORKERS = int(os.environ.get("APUS_WORKERS", "3"))
 RUNS = {"ci": (13, 1, 6, 2, 5, "lock"), "full": (40, 0, 28, 20, 27, "preset")}
 CYCLES, RELEASE_EDGE, STEP_EDGE, LOCKED_FIRST, LOCKED_LAST, START = RUNS[os.environ.get("APUS_LOOP_RUN", "ci")]
 MAX_STEP = float(os.environ.get("APUS_MAX_STEP_PS", "20")) * 1e-12
-# ngspice time-outs of the two runs, scaled from the CI run's by their length and step
+# ngspice time-outs of the two runs, about three times their wall time in CI with every core busy
+# (the transistor run took about 20 minutes, the settling run 14), scaled by length and step
 STRETCH = 50e6 / FREF * 20e-12 / MAX_STEP
-TRANSISTOR_MINUTES = math.ceil(40 * STRETCH * CYCLES / 14)
-SETTLE_MINUTES = math.ceil(30 * STRETCH)
+TRANSISTOR_MINUTES = math.ceil(60 * STRETCH * CYCLES / 13)
+SETTLE_MINUTES = math.ceil(45 * STRETCH)
 EDGE_STEP = MAX_STEP / 4
 EDGE_WINDOW = blocks.EDGE_WINDOW
 

@@ -273,7 +273,7 @@ Bench `model` stopped at every corner in its charge-kick deck on the rebuilt lin
 
 **The idle buffer's offset is a small part.** Tying the idle-side switches to vctrl in the same deck moved the net charge at slow, band 2 by only 0.09 fC.
 
-**Narrower switch pairs.** Halving both switch pairs and the replica switches (up 4 um, down 2 um) roughly halves their channel charge and the switch part of the source nodes' capacitance. In the PFD and pump gain deck the balance went from -33.5 to +1.3 ps at tt, band 1, 0.444 V, from -76 to -15.3 ps at fast, band 0, 0.526 V, from -20.7 to +6.8 ps at fast, band 2, 0.548 V and from -51 to +3.4 ps at slow, band 0, 0.41 V. It went from +0.7 to +14.8 ps at tt, band 3, 0.442 V, and slow, band 2, 0.55 V reached +32.3 ps. The spread over the lock points narrowed, but every point moved towards a positive balance, so the 9 ps budget is still missed.
+**Narrower switch pairs.** Halving both switch pairs and the replica switches (up 4 um, down 2 um) roughly halves their channel charge and the switch part of the source nodes' capacitance. In the PFD and pump gain deck the balance went from -33.5 to +1.3 ps at tt, band 1, 0.444 V, from -76 to -15.3 ps at fast, band 0, 0.526 V, from -20.7 to +6.8 ps at fast, band 2, 0.548 V and from -51 to +3.4 ps at slow, band 0, 0.41 V. It went from +0.7 to +14.8 ps at tt, band 3, 0.442 V, and slow, band 2, 0.55 V reached +32.3 ps. The spread over the lock points narrowed, but every point moved towards a positive balance, so the 9 ps budget is still missed. We did not keep it. Bench model at tt on the narrower pairs and the line with vbp's own legs measured +21.4 ps at its own point (band 2, 0.672 V), and since the model scales that charge by the pump current, the balance at 30 and 40 MHz passed the sampler's late threshold (+24.9 ps) and the modelled loop never locked at tt (400 cycles), where the committed pump locks in 115. At fast the same change mended the lock (133 cycles against 400). The pump goes back to the wider pairs until both pairs hand over alike.
 
 ## Operating point of the line with vbp's own legs
 
