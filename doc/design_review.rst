@@ -141,22 +141,22 @@ The plan was reviewed twice before design work. The first review worked concrete
      - The line missed 25 to 50 MHz at the crossings (30.5 and 32.3 MHz at its slowest at fast process, 125 C; 35.5 MHz at its fastest at slow process, -40 C, 1.14 V), because its bias was set by device thresholds and the supply, and bench ``line`` did not run at slow process, -40 C.
      - serious
      - A bias of rppd currents set from fractions of vdd by amplifier loops, a stage whose starved node is mostly cap_cmim, bands re-centred, and ``.option noopiter`` with new nodesets for the cold operating point.
-     - Locked rows ``range_low_hot``, ``range_high_cold``, ``band_overlap_hot``, ``band_overlap_cold`` and ``high_time_hot`` run bench ``line`` at the crossings in CI. Met at every corner and crossing in the CI run of e2ceba5: lowest frequency 12.0 to 21.5 MHz, highest 55.2 to 101.8 MHz, overlap 17.4 % or more, ph24 high 49.1 % or more, and the delay spread S 1.82:1 at a fixed band and vctrl/vdd.
+     - Locked rows ``range_low_hot``, ``range_high_cold``, ``band_overlap_hot``, ``band_overlap_cold`` and ``high_time_hot`` run bench ``line`` at the crossings in CI. Met at every corner and crossing in the CI run of 0c7a30d: lowest frequency 11.8 to 21.1 MHz, highest 55.0 to 101.4 MHz, overlap 18.3 % or more, ph24 high 49.2 % or more, and the delay spread S 1.83:1 at a fixed band and vctrl/vdd. With both thresholds 30 mV inward the overlap is 7.4 to 11.4 % (listed).
    * - U2
      - The loop capacitor was two thick-oxide PMOS devices, not one of the specification's devices.
      - serious
      - One cap_cmim of 52 x 52 um, with the loop gain a ratio of like devices through the cap_cmim stage node.
-     - Every cell uses sg13_lv_nmos, sg13_lv_pmos, rsil, rppd and cap_cmim only. The bandwidth rows of bench ``model``. One cap_cmim (4.06 pF at tt). Bench ``model`` reads 2.85 to 8.80 % of fref at every corner (CI run of e2ceba5).
+     - Every cell uses sg13_lv_nmos, sg13_lv_pmos, rsil, rppd and cap_cmim only. The bandwidth rows of bench ``model``. One cap_cmim (4.06 pF at tt). Bench ``model`` reads 2.83 to 8.57 % of fref at every corner (CI run of 0c7a30d).
    * - U3
      - The bias lagged ``vctrl`` by 8 to 16 ns, so the loop was second order and the fitted decay moved 20 to 40 % with a few ps.
      - serious
      - Three amplifier loops hold the bias nodes from vdd and drive the band legs' gates directly, so only the ``vbn`` and ``vbp`` diodes remain in the path.
-     - Project row ``bias_lag`` on ``loop.bias_lag_ns`` (at most 2.5 ns). Missed at slow: 1.84, 3.08 and 1.33 ns at tt, slow and fast (bench ``loop``, CI run of e2ceba5), listed; ``vbp`` follows ``vbn`` through its own diode.
+     - Project row ``bias_lag`` on ``loop.bias_lag_ns`` (at most 2.5 ns). With ``vbp`` fed from its own legs beside ``vbn``, bench ``loop`` reads 0.87 ns at tt and 2.13 ns at slow (CI run of 0c7a30d). At fast the bias overshoots and the single-lag fit stops at its bound (0.0006 ns), so that figure is not a measurement (listed), and at 25 MHz the running line reads 3.59 ns at fast in band 0 (listed).
    * - U4
      - The rows and the comparison used two different models, one without the lag and with DC pump currents.
      - serious
      - One model in ``weave/model.py`` with the measured lag, the PFD and pump gains and balance, and the rising-edge sampler; bench ``loop`` fits it from its own decks and compares it through the rms difference of the settling sequences.
-     - Bench ``model`` rows and ``model_agreement``. Built. The harmonic, bandwidth and jitter rows are met at every corner (CI run of e2ceba5). ``lock_time`` misses at fast, because the PFD and pump deck's balance of -20.8 ps lies outside the sampler's -17.1 ps threshold, and ``model_agreement`` misses at 30.9 to 44.3 %; both are listed.
+     - Bench ``model`` rows and ``model_agreement``. Built. The harmonic, bandwidth and jitter rows are met at every corner (CI run of 0c7a30d). ``lock_time`` is met at tt (114 cycles) and slow (110) and misses at fast, because the pump's balance of -20.8 ps lies outside the sampler's -17.1 ps threshold; the balance is the pump's own fixed charge per comparison (listed). ``model_agreement`` misses at 30.9 to 49.2 % (listed). The logic bench passes its 17 cases on the fit regenerated at tt.
    * - U5
      - Most of the code that assembles a row's figure had no test (18 mutants of a copy survived).
      - serious
@@ -171,7 +171,7 @@ The plan was reviewed twice before design work. The first review worked concrete
      - Static phase over its share: 331 ps of PFD reset and 3.40 % pump mismatch at slow.
      - minor
      - A wider clear path in the PFD, and a stronger replica trim and wider NMOS mirror in the pump.
-     - ``make pfd_reset``: 160, 221 and 119 ps at tt, slow and fast, 213 and 151 ps at the cold and hot crossings. ``make cp_currents``: mismatch within 1.15 % at every corner and crossing, idle current under 0.85 nA. The idle buffer still reads 12.7 mV at slow and 16.9 mV at the hot crossing against 10 mV (listed).
+     - ``make pfd_reset``: 160, 221 and 119 ps at tt, slow and fast, 213 and 151 ps at the cold and hot crossings. ``make cp_currents``: mismatch within 1.15 % at every corner and crossing, idle current under 0.85 nA. The idle buffer still reads 12.7 mV at slow and 16.9 mV at the hot crossing against 10 mV (listed). The PFD and pump deck at the lock points shows a balance of +0.7 to -76 ps that follows the pump current, a fixed charge per comparison from the steering switches (listed with three attempts).
    * - U8
      - ``PRESET_CYCLES`` came from a run with an earlier loop capacitor, and the clamp's dip at slow process, -40 C reaches about 0.2 V.
      - minor
@@ -191,7 +191,7 @@ The plan was reviewed twice before design work. The first review worked concrete
      - CI failed on a host twice as slow: benches ``window``, ``model`` and ``loop`` passed their time-outs.
      - serious
      - Time-outs of about three times each bench's loaded wall time; CPU figures printed by every bench.
-     - ``.ci/run`` on a clean clone. Met at every corner and crossing in the CI run of e2ceba5: lowest frequency 12.0 to 21.5 MHz, highest 55.2 to 101.8 MHz, overlap 17.4 % or more, ph24 high 49.1 % or more, and the delay spread S 1.82:1 at a fixed band and vctrl/vdd.1
+     - ``.ci/run`` on a clean clone, with every bench's CPU printed. In the CI run of 0c7a30d no bench passed its time-out, and the loop's two ngspice runs now allow about three times their wall time too. CPU stays far over the 10,000 s aimed at (listed).
    * - V1
      - An NMOS follower cannot hold the V-to-I's resistor at ``vctrl`` at slow process, -40 C.
      - serious
@@ -206,9 +206,9 @@ The plan was reviewed twice before design work. The first review worked concrete
      - Four bands of 1.6:1 could not hold the plan's margin.
      - minor
      - Bands of 1.7 to 1.8:1 with a band ratio near 1.45.
-     - Bench ``line``: spans 1.64 to 1.80 at tt, band 3 at 1.54 at slow (listed), inward range 12.9 to 98.9 MHz over the corners and crossings.
+     - Bench ``line``: spans 1.66 to 1.80 at tt, 1.55 to 1.76 at slow (band 3 listed) and 1.71 to 1.83 at fast, inward range 12.7 to 98.5 MHz over the corners and crossings (CI run of 0c7a30d).
    * - V4
      - The CI estimate left out the converged step and the faults check.
      - minor
      - The README gives CI's CPU with the faults check and an estimate for a host twice as slow and for 2 cores.
-     - ``.ci/run`` on a clean clone. The CI run of e2ceba5 took 3,671 s on 8 cores, and the README gives its CPU and the estimate for a slower host.
+     - ``.ci/run`` on a clean clone. The CI run of 0c7a30d took 3,985 s on 8 cores and about 24,200 s of CPU with the faults check, and the README gives the estimate for a slower host (listed).

@@ -9,7 +9,7 @@ On a fresh machine with the tools below, two commands do everything:
     bash .ci/run          # installs the Python packages, runs the tests, then signs off every configuration
     make setup test       # installs the Python packages and runs the tests only
 
-They need the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2` (ngspice models and OSDI PSP models), ngspice 45, Icarus Verilog 13, Python 3.11 and the sign-off command `signoff`. `.ci/run` stops at once if ngspice, Icarus or signoff is missing. Its wall time on 8 cores is given under CI below (about an hour); the tests alone take a few seconds.
+They need the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2` (ngspice models and OSDI PSP models), ngspice 45, Icarus Verilog 13, Python 3.11 and the sign-off command `signoff`. `.ci/run` stops at once if ngspice, Icarus or signoff is missing. Its wall time on 8 cores is given under CI below (about 66 minutes); the tests alone take a few seconds.
 
 `signoff run signoff/apus_weave.toml` judges every row of the specification, and only a last line of SIGNOFF PASS is signed off. Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -29,51 +29,57 @@ Every analog block is a transistor netlist in `cells/` on sg13_lv_nmos, sg13_lv_
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with estimated wire loads) or from the phase-domain model fitted to schematic blocks at that corner, as its run says. "CI run" is the run of `.ci/run` on a clean clone of e2ceba5 described under CI.
+Every figure below is from the schematic (transistor netlists with estimated wire loads) or from the phase-domain model fitted to schematic blocks at that corner, as its run says. "CI run" is the run of `.ci/run` on a clean clone of 0c7a30d described under CI.
 
 | figure | tt | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| lowest frequency, band 0 at v_lo | 16.7 MHz | 14.0 | 20.5 | 25 MHz or less | bench `line` |
-| highest frequency, band 3 at v_hi | 76.1 MHz | 58.4 | 97.9 | 50 MHz or more | bench `line` |
-| smallest band overlap | 19.8 % | 17.4 | 21.4 | 10 % | bench `line` |
-| ph24 high time, 50 % reference, worst band end | 49.3 % | 49.5 | 49.6 | 40 % (project row) | bench `line` |
-| line power with its bias, worst band end | 3.22 mW | 2.47 | 4.22 | 3.5 mW at tt (budget) | bench `line` |
+| lowest frequency, band 0 at v_lo | 16.4 MHz | 13.7 | 20.1 | 25 MHz or less | bench `line` |
+| highest frequency, band 3 at v_hi | 75.8 MHz | 58.2 | 97.7 | 50 MHz or more | bench `line` |
+| smallest band overlap | 20.8 % | 18.3 | 22.7 | 10 % | bench `line` |
+| smallest band overlap, both thresholds 30 mV inward | 9.5 % | 7.4 (miss) | 11.4 | 10 % | bench `line` |
+| ph24 high time, 50 % reference, worst band end | 49.2 % | 49.3 | 49.6 | 40 % (project row) | bench `line` |
+| line power with its bias, worst band end | 3.33 mW | 2.57 | 4.33 | 3.5 mW at tt (budget) | bench `line` |
 | detector with tap 23 at 0.9T / 1.1T | free / free | free / free | free / free | free | bench `window` |
 | detector with tap 23 at 1.6T / 2.0T | shorter / shorter | shorter / shorter | shorter / shorter | forced shorter | bench `window` |
 | harmonic or stuck locks of 1,600 starts | 0 | 0 | 0 | 0 | bench `model` |
-| loop bandwidth, both ends of every band | 3.02 to 7.74 % of fref | 2.85 to 7.54 | 2.87 to 8.80 | 2.5 to 10 % | bench `model` |
-| lock from reset, 25 to 50 MHz, thresholds +-15 mV | 115 cycles | 110 | no lock in 400 (miss) | 200 | bench `model`, RTL in Icarus |
-| random jitter, x12, 10 kHz to 25 MHz (estimate) | 3.27 ps rms | 3.05 | 3.26 | 15 ps at slow | bench `model` |
-| relock, 30 to 48 MHz step (stretch) | 65 cycles, no false lock | 71, none | no relock in 600, one false lock | 300 | bench `model`, RTL in Icarus |
-| closed loop locked | 0 (step check, miss) | 0 (step check, miss) | 1 | 1 | bench `loop`, both runs |
-| deterministic jitter, x12 | 22.5 ps p-p | 28.1 | 29.3 | 60 ps | bench `loop`, transistor run |
-| power at 50 MHz, x12 | 2.96 mW | 2.77 | 3.37 | 12 mW at tt | bench `loop`, transistor run |
-| settling, transistors against model (rms) | 44.3 % (miss) | 30.9 (miss) | 44.1 (miss) | 20 % | bench `loop` |
-| largest settling difference over the step | 11.6 % | 9.5 | 11.7 | | bench `loop` |
-| line bias lag at lock | 1.84 ns | 3.08 (miss) | 1.33 | 2.5 ns (project row) | bench `loop`, running line |
-| loop gain a at lock, DC currents / PFD and pump deck | 0.200 / 0.221 | 0.207 / 0.226 | 0.278 / 0.296 | 0.145 to 0.456 | bench `loop` |
-| pump balance error in the PFD and pump deck | 1.3 ps | 17.3 | -20.8 | | bench `loop` |
-| static phase error, transistor run | 2.9 ps | 6.5 | -0.6 | | bench `loop` |
-| vctrl ripple within a locked cycle | 0.63 mV | 0.76 | 0.72 | | bench `loop`, transistor run |
-| lock in the settling run, from reset | cycle 53 | 52 | 57 | | bench `loop`, settling run |
-| x12 duty error, nominal / worst of 30 samples | 0.53 % / 1.83 % | 0.72 | 0.51 | 4 % | bench `mismatch` |
-| x12 spacing error, nominal / worst of 30 samples | 1.15 % / 4.29 % | 1.62 | 1.26 | 8 % | bench `mismatch` |
-| logic bench | 17 cases, 3 failed checks (miss) | | | 0 failed | bench `logic`, model fitted at tt |
+| loop bandwidth, both ends of every band | 3.12 to 7.89 % of fref | 2.83 to 7.45 | 3.22 to 8.57 | 2.5 to 10 % | bench `model` |
+| lock from reset, 25 to 50 MHz, thresholds +-15 mV | 114 cycles | 110 | no lock in 400 (miss) | 200 | bench `model`, RTL in Icarus |
+| random jitter, x12, 10 kHz to 25 MHz (estimate) | 3.05 ps rms | 3.15 | 3.12 | 15 ps at slow | bench `model` |
+| relock, 30 to 48 MHz step (stretch) | 73 cycles, no false lock | 72, none | no relock in 600, one false lock | 300 | bench `model`, RTL in Icarus |
+| closed loop locked | 1 | 1 | 1 | 1 | bench `loop`, both runs |
+| deterministic jitter, x12 | 22.4 ps p-p | 27.4 | 25.2 | 60 ps | bench `loop`, transistor run |
+| power at 50 MHz, x12 | 3.00 mW | 2.85 | 3.38 | 12 mW at tt | bench `loop`, transistor run |
+| settling, transistors against model (rms) | 49.2 % (miss) | 30.9 (miss) | 44.2 (miss) | 20 % | bench `loop` |
+| largest settling difference over the step | 12.9 % | 10.1 | 11.2 | | bench `loop` |
+| mean settling time, transistors / model | 2.43 / 2.18 cycles | 3.21 / 2.88 | 1.81 / 1.74 | | bench `loop` |
+| line bias lag at lock | 0.87 ns | 2.13 | 0.0006 (fit at its bound, see below) | 2.5 ns (project row) | bench `loop`, running line |
+| loop gain a at lock, DC currents / PFD and pump deck | 0.204 / 0.228 | 0.208 / 0.231 | 0.279 / 0.298 | 0.145 to 0.456 | bench `loop` |
+| pump balance error in the PFD and pump deck | 1.5 ps | 17.4 | -20.8 | | bench `loop` |
+| static phase error, transistor run | 4.2 ps | 6.5 | -2.5 | | bench `loop` |
+| vctrl ripple within a locked cycle | 0.64 mV | 0.77 | 0.74 | | bench `loop`, transistor run |
+| lock in the settling run, from reset | cycle 53 | 51 | 57 | | bench `loop`, settling run |
+| x12 duty error, nominal / worst of 30 samples | 0.50 % / 1.73 % | 0.73 | 0.48 | 4 % | bench `mismatch` |
+| x12 spacing error, nominal / worst of 30 samples | 1.07 % / 4.03 % | 1.63 | 1.27 | 8 % | bench `mismatch` |
+| logic bench | 17 cases, 0 failed checks | | | 0 failed | bench `logic`, model fitted at tt |
 | unknown outputs after reset | 0 | | | 0 | bench `reset` |
 
-Over the 30 mismatch samples at typical the duty error averages 1.10 % (sigma 0.30) and the spacing error 3.15 % (sigma 0.62).
+Over the 30 mismatch samples at typical the duty error averages 1.05 % (sigma 0.30) and the spacing error 2.80 % (sigma 0.65).
+
+The bias lag at fast is not a measurement. The running line's edges after the 10 mV step at fast see 96, 105 and 99 % of the step, so the bias overshoots, which a single lag can't describe. The fit then stops at its lower bound with a misfit of 2.9 %, against 0.5 % at tt and 0.2 % at slow. The first edge's 96 % and bench `model`'s 0.74 ns at its own point at fast both put the lag well under 2.5 ns, but the printed figure is an artefact of the fit (listed).
 
 ### Line at the crossings
 
-The line's bias is made of rppd currents set from fractions of vdd, so its delay at a fixed band and vctrl/vdd spreads 1.82:1 over process, supply and temperature, where the first bias spread 3.9:1. Bench `line` runs at the crossings in CI through the locked rows:
+The line's bias is made of rppd currents set from fractions of vdd, so its delay at a fixed band and vctrl/vdd spreads 1.83:1 over process, supply and temperature (30.4 ns at tt, 37.2 at slow, 24.4 at fast, 42.6 and 23.3 at the cold and hot crossings, band 1 at vctrl = vdd/2), where the first bias spread 3.9:1. Bench `line` runs at the crossings in CI through the locked rows:
 
 | figure | fast, 125 C, 1.14 V | fast, 125 C, 1.26 V | slow, -40 C, 1.14 V | limit |
 |---|---|---|---|---|
-| lowest frequency | 20.9 MHz | 21.5 | 12.0 | 25 MHz or less |
-| highest frequency | 92.4 MHz | 101.8 | 55.2 | 50 MHz or more |
-| range with both thresholds 30 mV inward | 22.3 to 89.9 MHz | 22.8 to 98.9 | 12.9 to 53.5 | |
-| smallest band overlap | 17.7 % | 18.5 | 21.1 | 10 % |
-| ph24 high time | 49.7 % | 49.2 | 49.1 | 40 % |
+| lowest frequency | 20.5 MHz | 21.1 | 11.8 | 25 MHz or less |
+| highest frequency | 92.1 MHz | 101.4 | 55.0 | 50 MHz or more |
+| range with both thresholds 30 mV inward | 21.9 to 89.6 MHz | 22.4 to 98.5 | 12.7 to 53.3 | |
+| smallest band overlap | 18.9 % | 20.0 | 22.1 | 10 % |
+| smallest band overlap, thresholds 30 mV inward | 7.6 % (miss) | 9.1 (miss) | 9.9 (miss) | 10 % |
+| ph24 high time | 49.3 % | 49.3 | 49.3 | 40 % |
+| line power, worst band end | 3.48 mW | 4.45 | 2.53 | |
 
 These are from the CI run. The PFD, pump, clamp and sampler were run once at the cold and hot crossings at 1.14 V (block benches below). The window, model and mismatch benches and the passives against the transistors have not been run at the crossings.
 
@@ -89,8 +95,10 @@ These are from the CI run. The PFD, pump, clamp and sampler were run once at the
 | PRESET settling to within 10 mV of vpre | 259 ns from the clamp's dip at slow process, -40 C, so `PRESET_CYCLES` = 16 | 16 cycles | `pump.preset_run` on the decks of bench `vctrl_ripple` |
 | vctrl ripple, held loop | 0.16 mV at slow | | bench `vctrl_ripple` |
 | sampler window | -29/+25 ps at tt, -47/+43 at slow, -17/+17 at fast, 18 duty and delay cases right at every corner and crossing | about +-50 ps | `make sampler_window`, bench `model` |
-| line bias, 10 mV vctrl step with the line at rest | 63 % in 2.39 ns (tt), 3.76 (slow), 1.70 (fast), overshoot under 1 % | | `benches/line_bias_step.spice` |
-| line bias lag on the running line | 1.24 ns (tt), 4.92 (slow) | 2.5 ns | `weave.loop_bench.lag_run` |
+| line bias, 10 mV vctrl step with the line at rest in band 3 | vbn 63 % in 1.42 ns (tt), 2.24 (slow), 1.01 (fast), vbp in 1.70, 2.53 and 1.26 ns, overshoot 2.6 to 10.1 % | | `benches/line_bias_step_band3.spice` |
+| line bias, vdd up 30 mV in 100 ps | pump current peaks 2.6 % high at every corner, 1.07 % left after 5 ns at slow | | `benches/line_bias_step_band3.spice` |
+| line bias lag on the running line, 25 to 50 MHz lock points | 0.53 to 1.58 ns (tt, the 25 MHz points of bands 0 and 1 not run), 1.39 to 2.38 ns (slow), 0.45 to 1.39 ns (fast) except 3.59 ns in band 0 at 25 MHz (miss) | 2.5 ns | `blocks.running_line` and `blocks.bias_lag` at each point |
+| PFD and pump balance at the lock points | +0.7 ps at tt 50 MHz, -33.5 at tt 25 MHz, -20.7 at fast 50 MHz, -76 at fast 25 MHz, -51 at slow band 0 (miss) | 9 ps | PFD and pump deck of bench `model`, run by hand at each point on the line before vbp got its own legs |
 | mult duty and spacing error, ideal phases | 0.45 % and 0.97 % (tt) | 4 % and 8 % | `make mult_pulses` |
 | mult set/reset skew | 4.6 ps (tt), 7.0 (slow), 4.3 (fast) | 8 ps | `make mult_pulses` |
 
@@ -98,18 +106,18 @@ These were run by hand on the committed blocks. The `mult` and `satcmp` netlists
 
 ### Misses
 
-- **Closed loop at tt and slow.** The transistor run's step check needs the last error after the 0.5 ns step under half its peak. The run was cut from 14 to 12 reference cycles to save CPU, and with the rebuilt line's loop gain near 0.22 and its bias lag the last error is 53 % of the peak at tt. Every other check of both runs passes at every corner, and fast passes whole.
-- **Lock from reset at fast.** The PFD and pump deck puts the pump's balance at -20.8 ps, outside the rebuilt sampler's early threshold of -17.1 ps, so the modelled sampler reads `early` at lock and the logic never counts 16 quiet captures. The same balance is over the static-phase budget, and its cause at fast is not found.
-- **Settling against the model.** The transistors answer a phase step more slowly at the first comparison than the one model does, which carries a single first-order lag while the line's bias has two poles in series. The rms figure reads 30.9 to 44.3 %.
-- **Bias lag at slow.** 3.08 ns in bench `loop` and 4.92 ns from `lag_run` on the line in band 3, because `vbp` follows `vbn` through its own diode.
-- **Logic bench.** Case `above_range` (a reference 1.25 times band 3's fastest frequency) locks in the model fitted at tt instead of raising `cal_fail`. The fit in `tests/cases/model_tt.json` was made on the earlier line.
+- **Lock from reset at fast.** The PFD and pump deck puts the pump's balance at -20.8 ps, outside the sampler's early threshold of -17.1 ps, so the modelled sampler reads `early` at lock and the logic never counts 16 quiet captures. The deck was checked by hand and is right. The balance is a fixed charge per comparison from the steering switches, which grows in ps as the pump current falls, so it also reads -33.5 ps at the 25 MHz lock at tt and -76 ps at fast. Halving the switch pairs mended fast and broke tt, so it was not kept.
+- **Settling against the model.** The transistors answer a phase step more slowly at the first comparisons than the one model, which carries a single first-order lag. The rms figure reads 30.9 to 49.2 %, while the mean settling times differ by 4 to 11 %.
+- **Bias lag.** At fast the fit of bench `loop` stops at its bound (see above), and on the running line at 25 MHz the lag reads 3.59 ns at fast in band 0 and 2.38 ns at slow in band 1, against the 2.5 ns that the row holds at 50 MHz.
+- **Inward overlap.** With both thresholds moved 30 mV inward the smallest band overlap is 7.4 % at slow and 7.6 to 9.9 % at the crossings, against 10 %.
+- **Above v_hi.** Nothing bounds `vctrl` above v_hi, so a reference just above band 3's range could lock there. The logic bench's `above_range` case passes only because the fit draws the line above v_hi as one segment.
 - **CPU.** CI took far more CPU than the 10,000 s aimed at (see CI below), and every bench is over its target.
 
 Each is in `signoff/pending` with its figures.
 
 ### Step convergence
 
-Both runs of bench `loop` step at most 20 ps, and the transistor run 5 ps around every comparison. On the earlier line at tt the settling run was converged (its last eight errors moved 0.12 ps at 10 ps) and the transistor run was not: its errors moved by up to 15.5 ps before the phase step and 5.1 ps after it at 10 ps (`make loop-halfstep`). A 10 ps run takes about 1.8 times the CPU, so CI keeps 20 ps and the miss is listed. It has not been rerun on the rebuilt line.
+Both runs of bench `loop` step at most 20 ps, and the transistor run 5 ps around every comparison. The transistor run is 13 reference cycles: the PFD is released after the first edge, and the 0.5 ns step comes at edge 6, so seven comparisons follow it. On the earlier line at tt the settling run was converged (its last eight errors moved 0.12 ps at 10 ps) and the transistor run was not: its errors moved by up to 15.5 ps before the phase step and 5.1 ps after it at 10 ps (`make loop-halfstep`). A 10 ps run takes about 1.8 times the CPU, so CI keeps 20 ps and the miss is listed. It has not been rerun on the rebuilt line. Moving the step from edge 7 of 12 to edge 6 of 13 moved the transistors' errors at the step's peak by up to 8.6 ps at tt (the model's by under 0.6 ps), which is the same unconverged step showing through.
 
 ### Mutation pass
 
@@ -117,12 +125,14 @@ Both runs of bench `loop` step at most 20 ps, and the transistor run 5 ps around
 
 ### CI
 
-The run of `.ci/run` on a clean clone of e2ceba5, with an empty HOME and a copy of the shared folder beside it, took 3,671 s of wall time on 8 cores. 475 tests passed. The spec check took 2,671 s and ended FAIL, because four rows that the run showed missing (`lock_tt`, `lock`, `lock_time` and `logic_bench`) were not yet in `signoff/pending`. The faults check took 982 s. `pump_mirror` was caught (bandwidth 50 % of fref at every corner). `detector_tap` could not run, because its patch no longer applied to `cells/dll_core.spice` once the sampler's ph12 was wired there, and `band_search` can catch nothing while `logic_bench` fails without it (9 failed checks with the patch against 3 without, listed). The commit after that run adds those rows to `signoff/pending` with their figures, prints every bench's CPU from `.ci/run`, and brings the documents up to date. The detector_tap patch is regenerated against the present `cells/dll_core.spice` and was applied to a clone, where bench `window` at tt read `shorter_1p6` = 0 (the row fails, so the fault is caught there; slow and fast were not run with it), and bench `loop` and `model` get time-outs of three times their wall time in that run. No circuit, bench or model changes, and `.ci/run` was not rerun on it.
+The run of `.ci/run` on a clean clone of 0c7a30d, with an empty HOME and a copy of the shared folder beside it, took 3,985 s of wall time on 8 cores and exited 0 with SIGNOFF OPEN. 488 tests passed. The spec check took 2,642 s and passed 30 of its 38 items, and the eight that failed are all in `signoff/pending` (`lock_time` at fast, `model_agreement` and the six flow rows). The faults check took 1,335 s and caught all three faults: `band_search` through the logic bench (9 failed checks), `detector_tap` through `window_force_1p6` at every corner, and `pump_mirror` through `bandwidth_high` (50 % of fref at every corner). The commit after that run brings `signoff/pending`, this file and the review table up to its figures and changes no circuit, bench or model, and `.ci/run` was not rerun on it.
 
-The spec check's benches printed 19,620 s of CPU in all: bench `loop` 2,728 to 2,842 s a corner, `mismatch` 78 to 159 s a sample (4,193 s for its 33 runs), `model` 1,131 to 1,182 s, `window` 438 to 493 s, `line` 344 to 421 s a corner and 336 to 398 s at each crossing, and `logic` and `reset` a few seconds. The faults check reruns bench `model` and bench `window` at three corners, about 4,900 s more when every fault runs, so CI takes about 24,500 s of CPU against the 10,000 s aimed at. On a host twice as slow with 2 cores that would be about 24,500 s, near 7 hours of wall time, far over CI's 120 minutes, and on this host the wall time is over the 45 minutes allowed and the specification's aim of 30. Both are listed. Each bench's time-out is about three times its wall time with all eight cores busy (in that run bench `loop` took 35 to 37 minutes of wall time a corner and now has 115, bench `model` 18 minutes and has 55, bench `window` 10 and has 30, bench `line` 4.5 and has 20, and a mismatch sample 4.6 and has 15).
+The spec check's benches printed 19,225 s of CPU in all: bench `loop` 2,628 to 2,688 s a corner, `model` 1,294 to 1,415 s, `mismatch` 113 to 132 s a sample (3,851 s for its 33 runs), `window` 419 to 445 s, `line` 332 to 430 s a corner and 286 to 322 s at each crossing, and `logic` and `reset` a few seconds. The faults check reran benches `model`, `window` and `logic` for 5,005 s more, so CI took about 24,200 s of CPU against the 10,000 s aimed at. On a host twice as slow with 2 cores that is near 7 hours of wall time, far over CI's 120 minutes, and on this host the wall time is over the 45 minutes allowed and the specification's aim of 30. Both are listed. Each bench's time-out is about three times its wall time with all eight cores busy (bench `loop` took about 37 minutes a corner and has 115, bench `model` about 20 and has 55, bench `window` 10 and has 30, bench `line` 5 and has 20, and a mismatch sample about 4 and has 15), and the loop's transistor and settling runs allow 60 and 45 minutes.
+
+Most of the CPU is device evaluation at the fixed steps that the figures need. Cutting the steps was tried for every bench, and each coarser step moved a figure by more than its resolution (the transistor run is not converged at 20 ps already, the settling run at 50 ps spread its last errors from -13 to +37 ps, the x12 duty and spacing of the mismatch bench double between 20 and 40 ps, and the late gain at slow moves 1.7 to 1.9 % with a coarser step between comparisons). Saving only the measured vectors, shared operating points and shorter searches saved 5 to 15 % on bench `line` and the mismatch samples and left every figure the same to the printed digit.
 
 ## Running it
 
 Each bench of the sign-off configuration runs on its own at one corner, typical unless `CORNER=slow` or `CORNER=fast` is given: `make line`, `make window`, `make model`, `make loop`, `make mismatch`, `make logic`, `make reset` and `make vctrl_ripple`. `make mismatch-samples` runs the 30 fixed-seed mismatch samples at typical, and `make signoff` the whole configuration at every corner. Note that `signoff sim` runs every `at` crossing of a bench's rows too, so `make line` runs bench `line` at the crossings as well. Outside CI, `make loop-halfstep` reruns bench `loop` at half the step and compares the errors with those of `make loop`, `make loop-full` runs the whole transistor loop from vpre for 40 cycles, and `make loop-35mhz` runs bench `loop` at 35 MHz.
 
-The block testbenches are plain decks run by hand: `make line_tuning`, `make line_taps`, `make cp_currents`, `make cp_clamp`, `make pfd_reset`, `make hlock_window`, `make sampler_window`, `make satcmp_levels`, `make refrx_edge`, `make mult_pulses`, `make mult_cin` and `make mult_outen`, and `scripts/runbench benches/line_bias_step.spice tt build/...` for the bias steps.
+The block testbenches are plain decks run by hand: `make line_tuning`, `make line_taps`, `make cp_currents`, `make cp_clamp`, `make pfd_reset`, `make hlock_window`, `make sampler_window`, `make satcmp_levels`, `make refrx_edge`, `make mult_pulses`, `make mult_cin` and `make mult_outen`, and `scripts/runbench benches/line_bias_step_band3.spice tt build/...` for the bias steps in band 3 (`benches/line_bias_step.spice`, the band-1 deck of the earlier bias, was not run on the line with vbp's own legs).

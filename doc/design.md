@@ -145,15 +145,15 @@ With mismatch the line no longer gives D = T at the nominal `vctrl`, and a searc
 
 ## Budgets
 
-"CI run" below is the clean-clone run of `.ci/run` on commit e2ceba5 that the README describes.
+"CI run" below is the clean-clone run of `.ci/run` on commit 0c7a30d that the README describes.
 
 | quantity | budget | as built (bench, corner, schematic) |
 |---|---|---|
-| range | 25 to 50 MHz at every corner and crossing, overlap 10 % | 16.4 to 75.8 MHz at tt, 13.7 to 58.2 at slow, 20.1 to 97.7 at fast, overlap 18.3 % or more at every corner and crossing; 11.8 to 55.0 MHz at slow process, -40 C and 20.5 to 101.4 MHz at fast process, 125 C (bench `line`, `signoff sim` with its crossings) |
+| range | 25 to 50 MHz at every corner and crossing, overlap 10 % | 16.4 to 75.8 MHz at tt, 13.7 to 58.2 at slow, 20.1 to 97.7 at fast, overlap 18.3 % or more at every corner and crossing; 11.8 to 55.0 MHz at slow process, -40 C and 20.5 to 101.4 MHz at fast process, 125 C (bench `line`, CI run); with both thresholds 30 mV inward the overlap falls to 7.4 % at slow and 7.6 % at fast process, 125 C, 1.14 V (miss) |
 | delay spread S | at most 2:1 at a fixed band and vctrl/vdd | 1.83:1 (band 1 at vctrl = 0.5 vdd over the corners and crossings, bench `line`) |
 | band span | 1.7 to 1.8:1 | 1.66 to 1.80 at tt, 1.55 to 1.76 at slow, 1.71 to 1.83 at fast (bench `line`) |
 | loop gain | 0.145 to 0.456, 0.26 aimed | 0.19 to 0.34 at tt, 0.19 to 0.35 at slow, 0.18 to 0.32 at fast at the band ends from DC currents (bench `line`), up to 0.40 at slow process, -40 C |
-| bias lag | 2.5 ns | 2.13 ns at slow from bench `loop` (`signoff sim`); 1.58 ns at tt, 2.07 at slow and 1.39 at fast at 50 MHz from the same deck run alone, 2.38 ns at most at slow over 25 to 50 MHz and 3.59 ns at fast in band 0 at 25 MHz (see Bias dynamics) |
+| bias lag | 2.5 ns | 0.87 ns at tt and 2.13 ns at slow from bench `loop` (CI run; at fast the fit stops at its bound because the bias overshoots, see the README); 1.58 ns at tt, 2.07 at slow and 1.39 at fast at 50 MHz from the same deck run alone, 2.38 ns at most at slow over 25 to 50 MHz and 3.59 ns at fast in band 0 at 25 MHz (see Bias dynamics) |
 | PFD reset width | 150 ps at fast, at most 250 ps at slow | 119 ps at fast, 160 at tt, 221 at slow, 213 and 151 at the cold and hot crossings (`pfd_reset`) |
 | pump matching | 3 % | 0.60 % at tt, 1.11 % at slow, at most 1.15 % at every corner and crossing (`cp_currents`) |
 | idle buffer error | 10 mV | 8.0 mV at tt, 12.7 mV at slow, 16.9 mV at fast process, 125 C (`cp_currents`, miss) |
@@ -161,6 +161,7 @@ With mismatch the line no longer gives D = T at the nominal `vctrl`, and a searc
 | clamp | `vctrl` held above v_lo - 50 mV with DN held on | dips to 0.241 V at tt and 0.191 V at slow process, -40 C before the clamp catches it (`cp_clamp`) |
 | ph24 high time | at least 40 % of the period | 49.2 % or more at every corner and crossing (bench `line`) |
 | sampler window | about +-50 ps | -29/+25 ps at tt, -47/+43 at slow, -17/+17 at fast (bench `model`, CI run) |
+| static phase, PFD and pump balance | 9 ps | +1.5 ps at tt, +17.4 at slow, -20.8 at fast at bench `loop`'s lock point (CI run), and -33.5 to -76 ps at the 25 MHz lock points of tt and fast (PFD and pump deck run by hand, miss) |
 | mult pulse width | 150 to 350 ps | 164 ps at fast to 338 ps at slow (`mult_pulses`) |
 | set/reset skew | at most 8 ps | 4.6 ps at tt, 7.0 ps at slow (`mult_pulses`) |
 | comparator thresholds | `v_lo` 400 mV, `v_hi` 750 mV at tt | 399.2 and 750.2 mV (`satcmp_levels`, tt) |
