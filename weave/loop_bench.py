@@ -28,12 +28,10 @@ RUNS = {"ci": (13, 1, 6, 2, 5, "lock"), "full": (40, 0, 28, 20, 27, "preset")}
 CYCLES, RELEASE_EDGE, STEP_EDGE, LOCKED_FIRST, LOCKED_LAST, START = RUNS[os.environ.get("APUS_LOOP_RUN", "ci")]
 MAX_STEP = float(os.environ.get("APUS_MAX_STEP_PS", "20")) * 1e-12
 # ngspice time-outs of the two runs, about three times their wall time in CI with every core busy
-# (the transistor run took about 20 minutes, the settling run 14), scaled by length and step
+# (the transistor run took about 13 minutes, the settling run 14), scaled by length and step
 STRETCH = 50e6 / FREF * 20e-12 / MAX_STEP
-TRANSISTOR_MINUTES = math.ceil(60 * STRETCH * CYCLES / 13)
+TRANSISTOR_MINUTES = math.ceil(45 * STRETCH * CYCLES / 13)
 SETTLE_MINUTES = math.ceil(45 * STRETCH)
-EDGE_STEP = MAX_STEP / 4
-EDGE_WINDOW = blocks.EDGE_WINDOW
 
 # settling run
 SETTLE_CYCLES = 72
@@ -292,14 +290,18 @@ def transient(stop, table, probes):
 
 
 def transistor_deck(header, netlist, vdd, band, vstart, ph0_delay):
-    """The whole macro at x12, started in lock; ph0 and ph24 edges run at a fine step."""
+    """The whole macro at x12, started in lock, at MAX_STEP throughout.
+
+    A finer step around the comparisons, forced by source breakpoints, more than doubled the
+    time points, because ngspice cuts the step tenfold and drops to first order after every
+    breakpoint, and it brought the errors no closer to a run at half the step.
+    """
     edges = transistor_edges()
     release = FIRST_EDGE + RELEASE_EDGE * PERIOD + PERIOD / 4
     stop = edges[-1] + ph0_delay + 2e-9
     bits = decks.band_bits(band)
     sets = " ".join("vdd" if k % 2 == 0 else "0" for k in range(24))
     resets = " ".join("vdd" if k % 2 == 1 else "0" for k in range(24))
-    windows = [(edge + ph0_delay + EDGE_WINDOW[0], edge + ph0_delay + EDGE_WINDOW[1]) for edge in edges]
     taps = " ".join(f"v(ph{k})" if k in (0, 24) else f"v(xc.ph{k})" for k in range(25))
     lines = [decks.head("* transistor run, x12", header, netlist, vdd),
              core_wiring(),
@@ -314,7 +316,6 @@ def transistor_deck(header, netlist, vdd, band, vstart, ph0_delay):
              # 35 ps off at tt and the second is on time, so the release follows edge 1.
              f"vhold hold_src 0 pwl(0 {vdd} {release:.4e} {vdd} {release + 200e-12:.4e} 0)",
              "rhold hold_src pfd_hold 1k",
-             blocks.fine_source(windows, EDGE_STEP),
              decks.bias_guess(line_path()),
              f".ic v(vctrl)={vstart:.5f}",
              ".option method=trap"]
@@ -556,7 +557,7 @@ def main():
     band, grid, delays, vlock = measure_line(folder, header, netlist, vdd)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         running = pool.submit(blocks.running_line, folder, header, netlist, vdd, band, vlock, PERIOD, MAX_STEP,
-                              "running_line")
+                              "running_line", False)
         levels = pool.submit(blocks.comparator_levels, folder, header, netlist, vdd, "levels")
         sampler = pool.submit(blocks.sampler_thresholds, folder, header, netlist, vdd, "sampler")
         level = levels.result()[0]

@@ -21,7 +21,7 @@ JITTER_FREF = 50e6
 RELOCK = (30e6, 48e6)
 RELOCK_LIMIT = 600
 # block decks run side by side, one ngspice each; a hand run beside others can set fewer
-WORKERS = int(os.environ.get("APUS_WORKERS", "3"))
+WORKERS = int(os.environ.get("APUS_WORKERS", "4"))
 STEP = 20e-12  # maximum step of the running line and the PFD and pump deck
 
 
@@ -29,8 +29,8 @@ STEP = 20e-12  # maximum step of the running line and the PFD and pump deck
 def measure(folder, header, netlist, vdd, corner):
     """Every block figure the model needs, at the corner of header; returns (Params, cpu seconds).
 
-    The decks run three at a time, each in its own ngspice, so the CPU is taken over the whole
-    measurement rather than summed from the runs.
+    The decks run four at a time, each in its own ngspice, so that the four line decks run together. The
+    CPU is taken over the whole measurement rather than summed from the runs.
     """
     before = os.times()
     paths = blocks.starved_nodes(Path(netlist).read_text())

@@ -278,3 +278,7 @@ Bench `model` stopped at every corner in its charge-kick deck on the rebuilt lin
 ## Operating point of the line with vbp's own legs
 
 **Bench model stopped at tt in its band-1 line deck.** After vbp got its own legs, the operating point at vctrl = v_lo - 10 mV in band 1 at tt failed with "Transient op failed, timestep too small": dynamic and true gmin stepping and source stepping all failed from the bias nodesets. We ran the operating point alone at every point of bench model's line grid, in every band, at tt, slow, fast and the two crossings (140 points). With `noopiter` only that one point failed, and without it only band 3 at 0.325 V at fast failed. Twenty gmin steps mended the first and broke two others (band 1 at fast process, 125 C and band 2 at 0.325 V at tt), and nodesets moved to the new bias's values did not help. So `spice.run` now runs a deck whose operating point fails once more without `noopiter`, and keeps the first log beside the second. The two sets of failing points share no deck, so every point of the grid has an operating point from one start or the other.
+
+## Fine step around the comparisons
+
+**Breakpoint windows cost more than a finer step and bought nothing.** The loop's transistor run and running line held the step to a quarter of 20 ps around every ph0 with a dummy PWL source. ngspice cuts the step to a tenth of the breakpoint spacing after every breakpoint and drops to first-order integration there, so each 5 ps interval took several steps. On bench loop's tt decks from the clean-clone CI run of 0c7a30d, the running line took 22,035 time points and 266 s with the windows against 8,444 points and 123 s without, and its edge delays moved by 1.5 to 2.2 ps. Run at 5 ps throughout, the same deck read 9 to 11 ps shorter delays than either 20 ps run and 2 to 4 ps shorter than a 10 ps run, so the windows did not bring the line closer to convergence. The transistor run without the windows took 13,484 time points and 769 s against 25,347 points and 1,104 s, and its errors after the phase step moved by at most 5.3 ps. A 10 ps run without windows (26,726 points, 1,291 s, started from the same 20 ps lock point) differed from the windowed 20 ps run by up to 11.2 ps and from the plain 20 ps run by up to 9.5 ps. Both runs of bench loop now step at 20 ps throughout, and the transistor run's convergence stays listed.
