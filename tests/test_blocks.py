@@ -283,9 +283,69 @@ def test_fine_source_breakpoints_inside_windows():
         blocks.fine_source([(2e-9, 1e-9)], 5e-12)
 
 
+LADDER = {"vpre": 0.7, "vclamp": 0.35}
+
+
+def sink_current(deck, vctrl):
+    """Current the deck's line stand-in draws out of icp at vctrl: its VCCS and DC source."""
+    rows = {line.split()[0]: line.split() for line in deck.splitlines() if line.split()}
+    gain, fixed = rows["gline"], rows["iline"]
+    assert gain[1:5] == ["icp", "0", "vctrl", "0"] and fixed[1:4] == ["icp", "0", "dc"]
+    return float(fixed[4]) + float(gain[5]) * vctrl
+
+
+def test_pump_gain_deck_sink_known_answer():
+    deck, _ = blocks.pump_gain_deck("header.spice", "cells.spice", 1.2, 0.6, LADDER, 20e-9, 20e-12, (30e-6, 60e-6))
+    assert sink_current(deck, 0.6) == pytest.approx(30e-6, rel=1e-5)
+    assert sink_current(deck, 0.7) == pytest.approx(36e-6, rel=1e-5)
+    assert sink_current(deck, 0.5) == pytest.approx(24e-6, rel=1e-5)
+    assert "xline" not in deck and f"cline vctrl 0 {blocks.LINE_VCTRL:.3e}" in deck
+
+
+@pytest.mark.parametrize("sink", [None, (30e-6,), (30e-6, 60e-6, 0.6), (float("nan"), 60e-6), (30e-6, float("inf")),
+                                  (-30e-6, 60e-6), (30e-6, -60e-6), "30u 60u"])
+def test_pump_gain_deck_bad_sink(sink):
+    with pytest.raises(ValueError):
+        blocks.pump_gain_deck("header.spice", "cells.spice", 1.2, 0.6, LADDER, 20e-9, 20e-12, sink)
+
+
+def test_line_sink_on_a_parabola():
+    vctrls = np.array([0.35, 0.41, 0.47, 0.53, 0.59, 0.65, 0.71, 0.77])
+    currents = 20e-6 + 50e-6 * (vctrls - 0.35) + 40e-6 * (vctrls - 0.35) ** 2
+    current, slope = blocks.line_sink(vctrls, currents, 0.6)
+    assert current == pytest.approx(20e-6 + 50e-6 * 0.25 + 40e-6 * 0.25 ** 2, rel=1e-9)
+    assert slope == pytest.approx(50e-6 + 80e-6 * 0.25, rel=1e-9)
+
+
+def test_line_sink_uses_the_nearest_points_only():
+    # the model bench's line grid; the point at vdd lies off the line and must not be used
+    vctrls = np.array([0.325, 0.39, 0.41, 0.575, 0.74, 0.76, 1.2])
+    currents = 15e-6 + 60e-6 * (vctrls - 0.325)
+    currents[-1] = 95e-6
+    assert blocks.line_sink(vctrls, currents, 0.67) == pytest.approx((15e-6 + 60e-6 * 0.345, 60e-6), rel=1e-9)
+    low, _ = blocks.line_sink(vctrls, currents, 0.42)
+    high, _ = blocks.line_sink(vctrls, currents, 0.73)
+    assert low == pytest.approx(15e-6 + 60e-6 * 0.095) and high == pytest.approx(15e-6 + 60e-6 * 0.405)
+
+
+@pytest.mark.parametrize("vctrls, currents, vctrl", [
+    ([0.4, 0.5, 0.6], [20e-6, float("nan"), 30e-6], 0.5),
+    ([0.4, 0.5, 0.6], [20e-6, 25e-6], 0.5),
+    ([0.4, 0.6], [20e-6, 30e-6], 0.5),
+    ([0.4, 0.6, 0.5], [20e-6, 30e-6, 25e-6], 0.5),
+    ([0.4, 0.5, 0.6], [20e-6, -25e-6, 30e-6], 0.5),
+    ([0.4, 0.5, 0.6], [30e-6, 25e-6, 20e-6], 0.5),
+    ([0.4, 0.5, 0.6], [20e-6, 25e-6, 30e-6], 0.7),
+    ([0.4, 0.5, 0.6], [], 0.5),
+    ([0.4, 0.5, 0.6], "20u 25u 30u", 0.5),
+])
+def test_line_sink_bad_input(vctrls, currents, vctrl):
+    with pytest.raises(ValueError):
+        blocks.line_sink(vctrls, currents, vctrl)
+
+
 def test_pump_gain_deck_steps():
-    ladder = {"vpre": 0.7, "vclamp": 0.35}
-    deck, count = blocks.pump_gain_deck("header.spice", "cells.spice", 1.2, 2, 0.6, ladder, 20e-9, 20e-12)
+    deck, count = blocks.pump_gain_deck("header.spice", "cells.spice", 1.2, 0.6, LADDER, 20e-9, 20e-12, (30e-6, 60e-6))
     assert count == len(blocks.PUMP_ERRORS) + 1
     tran = next(line for line in deck.splitlines() if line.startswith("tran "))
     assert [float(word) for word in tran.split()[1:]] == pytest.approx([20e-12, 8 * 20e-9 + 1e-9, 0, 20e-12])

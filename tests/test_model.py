@@ -163,8 +163,9 @@ def fake_blocks(monkeypatch, events):
             events.append(("end", name, len(running)))
         return result, 1.0
 
-    def delays(folder, header, netlist, vdd, band, vctrls, name):
-        return timed(name, np.array([shape.line_delay(band, vctrl) for vctrl in vctrls]), 0.05)
+    def sweep(folder, header, netlist, vdd, band, vctrls, name):
+        delays, cpu = timed(name, np.array([shape.line_delay(band, vctrl) for vctrl in vctrls]), 0.05)
+        return delays, 15e-6 + 60e-6 * (np.asarray(vctrls) - 0.3), cpu
 
     def pumps(folder, header, netlist, vdd, band, vctrls, level, name):
         current = np.full(len(vctrls), 20e-6)
@@ -184,6 +185,10 @@ def fake_blocks(monkeypatch, events):
         (point, starts, lagged), cpu = timed(name, ({"delay": 20e-9}, starts, lagged))
         return point, starts, lagged, cpu
 
+    def gain(folder, header, netlist, vdd, vctrl, ladder, period, step, line_icp, name):
+        events.append(("gain", vctrl, model_bench.blocks.line_sink(*line_icp, vctrl)))
+        return timed(name, tuple(natural_pfd(20e-6, 20e-6, 0.0).values()))
+
     def stage(folder, header, netlist, vdd, band, vctrl, path, name):
         return timed(name, {"frequency": frequency, "own": [1e-24] * 36, "bias": [0.0] * 36})
 
@@ -200,9 +205,9 @@ def fake_blocks(monkeypatch, events):
             ("pump_noise", lambda *args: timed(args[-1], {"frequency": frequency, "pump": [1e-24] * 36})),
             ("receiver_jitter", lambda *args: timed(args[-1], 2 * PS)),
             ("running_line", running_line),
-            ("pump_gain", lambda *args: timed(args[-1], tuple(natural_pfd(20e-6, 20e-6, 0.0).values())))]:
+            ("pump_gain", gain)]:
         monkeypatch.setattr(model_bench.blocks, target, function)
-    monkeypatch.setattr(model_bench.line, "delays", delays)
+    monkeypatch.setattr(model_bench.line, "sweep", sweep)
     monkeypatch.setattr(model_bench.blocks, "starved_nodes", lambda text: ["xa.st", "xb.st"])
 
 
@@ -231,6 +236,8 @@ def test_measure_starts_the_kicks_once_the_line_is_measured(monkeypatch, tmp_pat
     assert params.edge_jitter > 0 and params.reset_width == 250 * PS and params.preset_tau == 30e-9
     assert params.bias_lag == pytest.approx(2e-9, rel=1e-3)
     assert (params.gain_band, params.gain_vctrl, params.gain_period) == (3, lock_point[2], 20e-9)
+    gain = next(event for event in events if event[0] == "gain")
+    assert gain[1] == lock_point[2] and gain[2] == pytest.approx((15e-6 + 60e-6 * (lock_point[2] - 0.3), 60e-6))
 
 
 def test_measure_fails_with_a_failed_kick_run(monkeypatch, tmp_path):

@@ -321,20 +321,49 @@ def bias_lag(starts, delays):
 
 # PFD and pump as the loop drives them
 WIRE_VCTRL = 16e-15  # cw_vctrl of dll_core
+# The line stands in as what the pump sees of it. Its amplifier input loads vctrl with 26 fF at
+# fast and 31 fF at tt (small-signal, at the lock points), which is 0.7 % of the loop capacitance.
+LINE_VCTRL = 31e-15
 PUMP_ERRORS = (0.0, 0.0, 100e-12, 100e-12, 100e-12, -0.5e-9, 0.0)  # late errors as after a phase step, early as the step
 
 
-def pump_gain_deck(header, netlist, vdd, band, vctrl, ladder, period, step):
+def line_sink(vctrls, currents, vctrl):
+    """The line's current out of icp at vctrl (A) and its slope against vctrl (A/V), from a
+    quadratic through the three sweep points nearest vctrl."""
+    points = _finite(vctrls, "line vctrls")
+    drawn = _finite(currents, "line icp")
+    if points.ndim != 1 or points.shape != drawn.shape or points.size < 3 or numpy.any(numpy.diff(points) <= 0):
+        raise ValueError("the line's icp needs three or more rising vctrl points, one current each")
+    if not numpy.all(drawn > 0):
+        raise ValueError(f"the line's icp is not positive: {drawn}")
+    if not points[0] <= vctrl <= points[-1]:
+        raise ValueError(f"vctrl {vctrl} lies outside the line's sweep")
+    nearest = numpy.sort(numpy.argsort(numpy.abs(points - vctrl), kind="stable")[:3])
+    fit = numpy.polyfit(points[nearest] - vctrl, drawn[nearest], 2)
+    current, slope = float(fit[2]), float(fit[1])
+    if not (current > 0 and slope > 0):
+        raise ValueError(f"the line's icp does not rise with vctrl near {vctrl}: {current} A, {slope} A/V")
+    return current, slope
+
+
+def pump_gain_deck(header, netlist, vdd, vctrl, ladder, period, step, sink):
     """PFD, pump and loop capacitor at vctrl, with ph0, ph24 and ph8 from sources at the errors of
-    PUMP_ERRORS, one comparison a reference cycle; the line only draws icp."""
-    bits = decks.band_bits(band)
+    PUMP_ERRORS, one comparison a reference cycle.
+
+    sink is the line's current out of icp at vctrl (A) and its slope (A/V). The line's taps
+    never toggle here, so it is replaced by that linear draw and its load on vctrl.
+    """
+    values = _finite(sink, "line sink")
+    if values.shape != (2,) or not (values[0] > 0 and values[1] >= 0):
+        raise ValueError(f"the line sink needs a positive current and slope, got {sink}")
+    current, slope = (float(value) for value in values)
     ph0 = [FIRST_EDGE + k * period for k in range(len(PUMP_ERRORS) + 1)]
     ph24 = [ph0[0]] + [at + error for at, error in zip(ph0[1:], PUMP_ERRORS)]
     ph8 = [at + period / 3 for at in ph0]
-    taps = " ".join(f"lt{k}" for k in range(25))
     lines = [decks.head("* PFD and pump gain", header, netlist, vdd),
-             "vin in 0 0",
-             f"xline in {taps} vctrl {bits[0]} {bits[1]} icp vdd 0 line",
+             f"gline icp 0 vctrl 0 {slope:.6e}",
+             f"iline icp 0 dc {current - slope * vctrl:.6e}",
+             f"cline vctrl 0 {LINE_VCTRL:.3e}",
              "xpfd ph0 ph24 0 0 ph8 up upb dn dnb vdd 0 pfd",
              "xcp up upb dn dnb 0 0 vpre vclamp icp vctrl vdd 0 cp",
              "xcap vctrl 0 loopcap",
@@ -345,7 +374,6 @@ def pump_gain_deck(header, netlist, vdd, band, vctrl, ladder, period, step):
              decks.reference_source(ph24, period, vdd, node="ph24", name="vph24"),
              decks.reference_source(ph8, period, vdd, node="ph8", name="vph8"),
              fine_source([(at - 0.7e-9, at + 0.7e-9) for at in ph0[1:]], step / 4),
-             decks.bias_guess("xline"),
              f".ic v(vctrl)={vctrl:.5f}",
              ".option method=trap"]
     samples = [at - 1e-9 for at in ph0[1:]] + [ph0[-1] + period - 1e-9]
@@ -379,9 +407,13 @@ def pump_gains(errors, volts):
     return float(gains[0]), float(gains[1]), float(balance)
 
 
-def pump_gain(folder, header, netlist, vdd, band, vctrl, ladder, period, step, name):
-    """Late and early gains of the PFD and pump in V/s and their balance error, from pump_gain_deck."""
-    deck, count = pump_gain_deck(header, netlist, vdd, band, vctrl, ladder, period, step)
+def pump_gain(folder, header, netlist, vdd, vctrl, ladder, period, step, line_icp, name):
+    """Late and early gains of the PFD and pump in V/s and their balance error, from pump_gain_deck.
+
+    line_icp is the vctrl points and the line's icp at each, in the band that locks at vctrl.
+    """
+    sink = line_sink(*line_icp, vctrl)
+    deck, count = pump_gain_deck(header, netlist, vdd, vctrl, ladder, period, step, sink)
     text, cpu = spice.run(deck, folder, name)
     found = spice.values(text, [f"v{index}" for index in range(count)])
     return pump_gains(PUMP_ERRORS, [found[f"v{index}"] for index in range(count)]), cpu

@@ -561,8 +561,6 @@ def main():
         sampler = pool.submit(blocks.sampler_thresholds, folder, header, netlist, vdd, "sampler")
         level = levels.result()[0]
         gain_vctrl = vlock
-        gaining = pool.submit(blocks.pump_gain, folder, header, netlist, vdd, band, gain_vctrl, level, PERIOD,
-                              MAX_STEP, "pump_gain")
         pumping = pool.submit(blocks.pump_currents, folder, header, netlist, vdd, band, grid, level, "pump_currents")
 
         point, starts, lagged, _ = running.result()
@@ -577,6 +575,8 @@ def main():
         width = pool.submit(blocks.reset_width, folder, header, netlist, vdd, "reset")
 
         currents = pumping.result()[0]
+        gaining = pool.submit(blocks.pump_gain, folder, header, netlist, vdd, gain_vctrl, level, PERIOD, MAX_STEP,
+                              (grid, currents["icp"]), "pump_gain")
         fitting = pool.submit(behavioural.fit_line, folder / "fit", grid, delays, currents["icp"],
                               (point["rise"] + point["fall"]) / 2, vdd, PERIOD)
         compiled = behavioural.compile_logic(folder)

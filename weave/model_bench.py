@@ -45,9 +45,10 @@ def measure(folder, header, netlist, vdd, corner):
         line_grid = [level["vclamp"], low - 0.01, low + 0.01, (low + high) / 2, high - 0.01, high + 0.01, vdd]
         grid = pump_points(level, vdd)
         cap_grid = capacitance_points(level, vdd)
-        lines = [pool.submit(line.delays, folder, header, netlist, vdd, band, line_grid, f"line{band}")
+        lines = [pool.submit(line.sweep, folder, header, netlist, vdd, band, line_grid, f"line{band}")
                  for band in range(4)]
-        delays = [run.result()[0].tolist() for run in lines]
+        sweeps = [run.result() for run in lines]
+        delays = [delay.tolist() for delay, _, _ in sweeps]
 
         # The noise decks start as soon as the line is measured, because their lock point needs only
         # the line and the kick deck is the longest of all.
@@ -55,8 +56,8 @@ def measure(folder, header, netlist, vdd, corner):
         noise = start_noise(pool, folder, header, netlist, vdd, lock_band, lock_vctrl, paths, level, JITTER_FREF)
         running = pool.submit(blocks.running_line, folder, header, netlist, vdd, lock_band, lock_vctrl,
                               1 / JITTER_FREF, STEP, "bias_lag", False)
-        gain = pool.submit(blocks.pump_gain, folder, header, netlist, vdd, lock_band, lock_vctrl, level,
-                           1 / JITTER_FREF, STEP, "pump_gain")
+        gain = pool.submit(blocks.pump_gain, folder, header, netlist, vdd, lock_vctrl, level, 1 / JITTER_FREF, STEP,
+                           (line_grid, sweeps[lock_band][1]), "pump_gain")
         pumps = [pool.submit(blocks.pump_currents, folder, header, netlist, vdd, band, grid, level, f"pump{band}")
                  for band in range(4)]
         capacitance = pool.submit(blocks.loop_capacitance, folder, header, netlist, vdd, 3, cap_grid, "capacitance")
