@@ -344,6 +344,22 @@ def test_line_sink_bad_input(vctrls, currents, vctrl):
         blocks.line_sink(vctrls, currents, vctrl)
 
 
+def test_preset_deck_sink_known_answer():
+    # linearised halfway from 0.35 V to vpre, 0.7 V at 1.2 V
+    vctrls = np.linspace(0.3, 0.8, 6)
+    currents = 15e-6 + 60e-6 * (vctrls - 0.3) + 20e-6 * (vctrls - 0.525) ** 2
+    deck = blocks.preset_deck("header.spice", "cells.spice", 1.2, 0.35, (vctrls, currents), "preset")
+    assert sink_current(deck, 0.525) == pytest.approx(15e-6 + 60e-6 * 0.225, rel=1e-6)
+    assert sink_current(deck, 0.625) == pytest.approx(15e-6 + 60e-6 * 0.325, rel=1e-6)
+    assert "xline" not in deck and "wrdata preset.txt v(vctrl)" in deck and ".ic v(vctrl)=0.3500" in deck
+    broken = currents.copy()
+    broken[2] = np.inf
+    with pytest.raises(ValueError):
+        blocks.preset_deck("header.spice", "cells.spice", 1.2, 0.35, (vctrls, broken), "preset")
+    with pytest.raises(ValueError):
+        blocks.preset_deck("header.spice", "cells.spice", 1.2, 0.35, (vctrls, currents[:-1]), "preset")
+
+
 def test_pump_gain_deck_steps():
     deck, count = blocks.pump_gain_deck("header.spice", "cells.spice", 1.2, 0.6, LADDER, 20e-9, 20e-12, (30e-6, 60e-6))
     assert count == len(blocks.PUMP_ERRORS) + 1

@@ -346,6 +346,18 @@ def line_sink(vctrls, currents, vctrl):
     return current, slope
 
 
+def line_stand_in(sink, vctrl):
+    """What the pump sees of the line: a draw on icp that follows vctrl, sink (A, A/V) at vctrl,
+    and the line's load on vctrl."""
+    values = _finite(sink, "line sink")
+    if values.shape != (2,) or not (values[0] > 0 and values[1] >= 0):
+        raise ValueError(f"the line sink needs a positive current and slope, got {sink}")
+    current, slope = (float(value) for value in values)
+    return "\n".join([f"gline icp 0 vctrl 0 {slope:.6e}",
+                      f"iline icp 0 dc {current - slope * vctrl:.6e}",
+                      f"cline vctrl 0 {LINE_VCTRL:.3e}"])
+
+
 def pump_gain_deck(header, netlist, vdd, vctrl, ladder, period, step, sink):
     """PFD, pump and loop capacitor at vctrl, with ph0, ph24 and ph8 from sources at the errors of
     PUMP_ERRORS, one comparison a reference cycle.
@@ -353,17 +365,11 @@ def pump_gain_deck(header, netlist, vdd, vctrl, ladder, period, step, sink):
     sink is the line's current out of icp at vctrl (A) and its slope (A/V). The line's taps
     never toggle here, so it is replaced by that linear draw and its load on vctrl.
     """
-    values = _finite(sink, "line sink")
-    if values.shape != (2,) or not (values[0] > 0 and values[1] >= 0):
-        raise ValueError(f"the line sink needs a positive current and slope, got {sink}")
-    current, slope = (float(value) for value in values)
     ph0 = [FIRST_EDGE + k * period for k in range(len(PUMP_ERRORS) + 1)]
     ph24 = [ph0[0]] + [at + error for at, error in zip(ph0[1:], PUMP_ERRORS)]
     ph8 = [at + period / 3 for at in ph0]
     lines = [decks.head("* PFD and pump gain", header, netlist, vdd),
-             f"gline icp 0 vctrl 0 {slope:.6e}",
-             f"iline icp 0 dc {current - slope * vctrl:.6e}",
-             f"cline vctrl 0 {LINE_VCTRL:.3e}",
+             line_stand_in(sink, vctrl),
              "xpfd ph0 ph24 0 0 ph8 up upb dn dnb vdd 0 pfd",
              "xcp up upb dn dnb 0 0 vpre vclamp icp vctrl vdd 0 cp",
              "xcap vctrl 0 loopcap",
@@ -475,27 +481,34 @@ def levels(found, vdd, span):
 
 
 # preset
-def preset_settling(folder, header, netlist, vdd, band, start, name, stop=300e-9):
-    """vctrl against time after preset rises with vctrl at start, and its time constant (s)."""
-    bits = decks.band_bits(band)
+def preset_deck(header, netlist, vdd, start, line_icp, name, stop=300e-9):
+    """Pump, loop capacitor and comparators with preset rising at 2.1 ns and vctrl at start, writing
+    vctrl to name.txt. The line stands in as in pump_gain_deck, linearised halfway to vpre.
+
+    line_icp is the vctrl points and the line's icp at each, in the band in use.
+    """
+    middle = (start + LEVELS["vpre"] * vdd) / 2
     deck = "\n".join([
         decks.head("* preset settling", header, netlist, vdd),
-        "vin in 0 0",
-        f"xline in {decks.TAPS} vctrl {bits[0]} {bits[1]} icp vdd 0 line",
+        line_stand_in(line_sink(*line_icp, middle), middle),
         "xcp 0 vdd 0 vdd 0 preset vpre vclamp icp vctrl vdd 0 cp",
         "xloopcap vctrl 0 loopcap",
-        "vclk ref_src 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)".replace("{vdd}", f"{vdd}"),
+        f"vclk ref_src 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)",
         "rclk ref_src ref_clk 1k",
         "xsatcmp vctrl ref_clk sat_lo sat_hi vpre vclamp vdd 0 satcmp",
         f"vpreset preset_src 0 pwl(0 0 2n 0 2.1n {vdd})",
         "rpreset preset_src preset 1k",
-        decks.bias_guess("xline"),
         f".ic v(vctrl)={start:.4f}",
         ".option method=trap",
     ])
     commands = ["set wr_singlescale", "set wr_vecnames", "option numdgt=8",
                 f"tran 0.2n {stop:.4e} 0 0.5n", f"wrdata {name}.txt v(vctrl) v(vpre)"]
-    _, cpu = spice.run(deck + "\n" + decks.control(*commands), folder, name)
+    return deck + "\n" + decks.control(*commands)
+
+
+def preset_settling(folder, header, netlist, vdd, start, line_icp, name, stop=300e-9):
+    """vctrl against time after preset rises with vctrl at start, and its time constant (s)."""
+    _, cpu = spice.run(preset_deck(header, netlist, vdd, start, line_icp, name, stop), folder, name)
     data = waves.read_wrdata(f"{folder}/{name}.txt")
     return settling_tau(data["time"], data["v(vctrl)"], 2.1e-9), cpu
 

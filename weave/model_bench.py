@@ -61,7 +61,8 @@ def measure(folder, header, netlist, vdd, corner):
         pumps = [pool.submit(blocks.pump_currents, folder, header, netlist, vdd, band, grid, level, f"pump{band}")
                  for band in range(4)]
         capacitance = pool.submit(blocks.loop_capacitance, folder, header, netlist, vdd, 3, cap_grid, "capacitance")
-        tau = pool.submit(blocks.preset_settling, folder, header, netlist, vdd, 3, level["vclamp"], "preset")
+        tau = pool.submit(blocks.preset_settling, folder, header, netlist, vdd, level["vclamp"], (line_grid, sweeps[3][1]),
+                          "preset")
         currents = [run.result()[0] for run in pumps]
         capacitance, width, sampler, tau = (run.result()[0] for run in (capacitance, width, sampler, tau))
         _, starts, lagged, _ = running.result()
