@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -286,12 +287,15 @@ def test_fine_source_breakpoints_inside_windows():
 LADDER = {"vpre": 0.7, "vclamp": 0.35}
 
 
-def sink_current(deck, vctrl):
-    """Current the deck's line stand-in draws out of icp at vctrl: its VCCS and DC source."""
-    rows = {line.split()[0]: line.split() for line in deck.splitlines() if line.split()}
-    gain, fixed = rows["gline"], rows["iline"]
-    assert gain[1:5] == ["icp", "0", "vctrl", "0"] and fixed[1:4] == ["icp", "0", "dc"]
-    return float(fixed[4]) + float(gain[5]) * vctrl
+STAND_IN = re.compile(r"^bline icp 0 i = \((\S+) \+ (\S+) \* \(v\(vctrl\) - (\S+)\)\) \* tanh\(v\(icp\) / (\S+)\)$", re.M)
+
+
+def sink_current(deck, vctrl, icp=1.0):
+    """Current the deck's line stand-in draws out of icp at vctrl and a voltage on icp."""
+    found = STAND_IN.findall(deck)
+    assert len(found) == 1
+    current, slope, at, knee = (float(word) for word in found[0])
+    return (current + slope * (vctrl - at)) * math.tanh(icp / knee)
 
 
 def test_pump_gain_deck_sink_known_answer():
@@ -300,6 +304,10 @@ def test_pump_gain_deck_sink_known_answer():
     assert sink_current(deck, 0.7) == pytest.approx(36e-6, rel=1e-5)
     assert sink_current(deck, 0.5) == pytest.approx(24e-6, rel=1e-5)
     assert "xline" not in deck and f"cline vctrl 0 {blocks.LINE_VCTRL:.3e}" in deck
+
+    # no draw with icp at ground, full draw well above the knee
+    assert sink_current(deck, 0.6, icp=0.0) == 0
+    assert sink_current(deck, 0.6, icp=0.3) == pytest.approx(30e-6, rel=0.01)
 
 
 @pytest.mark.parametrize("sink", [None, (30e-6,), (30e-6, 60e-6, 0.6), (float("nan"), 60e-6), (30e-6, float("inf")),

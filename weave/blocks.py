@@ -324,6 +324,7 @@ WIRE_VCTRL = 16e-15  # cw_vctrl of dll_core
 # The line stands in as what the pump sees of it. Its amplifier input loads vctrl with 26 fF at
 # fast and 31 fF at tt (small-signal, at the lock points), which is 0.7 % of the loop capacitance.
 LINE_VCTRL = 31e-15
+LINE_KNEE = 0.1
 PUMP_ERRORS = (0.0, 0.0, 100e-12, 100e-12, 100e-12, -0.5e-9, 0.0)  # late errors as after a phase step, early as the step
 
 
@@ -353,8 +354,10 @@ def line_stand_in(sink, vctrl):
     if values.shape != (2,) or not (values[0] > 0 and values[1] >= 0):
         raise ValueError(f"the line sink needs a positive current and slope, got {sink}")
     current, slope = (float(value) for value in values)
-    return "\n".join([f"gline icp 0 vctrl 0 {slope:.6e}",
-                      f"iline icp 0 dc {current - slope * vctrl:.6e}",
+    # The draw fades out below about 0.1 V on icp, as the line's output device does in triode,
+    # so that icp still has a DC path when the pump takes no current from it (fault pump_mirror).
+    return "\n".join([f"bline icp 0 i = ({current:.6e} + {slope:.6e} * (v(vctrl) - {vctrl:.6f}))"
+                      f" * tanh(v(icp) / {LINE_KNEE:g})",
                       f"cline vctrl 0 {LINE_VCTRL:.3e}"])
 
 
