@@ -125,6 +125,8 @@ The capture taken on the edge that ends PRESET and the two after it are ignored,
 
 `weave/model.py` is the one model of the loop. It steps the loop one reference cycle at a time from the blocks measured at its corner (`weave/blocks.py`), and it decides every row of bench `model` and is the model that bench `loop` compares with the transistors. The line delay D(vctrl) of each band is interpolated in log D between measured points, and the line runs on a bias that follows `vctrl` with the lag measured on the running line, so an edge already in the line sees the part of a `vctrl` change that reaches the stages it has still to pass. The PFD is three-state with both hold inputs and the release at a ph8 rise. The pump's up and down currents are the DC sweeps scaled so that a late and an early error move `vctrl` exactly as the PFD and pump deck measured, because the PFD and pump move more charge per ns of error than their DC currents give, and the up pulse after the later edge gets its own width so that the charges cancel at the deck's balance error. The forced and idle currents, the clamp and the preset pull are tables or time constants from their decks. `long`, `inper` and `fwin` are decided from the tap edges as the transistors decide them, the sampler as a latch set by the ph12 rise and cleared by the ph24 rise read at ph0 - delta and ph0 + delta with the measured thresholds, and the comparators from their measured thresholds at each `ref_clk` edge.
 
+The PFD and pump deck and the preset deck leave the line out. Its taps never toggle there, yet its 670 transistors were most of the decks' CPU, so the pump sees what it would see of the line: a current drawn from `icp` that follows `vctrl` through the line's own icp near the deck's `vctrl`, and 31 fF on `vctrl` for the input of the line's amplifier (26 fF at fast), which is 0.7 % of the loop capacitance. Bench `model` reads that icp from its line sweeps and bench `loop` from its pump sweep, and the current is a quadratic through the three points nearest the deck's `vctrl`, taken as a straight line there. The draw fades out below about 0.1 V on `icp`, as the line's output device does in triode, so that `icp` keeps a DC path when the pump takes no current from it (fault `pump_mirror`). Against the decks with the line, at both benches' lock points at tt, slow and fast, the gains moved by 0.23 % at most, the balance by 0.12 ps at most and the preset time constant by 0.2 %, close to the resolution of the printed `vctrl` readings (1 uV, or 0.1 % of a gain and 0.1 ps of balance). The PFD and pump deck now takes 20 to 31 s of CPU against 152 to 226 s, and the preset deck 2 to 4 s against 21 to 28 s.
+
 The bandwidth is the -3 dB point of aG/(z - 1 + aG) at both ends of every band, where G = 1 - beta(z - 1)/(z - q) is the lag's response and a comes from the measured pump gains, K_DL and the capacitance on `vctrl`. Without lag this is a/(z - 1 + a). Random jitter is an estimate: `.noise` gives the stage's and the pump's noise at the stage's bias points over a cycle, 20 to 50 small charge kicks in one transient give the stage's impulse sensitivity, and the loop's responses, with the same G, shape them. ngspice devices are silent in transient, so no noiseless run is read as random jitter. The harmonic sweep starts the loop from 200 delays in every band with the PFD held and released at ph8, and with a free PFD paired fb-first; the ref-first pairing of a free PFD is not started yet. The cocotb bench of the logic closes `dll_ctrl` around this model, fitted at typical (`tests/cases/model_tt.json`, written by `python3 -m weave.model_bench --write`).
 
 ## Loop

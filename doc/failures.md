@@ -278,3 +278,7 @@ Bench `model` stopped at every corner in its charge-kick deck on the rebuilt lin
 ## Operating point of the line with vbp's own legs
 
 **Bench model stopped at tt in its band-1 line deck.** After vbp got its own legs, the operating point at vctrl = v_lo - 10 mV in band 1 at tt failed with "Transient op failed, timestep too small": dynamic and true gmin stepping and source stepping all failed from the bias nodesets. We ran the operating point alone at every point of bench model's line grid, in every band, at tt, slow, fast and the two crossings (140 points). With `noopiter` only that one point failed, and without it only band 3 at 0.325 V at fast failed. Twenty gmin steps mended the first and broke two others (band 1 at fast process, 125 C and band 2 at 0.325 V at tt), and nodesets moved to the new bias's values did not help. So `spice.run` now runs a deck whose operating point fails once more without `noopiter`, and keeps the first log beside the second. The two sets of failing points share no deck, so every point of the grid has an operating point from one start or the other.
+
+## PFD and pump deck without the line
+
+**An ideal draw on icp left the node without a DC path under fault `pump_mirror`.** The first stand-in for the line in the PFD and pump deck was a linear VCCS and a DC source on `icp`. With the fault's patch the pump's mirror takes its input from a fixed resistor, so nothing else is tied to `icp`, and ngspice stopped on a singular matrix at `icp` (bench `model`'s point at tt, the fault's netlist). The deck with the line had run, because the line's output device falls into triode and carries nothing. The stand-in's draw is now multiplied by tanh(v(icp)/0.1 V), which changes it by about 1e-5 at the 0.55 to 0.65 V where the pump's diode holds `icp`. Under the fault the deck reads the gains within 0.15 % and the balance within 0.06 ps of the deck with the line, at tt and fast.
