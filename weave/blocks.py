@@ -321,10 +321,10 @@ def bias_lag(starts, delays):
 
 # PFD and pump as the loop drives them
 WIRE_VCTRL = 16e-15  # cw_vctrl of dll_core
-# The line stands in as what the pump sees of it. Its amplifier input loads vctrl with 26 fF at
-# fast and 31 fF at tt (small-signal, at the lock points), which is 0.7 % of the loop capacitance.
+# The line's vctrl amplifier loads vctrl with 31 fF at tt and 26 fF at fast (small-signal, at the
+# lock points), 0.7 % of the loop capacitance, so the decks without the line keep it as a capacitor.
 LINE_VCTRL = 31e-15
-LINE_KNEE = 0.1
+LINE_KNEE = 0.1  # V on icp under which the line's output device leaves saturation
 PUMP_ERRORS = (0.0, 0.0, 100e-12, 100e-12, 100e-12, -0.5e-9, 0.0)  # late errors as after a phase step, early as the step
 
 
