@@ -321,20 +321,58 @@ def bias_lag(starts, delays):
 
 # PFD and pump as the loop drives them
 WIRE_VCTRL = 16e-15  # cw_vctrl of dll_core
+# The line's vctrl amplifier loads vctrl with 31 fF at tt and 26 fF at fast (small-signal, at the
+# lock points), 0.7 % of the loop capacitance, so the decks without the line keep it as a capacitor.
+LINE_VCTRL = 31e-15
+LINE_KNEE = 0.1  # V on icp under which the line's output device leaves saturation
 PUMP_ERRORS = (0.0, 0.0, 100e-12, 100e-12, 100e-12, -0.5e-9, 0.0)  # late errors as after a phase step, early as the step
 
 
-def pump_gain_deck(header, netlist, vdd, band, vctrl, ladder, period, step):
+def line_sink(vctrls, currents, vctrl):
+    """The line's current out of icp at vctrl (A) and its slope against vctrl (A/V), from a
+    quadratic through the three sweep points nearest vctrl."""
+    points = _finite(vctrls, "line vctrls")
+    drawn = _finite(currents, "line icp")
+    if points.ndim != 1 or points.shape != drawn.shape or points.size < 3 or numpy.any(numpy.diff(points) <= 0):
+        raise ValueError("the line's icp needs three or more rising vctrl points, one current each")
+    if not numpy.all(drawn > 0):
+        raise ValueError(f"the line's icp is not positive: {drawn}")
+    if not points[0] <= vctrl <= points[-1]:
+        raise ValueError(f"vctrl {vctrl} lies outside the line's sweep")
+    nearest = numpy.sort(numpy.argsort(numpy.abs(points - vctrl), kind="stable")[:3])
+    fit = numpy.polyfit(points[nearest] - vctrl, drawn[nearest], 2)
+    current, slope = float(fit[2]), float(fit[1])
+    if not (current > 0 and slope > 0):
+        raise ValueError(f"the line's icp does not rise with vctrl near {vctrl}: {current} A, {slope} A/V")
+    return current, slope
+
+
+def line_stand_in(sink, vctrl):
+    """What the pump sees of the line: a draw on icp that follows vctrl, sink (A, A/V) at vctrl,
+    and the line's load on vctrl."""
+    values = _finite(sink, "line sink")
+    if values.shape != (2,) or not (values[0] > 0 and values[1] >= 0):
+        raise ValueError(f"the line sink needs a positive current and slope, got {sink}")
+    current, slope = (float(value) for value in values)
+    # The draw fades out below about 0.1 V on icp, as the line's output device does in triode,
+    # so that icp still has a DC path when the pump takes no current from it (fault pump_mirror).
+    return "\n".join([f"bline icp 0 i = ({current:.6e} + {slope:.6e} * (v(vctrl) - {vctrl:.6f}))"
+                      f" * tanh(v(icp) / {LINE_KNEE:g})",
+                      f"cline vctrl 0 {LINE_VCTRL:.3e}"])
+
+
+def pump_gain_deck(header, netlist, vdd, vctrl, ladder, period, step, sink):
     """PFD, pump and loop capacitor at vctrl, with ph0, ph24 and ph8 from sources at the errors of
-    PUMP_ERRORS, one comparison a reference cycle; the line only draws icp."""
-    bits = decks.band_bits(band)
+    PUMP_ERRORS, one comparison a reference cycle.
+
+    sink is the line's current out of icp at vctrl (A) and its slope (A/V). The line's taps
+    never toggle here, so it is replaced by that linear draw and its load on vctrl.
+    """
     ph0 = [FIRST_EDGE + k * period for k in range(len(PUMP_ERRORS) + 1)]
     ph24 = [ph0[0]] + [at + error for at, error in zip(ph0[1:], PUMP_ERRORS)]
     ph8 = [at + period / 3 for at in ph0]
-    taps = " ".join(f"lt{k}" for k in range(25))
     lines = [decks.head("* PFD and pump gain", header, netlist, vdd),
-             "vin in 0 0",
-             f"xline in {taps} vctrl {bits[0]} {bits[1]} icp vdd 0 line",
+             line_stand_in(sink, vctrl),
              "xpfd ph0 ph24 0 0 ph8 up upb dn dnb vdd 0 pfd",
              "xcp up upb dn dnb 0 0 vpre vclamp icp vctrl vdd 0 cp",
              "xcap vctrl 0 loopcap",
@@ -345,7 +383,6 @@ def pump_gain_deck(header, netlist, vdd, band, vctrl, ladder, period, step):
              decks.reference_source(ph24, period, vdd, node="ph24", name="vph24"),
              decks.reference_source(ph8, period, vdd, node="ph8", name="vph8"),
              fine_source([(at - 0.7e-9, at + 0.7e-9) for at in ph0[1:]], step / 4),
-             decks.bias_guess("xline"),
              f".ic v(vctrl)={vctrl:.5f}",
              ".option method=trap"]
     samples = [at - 1e-9 for at in ph0[1:]] + [ph0[-1] + period - 1e-9]
@@ -379,9 +416,13 @@ def pump_gains(errors, volts):
     return float(gains[0]), float(gains[1]), float(balance)
 
 
-def pump_gain(folder, header, netlist, vdd, band, vctrl, ladder, period, step, name):
-    """Late and early gains of the PFD and pump in V/s and their balance error, from pump_gain_deck."""
-    deck, count = pump_gain_deck(header, netlist, vdd, band, vctrl, ladder, period, step)
+def pump_gain(folder, header, netlist, vdd, vctrl, ladder, period, step, line_icp, name):
+    """Late and early gains of the PFD and pump in V/s and their balance error, from pump_gain_deck.
+
+    line_icp is the vctrl points and the line's icp at each, in the band that locks at vctrl.
+    """
+    sink = line_sink(*line_icp, vctrl)
+    deck, count = pump_gain_deck(header, netlist, vdd, vctrl, ladder, period, step, sink)
     text, cpu = spice.run(deck, folder, name)
     found = spice.values(text, [f"v{index}" for index in range(count)])
     return pump_gains(PUMP_ERRORS, [found[f"v{index}"] for index in range(count)]), cpu
@@ -443,27 +484,34 @@ def levels(found, vdd, span):
 
 
 # preset
-def preset_settling(folder, header, netlist, vdd, band, start, name, stop=300e-9):
-    """vctrl against time after preset rises with vctrl at start, and its time constant (s)."""
-    bits = decks.band_bits(band)
+def preset_deck(header, netlist, vdd, start, line_icp, name, stop=300e-9):
+    """Pump, loop capacitor and comparators with preset rising at 2.1 ns and vctrl at start, writing
+    vctrl to name.txt. The line stands in as in pump_gain_deck, linearised halfway to vpre.
+
+    line_icp is the vctrl points and the line's icp at each, in the band in use.
+    """
+    middle = (start + LEVELS["vpre"] * vdd) / 2
     deck = "\n".join([
         decks.head("* preset settling", header, netlist, vdd),
-        "vin in 0 0",
-        f"xline in {decks.TAPS} vctrl {bits[0]} {bits[1]} icp vdd 0 line",
+        line_stand_in(line_sink(*line_icp, middle), middle),
         "xcp 0 vdd 0 vdd 0 preset vpre vclamp icp vctrl vdd 0 cp",
         "xloopcap vctrl 0 loopcap",
-        "vclk ref_src 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)".replace("{vdd}", f"{vdd}"),
+        f"vclk ref_src 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)",
         "rclk ref_src ref_clk 1k",
         "xsatcmp vctrl ref_clk sat_lo sat_hi vpre vclamp vdd 0 satcmp",
         f"vpreset preset_src 0 pwl(0 0 2n 0 2.1n {vdd})",
         "rpreset preset_src preset 1k",
-        decks.bias_guess("xline"),
         f".ic v(vctrl)={start:.4f}",
         ".option method=trap",
     ])
     commands = ["set wr_singlescale", "set wr_vecnames", "option numdgt=8",
                 f"tran 0.2n {stop:.4e} 0 0.5n", f"wrdata {name}.txt v(vctrl) v(vpre)"]
-    _, cpu = spice.run(deck + "\n" + decks.control(*commands), folder, name)
+    return deck + "\n" + decks.control(*commands)
+
+
+def preset_settling(folder, header, netlist, vdd, start, line_icp, name, stop=300e-9):
+    """vctrl against time after preset rises with vctrl at start, and its time constant (s)."""
+    _, cpu = spice.run(preset_deck(header, netlist, vdd, start, line_icp, name, stop), folder, name)
     data = waves.read_wrdata(f"{folder}/{name}.txt")
     return settling_tau(data["time"], data["v(vctrl)"], 2.1e-9), cpu
 
