@@ -220,7 +220,7 @@ def test_measure_starts_the_kicks_once_the_line_is_measured(monkeypatch, tmp_pat
     order = [event[:2] for event in events]
     starts = [name for kind, name in order if kind == "start"]
     lines = {f"line{band}" for band in range(4)}
-    assert max(event[2] for event in events if event[0] == "start") == model_bench.WORKERS == 3
+    assert max(event[2] for event in events if event[0] == "start") == model_bench.WORKERS == 4
     assert starts[:3] == ["levels", "reset", "sampler"] and set(starts[3:7]) == lines
     assert order.index(("end", "levels")) < min(order.index(("start", name)) for name in lines)
     assert starts.index("kicks") < starts.index("bias_lag") < starts.index("pump_gain") < starts.index("pump0")
