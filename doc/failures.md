@@ -282,6 +282,7 @@ Bench `model` stopped at every corner in its charge-kick deck on the rebuilt lin
 ## Fine step around the comparisons
 
 **Breakpoint windows cost more than a finer step and bought nothing.** The loop's transistor run and running line held the step to a quarter of 20 ps around every ph0 with a dummy PWL source. ngspice cuts the step to a tenth of the breakpoint spacing after every breakpoint and drops to first-order integration there, so each 5 ps interval took several steps. On bench loop's tt decks from the clean-clone CI run of 0c7a30d, the running line took 22,035 time points and 266 s with the windows against 8,444 points and 123 s without, and its edge delays moved by 1.5 to 2.2 ps. Run at 5 ps throughout, the same deck read 9 to 11 ps shorter delays than either 20 ps run and 2 to 4 ps shorter than a 10 ps run, so the windows did not bring the line closer to convergence. The transistor run without the windows took 13,484 time points and 769 s against 25,347 points and 1,104 s, and its errors after the phase step moved by at most 5.3 ps. A 10 ps run without windows (26,726 points, 1,291 s, started from the same 20 ps lock point) differed from the windowed 20 ps run by up to 11.2 ps and from the plain 20 ps run by up to 9.5 ps. Both runs of bench loop now step at 20 ps throughout, and the transistor run's convergence stays listed.
+
 ## PFD and pump deck without the line
 
 **An ideal draw on icp left the node without a DC path under fault `pump_mirror`.** The first stand-in for the line in the PFD and pump deck was a linear VCCS and a DC source on `icp`. With the fault's patch the pump's mirror takes its input from a fixed resistor, so nothing else is tied to `icp`, and ngspice stopped on a singular matrix at `icp` (bench `model`'s point at tt, the fault's netlist). The deck with the line had run, because the line's output device falls into triode and carries nothing. The stand-in's draw is now multiplied by tanh(v(icp)/0.1 V), which changes it by about 1e-5 at the 0.55 to 0.65 V where the pump's diode holds `icp`. Under the fault the deck reads the gains within 0.15 % and the balance within 0.06 ps of the deck with the line, at tt and fast.
