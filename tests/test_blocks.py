@@ -211,24 +211,112 @@ def test_voltage_over_slew():
         blocks.voltage_over_slew(1e-3, 0.0)
 
 
+def _window(shifts, wobble, spacing=6e-9, delay=4.1e-9, extra=0):
+    """First and later tap edges of one window: in each three, spacer, baseline and kicked edge."""
+    count = 3 * len(shifts) + extra
+    first = 20e-9 + spacing * np.arange(count)
+    delays = delay + 0.1 * PS * np.arange(count)
+    delays[1:3 * len(shifts):3] += np.asarray(wobble) * PS
+    delays[2:3 * len(shifts):3] += (np.asarray(shifts) + np.asarray(wobble)) * PS
+    return first, first + delays
+
+
+def test_window_shifts_known_answer():
+    # delays drift by 0.1 ps an edge, and the kicked edge comes one edge after its baseline
+    shifts, wobble = blocks.window_shifts(*_window([5, 20, -30, -2], [1, -1, 1, -1], extra=2), 4)
+    np.testing.assert_allclose(shifts, (np.array([5, 20, -30, -2]) + 0.1) * PS, atol=1e-3 * PS)
+    np.testing.assert_allclose(wobble, (np.array([1, -1, 1, -1]) + 0.1) * PS, atol=1e-3 * PS)
+
+
+def test_window_shifts_bad_input():
+    first, later = _window([20, 0, 0, 0], [1, -1, 1, -1], extra=1)
+    with pytest.raises(spice.SimulationError, match="expected 12"):
+        blocks.window_shifts(first, later[:11], 4)
+    blocks.window_shifts(first, later, 4)
+    with pytest.raises(spice.SimulationError, match="missing or extra"):
+        blocks.window_shifts(first, np.delete(later, 5), 4)
+    with pytest.raises(spice.SimulationError, match="rises before"):
+        blocks.window_shifts(np.delete(first, 0), later, 4)
+    with pytest.raises(spice.SimulationError, match="missing or extra"):
+        blocks.window_shifts(np.insert(first, 0, first[0] - 4e-9), later, 4)
+    with pytest.raises(spice.SimulationError, match="rises before"):
+        blocks.window_shifts(later, first, 4)
+    with pytest.raises(ValueError):
+        blocks.window_shifts(first, np.where(np.arange(13) == 4, np.nan, later), 4)
+    with pytest.raises(ValueError):
+        blocks.window_shifts([], later, 4)
+
+
+def test_kick_schedule():
+    schedule = blocks.kick_schedule(np.linspace(-1.0, 0.6, 10))
+    solo, paired = blocks.SOLO, blocks.PAIRED
+    assert len(schedule) == 14
+    assert schedule[0] == [(0, *paired[0], 0), (1, *paired[1], 0)]
+    assert schedule[4:6] == [[(0, *solo, 4)], [(1, *solo, 4)]]
+    assert schedule[10:12] == [[(0, *solo, 7)], [(1, *solo, 7)]]
+    assert schedule[-1] == [(0, *paired[0], 9), (1, *paired[1], 9)]
+    assert solo == (2, (0, 5)) and paired == ((2, (0, 2)), (4, (2, 7)))
+
+
+SCHEDULE = [[(0, 2, (0, 2), 0), (1, 4, (2, 7), 0)], [(0, 2, (0, 5), 1)], [(1, 2, (0, 5), 1)],
+            [(0, 2, (0, 2), 2), (1, 4, (2, 7), 2)]]
+
+
+def _shifts(solo_a, solo_b, paired_early, paired_late):
+    """Window shifts (s) of SCHEDULE's four kicked edges from ps; a window no kick reads holds 1 ps."""
+    return {(0, 2): np.array([paired_early[0], 1, 1, paired_early[1]]) * PS,
+            (0, 5): np.array([1, solo_a, solo_b, 1]) * PS,
+            (2, 7): np.array([paired_late[0], 1, 1, paired_late[1]]) * PS}
+
+
 def test_kick_response_known_answer():
-    first = np.arange(13) * 10e-9
-    drift = np.linspace(0, 6, 13) * PS
-    shifts = np.array([0, 0, 5, 0, 0, 20, 0.5, 0, 10, 0, 0, -2, 0]) * PS
-    later = first + 6.6e-9 + drift + shifts
-    expected = (np.array([5, 20, 10, -2]) + 0.5) * PS / 2e-15
-    np.testing.assert_allclose(blocks.kick_response(first, later, 4, 2e-15), expected)
+    shifts = _shifts(40, -50, [2, 2], [-3, 4])
+    wobble = {window: np.full(4, 1.0) * PS for window in shifts}
+    wobble[(0, 5)] = np.array([9, 2, -2, 9]) * PS  # read only on the two solo edges
+    responses, scatter = blocks.kick_response(SCHEDULE, shifts, wobble, 3, 4e-15)
+    np.testing.assert_allclose(responses * 4e-15, np.array([[2, 40, 2], [-3, -50, 4]]) * PS)
+    assert scatter == pytest.approx(math.sqrt((4 * 1 + 2 * 4) / 6) * PS)
 
 
-def test_kick_response_bad_input():
-    first = np.arange(13) * 10e-9
-    with pytest.raises(spice.SimulationError):
-        blocks.kick_response(first, first[:12] + 6.6e-9, 4, 2e-15)
-    scattered = first + 6.6e-9 + np.array([0, 3, 4, -3, 3, 5, 0, -3, 4, 3, -3, 2, 0]) * PS
-    with pytest.raises(spice.SimulationError):
-        blocks.kick_response(first, scattered, 4, 2e-15)
-    with pytest.raises(spice.SimulationError):
-        blocks.kick_response(first, first - 1e-9, 4, 2e-15)
+def test_kick_response_margin_both_orders():
+    wobble = {window: np.array([1, 1, -1, -1]) * PS for window in ((0, 2), (0, 5), (2, 7))}
+    blocks.kick_response(SCHEDULE, _shifts(8.1, 1, [1, 1], [1, 1]), wobble, 3, 4e-15)
+    blocks.kick_response(SCHEDULE, _shifts(1, -8.1, [1, 1], [1, 1]), wobble, 3, 4e-15)
+    blocks.kick_response(SCHEDULE, _shifts(1, 1, [1, 1], [1, 8.1]), wobble, 3, 4e-15)
+    with pytest.raises(spice.SimulationError, match="baseline scatter"):
+        blocks.kick_response(SCHEDULE, _shifts(7.9, -7.9, [1, 1], [1, 1]), wobble, 3, 4e-15)
+
+
+def test_kick_response_bad_schedule():
+    shifts = _shifts(40, -50, [2, 2], [-3, 4])
+    wobble = {window: np.full(4, PS) for window in shifts}
+    with pytest.raises(ValueError, match="without a kick"):
+        blocks.kick_response(SCHEDULE[:3], shifts, wobble, 3, 4e-15)
+    with pytest.raises(ValueError, match="twice"):
+        blocks.kick_response(SCHEDULE + [[(0, 2, (0, 5), 1)]], {key: np.append(value, PS) for key, value
+                                                                  in shifts.items()},
+                             {key: np.append(value, PS) for key, value in wobble.items()}, 3, 4e-15)
+
+
+def test_check_paired_known_answer():
+    offsets = np.array([-300, 0, 300]) * PS
+    charge = 4e-15
+    # edges kicked alone drift by a tenth of their ph2 shift from ph2 to ph7
+    shifts = {(0, 2): np.array([10, 40, -60, -20]) * PS, (0, 5): np.zeros(4),
+              (2, 7): np.array([0, 4, -6, 0]) * PS}
+    # the second node's shift rises 0.05 ps per ps of offset, so 0.05 * 10 ps + 0.1 * 10 ps on the first shared edge
+    second = 0.05 * offsets / charge
+    error = blocks.check_paired(SCHEDULE, shifts, second, offsets, charge, 3.1 * PS)
+    np.testing.assert_allclose(error, [1.5 * PS, 3.0 * PS], rtol=1e-6)
+    with pytest.raises(spice.SimulationError, match="first node"):
+        blocks.check_paired(SCHEDULE, shifts, second, offsets, charge, 2.9 * PS)
+    shifts[(0, 2)] = np.array([-20, 40, -60, 10]) * PS
+    with pytest.raises(spice.SimulationError, match="first node"):
+        blocks.check_paired(SCHEDULE, shifts, second, offsets, charge, 2.9 * PS)
+    with pytest.raises(ValueError):
+        blocks.check_paired(SCHEDULE, shifts, second[:2], offsets, charge, PS)
+    with pytest.raises(ValueError):
+        blocks.check_paired([edge for edge in SCHEDULE if len(edge) == 2], shifts, second, offsets, charge, PS)
 
 
 def test_sensitivity_integrals():
@@ -241,35 +329,102 @@ def test_sensitivity_integrals():
         blocks.sensitivity_integrals(offsets[::-1], response)
 
 
-def test_kick_deck_sends_ten_kicks_a_node(monkeypatch, tmp_path):
+def _kick_peaks(deck):
+    peaks = {}
+    for text in deck.splitlines():
+        if text.startswith("ikick"):
+            words = text.split("pwl(")[1].rstrip(")").split()
+            points = zip(map(float, words[::2]), map(float, words[1::2]))
+            peaks[(text.split()[0], text.split()[2])] = np.array([at for at, current in points if current > 0])
+    return peaks
+
+
+PROBE = "arrival = 6.8e-9\ncross0 = 1.9e-9\ncross2 = 4.0e-9\ncross1 = 2.3e-9\n"
+SITES = {"ikick0": ("xline.x2.xa.st", 0, 2, 0.9e-9), "ikick1": ("xline.x2.xb.st", 1, 2, 1.3e-9),
+         "ikick2": ("xline.x4.xb.st", 1, 4, 3.0e-9)}
+
+
+def test_kick_deck_kicks(monkeypatch, tmp_path):
     decks = []
 
     def fake_run(deck, folder, name):
         decks.append(deck)
         if name.endswith("_probe"):
-            return "arrival = 5.2e-9\ncross0 = 1.9e-9\ncross1 = 2.3e-9\n", 1.0
+            return PROBE, 1.0
         raise spice.SimulationError("stop after the kick deck is written")
 
     monkeypatch.setattr(spice, "run", fake_run)
     with pytest.raises(spice.SimulationError, match="stop after"):
         blocks.impulse_sensitivity(tmp_path, "header.spice", "cells.spice", 1.2, 3, 0.5, 20e-9, ["xa.st", "xb.st"],
                                    "kicks")
-    peaks = {}
-    for text in decks[1].splitlines():
-        if text.startswith("ikick"):
-            words = text.split("pwl(")[1].rstrip(")").split()
-            points = zip(map(float, words[::2]), map(float, words[1::2]))
-            peaks[text.split()[0]] = [at for at, current in points if current > 0]
-    assert sorted(peaks) == ["ikick0", "ikick1"]
-    assert [len(times) for times in peaks.values()] == [10, 10]
-    crossings = {"ikick0": 0.9e-9, "ikick1": 1.3e-9}
-    for source, times in peaks.items():
-        offsets = np.array(times) - 1e-9 - crossings[source]
-        edges = np.round(offsets / 6e-9)
-        offsets -= edges * 6e-9
-        np.testing.assert_allclose(offsets, np.linspace(-1.0, 0.6, 10) * 20e-9 / 24, atol=0.1 * PS)
-        first = blocks.WAKE + 2 + (source == "ikick1") * 3
-        np.testing.assert_array_equal(edges, first + 6 * np.arange(10))
+    assert "meas tran arrival when v(ph7)" in decks[0]
+    assert all(f"v(xline.x{stage}.{path})" in decks[0] for stage, path in ((2, "xa.st"), (2, "xb.st"), (4, "xb.st")))
+    peaks = _kick_peaks(decks[1])
+    assert sorted(peaks) == sorted((source, node) for source, (node, *_) in SITES.items())
+    offsets = np.linspace(-1.0, 0.6, 10) * 20e-9 / 24
+    schedule = blocks.kick_schedule(offsets / (20e-9 / 24))
+    for source, (node, which, stage, crossing) in SITES.items():
+        expected = [1e-9 + (blocks.WAKE + 2 + 3 * number) * 6e-9 + crossing + offsets[index]
+                    for number, kicks_here in enumerate(schedule) for kick, kick_stage, _, index in kicks_here
+                    if (kick, kick_stage) == (which, stage)]
+        np.testing.assert_allclose(peaks[(source, node)], expected, atol=0.1 * PS)
+    assert [len(peaks[(source, node)]) for source, (node, *_) in sorted(SITES.items())] == [10, 4, 6]
+    tran = next(text for text in decks[1].splitlines() if text.startswith("tran "))
+    last = 1e-9 + (blocks.WAKE + 2 + 3 * 13) * 6e-9
+    assert float(tran.split()[2]) == pytest.approx(last + 1.1 * 5.8e-9 + 1e-9)
+    assert "wrdata kicks.txt v(ph0) v(ph2) v(ph5) v(ph7)" in decks[1]
+
+
+def _response(which, offset):
+    """A made-up response (ps of shift) of each kicked node against its kick's offset."""
+    return (40, -50)[which] * np.exp(-((offset - (0, 50 * PS)[which]) / (200 * PS)) ** 2)
+
+
+def test_kick_deck_round_trip(monkeypatch, tmp_path):
+    """Edges made from the deck's own kicks come back as each node's response at its offsets."""
+    vdd, delay = 1.2, 20e-9
+
+    def fake_run(deck, folder, name):
+        if name.endswith("_probe"):
+            return PROBE, 1.0
+        peaks = _kick_peaks(deck)
+        launches = 1e-9 + 6e-9 * np.arange(blocks.WAKE + 3 * 14 + 2)
+        stop = float(next(text for text in deck.splitlines() if text.startswith("tran ")).split()[2])
+        shift = {2: np.zeros(launches.size), 4: np.zeros(launches.size)}
+        for (source, _), times in peaks.items():
+            _, which, stage, crossing = SITES[source]
+            for time in times:
+                edge = int(np.argmin(np.abs(launches + crossing - time)))
+                shift[stage][edge] += _response(which, time - launches[edge] - crossing) * PS
+        # spacers early by 1 ps at every tap give the baseline some scatter
+        wobble = np.where((np.arange(launches.size) - blocks.WAKE) % 3 == 0, -1 * PS, 0.0)
+        arrivals = {0: launches + 1e-9, 2: launches + 2.6e-9 + shift[2] + wobble,
+                    5: launches + 5.1e-9 + shift[2] + shift[4] + wobble,
+                    7: launches + 6.8e-9 + shift[2] + shift[4] + 2 * wobble}
+        points = np.sort(np.concatenate([np.concatenate([at - 10 * PS, at + 10 * PS, at + 3e-9, at + 3.02e-9])
+                                         for at in arrivals.values()] + [[0.0, stop]]))
+        points = np.unique(points[points <= stop])
+        columns = {"time": points}
+        for tap, at in arrivals.items():
+            at = at[at + 10 * PS < stop]
+            level = np.zeros(points.size)
+            for edge in at:
+                level += np.interp(points, [edge - 10 * PS, edge + 10 * PS, edge + 3e-9, edge + 3.02e-9],
+                                   [0, vdd, vdd, 0], left=0, right=0)
+            columns[f"v(ph{tap})"] = level
+        names = list(columns)
+        rows = ["  ".join(names)] + ["  ".join(f"{columns[key][row]:.12e}" for key in names)
+                                    for row in range(points.size)]
+        (tmp_path / f"{name}.txt").write_text("\n".join(rows) + "\n")
+        return "", 100.0
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    offsets, responses, cpu = blocks.impulse_sensitivity(tmp_path, "header.spice", "cells.spice", vdd, 3, 0.5,
+                                                         delay, ["xa.st", "xb.st"], "kicks")
+    assert cpu == 101.0
+    np.testing.assert_allclose(offsets, np.linspace(-1.0, 0.6, 10) * delay / 24)
+    for which in range(2):
+        np.testing.assert_allclose(responses[which] * 4e-15, _response(which, offsets) * PS, atol=0.02 * PS)
 
 
 # fine step windows

@@ -489,7 +489,10 @@ def settling_tau(time, vctrl, start):
 
 # line noise
 STAGE = 12
-WAKE = 9  # edges after rest whose delay is still settling
+WAKE = 6  # edges after rest whose delay is still settling
+NEAR = (-0.45, 0.3)  # kick offsets, in stage delays, that get an edge to themselves
+SOLO = (2, (0, 5))  # stage and tap window of a kick alone on its edge
+PAIRED = ((2, (0, 2)), (4, (2, 7)))  # the same for the first and second node sharing an edge
 NOISE_POINTS = (0.25, 0.5, 0.75)
 
 
@@ -651,81 +654,173 @@ def voltage_over_slew(sigma_v, slew):
 
 
 def impulse_sensitivity(folder, header, netlist, vdd, band, vctrl, delay, paths, name, kicks=10, charge=4e-15,
-                        period=6e-9, width=40e-12, stage=2, tap=5):
-    """Delay to a later tap against the time of a small charge kick into each starved node of a stage (s/C).
+                        period=6e-9, width=40e-12):
+    """Delay through a few stages against the time of a small charge kick into each starved node of a stage (s/C).
 
-    A first run finds when each node crosses mid-supply for an unkicked rising edge. The
-    second sends rising edges through the line, wakes it with WAKE of them, and then kicks
-    every third edge once, taking the nodes in turn, with kicks spread from one stage delay
-    before the crossing to 0.6 after it. Each kick is 4 fC, about a tenth of the starved node's
-    swing charge, because the amplifier-held bias lets edges in flight move each other by about
-    5 ps rms and 2 fC left the largest shift under eight times that. The shift is read a few
-    stages on rather than at ph24, so the reference pulses can be short. Returns the offsets (s) and the response
-    h (s/C) of each node.
+    A first run finds when each kicked node crosses mid-supply for an unkicked rising edge. The
+    second sends rising edges through the line, wakes it with WAKE of them, and then kicks every
+    third edge, with kicks spread from one stage delay before the crossing to 0.6 after it. Each
+    kick is 4 fC, about a tenth of the starved node's swing charge, because the amplifier-held
+    bias lets edges in flight move each other by about 5 ps rms and 2 fC left the largest shift
+    under eight times that. Returns the offsets (s) and the response h (s/C) of each node.
+
+    A kick near the crossing gets its edge to itself in stage 2 and is read from ph0 to ph5.
+    Farther out, where a kick moves the edge by a few ps, the two nodes share an edge, the first
+    in stage 2 read from ph0 to ph2 and the second in stage 4 read from ph2 to ph7 (see
+    check_paired). Both kicks of an edge fall within 3.5 ns of each other, because a kick moves
+    every edge that switches in the few ns after it, and edges kicked far apart in the line
+    spoiled each other's baselines.
     """
-    nodes = [f"xline.x{stage}.{path}" for path in paths]
+    if len(paths) != 2:
+        raise ValueError(f"the kick deck takes two starved nodes a stage, got {paths}")
+    stage_delay = delay / 24
+    offsets = numpy.linspace(-1.0, 0.6, kicks) * stage_delay
+    schedule = kick_schedule(offsets / stage_delay)
+    sites = sorted({(node, stage) for edge in schedule for node, stage, _, _ in edge})
+    windows = sorted({window for edge in schedule for _, _, window, _ in edge})
+    taps = sorted({tap for window in windows for tap in window})
     level = vdd / 2
-    stop = 1e-9 + delay * (tap + 2) / 24 + 2e-9
+
+    stop = 1e-9 + delay * (taps[-1] + 2) / 24 + 2e-9
     probe = line.line_deck("* stage timing", header, netlist, vdd, band,
                            decks.reference_source([1e-9], 4 * stop, vdd), vctrl)
-    lines = [f"tran 20p {stop:.4e} 0 20p", f"meas tran arrival when v(ph{tap})={level:.4f} rise=1",
+    lines = [f"tran 20p {stop:.4e} 0 20p", f"meas tran arrival when v(ph{taps[-1]})={level:.4f} rise=1",
              'echo "arrival = $&arrival"']
-    for index, node in enumerate(nodes):
-        lines += [f"meas tran cross{index} when v({node})={level:.4f} cross=1", f'echo "cross{index} = $&cross{index}"']
+    for index, (node, stage) in enumerate(sites):
+        lines += [f"meas tran cross{index} when v(xline.x{stage}.{paths[node]})={level:.4f} cross=1",
+                  f'echo "cross{index} = $&cross{index}"']
     text, cpu = spice.run(probe + "\n" + decks.control(*lines), folder, f"{name}_probe")
-    crossings = _series(text, "cross", len(nodes)) - 1e-9
+    crossings = dict(zip(sites, _series(text, "cross", len(sites)) - 1e-9))
     arrival = spice.values(text, ["arrival"])["arrival"] - 1e-9
 
-    total = kicks * len(nodes)
-    edges = [1e-9 + index * period for index in range(WAKE + 3 * total + 1)]
-    offsets = numpy.linspace(-1.0, 0.6, kicks) * delay / 24
+    # two edges follow the last kicked one, as they follow every other
+    edges = [1e-9 + index * period for index in range(WAKE + 3 * len(schedule) + 2)]
+    kicked = edges[WAKE + 2::3][:len(schedule)]
+    points = {site: [(0.0, 0.0)] for site in sites}
+    for edge, kicks_here in zip(kicked, schedule):
+        for node, stage, _, index in kicks_here:
+            centre = edge + crossings[(node, stage)] + offsets[index]
+            points[(node, stage)] += [(centre - width / 2, 0.0), (centre, 2 * charge / width),
+                                      (centre + width / 2, 0.0)]
     sources = []
-    for which, node in enumerate(nodes):
-        points = [(0.0, 0.0)]
-        for number, offset in enumerate(offsets):
-            centre = edges[WAKE + 2 + 3 * (number * len(nodes) + which)] + crossings[which] + offset
-            points += [(centre - width / 2, 0.0), (centre, 2 * charge / width), (centre + width / 2, 0.0)]
-        pwl = " ".join(f"{at:.6e} {value:.6e}" for at, value in points)
-        sources.append(f"ikick{which} 0 {node} pwl({pwl})")
-    stop = edges[-1] + 1.2 * arrival + 1e-9
+    for number, (node, stage) in enumerate(sites):
+        pwl = " ".join(f"{at:.6e} {value:.6e}" for at, value in points[(node, stage)])
+        sources.append(f"ikick{number} 0 xline.x{stage}.{paths[node]} pwl({pwl})")
+    stop = kicked[-1] + 1.1 * arrival + 1e-9
     deck = line.line_deck("* stage impulse sensitivity", header, netlist, vdd, band,
                           decks.reference_source(edges, period, vdd), vctrl)
     lines = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-             f"tran 30p {stop:.4e} 0 30p", f"wrdata {name}.txt v(ph0) v(ph{tap})"]
+             f"tran 30p {stop:.4e} 0 30p", f"wrdata {name}.txt " + " ".join(f"v(ph{tap})" for tap in taps)]
     _, used = spice.run(deck + "\n" + "\n".join(sources) + "\n" + decks.control(*lines), folder, name)
+
     data = waves.read_wrdata(f"{folder}/{name}.txt")
-    first = waves.rising_edges(data["time"], data["v(ph0)"], level)
-    later = waves.rising_edges(data["time"], data[f"v(ph{tap})"], level)
-    response = kick_response(first[WAKE:], later[WAKE:], total, charge)
-    return offsets, [response[which::len(nodes)] for which in range(len(nodes))], cpu + used
+    found = {tap: waves.rising_edges(data["time"], data[f"v(ph{tap})"], level)[WAKE:] for tap in taps}
+    shifts, wobble = {}, {}
+    for window in windows:
+        shifts[window], wobble[window] = window_shifts(found[window[0]], found[window[1]], len(schedule))
+    responses, scatter = kick_response(schedule, shifts, wobble, kicks, charge)
+    check_paired(schedule, shifts, responses[1], offsets, charge, scatter)
+    return offsets, responses, cpu + used
 
 
-def kick_response(first, later, kicks, charge, margin=8.0):
-    """h = (delay of each kicked edge - delay of the unkicked edge before it) / charge.
+def kick_schedule(offsets, near=NEAR):
+    """Kicks of each kicked edge as (node, stage, tap window, offset index), from offsets in stage delays.
 
-    Each kick comes after two unkicked edges, and one unkicked edge ends the run. A kick
-    leaves some charge in the starving devices' drains for the next edges, so the baseline
-    is the second edge after the kick before. Edges close together also move each other by
-    a few ps through the shared bias, so the two unkicked edges of every kick give the
-    baseline's scatter, and the largest shift must stand margin times above it.
+    Kicks inside near get an edge each, first node then second; both nodes' kicks at every
+    other offset share one edge.
     """
-    first = numpy.asarray(first, dtype=float)
-    later = numpy.asarray(later, dtype=float)
-    count = 3 * kicks + 1
-    if first.size != count or later.size != count:
+    schedule = []
+    for index, offset in enumerate(_finite(offsets, "offsets")):
+        if near[0] <= offset <= near[1]:
+            schedule += [[(node, *SOLO, index)] for node in (0, 1)]
+        else:
+            schedule.append([(node, *PAIRED[node], index) for node in (0, 1)])
+    return schedule
+
+
+def window_shifts(first, later, kicks):
+    """Shift of each kicked edge through one tap window and the baseline's wobble (s).
+
+    first and later hold the window's tap edges from the end of the wake on, in threes of the
+    spacer after the kick before, the baseline and the kicked edge; edges after the last kicked
+    one are not used, and the window must be shorter than the edge spacing. The shift is the
+    kicked edge's delay less the baseline's, and the wobble the baseline's less the spacer's.
+    A kick leaves the next edge moved by a few ps, so the baseline is the second edge after it.
+    """
+    count = 3 * kicks
+    first = _finite(first, "first tap edges")
+    later = _finite(later, "later tap edges")
+    if first.size < count or later.size < count:
         raise spice.SimulationError(f"expected {count} edges at both taps, got {first.size} and {later.size}")
-    _finite(first, "first tap edges")
-    _finite(later, "later tap edges")
-    delays = later - first
+    delays = later[:count] - first[:count]
     if numpy.any(delays <= 0):
         raise spice.SimulationError("a later tap rises before its first tap")
-    before, baseline, kicked = delays[0:-1:3], delays[1::3], delays[2::3]
-    scatter = numpy.sqrt(numpy.mean((baseline - before) ** 2))
-    shifts = kicked - baseline
-    if numpy.max(numpy.abs(shifts)) < margin * scatter:
-        raise spice.SimulationError(f"kick shifts of at most {numpy.max(numpy.abs(shifts)) * 1e12:.1f} ps against "
+
+    # a lost or extra edge at either tap moves every delay after it by an edge spacing
+    typical = numpy.median(delays)
+    if numpy.any(numpy.abs(delays - typical) > 0.25 * typical) or typical >= numpy.median(numpy.diff(first)):
+        raise spice.SimulationError("tap delays jump or exceed the edge spacing; an edge is missing or extra")
+    before, baseline, kicked = delays[0::3], delays[1::3], delays[2::3]
+    return kicked - baseline, baseline - before
+
+
+def kick_response(schedule, shifts, wobble, kicks, charge, margin=8.0):
+    """Response h (s/C) of each node at each offset index, and the baseline's scatter (s rms).
+
+    shifts and wobble hold each window's figures by kicked edge. The scatter is taken over the
+    windows that read a kick on each kicked edge, and the largest shift must stand margin times
+    above it. Every node needs exactly one kick at every offset index.
+    """
+    responses = numpy.full((2, kicks), numpy.nan)
+    read, spread = [], []
+    for number, kicks_here in enumerate(schedule):
+        for node, _, window, index in kicks_here:
+            if not numpy.isnan(responses[node, index]):
+                raise ValueError(f"node {node} is kicked twice at offset {index}")
+            responses[node, index] = shifts[window][number] / charge
+            read.append(shifts[window][number])
+            spread.append(wobble[window][number])
+    if numpy.any(numpy.isnan(responses)):
+        raise ValueError("the schedule leaves an offset of a node without a kick")
+    scatter = float(numpy.sqrt(numpy.mean(numpy.square(spread))))
+    largest = float(numpy.max(numpy.abs(read)))
+    if largest < margin * scatter:
+        raise spice.SimulationError(f"kick shifts of at most {largest * 1e12:.1f} ps against "
                                     f"{scatter * 1e12:.1f} ps of baseline scatter")
-    return shifts / charge
+    return responses, scatter
+
+
+def check_paired(schedule, shifts, second, offsets, charge, scatter):
+    """Raise if the first node's kick on a shared edge can have changed the second node's shift
+    there by more than the baseline scatter; returns the estimate (s) for each shared edge.
+
+    The first kick's shift reaches the second node's stage in two ways. It moves the edge against
+    the second kick, which the slope of the second node's response turns into a shift. And an edge
+    moved against the others in flight keeps drifting, by a part of its shift that the edges kicked
+    alone give, from the shift they carry at ph2 and the shift they gain from ph2 to ph7.
+    """
+    offsets = _finite(offsets, "offsets")
+    second = _finite(second, "second node response")
+    if second.shape != offsets.shape or offsets.size < 3:
+        raise ValueError("the second node needs one response at every offset")
+    (_, early), (_, late) = PAIRED
+    solo = [number for number, kicks_here in enumerate(schedule) if len(kicks_here) == 1]
+    paired = [(number, kicks_here[1][3]) for number, kicks_here in enumerate(schedule) if len(kicks_here) == 2]
+    if not solo or not paired:
+        raise ValueError("the drift needs edges kicked alone and the check needs shared edges")
+    moved, drift = shifts[early][solo], shifts[late][solo]
+    ratio = float(numpy.sum(moved * drift) / numpy.sum(moved ** 2))
+
+    slope = numpy.gradient(second, offsets)
+    error = numpy.array([abs(shifts[early][number]) * (abs(slope[index]) * charge + abs(ratio))
+                         for number, index in paired])
+    if numpy.max(error) > scatter:
+        worst = int(numpy.argmax(error))
+        raise spice.SimulationError(f"a {shifts[early][paired[worst][0]] * 1e12:.1f} ps shift of the first node's "
+                                    f"kick can move the second node's shift on its edge by "
+                                    f"{error[worst] * 1e12:.1f} ps, above the {scatter * 1e12:.1f} ps "
+                                    f"baseline scatter")
+    return error
 
 
 def sensitivity_integrals(offsets, response):
