@@ -278,3 +278,11 @@ Bench `model` stopped at every corner in its charge-kick deck on the rebuilt lin
 ## Operating point of the line with vbp's own legs
 
 **Bench model stopped at tt in its band-1 line deck.** After vbp got its own legs, the operating point at vctrl = v_lo - 10 mV in band 1 at tt failed with "Transient op failed, timestep too small": dynamic and true gmin stepping and source stepping all failed from the bias nodesets. We ran the operating point alone at every point of bench model's line grid, in every band, at tt, slow, fast and the two crossings (140 points). With `noopiter` only that one point failed, and without it only band 3 at 0.325 V at fast failed. Twenty gmin steps mended the first and broke two others (band 1 at fast process, 125 C and band 2 at 0.325 V at tt), and nodesets moved to the new bias's values did not help. So `spice.run` now runs a deck whose operating point fails once more without `noopiter`, and keeps the first log beside the second. The two sets of failing points share no deck, so every point of the grid has an operating point from one start or the other.
+
+## CPU of the charge-kick deck
+
+**Kicks in stages far apart spoiled each other's baselines.** We kicked the first starved node in stage 2 and the second in stage 14 on the same edges, read over ph0 to ph5 and ph12 to ph17, which cut the deck to 58 % of its length. A kick moves every edge that switches in the few ns after it, though. The stage-14 kick came 0.2 to 1.5 ns before the next baseline reached ph0, and the stage-2 kick 2 to 4 ns before the edge ahead entered ph12. At the five far offsets the stage-14 shifts read -4 to -11 ps at tt and -7 to -9 ps at slow, where the old deck reads about zero. With the stage-14 source silenced (its breakpoints kept), the ph12 to ph17 baselines after near stage-2 kicks still sat 8 ps above their spacers. The line's share of rj_ps came out 14 % low at slow, and at fast the deck failed its scatter check (77.7 ps against 9.8 ps rms). This was not kept.
+
+**An edge moved by a kick keeps drifting.** Stages 2 and 4 on the same edge (ph0 to ph2, then ph2 to ph7) keep all kicks of an edge within 3.5 ns, as in the old deck. But a shift at ph2 grew by about 14 % more by ph7 at tt (7 % at fast, 4 % at slow), so a near stage-2 kick added 4 to 11 ps to the stage-4 shift on its edge. Read at ph2, ph3, ph4, ph5, ph6 and ph7, the same tt run of the old deck gave rj_ps of 2.955, 2.903, 2.978, 3.047, 3.180 and 3.195 ps, so the tap at which a shift is read moves rj_ps by about 5 % either way. The deck now gives each kick within -0.45 to +0.3 stage delays of the crossing an edge of its own, read over ph0 to ph5 as before, and pairs the far kicks on shared edges, where the first shift is a few ps. A check raises if the first kick's shift, through the second node's slope and the drift measured on the lone edges, could move the second shift by more than the baseline scatter (at most 2.3, 1.2 and 4.2 ps against 4.6, 2.2 and 6.6 ps at tt, slow and fast).
+
+**The kick deck's own rj_ps scatters by a few per cent.** Run again with every edge and kick 3 ps later, which changes no physics, the old deck's rj_ps at tt went from 3.047 to 3.139 ps (+3.0 %), and with 6 wake edges instead of 9 it read 3.053 ps. Single points of h moved by up to 5 ps/fC between these runs (the first node at +56 ps read 8.69, 10.42 and 13.75 ps/fC), which is more than the baseline scatter of 5.2 ps rms over 4 fC suggests. So one run of one schedule can't hold another schedule to within 3 %.
