@@ -285,4 +285,6 @@ Bench `model` stopped at every corner in its charge-kick deck on the rebuilt lin
 
 **An edge moved by a kick keeps drifting.** Stages 2 and 4 on the same edge (ph0 to ph2, then ph2 to ph7) keep all kicks of an edge within 3.5 ns, as in the old deck. But a shift at ph2 grew by about 14 % more by ph7 at tt (7 % at fast, 4 % at slow), so a near stage-2 kick added 4 to 11 ps to the stage-4 shift on its edge. Read at ph2, ph3, ph4, ph5, ph6 and ph7, the same tt run of the old deck gave rj_ps of 2.955, 2.903, 2.978, 3.047, 3.180 and 3.195 ps, so the tap at which a shift is read moves rj_ps by about 5 % either way. The deck now gives each kick within -0.45 to +0.3 stage delays of the crossing an edge of its own, read over ph0 to ph5 as before, and pairs the far kicks on shared edges, where the first shift is a few ps. A check raises if the first kick's shift, through the second node's slope and the drift measured on the lone edges, could move the second shift by more than the baseline scatter (at most 2.3, 1.2 and 4.2 ps against 4.6, 2.2 and 6.6 ps at tt, slow and fast).
 
-**The kick deck's own rj_ps scatters by a few per cent.** Run again with every edge and kick 3 ps later, which changes no physics, the old deck's rj_ps at tt went from 3.047 to 3.139 ps (+3.0 %), and with 6 wake edges instead of 9 it read 3.053 ps. Single points of h moved by up to 5 ps/fC between these runs (the first node at +56 ps read 8.69, 10.42 and 13.75 ps/fC), which is more than the baseline scatter of 5.2 ps rms over 4 fC suggests. So one run of one schedule can't hold another schedule to within 3 %.
+**The kick deck's own rj_ps scatters by a few per cent.** Run again with every edge and kick 3 ps later, which changes no physics, the old deck's rj_ps at tt went from 3.047 to 3.139 ps (+3.0 %), and with 6 wake edges instead of 9 it read 3.053 ps. Single points of h moved by up to 5 ps/fC between these runs (the first node at +56 ps read 8.69, 10.42 and 13.75 ps/fC), which is more than the baseline scatter of 5.2 ps rms over 4 fC suggests. So one run of one schedule can't hold another schedule to within 3 %. Over four runs each at tt (wake, timeline and order changed), the committed schedule read rj_ps of 3.104 to 3.256 ps (mean 3.169 ps) and the old one 2.978 to 3.139 ps (mean 3.054 ps). The new schedule therefore reads about 4 % higher, mostly through larger peaks of h at the near offsets, which it measures exactly as the old one did. We have not found why.
+
+**The old deck passed its scatter check at fast by chance.** In the clean-clone run it passed at fast by 0.7 % (73.2 ps against eight times 9.09 ps). Rerun with every edge and kick 3 ps later, it failed (67.7 ps against 10.4 ps rms), and with 6 wake edges it passed with rj_ps 6.3 % above the clean-clone figure. The committed deck pools the short ph0 to ph2 window into the scatter and passed at fast with 74.9 ps against 6.6 ps rms.
