@@ -177,6 +177,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Data from the latch's other output.** Taking the flops' data from the window latch's `win` output, while the clock came from the clock latch's `clkb`, put the early threshold at -164 ps at tt. The two outputs carry different loads and edges. Data and clock now come from the same output of identical latches with identical loads.
 
 **The threshold deck took twice the CPU.** With a latch to set before ph0, the deck runs 2.8 ns instead of 1.6 ns, and at a 2 ps step it took 68 s of CPU at tt against 26 s before. A 5 ps step gives the same thresholds to 0.1 ps at tt in 32 s.
+
 ## PFD reset, pump matching and PRESET with the cap_cmim loop capacitor
 
 **Reset pulse of 331 ps at slow.** The clear devices on the flops' outputs were 0.5 um wide and the reset NAND's 2 um pull-up drove all eight clear gates, so `uq` took 126 ps to fall after `rst` rose (`pfd_reset`, slow). Clear devices of 1.5 um on `uq` and `vq`, 1 um on `ua` and `va`, and a 3 um pull-up give 221 ps at slow and 119 ps at fast, with every switch gate taken to the rail in the coincident pulse. Widening the first NAND's stack as well gave 149 ps at slow but only 82 ps at fast, so it stays at 1 um.
@@ -192,6 +193,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Bench `vctrl_ripple` does not run at slow process, -40 C, 1.14 V.** Its lock point needs 20 ns of line delay and the line reaches only 25.9 ns there. The PRESET settling at that crossing was run on its own.
 
 **Gmin stepping failed in the window bench.** Three of the four starts fell through dynamic and true gmin stepping to source stepping, which left the operating point at about half of a start's CPU. The starts now go straight to source stepping, which reaches the same operating point.
+
 ## Mismatch bench
 
 **A stale nodeset slowed the operating point.** The line's nodeset in the shared deck pieces puts `vbn` at 0.3 V and `vbp` at 0.7 V, while the present line rests at 0.456 and 0.441 V (tt, band 3). On the line-and-mult deck it made gmin stepping fail, and source stepping took 3,394 iterations (36 s). Without it dynamic gmin stepping converged in 625 iterations (6.7 s). The mismatch bench sets no nodeset, since it must not depend on the line's inner nodes.
@@ -201,6 +203,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **A vctrl search on the whole deck did not fit the budget.** One run of the line and mult over three reference edges takes 67 to 114 s of CPU on this host, depending on its load, so a search of two or three such runs would have cost several minutes a sample. The bench finds the lock point on the line alone and reads the output against the measured D instead. A first version took the lock point from single edges, which cross the line about 0.6 % faster than the edges of a running line (tt), and D came out 127 to 211 ps long (tt and three samples). The lock point is now measured on the second of two edges, and D lands within 160 ps of the period at tt, slow and fast and in 25 samples at tt.
 
 **Samples ran past an 8-minute time-out.** With the host loaded to 12 on 8 cores, three samples of the 30-sample run at tt were still in their line-and-mult run after 8 minutes of wall time, although each needs only about 2 minutes of CPU. The bench's time-out is now 15 minutes.
+
 ## One model
 
 **The bandwidth rows miss once the model carries the lag and the PFD's gains.** With the DC pump currents and no lag, bench `model` at tt put the largest bandwidth at 9.51 % of fref (band 0 at v_lo). The same fit with the PFD and pump deck's gains, 1.28 times the DC up current for a late error and 1.04 times the down current for an early one, gives 11.9 %, and the bias lag of 12.4 ns peaks the sampled response and puts it at 13.3 % against 10 %. At tt the loop gain at the top of band 0 must come down by at least 11 % even with no lag, so the pump ratio has to be re-centred on the PFD's gains once the faster bias has landed.
@@ -214,6 +217,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **The transistor run's lock point depends on the step.** With the fine windows of the transistor run added to the running line, the line alone read a shorter D at 20 ps, and the transistor run started 25.0 and 26.4 ps late against 19.5 and 20.8 ps before, so `transistor_settled_ok` failed at tt by 1.4 ps. The two decks do not carry the same step error at 20 ps, whatever windows they share.
 
 **The 20 ps step is still not converged.** Bench `loop` at tt was run whole at 20 ps (`signoff sim`) and again at 10 ps from its own lock point with the same decks (by hand, with the header and netlist of the first run). The transistor run's errors before the phase step moved by up to 15.5 ps (25.0, 26.4, 20.2 and 14.7 ps against 9.5, 13.5, 12.1 and 10.6 ps), and those after it by up to 5.1 ps, so neither part is within 2 ps. DJ read 44.6 against 33.3 ps. The agreement figure moved from 9.45 to 8.66 %, where the decay constant fitted before moved from 9.6 to 31.1 % between the same steps.
+
 ## Threshold-free line bias
 
 **A shared low node made the bias oscillate.** In the first threshold-free bias, R_V and R_F met at one node held near 0.3 V by an NMOS sink and a PMOS-input amplifier. That loop had two poles of similar size (the amplifier output and the node itself) and oscillated with 0.8 V on the sink's gate (`benches/line_bias_step.spice`, tt), which cut the ph24 high time to 41 % (pinning vbn and vbp at their operating point gave 49.7 %). With 2 pF on the gate it became a slow growing oscillation in which va and vf rode on the shared node, because on that time scale they were held by current sources only. R_V and R_F now return to vss and a third PMOS loop puts tb/R_V into va, so no two loops share a node.
@@ -239,6 +243,7 @@ Bench `model` stopped at every corner in its charge-kick deck on the rebuilt lin
 **The pump's balance is not one number.** Bench `model` at fast puts the balance of the PFD and pump deck at -20.7 ps (band 2, 0.548 V, 50 MHz), outside the sampler's early threshold of -17.1 ps, so the modelled loop never counts 16 quiet captures. We checked the deck by hand at fast: `vctrl` rises 0.170 mV every comparison at zero error, the same with a 20, 10 or 5 ps step, with 56 ps instead of 250 ps edges on ph0 and ph24, and with the line running from a reference in step with ph0, while a held PFD moves it by 1 uV. Current probes on the two `vctrl` switches read 3.66 fC up against 3.00 fC down per comparison at fast, and 5.43 against 5.74 fC at slow (band 2, 0.55 V), with the idle node 4 and 6 mV under `vctrl`. The deck is therefore right and the offset is the pump's own.
 
 **The pump's offset grows as its current falls.** At tt the same deck gives +0.7 ps in band 3 at 0.442 V (the 50 MHz lock), -33.5 ps in band 1 at 0.444 V (the 25 MHz lock, against an early threshold of -28.8 ps) and -42.8 ps in band 0 at 0.60 V. At fast it gives -76 ps at the 25 MHz lock (band 0, 0.526 V) and -25.5 ps at 40 MHz (band 2, 0.425 V), and -51 ps at slow in band 0 at 0.41 V, so none of the three lock points measured at fast (25, 40 and 50 MHz) lies inside its sampler window. At tt the extra up charge per comparison reads 0.73, 0.60, 0.51 and 0.0 fC at pump currents of 9.5, 13.6, 14.4 and 35 uA, close to 0.95 fC less 27 ps times the current. So the pump carries a fixed up charge of about 1 fC and a down term that grows with the current, which cancel only near 35 uA. We take the first to be the steering switches' gate charge and the second their timing (at the start of a pulse `dnb` falls about 6 ps before `dn` rises), but neither has been isolated. Both must go for the balance to stay small in every band. The model takes the balance at one point and turns it into an up-pulse width, so it scales the offset with the pump current and reads far less than the transistors in the low bands. Its lock figures at tt and slow come from that one point too. Halving the up switch pair (8 to 4 um) moved the offset by about -0.26 fC at both fast and slow, so sizing alone cannot centre both corners. The transistor settling run that locks at fast runs at a 20 ps step with no fine windows, which is not converged (see above), so it does not show the balance.
+
 ## Bench CPU
 
 **A stop on time moved the lock point.** A `stop when time > ...` condition on the mismatch bench's lock run, meant to end it at the second arrival on ph24, moved the measured D by 15 ps at tt (19.8541 to 19.8391 ns), because ngspice puts a breakpoint at that time and the steps after it change. The x12 run stops on the last reference edge, which is a breakpoint already, and its figures did not move. The lock run keeps its fixed end.
@@ -250,6 +255,7 @@ Bench `model` stopped at every corner in its charge-kick deck on the rebuilt lin
 **Band sources moved the window's figures.** Band bits from sources in one deck, where the committed decks tie them to vdd or ground, moved the line's delays by up to 2 ps. Through a start 7 uV away this moved tap 23 of the 0.9 case by 0.1 % and its vctrl change by 0.4 mV. The band decks keep tied bits.
 
 **CPU time follows the host's load.** The same x12 deck took 44.6 and 67.3 s of CPU in two runs ten minutes apart, with the host loaded to 12 to 14 on 8 cores, so a saving under about 30 % can't be shown from one run of each version.
+
 ## Transistor run and CPU of bench loop
 
 **Five comparisons after the step were too few.** Cut from 14 to 12 cycles, the transistor run stepped the reference at edge 7 and left five comparisons after it. With the rebuilt line (a near 0.22 and its bias lag) the error peaked at the second of them and fell only to 53 % of that peak by the fifth (39.5, 86.5, 70.4, 62.0 and 47.7 ps at tt), so `transistor_step_ok` failed at tt and slow while the loop corrected normally. The rebuilt line's second edge already arrives on time (the first is 36 ps early while the bias leaves its operating point, the second 0.2 ps off), so the PFD is now released after edge 1 and the step comes at edge 6 of 13. That leaves seven comparisons (39.8, 79.6, 79.0, 58.9, 48.2, 37.1 and 27.4 ps at tt) for about 8 % more time points.
@@ -257,14 +263,17 @@ Bench `model` stopped at every corner in its charge-kick deck on the rebuilt lin
 **A longer step breaks the settling run.** The settling run took 789 s of CPU at tt, and its 82,883 time points over 72 cycles are nearly all set by the 20 ps step. Run by hand at 50 ps, its last eight errors spread from -13 to +37 ps, against 3.5 to 10.3 ps at 20 ps, and at 100 ps it never reached LOCKED. Each behavioural stage switches its slewing current within a few ps, and the step does not shrink there by itself, probably because 10 fF on a stage node holds less charge than ngspice's default charge tolerance. The settling run stays at 20 ps.
 
 **KLU and saved vectors did not shorten the runs.** The first 30 ns of the transistor deck took 127 s of CPU with KLU against 122 s with the default solver, and saving only the probed vectors cut the first 300 ns of the settling deck by under 2 %. The PSP device evaluations set the transistor run's CPU, at about 45 ms a time point.
+
 ## CPU of bench model
 
 **Three block figures move with the time step more than they are held to.** While cutting the CPU of bench `model`, we ran its decks by hand with the header and netlist of a `signoff sim` run and only the step changed. The PFD and pump deck's late gain at slow read 9.96 mV/ns at 20 ps throughout, but 9.78, 9.80 and 10.04 mV/ns with 40, 100 and 200 ps between the comparisons (the last with 20 ps for 3 ns after each fine window), while tt and fast moved by at most 0.1 %. The running line's bias lag at tt read 2.37 ns at 10 ps, 2.21 ns at 20 ps and 2.87 ns at 40 ps, so the 20 ps figure is about 7 % under the finer one. The charge-kick deck's isf_square moved by up to 23 % for one node when the edges came 4 ns apart instead of 6 ns, and by 9 % with 5 wake edges instead of 9, which moved rj_ps by -7.2 % and -3.4 %. These decks therefore keep their steps, and their figures carry that scatter.
+
 ## Bias lag at slow process
 
 **A full second set of legs slowed the vctrl loop.** The first parallel path for `vbp` copied every band leg into its own six-unit diode. That doubled the gate charge on `gv`, so after a 10 mV `vctrl` step at slow process (line at rest, band 3) `gv` reached 63 % in 2.09 ns against 1.27 ns, `vbn` in 3.81 against 2.83 ns, and `vbp` gained only 0.2 ns. Every `vctrl` finger sits on `gv` whatever the band, so that charge sets the loop's speed. The `vctrl` fingers are now 2.1u/0.35u, and the second set of legs is a third of the first, into two units on `vbx`.
 
 **The vctrl loop rings.** On the committed line in band 3 at fast process, `gv` overshot a 10 mV `vctrl` step by 53 % and `vbn` by 11 % (line at rest). The shorter fingers raised the loop's speed and the overshoot of `gv` with it. Mirrors of half the length inside the `vctrl` amplifier took the overshoot at slow process from 35 to 24 %, but the lag on the running line came out 2.17 ns against 1.99 ns without them, with 2 mV more offset, so they were left out. The diode nodes filter the ringing, so the line sees a few per cent at most.
+
 ## Pump balance
 
 **The balance is a fixed charge per comparison, not a pulse-width error.** With current probes on the two vctrl switches in the PFD and pump gain deck (bench `model`'s netlists, zero phase error), the up and down pulses measured where each complementary pair crosses differed by only 1.6 to 3.4 ps at tt (band 1, 0.444 V), fast (band 2, 0.548 V) and slow (band 2, 0.55 V). The net charge was +0.51, +0.65 and -0.32 fC per comparison, against pump currents of 10 to 29 uA, so it sets tens of ps of balance on its own. It comes from the switch pairs' own channel charge and from their source nodes (srcup, snkdn), which swing by 50 to 200 mV during each hand-over and settle through the switches' on-resistance. Its sign and size move with the corner and with vctrl, which is why the balance followed the band and the pump current.
@@ -286,6 +295,7 @@ Bench `model` stopped at every corner in its charge-kick deck on the rebuilt lin
 ## PFD and pump deck without the line
 
 **An ideal draw on icp left the node without a DC path under fault `pump_mirror`.** The first stand-in for the line in the PFD and pump deck was a linear VCCS and a DC source on `icp`. With the fault's patch the pump's mirror takes its input from a fixed resistor, so nothing else is tied to `icp`, and ngspice stopped on a singular matrix at `icp` (bench `model`'s point at tt, the fault's netlist). The deck with the line had run, because the line's output device falls into triode and carries nothing. The stand-in's draw is now multiplied by tanh(v(icp)/0.1 V), which changes it by about 1e-5 at the 0.55 to 0.65 V where the pump's diode holds `icp`. Under the fault the deck reads the gains within 0.15 % and the balance within 0.06 ps of the deck with the line, at tt and fast.
+
 ## CPU of the charge-kick deck
 
 **Kicks in stages far apart spoiled each other's baselines.** We kicked the first starved node in stage 2 and the second in stage 14 on the same edges, read over ph0 to ph5 and ph12 to ph17, which cut the deck to 58 % of its length. A kick moves every edge that switches in the few ns after it, though. The stage-14 kick came 0.2 to 1.5 ns before the next baseline reached ph0, and the stage-2 kick 2 to 4 ns before the edge ahead entered ph12. At the five far offsets the stage-14 shifts read -4 to -11 ps at tt and -7 to -9 ps at slow, where the old deck reads about zero. With the stage-14 source silenced (its breakpoints kept), the ph12 to ph17 baselines after near stage-2 kicks still sat 8 ps above their spacers. The line's share of rj_ps came out 14 % low at slow, and at fast the deck failed its scatter check (77.7 ps against 9.8 ps rms). This was not kept.
