@@ -462,3 +462,24 @@ def test_compare_splits_at_the_step(tmp_path, capsys):
     assert "transistor_error_change_ps = 6.000" in printed
     assert "transistor_error_change_before_step_ps = 6.000" in printed
     assert "transistor_error_change_after_step_ps = 1.500" in printed
+
+
+def test_out_en_timer_reaches_its_level_after_the_hold():
+    lines, halt = lb.out_en_timer(1.2, 10.5, 20e-9)
+    assert "btimer 0 timer i = 1.0e-06 * v(a_out_en) / 1.2" in lines and "ctimer timer 0 1.0e-12" in lines
+    # 1 uA into 1 pF for 10.5 cycles of 20 ns
+    assert halt == "v(timer) > 0.2100"
+    assert lb.out_en_timer(1.2, 5, 40e-9)[1] == "v(timer) > 0.2000"
+
+
+def test_out_en_timer_rejects_bad_counts():
+    for cycles, period, vdd in ((0, 20e-9, 1.2), (10, -1e-9, 1.2), (10, 20e-9, 0)):
+        with pytest.raises(ValueError):
+            lb.out_en_timer(vdd, cycles, period)
+
+
+def test_transient_puts_the_stop_before_the_run():
+    text = lb.transient(1e-6, "t.txt", "v(a)", "v(timer) > 0.2100")
+    rows = text.splitlines()
+    assert rows.index("stop when v(timer) > 0.2100") < next(k for k, row in enumerate(rows) if row.startswith("tran "))
+    assert "stop when" not in lb.transient(1e-6, "t.txt", "v(a)")

@@ -37,6 +37,8 @@ SETTLE_MINUTES = math.ceil(45 * STRETCH)
 SETTLE_CYCLES = 72
 RESET_CYCLES = 2
 SETTLED_COMPARISONS = 8
+LOCKED_HOLD = 10.5  # reference cycles the settling run goes on for once out_en is high
+TIMER_CURRENT, TIMER_CAP = 1e-6, 1e-12
 
 LOGIC_INPUTS = ["ref_clk", "rst_n", "ph0", "early", "late", "long", "inper", "sat_lo", "sat_hi",
                 "mult1", "mult0", "ovr_en", "ovr1", "ovr0"]
@@ -281,12 +283,24 @@ def transistor_edges():
     return [FIRST_EDGE + k * PERIOD + (PHASE_STEP if k >= STEP_EDGE else 0.0) for k in range(CYCLES + 1)]
 
 
-def transient(stop, table, probes):
-    """Control section of both runs: the transient at MAX_STEP, written to table."""
+def transient(stop, table, probes, halt=None):
+    """Control section of both runs: the transient at MAX_STEP, written to table, ended early once
+    the condition halt holds."""
     return decks.control("set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+                         *([f"stop when {halt}"] if halt else []),
                          f"tran {MAX_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}",
                          "rusage traniter tranpoints",
                          f"wrdata {table} {probes}")
+
+
+def out_en_timer(vdd, cycles, period=PERIOD):
+    """Deck lines of a timer that integrates out_en, and the condition that holds once out_en has been
+    high for `cycles` reference cycles."""
+    if not (cycles > 0 and period > 0 and vdd > 0):
+        raise ValueError("the timer needs a positive count, period and supply")
+    level = TIMER_CURRENT / TIMER_CAP * cycles * period
+    lines = f"btimer 0 timer i = {TIMER_CURRENT:.1e} * v(a_out_en) / {vdd}\nctimer timer 0 {TIMER_CAP:.1e}"
+    return lines, f"v(timer) > {level:.4f}"
 
 
 def transistor_deck(header, netlist, vdd, band, vstart, ph0_delay):
@@ -492,6 +506,7 @@ def logic_block(vdd, band, compiled):
 def settle_deck(header, netlist, vdd, band, line_model, compiled, vstart):
     edges = [FIRST_EDGE + k * PERIOD for k in range(SETTLE_CYCLES + 1)]
     stop = edges[-1] + PERIOD / 2
+    timer, halt = out_en_timer(vdd, LOCKED_HOLD)
     nets = {"ref_clk", "vctrl", "icp", "up", "upb", "dn", "dnb", "fwin", "vpre", "vclamp", "long",
             "ph0", "ph6", "ph8", "ph12", "ph16", "ph23", "ph24", "early", "late", "inper", "sat_lo", "sat_hi"}
     probes = ("v(ref_clk) v(ph0) v(ph24) v(vctrl) v(early) v(late) v(long) v(inper) v(sat_lo) v(sat_hi) "
@@ -510,11 +525,13 @@ def settle_deck(header, netlist, vdd, band, line_model, compiled, vstart):
              "xsatcmp vctrl ref_clk sat_lo sat_hi vpre vclamp vdd 0 satcmp",
              wire_loads(nets),
              logic_block(vdd, band, compiled),
+             # once out_en has been high for LOCKED_HOLD cycles, the later cycles add nothing to the checks
+             timer,
              f".ic v(vctrl)={vstart:.4f}",
              # 10 GOhm from every node to ground lets the operating point start where the
              # behavioural stages saturate; it leaks 0.06 nA from vctrl
              ".option method=trap rshunt=1e10"]
-    return "\n".join(lines) + "\n" + transient(stop, "settle.txt", probes), edges
+    return "\n".join(lines) + "\n" + transient(stop, "settle.txt", probes, halt), edges
 
 
 def settle_figures(data, vdd, band, edges):
