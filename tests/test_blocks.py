@@ -297,3 +297,82 @@ def test_pump_gain_deck_steps():
         inside = times[(times >= comparison - 0.7e-9 - 1e-15) & (times <= comparison + 0.7e-9 + 1e-15)]
         assert inside[0] == pytest.approx(comparison - 0.7e-9) and inside[-1] == pytest.approx(comparison + 0.7e-9)
         assert np.diff(inside) == pytest.approx(5e-12)
+
+
+# bias response from the running line
+NS = 1e-9
+LAG_STARTS = np.array([-0.8, 19.2, 39.2, 59.2]) * NS
+
+
+def lag_delays(shares, change=300 * PS, delay=20 * NS):
+    return delay + change * np.array([0.0, *shares, 1.0])
+
+
+def plain_lag_shares(lag, starts=LAG_STARTS):
+    from weave.predict import seen_fraction
+    return [seen_fraction(lag, start, 20 * NS) for start in starts[:-1]]
+
+
+def test_bias_response_plain_lag():
+    found = blocks.bias_response(LAG_STARTS, lag_delays(plain_lag_shares(2 * NS)))
+    assert found["lag"] == pytest.approx(2 * NS, rel=1e-6)
+    assert found["misfit"] < 1e-9
+    assert all(abs(row[2]) < 1e-6 for row in found["tail"])
+    # an edge in flight loses the lag's area, 2 ns, and the later ones nothing
+    assert found["area"] == pytest.approx(2 * NS, rel=1e-3)
+    assert found["mean_delay"] == pytest.approx(2 * NS, rel=1e-3)
+    # a shortening step reads the same, a lag twice as long twice the figure
+    assert blocks.bias_response(LAG_STARTS, 40 * NS - lag_delays(plain_lag_shares(2 * NS)))["area"] == \
+        pytest.approx(2 * NS, rel=1e-3)
+    assert blocks.bias_response(LAG_STARTS, lag_delays(plain_lag_shares(4 * NS)))["lag"] == \
+        pytest.approx(4 * NS, rel=1e-6)
+
+
+def test_bias_response_overshoot():
+    # the fast corner's shape: the edge in flight sees about an instant step, the next 5 % too much
+    shares = [0.9607, 1.0488, 0.9914]
+    delays = np.array([19.9947, 19.9947 + 0.9607 * 0.3483, 19.9947 + 1.0488 * 0.3483, 19.9947 + 0.9914 * 0.3483,
+                       20.343]) * NS
+    found = blocks.bias_response(np.array([-0.882, 19.152, 39.152, 59.152]) * NS, delays)
+    assert found["lag"] == 0.0
+    instant = (20.0 - 0.882 - 0.0053) / 19.9947
+    assert found["misfit"] == pytest.approx(shares[0] - (19.9947 - 0.882) / 19.9947, abs=2e-4)
+    assert [row[2] for row in found["tail"]] == pytest.approx([0.0488, -0.0086], abs=2e-4)
+    assert found["tail"][0][:2] == pytest.approx([19.152 * NS, (19.152 + 19.9947) * NS])
+    # every edge's lost time counts without its sign: 0.1, 0.98 and 0.17 ns
+    assert found["area"] == pytest.approx((0.096 + 0.976 + 0.172) * NS, abs=0.01 * NS)
+    assert found["mean_delay"] == pytest.approx((-0.096 - 0.976 + 0.172) * NS, abs=0.01 * NS)
+    assert instant < 1
+
+
+def test_bias_response_tail_in_both_orders():
+    lagging = plain_lag_shares(1 * NS)
+    over = blocks.bias_response(LAG_STARTS, lag_delays([lagging[0], 1.03, 0.99]))
+    under = blocks.bias_response(LAG_STARTS, lag_delays([lagging[0], 0.99, 1.03]))
+    assert [row[2] for row in over["tail"]] == pytest.approx([0.03, -0.01], abs=1e-6)
+    assert [row[2] for row in under["tail"]] == pytest.approx([-0.01, 0.03], abs=1e-6)
+    assert over["lag"] == pytest.approx(under["lag"]) == pytest.approx(1 * NS, rel=1e-6)
+    assert over["area"] == pytest.approx(under["area"])
+
+
+def test_bias_lag_fails_on_a_leading_bias():
+    # the edge in flight sees 5 % more than an instant bias would give: no lag can carry that
+    instant = (20 - 0.8) / 20
+    with pytest.raises(spice.SimulationError, match="no lag"):
+        blocks.bias_lag(LAG_STARTS, lag_delays([instant + 0.05, 1.0, 1.0]))
+    found = blocks.bias_lag(LAG_STARTS, lag_delays([instant + 0.01, 1.0, 1.0]))
+    assert found["misfit"] == pytest.approx(0.01, abs=1e-6) and found["lag"] == 0.0
+
+
+@pytest.mark.parametrize("starts, delays", [
+    (LAG_STARTS, np.full(5, 20 * NS)),  # no change
+    (LAG_STARTS, lag_delays([0.9, 1.0, 1.0])[:-1]),  # one delay short
+    (LAG_STARTS[::-1], lag_delays([0.9, 1.0, 1.0])),  # out of order
+    (LAG_STARTS, lag_delays([0.9, np.nan, 1.0])),  # garbled
+    (LAG_STARTS - 25 * NS, lag_delays([0.9, 1.0, 1.0])),  # first edge gone before the step
+    (LAG_STARTS, lag_delays([-0.2, 1.0, 1.0])),  # the edge in flight moved the wrong way
+    (LAG_STARTS[:1], lag_delays([])),  # one edge only
+])
+def test_bias_response_bad_input(starts, delays):
+    with pytest.raises(ValueError):
+        blocks.bias_response(starts, delays)

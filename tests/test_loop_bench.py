@@ -296,12 +296,12 @@ def test_bias_lag_known():
     starts = np.array([0.3, 20.3, 40.3, 60.3]) * NS
     shares = [seen_fraction(10 * NS, start, PERIOD) for start in starts[:-1]]
     delays = PERIOD + 350 * PS * np.array([0.0, *shares, 1.0])
-    lag, misfit = blocks.bias_lag(starts, delays)
-    assert lag == pytest.approx(10 * NS, rel=0.02)
-    assert misfit < 0.01
+    found = blocks.bias_lag(starts, delays)
+    assert found["lag"] == pytest.approx(10 * NS, rel=1e-4)
+    assert found["misfit"] < 1e-6
     # the same shares seen by a shortening step give the same lag
-    lag, _ = blocks.bias_lag(starts, PERIOD - 350 * PS * np.array([0.0, *shares, 1.0]))
-    assert lag == pytest.approx(10 * NS, rel=0.02)
+    assert blocks.bias_lag(starts, PERIOD - 350 * PS * np.array([0.0, *shares, 1.0]))["lag"] == \
+        pytest.approx(10 * NS, rel=1e-4)
 
 
 def test_bias_lag_no_change():

@@ -555,6 +555,60 @@ def test_line_response_is_the_seen_fractions():
     assert model.line_response(z, 0.0, period) == 1
 
 
+def test_line_response_with_a_tail():
+    lag, period = 2e-9, 20e-9
+    tail = [[19e-9, 39e-9, 0.05], [39e-9, 59e-9, -0.01]]
+    z = 1.1 * np.exp(2j * math.pi * 0.13)
+    means = [0.05 * 1e-9 / period, 0.05 * 19e-9 / period - 0.01 * 1e-9 / period, -0.01 * 19e-9 / period]
+    series = sum((predict.seen_fraction(lag, j * period, period) + (means[j] if j < 3 else 0.0))
+                 * z ** -(j + 1) for j in range(400))
+    assert model.line_response(z, lag, period, tail) / (z - 1) == pytest.approx(series, rel=1e-6)
+    assert model.tail_means(tail, period, 4) == pytest.approx([*means, 0.0])
+
+
+def test_tail_share():
+    tail = [[19e-9, 39e-9, 0.05], [39e-9, 59e-9, -0.01]]
+    assert model.tail_share(tail, 0.0) == 0.0
+    assert model.tail_share(tail, 25e-9) == 0.05
+    assert model.tail_share(tail, 40e-9) == -0.01
+    assert model.tail_share(tail, 60e-9) == 0.0
+
+
+def test_tail_moves_the_later_edges():
+    """A vctrl step made by the pump at one comparison reaches the edge launched one period later
+    with the tail's share on top."""
+    def errors(tail):
+        params = synthetic(bias_tail=tail)
+        loop = model.Loop(params, 1 / 20e-9, band=3, vctrl=params.vctrl_for(3, 20e-9))
+        loop.cycle(3, False, True, True)
+        for _ in range(40):
+            loop.cycle(3, False, False, True)
+        loop.phase_step(500 * PS)
+        found = []
+        for _ in range(6):
+            loop.cycle(3, False, False, True)
+            found.append(loop.error)
+        return np.array(found), params
+
+    plain, params = errors([])
+    over, _ = errors([[20.5e-9, 40.5e-9, 0.1]])
+    under, _ = errors([[20.5e-9, 40.5e-9, -0.1]])
+    # up to the first late error all is the same; the next carries 10 % more or less of the line's correction
+    assert over[:3] == pytest.approx(plain[:3], abs=0.5 * PS) and under[:3] == pytest.approx(plain[:3], abs=0.5 * PS)
+    correction = plain[2] - plain[0]
+    assert over[3] - plain[3] == pytest.approx(0.1 * correction, rel=0.15)
+    assert under[3] - plain[3] == pytest.approx(-0.1 * correction, rel=0.15)
+
+
+def test_params_without_a_tail_load(tmp_path):
+    params = synthetic()
+    params.save(tmp_path / "fit.json")
+    data = json.loads((tmp_path / "fit.json").read_text())
+    del data["bias_tail"]
+    (tmp_path / "old.json").write_text(json.dumps(data))
+    assert model.Params.load(tmp_path / "old.json").bias_tail == []
+
+
 def test_bandwidth_without_lag_is_the_first_order_one():
     for a in (0.145, 0.26, 0.456):
         assert model.bandwidth_fraction(a, 0.0, 20e-9) == pytest.approx(predict.bandwidth_fraction(a), rel=1e-6)
@@ -657,6 +711,9 @@ def test_one_band_fit():
 @pytest.mark.parametrize("changes", [
     {"bias_lag": -1e-9}, {"bias_lag": float("nan")}, {"gain_band": 5}, {"gain_late": 0.0},
     {"balance": 6e-9}, {"gain_period": -20e-9}, {"delay": [None] * 4},
+    {"bias_tail": [[19e-9, 39e-9]]}, {"bias_tail": [[19e-9, 39e-9, float("nan")]]},
+    {"bias_tail": [[39e-9, 59e-9, 0.01], [19e-9, 39e-9, 0.02]]}, {"bias_tail": [[19e-9, 9e-9, 0.01]]},
+    {"bias_tail": [[-1e-9, 19e-9, 0.01]]}, {"bias_tail": [[19e-9, 39e-9, 0.7]]},
 ])
 def test_garbled_lag_and_gains_fail(changes):
     with pytest.raises(ValueError):

@@ -3,6 +3,7 @@
 import math
 
 import numpy
+from scipy.optimize import brentq
 
 from weave import decks, line, predict, spice, waves
 
@@ -308,15 +309,64 @@ def running_line(folder, header, netlist, vdd, band, vlock, period, step, name, 
     return point, launches[LAG_BEFORE:] - moved, delays[LAG_BEFORE - 1:], cpu
 
 
-def bias_lag(starts, delays):
-    """Bias time constant from the delays of the edge before a vctrl step and of the edges
-    launched `starts` after it; the last edge is taken as settled. Returns (lag, rms misfit)."""
-    delays = numpy.asarray(delays, dtype=float)
+LAG_MISFIT = 0.02  # share of the step by which the lag may miss the edge in flight
+
+
+def bias_response(starts, delays):
+    """The line's bias response to the running line's vctrl step, edge by edge.
+
+    delays holds the edge before the step, then the edges launched at starts (s after the step),
+    the last of them taken as settled. An edge of delay D whose transit runs t after the step and
+    which sees the share f of the delay change has lost t - f D to the bias, which is the area
+    between the normalised bias and the settled step over its transit.
+
+    The model's response is a first-order lag matched to the first edge, the one in flight when
+    vctrl steps, and a tail that holds what each later edge saw beyond the lag, so an overshoot
+    is carried as measured. Returns a dict: lag (s), tail rows [from, to, excess share], lost
+    (s, per edge), area (s, the lost times summed without their signs, which is the figure),
+    mean_delay (s, summed with them) and misfit (share of the step). The misfit is only nonzero
+    when the first edge saw more than an instant bias would give, which no lag can carry.
+    """
+    starts = _finite(starts, "starts")
+    delays = _finite(delays, "delays")
+    if starts.ndim != 1 or starts.size < 2 or delays.shape != (starts.size + 1,):
+        raise ValueError("need two or more edges after the step and one delay more than starts")
+    if not numpy.all(numpy.diff(starts) > 0):
+        raise ValueError("edges after the step must be launched in order")
     change = delays[-1] - delays[0]
     if not abs(change) > 20e-12:
         raise ValueError(f"the vctrl step moved the delay by only {change * 1e12:.1f} ps")
-    shares = (delays[1:-1] - delays[0]) / change
-    return predict.fit_lag(numpy.asarray(starts, dtype=float)[:-1], shares, delays[0])
+    delay = delays[0]
+    if not starts[0] + delay > 0:
+        raise ValueError("the first edge left the line before vctrl stepped")
+    shares = (delays[1:] - delays[0]) / change
+    if not 0 < shares[0] < 1.5:
+        raise ValueError(f"the edge in flight saw {shares[0]:.3f} of the step")
+
+    transit = numpy.minimum(starts + delay, delay)
+    lost = transit - shares * delay
+
+    # lag for the edge in flight, then the later edges' excess over it
+    instant = predict.seen_fraction(0.0, starts[0], delay)
+    if shares[0] >= instant:
+        lag = 0.0
+    else:
+        lag = brentq(lambda value: predict.seen_fraction(value, starts[0], delay) - shares[0], 0.0,
+                     10 * transit[0], xtol=1e-15)
+    modelled = numpy.array([predict.seen_fraction(lag, start, delay) for start in starts])
+    excess = shares - modelled
+    tail = [[float(starts[k]), float(starts[k] + delay), float(excess[k])] for k in range(1, starts.size - 1)]
+    return {"lag": float(lag), "tail": tail, "lost": lost, "area": float(numpy.sum(numpy.abs(lost))),
+            "mean_delay": float(numpy.sum(lost)), "misfit": float(abs(excess[0]))}
+
+
+def bias_lag(starts, delays):
+    """bias_response, failing when the lag misses the edge in flight by more than LAG_MISFIT."""
+    found = bias_response(starts, delays)
+    if not found["misfit"] <= LAG_MISFIT:
+        raise spice.SimulationError(f"the bias response is no lag: the edge in flight is missed by "
+                                    f"{100 * found['misfit']:.1f} % of the step")
+    return found
 
 
 # PFD and pump as the loop drives them

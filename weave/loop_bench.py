@@ -584,7 +584,7 @@ def main():
         settle_text, settle_edges = settle_deck(header, netlist, vdd, band, line_model, compiled, decks.V_LO * vdd)
         settle_run = pool.submit(spice.run, settle_text, folder, "settle", SETTLE_MINUTES)
         gains = gaining.result()[0]
-        lag, lag_misfit = blocks.bias_lag(starts, lagged)
+        bias = blocks.bias_lag(starts, lagged)
         capacitance, width, sampler = (run.result()[0] for run in (capacitance, width, sampler))
         for run in (transistor_run, settle_run):
             run.result()
@@ -595,7 +595,7 @@ def main():
         corner, vdd, grid, [delays.tolist() if index == band else None for index in range(4)], grid[pump_points],
         [{key: currents[key][pump_points] for key in ("i_up", "i_dn", "i_fwin", "leakage")} if index == band
          else None for index in range(4)],
-        width, cap_grid, capacitance, level, None, sampler, lag, (band, gain_vctrl, PERIOD), gains)
+        width, cap_grid, capacitance, level, None, sampler, bias["lag"], (band, gain_vctrl, PERIOD), gains, bias["tail"])
     params.save(folder / "loop_model.json", comment=f"model of bench loop at {corner}, band {band} only")
 
     settle_checks, settle, settle_refs, settle_errors = settle_figures(
@@ -634,8 +634,11 @@ def main():
         "loop_gain_late": gains[0] * k_dl,
         "loop_gain_early": gains[1] * k_dl,
         "pump_balance_ps": gains[2] * 1e12,
-        "bias_lag_ns": lag * 1e9,
-        "bias_lag_misfit": lag_misfit,
+        "bias_lag_ns": bias["area"] * 1e9,
+        "bias_mean_delay_ns": bias["mean_delay"] * 1e9,
+        "bias_model_lag_ns": bias["lag"] * 1e9,
+        "bias_tail_max_pct": 100 * max((abs(row[2]) for row in bias["tail"]), default=0.0),
+        "bias_lag_misfit_pct": 100 * bias["misfit"],
         "settle_line_misfit_pct": 100 * misfit,
         "max_step_ps": MAX_STEP * 1e12,
         "cpu_s": spice.bench_cpu(),

@@ -38,7 +38,7 @@ class Params:
     preset_tau: float  # s, vctrl toward vpre while preset is high; None where not measured
     early: float  # s, ph24 - ph0 below which early is set
     late: float  # s, ph24 - ph0 above which late is set
-    bias_lag: float  # s, the line's bias behind vctrl
+    bias_lag: float  # s, first-order lag of the line's bias behind vctrl
     gain_band: int  # band and vctrl of the PFD and pump deck
     gain_vctrl: float
     gain_period: float  # s, its reference period
@@ -46,6 +46,7 @@ class Params:
     gain_early: float  # V/s, the same for an early error
     balance: float  # s, error at which up and down charges cancel
     edge_jitter: float = 0.0  # s rms, random part of one edge's trip down the line
+    bias_tail: list = field(default_factory=list)  # [from, to, share] after a vctrl change, beyond the lag
     noise: dict = field(default_factory=dict)
 
     def __post_init__(self):
@@ -104,6 +105,7 @@ class Params:
                 raise ValueError(f"{self.corner}: {name} must be positive")
         if self.bias_lag < 0:
             raise ValueError(f"{self.corner}: bias_lag must not be negative")
+        check_tail(self.bias_tail, self.corner)
         if not self.vclamp < self.v_lo < self.vpre < self.v_hi < self.vdd:
             raise ValueError(f"{self.corner}: levels out of order (vclamp < v_lo < vpre < v_hi < vdd)")
         if not self.early < self.late:
@@ -298,6 +300,7 @@ class Loop:
     line moves every edge in flight at the rate set by its bias at that moment, and the
     bias follows vctrl with the measured lag, so an edge that is already part-way down
     sees only the rest of a vctrl change, and only as far as the bias has followed it.
+    The bias tail adds its share of each cycle's vctrl change at the ages it was measured.
     """
 
     def __init__(self, params, fref, band=3, vctrl=None, seed=0):
@@ -307,6 +310,7 @@ class Loop:
         self.band = band
         self.vctrl = params.vpre if vctrl is None else float(vctrl)
         self.bias = self.vctrl
+        self.changes = []  # [time, vctrl change, weight] of each cycle while the tail still holds it
         self.random = numpy.random.default_rng(seed)
         self.offset_lo = 0.0
         self.offset_hi = 0.0
@@ -430,6 +434,9 @@ class Loop:
 
         end = start + self.period + self.shift
         self.shift = 0.0
+        if p.bias_tail:
+            reach = max(row[1] for row in p.bias_tail)
+            self.changes = [change for change in self.changes if start - change[0] < reach] + [[start, 0.0, 0.0]]
         self._run(start, end)
         self.now = end
         return Flags(self.early, self.late, self.long, self.inper, self.sat_lo, self.sat_hi, ph0_edges)
@@ -449,7 +456,8 @@ class Loop:
         lag = p.bias_lag
         while time < end:
             vctrl = self.vctrl
-            rate = STAGES / p.line_delay(self.band, self.bias)
+            offset = self._tail_offset(time)
+            rate = STAGES / p.line_delay(self.band, self.bias + offset)
 
             # next event: a tap, a pending sample, the PFD reset or the cycle end
             stop = end
@@ -464,6 +472,9 @@ class Loop:
             for until in (self.up_until, self.down_until, self.resetting_until):
                 if until is not None and until < stop:
                     stop, moving = until, None
+            bound = self._tail_bound(time, stop)
+            if bound is not None:
+                stop, moving = bound, None
 
             fwin = self.hlock_en and self.window_force and not self.hit8
             pumping = self.up or self.down or fwin or self.preset
@@ -483,9 +494,11 @@ class Loop:
                 vctrl = p.vpre + (vctrl - p.vpre) * math.exp(-span / p.preset_tau)
             vctrl = min(max(vctrl, p.vclamp), p.vdd)
             mean_bias, self.bias = follow(self.bias, self.vctrl, vctrl, span, lag)
+            if self.changes and vctrl != self.vctrl:
+                self._record(time + span / 2, vctrl - self.vctrl)
             self.vctrl = vctrl
             if lag > 0:
-                rate = STAGES / p.line_delay(self.band, mean_bias)
+                rate = STAGES / p.line_delay(self.band, mean_bias + offset)
             for edge in self.edges:
                 edge.position += rate * span
             time = stop
@@ -506,6 +519,28 @@ class Loop:
                 self.pending = [item for item in self.pending if item[0] > time]
                 for at, name in due:
                     self._sample(name, at)
+
+    def _record(self, time, change):
+        """Add a vctrl change to this cycle's, timed at the mean of its parts weighted by their size.
+
+        An early error's pump pulse starts before the delayed reference edge, so the cycle start
+        would date that change a whole period late.
+        """
+        entry = self.changes[-1]
+        weight = abs(change)
+        entry[0] = (entry[0] * entry[2] + time * weight) / (entry[2] + weight)
+        entry[1] += change
+        entry[2] += weight
+
+    def _tail_offset(self, time):
+        tail = self.params.bias_tail
+        return sum(tail_share(tail, time - at) * change for at, change, _ in self.changes) if tail else 0.0
+
+    def _tail_bound(self, time, stop):
+        """First time between time and stop at which the tail's share of a past change steps, or None."""
+        found = [at + age for at, _, _ in self.changes for row in self.params.bias_tail for age in row[:2]
+                 if time < at + age < stop]
+        return min(found) if found else None
 
     # taps
     def _ph0(self, time):
@@ -578,6 +613,33 @@ class Loop:
             self.late = latch
 
 
+def check_tail(tail, name="tail"):
+    """A bias tail is rows of [from, to, share], in order, from 0 s on, with shares under a half."""
+    last = 0.0
+    for row in tail:
+        if len(row) != 3 or not all(isinstance(value, (int, float)) and math.isfinite(value) for value in row):
+            raise ValueError(f"{name}: bias tail row {row!r} is not three finite numbers")
+        if not (last <= row[0] < row[1] and abs(row[2]) < 0.5):
+            raise ValueError(f"{name}: bias tail row {row!r} is out of order or too large")
+        last = row[0]
+
+
+def tail_share(tail, age):
+    """Share of a vctrl change that the tail adds to the bias `age` seconds after it."""
+    return sum(share for start, stop, share in tail if start <= age < stop)
+
+
+def tail_means(tail, period, count):
+    """Tail share averaged over the transit of the edges launched 0, T, 2T, ... after a change."""
+    means = numpy.zeros(count)
+    for start, stop, share in tail:
+        for j in range(count):
+            overlap = min(stop, (j + 1) * period) - max(start, j * period)
+            if overlap > 0:
+                means[j] += share * overlap / period
+    return means
+
+
 def follow(bias, start, end, span, lag):
     """(mean bias over the span, bias at its end) for a bias that follows vctrl with the time constant lag,
     while vctrl moves at an even rate from start to end over span."""
@@ -591,46 +653,52 @@ def follow(bias, start, end, span, lag):
     return mean, final
 
 
-def line_response(z, lag, period):
+def line_response(z, lag, period, tail=()):
     """G(z) = (z - 1) F(z), where F(z) is the line delay's response, comparison by comparison, to a
     vctrl step made at a comparison.
 
     The edge launched as the pump acts sees the share f(0) of the step averaged over its transit, and
     the edge launched j periods later f(jT) = 1 - beta q^j, with q = exp(-T/lag) and
     beta = (lag/T)(1 - q). So F(z) = 1/(z - 1) - beta/(z - q), G(z) = 1 - beta (z - 1)/(z - q),
-    and G = 1 without lag, which gives the first-order a/(z - 1 + a).
+    and G = 1 without lag, which gives the first-order a/(z - 1 + a). The tail adds its mean share
+    t_j over each edge's transit, so F gains the sum of t_j z^-(j+1).
     """
     if not (math.isfinite(lag) and lag >= 0 and math.isfinite(period) and period > 0):
         raise ValueError(f"lag must be finite and not negative and period positive, got {lag!r}, {period!r}")
+    check_tail(tail)
     z = numpy.asarray(z, dtype=complex)
-    if lag == 0:
-        return numpy.ones_like(z)
-    q = math.exp(-period / lag)
-    beta = lag / period * (1 - q)
-    return 1 - beta * (z - 1) / (z - q)
+    response = numpy.ones_like(z)
+    if lag > 0:
+        q = math.exp(-period / lag)
+        beta = lag / period * (1 - q)
+        response = response - beta * (z - 1) / (z - q)
+    if tail:
+        means = tail_means(tail, period, int(math.ceil(max(row[1] for row in tail) / period)) + 1)
+        response = response + (z - 1) * sum(mean * z ** -(j + 1) for j, mean in enumerate(means))
+    return response
 
 
-def tracking(fraction, a, lag, period):
+def tracking(fraction, a, lag, period, tail=()):
     """|a G / (z - 1 + a G)| at a frequency given as a fraction of fref: how the line's phase follows the reference's."""
     z = numpy.exp(2j * math.pi * numpy.asarray(fraction, dtype=float))
-    gain = a * line_response(z, lag, period)
+    gain = a * line_response(z, lag, period, tail)
     return numpy.abs(gain / (z - 1 + gain))
 
 
-def bandwidth_fraction(a, lag, period):
+def bandwidth_fraction(a, lag, period, tail=()):
     """First frequency, as a fraction of fref, at which the tracking response falls under -3 dB; 0.5 if it
     never does below fref/2, the most a sampled loop can show."""
     if not (math.isfinite(a) and a > 0):
         raise ValueError(f"loop gain must be positive, got {a!r}")
     level = 1 / math.sqrt(2)
     grid = numpy.geomspace(1e-5, 0.5, 2000)
-    below = numpy.flatnonzero(tracking(grid, a, lag, period) < level)
+    below = numpy.flatnonzero(tracking(grid, a, lag, period, tail) < level)
     if below.size == 0:
         return 0.5
     if below[0] == 0:
         raise ValueError(f"the response with a = {a} is under -3 dB at {grid[0]:g} fref")
     low, high = grid[below[0] - 1], grid[below[0]]
-    return float(brentq(lambda fraction: tracking(fraction, a, lag, period) - level, low, high, xtol=1e-12))
+    return float(brentq(lambda fraction: tracking(fraction, a, lag, period, tail) - level, low, high, xtol=1e-12))
 
 
 def bandwidths(params):
@@ -642,7 +710,7 @@ def bandwidths(params):
     for band in range(4):
         for end, vctrl in (("lo", params.v_lo), ("hi", params.v_hi)):
             found[(band, end)] = bandwidth_fraction(params.loop_gain(band, vctrl), params.bias_lag,
-                                                    params.line_delay(band, vctrl))
+                                                    params.line_delay(band, vctrl), params.bias_tail)
     return found
 
 
@@ -686,7 +754,7 @@ def output_spectrum(params, fref, frequency=None):
     band, vctrl = sources["band"], sources["vctrl"]
     a = params.loop_gain(band, vctrl)
     z = numpy.exp(2j * math.pi * frequency / fref)
-    line = line_response(z, params.bias_lag, 1 / fref)
+    line = line_response(z, params.bias_lag, 1 / fref, params.bias_tail)
     high_pass = numpy.abs((z - 1) / (z - 1 + a * line)) ** 2
     low_pass = numpy.abs(line / (z - 1 + a * line)) ** 2
     linear = numpy.mean(SET_TAPS / STAGES)

@@ -49,7 +49,13 @@ At a fixed band and vctrl/vdd the delay spreads 1.83:1 over process, supply and 
 
 ### Bias dynamics
 
-The bias must follow `vctrl` within 2.5 ns, so that the loop stays first order. Bench `loop` measures the lag on the running line at its own lock point (50 MHz) from a 10 mV `vctrl` step, and the README gives that figure. The same deck (`weave.blocks.running_line` and `bias_lag`) was run at lock points at both ends of each band's share of 25 to 50 MHz, on the schematic of the committed line:
+The bias must follow `vctrl` within 2.5 ns, so that the loop stays first order. Bench `loop` measures the lag on the running line at its own lock point (50 MHz) from a 10 mV `vctrl` step, and the README gives that figure.
+
+We read the step edge by edge. An edge of delay D whose transit runs t after the step and which sees the share f of the delay change has lost t - fD to the bias, which is the area between the normalised bias and the settled step over its transit. The first edge is in flight when `vctrl` steps and loses nearly all of the lag, and the later ones lose what is left, or gain it back where the bias overshoots. The figure `loop.bias_lag_ns` is the sum of these times without their signs, so a first-order lag of time constant tau reads tau, and an overshoot counts as lag rather than cancelling it. Summed with their signs they give the bias's mean delay (`bias_mean_delay_ns`), which sets the loop's extra phase at low frequencies but reads under zero at fast, where the second edge sees about 105 % of the step. A fitted time constant is not used, because at fast it ran into its lower bound and read 0.0006 ns.
+
+The model carries the same response. Its bias follows `vctrl` through a first-order lag matched to the edge in flight, and a tail adds what each later edge saw beyond the lag, at the ages after a `vctrl` change at which it was measured, so the overshoot at fast is in the model as measured. A lag can't match an edge in flight that saw more than an instant bias would give, and the bench fails when that misfit exceeds 2 % of the step (`weave.blocks.LAG_MISFIT`). At fast it is 0.5 %.
+
+The same deck (`weave.blocks.running_line` and `bias_lag`) was run at lock points at both ends of each band's share of 25 to 50 MHz, on the schematic of the committed line:
 
 | corner | band 0 | band 1 | band 2 | band 3 |
 |---|---|---|---|---|
@@ -153,7 +159,7 @@ With mismatch the line no longer gives D = T at the nominal `vctrl`, and a searc
 | delay spread S | at most 2:1 at a fixed band and vctrl/vdd | 1.83:1 (band 1 at vctrl = 0.5 vdd over the corners and crossings, bench `line`) |
 | band span | 1.7 to 1.8:1 | 1.66 to 1.80 at tt, 1.55 to 1.76 at slow, 1.71 to 1.83 at fast (bench `line`) |
 | loop gain | 0.145 to 0.456, 0.26 aimed | 0.19 to 0.34 at tt, 0.19 to 0.35 at slow, 0.18 to 0.32 at fast at the band ends from DC currents (bench `line`), up to 0.40 at slow process, -40 C |
-| bias lag | 2.5 ns | 0.87 ns at tt and 2.13 ns at slow from bench `loop` (CI run; at fast the fit stops at its bound because the bias overshoots, see the README); 1.58 ns at tt, 2.07 at slow and 1.39 at fast at 50 MHz from the same deck run alone, 2.38 ns at most at slow over 25 to 50 MHz and 3.59 ns at fast in band 0 at 25 MHz (see Bias dynamics) |
+| bias lag | 2.5 ns | 1.10 ns at tt, 2.21 ns at slow and 1.24 ns at fast, the area of the bias response read from the running line logs of bench `loop` in the clean-clone CI run of 0c7a30d; as a fitted time constant, 1.58 ns at tt, 2.07 at slow and 1.39 at fast at 50 MHz from the same deck run alone, 2.38 ns at most at slow over 25 to 50 MHz and 3.59 ns at fast in band 0 at 25 MHz (see Bias dynamics) |
 | PFD reset width | 150 ps at fast, at most 250 ps at slow | 119 ps at fast, 160 at tt, 221 at slow, 213 and 151 at the cold and hot crossings (`pfd_reset`) |
 | pump matching | 3 % | 0.60 % at tt, 1.11 % at slow, at most 1.15 % at every corner and crossing (`cp_currents`) |
 | idle buffer error | 10 mV | 8.0 mV at tt, 12.7 mV at slow, 16.9 mV at fast process, 125 C (`cp_currents`, miss) |
