@@ -376,3 +376,46 @@ def test_bias_lag_fails_on_a_leading_bias():
 def test_bias_response_bad_input(starts, delays):
     with pytest.raises(ValueError):
         blocks.bias_response(starts, delays)
+
+
+def test_spacing_gain_known_answer():
+    # the edge after a 0.5 ns longer gap runs 45 ps short: 9 %, and 45 ps long reads -9 %
+    assert blocks.spacing_gain({"delay": 20 * NS, "spaced_delay": 20 * NS - 45 * PS}) == pytest.approx(0.09)
+    assert blocks.spacing_gain({"delay": 20 * NS, "spaced_delay": 20 * NS + 45 * PS}) == pytest.approx(-0.09)
+    assert blocks.spacing_gain({"delay": 20 * NS, "spaced_delay": 20 * NS - 45 * PS}, 0.25 * NS) == \
+        pytest.approx(0.18)
+
+
+@pytest.mark.parametrize("point", [{"delay": 20 * NS}, {"delay": 20 * NS, "spaced_delay": float("nan")},
+                                   {"delay": -20 * NS, "spaced_delay": 20 * NS}])
+def test_spacing_gain_garbled(point):
+    with pytest.raises((KeyError, ValueError)):
+        blocks.spacing_gain(point)
+
+
+def test_spacing_gain_out_of_reason_fails():
+    with pytest.raises(spice.SimulationError):
+        blocks.spacing_gain({"delay": 20 * NS, "spaced_delay": 19.5 * NS})
+
+
+def test_running_line_delays_the_spaced_edge(monkeypatch, tmp_path):
+    decks = []
+    period = 20 * NS
+    launches = [1.8 * NS + k * period + (0.5 * NS if k >= blocks.SPACED_EDGE else 0.0) for k in range(8)]
+    delays = [20.0, 20.0, 19.955, 20.0, 20.3, 20.3, 20.3, 20.3]
+
+    def fake_run(deck, folder, name, minutes=60):
+        decks.append(deck)
+        lines = ["rise = 5e-11", "fall = 4e-11"]
+        for k, (launch, delay) in enumerate(zip(launches, delays), start=1):
+            lines += [f"launch{k} = {launch:.6e}", f"arrive{k} = {launch + delay * NS:.6e}"]
+        return "\n".join(lines), 1.0
+
+    monkeypatch.setattr(blocks.spice, "run", fake_run)
+    point, starts, after, _ = blocks.running_line(tmp_path, tmp_path / "h.spice", tmp_path / "c.spice", 1.2, 3, 0.6,
+                                                  period, 20 * PS, "running_line")
+    assert point["delay"] == pytest.approx(20 * NS) and point["spaced_delay"] == pytest.approx(19.955 * NS)
+    assert blocks.spacing_gain(point) == pytest.approx(0.09)
+    source = next(line for line in decks[0].splitlines() if line.startswith("vref"))
+    rises = [float(word) for word in source.split("pwl(")[1].rstrip(")").split()[2::8]]
+    assert rises[:4] == pytest.approx([1 * NS, 21 * NS, 41.5 * NS, 61.5 * NS])

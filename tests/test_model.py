@@ -181,7 +181,8 @@ def fake_blocks(monkeypatch, events):
         starts = np.array([-0.5, 19.5, 39.5, 59.5]) * 1e-9
         shares = [predict.seen_fraction(2e-9, start, 20e-9) for start in starts[:-1]]
         lagged = 20e-9 - 300 * PS * np.array([0.0, *shares, 1.0])
-        (point, starts, lagged), cpu = timed(name, ({"delay": 20e-9}, starts, lagged))
+        # the edge after the 0.5 ns longer gap runs 45 ps short
+        (point, starts, lagged), cpu = timed(name, ({"delay": 20e-9, "spaced_delay": 20e-9 - 45 * PS}, starts, lagged))
         return point, starts, lagged, cpu
 
     def stage(folder, header, netlist, vdd, band, vctrl, path, name):
@@ -230,6 +231,7 @@ def test_measure_starts_the_kicks_once_the_line_is_measured(monkeypatch, tmp_pat
     assert [node["isf_mean"] for node in params.noise["nodes"]] == pytest.approx([3e-5, 1.5e-5])
     assert params.edge_jitter > 0 and params.reset_width == 250 * PS and params.preset_tau == 30e-9
     assert params.bias_lag == pytest.approx(2e-9, rel=1e-3)
+    assert params.spacing_gain == pytest.approx(0.09, rel=1e-6)
     assert (params.gain_band, params.gain_vctrl, params.gain_period) == (3, lock_point[2], 20e-9)
 
 
@@ -600,13 +602,36 @@ def test_tail_moves_the_later_edges():
     assert under[3] - plain[3] == pytest.approx(-0.1 * correction, rel=0.15)
 
 
+def test_spacing_gain_speeds_the_edge_after_a_late_reference():
+    def errors(gain, step=500 * PS):
+        params = synthetic(spacing_gain=gain)
+        loop = model.Loop(params, 1 / 20e-9, band=3, vctrl=params.vctrl_for(3, 20e-9))
+        loop.cycle(3, False, True, True)
+        for _ in range(40):
+            loop.cycle(3, False, False, True)
+        loop.phase_step(step)
+        found = []
+        for _ in range(4):
+            loop.cycle(3, False, False, True)
+            found.append(loop.error)
+        return np.array(found)
+
+    plain, spaced = errors(0.0), errors(0.1)
+    # only the edge launched after the longer gap moves, by 10 % of the step
+    assert spaced[:2] == pytest.approx(plain[:2], abs=0.1 * PS)
+    assert spaced[2] - plain[2] == pytest.approx(-50 * PS, rel=0.02)
+    # an early step slows that edge instead
+    assert errors(0.1, -500 * PS)[2] - errors(0.0, -500 * PS)[2] == pytest.approx(50 * PS, rel=0.02)
+
+
 def test_params_without_a_tail_load(tmp_path):
     params = synthetic()
     params.save(tmp_path / "fit.json")
     data = json.loads((tmp_path / "fit.json").read_text())
-    del data["bias_tail"]
+    del data["bias_tail"], data["spacing_gain"]
     (tmp_path / "old.json").write_text(json.dumps(data))
-    assert model.Params.load(tmp_path / "old.json").bias_tail == []
+    old = model.Params.load(tmp_path / "old.json")
+    assert old.bias_tail == [] and old.spacing_gain == 0.0
 
 
 def test_bandwidth_without_lag_is_the_first_order_one():
@@ -714,6 +739,7 @@ def test_one_band_fit():
     {"bias_tail": [[19e-9, 39e-9]]}, {"bias_tail": [[19e-9, 39e-9, float("nan")]]},
     {"bias_tail": [[39e-9, 59e-9, 0.01], [19e-9, 39e-9, 0.02]]}, {"bias_tail": [[19e-9, 9e-9, 0.01]]},
     {"bias_tail": [[-1e-9, 19e-9, 0.01]]}, {"bias_tail": [[19e-9, 39e-9, 0.7]]},
+    {"spacing_gain": 1.5}, {"spacing_gain": float("nan")}, {"spacing_gain": True},
 ])
 def test_garbled_lag_and_gains_fail(changes):
     with pytest.raises(ValueError):

@@ -250,6 +250,7 @@ def thresholds(found, span):
 FIRST_EDGE = 1e-9
 EDGE_WINDOW = (-0.7e-9, 0.3e-9)  # fine step around each ph0, so that ph24 of the same comparison is inside
 LAG_BEFORE, LAG_AFTER, LAG_STEP = 4, 4, -0.01  # edges before and after the vctrl step, and the step (V)
+SPACED_EDGE, SPACING_STEP = 2, 0.5e-9  # reference edge delayed from here on, and by how much, as the loop bench's phase step
 
 
 def fine_source(windows, spacing):
@@ -267,8 +268,11 @@ def fine_source(windows, spacing):
 
 def running_line(folder, header, netlist, vdd, band, vlock, period, step, name, fine=True):
     """The line running at the reference with vctrl at vlock, then LAG_STEP lower once LAG_BEFORE edges
-    have arrived. Returns ({delay, rise, fall, ph0_delay} at lock, starts of the later edges after the
-    vctrl step, their delays from the last edge before it on, cpu).
+    have arrived. Returns ({delay, rise, fall, ph0_delay, spaced_delay} at lock, starts of the later edges
+    after the vctrl step, their delays from the last edge before it on, cpu).
+
+    Reference edge SPACED_EDGE and the later ones come SPACING_STEP late, and spaced_delay is the delay of
+    the edge launched after that longer gap, at the same vctrl as the lock point's edge.
 
     The step waits a stage and 2 ns past reference edge LAG_BEFORE, so that the edge before it has left the line
     and the lock point is read on the fourth edge, once the bias has settled from its operating point.
@@ -277,7 +281,7 @@ def running_line(folder, header, netlist, vdd, band, vlock, period, step, name, 
     because launching the next edge speeds up the one arriving by about 10 ps.
     """
     count = LAG_BEFORE + LAG_AFTER
-    edges = [FIRST_EDGE + k * period for k in range(count + 1)]
+    edges = [FIRST_EDGE + k * period + (SPACING_STEP if k >= SPACED_EDGE else 0.0) for k in range(count + 1)]
     moved = edges[LAG_BEFORE] + period / 24 + 2e-9
     source = f"pwl(0 {vlock:.5f} {moved:.4e} {vlock:.5f} {moved + 50e-12:.4e} {vlock + LAG_STEP:.5f})"
     level, low, high = vdd / 2, 0.1 * vdd, 0.9 * vdd
@@ -286,8 +290,8 @@ def running_line(folder, header, netlist, vdd, band, vlock, period, step, name, 
     # hold the loop's own window around ph0 over that span
     windows = [(edge + period / 24 + 0.2e-9, edge + period / 24 + 2e-9) for edge in edges]
     commands = [f"tran {step:.3e} {edges[-2] + 1.25 * period:.4e} 0 {step:.3e}",
-                f"meas tran rise trig v(ph12) val={low:.4f} rise=3 targ v(ph12) val={high:.4f} rise=3",
-                f"meas tran fall trig v(ph12) val={high:.4f} fall=3 targ v(ph12) val={low:.4f} fall=3",
+                f"meas tran rise trig v(ph12) val={low:.4f} rise=4 targ v(ph12) val={high:.4f} rise=4",
+                f"meas tran fall trig v(ph12) val={high:.4f} fall=4 targ v(ph12) val={low:.4f} fall=4",
                 'echo "rise = $&rise"', 'echo "fall = $&fall"']
     for k in range(1, count + 1):
         commands += [f"meas tran launch{k} when v(ph0)={level:.4f} rise={k}",
@@ -303,7 +307,7 @@ def running_line(folder, header, netlist, vdd, band, vlock, period, step, name, 
     arrivals = numpy.array([found[f"arrive{k}"] for k in range(1, count + 1)])
     delays = arrivals - launches
     point = {"delay": delays[LAG_BEFORE - 1], "rise": found["rise"], "fall": found["fall"],
-             "ph0_delay": launches[0] - FIRST_EDGE}
+             "ph0_delay": launches[0] - FIRST_EDGE, "spaced_delay": delays[SPACED_EDGE]}
     if not all(value > 0 for value in point.values()):
         raise spice.SimulationError(f"{name}: non-positive time in {point}")
     return point, launches[LAG_BEFORE:] - moved, delays[LAG_BEFORE - 1:], cpu
@@ -358,6 +362,19 @@ def bias_response(starts, delays):
     tail = [[float(starts[k]), float(starts[k] + delay), float(excess[k])] for k in range(1, starts.size - 1)]
     return {"lag": float(lag), "tail": tail, "lost": lost, "area": float(numpy.sum(numpy.abs(lost))),
             "mean_delay": float(numpy.sum(lost)), "misfit": float(abs(excess[0]))}
+
+
+def spacing_gain(point, step=SPACING_STEP):
+    """Delay that an edge gains per second by which its launch comes late on the one before, from
+    the running line's spaced edge and its lock point edge."""
+    spaced, settled = float(point["spaced_delay"]), float(point["delay"])
+    if not (math.isfinite(spaced) and math.isfinite(settled) and spaced > 0 and settled > 0 and step > 0):
+        raise ValueError(f"spaced edge {spaced!r} s and lock point edge {settled!r} s")
+    gain = (settled - spaced) / step
+    if not abs(gain) < 0.5:
+        raise spice.SimulationError(f"the edge after a {step * 1e12:.0f} ps longer gap moved by "
+                                    f"{(spaced - settled) * 1e12:.0f} ps")
+    return gain
 
 
 def bias_lag(starts, delays):

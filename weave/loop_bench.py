@@ -585,6 +585,7 @@ def main():
         settle_run = pool.submit(spice.run, settle_text, folder, "settle", SETTLE_MINUTES)
         gains = gaining.result()[0]
         bias = blocks.bias_lag(starts, lagged)
+        spacing = blocks.spacing_gain(point)
         capacitance, width, sampler = (run.result()[0] for run in (capacitance, width, sampler))
         for run in (transistor_run, settle_run):
             run.result()
@@ -595,7 +596,8 @@ def main():
         corner, vdd, grid, [delays.tolist() if index == band else None for index in range(4)], grid[pump_points],
         [{key: currents[key][pump_points] for key in ("i_up", "i_dn", "i_fwin", "leakage")} if index == band
          else None for index in range(4)],
-        width, cap_grid, capacitance, level, None, sampler, bias["lag"], (band, gain_vctrl, PERIOD), gains, bias["tail"])
+        width, cap_grid, capacitance, level, None, sampler, bias["lag"], (band, gain_vctrl, PERIOD), gains, bias["tail"],
+        spacing)
     params.save(folder / "loop_model.json", comment=f"model of bench loop at {corner}, band {band} only")
 
     settle_checks, settle, settle_refs, settle_errors = settle_figures(
@@ -639,6 +641,7 @@ def main():
         "bias_model_lag_ns": bias["lag"] * 1e9,
         "bias_tail_max_pct": 100 * max((abs(row[2]) for row in bias["tail"]), default=0.0),
         "bias_lag_misfit_pct": 100 * bias["misfit"],
+        "spacing_gain_pct": 100 * spacing,
         "settle_line_misfit_pct": 100 * misfit,
         "max_step_ps": MAX_STEP * 1e12,
         "cpu_s": spice.bench_cpu(),

@@ -47,6 +47,7 @@ class Params:
     balance: float  # s, error at which up and down charges cancel
     edge_jitter: float = 0.0  # s rms, random part of one edge's trip down the line
     bias_tail: list = field(default_factory=list)  # [from, to, share] after a vctrl change, beyond the lag
+    spacing_gain: float = 0.0  # s that an edge gains per s by which its launch comes late on the one before
     noise: dict = field(default_factory=dict)
 
     def __post_init__(self):
@@ -106,6 +107,9 @@ class Params:
         if self.bias_lag < 0:
             raise ValueError(f"{self.corner}: bias_lag must not be negative")
         check_tail(self.bias_tail, self.corner)
+        if isinstance(self.spacing_gain, bool) or not (isinstance(self.spacing_gain, (int, float))
+                                                         and abs(self.spacing_gain) < 1):
+            raise ValueError(f"{self.corner}: spacing_gain must be a number between -1 and 1")
         if not self.vclamp < self.v_lo < self.vpre < self.v_hi < self.vdd:
             raise ValueError(f"{self.corner}: levels out of order (vclamp < v_lo < vpre < v_hi < vdd)")
         if not self.early < self.late:
@@ -317,6 +321,7 @@ class Loop:
 
         self.now = 0.0
         self.shift = 0.0
+        self.stretch = 0.0
         self.skip = False
         self.edges = []
         self._rises = []
@@ -426,14 +431,14 @@ class Loop:
             self.sat_lo = self.vctrl < p.v_lo + self.offset_lo
             self.sat_hi = self.vctrl > p.v_hi + self.offset_hi
             self._update_hold(start)
-            self._ph0(start)
+            self._ph0(start, self.stretch)
             ph0_edges = 1
         else:
             self._update_hold(start)
         self.skip = False
 
         end = start + self.period + self.shift
-        self.shift = 0.0
+        self.stretch, self.shift = self.shift, 0.0
         if p.bias_tail:
             reach = max(row[1] for row in p.bias_tail)
             self.changes = [change for change in self.changes if start - change[0] < reach] + [[start, 0.0, 0.0]]
@@ -543,10 +548,16 @@ class Loop:
         return min(found) if found else None
 
     # taps
-    def _ph0(self, time):
+    def _ph0(self, time, gap=0.0):
+        """ph0 rises and launches an edge; gap is how much later than a period after the last launch it comes.
+
+        An edge launched after a longer gap runs faster through the first half of the line, and the
+        edge after it is on time again, so the model starts that edge further down by spacing_gain * gap.
+        """
         p = self.params
         jitter = self.random.normal(0.0, p.edge_jitter) * STAGES / self.delay if p.edge_jitter else 0.0
-        self.edges.append(Edge(-jitter, self.period / 2))
+        ahead = p.spacing_gain * gap * STAGES / self.delay
+        self.edges.append(Edge(ahead - jitter, self.period / 2))
         self.last_ph0 = time
 
         # registers clocked by ph0, then the windows it opens and closes

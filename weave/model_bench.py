@@ -63,24 +63,25 @@ def measure(folder, header, netlist, vdd, corner):
         tau = pool.submit(blocks.preset_settling, folder, header, netlist, vdd, 3, level["vclamp"], "preset")
         currents = [run.result()[0] for run in pumps]
         capacitance, width, sampler, tau = (run.result()[0] for run in (capacitance, width, sampler, tau))
-        _, starts, lagged, _ = running.result()
+        point, starts, lagged, _ = running.result()
         bias = blocks.bias_lag(starts, lagged)
+        spacing = blocks.spacing_gain(point)
         gains = gain.result()[0]
         noise = noise_sources(noise, paths, lock_band, lock_vctrl, JITTER_FREF)
 
     params = fit(corner, vdd, line_grid, delays, grid, currents, width, cap_grid, capacitance, level, tau,
-                 sampler, bias["lag"], (lock_band, lock_vctrl, 1 / JITTER_FREF), gains, bias["tail"])
+                 sampler, bias["lag"], (lock_band, lock_vctrl, 1 / JITTER_FREF), gains, bias["tail"], spacing)
     params.noise = noise
     params.edge_jitter = model.edge_jitter(params.noise)
     return params, spice.child_cpu(before)
 
 
 def fit(corner, vdd, line_grid, delays, pump_grid, currents, width, cap_grid, capacitance, level, tau, sampler,
-        lag, point, gains, tail=()):
+        lag, point, gains, tail=(), spacing=0.0):
     """Params from the block measurements; a band left out of delays and currents (None) was not measured.
 
     point is the band, vctrl and period of the PFD and pump deck, gains its late and early gains and balance;
-    lag and tail are the bias response's.
+    lag and tail are the bias response's, spacing the line's gain for a late launch.
     """
     def rows(key):
         return [None if item is None else numpy.asarray(item[key], dtype=float).tolist() for item in currents]
@@ -93,7 +94,8 @@ def fit(corner, vdd, line_grid, delays, pump_grid, currents, width, cap_grid, ca
         v_lo=level["v_lo"], v_hi=level["v_hi"], vpre=level["vpre"], vclamp=level["vclamp"], preset_tau=tau,
         early=float(sampler["early"]), late=float(sampler["late"]), bias_lag=lag,
         gain_band=point[0], gain_vctrl=point[1], gain_period=point[2],
-        gain_late=gains[0], gain_early=gains[1], balance=gains[2], bias_tail=[list(row) for row in tail])
+        gain_late=gains[0], gain_early=gains[1], balance=gains[2], bias_tail=[list(row) for row in tail],
+        spacing_gain=spacing)
 
 
 def pump_points(level, vdd):
