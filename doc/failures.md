@@ -278,3 +278,8 @@ Bench `model` stopped at every corner in its charge-kick deck on the rebuilt lin
 ## Operating point of the line with vbp's own legs
 
 **Bench model stopped at tt in its band-1 line deck.** After vbp got its own legs, the operating point at vctrl = v_lo - 10 mV in band 1 at tt failed with "Transient op failed, timestep too small": dynamic and true gmin stepping and source stepping all failed from the bias nodesets. We ran the operating point alone at every point of bench model's line grid, in every band, at tt, slow, fast and the two crossings (140 points). With `noopiter` only that one point failed, and without it only band 3 at 0.325 V at fast failed. Twenty gmin steps mended the first and broke two others (band 1 at fast process, 125 C and band 2 at 0.325 V at tt), and nodesets moved to the new bias's values did not help. So `spice.run` now runs a deck whose operating point fails once more without `noopiter`, and keeps the first log beside the second. The two sets of failing points share no deck, so every point of the grid has an operating point from one start or the other.
+## Bias response and model agreement
+
+**A fitted time constant read an overshoot as no lag.** At fast the running line's edges after the 10 mV step saw 96, 105 and 99 % of the step (band 2, 0.544 V), so the single-lag fit stopped at its lower bound (0.0006 ns, misfit 2.9 %) and `loop.bias_lag_ns` read met on an artefact. The step is now read edge by edge: each edge's lost time (its transit after the step less its share times its delay) is summed without signs into the figure, the model's lag is matched to the edge in flight, and a tail carries the later edges' excess. On the running line logs of the clean-clone CI run of 0c7a30d the figure reads 1.10 ns at tt, 2.21 ns at slow and 1.24 ns at fast, and the edge in flight is missed by 0.48 % of the step at fast, where the bias gives it slightly more than an instant step would. A misfit over 2 % fails the bench.
+
+**The model's lag was not why the first late error was small.** With the new bias response the agreement still read 49.3, 30.8 and 45.1 % (offline, same CI run), and only a lag near 10 ns, four to ten times the running line's, brought it under 20 %. Probes in the transistor deck at tt showed the bias settled 2 to 3 ns after the pump pulse, yet the first half of the edge launched at the step was 3.5 ps faster than before it and the second half 49.5 ps slower. A running line with `vctrl` held and only the 0.5 ns reference step gave the same picture: the edge after the longer gap ran 47.9 ps short at tt and 39.0 ps at slow. The model now starts that edge ahead by the measured spacing gain, which took the agreement to 19.1 % at tt and 9.4 % at slow offline.
