@@ -334,15 +334,14 @@ def test_bias_response_overshoot():
     delays = np.array([19.9947, 19.9947 + 0.9607 * 0.3483, 19.9947 + 1.0488 * 0.3483, 19.9947 + 0.9914 * 0.3483,
                        20.343]) * NS
     found = blocks.bias_response(np.array([-0.882, 19.152, 39.152, 59.152]) * NS, delays)
+    # the edge in flight saw a little more than an instant bias gives, so the lag is nil and that is the misfit
     assert found["lag"] == 0.0
-    instant = (20.0 - 0.882 - 0.0053) / 19.9947
     assert found["misfit"] == pytest.approx(shares[0] - (19.9947 - 0.882) / 19.9947, abs=2e-4)
     assert [row[2] for row in found["tail"]] == pytest.approx([0.0488, -0.0086], abs=2e-4)
     assert found["tail"][0][:2] == pytest.approx([19.152 * NS, (19.152 + 19.9947) * NS])
     # every edge's lost time counts without its sign: 0.1, 0.98 and 0.17 ns
     assert found["area"] == pytest.approx((0.096 + 0.976 + 0.172) * NS, abs=0.01 * NS)
     assert found["mean_delay"] == pytest.approx((-0.096 - 0.976 + 0.172) * NS, abs=0.01 * NS)
-    assert instant < 1
 
 
 def test_bias_response_tail_in_both_orders():
