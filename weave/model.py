@@ -542,9 +542,15 @@ class Loop:
         return sum(tail_share(tail, time - at) * change for at, change, _ in self.changes) if tail else 0.0
 
     def _tail_bound(self, time, stop):
-        """First time between time and stop at which the tail's share of a past change steps, or None."""
+        """First time between time and stop at which the tail's share of a past change steps, or None.
+
+        The open cycle's change moves its time a little at every step while the pump or preset
+        acts, so a bound closer than a 256th of a period is left to the next step, or the steps
+        would shrink without end.
+        """
+        near = time + self.period / 256
         found = [at + age for at, _, _ in self.changes for row in self.params.bias_tail for age in row[:2]
-                 if time < at + age < stop]
+                 if near < at + age < stop]
         return min(found) if found else None
 
     # taps
