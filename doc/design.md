@@ -53,7 +53,7 @@ The bias must follow `vctrl` within 2.5 ns, so that the loop stays first order. 
 
 We read the step edge by edge. An edge of delay D whose transit runs t after the step and which sees the share f of the delay change has lost t - fD to the bias, which is the area between the normalised bias and the settled step over its transit. The first edge is in flight when `vctrl` steps and loses nearly all of the lag, and the later ones lose what is left, or gain it back where the bias overshoots. The figure `loop.bias_lag_ns` is the sum of these times without their signs, so a first-order lag of time constant tau reads tau, and an overshoot counts as lag rather than cancelling it. Summed with their signs they give the bias's mean delay (`bias_mean_delay_ns`), which sets the loop's extra phase at low frequencies but reads under zero at fast, where the second edge sees about 105 % of the step. A fitted time constant is not used, because at fast it ran into its lower bound and read 0.0006 ns.
 
-The model carries the same response. Its bias follows `vctrl` through a first-order lag matched to the edge in flight, and a tail adds what each later edge saw beyond the lag, at the ages after a `vctrl` change at which it was measured, so the overshoot at fast is in the model as measured. A lag can't match an edge in flight that saw more than an instant bias would give, and the bench fails when that misfit exceeds 2 % of the step (`weave.blocks.LAG_MISFIT`). At fast it is 0.5 %.
+The model carries the same response. Its bias follows `vctrl` through a first-order lag matched to the edge in flight, and a tail adds what each later edge saw beyond the lag, at the ages after a `vctrl` change at which it was measured, so the overshoot at fast is in the model as measured. A lag can't match an edge in flight that saw more than an instant bias would give, and the bench fails when that misfit exceeds 2 % of the step (`weave.blocks.LAG_MISFIT`). After the 0.5 ns phase step the line moves by about 100 ps, so 2 % is about 2 ps on the first late error, under the transistor run's own step error. At fast it is 0.5 %.
 
 The same deck (`weave.blocks.running_line` and `bias_lag`) was run at lock points at both ends of each band's share of 25 to 50 MHz, on the schematic of the committed line:
 
