@@ -161,7 +161,7 @@ With mismatch the line no longer gives D = T at the nominal `vctrl`, and a searc
 | delay spread S | at most 2:1 at a fixed band and vctrl/vdd | 1.83:1 (band 1 at vctrl = 0.5 vdd over the corners and crossings, bench `line`) |
 | band span | 1.7 to 1.8:1 | 1.66 to 1.80 at tt, 1.55 to 1.76 at slow, 1.71 to 1.83 at fast (bench `line`) |
 | loop gain | 0.145 to 0.456, 0.26 aimed | 0.19 to 0.34 at tt, 0.19 to 0.35 at slow, 0.18 to 0.32 at fast at the band ends from DC currents (bench `line`), up to 0.40 at slow process, -40 C |
-| bias lag | 2.5 ns | 1.10 ns at tt, 2.21 ns at slow and 1.24 ns at fast, the area of the bias response read from the running line logs of bench `loop` in the clean-clone CI run of 0c7a30d; as a fitted time constant, 1.58 ns at tt, 2.07 at slow and 1.39 at fast at 50 MHz from the same deck run alone, 2.38 ns at most at slow over 25 to 50 MHz and 3.59 ns at fast in band 0 at 25 MHz (see Bias dynamics) |
+| bias lag | 2.5 ns | 1.09 ns at tt (bench `loop`, signoff sim), and 1.10 ns at tt, 2.21 ns at slow and 1.24 ns at fast read from the running line logs of bench `loop` in the clean-clone CI run of 0c7a30d; as a fitted time constant, 1.58 ns at tt, 2.07 at slow and 1.39 at fast at 50 MHz from the same deck run alone, 2.38 ns at most at slow over 25 to 50 MHz and 3.59 ns at fast in band 0 at 25 MHz (see Bias dynamics) |
 | PFD reset width | 150 ps at fast, at most 250 ps at slow | 119 ps at fast, 160 at tt, 221 at slow, 213 and 151 at the cold and hot crossings (`pfd_reset`) |
 | pump matching | 3 % | 0.60 % at tt, 1.11 % at slow, at most 1.15 % at every corner and crossing (`cp_currents`) |
 | idle buffer error | 10 mV | 8.0 mV at tt, 12.7 mV at slow, 16.9 mV at fast process, 125 C (`cp_currents`, miss) |

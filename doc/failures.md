@@ -282,6 +282,6 @@ Bench `model` stopped at every corner in its charge-kick deck on the rebuilt lin
 
 **A fitted time constant read an overshoot as no lag.** At fast the running line's edges after the 10 mV step saw 96, 105 and 99 % of the step (band 2, 0.544 V), so the single-lag fit stopped at its lower bound (0.0006 ns, misfit 2.9 %) and `loop.bias_lag_ns` read met on an artefact. The step is now read edge by edge: each edge's lost time (its transit after the step less its share times its delay) is summed without signs into the figure, the model's lag is matched to the edge in flight, and a tail carries the later edges' excess. On the running line logs of the clean-clone CI run of 0c7a30d the figure reads 1.10 ns at tt, 2.21 ns at slow and 1.24 ns at fast, and the edge in flight is missed by 0.48 % of the step at fast, where the bias gives it slightly more than an instant step would. A misfit over 2 % fails the bench.
 
-**The model's lag was not why the first late error was small.** With the new bias response the agreement still read 49.3, 30.8 and 45.1 % (offline, same CI run), and only a lag near 10 ns, four to ten times the running line's, brought it under 20 %. Probes in the transistor deck at tt showed the bias settled 2 to 3 ns after the pump pulse, yet the first half of the edge launched at the step was 3.5 ps faster than before it and the second half 49.5 ps slower. A running line with `vctrl` held and only the 0.5 ns reference step gave the same picture: the edge after the longer gap ran 47.9 ps short at tt and 39.0 ps at slow. The model now starts that edge ahead by the measured spacing gain, which took the agreement to 19.1 % at tt and 9.4 % at slow offline.
+**The model's lag was not why the first late error was small.** With the new bias response the agreement still read 49.3, 30.8 and 45.1 % (offline, same CI run), and only a lag near 10 ns, four to ten times the running line's, brought it under 20 %. Probes in the transistor deck at tt showed the bias settled 2 to 3 ns after the pump pulse, yet the first half of the edge launched at the step was 3.5 ps faster than before it and the second half 49.5 ps slower. A running line with `vctrl` held and only the 0.5 ns reference step gave the same picture: the edge after the longer gap ran 47.9 ps short at tt and 39.0 ps at slow. The model now starts that edge ahead by the measured spacing gain, which took the agreement to 19.1 % at tt, 9.4 % at slow and 25.0 % at fast offline, and bench `loop` at tt then read 19.6 % with its own running line (spacing gain 9.38 %).
 
 **The tail's bounds shrank the model's steps without end.** The model dates each cycle's `vctrl` change at the mean of its parts, which moves while the pump or preset acts, and the tail's step in share came a little later at every step. The lock runs of bench `model` at fast ran for 27 minutes of CPU against 10 s before (killed), and 60 cycles from preset took 57 s. A bound closer than a 256th of a period is now left to the next step, and the same runs take 1.6 to 1.8 times as long as without a tail.
