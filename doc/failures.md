@@ -285,3 +285,5 @@ Bench `model` stopped at every corner in its charge-kick deck on the rebuilt lin
 **The model's lag was not why the first late error was small.** With the new bias response the agreement still read 49.3, 30.8 and 45.1 % (offline, same CI run), and only a lag near 10 ns, four to ten times the running line's, brought it under 20 %. Probes in the transistor deck at tt showed the bias settled 2 to 3 ns after the pump pulse, yet the first half of the edge launched at the step was 3.5 ps faster than before it and the second half 49.5 ps slower. A running line with `vctrl` held and only the 0.5 ns reference step gave the same picture: the edge after the longer gap ran 47.9 ps short at tt and 39.0 ps at slow. The model now starts that edge ahead by the measured spacing gain, which took the agreement to 19.1 % at tt, 9.4 % at slow and 25.0 % at fast offline, and bench `loop` at tt then read 19.6 % with its own running line (spacing gain 9.38 %).
 
 **The tail's bounds shrank the model's steps without end.** The model dates each cycle's `vctrl` change at the mean of its parts, which moves while the pump or preset acts, and the tail's step in share came a little later at every step. The lock runs of bench `model` at fast ran for 27 minutes of CPU against 10 s before (killed), and 60 cycles from preset took 57 s. A bound closer than a 256th of a period is now left to the next step, and the same runs take 1.6 to 1.8 times as long as without a tail.
+
+**The spaced edge reads short at fast.** Bench `loop` at fast read the spacing gain at 7.04 % and the agreement at 24.7 %, against 9.5 % from a hand-run deck whose spaced edge came after five settled edges. At fast the first edges still drift by 5 to 10 ps while the bias leaves its operating point, and the lock point edge after the spaced one read 6 ps short of the same edge without the reference step. With 9.5 % in the bench's own fast model the agreement reads 19.8 % (offline). The spaced edge should move after the settled edges of the `vctrl` step, compared with an edge that neither follows a late launch nor arrives as one is made.
