@@ -536,3 +536,124 @@ def test_pump_gain_deck_steps():
         inside = times[(times >= comparison - 0.7e-9 - 1e-15) & (times <= comparison + 0.7e-9 + 1e-15)]
         assert inside[0] == pytest.approx(comparison - 0.7e-9) and inside[-1] == pytest.approx(comparison + 0.7e-9)
         assert np.diff(inside) == pytest.approx(5e-12)
+
+
+# bias response from the running line
+NS = 1e-9
+LAG_STARTS = np.array([-0.8, 19.2, 39.2, 59.2]) * NS
+
+
+def lag_delays(shares, change=300 * PS, delay=20 * NS):
+    return delay + change * np.array([0.0, *shares, 1.0])
+
+
+def plain_lag_shares(lag, starts=LAG_STARTS):
+    from weave.predict import seen_fraction
+    return [seen_fraction(lag, start, 20 * NS) for start in starts[:-1]]
+
+
+def test_bias_response_plain_lag():
+    found = blocks.bias_response(LAG_STARTS, lag_delays(plain_lag_shares(2 * NS)))
+    assert found["lag"] == pytest.approx(2 * NS, rel=1e-6)
+    assert found["misfit"] < 1e-9
+    assert all(abs(row[2]) < 1e-6 for row in found["tail"])
+    # an edge in flight loses the lag's area, 2 ns, and the later ones nothing
+    assert found["area"] == pytest.approx(2 * NS, rel=1e-3)
+    assert found["mean_delay"] == pytest.approx(2 * NS, rel=1e-3)
+    # a shortening step reads the same, a lag twice as long twice the figure
+    assert blocks.bias_response(LAG_STARTS, 40 * NS - lag_delays(plain_lag_shares(2 * NS)))["area"] == \
+        pytest.approx(2 * NS, rel=1e-3)
+    assert blocks.bias_response(LAG_STARTS, lag_delays(plain_lag_shares(4 * NS)))["lag"] == \
+        pytest.approx(4 * NS, rel=1e-6)
+
+
+def test_bias_response_overshoot():
+    # the fast corner's shape: the edge in flight sees about an instant step, the next 5 % too much
+    shares = [0.9607, 1.0488, 0.9914]
+    delays = np.array([19.9947, 19.9947 + 0.9607 * 0.3483, 19.9947 + 1.0488 * 0.3483, 19.9947 + 0.9914 * 0.3483,
+                       20.343]) * NS
+    found = blocks.bias_response(np.array([-0.882, 19.152, 39.152, 59.152]) * NS, delays)
+    # the edge in flight saw a little more than an instant bias gives, so the lag is nil and that is the misfit
+    assert found["lag"] == 0.0
+    assert found["misfit"] == pytest.approx(shares[0] - (19.9947 - 0.882) / 19.9947, abs=2e-4)
+    assert [row[2] for row in found["tail"]] == pytest.approx([0.0488, -0.0086], abs=2e-4)
+    assert found["tail"][0][:2] == pytest.approx([19.152 * NS, (19.152 + 19.9947) * NS])
+    # every edge's lost time counts without its sign: 0.1, 0.98 and 0.17 ns
+    assert found["area"] == pytest.approx((0.096 + 0.976 + 0.172) * NS, abs=0.01 * NS)
+    assert found["mean_delay"] == pytest.approx((-0.096 - 0.976 + 0.172) * NS, abs=0.01 * NS)
+
+
+def test_bias_response_tail_in_both_orders():
+    lagging = plain_lag_shares(1 * NS)
+    over = blocks.bias_response(LAG_STARTS, lag_delays([lagging[0], 1.03, 0.99]))
+    under = blocks.bias_response(LAG_STARTS, lag_delays([lagging[0], 0.99, 1.03]))
+    assert [row[2] for row in over["tail"]] == pytest.approx([0.03, -0.01], abs=1e-6)
+    assert [row[2] for row in under["tail"]] == pytest.approx([-0.01, 0.03], abs=1e-6)
+    assert over["lag"] == pytest.approx(under["lag"]) == pytest.approx(1 * NS, rel=1e-6)
+    assert over["area"] == pytest.approx(under["area"])
+
+
+def test_bias_lag_fails_on_a_leading_bias():
+    # the edge in flight sees 5 % more than an instant bias would give: no lag can carry that
+    instant = (20 - 0.8) / 20
+    with pytest.raises(spice.SimulationError, match="no lag"):
+        blocks.bias_lag(LAG_STARTS, lag_delays([instant + 0.05, 1.0, 1.0]))
+    found = blocks.bias_lag(LAG_STARTS, lag_delays([instant + 0.01, 1.0, 1.0]))
+    assert found["misfit"] == pytest.approx(0.01, abs=1e-6) and found["lag"] == 0.0
+
+
+@pytest.mark.parametrize("starts, delays", [
+    (LAG_STARTS, np.full(5, 20 * NS)),  # no change
+    (LAG_STARTS, lag_delays([0.9, 1.0, 1.0])[:-1]),  # one delay short
+    (LAG_STARTS[::-1], lag_delays([0.9, 1.0, 1.0])),  # out of order
+    (LAG_STARTS, lag_delays([0.9, np.nan, 1.0])),  # garbled
+    (LAG_STARTS - 25 * NS, lag_delays([0.9, 1.0, 1.0])),  # first edge gone before the step
+    (LAG_STARTS, lag_delays([-0.2, 1.0, 1.0])),  # the edge in flight moved the wrong way
+    (LAG_STARTS[:1], lag_delays([])),  # one edge only
+])
+def test_bias_response_bad_input(starts, delays):
+    with pytest.raises(ValueError):
+        blocks.bias_response(starts, delays)
+
+
+def test_spacing_gain_known_answer():
+    # the edge after a 0.5 ns longer gap runs 45 ps short: 9 %, and 45 ps long reads -9 %
+    assert blocks.spacing_gain({"delay": 20 * NS, "spaced_delay": 20 * NS - 45 * PS}) == pytest.approx(0.09)
+    assert blocks.spacing_gain({"delay": 20 * NS, "spaced_delay": 20 * NS + 45 * PS}) == pytest.approx(-0.09)
+    assert blocks.spacing_gain({"delay": 20 * NS, "spaced_delay": 20 * NS - 45 * PS}, 0.25 * NS) == \
+        pytest.approx(0.18)
+
+
+@pytest.mark.parametrize("point", [{"delay": 20 * NS}, {"delay": 20 * NS, "spaced_delay": float("nan")},
+                                   {"delay": -20 * NS, "spaced_delay": 20 * NS}])
+def test_spacing_gain_garbled(point):
+    with pytest.raises((KeyError, ValueError)):
+        blocks.spacing_gain(point)
+
+
+def test_spacing_gain_out_of_reason_fails():
+    with pytest.raises(spice.SimulationError):
+        blocks.spacing_gain({"delay": 20 * NS, "spaced_delay": 19.5 * NS})
+
+
+def test_running_line_delays_the_spaced_edge(monkeypatch, tmp_path):
+    decks = []
+    period = 20 * NS
+    launches = [1.8 * NS + k * period + (0.5 * NS if k >= blocks.SPACED_EDGE else 0.0) for k in range(8)]
+    delays = [20.0, 20.0, 19.955, 20.0, 20.3, 20.3, 20.3, 20.3]
+
+    def fake_run(deck, folder, name, minutes=60):
+        decks.append(deck)
+        lines = ["rise = 5e-11", "fall = 4e-11"]
+        for k, (launch, delay) in enumerate(zip(launches, delays), start=1):
+            lines += [f"launch{k} = {launch:.6e}", f"arrive{k} = {launch + delay * NS:.6e}"]
+        return "\n".join(lines), 1.0
+
+    monkeypatch.setattr(blocks.spice, "run", fake_run)
+    point, starts, after, _ = blocks.running_line(tmp_path, tmp_path / "h.spice", tmp_path / "c.spice", 1.2, 3, 0.6,
+                                                  period, 20 * PS, "running_line")
+    assert point["delay"] == pytest.approx(20 * NS) and point["spaced_delay"] == pytest.approx(19.955 * NS)
+    assert blocks.spacing_gain(point) == pytest.approx(0.09)
+    source = next(line for line in decks[0].splitlines() if line.startswith("vref"))
+    rises = [float(word) for word in source.split("pwl(")[1].rstrip(")").split()[2::8]]
+    assert rises[:4] == pytest.approx([1 * NS, 21 * NS, 41.5 * NS, 61.5 * NS])

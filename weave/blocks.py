@@ -3,6 +3,7 @@
 import math
 
 import numpy
+from scipy.optimize import brentq
 
 from weave import decks, line, predict, spice, waves
 
@@ -249,6 +250,7 @@ def thresholds(found, span):
 FIRST_EDGE = 1e-9
 EDGE_WINDOW = (-0.7e-9, 0.3e-9)  # fine step around each ph0, so that ph24 of the same comparison is inside
 LAG_BEFORE, LAG_AFTER, LAG_STEP = 4, 4, -0.01  # edges before and after the vctrl step, and the step (V)
+SPACED_EDGE, SPACING_STEP = 2, 0.5e-9  # reference edge delayed from here on, and by how much, as the loop bench's phase step
 
 
 def fine_source(windows, spacing):
@@ -266,8 +268,11 @@ def fine_source(windows, spacing):
 
 def running_line(folder, header, netlist, vdd, band, vlock, period, step, name, fine=True):
     """The line running at the reference with vctrl at vlock, then LAG_STEP lower once LAG_BEFORE edges
-    have arrived. Returns ({delay, rise, fall, ph0_delay} at lock, starts of the later edges after the
-    vctrl step, their delays from the last edge before it on, cpu).
+    have arrived. Returns ({delay, rise, fall, ph0_delay, spaced_delay} at lock, starts of the later edges
+    after the vctrl step, their delays from the last edge before it on, cpu).
+
+    Reference edge SPACED_EDGE and the later ones come SPACING_STEP late, and spaced_delay is the delay of
+    the edge launched after that longer gap, at the same vctrl as the lock point's edge.
 
     The step waits a stage and 2 ns past reference edge LAG_BEFORE, so that the edge before it has left the line
     and the lock point is read on the fourth edge, once the bias has settled from its operating point.
@@ -276,7 +281,7 @@ def running_line(folder, header, netlist, vdd, band, vlock, period, step, name, 
     because launching the next edge speeds up the one arriving by about 10 ps.
     """
     count = LAG_BEFORE + LAG_AFTER
-    edges = [FIRST_EDGE + k * period for k in range(count + 1)]
+    edges = [FIRST_EDGE + k * period + (SPACING_STEP if k >= SPACED_EDGE else 0.0) for k in range(count + 1)]
     moved = edges[LAG_BEFORE] + period / 24 + 2e-9
     source = f"pwl(0 {vlock:.5f} {moved:.4e} {vlock:.5f} {moved + 50e-12:.4e} {vlock + LAG_STEP:.5f})"
     level, low, high = vdd / 2, 0.1 * vdd, 0.9 * vdd
@@ -285,8 +290,8 @@ def running_line(folder, header, netlist, vdd, band, vlock, period, step, name, 
     # hold the loop's own window around ph0 over that span
     windows = [(edge + period / 24 + 0.2e-9, edge + period / 24 + 2e-9) for edge in edges]
     commands = [f"tran {step:.3e} {edges[-2] + 1.25 * period:.4e} 0 {step:.3e}",
-                f"meas tran rise trig v(ph12) val={low:.4f} rise=3 targ v(ph12) val={high:.4f} rise=3",
-                f"meas tran fall trig v(ph12) val={high:.4f} fall=3 targ v(ph12) val={low:.4f} fall=3",
+                f"meas tran rise trig v(ph12) val={low:.4f} rise=4 targ v(ph12) val={high:.4f} rise=4",
+                f"meas tran fall trig v(ph12) val={high:.4f} fall=4 targ v(ph12) val={low:.4f} fall=4",
                 'echo "rise = $&rise"', 'echo "fall = $&fall"']
     for k in range(1, count + 1):
         commands += [f"meas tran launch{k} when v(ph0)={level:.4f} rise={k}",
@@ -302,21 +307,83 @@ def running_line(folder, header, netlist, vdd, band, vlock, period, step, name, 
     arrivals = numpy.array([found[f"arrive{k}"] for k in range(1, count + 1)])
     delays = arrivals - launches
     point = {"delay": delays[LAG_BEFORE - 1], "rise": found["rise"], "fall": found["fall"],
-             "ph0_delay": launches[0] - FIRST_EDGE}
+             "ph0_delay": launches[0] - FIRST_EDGE, "spaced_delay": delays[SPACED_EDGE]}
     if not all(value > 0 for value in point.values()):
         raise spice.SimulationError(f"{name}: non-positive time in {point}")
     return point, launches[LAG_BEFORE:] - moved, delays[LAG_BEFORE - 1:], cpu
 
 
-def bias_lag(starts, delays):
-    """Bias time constant from the delays of the edge before a vctrl step and of the edges
-    launched `starts` after it; the last edge is taken as settled. Returns (lag, rms misfit)."""
-    delays = numpy.asarray(delays, dtype=float)
+LAG_MISFIT = 0.02  # share of the step by which the lag may miss the edge in flight
+
+
+def bias_response(starts, delays):
+    """The line's bias response to the running line's vctrl step, edge by edge.
+
+    delays holds the edge before the step, then the edges launched at starts (s after the step),
+    the last of them taken as settled. An edge of delay D whose transit runs t after the step and
+    which sees the share f of the delay change has lost t - f D to the bias, which is the area
+    between the normalised bias and the settled step over its transit.
+
+    The model's response is a first-order lag matched to the first edge, the one in flight when
+    vctrl steps, and a tail that holds what each later edge saw beyond the lag, so an overshoot
+    is carried as measured. Returns a dict: lag (s), tail rows [from, to, excess share], lost
+    (s, per edge), area (s, the lost times summed without their signs, which is the figure),
+    mean_delay (s, summed with them) and misfit (share of the step). The misfit is only nonzero
+    when the first edge saw more than an instant bias would give, which no lag can carry.
+    """
+    starts = _finite(starts, "starts")
+    delays = _finite(delays, "delays")
+    if starts.ndim != 1 or starts.size < 2 or delays.shape != (starts.size + 1,):
+        raise ValueError("need two or more edges after the step and one delay more than starts")
+    if not numpy.all(numpy.diff(starts) > 0):
+        raise ValueError("edges after the step must be launched in order")
     change = delays[-1] - delays[0]
     if not abs(change) > 20e-12:
         raise ValueError(f"the vctrl step moved the delay by only {change * 1e12:.1f} ps")
-    shares = (delays[1:-1] - delays[0]) / change
-    return predict.fit_lag(numpy.asarray(starts, dtype=float)[:-1], shares, delays[0])
+    delay = delays[0]
+    if not starts[0] + delay > 0:
+        raise ValueError("the first edge left the line before vctrl stepped")
+    shares = (delays[1:] - delays[0]) / change
+    if not 0 < shares[0] < 1.5:
+        raise ValueError(f"the edge in flight saw {shares[0]:.3f} of the step")
+
+    transit = numpy.minimum(starts + delay, delay)
+    lost = transit - shares * delay
+
+    # lag for the edge in flight, then the later edges' excess over it
+    instant = predict.seen_fraction(0.0, starts[0], delay)
+    if shares[0] >= instant:
+        lag = 0.0
+    else:
+        lag = brentq(lambda value: predict.seen_fraction(value, starts[0], delay) - shares[0], 0.0,
+                     10 * transit[0], xtol=1e-15)
+    modelled = numpy.array([predict.seen_fraction(lag, start, delay) for start in starts])
+    excess = shares - modelled
+    tail = [[float(starts[k]), float(starts[k] + delay), float(excess[k])] for k in range(1, starts.size - 1)]
+    return {"lag": float(lag), "tail": tail, "lost": lost, "area": float(numpy.sum(numpy.abs(lost))),
+            "mean_delay": float(numpy.sum(lost)), "misfit": float(abs(excess[0]))}
+
+
+def spacing_gain(point, step=SPACING_STEP):
+    """Delay that an edge gains per second by which its launch comes late on the one before, from
+    the running line's spaced edge and its lock point edge."""
+    spaced, settled = float(point["spaced_delay"]), float(point["delay"])
+    if not (math.isfinite(spaced) and math.isfinite(settled) and spaced > 0 and settled > 0 and step > 0):
+        raise ValueError(f"spaced edge {spaced!r} s and lock point edge {settled!r} s")
+    gain = (settled - spaced) / step
+    if not abs(gain) < 0.5:
+        raise spice.SimulationError(f"the edge after a {step * 1e12:.0f} ps longer gap moved by "
+                                    f"{(spaced - settled) * 1e12:.0f} ps")
+    return gain
+
+
+def bias_lag(starts, delays):
+    """bias_response, failing when the lag misses the edge in flight by more than LAG_MISFIT."""
+    found = bias_response(starts, delays)
+    if not found["misfit"] <= LAG_MISFIT:
+        raise spice.SimulationError(f"the bias response is no lag: the edge in flight is missed by "
+                                    f"{100 * found['misfit']:.1f} % of the step")
+    return found
 
 
 # PFD and pump as the loop drives them

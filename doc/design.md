@@ -49,7 +49,13 @@ At a fixed band and vctrl/vdd the delay spreads 1.83:1 over process, supply and 
 
 ### Bias dynamics
 
-The bias must follow `vctrl` within 2.5 ns, so that the loop stays first order. Bench `loop` measures the lag on the running line at its own lock point (50 MHz) from a 10 mV `vctrl` step, and the README gives that figure. The same deck (`weave.blocks.running_line` and `bias_lag`) was run at lock points at both ends of each band's share of 25 to 50 MHz, on the schematic of the committed line:
+The bias must follow `vctrl` within 2.5 ns, so that the loop stays first order. Bench `loop` measures the lag on the running line at its own lock point (50 MHz) from a 10 mV `vctrl` step, and the README gives that figure.
+
+We read the step edge by edge. An edge of delay D whose transit runs t after the step and which sees the share f of the delay change has lost t - fD to the bias, which is the area between the normalised bias and the settled step over its transit. The first edge is in flight when `vctrl` steps and loses nearly all of the lag, and the later ones lose what is left, or gain it back where the bias overshoots. The figure `loop.bias_lag_ns` is the sum of these times without their signs, so a first-order lag of time constant tau reads tau, and an overshoot counts as lag rather than cancelling it. Summed with their signs they give the bias's mean delay (`bias_mean_delay_ns`), which sets the loop's extra phase at low frequencies but reads under zero at fast, where the second edge sees about 105 % of the step. A fitted time constant is not used, because at fast it ran into its lower bound and read 0.0006 ns.
+
+The model carries the same response. Its bias follows `vctrl` through a first-order lag matched to the edge in flight, and a tail adds what each later edge saw beyond the lag, at the ages after a `vctrl` change at which it was measured, so the overshoot at fast is in the model as measured. A lag can't match an edge in flight that saw more than an instant bias would give, and the bench fails when that misfit exceeds 2 % of the step (`weave.blocks.LAG_MISFIT`). After the 0.5 ns phase step the line moves by about 100 ps, so 2 % is about 2 ps on the first late error, under the transistor run's own step error. At fast it is 0.5 %.
+
+The same deck (`weave.blocks.running_line` and `bias_lag`) was run at lock points at both ends of each band's share of 25 to 50 MHz, on the schematic of the committed line:
 
 | corner | band 0 | band 1 | band 2 | band 3 |
 |---|---|---|---|---|
@@ -133,9 +139,11 @@ The bandwidth is the -3 dB point of aG/(z - 1 + aG) at both ends of every band, 
 
 The loop gain per reference cycle is a = I_cp*K_DL/C, and the sampled response a/(z - 1 + a) puts the bandwidth between fref/40 and fref/10 for a between 0.145 and 0.456. A reference phase step enters the line as well as the PFD, so the first comparison after a step of s sees the whole step, and with a bias that follows at once the following ones see a*s, a(1-a)*s and so on.
 
-The whole transistor loop took 49 to 56 minutes of CPU a corner, so bench `loop` runs it in two parts. The settling run starts from reset with the RTL in ngspice through `d_cosim` and Icarus, the band override at the band that the line measurements give for 50 MHz, a behavioural line fitted to that corner's measured D(vctrl) and every other loop block on transistors, for 72 cycles. The logic presets `vctrl`, releases the PFD, and must reach LOCKED and raise `out_en` with the error settled (`doc/lock_transient.png`). The transistor run is the whole macro for 13 cycles, started at the lock voltage with the locked codes. The first edge through the line arrives about 35 ps early while the bias leaves its operating point, and the second is on time, so the PFD is released at the ph8 rise after the first edge. Four locked cycles then give DJ, power and the `vctrl` ripple, and a 0.5 ns reference step at edge 6 must be corrected with the right sign. The step leaves seven comparisons, because with a loop gain near 0.22 and the bias lag the error peaks one comparison late and falls to half its peak only at the sixth. `loop.locked` needs both runs' checks.
+The whole transistor loop took 49 to 56 minutes of CPU a corner, so bench `loop` runs it in two parts. The settling run starts from reset with the RTL in ngspice through `d_cosim` and Icarus, the band override at the band that the line measurements give for 50 MHz, a behavioural line fitted to that corner's measured D(vctrl) and every other loop block on transistors, for 72 cycles. The logic presets `vctrl`, releases the PFD, and must reach LOCKED and raise `out_en` with the error settled (`doc/lock_transient.png`). The transistor run is the whole macro for 13 cycles, started at the lock voltage with the locked codes. The first edge through the line arrives about 35 ps early while the bias leaves its operating point, and the second is on time, so the PFD is released at the ph8 rise after the first edge. Four locked cycles then give DJ, power and the `vctrl` ripple, and a 0.5 ns reference step at edge 6 must be corrected with the right sign. The step leaves seven comparisons, because the error peaks one comparison late and falls to half its peak only at the sixth. `loop.locked` needs both runs' checks.
 
 Bench `loop` fits the same model from its own decks of the band in use (line delays, pump currents, the PFD and pump deck, the lag on the running line at its lock point), starts it at the transistors' first locked error, and releases and steps it as in the transistor run. The agreement figure is the rms difference of the two error sequences over the comparisons after the step's own, each taken from its median before the step, as a share of the transistors' rms settling error. A loop gain 20 % off reads about 17 %, and 2 ps on every error moves the figure by about 3 % of a settling that peaks near 100 ps, so the figure is well conditioned. A decay constant fitted to five or six errors near the noise floor, which we used before, moved by 20 to 40 % with a few ps of step-size error. The largest difference as a share of the step (`settle_step_share_pct`) and the mean settling times (`transistor_settle_cycles`, `model_settle_cycles`) are printed beside it. The step's share is the looser of the two, since the settling after a 0.5 ns step peaks near 100 ps: a model that misses the first error after the step by 50 ps reads 10 % of the step there and about 38 % on the rms figure.
+
+The error peaks late because of the line, not its bias. An edge launched after a gap longer than a period runs through the first half of the line faster, and the edges after it are on time again. With `vctrl` held and the reference stepped 0.5 ns late, the edge launched after the step ran 47.9 ps short at tt and 39.0 ps short at slow, nearly all of it before tap 12, and the edge arriving as the late edge was launched ran 4 to 8 ps long (running line by hand, lock points of the clean-clone CI run of 0c7a30d). In the loop the first late error after the step is that much smaller, and the next comparison carries the rest of the correction. The bias itself had settled: in the transistor run at tt, `vbn`, `vbp`, `vbx` and `va` reached their new levels within 2 to 3 ns of the pump pulse, and a running line whose `vctrl` was moved by the pump alone gave the first edge 93 % of the step, as the ideal step does. The model carries this as `spacing_gain`, the delay an edge gains per second by which its launch comes late on the one before. The running line measures it, since its third reference edge comes 0.5 ns late and the lock point is read on the fourth, which is on time again.
 
 Both runs step at most 20 ps, and the transistor run 5 ps around every comparison. That is converged for the settling run, whose settled errors move by 0.12 ps at 10 ps, but not for the transistor run, whose errors moved by up to 15.5 ps before the step and 5.1 ps after it at 10 ps (tt, line before its rebuild). A 10 ps run costs about 1.8 times the CPU, so CI keeps 20 ps and the miss is listed.
 
@@ -155,7 +163,7 @@ With mismatch the line no longer gives D = T at the nominal `vctrl`, and a searc
 | delay spread S | at most 2:1 at a fixed band and vctrl/vdd | 1.83:1 (band 1 at vctrl = 0.5 vdd over the corners and crossings, bench `line`) |
 | band span | 1.7 to 1.8:1 | 1.66 to 1.80 at tt, 1.55 to 1.76 at slow, 1.71 to 1.83 at fast (bench `line`) |
 | loop gain | 0.145 to 0.456, 0.26 aimed | 0.19 to 0.34 at tt, 0.19 to 0.35 at slow, 0.18 to 0.32 at fast at the band ends from DC currents (bench `line`), up to 0.40 at slow process, -40 C |
-| bias lag | 2.5 ns | 0.87 ns at tt and 2.13 ns at slow from bench `loop` (CI run; at fast the fit stops at its bound because the bias overshoots, see the README); 1.58 ns at tt, 2.07 at slow and 1.39 at fast at 50 MHz from the same deck run alone, 2.38 ns at most at slow over 25 to 50 MHz and 3.59 ns at fast in band 0 at 25 MHz (see Bias dynamics) |
+| bias lag | 2.5 ns | 1.09 ns at tt (bench `loop`, signoff sim), and 1.10 ns at tt, 2.21 ns at slow and 1.24 ns at fast read from the running line logs of bench `loop` in the clean-clone CI run of 0c7a30d; as a fitted time constant, 1.58 ns at tt, 2.07 at slow and 1.39 at fast at 50 MHz from the same deck run alone, 2.38 ns at most at slow over 25 to 50 MHz and 3.59 ns at fast in band 0 at 25 MHz (see Bias dynamics) |
 | PFD reset width | 150 ps at fast, at most 250 ps at slow | 119 ps at fast, 160 at tt, 221 at slow, 213 and 151 at the cold and hot crossings (`pfd_reset`) |
 | pump matching | 3 % | 0.60 % at tt, 1.11 % at slow, at most 1.15 % at every corner and crossing (`cp_currents`) |
 | idle buffer error | 10 mV | 8.0 mV at tt, 12.7 mV at slow, 16.9 mV at fast process, 125 C (`cp_currents`, miss) |
