@@ -305,6 +305,7 @@ Bench `model` stopped at every corner in its charge-kick deck on the rebuilt lin
 **The kick deck's own rj_ps scatters by a few per cent.** Run again with every edge and kick 3 ps later, which changes no physics, the old deck's rj_ps at tt went from 3.047 to 3.139 ps (+3.0 %), and with 6 wake edges instead of 9 it read 3.053 ps. Single points of h moved by up to 5 ps/fC between these runs (the first node at +56 ps read 8.69, 10.42 and 13.75 ps/fC), which is more than the baseline scatter of 5.2 ps rms over 4 fC suggests. So one run of one schedule can't hold another schedule to within 3 %. Over four runs each at tt (wake, timeline and order changed), the committed schedule read rj_ps of 3.104 to 3.256 ps (mean 3.169 ps) and the old one 2.978 to 3.139 ps (mean 3.054 ps). The new schedule therefore reads about 4 % higher, mostly through larger peaks of h at the near offsets, which it measures exactly as the old one did. We have not found why.
 
 **The old deck passed its scatter check at fast by chance.** In the clean-clone run it passed at fast by 0.7 % (73.2 ps against eight times 9.09 ps). Rerun with every edge and kick 3 ps later, it failed (67.7 ps against 10.4 ps rms), and with 6 wake edges it passed with rj_ps 6.3 % above the clean-clone figure. The committed deck pools the short ph0 to ph2 window into the scatter and passed at fast with 74.9 ps against 6.6 ps rms.
+
 ## Bias response and model agreement
 
 **A fitted time constant read an overshoot as no lag.** At fast the running line's edges after the 10 mV step saw 96, 105 and 99 % of the step (band 2, 0.544 V), so the single-lag fit stopped at its lower bound (0.0006 ns, misfit 2.9 %) and `loop.bias_lag_ns` read met on an artefact. The step is now read edge by edge: each edge's lost time (its transit after the step less its share times its delay) is summed without signs into the figure, the model's lag is matched to the edge in flight, and a tail carries the later edges' excess. On the running line logs of the clean-clone CI run of 0c7a30d the figure reads 1.10 ns at tt, 2.21 ns at slow and 1.24 ns at fast, and the edge in flight is missed by 0.48 % of the step at fast, where the bias gives it slightly more than an instant step would. A misfit over 2 % fails the bench.
