@@ -618,14 +618,14 @@ def test_bias_response_bad_input(starts, delays):
 
 def test_spacing_gain_known_answer():
     # the edge after a 0.5 ns longer gap runs 45 ps short: 9 %, and 45 ps long reads -9 %
-    assert blocks.spacing_gain({"delay": 20 * NS, "spaced_delay": 20 * NS - 45 * PS}) == pytest.approx(0.09)
-    assert blocks.spacing_gain({"delay": 20 * NS, "spaced_delay": 20 * NS + 45 * PS}) == pytest.approx(-0.09)
-    assert blocks.spacing_gain({"delay": 20 * NS, "spaced_delay": 20 * NS - 45 * PS}, 0.25 * NS) == \
+    assert blocks.spacing_gain({"spacing_base": 20 * NS, "spaced_delay": 20 * NS - 45 * PS}) == pytest.approx(0.09)
+    assert blocks.spacing_gain({"spacing_base": 20 * NS, "spaced_delay": 20 * NS + 45 * PS}) == pytest.approx(-0.09)
+    assert blocks.spacing_gain({"spacing_base": 20 * NS, "spaced_delay": 20 * NS - 45 * PS}, 0.25 * NS) == \
         pytest.approx(0.18)
 
 
-@pytest.mark.parametrize("point", [{"delay": 20 * NS}, {"delay": 20 * NS, "spaced_delay": float("nan")},
-                                   {"delay": -20 * NS, "spaced_delay": 20 * NS}])
+@pytest.mark.parametrize("point", [{"spacing_base": 20 * NS}, {"spacing_base": 20 * NS, "spaced_delay": float("nan")},
+                                   {"spacing_base": -20 * NS, "spaced_delay": 20 * NS}])
 def test_spacing_gain_garbled(point):
     with pytest.raises((KeyError, ValueError)):
         blocks.spacing_gain(point)
@@ -633,14 +633,15 @@ def test_spacing_gain_garbled(point):
 
 def test_spacing_gain_out_of_reason_fails():
     with pytest.raises(spice.SimulationError):
-        blocks.spacing_gain({"delay": 20 * NS, "spaced_delay": 19.5 * NS})
+        blocks.spacing_gain({"spacing_base": 20 * NS, "spaced_delay": 19.5 * NS})
 
 
 def test_running_line_delays_the_spaced_edge(monkeypatch, tmp_path):
     decks = []
     period = 20 * NS
-    launches = [1.8 * NS + k * period + (0.5 * NS if k >= blocks.SPACED_EDGE else 0.0) for k in range(8)]
-    delays = [20.0, 20.0, 19.955, 20.0, 20.3, 20.3, 20.3, 20.3]
+    launches = [1.8 * NS + k * period + (0.5 * NS if k >= blocks.SPACED_EDGE else 0.0) for k in range(9)]
+    # lock point on the fourth edge, a slower line after the vctrl step, and the spaced edge last
+    delays = [20.1, 20.05, 20.02, 20.0, 20.2, 20.28, 20.3, 20.3, 20.255]
 
     def fake_run(deck, folder, name, minutes=60):
         decks.append(deck)
@@ -652,8 +653,11 @@ def test_running_line_delays_the_spaced_edge(monkeypatch, tmp_path):
     monkeypatch.setattr(blocks.spice, "run", fake_run)
     point, starts, after, _ = blocks.running_line(tmp_path, tmp_path / "h.spice", tmp_path / "c.spice", 1.2, 3, 0.6,
                                                   period, 20 * PS, "running_line")
-    assert point["delay"] == pytest.approx(20 * NS) and point["spaced_delay"] == pytest.approx(19.955 * NS)
+    assert point["delay"] == pytest.approx(20 * NS)
+    assert point["spacing_base"] == pytest.approx(20.3 * NS) and point["spaced_delay"] == pytest.approx(20.255 * NS)
     assert blocks.spacing_gain(point) == pytest.approx(0.09)
+    assert starts.size == blocks.LAG_AFTER and after == pytest.approx(np.array(delays[3:8]) * NS)
     source = next(line for line in decks[0].splitlines() if line.startswith("vref"))
     rises = [float(word) for word in source.split("pwl(")[1].rstrip(")").split()[2::8]]
-    assert rises[:4] == pytest.approx([1 * NS, 21 * NS, 41.5 * NS, 61.5 * NS])
+    assert len(rises) == 10
+    assert rises[6:] == pytest.approx([121 * NS, 141 * NS, 161.5 * NS, 181.5 * NS])

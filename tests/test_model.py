@@ -177,13 +177,13 @@ def fake_blocks(monkeypatch, events):
         responses, cpu = timed(name, [np.full(10, 2e4), np.full(10, 1e4)], 1.0)
         return offsets, responses, cpu
 
-    def running_line(folder, header, netlist, vdd, band, vctrl, period, step, name, fine=True):
+    def running_line(folder, header, netlist, vdd, band, vctrl, period, step, name):
         # a 2 ns lag seen by edges launched 0.5 ns before the step and 19.5, 39.5 and 59.5 ns after it
         starts = np.array([-0.5, 19.5, 39.5, 59.5]) * 1e-9
         shares = [predict.seen_fraction(2e-9, start, 20e-9) for start in starts[:-1]]
         lagged = 20e-9 - 300 * PS * np.array([0.0, *shares, 1.0])
         # the edge after the 0.5 ns longer gap runs 45 ps short
-        (point, starts, lagged), cpu = timed(name, ({"delay": 20e-9, "spaced_delay": 20e-9 - 45 * PS}, starts, lagged))
+        (point, starts, lagged), cpu = timed(name, ({"delay": 20e-9, "spacing_base": 20e-9, "spaced_delay": 20e-9 - 45 * PS}, starts, lagged))
         return point, starts, lagged, cpu
 
     def gain(folder, header, netlist, vdd, vctrl, ladder, period, step, line_icp, name):

@@ -248,9 +248,8 @@ def thresholds(found, span):
 
 # running line: lock point and bias lag
 FIRST_EDGE = 1e-9
-EDGE_WINDOW = (-0.7e-9, 0.3e-9)  # fine step around each ph0, so that ph24 of the same comparison is inside
 LAG_BEFORE, LAG_AFTER, LAG_STEP = 4, 4, -0.01  # edges before and after the vctrl step, and the step (V)
-SPACED_EDGE, SPACING_STEP = 2, 0.5e-9  # reference edge delayed from here on, and by how much, as the loop bench's phase step
+SPACED_EDGE, SPACING_STEP = LAG_BEFORE + LAG_AFTER, 0.5e-9  # reference edge delayed from here on, and by how much
 
 
 def fine_source(windows, spacing):
@@ -266,29 +265,25 @@ def fine_source(windows, spacing):
     return f"vfine fine 0 pwl(0 0 {text})\nrfine fine 0 1meg"
 
 
-def running_line(folder, header, netlist, vdd, band, vlock, period, step, name, fine=True):
+def running_line(folder, header, netlist, vdd, band, vlock, period, step, name):
     """The line running at the reference with vctrl at vlock, then LAG_STEP lower once LAG_BEFORE edges
-    have arrived. Returns ({delay, rise, fall, ph0_delay, spaced_delay} at lock, starts of the later edges
-    after the vctrl step, their delays from the last edge before it on, cpu).
-
-    Reference edge SPACED_EDGE and the later ones come SPACING_STEP late, and spaced_delay is the delay of
-    the edge launched after that longer gap, at the same vctrl as the lock point's edge.
+    have arrived. Returns ({delay, rise, fall, ph0_delay, spacing_base, spaced_delay} at lock, starts of
+    the later edges after the vctrl step, their delays from the last edge before it on, cpu).
 
     The step waits a stage and 2 ns past reference edge LAG_BEFORE, so that the edge before it has left the line
     and the lock point is read on the fourth edge, once the bias has settled from its operating point.
-    With `fine`, the step is held to a quarter of `step` around each ph0, as in the loop's transistor
-    run, so that both carry the same share of the line's step error in the lock point. One edge more than measured is launched,
-    because launching the next edge speeds up the one arriving by about 10 ps.
+    Once the step has settled, reference edge SPACED_EDGE and the one after it come SPACING_STEP late, as
+    in the loop bench's phase step. spaced_delay is the delay of the edge launched after that longer gap,
+    and spacing_base that of the settled edge before it. The spaced edge comes last, because at fast
+    process the bias still moves from its operating point when the first edges run. One edge more than
+    measured is launched, because launching the next edge speeds up the one arriving by about 10 ps.
     """
-    count = LAG_BEFORE + LAG_AFTER
+    count = SPACED_EDGE + 1
     edges = [FIRST_EDGE + k * period + (SPACING_STEP if k >= SPACED_EDGE else 0.0) for k in range(count + 1)]
     moved = edges[LAG_BEFORE] + period / 24 + 2e-9
     source = f"pwl(0 {vlock:.5f} {moved:.4e} {vlock:.5f} {moved + 50e-12:.4e} {vlock + LAG_STEP:.5f})"
     level, low, high = vdd / 2, 0.1 * vdd, 0.9 * vdd
     reference = decks.reference_source(edges, period, vdd)
-    # ph0 follows the reference by a stage and 0.9 to 1.7 ns of receiver and edge, so the windows
-    # hold the loop's own window around ph0 over that span
-    windows = [(edge + period / 24 + 0.2e-9, edge + period / 24 + 2e-9) for edge in edges]
     commands = [f"tran {step:.3e} {edges[-2] + 1.25 * period:.4e} 0 {step:.3e}",
                 f"meas tran rise trig v(ph12) val={low:.4f} rise=4 targ v(ph12) val={high:.4f} rise=4",
                 f"meas tran fall trig v(ph12) val={high:.4f} fall=4 targ v(ph12) val={low:.4f} fall=4",
@@ -298,8 +293,6 @@ def running_line(folder, header, netlist, vdd, band, vlock, period, step, name, 
                      f"meas tran arrive{k} when v(ph24)={level:.4f} rise={k}",
                      f'echo "launch{k} = $&launch{k}"', f'echo "arrive{k} = $&arrive{k}"']
     deck = line.line_deck(f"* running line, {name}", header, netlist, vdd, band, reference, vctrl=source)
-    if fine:
-        deck += "\n" + fine_source(windows, step / 4)
     text, cpu = spice.run(deck + "\n" + decks.control(*commands), folder, name)
     names = ["rise", "fall"] + [f"{kind}{k}" for k in range(1, count + 1) for kind in ("launch", "arrive")]
     found = spice.values(text, names)
@@ -307,10 +300,11 @@ def running_line(folder, header, netlist, vdd, band, vlock, period, step, name, 
     arrivals = numpy.array([found[f"arrive{k}"] for k in range(1, count + 1)])
     delays = arrivals - launches
     point = {"delay": delays[LAG_BEFORE - 1], "rise": found["rise"], "fall": found["fall"],
-             "ph0_delay": launches[0] - FIRST_EDGE, "spaced_delay": delays[SPACED_EDGE]}
+             "ph0_delay": launches[0] - FIRST_EDGE, "spacing_base": delays[SPACED_EDGE - 1],
+             "spaced_delay": delays[SPACED_EDGE]}
     if not all(value > 0 for value in point.values()):
         raise spice.SimulationError(f"{name}: non-positive time in {point}")
-    return point, launches[LAG_BEFORE:] - moved, delays[LAG_BEFORE - 1:], cpu
+    return point, launches[LAG_BEFORE:SPACED_EDGE] - moved, delays[LAG_BEFORE - 1:SPACED_EDGE], cpu
 
 
 LAG_MISFIT = 0.02  # share of the step by which the lag may miss the edge in flight
@@ -366,10 +360,10 @@ def bias_response(starts, delays):
 
 def spacing_gain(point, step=SPACING_STEP):
     """Delay that an edge gains per second by which its launch comes late on the one before, from
-    the running line's spaced edge and its lock point edge."""
-    spaced, settled = float(point["spaced_delay"]), float(point["delay"])
+    the running line's spaced edge and the settled edge before it."""
+    spaced, settled = float(point["spaced_delay"]), float(point["spacing_base"])
     if not (math.isfinite(spaced) and math.isfinite(settled) and spaced > 0 and settled > 0 and step > 0):
-        raise ValueError(f"spaced edge {spaced!r} s and lock point edge {settled!r} s")
+        raise ValueError(f"spaced edge {spaced!r} s and the edge before it {settled!r} s")
     gain = (settled - spaced) / step
     if not abs(gain) < 0.5:
         raise spice.SimulationError(f"the edge after a {step * 1e12:.0f} ps longer gap moved by "

@@ -574,7 +574,7 @@ def main():
     band, grid, delays, vlock = measure_line(folder, header, netlist, vdd)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         running = pool.submit(blocks.running_line, folder, header, netlist, vdd, band, vlock, PERIOD, MAX_STEP,
-                              "running_line", False)
+                              "running_line")
         levels = pool.submit(blocks.comparator_levels, folder, header, netlist, vdd, "levels")
         sampler = pool.submit(blocks.sampler_thresholds, folder, header, netlist, vdd, "sampler")
         level = levels.result()[0]

@@ -55,7 +55,7 @@ def measure(folder, header, netlist, vdd, corner):
         lock_band, lock_vctrl = lock_point(model.LineFit(vdd, line_grid, delays), low, high, JITTER_FREF)
         noise = start_noise(pool, folder, header, netlist, vdd, lock_band, lock_vctrl, paths, level, JITTER_FREF)
         running = pool.submit(blocks.running_line, folder, header, netlist, vdd, lock_band, lock_vctrl,
-                              1 / JITTER_FREF, STEP, "bias_lag", False)
+                              1 / JITTER_FREF, STEP, "bias_lag")
         gain = pool.submit(blocks.pump_gain, folder, header, netlist, vdd, lock_vctrl, level, 1 / JITTER_FREF, STEP,
                            (line_grid, sweeps[lock_band][1]), "pump_gain")
         pumps = [pool.submit(blocks.pump_currents, folder, header, netlist, vdd, band, grid, level, f"pump{band}")
