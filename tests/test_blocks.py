@@ -639,9 +639,10 @@ def test_spacing_gain_out_of_reason_fails():
 def test_running_line_delays_the_spaced_edge(monkeypatch, tmp_path):
     decks = []
     period = 20 * NS
-    launches = [1.8 * NS + k * period + (0.5 * NS if k >= blocks.SPACED_EDGE else 0.0) for k in range(9)]
-    # lock point on the fourth edge, a slower line after the vctrl step, and the spaced edge last
-    delays = [20.1, 20.05, 20.02, 20.0, 20.2, 20.28, 20.3, 20.3, 20.255]
+    launches = [1.8 * NS + k * period + (0.5 * NS if k >= blocks.SPACED_EDGE else 0.0) for k in range(11)]
+    # lock point on the fourth edge, the edge before the late launch long, the spaced edge short,
+    # and a slower line after the vctrl step
+    delays = [20.1, 20.05, 20.02, 20.0, 20.006, 19.955, 20.0, 20.2, 20.28, 20.3, 20.3]
 
     def fake_run(deck, folder, name, minutes=60):
         decks.append(deck)
@@ -653,11 +654,11 @@ def test_running_line_delays_the_spaced_edge(monkeypatch, tmp_path):
     monkeypatch.setattr(blocks.spice, "run", fake_run)
     point, starts, after, _ = blocks.running_line(tmp_path, tmp_path / "h.spice", tmp_path / "c.spice", 1.2, 3, 0.6,
                                                   period, 20 * PS, "running_line")
-    assert point["delay"] == pytest.approx(20 * NS)
-    assert point["spacing_base"] == pytest.approx(20.3 * NS) and point["spaced_delay"] == pytest.approx(20.255 * NS)
+    assert point["delay"] == point["spacing_base"] == pytest.approx(20 * NS)
+    assert point["spaced_delay"] == pytest.approx(19.955 * NS)
     assert blocks.spacing_gain(point) == pytest.approx(0.09)
-    assert starts.size == blocks.LAG_AFTER and after == pytest.approx(np.array(delays[3:8]) * NS)
+    assert starts.size == blocks.LAG_AFTER and after == pytest.approx(np.array(delays[6:]) * NS)
     source = next(line for line in decks[0].splitlines() if line.startswith("vref"))
     rises = [float(word) for word in source.split("pwl(")[1].rstrip(")").split()[2::8]]
-    assert len(rises) == 10
-    assert rises[6:] == pytest.approx([121 * NS, 141 * NS, 161.5 * NS, 181.5 * NS])
+    assert len(rises) == 12
+    assert rises[3:7] == pytest.approx([61 * NS, 81 * NS, 101.5 * NS, 121.5 * NS])

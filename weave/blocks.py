@@ -248,8 +248,9 @@ def thresholds(found, span):
 
 # running line: lock point and bias lag
 FIRST_EDGE = 1e-9
-LAG_BEFORE, LAG_AFTER, LAG_STEP = 4, 4, -0.01  # edges before and after the vctrl step, and the step (V)
-SPACED_EDGE, SPACING_STEP = LAG_BEFORE + LAG_AFTER, 0.5e-9  # reference edge delayed from here on, and by how much
+LOCK_EDGE = 3  # the lock point's edge, once the bias has settled from its operating point
+SPACED_EDGE, SPACING_STEP = 5, 0.5e-9  # reference edge delayed from here on, and by how much
+LAG_BEFORE, LAG_AFTER, LAG_STEP = 7, 4, -0.01  # edges before and after the vctrl step, and the step (V)
 
 
 def fine_source(windows, spacing):
@@ -270,15 +271,16 @@ def running_line(folder, header, netlist, vdd, band, vlock, period, step, name):
     have arrived. Returns ({delay, rise, fall, ph0_delay, spacing_base, spaced_delay} at lock, starts of
     the later edges after the vctrl step, their delays from the last edge before it on, cpu).
 
-    The step waits a stage and 2 ns past reference edge LAG_BEFORE, so that the edge before it has left the line
-    and the lock point is read on the fourth edge, once the bias has settled from its operating point.
-    Once the step has settled, reference edge SPACED_EDGE and the one after it come SPACING_STEP late, as
-    in the loop bench's phase step. spaced_delay is the delay of the edge launched after that longer gap,
-    and spacing_base that of the settled edge before it. The spaced edge comes last, because at fast
-    process the bias still moves from its operating point when the first edges run. One edge more than
-    measured is launched, because launching the next edge speeds up the one arriving by about 10 ps.
+    The lock point is read on edge LOCK_EDGE, once the bias has settled from its operating point. From
+    reference edge SPACED_EDGE on the edges come SPACING_STEP late, as in the loop bench's phase step,
+    and spaced_delay is the delay of the edge launched after that longer gap. Its base is the lock
+    point's edge, at the same vctrl and with the next edge launched on time as it arrives, because the
+    edge arriving just before the late launch runs a few ps long. The vctrl step waits a stage and 2 ns
+    past reference edge LAG_BEFORE, so that the edge before it has left the line, and that edge is
+    launched on time after the spaced one. One edge more than measured is launched, because launching
+    the next edge speeds up the one arriving by about 10 ps.
     """
-    count = SPACED_EDGE + 1
+    count = LAG_BEFORE + LAG_AFTER
     edges = [FIRST_EDGE + k * period + (SPACING_STEP if k >= SPACED_EDGE else 0.0) for k in range(count + 1)]
     moved = edges[LAG_BEFORE] + period / 24 + 2e-9
     source = f"pwl(0 {vlock:.5f} {moved:.4e} {vlock:.5f} {moved + 50e-12:.4e} {vlock + LAG_STEP:.5f})"
@@ -299,12 +301,12 @@ def running_line(folder, header, netlist, vdd, band, vlock, period, step, name):
     launches = numpy.array([found[f"launch{k}"] for k in range(1, count + 1)])
     arrivals = numpy.array([found[f"arrive{k}"] for k in range(1, count + 1)])
     delays = arrivals - launches
-    point = {"delay": delays[LAG_BEFORE - 1], "rise": found["rise"], "fall": found["fall"],
-             "ph0_delay": launches[0] - FIRST_EDGE, "spacing_base": delays[SPACED_EDGE - 1],
+    point = {"delay": delays[LOCK_EDGE], "rise": found["rise"], "fall": found["fall"],
+             "ph0_delay": launches[0] - FIRST_EDGE, "spacing_base": delays[LOCK_EDGE],
              "spaced_delay": delays[SPACED_EDGE]}
     if not all(value > 0 for value in point.values()):
         raise spice.SimulationError(f"{name}: non-positive time in {point}")
-    return point, launches[LAG_BEFORE:SPACED_EDGE] - moved, delays[LAG_BEFORE - 1:SPACED_EDGE], cpu
+    return point, launches[LAG_BEFORE:] - moved, delays[LAG_BEFORE - 1:], cpu
 
 
 LAG_MISFIT = 0.02  # share of the step by which the lag may miss the edge in flight
@@ -360,10 +362,10 @@ def bias_response(starts, delays):
 
 def spacing_gain(point, step=SPACING_STEP):
     """Delay that an edge gains per second by which its launch comes late on the one before, from
-    the running line's spaced edge and the settled edge before it."""
+    the running line's spaced edge and its lock point edge."""
     spaced, settled = float(point["spaced_delay"]), float(point["spacing_base"])
     if not (math.isfinite(spaced) and math.isfinite(settled) and spaced > 0 and settled > 0 and step > 0):
-        raise ValueError(f"spaced edge {spaced!r} s and the edge before it {settled!r} s")
+        raise ValueError(f"spaced edge {spaced!r} s and lock point edge {settled!r} s")
     gain = (settled - spaced) / step
     if not abs(gain) < 0.5:
         raise spice.SimulationError(f"the edge after a {step * 1e12:.0f} ps longer gap moved by "
