@@ -314,4 +314,4 @@ Bench `model` stopped at every corner in its charge-kick deck on the rebuilt lin
 
 **The tail's bounds shrank the model's steps without end.** The model dates each cycle's `vctrl` change at the mean of its parts, which moves while the pump or preset acts, and the tail's step in share came a little later at every step. The lock runs of bench `model` at fast ran for 27 minutes of CPU against 10 s before (killed), and 60 cycles from preset took 57 s. A bound closer than a 256th of a period is now left to the next step, and the same runs take 1.6 to 1.8 times as long as without a tail.
 
-**The spaced edge reads short at fast.** Bench `loop` at fast read the spacing gain at 7.04 % and the agreement at 24.7 %, against 9.5 % from a hand-run deck whose spaced edge came after five settled edges. At fast the first edges still drift by 5 to 10 ps while the bias leaves its operating point, and the lock point edge after the spaced one read 6 ps short of the same edge without the reference step. With 9.5 % in the bench's own fast model the agreement reads 19.8 % (offline). The spaced edge now comes ninth, after the settled edges of the `vctrl` step, and is compared with the eighth, so the lock point edge no longer follows a late launch.
+**The spaced edge reads short at fast.** Bench `loop` at fast read the spacing gain at 7.04 % and the agreement at 24.7 %, against 9.5 % from a hand-run deck whose spaced edge came after five settled edges. At fast the first edges still drift by 5 to 10 ps while the bias leaves its operating point, and the lock point edge after the spaced one read 6 ps short of the same edge without the reference step. With 9.5 % in the bench's own fast model the agreement reads 19.8 % (offline). Moved after the settled edges of the `vctrl` step, the spaced edge read only 1.4 % at fast (bench `loop`, agreement 36.0 %), because after the 10 mV step the line is 0.35 ns longer than a period, so the edges already arrive well after the next launch and a late launch changes little. The gain is a property of the lock, so the spaced edge now comes sixth, before the `vctrl` step and after the lock point's fourth edge, and is compared with that edge. The fifth edge, which arrives without a launch beside it, is left out, since it runs 4 to 8 ps long.
