@@ -483,3 +483,4 @@ def test_transient_puts_the_stop_before_the_run():
     rows = text.splitlines()
     assert rows.index("stop when v(timer) > 0.2100") < next(k for k, row in enumerate(rows) if row.startswith("tran "))
     assert "stop when" not in lb.transient(1e-6, "t.txt", "v(a)")
+    assert "option numdgt=15" in rows

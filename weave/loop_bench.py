@@ -285,8 +285,12 @@ def transistor_edges():
 
 def transient(stop, table, probes, halt=None):
     """Control section of both runs: the transient at MAX_STEP, written to table, ended early once
-    the condition halt holds."""
-    return decks.control("set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+    the condition halt holds.
+
+    The table keeps 15 digits, because at slow the step fell under 0.1 fs at two reference edges of
+    the transistor run, where 10 digits repeated the time.
+    """
+    return decks.control("set wr_singlescale", "set wr_vecnames", "option numdgt=15",
                          *([f"stop when {halt}"] if halt else []),
                          f"tran {MAX_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}",
                          "rusage traniter tranpoints",
