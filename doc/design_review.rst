@@ -105,8 +105,8 @@ The plan was reviewed twice before design work. The first review worked concrete
    * - T4
      - The loop bench's coarse step carried about 20 ps of phase error.
      - serious
-     - A 20 ps maximum step in both runs of bench ``loop``, with 5 ps around every ph0 and ph24 comparison of the transistor run, and ``make loop-halfstep`` (bench ``loop_halfstep``) reruns the whole bench at half the step and compares the errors.
-     - Run once at tt outside CI, the whole bench at 20, 10 and 5 ps, each from its own lock point. The settling run is converged at 20 ps: its settled errors move by 0.46 ps at 10 ps, while its deck rerun at 30 and 40 ps moved them by 22 and 15 ps. The transistor run is not: against the 5 ps run its errors move by up to 17 ps before the step and 3.9 ps after it at 20 ps, and by 4.4 and 1.8 ps at 10 ps, and DJ reads 39.4, 32.8 and 30.0 ps. A 10 ps transistor run takes about 1.8 times the CPU of the 20 ps one, which the bench's CPU target and the CI time do not allow, so the miss is listed in ``signoff/pending``.
+     - A 20 ps maximum step throughout both runs of bench ``loop``, and ``make loop-halfstep`` (bench ``loop_halfstep``) reruns the whole bench at half the step and compares the errors. A 5 ps step around every comparison, forced by source breakpoints, was tried and dropped, since it doubled the time points and brought the errors no closer to a 10 ps run.
+     - Run once at tt outside CI, the whole bench at 20, 10 and 5 ps, each from its own lock point. The settling run is converged at 20 ps: its settled errors move by 0.46 ps at 10 ps, while its deck rerun at 30 and 40 ps moved them by 22 and 15 ps. The transistor run is not: against the 5 ps run its errors move by up to 17 ps before the step and 3.9 ps after it at 20 ps, and by 4.4 and 1.8 ps at 10 ps, and DJ reads 39.4, 32.8 and 30.0 ps. A 10 ps transistor run takes about 1.8 times the CPU of the 20 ps one, which the bench's CPU target and the CI time do not allow, so the miss is listed in ``signoff/pending``. On the rebuilt line at tt, without the breakpoint windows, the errors after the phase step moved by up to 9.5 ps between 20 and 10 ps (hand runs of the CI deck of 0c7a30d).
    * - T5
      - A 2 mV square wave on ``vctrl`` each reference cycle, present while the PFD is held.
      - serious
@@ -151,12 +151,12 @@ The plan was reviewed twice before design work. The first review worked concrete
      - The bias lagged ``vctrl`` by 8 to 16 ns, so the loop was second order and the fitted decay moved 20 to 40 % with a few ps.
      - serious
      - Three amplifier loops hold the bias nodes from vdd and drive the band legs' gates directly, so only the ``vbn`` and ``vbp`` diodes remain in the path.
-     - Project row ``bias_lag`` on ``loop.bias_lag_ns`` (at most 2.5 ns). With ``vbp`` fed from its own legs beside ``vbn``, bench ``loop`` reads 0.87 ns at tt and 2.13 ns at slow (CI run of 0c7a30d). At fast the bias overshoots and the single-lag fit stops at its bound (0.0006 ns), so that figure is not a measurement (listed), and at 25 MHz the running line reads 3.59 ns at fast in band 0 (listed).
+     - Project row ``bias_lag`` on ``loop.bias_lag_ns`` (at most 2.5 ns), now read edge by edge so that an overshoot counts as lag, with a 2 % misfit bound that fails the bench. With ``vbp`` fed from its own legs beside ``vbn``, bench ``loop`` reads 0.90 ns at tt, 2.42 ns at slow and 0.96 ns at fast (CI run of 89f050e). At 25 MHz the earlier fit read 3.59 ns at fast in band 0 (listed, not read again).
    * - U4
      - The rows and the comparison used two different models, one without the lag and with DC pump currents.
      - serious
      - One model in ``weave/model.py`` with the measured lag, the PFD and pump gains and balance, and the rising-edge sampler; bench ``loop`` fits it from its own decks and compares it through the rms difference of the settling sequences.
-     - Bench ``model`` rows and ``model_agreement``. Built. The harmonic, bandwidth and jitter rows are met at every corner (CI run of 0c7a30d). ``lock_time`` is met at tt (114 cycles) and slow (110) and misses at fast, because the pump's balance of -20.8 ps lies outside the sampler's -17.1 ps threshold; the balance is the pump's own fixed charge per comparison (listed). ``model_agreement`` misses at 30.9 to 49.2 % (listed). The logic bench passes its 17 cases on the fit regenerated at tt.
+     - Bench ``model`` rows and ``model_agreement``. Built. The harmonic, bandwidth and jitter rows are met at every corner (CI run of 89f050e). ``lock_time`` is met at tt (114 cycles) and slow (110) and misses at fast, because the pump's balance of -20.8 ps lies outside the sampler's -17.1 ps threshold; the balance is the pump's own fixed charge per comparison (listed). ``model_agreement`` is met at 18.9 % at tt, 8.7 % at slow and 18.5 % at fast (CI run of 89f050e), once the model carries the line's spacing gain, the faster run of an edge launched after a longer gap, which the running line measures. The logic bench passes its 17 cases on the fit regenerated at tt.
    * - U5
      - Most of the code that assembles a row's figure had no test (18 mutants of a copy survived).
      - serious

@@ -29,7 +29,7 @@ Every analog block is a transistor netlist in `cells/` on sg13_lv_nmos, sg13_lv_
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with estimated wire loads) or from the phase-domain model fitted to schematic blocks at that corner, as its run says. "CI run" is the run of `.ci/run` on a clean clone of 0c7a30d described under CI.
+Every figure below is from the schematic (transistor netlists with estimated wire loads) or from the phase-domain model fitted to schematic blocks at that corner, as its run says. "CI run" is the run of `.ci/run` on a clean clone of 89f050e described under CI.
 
 | figure | tt | slow | fast | limit | run |
 |---|---|---|---|---|---|
@@ -42,30 +42,31 @@ Every figure below is from the schematic (transistor netlists with estimated wir
 | detector with tap 23 at 0.9T / 1.1T | free / free | free / free | free / free | free | bench `window` |
 | detector with tap 23 at 1.6T / 2.0T | shorter / shorter | shorter / shorter | shorter / shorter | forced shorter | bench `window` |
 | harmonic or stuck locks of 1,600 starts | 0 | 0 | 0 | 0 | bench `model` |
-| loop bandwidth, both ends of every band | 3.12 to 7.89 % of fref | 2.83 to 7.45 | 3.22 to 8.57 | 2.5 to 10 % | bench `model` |
+| loop bandwidth, both ends of every band | 3.15 to 7.99 % of fref | 2.83 to 7.45 | 3.26 to 8.59 | 2.5 to 10 % | bench `model` |
 | lock from reset, 25 to 50 MHz, thresholds +-15 mV | 114 cycles | 110 | no lock in 400 (miss) | 200 | bench `model`, RTL in Icarus |
-| random jitter, x12, 10 kHz to 25 MHz (estimate) | 3.05 ps rms | 3.15 | 3.12 | 15 ps at slow | bench `model` |
-| relock, 30 to 48 MHz step (stretch) | 73 cycles, no false lock | 72, none | no relock in 600, one false lock | 300 | bench `model`, RTL in Icarus |
+| random jitter, x12, 10 kHz to 25 MHz (estimate) | 3.25 ps rms | 3.23 | 3.36 | 15 ps at slow | bench `model` |
+| relock, 30 to 48 MHz step (stretch) | 65 cycles, no false lock | 71, none | no relock in 600, one false lock | 300 | bench `model`, RTL in Icarus |
 | closed loop locked | 1 | 1 | 1 | 1 | bench `loop`, both runs |
-| deterministic jitter, x12 | 22.4 ps p-p | 27.4 | 25.2 | 60 ps | bench `loop`, transistor run |
+| deterministic jitter, x12 | 18.6 ps p-p | 23.1 | 14.0 | 60 ps | bench `loop`, transistor run |
 | power at 50 MHz, x12 | 3.00 mW | 2.85 | 3.38 | 12 mW at tt | bench `loop`, transistor run |
-| settling, transistors against model (rms) | 49.2 % (miss) | 30.9 (miss) | 44.2 (miss) | 20 % | bench `loop` |
-| largest settling difference over the step | 12.9 % | 10.1 | 11.2 | | bench `loop` |
-| mean settling time, transistors / model | 2.43 / 2.18 cycles | 3.21 / 2.88 | 1.81 / 1.74 | | bench `loop` |
-| line bias lag at lock | 0.87 ns | 2.13 | 0.0006 (fit at its bound, see below) | 2.5 ns (project row) | bench `loop`, running line |
-| loop gain a at lock, DC currents / PFD and pump deck | 0.204 / 0.228 | 0.208 / 0.231 | 0.279 / 0.298 | 0.145 to 0.456 | bench `loop` |
-| pump balance error in the PFD and pump deck | 1.5 ps | 17.4 | -20.8 | | bench `loop` |
-| static phase error, transistor run | 4.2 ps | 6.5 | -2.5 | | bench `loop` |
-| vctrl ripple within a locked cycle | 0.64 mV | 0.77 | 0.74 | | bench `loop`, transistor run |
+| settling, transistors against model (rms) | 18.9 % | 8.7 | 18.5 | 20 % | bench `loop` |
+| largest settling difference over the step | 3.5 % | 2.0 | 4.1 | | bench `loop` |
+| mean settling time, transistors / model | 2.60 / 2.46 cycles | 3.24 / 3.09 | 1.99 / 1.63 | | bench `loop` |
+| line bias lag at lock, read edge by edge | 0.90 ns | 2.42 | 0.96 | 2.5 ns (project row) | bench `loop`, running line |
+| line spacing gain | 9.2 % | 7.9 | 7.9 | | bench `loop`, running line |
+| loop gain a at lock, DC currents / PFD and pump deck | 0.204 / 0.227 | 0.208 / 0.231 | 0.279 / 0.298 | 0.145 to 0.456 | bench `loop` |
+| pump balance error in the PFD and pump deck | 1.4 ps | 17.4 | -20.8 | | bench `loop` |
+| static phase error, transistor run | 3.2 ps | 5.8 | -2.5 | | bench `loop` |
+| vctrl ripple within a locked cycle | 0.64 mV | 0.78 | 0.72 | | bench `loop`, transistor run |
 | lock in the settling run, from reset | cycle 53 | 51 | 57 | | bench `loop`, settling run |
 | x12 duty error, nominal / worst of 30 samples | 0.50 % / 1.73 % | 0.73 | 0.48 | 4 % | bench `mismatch` |
 | x12 spacing error, nominal / worst of 30 samples | 1.07 % / 4.03 % | 1.63 | 1.27 | 8 % | bench `mismatch` |
 | logic bench | 17 cases, 0 failed checks | | | 0 failed | bench `logic`, model fitted at tt |
 | unknown outputs after reset | 0 | | | 0 | bench `reset` |
 
-Over the 30 mismatch samples at typical the duty error averages 1.05 % (sigma 0.30) and the spacing error 2.80 % (sigma 0.65).
+Over the 30 mismatch samples at typical the duty error averages 1.05 % (sigma 0.30) and the spacing error 2.80 % (sigma 0.65). The random jitter estimate moved up by 2.5 to 7.8 % when the charge-kick deck was made cheaper, which is about the old deck's own spread over reruns with a shifted timeline (3 % at tt, -2 to +6 % at fast).
 
-The bias lag at fast is not a measurement. The running line's edges after the 10 mV step at fast see 96, 105 and 99 % of the step, so the bias overshoots, which a single lag can't describe. The fit then stops at its lower bound with a misfit of 2.9 %, against 0.5 % at tt and 0.2 % at slow. The first edge's 96 % and bench `model`'s 0.74 ns at its own point at fast both put the lag well under 2.5 ns, but the printed figure is an artefact of the fit (listed).
+The bias lag is read edge by edge on the running line after a 10 mV `vctrl` step: each edge loses its transit after the step less the share of the delay change it sees, and the figure sums those times without their signs. A first-order lag of time constant tau reads tau, and the overshoot at fast counts as lag. The model carries a lag matched to the edge in flight and the measured tail after it, and the bench fails if the edge in flight saw more of the step than any lag allows by over 2 %. The running line also measures the line's spacing gain: an edge launched 0.5 ns late on the one before runs 8 to 10 % of that gap faster through the first half of the line, and the edges after it are on time again. That, not the bias, is why the transistors' first error after the phase step is small, and with it in the model the settling figure fell from 31 to 49 % to the values above.
 
 ### Line at the crossings
 
@@ -107,8 +108,7 @@ These were run by hand on the committed blocks. The `mult` and `satcmp` netlists
 ### Misses
 
 - **Lock from reset at fast.** The PFD and pump deck puts the pump's balance at -20.8 ps, outside the sampler's early threshold of -17.1 ps, so the modelled sampler reads `early` at lock and the logic never counts 16 quiet captures. The deck was checked by hand and is right. The balance is a fixed charge per comparison from the steering switches, which grows in ps as the pump current falls, so it also reads -33.5 ps at the 25 MHz lock at tt and -76 ps at fast. Halving the switch pairs mended fast and broke tt, so it was not kept.
-- **Settling against the model.** The transistors answer a phase step more slowly at the first comparisons than the one model, which carries a single first-order lag. The rms figure reads 30.9 to 49.2 %, while the mean settling times differ by 4 to 11 %.
-- **Bias lag.** At fast the fit of bench `loop` stops at its bound (see above), and on the running line at 25 MHz the lag reads 3.59 ns at fast in band 0 and 2.38 ns at slow in band 1, against the 2.5 ns that the row holds at 50 MHz.
+- **Bias lag at 25 MHz.** On the running line at 25 MHz the lag read 3.59 ns at fast in band 0 and 2.38 ns at slow in band 1 with the earlier single-lag fit, against the 2.5 ns that the row holds at 50 MHz. They have not been read again with the edge-by-edge figure. At 50 MHz the figure is 2.42 ns at slow, close to the row.
 - **Inward overlap.** With both thresholds moved 30 mV inward the smallest band overlap is 7.4 % at slow and 7.6 to 9.9 % at the crossings, against 10 %.
 - **Above v_hi.** Nothing bounds `vctrl` above v_hi, so a reference just above band 3's range could lock there. The logic bench's `above_range` case passes only because the fit draws the line above v_hi as one segment.
 - **CPU.** CI took far more CPU than the 10,000 s aimed at (see CI below), and every bench is over its target.

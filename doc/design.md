@@ -143,7 +143,7 @@ The whole transistor loop took 49 to 56 minutes of CPU a corner, so bench `loop`
 
 Bench `loop` fits the same model from its own decks of the band in use (line delays, pump currents, the PFD and pump deck, the lag on the running line at its lock point), starts it at the transistors' first locked error, and releases and steps it as in the transistor run. The agreement figure is the rms difference of the two error sequences over the comparisons after the step's own, each taken from its median before the step, as a share of the transistors' rms settling error. A loop gain 20 % off reads about 17 %, and 2 ps on every error moves the figure by about 3 % of a settling that peaks near 100 ps, so the figure is well conditioned. A decay constant fitted to five or six errors near the noise floor, which we used before, moved by 20 to 40 % with a few ps of step-size error. The largest difference as a share of the step (`settle_step_share_pct`) and the mean settling times (`transistor_settle_cycles`, `model_settle_cycles`) are printed beside it. The step's share is the looser of the two, since the settling after a 0.5 ns step peaks near 100 ps: a model that misses the first error after the step by 50 ps reads 10 % of the step there and about 38 % on the rms figure.
 
-The error peaks late because of the line, not its bias. An edge launched after a gap longer than a period runs through the first half of the line faster, and the edges after it are on time again. With `vctrl` held and the reference stepped 0.5 ns late, the edge launched after the step ran 47.9 ps short at tt and 39.0 ps short at slow, nearly all of it before tap 12, and the edge arriving as the late edge was launched ran 4 to 8 ps long (running line by hand, lock points of the clean-clone CI run of 0c7a30d). In the loop the first late error after the step is that much smaller, and the next comparison carries the rest of the correction. The bias itself had settled: in the transistor run at tt, `vbn`, `vbp`, `vbx` and `va` reached their new levels within 2 to 3 ns of the pump pulse, and a running line whose `vctrl` was moved by the pump alone gave the first edge 93 % of the step, as the ideal step does. The model carries this as `spacing_gain`, the delay an edge gains per second by which its launch comes late on the one before. The running line measures it before its `vctrl` step: its sixth reference edge comes 0.5 ns late, and its delay is compared with the fourth edge's, which sets the lock point. The gain depends on where the edge before arrives against the late launch, so it must be read with D = T. After the `vctrl` step, where the edges arrive 0.35 ns after the next launch, it read 1.4 % at fast against 9.5 % at lock, and spaced as the third edge, while the bias still left its operating point at fast, it read 7.0 %.
+The error peaks late because of the line, not its bias. An edge launched after a gap longer than a period runs through the first half of the line faster, and the edges after it are on time again. With `vctrl` held and the reference stepped 0.5 ns late, the edge launched after the step ran 47.9 ps short at tt and 39.0 ps short at slow, nearly all of it before tap 12, and the edge arriving as the late edge was launched ran 4 to 8 ps long (running line by hand, lock points of the clean-clone CI run of 0c7a30d). In the loop the first late error after the step is that much smaller, and the next comparison carries the rest of the correction. The bias itself had settled: in the transistor run at tt, `vbn`, `vbp`, `vbx` and `va` reached their new levels within 2 to 3 ns of the pump pulse, and a running line whose `vctrl` was moved by the pump alone gave the first edge 93 % of the step, as the ideal step does. The model carries this as `spacing_gain`, the delay an edge gains per second by which its launch comes late on the one before. The running line measures it before its `vctrl` step: its sixth reference edge comes 0.5 ns late, and its delay is compared with the fourth edge's, which sets the lock point. The gain depends on where the edge before arrives against the late launch, so it must be read with D = T. After the `vctrl` step, where the edges arrive 0.35 ns after the next launch, it read 1.4 % at fast against 9.5 % at lock, and spaced as the third edge, while the bias still left its operating point at fast, it read 7.0 %. With it the settling figure reads 18.9 % at tt, 8.7 % at slow and 18.5 % at fast against 20 % (bench `loop`, CI run of 89f050e), where the model with the bias response alone read 49.3, 30.8 and 45.1 %.
 
 Both runs step at most 20 ps throughout. The settling run stops 10.5 cycles after `out_en` rises, through a timer on `out_en`, because the later cycles add nothing to its checks. The step is converged for the settling run, whose settled errors move by 0.12 ps at 10 ps, but not for the transistor run. At tt its errors after the phase step moved by up to 9.5 ps between 20 and 10 ps (hand runs of bench loop's deck from the clean-clone CI run of 0c7a30d, both from the 20 ps lock point). A 10 ps run costs about 1.7 times the CPU, so CI keeps 20 ps and the miss is listed. A finer step around the comparisons alone, forced by source breakpoints, doubled the time points and brought the errors no closer to the 10 ps run, so it was dropped.
 
@@ -163,7 +163,7 @@ With mismatch the line no longer gives D = T at the nominal `vctrl`, and a searc
 | delay spread S | at most 2:1 at a fixed band and vctrl/vdd | 1.83:1 (band 1 at vctrl = 0.5 vdd over the corners and crossings, bench `line`) |
 | band span | 1.7 to 1.8:1 | 1.66 to 1.80 at tt, 1.55 to 1.76 at slow, 1.71 to 1.83 at fast (bench `line`) |
 | loop gain | 0.145 to 0.456, 0.26 aimed | 0.19 to 0.34 at tt, 0.19 to 0.35 at slow, 0.18 to 0.32 at fast at the band ends from DC currents (bench `line`), up to 0.40 at slow process, -40 C |
-| bias lag | 2.5 ns | 1.09 ns at tt (bench `loop`, signoff sim), and 1.10 ns at tt, 2.21 ns at slow and 1.24 ns at fast read from the running line logs of bench `loop` in the clean-clone CI run of 0c7a30d; as a fitted time constant, 1.58 ns at tt, 2.07 at slow and 1.39 at fast at 50 MHz from the same deck run alone, 2.38 ns at most at slow over 25 to 50 MHz and 3.59 ns at fast in band 0 at 25 MHz (see Bias dynamics) |
+| bias lag | 2.5 ns | 0.90 ns at tt, 2.42 ns at slow and 0.96 ns at fast, read edge by edge on the running line at bench `loop`'s 50 MHz lock point (CI run of 89f050e); as a fitted time constant before, 2.38 ns at most at slow over 25 to 50 MHz and 3.59 ns at fast in band 0 at 25 MHz (listed, not read again edge by edge) |
 | PFD reset width | 150 ps at fast, at most 250 ps at slow | 119 ps at fast, 160 at tt, 221 at slow, 213 and 151 at the cold and hot crossings (`pfd_reset`) |
 | pump matching | 3 % | 0.60 % at tt, 1.11 % at slow, at most 1.15 % at every corner and crossing (`cp_currents`) |
 | idle buffer error | 10 mV | 8.0 mV at tt, 12.7 mV at slow, 16.9 mV at fast process, 125 C (`cp_currents`, miss) |
