@@ -191,7 +191,7 @@ The plan was reviewed twice before design work. The first review worked concrete
      - CI failed on a host twice as slow: benches ``window``, ``model`` and ``loop`` passed their time-outs.
      - serious
      - Time-outs of about three times each bench's loaded wall time; CPU figures printed by every bench.
-     - ``.ci/run`` on a clean clone, with every bench's CPU printed. In the CI run of 0c7a30d no bench passed its time-out, and the loop's two ngspice runs now allow about three times their wall time too. CPU stays far over the 10,000 s aimed at (listed).
+     - ``.ci/run`` on a clean clone, with every bench's CPU printed. In the CI runs of 0c7a30d and 89f050e no bench passed its time-out, and the loop's two ngspice runs allow about three times their wall time too. CPU stays far over the 10,000 s aimed at (about 22,800 s in the run of 89f050e, listed).
    * - V1
      - An NMOS follower cannot hold the V-to-I's resistor at ``vctrl`` at slow process, -40 C.
      - serious
@@ -211,4 +211,4 @@ The plan was reviewed twice before design work. The first review worked concrete
      - The CI estimate left out the converged step and the faults check.
      - minor
      - The README gives CI's CPU with the faults check and an estimate for a host twice as slow and for 2 cores.
-     - ``.ci/run`` on a clean clone. The CI run of 0c7a30d took 3,985 s on 8 cores and about 24,200 s of CPU with the faults check, and the README gives the estimate for a slower host (listed).
+     - ``.ci/run`` on a clean clone. The CI run of 89f050e took 3,448 s on 8 cores and about 22,800 s of CPU with the faults check (3,985 s and 24,200 s for 0c7a30d), and the README gives the estimate for a slower host (listed).

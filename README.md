@@ -111,7 +111,7 @@ These were run by hand on the committed blocks. The `mult` and `satcmp` netlists
 - **Bias lag at 25 MHz.** On the running line at 25 MHz the lag read 3.59 ns at fast in band 0 and 2.38 ns at slow in band 1 with the earlier single-lag fit, against the 2.5 ns that the row holds at 50 MHz. They have not been read again with the edge-by-edge figure. At 50 MHz the figure is 2.42 ns at slow, close to the row.
 - **Inward overlap.** With both thresholds moved 30 mV inward the smallest band overlap is 7.4 % at slow and 7.6 to 9.9 % at the crossings, against 10 %.
 - **Above v_hi.** Nothing bounds `vctrl` above v_hi, so a reference just above band 3's range could lock there. The logic bench's `above_range` case passes only because the fit draws the line above v_hi as one segment.
-- **CPU.** CI took far more CPU than the 10,000 s aimed at (see CI below), and every bench is over its target.
+- **CPU.** CI took far more CPU than the 10,000 s aimed at (see CI below), and every bench but the mismatch samples is over its target.
 
 Each is in `signoff/pending` with its figures.
 
@@ -125,11 +125,11 @@ Both runs of bench `loop` step at most 20 ps throughout. The transistor run is 1
 
 ### CI
 
-The run of `.ci/run` on a clean clone of 0c7a30d, with an empty HOME and a copy of the shared folder beside it, took 3,985 s of wall time on 8 cores and exited 0 with SIGNOFF OPEN. 488 tests passed. The spec check took 2,642 s and passed 30 of its 38 items, and the eight that failed are all in `signoff/pending` (`lock_time` at fast, `model_agreement` and the six flow rows). The faults check took 1,335 s and caught all three faults: `band_search` through the logic bench (9 failed checks), `detector_tap` through `window_force_1p6` at every corner, and `pump_mirror` through `bandwidth_high` (50 % of fref at every corner). The commit after that run brings `signoff/pending`, this file and the review table up to its figures and changes no circuit, bench or model, and `.ci/run` was not rerun on it.
+The run of `.ci/run` on a clean clone of 89f050e, with an empty HOME and a copy of the shared folder beside it, took 3,448 s of wall time on 8 cores and exited 1 with SIGNOFF FAIL. 549 tests passed. The spec check took 2,446 s and passed 31 of its 39 items. The one failure outside `signoff/pending` was that pending row itself: `model_agreement` was met at every corner (18.9, 8.7 and 18.5 %), so signoff asked for its row to be removed, which the next commit does. It changes only `signoff/pending` and the documents, and `.ci/run` was not rerun on it. The other seven failures are pending (`lock_time` at fast and the six flow rows). The faults check took 994 s and caught all three faults: `band_search` through the logic bench (9 failed checks), `detector_tap` through `window_force_1p6` at every corner, and `pump_mirror` through `bandwidth_high` (50 % of fref at every corner). An earlier attempt on this work stopped in bench `loop` at slow, where the transistor run's step fell under 0.1 fs at two reference edges and a 10-digit table repeated the time, so the tables now keep 15 digits.
 
-The spec check's benches printed 19,225 s of CPU in all: bench `loop` 2,628 to 2,688 s a corner, `model` 1,294 to 1,415 s, `mismatch` 113 to 132 s a sample (3,851 s for its 33 runs), `window` 419 to 445 s, `line` 332 to 430 s a corner and 286 to 322 s at each crossing, and `logic` and `reset` a few seconds. The faults check reran benches `model`, `window` and `logic` for 5,005 s more, so CI took about 24,200 s of CPU against the 10,000 s aimed at. On a host twice as slow with 2 cores that is near 7 hours of wall time, far over CI's 120 minutes, and on this host the wall time is over the 45 minutes allowed and the specification's aim of 30. Both are listed. Each bench's time-out is about three times its wall time with all eight cores busy (bench `loop` took about 37 minutes a corner and has 115, bench `model` about 20 and has 55, bench `window` 10 and has 30, bench `line` 5 and has 20, and a mismatch sample about 4 and has 15), and the loop's transistor and settling runs allow 60 and 45 minutes.
+The spec check's benches printed 17,963 s of CPU: bench `loop` 2,013 to 2,111 s a corner, `model` 1,075 to 1,289 s, `mismatch` 100 to 158 s a sample (4,032 s for its 33 runs), `window` 551 to 578 s, `line` 404 to 556 s a corner and 352 to 364 s at each crossing, and `logic` and `reset` a few seconds. The faults check reran benches `model`, `window` and `logic` for 4,838 s more, so CI took about 22,800 s of CPU against the 10,000 s aimed at. CPU read with every core busy is about 1.3 to 1.5 times that of the same bench run alone (bench `loop` 1,253 to 1,653 s, bench `model` 747 to 819 s alone). On a host twice as slow with 2 cores that is over 6 hours of wall time, far over CI's 120 minutes, and on this host the wall time is over the 45 minutes allowed and the specification's aim of 30. Both are listed. Each bench's time-out is about three times its wall time with all eight cores busy (bench `loop` took about 32 minutes a corner and has 115, bench `model` about 20 and has 65, bench `window` 10 and has 30, bench `line` 6 and has 20, and a mismatch sample about 4 and has 15), and the loop's transistor and settling runs allow 45 minutes each.
 
-Most of the CPU is device evaluation at the fixed steps that the figures need. Cutting the steps was tried for every bench, and each coarser step moved a figure by more than its resolution (the transistor run is not converged at 20 ps already, the settling run at 50 ps spread its last errors from -13 to +37 ps, the x12 duty and spacing of the mismatch bench double between 20 and 40 ps, and the late gain at slow moves 1.7 to 1.9 % with a coarser step between comparisons). Saving only the measured vectors, shared operating points and shorter searches saved 5 to 15 % on bench `line` and the mismatch samples and left every figure the same to the printed digit.
+Most of the CPU is device evaluation at the fixed steps that the figures need. Cutting the steps was tried for every bench, and each coarser step moved a figure by more than its resolution. The cuts kept so far are decks without the parts they do not measure (the line in the PFD and pump deck), fewer time points for the same step (the breakpoint windows dropped, the settling run stopped once its checks are decided, a kick deck that shares edges), and saving only the measured vectors.
 
 ## Running it
 
