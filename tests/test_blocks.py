@@ -618,14 +618,14 @@ def test_bias_response_bad_input(starts, delays):
 
 def test_spacing_gain_known_answer():
     # the edge after a 0.5 ns longer gap runs 45 ps short: 9 %, and 45 ps long reads -9 %
-    assert blocks.spacing_gain({"spacing_base": 20 * NS, "spaced_delay": 20 * NS - 45 * PS}) == pytest.approx(0.09)
-    assert blocks.spacing_gain({"spacing_base": 20 * NS, "spaced_delay": 20 * NS + 45 * PS}) == pytest.approx(-0.09)
-    assert blocks.spacing_gain({"spacing_base": 20 * NS, "spaced_delay": 20 * NS - 45 * PS}, 0.25 * NS) == \
+    assert blocks.spacing_gain({"delay": 20 * NS, "spaced_delay": 20 * NS - 45 * PS}) == pytest.approx(0.09)
+    assert blocks.spacing_gain({"delay": 20 * NS, "spaced_delay": 20 * NS + 45 * PS}) == pytest.approx(-0.09)
+    assert blocks.spacing_gain({"delay": 20 * NS, "spaced_delay": 20 * NS - 45 * PS}, 0.25 * NS) == \
         pytest.approx(0.18)
 
 
-@pytest.mark.parametrize("point", [{"spacing_base": 20 * NS}, {"spacing_base": 20 * NS, "spaced_delay": float("nan")},
-                                   {"spacing_base": -20 * NS, "spaced_delay": 20 * NS}])
+@pytest.mark.parametrize("point", [{"delay": 20 * NS}, {"delay": 20 * NS, "spaced_delay": float("nan")},
+                                   {"delay": -20 * NS, "spaced_delay": 20 * NS}])
 def test_spacing_gain_garbled(point):
     with pytest.raises((KeyError, ValueError)):
         blocks.spacing_gain(point)
@@ -633,7 +633,7 @@ def test_spacing_gain_garbled(point):
 
 def test_spacing_gain_out_of_reason_fails():
     with pytest.raises(spice.SimulationError):
-        blocks.spacing_gain({"spacing_base": 20 * NS, "spaced_delay": 19.5 * NS})
+        blocks.spacing_gain({"delay": 20 * NS, "spaced_delay": 19.5 * NS})
 
 
 def test_running_line_delays_the_spaced_edge(monkeypatch, tmp_path):
@@ -654,7 +654,7 @@ def test_running_line_delays_the_spaced_edge(monkeypatch, tmp_path):
     monkeypatch.setattr(blocks.spice, "run", fake_run)
     point, starts, after, _ = blocks.running_line(tmp_path, tmp_path / "h.spice", tmp_path / "c.spice", 1.2, 3, 0.6,
                                                   period, 20 * PS, "running_line")
-    assert point["delay"] == point["spacing_base"] == pytest.approx(20 * NS)
+    assert point["delay"] == pytest.approx(20 * NS)
     assert point["spaced_delay"] == pytest.approx(19.955 * NS)
     assert blocks.spacing_gain(point) == pytest.approx(0.09)
     assert starts.size == blocks.LAG_AFTER and after == pytest.approx(np.array(delays[6:]) * NS)

@@ -183,7 +183,7 @@ def fake_blocks(monkeypatch, events):
         shares = [predict.seen_fraction(2e-9, start, 20e-9) for start in starts[:-1]]
         lagged = 20e-9 - 300 * PS * np.array([0.0, *shares, 1.0])
         # the edge after the 0.5 ns longer gap runs 45 ps short
-        (point, starts, lagged), cpu = timed(name, ({"delay": 20e-9, "spacing_base": 20e-9, "spaced_delay": 20e-9 - 45 * PS}, starts, lagged))
+        (point, starts, lagged), cpu = timed(name, ({"delay": 20e-9, "spaced_delay": 20e-9 - 45 * PS}, starts, lagged))
         return point, starts, lagged, cpu
 
     def gain(folder, header, netlist, vdd, vctrl, ladder, period, step, line_icp, name):
@@ -583,21 +583,26 @@ def test_tail_share():
     assert model.tail_share(tail, 60e-9) == 0.0
 
 
+def stepped_errors(params, count, step=500 * PS):
+    """Errors of the model locked at 50 MHz in band 3 over count comparisons after a reference phase step."""
+    loop = model.Loop(params, 1 / 20e-9, band=3, vctrl=params.vctrl_for(3, 20e-9))
+    loop.cycle(3, False, True, True)
+    for _ in range(40):
+        loop.cycle(3, False, False, True)
+    loop.phase_step(step)
+    found = []
+    for _ in range(count):
+        loop.cycle(3, False, False, True)
+        found.append(loop.error)
+    return np.array(found)
+
+
 def test_tail_moves_the_later_edges():
     """A vctrl step made by the pump at one comparison reaches the edge launched one period later
     with the tail's share on top."""
     def errors(tail):
         params = synthetic(bias_tail=tail)
-        loop = model.Loop(params, 1 / 20e-9, band=3, vctrl=params.vctrl_for(3, 20e-9))
-        loop.cycle(3, False, True, True)
-        for _ in range(40):
-            loop.cycle(3, False, False, True)
-        loop.phase_step(500 * PS)
-        found = []
-        for _ in range(6):
-            loop.cycle(3, False, False, True)
-            found.append(loop.error)
-        return np.array(found), params
+        return stepped_errors(params, 6), params
 
     plain, params = errors([])
     over, _ = errors([[20.5e-9, 40.5e-9, 0.1]])
@@ -611,17 +616,7 @@ def test_tail_moves_the_later_edges():
 
 def test_spacing_gain_speeds_the_edge_after_a_late_reference():
     def errors(gain, step=500 * PS):
-        params = synthetic(spacing_gain=gain)
-        loop = model.Loop(params, 1 / 20e-9, band=3, vctrl=params.vctrl_for(3, 20e-9))
-        loop.cycle(3, False, True, True)
-        for _ in range(40):
-            loop.cycle(3, False, False, True)
-        loop.phase_step(step)
-        found = []
-        for _ in range(4):
-            loop.cycle(3, False, False, True)
-            found.append(loop.error)
-        return np.array(found)
+        return stepped_errors(synthetic(spacing_gain=gain), 4, step)
 
     plain, spaced = errors(0.0), errors(0.1)
     # only the edge launched after the longer gap moves, by 10 % of the step
@@ -660,17 +655,7 @@ def test_bandwidths_carry_the_lag():
 
 def test_lagged_step_peaks_later():
     def step_response(lag):
-        params = synthetic(bias_lag=lag)
-        loop = model.Loop(params, 1 / 20e-9, band=3, vctrl=params.vctrl_for(3, 20e-9))
-        loop.cycle(3, False, True, True)
-        for _ in range(40):
-            loop.cycle(3, False, False, True)
-        loop.phase_step(500 * PS)
-        errors = []
-        for _ in range(8):
-            loop.cycle(3, False, False, True)
-            errors.append(loop.error)
-        return np.array(errors)
+        return stepped_errors(synthetic(bias_lag=lag), 8)
 
     # the step's comparison lands one cycle on, the first late error one more
     plain, lagged = step_response(0.0), step_response(15e-9)

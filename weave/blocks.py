@@ -268,7 +268,7 @@ def fine_source(windows, spacing):
 
 def running_line(folder, header, netlist, vdd, band, vlock, period, step, name):
     """The line running at the reference with vctrl at vlock, then LAG_STEP lower once LAG_BEFORE edges
-    have arrived. Returns ({delay, rise, fall, ph0_delay, spacing_base, spaced_delay} at lock, starts of
+    have arrived. Returns ({delay, rise, fall, ph0_delay, spaced_delay} at lock, starts of
     the later edges after the vctrl step, their delays from the last edge before it on, cpu).
 
     The lock point is read on edge LOCK_EDGE, once the bias has settled from its operating point. From
@@ -302,8 +302,7 @@ def running_line(folder, header, netlist, vdd, band, vlock, period, step, name):
     arrivals = numpy.array([found[f"arrive{k}"] for k in range(1, count + 1)])
     delays = arrivals - launches
     point = {"delay": delays[LOCK_EDGE], "rise": found["rise"], "fall": found["fall"],
-             "ph0_delay": launches[0] - FIRST_EDGE, "spacing_base": delays[LOCK_EDGE],
-             "spaced_delay": delays[SPACED_EDGE]}
+             "ph0_delay": launches[0] - FIRST_EDGE, "spaced_delay": delays[SPACED_EDGE]}
     if not all(value > 0 for value in point.values()):
         raise spice.SimulationError(f"{name}: non-positive time in {point}")
     return point, launches[LAG_BEFORE:] - moved, delays[LAG_BEFORE - 1:], cpu
@@ -363,7 +362,7 @@ def bias_response(starts, delays):
 def spacing_gain(point, step=SPACING_STEP):
     """Delay that an edge gains per second by which its launch comes late on the one before, from
     the running line's spaced edge and its lock point edge."""
-    spaced, settled = float(point["spaced_delay"]), float(point["spacing_base"])
+    spaced, settled = float(point["spaced_delay"]), float(point["delay"])
     if not (math.isfinite(spaced) and math.isfinite(settled) and spaced > 0 and settled > 0 and step > 0):
         raise ValueError(f"spaced edge {spaced!r} s and lock point edge {settled!r} s")
     gain = (settled - spaced) / step
