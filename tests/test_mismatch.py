@@ -249,3 +249,132 @@ def test_x12_run_stops_on_the_last_reference_edge():
     assert float(row.split()[4]) == pytest.approx(mismatch.reference_edges()[-1], abs=1e-15)
     assert row.endswith("when v(ph0) > 1.0800 when v(ph24) > 1.0800 when v(clk_out) > 1.0800")
     assert f"{mismatch.reference_edges()[-1]:.6e} 0 " in text
+
+
+# typical samples start from the typical lock point
+
+TYPICAL_ENV = {"SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27"}
+
+
+@pytest.mark.parametrize("share", [0.012, -0.008])
+def test_newton_known_answer(share):
+    # D = T exp(share) at 0.45 V with dlnD/dvctrl = -2 /V meets T share/2 higher
+    volts = mismatch.newton(0.45, T * np.exp(share), 2.0)
+    assert volts == pytest.approx(0.45 + share / 2, abs=1e-12)
+
+
+@pytest.mark.parametrize("volts, delay, rate", [
+    (np.nan, T, 2.0), (0.45, -T, 2.0), (0.45, T, 0.0), (0.45, T, -2.0), (0.45, np.inf, 2.0),
+])
+def test_newton_garbled(volts, delay, rate):
+    with pytest.raises(ValueError):
+        mismatch.newton(volts, delay, rate)
+
+
+@pytest.mark.parametrize("seed, expected", [("", False), ("  ", False), (None, False), ("7", True)])
+def test_sample_read_from_the_seed(seed, expected):
+    environment = dict(TYPICAL_ENV)
+    if seed is not None:
+        environment["SIGNOFF_SEED"] = seed
+    assert mismatch.is_sample(environment) is expected
+
+
+@pytest.mark.parametrize("changes, expected", [
+    ({}, True),
+    ({"SIGNOFF_VDD": "1.20"}, True),
+    ({"SIGNOFF_PROCESS": "ss"}, False),
+    ({"SIGNOFF_VDD": "1.14"}, False),
+    ({"SIGNOFF_TEMP": "-40"}, False),
+])
+def test_typical_conditions(changes, expected):
+    assert mismatch.at_typical(TYPICAL_ENV | changes) is expected
+
+
+@pytest.mark.parametrize("environment", [
+    {"SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.2"},
+    TYPICAL_ENV | {"SIGNOFF_TEMP": "warm"},
+])
+def test_typical_conditions_garbled(environment):
+    with pytest.raises(mismatch.spice.SimulationError, match="missing or garbled"):
+        mismatch.at_typical(environment)
+
+
+def test_check_typical():
+    band, volts, _ = mismatch.TYPICAL_LOCK
+    mismatch.check_typical(band, volts + 0.4e-3)
+    mismatch.check_typical(band, volts - 0.4e-3)
+    for wrong in [(band, volts + 0.6e-3), (band, volts - 0.6e-3), (band - 1, volts)]:
+        with pytest.raises(mismatch.spice.SimulationError, match="measure TYPICAL_LOCK again"):
+            mismatch.check_typical(*wrong)
+
+
+def fake_line(monkeypatch, delay):
+    asked = []
+
+    def start_delays(folder, header, netlist, vdd, band, vctrls, tap, name, edges=1):
+        asked.append((band, list(vctrls), tap, edges))
+        return [delay]
+    monkeypatch.setattr(mismatch, "start_delays", start_delays)
+    return asked
+
+
+@pytest.mark.parametrize("share", [0.01, -0.004])
+def test_sample_lock_point_steps_from_the_typical_one(monkeypatch, share):
+    asked = fake_line(monkeypatch, T * np.exp(share))
+    band, volts, slope = mismatch.sample_lock_point("run", "h", "n", 1.2, (2, 0.5, 2.0))
+    assert asked == [(2, [0.5], 24, 2)]
+    assert band == 2
+    assert volts == pytest.approx(0.5 + share / 2, abs=1e-12)
+    assert slope == pytest.approx(2.0 * T, rel=1e-12)
+
+
+@pytest.mark.parametrize("delay, start", [
+    (T * np.exp(0.031), (2, 0.5, 2.0)),   # beyond the reach
+    (T * np.exp(-0.031), (2, 0.5, 2.0)),
+    (T * np.exp(0.02), (2, 0.9, 2.0)),    # the step leaves the band's high end
+])
+def test_sample_lock_point_gives_up(monkeypatch, delay, start):
+    fake_line(monkeypatch, delay)
+    assert mismatch.sample_lock_point("run", "h", "n", 1.2, start) is None
+
+
+def stub_searches(monkeypatch, sample_result, search_result):
+    calls = []
+    monkeypatch.setattr(mismatch, "sample_lock_point", lambda *args: calls.append("sample") or sample_result)
+    monkeypatch.setattr(mismatch, "lock_point", lambda *args: calls.append("search") or search_result)
+    return calls
+
+
+def test_typical_sample_skips_the_search(monkeypatch):
+    calls = stub_searches(monkeypatch, (3, 0.446, 39e-9), None)
+    chosen = mismatch.choose_lock_point("run", "h", "n", 1.2, TYPICAL_ENV | {"SIGNOFF_SEED": "3"})
+    assert chosen == (3, 0.446, 39e-9, False)
+    assert calls == ["sample"]
+
+
+def test_sample_out_of_reach_searches(monkeypatch):
+    calls = stub_searches(monkeypatch, None, (2, 0.6, 40e-9))
+    chosen = mismatch.choose_lock_point("run", "h", "n", 1.2, TYPICAL_ENV | {"SIGNOFF_SEED": "3"})
+    assert chosen == (2, 0.6, 40e-9, True)
+    assert calls == ["sample", "search"]
+
+
+@pytest.mark.parametrize("environment", [
+    {"SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "1.14", "SIGNOFF_TEMP": "125", "SIGNOFF_SEED": ""},
+    {"SIGNOFF_PROCESS": "ff", "SIGNOFF_VDD": "1.26", "SIGNOFF_TEMP": "-40", "SIGNOFF_SEED": "4"},
+])
+def test_other_runs_search(monkeypatch, environment):
+    calls = stub_searches(monkeypatch, (3, 0.446, 39e-9), (1, 0.55, 41e-9))
+    assert mismatch.choose_lock_point("run", "h", "n", 1.2, environment) == (1, 0.55, 41e-9, True)
+    assert calls == ["search"]
+
+
+def test_nominal_typical_checks_the_constant(monkeypatch):
+    band, volts, _ = mismatch.TYPICAL_LOCK
+    calls = stub_searches(monkeypatch, None, (band, volts + 1e-4, 38e-9))
+    environment = TYPICAL_ENV | {"SIGNOFF_SEED": ""}
+    assert mismatch.choose_lock_point("run", "h", "n", 1.2, environment)[3] is True
+    assert calls == ["search"]
+    stub_searches(monkeypatch, None, (band, volts + 2e-3, 38e-9))
+    with pytest.raises(mismatch.spice.SimulationError, match="moved to band 3"):
+        mismatch.choose_lock_point("run", "h", "n", 1.2, environment)

@@ -22,6 +22,16 @@ START_STEP = 50e-12
 # a larger miss than this puts the next ph0 too near ph23 for the combiner's pulses to stay apart
 MISS_LIMIT = 0.015
 
+# Lock point of the nominal typical run (band, vctrl, -dlnD/dvctrl in 1/V), the slope from lock
+# decks at 0.44214 and 0.44814 V. A mismatch sample at these conditions starts from it instead of
+# repeating the band search, and the nominal run fails once its own search lands further than
+# TYPICAL_DRIFT from it, so the constant can't go stale unseen.
+TYPICAL = {"process": "tt", "vdd": 1.2, "temp": 27.0}
+TYPICAL_LOCK = (3, 0.44214, 1.943)
+TYPICAL_DRIFT = 0.5e-3
+# a sample whose line misses the period by more than this at the typical lock point gets the full search
+SAMPLE_REACH = 0.03
+
 
 # deck pieces
 
@@ -149,6 +159,65 @@ def refine(middle, low_end, high_end, period=PERIOD):
     return crossing(middle, low_end if middle[1] < period else high_end, period)
 
 
+def newton(volts, delay, rate, period=PERIOD):
+    """vctrl where D meets the period, from D measured at volts and a known -dlnD/dvctrl."""
+    if not all(numpy.isfinite(value) for value in (volts, delay, rate)) or not (delay > 0 and rate > 0):
+        raise ValueError("need a finite vctrl, a positive delay and a positive rate")
+    return float(volts + numpy.log(delay / period) / rate)
+
+
+def is_sample(environment):
+    """signoff sets a seed for a mismatch sample and leaves it empty for the nominal run."""
+    return bool(environment.get("SIGNOFF_SEED", "").strip())
+
+
+def at_typical(environment):
+    """True where the run's process, supply and temperature are the typical ones."""
+    try:
+        return (environment["SIGNOFF_PROCESS"] == TYPICAL["process"]
+                and abs(float(environment["SIGNOFF_VDD"]) - TYPICAL["vdd"]) < 1e-9
+                and abs(float(environment["SIGNOFF_TEMP"]) - TYPICAL["temp"]) < 1e-9)
+    except (KeyError, ValueError):
+        raise spice.SimulationError("SIGNOFF_PROCESS, SIGNOFF_VDD or SIGNOFF_TEMP is missing or garbled") from None
+
+
+def sample_lock_point(folder, header, netlist, vdd, start=TYPICAL_LOCK):
+    """Band and vctrl at which a mismatch sample's running line meets the period, and K_DL there.
+
+    The band and the slope are the typical ones, so one two-edge run at the typical vctrl and
+    a Newton step stand in for the search. Returns None where the sample's line falls outside
+    SAMPLE_REACH or the step leaves the band's ends, and the caller then searches.
+    """
+    band, volts, rate = start
+    delay = start_delays(folder, header, netlist, vdd, band, [volts], 24, "lock_typical", edges=2)[0]
+    if abs(numpy.log(delay / PERIOD)) > SAMPLE_REACH:
+        return None
+    low, high = start_grid(vdd)
+    found = newton(volts, delay, rate)
+    if not low <= found <= high:
+        return None
+    return band, found, PERIOD * rate
+
+
+def check_typical(band, vctrl, start=TYPICAL_LOCK):
+    """Fail the nominal typical run if its lock point has left the one that the samples start from."""
+    if band != start[0] or abs(vctrl - start[1]) > TYPICAL_DRIFT:
+        raise spice.SimulationError(f"the typical lock point moved to band {band} at {vctrl:.5f} V from band "
+                                    f"{start[0]} at {start[1]:.5f} V; measure TYPICAL_LOCK again")
+
+
+def choose_lock_point(folder, header, netlist, vdd, environment):
+    """(band, vctrl, slope, searched): a typical sample starts from the typical lock point, every other run searches."""
+    sample, typical = is_sample(environment), at_typical(environment)
+    found = sample_lock_point(folder, header, netlist, vdd) if sample and typical else None
+    if found is not None:
+        return (*found, False)
+    band, vctrl, slope = lock_point(folder, header, netlist, vdd)
+    if typical and not sample:
+        check_typical(band, vctrl)
+    return band, vctrl, slope, True
+
+
 # the measured run
 
 def reference_edges():
@@ -249,12 +318,12 @@ def main():
     header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    band, vctrl, slope = lock_point(folder, header, netlist, vdd)
+    band, vctrl, slope, searched = choose_lock_point(folder, header, netlist, vdd, os.environ)
     lock_cpu = spice.bench_cpu()
 
     _, run_cpu = spice.run(deck(header, netlist, vdd, band, vctrl, "x12.txt"), folder, "x12")
     result = figures(waves.read_wrdata(folder / "x12.txt"), vdd)
-    result.update({"band": band, "vctrl_v": vctrl, "k_dl_ns_per_v": slope * 1e9, "lock_point_cpu_s": lock_cpu,
-                   "x12_cpu_s": run_cpu, "cpu_s": spice.bench_cpu()})
+    result.update({"band": band, "vctrl_v": vctrl, "lock_searched": int(searched), "k_dl_ns_per_v": slope * 1e9,
+                   "lock_point_cpu_s": lock_cpu, "x12_cpu_s": run_cpu, "cpu_s": spice.bench_cpu()})
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
