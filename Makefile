@@ -4,9 +4,9 @@ PYTHON ?= python3
 RUNS = build/bench
 SIGNOFF_BENCHES = line window model logic reset vctrl_ripple
 MISMATCH_SAMPLES ?= 30
-BENCHES = line_tuning line_taps cp_currents cp_clamp pfd_reset hlock_window sampler_window satcmp_levels refrx_edge mult_pulses mult_cin mult_outen loop_behavioural
+BENCHES = line_tuning line_taps cp_currents cp_clamp pfd_reset hlock_window satcmp_levels refrx_edge mult_pulses mult_cin mult_outen loop_behavioural
 
-.PHONY: all setup test mismatch mismatch-samples loop loop-35mhz loop-halfstep loop-full signoff benches $(BENCHES) $(SIGNOFF_BENCHES) clean
+.PHONY: all setup test sampler_window mismatch mismatch-samples loop loop-35mhz loop-halfstep loop-full signoff benches $(BENCHES) $(SIGNOFF_BENCHES) clean
 
 all: test
 
@@ -48,7 +48,11 @@ mismatch-samples:
 signoff:
 	signoff run signoff/apus_weave.toml
 
-benches: $(BENCHES)
+benches: $(BENCHES) sampler_window
+
+# thresholds beside the pump's balance at the 50 and 25 MHz lock points, then the duty cases on the 50 MHz bias
+sampler_window:
+	$(PYTHON) benches/sampler_window.py $(CORNER) $(RUNS)/sampler_window-$(CORNER)
 
 $(BENCHES):
 	scripts/runbench benches/$@.spice $(CORNER) $(RUNS)/$@-$(CORNER)

@@ -1,6 +1,8 @@
 * sampler window: early and late thresholds against the ph24 offset, and decisions at other duties and delays
+* icp comes from sampler_bias.inc, which benches/sampler_window.py writes for the 50 MHz lock point
 .include corner.inc
 .include cells/sampler.spice
+.include sampler_bias.inc
 
 .param per=20n edge=100p lag12=12n lag24=2n duty0=0.5 duty12=0.5 duty24=0.5
 
@@ -20,7 +22,7 @@ R0 src0 ph0 1k
 R12 src12 ph12 1k
 R24 src24 ph24 1k
 
-Xsampler ph0 ph12 ph24 early late vdd 0 sampler
+Xsampler ph0 ph12 ph24 icp early late vdd 0 sampler
 
 * flag loads
 Xle1 early le1 vdd 0 load_inv

@@ -28,7 +28,7 @@ xloopcap vctrl vss loopcap
 
 * harmonic detector, sampler, saturation comparators
 xhlock ph0 ph6 ph8 ph16 ph23 hlock_en long inper fwin vdd vss hlock
-xsampler ph0 ph12 ph24 early late vdd vss sampler
+xsampler ph0 ph12 ph24 icp early late vdd vss sampler
 xsatcmp vctrl ref_clk sat_lo sat_hi vpre vclamp vdd vss satcmp
 
 * estimated wire loads, 1 fF plus 0.1 fF per um of route

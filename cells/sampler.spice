@@ -47,9 +47,26 @@ XM1 y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.5
 XM2 y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u  ; 2x for pmos mobility
 .ends sampler_drv
 
+* NMOS-starved inverter for the delta pairs, with its load cap on st outside
+* Only the rising input matters, so the pull-up is a plain device that resets st
+* quickly, and the fall runs at the starver's copy of the line's current. Two
+* small inverters restore the slow ramp, so the flops' clocks stay sharp. With
+* the driver alone after st, the late flop took its slow clock later than the
+* early flop its fast one, and the window sat a fixed share of delta early.
+.subckt sampler_starved a st y vb vdd vss
+XMP st a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u  ; recharges the load cap within the set path's delay
+XMN st a s vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u  ; switch, small drop at the starver's current
+XMS1 s vb vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u  ; copy of the bias diode, long for matching
+XMS2 s vb vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u  ; copy of the bias diode, long for matching
+XMPR r st vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u  ; light load on st
+XMNR r st vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u  ; light load on st
+XMPO y r vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u  ; sharpens the edge into the driver
+XMNO y r vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u  ; sharpens the edge into the driver
+.ends sampler_starved
+
 .subckt sampler_slow a y vdd vss
-XM1 y a vss vss sg13_lv_nmos w=0.5u l=0.23u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u  ; long, sets delta
-XM2 y a vdd vdd sg13_lv_pmos w=1u l=0.23u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u  ; long, sets delta
+XM1 y a vss vss sg13_lv_nmos w=0.5u l=0.23u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u  ; long, delays the window set
+XM2 y a vdd vdd sg13_lv_pmos w=1u l=0.23u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u  ; long, delays the window set
 .ends sampler_slow
 
 .subckt sampler_pulseinv a y vdd vss
@@ -78,7 +95,14 @@ Xg1 sb qb q vdd vss sampler_nand2
 Xg2 rb q qb vdd vss sampler_nand2
 .ends sampler_latch
 
-.subckt sampler ph0 ph12 ph24 early late vdd vss
+.subckt sampler ph0 ph12 ph24 icp early late vdd vss
+
+* delta bias from the line's pump current
+* XMM copies part of I_cp from the pump's diode, so vb follows band and vctrl
+* as the line's starvers do.
+XMM vb icp vdd vdd sg13_lv_pmos w=3u l=1u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u  ; 3 of the diode's 24 um, light load on icp
+XMD vb vb vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u  ; one finger of the starvers
+XCB vb vss cap_cmim w=18u l=18u  ; 0.5 pF, holds vb against the starvers' channel charge
 
 * tap receivers, one small inverter on each tap
 Xrx0a ph0 p0b vdd vss sampler_inv
@@ -111,17 +135,24 @@ Xwin e12db e24b win winb vdd vss sampler_latch
 Xclk e12b e0b clk clkb vdd vss sampler_latch
 
 * slow and fast pairs
-* delta is the slow pair delay less the fast pair delay. The early flop
-* gets slow data and a fast clock, the late flop fast data and a slow
-* clock. Both pairs end in the same driver, so the flops see the same edge
-* rates and their setup time shifts the window rather than widening it.
-Xsd3 winb sdb vdd vss sampler_slow
+* delta is the slow pair's delay less the fast pair's. The early flop gets
+* slow data and a fast clock, the late flop fast data and a slow clock. All
+* four pairs start with the same starved inverter, so their fixed delays
+* cancel and delta is the extra charge on the slow node over the starver's
+* current. That current is a copy of the line's, so delta follows the stage
+* delay and the window keeps its share of T. The drivers after the starved
+* nodes give the flops the same sharp edges on both sides.
+Xsd3 winb sds sdb vb vdd vss sampler_starved
+XCsd sds vss cap_cmim w=1.8u l=1.8u  ; 4.7 fF, 1.4 fF over the fast load sets delta
 Xsd4 sdb sd vdd vss sampler_drv
-Xfd1 winb fdb vdd vss sampler_drv
+Xfd1 winb fds fdb vb vdd vss sampler_starved
+XCfd fds vss cap_cmim w=1.5u l=1.5u  ; 3.3 fF, keeps the charge shared with s small
 Xfd2 fdb fd vdd vss sampler_drv
-Xsc1 clkb scb vdd vss sampler_slow
+Xsc1 clkb scs scb vb vdd vss sampler_starved
+XCsc scs vss cap_cmim w=1.8u l=1.8u  ; 4.7 fF, 1.4 fF over the fast load sets delta
 Xsc2 scb sc vdd vss sampler_drv
-Xfc1 clkb fcb vdd vss sampler_drv
+Xfc1 clkb fcs fcb vb vdd vss sampler_starved
+XCfc fcs vss cap_cmim w=1.5u l=1.5u  ; 3.3 fF, keeps the charge shared with s small
 Xfc2 fcb fc vdd vss sampler_drv
 
 * flags: winb high means the window was cleared

@@ -107,8 +107,8 @@ def pulse_starts(deck):
 
 
 def test_sampler_deck_edges():
-    deck = blocks.sampler_deck("nokit_header.spice", "cells.spice", 1.2)
-    assert "xsampler ph0 ph12 ph24 early late vdd 0 sampler" in deck
+    deck = blocks.sampler_deck("nokit_header.spice", "cells.spice", 1.2, (35e-6, 1e-4), 0.672)
+    assert "xsampler ph0 ph12 ph24 icp early late vdd 0 sampler" in deck
     starts = pulse_starts(deck)
     assert set(starts) == {"ph0", "ph12", "ph24"}
     # ph12 sets the latch well ahead of ph0, and ph24 follows ph0 by the swept offset
@@ -118,6 +118,30 @@ def test_sampler_deck_edges():
     assert starts["ph24"] == f"{{{starts['ph0']}+offset}}"
     for net in ("ph0", "ph12", "ph24"):
         assert f"r{net} {net}_src {net} 1k" in deck
+
+
+def test_sampler_deck_biases_icp_as_the_macro():
+    deck = blocks.sampler_deck("nokit_header.spice", "cells.spice", 1.2, (35e-6, 1e-4), 0.672)
+    rows = {text.split()[0]: text for text in deck.splitlines() if text.strip()}
+    # the pump's mirror diode, gate and drain on icp, and the line's draw at the lock point's vctrl
+    assert rows["xmdiode"].split()[1:6] == ["icp", "icp", "vdd", "vdd", "sg13_lv_pmos"]
+    assert "w=24u l=1u" in rows["xmdiode"] and "ad=" in rows["xmdiode"]
+    assert rows["bline"].startswith("bline icp 0 i = (3.500000e-05 + 1.000000e-04 * (v(vctrl) - 0.672000))")
+    assert rows["vctl"] == "vctl vctrl 0 0.67200"
+
+
+def test_sampler_deck_needs_a_line_draw():
+    for sink in ((0.0, 1e-4), (35e-6, -1e-4), (float("nan"), 1e-4), (35e-6,)):
+        with pytest.raises(ValueError):
+            blocks.sampler_deck("nokit_header.spice", "cells.spice", 1.2, sink, 0.672)
+
+
+def test_sampler_own_current():
+    # 43.4 uA from vdd with 35 uA of it the line's draw through the diode copy
+    assert blocks.own_current(43.4e-6, 35e-6) == pytest.approx(8.4e-6)
+    for supply, draw in ((35e-6, 43.4e-6), (35e-6, 35e-6), (float("nan"), 35e-6)):
+        with pytest.raises(spice.SimulationError):
+            blocks.own_current(supply, draw)
 
 
 def ladder(v_lo=0.401, v_hi=0.749):

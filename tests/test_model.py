@@ -39,7 +39,8 @@ def synthetic(up_ratio=1.0, leakage=0.0, **changes):
                   i_fwin=[[current(band, v) for v in pump_vctrl] for band in range(4)],
                   leakage=[[leakage] * len(pump_vctrl) for _ in range(4)], reset_width=250 * PS,
                   cap_vctrl=[0.0, 1.2], loop_cap=[4e-12, 4e-12],
-                  v_lo=0.4, v_hi=0.75, vpre=0.7, vclamp=0.35, preset_tau=30e-9, early=-40 * PS, late=70 * PS,
+                  v_lo=0.4, v_hi=0.75, vpre=0.7, vclamp=0.35, preset_tau=30e-9,
+                  sampler_delay=[20e-9, 40e-9], early=[-40 * PS, -40 * PS], late=[70 * PS, 70 * PS],
                   bias_lag=0.0, gain_band=3, gain_vctrl=0.575, gain_period=20e-9,
                   **natural_pfd(up_ratio * current(3, 0.575), current(3, 0.575), leakage))
     fields.update(changes)
@@ -190,6 +191,11 @@ def fake_blocks(monkeypatch, events):
         events.append(("gain", vctrl, model_bench.blocks.line_sink(*line_icp, vctrl)))
         return timed(name, tuple(natural_pfd(20e-6, 20e-6, 0.0).values()))
 
+    def sampler(folder, header, netlist, vdd, sink, vctrl, name):
+        events.append(("sampler", vctrl, sink))
+        # thresholds that tell the two lock points apart
+        return timed(name, {"early": -vctrl * 1e-10, "late": vctrl * 2e-10, "current": 5e-6})
+
     def stage(folder, header, netlist, vdd, band, vctrl, path, name):
         return timed(name, {"frequency": frequency, "own": [1e-24] * 36, "bias": [0.0] * 36})
 
@@ -199,7 +205,7 @@ def fake_blocks(monkeypatch, events):
             ("pump_currents", pumps),
             ("loop_capacitance", lambda *args: timed(args[-1], np.full(len(args[-2]), 4e-12))),
             ("reset_width", lambda *args: timed(args[-1], 250 * PS)),
-            ("sampler_thresholds", lambda *args: timed(args[-1], {"early": -40 * PS, "late": 70 * PS})),
+            ("sampler_thresholds", sampler),
             ("preset_settling", lambda *args: timed(args[-1], 30e-9)),
             ("impulse_sensitivity", kicks),
             ("stage_noise", stage),
@@ -216,18 +222,21 @@ def test_measure_starts_the_kicks_once_the_line_is_measured(monkeypatch, tmp_pat
     events = []
     fake_blocks(monkeypatch, events)
     (tmp_path / "cells.spice").write_text("* cells\n")
-    params, _ = model_bench.measure(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.2, "tt")
+    params, _, window = model_bench.measure(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.2, "tt")
 
     order = [event[:2] for event in events]
     starts = [name for kind, name in order if kind == "start"]
     lines = {f"line{band}" for band in range(4)}
     assert max(event[2] for event in events if event[0] == "start") == model_bench.WORKERS == 4
-    assert starts[:3] == ["levels", "reset", "sampler"] and set(starts[3:7]) == lines
+    assert starts[:2] == ["levels", "reset"] and set(starts[2:6]) == lines
     assert order.index(("end", "levels")) < min(order.index(("start", name)) for name in lines)
     assert starts.index("kicks") < starts.index("bias_lag") < starts.index("pump_gain") < starts.index("pump0")
+    # neighbours in the queue can start in either order, so these compare decks two apart
+    assert starts.index("pump_gain_25mhz") < starts.index("sampler_25mhz") < starts.index("pump1")
+    assert starts.index("sampler_50mhz") < starts.index("pump0")
     assert max(order.index(("end", f"line{band}")) for band in range(4)) < order.index(("start", "kicks"))
     assert order.index(("end", "preset")) < order.index(("end", "kicks"))
-    assert len(starts) == len(set(starts)) == 20 and all(("end", name) in order for name in starts)
+    assert len(starts) == len(set(starts)) == 22 and all(("end", name) in order for name in starts)
 
     lock_point = next(event for event in events if event[0] == "lock point")
     assert lock_point[1] == 3 and lock_point[2] == pytest.approx(0.575, abs=1e-3) and lock_point[3] == 20e-9
@@ -240,6 +249,18 @@ def test_measure_starts_the_kicks_once_the_line_is_measured(monkeypatch, tmp_pat
     assert (params.gain_band, params.gain_vctrl, params.gain_period) == (3, lock_point[2], 20e-9)
     gain = next(event for event in events if event[0] == "gain")
     assert gain[1] == lock_point[2] and gain[2] == pytest.approx((15e-6 + 60e-6 * (lock_point[2] - 0.3), 60e-6))
+
+    # the sampler at the 50 and 25 MHz lock points, on the line's draw there, in the fit by D
+    slow_band, slow_vctrl = model_bench.lock_point(synthetic(), 0.4, 0.75, 25e6)
+    samplers = [event for event in events if event[0] == "sampler"]
+    assert [event[1] for event in samplers] == pytest.approx([lock_point[2], slow_vctrl])
+    assert samplers[1][2] == pytest.approx((15e-6 + 60e-6 * (slow_vctrl - 0.3), 60e-6))
+    assert params.sampler_delay == pytest.approx([20e-9, 40e-9], rel=1e-3)
+    assert params.early == pytest.approx([-lock_point[2] * 1e-10, -slow_vctrl * 1e-10])
+    assert params.late == pytest.approx([lock_point[2] * 2e-10, slow_vctrl * 2e-10])
+    assert [(row["fref"], row["band"], row["period"]) for row in window] == [(50e6, 3, 20e-9), (25e6, slow_band, 40e-9)]
+    assert [row["vctrl"] for row in window] == pytest.approx([lock_point[2], slow_vctrl])
+    assert all(row["balance"] == params.balance for row in window)
 
 
 def test_measure_fails_with_a_failed_kick_run(monkeypatch, tmp_path):
@@ -291,6 +312,15 @@ def test_save_and_load(tmp_path):
     {"i_dn": [[-1e-6] * 13] * 4},
     {"vpre": 0.8},
     {"early": 80 * PS},
+    {"early": [80 * PS, 80 * PS]},
+    {"late": [70 * PS, -60 * PS]},
+    {"early": [-40 * PS]},
+    {"early": [-40 * PS, float("nan")]},
+    {"early": [-40 * PS, True]},
+    {"sampler_delay": [20e-9]},
+    {"sampler_delay": [40e-9, 20e-9]},
+    {"sampler_delay": [20e-9, 20e-9]},
+    {"sampler_delay": [0.0, 20e-9]},
     {"reset_width": 0.0},
     {"line_vctrl": [0.0, 0.3, 0.3, 0.575, 0.75, 1.2]},
     {"cap_vctrl": [0.75, 0.4], "loop_cap": [4e-12, 2e-12]},
@@ -697,6 +727,91 @@ def test_loop_settles_at_the_decks_balance(balance):
     assert loop.error == pytest.approx(balance, abs=0.5 * PS)
     # the PFD's gains, not the DC currents, set the loop gain
     assert params.loop_gain(3, 0.575) == pytest.approx(1.05 * dc.loop_gain(3, 0.575), rel=1e-6)
+
+
+# sampler thresholds that follow the line's delay
+def scaled_window():
+    # 0.3 % of D early and 0.2 % late, with a fixed 5 ps on top
+    return synthetic(sampler_delay=[20e-9, 40e-9], early=[-65 * PS, -125 * PS], late=[45 * PS, 85 * PS])
+
+
+def test_thresholds_on_the_straight_line_through_the_points():
+    params = scaled_window()
+    assert params.threshold("early", 30e-9) == pytest.approx(-95 * PS)
+    assert params.threshold("late", 30e-9) == pytest.approx(65 * PS)
+    assert params.threshold("early", 10e-9) == pytest.approx(-35 * PS)
+    assert params.threshold("late", 60e-9) == pytest.approx(125 * PS)
+
+
+def test_threshold_fit_from_points_in_either_order():
+    rows = [(40e-9, {"early": -125 * PS, "late": 85 * PS}), (20e-9, {"early": -65 * PS, "late": 45 * PS})]
+    for sampler in (rows, rows[::-1]):
+        fields = {key: value for key, value in scaled_window().__dict__.items() if not key.startswith("_")}
+        fields["sampler_delay"], fields["early"], fields["late"] = [
+            [delay for delay, _ in sorted(sampler, key=lambda row: row[0])],
+            *([found[name] for _, found in sorted(sampler, key=lambda row: row[0])] for name in ("early", "late"))]
+        params = model.Params(**fields)
+        fit = model_bench.fit(params.corner, params.vdd, params.line_vctrl, params.delay, params.pump_vctrl,
+                              [{name: getattr(params, name)[band] for name in ("i_up", "i_dn", "i_fwin", "leakage")}
+                               for band in range(4)], params.reset_width, params.cap_vctrl, params.loop_cap,
+                              {"v_lo": 0.4, "v_hi": 0.75, "vpre": 0.7, "vclamp": 0.35}, params.preset_tau, sampler,
+                              0.0, (3, 0.575, 20e-9), (params.gain_late, params.gain_early, params.balance))
+        assert fit.sampler_delay == [20e-9, 40e-9]
+        assert fit.early == [-65 * PS, -125 * PS] and fit.late == [45 * PS, 85 * PS]
+
+
+def test_early_must_stay_below_late_over_the_line():
+    # the lines cross at D = 60 ns, inside the synthetic line's range
+    with pytest.raises(ValueError, match="below the late one at D"):
+        synthetic(sampler_delay=[20e-9, 40e-9], early=[-100 * PS, -50 * PS], late=[100 * PS, 50 * PS])
+
+
+@pytest.mark.parametrize("fref, offset, early", [(50e6, -100, True), (50e6, -50, False), (25e6, -100, False),
+                                                 (25e6, -150, True)])
+def test_loop_reads_the_threshold_at_its_delay(fref, offset, early):
+    # -65 ps at 20 ns and -125 ps at 40 ns: 100 ps short reads early at 50 MHz but not at 25 MHz
+    params = scaled_window()
+    band = 3 if fref == 50e6 else 1
+    _, flags = frozen(params, band, 1 / fref + offset * PS, fref)
+    assert (flags.early, flags.late) == (early, False)
+
+
+def window_rows():
+    return [{"fref": 50e6, "band": 2, "vctrl": 0.672, "period": 20e-9, "early": -74 * PS, "late": 65 * PS,
+             "balance": 1 * PS, "current": 7.6e-6},
+            {"fref": 25e6, "band": 0, "vctrl": 0.632, "period": 40e-9, "early": -130 * PS, "late": 120 * PS,
+             "balance": -34 * PS, "current": 3.7e-6}]
+
+
+def test_window_figures():
+    found = model_bench.window_figures(window_rows())
+    assert found["early_50mhz_ps"] == pytest.approx(-74) and found["early_50mhz_pct"] == pytest.approx(-0.37)
+    assert found["late_25mhz_ps"] == pytest.approx(120) and found["late_25mhz_pct"] == pytest.approx(0.3)
+    assert found["balance_25mhz_pct"] == pytest.approx(-0.085)
+    assert found["early_margin_25mhz_ps"] == pytest.approx(96) and found["late_margin_25mhz_ps"] == pytest.approx(154)
+    assert found["early_margin_50mhz_ps"] == pytest.approx(75) and found["late_margin_50mhz_ps"] == pytest.approx(64)
+    assert found["sampler_current_50mhz_ua"] == pytest.approx(7.6)
+    table = model_bench.window_table(window_rows())
+    assert len(table) == 3 and "25 MHz band 0" in table[2] and "-34.0 ps -0.085 %" in table[2]
+
+
+def test_window_balance_outside_reads_a_negative_margin():
+    rows = window_rows()
+    rows[1]["balance"] = -140 * PS
+    assert model_bench.window_figures(rows)["early_margin_25mhz_ps"] == pytest.approx(-10)
+
+
+@pytest.mark.parametrize("change", [{"period": 0.0}, {"early": float("nan")}, {"balance": float("inf")}])
+def test_window_figures_garbled_fail(change):
+    rows = window_rows()
+    rows[0].update(change)
+    with pytest.raises(ValueError):
+        model_bench.window_figures(rows)
+    with pytest.raises(ValueError):
+        model_bench.window_figures([])
+    del rows[1]["late"]
+    with pytest.raises(KeyError):
+        model_bench.window_figures(rows[1:])
 
 
 # sampler latch

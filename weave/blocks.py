@@ -172,10 +172,16 @@ def pulse_width(up, down):
 
 # sampler thresholds
 SAMPLER_START = 1.5e-9  # ph0 rise, with ph12 at 0.1 ns
+PUMP_DIODE = ("xmdiode icp icp vdd vdd sg13_lv_pmos w=24u l=1u ng=1 ad=6.96p as=6.96p pd=48.58u ps=48.58u"
+              " $ copy of the pump's mirror diode, sets icp as in the macro")
 
 
-def sampler_deck(header, netlist, vdd, edge=100e-12):
-    """ph12 sets the window latch, then ph0 and ph24 rise offset apart, each through 1 kOhm."""
+def sampler_deck(header, netlist, vdd, sink, vctrl, edge=100e-12):
+    """ph12 sets the window latch, then ph0 and ph24 rise offset apart, each through 1 kOhm.
+
+    icp is biased as in the macro: the line's draw at vctrl (sink, from line_sink) out of a copy of
+    the pump's mirror diode.
+    """
     starts = {"ph12": "0.1n", "ph0": f"{SAMPLER_START:.3e}", "ph24": f"{{{SAMPLER_START:.3e}+offset}}"}
     sources = []
     for net, start in starts.items():
@@ -186,17 +192,24 @@ def sampler_deck(header, netlist, vdd, edge=100e-12):
         line.LOAD_RECEIVERS,
         ".param offset=0",
         *sources,
-        "xsampler ph0 ph12 ph24 early late vdd 0 sampler",
+        PUMP_DIODE,
+        line_stand_in(sink, vctrl),
+        f"vctl vctrl 0 {vctrl:.5f}",
+        "xsampler ph0 ph12 ph24 icp early late vdd 0 sampler",
         _flop_loads("early", "late"),
         ".option method=trap",
     ])
 
 
-def sampler_thresholds(folder, header, netlist, vdd, name, span=125e-12, steps=8):
-    """ph24 - ph0 at which early falls and late rises (s), bisected inside +/-span."""
+def sampler_thresholds(folder, header, netlist, vdd, sink, vctrl, name, span=400e-12, steps=9):
+    """ph24 - ph0 at which early falls and late rises (s), bisected inside +/-span, and the sampler's
+    static current once the edges have passed (A)."""
     level = vdd / 2
-    stop = SAMPLER_START + 1.3e-9
-    commands = ["let skew = 0", "let low = 0", "let high = 0", "let step = 0", "let trial = 0"]
+    stop = SAMPLER_START + span + 1.5e-9
+    # the static current is read at the end of the first run, because the operating point can leave
+    # a dummy flop balanced half way with its keeper on
+    commands = ["let draw = 99", "let bias = -99", "let skew = 0", "let low = 0", "let high = 0", "let step = 0",
+                "let trial = 0"]
     for flag, set_side in (("early", "low"), ("late", "high")):
         clear_side = "high" if set_side == "low" else "low"
         commands += [f"let low = {-span:.4e}", f"let high = {span:.4e}", "let step = 0",
@@ -209,8 +222,11 @@ def sampler_thresholds(folder, header, netlist, vdd, name, span=125e-12, steps=8
                      f"meas tran bit find v({flag}) at={stop - 50e-12:.4e}",
                      f"meas tran skew_start when v(ph0)={level:.4f} rise=1",
                      f"meas tran skew_end when v(ph24)={level:.4f} rise=1",
+                     *([f"meas tran draw avg i(vsupply) from={stop - 150e-12:.4e} to={stop:.4e}",
+                        f"meas tran bias find v(icp) at={stop:.4e}",
+                        'echo "draw = $&draw"', 'echo "bias = $&bias"'] if flag == "early" else []),
                      # a failed measure keeps its old value, so the run stops instead
-                     "if bit lt -9 or skew_start lt -9 or skew_end lt -9",
+                     "if bit lt -9 or skew_start lt -9 or skew_end lt -9 or draw gt 9 or bias lt -9",
                      'echo "sampler: a measure failed at offset $&trial"',
                      "quit 1",
                      "end",
@@ -227,10 +243,21 @@ def sampler_thresholds(folder, header, netlist, vdd, name, span=125e-12, steps=8
                      f'echo "{flag}_threshold = $&{flag}_threshold"',
                      f"let {flag}_low = low", f"let {flag}_high = high",
                      f'echo "{flag}_low = $&{flag}_low"', f'echo "{flag}_high = $&{flag}_high"']
-    text, cpu = spice.run(sampler_deck(header, netlist, vdd) + "\n" + decks.control(*commands), folder, name)
+    deck = sampler_deck(header, netlist, vdd, sink, vctrl)
+    text, cpu = spice.run(deck + "\n" + decks.control(*commands), folder, name)
     found = spice.values(text, ["early_threshold", "late_threshold", "early_low", "early_high",
-                                "late_low", "late_high"])
-    return thresholds(found, span), cpu
+                                "late_low", "late_high", "draw", "bias"])
+    result = thresholds(found, span)
+    result["current"] = own_current(-found["draw"], sink[0] * math.tanh(found["bias"] / LINE_KNEE))
+    return result, cpu
+
+
+def own_current(supply, line_draw):
+    """The sampler's static current: the supply's less what the line's stand-in draws through the diode copy."""
+    current = float(supply) - float(line_draw)
+    if not (math.isfinite(current) and current > 0):
+        raise spice.SimulationError(f"sampler static current is not positive: {current} A")
+    return current
 
 
 def thresholds(found, span):

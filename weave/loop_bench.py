@@ -525,7 +525,7 @@ def settle_deck(header, netlist, vdd, band, line_model, compiled, vstart):
              "xcp up upb dn dnb fwin preset vpre vclamp icp vctrl vdd 0 cp",
              "xloopcap vctrl 0 loopcap",
              "xhlock ph0 ph6 ph8 ph16 ph23 hlock_en long inper fwin vdd 0 hlock",
-             "xsampler ph0 ph12 ph24 early late vdd 0 sampler",
+             "xsampler ph0 ph12 ph24 icp early late vdd 0 sampler",
              "xsatcmp vctrl ref_clk sat_lo sat_hi vpre vclamp vdd 0 satcmp",
              wire_loads(nets),
              logic_block(vdd, band, compiled),
@@ -580,7 +580,6 @@ def main():
         running = pool.submit(blocks.running_line, folder, header, netlist, vdd, band, vlock, PERIOD, MAX_STEP,
                               "running_line")
         levels = pool.submit(blocks.comparator_levels, folder, header, netlist, vdd, "levels")
-        sampler = pool.submit(blocks.sampler_thresholds, folder, header, netlist, vdd, "sampler")
         level = levels.result()[0]
         gain_vctrl = vlock
         pumping = pool.submit(blocks.pump_currents, folder, header, netlist, vdd, band, grid, level, "pump_currents")
@@ -597,6 +596,11 @@ def main():
         width = pool.submit(blocks.reset_width, folder, header, netlist, vdd, "reset")
 
         currents = pumping.result()[0]
+        # the sampler at the lock point and at the longest delay the pump sweep reaches, for its fit against D
+        longest = int(numpy.argmax(grid > level["vclamp"] + 0.02))
+        samplers = [pool.submit(blocks.sampler_thresholds, folder, header, netlist, vdd,
+                                blocks.line_sink(grid, currents["icp"], vctrl), vctrl, f"sampler{index}")
+                    for index, vctrl in enumerate((vlock, grid[longest]))]
         gaining = pool.submit(blocks.pump_gain, folder, header, netlist, vdd, gain_vctrl, level, PERIOD, MAX_STEP,
                               (grid, currents["icp"]), "pump_gain")
         fitting = pool.submit(behavioural.fit_line, folder / "fit", grid, delays, currents["icp"],
@@ -608,7 +612,8 @@ def main():
         gains = gaining.result()[0]
         bias = blocks.bias_lag(starts, lagged)
         spacing = blocks.spacing_gain(point)
-        capacitance, width, sampler = (run.result()[0] for run in (capacitance, width, sampler))
+        capacitance, width = (run.result()[0] for run in (capacitance, width))
+        sampler = [(delay, run.result()[0]) for delay, run in zip((PERIOD, delays[longest]), samplers)]
         for run in (transistor_run, settle_run):
             run.result()
 

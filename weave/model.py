@@ -36,8 +36,9 @@ class Params:
     vpre: float
     vclamp: float
     preset_tau: float  # s, vctrl toward vpre while preset is high; None where not measured
-    early: float  # s, ph24 - ph0 below which early is set
-    late: float  # s, ph24 - ph0 above which late is set
+    sampler_delay: list  # s, line delay D at each sampler measurement, rising
+    early: list  # s, ph24 - ph0 below which early is set, at each sampler_delay
+    late: list  # s, ph24 - ph0 above which late is set, at each sampler_delay
     bias_lag: float  # s, first-order lag of the line's bias behind vctrl
     gain_band: int  # band and vctrl of the PFD and pump deck
     gain_vctrl: float
@@ -92,10 +93,10 @@ class Params:
             raise ValueError(f"{self.corner}: loop_cap must hold one value per cap_vctrl point, got {table.shape}")
         if not numpy.all(numpy.isfinite(table) & (table > 0)):
             raise ValueError(f"{self.corner}: loop_cap holds a value that is not finite and positive")
-        scalars = ("vdd", "reset_width", "v_lo", "v_hi", "vpre", "vclamp", "late", "gain_vctrl", "gain_period",
+        scalars = ("vdd", "reset_width", "v_lo", "v_hi", "vpre", "vclamp", "gain_vctrl", "gain_period",
                    "gain_late", "gain_early")
         optional = ("preset_tau",) if self.preset_tau is None else ()
-        for name in scalars + ("preset_tau", "early", "edge_jitter", "bias_lag", "balance"):
+        for name in scalars + ("preset_tau", "edge_jitter", "bias_lag", "balance"):
             value = getattr(self, name)
             if name in optional:
                 continue
@@ -112,12 +113,40 @@ class Params:
             raise ValueError(f"{self.corner}: spacing_gain must be a number between -1 and 1")
         if not self.vclamp < self.v_lo < self.vpre < self.v_hi < self.vdd:
             raise ValueError(f"{self.corner}: levels out of order (vclamp < v_lo < vpre < v_hi < vdd)")
-        if not self.early < self.late:
-            raise ValueError(f"{self.corner}: sampler early threshold must lie below the late one")
+        self._check_sampler()
         if self.gain_band not in measured or isinstance(self.gain_band, bool):
             raise ValueError(f"{self.corner}: the PFD and pump deck's band {self.gain_band!r} was not measured")
         if not abs(self.balance) < self.gain_period / 4:
             raise ValueError(f"{self.corner}: pump balance {self.balance!r} s is not a phase error")
+
+    def _check_sampler(self):
+        rows = {}
+        for name in ("sampler_delay", "early", "late"):
+            values = getattr(self, name)
+            if not isinstance(values, (list, tuple)) or any(isinstance(value, bool) for value in values):
+                raise ValueError(f"{self.corner}: {name} must be a list of numbers, got {values!r}")
+            rows[name] = numpy.asarray(values, dtype=float)
+            if rows[name].ndim != 1 or not numpy.all(numpy.isfinite(rows[name])):
+                raise ValueError(f"{self.corner}: {name} holds a value that is not a finite number")
+        delays = rows["sampler_delay"]
+        if delays.size < 2 or rows["early"].shape != delays.shape or rows["late"].shape != delays.shape:
+            raise ValueError(f"{self.corner}: the sampler needs two or more delays with one early and one late "
+                             "threshold each")
+        if not (delays[0] > 0 and numpy.all(numpy.diff(delays) > 0)):
+            raise ValueError(f"{self.corner}: sampler_delay must be positive and rise")
+        self._sampler = {name: numpy.polyfit(delays, rows[name], 1) for name in ("early", "late")}
+        # the fit holds over every delay the line gives, so both ends of that range are checked too
+        line = [value for band in self.bands() for value in self.delay[band]]
+        for delay in (min(line), max(line), *delays):
+            if not self.threshold("early", delay) < self.threshold("late", delay):
+                raise ValueError(f"{self.corner}: sampler early threshold must lie below the late one "
+                                 f"at D = {delay * 1e9:.2f} ns")
+
+    def threshold(self, name, delay):
+        """The sampler's early or late threshold (s) at line delay `delay`, on the straight line
+        through the measured points."""
+        slope, intercept = self._sampler[name]
+        return float(intercept + slope * delay)
 
     # files
     @classmethod
@@ -572,7 +601,9 @@ class Loop:
         self.window_long = True
         self.window_per = False
         self.window_force = True
-        for name, threshold in (("early", self.params.early), ("late", self.params.late)):
+        delay = self.delay
+        for name in ("early", "late"):
+            threshold = self.params.threshold(name, delay)
             if threshold <= 0:
                 self._sample(name, time + threshold)
             else:

@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -18,6 +19,7 @@ HELD_FOR = 16
 LOCK_FREQUENCIES = [25e6, 30e6, 35e6, 40e6, 45e6, 50e6]
 OFFSETS = [(0.015, 0.015), (-0.015, -0.015), (0.015, -0.015), (-0.015, 0.015)]
 JITTER_FREF = 50e6
+WINDOW_FREFS = (50e6, 25e6)  # lock points of the sampler and the PFD and pump deck, the first JITTER_FREF's
 RELOCK = (30e6, 48e6)
 RELOCK_LIMIT = 600
 # block decks run side by side, one ngspice each; a hand run beside others can set fewer
@@ -27,8 +29,9 @@ STEP = 20e-12  # maximum step of the running line and the PFD and pump deck
 
 # block measurements and fit
 def measure(folder, header, netlist, vdd, corner):
-    """Every block figure the model needs, at the corner of header; returns (Params, cpu seconds).
+    """Every block figure the model needs, at the corner of header; returns (Params, cpu seconds, window).
 
+    window holds the sampler's thresholds and the pump's balance at each lock point of WINDOW_FREFS.
     The decks run four at a time, each in its own ngspice, so that the four line decks run together. The
     CPU is taken over the whole measurement rather than summed from the runs.
     """
@@ -37,7 +40,6 @@ def measure(folder, header, netlist, vdd, corner):
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         level = pool.submit(blocks.comparator_levels, folder, header, netlist, vdd, "levels")
         width = pool.submit(blocks.reset_width, folder, header, netlist, vdd, "reset")
-        sampler = pool.submit(blocks.sampler_thresholds, folder, header, netlist, vdd, "sampler")
         level = level.result()[0]
 
         low, high = level["v_lo"], level["v_hi"]
@@ -52,39 +54,54 @@ def measure(folder, header, netlist, vdd, corner):
 
         # The noise decks start as soon as the line is measured, because their lock point needs only
         # the line and the kick deck is the longest of all.
-        lock_band, lock_vctrl = lock_point(model.LineFit(vdd, line_grid, delays), low, high, JITTER_FREF)
+        line_fit = model.LineFit(vdd, line_grid, delays)
+        points = {fref: lock_point(line_fit, low, high, fref) for fref in WINDOW_FREFS}
+        lock_band, lock_vctrl = points[JITTER_FREF]
         noise = start_noise(pool, folder, header, netlist, vdd, lock_band, lock_vctrl, paths, level, JITTER_FREF)
         running = pool.submit(blocks.running_line, folder, header, netlist, vdd, lock_band, lock_vctrl,
                               1 / JITTER_FREF, STEP, "bias_lag")
-        gain = pool.submit(blocks.pump_gain, folder, header, netlist, vdd, lock_vctrl, level, 1 / JITTER_FREF, STEP,
-                           (line_grid, sweeps[lock_band][1]), "pump_gain")
+        gain, sampler = {}, {}
+        for fref, (band, vctrl) in points.items():
+            suffix = "" if fref == JITTER_FREF else f"_{fref / 1e6:.0f}mhz"
+            gain[fref] = pool.submit(blocks.pump_gain, folder, header, netlist, vdd, vctrl, level, 1 / fref, STEP,
+                                     (line_grid, sweeps[band][1]), f"pump_gain{suffix}")
+        for fref, (band, vctrl) in points.items():
+            sink = blocks.line_sink(line_grid, sweeps[band][1], vctrl)
+            sampler[fref] = pool.submit(blocks.sampler_thresholds, folder, header, netlist, vdd, sink, vctrl,
+                                        f"sampler_{fref / 1e6:.0f}mhz")
         pumps = [pool.submit(blocks.pump_currents, folder, header, netlist, vdd, band, grid, level, f"pump{band}")
                  for band in range(4)]
         capacitance = pool.submit(blocks.loop_capacitance, folder, header, netlist, vdd, 3, cap_grid, "capacitance")
         tau = pool.submit(blocks.preset_settling, folder, header, netlist, vdd, level["vclamp"], (line_grid, sweeps[3][1]),
                           "preset")
         currents = [run.result()[0] for run in pumps]
-        capacitance, width, sampler, tau = (run.result()[0] for run in (capacitance, width, sampler, tau))
+        capacitance, width, tau = (run.result()[0] for run in (capacitance, width, tau))
         point, starts, lagged, _ = running.result()
         bias = blocks.bias_lag(starts, lagged)
         spacing = blocks.spacing_gain(point)
-        gains = gain.result()[0]
+        gains = {fref: run.result()[0] for fref, run in gain.items()}
+        sampler = {fref: run.result()[0] for fref, run in sampler.items()}
         noise = noise_sources(noise, paths, lock_band, lock_vctrl, JITTER_FREF)
 
+    window = [{"fref": fref, "band": band, "vctrl": vctrl, "period": 1 / fref, **sampler[fref],
+               "balance": gains[fref][2]} for fref, (band, vctrl) in points.items()]
     params = fit(corner, vdd, line_grid, delays, grid, currents, width, cap_grid, capacitance, level, tau,
-                 sampler, bias["lag"], (lock_band, lock_vctrl, 1 / JITTER_FREF), gains, bias["tail"], spacing)
+                 [(line_fit.line_delay(band, vctrl), sampler[fref]) for fref, (band, vctrl) in points.items()],
+                 bias["lag"], (lock_band, lock_vctrl, 1 / JITTER_FREF), gains[JITTER_FREF], bias["tail"], spacing)
     params.noise = noise
     params.edge_jitter = model.edge_jitter(params.noise)
-    return params, spice.child_cpu(before)
+    return params, spice.child_cpu(before), window
 
 
 def fit(corner, vdd, line_grid, delays, pump_grid, currents, width, cap_grid, capacitance, level, tau, sampler,
         lag, point, gains, tail=(), spacing=0.0):
     """Params from the block measurements; a band left out of delays and currents (None) was not measured.
 
+    sampler is (line delay, {"early", "late"}) at each point where the sampler's thresholds were measured;
     point is the band, vctrl and period of the PFD and pump deck, gains its late and early gains and balance;
     lag and tail are the bias response's, spacing the line's gain for a late launch.
     """
+    sampler = sorted(((float(delay), thresholds) for delay, thresholds in sampler), key=lambda row: row[0])
     def rows(key):
         return [None if item is None else numpy.asarray(item[key], dtype=float).tolist() for item in currents]
 
@@ -94,7 +111,8 @@ def fit(corner, vdd, line_grid, delays, pump_grid, currents, width, cap_grid, ca
         i_up=rows("i_up"), i_dn=rows("i_dn"), i_fwin=rows("i_fwin"), leakage=rows("leakage"),
         reset_width=width, cap_vctrl=list(cap_grid), loop_cap=list(capacitance),
         v_lo=level["v_lo"], v_hi=level["v_hi"], vpre=level["vpre"], vclamp=level["vclamp"], preset_tau=tau,
-        early=float(sampler["early"]), late=float(sampler["late"]), bias_lag=lag,
+        sampler_delay=[delay for delay, _ in sampler], early=[float(found["early"]) for _, found in sampler],
+        late=[float(found["late"]) for _, found in sampler], bias_lag=lag,
         gain_band=point[0], gain_vctrl=point[1], gain_period=point[2],
         gain_late=gains[0], gain_early=gains[1], balance=gains[2], bias_tail=[list(row) for row in tail],
         spacing_gain=spacing)
@@ -313,7 +331,7 @@ def fitted(params):
     """The fitted parameters a reader can hold against the block benches."""
     found = {"loop_cap_lo_pf": params.capacitance(params.v_lo) * 1e12,
              "loop_cap_hi_pf": params.capacitance(params.v_hi) * 1e12, "reset_width_ps": params.reset_width * 1e12,
-             "early_ps": params.early * 1e12, "late_ps": params.late * 1e12, "v_lo_mv": params.v_lo * 1e3,
+             "v_lo_mv": params.v_lo * 1e3,
              "v_hi_mv": params.v_hi * 1e3, "vpre_mv": params.vpre * 1e3, "vclamp_mv": params.vclamp * 1e3,
              "preset_tau_ns": params.preset_tau * 1e9, "edge_jitter_ps": params.edge_jitter * 1e12,
              "bias_lag_ns": params.bias_lag * 1e9, "gain_late_v_per_ns": params.gain_late * 1e-9,
@@ -334,6 +352,42 @@ def fitted(params):
     return found
 
 
+def window_figures(window):
+    """The sampler's thresholds beside the pump's balance at each lock point, in ps and in % of T.
+
+    A margin is how far the balance lies inside the window on that side; a negative one means the
+    sampler reads early (or late) at lock.
+    """
+    if not window:
+        raise ValueError("no sampler window points")
+    found = {}
+    for row in window:
+        period = float(row["period"])
+        if not period > 0:
+            raise ValueError(f"window point without a positive period: {row}")
+        tag = f"{row['fref'] / 1e6:.0f}mhz"
+        for name in ("early", "late", "balance"):
+            value = float(row[name])
+            if not math.isfinite(value):
+                raise ValueError(f"window point {tag}: {name} is not finite")
+            found[f"{name}_{tag}_ps"] = value * 1e12
+            found[f"{name}_{tag}_pct"] = 100 * value / period
+        found[f"early_margin_{tag}_ps"] = (row["balance"] - row["early"]) * 1e12
+        found[f"late_margin_{tag}_ps"] = (row["late"] - row["balance"]) * 1e12
+        found[f"sampler_current_{tag}_ua"] = row["current"] * 1e6
+    return found
+
+
+def window_table(window):
+    """Lines of a table: thresholds and balance at each lock point, in ps and % of T."""
+    lines = ["lock point            early            late             pump balance"]
+    for row in window:
+        cells = [f"{row[name] * 1e12:+7.1f} ps {100 * row[name] / row['period']:+.3f} %"
+                 for name in ("early", "late", "balance")]
+        lines.append(f"{row['fref'] / 1e6:2.0f} MHz band {row['band']} {row['vctrl']:.3f} V  " + "  ".join(cells))
+    return lines
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--write", help="stamp the tt fit of a finished bench run into this file")
@@ -350,12 +404,15 @@ def main():
     spice.header_and_netlist()
     header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
 
-    params, cpu_blocks = measure(folder, header, netlist, vdd, corner)
+    params, cpu_blocks, window = measure(folder, header, netlist, vdd, corner)
     params_path = folder / FIT_NAME
     params.save(params_path)
+    for text in window_table(window):
+        print(text)
 
     found = figures(params, folder, params_path)
     found.update(fitted(params))
+    found.update(window_figures(window))
     found["cpu_blocks_s"] = cpu_blocks
     found["cpu_s"] = spice.bench_cpu()
     print("rj_ps is an estimate from .noise at the stage's bias points and the stage's response to charge "

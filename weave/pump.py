@@ -62,7 +62,7 @@ def ripple_deck(header, netlist, vdd, band, vctrl, omit=(), probes=False, period
     else:
         lines.append("xhlock ph0 ph6 ph8 ph16 ph23 hlock_en long inper fwin vdd 0 hlock")
     if "sampler" not in omit:
-        lines.append("xsampler ph0 ph12 ph24 early late vdd 0 sampler")
+        lines.append("xsampler ph0 ph12 ph24 icp early late vdd 0 sampler")
     if "satcmp" in omit:
         # plain rppd divider in place of the ladder, so the pump keeps its references
         lines += ["xrpre vdd vpre 0 rppd w=1u l=60u b=0", "xrpre2 vpre 0 0 rppd w=1u l=84u b=0",
