@@ -206,8 +206,8 @@ def sampler_thresholds(folder, header, netlist, vdd, sink, vctrl, name, span=400
     static current once the edges have passed (A)."""
     level = vdd / 2
     stop = SAMPLER_START + span + 1.5e-9
-    # the static current is read at the end of the first run, because the operating point can leave
-    # a dummy flop balanced half way with its keeper on
+    # The static current is read at the end of each early run, once the edges have passed, because the
+    # operating point can leave a dummy flop balanced half way with its keeper on.
     commands = ["let draw = 99", "let bias = -99", "let skew = 0", "let low = 0", "let high = 0", "let step = 0",
                 "let trial = 0"]
     for flag, set_side in (("early", "low"), ("late", "high")):
