@@ -206,8 +206,9 @@ def sampler_thresholds(folder, header, netlist, vdd, sink, vctrl, name, span=400
     static current once the edges have passed (A)."""
     level = vdd / 2
     stop = SAMPLER_START + span + 1.5e-9
-    # The static current is read at the end of each early run, once the edges have passed, because the
-    # operating point can leave a dummy flop balanced half way with its keeper on.
+    # The static current is read at the end of the first run, with ph24 and ph0 together and far from
+    # both thresholds. The operating point can leave a dummy flop balanced half way with its keeper on,
+    # and the last bisection steps leave the deciding flop near its balance at the end.
     commands = ["let draw = 99", "let bias = -99", "let skew = 0", "let low = 0", "let high = 0", "let step = 0",
                 "let trial = 0"]
     for flag, set_side in (("early", "low"), ("late", "high")):
@@ -222,9 +223,12 @@ def sampler_thresholds(folder, header, netlist, vdd, sink, vctrl, name, span=400
                      f"meas tran bit find v({flag}) at={stop - 50e-12:.4e}",
                      f"meas tran skew_start when v(ph0)={level:.4f} rise=1",
                      f"meas tran skew_end when v(ph24)={level:.4f} rise=1",
-                     *([f"meas tran draw avg i(vsupply) from={stop - 150e-12:.4e} to={stop:.4e}",
-                        f"meas tran bias find v(icp) at={stop:.4e}",
-                        'echo "draw = $&draw"', 'echo "bias = $&bias"'] if flag == "early" else []),
+                     # a measure lands in the run's plot, which destroy all drops, so it is copied
+                     *(["if step eq 0",
+                        f"meas tran draw_now avg i(vsupply) from={stop - 150e-12:.4e} to={stop:.4e}",
+                        f"meas tran bias_now find v(icp) at={stop:.4e}",
+                        "let draw = draw_now", "let bias = bias_now",
+                        "end"] if flag == "early" else []),
                      # a failed measure keeps its old value, so the run stops instead
                      "if bit lt -9 or skew_start lt -9 or skew_end lt -9 or draw gt 9 or bias lt -9",
                      'echo "sampler: a measure failed at offset $&trial"',
@@ -243,6 +247,7 @@ def sampler_thresholds(folder, header, netlist, vdd, sink, vctrl, name, span=400
                      f'echo "{flag}_threshold = $&{flag}_threshold"',
                      f"let {flag}_low = low", f"let {flag}_high = high",
                      f'echo "{flag}_low = $&{flag}_low"', f'echo "{flag}_high = $&{flag}_high"']
+    commands += ['echo "draw = $&draw"', 'echo "bias = $&bias"']
     deck = sampler_deck(header, netlist, vdd, sink, vctrl)
     text, cpu = spice.run(deck + "\n" + decks.control(*commands), folder, name)
     found = spice.values(text, ["early_threshold", "late_threshold", "early_low", "early_high",
