@@ -8,17 +8,21 @@ Vhi hi 0 {vdd}
 Vlo lo 0 0
 Vc vc 0 0.6
 
-* The clamp reference sits at 0.25 V here so that the clamp stays off at the 0.35 V end of the sweep.
+* The clamp references sit at 0.25 V and 0.90 V here so that both clamps stay off over the sweep.
 Vcl vcl0 0 0.25
 Rcl vcl0 vcl 50k
+Vclh vclh0 0 0.90
+Rclh vclh0 vclh 50k
+Vclhl vclhl0 0 {32/48*vdd}
+Rclhl vclhl0 vclhl 50k
 Vpr vpr0 0 {0.58*vdd}
 Rpr vpr0 vpr 15k
 
 * up only, down only, both idle, both on at 25 uA
-Xup25 hi lo lo hi lo lo vpr vcl icpu25 vcu25 vdd 0 cp
-Xdn25 lo hi hi lo lo lo vpr vcl icpd25 vcd25 vdd 0 cp
-Xid25 lo hi lo hi lo lo vpr vcl icpi25 vci25 vddc 0 cp
-Xon25 hi lo hi lo lo lo vpr vcl icpo25 vco25 vdd 0 cp
+Xup25 hi lo lo hi lo lo vpr vcl vclh icpu25 vcu25 vdd 0 cp
+Xdn25 lo hi hi lo lo lo vpr vcl vclh icpd25 vcd25 vdd 0 cp
+Xid25 lo hi lo hi lo lo vpr vcl vclh icpi25 vci25 vddc 0 cp
+Xon25 hi lo hi lo lo lo vpr vcl vclh icpo25 vco25 vdd 0 cp
 Iu25 icpu25 0 25u
 Id25 icpd25 0 25u
 Ii25 icpi25 0 25u
@@ -28,11 +32,16 @@ Vmd25 vc vcd25 0
 Vmi25 vc vci25 0
 Vmo25 vc vco25 0
 
+* both idle with the high clamp at its ladder level, read up to v_hi
+Xih25 lo hi lo hi lo lo vpr vcl vclhl icpih25 vcih25 vdd 0 cp
+Iih25 icpih25 0 25u
+Vmih25 vc vcih25 0
+
 * the same at 50 uA
-Xup50 hi lo lo hi lo lo vpr vcl icpu50 vcu50 vdd 0 cp
-Xdn50 lo hi hi lo lo lo vpr vcl icpd50 vcd50 vdd 0 cp
-Xid50 lo hi lo hi lo lo vpr vcl icpi50 vci50 vdd 0 cp
-Xon50 hi lo hi lo lo lo vpr vcl icpo50 vco50 vdd 0 cp
+Xup50 hi lo lo hi lo lo vpr vcl vclh icpu50 vcu50 vdd 0 cp
+Xdn50 lo hi hi lo lo lo vpr vcl vclh icpd50 vcd50 vdd 0 cp
+Xid50 lo hi lo hi lo lo vpr vcl vclh icpi50 vci50 vdd 0 cp
+Xon50 hi lo hi lo lo lo vpr vcl vclh icpo50 vco50 vdd 0 cp
 Iu50 icpu50 0 50u
 Id50 icpd50 0 50u
 Ii50 icpi50 0 50u
@@ -45,6 +54,9 @@ Vmo50 vc vco50 0
 .control
 set num_threads=1
 save all @n.xid25.xmc8.nsg13_lv_nmos[ids] @n.xid25.xmc8.nsg13_lv_nmos[idb] @n.xid25.xmc8.nsg13_lv_nmos[igd]
++ @n.xid25.xmh8.nsg13_lv_pmos[ids] @n.xid25.xmh8.nsg13_lv_pmos[idb] @n.xid25.xmh8.nsg13_lv_pmos[igd]
++ @n.xid25.xmc0.nsg13_lv_pmos[ids] @n.xid25.xmw.nsg13_lv_nmos[ids]
++ @n.xid25.xmh0.nsg13_lv_nmos[ids] @n.xid25.xmwh.nsg13_lv_pmos[ids]
 dc Vc 0.35 0.80 0.01
 
 * currents into vctrl, positive for up
@@ -93,10 +105,26 @@ let cp_idle_leak_na = vecmax(abs(iq))
 print cp_quiescent_0p35_na cp_quiescent_0p40_na cp_quiescent_0p45_na cp_quiescent_0p50_na cp_quiescent_0p55_na
 print cp_quiescent_0p60_na cp_quiescent_0p65_na cp_quiescent_0p70_na cp_quiescent_0p75_na cp_quiescent_0p80_na
 print cp_idle_leak_na
+let vhi_level = 30/48*v(vdd)[0]
+let iqh = -1e9*i(Vmih25)
+let cp_idle_leak_vhi_na = vecmax(abs(iqh)*(v(vc) le vhi_level))
+print cp_idle_leak_vhi_na
 
 * the clamp's share, every current at the drain of its output switch
 let clamp = abs(@n.xid25.xmc8.nsg13_lv_nmos[ids]) + abs(@n.xid25.xmc8.nsg13_lv_nmos[idb]) + abs(@n.xid25.xmc8.nsg13_lv_nmos[igd])
 let cp_clamp_off_leak_na = 1e9*vecmax(clamp)
 print cp_clamp_off_leak_na
+* The high clamp's switch has its well at idle, so its drain junction carries the idle buffer's
+* error across it and the signed sum at its drain is the current it takes from vctrl.
+let clamph = @n.xid25.xmh8.nsg13_lv_pmos[ids] + @n.xid25.xmh8.nsg13_lv_pmos[idb] + @n.xid25.xmh8.nsg13_lv_pmos[igd]
+let cp_clamph_off_leak_na = 1e9*vecmax(abs(clamph))
+print cp_clamph_off_leak_na
+
+* static supply current of each clamp while off, tail and follower
+let lowstatic = abs(@n.xid25.xmc0.nsg13_lv_pmos[ids]) + abs(@n.xid25.xmw.nsg13_lv_nmos[ids])
+let highstatic = abs(@n.xid25.xmh0.nsg13_lv_nmos[ids]) + abs(@n.xid25.xmwh.nsg13_lv_pmos[ids])
+let cp_clamp_static_ua = 1e6*vecmax(lowstatic)
+let cp_clamph_static_ua = 1e6*vecmax(highstatic)
+print cp_clamp_static_ua cp_clamph_static_ua
 .endc
 .end

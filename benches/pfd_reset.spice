@@ -8,6 +8,7 @@ Vdd vdd 0 {vdd}
 Vhi hi 0 {vdd}
 Vlo lo 0 0
 Vcl vcl 0 {0.292*vdd}
+Vclh vclh 0 {32/48*vdd}
 Vpr vpr 0 {0.58*vdd}
 
 * clocks through 1 kOhm, fb late by 0, +200 ps and -200 ps
@@ -53,11 +54,11 @@ Vm1 upz upzm 0
 Vm2 upbz upbzm 0
 Vm3 dnz dnzm 0
 Vm4 dnbz dnbzm 0
-Xcz upzm upbzm dnzm dnbzm lo lo vpr vcl icz vcz vdd 0 cp
-Xcl upl upbl dnl dnbl lo lo vpr vcl icl vcl2 vdd 0 cp
-Xce upe upbe dne dnbe lo lo vpr vcl ice vce vdd 0 cp
-Xch uph upbh dnh dnbh lo lo vpr vcl ich vch vdd 0 cp
-Xcg upg upbg dng dnbg lo lo vpr vcl icg vcg vdd 0 cp
+Xcz upzm upbzm dnzm dnbzm lo lo vpr vcl vclh icz vcz vdd 0 cp
+Xcl upl upbl dnl dnbl lo lo vpr vcl vclh icl vcl2 vdd 0 cp
+Xce upe upbe dne dnbe lo lo vpr vcl vclh ice vce vdd 0 cp
+Xch uph upbh dnh dnbh lo lo vpr vcl vclh ich vch vdd 0 cp
+Xcg upg upbg dng dnbg lo lo vpr vcl vclh icg vcg vdd 0 cp
 Icz icz 0 25u
 Icl icl 0 25u
 Ice ice 0 25u

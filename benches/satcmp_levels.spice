@@ -1,4 +1,4 @@
-* satcmp levels: comparator trip points, vpre and vclamp
+* satcmp levels: comparator trip points, vpre, vclamp and vclamph
 .include corner.inc
 .include cells/satcmp.spice
 
@@ -23,7 +23,7 @@ XCloop vctrl 0 cap_cmim w=52u l=52u
 * probe current for the vpre source resistance
 Iprobe vpre 0 0
 
-Xsat vctrl ref_clk sat_lo sat_hi vpre vclamp vdd 0 satcmp
+Xsat vctrl ref_clk sat_lo sat_hi vpre vclamp vclamph vdd 0 satcmp
 Xlo1 sat_lo lo1 vdd 0 load_inv
 Xlo2 sat_lo lo2 vdd 0 load_inv
 Xhi1 sat_hi hi1 vdd 0 load_inv
@@ -49,6 +49,7 @@ let t_lo_down = -99
 let t_hi_down = -99
 let vpre_avg = -99
 let vclamp_avg = -99
+let vclamph_avg = -99
 let vhi_avg = -99
 let vlo_avg = -99
 let idd = 1
@@ -60,10 +61,11 @@ meas tran t_lo_down when v(sat_lo)=$&half rise=1 td=16.8u
 meas tran t_hi_down when v(sat_hi)=$&half fall=1 td=16.8u
 meas tran vpre_avg avg v(vpre) from=0.1u to=0.5u
 meas tran vclamp_avg avg v(vclamp) from=0.1u to=0.5u
+meas tran vclamph_avg avg v(vclamph) from=0.1u to=0.5u
 meas tran vhi_avg avg v(xsat.vhi) from=0.1u to=0.5u
 meas tran vlo_avg avg v(xsat.vlo) from=0.1u to=0.5u
 meas tran idd avg i(vdd) from=0.1u to=33.1u
-if vd lt -9 or t_lo lt -9 or t_hi lt -9 or t_lo_down lt -9 or t_hi_down lt -9 or vpre_avg lt -9 or vclamp_avg lt -9 or vhi_avg lt -9 or vlo_avg lt -9 or idd gt 0
+if vd lt -9 or t_lo lt -9 or t_hi lt -9 or t_lo_down lt -9 or t_hi_down lt -9 or vpre_avg lt -9 or vclamp_avg lt -9 or vclamph_avg lt -9 or vhi_avg lt -9 or vlo_avg lt -9 or idd gt 0
   echo "satcmp_levels: a measure failed"
   quit 1
 end
@@ -86,6 +88,8 @@ let v_lo_mv = v_lo*1e3
 let v_hi_mv = v_hi*1e3
 let vpre_mv = vpre_avg*1e3
 let vclamp_mv = vclamp_avg*1e3
+let vclamph_mv = vclamph_avg*1e3
+let vclamph_above_hi_mv = (vclamph_avg - vhi_avg)*1e3
 let v_lo_tap_mv = vlo_avg*1e3
 let v_hi_tap_mv = vhi_avg*1e3
 let hysteresis_lo_mv = (v_lo - v_lo_down)*1e3
@@ -98,6 +102,8 @@ print v_lo_mv
 print v_hi_mv
 print vpre_mv
 print vclamp_mv
+print vclamph_mv
+print vclamph_above_hi_mv
 print v_lo_tap_mv
 print v_hi_tap_mv
 print v_lo_offset_mv

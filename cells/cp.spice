@@ -1,5 +1,5 @@
-* cp: current-steering charge pump with idle buffer, preset gate and low clamp
-.subckt cp up upb dn dnb fwin preset vpre vclamp icp vctrl vdd vss
+* cp: current-steering charge pump with idle buffer, preset gate and both clamps
+.subckt cp up upb dn dnb fwin preset vpre vclamp vclamph icp vctrl vdd vss
 
 * pump current mirror
 XMP0 icp icp vdd vdd sg13_lv_pmos w=24u l=1u ng=1 ad=6.96p as=6.96p pd=48.58u ps=48.58u $ long for matching, saturated at 60 uA
@@ -77,7 +77,7 @@ XMI4 presetb preset vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=
 XMT1 vctrl preset vpre vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ well below 15 kOhm at 0.7 V
 XMT2 vctrl presetb vpre vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u $ narrow for low drain leakage, still a few kOhm at 0.7 V
 
-* clamp comparator
+* low clamp comparator
 XCV vclamp vss cap_cmim w=18u l=18u $ 0.5 pF, filters kickback into the ladder
 XMC0 tc pb vdd vdd sg13_lv_pmos w=24u l=1u ng=1 ad=6.96p as=6.96p pd=48.58u ps=48.58u $ 40 uA tail, fast enough to catch vctrl
 XMC1 c1 vclamp tc tc sg13_lv_pmos w=10u l=0.5u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u $ own well, input near 0.35 V
@@ -92,7 +92,7 @@ XCZ cz vss cap_cmim w=20u l=21u $ 0.63 pF, integral gain
 * delay the clamp by tens of ns when vctrl comes down.
 XMW vdd tc cz vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ follower, one VGS below tc
 
-* clamp output
+* low clamp output
 XMC5 c3 c2 cs vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ long for low leakage when off
 XRS cs vss vss rppd w=0.5u l=19u b=0 $ 10 kOhm, limits loop gain
 XMC6 c3 c3 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ mirror input
@@ -105,4 +105,41 @@ XMD4 d2 d1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=
 XMO c3 d2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ outruns XMC5 leakage
 XMC7 cout c3 vdd vdd sg13_lv_pmos w=12u l=0.5u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u $ 3x XMC6, up to about 100 uA
 XMC8 vctrl d2 cout vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ off at VGS = -vctrl, its n+ drain leaks tens of pA at most
+
+* high clamp comparator
+* The low clamp's mirror image, sinking the up and fwin currents above vclamph. Its output
+* mirror is 8x against the low clamp's 3x to sink both, so the tail is halved, Cz is four
+* times larger and the mirror is short to keep the loop damped at a few uA.
+XCVH vclamph vss cap_cmim w=18u l=18u $ 0.5 pF, filters kickback into the ladder
+XMH0 th nb vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ 20 uA tail, 2x XMB0
+XMH1 h1 vclamph th vss sg13_lv_nmos w=10u l=0.5u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u $ input near 0.8 V
+XMH2 h2 vctrl th vss sg13_lv_nmos w=10u l=0.5u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u $ pair with XMH1
+XMH3 h1 h1 vdd vdd sg13_lv_pmos w=24u l=1u ng=1 ad=6.96p as=6.96p pd=48.58u ps=48.58u $ wide, XMH4 sources the full tail near vdd
+XMH4 h2 h1 vdd vdd sg13_lv_pmos w=24u l=1u ng=1 ad=6.96p as=6.96p pd=48.58u ps=48.58u $ same as XMH3
+
+XRZH h2 czh vss rppd w=0.5u l=19u b=1 $ 20 kOhm, as XRZ
+XCZH czh vdd cap_cmim w=40u l=42u $ 2.5 pF, integral gain, to vdd because the output device is a PMOS
+* Czh is held near vdd - 0.4 V while the clamp is off, so it does not wind up to vdd.
+XMWH vss th czh vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ follower, one VSG above th
+
+* high clamp output
+XMH5 h3 h2 hs vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ long for low leakage when off, wide for 25 uA within the swing of h2
+XRSH vdd hs vss rppd w=0.5u l=19u b=0 $ 10 kOhm, as XRS
+XMH6 h3 h3 vss vss sg13_lv_nmos w=2u l=0.25u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ mirror input, short for a fast mirror pole
+* While h2 is high the clamp is off. XMOH ties h3 to vss and XMH8 opens, so
+* XMH7's channel and drain junction leak into hout and not into vctrl.
+* XMH8 sits in its own well at hout, which XMHT holds at idle while the clamp is off,
+* so its drain junction on vctrl has no reverse bias, as with the up switches. The
+* well is not tied to idle itself, because idle falls far under vctrl while up alone
+* is on and the junction then carries microamps. XMF opens under XMH7 while off, so
+* the stack cuts the leakage that XMHT would draw from idle.
+XME1 e1 h2 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ as XMH5 without its resistor, so it turns on first
+XME2 e1 nb vss vss sg13_lv_nmos w=0.5u l=8u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ about 0.3 uA load, so e1 rises while XMH5 still carries almost nothing
+XME3 e2 e1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u $ logic inverter
+XME4 e2 e1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ logic inverter
+XMOH h3 e2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ outruns XMH5 leakage
+XMH7 hout h3 hf vss sg13_lv_nmos w=16u l=0.25u ng=1 ad=4.64p as=4.64p pd=32.58u ps=32.58u $ 8x XMH6, sinks up and fwin together, about 200 uA
+XMF hf e1 vss vss sg13_lv_nmos w=16u l=0.13u ng=1 ad=4.64p as=4.64p pd=32.58u ps=32.58u $ wide, a few mV at 200 uA
+XMH8 vctrl e2 hout hout sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u $ low drop at 200 uA, own well
+XMHT hout e1 idle hout sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ small, carries only leakage
 .ends cp

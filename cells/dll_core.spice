@@ -23,13 +23,13 @@ xline ref_clk ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 p
 
 * phase detector, pump and loop capacitor
 xpfd ph0 ph24 pfd_hold long ph8 up upb dn dnb vdd vss pfd
-xcp up upb dn dnb fwin preset vpre vclamp icp vctrl vdd vss cp
+xcp up upb dn dnb fwin preset vpre vclamp vclamph icp vctrl vdd vss cp
 xloopcap vctrl vss loopcap
 
 * harmonic detector, sampler, saturation comparators
 xhlock ph0 ph6 ph8 ph16 ph23 hlock_en long inper fwin vdd vss hlock
 xsampler ph0 ph12 ph24 early late vdd vss sampler
-xsatcmp vctrl ref_clk sat_lo sat_hi vpre vclamp vdd vss satcmp
+xsatcmp vctrl ref_clk sat_lo sat_hi vpre vclamp vclamph vdd vss satcmp
 
 * estimated wire loads, 1 fF plus 0.1 fF per um of route
 cw_ref_clk ref_clk vss 13.0f $ 120 um, receiver to stage 0 and the comparators
@@ -42,6 +42,7 @@ cw_dnb dnb vss 3.0f $ 20 um, PFD to pump
 cw_fwin fwin vss 7.0f $ 60 um, detector to pump
 cw_vpre vpre vss 7.0f $ 60 um, ladder to preset gate
 cw_vclamp vclamp vss 7.0f $ 60 um, ladder to clamp
+cw_vclamph vclamph vss 7.0f $ 60 um, ladder to high clamp
 cw_long long vss 7.0f $ 60 um, detector to PFD and logic
 cw_ph0 ph0 vss 9.0f $ 80 um
 cw_ph6 ph6 vss 7.0f $ 60 um

@@ -63,12 +63,13 @@ XM22 outb resetb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.5
 XM23 outb out vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ matched to XM19
 .ends satcmp_pcmp
 
-.subckt satcmp vctrl ref_clk sat_lo sat_hi vpre vclamp vdd vss
+.subckt satcmp vctrl ref_clk sat_lo sat_hi vpre vclamp vclamph vdd vss
 
 * threshold ladder
 * Every segment is built from the same 2u x 3u unit, so the taps sit at k/48
-* of vdd (vclamp 13, vlo 16, vpre 28, vhi 30) whatever the sheet and contact
-* resistance do. vclamp is 3/48 vdd (71 mV at 1.14 V) under vlo. The ladder
+* of vdd (vclamp 13, vlo 16, vpre 28, vhi 30, vclamph 32) whatever the sheet and
+* contact resistance do. vclamp is 3/48 vdd (71 mV at 1.14 V) under vlo, and vclamph
+* 2/48 vdd (47.5 to 52.5 mV over the supply range) over vhi. The ladder
 * draws about 60 uA so that PRESET settles in about 140 ns at the slow corner.
 XR1 vss u1 vss rppd w=2u l=3u b=0 $ unit, about 0.43 kOhm
 XR2 u1 u2 vss rppd w=2u l=3u b=0 $ unit, about 0.43 kOhm
@@ -101,8 +102,8 @@ XR28 u27 vpre vss rppd w=2u l=3u b=0 $ unit, about 0.43 kOhm
 XR29 vpre u29 vss rppd w=2u l=3u b=0 $ unit, about 0.43 kOhm
 XR30 u29 vhi vss rppd w=2u l=3u b=0 $ unit, about 0.43 kOhm
 XR31 vhi u31 vss rppd w=2u l=3u b=0 $ unit, about 0.43 kOhm
-XR32 u31 u32 vss rppd w=2u l=3u b=0 $ unit, about 0.43 kOhm
-XR33 u32 u33 vss rppd w=2u l=3u b=0 $ unit, about 0.43 kOhm
+XR32 u31 vclamph vss rppd w=2u l=3u b=0 $ unit, about 0.43 kOhm
+XR33 vclamph u33 vss rppd w=2u l=3u b=0 $ unit, about 0.43 kOhm
 XR34 u33 u34 vss rppd w=2u l=3u b=0 $ unit, about 0.43 kOhm
 XR35 u34 u35 vss rppd w=2u l=3u b=0 $ unit, about 0.43 kOhm
 XR36 u35 u36 vss rppd w=2u l=3u b=0 $ unit, about 0.43 kOhm
@@ -124,6 +125,7 @@ XC1 vhi vss cap_cmim w=18u l=18u $ 0.5 pF, quiet preamp reference
 XC2 vlo vss cap_cmim w=18u l=18u $ 0.5 pF, quiet preamp reference
 XC3 vpre vss cap_cmim w=18u l=18u $ 0.5 pF, more only slows PRESET through the ladder
 XC4 vclamp vss cap_cmim w=18u l=18u $ 0.5 pF, quiet OTA reference
+XC5 vclamph vss cap_cmim w=18u l=18u $ 0.5 pF, quiet OTA reference
 
 * preamp bias, about 10 uA
 XRB vdd nb vss rppd w=0.5u l=23u b=4 $ about 60 kOhm

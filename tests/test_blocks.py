@@ -121,12 +121,48 @@ def test_sampler_deck_edges():
 
 
 def ladder(v_lo=0.401, v_hi=0.749):
-    return {"vclamp": 0.325, "v_lo": v_lo, "vpre": 0.7, "v_hi": v_hi, "lo_low": v_lo - 0.0002,
+    return {"vclamp": 0.325, "v_lo": v_lo, "vpre": 0.7, "v_hi": v_hi, "vclamph": 0.8, "lo_low": v_lo - 0.0002,
             "lo_high": v_lo + 0.0002, "hi_low": v_hi - 0.0002, "hi_high": v_hi + 0.0002}
 
 
 def test_comparator_levels():
-    assert blocks.levels(ladder(), 1.2, 0.06) == {"vclamp": 0.325, "v_lo": 0.401, "vpre": 0.7, "v_hi": 0.749}
+    assert blocks.levels(ladder(), 1.2, 0.06) == {"vclamp": 0.325, "v_lo": 0.401, "vpre": 0.7, "v_hi": 0.749,
+                                                  "vclamph": 0.8}
+
+
+@pytest.mark.parametrize("vclamph", [0.74, 1.21])
+def test_vclamph_under_v_hi_or_over_vdd_fails(vclamph):
+    found = ladder()
+    found["vclamph"] = vclamph
+    with pytest.raises(spice.SimulationError, match="out of order"):
+        blocks.levels(found, 1.2, 0.06)
+
+
+def comparator_log(found):
+    return "\n".join(f"{key} = {value}" for key, value in found.items() if key not in ("v_lo", "v_hi")) + \
+        f"\nv_lo = {found['v_lo']}\nv_hi = {found['v_hi']}\n"
+
+
+def test_comparator_levels_read_vclamph_from_the_log(monkeypatch, tmp_path):
+    monkeypatch.setattr(blocks.spice, "run", lambda deck, folder, name: (comparator_log(ladder()), 1.0))
+    found, _ = blocks.comparator_levels(tmp_path, "header.spice", "cells.spice", 1.2, "levels")
+    assert found["vclamph"] == 0.8 and found["v_hi"] == 0.749
+
+
+def test_comparator_levels_without_vclamph_fail(monkeypatch, tmp_path):
+    found = ladder()
+    del found["vclamph"]
+    monkeypatch.setattr(blocks.spice, "run", lambda deck, folder, name: (comparator_log(found), 1.0))
+    with pytest.raises(spice.SimulationError, match="vclamph"):
+        blocks.comparator_levels(tmp_path, "header.spice", "cells.spice", 1.2, "levels")
+
+
+def test_comparator_deck_reads_the_high_tap(monkeypatch, tmp_path):
+    decks_run = []
+    monkeypatch.setattr(blocks.spice, "run", lambda deck, folder, name: (decks_run.append(deck), (comparator_log(ladder()), 1.0))[1])
+    blocks.comparator_levels(tmp_path, "header.spice", "cells.spice", 1.2, "levels")
+    assert "xhigh vctrl_hi ref_clk unused_lo sat_hi vpre vclamp vclamph vdd 0 satcmp" in decks_run[0]
+    assert "let vclamph_level = v(vclamph)" in decks_run[0]
 
 
 def test_comparator_that_never_tripped_fails():
@@ -439,7 +475,7 @@ def test_fine_source_breakpoints_inside_windows():
         blocks.fine_source([(2e-9, 1e-9)], 5e-12)
 
 
-LADDER = {"vpre": 0.7, "vclamp": 0.35}
+LADDER = {"vpre": 0.7, "vclamp": 0.35, "vclamph": 0.8}
 
 
 STAND_IN = re.compile(r"^bline icp 0 i = \((\S+) \+ (\S+) \* \(v\(vctrl\) - (\S+)\)\) \* tanh\(v\(icp\) / (\S+)\)$", re.M)
@@ -662,3 +698,13 @@ def test_running_line_delays_the_spaced_edge(monkeypatch, tmp_path):
     rises = [float(word) for word in source.split("pwl(")[1].rstrip(")").split()[2::8]]
     assert len(rises) == 12
     assert rises[3:7] == pytest.approx([61 * NS, 81 * NS, 101.5 * NS, 121.5 * NS])
+
+
+def test_pump_decks_drive_vclamph_from_the_ladder():
+    pump = blocks.pump_deck("header.spice", "cells.spice", 1.2, 3, 0.6, LADDER)
+    assert "xcp up upb dn dnb fwin 0 vpre vclamp vclamph icp vctrl vdd 0 cp" in pump
+    assert "vclamph vclamph 0 0.8000" in pump and "ladder_clamp ladder_clamph vdd 0 satcmp" in pump
+    gain, _ = blocks.pump_gain_deck("header.spice", "cells.spice", 1.2, 0.6, LADDER, 20e-9, 20e-12, (30e-6, 60e-6))
+    assert "vclamph vclamph 0 0.8000" in gain and " vpre vclamp vclamph icp vctrl " in gain
+    with pytest.raises(KeyError):
+        blocks.pump_deck("header.spice", "cells.spice", 1.2, 3, 0.6, {"vpre": 0.7, "vclamp": 0.35})

@@ -39,7 +39,7 @@ def synthetic(up_ratio=1.0, leakage=0.0, **changes):
                   i_fwin=[[current(band, v) for v in pump_vctrl] for band in range(4)],
                   leakage=[[leakage] * len(pump_vctrl) for _ in range(4)], reset_width=250 * PS,
                   cap_vctrl=[0.0, 1.2], loop_cap=[4e-12, 4e-12],
-                  v_lo=0.4, v_hi=0.75, vpre=0.7, vclamp=0.35, preset_tau=30e-9, early=-40 * PS, late=70 * PS,
+                  v_lo=0.4, v_hi=0.75, vpre=0.7, vclamp=0.35, vclamph=0.8, preset_tau=30e-9, early=-40 * PS, late=70 * PS,
                   bias_lag=0.0, gain_band=3, gain_vctrl=0.575, gain_period=20e-9,
                   **natural_pfd(up_ratio * current(3, 0.575), current(3, 0.575), leakage))
     fields.update(changes)
@@ -100,13 +100,45 @@ def test_loop_gain_uses_the_capacitance_at_vctrl():
     assert high == pytest.approx(predict.bandwidth_fraction(0.52), rel=0.01)
 
 
-@pytest.mark.parametrize("vctrl, capacitance", [(0.37, 4e-12), (0.9, 2e-12)])
+@pytest.mark.parametrize("vctrl, capacitance", [(0.37, 4e-12), (0.76, 2e-12)])
 def test_charge_integration_uses_the_capacitance_at_vctrl(vctrl, capacitance):
     # 1 uA for one 20 ns cycle with the PFD held: 20 fC on C
     params = falling_cap(leakage=1e-6)
     loop = model.Loop(params, 1 / 20e-9, band=3, vctrl=vctrl)
     loop.cycle(3, False, True, False)
     assert loop.vctrl - vctrl == pytest.approx(20e-15 / capacitance, rel=1e-3)
+
+
+@pytest.mark.parametrize("vctrl, leakage, held", [(0.79, 2e-6, 0.8), (0.95, 0.0, 0.8), (0.36, -2e-6, 0.35),
+                                                  (0.2, 0.0, 0.35)])
+def test_vctrl_is_held_between_the_clamps(vctrl, leakage, held):
+    # 2 uA for 20 ns on 2 or 4 pF would move vctrl 20 or 10 mV, past the clamp 10 mV away
+    params = falling_cap(leakage=leakage)
+    loop = model.Loop(params, 1 / 20e-9, band=3, vctrl=vctrl)
+    loop.cycle(3, False, True, False)
+    assert loop.vctrl == pytest.approx(held, abs=1e-12)
+
+
+def test_high_clamp_follows_vclamph():
+    params = falling_cap(leakage=2e-6, vclamph=0.78)
+    loop = model.Loop(params, 1 / 20e-9, band=3, vctrl=0.77)
+    loop.cycle(3, False, True, False)
+    assert loop.vctrl == pytest.approx(0.78, abs=1e-12)
+
+
+@pytest.mark.parametrize("vclamph", [0.75, 0.7, 1.2, 1.3])
+def test_vclamph_out_of_order_fails(vclamph):
+    with pytest.raises(ValueError, match="out of order"):
+        synthetic(vclamph=vclamph)
+
+
+def test_fit_without_vclamph_fails(tmp_path):
+    synthetic().save(tmp_path / "fit.json")
+    data = json.loads((tmp_path / "fit.json").read_text())
+    del data["vclamph"]
+    (tmp_path / "old.json").write_text(json.dumps(data))
+    with pytest.raises(TypeError, match="vclamph"):
+        model.Params.load(tmp_path / "old.json")
 
 
 def test_pump_noise_follows_the_capacitance_at_the_noise_point():
@@ -193,7 +225,7 @@ def fake_blocks(monkeypatch, events):
     def stage(folder, header, netlist, vdd, band, vctrl, path, name):
         return timed(name, {"frequency": frequency, "own": [1e-24] * 36, "bias": [0.0] * 36})
 
-    levels = {"vclamp": 0.35, "v_lo": 0.4, "vpre": 0.7, "v_hi": 0.75}
+    levels = {"vclamp": 0.35, "v_lo": 0.4, "vpre": 0.7, "v_hi": 0.75, "vclamph": 0.8}
     for target, function in [
             ("comparator_levels", lambda *args: timed(args[-1], levels)),
             ("pump_currents", pumps),
@@ -267,12 +299,35 @@ def test_noise_on_two_frequency_grids_fails():
 
 
 def test_capacitance_points_cover_the_window_and_beyond():
-    points = model_bench.capacitance_points({"vclamp": 0.35, "v_lo": 0.4, "v_hi": 0.75}, 1.2)
-    assert points[0] == pytest.approx(0.375) and points[-2] == pytest.approx(0.775) and points[-1] == 1.2
-    assert len(points) == 10 and np.all(np.diff(points) > 0)
+    points = model_bench.capacitance_points({"vclamp": 0.35, "v_lo": 0.4, "v_hi": 0.75, "vclamph": 0.8}, 1.2)
+    assert points[0] == pytest.approx(0.375) and points[-1] == pytest.approx(0.775)
+    assert len(points) == 9 and np.all(np.diff(points) > 0)
     assert np.sum((points >= 0.4) & (points <= 0.75)) == 7
     with pytest.raises(ValueError):
-        model_bench.capacitance_points({"vclamp": 0.39, "v_lo": 0.4, "v_hi": 0.75}, 1.2)
+        model_bench.capacitance_points({"vclamp": 0.39, "v_lo": 0.4, "v_hi": 0.75, "vclamph": 0.8}, 1.2)
+    with pytest.raises(ValueError):
+        model_bench.capacitance_points({"vclamp": 0.35, "v_lo": 0.4, "v_hi": 0.75, "vclamph": 0.77}, 1.2)
+
+
+LEVELS_TT = {"vclamp": 0.325, "v_lo": 0.4, "vpre": 0.7, "v_hi": 0.75, "vclamph": 0.8}
+
+
+def test_pump_points_stay_clear_of_both_clamps():
+    points = np.array(model_bench.pump_points(LEVELS_TT, 1.2))
+    assert points[0] == pytest.approx(0.35) and points[-1] == pytest.approx(0.775)
+    assert len(points) == 18 and np.allclose(np.diff(points), 0.025)
+    lower = np.array(model_bench.pump_points({**LEVELS_TT, "vclamph": 0.79}, 1.2))
+    assert lower[-1] == pytest.approx(0.75)
+
+
+def test_line_points_follow_the_line_past_v_hi():
+    points = model_bench.line_points(LEVELS_TT, 1.2)
+    assert points == pytest.approx([0.325, 0.39, 0.41, 0.575, 0.74, 0.76, 0.78, 0.81, 1.2])
+    assert np.all(np.diff(points) > 0)
+    with pytest.raises(ValueError):
+        model_bench.line_points({**LEVELS_TT, "vclamph": 0.765}, 1.2)
+    with pytest.raises(ValueError):
+        model_bench.line_points({**LEVELS_TT, "vclamph": 1.195}, 1.2)
 
 
 def test_save_and_load(tmp_path):
@@ -748,3 +803,21 @@ def test_bandwidth_extremes_both_orders():
         model_bench.bandwidth_extremes({key: value for key, value in widths.items() if key != (2, "lo")})
     with pytest.raises(ValueError):
         model_bench.bandwidth_extremes({**widths, (1, "hi"): float("nan")})
+
+
+@pytest.mark.parametrize("ratio, above", [(1.25, True), (0.99, False)])
+def test_reference_above_the_range_holds_vctrl_at_the_high_clamp(ratio, above):
+    params = synthetic()
+    fref = ratio / params.line_delay(3, params.v_hi)
+    loop = model.Loop(params, fref, band=3, vctrl=params.vpre)
+    highest, flags = 0.0, []
+    for _ in range(300):
+        flags.append(loop.cycle(3, False, False, True))
+        highest = max(highest, loop.vctrl)
+    assert highest <= params.vclamph
+    if above:
+        assert loop.vctrl > params.vclamph - 0.005 and loop.delay > 1.1 * loop.period
+        assert all(flag.sat_hi and flag.late for flag in flags[-50:])
+    else:
+        assert highest < params.v_hi and abs(loop.delay - loop.period) < 0.01 * loop.period
+        assert not any(flag.sat_hi for flag in flags[-50:])

@@ -139,3 +139,15 @@ def test_charge_rejects_bad_input():
     broken[5] = np.inf
     with pytest.raises(ValueError):
         cycle_charge(time, broken, [0, PERIOD])
+
+
+def test_divider_for_the_ladder_keeps_both_clamp_levels():
+    deck, _ = ripple_deck("h.spice", "n.spice", 1.2, 2, 0.55, omit=("satcmp",))
+    lengths = {}
+    for line in deck.splitlines():
+        words = line.split()
+        if words and words[0].startswith("xrc"):
+            lengths[words[0]] = float(words[6].removeprefix("l=").removesuffix("u"))
+    assert lengths["xrcl2"] / (lengths["xrcl"] + lengths["xrcl2"]) == pytest.approx(13 / 48, abs=0.005)
+    assert lengths["xrclh2"] / (lengths["xrclh"] + lengths["xrclh2"]) == pytest.approx(32 / 48)
+    assert "cw_vclamph vclamph 0 7.0f" in deck and " vpre vclamp vclamph icp " in deck

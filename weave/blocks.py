@@ -7,7 +7,7 @@ from scipy.optimize import brentq
 
 from weave import decks, line, predict, spice, waves
 
-LEVELS = {"vclamp": 7 / 24, "v_lo": 8 / 24, "vpre": 14 / 24, "v_hi": 15 / 24}
+LEVELS = {"vclamp": 7 / 24, "v_lo": 8 / 24, "vpre": 14 / 24, "v_hi": 15 / 24, "vclamph": 16 / 24}
 
 
 def _finite(values, name):
@@ -34,13 +34,14 @@ def pump_deck(header, netlist, vdd, band, vctrl, ladder):
         "vin in 0 0",
         f"xline in {decks.TAPS} vctrl {bits[0]} {bits[1]} icpl vdd 0 line",
         "vicp icp icpl 0",
-        "xcp up upb dn dnb fwin 0 vpre vclamp icp vctrl vdd 0 cp",
+        "xcp up upb dn dnb fwin 0 vpre vclamp vclamph icp vctrl vdd 0 cp",
         "xloopcap vctrl 0 loopcap",
-        "xsatcmp vctrl 0 sat_lo sat_hi ladder_pre ladder_clamp vdd 0 satcmp",
+        "xsatcmp vctrl 0 sat_lo sat_hi ladder_pre ladder_clamp ladder_clamph vdd 0 satcmp",
         decks.bias_guess("xline"),
         f"vctl vctrl 0 {vctrl:.4f}",
         f"vpre vpre 0 {ladder['vpre']:.4f}",
         f"vclamp vclamp 0 {ladder['vclamp']:.4f}",
+        f"vclamph vclamph 0 {ladder['vclamph']:.4f}",
         "vup up 0 0", f"vupb upb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}", "vfw fwin 0 0",
     ])
 
@@ -104,9 +105,9 @@ def loop_capacitance(folder, header, netlist, vdd, band, vctrls, name, frequency
         decks.head("* vctrl capacitance", header, netlist, vdd),
         "vin in 0 0",
         f"xline in {decks.TAPS} vctrl {bits[0]} {bits[1]} icp vdd 0 line",
-        "xcp 0 vdd 0 vdd 0 0 vpre vclamp icp vctrl vdd 0 cp",
+        "xcp 0 vdd 0 vdd 0 0 vpre vclamp vclamph icp vctrl vdd 0 cp",
         "xloopcap vctrl 0 loopcap",
-        "xsatcmp vctrl 0 sat_lo sat_hi vpre vclamp vdd 0 satcmp",
+        "xsatcmp vctrl 0 sat_lo sat_hi vpre vclamp vclamph vdd 0 satcmp",
         decks.bias_guess("xline"),
         f"vctl vctrl 0 dc {values[0]:.4f} ac 1",
     ])
@@ -144,11 +145,12 @@ def reset_width(folder, header, netlist, vdd, name):
         decks.head("* pfd reset width", header, netlist, vdd),
         sources,
         "xpfd ref fb 0 0 ph8 up upb dn dnb vdd 0 pfd",
-        "xcp up upb dn dnb 0 0 vpre vclamp icp vctrl vdd 0 cp",
+        "xcp up upb dn dnb 0 0 vpre vclamp vclamph icp vctrl vdd 0 cp",
         "ricp icp 0 20k",
         f"vctl vctrl 0 {0.5 * vdd:.4f}",
         f"vpre vpre 0 {LEVELS['vpre'] * vdd:.4f}",
         f"vclamp vclamp 0 {LEVELS['vclamp'] * vdd:.4f}",
+        f"vclamph vclamph 0 {LEVELS['vclamph'] * vdd:.4f}",
         ".option method=trap",
     ])
     level = vdd / 2
@@ -436,11 +438,12 @@ def pump_gain_deck(header, netlist, vdd, vctrl, ladder, period, step, sink):
     lines = [decks.head("* PFD and pump gain", header, netlist, vdd),
              line_stand_in(sink, vctrl),
              "xpfd ph0 ph24 0 0 ph8 up upb dn dnb vdd 0 pfd",
-             "xcp up upb dn dnb 0 0 vpre vclamp icp vctrl vdd 0 cp",
+             "xcp up upb dn dnb 0 0 vpre vclamp vclamph icp vctrl vdd 0 cp",
              "xcap vctrl 0 loopcap",
              f"cwire vctrl 0 {WIRE_VCTRL:.3e}",
              f"vpre vpre 0 {ladder['vpre']:.4f}",
              f"vclamp vclamp 0 {ladder['vclamp']:.4f}",
+             f"vclamph vclamph 0 {ladder['vclamph']:.4f}",
              decks.reference_source(ph0, period, vdd, node="ph0", name="vph0"),
              decks.reference_source(ph24, period, vdd, node="ph24", name="vph24"),
              decks.reference_source(ph8, period, vdd, node="ph8", name="vph8"),
@@ -492,7 +495,7 @@ def pump_gain(folder, header, netlist, vdd, vctrl, ladder, period, step, line_ic
 
 # comparators and ladder
 def comparator_levels(folder, header, netlist, vdd, name, span=0.03, steps=7, period=20e-9):
-    """Trip points of sat_lo and sat_hi with vctrl held through the loop capacitor, vpre and vclamp (V)."""
+    """Trip points of sat_lo and sat_hi with vctrl held through the loop capacitor, vpre, vclamp and vclamph (V)."""
     edge = 200e-12
     deck = "\n".join([
         decks.head("* comparator trip points", header, netlist, vdd),
@@ -502,8 +505,8 @@ def comparator_levels(folder, header, netlist, vdd, name, span=0.03, steps=7, pe
         "rclk ref_src ref_clk 1k",
         "vlow low_src 0 {vlow}", "rlow low_src vctrl_lo 10k", "xcaplo vctrl_lo 0 loopcap",
         "vhigh high_src 0 {vhigh}", "rhigh high_src vctrl_hi 10k", "xcaphi vctrl_hi 0 loopcap",
-        "xlow vctrl_lo ref_clk sat_lo unused_hi vpre_lo vclamp_lo vdd 0 satcmp",
-        "xhigh vctrl_hi ref_clk unused_lo sat_hi vpre vclamp vdd 0 satcmp",
+        "xlow vctrl_lo ref_clk sat_lo unused_hi vpre_lo vclamp_lo vclamph_lo vdd 0 satcmp",
+        "xhigh vctrl_hi ref_clk unused_lo sat_hi vpre vclamp vclamph vdd 0 satcmp",
         _flop_loads("sat_lo", "sat_hi"),
         ".option method=trap",
     ])
@@ -512,8 +515,9 @@ def comparator_levels(folder, header, netlist, vdd, name, span=0.03, steps=7, pe
     commands = [f"let lo_low = {(LEVELS['v_lo'] * vdd - span):.4f}", f"let lo_high = {(LEVELS['v_lo'] * vdd + span):.4f}",
                 f"let hi_low = {(LEVELS['v_hi'] * vdd - span):.4f}", f"let hi_high = {(LEVELS['v_hi'] * vdd + span):.4f}",
                 "let step = 0", "let lo_trial = 0", "let hi_trial = 0",
-                "op", "let vpre_level = v(vpre)", "let vclamp_level = v(vclamp)",
-                'echo "vpre = $&vpre_level"', 'echo "vclamp = $&vclamp_level"', "destroy all",
+                "op", "let vpre_level = v(vpre)", "let vclamp_level = v(vclamp)", "let vclamph_level = v(vclamph)",
+                'echo "vpre = $&vpre_level"', 'echo "vclamp = $&vclamp_level"', 'echo "vclamph = $&vclamph_level"',
+                "destroy all",
                 f"while step lt {steps}",
                 "let lo_trial = (lo_low + lo_high) / 2", "let hi_trial = (hi_low + hi_high) / 2",
                 "alterparam vlow = $&lo_trial", "alterparam vhigh = $&hi_trial", "reset",
@@ -529,7 +533,7 @@ def comparator_levels(folder, header, netlist, vdd, name, span=0.03, steps=7, pe
                 'echo "lo_low = $&lo_low"', 'echo "lo_high = $&lo_high"',
                 'echo "hi_low = $&hi_low"', 'echo "hi_high = $&hi_high"']
     text, cpu = spice.run(deck + "\n" + decks.control(*commands), folder, name)
-    found = spice.values(text, ["vpre", "vclamp", "v_lo", "v_hi", "lo_low", "lo_high", "hi_low", "hi_high"])
+    found = spice.values(text, ["vpre", "vclamp", "vclamph", "v_lo", "v_hi", "lo_low", "lo_high", "hi_low", "hi_high"])
     return levels(found, vdd, span), cpu
 
 
@@ -539,8 +543,8 @@ def levels(found, vdd, span):
         low, high = found[f"{key}_low"], found[f"{key}_high"]
         if not (nominal * vdd - span + 1e-6 < low < high < nominal * vdd + span - 1e-6):
             raise spice.SimulationError(f"comparator sat_{key} did not trip within +/-{span * 1e3:.0f} mV")
-    result = {key: float(_finite([found[key]], key)[0]) for key in ("vclamp", "v_lo", "vpre", "v_hi")}
-    if not 0 < result["vclamp"] < result["v_lo"] < result["vpre"] < result["v_hi"] < vdd:
+    result = {key: float(_finite([found[key]], key)[0]) for key in ("vclamp", "v_lo", "vpre", "v_hi", "vclamph")}
+    if not 0 < result["vclamp"] < result["v_lo"] < result["vpre"] < result["v_hi"] < result["vclamph"] < vdd:
         raise spice.SimulationError(f"ladder and trip points out of order: {result}")
     return result
 
@@ -556,11 +560,11 @@ def preset_deck(header, netlist, vdd, start, line_icp, name, stop=300e-9):
     deck = "\n".join([
         decks.head("* preset settling", header, netlist, vdd),
         line_stand_in(line_sink(*line_icp, middle), middle),
-        "xcp 0 vdd 0 vdd 0 preset vpre vclamp icp vctrl vdd 0 cp",
+        "xcp 0 vdd 0 vdd 0 preset vpre vclamp vclamph icp vctrl vdd 0 cp",
         "xloopcap vctrl 0 loopcap",
         f"vclk ref_src 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)",
         "rclk ref_src ref_clk 1k",
-        "xsatcmp vctrl ref_clk sat_lo sat_hi vpre vclamp vdd 0 satcmp",
+        "xsatcmp vctrl ref_clk sat_lo sat_hi vpre vclamp vclamph vdd 0 satcmp",
         f"vpreset preset_src 0 pwl(0 0 2n 0 2.1n {vdd})",
         "rpreset preset_src preset 1k",
         f".ic v(vctrl)={start:.4f}",

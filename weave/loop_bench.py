@@ -511,7 +511,7 @@ def settle_deck(header, netlist, vdd, band, line_model, compiled, vstart):
     edges = [FIRST_EDGE + k * PERIOD for k in range(SETTLE_CYCLES + 1)]
     stop = edges[-1] + PERIOD / 2
     timer, halt = out_en_timer(vdd, LOCKED_HOLD)
-    nets = {"ref_clk", "vctrl", "icp", "up", "upb", "dn", "dnb", "fwin", "vpre", "vclamp", "long",
+    nets = {"ref_clk", "vctrl", "icp", "up", "upb", "dn", "dnb", "fwin", "vpre", "vclamp", "vclamph", "long",
             "ph0", "ph6", "ph8", "ph12", "ph16", "ph23", "ph24", "early", "late", "inper", "sat_lo", "sat_hi"}
     probes = ("v(ref_clk) v(ph0) v(ph24) v(vctrl) v(early) v(late) v(long) v(inper) v(sat_lo) v(sat_hi) "
               "v(a_band1) v(a_band0) v(a_preset) v(a_pfd_hold) v(a_out_en) v(a_lock) v(a_state1) v(a_state0)")
@@ -522,11 +522,11 @@ def settle_deck(header, netlist, vdd, band, line_model, compiled, vstart):
              f"xline ref_clk {decks.TAPS} vctrl icp vdd 0 line_model",
              behavioural.input_loads(vdd),
              "xpfd ph0 ph24 pfd_hold long ph8 up upb dn dnb vdd 0 pfd",
-             "xcp up upb dn dnb fwin preset vpre vclamp icp vctrl vdd 0 cp",
+             "xcp up upb dn dnb fwin preset vpre vclamp vclamph icp vctrl vdd 0 cp",
              "xloopcap vctrl 0 loopcap",
              "xhlock ph0 ph6 ph8 ph16 ph23 hlock_en long inper fwin vdd 0 hlock",
              "xsampler ph0 ph12 ph24 early late vdd 0 sampler",
-             "xsatcmp vctrl ref_clk sat_lo sat_hi vpre vclamp vdd 0 satcmp",
+             "xsatcmp vctrl ref_clk sat_lo sat_hi vpre vclamp vclamph vdd 0 satcmp",
              wire_loads(nets),
              logic_block(vdd, band, compiled),
              # once out_en has been high for LOCKED_HOLD cycles, the later cycles add nothing to the checks
@@ -613,7 +613,7 @@ def main():
             run.result()
 
     # the model at this corner, from this bench's own measurements of the band in use
-    pump_points = grid > level["vclamp"] + 0.02
+    pump_points = (grid > level["vclamp"] + 0.02) & (grid < level["vclamph"] - 0.02)
     params = model_bench.fit(
         corner, vdd, grid, [delays.tolist() if index == band else None for index in range(4)], grid[pump_points],
         [{key: currents[key][pump_points] for key in ("i_up", "i_dn", "i_fwin", "leakage")} if index == band

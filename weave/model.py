@@ -35,6 +35,7 @@ class Params:
     v_hi: float
     vpre: float
     vclamp: float
+    vclamph: float  # V, the high clamp's threshold, over which vctrl never rises
     preset_tau: float  # s, vctrl toward vpre while preset is high; None where not measured
     early: float  # s, ph24 - ph0 below which early is set
     late: float  # s, ph24 - ph0 above which late is set
@@ -92,7 +93,7 @@ class Params:
             raise ValueError(f"{self.corner}: loop_cap must hold one value per cap_vctrl point, got {table.shape}")
         if not numpy.all(numpy.isfinite(table) & (table > 0)):
             raise ValueError(f"{self.corner}: loop_cap holds a value that is not finite and positive")
-        scalars = ("vdd", "reset_width", "v_lo", "v_hi", "vpre", "vclamp", "late", "gain_vctrl", "gain_period",
+        scalars = ("vdd", "reset_width", "v_lo", "v_hi", "vpre", "vclamp", "vclamph", "late", "gain_vctrl", "gain_period",
                    "gain_late", "gain_early")
         optional = ("preset_tau",) if self.preset_tau is None else ()
         for name in scalars + ("preset_tau", "early", "edge_jitter", "bias_lag", "balance"):
@@ -110,8 +111,8 @@ class Params:
         if isinstance(self.spacing_gain, bool) or not (isinstance(self.spacing_gain, (int, float))
                                                          and abs(self.spacing_gain) < 1):
             raise ValueError(f"{self.corner}: spacing_gain must be a number between -1 and 1")
-        if not self.vclamp < self.v_lo < self.vpre < self.v_hi < self.vdd:
-            raise ValueError(f"{self.corner}: levels out of order (vclamp < v_lo < vpre < v_hi < vdd)")
+        if not self.vclamp < self.v_lo < self.vpre < self.v_hi < self.vclamph < self.vdd:
+            raise ValueError(f"{self.corner}: levels out of order (vclamp < v_lo < vpre < v_hi < vclamph < vdd)")
         if not self.early < self.late:
             raise ValueError(f"{self.corner}: sampler early threshold must lie below the late one")
         if self.gain_band not in measured or isinstance(self.gain_band, bool):
@@ -298,7 +299,7 @@ class Edge:
 
 
 class Loop:
-    """The analog loop: line, PFD, pump, clamp, preset, detector, sampler and comparators.
+    """The analog loop: line, PFD, pump, clamps, preset, detector, sampler and comparators.
 
     Each call to cycle() runs from one reference edge to the next. Within a cycle the
     line moves every edge in flight at the rate set by its bias at that moment, and the
@@ -497,7 +498,7 @@ class Loop:
                 if p.preset_tau is None:
                     raise ValueError(f"{p.corner}: preset asked of a fit without preset_tau")
                 vctrl = p.vpre + (vctrl - p.vpre) * math.exp(-span / p.preset_tau)
-            vctrl = min(max(vctrl, p.vclamp), p.vdd)
+            vctrl = min(max(vctrl, p.vclamp), p.vclamph)
             mean_bias, self.bias = follow(self.bias, self.vctrl, vctrl, span, lag)
             if self.changes and vctrl != self.vctrl:
                 self._record(time + span / 2, vctrl - self.vctrl)

@@ -41,8 +41,7 @@ def measure(folder, header, netlist, vdd, corner):
         level = level.result()[0]
 
         low, high = level["v_lo"], level["v_hi"]
-        # K_DL at the band ends comes from the pairs 20 mV apart around v_lo and v_hi
-        line_grid = [level["vclamp"], low - 0.01, low + 0.01, (low + high) / 2, high - 0.01, high + 0.01, vdd]
+        line_grid = line_points(level, vdd)
         grid = pump_points(level, vdd)
         cap_grid = capacitance_points(level, vdd)
         lines = [pool.submit(line.sweep, folder, header, netlist, vdd, band, line_grid, f"line{band}")
@@ -93,29 +92,49 @@ def fit(corner, vdd, line_grid, delays, pump_grid, currents, width, cap_grid, ca
         delay=[None if row is None else list(row) for row in delays], pump_vctrl=list(pump_grid),
         i_up=rows("i_up"), i_dn=rows("i_dn"), i_fwin=rows("i_fwin"), leakage=rows("leakage"),
         reset_width=width, cap_vctrl=list(cap_grid), loop_cap=list(capacitance),
-        v_lo=level["v_lo"], v_hi=level["v_hi"], vpre=level["vpre"], vclamp=level["vclamp"], preset_tau=tau,
+        v_lo=level["v_lo"], v_hi=level["v_hi"], vpre=level["vpre"], vclamp=level["vclamp"],
+        vclamph=level["vclamph"], preset_tau=tau,
         early=float(sampler["early"]), late=float(sampler["late"]), bias_lag=lag,
         gain_band=point[0], gain_vctrl=point[1], gain_period=point[2],
         gain_late=gains[0], gain_early=gains[1], balance=gains[2], bias_tail=[list(row) for row in tail],
         spacing_gain=spacing)
 
 
+def line_points(level, vdd):
+    """vctrl points of the line sweeps.
+
+    K_DL at the band ends comes from the pairs 20 mV apart around v_lo and v_hi. Between v_hi and
+    just over vclamph the line still speeds up, and a reference above the range is caught there,
+    so two more points follow it that far; vdd is kept for starts from the line minimum.
+    """
+    low, high, clamp = level["v_lo"], level["v_hi"], level["vclamph"]
+    if not high + 0.03 < clamp + 0.01 < vdd:
+        raise ValueError("vclamph must lie over v_hi + 20 mV and under vdd - 10 mV")
+    return [level["vclamp"], low - 0.01, low + 0.01, (low + high) / 2, high - 0.01, high + 0.01, high + 0.03,
+            clamp + 0.01, vdd]
+
+
 def pump_points(level, vdd):
-    """vctrl points of the pump sweeps: 25 mV apart from just above vclamp to 120 mV under vdd."""
-    return [float(value) for value in numpy.arange(round(level["vclamp"] + 0.025, 3), vdd - 0.12, 0.025)]
+    """vctrl points of the pump sweeps: 25 mV apart from just above vclamp to just under vclamph.
+
+    Within 20 mV of either clamp its amplifier has begun to move, so the sweep stays clear of both
+    and the model holds the end values up to the clamps.
+    """
+    return [float(value) for value in numpy.arange(round(level["vclamp"] + 0.025, 3), level["vclamph"] - 0.02, 0.025)]
 
 
 def capacitance_points(level, vdd, inside=9, outside=0.025):
     """vctrl points for the loop capacitance: evenly across the comparator window and a little beyond
-    both ends, and vdd.
+    both ends.
 
-    No point is taken at vclamp, because the clamp's amplifier holds vctrl there and the AC current
-    it draws reads as a negative capacitance; the model holds the lowest point's value below it.
+    No point is taken at either clamp, because its amplifier holds vctrl there and the AC current
+    it draws reads as a negative capacitance; the model holds the end points' values beyond them.
     """
     if not level["vclamp"] < level["v_lo"] - outside:
         raise ValueError("the lowest capacitance point would lie under vclamp")
-    window = numpy.linspace(level["v_lo"] - outside, level["v_hi"] + outside, inside)
-    return numpy.concatenate([window, [vdd]])
+    if not level["v_hi"] + outside < level["vclamph"] < vdd:
+        raise ValueError("the highest capacitance point would lie over vclamph")
+    return numpy.linspace(level["v_lo"] - outside, level["v_hi"] + outside, inside)
 
 
 def lock_point(fit, v_lo, v_hi, fref):
@@ -128,7 +147,7 @@ def lock_point(fit, v_lo, v_hi, fref):
 
 def start_noise(pool, folder, header, netlist, vdd, band, vctrl, paths, level, fref):
     """Submits the noise decks at the lock point to pool, the kick deck first, and returns their futures."""
-    ladder = {"vpre": level["vpre"], "vclamp": level["vclamp"]}
+    ladder = {key: level[key] for key in ("vpre", "vclamp", "vclamph")}
     return {"kicks": pool.submit(blocks.impulse_sensitivity, folder, header, netlist, vdd, band, vctrl, 1 / fref,
                                  paths, "kicks"),
             "stages": [pool.submit(blocks.stage_noise, folder, header, netlist, vdd, band, vctrl, path,
@@ -174,9 +193,9 @@ def start_sweep(params, points=START_POINTS):
     and free with the PFD paired fb-first; the period is the band's delay at v_hi.
 
     A start sets vctrl for its delay and fills the line with edges as if vctrl had been there
-    for a while. Delays longer than the line gives at vclamp start with vctrl under the clamp,
-    as after power-up, and the clamp lifts vctrl in the first cycle while those edges are
-    still in flight. Returns (starts, failures as (band, start delay / T, state)).
+    for a while. Delays longer than the line gives at vclamp start with vctrl under the low clamp,
+    as after power-up, and delays shorter than at vclamph over the high clamp. The clamp moves
+    vctrl in the first cycle while those edges are still in flight. Returns (starts, failures as (band, start delay / T, state)).
     """
     failures = []
     count = 0
@@ -315,6 +334,7 @@ def fitted(params):
              "loop_cap_hi_pf": params.capacitance(params.v_hi) * 1e12, "reset_width_ps": params.reset_width * 1e12,
              "early_ps": params.early * 1e12, "late_ps": params.late * 1e12, "v_lo_mv": params.v_lo * 1e3,
              "v_hi_mv": params.v_hi * 1e3, "vpre_mv": params.vpre * 1e3, "vclamp_mv": params.vclamp * 1e3,
+             "vclamph_mv": params.vclamph * 1e3,
              "preset_tau_ns": params.preset_tau * 1e9, "edge_jitter_ps": params.edge_jitter * 1e12,
              "bias_lag_ns": params.bias_lag * 1e9, "gain_late_v_per_ns": params.gain_late * 1e-9,
              "gain_early_v_per_ns": params.gain_early * 1e-9, "pump_balance_ps": params.balance * 1e12}

@@ -21,7 +21,7 @@ PROBED = ("line", "cp", "loopcap", "satcmp")
 
 # wire loads of dll_core on the nets this deck keeps
 WIRES = {"ref_clk": 13.0, "vctrl": 16.0, "icp": 9.0, "up": 3.0, "upb": 3.0, "dn": 3.0, "dnb": 3.0,
-         "fwin": 7.0, "vpre": 7.0, "vclamp": 7.0, "long": 7.0, "ph0": 9.0, "ph6": 7.0, "ph8": 8.0,
+         "fwin": 7.0, "vpre": 7.0, "vclamp": 7.0, "vclamph": 7.0, "long": 7.0, "ph0": 9.0, "ph6": 7.0, "ph8": 8.0,
          "ph12": 7.0, "ph16": 7.0, "ph23": 7.0, "ph24": 5.0, "early": 9.0, "late": 9.0, "inper": 9.0,
          "sat_lo": 9.0, "sat_hi": 9.0}
 
@@ -54,7 +54,7 @@ def ripple_deck(header, netlist, vdd, band, vctrl, omit=(), probes=False, period
     else:
         lines.append("xpfd ph0 ph24 pfd_hold long ph8 up upb dn dnb vdd 0 pfd")
     if "cp" not in omit:
-        lines.append(f"xcp up upb dn dnb fwin preset vpre vclamp icp {pin['cp']} vdd 0 cp")
+        lines.append(f"xcp up upb dn dnb fwin preset vpre vclamp vclamph icp {pin['cp']} vdd 0 cp")
     if "loopcap" not in omit:
         lines.append(f"xloopcap {pin['loopcap']} 0 loopcap")
     if "hlock" in omit:
@@ -66,10 +66,11 @@ def ripple_deck(header, netlist, vdd, band, vctrl, omit=(), probes=False, period
     if "satcmp" in omit:
         # plain rppd divider in place of the ladder, so the pump keeps its references
         lines += ["xrpre vdd vpre 0 rppd w=1u l=60u b=0", "xrpre2 vpre 0 0 rppd w=1u l=84u b=0",
-                  "xrcl vdd vclamp 0 rppd w=1u l=105u b=0", "xrcl2 vclamp 0 0 rppd w=1u l=39u b=0"]
+                  "xrcl vdd vclamp 0 rppd w=1u l=105u b=0", "xrcl2 vclamp 0 0 rppd w=1u l=39u b=0",
+                  "xrclh vdd vclamph 0 rppd w=1u l=48u b=0", "xrclh2 vclamph 0 0 rppd w=1u l=96u b=0"]
     else:
         clock = "0" if "satcmp_clock" in omit else "ref_clk"
-        lines.append(f"xsatcmp {pin['satcmp']} {clock} sat_lo sat_hi vpre vclamp vdd 0 satcmp")
+        lines.append(f"xsatcmp {pin['satcmp']} {clock} sat_lo sat_hi vpre vclamp vclamph vdd 0 satcmp")
     # no wire load on the outputs of a block that is left out, which would float
     dropped = {"satcmp": ("sat_lo", "sat_hi"), "sampler": ("early", "late"), "hlock": ("inper",),
                "line": tuple(f"ph{k}" for k in range(25)), "cp": ("icp",)}
@@ -184,11 +185,11 @@ def preset_deck(header, netlist, vdd, start, stop=PRESET_STOP):
         "xrefrx ref_in ref_clk vdd 0 refrx",
         f"xline 0 {decks.TAPS} vctrl 0 0 icp vdd 0 line",
         decks.bias_guess("xline"),
-        f"xcp 0 {vdd} 0 {vdd} 0 preset vpre vclamp icp vctrl vdd 0 cp",
+        f"xcp 0 {vdd} 0 {vdd} 0 preset vpre vclamp vclamph icp vctrl vdd 0 cp",
         f"vpreset preset 0 {vdd}",
         "xloopcap vctrl 0 loopcap",
-        "xsatcmp vctrl ref_clk sat_lo sat_hi vpre vclamp vdd 0 satcmp",
-        *[f"cw_{net} {net} 0 {WIRES[net]}f" for net in ("ref_clk", "vctrl", "icp", "vpre", "vclamp")],
+        "xsatcmp vctrl ref_clk sat_lo sat_hi vpre vclamp vclamph vdd 0 satcmp",
+        *[f"cw_{net} {net} 0 {WIRES[net]}f" for net in ("ref_clk", "vctrl", "icp", "vpre", "vclamp", "vclamph")],
         f".ic v(vctrl)={start:.4f}",
         ".option method=trap",
         decks.control("set wr_singlescale", "set wr_vecnames", "option numdgt=10",
