@@ -91,7 +91,7 @@ The plan was reviewed twice before design work. The first review worked concrete
      - At slow with ``vctrl`` at v_hi the V-to-I device leaves saturation above 0.615 V, gm/I falls 2.1:1 inside a band and a at the top of band 3 is about 0.104.
      - serious
      - Band-mirror unit 16u/0.5u, which lowers the core diode's VSG, so the V-to-I stays saturated up to v_hi with at least 38 mV of margin at every corner and crossing (DC sweeps).
-     - Bench ``model`` prints the bandwidth at both ends of every band (run at every corner). With a cap_cmim loop capacitor the top of band 3 gave 2.23 % at slow (a about 0.13, K_DL 17.1 ns/V against 54.8 at v_lo). The loop capacitor is now a thick-oxide PMOS in depletion, whose capacitance falls toward v_hi and hardly moves with the corner, and the row is met at every corner (see the README). Bench ``line`` prints a at both ends of every band.
+     - Bench ``model`` prints the bandwidth at both ends of every band (run at every corner). On the first line with a cap_cmim loop capacitor the top of band 3 gave 2.23 % at slow (a about 0.13). The line rebuilt with the threshold-free bias keeps a inside its window with the loop capacitor as one cap_cmim (``cells/loopcap.spice``, review U2), and the row is met at every corner: 2.83 to 8.59 % of fref over the corners in the CI run of 89f050e. Bench ``line`` prints a at both ends of every band.
    * - T2
      - Unequal tap loads (ph0 26.1 fF, other taps 6 fF) skew the x12 edges; the rise from ph2 sat 30 ps early at tt, most of the 45.9 ps of DJ.
      - serious
@@ -111,7 +111,7 @@ The plan was reviewed twice before design work. The first review worked concrete
      - A 2 mV square wave on ``vctrl`` each reference cycle, present while the PFD is held.
      - serious
      - Removing one block at a time from a held loop showed that the comparators' input devices took about 7.5 fC from ``vctrl`` at each ``ref_clk`` edge. Continuous preamps now sit between ``vctrl`` and the latches.
-     - Bench ``vctrl_ripple`` (held loop): 2.08 mV before, 0.21 mV at tt and 0.17 mV at slow after. Bench ``loop`` prints the ripple within a locked cycle of the transistor run (see README). With the thick-oxide loop capacitor that ripple is narrow spikes of 3.6 to 4.8 mV when the pump switches, listed as a budget item.
+     - Bench ``vctrl_ripple`` (held loop): 2.08 mV before, 0.21 mV at tt and 0.17 mV at slow after. Bench ``loop`` prints the ripple within a locked cycle of the transistor run: 0.64 mV at tt, 0.78 at slow and 0.72 at fast with the cap_cmim loop capacitor (CI run of 89f050e). The spikes of 3.6 to 4.8 mV seen with the earlier thick-oxide capacitor went with it.
    * - T6
      - ``weave/spice.py`` had no tests, seven of its mutations passed every test, and the loop figures were untested.
      - serious
