@@ -98,10 +98,14 @@ Xg2 rb q qb vdd vss sampler_nand2
 .subckt sampler ph0 ph12 ph24 icp early late vdd vss
 
 * delta bias from the line's pump current
-* XMM copies part of I_cp from the pump's diode, so vb follows band and vctrl
-* as the line's starvers do.
-XMM vb icp vdd vdd sg13_lv_pmos w=3u l=1u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u  ; 3 of the diode's 24 um, light load on icp
-XMD vb vb vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u  ; one finger of the starvers
+* XMM1 and XMM2 are two units of the pump's diode in series, so they copy half
+* of I_cp and vb follows band and vctrl as the line's starvers do. A narrower
+* single device copied 0.29 of I_cp at 13 uA but 0.24 at 31 uA in this kit.
+* XMM2's bulk stays on vdd, so the stack behaves as one unit of twice the length.
+XMM1 mm icp vdd vdd sg13_lv_pmos w=24u l=1u ng=1 ad=6.96p as=6.96p pd=48.58u ps=48.58u  ; unit of the pump's diode
+XMM2 vb icp mm vdd sg13_lv_pmos w=24u l=1u ng=1 ad=6.96p as=6.96p pd=48.58u ps=48.58u  ; second unit, halves the copy
+XMD1 vb vb vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u  ; unit of the starvers
+XMD2 vb vb vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u  ; two units, as each starver
 XCB vb vss cap_cmim w=18u l=18u  ; 0.5 pF, holds vb against the starvers' channel charge
 
 * tap receivers, one small inverter on each tap
@@ -143,16 +147,16 @@ Xclk e12b e0b clk clkb vdd vss sampler_latch
 * delay and the window keeps its share of T. The drivers after the starved
 * nodes give the flops the same sharp edges on both sides.
 Xsd3 winb sds sdb vb vdd vss sampler_starved
-XCsd sds vss cap_cmim w=1.8u l=1.8u  ; 4.7 fF, 1.4 fF over the fast load sets delta
+XCsd sds vss cap_cmim w=1.85u l=1.85u  ; 5.4 fF, 1.8 fF over the fast load sets delta
 Xsd4 sdb sd vdd vss sampler_drv
 Xfd1 winb fds fdb vb vdd vss sampler_starved
-XCfd fds vss cap_cmim w=1.5u l=1.5u  ; 3.3 fF, keeps the charge shared with s small
+XCfd fds vss cap_cmim w=1.5u l=1.5u  ; 3.6 fF, keeps the charge shared with s small
 Xfd2 fdb fd vdd vss sampler_drv
 Xsc1 clkb scs scb vb vdd vss sampler_starved
-XCsc scs vss cap_cmim w=1.8u l=1.8u  ; 4.7 fF, 1.4 fF over the fast load sets delta
+XCsc scs vss cap_cmim w=1.85u l=1.85u  ; 5.4 fF, 1.8 fF over the fast load sets delta
 Xsc2 scb sc vdd vss sampler_drv
 Xfc1 clkb fcs fcb vb vdd vss sampler_starved
-XCfc fcs vss cap_cmim w=1.5u l=1.5u  ; 3.3 fF, keeps the charge shared with s small
+XCfc fcs vss cap_cmim w=1.5u l=1.5u  ; 3.6 fF, keeps the charge shared with s small
 Xfc2 fcb fc vdd vss sampler_drv
 
 * flags: winb high means the window was cleared
