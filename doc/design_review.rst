@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed twice before design work. The first review worked concrete cases through the plan by hand (R1 to R12), and the second added three cases (S1 to S3). The first closed loop was then reviewed from its netlists, benches and waveforms (T1 to T10), the landing of the logic, model and corners from its netlists, benches, documents and CI reports (U1 to U11), and the plan as revised after that review once more by hand (V1 to V4). Every serious finding has a test or a run here, or a pending row where it belongs to a part not built yet. The state column says what the current tree runs.
+The plan was reviewed twice before design work. The first review worked concrete cases through the plan by hand (R1 to R12), and the second added three cases (S1 to S3). The first closed loop was then reviewed from its netlists, benches and waveforms (T1 to T10), the landing of the logic, model and corners from its netlists, benches, documents and CI reports (U1 to U11), the plan as revised after that review once more by hand (V1 to V4), and the landing of the rebuilt line from its netlists, run folders and a clean-clone CI run (W1 to W5). Every serious finding has a test or a run here, or a pending row where it belongs to a part not built yet. The state column says what the current tree runs.
 
 .. list-table::
    :header-rows: 1
@@ -212,3 +212,28 @@ The plan was reviewed twice before design work. The first review worked concrete
      - minor
      - The README gives CI's CPU with the faults check and an estimate for a host twice as slow and for 2 cores.
      - ``.ci/run`` on a clean clone. The CI run of 89f050e took 3,448 s on 8 cores and about 22,800 s of CPU with the faults check (3,985 s and 24,200 s for 0c7a30d), and the README gives the estimate for a slower host (listed).
+   * - W1
+     - The sampler's window was fixed in picoseconds (a difference of gate delays, -17.1/+17.0 ps at fast) while the pump's balance grows as T (-20.6 ps at fast, 50 MHz, -76 ps at fast, 25 MHz), so ``early`` stayed high at lock and ``lock_time`` read 400 cycles at fast.
+     - serious
+     - Delta from inverters starved by half the pump's current, copied from ``icp`` (a new ``sampler`` input) through two units of the pump's diode, with 5.4 and 3.6 fF of cap_cmim on the slow and fast starved nodes, so the window is a share of T (-0.34 to -0.43 % early, +0.29 to +0.42 % late). The model takes each threshold as a straight line in D. The pump's balance stays a budget item.
+     - Row ``lock_time`` at every corner (bench ``model``: 107, 106 and 129 cycles at tt, slow and fast, run by hand on the schematic); bench ``model`` prints both thresholds and the balance at its 50 and 25 MHz lock points, and ``make sampler_window`` the same at the crossings (run once at each). The early margin at fast process, 125 C, 1.26 V, 25 MHz is 20.0 ps (thin, listed).
+   * - W2
+     - The relock at fast read no relock in 600 cycles and one false lock after the 30 to 48 MHz step.
+     - serious
+     - None needed beyond W1: with the old window put back into the new fast fit, the loop never locked at 30 MHz before the step (``early`` stuck high), and the relock figures count a run without a first lock as a false lock. Nothing ended harmonic. The cause is in the design failures.
+     - Row ``relock_harmonic_stretch``: 0 at tt, slow and fast, relock in 60, 71 and 39 cycles (bench ``model``, run by hand).
+   * - W3
+     - Nothing bounded ``vctrl`` above v_hi, so a reference just above band 3's range could lock there with the flags of a lock 10 mV under v_hi, and the logic case ``above_range`` passed only because the fit drew the line above v_hi as one segment.
+     - serious
+     - A high clamp in ``cp``, the low clamp's mirror image, at ``vclamph`` (32/48 of vdd from the ``satcmp`` ladder, about 50 mV over v_hi). The model holds ``vctrl`` under it, and its fit takes line points at v_hi + 30 mV, ``vclamph`` + 10 mV and half way from there to vdd.
+     - ``make cp_clamp`` holds UP and ``fwin`` on at every corner and both crossings (within 3.3 mV of ``vclamph`` at 50 uA); ``make cp_currents`` gives the idle current into ``vctrl`` with both clamps (0.88 nA at most, fast process, 125 C). Bench ``logic``: ``above_range`` ends in ``cal_fail`` on the regenerated typical fit, and fails three checks on the same fit with the model's clamp taken out (scratch copy, run once).
+   * - W4
+     - The faults check reran benches ``model`` and ``window`` at every corner (about 4,800 s of CPU), and CI's bench CPU was far over what a 2-core host can finish in 120 minutes.
+     - serious
+     - Faults ``pump_mirror`` and ``detector_tap`` are caught through project rows on the same figures at typical alone (``bandwidth_high_tt``, ``window_force_1p6_tt``). A mismatch sample starts from the typical lock point instead of searching for it. ``.ci/run`` prints the bench CPU of the spec check, of the faults check and their sum.
+     - ``.ci/run`` on a clean clone (see the README for its CPU and wall time, and ``signoff/pending`` for the miss against 15,000 s).
+   * - W5
+     - Rows T1 and T5 still described a thick-oxide loop capacitor, and ``.ci/run``'s CPU total left the faults check out.
+     - minor
+     - Both rows restated from the present tree, and the CPU total includes the faults check.
+     - Reading this table against ``cells/loopcap.spice`` and ``.ci/run``.

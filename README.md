@@ -90,12 +90,13 @@ These are from the CI run. The PFD, pump, clamp and sampler were run once at the
 |---|---|---|---|
 | PFD reset width | 160 ps (tt), 221 (slow), 119 (fast), 213 and 151 at the cold and hot crossings | 150 at fast, 250 at slow | `make pfd_reset` |
 | pump mismatch, 50 uA | 0.60 % at tt, 1.11 % at slow, 1.15 % at worst over the corners and crossings | 3 % | `make cp_currents` |
-| idle current into vctrl | 0.11 nA at tt, 0.56 at slow, 0.85 at fast process, 125 C | 1 nA | `make cp_currents` |
-| idle buffer error | 8.0 mV at tt, 12.7 at slow, 16.9 at fast process, 125 C (miss) | 10 mV | `make cp_currents` |
+| idle current into vctrl, both clamps | 0.12 nA at tt, 0.56 at slow, 0.24 at fast, 0.04 at slow process, -40 C, 0.88 at fast process, 125 C | 1 nA | `make cp_currents` |
+| idle buffer error | 8.0 mV at tt, 12.7 at slow, 17.7 at fast process, 125 C (miss) | 10 mV | `make cp_currents` |
 | clamp, DN held on | lowest vctrl 0.241 V at tt, 0.203 at slow, 0.191 at slow process, -40 C | | `make cp_clamp` |
 | PRESET settling to within 10 mV of vpre | 259 ns from the clamp's dip at slow process, -40 C, so `PRESET_CYCLES` = 16 | 16 cycles | `pump.preset_run` on the decks of bench `vctrl_ripple` |
 | vctrl ripple, held loop | 0.16 mV at slow | | bench `vctrl_ripple` |
-| sampler window | -29/+25 ps at tt, -47/+43 at slow, -17/+17 at fast, 18 duty and delay cases right at every corner and crossing | about +-50 ps | `make sampler_window`, bench `model` |
+| sampler window at the 50 and 25 MHz lock points | -0.39/+0.35 and -0.39/+0.37 % of T at tt, -0.37/+0.33 and -0.41/+0.39 at slow, -0.43/+0.29 and -0.38/+0.31 at fast; the pump's balance inside it by 48.9 ps or more at the corners and by 20.0 ps at fast process, 125 C, 1.26 V, 25 MHz (thin, listed); 18 duty and delay cases right at every corner and crossing | the worst balance with margin, within 0.5 % of T | threshold deck at bench `model`'s lock points, `make sampler_window` at the crossings |
+| high clamp, UP and `fwin` held on | within 3.3 mV of `vclamph` at 50 uA at every corner and both crossings, +35 mV at slow with 100 uA | about v_hi + 50 mV | `make cp_clamp` |
 | line bias, 10 mV vctrl step with the line at rest in band 3 | vbn 63 % in 1.42 ns (tt), 2.24 (slow), 1.01 (fast), vbp in 1.70, 2.53 and 1.26 ns, overshoot 2.6 to 10.1 % | | `benches/line_bias_step_band3.spice` |
 | line bias, vdd up 30 mV in 100 ps | pump current peaks 2.6 % high at every corner, 1.07 % left after 5 ns at slow | | `benches/line_bias_step_band3.spice` |
 | line bias lag on the running line, 25 to 50 MHz lock points | 0.53 to 1.58 ns (tt, the 25 MHz points of bands 0 and 1 not run), 1.39 to 2.38 ns (slow), 0.45 to 1.39 ns (fast) except 3.59 ns in band 0 at 25 MHz (miss) | 2.5 ns | `blocks.running_line` and `blocks.bias_lag` at each point |
@@ -107,11 +108,10 @@ These were run by hand on the committed blocks. The `mult` and `satcmp` netlists
 
 ### Misses
 
-- **Lock from reset at fast.** The PFD and pump deck puts the pump's balance at -20.8 ps, outside the sampler's early threshold of -17.1 ps, so the modelled sampler reads `early` at lock and the logic never counts 16 quiet captures. The deck was checked by hand and is right. The balance is a fixed charge per comparison from the steering switches, which grows in ps as the pump current falls, so it also reads -33.5 ps at the 25 MHz lock at tt and -76 ps at fast. Halving the switch pairs mended fast and broke tt, so it was not kept.
+- **Lock window at the hot fast crossings.** The sampler's window now follows the period and holds the pump's balance at every point run, but at fast process, 125 C, 1.26 V and 25 MHz the balance (-118.3 ps) lies only 20 ps inside the early threshold (`make sampler_window`). The window still narrows toward low current at that crossing for a reason not found yet, and the pump's balance itself stays a budget item.
 - **Bias lag at 25 MHz.** On the running line at 25 MHz the lag read 3.59 ns at fast in band 0 and 2.38 ns at slow in band 1 with the earlier single-lag fit, against the 2.5 ns that the row holds at 50 MHz. They have not been read again with the edge-by-edge figure. At 50 MHz the figure is 2.42 ns at slow, close to the row.
 - **Inward overlap.** With both thresholds moved 30 mV inward the smallest band overlap is 7.4 % at slow and 7.6 to 9.9 % at the crossings, against 10 %.
-- **Above v_hi.** Nothing bounds `vctrl` above v_hi, so a reference just above band 3's range could lock there. The logic bench's `above_range` case passes only because the fit draws the line above v_hi as one segment.
-- **CPU.** CI took far more CPU than the 10,000 s aimed at (see CI below), and every bench but the mismatch samples is over its target.
+- **CPU and wall time.** CI takes more bench CPU than the 15,000 s that lets a 2-core host finish inside 120 minutes, and more than 45 minutes on 8 cores (see CI below).
 
 Each is in `signoff/pending` with its figures.
 
@@ -135,4 +135,4 @@ Most of the CPU is device evaluation at the fixed steps that the figures need. C
 
 Each bench of the sign-off configuration runs on its own at one corner, typical unless `CORNER=slow` or `CORNER=fast` is given: `make line`, `make window`, `make model`, `make loop`, `make mismatch`, `make logic`, `make reset` and `make vctrl_ripple`. `make mismatch-samples` runs the 30 fixed-seed mismatch samples at typical, and `make signoff` the whole configuration at every corner. Note that `signoff sim` runs every `at` crossing of a bench's rows too, so `make line` runs bench `line` at the crossings as well. Outside CI, `make loop-halfstep` reruns bench `loop` at half the step and compares the errors with those of `make loop`, `make loop-full` runs the whole transistor loop from vpre for 40 cycles, and `make loop-35mhz` runs bench `loop` at 35 MHz.
 
-The block testbenches are plain decks run by hand: `make line_tuning`, `make line_taps`, `make cp_currents`, `make cp_clamp`, `make pfd_reset`, `make hlock_window`, `make sampler_window`, `make satcmp_levels`, `make refrx_edge`, `make mult_pulses`, `make mult_cin` and `make mult_outen`, and `scripts/runbench benches/line_bias_step_band3.spice tt build/...` for the bias steps in band 3 (`benches/line_bias_step.spice`, the band-1 deck of the earlier bias, was not run on the line with vbp's own legs).
+The block testbenches are plain decks run by hand: `make line_tuning`, `make line_taps`, `make cp_currents`, `make cp_clamp`, `make pfd_reset`, `make hlock_window`, `make satcmp_levels`, `make refrx_edge`, `make mult_pulses`, `make mult_cin` and `make mult_outen`, and `scripts/runbench benches/line_bias_step_band3.spice tt build/...` for the bias steps in band 3 (`benches/line_bias_step.spice`, the band-1 deck of the earlier bias, was not run on the line with vbp's own legs). `make sampler_window` is a short Python recipe that sweeps the line, runs the threshold deck and the PFD and pump deck at the 50 and 25 MHz lock points, and then the 18 duty and delay cases.

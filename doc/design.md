@@ -11,11 +11,11 @@ Every analog block is a hand-written transistor netlist in `cells/`, one block a
 | `refrx` | in out vdd vss | two inverters, 2u/1u then 6u/3u |
 | `line` | in ph0..ph24 vctrl band0 band1 icp vdd vss | 25 stages of two inverting halves with cap_cmim on every starved node, a stage ahead of stage 0 and a dummy after stage 24, equal tap loads, a bias of rppd currents set from fractions of vdd by three amplifier loops, band legs of unit PMOS fingers, `icp` sink |
 | `pfd` | ref fb hold long ph8 up upb dn dnb vdd vss | two static flops, NAND reset, ph8-clocked enable cleared by `hold` or `long` |
-| `cp` | up upb dn dnb fwin preset vpre vclamp icp vctrl vdd vss | current steering with a rail-to-rail idle buffer, replica trim, `fwin` source, preset gate, low clamp |
+| `cp` | up upb dn dnb fwin preset vpre vclamp vclamph icp vctrl vdd vss | current steering with a rail-to-rail idle buffer, replica trim, `fwin` source, preset gate, low and high clamps |
 | `loopcap` | vctrl vss | one cap_cmim, 52 x 52 um, 4.06 pF at tt |
 | `hlock` | ph0 ph6 ph8 ph16 ph23 en long inper fwin vdd vss | window flops, `long` and `inper` registered at ph0, `fwin` gated to ph0..ph6 |
-| `sampler` | ph0 ph12 ph24 early late vdd vss | window latch set by the ph12 rise and cleared by the ph24 rise, sampled by two flops at ph0 - delta and ph0 + delta |
-| `satcmp` | vctrl ref_clk sat_lo sat_hi vpre vclamp vdd vss | two continuous preamps, two clocked comparators with SR latches, rppd ladder for thresholds, `vpre` and `vclamp` |
+| `sampler` | ph0 ph12 ph24 icp early late vdd vss | window latch set by the ph12 rise and cleared by the ph24 rise, sampled by two flops at ph0 - delta and ph0 + delta, delta from inverters starved by a copy of the line's current |
+| `satcmp` | vctrl ref_clk sat_lo sat_hi vpre vclamp vclamph vdd vss | two continuous preamps, two clocked comparators with SR latches, rppd ladder for thresholds, `vpre`, `vclamp` and `vclamph` |
 | `mult` | ph0..ph23 set_en0..23 rst_en0..23 out_en clk_out vdd vss | pulse generator per tap, groups of three merged, combiner with keeper, two-inverter buffer |
 | `dll_ctrl` (RTL) | ref_clk rst_n ph0 early late long_delay inper sat_lo sat_hi mult_code band_ovr_en band_ovr band preset pfd_hold hlock_en out_en set_en rst_en lock cal_fail state | start-up sequencer, band search, lock detection, configuration synchronisers, `mult_code` decode |
 
@@ -23,7 +23,9 @@ Every analog block is a hand-written transistor netlist in `cells/`, one block a
 
 `pfd` has two hold inputs, `hold` (the logic's `pfd_hold`) and `long` (from `hlock`), ORed inside. With one hold pin fed by `pfd_hold` alone, a line at D = 1.6T paired fb-first balances its down pulse against the forced up pulse and sticks there, and `dll_core` may contain no gate to combine the two.
 
-`cp` has two more inputs, `vpre` and `vclamp`. The preset gate needs the preset voltage, and the clamp needs a reference at v_lo - 50 mV. Both come from the ladder in `satcmp`, which therefore has `vclamp` as an extra output. One ladder keeps the clamp, the thresholds and the preset level tracking each other over supply.
+`cp` has two more inputs, `vpre` and `vclamp`. The preset gate needs the preset voltage, and the clamp needs a reference at v_lo - 50 mV. Both come from the ladder in `satcmp`, which therefore has `vclamp` as an extra output. The high clamp's reference `vclamph` comes from the same ladder through a third extra output and a third input of `cp`. One ladder keeps both clamps, the thresholds and the preset level tracking each other over supply.
+
+`sampler` has one more input, `icp`, the gate node of the pump's mirror diode. It carries the line's current (I_cp = k*I_line) to the sampler, whose window is a copy of that current charging a small capacitor, so the window follows the stage delay (review W1).
 
 ## Line
 
@@ -84,7 +86,9 @@ The PFD uses two static D = 1 flops with an asynchronous clear. Each arms while 
 
 The pump steers two always-on copies of the line's current into `vctrl` or into an idle node that a rail-to-rail unity-gain buffer holds at `vctrl`. The buffer is an NMOS-input and a PMOS-input amplifier in parallel, because neither alone covers 0.35 to 0.80 V at 1.14 V. Up and down currents are matched by a replica of the pump whose middle node a second amplifier forces to `vctrl`, trimming the NMOS mirror so that matching does not rest on output resistance. While `fwin` is high a third copy is steered into `vctrl`, and `preset` connects `vctrl` to `vpre` through a transmission gate. The low clamp is a comparator with a proportional-plus-integral network driving a PMOS mirror into `vctrl` through a series NMOS that turns off with the clamp. It is held hard off more than about 50 mV above `vclamp`, because its leakage becomes static phase error, and the series device keeps its off leakage under 0.04 nA at every corner. The up switches sit in their own well at their source, which the idle side holds near `vctrl`, to cut their drain junction leakage when hot.
 
-The total idle current into `vctrl` (pump, clamp, comparators and capacitor) reaches 1.22 nA at slow, 125 C (bench `model`), mostly the pump's steering switches when hot. At 25 MHz in band 0 it costs about 5 ps of static phase.
+The high clamp is the low clamp turned over, and keeps `vctrl` under `vclamph`, the ladder tap at 32/48 of vdd (47.5 to 52.5 mV over v_hi across the supply range, review W3). Without it a reference just above band 3's range let the pump drive `vctrl` past v_hi, where the band-3 line at tt still speeds up to about 1.25 times its v_hi frequency near 0.99 V, and the loop could lock there with the same flags as a lock 10 mV under v_hi. With the clamp such a reference holds `sat_hi` and `late`, and the band search steps past band 3 and sets `cal_fail`. An NMOS pair compares `vctrl` with `vclamph` and drives a proportional-plus-integral network (20 kOhm and 2.5 pF to vdd). Its output drives a degenerated PMOS into an 8x NMOS mirror that sinks from `vctrl` through a series PMOS. The mirror is 8x against the low clamp's 3x, because it must sink the up and `fwin` currents together (about 200 uA at fast in band 3), so the tail is halved to 20 uA and the mirror is short to keep the loop damped. A follower holds the integrating capacitor near vdd - 0.4 V while the clamp is off, so it does not wind up. While off, a detector ties the mirror's gate low and opens the series PMOS, whose well sits at the mirror's drain and is held at `idle`, so its drain junction on `vctrl` has no reverse bias, and a foot switch under the mirror cuts the off current that this path draws from `idle`. With UP and `fwin` held on from 0.6 V, `vctrl` settles within 3.3 mV of `vclamph` at 50 uA at every corner and both crossings, and within 10 mV at 100 uA except at slow (+35 mV) and the hot crossing (+18.5 mV), where 100 uA is about twice band 3's current. Catching a fast ramp it overshoots `vclamph` by up to 188 mV for a few tens of ns (cold crossing), and its ripple is under 1.5 mV (`cp_clamp`). It draws 25 to 41 uA while off.
+
+The total idle current into `vctrl` (pump, both clamps, comparators and capacitor) is 0.12 nA at tt, 0.56 nA at slow, 0.24 nA at fast, 0.04 nA at slow process, -40 C and 0.88 nA at fast process, 125 C, 1.14 V (`cp_currents`, with the high clamp), mostly the pump's steering switches when hot. At 25 MHz in band 0 it costs about 5 ps of static phase.
 
 The clear path was widened (1.5 um devices on `uq` and `vq`, 1 um on `ua` and `va`, and a 3 um pull-up in the reset NAND), so the coincident pulse is 160 ps at tt, 221 ps at slow and 119 ps at fast, and every switch gate still reaches the rail inside it (`pfd_reset`). The pump's replica trim amplifiers run 20 uA tails with 8u/1u NMOS inputs, and the NMOS mirror is 6 um wide, which keeps the PMOS copy that feeds the mirror out of triode at 50 uA, so up and down match within 1.2 % at every corner and crossing (`cp_currents`). The `fwin` switch and the preset PMOS are 2 and 3 um wide, because their drain junctions on `vctrl` set most of the idle current when hot.
 
@@ -105,9 +109,28 @@ Each tap buffers its phase through one small inverter, so every `ph` input sees 
 
 `hlock` decides harmonic lock from rising edges only, so the taps' duty cycle does not matter. ph0 opens a window that ph16 closes, and a flop clocked by ph8 records whether ph8 rose inside it. For any delay below three periods, ph8 misses the window exactly when D > 1.5T. A flop clocked by ph0 registers the result as `long`. `inper` works the same way, with ph23 tested against the window from ph8 to the next ph0. The windows are NAND set-reset latches driven by short pulses made from rising edges. `fwin` is the window from ph0 to ph6, gated by `en` and by the ph8 flop rather than by the registered `long`, because the ph8 flop only changes after ph6 and so `fwin` cannot glitch when `long` changes at ph0. The forced pump pulse therefore lasts about D/4 (8.35 ns with tap 23 at 1.6T).
 
-`sampler` decides on rising edges only, so the reference duty never enters the band search. Each of ph0, ph12 and ph24 drives one small inverter (the same load as a receiver gate, 3 fF), and a pulse generator turns each rising edge into a short low pulse. A window latch of two NAND gates is set by the ph12 pulse and cleared by the ph24 pulse. An identical latch with identical loads is set by ph12 and cleared by ph0, and its output clocks the flops, so the ph0 rise reaches the flops through the same gates as the ph24 rise reaches their data. Delta is the delay of a slow inverter pair less that of a fast pair: the early flop gets slow data and a fast clock, and the late flop fast data and a slow clock. `early` means the latch was already cleared at ph0 - delta (D < T), and `late` that it was still set at ph0 + delta (D > T). For T < D < 2T the ph24 rise of the edge before last clears the latch before the previous edge's ph12 rise sets it, so the latch reads set at ph0. The window latch is set two long inverters after the clock latch, so that its data changes only after the flops' clocks have fallen. The window runs from -29 to +25 ps at tt, -47 to +43 ps at slow and -17 to +17 ps at fast (bench `model`'s threshold deck), and `make sampler_window` shows both thresholds and 18 duty and delay cases (25 % and 75 % duty, D from 0.2T to 1.9T) right at every corner and both crossings. A level sample of ph24 read `late` for D < (1 - duty)T and misled the search.
+`sampler` decides on rising edges only, so the reference duty never enters the band search. Each of ph0, ph12 and ph24 drives one small inverter (the same load as a receiver gate, 3 fF), and a pulse generator turns each rising edge into a short low pulse. A window latch of two NAND gates is set by the ph12 pulse and cleared by the ph24 pulse. An identical latch with identical loads is set by ph12 and cleared by ph0, and its output clocks the flops, so the ph0 rise reaches the flops through the same gates as the ph24 rise reaches their data. The early flop gets slow data and a fast clock, and the late flop fast data and a slow clock, and delta is the slow path's delay less the fast path's. `early` means the latch was already cleared at ph0 - delta (D < T), and `late` that it was still set at ph0 + delta (D > T). For T < D < 2T the ph24 rise of the edge before last clears the latch before the previous edge's ph12 rise sets it, so the latch reads set at ph0. The window latch is set two long inverters after the clock latch, so that its data changes only after the flops' clocks have fallen.
 
-`satcmp` has a ladder of 48 equal rppd units that gives `v_hi`, `vpre`, `v_lo` and `vclamp` at 30/48, 28/48, 16/48 and 13/48 of vdd, so `vclamp` sits 71 mV under `v_lo` at 1.14 V, with about 5 kOhm behind `vpre`. Two StrongARM comparators clocked by `ref_clk` flag `vctrl` above `v_hi` and below `v_lo`. Each is fed by a continuous preamp (an NMOS pair for `v_hi`, a PMOS pair in its own well for `v_lo`, with 40 kOhm rppd loads), because StrongARM input devices on `vctrl` took about 7.5 fC from it at every `ref_clk` edge and made a 2 mV square wave on the loop capacitor. Equal inverters isolate each latch from its SR output latch to avoid state-dependent hysteresis.
+The pump's balance, the phase error at which up and down charge cancel, is a fixed charge per comparison, so in picoseconds it grows as the pump current falls, about as T. A window made of two gate delays was fixed in picoseconds and shrank at fast process, so at fast the balance (-20.6 ps at 50 MHz) lay outside the early threshold (-17.1 ps), `early` stayed high at lock and the logic never declared lock (review W1). The four inverters that set delta are now NMOS-starved inverters on `vb`, a diode of two NMOS units fed by two units of the pump's 24u/1u diode in series, so each starver carries half of I_cp, a fixed share of the line's current. We copy with whole units because a single narrower finger copied 0.31 of I_cp at 10 uA and 0.21 at 60 uA at fast, which narrowed the window at low current. The slow pairs load their starved node with 5.4 fF of cap_cmim and the fast pairs with 3.6 fF, so delta is about the extra 1.8 fF times the trip voltage over the starver's current. It follows the stage delay, which is T/24 at lock, while the gate delays common to both pairs cancel. Two small inverters restore each starved ramp before the flops' drivers, so the flops see sharp clocks (about 55 ps at fast). At equal D every band gives the same window, so the model takes each threshold as a straight line in D through its values at the 50 and 25 MHz lock points.
+
+| corner, lock point | early | late | pump balance | margin, early / late |
+|---|---|---|---|---|
+| tt, 50 MHz | -77.3 ps (-0.387 % of T) | +69.5 ps (+0.348 %) | +1.6 ps | 78.9 / 67.9 ps |
+| tt, 25 MHz | -157.0 ps (-0.393 %) | +147.7 ps (+0.369 %) | -37.7 ps | 119.3 / 185.4 ps |
+| slow, 50 MHz | -74.2 ps (-0.371 %) | +66.4 ps (+0.332 %) | +17.5 ps | 91.7 / 48.9 ps |
+| slow, 25 MHz | -164.8 ps (-0.412 %) | +153.9 ps (+0.385 %) | -4.5 ps | 160.3 / 158.4 ps |
+| fast, 50 MHz | -85.2 ps (-0.426 %) | +57.0 ps (+0.285 %) | -20.7 ps | 64.5 / 77.7 ps |
+| fast, 25 MHz | -150.8 ps (-0.377 %) | +122.7 ps (+0.307 %) | -75.5 ps | 75.3 / 198.2 ps |
+| slow process, -40 C, 1.14 V, 50 MHz | -77.3 ps (-0.387 %) | +74.2 ps (+0.371 %) | +21.0 ps | 98.3 / 53.2 ps |
+| slow process, -40 C, 1.14 V, 25 MHz | -171.1 ps (-0.428 %) | +169.5 ps (+0.424 %) | +20.3 ps | 191.4 / 149.2 ps |
+| fast process, 125 C, 1.14 V, 50 MHz | -69.5 ps (-0.348 %) | +64.8 ps (+0.324 %) | -26.1 ps | 43.4 / 90.9 ps |
+| fast process, 125 C, 1.14 V, 25 MHz | -135.2 ps (-0.338 %) | +128.9 ps (+0.322 %) | -96.1 ps | 39.1 / 225.0 ps |
+| fast process, 125 C, 1.26 V, 50 MHz | -85.2 ps (-0.426 %) | +66.4 ps (+0.332 %) | -38.3 ps | 46.9 / 104.7 ps |
+| fast process, 125 C, 1.26 V, 25 MHz | -138.3 ps (-0.346 %) | +130.5 ps (+0.326 %) | -118.3 ps | 20.0 / 248.8 ps |
+
+The thresholds are the threshold deck at the lock points of bench `model` (tt, slow) and of `make sampler_window` (the crossings), and `make sampler_window` whole at fast and at fast process, 125 C, 1.26 V, all on the schematic. The balance is the PFD and pump deck at the same points, which has no sampler in it. Every threshold lies within 0.5 % of T. The narrowest early margin, 20 ps at fast process, 125 C, 1.26 V and 25 MHz, is thin, because the pump's balance there is -0.30 % of T and the window still narrows from -0.43 % of T at 50 MHz to -0.35 % at 25 MHz at that crossing for a reason not found yet (listed). Over repeated cycles the window moves by at most 4.7 ps against the single-shot deck. The sampler draws about I_cp/2, 15 to 22 uA at 50 MHz and 7 to 8 uA at 25 MHz. Note that the threshold deck's own current figure at 25 MHz reads about 5 uA high, because it averages while the slow ramps still run. `make sampler_window` also runs 18 duty and delay cases (25, 50 and 75 % duty, D from 0.2T to 1.9T), right at every corner and crossing. A level sample of ph24 read `late` for D < (1 - duty)T and misled the search.
+
+`satcmp` has a ladder of 48 equal rppd units that gives `vclamph`, `v_hi`, `vpre`, `v_lo` and `vclamp` at 32/48, 30/48, 28/48, 16/48 and 13/48 of vdd, so `vclamp` sits 71 mV under `v_lo` and `vclamph` 47.5 mV over `v_hi` at 1.14 V, with about 5 kOhm behind `vpre`. Two StrongARM comparators clocked by `ref_clk` flag `vctrl` above `v_hi` and below `v_lo`. Each is fed by a continuous preamp (an NMOS pair for `v_hi`, a PMOS pair in its own well for `v_lo`, with 40 kOhm rppd loads), because StrongARM input devices on `vctrl` took about 7.5 fC from it at every `ref_clk` edge and made a 2 mV square wave on the loop capacitor. Equal inverters isolate each latch from its SR output latch to avoid state-dependent hysteresis.
 
 ## Receiver
 
@@ -129,7 +152,7 @@ The capture taken on the edge that ends PRESET and the two after it are ignored,
 
 ## Model
 
-`weave/model.py` is the one model of the loop. It steps the loop one reference cycle at a time from the blocks measured at its corner (`weave/blocks.py`), and it decides every row of bench `model` and is the model that bench `loop` compares with the transistors. The line delay D(vctrl) of each band is interpolated in log D between measured points, and the line runs on a bias that follows `vctrl` with the lag measured on the running line, so an edge already in the line sees the part of a `vctrl` change that reaches the stages it has still to pass. The PFD is three-state with both hold inputs and the release at a ph8 rise. The pump's up and down currents are the DC sweeps scaled so that a late and an early error move `vctrl` exactly as the PFD and pump deck measured, because the PFD and pump move more charge per ns of error than their DC currents give, and the up pulse after the later edge gets its own width so that the charges cancel at the deck's balance error. The forced and idle currents, the clamp and the preset pull are tables or time constants from their decks. `long`, `inper` and `fwin` are decided from the tap edges as the transistors decide them, the sampler as a latch set by the ph12 rise and cleared by the ph24 rise read at ph0 - delta and ph0 + delta with the measured thresholds, and the comparators from their measured thresholds at each `ref_clk` edge.
+`weave/model.py` is the one model of the loop. It steps the loop one reference cycle at a time from the blocks measured at its corner (`weave/blocks.py`), and it decides every row of bench `model` and is the model that bench `loop` compares with the transistors. The line delay D(vctrl) of each band is interpolated in log D between measured points, and the line runs on a bias that follows `vctrl` with the lag measured on the running line, so an edge already in the line sees the part of a `vctrl` change that reaches the stages it has still to pass. The PFD is three-state with both hold inputs and the release at a ph8 rise. The pump's up and down currents are the DC sweeps scaled so that a late and an early error move `vctrl` exactly as the PFD and pump deck measured, because the PFD and pump move more charge per ns of error than their DC currents give, and the up pulse after the later edge gets its own width so that the charges cancel at the deck's balance error. The forced and idle currents and the preset pull are tables or time constants from their decks, and `vctrl` is held between `vclamp` and `vclamph` as the two clamps hold it. The line is measured up to half way from `vclamph` to vdd, so the fit keeps the line's shape above the high clamp, where a loop without the clamp would lock a reference above the range. `long`, `inper` and `fwin` are decided from the tap edges as the transistors decide them, the sampler as a latch set by the ph12 rise and cleared by the ph24 rise read at ph0 - delta and ph0 + delta, each threshold a straight line in the loop's present D through its measured values, and the comparators from their measured thresholds at each `ref_clk` edge.
 
 The PFD and pump deck and the preset deck leave the line out. Its taps never toggle there, yet its 670 transistors were most of the decks' CPU, so the pump sees what it would see of the line: a current drawn from `icp` that follows `vctrl` through the line's own icp near the deck's `vctrl`, and 31 fF on `vctrl` for the input of the line's amplifier (26 fF at fast), which is 0.7 % of the loop capacitance. Bench `model` reads that icp from its line sweeps and bench `loop` from its pump sweep, and the current is a quadratic through the three points nearest the deck's `vctrl`, taken as a straight line there. The draw fades out below about 0.1 V on `icp`, as the line's output device does in triode, so that `icp` keeps a DC path when the pump takes no current from it (fault `pump_mirror`). Against the decks with the line, at both benches' lock points at tt, slow and fast, the gains moved by 0.23 % at most, the balance by 0.12 ps at most and the preset time constant by 0.2 %, close to the resolution of the printed `vctrl` readings (1 uV, or 0.1 % of a gain and 0.1 ps of balance). The PFD and pump deck now takes 20 to 31 s of CPU against 152 to 226 s, and the preset deck 2 to 4 s against 21 to 28 s.
 
@@ -149,7 +172,7 @@ Both runs step at most 20 ps throughout. The settling run stops 10.5 cycles afte
 
 ## Mismatch
 
-Bench `mismatch` runs `refrx`, `line` and `mult` on transistors at 50 MHz and x12 with no trim (set pulses on even taps, reset on odd, `out_en` high), each tap loaded as in the macro and `clk_out` driving 100 fF. It looks for the lock point on the line alone (the band as the logic's search would pick it, then `vctrl` where one edge in a running line gives D = T), runs three reference edges and reads the second cycle, because the bias settles over the first. The 12 duty cycles and 24 spacings of that cycle go through `waves.duty_error_pct` and `waves.spacing_error_pct`. signoff runs it with 30 fixed-seed mismatch samples at typical and nominal at every corner.
+Bench `mismatch` runs `refrx`, `line` and `mult` on transistors at 50 MHz and x12 with no trim (set pulses on even taps, reset on odd, `out_en` high), each tap loaded as in the macro and `clk_out` driving 100 fF. It looks for the lock point on the line alone (the band as the logic's search would pick it, then `vctrl` where one edge in a running line gives D = T), runs three reference edges and reads the second cycle, because the bias settles over the first. The 12 duty cycles and 24 spacings of that cycle go through `waves.duty_error_pct` and `waves.spacing_error_pct`. signoff runs it with 30 fixed-seed mismatch samples at typical and nominal at every corner. A sample does not repeat the band search, which depends on the corner and not on the sample. It measures its own D on the lock deck at the nominal typical lock point (band 3, 0.44214 V) and takes one Newton step with the typical slope (38.9 ns/V), and it falls back to the search if D misses T by over 3 %. The nominal typical run fails if its own search lands more than 0.5 mV from that point, so the constant must be measured again whenever the line or the receiver changes. Over six samples the worst duty and spacing moved by at most 0.13 and 0.16 points against the full search, inside the figures' own scatter over lock points 0.2 mV apart (up to 0.13 and 0.20 points on a sample), and a sample takes 13 to 15 % less CPU (hand runs of bench `mismatch` at tt, samples 1 to 6).
 
 With mismatch the line no longer gives D = T at the nominal `vctrl`, and a search on the whole deck would cost 70 to 110 s of CPU a step, so the spacings are read against D/24 instead of T/24. In lock the loop moves only `vctrl`, and every starved stage takes its current from the same bias, so the loop reaches D = T by scaling every stage delay by T/D, and a spacing's error against T/24 in lock is its error against D/24 here. The one spacing that the reference sets rather than the line, ph23 to the next ph0, is taken with the next ph0 moved onto ph24, as lock puts it. The multiplier's own delays do not scale, but they enter only through (1 - T/D), under 0.01 % for a 1 % miss, and a miss over 1.5 % of T fails the bench. Runs with D 24 ps short and 127 ps long agreed within 0.1 % of the period on duty and 0.25 % of the ideal spacing.
 
@@ -166,12 +189,13 @@ With mismatch the line no longer gives D = T at the nominal `vctrl`, and a searc
 | bias lag | 2.5 ns | 0.90 ns at tt, 2.42 ns at slow and 0.96 ns at fast, read edge by edge on the running line at bench `loop`'s 50 MHz lock point (CI run of 89f050e); as a fitted time constant before, 2.38 ns at most at slow over 25 to 50 MHz and 3.59 ns at fast in band 0 at 25 MHz (listed, not read again edge by edge) |
 | PFD reset width | 150 ps at fast, at most 250 ps at slow | 119 ps at fast, 160 at tt, 221 at slow, 213 and 151 at the cold and hot crossings (`pfd_reset`) |
 | pump matching | 3 % | 0.60 % at tt, 1.11 % at slow, at most 1.15 % at every corner and crossing (`cp_currents`) |
-| idle buffer error | 10 mV | 8.0 mV at tt, 12.7 mV at slow, 16.9 mV at fast process, 125 C (`cp_currents`, miss) |
-| idle current into `vctrl` | 1 nA | 0.11 nA at tt, 0.56 at slow, 0.85 at fast process, 125 C (`cp_currents`) |
+| idle buffer error | 10 mV | 8.0 mV at tt, 12.7 mV at slow, 17.7 mV at fast process, 125 C with the high clamp (`cp_currents`, miss) |
+| idle current into `vctrl` | 1 nA | 0.12 nA at tt, 0.56 at slow, 0.88 at fast process, 125 C, 1.14 V, both clamps included (`cp_currents`) |
 | clamp | `vctrl` held above v_lo - 50 mV with DN held on | dips to 0.241 V at tt and 0.191 V at slow process, -40 C before the clamp catches it (`cp_clamp`) |
 | ph24 high time | at least 40 % of the period | 49.2 % or more at every corner and crossing (bench `line`) |
-| sampler window | about +-50 ps | -29/+25 ps at tt, -47/+43 at slow, -17/+17 at fast (bench `model`, CI run) |
-| static phase, PFD and pump balance | 9 ps | +1.5 ps at tt, +17.4 at slow, -20.8 at fast at bench `loop`'s lock point (CI run), and -33.5 to -76 ps at the 25 MHz lock points of tt and fast (PFD and pump deck run by hand, miss) |
+| sampler window | holds the pump's worst balance with margin, within 0.5 % of T | -0.34 to -0.43 % of T early and +0.29 to +0.42 % late over the corners and crossings; early margin 64.5 ps or more at the corners and 20.0 ps at fast process, 125 C, 1.26 V, 25 MHz (threshold deck and `make sampler_window`, listed) |
+| high clamp | `vctrl` held under about v_hi + 50 mV with UP held on | within 3.3 mV of `vclamph` at 50 uA at every corner and crossing, +35 mV at slow with 100 uA (`cp_clamp`) |
+| static phase, PFD and pump balance | 9 ps | +1.6 ps at tt, +17.5 at slow, -20.6 at fast at bench `model`'s 50 MHz lock point, and -37.7, -4.5 and -75.6 ps at its 25 MHz point; -96.1 and -118.3 ps at fast process, 125 C, 1.14 and 1.26 V, 25 MHz (`make sampler_window`, miss) |
 | mult pulse width | 150 to 350 ps | 164 ps at fast to 338 ps at slow (`mult_pulses`) |
 | set/reset skew | at most 8 ps | 4.6 ps at tt, 7.0 ps at slow (`mult_pulses`) |
 | comparator thresholds | `v_lo` 400 mV, `v_hi` 750 mV at tt | 399.2 and 750.2 mV (`satcmp_levels`, tt) |

@@ -315,3 +315,43 @@ Bench `model` stopped at every corner in its charge-kick deck on the rebuilt lin
 **The tail's bounds shrank the model's steps without end.** The model dates each cycle's `vctrl` change at the mean of its parts, which moves while the pump or preset acts, and the tail's step in share came a little later at every step. The lock runs of bench `model` at fast ran for 27 minutes of CPU against 10 s before (killed), and 60 cycles from preset took 57 s. A bound closer than a 256th of a period is now left to the next step, and the same runs take 1.6 to 1.8 times as long as without a tail.
 
 **The spaced edge reads short at fast.** Bench `loop` at fast read the spacing gain at 7.04 % and the agreement at 24.7 %, against 9.5 % from a hand-run deck whose spaced edge came after five settled edges. At fast the first edges still drift by 5 to 10 ps while the bias leaves its operating point, and the lock point edge after the spaced one read 6 ps short of the same edge without the reference step. With 9.5 % in the bench's own fast model the agreement reads 19.8 % (offline). Moved after the settled edges of the `vctrl` step, the spaced edge read only 1.4 % at fast (bench `loop`, agreement 36.0 %), because after the 10 mV step the line is 0.35 ns longer than a period, so the edges already arrive well after the next launch and a late launch changes little. The gain is a property of the lock, so the spaced edge now comes sixth, before the `vctrl` step and after the lock point's fourth edge, and is compared with that edge. The fifth edge, which arrives without a launch beside it, is left out, since it runs 4 to 8 ps long.
+
+## Sampler window that follows the period
+
+**A window of gate delays missed the pump's balance at fast.** The sampler's delta was a slow inverter's delay less a fast one's, -17.1/+17.0 ps at fast, while the pump's balance read -20.6 ps at the 50 MHz lock point there (bench `model`). `early` stayed high at lock, the logic never counted 16 quiet captures, and row `lock_time` read 400 cycles. The balance is a fixed charge per comparison, so it grows as T (-75.6 ps at fast, 25 MHz), and a gate delay does not. Delta now comes from inverters starved by a copy of the line's current, and the window is -0.37 to -0.43 % of T early at the corners (threshold deck at bench `model`'s lock points).
+
+**A starver above its switch robbed the bias.** With the starver on the starved node and the switch under it, the node between them floated up to about 0.48 V while the input was low, and when the switch closed the starver's channel took its charge from `vb`, pulling it from 0.395 to 0.26 V (8-finger 16u starvers, threshold deck at tt). The fast pair's fall lasted 1.5 ns, and `early` never switched inside +-400 ps. The switch now sits on the starved node with the starver under it, so the starver always conducts, the starvers are two 2u/1u units, and `vb` has 0.5 pF.
+
+**The driver alone after the starved node put the window off centre.** With only the flop driver after the slow ramp, the window read -211.7/+150.8 ps at tt, 50 MHz (2.2 um against 1.5 um of cap_cmim), because the late flop took its slow clock later than the early flop took its fast one. Two small inverters now restore each ramp before the driver, and the tt window is -74.2/+64.8 ps.
+
+**A fast load that nearly trips on charge sharing stops the scaling.** The switch's source node takes a share of the starved node's charge at the first instant, and with a small fast load that share almost reached the trip point, so the fast pair tripped at once and delta stopped following 1/I (-53.9/+22.7 ps at 50 MHz and -64.8/+39.8 ps at 25 MHz, tt). The fast load of 3.3 fF keeps the share well under the trip point.
+
+**The static current was read at a balanced flop.** The threshold deck first read the sampler's supply current at the end of the last bisection step, where the deciding flop sits near its balance, and gave 72.6 uA at the cold crossing. It is now read on the first run, with ph24 and ph0 together, and reads 5.5 to 8.8 uA.
+
+**A narrow single finger did not copy a constant share of the pump's current.** With a 3u/1u PMOS copying the pump's 24u/1u diode, the window narrowed at fast from -0.387 % of T at 50 MHz to -0.295 % at 25 MHz, and the early margin at fast process, 125 C, 1.26 V, 25 MHz was 4.4 ps (`make sampler_window`). An operating-point probe showed the finger copying 0.310 of I_cp at 10 uA and 0.211 at 60 uA at fast. Two units of the pump's diode in series (the second with its bulk on vdd) into two NMOS units now copy 0.493 to 0.506 of I_cp from 10 to 60 uA, and with the slow loads raised from 1.8u to 1.85u the margin there is 20.0 ps and fast at 25 MHz 75.3 ps. With the series pair alone the margin at that crossing fell to 1.2 ps, because the window still narrows there from -0.43 to -0.35 % of T for a reason not found (a 1 pF bias capacitor changed nothing), so it stays listed.
+
+## Relock at fast
+
+**No relock was the lock window, not a harmonic lock.** The stretch rows of bench `model` at fast read no relock in 600 cycles and one false lock after the 30 to 48 MHz step. With the old -17.1/+17.0 ps thresholds put back into the new fast fit, a cycle-by-cycle trace of the relock showed the loop never locked at 30 MHz before the step: in band 1 it reached D/T = 0.999 by cycle 100 with the error at -16 to -42 ps, under the early threshold, so `early` stayed high and TRACK timed out after 64 cycles, then again in band 0, and the search wrapped round until the limit. `relock_figures` counts a run that never locked before the step as the limit and as a false lock, so that it fails both stretch rows, and that hid the cause. Nothing ended harmonic, and the new window relocks in 39 cycles with no false lock (bench `model`, fast).
+
+## High clamp
+
+**The first high clamp limit-cycled with UP held.** With the low clamp's sizes, a 6x and then 8x output mirror and a ratioed detector inverter, `vctrl` swung 90 to 126 mV peak to peak with UP and `fwin` held at 25 and 50 uA at fast (`cp_clamp`). The detector switched only once the comparator output was about 0.45 V under vdd, past the point where the output device conducts, so the switch closed late, the loop overshot and opened the switch again. A stronger ratio left the same swing, because the 8x mirror had also tripled the loop gain. A detector built like the output device with a 0.3 uA load, a 20 uA tail, 2.5 pF of integral capacitance and a short mirror bring the ripple under 1.5 mV at every corner and crossing.
+
+**Too little sink.** With a 6x mirror and a 4u output PMOS, `vctrl` settled at 0.95 V at tt with 100 uA into the pump, because the comparator output could not swing low enough. An 8u PMOS and an 8x mirror mend it.
+
+**A series PMOS with its well at vdd leaked into vctrl.** Its p+ drain on `vctrl` was reverse biased by vdd - vctrl, and the leakage into `vctrl` at 0.45 V rose from 0.48 to 1.01 nA at slow (`cp_clamp`, a scratch variant). The well now sits at the mirror's drain, held at `idle` while the clamp is off.
+
+**The well held at idle drew the mirror's off current from the idle buffer.** The mirror's off current, 0.85 uA at fast process, 125 C, 1.14 V, flowed from `idle`, and the idle buffer error rose from 16.9 to 24.5 mV. Tying the well to `idle` directly kept the buffer error, but with UP alone held on at slow and 50 uA, `idle` falls 0.61 V under `vctrl` at 0.80 V, the drain junction forward biased, and the DC pump mismatch read 7.85 % against 1.11 % (`cp_currents`). A foot switch under the mirror now opens while the clamp is off, and the well stays at the mirror's drain. Mismatch is back at 1.11 % at slow and the buffer error at fast process, 125 C is 17.7 mV.
+
+**The logic case above the range did not need the clamp.** On a fit whose line points stopped 10 mV over `vclamph`, the case `above_range` ended in `cal_fail` even with the model's clamp removed, because the fit drew band 3 above that point as one segment to vdd and the search gave up on band 3 before the unclamped loop could lock. The fit now has a point half way from `vclamph` to vdd, and on the typical fit made with it the case fails three checks (locked above v_hi, no `cal_fail`) when the model's clamp is taken out in a scratch copy, and passes with the clamp (bench `logic`).
+
+## Mismatch samples
+
+**The x12 run alone at the typical lock point moved the spacing.** A sample run at the typical `vctrl` with its figures read against its own D left D 254 ps long on sample 2 (1.27 % of T, 85 % of the bench's miss limit) and moved its spacing by 0.29 points, beyond the scatter of the figures over nearby lock points (0.20). Each sample now measures its own D on the lock deck at the typical point and takes one Newton step.
+
+**One edge does not give a sample's D.** A single edge to ph24 costs half the two-edge deck, but its D fell short of the running line's by -0.11 to -0.36 % over the nominal run and three samples, a spread of 50 ps, so no constant ratio can stand in for the second edge.
+
+## Window bench CPU
+
+**Nothing in bench `window` saves CPU without moving a figure.** At tt the four case decks take 345 of its 472 s. Saving fewer vectors moved nothing and saved nothing measurable, KLU saved 3 % and moved tap 23 and `dvctrl`, the operating point is 9 % of a deck, and a shorter run changes `dvctrl` and `fwin_ns`, which are read over the last periods. The bench is unchanged.
