@@ -9,7 +9,7 @@ On a fresh machine with the tools below, two commands do everything:
     bash .ci/run          # installs the Python packages, runs the tests, then signs off every configuration
     make setup test       # installs the Python packages and runs the tests only
 
-They need the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2` (ngspice models and OSDI PSP models), ngspice 45, Icarus Verilog 13, Python 3.11 and the sign-off command `signoff`. `.ci/run` stops at once if ngspice, Icarus or signoff is missing. Its wall time on 8 cores is given under CI below (about 66 minutes); the tests alone take a few seconds.
+They need the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2` (ngspice models and OSDI PSP models), ngspice 45, Icarus Verilog 13, Python 3.11 and the sign-off command `signoff`. `.ci/run` stops at once if ngspice, Icarus or signoff is missing. Its wall time on 8 cores is given under CI below (about 59 minutes); the tests alone take a few seconds.
 
 `signoff run signoff/apus_weave.toml` judges every row of the specification, and only a last line of SIGNOFF PASS is signed off. Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -29,7 +29,7 @@ Every analog block is a transistor netlist in `cells/` on sg13_lv_nmos, sg13_lv_
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with estimated wire loads) or from the phase-domain model fitted to schematic blocks at that corner, as its run says. "CI run" is the run of `.ci/run` on a clean clone of 89f050e described under CI.
+Every figure below is from the schematic (transistor netlists with estimated wire loads) or from the phase-domain model fitted to schematic blocks at that corner, as its run says. "CI run" is the run of `.ci/run` on a clean clone of 4e78dbe described under CI, from which every figure in this table comes.
 
 | figure | tt | slow | fast | limit | run |
 |---|---|---|---|---|---|
@@ -42,29 +42,31 @@ Every figure below is from the schematic (transistor netlists with estimated wir
 | detector with tap 23 at 0.9T / 1.1T | free / free | free / free | free / free | free | bench `window` |
 | detector with tap 23 at 1.6T / 2.0T | shorter / shorter | shorter / shorter | shorter / shorter | forced shorter | bench `window` |
 | harmonic or stuck locks of 1,600 starts | 0 | 0 | 0 | 0 | bench `model` |
-| loop bandwidth, both ends of every band | 3.15 to 7.99 % of fref | 2.83 to 7.45 | 3.26 to 8.59 | 2.5 to 10 % | bench `model` |
-| lock from reset, 25 to 50 MHz, thresholds +-15 mV | 114 cycles | 110 | no lock in 400 (miss) | 200 | bench `model`, RTL in Icarus |
-| random jitter, x12, 10 kHz to 25 MHz (estimate) | 3.25 ps rms | 3.23 | 3.36 | 15 ps at slow | bench `model` |
-| relock, 30 to 48 MHz step (stretch) | 65 cycles, no false lock | 71, none | no relock in 600, one false lock | 300 | bench `model`, RTL in Icarus |
+| loop bandwidth, both ends of every band | 3.12 to 7.94 % of fref | 2.80 to 7.41 | 3.22 to 8.54 | 2.5 to 10 % | bench `model` |
+| lock from reset, 25 to 50 MHz, thresholds +-15 mV | 107 cycles | 106 | 128 | 200 | bench `model`, RTL in Icarus |
+| random jitter, x12, 10 kHz to 25 MHz (estimate) | 3.25 ps rms | 3.22 | 3.35 | 15 ps at slow | bench `model` |
+| relock, 30 to 48 MHz step (stretch) | 61 cycles, no false lock | 71, none | 38, none | 300 | bench `model`, RTL in Icarus |
+| sampler window at the 50 MHz lock point, early / late | -77.3 / +69.5 ps | -74.2 / +66.4 | -85.2 / +57.0 | within 0.5 % of T (100 ps) | bench `model`, threshold deck |
+| pump balance and its margin inside the window, 50 / 25 MHz | +1.6 / -37.8 ps, margin 67.9 / 119.2 | +17.5 / -4.4, 48.9 / 158.3 | -20.6 / -75.5, 64.6 / 76.8 | | bench `model`, PFD and pump deck |
 | closed loop locked | 1 | 1 | 1 | 1 | bench `loop`, both runs |
-| deterministic jitter, x12 | 18.6 ps p-p | 23.1 | 14.0 | 60 ps | bench `loop`, transistor run |
-| power at 50 MHz, x12 | 3.00 mW | 2.85 | 3.38 | 12 mW at tt | bench `loop`, transistor run |
-| settling, transistors against model (rms) | 18.9 % | 8.7 | 18.5 | 20 % | bench `loop` |
-| largest settling difference over the step | 3.5 % | 2.0 | 4.1 | | bench `loop` |
-| mean settling time, transistors / model | 2.60 / 2.46 cycles | 3.24 / 3.09 | 1.99 / 1.63 | | bench `loop` |
+| deterministic jitter, x12 | 18.7 ps p-p | 23.1 | 16.2 | 60 ps | bench `loop`, transistor run |
+| power at 50 MHz, x12 | 3.06 mW | 2.91 | 3.45 | 12 mW at tt | bench `loop`, transistor run |
+| settling, transistors against model (rms) | 18.9 % | 8.7 | 17.4 | 20 % | bench `loop` |
+| largest settling difference over the step | 3.5 % | 2.0 | 3.8 | | bench `loop` |
+| mean settling time, transistors / model | 2.60 / 2.47 cycles | 3.25 / 3.10 | 2.12 / 1.81 | | bench `loop` |
 | line bias lag at lock, read edge by edge | 0.90 ns | 2.42 | 0.96 | 2.5 ns (project row) | bench `loop`, running line |
 | line spacing gain | 9.2 % | 7.9 | 7.9 | | bench `loop`, running line |
-| loop gain a at lock, DC currents / PFD and pump deck | 0.204 / 0.227 | 0.208 / 0.231 | 0.279 / 0.298 | 0.145 to 0.456 | bench `loop` |
-| pump balance error in the PFD and pump deck | 1.4 ps | 17.4 | -20.8 | | bench `loop` |
-| static phase error, transistor run | 3.2 ps | 5.8 | -2.5 | | bench `loop` |
-| vctrl ripple within a locked cycle | 0.64 mV | 0.78 | 0.72 | | bench `loop`, transistor run |
-| lock in the settling run, from reset | cycle 53 | 51 | 57 | | bench `loop`, settling run |
-| x12 duty error, nominal / worst of 30 samples | 0.50 % / 1.73 % | 0.73 | 0.48 | 4 % | bench `mismatch` |
-| x12 spacing error, nominal / worst of 30 samples | 1.07 % / 4.03 % | 1.63 | 1.27 | 8 % | bench `mismatch` |
+| loop gain a at lock, DC currents / PFD and pump deck | 0.203 / 0.226 | 0.207 / 0.230 | 0.277 / 0.296 | 0.145 to 0.456 | bench `loop` |
+| pump balance error in the PFD and pump deck | 1.4 ps | 17.5 | -20.8 | | bench `loop` |
+| static phase error, transistor run | 3.2 ps | 5.9 | -3.2 | | bench `loop` |
+| vctrl ripple within a locked cycle | 0.63 mV | 0.78 | 0.68 | | bench `loop`, transistor run |
+| lock in the settling run, from reset | cycle 50 | 50 | 54 | | bench `loop`, settling run |
+| x12 duty error, nominal / worst of 30 samples | 0.50 % / 1.82 % | 0.73 | 0.48 | 4 % | bench `mismatch` |
+| x12 spacing error, nominal / worst of 30 samples | 1.07 % / 4.21 % | 1.63 | 1.27 | 8 % | bench `mismatch` |
 | logic bench | 17 cases, 0 failed checks | | | 0 failed | bench `logic`, model fitted at tt |
 | unknown outputs after reset | 0 | | | 0 | bench `reset` |
 
-Over the 30 mismatch samples at typical the duty error averages 1.05 % (sigma 0.30) and the spacing error 2.80 % (sigma 0.65). The random jitter estimate moved up by 2.5 to 7.8 % when the charge-kick deck was made cheaper, which is about the old deck's own spread over reruns with a shifted timeline (3 % at tt, -2 to +6 % at fast).
+Over the 30 mismatch samples at typical the duty error averages 1.06 % (sigma 0.31) and the spacing error 2.82 % (sigma 0.67). The samples now start from the typical lock point with one Newton step instead of the band search, and their worst figures moved from 1.73 and 4.03 % (CI run of 89f050e) to 1.82 and 4.21 %, which is within the figures' own scatter over lock points 0.2 mV apart (up to 0.13 and 0.20 points on a sample, see `doc/design.md`). The random jitter estimate moved up by 2.5 to 7.8 % when the charge-kick deck was made cheaper, which is about the old deck's own spread over reruns with a shifted timeline (3 % at tt, -2 to +6 % at fast).
 
 The bias lag is read edge by edge on the running line after a 10 mV `vctrl` step: each edge loses its transit after the step less the share of the delay change it sees, and the figure sums those times without their signs. A first-order lag of time constant tau reads tau, and the overshoot at fast counts as lag. The model carries a lag matched to the edge in flight and the measured tail after it, and the bench fails if the edge in flight saw more of the step than any lag allows by over 2 %. The running line also measures the line's spacing gain: an edge launched 0.5 ns late on the one before runs 8 to 10 % of that gap faster through the first half of the line, and the edges after it are on time again. That, not the bias, is why the transistors' first error after the phase step is small, and with it in the model the settling figure fell from 31 to 49 % to the values above.
 
@@ -82,7 +84,7 @@ The line's bias is made of rppd currents set from fractions of vdd, so its delay
 | ph24 high time | 49.3 % | 49.3 | 49.3 | 40 % |
 | line power, worst band end | 3.48 mW | 4.45 | 2.53 | |
 
-These are from the CI run. The PFD, pump, clamp and sampler were run once at the cold and hot crossings at 1.14 V (block benches below). The window, model and mismatch benches and the passives against the transistors have not been run at the crossings.
+These are from the CI run. The PFD, pump and clamps were run once at the cold and hot crossings at 1.14 V, and the sampler's window at the cold crossing and at both hot ones (block benches below). The window, model and mismatch benches and the passives against the transistors have not been run at the crossings.
 
 ### Block benches
 
@@ -125,11 +127,11 @@ Both runs of bench `loop` step at most 20 ps throughout. The transistor run is 1
 
 ### CI
 
-The run of `.ci/run` on a clean clone of 89f050e, with an empty HOME and a copy of the shared folder beside it, took 3,448 s of wall time on 8 cores and exited 1 with SIGNOFF FAIL. 549 tests passed. The spec check took 2,446 s and passed 31 of its 39 items. The one failure outside `signoff/pending` was that pending row itself: `model_agreement` was met at every corner (18.9, 8.7 and 18.5 %), so signoff asked for its row to be removed, which the next commit does. It changes only `signoff/pending` and the documents, and `.ci/run` was not rerun on it. The other seven failures are pending (`lock_time` at fast and the six flow rows). The faults check took 994 s and caught all three faults: `band_search` through the logic bench (9 failed checks), `detector_tap` through `window_force_1p6` at every corner, and `pump_mirror` through `bandwidth_high` (50 % of fref at every corner). An earlier attempt on this work stopped in bench `loop` at slow, where the transistor run's step fell under 0.1 fs at two reference edges and a 10-digit table repeated the time, so the tables now keep 15 digits.
+The run of `.ci/run` on a clean clone of 4e78dbe, with an empty HOME and a copy of the shared folder beside it, took 3,549 s of wall time on 8 cores and exited 0 with SIGNOFF OPEN. 633 tests passed. The spec check took 2,857 s and passed 34 of its 40 items, and the six that failed are the flow rows, which are pending. The faults check took 683 s (994 s before) and caught all three faults, each through a project row at typical alone: `band_search` through the logic bench (9 failed checks), `detector_tap` through `window_force_1p6_tt` (0) and `pump_mirror` through `bandwidth_high_tt` (50 % of fref). The specification's rows `window_force_1p6` and `bandwidth_high` still hold every corner in the spec check.
 
-The spec check's benches printed 17,963 s of CPU: bench `loop` 2,013 to 2,111 s a corner, `model` 1,075 to 1,289 s, `mismatch` 100 to 158 s a sample (4,032 s for its 33 runs), `window` 551 to 578 s, `line` 404 to 556 s a corner and 352 to 364 s at each crossing, and `logic` and `reset` a few seconds. The faults check reran benches `model`, `window` and `logic` for 4,838 s more, so CI took about 22,800 s of CPU against the 10,000 s aimed at. CPU read with every core busy is about 1.3 to 1.5 times that of the same bench run alone (bench `loop` 1,253 to 1,653 s, bench `model` 747 to 819 s alone). On a host twice as slow with 2 cores that is over 6 hours of wall time, far over CI's 120 minutes, and on this host the wall time is over the 45 minutes allowed and the specification's aim of 30. Both are listed. Each bench's time-out is about three times its wall time with all eight cores busy (bench `loop` took about 32 minutes a corner and has 115, bench `model` about 20 and has 65, bench `window` 10 and has 30, bench `line` 6 and has 20, and a mismatch sample about 4 and has 15), and the loop's transistor and settling runs allow 45 minutes each.
+`.ci/run` prints each bench's CPU and the totals. The spec check's benches took 19,832 s: bench `loop` 2,372 to 2,605 s a corner (7,369 s), `model` 1,263 to 1,486 s (4,213 s), `mismatch` 96 to 144 s a sample and 151 to 179 s nominal (3,947 s for its 33 runs), `line` 408 to 549 s a corner and 428 to 471 s at each crossing (2,731 s), `window` 508 to 538 s (1,566 s), and `logic` and `reset` a few seconds. The faults check took 2,192 s more (bench `model` at tt 1,629 s, `window` at tt 555 s, `logic` 8 s), so CI took 22,024 s of bench CPU, against 22,800 s in the run of 89f050e and the 15,000 s that a 2-core host needs to finish inside 120 minutes. On a host twice as slow with 2 cores that is about 6 hours, and on this host the wall time is over the 45 minutes allowed and the specification's aim of 30. Both are listed. The spec check took more CPU than in the run of 89f050e (17,963 s) although the mismatch samples are 13 to 15 % cheaper, because the sampler's threshold deck now runs at two lock points beside a second PFD and pump deck (about 100 s a corner in bench `model`), the model's line sweeps have three more points, and CPU read with every core busy moves by 1.3 to 1.5 times with the load. Each bench's time-out is about three times its wall time in this run (bench `loop` took about 37 minutes a corner and has 115, bench `model` 21 and has 65, bench `window` 11 and has 35, bench `line` 6 and has 20, and a mismatch sample about 4 and has 15).
 
-Most of the CPU is device evaluation at the fixed steps that the figures need. Cutting the steps was tried for every bench, and each coarser step moved a figure by more than its resolution. The cuts kept so far are decks without the parts they do not measure (the line in the PFD and pump deck), fewer time points for the same step (the breakpoint windows dropped, the settling run stopped once its checks are decided, a kick deck that shares edges), and saving only the measured vectors.
+Most of the CPU is device evaluation at the fixed steps that the figures need. Cutting the steps was tried for every bench, and each coarser step moved a figure by more than its resolution. The cuts kept so far are decks without the parts they do not measure (the line in the PFD and pump deck), fewer time points for the same step (the breakpoint windows dropped, the settling run stopped once its checks are decided, a kick deck that shares edges), saving only the measured vectors, mismatch samples that start from the typical lock point, and faults caught at typical alone. Bench `window` was searched for cuts and none moved no figure (`doc/failures.md`). One cut is in view and not made: bench `model`'s band-1 line sweep at tt fails its operating point at v_lo - 10 mV under gmin stepping and is rerun whole with the plain start, which costs 90 to 160 s of CPU at tt.
 
 ## Running it
 
