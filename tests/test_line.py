@@ -174,3 +174,88 @@ def test_vti_collapse_shows_as_small_ratio():
 def test_vti_garbled_input_fails(volts, amps):
     with pytest.raises(ValueError):
         line.vti_slopes(volts, amps)
+
+
+# source stepping first, gmin stepping where it fails
+
+DECK = "* t\n.option method=trap\n.control\nop\n.endc\n"
+
+
+def test_source_first_sets_gminsteps(tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: (seen.append(deck), ("x = 1\n", 2.0))[1])
+    assert line.run_source_first(DECK, tmp_path, "d") == ("x = 1\n", 2.0)
+    assert seen == ["* t\n.option method=trap\n.option gminsteps=0\n.control\nop\nrusage traniter tranpoints\n.endc\n"]
+
+
+def test_source_first_falls_back_on_a_failed_operating_point(tmp_path, monkeypatch):
+    seen = []
+
+    def fake_run(deck, folder, name):
+        seen.append(deck)
+        if line.SOURCE_FIRST in deck:
+            (tmp_path / "d.log").write_text("failed")
+            raise spice.SimulationError("op", "Error: Transient op failed, timestep too small", 3.0)
+        return "x = 1\n", 2.0
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    assert line.run_source_first(DECK, tmp_path, "d") == ("x = 1\n", 5.0)
+    assert seen[1] == DECK.replace(".endc", "rusage traniter tranpoints\n.endc")
+    assert (tmp_path / "d.source.log").read_text() == "failed"
+
+
+def test_source_first_keeps_other_failures(tmp_path, monkeypatch):
+    def fake_run(deck, folder, name):
+        raise spice.SimulationError("crash", "Error: unknown subckt", 1.0)
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    with pytest.raises(spice.SimulationError, match="crash"):
+        line.run_source_first(DECK, tmp_path, "d")
+
+
+def test_source_first_needs_the_trap_option(tmp_path):
+    with pytest.raises(ValueError):
+        line.run_source_first("* t\n.control\nop\n.endc\n", tmp_path, "d")
+
+
+def test_sweep_edge_moves_the_reference(tmp_path, monkeypatch):
+    seen = []
+
+    def fake_run(deck, folder, name):
+        seen.append(deck)
+        return "delay0 = 2e-8\npump0 = 1e-5\n", 1.0
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    line.sweep(tmp_path, "h", "n", 1.2, 1, [0.4], "s", edge=0.1e-9, source_first=True)
+    source = next(row for row in seen[0].splitlines() if row.startswith("vref "))
+    assert "1.000000e-10 0 3.500000e-10 1.2" in source
+    assert line.SOURCE_FIRST in seen[0]
+
+
+# one band of the bench
+
+def test_band_run_reads_the_vti_from_the_sweep(tmp_path, monkeypatch):
+    decks_seen = []
+
+    def fake_run(deck, folder, name):
+        decks_seen.append((name, deck))
+        if name.startswith("delay"):
+            return ("delay0 = 40e-9\ndelay1 = 38e-9\ndelay2 = 26e-9\ndelay3 = 25e-9\n"
+                    "pump0 = 10e-6\npump1 = 11e-6\npump2 = 24e-6\npump3 = 26e-6\npump4 = 27e-6\n"), 1.0
+        return "share0 = 0.49\npower0 = 1e-3\nshare1 = 0.51\npower1 = 2e-3\n", 1.0
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    grid = [0.4, 0.43, 0.72, 0.75]
+    delay, pump, share, power, extra, currents = line.band_run(tmp_path, "h", "n", 1.2, 2, grid)
+    assert list(currents) == [24e-6, 26e-6, 27e-6]
+    assert list(pump) == [10e-6, 11e-6, 24e-6, 26e-6] and extra.size == 0
+    sweep_deck = decks_seen[0][1].splitlines()
+    assert sweep_deck.count("op") == 1 and "alter vctl dc = 0.78000" in sweep_deck
+    assert "alter vctl dc = 0.72000" in sweep_deck and sweep_deck.count("alter vctl dc = 0.72000") == 1
+    high_deck = decks_seen[1][1]
+    assert "4.000000e-08" in high_deck and "2.500000e-08" in high_deck
+
+
+def test_band_run_needs_the_inward_point_below_v_hi(tmp_path):
+    with pytest.raises(ValueError):
+        line.band_run(tmp_path, "h", "n", 1.2, 2, [0.4, 0.43, 0.70, 0.75])

@@ -232,3 +232,26 @@ def test_case_figures_refuses_a_lost_edge():
     data["v(ph24)"] = np.where(time > 40 * NS, 0.0, data["v(ph24)"])
     with pytest.raises(ValueError, match="lost"):
         window.case_figures(data, VDD, delay, 1.6, 25 * NS)
+
+
+def test_line_delays_use_the_early_edge_and_source_stepping(tmp_path, monkeypatch):
+    from weave import spice
+
+    seen = []
+
+    def fake_run(deck, folder, name):
+        seen.append(deck)
+        return "delay0 = 30e-9\ndelay1 = 20e-9\npump0 = 1e-5\npump1 = 2e-5\n", 1.0
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    delay, _ = window.line_delays(tmp_path, "h", "n", VDD, 1, [0.4, 0.75], "delay1")
+    assert list(delay) == [30e-9, 20e-9]
+    assert "gminsteps=0" in seen[0] and "1.000000e-10 0 3.500000e-10 1.2" in seen[0]
+
+
+def test_line_delays_fail_on_a_missing_delay(tmp_path, monkeypatch):
+    from weave import spice
+
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: ("delay0 = 30e-9\npump0 = 1e-5\npump1 = 2e-5\n", 1.0))
+    with pytest.raises(spice.SimulationError):
+        window.line_delays(tmp_path, "h", "n", VDD, 1, [0.4, 0.75], "delay1")

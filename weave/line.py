@@ -13,6 +13,10 @@ LOOP_CAP = 4.064e-12
 INWARD = 0.03
 BANDS = 4
 WORKERS = int(os.environ.get("APUS_WORKERS", str(BANDS)))
+SOURCE_FIRST = ".option gminsteps=0"
+# Bench line sends its delay edge at 0.1 ns rather than 1 ns, which saves 36 time points a
+# run and moved band 1's delays at tt by 3e-6 at most.
+BENCH_EDGE = 0.1e-9
 # band and vctrl/vdd of the one delay that compares corners
 FIXED_BAND = 1
 FIXED_SHARE = 0.5
@@ -84,7 +88,30 @@ def _check_vctrls(vctrls):
     return values
 
 
-def sweep(folder, header, netlist, vdd, band, vctrls, name, tap=6, stop=150e-9, step=25e-12, ops=()):
+def run_source_first(deck, folder, name):
+    """Run a line deck whose operating points go straight to source stepping.
+
+    Gmin stepping from the bias guess takes about 4.5 s of CPU a point on the line against
+    1.4 s for source stepping, and the points agree to about 3e-5. Where source stepping
+    fails, the deck runs again with gmin stepping and its first log is kept as name.source.log.
+    The log ends with the run's transient iterations and time points, which the load does not move.
+    """
+    marker = ".option method=trap\n"
+    if marker not in deck or ".endc\n" not in deck:
+        raise ValueError(f"{name}: the deck sets no trap option or has no control section")
+    deck = deck.replace(".endc\n", "rusage traniter tranpoints\n.endc\n", 1)
+    try:
+        return spice.run(deck.replace(marker, marker + SOURCE_FIRST + "\n", 1), folder, name)
+    except spice.SimulationError as problem:
+        if not spice.OP_FAILED.search(str(problem.log_text)):
+            raise
+        (Path(folder) / f"{name}.log").rename(Path(folder) / f"{name}.source.log")
+        text, cpu = spice.run(deck, folder, name)
+        return text, cpu + problem.cpu
+
+
+def sweep(folder, header, netlist, vdd, band, vctrls, name, tap=6, stop=150e-9, step=25e-12, ops=(),
+          edge=1e-9, source_first=False):
     """ph0 to ph24 delay of one rising reference edge and the pump current at each vctrl.
 
     Returns (delays in s, I_cp in A, CPU seconds). I_cp is read at the operating point
@@ -93,14 +120,15 @@ def sweep(folder, header, netlist, vdd, band, vctrls, name, tap=6, stop=150e-9, 
     load is the same (the single edge speeds up slightly as the bias settles along the line).
 
     Any vctrl in ops gets an operating point alone, whose I_cp follows the others in the
-    returned currents.
+    returned currents. The reference rises at edge, and source_first runs the deck through
+    run_source_first.
     """
     if tap not in (6, 8, 12, 24):
         raise ValueError(f"tap must divide 24 evenly and be 6 or more, got {tap!r}")
     values = _check_vctrls(vctrls)
     extra = _check_vctrls(ops) if len(ops) else numpy.zeros(0)
     level = vdd / 2
-    reference = decks.reference_source([1e-9], 4 * stop, vdd)
+    reference = decks.reference_source([edge], 4 * stop, vdd)
 
     # only the measured vectors are kept; delete all drops the saves with the stop, so each run sets both
     commands = []
@@ -123,7 +151,7 @@ def sweep(folder, header, netlist, vdd, band, vctrls, name, tap=6, stop=150e-9, 
         commands += [f"alter vctl dc = {volts:.5f}", "save vicp#branch", "op", "let pump = i(vicp)",
                      f'echo "pump{index} = $&pump"', "destroy all", "delete all"]
     deck = line_deck("* line delay", header, netlist, vdd, band, reference) + "\n" + decks.control(*commands)
-    text, cpu = spice.run(deck, folder, name)
+    text, cpu = run_source_first(deck, folder, name) if source_first else spice.run(deck, folder, name)
 
     count = values.size + extra.size
     found = spice.values(text, [f"delay{index}" for index in range(values.size)]
@@ -155,12 +183,13 @@ def pulse_source(period, vdd, rise=250e-12, start=1e-9):
             "rvref ref_in_src ref_in 1k")
 
 
-def high_shares(folder, header, netlist, vdd, band, points, name, step=200e-12):
+def high_shares(folder, header, netlist, vdd, band, points, name, step=200e-12, source_first=False):
     """Share of the period that ph24 stays high, for a 50 % reference at each (vctrl, period).
 
     Returns (shares, line supply power in W, CPU seconds). One reference pulse of half a period
     is sent and the first ph24 pulse measured, since the line rests between edges. The power is
     the static power plus the energy of that rising and falling edge spread over one period.
+    source_first runs the deck through run_source_first.
     """
     if not points:
         raise ValueError("no (vctrl, period) points")
@@ -191,7 +220,7 @@ def high_shares(folder, header, netlist, vdd, band, points, name, step=200e-12):
     period = points[0][1]
     deck = (line_deck("* ph24 high time", header, netlist, vdd, band, pulse_source(period, vdd))
             + "\n" + decks.control(*commands))
-    text, cpu = spice.run(deck, folder, name)
+    text, cpu = run_source_first(deck, folder, name) if source_first else spice.run(deck, folder, name)
     found = spice.values(text, [f"{kind}{index}" for index in range(len(points)) for kind in ("share", "power")])
     share = numpy.array([found[f"share{index}"] for index in range(len(points))])
     power = numpy.array([found[f"power{index}"] for index in range(len(points))])
@@ -273,15 +302,17 @@ def band_run(folder, header, netlist, vdd, band, grid, extra=()):
     power at the grid's ends, and I_cp around v_hi; returns (delays, pumps, shares, powers, extra delays,
     V-to-I currents)."""
     low, high = grid[0], grid[-1]
+    if not numpy.isclose(grid[-2], high - INWARD):
+        raise ValueError(f"the grid must end with v_hi - {INWARD} V and v_hi, got {grid!r}")
     points = list(grid) + list(extra)
 
-    # the V-to-I around v_hi shares the sweep's deck, and its middle point is the sweep's own at v_hi
+    # the V-to-I around v_hi takes its two lower points from the sweep's own operating points
     delay, pump, _ = sweep(folder, header, netlist, vdd, band, points, f"delay_b{band}",
-                           ops=[high - INWARD, high + INWARD])
-    currents = numpy.array([pump[len(points)], pump[len(grid) - 1], pump[len(points) + 1]])
+                           ops=[high + INWARD], edge=BENCH_EDGE, source_first=True)
+    currents = numpy.array([pump[len(grid) - 2], pump[len(grid) - 1], pump[len(points)]])
     delay, extra_delay, pump = delay[:len(grid)], delay[len(grid):], pump[:len(grid)]
     share, power, _ = high_shares(folder, header, netlist, vdd, band, [(low, delay[0]), (high, delay[-1])],
-                                  f"high_b{band}")
+                                  f"high_b{band}", source_first=True)
     return delay, pump, share, power, extra_delay, currents
 
 

@@ -179,6 +179,7 @@ def case_deck(header, netlist, vdd, band, vctrl, delay, period=PERIOD):
         "set wr_vecnames",
         "option numdgt=10",
         f"wrdata window.txt {probes}",
+        "rusage traniter tranpoints",
     ]
     return "\n".join(lines) + "\n" + decks.control(*commands), release
 
@@ -273,6 +274,13 @@ def case_figures(data, vdd, delay, ratio, release, period=PERIOD):
 
 # bench
 
+def line_delays(folder, header, netlist, vdd, band, vctrls, name):
+    """ph0 to ph24 delays of the line alone, with the line bench's early edge and source stepping."""
+    delay, _, cpu = line.sweep(folder, header, netlist, vdd, band, vctrls, name, edge=line.BENCH_EDGE,
+                               source_first=True)
+    return delay, cpu
+
+
 def case_run(folder, header, netlist, vdd, case, ratio, period, band, vstart):
     """Figures of one start, run in the case's own folder."""
     delay = target_delay(ratio, period)
@@ -309,14 +317,14 @@ def main():
     # line delay in every band, then at each start
     before = os.times()
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        runs = [pool.submit(line.delays, folder, header, netlist, vdd, band, vctrls, f"delay{band}")
+        runs = [pool.submit(line_delays, folder, header, netlist, vdd, band, vctrls, f"delay{band}")
                 for band in range(4)]
         measured = {band: run.result()[0] for band, run in enumerate(runs)}
 
     # one more point at the start, since log D bends a little between the measured ones
     starts = {case: choose_case(measured, vctrls, ratio, low, high) for case, ratio in CASES.items()}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        runs = {case: pool.submit(line.delays, folder, header, netlist, vdd, band, [vstart], f"start_{case}")
+        runs = {case: pool.submit(line_delays, folder, header, netlist, vdd, band, [vstart], f"start_{case}")
                 for case, (_, band, vstart) in starts.items()}
         found_delays = {case: float(run.result()[0][0]) for case, run in runs.items()}
     cpu_delay = spice.child_cpu(before)
