@@ -14,8 +14,8 @@ INWARD = 0.03
 BANDS = 4
 WORKERS = int(os.environ.get("APUS_WORKERS", str(BANDS)))
 SOURCE_FIRST = ".option gminsteps=0"
-# Bench line sends its delay edge at 0.1 ns rather than 1 ns, which saves 36 time points a
-# run and moved band 1's delays at tt by 3e-6 at most.
+# Benches line and window send their delay edge at 0.1 ns rather than 1 ns, which saves 36
+# time points a run and moved band 1's delays at tt by 3e-6 at most.
 BENCH_EDGE = 0.1e-9
 # band and vctrl/vdd of the one delay that compares corners
 FIXED_BAND = 1
