@@ -27,8 +27,8 @@ def edges(delay=T, moved=None, cycles=2):
     return ph0, ph24, np.array(rises), np.array(falls)
 
 
-def clock(rises, falls, stop, edge=40 * PS, vdd=1.2):
-    corners = [(0.0, 0.0)]
+def clock(rises, falls, stop, edge=40 * PS, vdd=1.2, start=0.0):
+    corners = [(0.0, start)]
     for when, low, high in sorted([(t, 0.0, vdd) for t in rises] + [(t, vdd, 0.0) for t in falls]):
         corners += [(when - edge / 2, low), (when + edge / 2, high)]
     corners.append((stop, corners[-1][1]))
@@ -36,14 +36,19 @@ def clock(rises, falls, stop, edge=40 * PS, vdd=1.2):
     return knots, levels
 
 
-def table(ph0, ph24, rises, falls, vdd=1.2):
-    """A wrdata-like table of the three probes, sampled every 1 ps."""
+def table(ph0, ph24, rises, falls, vdd=1.2, running=False):
+    """A wrdata-like table of the three probes, sampled every 1 ps.
+
+    With running, ph0 and ph24 start high and fall half a period before their first rise.
+    """
     stop = rises[-1] + 1 * NS
     time = np.arange(0, stop, PS)
     half = T / 2
     data = {"time": time}
     for name, starts in (("v(ph0)", ph0), ("v(ph24)", ph24)):
-        knots, levels = clock(starts, starts + half, stop)
+        falls_before = [starts[0] - half] if running else []
+        knots, levels = clock(starts, np.concatenate([falls_before, starts + half]), stop,
+                              start=vdd if running else 0.0)
         data[name] = np.interp(time, knots, levels)
     knots, levels = clock(rises, falls, stop)
     data["v(clk_out)"] = np.interp(time, knots, levels)
@@ -88,6 +93,24 @@ def test_long_line_taken_to_lock():
     assert result["duty_error_pct"] == pytest.approx(0, abs=1e-3)
     assert result["delay_ns"] == pytest.approx(delay / NS, abs=1e-5)
     assert result["delay_error_ps"] == pytest.approx(100, abs=0.01)
+
+
+def test_line_started_high_reads_its_first_rise():
+    # ph0 and ph24 start high as in the x12 deck; the tap 7 fall is 25 ps late in every cycle
+    spacing = spacing_of(T)
+    ph0, ph24, rises, falls = edges(moved={7: 25 * PS})
+    result = mismatch.figures(table(ph0, ph24, rises, falls, running=True), 1.2)
+    assert result["spacing_error_pct"] == pytest.approx(100 * 25 * PS / spacing, rel=1e-3)
+    assert result["duty_error_pct"] == pytest.approx(100 * 12.5 * PS / spacing, rel=1e-3)
+    assert result["delay_ns"] == pytest.approx(T / NS, abs=1e-5)
+
+
+def test_measured_cycle_is_the_first_one():
+    # D of the first cycle 40 ps short, of the second 60 ps long: the figures read the first
+    ph0, ph24, rises, falls = edges()
+    ph24 = ph24 + np.array([-40 * PS, 60 * PS])
+    result = mismatch.figures(table(ph0, ph24, rises, falls, running=True), 1.2)
+    assert result["delay_error_ps"] == pytest.approx(-40, abs=0.01)
 
 
 def test_short_line_taken_to_lock():
@@ -246,9 +269,61 @@ def test_runs_keep_only_the_measured_vectors():
 def test_x12_run_stops_on_the_last_reference_edge():
     text = mismatch.deck("header.spice", "cells.spice", 1.2, 3, 0.5, "x12.txt")
     row = next(row for row in text.splitlines() if row.startswith("stop when time >"))
-    assert float(row.split()[4]) == pytest.approx(mismatch.reference_edges()[-1], abs=1e-15)
+    assert float(row.split()[4]) == pytest.approx(mismatch.reference_rises()[-1], abs=1e-15)
     assert row.endswith("when v(ph0) > 1.0800 when v(ph24) > 1.0800 when v(clk_out) > 1.0800")
-    assert f"{mismatch.reference_edges()[-1]:.6e} 0 " in text
+    assert f"{mismatch.reference_rises()[-1]:.6e} 0 " in text
+
+
+# reference of a running line
+
+def pwl_points(text):
+    row = next(row for row in text.splitlines() if row.startswith("vref ref_in_src 0 pwl("))
+    numbers = [float(word) for word in row[row.index("(") + 1:row.rindex(")")].split()]
+    return list(zip(numbers[::2], numbers[1::2]))
+
+
+def rise_times(points, vdd):
+    return [later[0] for earlier, later in zip(points, points[1:]) if earlier[1] == 0 and later[1] == vdd]
+
+
+def fall_times(points, vdd):
+    return [earlier[0] for earlier, later in zip(points, points[1:]) if earlier[1] == vdd and later[1] == 0]
+
+
+def test_x12_reference_falls_half_a_period_before_each_rise():
+    points = pwl_points(mismatch.deck("header.spice", "cells.spice", 1.14, 3, 0.5, "x12.txt"))
+    assert points[0] == (0.0, 1.14)
+    rises = np.array(rise_times(points, 1.14)) - mismatch.EDGE_TIME
+    falls = np.array(fall_times(points, 1.14))
+    assert rises == pytest.approx([1 * NS + T / 2, 1 * NS + 1.5 * T], abs=1e-15)
+    assert falls == pytest.approx([1 * NS, 1 * NS + T, 1 * NS + 2 * T], abs=1e-15)
+
+
+def test_running_lock_deck_reads_its_first_rise():
+    text = mismatch.start_deck("header.spice", "cells.spice", 1.2, 3, [0.5], 24, running=True)
+    points = pwl_points(text)
+    assert points[0] == (0.0, 1.2)
+    rises = np.array(rise_times(points, 1.2)) - mismatch.EDGE_TIME
+    assert rises == pytest.approx([1 * NS + T / 2, 1 * NS + 1.5 * T], abs=1e-15)
+    lines = text.splitlines()
+    assert "meas tran first when v(ph0)=0.6000 rise=1" in lines
+    assert "meas tran last when v(ph24)=0.6000 rise=1" in lines
+    assert f"stop when time > {rises[-1]:.6e} when v(ph24) > 1.0800" in lines
+    tran = next(row for row in lines if row.startswith("tran "))
+    assert float(tran.split()[2]) == pytest.approx(1 * NS + T / 2 + 1.1 * T + 3 * NS, rel=1e-4)
+
+
+def test_rest_deck_starts_low_and_stops_on_arrival():
+    lines = mismatch.start_deck("header.spice", "cells.spice", 1.2, 3, [0.5], 6).splitlines()
+    assert pwl_points("\n".join(lines))[0] == (0.0, 0.0)
+    assert "stop when v(ph6) > 1.0800" in lines
+
+
+def test_reference_rise_before_the_fall_fails():
+    with pytest.raises(ValueError, match="overlap"):
+        mismatch.running_reference([0.5 * NS], 1.2)
+    with pytest.raises(ValueError, match="overlap"):
+        mismatch.running_reference([15 * NS, 20 * NS], 1.2)
 
 
 # typical samples start from the typical lock point
@@ -311,8 +386,8 @@ def test_check_typical():
 def fake_line(monkeypatch, delay):
     asked = []
 
-    def start_delays(folder, header, netlist, vdd, band, vctrls, tap, name, edges=1):
-        asked.append((band, list(vctrls), tap, edges))
+    def start_delays(folder, header, netlist, vdd, band, vctrls, tap, name, running=False):
+        asked.append((band, list(vctrls), tap, running))
         return [delay]
     monkeypatch.setattr(mismatch, "start_delays", start_delays)
     return asked
@@ -322,7 +397,7 @@ def fake_line(monkeypatch, delay):
 def test_sample_lock_point_steps_from_the_typical_one(monkeypatch, share):
     asked = fake_line(monkeypatch, T * np.exp(share))
     band, volts, slope = mismatch.sample_lock_point("run", "h", "n", 1.2, (2, 0.5, 2.0))
-    assert asked == [(2, [0.5], 24, 2)]
+    assert asked == [(2, [0.5], 24, True)]
     assert band == 2
     assert volts == pytest.approx(0.5 + share / 2, abs=1e-12)
     assert slope == pytest.approx(2.0 * T, rel=1e-12)

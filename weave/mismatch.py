@@ -10,8 +10,9 @@ from weave import decks, line, spice, waves
 FREF = 50e6
 PERIOD = 1 / FREF
 FIRST_EDGE = 1e-9
-EDGES = 3
-MEASURED_EDGE = 1  # edges counted from 0; the first one meets a line still settling from its operating point
+EDGES = 2
+MEASURED_EDGE = 0
+EDGE_TIME = 250e-12
 MULTIPLY = 12
 TAPS = 24
 LOAD = 100e-15
@@ -22,12 +23,12 @@ START_STEP = 50e-12
 # a larger miss than this puts the next ph0 too near ph23 for the combiner's pulses to stay apart
 MISS_LIMIT = 0.015
 
-# Lock point of the nominal typical run (band, vctrl, -dlnD/dvctrl in 1/V), the slope from lock
-# decks at 0.44214 and 0.44814 V. A mismatch sample at these conditions starts from it instead of
+# Lock point of the nominal typical run (band, vctrl, -dlnD/dvctrl in 1/V), the slope from running
+# lock decks at 0.43545 and 0.44745 V. A mismatch sample at these conditions starts from it instead of
 # repeating the band search, and the nominal run fails once its own search lands further than
 # TYPICAL_DRIFT from it, so the constant can't go stale unseen.
 TYPICAL = {"process": "tt", "vdd": 1.2, "temp": 27.0}
-TYPICAL_LOCK = (3, 0.44214, 1.943)
+TYPICAL_LOCK = (3, 0.44145, 1.919)
 TYPICAL_DRIFT = 0.5e-3
 # a sample whose line misses the period by more than this at the typical lock point gets the full search
 SAMPLE_REACH = 0.03
@@ -76,6 +77,27 @@ def band_commands(vdd, band):
             enumerate(vdd if node == "vdd" else 0 for node in decks.band_bits(band))]
 
 
+def running_reference(rises, vdd):
+    """PWL reference through 1 kOhm that starts high, falls at FIRST_EDGE and rises at each time in rises.
+
+    A rise that follows the fall by half a period finds that fall 12 taps ahead of it, as every
+    rise of a running line does, so the first rise can be measured. With no fall ahead, the first
+    rise into a line at rest crossed it 34 ps faster than the second at tt, and a sample's
+    spacing read 0.6 points apart between the two.
+    """
+    points = [(0.0, vdd), (FIRST_EDGE, vdd), (FIRST_EDGE + EDGE_TIME, 0.0)]
+    for time in rises:
+        points += [(time, 0.0), (time + EDGE_TIME, vdd), (time + PERIOD / 2, vdd), (time + PERIOD / 2 + EDGE_TIME, 0.0)]
+    if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
+        raise ValueError("reference edges overlap or come before the first fall")
+    text = " ".join(f"{at:.6e} {level:g}" for at, level in points)
+    return f"vref ref_in_src 0 pwl({text})\nrvref ref_in_src ref_in 1k"
+
+
+def first_rise():
+    return FIRST_EDGE + PERIOD / 2
+
+
 # lock point: single edges on the line alone
 
 def start_grid(vdd):
@@ -83,22 +105,31 @@ def start_grid(vdd):
     return [low + INWARD, high - INWARD]
 
 
-def start_deck(header, netlist, vdd, band, vctrls, tap, edges=1):
-    """Delay of the last of `edges` reference edges from ph0 to ph`tap`, scaled to 24 stages, at each vctrl."""
-    launches = [FIRST_EDGE + k * PERIOD for k in range(edges)]
-    reference = decks.reference_source(launches, PERIOD, vdd)
+def start_deck(header, netlist, vdd, band, vctrls, tap, running=False):
+    """Delay of a reference rise from ph0 to ph`tap`, scaled to 24 stages, at each vctrl.
+
+    The rise enters a line at rest, or with `running` the line of a running loop, half a
+    period after a fall.
+    """
+    high = 0.9 * vdd
+    if running:
+        # The next rise enters as the measured one arrives, as on a running line, and the run stops
+        # at that arrival. The stop's time sits on the next rise, which is a breakpoint already,
+        # because a stop on any other time adds one and moves the delay.
+        launches = [first_rise(), first_rise() + PERIOD]
+        reference = running_reference(launches, vdd)
+        run = [f"stop when time > {launches[-1]:.6e} when v(ph{tap}) > {high:.4f}",
+               f"tran {START_STEP:.3e} {launches[0] + 1.1 * PERIOD * tap / TAPS + 3e-9:.4e} 0 {START_STEP:.3e}"]
+    else:
+        reference = decks.reference_source([FIRST_EDGE], PERIOD, vdd)
+        run = [f"stop when v(ph{tap}) > {high:.4f}", f"tran {START_STEP:.3e} {4 * PERIOD:.4e} 0 {START_STEP:.3e}"]
     level = vdd / 2
-    # One edge stops at its arrival; a running line is followed until 10 % past a period. A stop
-    # on time would add a breakpoint and move the delay (by 15 ps on the lock run at tt).
-    run = ([f"stop when v(ph{tap}) > {0.9 * vdd:.4f}", f"tran {START_STEP:.3e} {4 * PERIOD:.4e} 0 {START_STEP:.3e}"]
-           if edges == 1 else
-           [f"tran {START_STEP:.3e} {launches[-1] + 1.1 * PERIOD * tap / TAPS + 3e-9:.4e} 0 {START_STEP:.3e}"])
     # delete all drops the saves with the stop, so each run sets both
     commands = band_commands(vdd, band)
     for index, volts in enumerate(vctrls):
-        commands += [f"alter vctl dc = {volts:.5f}", f"save v(ph0) v(ph{tap})", *run,
-                     f"meas tran first when v(ph0)={level:.4f} rise={edges}",
-                     f"meas tran last when v(ph{tap})={level:.4f} rise={edges}",
+        commands += [f"alter vctl dc = {volts:.5f}", f"save v(ph0) v(ph{tap})", *run, "rusage traniter tranpoints",
+                     f"meas tran first when v(ph0)={level:.4f} rise=1",
+                     f"meas tran last when v(ph{tap})={level:.4f} rise=1",
                      f"let delay = (last - first) * {TAPS // tap}",
                      f'echo "delay{index} = $&delay"',
                      "destroy all",
@@ -106,10 +137,10 @@ def start_deck(header, netlist, vdd, band, vctrls, tap, edges=1):
     return line_part(header, netlist, vdd, reference, vctrls[0], None) + "\n" + decks.control(*commands)
 
 
-def start_delays(folder, header, netlist, vdd, band, vctrls, tap, name, edges=1):
+def start_delays(folder, header, netlist, vdd, band, vctrls, tap, name, running=False):
     if tap not in (6, 12, 24):
         raise ValueError(f"tap must be 6, 12 or 24, got {tap!r}")
-    text, _ = spice.run(start_deck(header, netlist, vdd, band, vctrls, tap, edges), folder, name)
+    text, _ = spice.run(start_deck(header, netlist, vdd, band, vctrls, tap, running), folder, name)
     found = spice.values(text, [f"delay{index}" for index in range(len(vctrls))])
     delays = [found[f"delay{index}"] for index in range(len(vctrls))]
     if not all(delay > 0 for delay in delays):
@@ -136,9 +167,9 @@ def lock_point(folder, header, netlist, vdd):
 
     The band search of the logic starts in band 3 and steps down while the line at v_lo is
     still shorter than the period, so the same rule picks the band here, from single edges.
-    The crossing found between the band's ends is then measured on the second of two edges
-    and refined against the end beyond the period. A single edge crosses about 0.6 % faster
-    (tt), because the line's bias takes a cycle or two to settle once edges run through it.
+    The crossing found between the band's ends is then measured on the running line and
+    refined against the end beyond the period. A single edge into a line at rest crosses
+    about 0.6 % faster (tt), because no earlier edge runs through the line beside it.
     """
     low, high = start_grid(vdd)
     for band in range(3, -1, -1):
@@ -149,7 +180,7 @@ def lock_point(folder, header, netlist, vdd):
     if not low - INWARD <= guess <= high + INWARD:
         raise spice.SimulationError(f"no band reaches {PERIOD * 1e9:.3g} ns inside v_lo to v_hi "
                                     f"(band {band} would need {guess:.3f} V)")
-    middle = start_delays(folder, header, netlist, vdd, band, [guess], 24, "lock", edges=2)[0]
+    middle = start_delays(folder, header, netlist, vdd, band, [guess], 24, "lock", running=True)[0]
     volts, slope = refine((guess, middle), (low, ends[0]), (high, ends[1]))
     return band, volts, slope
 
@@ -184,12 +215,12 @@ def at_typical(environment):
 def sample_lock_point(folder, header, netlist, vdd, start=TYPICAL_LOCK):
     """Band and vctrl at which a mismatch sample's running line meets the period, and K_DL there.
 
-    The band and the slope are the typical ones, so one two-edge run at the typical vctrl and
+    The band and the slope are the typical ones, so one run of the running line at the typical vctrl and
     a Newton step stand in for the search. Returns None where the sample's line falls outside
     SAMPLE_REACH or the step leaves the band's ends, and the caller then searches.
     """
     band, volts, rate = start
-    delay = start_delays(folder, header, netlist, vdd, band, [volts], 24, "lock_typical", edges=2)[0]
+    delay = start_delays(folder, header, netlist, vdd, band, [volts], 24, "lock_typical", running=True)[0]
     if abs(numpy.log(delay / PERIOD)) > SAMPLE_REACH:
         return None
     low, high = start_grid(vdd)
@@ -220,25 +251,25 @@ def choose_lock_point(folder, header, netlist, vdd, environment):
 
 # the measured run
 
-def reference_edges():
-    return [FIRST_EDGE + k * PERIOD for k in range(EDGES)]
+def reference_rises():
+    return [first_rise() + k * PERIOD for k in range(EDGES)]
 
 
 def deck(header, netlist, vdd, band, vctrl, table):
     """Receiver, line and mult at x12 with out_en high, every tap loaded as in the macro."""
-    edges = reference_edges()
+    edges = reference_rises()
     stop = edges[-1] + 3.5e-9
     taps = " ".join(f"ph{k}" for k in range(TAPS))
     sets = " ".join("vdd" if k % 2 == 0 else "0" for k in range(TAPS))
     resets = " ".join("0" if k % 2 == 0 else "vdd" for k in range(TAPS))
-    lines = [line_part(header, netlist, vdd, decks.reference_source(edges, PERIOD, vdd), vctrl, combiner_loads()),
+    lines = [line_part(header, netlist, vdd, running_reference(edges, vdd), vctrl, combiner_loads()),
              f"xmult {taps}",
              f"+ {sets}",
              f"+ {resets}",
              "+ vdd clk_out vdd 0 mult",
              f"cload clk_out 0 {LOAD * 1e15:g}f"]
-    # The run ends at the clk_out rise made by ph0 of the last edge, once ph24 has arrived. Its time
-    # condition sits on the last reference edge, which is a breakpoint already, because a stop on
+    # The run ends at the clk_out rise made by ph0 of the last rise, once ph24 has arrived. Its time
+    # condition sits on the last reference rise, which is a breakpoint already, because a stop on
     # any other time adds one and moves the steps after it.
     high = 0.9 * vdd
     control = decks.control(*band_commands(vdd, band), "set wr_singlescale", "set wr_vecnames",
@@ -247,7 +278,8 @@ def deck(header, netlist, vdd, band, vctrl, table):
                             f"stop when time > {edges[-1]:.6e} when v(ph0) > {high:.4f} when v(ph24) > {high:.4f}"
                             f" when v(clk_out) > {high:.4f}",
                             f"tran {MAX_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}",
-                            f"wrdata {table} v(ph0) v(ph24) v(clk_out)")
+                            f"wrdata {table} v(ph0) v(ph24) v(clk_out)",
+                            "rusage traniter tranpoints")
     return "\n".join(lines) + "\n" + control
 
 
