@@ -484,3 +484,60 @@ def test_transient_puts_the_stop_before_the_run():
     assert rows.index("stop when v(timer) > 0.2100") < next(k for k, row in enumerate(rows) if row.startswith("tran "))
     assert "stop when" not in lb.transient(1e-6, "t.txt", "v(a)")
     assert "option numdgt=15" in rows
+
+
+# transistor run figures from a made-up run
+
+def _pulses(time, rises, width, ramp=20 * PS, vdd=1.2):
+    volts = np.zeros_like(time)
+    for rise in rises:
+        volts += np.clip((time - rise) / ramp + 0.5, 0, 1) - np.clip((time - rise - width) / ramp + 0.5, 0, 1)
+    return vdd * volts
+
+
+def _transistor_run(stop_after=lb.TAIL, static=3 * PS, first_step=80 * PS, dj=5 * PS):
+    """A locked run of the transistor deck's edges: `static` before the step, a late error that decays
+    by 0.7 a comparison after it, and one clk_out rise in each cycle `dj` late."""
+    edges = lb.transistor_edges()
+    ph0 = np.array(edges) + 2 * NS
+    errors = np.full(ph0.size, static)
+    errors[lb.STEP_EDGE] = static - lb.PHASE_STEP
+    errors[lb.STEP_EDGE + 1:] = static + first_step * 0.7 ** np.arange(ph0.size - lb.STEP_EDGE - 1)
+    ph24 = ph0[1:] + errors[1:]
+    time = np.arange(0, ph0[-1] + stop_after, 2 * PS)
+    data = {"time": time, "v(ph0)": _pulses(time, ph0, PERIOD / 2), "v(ph24)": _pulses(time, ph24, PERIOD / 2)}
+    for tap in range(1, 24):
+        data[f"v(xc.ph{tap})"] = _pulses(time, ph0[:-1] + tap * (ph24 - ph0[:-1]) / 24, PERIOD / 2)
+    spacing = np.diff(ph0)[:, None] / 12
+    rises = ph0[:-1, None] + (np.arange(12)[None, :] + 0.5) * spacing
+    rises[:, 0] += dj
+    data["v(clk_out)"] = _pulses(time, rises.ravel(), PERIOD / 48)
+    data["v(vctrl)"] = np.where(time < ph0[lb.STEP_EDGE] + 0.5 * NS, 0.67, 0.66)
+    data["v(early)"] = data["v(late)"] = np.zeros_like(time)
+    data["i(vsupply)"] = np.full(time.shape, -2.5e-3)
+    return data, edges
+
+
+def test_transistor_figures_known():
+    data, edges = _transistor_run()
+    checks, figures, _, errors, step_index = lb.transistor_figures(data, 1.2, edges)
+    assert all(checks.values())
+    assert errors.size == len(edges) - lb.LOCKED_FIRST
+    assert step_index == lb.STEP_EDGE - lb.LOCKED_FIRST
+    assert figures["transistor_static_phase_ps"] == pytest.approx(3, abs=0.1)
+    assert figures["transistor_first_step_error_ps"] == pytest.approx(-497, abs=0.1)
+    assert figures["transistor_next_error_ps"] == pytest.approx(83, abs=0.1)
+    assert figures["dj_pp_ps"] == pytest.approx(5, abs=0.1)
+    assert figures["power_mw"] == pytest.approx(3.0, rel=1e-3)
+
+
+def test_transistor_figures_run_cut_before_the_last_feedback_edge():
+    # the last ph24 rise comes about 4 ps after the last ph0 rise, and the run stops 2 ps after it
+    data, edges = _transistor_run(stop_after=2 * PS, first_step=8 * PS)
+    with pytest.raises(ValueError, match="comparisons"):
+        lb.transistor_figures(data, 1.2, edges)
+
+
+def test_settling_run_holds_for_the_settled_comparisons():
+    assert lb.SETTLED_COMPARISONS < lb.LOCKED_HOLD < lb.SETTLED_COMPARISONS + 1
+    assert lb.out_en_timer(1.2, lb.LOCKED_HOLD, 20e-9)[1] == "v(timer) > 0.1700"

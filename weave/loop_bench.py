@@ -25,6 +25,7 @@ WORKERS = int(os.environ.get("APUS_WORKERS", "3"))
 # transistor run: reference cycles, the edge whose ph8 rise releases the PFD, the first delayed
 # edge, first and last ph0 edge of the locked cycles, and the start voltage ("lock" or "preset")
 RUNS = {"ci": (13, 1, 6, 2, 5, "lock"), "full": (40, 0, 28, 20, 27, "preset")}
+TAIL = 0.5e-9  # the transistor run stops this long after the last ph0 rise, once its ph24 rise is in
 CYCLES, RELEASE_EDGE, STEP_EDGE, LOCKED_FIRST, LOCKED_LAST, START = RUNS[os.environ.get("APUS_LOOP_RUN", "ci")]
 MAX_STEP = float(os.environ.get("APUS_MAX_STEP_PS", "20")) * 1e-12
 # ngspice time-outs of the two runs, about three times their wall time in CI with every core busy
@@ -37,7 +38,8 @@ SETTLE_MINUTES = math.ceil(45 * STRETCH)
 SETTLE_CYCLES = 72
 RESET_CYCLES = 2
 SETTLED_COMPARISONS = 8
-LOCKED_HOLD = 10.5  # reference cycles the settling run goes on for once out_en is high
+# The settling run stops half a cycle after the last of the settled comparisons that follow out_en's rise.
+LOCKED_HOLD = SETTLED_COMPARISONS + 0.5
 TIMER_CURRENT, TIMER_CAP = 1e-6, 1e-12
 
 LOGIC_INPUTS = ["ref_clk", "rst_n", "ph0", "early", "late", "long", "inper", "sat_lo", "sat_hi",
@@ -316,7 +318,7 @@ def transistor_deck(header, netlist, vdd, band, vstart, ph0_delay):
     """
     edges = transistor_edges()
     release = FIRST_EDGE + RELEASE_EDGE * PERIOD + PERIOD / 4
-    stop = edges[-1] + ph0_delay + 2e-9
+    stop = edges[-1] + ph0_delay + TAIL
     bits = decks.band_bits(band)
     sets = " ".join("vdd" if k % 2 == 0 else "0" for k in range(24))
     resets = " ".join("vdd" if k % 2 == 1 else "0" for k in range(24))
@@ -352,6 +354,9 @@ def transistor_figures(data, vdd, edges):
     # comparisons from the first locked edge on
     first = int(numpy.searchsorted(ref_times, ph0[LOCKED_FIRST] - PERIOD / 4))
     ref_times, errors = ref_times[first:], errors[first:]
+    # A ph0 rise without its ph24 rise drops out of the comparisons, so a run cut short fails here.
+    if errors.size != len(edges) - LOCKED_FIRST:
+        raise ValueError(f"{errors.size} comparisons from edge {LOCKED_FIRST} on, not {len(edges) - LOCKED_FIRST}")
     step_index = int(numpy.searchsorted(ref_times, edges[STEP_EDGE]))
     locked_ph0 = ph0[LOCKED_FIRST:LOCKED_LAST + 1]
     start, stop = locked_ph0[0], locked_ph0[-1]
@@ -572,9 +577,10 @@ def main():
     spice.header_and_netlist()
     header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
 
-    # Every deck goes through one pool, in the order submitted. The transistor run, the longest,
-    # starts once the running line has given the lock point, and the settling run once the pump
-    # sweep and the behavioural line's fit are in.
+    # Every deck goes through one pool, in the order submitted. The two long runs go in first, the
+    # transistor run once the running line has given the lock point and the settling run once the
+    # pump sweep and the behavioural line's fit are in, so the bench's wall time is about the
+    # settling run's and the short decks fill the other workers.
     band, grid, delays, vlock = measure_line(folder, header, netlist, vdd)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         running = pool.submit(blocks.running_line, folder, header, netlist, vdd, band, vlock, PERIOD, MAX_STEP,
@@ -591,11 +597,18 @@ def main():
         vstart = vlock if START == "lock" else decks.V_PRE * vdd
         transistor_text, edges = transistor_deck(header, netlist, vdd, band, vstart, point["ph0_delay"])
         transistor_run = pool.submit(spice.run, transistor_text, folder, "transistor", TRANSISTOR_MINUTES)
+
+        currents = pumping.result()[0]
+        fitting = pool.submit(behavioural.fit_line, folder / "fit", grid, delays, currents["icp"],
+                              (point["rise"] + point["fall"]) / 2, vdd, PERIOD)
+        compiled = behavioural.compile_logic(folder)
+        line_model, misfit, _ = fitting.result()
+        settle_text, settle_edges = settle_deck(header, netlist, vdd, band, line_model, compiled, decks.V_LO * vdd)
+        settle_run = pool.submit(spice.run, settle_text, folder, "settle", SETTLE_MINUTES)
+
         cap_grid = model_bench.capacitance_points(level, vdd)
         capacitance = pool.submit(blocks.loop_capacitance, folder, header, netlist, vdd, band, cap_grid, "capacitance")
         width = pool.submit(blocks.reset_width, folder, header, netlist, vdd, "reset")
-
-        currents = pumping.result()[0]
         # the sampler at the lock point and at the longest delay the pump sweep reaches, for its fit against D
         longest = int(numpy.argmax(grid > level["vclamp"] + 0.02))
         samplers = [pool.submit(blocks.sampler_thresholds, folder, header, netlist, vdd,
@@ -603,12 +616,6 @@ def main():
                     for index, vctrl in enumerate((vlock, grid[longest]))]
         gaining = pool.submit(blocks.pump_gain, folder, header, netlist, vdd, gain_vctrl, level, PERIOD, MAX_STEP,
                               (grid, currents["icp"]), "pump_gain")
-        fitting = pool.submit(behavioural.fit_line, folder / "fit", grid, delays, currents["icp"],
-                              (point["rise"] + point["fall"]) / 2, vdd, PERIOD)
-        compiled = behavioural.compile_logic(folder)
-        line_model, misfit, _ = fitting.result()
-        settle_text, settle_edges = settle_deck(header, netlist, vdd, band, line_model, compiled, decks.V_LO * vdd)
-        settle_run = pool.submit(spice.run, settle_text, folder, "settle", SETTLE_MINUTES)
         gains = gaining.result()[0]
         bias = blocks.bias_lag(starts, lagged)
         spacing = blocks.spacing_gain(point)
