@@ -732,3 +732,75 @@ def test_pump_decks_drive_vclamph_from_the_ladder():
     assert "vclamph vclamph 0 0.8000" in gain and " vpre vclamp vclamph icp vctrl " in gain
     with pytest.raises(KeyError):
         blocks.pump_deck("header.spice", "cells.spice", 1.2, 3, 0.6, {"vpre": 0.7, "vclamp": 0.35})
+
+
+# source-stepped start
+def test_source_stepped_replaces_the_gmin_start():
+    deck = blocks.pump_deck("header.spice", "cells.spice", 1.2, 3, 0.6, LADDER)
+    stepped = blocks.source_stepped(deck)
+    assert ".option noopiter gminsteps=0 rshunt=1e12" in stepped.splitlines()
+    assert ".option noopiter rshunt=1e12" not in stepped.splitlines()
+    assert stepped.replace("gminsteps=0 ", "") == deck
+
+
+@pytest.mark.parametrize("deck", ["* no start\n.end\n", ".option noopiter rshunt=1e12\n.option noopiter rshunt=1e12\n",
+                                  ".option rshunt=1e12\n"])
+def test_source_stepped_needs_one_gmin_start(deck):
+    with pytest.raises(ValueError):
+        blocks.source_stepped(deck)
+
+
+def test_stepped_capacitance_deck_starts_by_source_stepping(monkeypatch, tmp_path):
+    decks_seen = {}
+
+    def fake_run(deck, folder, name, minutes=60):
+        decks_seen[name] = deck
+        return "admittance0 = -2.5e-5\nadmittance1 = -2.6e-5\n", 1.0
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    found, _ = blocks.loop_capacitance(tmp_path, "h", "n", 1.2, 3, [0.4, 0.5], "stepped", stepped=True)
+    assert found == pytest.approx([2.5e-5 / (2 * math.pi * 1e6), 2.6e-5 / (2 * math.pi * 1e6)])
+    blocks.loop_capacitance(tmp_path, "h", "n", 1.2, 3, [0.4, 0.5], "plain")
+    assert ".option noopiter gminsteps=0 rshunt=1e12" in decks_seen["stepped"].splitlines()
+    assert decks_seen["plain"] == decks_seen["stepped"].replace("plain", "stepped").replace("gminsteps=0 ", "")
+    assert "gminsteps" not in decks_seen["plain"]
+
+
+# line sweep
+LINE_LOG = "delay0 = 5.2866E-08\npump0 = 1.0032E-05\ndelay1 = 1.3584E-08\npump1 = 6.1992E-05\n"
+
+
+def test_line_sweep_known_answer(monkeypatch, tmp_path):
+    seen = []
+
+    def fake_run(deck, folder, name, minutes=60):
+        seen.append(deck)
+        return LINE_LOG, 83.0
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    delay, pump, cpu = blocks.line_sweep(tmp_path, "h", "n", 1.2, 1, [0.325, 1.2], "line1")
+    assert list(delay) == [5.2866e-8, 1.3584e-8] and list(pump) == [1.0032e-5, 6.1992e-5] and cpu == 83.0
+    lines = seen[0].splitlines()
+    assert ".option noopiter gminsteps=0 rshunt=1e12" in lines
+    assert "xline ref_clk ph0 " in seen[0] and " ph24 vctrl vdd 0 icp vddl 0 line" in seen[0]
+    # each point its own run, delete all dropping the save, and the delay taken to ph6 four times over
+    assert lines.count("save v(ph0) v(ph6) vicp#branch") == 2 and lines.count("delete all") == 2
+    assert lines.index("alter vctl dc = 0.32500") < lines.index("alter vctl dc = 1.20000")
+    assert "stop when v(ph6) > 1.0800" in lines and "let delay = (last - first) * 4" in lines
+
+
+@pytest.mark.parametrize("log", [LINE_LOG.replace("delay1 = 1.3584E-08", "delay1 = -1.3584E-08"),
+                                 LINE_LOG.replace("pump0 = 1.0032E-05", "pump0 = 0"),
+                                 LINE_LOG.replace("delay1 = 1.3584E-08\n", ""),
+                                 LINE_LOG.replace("pump1 = 6.1992E-05", "pump1 = nan"),
+                                 ""])
+def test_line_sweep_bad_log_fails(monkeypatch, tmp_path, log):
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name, minutes=60: (log, 1.0))
+    with pytest.raises(spice.SimulationError):
+        blocks.line_sweep(tmp_path, "h", "n", 1.2, 1, [0.325, 1.2], "line1")
+
+
+@pytest.mark.parametrize("vctrls", [[], [0.4, float("nan")], [[0.4, 0.5]]])
+def test_line_sweep_bad_points(vctrls):
+    with pytest.raises(ValueError):
+        blocks.line_sweep("unused", "h", "n", 1.2, 1, vctrls, "line1")

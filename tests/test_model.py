@@ -228,6 +228,10 @@ def fake_blocks(monkeypatch, events):
         # thresholds that tell the two lock points apart
         return timed(name, {"early": -vctrl * 1e-10, "late": vctrl * 2e-10, "current": 5e-6})
 
+    def loop_capacitance(folder, header, netlist, vdd, band, vctrls, name, stepped=False):
+        assert stepped
+        return timed(name, np.full(len(vctrls), 4e-12))
+
     def stage(folder, header, netlist, vdd, band, vctrl, path, name):
         return timed(name, {"frequency": frequency, "own": [1e-24] * 36, "bias": [0.0] * 36})
 
@@ -235,7 +239,7 @@ def fake_blocks(monkeypatch, events):
     for target, function in [
             ("comparator_levels", lambda *args: timed(args[-1], levels)),
             ("pump_currents", pumps),
-            ("loop_capacitance", lambda *args: timed(args[-1], np.full(len(args[-2]), 4e-12))),
+            ("loop_capacitance", loop_capacitance),
             ("reset_width", lambda *args: timed(args[-1], 250 * PS)),
             ("sampler_thresholds", sampler),
             ("preset_settling", lambda *args: timed(args[-1], 30e-9)),
@@ -246,7 +250,7 @@ def fake_blocks(monkeypatch, events):
             ("running_line", running_line),
             ("pump_gain", gain)]:
         monkeypatch.setattr(model_bench.blocks, target, function)
-    monkeypatch.setattr(model_bench.line, "sweep", sweep)
+    monkeypatch.setattr(model_bench.blocks, "line_sweep", sweep)
     monkeypatch.setattr(model_bench.blocks, "starved_nodes", lambda text: ["xa.st", "xb.st"])
 
 

@@ -8,6 +8,8 @@ from scipy.optimize import brentq
 from weave import decks, line, predict, spice, waves
 
 LEVELS = {"vclamp": 7 / 24, "v_lo": 8 / 24, "vpre": 14 / 24, "v_hi": 15 / 24, "vclamph": 16 / 24}
+GMIN_START = ".option noopiter rshunt=1e12"
+SOURCE_START = ".option noopiter gminsteps=0 rshunt=1e12"
 
 
 def _finite(values, name):
@@ -24,6 +26,61 @@ def _series(text, stem, count):
 
 def _flop_loads(*nets):
     return "\n".join(f"xload_{net}{n} {net} vdd 0 rx_gate" for net in nets for n in (1, 2))
+
+
+def source_stepped(deck):
+    """deck with the line's operating point found by source stepping alone.
+
+    Gmin stepping from the bias guess fails outright at band 1, v_lo - 10 mV at tt, and falls through to
+    source stepping at other points, so the line's operating points took about 1,350 iterations each
+    (band 1 at tt). Source stepping alone found every point of the model's line grid in every band at
+    tt, slow and fast in 200 to 370 iterations. Decks with the pump and comparators keep the gmin start,
+    because there the idle current on vctrl settles a few pA apart from the two starts.
+    """
+    if deck.count(GMIN_START) != 1:
+        raise ValueError("deck has no single gmin-first start to replace")
+    return deck.replace(GMIN_START, SOURCE_START)
+
+
+# line delay against vctrl
+def line_sweep(folder, header, netlist, vdd, band, vctrls, name, stop=150e-9, step=25e-12):
+    """ph0 to ph24 delay of one rising reference edge and the line's I_cp at each vctrl, as line.sweep
+    reads them, each point from a source-stepped operating point. Returns (delays, I_cp, CPU seconds)."""
+    values = _finite(vctrls, "vctrls")
+    if values.ndim != 1 or values.size == 0:
+        raise ValueError(f"vctrls must be a non-empty list of volts, got {vctrls!r}")
+    level = vdd / 2
+    reference = decks.reference_source([1e-9], 4 * stop, vdd)
+
+    # delete all drops the saves with the stop, so each run sets both
+    commands = []
+    for index, volts in enumerate(values):
+        commands += [
+            f"alter vctl dc = {volts:.5f}",
+            "save v(ph0) v(ph6) vicp#branch",
+            f"stop when v(ph6) > {0.9 * vdd:.4f}",
+            f"tran {step:.3e} {stop:.4e}",
+            f"meas tran first when v(ph0)={level:.4f} rise=1",
+            f"meas tran last when v(ph6)={level:.4f} rise=1",
+            "let delay = (last - first) * 4",
+            "let pump = i(vicp)[0]",
+            f'echo "delay{index} = $&delay"',
+            f'echo "pump{index} = $&pump"',
+            "destroy all",
+            "delete all",
+        ]
+    commands.append("rusage totiter traniter tranpoints")
+    deck = source_stepped(line.line_deck("* line delay", header, netlist, vdd, band, reference))
+    text, cpu = spice.run(deck + "\n" + decks.control(*commands), folder, name)
+
+    found = spice.values(text, [f"{kind}{index}" for index in range(values.size) for kind in ("delay", "pump")])
+    delay = numpy.array([found[f"delay{index}"] for index in range(values.size)])
+    pump = numpy.array([found[f"pump{index}"] for index in range(values.size)])
+    if not numpy.all(delay > 0):
+        raise spice.SimulationError(f"{name}: delay not positive: {delay}")
+    if not numpy.all(pump > 0):
+        raise spice.SimulationError(f"{name}: pump current not positive: {pump}")
+    return delay, pump, cpu
 
 
 # pump
@@ -95,8 +152,9 @@ def pump_from_source_currents(found):
 
 
 # loop capacitance
-def loop_capacitance(folder, header, netlist, vdd, band, vctrls, name, frequency=1e6):
-    """Small-signal capacitance on vctrl at each of vctrls (F): loopcap, pump, comparators and the line's V-to-I."""
+def loop_capacitance(folder, header, netlist, vdd, band, vctrls, name, frequency=1e6, stepped=False):
+    """Small-signal capacitance on vctrl at each of vctrls (F): loopcap, pump, comparators and the line's V-to-I.
+    With stepped, each point starts from a source-stepped operating point."""
     values = _finite(vctrls, "vctrls")
     if values.size < 2 or numpy.any(numpy.diff(values) <= 0):
         raise ValueError("loop capacitance needs two or more rising vctrl points")
@@ -111,6 +169,8 @@ def loop_capacitance(folder, header, netlist, vdd, band, vctrls, name, frequency
         decks.bias_guess("xline"),
         f"vctl vctrl 0 dc {values[0]:.4f} ac 1",
     ])
+    if stepped:
+        deck = source_stepped(deck)
     commands = []
     for index, vctrl in enumerate(values):
         commands += [f"alter vctl dc = {vctrl:.4f}", f"ac lin 1 {frequency:g} {frequency:g}",
@@ -701,7 +761,7 @@ def stage_noise(folder, header, netlist, vdd, band, vctrl, path, name):
             f"vhold {node} 0 dc {NOISE_POINTS[0] * vdd:.4f}",
             "hsense sense 0 vhold 1",
             *pins,
-            decks.bias_guess("xline"),
+            source_stepped(decks.bias_guess("xline")),
         ])
 
     def commands(stem):
@@ -828,8 +888,8 @@ def impulse_sensitivity(folder, header, netlist, vdd, band, vctrl, delay, paths,
     level = vdd / 2
 
     stop = 1e-9 + delay * (taps[-1] + 2) / 24 + 2e-9
-    probe = line.line_deck("* stage timing", header, netlist, vdd, band,
-                           decks.reference_source([1e-9], 4 * stop, vdd), vctrl)
+    probe = source_stepped(line.line_deck("* stage timing", header, netlist, vdd, band,
+                                          decks.reference_source([1e-9], 4 * stop, vdd), vctrl))
     lines = [f"tran 20p {stop:.4e} 0 20p", f"meas tran arrival when v(ph{taps[-1]})={level:.4f} rise=1",
              'echo "arrival = $&arrival"']
     for index, (node, stage) in enumerate(sites):
@@ -853,8 +913,8 @@ def impulse_sensitivity(folder, header, netlist, vdd, band, vctrl, delay, paths,
         pwl = " ".join(f"{at:.6e} {value:.6e}" for at, value in points[(node, stage)])
         sources.append(f"ikick{number} 0 xline.x{stage}.{paths[node]} pwl({pwl})")
     stop = kicked[-1] + 1.1 * arrival + 1e-9
-    deck = line.line_deck("* stage impulse sensitivity", header, netlist, vdd, band,
-                          decks.reference_source(edges, period, vdd), vctrl)
+    deck = source_stepped(line.line_deck("* stage impulse sensitivity", header, netlist, vdd, band,
+                                         decks.reference_source(edges, period, vdd), vctrl))
     lines = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10",
              f"tran 30p {stop:.4e} 0 30p", f"wrdata {name}.txt " + " ".join(f"v(ph{tap})" for tap in taps)]
     _, used = spice.run(deck + "\n" + "\n".join(sources) + "\n" + decks.control(*lines), folder, name)

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy
 
-from weave import blocks, line, model, spice
+from weave import blocks, model, spice
 
 FIT_NAME = "model_fit.json"
 START_POINTS = 200
@@ -46,7 +46,7 @@ def measure(folder, header, netlist, vdd, corner):
         line_grid = line_points(level, vdd)
         grid = pump_points(level, vdd)
         cap_grid = capacitance_points(level, vdd)
-        lines = [pool.submit(line.sweep, folder, header, netlist, vdd, band, line_grid, f"line{band}")
+        lines = [pool.submit(blocks.line_sweep, folder, header, netlist, vdd, band, line_grid, f"line{band}")
                  for band in range(4)]
         sweeps = [run.result() for run in lines]
         delays = [delay.tolist() for delay, _, _ in sweeps]
@@ -70,7 +70,8 @@ def measure(folder, header, netlist, vdd, corner):
                                         f"sampler_{fref / 1e6:.0f}mhz")
         pumps = [pool.submit(blocks.pump_currents, folder, header, netlist, vdd, band, grid, level, f"pump{band}")
                  for band in range(4)]
-        capacitance = pool.submit(blocks.loop_capacitance, folder, header, netlist, vdd, 3, cap_grid, "capacitance")
+        capacitance = pool.submit(blocks.loop_capacitance, folder, header, netlist, vdd, 3, cap_grid, "capacitance",
+                                  stepped=True)
         tau = pool.submit(blocks.preset_settling, folder, header, netlist, vdd, level["vclamp"], (line_grid, sweeps[3][1]),
                           "preset")
         currents = [run.result()[0] for run in pumps]
