@@ -35,7 +35,8 @@ def source_stepped(deck):
     source stepping at other points, so the line's operating points took about 1,350 iterations each
     (band 1 at tt). Source stepping alone found every point of the model's line grid in every band at
     tt, slow and fast in 200 to 370 iterations. Decks with the pump and comparators keep the gmin start,
-    because there the idle current on vctrl settles a few pA apart from the two starts.
+    because there the idle current on vctrl settles a few pA apart from the two starts, and so does the
+    kick deck, whose baseline scatter at fast rose from 6.6 to 9.3 ps rms from the other start.
     """
     if deck.count(GMIN_START) != 1:
         raise ValueError("deck has no single gmin-first start to replace")
@@ -888,8 +889,8 @@ def impulse_sensitivity(folder, header, netlist, vdd, band, vctrl, delay, paths,
     level = vdd / 2
 
     stop = 1e-9 + delay * (taps[-1] + 2) / 24 + 2e-9
-    probe = source_stepped(line.line_deck("* stage timing", header, netlist, vdd, band,
-                                          decks.reference_source([1e-9], 4 * stop, vdd), vctrl))
+    probe = line.line_deck("* stage timing", header, netlist, vdd, band,
+                           decks.reference_source([1e-9], 4 * stop, vdd), vctrl)
     lines = [f"tran 20p {stop:.4e} 0 20p", f"meas tran arrival when v(ph{taps[-1]})={level:.4f} rise=1",
              'echo "arrival = $&arrival"']
     for index, (node, stage) in enumerate(sites):
@@ -913,8 +914,8 @@ def impulse_sensitivity(folder, header, netlist, vdd, band, vctrl, delay, paths,
         pwl = " ".join(f"{at:.6e} {value:.6e}" for at, value in points[(node, stage)])
         sources.append(f"ikick{number} 0 xline.x{stage}.{paths[node]} pwl({pwl})")
     stop = kicked[-1] + 1.1 * arrival + 1e-9
-    deck = source_stepped(line.line_deck("* stage impulse sensitivity", header, netlist, vdd, band,
-                                         decks.reference_source(edges, period, vdd), vctrl))
+    deck = line.line_deck("* stage impulse sensitivity", header, netlist, vdd, band,
+                          decks.reference_source(edges, period, vdd), vctrl)
     lines = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10",
              f"tran 30p {stop:.4e} 0 30p", f"wrdata {name}.txt " + " ".join(f"v(ph{tap})" for tap in taps)]
     _, used = spice.run(deck + "\n" + "\n".join(sources) + "\n" + decks.control(*lines), folder, name)
