@@ -119,7 +119,7 @@ Each is in `signoff/pending` with its figures.
 
 ### Step convergence
 
-Both runs of bench `loop` step at most 20 ps throughout. The transistor run is 13 reference cycles: the PFD is released after the first edge, and the 0.5 ns step comes at edge 6, so seven comparisons follow it. The settling run was converged on the earlier line at tt (its last eight errors moved 0.12 ps at 10 ps), and it now stops 10.5 cycles after `out_en` rises. The transistor run is not converged. On bench `loop`'s tt deck from the CI run of 0c7a30d, its errors after the phase step moved by up to 9.5 ps between 20 and 10 ps, both runs started from the same 20 ps lock point. A 10 ps run takes about 1.7 times the CPU, so CI keeps 20 ps and the miss is listed. The transistor run and the running line used to hold a 5 ps step around every comparison through source breakpoints. ngspice cuts the step tenfold and drops to first order after every breakpoint, so that doubled their time points, and the errors came no closer to the 10 ps run, so the windows were dropped (design failures).
+Both runs of bench `loop` step at most 20 ps throughout. The transistor run is 13 reference cycles: the PFD is released after the first edge, and the 0.5 ns step comes at edge 6, so seven comparisons follow it. The settling run was converged on the earlier line at tt (its last eight errors moved 0.12 ps at 10 ps), and it now stops 8.5 cycles after `out_en` rises, once the eight settled comparisons that its checks read are in. The transistor run is not converged. On bench `loop`'s tt deck from the CI run of 0c7a30d, its errors after the phase step moved by up to 9.5 ps between 20 and 10 ps, both runs started from the same 20 ps lock point. A 10 ps run takes about 1.7 times the CPU, so CI keeps 20 ps and the miss is listed. The transistor run and the running line used to hold a 5 ps step around every comparison through source breakpoints. ngspice cuts the step tenfold and drops to first order after every breakpoint, so that doubled their time points, and the errors came no closer to the 10 ps run, so the windows were dropped (design failures).
 
 ### Mutation pass
 

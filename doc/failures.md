@@ -200,7 +200,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **The sparse solver lost a mismatch sample's operating point.** At tt, sample 1, every node went to NaN in the first gmin step, and gmin stepping, source stepping and the transient operating point all failed, for the line alone as for the whole deck. With KLU the same deck converged in 2.4 s. The mismatch decks now select KLU.
 
-**A vctrl search on the whole deck did not fit the budget.** One run of the line and mult over three reference edges takes 67 to 114 s of CPU on this host, depending on its load, so a search of two or three such runs would have cost several minutes a sample. The bench finds the lock point on the line alone and reads the output against the measured D instead. A first version took the lock point from single edges, which cross the line about 0.6 % faster than the edges of a running line (tt), and D came out 127 to 211 ps long (tt and three samples). The lock point is now measured on the second of two edges, and D lands within 160 ps of the period at tt, slow and fast and in 25 samples at tt.
+**A vctrl search on the whole deck did not fit the budget.** One run of the line and mult over three reference edges takes 67 to 114 s of CPU on this host, depending on its load, so a search of two or three such runs would have cost several minutes a sample. The bench finds the lock point on the line alone and reads the output against the measured D instead. A first version took the lock point from single edges, which cross the line about 0.6 % faster than the edges of a running line (tt), and D came out 127 to 211 ps long (tt and three samples). The lock point is now measured on a rise of a running line, and D lands within 200 ps of the period at tt, slow and fast and within 60 ps in the 30 samples at tt.
 
 **Samples ran past an 8-minute time-out.** With the host loaded to 12 on 8 cores, three samples of the 30-sample run at tt were still in their line-and-mult run after 8 minutes of wall time, although each needs only about 2 minutes of CPU. The bench's time-out is now 15 minutes.
 
@@ -246,7 +246,7 @@ Bench `model` stopped at every corner in its charge-kick deck on the rebuilt lin
 
 ## Bench CPU
 
-**A stop on time moved the lock point.** A `stop when time > ...` condition on the mismatch bench's lock run, meant to end it at the second arrival on ph24, moved the measured D by 15 ps at tt (19.8541 to 19.8391 ns), because ngspice puts a breakpoint at that time and the steps after it change. The x12 run stops on the last reference edge, which is a breakpoint already, and its figures did not move. The lock run keeps its fixed end.
+**A stop on time moved the lock point.** A `stop when time > ...` condition on the mismatch bench's lock run, meant to end it at the second arrival on ph24, moved the measured D by 15 ps at tt (19.8541 to 19.8391 ns), because ngspice puts a breakpoint at that time and the steps after it change. The x12 run and the running lock run now stop on a reference edge, which is a breakpoint already, and on the measured arrival.
 
 **`delete all` drops the saves.** The decks that remove a `stop when` with `delete all` lost their `save` with it, so every run after the first kept every vector. Each run now sets its own `save`.
 
@@ -342,6 +342,14 @@ Bench `model` stopped at every corner in its charge-kick deck on the rebuilt lin
 
 **A series PMOS with its well at vdd leaked into vctrl.** Its p+ drain on `vctrl` was reverse biased by vdd - vctrl, and the leakage into `vctrl` at 0.45 V rose from 0.48 to 1.01 nA at slow (`cp_clamp`, a scratch variant). The well now sits at the mirror's drain, held at `idle` while the clamp is off.
 
+**Gmin stepping lost a point of the model's line sweep.** Bench model's band-1 sweep at tt failed its operating point at v_lo - 10 mV after 38,356 iterations of dynamic and true gmin stepping and source stepping, and ran again whole with the plain start, which took 13,491 iterations for its ten points. Source stepping alone (`gminsteps=0`) found all 120 points of the model's line grid at tt, slow and fast in about 2,000 to 3,700 iterations a band, so the sweeps, the stage noise and the loop capacitance of bench model now start there. The transient of a sweep is the same work (15,166 against 15,156 iterations, band 1 at tt).
+
+**The pump decks keep their gmin start.** Started from source stepping, the four pump decks took 11 to 12 s in place of 18 to 35 s, but the idle current on `vctrl` read 4 to 8 pA lower from the second sweep point on in every band (tt). With tight tolerances both starts kept their own values, so they end in different DC states of the pump and comparators.
+
+**The kick decks keep their gmin start.** With only the start changed, the fast kick deck read 9.3 ps rms of baseline scatter, against 6.6 ps from the gmin start, and its largest kick shift of 69.3 ps fell under the eight times the deck asks for, so bench model stopped.
+
+**Half a line moved the sweep's delays.** The 17 stages after stage 8 replaced by their starvers alone halved the MOS count of a sweep and its CPU (band 1 at tt, 83 to 33 s), but moved the delays by up to 537 ppm and K_DL at v_hi by 1.8 %, so the sweep keeps the whole line.
+
 **The well held at idle drew the mirror's off current from the idle buffer.** The mirror's off current, 0.85 uA at fast process, 125 C, 1.14 V, flowed from `idle`, and the idle buffer error rose from 16.9 to 24.5 mV. Tying the well to `idle` directly kept the buffer error, but with UP alone held on at slow and 50 uA, `idle` falls 0.61 V under `vctrl` at 0.80 V, the drain junction forward biased, and the DC pump mismatch read 7.85 % against 1.11 % (`cp_currents`). A foot switch under the mirror now opens while the clamp is off, and the well stays at the mirror's drain. Mismatch is back at 1.11 % at slow and the buffer error at fast process, 125 C is 17.7 mV.
 
 **The logic case above the range did not need the clamp.** On a fit whose line points stopped 10 mV over `vclamph`, the case `above_range` ended in `cal_fail` even with the model's clamp removed, because the fit drew band 3 above that point as one segment to vdd and the search gave up on band 3 before the unclamped loop could lock. The fit now has a point half way from `vclamph` to vdd, and on the typical fit made with it the case fails three checks (locked above v_hi, no `cal_fail`) when the model's clamp is taken out in a scratch copy, and passes with the clamp (bench `logic`).
@@ -352,6 +360,18 @@ Bench `model` stopped at every corner in its charge-kick deck on the rebuilt lin
 
 **One edge does not give a sample's D.** A single edge to ph24 costs half the two-edge deck, but its D fell short of the running line's by -0.11 to -0.36 % over the nominal run and three samples, a spread of 50 ps, so no constant ratio can stand in for the second edge.
 
+**The first x12 cycle was thrown away for the wrong reason.** The bench ran three reference edges and read the second cycle, on the belief that the bias settles over the first. Read over three edges at tt and on sample 9, the bias nodes moved by under 0.15 mV between cycles. The first rise was fast because it entered a line at rest, while every rise of a running line has the previous fall 12 taps ahead of it, so the first stages ran up to 5 ps faster and D came out 17 to 40 ps short. The reference now starts high and falls half a period before the measured rise, in the x12 deck and the running lock decks, and the first cycle is read.
+
+**A nodeset from the lock deck stops KLU.** A `.nodeset` of the line's nodes, taken from the lock deck's operating point to shorten the x12 deck's, made ngspice stop with "KLU mode cannot create a new element" (tt and sample 9). The bench needs KLU and sets no nodeset.
+
+**A sample's figures follow the lock deck's noise.** Two runs of the same bench whose Newton steps started 0.7 mV apart put the lock points of samples 1 to 8 up to 1.14 mV apart and moved a sample by up to 0.12 points of duty and 0.37 of spacing. At its 50 ps step the lock deck's D carries about 15 ps of noise. The steady cycles of the old and the new x12 deck on sample 23 also stay 0.1 to 0.3 points apart with D equal, for a reason not found.
+
 ## Window bench CPU
 
 **Nothing in bench `window` saves CPU without moving a figure.** At tt the four case decks take 345 of its 472 s. Saving fewer vectors moved nothing and saved nothing measurable, KLU saved 3 % and moved tap 23 and `dvctrl`, the operating point is 9 % of a deck, and a shorter run changes `dvctrl` and `fwin_ns`, which are read over the last periods. The bench is unchanged.
+
+**Gmin stepping set half of a line deck's CPU.** Every transient of a line deck found its operating point by gmin stepping from the bias guess, about 4.5 s of CPU a point on the line alone (band 1 at tt: 35.5 of 73.5 s). Source stepping alone reaches the same point within 2e-5 in about 1.4 s, so bench line and the delay decks of bench window go to it first and fall back to gmin stepping where it fails. No run at the corners or at two crossings needed the fallback. A plain Newton start failed at every point and took 71.7 s, and a transient operating point (`optran`) failed at three of seven points and moved I_cp by up to 4.7 % where it converged.
+
+**The high time scatters at its 200 ps step.** A 2e-5 change of the operating point moved one band end of `ph24_high_min_pct` by 0.17 points, and the new delays moved single band ends by up to 1.31 points (the worst band end by 0.01 to 0.30). At 100 ps the same deck costs about the same CPU and scatters by about 0.3 points in place of 0.5, but it moves the figures by up to 1.3 points and has not been run at every corner, so the bench keeps 200 ps. The row holds with over 9 points of margin.
+
+**The case decks of bench window have no cut.** A 1.6T case stopped after its first forced window reads `dvctrl` 4.4 mV, under the 5 mV threshold, so `shorter_1p6` would read 0, and the four cases run in different bands, so they can't share a start. Only the delay and start decks changed.
