@@ -9,7 +9,7 @@ On a fresh machine with the tools below, two commands do everything:
     bash .ci/run          # installs the Python packages, runs the tests, then signs off every configuration
     make setup test       # installs the Python packages and runs the tests only
 
-They need the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2` (ngspice models and OSDI PSP models), ngspice 45, Icarus Verilog 13, Python 3.11 and the sign-off command `signoff`. `.ci/run` stops at once if ngspice, Icarus or signoff is missing. Its wall time on 8 cores is given under CI below (about 59 minutes); the tests alone take a few seconds.
+They need the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2` (ngspice models and OSDI PSP models), ngspice 45, Icarus Verilog 13, Python 3.11 and the sign-off command `signoff`. `.ci/run` stops at once if ngspice, Icarus or signoff is missing. Its wall time on 8 cores is given under CI below (about 51 minutes); the tests alone take a few seconds.
 
 `signoff run signoff/apus_weave.toml` judges every row of the specification, and only a last line of SIGNOFF PASS is signed off. Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -29,7 +29,7 @@ Every analog block is a transistor netlist in `cells/` on sg13_lv_nmos, sg13_lv_
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with estimated wire loads) or from the phase-domain model fitted to schematic blocks at that corner, as its run says. "CI run" is the run of `.ci/run` on a clean clone of 4e78dbe described under CI, from which every figure in this table comes.
+Every figure below is from the schematic (transistor netlists with estimated wire loads) or from the phase-domain model fitted to schematic blocks at that corner, as its run says. "CI run" is the run of `.ci/run` on a clean clone of 6c37510 described under CI, from which every figure in this table comes.
 
 | figure | tt | slow | fast | limit | run |
 |---|---|---|---|---|---|
@@ -37,14 +37,14 @@ Every figure below is from the schematic (transistor netlists with estimated wir
 | highest frequency, band 3 at v_hi | 75.8 MHz | 58.2 | 97.7 | 50 MHz or more | bench `line` |
 | smallest band overlap | 20.8 % | 18.3 | 22.7 | 10 % | bench `line` |
 | smallest band overlap, both thresholds 30 mV inward | 9.5 % | 7.4 (miss) | 11.4 | 10 % | bench `line` |
-| ph24 high time, 50 % reference, worst band end | 49.2 % | 49.3 | 49.6 | 40 % (project row) | bench `line` |
+| ph24 high time, 50 % reference, worst band end | 49.2 % | 49.4 | 49.7 | 40 % (project row) | bench `line` |
 | line power with its bias, worst band end | 3.33 mW | 2.57 | 4.33 | 3.5 mW at tt (budget) | bench `line` |
 | detector with tap 23 at 0.9T / 1.1T | free / free | free / free | free / free | free | bench `window` |
 | detector with tap 23 at 1.6T / 2.0T | shorter / shorter | shorter / shorter | shorter / shorter | forced shorter | bench `window` |
 | harmonic or stuck locks of 1,600 starts | 0 | 0 | 0 | 0 | bench `model` |
-| loop bandwidth, both ends of every band | 3.12 to 7.94 % of fref | 2.80 to 7.41 | 3.22 to 8.54 | 2.5 to 10 % | bench `model` |
+| loop bandwidth, both ends of every band | 3.11 to 7.96 % of fref | 2.80 to 7.41 | 3.22 to 8.54 | 2.5 to 10 % | bench `model` |
 | lock from reset, 25 to 50 MHz, thresholds +-15 mV | 107 cycles | 106 | 128 | 200 | bench `model`, RTL in Icarus |
-| random jitter, x12, 10 kHz to 25 MHz (estimate) | 3.25 ps rms | 3.22 | 3.35 | 15 ps at slow | bench `model` |
+| random jitter, x12, 10 kHz to 25 MHz (estimate) | 3.16 ps rms | 3.22 | 3.35 | 15 ps at slow | bench `model` |
 | relock, 30 to 48 MHz step (stretch) | 61 cycles, no false lock | 71, none | 38, none | 300 | bench `model`, RTL in Icarus |
 | sampler window at the 50 MHz lock point, early / late | -77.3 / +69.5 ps | -74.2 / +66.4 | -85.2 / +57.0 | within 0.5 % of T (100 ps) | bench `model`, threshold deck |
 | pump balance and its margin inside the window, 50 / 25 MHz | +1.6 / -37.8 ps, margin 67.9 / 119.2 | +17.5 / -4.4, 48.9 / 158.3 | -20.6 / -75.5, 64.6 / 76.8 | | bench `model`, PFD and pump deck |
@@ -61,12 +61,12 @@ Every figure below is from the schematic (transistor netlists with estimated wir
 | static phase error, transistor run | 3.2 ps | 5.9 | -3.2 | | bench `loop` |
 | vctrl ripple within a locked cycle | 0.63 mV | 0.78 | 0.68 | | bench `loop`, transistor run |
 | lock in the settling run, from reset | cycle 50 | 50 | 54 | | bench `loop`, settling run |
-| x12 duty error, nominal / worst of 30 samples | 0.50 % / 1.82 % | 0.73 | 0.48 | 4 % | bench `mismatch` |
-| x12 spacing error, nominal / worst of 30 samples | 1.07 % / 4.21 % | 1.63 | 1.27 | 8 % | bench `mismatch` |
+| x12 duty error, nominal / worst of 30 samples | 0.50 % / 1.72 % | 0.75 | 0.43 | 4 % | bench `mismatch` |
+| x12 spacing error, nominal / worst of 30 samples | 1.13 % / 3.95 % | 1.64 | 1.06 | 8 % | bench `mismatch` |
 | logic bench | 17 cases, 0 failed checks | | | 0 failed | bench `logic`, model fitted at tt |
 | unknown outputs after reset | 0 | | | 0 | bench `reset` |
 
-Over the 30 mismatch samples at typical the duty error averages 1.06 % (sigma 0.31) and the spacing error 2.82 % (sigma 0.67). The samples now start from the typical lock point with one Newton step instead of the band search, and their worst figures moved from 1.73 and 4.03 % (CI run of 89f050e) to 1.82 and 4.21 %, which is within the figures' own scatter over lock points 0.2 mV apart (up to 0.13 and 0.20 points on a sample, see `doc/design.md`). The random jitter estimate moved up by 2.5 to 7.8 % when the charge-kick deck was made cheaper, which is about the old deck's own spread over reruns with a shifted timeline (3 % at tt, -2 to +6 % at fast).
+Over the 30 mismatch samples at typical the duty error averages 1.04 % (sigma 0.31) and the spacing error 2.79 % (sigma 0.66) (CI run). The samples start from the typical lock point with one Newton step, and every deck now reads the first rise after a half-period fall of the reference, as on a running line. Their worst figures moved from 1.82 and 4.21 % (CI run of 4e78dbe) to 1.72 and 3.95 %, and single samples by up to 0.18 points of duty and 0.40 of spacing. That is about the spread between two runs of the bench whose Newton steps start 0.7 mV apart (up to 0.12 and 0.37 points, see `doc/design.md`). At tt the model's line sweeps moved the lock point by 12 uV when they changed to source stepping, and with it the running line's bias lag in bench `model` (1.92 to 1.87 ns) and the random jitter estimate (3.25 to 3.16 ps), both inside the scatter that their decks show on their own (design failures). The random jitter estimate moved up by 2.5 to 7.8 % when the charge-kick deck was made cheaper, which is about the old deck's own spread over reruns with a shifted timeline (3 % at tt, -2 to +6 % at fast).
 
 The bias lag is read edge by edge on the running line after a 10 mV `vctrl` step: each edge loses its transit after the step less the share of the delay change it sees, and the figure sums those times without their signs. A first-order lag of time constant tau reads tau, and the overshoot at fast counts as lag. The model carries a lag matched to the edge in flight and the measured tail after it, and the bench fails if the edge in flight saw more of the step than any lag allows by over 2 %. The running line also measures the line's spacing gain: an edge launched 0.5 ns late on the one before runs 8 to 10 % of that gap faster through the first half of the line, and the edges after it are on time again. That, not the bias, is why the transistors' first error after the phase step is small, and with it in the model the settling figure fell from 31 to 49 % to the values above.
 
@@ -81,7 +81,7 @@ The line's bias is made of rppd currents set from fractions of vdd, so its delay
 | range with both thresholds 30 mV inward | 21.9 to 89.6 MHz | 22.4 to 98.5 | 12.7 to 53.3 | |
 | smallest band overlap | 18.9 % | 20.0 | 22.1 | 10 % |
 | smallest band overlap, thresholds 30 mV inward | 7.6 % (miss) | 9.1 (miss) | 9.9 (miss) | 10 % |
-| ph24 high time | 49.3 % | 49.3 | 49.3 | 40 % |
+| ph24 high time | 49.1 % | 49.6 | 49.5 | 40 % |
 | line power, worst band end | 3.48 mW | 4.45 | 2.53 | |
 
 These are from the CI run. The PFD, pump and clamps were run once at the cold and hot crossings at 1.14 V, and the sampler's window at the cold crossing and at both hot ones (block benches below). The window, model and mismatch benches and the passives against the transistors have not been run at the crossings.
@@ -127,11 +127,11 @@ Both runs of bench `loop` step at most 20 ps throughout. The transistor run is 1
 
 ### CI
 
-The run of `.ci/run` on a clean clone of 4e78dbe, with an empty HOME and a copy of the shared folder beside it, took 3,549 s of wall time on 8 cores and exited 0 with SIGNOFF OPEN. 633 tests passed. The spec check took 2,857 s and passed 34 of its 40 items, and the six that failed are the flow rows, which are pending. The faults check took 683 s (994 s before) and caught all three faults, each through a project row at typical alone: `band_search` through the logic bench (9 failed checks), `detector_tap` through `window_force_1p6_tt` (0) and `pump_mirror` through `bandwidth_high_tt` (50 % of fref). The specification's rows `window_force_1p6` and `bandwidth_high` still hold every corner in the spec check.
+The run of `.ci/run` on a clean clone of 6c37510, with an empty HOME and a copy of the shared folder beside it, took 3,050 s of wall time on 8 cores and exited 0 with SIGNOFF OPEN. 665 tests passed. The spec check took 2,536 s and passed 34 of its 40 items, and the six that failed are the flow rows, which are pending. The faults check took 505 s and caught all three faults, each through a project row at typical alone: `band_search` through the logic bench (9 failed checks), `detector_tap` through `window_force_1p6_tt` (0) and `pump_mirror` through `bandwidth_high_tt` (50 % of fref). The specification's rows `window_force_1p6` and `bandwidth_high` still hold every corner in the spec check.
 
-`.ci/run` prints each bench's CPU and the totals. The spec check's benches took 19,832 s: bench `loop` 2,372 to 2,605 s a corner (7,369 s), `model` 1,263 to 1,486 s (4,213 s), `mismatch` 96 to 144 s a sample and 151 to 179 s nominal (3,947 s for its 33 runs), `line` 408 to 549 s a corner and 428 to 471 s at each crossing (2,731 s), `window` 508 to 538 s (1,566 s), and `logic` and `reset` a few seconds. The faults check took 2,192 s more (bench `model` at tt 1,629 s, `window` at tt 555 s, `logic` 8 s), so CI took 22,024 s of bench CPU, against 22,800 s in the run of 89f050e and the 15,000 s that a 2-core host needs to finish inside 120 minutes. On a host twice as slow with 2 cores that is about 6 hours, and on this host the wall time is over the 45 minutes allowed and the specification's aim of 30. Both are listed. The spec check took more CPU than in the run of 89f050e (17,963 s) although the mismatch samples are 13 to 15 % cheaper, because the sampler's threshold deck now runs at two lock points beside a second PFD and pump deck (about 100 s a corner in bench `model`), the model's line sweeps have three more points, and CPU read with every core busy moves by 1.3 to 1.5 times with the load. Each bench's time-out is about three times its wall time in this run (bench `loop` took about 37 minutes a corner and has 115, bench `model` 21 and has 65, bench `window` 11 and has 35, bench `line` 6 and has 20, and a mismatch sample about 4 and has 15).
+`.ci/run` prints each bench's CPU and the totals. The spec check's benches took 18,247 s: bench `loop` 2,352 to 2,421 s a corner (7,127 s), `model` 1,386 to 1,418 s (4,211 s), `mismatch` 92 to 110 s a sample and 102 to 113 s nominal (3,225 s for its 33 runs), `line` 358 to 398 s a corner and 256 to 343 s at each crossing (1,995 s), `window` 527 to 601 s (1,684 s), and `logic` and `reset` a few seconds. The faults check took 1,823 s more (bench `model` at tt 1,298 s, `window` at tt 520 s, `logic` 5 s), so CI took 20,070 s of bench CPU, against 22,024 s in the run of 4e78dbe and the 15,000 s that a 2-core host needs to finish inside 120 minutes. On a host twice as slow with 2 cores that is about 5.5 hours, and on this host the wall time is over the 45 minutes allowed and the specification's aim of 30. Both are listed. Each bench's time-out is about three times its wall time in this run (bench `loop` took about 38 minutes a corner and has 115, bench `model` about 20 and has 65, bench `window` 12 and has 35, bench `line` 5 and has 20, and a mismatch sample about 3 and has 15).
 
-Most of the CPU is device evaluation at the fixed steps that the figures need. Cutting the steps was tried for every bench, and each coarser step moved a figure by more than its resolution. The cuts kept so far are decks without the parts they do not measure (the line in the PFD and pump deck), fewer time points for the same step (the breakpoint windows dropped, the settling run stopped once its checks are decided, a kick deck that shares edges), saving only the measured vectors, mismatch samples that start from the typical lock point, and faults caught at typical alone. Bench `window` was searched for cuts and none moved no figure (`doc/failures.md`). One cut is in view and not made: bench `model`'s band-1 line sweep at tt fails its operating point at v_lo - 10 mV under gmin stepping and is rerun whole with the plain start, which costs 90 to 160 s of CPU at tt.
+Most of the CPU is device evaluation at the fixed steps that the figures need. Cutting the steps was tried for every bench, and each coarser step moved a figure by more than its resolution. The cuts kept are decks without the parts they do not measure (the line in the PFD and pump deck), fewer time points for the same step (the breakpoint windows dropped, the settling run stopped 8.5 cycles after `out_en` once its eight settled comparisons are in, a kick deck that shares edges, a mismatch deck that reads the first rise after a half-period fall), operating points from source stepping where they land on the same point (the line sweeps of benches `line` and `model` and bench `window`'s delay decks, which had spent about half their CPU in gmin stepping), saving only the measured vectors, mismatch samples that start from the typical lock point, and faults caught at typical alone. In time points these cut the mismatch decks by 23 to 29 %, a line sweep's operating points from about 13,500 to 2,000 iterations, and the settling run by 3 %. The CPU read in CI fell less than that for benches `model` and `window`, because decks that did not change read 20 to 30 % more CPU in this run than in the last (the kick deck 343 against 270 s at tt, with the host's load near 20 on 8 cores). What is left is the two transients of bench `loop`, the kick, running-line, PFD and pump decks of bench `model` and the case decks of bench `window`, each at the step and length that its figures need (`doc/failures.md`).
 
 ## Running it
 
