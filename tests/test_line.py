@@ -259,3 +259,62 @@ def test_band_run_reads_the_vti_from_the_sweep(tmp_path, monkeypatch):
 def test_band_run_needs_the_inward_point_below_v_hi(tmp_path):
     with pytest.raises(ValueError):
         line.band_run(tmp_path, "h", "n", 1.2, 2, [0.4, 0.43, 0.70, 0.75])
+
+
+# row figures of the whole bench from canned band runs
+
+def _bench_figures(monkeypatch, capsys, tmp_path, powers, shares):
+    inward_slow = SLOW * 0.95
+    inward_fast = FAST * 1.05
+
+    def fake_band_run(folder, header, netlist, vdd, band, grid, extra=()):
+        delay = np.array([SLOW[band], inward_slow[band], inward_fast[band], FAST[band]])
+        pump = np.array([20e-6, 21e-6, 22e-6, 23e-6])
+        extra_delay = np.array([30 * NS]) if extra else np.array([])
+        return delay, pump, np.array(shares[band]), np.array(powers[band]), extra_delay, np.array([30e-6, 33e-6, 35e-6])
+
+    monkeypatch.setattr(line, "band_run", fake_band_run)
+    monkeypatch.setattr(spice, "header_and_netlist", lambda: ("h", "n"))
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"),
+                        ("SIGNOFF_VDD", "1.2")):
+        monkeypatch.setenv(name, value)
+    line.main()
+    printed = {}
+    for row in capsys.readouterr().out.splitlines():
+        name, value = row.split(" = ")
+        printed[name] = float(value)
+    return printed
+
+
+RISING_POWERS = [(1e-3, 2e-3), (1.5e-3, 2.5e-3), (2e-3, 3e-3), (2.5e-3, 3.5e-3)]
+RISING_SHARES = [(0.49, 0.47), (0.48, 0.46), (0.47, 0.45), (0.46, 0.44)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bench_row_figures_known(monkeypatch, capsys, tmp_path, order):
+    printed = _bench_figures(monkeypatch, capsys, tmp_path, RISING_POWERS[::order], RISING_SHARES[::order])
+    assert printed["fmin_mhz"] == pytest.approx(25.0, rel=1e-5)
+    assert printed["fmax_mhz"] == pytest.approx(1e3 / 7, rel=1e-5)
+    assert printed["fmin_inward_mhz"] == pytest.approx(1e3 / 38, rel=1e-5)
+    assert printed["fmax_inward_mhz"] == pytest.approx(1e3 / 7.35, rel=1e-5)
+    assert printed["overlap_min_pct"] == pytest.approx(100 * (28 / 21 - 1), rel=1e-5)
+    assert printed["overlap_inward_min_pct"] == pytest.approx(100 * (0.95 * 28 / (1.05 * 21) - 1), rel=1e-5)
+    assert printed["power_max_mw"] == pytest.approx(3.5, rel=1e-5)
+    assert printed["ph24_high_min_pct"] == pytest.approx(44, rel=1e-5)
+    assert printed["fmin_b3_mhz"] == pytest.approx(1e3 / 13.5, rel=1e-5)
+    assert printed["fmax_b0_mhz"] == pytest.approx(1e3 / 21, rel=1e-5)
+    assert printed["delay_fixed_b1_ns"] == pytest.approx(30, rel=1e-5)
+
+
+def test_bench_fails_on_a_band_without_its_delays(monkeypatch, capsys, tmp_path):
+    def short_band_run(folder, header, netlist, vdd, band, grid, extra=()):
+        return (np.array([SLOW[band], FAST[band]]), np.full(4, 20e-6), np.array([0.5, 0.5]), np.array([1e-3, 1e-3]),
+                np.array([30 * NS]), np.array([30e-6, 33e-6, 35e-6]))
+
+    monkeypatch.setattr(line, "band_run", short_band_run)
+    monkeypatch.setattr(spice, "header_and_netlist", lambda: ("h", "n"))
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"),
+                        ("SIGNOFF_VDD", "1.2")):
+        monkeypatch.setenv(name, value)
+    with pytest.raises((ValueError, IndexError)):
+        line.main()
