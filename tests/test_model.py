@@ -942,3 +942,71 @@ def test_reference_above_the_range_holds_vctrl_at_the_high_clamp(ratio, above):
     else:
         assert highest < params.v_hi and abs(loop.delay - loop.period) < 0.01 * loop.period
         assert not any(flag.sat_hi for flag in flags[-50:])
+
+
+# jitter band and the model bench's row figures
+
+def band_limited_spectrum(scale=1.0):
+    """Flat densities from 10 kHz up, with a line density 1e10 times higher below 10 kHz that the
+    specification's band leaves out."""
+    frequency = np.array([1e3, 5e3, 1e4, 1e5, 1e6, 2e6, 25e6])
+    flat = np.ones_like(frequency)
+    line = np.where(frequency < 1e4, 1e-20, 1e-30)
+    return {"frequency": frequency, "line": scale * line, "pump": scale * 0.4e-30 * flat,
+            "receiver": scale * 0.2e-30 * flat}
+
+
+def test_rms_jitter_from_ten_kilohertz_to_the_top():
+    spectrum = band_limited_spectrum()
+    assert model.rms_jitter(spectrum, ["line"]) == pytest.approx(math.sqrt(1e-30 * (25e6 - 1e4)), rel=1e-9)
+    assert model.rms_jitter(spectrum) == pytest.approx(math.sqrt(1.6e-30 * (25e6 - 1e4)), rel=1e-9)
+    assert model.rms_jitter(spectrum, ["pump"], high=2e6) == pytest.approx(math.sqrt(0.4e-30 * (2e6 - 1e4)), rel=1e-9)
+
+
+def test_rms_jitter_needs_two_points_and_its_sources():
+    with pytest.raises(ValueError):
+        model.rms_jitter(band_limited_spectrum(), low=3e6)
+    spectrum = band_limited_spectrum()
+    del spectrum["pump"]
+    with pytest.raises(KeyError):
+        model.rms_jitter(spectrum)
+
+
+@pytest.mark.xfail(strict=True, reason="rms_jitter returns nan for a spectrum holding a nan instead of raising")
+def test_rms_jitter_refuses_a_nan_density():
+    spectrum = band_limited_spectrum()
+    spectrum["pump"] = spectrum["pump"].copy()
+    spectrum["pump"][4] = np.nan
+    with pytest.raises(ValueError):
+        model.rms_jitter(spectrum)
+
+
+def bench_figures(monkeypatch, tmp_path, widths, spectrum):
+    monkeypatch.setattr(model_bench, "start_sweep", lambda params: (96, []))
+    monkeypatch.setattr(model_bench, "bandwidths", lambda params: dict(widths))
+    monkeypatch.setattr(model_bench, "lock_time", lambda params_path, params, folder: 40)
+    monkeypatch.setattr(model_bench, "relock", lambda params_path, folder: (30, 0))
+    monkeypatch.setattr(model, "output_spectrum", lambda params, fref: spectrum)
+    params = type("Fit", (), {"corner": "tt"})()
+    return model_bench.figures(params, tmp_path, tmp_path / "fit.json")
+
+
+@pytest.mark.parametrize("low_first", [True, False])
+def test_bench_figures_bandwidth_extremes_and_jitter(monkeypatch, tmp_path, low_first):
+    widths = {(band, end): 5.0 for band in range(4) for end in ("lo", "hi")}
+    widths[(0, "lo")], widths[(3, "hi")] = (2.0, 11.0) if low_first else (11.0, 2.0)
+    found = bench_figures(monkeypatch, tmp_path, widths, band_limited_spectrum())
+    assert (found["bw_min_pct"], found["bw_max_pct"]) == (2.0, 11.0)
+    assert found["bw_b0_lo_pct"] == (2.0 if low_first else 11.0)
+    assert found["rj_ps"] == pytest.approx(1e12 * math.sqrt(1.6e-30 * (25e6 - 1e4)), rel=1e-9)
+    assert found["rj_line_ps"] == pytest.approx(1e12 * math.sqrt(1e-30 * (25e6 - 1e4)), rel=1e-9)
+    assert found["rj_receiver_ps"] == pytest.approx(1e12 * math.sqrt(0.2e-30 * (25e6 - 1e4)), rel=1e-9)
+    assert (found["starts"], found["false_locks"], found["lock_cycles"], found["relock_cycles"]) == (96, 0, 40, 30)
+    assert (tmp_path / "phase_noise.txt").exists()
+
+
+def test_bench_figures_fail_on_a_missing_band_end(monkeypatch, tmp_path):
+    widths = {(band, end): 5.0 for band in range(4) for end in ("lo", "hi")}
+    del widths[(3, "hi")]
+    with pytest.raises(ValueError):
+        bench_figures(monkeypatch, tmp_path, widths, band_limited_spectrum())
