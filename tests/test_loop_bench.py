@@ -541,3 +541,90 @@ def test_transistor_figures_run_cut_before_the_last_feedback_edge():
 def test_settling_run_holds_for_the_settled_comparisons():
     assert lb.SETTLED_COMPARISONS < lb.LOCKED_HOLD < lb.SETTLED_COMPARISONS + 1
     assert lb.out_en_timer(1.2, lb.LOCKED_HOLD, 20e-9)[1] == "v(timer) > 0.1700"
+
+
+def _clk_out(data, edges, cycle, change):
+    """The made-up run's clk_out with one rise taken out of `cycle` (change -1) or one put in (change +1)."""
+    ph0 = np.array(edges) + 2 * NS
+    spacing = np.diff(ph0)[:, None] / 12
+    rises = ph0[:-1, None] + (np.arange(12)[None, :] + 0.5) * spacing
+    rises[:, 0] += 5 * PS
+    rises = rises.ravel().tolist()
+    middle = ph0[cycle] + 6 * spacing[cycle, 0]
+    if change < 0:
+        rises.remove(min(rises, key=lambda rise: abs(rise - middle + 0.5 * spacing[cycle, 0])))
+    else:
+        rises.append(middle)
+    return {**data, "v(clk_out)": _pulses(data["time"], sorted(rises), PERIOD / 48)}
+
+
+@pytest.mark.parametrize("change", [-1, 1])
+def test_transistor_count_needs_exactly_twelve_rises(change):
+    # the cycle after the step lies outside the DJ window, so only the count sees the change
+    data, edges = _transistor_run()
+    cycle = lb.STEP_EDGE + 1
+    checks, figures, _, _, _ = lb.transistor_figures(_clk_out(data, edges, cycle, change), 1.2, edges)
+    assert not checks["transistor_count_ok"]
+    assert (figures["transistor_rises_min"], figures["transistor_rises_max"]) == ((11, 12) if change < 0 else (12, 13))
+    assert lb.locked({"settle_locked_ok": True}, checks) == 0
+
+
+@pytest.mark.parametrize("flag", ["v(early)", "v(late)"])
+def test_transistor_flag_high_before_the_step_fails(flag):
+    data, edges = _transistor_run()
+    ph0 = np.array(edges) + 2 * NS
+    at = ph0[lb.LOCKED_FIRST + 1] + 1.5 * NS
+    data[flag] = _pulses(data["time"], [at - 0.5 * NS], 1 * NS)
+    checks, _, _, _, _ = lb.transistor_figures(data, 1.2, edges)
+    assert not checks["transistor_flags_ok"]
+    assert all(value for name, value in checks.items() if name != "transistor_flags_ok")
+    assert lb.locked({"settle_locked_ok": True}, checks) == 0
+
+
+def test_transistor_flag_high_after_the_step_is_allowed():
+    # the sampler may read early at the step's own comparison, which the loop then corrects
+    data, edges = _transistor_run()
+    ph0 = np.array(edges) + 2 * NS
+    data["v(early)"] = _pulses(data["time"], [ph0[lb.STEP_EDGE] + 1 * NS], 1 * NS)
+    checks, _, _, _, _ = lb.transistor_figures(data, 1.2, edges)
+    assert all(checks.values())
+
+
+def test_transistor_dj_window_ends_before_the_step():
+    # clk_out rises 40 ps late from the cycle that ends at the delayed edge on leave DJ at the locked 5 ps
+    assert all(run[4] < run[2] for run in lb.RUNS.values())
+    data, edges = _transistor_run()
+    ph0 = np.array(edges) + 2 * NS
+    spacing = np.diff(ph0)[:, None] / 12
+    rises = ph0[:-1, None] + (np.arange(12)[None, :] + 0.5) * spacing
+    rises[:, 0] += 5 * PS
+    rises[lb.STEP_EDGE - 1:] += 40 * PS
+    data["v(clk_out)"] = _pulses(data["time"], rises.ravel(), PERIOD / 48)
+    _, figures, _, _, _ = lb.transistor_figures(data, 1.2, edges)
+    assert figures["dj_pp_ps"] == pytest.approx(5, abs=0.1)
+
+
+def test_transistor_dj_on_the_twelfth_of_a_period():
+    # every clk_out rise in the locked cycles 8 ps late on a T/12 grid leaves DJ at zero
+    data, edges = _transistor_run()
+    ph0 = np.array(edges) + 2 * NS
+    spacing = np.diff(ph0)[:, None] / 12
+    rises = ph0[:-1, None] + (np.arange(12)[None, :] + 0.5) * spacing + 8 * PS
+    data["v(clk_out)"] = _pulses(data["time"], rises.ravel(), PERIOD / 48)
+    _, figures, _, _, _ = lb.transistor_figures(data, 1.2, edges)
+    assert figures["dj_pp_ps"] == pytest.approx(0, abs=0.1)
+
+
+def test_transistor_dj_window_holds_exactly_the_locked_cycles():
+    # the first locked cycle 12 ps late counts, the cycles on either side of the window do not
+    data, edges = _transistor_run()
+    ph0 = np.array(edges) + 2 * NS
+    spacing = np.diff(ph0)[:, None] / 12
+    rises = ph0[:-1, None] + (np.arange(12)[None, :] + 0.5) * spacing
+    rises[:, 0] += 5 * PS
+    rises[lb.LOCKED_FIRST - 1] += 30 * PS
+    rises[lb.LOCKED_FIRST] += 12 * PS
+    rises[lb.LOCKED_LAST] += 40 * PS
+    data["v(clk_out)"] = _pulses(data["time"], rises.ravel(), PERIOD / 48)
+    _, figures, _, _, _ = lb.transistor_figures(data, 1.2, edges)
+    assert figures["dj_pp_ps"] == pytest.approx(17, abs=0.1)
