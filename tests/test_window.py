@@ -255,3 +255,13 @@ def test_line_delays_fail_on_a_missing_delay(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", lambda deck, folder, name: ("delay0 = 30e-9\npump0 = 1e-5\npump1 = 2e-5\n", 1.0))
     with pytest.raises(spice.SimulationError):
         window.line_delays(tmp_path, "h", "n", VDD, 1, [0.4, 0.75], "delay1")
+
+
+@pytest.mark.parametrize("change_mv, shorter", [(6, 1), (4, 0), (-6, 0), (-50, 0)])
+def test_shorter_threshold_five_millivolts(change_mv, shorter):
+    # the 2 mV of clock coupling must not count, a 6 mV rise must
+    data, delay = start_waves(True)
+    data["v(vctrl)"] = 0.5 + (data["v(vctrl)"] - 0.5) * change_mv / 100
+    found = window.case_figures(data, VDD, delay, 1.6, 25 * NS)
+    assert found["dvctrl_mv"] == pytest.approx(change_mv, abs=0.01)
+    assert found["shorter"] == shorter
