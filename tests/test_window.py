@@ -265,3 +265,16 @@ def test_shorter_threshold_five_millivolts(change_mv, shorter):
     found = window.case_figures(data, VDD, delay, 1.6, 25 * NS)
     assert found["dvctrl_mv"] == pytest.approx(change_mv, abs=0.01)
     assert found["shorter"] == shorter
+
+
+@pytest.mark.parametrize("shorter", [True, False])
+def test_case_run_reports_shorter_for_a_forced_start(tmp_path, monkeypatch, shorter):
+    data, delay = start_waves(shorter)
+    monkeypatch.setattr(window, "case_deck", lambda *arguments: ("* deck", 25 * NS))
+    monkeypatch.setattr(window.spice, "run", lambda deck, folder, name: ("", 1.0))
+    monkeypatch.setattr(window.waves, "read_wrdata", lambda path: data)
+    found = window.case_run(tmp_path, "h", "n", VDD, "1p6", 1.6, PERIOD, 2, 0.5)
+    assert found["shorter_1p6"] == int(shorter)
+    assert "forced_1p6" not in found
+    assert found["dvctrl_mv_1p6"] == pytest.approx(100 if shorter else -100, abs=0.5)
+    assert set(window.FORCED) == {"1p6", "2p0"}
