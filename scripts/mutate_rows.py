@@ -1,4 +1,4 @@
-"""Mutation pass over the code that assembles the row figures: run with python3 tests/mutation_pass.py [NAME ...]."""
+"""Mutation pass over the code that assembles the row figures: run with python3 scripts/mutate_rows.py [NAME ...]."""
 
 import shutil
 import subprocess

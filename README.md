@@ -123,7 +123,7 @@ Both runs of bench `loop` step at most 20 ps throughout. The transistor run is 1
 
 ### Mutation pass
 
-`scripts/mutate.py` was run once over `weave/` at an earlier revision, before the one model, the rebuilt line's measurements and the mismatch bench. It has not been run again, so its counts (for example 18 of 18 mutants of `spice` and 89 of 90 of `waves` killed, while most survivors sat in the bench modules) describe that revision only.
+`scripts/mutate.py` was run once over `weave/` at an earlier revision, before the one model, the rebuilt line's measurements and the mismatch bench. It has not been run again, so its counts (for example 18 of 18 mutants of `spice` and 89 of 90 of `waves` killed, while most survivors sat in the bench modules) describe that revision only. `scripts/mutate_rows.py` holds 33 written mutants of the code that assembles the figures deciding rows (the DJ window and grid, the agreement and its divisor, the bandwidth extremes, `fmin` and `fmax` from their bands, the clk_out count and the early and late flags in `locked`, the window's 5 mV threshold and the jitter's 10 kHz limit). Run over this tree, 32 are caught by the tests. The one that survives swaps the transistor and model sequences where bench `loop`'s `main()` assembles the agreement inline, so it waits for that to become a function of its own. The script is not part of CI. `model.rms_jitter` returns nan rather than failing on a nan in the spectrum, and its test stands as an expected failure.
 
 ### CI
 
