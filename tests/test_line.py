@@ -318,3 +318,43 @@ def test_bench_fails_on_a_band_without_its_delays(monkeypatch, capsys, tmp_path)
         monkeypatch.setenv(name, value)
     with pytest.raises((ValueError, IndexError)):
         line.main()
+
+
+# source-stepped sweep
+LINE_LOG = "delay0 = 5.2866E-08\npump0 = 1.0032E-05\ndelay1 = 1.3584E-08\npump1 = 6.1992E-05\n"
+
+
+def test_source_first_sweep_known_answer(monkeypatch, tmp_path):
+    seen = []
+
+    def fake_run(deck, folder, name, minutes=60):
+        seen.append(deck)
+        return LINE_LOG, 83.0
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    delay, pump, cpu = line.sweep(tmp_path, "h", "n", 1.2, 1, [0.325, 1.2], "line1", source_first=True)
+    assert list(delay) == [5.2866e-8, 1.3584e-8] and list(pump) == [1.0032e-5, 6.1992e-5] and cpu == 83.0
+    lines = seen[0].splitlines()
+    assert ".option gminsteps=0" in lines and ".option noopiter rshunt=1e12" in lines
+    assert "xline ref_clk ph0 " in seen[0] and " ph24 vctrl vdd 0 icp vddl 0 line" in seen[0]
+    # each point its own run, delete all dropping the save, and the delay taken to ph6 four times over
+    assert lines.count("save v(ph0) v(ph6) vicp#branch") == 2 and lines.count("delete all") == 2
+    assert lines.index("alter vctl dc = 0.32500") < lines.index("alter vctl dc = 1.20000")
+    assert "stop when v(ph6) > 1.0800" in lines and "let delay = (last - first) * 4" in lines
+
+
+@pytest.mark.parametrize("log", [LINE_LOG.replace("delay1 = 1.3584E-08", "delay1 = -1.3584E-08"),
+                                 LINE_LOG.replace("pump0 = 1.0032E-05", "pump0 = 0"),
+                                 LINE_LOG.replace("delay1 = 1.3584E-08\n", ""),
+                                 LINE_LOG.replace("pump1 = 6.1992E-05", "pump1 = nan"),
+                                 ""])
+def test_source_first_sweep_bad_log_fails(monkeypatch, tmp_path, log):
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name, minutes=60: (log, 1.0))
+    with pytest.raises(spice.SimulationError):
+        line.sweep(tmp_path, "h", "n", 1.2, 1, [0.325, 1.2], "line1", source_first=True)
+
+
+@pytest.mark.parametrize("vctrls", [[], [0.4, float("nan")], [[0.4, 0.5]]])
+def test_source_first_sweep_bad_points(vctrls):
+    with pytest.raises(ValueError):
+        line.sweep("unused", "h", "n", 1.2, 1, vctrls, "line1", source_first=True)

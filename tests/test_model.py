@@ -196,7 +196,8 @@ def fake_blocks(monkeypatch, events):
             events.append(("end", name, len(running)))
         return result, 1.0
 
-    def sweep(folder, header, netlist, vdd, band, vctrls, name):
+    def sweep(folder, header, netlist, vdd, band, vctrls, name, source_first=False):
+        assert source_first, "bench model's line sweeps start from source stepping"
         delays, cpu = timed(name, np.array([shape.line_delay(band, vctrl) for vctrl in vctrls]), 0.05)
         return delays, 15e-6 + 60e-6 * (np.asarray(vctrls) - 0.3), cpu
 
@@ -250,7 +251,7 @@ def fake_blocks(monkeypatch, events):
             ("running_line", running_line),
             ("pump_gain", gain)]:
         monkeypatch.setattr(model_bench.blocks, target, function)
-    monkeypatch.setattr(model_bench.blocks, "line_sweep", sweep)
+    monkeypatch.setattr(model_bench.line, "sweep", sweep)
     monkeypatch.setattr(model_bench.blocks, "starved_nodes", lambda text: ["xa.st", "xb.st"])
 
 

@@ -29,59 +29,18 @@ def _flop_loads(*nets):
 
 
 def source_stepped(deck):
-    """deck with the line's operating point found by source stepping alone.
+    """deck with the line's operating point found by source stepping alone, as line.run_source_first does
+    for the line sweeps.
 
     Gmin stepping from the bias guess fails outright at band 1, v_lo - 10 mV at tt, and falls through to
     source stepping at other points, so the line's operating points took about 1,350 iterations each
-    (band 1 at tt). Source stepping alone found every point of the model's line grid in every band at
-    tt, slow and fast in 200 to 370 iterations. Decks with the pump and comparators keep the gmin start,
-    because there the idle current on vctrl settles a few pA apart from the two starts, and so does the
-    kick deck, whose baseline scatter at fast rose from 6.6 to 9.3 ps rms from the other start.
+    (band 1 at tt), against 200 to 370 from source stepping alone. Decks with the pump and comparators keep
+    the gmin start, because there the idle current on vctrl settles a few pA apart from the two starts, and
+    so does the kick deck, whose baseline scatter at fast rose from 6.6 to 9.3 ps rms from the other start.
     """
     if deck.count(GMIN_START) != 1:
         raise ValueError("deck has no single gmin-first start to replace")
     return deck.replace(GMIN_START, SOURCE_START)
-
-
-# line delay against vctrl
-def line_sweep(folder, header, netlist, vdd, band, vctrls, name, stop=150e-9, step=25e-12):
-    """ph0 to ph24 delay of one rising reference edge and the line's I_cp at each vctrl, as line.sweep
-    reads them, each point from a source-stepped operating point. Returns (delays, I_cp, CPU seconds)."""
-    values = _finite(vctrls, "vctrls")
-    if values.ndim != 1 or values.size == 0:
-        raise ValueError(f"vctrls must be a non-empty list of volts, got {vctrls!r}")
-    level = vdd / 2
-    reference = decks.reference_source([1e-9], 4 * stop, vdd)
-
-    # delete all drops the saves with the stop, so each run sets both
-    commands = []
-    for index, volts in enumerate(values):
-        commands += [
-            f"alter vctl dc = {volts:.5f}",
-            "save v(ph0) v(ph6) vicp#branch",
-            f"stop when v(ph6) > {0.9 * vdd:.4f}",
-            f"tran {step:.3e} {stop:.4e}",
-            f"meas tran first when v(ph0)={level:.4f} rise=1",
-            f"meas tran last when v(ph6)={level:.4f} rise=1",
-            "let delay = (last - first) * 4",
-            "let pump = i(vicp)[0]",
-            f'echo "delay{index} = $&delay"',
-            f'echo "pump{index} = $&pump"',
-            "destroy all",
-            "delete all",
-        ]
-    commands.append("rusage totiter traniter tranpoints")
-    deck = source_stepped(line.line_deck("* line delay", header, netlist, vdd, band, reference))
-    text, cpu = spice.run(deck + "\n" + decks.control(*commands), folder, name)
-
-    found = spice.values(text, [f"{kind}{index}" for index in range(values.size) for kind in ("delay", "pump")])
-    delay = numpy.array([found[f"delay{index}"] for index in range(values.size)])
-    pump = numpy.array([found[f"pump{index}"] for index in range(values.size)])
-    if not numpy.all(delay > 0):
-        raise spice.SimulationError(f"{name}: delay not positive: {delay}")
-    if not numpy.all(pump > 0):
-        raise spice.SimulationError(f"{name}: pump current not positive: {pump}")
-    return delay, pump, cpu
 
 
 # pump

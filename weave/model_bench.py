@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy
 
-from weave import blocks, model, spice
+from weave import blocks, line, model, spice
 
 FIT_NAME = "model_fit.json"
 START_POINTS = 200
@@ -46,7 +46,8 @@ def measure(folder, header, netlist, vdd, corner):
         line_grid = line_points(level, vdd)
         grid = pump_points(level, vdd)
         cap_grid = capacitance_points(level, vdd)
-        lines = [pool.submit(blocks.line_sweep, folder, header, netlist, vdd, band, line_grid, f"line{band}")
+        lines = [pool.submit(line.sweep, folder, header, netlist, vdd, band, line_grid, f"line{band}",
+                             source_first=True)
                  for band in range(4)]
         sweeps = [run.result() for run in lines]
         delays = [delay.tolist() for delay, _, _ in sweeps]
