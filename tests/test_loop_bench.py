@@ -495,6 +495,13 @@ def _pulses(time, rises, width, ramp=20 * PS, vdd=1.2):
     return vdd * volts
 
 
+def _clk_out_grid(edges):
+    """ph0 of the made-up run, the twelfth of each cycle, and clk_out rises half a twelfth into each."""
+    ph0 = np.array(edges) + 2 * NS
+    spacing = np.diff(ph0)[:, None] / 12
+    return ph0, spacing, ph0[:-1, None] + (np.arange(12)[None, :] + 0.5) * spacing
+
+
 def _transistor_run(stop_after=lb.TAIL, static=3 * PS, first_step=80 * PS, dj=5 * PS):
     """A locked run of the transistor deck's edges: `static` before the step, a late error that decays
     by 0.7 a comparison after it, and one clk_out rise in each cycle `dj` late."""
@@ -508,8 +515,7 @@ def _transistor_run(stop_after=lb.TAIL, static=3 * PS, first_step=80 * PS, dj=5 
     data = {"time": time, "v(ph0)": _pulses(time, ph0, PERIOD / 2), "v(ph24)": _pulses(time, ph24, PERIOD / 2)}
     for tap in range(1, 24):
         data[f"v(xc.ph{tap})"] = _pulses(time, ph0[:-1] + tap * (ph24 - ph0[:-1]) / 24, PERIOD / 2)
-    spacing = np.diff(ph0)[:, None] / 12
-    rises = ph0[:-1, None] + (np.arange(12)[None, :] + 0.5) * spacing
+    _, _, rises = _clk_out_grid(edges)
     rises[:, 0] += dj
     data["v(clk_out)"] = _pulses(time, rises.ravel(), PERIOD / 48)
     data["v(vctrl)"] = np.where(time < ph0[lb.STEP_EDGE] + 0.5 * NS, 0.67, 0.66)
@@ -545,9 +551,7 @@ def test_settling_run_holds_for_the_settled_comparisons():
 
 def _clk_out(data, edges, cycle, change):
     """The made-up run's clk_out with one rise taken out of `cycle` (change -1) or one put in (change +1)."""
-    ph0 = np.array(edges) + 2 * NS
-    spacing = np.diff(ph0)[:, None] / 12
-    rises = ph0[:-1, None] + (np.arange(12)[None, :] + 0.5) * spacing
+    ph0, spacing, rises = _clk_out_grid(edges)
     rises[:, 0] += 5 * PS
     rises = rises.ravel().tolist()
     middle = ph0[cycle] + 6 * spacing[cycle, 0]
@@ -594,9 +598,7 @@ def test_transistor_dj_window_ends_before_the_step():
     # clk_out rises 40 ps late from the cycle that ends at the delayed edge on leave DJ at the locked 5 ps
     assert all(run[4] < run[2] for run in lb.RUNS.values())
     data, edges = _transistor_run()
-    ph0 = np.array(edges) + 2 * NS
-    spacing = np.diff(ph0)[:, None] / 12
-    rises = ph0[:-1, None] + (np.arange(12)[None, :] + 0.5) * spacing
+    _, _, rises = _clk_out_grid(edges)
     rises[:, 0] += 5 * PS
     rises[lb.STEP_EDGE - 1:] += 40 * PS
     data["v(clk_out)"] = _pulses(data["time"], rises.ravel(), PERIOD / 48)
@@ -607,9 +609,7 @@ def test_transistor_dj_window_ends_before_the_step():
 def test_transistor_dj_on_the_twelfth_of_a_period():
     # every clk_out rise in the locked cycles 8 ps late on a T/12 grid leaves DJ at zero
     data, edges = _transistor_run()
-    ph0 = np.array(edges) + 2 * NS
-    spacing = np.diff(ph0)[:, None] / 12
-    rises = ph0[:-1, None] + (np.arange(12)[None, :] + 0.5) * spacing + 8 * PS
+    rises = _clk_out_grid(edges)[2] + 8 * PS
     data["v(clk_out)"] = _pulses(data["time"], rises.ravel(), PERIOD / 48)
     _, figures, _, _, _ = lb.transistor_figures(data, 1.2, edges)
     assert figures["dj_pp_ps"] == pytest.approx(0, abs=0.1)
@@ -618,9 +618,7 @@ def test_transistor_dj_on_the_twelfth_of_a_period():
 def test_transistor_dj_window_holds_exactly_the_locked_cycles():
     # the first locked cycle 12 ps late counts, the cycles on either side of the window do not
     data, edges = _transistor_run()
-    ph0 = np.array(edges) + 2 * NS
-    spacing = np.diff(ph0)[:, None] / 12
-    rises = ph0[:-1, None] + (np.arange(12)[None, :] + 0.5) * spacing
+    _, _, rises = _clk_out_grid(edges)
     rises[:, 0] += 5 * PS
     rises[lb.LOCKED_FIRST - 1] += 30 * PS
     rises[lb.LOCKED_FIRST] += 12 * PS
