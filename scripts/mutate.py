@@ -13,6 +13,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TESTS = [sys.executable, "-m", "pytest", "-q", "-x", "-p", "no:cacheprovider", "tests"]
+PYTEST = TESTS[:-1]
 SKIP = shutil.ignore_patterns(".git", "build", "__pycache__", ".pytest_cache", "sim_build")
 
 FLIPPED = {
@@ -141,13 +142,13 @@ def spread(items, limit):
     return [items[round(step * (len(items) - 1) / (limit - 1))] for step in range(limit)] if limit > 1 else items[:1]
 
 
-def run_tests(tree, timeout):
-    """'passed', 'failed' with the first failing test, or 'timeout'."""
+def run_tests(tree, timeout, paths=("tests",)):
+    """'passed', 'failed' with the first failing test, or 'timeout', for the test files or folders in paths."""
     # one core: no thread pools in numpy or the simulators
     environment = dict(os.environ, PYTHONDONTWRITEBYTECODE="1", OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1",
                        MKL_NUM_THREADS="1")
     environment.pop("PYTHONPATH", None)
-    process = subprocess.Popen(TESTS, cwd=tree, env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+    process = subprocess.Popen([*PYTEST, *paths], cwd=tree, env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                text=True, start_new_session=True)
     try:
         output, _ = process.communicate(timeout=timeout)

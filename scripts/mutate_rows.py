@@ -1,12 +1,14 @@
 """Mutation pass over the code that assembles the row figures: run with python3 scripts/mutate_rows.py [NAME ...]."""
 
 import shutil
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
+from mutate import SKIP, run_tests
+
 ROOT = Path(__file__).resolve().parents[1]
+TIMEOUT = 300
 
 # name, file, original text, mutated text, test files that must catch it
 MUTANTS = [
@@ -46,22 +48,19 @@ MUTANTS = [
 ]
 
 
-def run(name, path, original, mutated, tests, scratch):
-    tree = scratch / "tree"
-    if tree.exists():
-        shutil.rmtree(tree)
-    shutil.copytree(ROOT, tree, ignore=shutil.ignore_patterns(".git", "build", "__pycache__", ".pytest_cache"))
+def run(tree, path, original, mutated, tests):
+    """Verdict of one mutant, written into the scratch tree and taken out again."""
     target = tree / path
     text = target.read_text()
     if text.count(original) != 1:
         return f"original text found {text.count(original)} times"
     target.write_text(text.replace(original, mutated))
-    result = subprocess.run([sys.executable, "-m", "pytest", "-q", "-x", "-p", "no:cacheprovider", *tests.split()],
-                            cwd=tree, capture_output=True, text=True)
-    if result.returncode == 0:
-        return "SURVIVED"
-    failed = [line for line in result.stdout.splitlines() if line.startswith("FAILED")]
-    return "caught by " + (failed[0].split()[1] if failed else f"pytest exit {result.returncode}")
+    try:
+        outcome, detail = run_tests(tree, TIMEOUT, tests.split())
+    finally:
+        target.write_text(text)
+    return {"failed": f"caught by {detail.removeprefix('FAILED ')}", "timeout": "caught by time-out", "passed": "SURVIVED"}.get(
+        outcome, f"pytest broke ({detail})")
 
 
 def main():
@@ -69,14 +68,20 @@ def main():
     unknown = wanted - {mutant[0] for mutant in MUTANTS}
     if unknown:
         raise SystemExit(f"no mutant named {', '.join(sorted(unknown))}")
+    chosen = [mutant for mutant in MUTANTS if not wanted or mutant[0] in wanted]
     misses = 0
     with tempfile.TemporaryDirectory() as scratch:
-        for mutant in MUTANTS:
-            if wanted and mutant[0] not in wanted:
-                continue
-            verdict = run(*mutant, Path(scratch))
+        tree = Path(scratch) / "tree"
+        shutil.copytree(ROOT, tree, ignore=SKIP, symlinks=True)
+        # Without a passing baseline every mutant would read as caught.
+        files = sorted({name for mutant in chosen for name in mutant[4].split()})
+        outcome, detail = run_tests(tree, TIMEOUT, files)
+        if outcome != "passed":
+            raise SystemExit(f"the unmutated tests do not pass ({outcome} {detail})")
+        for name, path, original, mutated, tests in chosen:
+            verdict = run(tree, path, original, mutated, tests)
             misses += not verdict.startswith("caught")
-            print(f"{mutant[0]}: {verdict}", flush=True)
+            print(f"{name}: {verdict}", flush=True)
     if misses:
         print(f"{misses} mutant(s) not caught")
     sys.exit(1 if misses else 0)
