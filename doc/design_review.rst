@@ -231,7 +231,7 @@ The plan was reviewed twice before design work. The first review worked concrete
      - The faults check reran benches ``model`` and ``window`` at every corner (about 4,800 s of CPU), and CI's bench CPU was far over what a 2-core host can finish in 120 minutes.
      - serious
      - Faults ``pump_mirror`` and ``detector_tap`` are caught through project rows on the same figures at typical alone (``bandwidth_high_tt``, ``window_force_1p6_tt``). A mismatch sample starts from the typical lock point instead of searching for it, and every mismatch deck reads the first rise after a half-period fall. The line sweeps of benches ``line`` and ``model`` and the window's delay decks find their operating points by source stepping, and the settling run stops once its eight settled comparisons are in. ``.ci/run`` prints the bench CPU of the spec check, of the faults check and their sum.
-     - ``.ci/run`` on a clean clone of 6c37510: 20,070 s of bench CPU and 3,050 s of wall time (22,024 s and 3,549 s before). Both stay open in ``signoff/pending`` against 15,000 s and 45 minutes, with three rounds of cuts recorded.
+     - ``.ci/run`` on a clean clone of 58b1872: 18,369 s of bench CPU and 2,908 s of wall time (22,024 s and 3,549 s before). Both stay open in ``signoff/pending`` against 15,000 s and 45 minutes, with three rounds of cuts recorded.
    * - W5
      - Rows T1 and T5 still described a thick-oxide loop capacitor, and ``.ci/run``'s CPU total left the faults check out.
      - minor
