@@ -5,8 +5,11 @@
 // with the PFD and the window detector held. TRACK then reads the sampler,
 // window and saturation flags once per cycle to step the band, give up on it or
 // declare LOCKED, and LOCKED keeps clk_out enabled through phase hits until the
-// error persists. A toggle flop on ph0 is the only logic on a line tap, and it
-// tells the reference domain whether the ph0 flags it captured are new.
+// error persists. A saturation flag read with the sampler flag that points back
+// into the band means the PFD is paired with the wrong edge, and TRACK then
+// presets the same band without restarting the band's 64-cycle count. A toggle
+// flop on ph0 is the only logic on a line tap, and it tells the reference domain
+// whether the ph0 flags it captured are new.
 module dll_ctrl #(
   // The worst start is the clamp's dip, 0.19 V at slow process, -40 C, 1.14 V,
   // from where vctrl comes within 10 mV of vpre in 259 ns (13 cycles at 50 MHz)
@@ -101,7 +104,7 @@ module dll_ctrl #(
 
   // capture qualifiers
   logic [1:0] ignore_count;
-  logic fresh, counted, in_window, settled, too_fast, too_slow;
+  logic fresh, counted, in_window, settled, too_fast, too_slow, mispaired;
 
   assign fresh     = toggle_q ^ toggle_seen;
   assign counted   = fresh && ignore_count == 0;
@@ -110,20 +113,28 @@ module dll_ctrl #(
   assign too_fast  = sat_lo_q && early_q;
   assign too_slow  = sat_hi_q && (late_q || long_q);
 
+  // A PFD that pairs ph0 with its own edge's ph24 drives a short line to its
+  // minimum, and one that pairs ph24 with the ph0 after next drives a long line
+  // to vclamp, so each rail is read with the sampler pointing back into the band.
+  // long means a harmonic, which the band step and the detector handle instead.
+  assign mispaired = !long_q && ((sat_hi_q && early_q) || (sat_lo_q && late_q));
+
   // sequencer state
   logic [PRESET_WIDTH-1:0] preset_count;
   logic [TRACK_WIDTH-1:0]  track_count;
   logic [LOCK_WIDTH-1:0]   settled_count;
   logic [MISS_WIDTH-1:0]   miss_count;
   logic [STEP_WIDTH-1:0]   down_count, up_count;
+  logic [STEP_WIDTH-1:0]   pair_count;
   logic [LONG_WIDTH-1:0]   long_count;
   logic [STALL_WIDTH-1:0]  stall_count;
   logic [STEP_WIDTH-1:0]   down_needed, up_needed;
   logic                    out_armed;
+  logic                    repairing;
 
   // next state
   logic [1:0] state_next, band_next;
-  logic       to_preset, to_track, to_locked, fail_next;
+  logic       to_preset, to_track, to_locked, fail_next, repair;
   logic       stalled, search_wraps;
   logic [1:0] search_band;
 
@@ -149,6 +160,7 @@ module dll_ctrl #(
     state_next = state;
     band_next  = band;
     fail_next  = cal_fail;
+    repair     = 1'b0;
 
     case (state)
       PRESET:
@@ -178,6 +190,9 @@ module dll_ctrl #(
           state_next = PRESET;
           band_next  = search_band;
           if (search_wraps) fail_next = 1'b1;
+        end else if (counted && mispaired && pair_count == STEP_CAPTURES - 1) begin
+          state_next = PRESET;
+          repair     = 1'b1;
         end
 
       LOCKED:
@@ -194,6 +209,7 @@ module dll_ctrl #(
     if (ovr_en_sync && ovr_sync != band_next) begin
       state_next = PRESET;
       band_next  = ovr_sync;
+      repair     = 1'b0;
     end
   end
 
@@ -224,8 +240,10 @@ module dll_ctrl #(
       miss_count    <= '0;
       down_count    <= '0;
       up_count      <= '0;
+      pair_count    <= '0;
       long_count    <= '0;
       stall_count   <= '0;
+      repairing     <= 1'b0;
     end else begin
       state    <= state_next;
       band     <= band_next;
@@ -250,19 +268,25 @@ module dll_ctrl #(
       if (state_next == PRESET || to_track || to_locked || fresh) stall_count <= '0;
       else if (stall_count != STALL_WIDTH'(STALL_CYCLES)) stall_count <= stall_count + 1'b1;
 
-      // TRACK counters
+      // The band's count runs from its first entry, so a band that keeps
+      // presetting for a wrong pairing still times out and the search goes on.
+      if (repair)                     repairing <= 1'b1;
+      else if (to_preset || to_track) repairing <= 1'b0;
+
+      if ((to_preset && !repair) || to_locked || (to_track && !repairing)) track_count <= '0;
+      else if (state == TRACK)                                              track_count <= track_count + 1'b1;
+
+      // TRACK capture counters
       if (to_track || state_next != TRACK) begin
-        track_count   <= '0;
         settled_count <= '0;
         down_count    <= '0;
         up_count      <= '0;
-      end else begin
-        track_count <= track_count + 1'b1;
-        if (counted) begin
-          settled_count <= settled ? settled_count + 1'b1 : '0;
-          down_count    <= too_fast ? down_count + 1'b1 : '0;
-          up_count      <= too_slow ? up_count + 1'b1 : '0;
-        end
+        pair_count    <= '0;
+      end else if (counted) begin
+        settled_count <= settled ? settled_count + 1'b1 : '0;
+        down_count    <= too_fast ? down_count + 1'b1 : '0;
+        up_count      <= too_slow ? up_count + 1'b1 : '0;
+        pair_count    <= mispaired ? pair_count + 1'b1 : '0;
       end
 
       // LOCKED counters

@@ -1,9 +1,11 @@
+import json
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+from weave import logicsim, model
 from weave.logicsim import ResultsError, child_cpu, read_lock_results, tally
 
 CASES = Path(__file__).parent / "cases"
@@ -67,3 +69,17 @@ def test_child_cpu_counts_a_finished_child():
     subprocess.run([sys.executable, "-c", spin], check=True)
     used = child_cpu() - before
     assert 0.28 < used < 0.5
+
+
+# fits the bench closes the RTL around
+@pytest.mark.parametrize("path, corner", [(logicsim.MODEL_TT, "tt"), (logicsim.MODEL_FAST, "fast")])
+def test_committed_fits_name_their_corner_and_generator(path, corner):
+    fit = model.Params.load(path)
+    assert fit.corner == corner
+    assert json.loads(Path(path).read_text())["comment"].startswith("Generated file")
+
+
+def test_bench_without_its_fast_fit_does_not_run(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(logicsim.SimulationError, match="no model fit"):
+        logicsim.run_cases("logic_cases", "logic", fast_path=tmp_path / "model_fast.json")

@@ -536,8 +536,25 @@ def test_free_start_paired_ref_first_below_t_sticks():
 
 def test_start_sweep_counts_every_start():
     count, failures = model_bench.start_sweep(synthetic(), points=10)
-    assert count == 80
+    assert count == 120
     assert failures == []
+
+
+def test_start_sweep_names_the_start_that_failed(monkeypatch):
+    pairings = []
+    original = model.Loop.release
+
+    def release(loop, first="fb"):
+        pairings.append(first)
+        original(loop, first)
+
+    monkeypatch.setattr(model.Loop, "release", release)
+    monkeypatch.setattr(model_bench, "settles", lambda loop, logic=None: not loop.up)
+    count, failures = model_bench.start_sweep(synthetic(), points=3)
+    assert count == 36
+    assert pairings == ["fb", "ref"] * 12
+    assert [state for _, _, state in failures] == ["ref-first"] * 12
+    assert sorted({band for band, _, _ in failures}) == [0, 1, 2, 3]
 
 
 # bench figures
@@ -566,6 +583,20 @@ def test_write_case_needs_a_tt_run(tmp_path):
     synthetic(corner="slow").save(folder / model_bench.FIT_NAME)
     with pytest.raises(SystemExit):
         model_bench.write_case(tmp_path / "run", tmp_path / "model_tt.json")
+
+
+def test_write_case_of_the_fast_corner(tmp_path):
+    folder = tmp_path / "run" / "spec" / "model" / "fast"
+    folder.mkdir(parents=True)
+    synthetic(corner="fast").save(folder / model_bench.FIT_NAME)
+    model_bench.write_case(tmp_path / "run", tmp_path / "model_fast.json", "fast")
+    comment = json.loads((tmp_path / "model_fast.json").read_text())["comment"]
+    assert "Generated" in comment and "--corner fast" in comment
+    with pytest.raises(FileNotFoundError):
+        model_bench.write_case(tmp_path / "run", tmp_path / "model_tt.json")
+    synthetic(corner="tt").save(folder / model_bench.FIT_NAME)
+    with pytest.raises(SystemExit):
+        model_bench.write_case(tmp_path / "run", tmp_path / "model_fast.json", "fast")
 
 
 # random jitter

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "dll_ctrl.sv"
 CASES = ROOT / "tests" / "logic"
 MODEL_TT = ROOT / "tests" / "cases" / "model_tt.json"
+MODEL_FAST = ROOT / "tests" / "cases" / "model_fast.json"
 LOCK_LIMIT = 400
 
 
@@ -174,16 +175,20 @@ def lock_cycles(params_path, frefs_hz, offsets_v, build):
     return read_lock_results(records, len(runs))
 
 
-def run_cases(module, name, params_path=MODEL_TT):
-    """Run one bench module in its own run folder and tally its records; params_path None runs without the model."""
+def run_cases(module, name, params_path=MODEL_TT, fast_path=MODEL_FAST):
+    """Run one bench module in its own run folder and tally its records; params_path None runs without the model.
+
+    fast_path is the fast corner's fit, for the cases that need it.
+    """
     build = build_folder(name)
     records = build / "records.jsonl"
     records.unlink(missing_ok=True)
     env = {"LOGIC_RECORDS": records.resolve()}
     if params_path is not None:
-        if not Path(params_path).is_file():
-            raise SimulationError(f"no model fit at {params_path}")
-        env["LOGIC_PARAMS"] = Path(params_path).resolve()
+        for key, path in (("LOGIC_PARAMS", params_path), ("LOGIC_FAST_PARAMS", fast_path)):
+            if not Path(path).is_file():
+                raise SimulationError(f"no model fit at {path}")
+            env[key] = Path(path).resolve()
     simulate(module, build, env)
     return tally(records)
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy
 
-from weave import blocks, line, model, spice
+from weave import blocks, line, model, sequencer, spice
 
 FIT_NAME = "model_fit.json"
 START_POINTS = 200
@@ -198,11 +198,22 @@ def noise_sources(runs, paths, band, vctrl, fref):
 
 
 # harmonic sweep
-def settles(loop, limit=SETTLE_LIMIT):
-    """True once D stays within 1 % of T with the comparison error under 1 % of T for HELD_FOR cycles."""
+STARTS = ("held", "fb-first", "ref-first")
+PAIRINGS = {"fb-first": "fb", "ref-first": "ref"}
+
+
+def settles(loop, limit=SETTLE_LIMIT, logic=None):
+    """True once D stays within 1 % of T with the comparison error under 1 % of T for HELD_FOR cycles.
+
+    logic is a sequencer.Sequencer that drives the preset and holds from the flags, as the RTL
+    does; without one the PFD stays free and the detector on.
+    """
     run = 0
+    codes = (False, False, True) if logic is None else logic.codes()
     for _ in range(limit):
-        loop.cycle(loop.band, False, False, True)
+        flags = loop.cycle(loop.band, *codes)
+        if logic is not None:
+            codes = logic.edge(flags)
         good = abs(loop.delay - loop.period) < 0.01 * loop.period and abs(loop.error) < 0.01 * loop.period
         run = run + 1 if good else 0
         if run >= HELD_FOR:
@@ -211,13 +222,15 @@ def settles(loop, limit=SETTLE_LIMIT):
 
 
 def start_sweep(params, points=START_POINTS):
-    """Starts from the line minimum to 2.2 periods in every band, each held then released at ph8
-    and free with the PFD paired fb-first; the period is the band's delay at v_hi.
+    """Starts from the line minimum to 2.2 periods in every band, held then released at ph8, and free
+    with the PFD paired fb-first and ref-first; the period is the band's delay at v_hi.
 
     A start sets vctrl for its delay and fills the line with edges as if vctrl had been there
     for a while. Delays longer than the line gives at vclamp start with vctrl under the low clamp,
     as after power-up, and delays shorter than at vclamph over the high clamp. The clamp moves
-    vctrl in the first cycle while those edges are still in flight. Returns (starts, failures as (band, start delay / T, state)).
+    vctrl in the first cycle while those edges are still in flight. The logic's sequencer runs
+    beside the loop in the start's band, the held start entering TRACK from PRESET and the free
+    ones already in it. Returns (starts, failures as (band, start delay / T, start)).
     """
     failures = []
     count = 0
@@ -225,14 +238,16 @@ def start_sweep(params, points=START_POINTS):
         period = params.line_delay(band, params.v_hi)
         shortest = params.line_delay(band, params.vdd)
         for start in numpy.linspace(shortest, 2.2 * period, points):
-            for state in ("held", "free"):
+            for state in STARTS:
                 loop = model.Loop(params, 1 / period, band=band, vctrl=params.vctrl_for(band, start))
                 if state == "held":
                     loop.cycle(band, False, True, True)
+                    logic = sequencer.Sequencer(ignore=sequencer.IGNORED_CAPTURES + 1)
                 else:
-                    loop.release("fb")
+                    loop.release(PAIRINGS[state])
+                    logic = sequencer.Sequencer()
                 count += 1
-                if not settles(loop):
+                if not settles(loop, logic=logic):
                     failures.append((band, start / period, state))
     return count, failures
 
@@ -414,11 +429,12 @@ def window_table(window):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--write", help="stamp the tt fit of a finished bench run into this file")
-    parser.add_argument("--run", help="with --write: the --out folder of 'signoff sim ... model --corner tt'")
+    parser.add_argument("--write", help="stamp the fit of a finished bench run into this file")
+    parser.add_argument("--run", help="with --write: the --out folder of 'signoff sim ... model --corner CORNER'")
+    parser.add_argument("--corner", default="tt", help="with --write: the corner of the run's fit (tt)")
     arguments = parser.parse_args(sys.argv[2:] if sys.argv[0].endswith("loop.py") else sys.argv[1:])
     if arguments.write:
-        write_case(arguments.run, arguments.write)
+        write_case(arguments.run, arguments.write, arguments.corner)
         return
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/model")).resolve()
@@ -445,18 +461,21 @@ def main():
         print(f"{name} = {value:.6g}")
 
 
-def write_case(run, path):
-    """Copy the fit of a finished tt run of bench model into path, saying where it came from."""
+def write_case(run, path, corner="tt"):
+    """Copy the fit of a finished run of bench model at corner into path, saying where it came from."""
     if not run:
-        raise SystemExit("--write needs --run, the --out folder of 'signoff sim signoff/apus_weave.toml model --corner tt'")
-    source = Path(run) / "spec" / "model" / "tt" / FIT_NAME
+        raise SystemExit(f"--write needs --run, the --out folder of 'signoff sim signoff/apus_weave.toml model "
+                         f"--corner {corner}'")
+    source = Path(run) / "spec" / "model" / corner / FIT_NAME
     params = model.Params.load(source)
-    if params.corner != "tt":
-        raise SystemExit(f"{source} holds corner {params.corner}, not tt")
+    if params.corner != corner:
+        raise SystemExit(f"{source} holds corner {params.corner}, not {corner}")
+    name = "typical-corner" if corner == "tt" else f"{corner}-corner"
+    option = "" if corner == "tt" else f" --corner {corner}"
     params.save(path, comment=(
-        "Generated file, do not edit. The typical-corner fit of bench model, copied by "
-        "'python3 -m weave.model_bench --write tests/cases/model_tt.json --run RUN' from RUN, the output "
-        "folder of 'signoff sim signoff/apus_weave.toml model --corner tt'."))
+        f"Generated file, do not edit. The {name} fit of bench model, copied by "
+        f"'python3 -m weave.model_bench --write {path}{option} --run RUN' from RUN, the output "
+        f"folder of 'signoff sim signoff/apus_weave.toml model --corner {corner}'."))
     print(f"wrote {path} from {source}")
 
 

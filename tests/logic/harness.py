@@ -38,8 +38,8 @@ def record(**fields):
         stream.write(json.dumps(fields) + "\n")
 
 
-def params():
-    return model.Params.load(os.environ["LOGIC_PARAMS"])
+def params(corner="tt"):
+    return model.Params.load(os.environ["LOGIC_PARAMS" if corner == "tt" else f"LOGIC_{corner.upper()}_PARAMS"])
 
 
 class Case:
@@ -84,8 +84,12 @@ class Bench:
     every ph0 rise the model made, and leaves the flags for the next rise.
     """
 
-    def __init__(self, dut, fref, seed=0, band=3, vctrl=None, fit=None):
+    def __init__(self, dut, fref, seed=0, band=3, vctrl=None, fit=None, duty=0.5):
+        # ref_clk must stay high past the ph0 pulses, which take up to an eighth of the period
+        if not 0.25 < duty < 1:
+            raise ValueError(f"reference duty {duty!r} out of 0.25 to 1")
         self.dut = dut
+        self.duty = duty
         self.params = fit or params()
         self.loop = model.Loop(self.params, fref, band=band, vctrl=vctrl, seed=seed)
         self.cycles = 0
@@ -145,9 +149,10 @@ class Bench:
             await Timer(width, "ps")
         self.drive(**{name: int(getattr(flags, name)) for name in FLAGS})
 
-        await Timer(period // 2 - period // 8 - 2 * width * flags.ph0_edges, "ps")
+        high = round(period * self.duty)
+        await Timer(high - period // 8 - 2 * width * flags.ph0_edges, "ps")
         self.drive(ref_clk=0)
-        await Timer(period - period // 2, "ps")
+        await Timer(period - high, "ps")
 
     async def run(self, cycles, until=None):
         """Step up to cycles times, stopping after a step whose codes satisfy until."""

@@ -1,9 +1,12 @@
 """Cases of bench logic: dll_ctrl closed around the phase-domain model."""
 
 import cocotb
-from cocotb.triggers import Timer
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 from harness import LOCKED, PRESET, TRACK, Bench, case, enables, params
+
+from weave import model
 
 LOCK_LIMIT = 200
 SETTLED_PS = 25  # |ph24 - ph0| in lock, as in the closed-loop bench
@@ -161,6 +164,58 @@ async def above_range(dut, current):
     await out_of_range(dut, current, 1.25 * fref_at(fit, 3, fit.v_hi), 50e6)
 
 
+# At tt, band 0 reaches 13.5 MHz at vclamp, so 15 MHz can lock at D = T with vctrl under v_lo. The
+# logic cannot tell that lock from one a few mV inside v_lo with a comparator offset, and the case
+# asks for either ending, as long as a wrong-pairing PRESET does not repeat without end.
+@cocotb.test()
+@case
+async def at_15mhz(dut, current):
+    bench = Bench(dut, 15e6)
+    await bench.reset()
+    await bench.run(700)
+    history = bench.history
+    last = history[-200:]
+    locked = all(codes["state"] == LOCKED and at_t(codes) and not codes["cal_fail"] for codes in last)
+    failed = any(codes["cal_fail"] for codes in last) and not any(codes["state"] == LOCKED for codes in last)
+    current.check("ends LOCKED at T or in cal_fail", locked or failed, bench.describe(history[-1]))
+    repeats = sum(1 for before, after in zip(last, last[1:])
+                  if after["state"] == PRESET and before["state"] == TRACK and after["band"] == before["band"])
+    current.check("no PRESET in the same band over the last 200 cycles", repeats == 0, f"{repeats}")
+
+    bench.loop.set_reference(1 / 25e6)
+    await relock(bench, current, "locks once the reference is back at 25 MHz")
+
+
+@cocotb.test()
+@case
+async def at_120mhz(dut, current):
+    await out_of_range(dut, current, 120e6, 50e6)
+
+
+# The sampler reads rising edges only, so a 40 % reference must lock as a 50 % one does. At fast,
+# 25 MHz lies under band 1 and the search passes bands 3 to 1 with the line short of T.
+@cocotb.test()
+@case
+async def duty_40_at_fast(dut, current):
+    fit = params("fast")
+    bench = Bench(dut, 25e6, fit=fit, duty=0.4)
+    await bench.reset()
+    cycles = await bench.lock(LOCK_LIMIT)
+    current.check("locked from reset", cycles is not None, f"{cycles} cycles")
+    shares = cocotb.start_soon(high_shares(dut, 4))
+    await settle(bench, current)
+    shares = await shares
+    current.check("ref_clk high for 40 % of T", all(abs(share - 0.4) < 0.002 for share in shares),
+                  [round(share, 4) for share in shares])
+    history = bench.history
+    current.check("D at T", at_t(history[-1]), bench.describe(history[-1]))
+    current.check("band of 25 MHz", history[-1]["band"] == band_for(fit, 25e6), bench.bands())
+    current.check("cal_fail low", not any(codes["cal_fail"] for codes in history))
+    repeats = [after["cycle"] for before, after in zip(history, history[1:])
+               if after["state"] == PRESET and before["state"] != PRESET and after["band"] == before["band"]]
+    current.check("no PRESET in the same band", not repeats, repeats)
+
+
 # Lock 5 mV inside an outer band edge, with a comparator offset that fires there.
 # These references lie outside 25 to 50 MHz, where the lock-time limit does not
 # apply, and below D = T/2 the sampler reads late, so the search down to band 0
@@ -226,6 +281,98 @@ async def stopped_reference(dut, current):
     bench.loop.set_reference(20e-9)
     await relock(bench, current, "relocked")
     current.check("error seen", max(abs(codes["error"]) for codes in bench.since(start)) > 0.2e-9)
+
+
+async def high_shares(dut, cycles):
+    """ref_clk's high time over its period, for cycles periods."""
+    await RisingEdge(dut.ref_clk)
+    shares = []
+    for _ in range(cycles):
+        rise = get_sim_time("ps")
+        await FallingEdge(dut.ref_clk)
+        fall = get_sim_time("ps")
+        await RisingEdge(dut.ref_clk)
+        shares.append((fall - rise) / (get_sim_time("ps") - rise))
+    return shares
+
+
+# A stop leaves the logic LOCKED with no clock. The model holds DN from the last ph24 and so ends
+# at the low clamp, where the first ph0 after the restart pairs correctly.
+@cocotb.test()
+@case
+async def restart_at_low_rail(dut, current):
+    fit = params()
+    bench, cycles = await lock_from_reset(dut, current, 50e6)
+    await settle(bench, current, 20)
+    band = bench.history[-1]["band"]
+    start = len(bench.history)
+    bench.loop.set_reference(None)
+    await bench.run(50)
+    current.check("vctrl at vclamp", abs(bench.history[-1]["vctrl"] - fit.vclamp) < 1e-3,
+                  bench.describe(bench.history[-1]))
+    bench.loop.set_reference(20e-9)
+    restart = await relock(bench, current, "relocked")
+    current.check("sat_lo with late after the restart",
+                  any(codes["sat_lo"] and codes["late"] for codes in bench.since(restart)[:8]))
+    await mispairing_outcome(bench, current, band, start)
+
+
+# The high rail, as a stop with the pump off would leave it, is set by hand because the model's stop
+# ends at the low clamp. The line is empty after the stop, so each ph0 then pairs with its own ph24.
+@cocotb.test()
+@case
+async def restart_at_high_rail(dut, current):
+    fit = params()
+    bench, cycles = await lock_from_reset(dut, current, 50e6)
+    await settle(bench, current, 20)
+    band = bench.history[-1]["band"]
+    start = len(bench.history)
+    bench.loop.set_reference(None)
+    await bench.run(50)
+    bench.loop = model.Loop(fit, 50e6, band=band, vctrl=fit.vclamph, seed=1)
+    bench.loop.release("ref")
+    restart = await relock(bench, current, "relocked")
+    current.check("sat_hi with early for 4 cycles", held_for(bench.since(restart), ("sat_hi", "early"), STEP_CAPTURES))
+    await mispairing_outcome(bench, current, band, start, repaired=True)
+
+
+# In lock, the PFD paired fb-first with vctrl at the low clamp, where band 3 gives 1.31T at tt
+# and the detector stays quiet, so only the logic can end it.
+@cocotb.test()
+@case
+async def mispaired_at_low_rail(dut, current):
+    fit = params()
+    bench, cycles = await lock_from_reset(dut, current, 50e6)
+    await settle(bench, current, 20)
+    band = bench.history[-1]["band"]
+    start = len(bench.history)
+    bench.loop = model.Loop(fit, 50e6, band=band, vctrl=fit.vclamp, seed=1)
+    bench.loop.release("fb")
+    await relock(bench, current, "relocked")
+    after = bench.since(start)
+    current.check("line between T and 1.5T", 1 < after[0]["delay"] / after[0]["period"] < 1.5, bench.describe(after[0]))
+    current.check("sat_lo with late for 4 cycles", held_for(after, ("sat_lo", "late"), STEP_CAPTURES))
+    await mispairing_outcome(bench, current, band, start, repaired=True)
+
+
+def held_for(history, names, count):
+    """True if every flag in names was high together for count cycles in a row."""
+    run = 0
+    for codes in history:
+        run = run + 1 if all(codes[name] for name in names) else 0
+        if run >= count:
+            return True
+    return False
+
+
+async def mispairing_outcome(bench, current, band, start, repaired=False):
+    after = bench.since(start)
+    current.check("band kept", all(codes["band"] == band for codes in after), bench.bands(start))
+    current.check("cal_fail low", not any(codes["cal_fail"] for codes in bench.history))
+    if repaired:
+        entry = next((index for index, codes in enumerate(after) if codes["state"] == PRESET), None)
+        current.check("PRESET in the same band", entry is not None and after[entry]["band"] == band,
+                      bench.describe(after[entry]) if entry is not None else "no PRESET")
 
 
 @cocotb.test()
@@ -407,3 +554,66 @@ async def rule_counts(dut, current):
                   and last["cal_fail"], bench.describe(last))
     current.check("step past band 3 after FAIL_CAPTURES", track is not None and step is not None
                   and step - track == FAIL_CAPTURES, f"{step} after {track}")
+
+
+@cocotb.test()
+@case
+async def pairing_counts(dut, current):
+    bench = Bench(dut, 50e6)
+    pointing_in = {"inper": True, "sat_hi": True, "early": True}
+
+    # sat_hi with early: PRESET in band 3 again, no cal_fail
+    bench.forced = pointing_in
+    await bench.reset()
+    track = await bench.until(state_is(TRACK), 40)
+    step = await bench.until(state_is(PRESET), 40)
+    last = bench.history[-1]
+    current.check("sat_hi with early: PRESET after STEP_CAPTURES", track is not None and step is not None
+                  and step - track == IGNORED + STEP_CAPTURES, f"{step} after {track}")
+    current.check("same band, cal_fail low", last["band"] == 3 and not last["cal_fail"], bench.describe(last))
+
+    # the band's 64 cycles run on through those PRESETs, then the search moves on
+    start = len(bench.history) - 1
+    moved = await bench.until(lambda codes: codes["band"] != 3, 400)
+    visited = bench.since(start)
+    tracking = sum(1 for codes in visited if codes["state"] == TRACK and codes["band"] == 3)
+    repeats = sum(1 for before, after in zip(visited, visited[1:])
+                  if after["state"] == PRESET and before["state"] == TRACK and after["band"] == 3)
+    current.check("band 3 left after 64 TRACK cycles in all", moved is not None and tracking + IGNORED + STEP_CAPTURES
+                  == 64 and bench.history[-1]["band"] == 2, f"{tracking} more TRACK cycles, band {bench.history[-1]['band']}")
+    current.check("nine PRESETs for the pairing in band 3", repeats == 8, f"{repeats} after the first")
+
+    # sat_lo with late, in band 2
+    bench.forced = {"inper": True, "sat_lo": True, "late": True}
+    track = await bench.until(state_is(TRACK), 40)
+    step = await bench.until(state_is(PRESET), 40)
+    last = bench.history[-1]
+    current.check("sat_lo with late: PRESET in the same band", track is not None and step is not None
+                  and step - track == IGNORED + STEP_CAPTURES and last["band"] == 2 and not last["cal_fail"],
+                  f"{step} after {track}, {bench.describe(last)}")
+
+    # long takes priority: sat_hi with early and long steps the band up
+    bench.forced = {**pointing_in, "long_delay": True}
+    track = await bench.until(state_is(TRACK), 40)
+    step = await bench.until(state_is(PRESET), 40)
+    last = bench.history[-1]
+    current.check("long first: band + 1", track is not None and step is not None
+                  and step - track == IGNORED + STEP_CAPTURES and last["band"] == 3, bench.describe(last))
+    track = await bench.until(state_is(TRACK), 40)
+    step = await bench.until(state_is(PRESET), 60)
+    last = bench.history[-1]
+    current.check("long first in band 3: cal_fail after FAIL_CAPTURES", track is not None and step is not None
+                  and step - track == IGNORED + FAIL_CAPTURES and last["band"] == 3 and last["cal_fail"],
+                  f"{step} after {track}, {bench.describe(last)}")
+
+    # LOCKED keeps its own rules: 16 captures out of the window, then 4 in TRACK
+    bench.forced = {"inper": True}
+    locked = await bench.until(state_is(LOCKED), 60)
+    bench.forced = pointing_in
+    left = await bench.until(state_is(TRACK), 40)
+    step = await bench.until(state_is(PRESET), 20)
+    last = bench.history[-1]
+    current.check("LOCKED left after 16 captures", locked is not None and left is not None
+                  and left - locked == LATENCY + 16, f"{left} after {locked}")
+    current.check("then PRESET after STEP_CAPTURES", left is not None and step is not None
+                  and step - left == STEP_CAPTURES and last["band"] == 3, f"{step} after {left}")
