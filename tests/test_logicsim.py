@@ -13,14 +13,23 @@ CASES = Path(__file__).parent / "cases"
 
 # bench records
 def test_tally_counts_cases_failures_and_unknown_bits():
-    cases, failed, unknown = tally(CASES / "logic_records_good.jsonl")
+    cases, failed, unknown, missed = tally(CASES / "logic_records_good.jsonl")
     assert cases == 2
     assert failed == ["lock_50mhz: D at T", "reset: inputs at X", "reset: inputs at 0"]
     assert unknown == 3
+    assert missed == []
+
+
+def test_known_misses_are_listed_apart_and_a_passing_one_fails():
+    cases, failed, unknown, missed = tally(CASES / "logic_records_known_miss.jsonl")
+    assert cases == 2
+    assert missed == ["at_15mhz: ends in cal_fail"]
+    assert failed == ["at_120mhz: ends in cal_fail (a known miss that now passes)", "at_120mhz: never locked"]
+    assert unknown == 0
 
 
 def test_a_case_that_never_ended_is_a_failure():
-    cases, failed, unknown = tally(CASES / "logic_records_crashed.jsonl")
+    cases, failed, unknown, _ = tally(CASES / "logic_records_crashed.jsonl")
     assert cases == 2
     assert failed == ["lock_25mhz: did not finish"]
     assert unknown == 0
@@ -33,7 +42,7 @@ def test_missing_records_fail(tmp_path):
 
 @pytest.mark.parametrize("name", ["empty.txt", "logic_records_garbled.jsonl", "logic_records_no_verdict.jsonl",
                                   "logic_records_check_first.jsonl", "logic_records_bad_unknown.jsonl",
-                                  "logic_lock_good.jsonl"])
+                                  "logic_lock_good.jsonl", "logic_records_bad_known_miss.jsonl"])
 def test_garbled_records_fail(name):
     with pytest.raises(ResultsError):
         tally(CASES / name)

@@ -91,14 +91,16 @@ def read_records(path):
 
 
 def tally(path):
-    """Cases, failed checks and unknown output bits from a bench's record file.
+    """Cases, failed checks, unknown output bits and known misses from a bench's record file.
 
     Every case writes a start record, one record per check and an end record. A
     check may carry a count of unknown output bits (unknown). A case that started
-    and never ended crashed, and counts as one failure.
-    Returns (cases, failed check names, unknown bits).
+    and never ended crashed, and counts as one failure. A check marked known_miss
+    is listed in signoff/pending: its failure is reported as a miss, and its pass
+    as a failure, so that the list is kept true.
+    Returns (cases, failed check names, unknown bits, missed check names).
     """
-    started, ended, failed, unknown = [], set(), [], 0
+    started, ended, failed, unknown, missed = [], set(), [], 0, []
     for record in read_records(path):
         kind, case = record.get("kind"), record.get("case")
         if not isinstance(case, str) or not case:
@@ -114,8 +116,16 @@ def tally(path):
             if not isinstance(bits, int) or isinstance(bits, bool) or bits < 0:
                 raise ResultsError(f"{path}: check of case {case} with a bad unknown count")
             unknown += bits
-            if not passed:
-                failed.append(f"{case}: {record.get('check', '?')}")
+            known_miss = record.get("known_miss", False)
+            if not isinstance(known_miss, bool):
+                raise ResultsError(f"{path}: check of case {case} with a bad known_miss mark")
+            name = f"{case}: {record.get('check', '?')}"
+            if known_miss and passed:
+                failed.append(f"{name} (a known miss that now passes)")
+            elif known_miss:
+                missed.append(name)
+            elif not passed:
+                failed.append(name)
         elif kind == "end":
             if case not in started or case in ended:
                 raise ResultsError(f"{path}: case {case} ended out of place")
@@ -125,7 +135,7 @@ def tally(path):
     for case in started:
         if case not in ended:
             failed.append(f"{case}: did not finish")
-    return len(started), failed, unknown
+    return len(started), failed, unknown, missed
 
 
 def read_lock_results(path, expected):
@@ -196,14 +206,17 @@ def run_cases(module, name, params_path=MODEL_TT, fast_path=MODEL_FAST):
 def main(params_path=MODEL_TT):
     """Bench logic: prints cases, failures and the CPU time of Icarus; exits non-zero if the simulation did not run."""
     try:
-        cases, failed, _ = run_cases("logic_cases", "logic", params_path)
+        cases, failed, _, missed = run_cases("logic_cases", "logic", params_path)
     except (SimulationError, ResultsError) as problem:
         print(f"logic bench failed: {problem}", file=sys.stderr)
         sys.exit(1)
     for check in failed:
         print(f"failed check: {check}", file=sys.stderr)
+    for check in missed:
+        print(f"known miss (signoff/pending): {check}", file=sys.stderr)
     print(f"cases = {cases}")
     print(f"failures = {len(failed)}")
+    print(f"known_misses = {len(missed)}")
     print(f"cpu_s = {child_cpu():.3f}")
 
 
@@ -213,7 +226,7 @@ def reset_main():
     A reset case that did not finish is a bench that did not run.
     """
     try:
-        cases, failed, unknown = run_cases("reset_cases", "reset", params_path=None)
+        cases, failed, unknown, _ = run_cases("reset_cases", "reset", params_path=None)
     except (SimulationError, ResultsError) as problem:
         print(f"reset bench failed: {problem}", file=sys.stderr)
         sys.exit(1)

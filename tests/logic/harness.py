@@ -57,6 +57,12 @@ class Case:
             self.failed.append(f"{name} ({detail})")
         return passed
 
+    def known_miss(self, name, passed, detail=""):
+        """A check listed in signoff/pending: it is recorded and reported, and does not end the case."""
+        passed = bool(passed)
+        record(kind="check", case=self.name, check=name, passed=passed, detail=str(detail), known_miss=True)
+        return passed
+
     def end(self):
         record(kind="end", case=self.name)
         if self.failed or os.environ.get("LOGIC_TRACE"):

@@ -165,8 +165,9 @@ async def above_range(dut, current):
 
 
 # At tt, band 0 reaches 13.5 MHz at vclamp, so 15 MHz can lock at D = T with vctrl under v_lo. The
-# logic cannot tell that lock from one a few mV inside v_lo with a comparator offset, and the case
-# asks for either ending, as long as a wrong-pairing PRESET does not repeat without end.
+# logic cannot tell that lock from one a few mV inside v_lo with a comparator offset. The first check
+# takes either ending, as long as a wrong-pairing PRESET does not repeat without end. The stricter
+# check that 15 MHz ends in cal_fail misses for that reason and is listed in signoff/pending.
 @cocotb.test()
 @case
 async def at_15mhz(dut, current):
@@ -178,6 +179,7 @@ async def at_15mhz(dut, current):
     locked = all(codes["state"] == LOCKED and at_t(codes) and not codes["cal_fail"] for codes in last)
     failed = any(codes["cal_fail"] for codes in last) and not any(codes["state"] == LOCKED for codes in last)
     current.check("ends LOCKED at T or in cal_fail", locked or failed, bench.describe(history[-1]))
+    current.known_miss("ends in cal_fail", failed, bench.describe(history[-1]))
     repeats = sum(1 for before, after in zip(last, last[1:])
                   if after["state"] == PRESET and before["state"] == TRACK and after["band"] == before["band"])
     current.check("no PRESET in the same band over the last 200 cycles", repeats == 0, f"{repeats}")
