@@ -156,7 +156,7 @@ The plan was reviewed twice before design work. The first review worked concrete
      - The rows and the comparison used two different models, one without the lag and with DC pump currents.
      - serious
      - One model in ``weave/model.py`` with the measured lag, the PFD and pump gains and balance, and the rising-edge sampler; bench ``loop`` fits it from its own decks and compares it through the rms difference of the settling sequences.
-     - Bench ``model`` rows and ``model_agreement``. Built. The harmonic, bandwidth and jitter rows are met at every corner (CI run of 89f050e). ``lock_time`` is met at tt (114 cycles) and slow (110) and misses at fast, because the pump's balance of -20.8 ps lies outside the sampler's -17.1 ps threshold; the balance is the pump's own fixed charge per comparison (listed). ``model_agreement`` is met at 18.9 % at tt, 8.7 % at slow and 18.5 % at fast (CI run of 89f050e), once the model carries the line's spacing gain, the faster run of an edge launched after a longer gap, which the running line measures. The logic bench passes its 17 cases on the fit regenerated at tt.
+     - Bench ``model`` rows and ``model_agreement``. Built. The harmonic, bandwidth and jitter rows are met at every corner (CI run of 89f050e). ``lock_time`` is met at tt (114 cycles) and slow (110) and misses at fast, because the pump's balance of -20.8 ps lies outside the sampler's -17.1 ps threshold; the balance is the pump's own fixed charge per comparison (listed). ``model_agreement`` is met at 18.9 % at tt, 8.7 % at slow and 18.5 % at fast (CI run of 89f050e), once the model carries the line's spacing gain, the faster run of an edge launched after a longer gap, which the running line measures. The logic bench passes its cases on the fit regenerated at tt.
    * - U5
      - Most of the code that assembles a row's figure had no test (18 mutants of a copy survived).
      - serious
@@ -165,8 +165,8 @@ The plan was reviewed twice before design work. The first review worked concrete
    * - U6
      - A reference that stops and restarts can leave the PFD paired the wrong way.
      - serious
-     - Open: the wrong-pairing rule in ``dll_ctrl`` belongs to the next piece of work.
-     - Open.
+     - In TRACK, ``sat_hi`` with ``early``, or ``sat_lo`` with ``late``, for 4 captures with ``long`` low sends ``dll_ctrl`` to PRESET in the same band with ``cal_fail`` unchanged. The harmonic sweep runs the same decisions through ``weave/sequencer.py`` and starts from both pairings of a free PFD.
+     - Bench ``logic`` cases ``restart_at_low_rail``, ``restart_at_high_rail``, ``mispaired_at_low_rail`` and ``pairing_counts`` (24 cases, 0 failed checks, model fitted at tt), and bench ``model``'s 2,400 starts a corner, held, fb-first and ref-first, with no false start at tt, slow or fast (sweep run by hand on the fits of the CI run of 58b1872). In the model a stopped reference leaves DN on, so the restart itself pairs correctly, and the two wrong pairings are set up by hand in their cases.
    * - U7
      - Static phase over its share: 331 ps of PFD reset and 3.40 % pump mismatch at slow.
      - minor
@@ -200,8 +200,8 @@ The plan was reviewed twice before design work. The first review worked concrete
    * - V2
      - Level samples of ph24 alias with the reference duty, and the wrong-pairing rule could loop.
      - serious
-     - The sampler decides on rising edges (a latch set by ph12 and cleared by ph24, sampled at ph0 - delta and ph0 + delta), and the model decides it the same way. The wrong-pairing rule and its priority belong to the next piece of work.
-     - ``make sampler_window``: 18 duty and delay cases right at every corner and both crossings. The logic cases at 25 MHz with 40 % duty, 15 MHz and 120 MHz are open.
+     - The sampler decides on rising edges (a latch set by ph12 and cleared by ph24, sampled at ph0 - delta and ph0 + delta), and the model decides it the same way. ``long`` goes ahead of the wrong-pairing rule, and the band's 64-cycle count runs from its first entry, so that rule's PRESET never restarts it.
+     - ``make sampler_window``: 18 duty and delay cases right at every corner and both crossings. Bench ``logic``: 25 MHz with a 40 % duty reference on the fast fit locks, 120 MHz ends in ``cal_fail`` and locks once the reference is back, and ``pairing_counts`` shows a band that keeps re-presetting leaving after exactly 64 TRACK cycles. 15 MHz at typical locks at D = T in band 0, whose low clamp reaches 13.5 MHz, rather than ending in ``cal_fail``; that check stands as a known miss (listed).
    * - V3
      - Four bands of 1.6:1 could not hold the plan's margin.
      - minor

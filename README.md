@@ -41,7 +41,7 @@ Every figure below is from the schematic (transistor netlists with estimated wir
 | line power with its bias, worst band end | 3.33 mW | 2.57 | 4.33 | 3.5 mW at tt (budget) | bench `line` |
 | detector with tap 23 at 0.9T / 1.1T | free / free | free / free | free / free | free | bench `window` |
 | detector with tap 23 at 1.6T / 2.0T | shorter / shorter | shorter / shorter | shorter / shorter | forced shorter | bench `window` |
-| harmonic or stuck locks of 1,600 starts | 0 | 0 | 0 | 0 | bench `model` |
+| harmonic or stuck locks of 2,400 starts | 0 | 0 | 0 | 0 | bench `model` |
 | loop bandwidth, both ends of every band | 3.11 to 7.96 % of fref | 2.80 to 7.41 | 3.22 to 8.54 | 2.5 to 10 % | bench `model` |
 | lock from reset, 25 to 50 MHz, thresholds +-15 mV | 107 cycles | 106 | 128 | 200 | bench `model`, RTL in Icarus |
 | random jitter, x12, 10 kHz to 25 MHz (estimate) | 3.16 ps rms | 3.22 | 3.35 | 15 ps at slow | bench `model` |
@@ -63,7 +63,7 @@ Every figure below is from the schematic (transistor netlists with estimated wir
 | lock in the settling run, from reset | cycle 50 | 50 | 54 | | bench `loop`, settling run |
 | x12 duty error, nominal / worst of 30 samples | 0.50 % / 1.72 % | 0.75 | 0.43 | 4 % | bench `mismatch` |
 | x12 spacing error, nominal / worst of 30 samples | 1.13 % / 3.95 % | 1.64 | 1.06 | 8 % | bench `mismatch` |
-| logic bench | 17 cases, 0 failed checks | | | 0 failed | bench `logic`, model fitted at tt |
+| logic bench | 24 cases, 0 failed checks, 1 known miss (listed) | | | 0 failed | bench `logic`, model fitted at tt |
 | unknown outputs after reset | 0 | | | 0 | bench `reset` |
 
 Over the 30 mismatch samples at typical the duty error averages 1.04 % (sigma 0.31) and the spacing error 2.79 % (sigma 0.66) (CI run). The samples start from the typical lock point with one Newton step, and every deck now reads the first rise after a half-period fall of the reference, as on a running line. Their worst figures moved from 1.82 and 4.21 % (CI run of 4e78dbe) to 1.72 and 3.95 %, and single samples by up to 0.18 points of duty and 0.40 of spacing. That is about the spread between two runs of the bench whose Newton steps start 0.7 mV apart (up to 0.12 and 0.37 points, see `doc/design.md`). At tt the model's line sweeps moved the lock point by 12 uV when they changed to source stepping, and with it the running line's bias lag in bench `model` (1.92 to 1.87 ns) and the random jitter estimate (3.25 to 3.16 ps), both inside the scatter that their decks show on their own (design failures). The random jitter estimate moved up by 2.5 to 7.8 % when the charge-kick deck was made cheaper, which is about the old deck's own spread over reruns with a shifted timeline (3 % at tt, -2 to +6 % at fast).

@@ -142,11 +142,13 @@ The thresholds are the threshold deck at the lock points of bench `model` (tt, s
 
 | state | what the logic drives | leaves when |
 |---|---|---|
-| PRESET (0) | `preset`, `pfd_hold`, detector off, for `PRESET_CYCLES` = 12 | the count is done: TRACK |
-| TRACK (1) | PFD and detector active | `sat_lo` with `early` for 4 captures (32 in band 0): band - 1 and PRESET. `sat_hi` with `late` or `long` for 4 captures (32 in band 3): band + 1 and PRESET. 16 captures with neither `early` nor `late`, `inper` high and `long` low: LOCKED. 64 cycles without lock, or no ph0 edge for 2 cycles: PRESET in the next band of the search |
+| PRESET (0) | `preset`, `pfd_hold`, detector off, for `PRESET_CYCLES` = 16 | the count is done: TRACK |
+| TRACK (1) | PFD and detector active | `sat_lo` with `early` for 4 captures (32 in band 0): band - 1 and PRESET. `sat_hi` with `late` or `long` for 4 captures (32 in band 3): band + 1 and PRESET. 16 captures with neither `early` nor `late`, `inper` high and `long` low: LOCKED. `sat_hi` with `early`, or `sat_lo` with `late`, for 4 captures with `long` low: PRESET in the same band, `cal_fail` unchanged. 64 cycles without lock, or no ph0 edge for 2 cycles: PRESET in the next band of the search |
 | LOCKED (2) | `lock` high | 16 captures outside the window, 2 of `long`, or no ph0 edge: TRACK with `lock` low |
 
 The capture taken on the edge that ends PRESET and the two after it are ignored, because the first holds PRESET's flags and the next two are still settling. A step past band 0 or band 3 sets `cal_fail` and restarts the search from band 3, so the loop locks once the reference is back in range, and lock clears `cal_fail`. That step waits for 32 captures rather than 4. A loop that locks a few mV inside a comparator threshold with an offset reads the saturation flag together with `early` or `late` until it has settled, which took 7 captures in bench `logic` (case `band_edge_plus_10mv`, 10 mV offset at the bottom of band 0) and up to 24 in trial runs of the model with 15 mV offsets and the loop capacitance scaled to a = 0.145, the least loop gain the bandwidth rows allow. Stepping early past an outer band gains nothing, because it only restarts the search, while inner bands overlap, so their step keeps 4 captures and the lock times stay as they were. `out_en` rises at the first lock and stays high until the next PRESET, so a phase hit shows on `lock` without stopping `clk_out`. With `band_ovr_en` the band is `band_ovr` and the search is skipped. `mult_code`, `band_ovr_en` and `band_ovr` pass two synchronising flops, and a new `mult_code` takes effect with `out_en` low for two cycles. While the reference is absent the logic has no clock, so `lock` keeps its last value.
+
+A saturation flag read together with a sampler flag that points back into the band means the PFD is paired the wrong way (review U6). With ref-first pairing the line is driven to its minimum and reads `sat_hi` with `early`, and a fb-first pairing at T < D < 1.5T, where `long` never rises, sits at the low clamp reading `sat_lo` with `late`. Four such captures with `long` low send the logic to PRESET in the same band, which restarts the PFD from its hold. `long` goes first, because above the range it stands together with an aliased `early`. The band's 64 TRACK cycles run from its first entry and these PRESETs never restart them, so a band that keeps re-presetting still times out and the search goes on (review V2). LOCKED keeps its own rules, so a wrong pairing there first takes the 16 captures back to TRACK. In the model a stopped reference leaves DN on from the last ph24, so `vctrl` reaches the low clamp within one cycle and the restart pairs correctly. The cases of bench `logic` that need a wrong pairing (`restart_at_high_rail`, `mispaired_at_low_rail`) set it up in the model by hand, and the harmonic sweep's free starts reach both pairings on their own.
 
 `PRESET_CYCLES` = 16 comes from the worst start, the clamp's dip at slow process, -40 C, 1.14 V, where `vctrl` falls to 0.191 V with DN held on and then takes 259 ns to come within 10 mV of `vpre` with the cap_cmim loop capacitor (`cp_clamp`, and the preset run of bench `vctrl_ripple`'s decks at that crossing). That is 13 cycles at 50 MHz, and 16 leave 24 % margin. The ladder behind `vpre` (about 16 kOhm) charging the loop capacitor sets that time. Note that `out_en` must settle within one stage delay after a `ref_clk` rise, or it can shorten the set pulse of tap 0.
 
@@ -156,7 +158,7 @@ The capture taken on the edge that ends PRESET and the two after it are ignored,
 
 The PFD and pump deck and the preset deck leave the line out. Its taps never toggle there, yet its 670 transistors were most of the decks' CPU, so the pump sees what it would see of the line: a current drawn from `icp` that follows `vctrl` through the line's own icp near the deck's `vctrl`, and 31 fF on `vctrl` for the input of the line's amplifier (26 fF at fast), which is 0.7 % of the loop capacitance. Bench `model` reads that icp from its line sweeps and bench `loop` from its pump sweep, and the current is a quadratic through the three points nearest the deck's `vctrl`, taken as a straight line there. The draw fades out below about 0.1 V on `icp`, as the line's output device does in triode, so that `icp` keeps a DC path when the pump takes no current from it (fault `pump_mirror`). Against the decks with the line, at both benches' lock points at tt, slow and fast, the gains moved by 0.23 % at most, the balance by 0.12 ps at most and the preset time constant by 0.2 %, close to the resolution of the printed `vctrl` readings (1 uV, or 0.1 % of a gain and 0.1 ps of balance). The PFD and pump deck now takes 20 to 31 s of CPU against 152 to 226 s, and the preset deck 2 to 4 s against 21 to 28 s.
 
-The bandwidth is the -3 dB point of aG/(z - 1 + aG) at both ends of every band, where G = 1 - beta(z - 1)/(z - q) is the lag's response and a comes from the measured pump gains, K_DL and the capacitance on `vctrl`. Without lag this is a/(z - 1 + a). Random jitter is an estimate: `.noise` gives the stage's and the pump's noise at the stage's bias points over a cycle, 20 to 50 small charge kicks in one transient give the stage's impulse sensitivity, and the loop's responses, with the same G, shape them. ngspice devices are silent in transient, so no noiseless run is read as random jitter. The harmonic sweep starts the loop from 200 delays in every band with the PFD held and released at ph8, and with a free PFD paired fb-first; the ref-first pairing of a free PFD is not started yet. The cocotb bench of the logic closes `dll_ctrl` around this model, fitted at typical (`tests/cases/model_tt.json`, written by `python3 -m weave.model_bench --write`).
+The bandwidth is the -3 dB point of aG/(z - 1 + aG) at both ends of every band, where G = 1 - beta(z - 1)/(z - q) is the lag's response and a comes from the measured pump gains, K_DL and the capacitance on `vctrl`. Without lag this is a/(z - 1 + a). Random jitter is an estimate: `.noise` gives the stage's and the pump's noise at the stage's bias points over a cycle, 20 to 50 small charge kicks in one transient give the stage's impulse sensitivity, and the loop's responses, with the same G, shape them. ngspice devices are silent in transient, so no noiseless run is read as random jitter. The harmonic sweep starts the loop from 200 delays in every band with the PFD held and released at ph8, and with a free PFD paired fb-first and ref-first, 2,400 starts a corner. `weave/sequencer.py` makes the logic's PRESET, TRACK and LOCKED decisions for one band during each start, as `dll_ctrl` does under `band_ovr_en`, including the wrong-pairing rule. It leaves out the 64-cycle time-out and the ph0 stall, which would move to another band, so a start that needs them counts as false. Without the logic, 200 of the 800 ref-first starts at tt stick at the line's minimum. The cocotb bench of the logic closes `dll_ctrl` around this model, fitted at typical (`tests/cases/model_tt.json`, written by `python3 -m weave.model_bench --write`).
 
 ## Loop
 

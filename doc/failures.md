@@ -375,3 +375,12 @@ Bench `model` stopped at every corner in its charge-kick deck on the rebuilt lin
 **The high time scatters at its 200 ps step.** A 2e-5 change of the operating point moved one band end of `ph24_high_min_pct` by 0.17 points, and the new delays moved single band ends by up to 1.31 points (the worst band end by 0.01 to 0.30). At 100 ps the same deck costs about the same CPU and scatters by about 0.3 points in place of 0.5, but it moves the figures by up to 1.3 points and has not been run at every corner, so the bench keeps 200 ps. The row holds with over 9 points of margin.
 
 **The case decks of bench window have no cut.** A 1.6T case stopped after its first forced window reads `dvctrl` 4.4 mV, under the 5 mV threshold, so `shorter_1p6` would read 0, and the four cases run in different bands, so they can't share a start. Only the delay and start decks changed.
+
+## Wrong pairing and the harmonic sweep
+
+A ref-first start could not be swept without the logic: 200 of the 800 ref-first starts at tt stick at the line's minimum (176 at slow, 218 at fast), and nothing in the model alone ends them. The sweep now runs the logic's decisions through `weave/sequencer.py`, and every start settles after one PRESET.
+
+The first version of that twin was called before each model cycle, so it read its first counted capture one cycle early, and its own test helper had the same offset, so the known-answer tests passed. Working the RTL's capture pipeline through by hand (edge e + 4 acts on the flags of cycle e + 2) showed the slip. The twin is now called after each cycle, and its tests expect the counts of the RTL cases.
+
+Case `at_15mhz` first asked for `cal_fail` at 15 MHz at typical and failed, because band 0 reaches 13.5 MHz with `vctrl` at the low clamp and 15 MHz locks at D = T with `sat_lo` high. The logic cannot tell that lock from one a few mV inside `v_lo` with a comparator offset. The check stays in as a known miss, and `cal_fail` there would need the low clamp moved nearer `v_lo`.
+
