@@ -4,9 +4,12 @@ PYTHON ?= python3
 RUNS = build/bench
 SIGNOFF_BENCHES = line window model logic reset vctrl_ripple
 MISMATCH_SAMPLES ?= 30
+PORT_LINE_CORNERS = tt slow fast slow_low_cold
+PORT_SELECTOR_CORNERS = tt slow slow_low_cold
+PORT_FIT ?= tests/cases/model_tt.json
 BENCHES = line_tuning line_taps cp_currents cp_clamp pfd_reset hlock_window satcmp_levels refrx_edge mult_pulses mult_cin mult_outen loop_behavioural
 
-.PHONY: all setup test sampler_window mismatch mismatch-samples loop loop-35mhz loop-halfstep loop-full signoff benches $(BENCHES) $(SIGNOFF_BENCHES) clean
+.PHONY: all setup test port-note port-line port-selector port-range sampler_window mismatch mismatch-samples loop loop-35mhz loop-halfstep loop-full signoff benches $(BENCHES) $(SIGNOFF_BENCHES) clean
 
 all: test
 
@@ -53,6 +56,20 @@ benches: $(BENCHES) sampler_window
 # thresholds beside the pump's balance at the 50 and 25 MHz lock points, then the duty cases on the 50 MHz bias
 sampler_window:
 	$(PYTHON) benches/sampler_window.py $(CORNER) $(RUNS)/sampler_window-$(CORNER)
+
+# simulations behind doc/port_note.md
+port-note: port-line port-selector port-range
+
+port-line:
+	for corner in $(PORT_LINE_CORNERS); do scripts/runbench benches/port_line.spice $$corner $(RUNS)/port_line-$$corner \
+	  && grep -h 'Total analysis time' $(RUNS)/port_line-$$corner/run.log || exit 1; done
+
+port-selector:
+	for corner in $(PORT_SELECTOR_CORNERS); do scripts/runbench benches/port_selector.spice $$corner $(RUNS)/port_selector-$$corner \
+	  && grep -h 'Total analysis time' $(RUNS)/port_selector-$$corner/run.log || exit 1; done
+
+port-range:
+	$(PYTHON) benches/port_range.py $(PORT_FIT) build/port/range
 
 $(BENCHES):
 	scripts/runbench benches/$@.spice $(CORNER) $(RUNS)/$@-$(CORNER)
