@@ -25,7 +25,7 @@ Two things are left that a loop would remove. The count is whole cells, so B24 (
 | fast | 62.7 ps | 638 | 7.2 % | 13.6 deg | 396 ps |
 | slow process, -40 C, 1.14 V | 122.0 ps | 328 | 14.0 % | 26.4 deg | 575 ps |
 
-The cell lands near the thesis's 80 ps, and a residue close to one cell breaks the specification's 8 % spacing row at tt and slow. Meeting it needs a cell of at most 70 ps at slow (8 % of T/24 over 23/24 of a cell), so about 35 ps at fast and about 1,150 cells and latches for 25 MHz there. The drift is the larger problem. The cell moves by 2.0 to 2.9 % for 1 % of supply, so 12 mV moves a line counted at 20 ns by 0.4 to 0.6 ns, and a supply change of 0.1 to 0.15 % uses up the specification's 60 ps of deterministic jitter before any re-count.
+The cell lands near the thesis's 80 ps, and a residue close to one cell breaks the specification's 8 % spacing row at tt and slow. Meeting it needs a cell of at most 70 ps at slow (8 % of T/24 over 23/24 of a cell), so about 35 ps at fast and about 1,150 cells and latches for 25 MHz there. The drift is the larger problem. The cell moves by 2.0 to 2.9 % for 1 % of supply, so 12 mV moves a line counted at 20 ns by 0.4 to 0.6 ns, and a supply change of 0.1 to 0.15 % uses up the specification's 60 ps of deterministic jitter before any re-count. Temperature moves it less but still far too much. At slow process and 1.14 V the cell is 122.0 ps at -40 C and 125.3 ps at 125 C, so a line counted cold runs 0.55 ns long when hot.
 
 The analog line has no step. Every comparison moves D by a times the error, with a between 0.17 and 0.38 over the band ends at tt (`make port-range` on the typical fit), and a supply or temperature drift is just a slow phase error that the loop follows inside its bandwidth of 3.1 to 8.0 % of fref at tt (bench `model`, CI run of 58b1872). What is left in lock is the pump's balance, and the transistor run of bench `loop` reads a static phase error of 3.2 ps at tt, 5.9 ps at slow and -3.2 ps at fast (CI run of 58b1872).
 
