@@ -137,4 +137,4 @@ Most of the CPU is device evaluation at the fixed steps that the figures need. C
 
 Each bench of the sign-off configuration runs on its own at one corner, typical unless `CORNER=slow` or `CORNER=fast` is given: `make line`, `make window`, `make model`, `make loop`, `make mismatch`, `make logic`, `make reset` and `make vctrl_ripple`. `make mismatch-samples` runs the 30 fixed-seed mismatch samples at typical, and `make signoff` the whole configuration at every corner. Note that `signoff sim` runs every `at` crossing of a bench's rows too, so `make line` runs bench `line` at the crossings as well. Outside CI, `make loop-halfstep` reruns bench `loop` at half the step and compares the errors with those of `make loop`, `make loop-full` runs the whole transistor loop from vpre for 40 cycles, and `make loop-35mhz` runs bench `loop` at 35 MHz.
 
-The block testbenches are plain decks run by hand: `make line_tuning`, `make line_taps`, `make cp_currents`, `make cp_clamp`, `make pfd_reset`, `make hlock_window`, `make satcmp_levels`, `make refrx_edge`, `make mult_pulses`, `make mult_cin` and `make mult_outen`, and `scripts/runbench benches/line_bias_step_band3.spice tt build/...` for the bias steps in band 3 (`benches/line_bias_step.spice`, the band-1 deck of the earlier bias, was not run on the line with vbp's own legs). `make sampler_window` is a short Python recipe that sweeps the line, runs the threshold deck and the PFD and pump deck at the 50 and 25 MHz lock points, and then the 18 duty and delay cases.
+The block testbenches are plain decks run by hand: `make line_tuning`, `make line_taps`, `make cp_currents`, `make cp_clamp`, `make pfd_reset`, `make hlock_window`, `make satcmp_levels`, `make refrx_edge`, `make mult_pulses`, `make mult_cin` and `make mult_outen`, and `scripts/runbench benches/line_bias_step_band3.spice tt build/...` for the bias steps in band 3 (`benches/line_bias_step.spice`, the band-1 deck of the earlier bias, was not run on the line with vbp's own legs). `make sampler_window` is a short Python recipe that sweeps the line, runs the threshold deck and the PFD and pump deck at the 50 and 25 MHz lock points, and then the 18 duty and delay cases. `make port-note` runs the simulations behind `doc/port_note.md`, which justifies each change from the 0.18 um original: `make port-line` (the original's period-measurement cell on this kit at tt, slow, fast and slow process, -40 C), `make port-selector` (an NMOS pass-gate selector on line tap 4 at tt, slow and slow process, -40 C) and `make port-range` (what 25 to 150 MHz would ask of the bands and the loop gain, from a fit of bench `model`, chosen by `PORT_FIT=`).
