@@ -1,18 +1,33 @@
 # apus-weave
 CORNER ?= tt
 PYTHON ?= python3
+# the kit's PCells need a Python with the klayout module
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 RUNS = build/bench
 SIGNOFF_BENCHES = line window model logic reset vctrl_ripple
 MISMATCH_SAMPLES ?= 30
 BENCHES = line_tuning line_taps cp_currents cp_clamp pfd_reset hlock_window satcmp_levels refrx_edge mult_pulses mult_cin mult_outen loop_behavioural
 
-.PHONY: all setup test sampler_window mismatch mismatch-samples loop loop-35mhz loop-halfstep loop-full signoff benches $(BENCHES) $(SIGNOFF_BENCHES) clean
+.PHONY: all setup test layout layout-plot line-drawn sampler_window mismatch mismatch-samples loop loop-35mhz loop-halfstep loop-full signoff benches $(BENCHES) $(SIGNOFF_BENCHES) clean
 
 all: test
 
-# Python packages the benches and tests import
+# Python packages the benches and tests import, and the drawn line that signoff checks
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	$(MAKE) layout
+
+# the drawn line, build/layout/line.gds
+layout:
+	$(LAYOUT_PYTHON) layout/line.py
+
+# the same, with its picture for the design document
+layout-plot:
+	$(LAYOUT_PYTHON) layout/line.py --plot doc/line_layout.png
+
+# bench line on the extracted line alone, at one corner
+line-drawn:
+	signoff sim signoff/apus_weave_line.toml line --corner $(CORNER) --out build/signoff/line-drawn-$(CORNER)
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -13,9 +13,10 @@ sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
 
 import klayout.db as db  # noqa: E402
 
-# The kit's PCell library writes preprocessed copies of its modules into the temporary folder.
-os.environ.setdefault("TMPDIR", tempfile.mkdtemp(prefix="pcells"))
-tempfile.tempdir = os.environ["TMPDIR"]
+# The kit's PCell library writes preprocessed copies of its modules under fixed names into the
+# temporary folder, so each run gets its own folder to keep parallel runs apart.
+SCRATCH = tempfile.TemporaryDirectory(prefix="line-pcells-")
+tempfile.tempdir = SCRATCH.name
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "psd": (14, 0),
@@ -354,8 +355,8 @@ class Block:
         points.setdefault((top_channel, top_net), []).append(top_x)
 
         # bottom plate
-        rect(cell, "m5", bottom_x - 310, bottom_y - 310, bottom_x + 310, y + size // 2)
-        rect(cell, "m5", bottom_x - 310, bottom_y + 310, bottom_x + 310, y + size // 2)
+        centre = y + size // 2
+        rect(cell, "m5", bottom_x - 310, min(bottom_y - 310, centre), bottom_x + 310, max(bottom_y + 310, centre))
         via(cell, bottom_x, bottom_y, "m2", "m5", {"m2": "h"})
         points.setdefault((bottom_channel, bottom_net), []).append(bottom_x)
 

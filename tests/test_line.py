@@ -358,3 +358,21 @@ def test_source_first_sweep_bad_log_fails(monkeypatch, tmp_path, log):
 def test_source_first_sweep_bad_points(vctrls):
     with pytest.raises(ValueError):
         line.sweep("unused", "h", "n", 1.2, 1, vctrls, "line1", source_first=True)
+
+
+def test_driver_included_only_when_named(monkeypatch):
+    reference = "vref ref_in 0 0"
+    monkeypatch.delenv("APUS_LINE_DRIVER", raising=False)
+    plain = line.line_deck("* t", "h.spice", "n.spice", 1.2, 1, reference)
+    assert "refrx.spice" not in plain
+    monkeypatch.setenv("APUS_LINE_DRIVER", "cells/refrx.spice")
+    deck = line.line_deck("* t", "h.spice", "n.spice", 1.2, 1, reference).splitlines()
+    driver = [index for index, text in enumerate(deck) if text.endswith('cells/refrx.spice"')]
+    netlist = deck.index('.include "n.spice"')
+    assert len(driver) == 1 and driver[0] > netlist
+
+
+def test_missing_driver_fails(monkeypatch):
+    monkeypatch.setenv("APUS_LINE_DRIVER", "cells/nokit_refrx.spice")
+    with pytest.raises(ValueError):
+        line.line_deck("* t", "h.spice", "n.spice", 1.2, 1, "vref ref_in 0 0")

@@ -59,6 +59,17 @@ def tap_loads(loads=None):
     return "\n".join(lines)
 
 
+def driver_include():
+    """The receiver's netlist where signoff hands the line alone (APUS_LINE_DRIVER), else nothing."""
+    name = os.environ.get("APUS_LINE_DRIVER", "")
+    if not name:
+        return []
+    path = decks.ROOT / name
+    if not path.is_file():
+        raise ValueError(f"APUS_LINE_DRIVER names no file: {path}")
+    return [f'.include "{path}"']
+
+
 def line_deck(title, header, netlist, vdd, band, reference, vctrl=0.5, loads=None):
     """Receiver, line with its pump mirror input and the macro's tap loads, driven by a PWL reference.
 
@@ -67,6 +78,7 @@ def line_deck(title, header, netlist, vdd, band, reference, vctrl=0.5, loads=Non
     bits = decks.band_bits(band)
     return "\n".join([
         decks.head(title, header, netlist, vdd),
+        *driver_include(),
         f"vline vddl 0 {vdd}",
         reference,
         "xrefrx ref_in ref_clk vdd 0 refrx",
