@@ -392,17 +392,19 @@ def half_cell():
         (p(3, 0.13, "rs", "vdd", "out"), n(1.5, 0.13, "rs", "vss", "out")),
     ]
 
-    # the cap sits over the NMOS row, top plate to st in the middle channel
+    # the cap sits over the NMOS row, its top plate on st's riser
     def caps(block):
         n_bottom = block.rows[0]
-        return [(3.5, 2500, n_bottom + 300, "st", "mid", 4250, "vss", "bot", 4250)]
+        return [(3.5, 5540 - 1750, n_bottom + 300, "st", "mid", 5540, "vss", "bot", 4300)]
 
+    # st lies next to quiet nets or nets that move with it, never next to rs, which moves against
+    # it: their coupling counts twice on the line's slow node.
     return Block("line_half", columns,
-                 top=["sp", "st", "rs", "out", "vdd"],
-                 mid=["vbp", ("in", "out"), "st", "rs", "vbn"],
-                 bot=["sn", "st", "rs", "out", "vss"],
+                 top=["sp", "st", "out", "rs", "vdd"],
+                 mid=["vbp", "st", ("in", "out"), "rs", "vbn"],
+                 bot=["sn", "st", "out", "rs", "vss"],
                  edges={"in": "L", "out": "R", "vbp": "LR", "vbn": "LR", "vdd": "LR", "vss": "LR"},
-                 risers={"out": 6900, "st": 1200, "rs": 500}, riser_edges={"out": "B"},
+                 risers={"st": 5540, "rs": 7050, "out": 7805}, riser_edges={"out": "B"},
                  p_height=8000, n_height=6000, caps=caps)
 
 
