@@ -720,7 +720,8 @@ def plot(path, cell):
     view.add_missing_layers()
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(path), 1200, 700)
+    box = cell.dbbox()
+    view.save_image(str(path), 1400, int(1400 * box.height() / box.width()) + 40)
 
 
 def main():
