@@ -101,8 +101,8 @@ def boxes(cell, layer):
 class Mos:
     """One transistor: kind n or p, size in um, gate net and source and drain nets."""
 
-    def __init__(self, kind, w, l, gate, source, drain, ng=1, well="vdd"):
-        self.kind, self.gate, self.well = kind, gate, well
+    def __init__(self, kind, w, l, gate, source, drain, ng=1, well="vdd", outer=False):
+        self.kind, self.gate, self.well, self.outer = kind, gate, well, outer
         self.cell = pcell("nmos" if kind == "n" else "pmos", w=f"{w:g}u", l=f"{l:g}u", ng=ng)
         strips = [box for box in boxes(self.cell, "m1") if box[1] == 0]
         self.strips = sorted({(box[0] + box[2]) // 2 for box in strips})
@@ -152,7 +152,7 @@ class Block:
     """
 
     def __init__(self, name, columns, top=(), mid=(), bot=(), edges=None, risers=None, riser_edges=None,
-                 p_height=0, n_height=0, caps=(), min_width=0):
+                 p_height=0, n_height=0, caps=(), min_width=0, wells_to_edges=False):
         self.cell = layout.create_cell(name)
         self.tracks = {}
         self.risers = {}
@@ -237,14 +237,14 @@ class Block:
                         wells.append((device.well, x, x + device.width))
                     continue
                 if upper:
-                    # mirrored, gate side down at p_bottom
-                    edge = p_bottom
+                    # mirrored, gate side down at p_bottom, or source and drain at p_top when outer
+                    edge = p_top - device.height if device.outer else p_bottom
                     cell.insert(db.CellInstArray(device.cell.cell_index(), db.Trans(db.Trans.M0, x, edge + device.height)))
                     outward = -1
                     far = edge + device.height
                     wells.append((device.well, x, x + device.width))
                 else:
-                    edge = n_top
+                    edge = n_bottom + device.height if device.outer else n_top
                     cell.insert(db.CellInstArray(device.cell.cell_index(), db.Trans(x, edge - device.height)))
                     outward = 1
                     far = edge - device.height
@@ -259,6 +259,8 @@ class Block:
                 runs[-1][2] = right
             else:
                 runs.append([well, left, right])
+        if wells_to_edges and runs:
+            runs[0][1], runs[-1][2] = 300, self.width - 300
         for _, left, right in runs:
             rect(cell, "nwell", left - 310, p_bottom - 310, right + 310, p_top + 310)
 
@@ -374,12 +376,12 @@ def ptap():
     return Tap("ptap", "vss")
 
 
-def p(w, l, gate, source, drain, ng=1, well="vdd"):
-    return Mos("p", w, l, gate, source, drain, ng, well)
+def p(w, l, gate, source, drain, ng=1, well="vdd", outer=False):
+    return Mos("p", w, l, gate, source, drain, ng, well, outer)
 
 
-def n(w, l, gate, source, drain, ng=1):
-    return Mos("n", w, l, gate, source, drain, ng)
+def n(w, l, gate, source, drain, ng=1, outer=False):
+    return Mos("n", w, l, gate, source, drain, ng, outer=outer)
 
 
 # line_half: starved inverter, then two restoring inverters
@@ -387,7 +389,8 @@ def half_cell():
     columns = [
         (ntap(), ptap()),
         (p(8, 0.45, "vbp", "vdd", "sp"), n(6, 1, "vbn", "vss", "sn")),
-        (p(4, 0.13, "in", "sp", "st"), n(2, 0.13, "in", "sn", "st")),
+        # the input switches sit at the outer channels, so that st's drain wires are short and in's gate wire long
+        (p(4, 0.13, "in", "sp", "st", outer=True), n(2, 0.13, "in", "sn", "st", outer=True)),
         (p(2, 0.13, "st", "vdd", "rs"), n(1, 0.13, "st", "vss", "rs")),
         (p(3, 0.13, "rs", "vdd", "out"), n(1.5, 0.13, "rs", "vss", "out")),
     ]
@@ -397,15 +400,15 @@ def half_cell():
         n_bottom = block.rows[0]
         return [(3.5, 5540 - 1750, n_bottom + 300, "st", "mid", 5540, "vss", "bot", 4300)]
 
-    # st lies next to quiet nets or nets that move with it, never next to rs, which moves against
-    # it: their coupling counts twice on the line's slow node.
+    # rs moves against st and out, so its tracks and riser keep away from theirs: coupling between
+    # nodes that swing apart counts twice.
     return Block("line_half", columns,
-                 top=["sp", "st", "out", "rs", "vdd"],
+                 top=["rs", "sp", "st", "out", "vdd"],
                  mid=["vbp", "st", ("in", "out"), "rs", "vbn"],
-                 bot=["sn", "st", "out", "rs", "vss"],
+                 bot=["rs", "sn", "st", "out", "vss"],
                  edges={"in": "L", "out": "R", "vbp": "LR", "vbn": "LR", "vdd": "LR", "vss": "LR"},
-                 risers={"st": 5540, "rs": 7050, "out": 7805}, riser_edges={"out": "B"},
-                 p_height=8000, n_height=6000, caps=caps)
+                 risers={"st": 5540, "rs": 7050, "out": 8400}, riser_edges={"out": "B"},
+                 p_height=8000, n_height=6000, caps=caps, min_width=8900, wells_to_edges=True)
 
 
 def stage_cell(half):
@@ -432,7 +435,7 @@ def replica_cell():
                  edges={"vbp": "LR", "vbn": "LR", "vdd": "LR", "vss": "LR"},
                  risers={"vbn": None, "vbx": None, "vbp": None, "vdd": None, "vss": None},
                  riser_edges={"vbn": "T", "vbx": "T", "vdd": "T", "vss": "T"},
-                 p_height=8000, n_height=6000)
+                 p_height=8000, n_height=6000, wells_to_edges=True)
 
 
 def tapbuf_cell(in_x):
