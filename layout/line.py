@@ -639,7 +639,6 @@ def build():
         place(top, tapbuf, x, row_b)
 
     # tap loads under the buffers' outputs
-    loads = {}
     variants = {"line_load": (6, 2), "line_load_short": (5, 1.16), "line_load_gate": (1, 0), "line_load_end": (2, 1.64)}
     kinds = {tap: "line_load" for tap in range(1, 25)}
     kinds.update({6: "line_load_short", 12: "line_load_short", 16: "line_load_short", 23: "line_load_short",
@@ -652,7 +651,6 @@ def build():
         if tap in kinds:
             cell = cells[kinds[tap]]
             place(top, cell, x + ph_x - cell.risers["ph"][0], row_c + height_c - cell.height)
-            loads[tap] = cell
         label(top, "m3", f"ph{tap}", x + ph_x, row_b + 300)
 
     # bias row over the bus, clear of the replicas' risers
@@ -693,8 +691,7 @@ def build():
     # supply spines down the left side to the rails of every row
     rails = [(row_a, replica), (row_b, tapbuf), (row_c + height_c - cells["line_load"].height, cells["line_load"])]
     for net, spine in (("vdd", spine_vdd), ("vss", spine_vss)):
-        low = row_c
-        rect(top, "m3", spine - TRACK // 2, low, spine + TRACK // 2, bus[net] + PAD // 2)
+        rect(top, "m3", spine - TRACK // 2, row_c, spine + TRACK // 2, bus[net] + PAD // 2)
         via(top, spine, bus[net], "m3", "m4", {"m3": "v", "m4": "h"})
         for base, block in rails:
             channel = "top" if net == "vdd" else "bot"
