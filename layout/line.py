@@ -576,8 +576,8 @@ def legs_cell():
     columns = [(ntap(), None)] + [((device or ntap()), None) for device in legs] + [(ntap(), None)]
     external = ["gv", "gf", "en1b", "band1b", "en3b", "vbn", "vbx", "vdd"]
     return Block("line_legs", columns,
-                 top=["dp1", "dp2", "dp3", "dq1", "dq2", "dq3", "vbn", "vbx", "vdd"],
-                 mid=["gv", "gf", "en1b", "band1b", "en3b"],
+                 top=["dp1", "dp2", "dp3", "dq1", "dq2", "dq3", "vbn", "vdd", "vbx"],
+                 mid=["gv", (), "gf", (), "en1b", "band1b", "en3b"],
                  risers=dict.fromkeys(external), riser_edges=dict.fromkeys(external, "B"))
 
 
@@ -612,6 +612,8 @@ def resistor_cell():
 
 
 BUS_ORDER = ["vss", "vdd", "vbn", "vbx"]
+# bus tracks at twice the channels' pitch: they run side by side for up to 400 um
+BUS_PITCH = 1200
 
 
 def build():
@@ -666,8 +668,8 @@ def build():
             if low == 0 and net not in bus_nets:
                 bus_nets.append(net)
     bus_bottom = row_a + replica.height + 1000
-    bus = {net: bus_bottom + index * PITCH for index, net in enumerate(bus_nets)}
-    row_bias = bus_bottom + len(bus_nets) * PITCH + 1000
+    bus = {net: bus_bottom + index * BUS_PITCH for index, net in enumerate(bus_nets)}
+    row_bias = bus_bottom + len(bus_nets) * BUS_PITCH + 1000
     x = first + 2000
     for block in blocks:
         place(top, block, x, row_bias)
