@@ -25,7 +25,7 @@ LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "ps
 CUTS = {"m1": "via1", "m2": "via2", "m3": "via3", "m4": "via4"}
 METALS = ["m1", "m2", "m3", "m4", "m5"]
 
-# wiring pitches in nm
+# wiring sizes in nm
 TRACK = 300
 PITCH = 600
 PAD = 380
@@ -137,7 +137,8 @@ class Res:
 
 
 def draw_tap(cell, tap, x, y1, y2):
-    # ntap1 at 1 um wide for NBL.a; Magic takes only these PCells' nBuLay and Substrate marks for ties
+    # Magic sees a tie only under the nBuLay and Substrate marks that these PCells draw.
+    # The ntap1 is 1 um wide for NBL.a.
     width = "1u" if tap.kind == "ntap" else "0.78u"
     tie = pcell(tap.kind + "1", w=width, l=f"{(y2 - y1) / 1000:g}u")
     cell.insert(db.CellInstArray(tie.cell_index(), db.Trans(x, y1)))
@@ -266,7 +267,7 @@ class Block:
 
         cap_list = caps(self) if callable(caps) else list(caps)
 
-        # risers: every net seen in more than one channel, or named; the caps' stacks keep their spots
+        # risers, clear of the caps' via stacks
         channels_of = {}
         for channel, net in levels:
             channels_of.setdefault(net, set()).add(channel)
@@ -384,12 +385,12 @@ def n(w, l, gate, source, drain, ng=1, outer=False):
     return Mos("n", w, l, gate, source, drain, ng, outer=outer)
 
 
-# line_half: starved inverter, then two restoring inverters
+# half stage, a starved inverter and two restoring inverters
 def half_cell():
     columns = [
         (ntap(), ptap()),
         (p(8, 0.45, "vbp", "vdd", "sp"), n(6, 1, "vbn", "vss", "sn")),
-        # the input switches sit at the outer channels, so that st's drain wires are short and in's gate wire long
+        # The input switches sit against the outer channels, which keeps st's drain wires short.
         (p(4, 0.13, "in", "sp", "st", outer=True), n(2, 0.13, "in", "sn", "st", outer=True)),
         (p(2, 0.13, "st", "vdd", "rs"), n(1, 0.13, "st", "vss", "rs")),
         (p(3, 0.13, "rs", "vdd", "out"), n(1.5, 0.13, "rs", "vss", "out")),
@@ -400,7 +401,7 @@ def half_cell():
         n_bottom = block.rows[0]
         return [(3.5, 5540 - 1750, n_bottom + 300, "st", "mid", 5540, "vss", "bot", 4300)]
 
-    # rs moves against st and out, so its tracks and riser keep away from theirs: coupling between
+    # rs moves against st and out, so its tracks and riser keep away from theirs. Coupling between
     # nodes that swing apart counts twice.
     return Block("line_half", columns,
                  top=["rs", "sp", "st", "out", "vdd"],
@@ -612,7 +613,7 @@ def resistor_cell():
 
 
 BUS_ORDER = ["vss", "vdd", "vbn", "vbx"]
-# bus tracks at twice the channels' pitch: they run side by side for up to 400 um
+# Bus tracks run side by side for up to 400 um, so they get twice the channels' pitch.
 BUS_PITCH = 1200
 
 
@@ -623,7 +624,7 @@ def build():
     stage_width = 2 * half.width
     replica = replica_cell()
 
-    # stage row: replicas, the input stage XS, stages 0 to 24, the dummy stage 25
+    # stage row with the replicas, the input stage XS, stages 0 to 24 and the dummy stage 25
     row_a = 0
     place(top, replica, 0, row_a)
     first = replica.width
@@ -678,7 +679,7 @@ def build():
                 nets.setdefault(net, []).append((x + riser, row_bias))
         x += block.width + 4000
 
-    # bus: one M4 track a net, each riser carried on to it
+    # bus, one M4 track a net
     spine_vdd, spine_vss = -2000, -3000
     for net, ends in nets.items():
         y = bus[net]
