@@ -243,6 +243,18 @@ XB mid out vbp vbn vdd vss line_half
 """
 
 
+FLAT_LINE = """
+* line, extracted by Magic
+.subckt line in ph0 ph1 vctrl band0 band1 icp vdd vss
+X0 x12_xb_st in x12_xb_sp vdd sg13_lv_pmos w=4u l=0.13u
+X1 x12_xa_st in x12_xa_sn vss sg13_lv_nmos w=2u l=0.13u
+X2 x11_xa_st in x11_xa_sn vss sg13_lv_nmos w=2u l=0.13u
+X3 x12_xa_rs x12_xa_st vss vss sg13_lv_nmos w=1u l=0.13u
+Cw0 x12_xa_st vss 5.8e-15
+.ends
+"""
+
+
 def test_starved_nodes():
     assert blocks.starved_nodes(OLD_LINE) == ["st"]
     assert blocks.starved_nodes(SPLIT_LINE) == ["xa.st", "xb.st"]
@@ -250,6 +262,17 @@ def test_starved_nodes():
         blocks.starved_nodes(SPLIT_LINE.replace(" st ", " node "))
     with pytest.raises(ValueError):
         blocks.starved_nodes("")
+
+
+def test_starved_nodes_of_a_flat_line():
+    assert blocks.flat_line(FLAT_LINE) and not blocks.flat_line(SPLIT_LINE)
+    assert blocks.starved_nodes(FLAT_LINE) == ["xa.st", "xb.st"]
+    assert blocks.stage_net(12, "xa.st", True) == "x12_xa_st"
+    assert blocks.stage_net(12, "xa.st", False) == "x12.xa.st"
+    with pytest.raises(ValueError, match="stage 12"):
+        blocks.starved_nodes(FLAT_LINE.replace("x12_", "x13_"))
+    with pytest.raises(ValueError, match="no line"):
+        blocks.flat_line(".subckt mult a b\n.ends\n")
 
 
 def test_split_noise():
@@ -434,6 +457,25 @@ def test_kick_deck_kicks(monkeypatch, tmp_path):
     last = 1e-9 + (blocks.WAKE + 2 + 3 * 13) * 6e-9
     assert float(tran.split()[2]) == pytest.approx(last + 1.1 * 5.8e-9 + 1e-9)
     assert "wrdata kicks.txt v(ph0) v(ph2) v(ph5) v(ph7)" in decks[1]
+
+
+def test_kick_deck_probes_and_kicks_a_flat_line(monkeypatch, tmp_path):
+    decks = []
+
+    def fake_run(deck, folder, name):
+        decks.append(deck)
+        if name.endswith("_probe"):
+            return PROBE, 1.0
+        raise spice.SimulationError("stop after the kick deck is written")
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    with pytest.raises(spice.SimulationError, match="stop after"):
+        blocks.impulse_sensitivity(tmp_path, "header.spice", "cells.spice", 1.2, 3, 0.5, 20e-9, ["xa.st", "xb.st"],
+                                   "kicks", flat=True)
+    assert all(f"v(xline.x{stage}_{node})" in decks[0] for stage, node in ((2, "xa_st"), (2, "xb_st"), (4, "xb_st")))
+    assert "xline.x2.xa.st" not in decks[0] + decks[1]
+    assert sorted(_kick_peaks(decks[1])) == [("ikick0", "xline.x2_xa_st"), ("ikick1", "xline.x2_xb_st"),
+                                             ("ikick2", "xline.x4_xb_st")]
 
 
 def _response(which, offset):

@@ -451,5 +451,5 @@ def test_nominal_typical_checks_the_constant(monkeypatch):
     assert mismatch.choose_lock_point("run", "h", "n", 1.2, environment)[3] is True
     assert calls == ["search"]
     stub_searches(monkeypatch, None, (band, volts + 2e-3, 38e-9))
-    with pytest.raises(mismatch.spice.SimulationError, match="moved to band 3"):
+    with pytest.raises(mismatch.spice.SimulationError, match=f"moved to band {band}"):
         mismatch.choose_lock_point("run", "h", "n", 1.2, environment)

@@ -205,7 +205,7 @@ def fake_blocks(monkeypatch, events):
         current = np.full(len(vctrls), 20e-6)
         return timed(name, {"i_up": current, "i_dn": current, "i_fwin": current, "leakage": 0 * current})
 
-    def kicks(folder, header, netlist, vdd, band, vctrl, delay, paths, name):
+    def kicks(folder, header, netlist, vdd, band, vctrl, delay, paths, name, flat):
         events.append(("lock point", band, vctrl, delay))
         offsets = np.linspace(-1e-9, 0.5e-9, 10)
         responses, cpu = timed(name, [np.full(10, 2e4), np.full(10, 1e4)], 1.0)
@@ -233,7 +233,7 @@ def fake_blocks(monkeypatch, events):
         assert stepped
         return timed(name, np.full(len(vctrls), 4e-12))
 
-    def stage(folder, header, netlist, vdd, band, vctrl, path, name):
+    def stage(folder, header, netlist, vdd, band, vctrl, path, name, flat):
         return timed(name, {"frequency": frequency, "own": [1e-24] * 36, "bias": [0.0] * 36})
 
     levels = {"vclamp": 0.35, "v_lo": 0.4, "vpre": 0.7, "v_hi": 0.75, "vclamph": 0.8}
@@ -253,6 +253,7 @@ def fake_blocks(monkeypatch, events):
         monkeypatch.setattr(model_bench.blocks, target, function)
     monkeypatch.setattr(model_bench.line, "sweep", sweep)
     monkeypatch.setattr(model_bench.blocks, "starved_nodes", lambda text: ["xa.st", "xb.st"])
+    monkeypatch.setattr(model_bench.blocks, "flat_line", lambda text: False)
 
 
 def test_measure_starts_the_kicks_once_the_line_is_measured(monkeypatch, tmp_path):
@@ -303,7 +304,7 @@ def test_measure_starts_the_kicks_once_the_line_is_measured(monkeypatch, tmp_pat
 def test_measure_fails_with_a_failed_kick_run(monkeypatch, tmp_path):
     fake_blocks(monkeypatch, [])
 
-    def broken(*args):
+    def broken(*args, **kwargs):
         raise spice.SimulationError("kicks: ngspice exited 1")
 
     monkeypatch.setattr(model_bench.blocks, "impulse_sensitivity", broken)

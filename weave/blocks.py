@@ -662,8 +662,29 @@ PAIRED = ((2, (0, 2)), (4, (2, 7)))  # the same for the first and second node sh
 NOISE_POINTS = (0.25, 0.5, 0.75)
 
 
+def flat_line(netlist_text):
+    """True where the line is one flat subcircuit, as its extraction gives it, with x12/xa/st named x12_xa_st."""
+    names = {words[1].lower() for words in (raw.split() for raw in netlist_text.splitlines())
+             if len(words) > 1 and words[0].lower() == ".subckt"}
+    if "line_stage" in names:
+        return False
+    if "line" not in names:
+        raise ValueError("no line subcircuit in the netlist")
+    return True
+
+
+def stage_net(stage, path, flat):
+    """The net of one stage below the line instance, for example x12.xa.st, or x12_xa_st in a flat line."""
+    return f"x{stage}_{path.replace('.', '_')}" if flat else f"x{stage}.{path}"
+
+
 def starved_nodes(netlist_text, top="line_stage"):
-    """Paths from one line stage to its starved nodes (nets named st), for example ['xa.st', 'xb.st']."""
+    """Paths from one line stage to its starved nodes (nets named st), for example ['xa.st', 'xb.st'].
+
+    In a flat line the paths are read from the nets of stage STAGE, whose names keep the hierarchy.
+    """
+    if flat_line(netlist_text):
+        return _flat_starved_nodes(netlist_text)
     bodies, current = {}, None
     for raw in netlist_text.splitlines():
         words = raw.split()
@@ -691,6 +712,27 @@ def starved_nodes(netlist_text, top="line_stage"):
     return found
 
 
+def _flat_starved_nodes(netlist_text):
+    inside, found = False, set()
+    prefix = f"x{STAGE}_"
+    for raw in netlist_text.splitlines():
+        words = raw.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1].lower() == "line"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside:
+            for word in words[1:]:
+                net = word.lower()
+                if "=" not in net and net.startswith(prefix) and net.endswith("_st"):
+                    found.add(net[len(prefix):-len("_st")].replace("_", ".") + ".st")
+    if not found:
+        raise ValueError(f"no starved node (st) of stage {STAGE} found in the flat line")
+    return sorted(found)
+
+
 def _noise_runs(count, stem, folder):
     spectra = []
     for index in range(count):
@@ -699,7 +741,7 @@ def _noise_runs(count, stem, folder):
     return data["frequency"], numpy.array(spectra)
 
 
-def stage_noise(folder, header, netlist, vdd, band, vctrl, path, name):
+def stage_noise(folder, header, netlist, vdd, band, vctrl, path, name, flat=False):
     """Noise current (A^2/Hz) into one starved node of a stage at NOISE_POINTS of vdd, with the
     line input high so that the path a rising edge uses drives the node.
 
@@ -708,7 +750,7 @@ def stage_noise(folder, header, netlist, vdd, band, vctrl, path, name):
     difference is the bias noise that every stage sees at once.
     """
     bits = decks.band_bits(band)
-    node = f"xline.x{STAGE}.{path}"
+    node = f"xline.{stage_net(STAGE, path, flat)}"
 
     def deck(pins):
         return "\n".join([
@@ -820,7 +862,7 @@ def voltage_over_slew(sigma_v, slew):
 
 
 def impulse_sensitivity(folder, header, netlist, vdd, band, vctrl, delay, paths, name, kicks=10, charge=4e-15,
-                        period=6e-9, width=40e-12):
+                        period=6e-9, width=40e-12, flat=False):
     """Delay through a few stages against the time of a small charge kick into each starved node of a stage (s/C).
 
     A first run finds when each kicked node crosses mid-supply for an unkicked rising edge. The
@@ -853,7 +895,7 @@ def impulse_sensitivity(folder, header, netlist, vdd, band, vctrl, delay, paths,
     lines = [f"tran 20p {stop:.4e} 0 20p", f"meas tran arrival when v(ph{taps[-1]})={level:.4f} rise=1",
              'echo "arrival = $&arrival"']
     for index, (node, stage) in enumerate(sites):
-        lines += [f"meas tran cross{index} when v(xline.x{stage}.{paths[node]})={level:.4f} cross=1",
+        lines += [f"meas tran cross{index} when v(xline.{stage_net(stage, paths[node], flat)})={level:.4f} cross=1",
                   f'echo "cross{index} = $&cross{index}"']
     text, cpu = spice.run(probe + "\n" + decks.control(*lines), folder, f"{name}_probe")
     crossings = dict(zip(sites, _series(text, "cross", len(sites)) - 1e-9))
@@ -871,7 +913,7 @@ def impulse_sensitivity(folder, header, netlist, vdd, band, vctrl, delay, paths,
     sources = []
     for number, (node, stage) in enumerate(sites):
         pwl = " ".join(f"{at:.6e} {value:.6e}" for at, value in points[(node, stage)])
-        sources.append(f"ikick{number} 0 xline.x{stage}.{paths[node]} pwl({pwl})")
+        sources.append(f"ikick{number} 0 xline.{stage_net(stage, paths[node], flat)} pwl({pwl})")
     stop = kicked[-1] + 1.1 * arrival + 1e-9
     deck = line.line_deck("* stage impulse sensitivity", header, netlist, vdd, band,
                           decks.reference_source(edges, period, vdd), vctrl)

@@ -36,7 +36,8 @@ def measure(folder, header, netlist, vdd, corner):
     CPU is taken over the whole measurement rather than summed from the runs.
     """
     before = os.times()
-    paths = blocks.starved_nodes(Path(netlist).read_text())
+    text = Path(netlist).read_text()
+    paths, flat = blocks.starved_nodes(text), blocks.flat_line(text)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         level = pool.submit(blocks.comparator_levels, folder, header, netlist, vdd, "levels")
         width = pool.submit(blocks.reset_width, folder, header, netlist, vdd, "reset")
@@ -57,7 +58,8 @@ def measure(folder, header, netlist, vdd, corner):
         line_fit = model.LineFit(vdd, line_grid, delays)
         points = {fref: lock_point(line_fit, low, high, fref) for fref in WINDOW_FREFS}
         lock_band, lock_vctrl = points[JITTER_FREF]
-        noise = start_noise(pool, folder, header, netlist, vdd, lock_band, lock_vctrl, paths, level, JITTER_FREF)
+        noise = start_noise(pool, folder, header, netlist, vdd, lock_band, lock_vctrl, paths, level, JITTER_FREF,
+                            flat)
         running = pool.submit(blocks.running_line, folder, header, netlist, vdd, lock_band, lock_vctrl,
                               1 / JITTER_FREF, STEP, "bias_lag")
         gain, sampler = {}, {}
@@ -167,13 +169,16 @@ def lock_point(fit, v_lo, v_hi, fref):
     return band, fit.vctrl_for(band, 1 / fref)
 
 
-def start_noise(pool, folder, header, netlist, vdd, band, vctrl, paths, level, fref):
-    """Submits the noise decks at the lock point to pool, the kick deck first, and returns their futures."""
+def start_noise(pool, folder, header, netlist, vdd, band, vctrl, paths, level, fref, flat=False):
+    """Submits the noise decks at the lock point to pool, the kick deck first, and returns their futures.
+
+    flat says that the line is one flat subcircuit (extracted), whose stage nets are named x12_xa_st.
+    """
     ladder = {key: level[key] for key in ("vpre", "vclamp", "vclamph")}
     return {"kicks": pool.submit(blocks.impulse_sensitivity, folder, header, netlist, vdd, band, vctrl, 1 / fref,
-                                 paths, "kicks"),
+                                 paths, "kicks", flat=flat),
             "stages": [pool.submit(blocks.stage_noise, folder, header, netlist, vdd, band, vctrl, path,
-                                   f"stage_noise{index}") for index, path in enumerate(paths)],
+                                   f"stage_noise{index}", flat=flat) for index, path in enumerate(paths)],
             "pump": pool.submit(blocks.pump_noise, folder, header, netlist, vdd, band, vctrl, ladder, "pump_noise"),
             "receiver": pool.submit(blocks.receiver_jitter, folder, header, netlist, vdd, "receiver")}
 

@@ -29,7 +29,7 @@ Every analog block is a hand-written transistor netlist in `cells/`, one block a
 
 ## Line
 
-Each of the 25 stages is two inverting halves, and each half is an inverter starved on both sides (NMOS 6u/1u, PMOS 8u/0.45u) with 19 fF of cap_cmim on its starved node `st`, followed by two restoring inverters. An edge therefore passes one N-limited and one P-limited starved transition in every stage, so the rising and falling delays stay equal whatever the thresholds and the P/N current ratio do at a corner, and the reference's high time survives the line (49.1 % or more at every corner and crossing, bench `line`). The cap_cmim is about two thirds of the starved node by the sum of the device estimates, so the stage delay goes as the node capacitance over the bias current. Note that `line_taps` at tt reads an effective node of 42 fF, because the starver's current sags during the ramp, so that share has not been measured.
+Each of the 25 stages is two inverting halves, and each half is an inverter starved on both sides (NMOS 6u/1u, PMOS 8u/0.45u) with about 13 fF of cap_cmim on its starved node `st` (2.9 um square, chosen on the drawn line, see Layout), followed by two restoring inverters. An edge therefore passes one N-limited and one P-limited starved transition in every stage, so the rising and falling delays stay equal whatever the thresholds and the P/N current ratio do at a corner, and the reference's high time survives the line (49.1 % or more at every corner and crossing, bench `line`). Together with the 5.8 fF of drawn wiring on `st`, the cap_cmim makes about two thirds of the starved node by the sum of the device estimates, so the stage delay goes as the node capacitance over the bias current. Note that `line_taps` at tt reads an effective node of 42 fF, because the starver's current sags during the ramp, so that share has not been measured.
 
 An extra stage ahead of stage 0 gives ph0 the same starved input edge as every other tap, and a dummy stage after stage 24 gives tap 24 the same load. Every tap drives the next stage and a two-inverter buffer that makes `ph<k>`. Dummy gates and a small cap_cmim inside `line` bring every `ph` output up to the load of ph0, which carries the PFD, the sampler, the detector and a multiplier input. The dummies copy the receivers and the wire loads of `dll_core` (ph12 now carries a sampler input, like ph6, ph16 and ph23 carry detector inputs), so a change there needs the same change here.
 
@@ -177,6 +177,22 @@ Both runs step at most 20 ps throughout. The settling run stops 8.5 cycles after
 Bench `mismatch` runs `refrx`, `line` and `mult` on transistors at 50 MHz and x12 with no trim (set pulses on even taps, reset on odd, `out_en` high), each tap loaded as in the macro and `clk_out` driving 100 fF. It looks for the lock point on the line alone (the band as the logic's search would pick it, then `vctrl` where one edge in a running line gives D = T), starts the reference high, lets it fall half a period before the first rise and reads that rise's cycle. Every rise of a running line has the previous fall 12 taps ahead of it, and a rise that enters a line at rest crosses it 17 to 40 ps faster, while the bias nodes move by under 0.15 mV from one cycle to the next. The 12 duty cycles and 24 spacings of that cycle go through `waves.duty_error_pct` and `waves.spacing_error_pct`. signoff runs it with 30 fixed-seed mismatch samples at typical and nominal at every corner. A sample does not repeat the band search, which depends on the corner and not on the sample. It measures its own D on the lock deck at the nominal typical lock point (band 3, 0.44145 V) and takes one Newton step with the typical slope (38.4 ns/V), and it falls back to the search if D misses T by over 3 %. The nominal typical run fails if its own search lands more than 0.5 mV from that point, so the constant must be measured again whenever the line or the receiver changes. Over six samples the worst duty and spacing moved by at most 0.13 and 0.16 points against the full search, inside the figures' own scatter over lock points 0.2 mV apart (up to 0.13 and 0.20 points on a sample), and a sample takes 13 to 15 % less CPU (hand runs of bench `mismatch` at tt, samples 1 to 6). Reading the first cycle after a fall in place of the second of three edges cut the x12 deck from about 2,210 to 1,710 time points and the lock deck from 1,314 to about 930. Over the 30 samples at tt the worst duty went from 1.82 to 1.72 % and the worst spacing from 4.21 to 3.95 %, with the means within 0.03 points and single samples within 0.18 points of duty and 0.40 of spacing. That is about the spread between two runs of the same bench whose Newton steps started 0.7 mV apart (up to 0.12 and 0.37 points), because a sample's figures follow its lock point and the lock deck carries about 15 ps of noise at its 50 ps step (bench `mismatch` at tt with 30 samples and nominal at slow and fast, schematic, against the clean-clone CI run of 4e78dbe).
 
 With mismatch the line no longer gives D = T at the nominal `vctrl`, and a search on the whole deck would cost 70 to 110 s of CPU a step, so the spacings are read against D/24 instead of T/24. In lock the loop moves only `vctrl`, and every starved stage takes its current from the same bias, so the loop reaches D = T by scaling every stage delay by T/D, and a spacing's error against T/24 in lock is its error against D/24 here. The one spacing that the reference sets rather than the line, ph23 to the next ph0, is taken with the next ph0 moved onto ph24, as lock puts it. The multiplier's own delays do not scale, but they enter only through (1 - T/D), under 0.01 % for a 1 % miss, and a miss over 1.5 % of T fails the bench. Runs with D 24 ps short and 127 ps long agreed within 0.1 % of the period on duty and 0.25 % of the ideal spacing.
+
+## Layout
+
+The line with its bias is the one drawn block. `layout/line.py` places the kit's PCells (sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim, with ntap1 and ptap1 ties) and wires them with plain shapes and vias, and `make layout` writes `build/layout/line.gds` (top cell `line`, 520.78 x 171.69 um, 89,413 um2). There is no router. A small `Block` class puts a mirrored PMOS row over an NMOS row, so that both rows face their gates into a middle channel and bring sources and drains out to a channel above and below. Every net gets one M2 track in each channel it uses, and a net used in more than one channel gets one M3 riser. The half stage and the tap buffer are drawn once and reused.
+
+![layout](line_layout.png)
+
+The stages sit in one row in tap order: the replicas (XRP, XRN, XCN, XRX), then stage XS, stages 0 to 24 and the dummy stage. The replicas sit left of XS in the same rows and orientation as the stages' starvers, with the same channels, so `vbp`, `vbn`, `vdd` and `vss` run along the whole row as abutted tracks. Each stage hands its tap down an M3 riser into its tap buffer below, and each buffer has its tap load under it, so every tap sees the same wiring (t0 to t24 carry 9.63 to 9.64 fF). Above the stages runs an M4 bus, one track a net at 1.2 um pitch, and above the bus sit the bias blocks (resistors, the three amplifiers, the V-to-I with its two capacitors, the band decode and the band legs). Each block brings its outside nets down to the bus on M3 risers. The amplifiers' input pairs sit in their own NWell on `tp`, 3 um from the vdd wells. Every port and the bias nets are labelled on metal in the top cell, so that decks can probe `vbn` or set a nodeset on it in the extracted line too.
+
+`st` is the slow node, so its wiring was the one worked on. The input switches sit against the outer channels, so `st`'s drain wires are short, and `rs`, which swings against both `st` and `out`, keeps its tracks and riser away from theirs, since coupling between nodes that move apart counts about twice. Extraction gives `st` 5.8 fF, `rs` 5.6 fF and `out` 7.6 fF of wiring, and 3,332 fF over the whole line (`signoff run signoff/apus_weave_line.toml`, capacitance only). The bias nets carry more (`vbn` 307 fF, `vbp` 147 fF, `gv` 95 fF, `gf` 102 fF), which adds to their gate load and so to the bias lag.
+
+`signoff/apus_weave_line.toml` signs off the drawn line alone: the kit's KLayout DRC deck (no violation), LVS by Magic and netgen (778 devices and 32 ports match), capacitance extraction, and bench `line` on the extracted line, with the schematic receiver brought in by `APUS_LINE_DRIVER` because that configuration hands the bench the line alone. Fault `line_open` leaves the replicas' `vbx` riser off the bus and fails LVS. In `signoff/apus_weave.toml` the line has its layout key, so every bench of the macro simulates the extracted line.
+
+### Re-centring on the drawn line
+
+As first drawn, with the schematic's 3.5 um cap_cmim on `st`, the extracted line ran 12 to 14 % slower at the top of the range and 8 to 10 % at the bottom (bench `line` on `signoff/apus_weave_line.toml`: fmax 66.2, 50.003 and 86.4 MHz at tt, slow and fast against 75.8, 58.2 and 97.7 on the schematic). The stage's restoring nodes carry a larger share of added wiring than `st`, so the top end lost more. We took the drawn wiring back out of the stage capacitor rather than adding bias current, because that keeps every band's current, the line's power and the pump current as they were. At slow, a 3.0 um cap gave fmax 55.8 MHz and a 2.8 um cap 58.3 MHz, with fmin 14.4 and 15.3 MHz (bench `line` on the drawn line at slow). The top of the range is bound by slow process at -40 C and the bottom by fast process at 125 C and 1.26 V, so 2.9 um was taken to share the margin: 54.8 MHz at slow process, -40 C, 1.14 V against 50, and 23.0 MHz at fast process, 125 C, 1.26 V against 25 (bench `line` on the drawn line at those crossings). A smaller `st` lowers K_DL by the same share, about 10 % at slow, which would take the smallest bandwidth at slow from 2.80 % of fref towards the 2.5 % row. The pump-current device XK therefore goes from 3.3 to 3.7 um, 0.62 of a starver unit, which brings the loop gain back to the schematic's.
 
 ## Budgets
 

@@ -384,3 +384,20 @@ The first version of that twin was called before each model cycle, so it read it
 
 Case `at_15mhz` first asked for `cal_fail` at 15 MHz at typical and failed, because band 0 reaches 13.5 MHz with `vctrl` at the low clamp and 15 MHz locks at D = T with `sat_lo` high. The logic cannot tell that lock from one a few mV inside `v_lo` with a comparator offset. The check stays in as a known miss, and `cal_fail` there would need the low clamp moved nearer `v_lo`.
 
+## Drawn line
+
+The first ties were plain Activ with contacts and Metal1, in NWell for the wells and under pSD for the substrate. KLayout's DRC accepted them, but Magic's extraction left every well and the substrate floating (330 PMOS and 317 NMOS bodies off their ports), because the kit's Magic technology takes an n tie only under nBuLay and a p tie only under the Substrate mark, as the ntap1 and ptap1 PCells draw them. The ties are now those PCells, the ntap1 1 um wide for NBL.a.
+
+With those ties Magic's extraction ran for over 12 minutes without an end, and a single tap buffer cut from the GDS hung too. The tie PCells' Metal1 ends 130 nm inside the tie, and our wire started 100 nm inside, which left a 30 nm Metal1 gap (also M1.b). The wire now starts at the middle of the tie, and the whole line extracts in about 7 s.
+
+LVS found the V-to-I amplifier's inputs swapped (`line_amp_fast`'s plus is `va`), and 42 PMOS sources and bodies off `vdd` where a variable holding the rows' right end was reused for the bus's end, so the rails of the tap buffer and load rows stopped at 242 um. Both were drawing slips, fixed in the script.
+
+On the way to a clean DRC: PMOS 0.6 um apart broke pSD.b, so devices sit 0.7 um apart. The ties' nBuLay of the `vdd` and `tp` wells broke NBL.c and NBL.d, so wells of different nets are 3 um apart. Two 0.38 um via pads on a 0.3 um track left M2.b notches, so pads keep to the track's width. Short stubs broke M2.d and M4.d, so tracks are at least 0.6 um long, and halving put track ends off the 10 nm grid.
+
+The first drawn line reached only 52.3 MHz at tt against 75.8 MHz on the schematic (bench `line` on the drawn line). `st` carried 11.6 fF of wiring, 4.5 fF of it to `rs`, which swings against `st` and so counts about twice, because their tracks were neighbours in all three channels and their risers ran side by side. Moving `st`'s tracks next to quiet nets and the risers beside their devices gave 6.7 fF and 62.5 MHz, and the input switches against the outer channels with `rs` kept away from `st` and `out` gave 5.8 fF and 66.2 MHz.
+
+With the bias bus at 0.6 um pitch, adjacent tracks ran together for up to 400 um and coupled `gv` to `gf` by 29 fF, `va` to `vs` by 50 fF and `vbn` to `vbx` by 75 fF. The bus went to 1.2 um pitch, with `vdd` between `vbn` and `vbx`, which took these to 12, 28 and 19 fF.
+
+Even at 5.8 fF on `st`, the drawn line at slow reached 50.003 MHz against the 50 MHz row, because the restoring nodes gained 5.6 to 9.6 fF each and the unstarved delay is a larger share of D at the top of a band. The stage capacitor went from 3.5 to 2.9 um and the pump-current device from 3.3 to 3.7 um (see the design's Layout section).
+
+The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder, so two layout runs at once could read each other's. `layout/line.py` gives each run its own folder.
