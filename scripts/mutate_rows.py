@@ -24,7 +24,7 @@ MUTANTS = [
     ("settling_difference_model_scale", "weave/loop_bench.py", "scale = numpy.sqrt(numpy.mean(settled ** 2))", "scale = numpy.sqrt(numpy.mean(model ** 2))", "tests/test_loop_bench.py"),
     ("settling_difference_halved", "weave/loop_bench.py", "return float(numpy.sqrt(numpy.mean((settled - model) ** 2)) / scale)", "return float(0.5 * numpy.sqrt(numpy.mean((settled - model) ** 2)) / scale)", "tests/test_loop_bench.py"),
     ("sequence_top_share_halved", "weave/loop_bench.py", "return float(numpy.max(numpy.abs(settled - model)) / step)", "return float(0.5 * numpy.max(numpy.abs(settled - model)) / step)", "tests/test_loop_bench.py"),
-    ("agreement_wired_swapped", "weave/loop_bench.py", 'settling["settle_error_pct"] = 100 * settling_difference(errors, modelled, step_index)', 'settling["settle_error_pct"] = 100 * settling_difference(modelled, errors, step_index)', "tests/test_loop_bench.py"),
+    ("agreement_wired_swapped", "weave/loop_bench.py", '"settle_error_pct": 100 * settling_difference(transistor, modelled, step_index)', '"settle_error_pct": 100 * settling_difference(modelled, transistor, step_index)', "tests/test_loop_bench.py"),
     ("bias_misfit_halved", "weave/blocks.py", '"misfit": float(abs(excess[0]))', '"misfit": float(0.5 * abs(excess[0]))', "tests/test_loop_bench.py tests/test_blocks.py"),
     ("bw_min_extreme_max", "weave/model_bench.py", "return float(values.min()), float(values.max())", "return float(values.max()), float(values.max())", "tests/test_model.py"),
     ("bw_min_wired_swapped", "weave/model_bench.py", 'found["bw_min_pct"], found["bw_max_pct"] = bandwidth_extremes(widths)', 'found["bw_max_pct"], found["bw_min_pct"] = bandwidth_extremes(widths)', "tests/test_model.py"),

@@ -430,6 +430,51 @@ def test_settling_figures_reject_garbled(figure):
         figure(model, model, 0)
 
 
+def decay(a, step=500 * PS):
+    """Settling after the step, less the baseline, for comparisons 1 to 5."""
+    return a * step * (1 - a) ** np.arange(5)
+
+
+@pytest.mark.parametrize("transistor_gain, model_gain", [(0.40, 0.25), (0.25, 0.40)])
+def test_settling_figures_known_either_order(transistor_gain, model_gain):
+    figures = lb.settling_figures(first_order(transistor_gain), first_order(model_gain), 3)
+    cycles = {a: sum(k * a * (1 - a) ** (k - 1) for k in range(1, 6)) for a in (0.40, 0.25)}
+    assert cycles[0.40] == pytest.approx(1.9168) and cycles[0.25] == pytest.approx(1.8642578125)
+    settled, model = decay(transistor_gain), decay(model_gain)
+    assert figures["transistor_settle_cycles"] == pytest.approx(cycles[transistor_gain], rel=1e-9)
+    assert figures["model_settle_cycles"] == pytest.approx(cycles[model_gain], rel=1e-9)
+    assert figures["settle_error_pct"] == pytest.approx(
+        100 * np.sqrt(np.mean((settled - model) ** 2) / np.mean(settled ** 2)), rel=1e-9)
+    # the first comparison after the step differs by 200 - 125 ps in either order
+    assert figures["settle_step_share_pct"] == pytest.approx(100 * 75 / 500, rel=1e-9)
+    assert figures["settle_mean_error_pct"] == pytest.approx(
+        100 * abs(cycles[transistor_gain] - cycles[model_gain]) / cycles[model_gain], rel=1e-9)
+    assert set(figures) == {"transistor_settle_cycles", "model_settle_cycles", "settle_error_pct",
+                            "settle_step_share_pct", "settle_mean_error_pct"}
+
+
+def test_settling_figures_unequal_both_ways():
+    fast, slow = first_order(0.40), first_order(0.25)
+    forward, backward = lb.settling_figures(fast, slow, 3), lb.settling_figures(slow, fast, 3)
+    assert forward["settle_error_pct"] == pytest.approx(32.58, abs=0.01)
+    assert backward["settle_error_pct"] == pytest.approx(44.23, abs=0.01)
+    assert forward["settle_mean_error_pct"] == pytest.approx(2.818, abs=0.001)
+    assert backward["settle_mean_error_pct"] == pytest.approx(2.741, abs=0.001)
+
+
+@pytest.mark.parametrize("transistor, modelled", [
+    (np.where(np.arange(9) == 6, np.nan, first_order(0.40)), first_order(0.25)),
+    (first_order(0.40), np.where(np.arange(9) == 6, np.nan, first_order(0.25))),
+    (np.array([]), first_order(0.25)),
+    (first_order(0.40), np.array([])),
+    (first_order(0.40, after=6), first_order(0.25)),
+    (first_order(0.40), first_order(0.25, after=6)),
+])
+def test_settling_figures_garbled(transistor, modelled):
+    with pytest.raises(ValueError):
+        lb.settling_figures(transistor, modelled, 3)
+
+
 def test_model_errors_first_order_known():
     from test_model import synthetic
 

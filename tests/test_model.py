@@ -973,11 +973,29 @@ def test_rms_jitter_needs_two_points_and_its_sources():
         model.rms_jitter(spectrum)
 
 
-@pytest.mark.xfail(strict=True, reason="rms_jitter returns nan for a spectrum holding a nan instead of raising")
 def test_rms_jitter_refuses_a_nan_density():
     spectrum = band_limited_spectrum()
     spectrum["pump"] = spectrum["pump"].copy()
     spectrum["pump"][4] = np.nan
+    with pytest.raises(ValueError):
+        model.rms_jitter(spectrum)
+
+
+@pytest.mark.parametrize("source, index, value", [
+    ("pump", 1, np.nan), ("line", 6, np.inf), ("receiver", 3, -1e-40), ("frequency", 5, np.nan),
+    ("frequency", 4, 1e4),
+])
+def test_rms_jitter_refuses_a_garbled_spectrum(source, index, value):
+    spectrum = band_limited_spectrum()
+    spectrum[source] = spectrum[source].copy()
+    spectrum[source][index] = value
+    with pytest.raises(ValueError):
+        model.rms_jitter(spectrum)
+
+
+def test_rms_jitter_refuses_a_short_density():
+    spectrum = band_limited_spectrum()
+    spectrum["line"] = spectrum["line"][:-1]
     with pytest.raises(ValueError):
         model.rms_jitter(spectrum)
 

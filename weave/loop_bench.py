@@ -476,6 +476,17 @@ def sequence_difference(transistor, modelled, step_index, step=PHASE_STEP):
     return float(numpy.max(numpy.abs(settled - model)) / step)
 
 
+def settling_figures(transistor, modelled, step_index):
+    """The agreement figures of the transistor run against the model, both over the same comparisons."""
+    transistor_cycles = mean_settling(transistor, step_index)
+    model_cycles = mean_settling(modelled, step_index)
+    return {"transistor_settle_cycles": transistor_cycles,
+            "model_settle_cycles": model_cycles,
+            "settle_error_pct": 100 * settling_difference(transistor, modelled, step_index),
+            "settle_step_share_pct": 100 * sequence_difference(transistor, modelled, step_index),
+            "settle_mean_error_pct": agreement_pct(transistor_cycles, model_cycles)}
+
+
 # settling run
 
 def wire_loads(nets):
@@ -639,12 +650,7 @@ def main():
     transistor_checks, transistor, refs, errors, step_index = transistor_figures(
         waves.read_wrdata(folder / "transistor.txt"), vdd, edges)
     modelled = model_errors(params, band, errors[0], errors.size, step_index)
-    settling = {"transistor_settle_cycles": mean_settling(errors, step_index),
-                "model_settle_cycles": mean_settling(modelled, step_index)}
-    settling["settle_error_pct"] = 100 * settling_difference(errors, modelled, step_index)
-    settling["settle_step_share_pct"] = 100 * sequence_difference(errors, modelled, step_index)
-    settling["settle_mean_error_pct"] = agreement_pct(settling["transistor_settle_cycles"],
-                                                      settling["model_settle_cycles"])
+    settling = settling_figures(errors, modelled, step_index)
 
     for name, times, values in (("settle_errors.txt", settle_refs, settle_errors),
                                 ("transistor_errors.txt", refs, errors), ("model_errors.txt", refs, modelled)):

@@ -840,12 +840,18 @@ def output_spectrum(params, fref, frequency=None):
 
 def rms_jitter(spectrum, sources=SOURCES, low=1e4, high=None):
     """rms time error (s) of the chosen sources between low and high (Hz, default the top of the spectrum)."""
-    frequency = spectrum["frequency"]
+    frequency = numpy.asarray(spectrum["frequency"], dtype=float)
+    densities = [numpy.asarray(spectrum[source], dtype=float) for source in sources]
+    if not numpy.all(numpy.isfinite(frequency)) or numpy.any(numpy.diff(frequency) <= 0):
+        raise ValueError("the spectrum's frequencies must be finite and rising")
+    for density in densities:
+        if density.shape != frequency.shape or not numpy.all(numpy.isfinite(density)) or numpy.any(density < 0):
+            raise ValueError("every density must be finite and not negative at every frequency")
     high = frequency[-1] if high is None else high
     inside = (frequency >= low) & (frequency <= high)
     if inside.sum() < 2:
         raise ValueError("fewer than two spectrum points inside the band")
-    total = sum(numpy.asarray(spectrum[source])[inside] for source in sources)
+    total = sum(density[inside] for density in densities)
     return math.sqrt(numpy.trapezoid(total, frequency[inside]))
 
 
