@@ -304,6 +304,37 @@ def test_bias_lag_known():
         pytest.approx(10 * NS, rel=1e-4)
 
 
+@pytest.mark.parametrize("tail", [[[20 * NS, 40 * NS, 0.02], [40 * NS, 60 * NS, -0.05]],
+                                  [[20 * NS, 40 * NS, -0.05], [40 * NS, 60 * NS, 0.02]]])
+def test_bias_figures_known(tail):
+    bias = {"lag": 3 * NS, "tail": tail, "area": 1.5 * NS, "mean_delay": -0.4 * NS, "misfit": 0.01}
+    figures = lb.bias_figures(bias)
+    assert figures["bias_lag_ns"] == pytest.approx(1.5)
+    assert figures["bias_mean_delay_ns"] == pytest.approx(-0.4)
+    assert figures["bias_model_lag_ns"] == pytest.approx(3.0)
+    assert figures["bias_tail_max_pct"] == pytest.approx(5.0)
+    assert figures["bias_lag_misfit_pct"] == pytest.approx(1.0)
+    assert lb.bias_figures({**bias, "tail": []})["bias_tail_max_pct"] == 0.0
+
+
+def test_bias_figures_from_the_measured_response():
+    # the row's figure is the unsigned area, not the signed sum or the lag
+    found = blocks.bias_response(np.array([-0.882, 19.152, 39.152, 59.152]) * NS,
+                                 PERIOD + 350 * PS * np.array([0.0, 0.55, 1.10, 0.98, 1.0]))
+    figures = lb.bias_figures(found)
+    assert figures["bias_lag_ns"] == pytest.approx(found["area"] * 1e9)
+    assert figures["bias_lag_ns"] > abs(figures["bias_mean_delay_ns"])
+
+
+@pytest.mark.parametrize("key, value", [("area", np.nan), ("lag", np.inf), ("tail", [[0.0, 20 * NS, np.nan]])])
+def test_bias_figures_refuse_a_garbled_response(key, value):
+    bias = {"lag": 3 * NS, "tail": [], "area": 1.5 * NS, "mean_delay": -0.4 * NS, "misfit": 0.01, key: value}
+    with pytest.raises(ValueError):
+        lb.bias_figures(bias)
+    with pytest.raises(KeyError):
+        lb.bias_figures({name: item for name, item in bias.items() if name != "area"})
+
+
 def test_bias_lag_no_change():
     with pytest.raises(ValueError, match="moved the delay"):
         blocks.bias_lag(np.array([0.3, 20.3, 40.3, 60.3]) * NS, np.full(5, PERIOD))
@@ -671,3 +702,86 @@ def test_transistor_dj_window_holds_exactly_the_locked_cycles():
     data["v(clk_out)"] = _pulses(data["time"], rises.ravel(), PERIOD / 48)
     _, figures, _, _, _ = lb.transistor_figures(data, 1.2, edges)
     assert figures["dj_pp_ps"] == pytest.approx(17, abs=0.1)
+
+
+# settling run figures from a made-up run
+
+SETTLE_ERRORS = np.array([12, -8, 5, 3, -20, 7, 1, 4]) * PS
+
+
+def _settling_run(lock_edge=10, errors=SETTLE_ERRORS, band=2, last_band=None, out_en=True, cycles=20):
+    """A settling run that enters LOCKED 1 ns after reference edge `lock_edge`, with the errors given for the
+    last comparisons and 200 ps late ones before them."""
+    edges = lb.FIRST_EDGE + PERIOD * np.arange(cycles + 1)
+    time = np.arange(0, edges[-1] + PERIOD / 2, 5 * PS)
+    ph0 = edges + 2 * NS
+    late = np.full(ph0.size, 200 * PS)
+    late[-errors.size:] = errors
+    switch = edges[lock_edge] + 1 * NS
+    bits = (band >> 1, band & 1)
+    final = bits if last_band is None else (last_band >> 1, last_band & 1)
+    changed = edges[-len(errors)] - PERIOD / 2
+
+    def level(before, after, at):
+        return 1.2 * np.where(time < at, before, after).astype(float)
+
+    data = {"time": time, "v(ref_clk)": _pulses(time, edges, PERIOD / 2), "v(ph0)": _pulses(time, ph0, PERIOD / 2),
+            "v(ph24)": _pulses(time, ph0 + late, PERIOD / 2),
+            "v(a_state1)": level(0, 1, switch), "v(a_state0)": level(0, 0, switch),
+            "v(a_band1)": level(bits[0], final[0], changed), "v(a_band0)": level(bits[1], final[1], changed),
+            "v(a_out_en)": level(0, int(out_en), switch + PERIOD)}
+    return data, list(edges)
+
+
+def test_settle_figures_known():
+    data, edges = _settling_run()
+    checks, figures, _, errors = lb.settle_figures(data, 1.2, 2, edges)
+    assert checks == {"settle_locked_ok": True, "settle_out_en_ok": True, "settle_band_ok": True,
+                      "settle_error_ok": True}
+    # the switch 1 ns after edge 10 is read a quarter period after that edge
+    assert figures["settle_lock_cycle"] == pytest.approx(10.25)
+    assert figures["settle_static_phase_ps"] == pytest.approx(0.5, abs=0.01)
+    assert figures["settle_error_max_last_ps"] == pytest.approx(20, abs=0.01)
+    np.testing.assert_allclose(errors[-8:], SETTLE_ERRORS, atol=0.01 * PS)
+
+
+@pytest.mark.parametrize("worst_first", [True, False])
+def test_settle_error_max_either_order(worst_first):
+    errors = np.array([-24, 3, 2, 1, 0, 1, 2, 23]) * PS
+    data, edges = _settling_run(errors=errors if worst_first else errors[::-1])
+    _, figures, _, _ = lb.settle_figures(data, 1.2, 2, edges)
+    assert figures["settle_error_max_last_ps"] == pytest.approx(24, abs=0.01)
+
+
+@pytest.mark.parametrize("where, settled", [(-8, False), (-1, False), (-9, True)])
+def test_settle_error_outside_the_window(where, settled):
+    errors = np.concatenate([[3 * PS], SETTLE_ERRORS])
+    errors[where] = 30 * PS
+    data, edges = _settling_run(errors=errors)
+    checks, _, _, _ = lb.settle_figures(data, 1.2, 2, edges)
+    assert checks["settle_error_ok"] == settled
+    assert lb.locked(checks, {"transistor_count_ok": True}) == int(settled)
+
+
+def test_settle_checks_each_fail_alone():
+    edges = _settling_run()[1]
+    never = _settling_run()[0]
+    never["v(a_state1)"] = np.zeros_like(never["time"])
+    runs = {"settle_band_ok": _settling_run(last_band=1)[0], "settle_out_en_ok": _settling_run(out_en=False)[0],
+            "settle_locked_ok": never}
+    for failed, data in runs.items():
+        checks, _, _, _ = lb.settle_figures(data, 1.2, 2, edges)
+        assert [name for name, value in checks.items() if not value] == [failed]
+        assert lb.locked(checks, {"transistor_count_ok": True}) == 0
+    _, figures, _, _ = lb.settle_figures(never, 1.2, 2, edges)
+    assert figures["settle_lock_cycle"] == -1
+    # the band is judged against the one the bench asked for
+    checks, _, _, _ = lb.settle_figures(_settling_run(band=1)[0], 1.2, 2, edges)
+    assert not checks["settle_band_ok"]
+
+
+def test_settle_figures_refuse_a_level_between_the_rails():
+    data, edges = _settling_run()
+    data["v(a_band0)"] = np.full_like(data["time"], 0.6)
+    with pytest.raises(ValueError, match="between the rails"):
+        lb.settle_figures(data, 1.2, 2, edges)

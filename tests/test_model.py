@@ -10,6 +10,7 @@ import pytest
 from weave import model, model_bench, predict, spice
 
 PS = 1e-12
+NS = 1e-9
 SPAN = 0.35 / math.log(1.9)  # V per e-fold of delay, a 1.9:1 band between v_lo and v_hi
 
 
@@ -1029,3 +1030,56 @@ def test_bench_figures_fail_on_a_missing_band_end(monkeypatch, tmp_path):
     del widths[(3, "hi")]
     with pytest.raises(ValueError):
         bench_figures(monkeypatch, tmp_path, widths, band_limited_spectrum())
+
+
+class ScriptedLoop:
+    """A stand-in for model.Loop that walks through given (delay, error) pairs, one a cycle."""
+
+    def __init__(self, steps, period=20 * NS):
+        self.steps, self.period, self.band, self.cycles = list(steps), period, 2, 0
+        self.delay, self.error = 2 * period, period
+
+    def cycle(self, band, preset, hold, enabled):
+        assert (band, preset, hold, enabled) == (2, False, False, True)
+        self.delay, self.error = self.steps[min(self.cycles, len(self.steps) - 1)]
+        self.cycles += 1
+
+
+GOOD = (20 * NS + 150 * PS, -150 * PS)
+
+
+def test_settles_after_sixteen_good_cycles_in_a_row():
+    loop = ScriptedLoop([(30 * NS, 2 * NS)] * 5 + [GOOD] * 20)
+    assert model_bench.settles(loop)
+    assert loop.cycles == 5 + model_bench.HELD_FOR
+    # a bad cycle restarts the count
+    loop = ScriptedLoop([GOOD] * 15 + [(30 * NS, 0.0)] + [GOOD] * 15)
+    assert not model_bench.settles(loop, limit=31)
+    assert model_bench.settles(ScriptedLoop([GOOD] * 15 + [(30 * NS, 0.0)] + [GOOD] * 16), limit=32)
+
+
+@pytest.mark.parametrize("delay, error, good", [
+    (20 * NS + 190 * PS, 0.0, True), (20 * NS - 190 * PS, 0.0, True),
+    (20 * NS + 210 * PS, 0.0, False), (20 * NS - 210 * PS, 0.0, False),
+    (20 * NS, 190 * PS, True), (20 * NS, -190 * PS, True),
+    (20 * NS, 210 * PS, False), (20 * NS, -210 * PS, False),
+])
+def test_settles_within_one_percent_of_the_period(delay, error, good):
+    assert model_bench.settles(ScriptedLoop([(delay, error)] * 40), limit=40) == good
+
+
+def test_bench_figures_count_the_false_locks(monkeypatch, tmp_path):
+    widths = {(band, end): 5.0 for band in range(4) for end in ("lo", "hi")}
+    failures = [(0, 0.4, "held"), (3, 2.1, "free"), (1, 0.5, "free")]
+    found = bench_figures(monkeypatch, tmp_path, widths, band_limited_spectrum())
+    assert found["false_locks"] == 0
+    monkeypatch.setattr(model_bench, "start_sweep", lambda params: (96, failures))
+    found = model_bench.figures(type("Fit", (), {"corner": "tt"})(), tmp_path, tmp_path / "fit.json")
+    assert (found["starts"], found["false_locks"]) == (96, 3)
+
+
+@pytest.mark.parametrize("period_share, false_lock", [(1.009, 0), (0.991, 0), (1.011, 1), (0.989, 1)])
+def test_relock_figures_one_percent_of_the_period(period_share, false_lock):
+    period = 1 / 48e6
+    done = {"case": "relock", "locked_before": True, "cycles": 120, "delay": period_share * period, "period": period}
+    assert model_bench.relock_figures([done], 600) == (120, false_lock)

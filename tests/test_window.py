@@ -278,3 +278,18 @@ def test_case_run_reports_shorter_for_a_forced_start(tmp_path, monkeypatch, shor
     assert "forced_1p6" not in found
     assert found["dvctrl_mv_1p6"] == pytest.approx(100 if shorter else -100, abs=0.5)
     assert set(window.FORCED) == {"1p6", "2p0"}
+
+
+@pytest.mark.parametrize("case", ["0p9", "1p1"])
+@pytest.mark.parametrize("forced, shorter", [(1, 0), (0, 1)])
+def test_case_run_reports_forced_for_a_free_start(tmp_path, monkeypatch, case, forced, shorter):
+    found = {"forced": forced, "shorter": shorter, "tap23": 0.9, "fwin_ns": 0.0, "dvctrl_mv": -3.0}
+    monkeypatch.setattr(window, "case_deck", lambda *arguments: ("* deck", 25 * NS))
+    monkeypatch.setattr(window.spice, "run", lambda deck, folder, name: ("", 1.0))
+    monkeypatch.setattr(window.waves, "read_wrdata", lambda path: {})
+    monkeypatch.setattr(window, "case_figures", lambda *arguments: found)
+    figures = window.case_run(tmp_path, "h", "n", VDD, case, window.CASES[case], PERIOD, 1, 0.5)
+    assert figures[f"forced_{case}"] == forced
+    assert f"shorter_{case}" not in figures
+    assert figures[f"dvctrl_mv_{case}"] == -3.0
+    assert {"0p9", "1p1"} == set(window.CASES) - set(window.FORCED)

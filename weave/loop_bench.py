@@ -487,6 +487,18 @@ def settling_figures(transistor, modelled, step_index):
             "settle_mean_error_pct": agreement_pct(transistor_cycles, model_cycles)}
 
 
+def bias_figures(bias):
+    """Printed figures of blocks.bias_lag's result; bias_lag_ns, the row's figure, is the unsigned area."""
+    values = [bias["area"], bias["mean_delay"], bias["lag"], bias["misfit"], *(row[2] for row in bias["tail"])]
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError(f"the bias response holds a value that is not finite: {bias}")
+    return {"bias_lag_ns": bias["area"] * 1e9,
+            "bias_mean_delay_ns": bias["mean_delay"] * 1e9,
+            "bias_model_lag_ns": bias["lag"] * 1e9,
+            "bias_tail_max_pct": 100 * max((abs(row[2]) for row in bias["tail"]), default=0.0),
+            "bias_lag_misfit_pct": 100 * bias["misfit"]}
+
+
 # settling run
 
 def wire_loads(nets):
@@ -676,11 +688,7 @@ def main():
         "loop_gain_late": gains[0] * k_dl,
         "loop_gain_early": gains[1] * k_dl,
         "pump_balance_ps": gains[2] * 1e12,
-        "bias_lag_ns": bias["area"] * 1e9,
-        "bias_mean_delay_ns": bias["mean_delay"] * 1e9,
-        "bias_model_lag_ns": bias["lag"] * 1e9,
-        "bias_tail_max_pct": 100 * max((abs(row[2]) for row in bias["tail"]), default=0.0),
-        "bias_lag_misfit_pct": 100 * bias["misfit"],
+        **bias_figures(bias),
         "spacing_gain_pct": 100 * spacing,
         "settle_line_misfit_pct": 100 * misfit,
         "max_step_ps": MAX_STEP * 1e12,
