@@ -144,6 +144,40 @@ def test_sweep_missing_op_current_fails(tmp_path, monkeypatch):
         line.sweep(tmp_path, "h", "n", 1.2, 1, [0.4], "s", ops=[0.73])
 
 
+@pytest.mark.parametrize("printed", [
+    "share0 = 0.47\npower0 = 0.001\nshare1 = 0.44\npower1 = 0.002\n",
+    "share1 = 0.44\npower1 = 0.002\nshare0 = 0.47\npower0 = 0.001\n",
+])
+def test_high_shares_read_in_point_order(tmp_path, monkeypatch, printed):
+    decks_seen = []
+
+    def fake_run(deck, folder, name):
+        decks_seen.append(deck)
+        return printed, 1.0
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    share, power, _ = line.high_shares(tmp_path, "h", "n", 1.2, 1, [(0.45, 40 * NS), (0.75, 20 * NS)], "high")
+    assert list(share) == [0.47, 0.44] and list(power) == [1e-3, 2e-3]
+    lines = decks_seen[0].splitlines()
+    # the high time runs from ph24's first rise to its first fall, over each point's own period
+    assert "meas tran rises when v(ph24)=0.6000 rise=1" in lines
+    assert "meas tran falls when v(ph24)=0.6000 fall=1" in lines
+    assert [line_ for line_ in lines if line_.startswith("let share")] == [
+        "let share = (falls - rises) / 4.000000e-08", "let share = (falls - rises) / 2.000000e-08"]
+
+
+@pytest.mark.parametrize("printed", [
+    "share0 = 0.47\npower0 = 0.001\n",
+    "share0 = -0.47\npower0 = 0.001\nshare1 = 0.44\npower1 = 0.002\n",
+    "share0 = nan\npower0 = 0.001\nshare1 = 0.44\npower1 = 0.002\n",
+    "share0 = 0.47\npower0 = 0\nshare1 = 0.44\npower1 = 0.002\n",
+])
+def test_high_shares_garbled_output_fails(tmp_path, monkeypatch, printed):
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: (printed, 1.0))
+    with pytest.raises(spice.SimulationError):
+        line.high_shares(tmp_path, "h", "n", 1.2, 1, [(0.45, 40 * NS), (0.75, 20 * NS)], "high")
+
+
 # V-to-I slope above v_hi
 
 def test_vti_slopes_known():
