@@ -87,6 +87,12 @@ def test_rises_per_cycle():
     assert lb.rises_per_cycle(rises, ph0).tolist() == [12, 11]
 
 
+@pytest.mark.parametrize("ph0", [np.array([0.0]), np.array([])])
+def test_rises_per_cycle_needs_a_whole_cycle(ph0):
+    with pytest.raises(ValueError):
+        lb.rises_per_cycle(np.arange(12) * PERIOD / 12, ph0)
+
+
 def ideal_taps(cycles=3, skew=None):
     taps = [np.array([k * PERIOD / 24 + c * PERIOD for c in range(cycles + 1)]) for k in range(25)]
     if skew:
@@ -110,6 +116,35 @@ def test_taps_missing_edge():
     taps = ideal_taps()
     taps[24] = taps[24][:1]
     assert not lb.taps_in_order(taps, taps[0][:3])
+
+
+def test_taps_tap_one_missing_in_a_cycle():
+    taps = ideal_taps()
+    taps[1] = np.delete(taps[1], 1)
+    assert not lb.taps_in_order(taps, taps[0][:3])
+
+
+def test_taps_late_in_a_later_cycle():
+    # tap 24 of the second cycle 0.6 T late lies past the cycle's 1.5 T
+    taps = ideal_taps()
+    taps[24] = taps[24] + np.array([0, 0.6, 0, 0]) * PERIOD
+    assert not lb.taps_in_order(taps, taps[0][:3])
+    taps[24] = ideal_taps()[24] + np.array([0, 0.4, 0, 0]) * PERIOD
+    assert lb.taps_in_order(taps, taps[0][:3])
+
+
+@pytest.mark.parametrize("share, in_order", [(0.4, False), (0.6, True)])
+def test_taps_all_early_in_a_later_cycle(share, in_order):
+    # every tap of the second cycle within `share` of it: tap 24 must come in its second half
+    taps = ideal_taps()
+    for tap in range(1, 25):
+        taps[tap][1] = PERIOD + tap * share * PERIOD / 24
+    assert lb.taps_in_order(taps, taps[0][:3]) == in_order
+
+
+def test_taps_need_a_whole_cycle():
+    with pytest.raises(ValueError):
+        lb.taps_in_order(ideal_taps(), ideal_taps()[0][:1])
 
 
 def test_taps_wrong_count():
@@ -156,10 +191,11 @@ def test_average_power_window(start, stop):
         lb.average_power(time, np.full(time.shape, -1e-3), 1.2, start, stop)
 
 
-def test_average_power_garbled():
+@pytest.mark.parametrize("bad", [np.nan, -np.inf])
+def test_average_power_garbled(bad):
     time = np.linspace(0, 40 * NS, 401)
     current = np.full(time.shape, -1e-3)
-    current[50] = np.nan
+    current[50] = bad
     with pytest.raises(ValueError):
         lb.average_power(time, current, 1.2, 0, 20 * NS)
 
@@ -222,6 +258,16 @@ def test_step_peak_too_late():
     errors = stepped()
     errors[5:] = errors[5:][::-1]
     assert not lb.step_corrected(errors, 4, 0.571, 0.566)
+
+
+@pytest.mark.parametrize("residual, corrected", [
+    ([20, 40, 80, 30, 10, 5, 2], True),
+    ([20, 40, 60, 80, 10, 5, 2], False),
+])
+def test_step_peak_within_three_comparisons(residual, corrected):
+    errors = stepped()
+    errors[5:] = 5 * PS + np.array(residual) * PS
+    assert lb.step_corrected(errors, 4, 0.571, 0.566) == corrected
 
 
 def test_step_index_garbled():

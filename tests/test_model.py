@@ -1058,6 +1058,12 @@ def test_settles_after_sixteen_good_cycles_in_a_row():
     assert model_bench.settles(ScriptedLoop([GOOD] * 15 + [(30 * NS, 0.0)] + [GOOD] * 16), limit=32)
 
 
+@pytest.mark.parametrize("bad_cycles, settled", [(284, True), (285, False)])
+def test_settles_within_three_hundred_cycles(bad_cycles, settled):
+    # a start counts as a false lock unless it has held for 16 cycles by cycle 300
+    assert model_bench.settles(ScriptedLoop([(30 * NS, 2 * NS)] * bad_cycles + [GOOD] * 40)) == settled
+
+
 @pytest.mark.parametrize("delay, error, good", [
     (20 * NS + 190 * PS, 0.0, True), (20 * NS - 190 * PS, 0.0, True),
     (20 * NS + 210 * PS, 0.0, False), (20 * NS - 210 * PS, 0.0, False),
