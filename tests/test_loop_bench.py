@@ -40,11 +40,47 @@ def test_delay_slope_garbled():
         lb.delay_slope(vctrls, delays, 0.55)
 
 
+def test_delay_slope_from_the_three_nearest_points():
+    # on an exponential line the quadratic through the neighbours of 0.55 V lands within 0.2 %;
+    # the three lowest points or all six miss by 3 to 5 %
+    vctrls = np.linspace(0.3, 0.8, 6)
+    delays = 30 * NS * np.exp(-(vctrls - 0.3) / 0.5)
+    assert lb.delay_slope(vctrls, delays, 0.55) == pytest.approx(60 * NS * np.exp(-0.5), rel=3e-3)
+    assert lb.delay_slope(vctrls[:3], delays[:3], 0.45) == pytest.approx(60 * NS * np.exp(-0.3), rel=3e-3)
+
+
+@pytest.mark.parametrize("vctrls, delays", [
+    (np.linspace(0.3, 0.8, 6), np.where(np.arange(6) == 0, np.nan, 40 * NS - 36 * NS * np.linspace(0.3, 0.8, 6))),
+    (np.linspace(0.3, 0.8, 6), 40 * NS - 36 * NS * np.linspace(0.3, 0.8, 5)),
+    (np.linspace(0.3, 0.8, 2), 40 * NS - 36 * NS * np.linspace(0.3, 0.8, 2)),
+])
+def test_delay_slope_refuses_a_garbled_table(vctrls, delays):
+    with pytest.raises(ValueError):
+        lb.delay_slope(vctrls, delays, 0.55)
+
+
 def test_lock_voltage_exponential():
     vctrls = np.linspace(0.3, 0.8, 6)
     delays = 30 * NS * np.exp(-(vctrls - 0.3) / 0.5)
     expected = 0.3 + 0.5 * np.log(30 / 20)
     assert lb.lock_voltage(vctrls, delays, PERIOD) == pytest.approx(expected, abs=1e-6)
+
+
+def test_lock_voltage_from_two_points_and_near_the_fast_end():
+    vctrls = np.linspace(0.3, 0.8, 6)
+    delays = 30 * NS * np.exp(-(vctrls - 0.3) / 0.5)
+    assert lb.lock_voltage(vctrls[:2], delays[:2], 25 * NS) == pytest.approx(0.3 + 0.5 * np.log(30 / 25), abs=1e-6)
+    # 12 ns lies between the two fastest points
+    assert lb.lock_voltage(vctrls, delays, 12 * NS) == pytest.approx(0.3 + 0.5 * np.log(30 / 12), abs=1e-6)
+
+
+@pytest.mark.parametrize("vctrls, delays", [
+    ([0.3, 0.4, 0.5], [30 * NS, 25 * NS, -1 * NS]),
+    ([0.3], [30 * NS]),
+])
+def test_lock_voltage_refuses_a_garbled_table(vctrls, delays):
+    with pytest.raises(ValueError):
+        lb.lock_voltage(vctrls, delays, 20 * NS)
 
 
 def test_lock_voltage_out_of_band():
@@ -268,6 +304,21 @@ def test_step_peak_within_three_comparisons(residual, corrected):
     errors = stepped()
     errors[5:] = 5 * PS + np.array(residual) * PS
     assert lb.step_corrected(errors, 4, 0.571, 0.566) == corrected
+
+
+def test_step_against_an_early_baseline():
+    # ph24 settled 100 ps early: the late errors after the step are read from that baseline
+    assert lb.step_corrected(stepped(baseline=-100 * PS), 4, 0.571, 0.566)
+    assert not lb.step_corrected(stepped(baseline=-100 * PS) - np.where(np.arange(12) > 4, 60 * PS, 0), 4, 0.571,
+                                 0.566)
+
+
+def test_step_index_limits():
+    # one settled error before the step and two after its own comparison are enough
+    assert lb.step_corrected(stepped(a=0.6, before=1, after=3), 1, 0.571, 0.566)
+    for before, after in ((1, 2), (0, 4)):
+        with pytest.raises(ValueError):
+            lb.step_corrected(stepped(before=max(before, 1), after=after), before, 0.571, 0.566)
 
 
 def test_step_index_garbled():
