@@ -313,6 +313,14 @@ def test_step_against_an_early_baseline():
                                  0.566)
 
 
+@pytest.mark.parametrize("shown, corrected", [(-260, True), (-240, False)])
+def test_step_comparison_shows_half_the_step(shown, corrected):
+    # the step's own comparison must read more than 250 ps early of a 200 ps late baseline
+    errors = stepped(baseline=200 * PS)
+    errors[4] = (200 + shown) * PS
+    assert lb.step_corrected(errors, 4, 0.571, 0.566) == corrected
+
+
 def test_step_index_limits():
     # one settled error before the step and two after its own comparison are enough
     assert lb.step_corrected(stepped(a=0.6, before=1, after=3), 1, 0.571, 0.566)
@@ -715,6 +723,15 @@ def test_transistor_figures_run_cut_before_the_last_feedback_edge():
     data, edges = _transistor_run(stop_after=2 * PS, first_step=8 * PS)
     with pytest.raises(ValueError, match="comparisons"):
         lb.transistor_figures(data, 1.2, edges)
+
+
+def test_transistor_edges_carry_the_step():
+    edges = np.array(lb.transistor_edges())
+    assert edges.size == lb.CYCLES + 1
+    assert edges[0] == pytest.approx(lb.FIRST_EDGE)
+    spacing = np.diff(edges)
+    assert spacing[lb.STEP_EDGE - 1] == pytest.approx(PERIOD + 0.5 * NS)
+    np.testing.assert_allclose(np.delete(spacing, lb.STEP_EDGE - 1), PERIOD)
 
 
 def test_settling_run_holds_for_the_settled_comparisons():
