@@ -1089,3 +1089,63 @@ def test_relock_figures_one_percent_of_the_period(period_share, false_lock):
     period = 1 / 48e6
     done = {"case": "relock", "locked_before": True, "cycles": 120, "delay": period_share * period, "period": period}
     assert model_bench.relock_figures([done], 600) == (120, false_lock)
+
+
+def test_bench_bandwidths_in_percent_of_the_reference():
+    params = synthetic(i_up=[[1e-4] * 13] * 4, i_dn=[[1e-4] * 13] * 4)
+    widths = model_bench.bandwidths(params)
+    assert widths[(0, "lo")] == pytest.approx(50.0)
+    assert widths == pytest.approx({key: 100 * value for key, value in model.bandwidths(params).items()})
+
+
+class EdgeLine:
+    """Band edges at given frequencies: band b runs from lows[b] at v_lo to highs[b] at v_hi."""
+    v_lo, v_hi = 0.4, 0.75
+
+    def __init__(self, lows, highs):
+        self.lows, self.highs = lows, highs
+
+    def line_delay(self, band, vctrl):
+        return 1 / (self.lows[band] if vctrl == self.v_lo else self.highs[band])
+
+
+def test_lock_frequencies_take_every_edge_inside_the_range():
+    found = model_bench.lock_frequencies(EdgeLine([20e6, 26.2e6, 33e6, 47.3e6], [27e6, 36e6, 49.5e6, 62e6]))
+    assert found == [25e6, 26.2e6, 27e6, 30e6, 33e6, 35e6, 36e6, 40e6, 45e6, 47.3e6, 49.5e6, 50e6]
+
+
+def test_start_sweep_runs_held_and_free_from_the_line_minimum_to_2p2_periods(monkeypatch):
+    runs = []
+
+    class Recorder:
+        def __init__(self, params, fref, band, vctrl):
+            self.band, self.vctrl, self.fref = band, vctrl, fref
+
+        def cycle(self, band, preset, hold, enabled):
+            runs.append((self.band, 1 / self.fref, self.vctrl, "held" if hold else "cycle"))
+
+        def release(self, first):
+            runs.append((self.band, 1 / self.fref, self.vctrl, f"free {first}"))
+
+    params = synthetic()
+    monkeypatch.setattr(model, "Loop", Recorder)
+    monkeypatch.setattr(params, "vctrl_for", lambda band, delay: delay)
+    # the free starts of band 1 fail, every other start settles
+    monkeypatch.setattr(model_bench, "settles", lambda loop: not (loop.band == 1 and runs[-1][3] == "free fb"))
+    count, failures = model_bench.start_sweep(params, points=3)
+    assert count == 24 and len(runs) == 24
+    for band in range(4):
+        period = params.line_delay(band, params.v_hi)
+        starts = [params.line_delay(band, params.vdd), (params.line_delay(band, params.vdd) + 2.2 * period) / 2,
+                  2.2 * period]
+        mine = [run for run in runs if run[0] == band]
+        assert [run[1] for run in mine] == pytest.approx([period] * 6)
+        assert [run[2] for run in mine] == pytest.approx([start for start in starts for _ in range(2)])
+        assert [run[3] for run in mine] == ["held", "free fb"] * 3
+    # the default sweep makes the 1,600 starts of the harmonic_starts row, 200 a band in each state
+    runs.clear()
+    assert model_bench.start_sweep(params)[0] == 1600 and len(runs) == 1600
+    assert failures == [(1, pytest.approx(start / params.line_delay(1, params.v_hi)), "free")
+                        for start in [params.line_delay(1, params.vdd),
+                                      (params.line_delay(1, params.vdd) + 2.2 * params.line_delay(1, params.v_hi)) / 2,
+                                      2.2 * params.line_delay(1, params.v_hi)]]
