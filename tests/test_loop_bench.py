@@ -628,6 +628,19 @@ def test_model_errors_first_order_known():
         lb.model_errors(params, 3, 0.0, 10, 0)
 
 
+def test_model_errors_start_at_the_transistors_first_error():
+    from test_model import synthetic
+
+    params = synthetic()
+    a = params.loop_gain(3, params.vctrl_for(3, PERIOD))
+    for first in (30 * PS, -30 * PS):
+        errors = lb.model_errors(params, 3, first, 10, 4)
+        np.testing.assert_allclose(errors[:4], first * (1 - a) ** np.arange(4), atol=0.1 * PS)
+    # the step may fall on the second comparison
+    errors = lb.model_errors(params, 3, 0.0, 6, 1)
+    assert errors[1] == pytest.approx(-500 * PS, abs=1 * PS)
+
+
 def test_compare_splits_at_the_step(tmp_path, capsys):
     times = np.array([lb.transistor_edges()[k] for k in range(lb.LOCKED_FIRST, lb.CYCLES + 1)]) + 1 * NS
     coarse = np.full(times.size, 10 * PS)
@@ -899,3 +912,33 @@ def test_settle_figures_refuse_a_level_between_the_rails():
     data["v(a_band0)"] = np.full_like(data["time"], 0.6)
     with pytest.raises(ValueError, match="between the rails"):
         lb.settle_figures(data, 1.2, 2, edges)
+
+
+def test_transistor_dj_window_holds_its_last_cycle():
+    # the last cycle inside the window, 30 ps late, counts
+    data, edges = _transistor_run()
+    _, _, rises = _clk_out_grid(edges)
+    rises[:, 0] += 5 * PS
+    rises[lb.LOCKED_LAST - 1] += 30 * PS
+    data["v(clk_out)"] = _pulses(data["time"], rises.ravel(), PERIOD / 48)
+    _, figures, _, _, _ = lb.transistor_figures(data, 1.2, edges)
+    assert figures["dj_pp_ps"] == pytest.approx(35, abs=0.1)
+
+
+def test_transistor_count_from_the_first_whole_cycle():
+    data, edges = _transistor_run()
+    checks, figures, _, _, _ = lb.transistor_figures(_clk_out(data, edges, 1, -1), 1.2, edges)
+    assert not checks["transistor_count_ok"]
+    assert figures["transistor_rises_min"] == 11
+
+
+def test_transistor_taps_from_the_first_whole_cycle():
+    data, edges = _transistor_run()
+    ph0 = np.array(edges) + 2 * NS
+    ph24 = ph0[1:] + 3 * PS
+    tap = {k: ph0[:-1] + k * (ph24 - ph0[:-1]) / 24 for k in (7, 8)}
+    tap[7][1], tap[8][1] = tap[8][1], tap[7][1]
+    for k in (7, 8):
+        data[f"v(xc.ph{k})"] = _pulses(data["time"], tap[k], PERIOD / 2)
+    checks, _, _, _, _ = lb.transistor_figures(data, 1.2, edges)
+    assert [name for name, value in checks.items() if not value] == ["transistor_taps_ok"]

@@ -629,7 +629,8 @@ def test_relock_figures():
     assert model_bench.relock_figures([{**done, "cycles": None}], 600) == (600, 1)
     never = {"case": "relock", "locked_before": False, "cycles": None, "delay": None, "period": None}
     assert model_bench.relock_figures([never], 600) == (600, 1)
-    for bad in ([], [done, done], [{**done, "locked_before": None}], [{**done, "cycles": -3}],
+    for bad in ([], [done, done], [{**done, "locked_before": None}], [{**done, "cycles": -3}], [{**done, "delay": 0.0}],
+                [{**done, "period": -1 / 48e6}],
                 [{key: value for key, value in done.items() if key != "locked_before"}]):
         with pytest.raises(ValueError):
             model_bench.relock_figures(bad, 600)
