@@ -611,6 +611,25 @@ def test_settling_figures_garbled(transistor, modelled):
         lb.settling_figures(transistor, modelled, 3)
 
 
+def test_settling_difference_index_limits():
+    # one comparison before the step and one after its own are enough; none after is refused
+    model = first_order(0.30, before=1, after=1)
+    faster = first_order(0.45, before=1, after=1)
+    assert lb.settling_difference(faster, model, 1) == pytest.approx(abs(0.45 - 0.30) / 0.45, rel=1e-9)
+    longer = first_order(0.30, before=3, after=1)
+    assert lb.settling_difference(first_order(0.45, before=3, after=1), longer, longer.size - 2) == \
+        pytest.approx(abs(0.45 - 0.30) / 0.45, rel=1e-9)
+    with pytest.raises(ValueError):
+        lb.settling_difference(longer, longer, longer.size - 1)
+
+
+@pytest.mark.parametrize("step", [0.0, -500 * PS, np.nan])
+def test_sequence_difference_needs_a_positive_step(step):
+    model = first_order(0.26)
+    with pytest.raises(ValueError):
+        lb.sequence_difference(model + 5 * PS, model, 3, step=step)
+
+
 def test_model_errors_first_order_known():
     from test_model import synthetic
 
