@@ -961,3 +961,27 @@ def test_transistor_taps_from_the_first_whole_cycle():
         data[f"v(xc.ph{k})"] = _pulses(data["time"], tap[k], PERIOD / 2)
     checks, _, _, _, _ = lb.transistor_figures(data, 1.2, edges)
     assert [name for name, value in checks.items() if not value] == ["transistor_taps_ok"]
+
+
+@pytest.mark.parametrize("dip, corrected", [(0.66, True), (0.675, False)])
+def test_transistor_step_reads_vctrl_just_before_the_next_comparison(dip, corrected):
+    # vctrl moves to `dip` after the step and on to 0.68 V half a nanosecond before the next
+    # comparison; the check reads it 1 ns before that comparison, so only the dip counts
+    data, edges = _transistor_run()
+    ph0 = np.array(edges) + 2 * NS
+    time = data["time"]
+    moved = ph0[lb.STEP_EDGE + 1] - 0.5 * NS
+    data["v(vctrl)"] = np.where(time < ph0[lb.STEP_EDGE] + 0.5 * NS, 0.67, np.where(time < moved, dip, 0.68))
+    checks, _, _, _, _ = lb.transistor_figures(data, 1.2, edges)
+    assert checks["transistor_step_ok"] == corrected
+
+
+@pytest.mark.parametrize("signal, failed", [("v(a_state0)", "settle_locked_ok"), ("v(a_out_en)", "settle_out_en_ok")])
+def test_settle_checks_read_the_last_cycle(signal, failed):
+    # LOCKED left, or out_en dropped, 1 ns after the last reference edge
+    data, edges = _settling_run()
+    time = data["time"]
+    late = time >= edges[-1] + 1 * NS
+    data[signal] = np.where(late, 1.2 - data[signal], data[signal])
+    checks, _, _, _ = lb.settle_figures(data, 1.2, 2, edges)
+    assert [name for name, value in checks.items() if not value] == [failed]
