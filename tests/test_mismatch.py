@@ -163,9 +163,16 @@ def test_too_few_ph0_fails():
         mismatch.cycle_edges(ph0[:2], ph24, rises, falls, 1)
 
 
-def test_far_miss_fails():
+@pytest.mark.parametrize("share", [1.03, 1.02, 0.98])
+def test_far_miss_fails(share):
     with pytest.raises(ValueError, match="misses the next ph0"):
-        mismatch.figures(table(*edges(delay=1.03 * T)), 1.2)
+        mismatch.cycle_edges(*edges(delay=share * T), 1)
+
+
+@pytest.mark.parametrize("share", [1.01, 0.99])
+def test_miss_within_one_and_a_half_percent_is_taken_to_lock(share):
+    cycle, _, delay = mismatch.cycle_edges(*edges(delay=share * T), 1)
+    assert delay == pytest.approx(share * T)
 
 
 def test_nan_edge_fails():
