@@ -145,6 +145,19 @@ def test_missing_rise_fails():
         mismatch.cycle_edges(ph0, ph24, np.delete(rises, 16), falls, 1)
 
 
+def test_twelfth_rise_after_the_next_ph0_fails():
+    # rise 12 of the cycle lands 100 ps after the next ph0, before that edge's own first rise
+    ph0, ph24, rises, falls = edges(moved={22: 2 * T / 24 - MULT_DELAY + 100 * PS})
+    with pytest.raises(ValueError, match="rise 12 times"):
+        mismatch.cycle_edges(ph0, ph24, rises, falls, 0)
+
+
+def test_one_cycle_of_edges_is_enough():
+    cycle, inside, delay = mismatch.cycle_edges(*edges(cycles=1), 0)
+    assert (cycle.size, inside.size) == (13, 12)
+    assert delay == pytest.approx(T)
+
+
 def test_missing_fall_fails():
     ph0, ph24, rises, falls = edges()
     with pytest.raises(ValueError, match="falls 11 times"):
