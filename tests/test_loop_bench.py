@@ -40,11 +40,47 @@ def test_delay_slope_garbled():
         lb.delay_slope(vctrls, delays, 0.55)
 
 
+def test_delay_slope_from_the_three_nearest_points():
+    # on an exponential line the quadratic through the neighbours of 0.55 V lands within 0.2 %;
+    # the three lowest points or all six miss by 3 to 5 %
+    vctrls = np.linspace(0.3, 0.8, 6)
+    delays = 30 * NS * np.exp(-(vctrls - 0.3) / 0.5)
+    assert lb.delay_slope(vctrls, delays, 0.55) == pytest.approx(60 * NS * np.exp(-0.5), rel=3e-3)
+    assert lb.delay_slope(vctrls[:3], delays[:3], 0.45) == pytest.approx(60 * NS * np.exp(-0.3), rel=3e-3)
+
+
+@pytest.mark.parametrize("vctrls, delays", [
+    (np.linspace(0.3, 0.8, 6), np.where(np.arange(6) == 0, np.nan, 40 * NS - 36 * NS * np.linspace(0.3, 0.8, 6))),
+    (np.linspace(0.3, 0.8, 6), 40 * NS - 36 * NS * np.linspace(0.3, 0.8, 5)),
+    (np.linspace(0.3, 0.8, 2), 40 * NS - 36 * NS * np.linspace(0.3, 0.8, 2)),
+])
+def test_delay_slope_refuses_a_garbled_table(vctrls, delays):
+    with pytest.raises(ValueError):
+        lb.delay_slope(vctrls, delays, 0.55)
+
+
 def test_lock_voltage_exponential():
     vctrls = np.linspace(0.3, 0.8, 6)
     delays = 30 * NS * np.exp(-(vctrls - 0.3) / 0.5)
     expected = 0.3 + 0.5 * np.log(30 / 20)
     assert lb.lock_voltage(vctrls, delays, PERIOD) == pytest.approx(expected, abs=1e-6)
+
+
+def test_lock_voltage_from_two_points_and_near_the_fast_end():
+    vctrls = np.linspace(0.3, 0.8, 6)
+    delays = 30 * NS * np.exp(-(vctrls - 0.3) / 0.5)
+    assert lb.lock_voltage(vctrls[:2], delays[:2], 25 * NS) == pytest.approx(0.3 + 0.5 * np.log(30 / 25), abs=1e-6)
+    # 12 ns lies between the two fastest points
+    assert lb.lock_voltage(vctrls, delays, 12 * NS) == pytest.approx(0.3 + 0.5 * np.log(30 / 12), abs=1e-6)
+
+
+@pytest.mark.parametrize("vctrls, delays", [
+    ([0.3, 0.4, 0.5], [30 * NS, 25 * NS, -1 * NS]),
+    ([0.3], [30 * NS]),
+])
+def test_lock_voltage_refuses_a_garbled_table(vctrls, delays):
+    with pytest.raises(ValueError):
+        lb.lock_voltage(vctrls, delays, 20 * NS)
 
 
 def test_lock_voltage_out_of_band():
@@ -87,6 +123,12 @@ def test_rises_per_cycle():
     assert lb.rises_per_cycle(rises, ph0).tolist() == [12, 11]
 
 
+@pytest.mark.parametrize("ph0", [np.array([0.0]), np.array([])])
+def test_rises_per_cycle_needs_a_whole_cycle(ph0):
+    with pytest.raises(ValueError):
+        lb.rises_per_cycle(np.arange(12) * PERIOD / 12, ph0)
+
+
 def ideal_taps(cycles=3, skew=None):
     taps = [np.array([k * PERIOD / 24 + c * PERIOD for c in range(cycles + 1)]) for k in range(25)]
     if skew:
@@ -110,6 +152,35 @@ def test_taps_missing_edge():
     taps = ideal_taps()
     taps[24] = taps[24][:1]
     assert not lb.taps_in_order(taps, taps[0][:3])
+
+
+def test_taps_tap_one_missing_in_a_cycle():
+    taps = ideal_taps()
+    taps[1] = np.delete(taps[1], 1)
+    assert not lb.taps_in_order(taps, taps[0][:3])
+
+
+def test_taps_late_in_a_later_cycle():
+    # tap 24 of the second cycle 0.6 T late lies past the cycle's 1.5 T
+    taps = ideal_taps()
+    taps[24] = taps[24] + np.array([0, 0.6, 0, 0]) * PERIOD
+    assert not lb.taps_in_order(taps, taps[0][:3])
+    taps[24] = ideal_taps()[24] + np.array([0, 0.4, 0, 0]) * PERIOD
+    assert lb.taps_in_order(taps, taps[0][:3])
+
+
+@pytest.mark.parametrize("share, in_order", [(0.4, False), (0.6, True)])
+def test_taps_all_early_in_a_later_cycle(share, in_order):
+    # every tap of the second cycle within `share` of it: tap 24 must come in its second half
+    taps = ideal_taps()
+    for tap in range(1, 25):
+        taps[tap][1] = PERIOD + tap * share * PERIOD / 24
+    assert lb.taps_in_order(taps, taps[0][:3]) == in_order
+
+
+def test_taps_need_a_whole_cycle():
+    with pytest.raises(ValueError):
+        lb.taps_in_order(ideal_taps(), ideal_taps()[0][:1])
 
 
 def test_taps_wrong_count():
@@ -156,10 +227,11 @@ def test_average_power_window(start, stop):
         lb.average_power(time, np.full(time.shape, -1e-3), 1.2, start, stop)
 
 
-def test_average_power_garbled():
+@pytest.mark.parametrize("bad", [np.nan, -np.inf])
+def test_average_power_garbled(bad):
     time = np.linspace(0, 40 * NS, 401)
     current = np.full(time.shape, -1e-3)
-    current[50] = np.nan
+    current[50] = bad
     with pytest.raises(ValueError):
         lb.average_power(time, current, 1.2, 0, 20 * NS)
 
@@ -222,6 +294,39 @@ def test_step_peak_too_late():
     errors = stepped()
     errors[5:] = errors[5:][::-1]
     assert not lb.step_corrected(errors, 4, 0.571, 0.566)
+
+
+@pytest.mark.parametrize("residual, corrected", [
+    ([20, 40, 80, 30, 10, 5, 2], True),
+    ([20, 40, 60, 80, 10, 5, 2], False),
+])
+def test_step_peak_within_three_comparisons(residual, corrected):
+    errors = stepped()
+    errors[5:] = 5 * PS + np.array(residual) * PS
+    assert lb.step_corrected(errors, 4, 0.571, 0.566) == corrected
+
+
+def test_step_against_an_early_baseline():
+    # ph24 settled 100 ps early: the late errors after the step are read from that baseline
+    assert lb.step_corrected(stepped(baseline=-100 * PS), 4, 0.571, 0.566)
+    assert not lb.step_corrected(stepped(baseline=-100 * PS) - np.where(np.arange(12) > 4, 60 * PS, 0), 4, 0.571,
+                                 0.566)
+
+
+@pytest.mark.parametrize("shown, corrected", [(-260, True), (-240, False)])
+def test_step_comparison_shows_half_the_step(shown, corrected):
+    # the step's own comparison must read more than 250 ps early of a 200 ps late baseline
+    errors = stepped(baseline=200 * PS)
+    errors[4] = (200 + shown) * PS
+    assert lb.step_corrected(errors, 4, 0.571, 0.566) == corrected
+
+
+def test_step_index_limits():
+    # one settled error before the step and two after its own comparison are enough
+    assert lb.step_corrected(stepped(a=0.6, before=1, after=3), 1, 0.571, 0.566)
+    for before, after in ((1, 2), (0, 4)):
+        with pytest.raises(ValueError):
+            lb.step_corrected(stepped(before=max(before, 1), after=after), before, 0.571, 0.566)
 
 
 def test_step_index_garbled():
@@ -302,6 +407,37 @@ def test_bias_lag_known():
     # the same shares seen by a shortening step give the same lag
     assert blocks.bias_lag(starts, PERIOD - 350 * PS * np.array([0.0, *shares, 1.0]))["lag"] == \
         pytest.approx(10 * NS, rel=1e-4)
+
+
+@pytest.mark.parametrize("tail", [[[20 * NS, 40 * NS, 0.02], [40 * NS, 60 * NS, -0.05]],
+                                  [[20 * NS, 40 * NS, -0.05], [40 * NS, 60 * NS, 0.02]]])
+def test_bias_figures_known(tail):
+    bias = {"lag": 3 * NS, "tail": tail, "area": 1.5 * NS, "mean_delay": -0.4 * NS, "misfit": 0.01}
+    figures = lb.bias_figures(bias)
+    assert figures["bias_lag_ns"] == pytest.approx(1.5)
+    assert figures["bias_mean_delay_ns"] == pytest.approx(-0.4)
+    assert figures["bias_model_lag_ns"] == pytest.approx(3.0)
+    assert figures["bias_tail_max_pct"] == pytest.approx(5.0)
+    assert figures["bias_lag_misfit_pct"] == pytest.approx(1.0)
+    assert lb.bias_figures({**bias, "tail": []})["bias_tail_max_pct"] == 0.0
+
+
+def test_bias_figures_from_the_measured_response():
+    # the row's figure is the unsigned area, not the signed sum or the lag
+    found = blocks.bias_response(np.array([-0.882, 19.152, 39.152, 59.152]) * NS,
+                                 PERIOD + 350 * PS * np.array([0.0, 0.55, 1.10, 0.98, 1.0]))
+    figures = lb.bias_figures(found)
+    assert figures["bias_lag_ns"] == pytest.approx(found["area"] * 1e9)
+    assert figures["bias_lag_ns"] > abs(figures["bias_mean_delay_ns"])
+
+
+@pytest.mark.parametrize("key, value", [("area", np.nan), ("lag", np.inf), ("tail", [[0.0, 20 * NS, np.nan]])])
+def test_bias_figures_refuse_a_garbled_response(key, value):
+    bias = {"lag": 3 * NS, "tail": [], "area": 1.5 * NS, "mean_delay": -0.4 * NS, "misfit": 0.01, key: value}
+    with pytest.raises(ValueError):
+        lb.bias_figures(bias)
+    with pytest.raises(KeyError):
+        lb.bias_figures({name: item for name, item in bias.items() if name != "area"})
 
 
 def test_bias_lag_no_change():
@@ -430,6 +566,70 @@ def test_settling_figures_reject_garbled(figure):
         figure(model, model, 0)
 
 
+def decay(a, step=500 * PS):
+    """Settling after the step, less the baseline, for comparisons 1 to 5."""
+    return a * step * (1 - a) ** np.arange(5)
+
+
+@pytest.mark.parametrize("transistor_gain, model_gain", [(0.40, 0.25), (0.25, 0.40)])
+def test_settling_figures_known_either_order(transistor_gain, model_gain):
+    figures = lb.settling_figures(first_order(transistor_gain), first_order(model_gain), 3)
+    cycles = {a: sum(k * a * (1 - a) ** (k - 1) for k in range(1, 6)) for a in (0.40, 0.25)}
+    assert cycles[0.40] == pytest.approx(1.9168) and cycles[0.25] == pytest.approx(1.8642578125)
+    settled, model = decay(transistor_gain), decay(model_gain)
+    assert figures["transistor_settle_cycles"] == pytest.approx(cycles[transistor_gain], rel=1e-9)
+    assert figures["model_settle_cycles"] == pytest.approx(cycles[model_gain], rel=1e-9)
+    assert figures["settle_error_pct"] == pytest.approx(
+        100 * np.sqrt(np.mean((settled - model) ** 2) / np.mean(settled ** 2)), rel=1e-9)
+    # the first comparison after the step differs by 200 - 125 ps in either order
+    assert figures["settle_step_share_pct"] == pytest.approx(100 * 75 / 500, rel=1e-9)
+    assert figures["settle_mean_error_pct"] == pytest.approx(
+        100 * abs(cycles[transistor_gain] - cycles[model_gain]) / cycles[model_gain], rel=1e-9)
+    assert set(figures) == {"transistor_settle_cycles", "model_settle_cycles", "settle_error_pct",
+                            "settle_step_share_pct", "settle_mean_error_pct"}
+
+
+def test_settling_figures_unequal_both_ways():
+    fast, slow = first_order(0.40), first_order(0.25)
+    forward, backward = lb.settling_figures(fast, slow, 3), lb.settling_figures(slow, fast, 3)
+    assert forward["settle_error_pct"] == pytest.approx(32.58, abs=0.01)
+    assert backward["settle_error_pct"] == pytest.approx(44.23, abs=0.01)
+    assert forward["settle_mean_error_pct"] == pytest.approx(2.818, abs=0.001)
+    assert backward["settle_mean_error_pct"] == pytest.approx(2.741, abs=0.001)
+
+
+@pytest.mark.parametrize("transistor, modelled", [
+    (np.where(np.arange(9) == 6, np.nan, first_order(0.40)), first_order(0.25)),
+    (first_order(0.40), np.where(np.arange(9) == 6, np.nan, first_order(0.25))),
+    (np.array([]), first_order(0.25)),
+    (first_order(0.40), np.array([])),
+    (first_order(0.40, after=6), first_order(0.25)),
+    (first_order(0.40), first_order(0.25, after=6)),
+])
+def test_settling_figures_garbled(transistor, modelled):
+    with pytest.raises(ValueError):
+        lb.settling_figures(transistor, modelled, 3)
+
+
+def test_settling_difference_index_limits():
+    # one comparison before the step and one after its own are enough; none after is refused
+    model = first_order(0.30, before=1, after=1)
+    faster = first_order(0.45, before=1, after=1)
+    assert lb.settling_difference(faster, model, 1) == pytest.approx(abs(0.45 - 0.30) / 0.45, rel=1e-9)
+    longer = first_order(0.30, before=3, after=1)
+    assert lb.settling_difference(first_order(0.45, before=3, after=1), longer, longer.size - 2) == \
+        pytest.approx(abs(0.45 - 0.30) / 0.45, rel=1e-9)
+    with pytest.raises(ValueError):
+        lb.settling_difference(longer, longer, longer.size - 1)
+
+
+@pytest.mark.parametrize("step", [0.0, -500 * PS, np.nan])
+def test_sequence_difference_needs_a_positive_step(step):
+    model = first_order(0.26)
+    with pytest.raises(ValueError):
+        lb.sequence_difference(model + 5 * PS, model, 3, step=step)
+
+
 def test_model_errors_first_order_known():
     from test_model import synthetic
 
@@ -445,6 +645,19 @@ def test_model_errors_first_order_known():
     assert lb.mean_settling(lagged, 4) > lb.mean_settling(errors, 4) + 0.3
     with pytest.raises(ValueError):
         lb.model_errors(params, 3, 0.0, 10, 0)
+
+
+def test_model_errors_start_at_the_transistors_first_error():
+    from test_model import synthetic
+
+    params = synthetic()
+    a = params.loop_gain(3, params.vctrl_for(3, PERIOD))
+    for first in (30 * PS, -30 * PS):
+        errors = lb.model_errors(params, 3, first, 10, 4)
+        np.testing.assert_allclose(errors[:4], first * (1 - a) ** np.arange(4), atol=0.1 * PS)
+    # the step may fall on the second comparison
+    errors = lb.model_errors(params, 3, 0.0, 6, 1)
+    assert errors[1] == pytest.approx(-500 * PS, abs=1 * PS)
 
 
 def test_compare_splits_at_the_step(tmp_path, capsys):
@@ -544,6 +757,15 @@ def test_transistor_figures_run_cut_before_the_last_feedback_edge():
         lb.transistor_figures(data, 1.2, edges)
 
 
+def test_transistor_edges_carry_the_step():
+    edges = np.array(lb.transistor_edges())
+    assert edges.size == lb.CYCLES + 1
+    assert edges[0] == pytest.approx(lb.FIRST_EDGE)
+    spacing = np.diff(edges)
+    assert spacing[lb.STEP_EDGE - 1] == pytest.approx(PERIOD + 0.5 * NS)
+    np.testing.assert_allclose(np.delete(spacing, lb.STEP_EDGE - 1), PERIOD)
+
+
 def test_settling_run_holds_for_the_settled_comparisons():
     assert lb.SETTLED_COMPARISONS < lb.LOCKED_HOLD < lb.SETTLED_COMPARISONS + 1
     assert lb.out_en_timer(1.2, lb.LOCKED_HOLD, 20e-9)[1] == "v(timer) > 0.1700"
@@ -626,3 +848,140 @@ def test_transistor_dj_window_holds_exactly_the_locked_cycles():
     data["v(clk_out)"] = _pulses(data["time"], rises.ravel(), PERIOD / 48)
     _, figures, _, _, _ = lb.transistor_figures(data, 1.2, edges)
     assert figures["dj_pp_ps"] == pytest.approx(17, abs=0.1)
+
+
+# settling run figures from a made-up run
+
+SETTLE_ERRORS = np.array([12, -8, 5, 3, -20, 7, 1, 4]) * PS
+
+
+def _settling_run(lock_edge=10, errors=SETTLE_ERRORS, band=2, last_band=None, out_en=True, cycles=20):
+    """A settling run that enters LOCKED 1 ns after reference edge `lock_edge`, with the errors given for the
+    last comparisons and 200 ps late ones before them."""
+    edges = lb.FIRST_EDGE + PERIOD * np.arange(cycles + 1)
+    time = np.arange(0, edges[-1] + PERIOD / 2, 5 * PS)
+    ph0 = edges + 2 * NS
+    late = np.full(ph0.size, 200 * PS)
+    late[-errors.size:] = errors
+    switch = edges[lock_edge] + 1 * NS
+    bits = (band >> 1, band & 1)
+    final = bits if last_band is None else (last_band >> 1, last_band & 1)
+    changed = edges[-len(errors)] - PERIOD / 2
+
+    def level(before, after, at):
+        return 1.2 * np.where(time < at, before, after).astype(float)
+
+    data = {"time": time, "v(ref_clk)": _pulses(time, edges, PERIOD / 2), "v(ph0)": _pulses(time, ph0, PERIOD / 2),
+            "v(ph24)": _pulses(time, ph0 + late, PERIOD / 2),
+            "v(a_state1)": level(0, 1, switch), "v(a_state0)": level(0, 0, switch),
+            "v(a_band1)": level(bits[0], final[0], changed), "v(a_band0)": level(bits[1], final[1], changed),
+            "v(a_out_en)": level(0, int(out_en), switch + PERIOD)}
+    return data, list(edges)
+
+
+def test_settle_figures_known():
+    data, edges = _settling_run()
+    checks, figures, _, errors = lb.settle_figures(data, 1.2, 2, edges)
+    assert checks == {"settle_locked_ok": True, "settle_out_en_ok": True, "settle_band_ok": True,
+                      "settle_error_ok": True}
+    # the switch 1 ns after edge 10 is read a quarter period after that edge
+    assert figures["settle_lock_cycle"] == pytest.approx(10.25)
+    assert figures["settle_static_phase_ps"] == pytest.approx(0.5, abs=0.01)
+    assert figures["settle_error_max_last_ps"] == pytest.approx(20, abs=0.01)
+    np.testing.assert_allclose(errors[-8:], SETTLE_ERRORS, atol=0.01 * PS)
+
+
+@pytest.mark.parametrize("worst_first", [True, False])
+def test_settle_error_max_either_order(worst_first):
+    errors = np.array([-24, 3, 2, 1, 0, 1, 2, 23]) * PS
+    data, edges = _settling_run(errors=errors if worst_first else errors[::-1])
+    _, figures, _, _ = lb.settle_figures(data, 1.2, 2, edges)
+    assert figures["settle_error_max_last_ps"] == pytest.approx(24, abs=0.01)
+
+
+@pytest.mark.parametrize("where, settled", [(-8, False), (-1, False), (-9, True)])
+def test_settle_error_outside_the_window(where, settled):
+    errors = np.concatenate([[3 * PS], SETTLE_ERRORS])
+    errors[where] = 30 * PS
+    data, edges = _settling_run(errors=errors)
+    checks, _, _, _ = lb.settle_figures(data, 1.2, 2, edges)
+    assert checks["settle_error_ok"] == settled
+    assert lb.locked(checks, {"transistor_count_ok": True}) == int(settled)
+
+
+def test_settle_checks_each_fail_alone():
+    edges = _settling_run()[1]
+    never = _settling_run()[0]
+    never["v(a_state1)"] = np.zeros_like(never["time"])
+    runs = {"settle_band_ok": _settling_run(last_band=1)[0], "settle_out_en_ok": _settling_run(out_en=False)[0],
+            "settle_locked_ok": never}
+    for failed, data in runs.items():
+        checks, _, _, _ = lb.settle_figures(data, 1.2, 2, edges)
+        assert [name for name, value in checks.items() if not value] == [failed]
+        assert lb.locked(checks, {"transistor_count_ok": True}) == 0
+    _, figures, _, _ = lb.settle_figures(never, 1.2, 2, edges)
+    assert figures["settle_lock_cycle"] == -1
+    # the band is judged against the one the bench asked for
+    checks, _, _, _ = lb.settle_figures(_settling_run(band=1)[0], 1.2, 2, edges)
+    assert not checks["settle_band_ok"]
+
+
+def test_settle_figures_refuse_a_level_between_the_rails():
+    data, edges = _settling_run()
+    data["v(a_band0)"] = np.full_like(data["time"], 0.6)
+    with pytest.raises(ValueError, match="between the rails"):
+        lb.settle_figures(data, 1.2, 2, edges)
+
+
+def test_transistor_dj_window_holds_its_last_cycle():
+    # the last cycle inside the window, 30 ps late, counts
+    data, edges = _transistor_run()
+    _, _, rises = _clk_out_grid(edges)
+    rises[:, 0] += 5 * PS
+    rises[lb.LOCKED_LAST - 1] += 30 * PS
+    data["v(clk_out)"] = _pulses(data["time"], rises.ravel(), PERIOD / 48)
+    _, figures, _, _, _ = lb.transistor_figures(data, 1.2, edges)
+    assert figures["dj_pp_ps"] == pytest.approx(35, abs=0.1)
+
+
+def test_transistor_count_from_the_first_whole_cycle():
+    data, edges = _transistor_run()
+    checks, figures, _, _, _ = lb.transistor_figures(_clk_out(data, edges, 1, -1), 1.2, edges)
+    assert not checks["transistor_count_ok"]
+    assert figures["transistor_rises_min"] == 11
+
+
+def test_transistor_taps_from_the_first_whole_cycle():
+    data, edges = _transistor_run()
+    ph0 = np.array(edges) + 2 * NS
+    ph24 = ph0[1:] + 3 * PS
+    tap = {k: ph0[:-1] + k * (ph24 - ph0[:-1]) / 24 for k in (7, 8)}
+    tap[7][1], tap[8][1] = tap[8][1], tap[7][1]
+    for k in (7, 8):
+        data[f"v(xc.ph{k})"] = _pulses(data["time"], tap[k], PERIOD / 2)
+    checks, _, _, _, _ = lb.transistor_figures(data, 1.2, edges)
+    assert [name for name, value in checks.items() if not value] == ["transistor_taps_ok"]
+
+
+@pytest.mark.parametrize("dip, corrected", [(0.66, True), (0.675, False)])
+def test_transistor_step_reads_vctrl_just_before_the_next_comparison(dip, corrected):
+    # vctrl moves to `dip` after the step and on to 0.68 V half a nanosecond before the next
+    # comparison; the check reads it 1 ns before that comparison, so only the dip counts
+    data, edges = _transistor_run()
+    ph0 = np.array(edges) + 2 * NS
+    time = data["time"]
+    moved = ph0[lb.STEP_EDGE + 1] - 0.5 * NS
+    data["v(vctrl)"] = np.where(time < ph0[lb.STEP_EDGE] + 0.5 * NS, 0.67, np.where(time < moved, dip, 0.68))
+    checks, _, _, _, _ = lb.transistor_figures(data, 1.2, edges)
+    assert checks["transistor_step_ok"] == corrected
+
+
+@pytest.mark.parametrize("signal, failed", [("v(a_state0)", "settle_locked_ok"), ("v(a_out_en)", "settle_out_en_ok")])
+def test_settle_checks_read_the_last_cycle(signal, failed):
+    # LOCKED left, or out_en dropped, 1 ns after the last reference edge
+    data, edges = _settling_run()
+    time = data["time"]
+    late = time >= edges[-1] + 1 * NS
+    data[signal] = np.where(late, 1.2 - data[signal], data[signal])
+    checks, _, _, _ = lb.settle_figures(data, 1.2, 2, edges)
+    assert [name for name, value in checks.items() if not value] == [failed]

@@ -145,6 +145,19 @@ def test_missing_rise_fails():
         mismatch.cycle_edges(ph0, ph24, np.delete(rises, 16), falls, 1)
 
 
+def test_twelfth_rise_after_the_next_ph0_fails():
+    # rise 12 of the cycle lands 100 ps after the next ph0, before that edge's own first rise
+    ph0, ph24, rises, falls = edges(moved={22: 2 * T / 24 - MULT_DELAY + 100 * PS})
+    with pytest.raises(ValueError, match="rise 12 times"):
+        mismatch.cycle_edges(ph0, ph24, rises, falls, 0)
+
+
+def test_one_cycle_of_edges_is_enough():
+    cycle, inside, delay = mismatch.cycle_edges(*edges(cycles=1), 0)
+    assert (cycle.size, inside.size) == (13, 12)
+    assert delay == pytest.approx(T)
+
+
 def test_missing_fall_fails():
     ph0, ph24, rises, falls = edges()
     with pytest.raises(ValueError, match="falls 11 times"):
@@ -163,9 +176,16 @@ def test_too_few_ph0_fails():
         mismatch.cycle_edges(ph0[:2], ph24, rises, falls, 1)
 
 
-def test_far_miss_fails():
+@pytest.mark.parametrize("share", [1.03, 1.02, 0.98])
+def test_far_miss_fails(share):
     with pytest.raises(ValueError, match="misses the next ph0"):
-        mismatch.figures(table(*edges(delay=1.03 * T)), 1.2)
+        mismatch.cycle_edges(*edges(delay=share * T), 1)
+
+
+@pytest.mark.parametrize("share", [1.01, 0.99])
+def test_miss_within_one_and_a_half_percent_is_taken_to_lock(share):
+    cycle, _, delay = mismatch.cycle_edges(*edges(delay=share * T), 1)
+    assert delay == pytest.approx(share * T)
 
 
 def test_nan_edge_fails():

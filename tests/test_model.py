@@ -10,6 +10,7 @@ import pytest
 from weave import model, model_bench, predict, spice
 
 PS = 1e-12
+NS = 1e-9
 SPAN = 0.35 / math.log(1.9)  # V per e-fold of delay, a 1.9:1 band between v_lo and v_hi
 
 
@@ -660,7 +661,8 @@ def test_relock_figures():
     assert model_bench.relock_figures([{**done, "cycles": None}], 600) == (600, 1)
     never = {"case": "relock", "locked_before": False, "cycles": None, "delay": None, "period": None}
     assert model_bench.relock_figures([never], 600) == (600, 1)
-    for bad in ([], [done, done], [{**done, "locked_before": None}], [{**done, "cycles": -3}],
+    for bad in ([], [done, done], [{**done, "locked_before": None}], [{**done, "cycles": -3}], [{**done, "delay": 0.0}],
+                [{**done, "period": -1 / 48e6}],
                 [{key: value for key, value in done.items() if key != "locked_before"}]):
         with pytest.raises(ValueError):
             model_bench.relock_figures(bad, 600)
@@ -1005,11 +1007,29 @@ def test_rms_jitter_needs_two_points_and_its_sources():
         model.rms_jitter(spectrum)
 
 
-@pytest.mark.xfail(strict=True, reason="rms_jitter returns nan for a spectrum holding a nan instead of raising")
 def test_rms_jitter_refuses_a_nan_density():
     spectrum = band_limited_spectrum()
     spectrum["pump"] = spectrum["pump"].copy()
     spectrum["pump"][4] = np.nan
+    with pytest.raises(ValueError):
+        model.rms_jitter(spectrum)
+
+
+@pytest.mark.parametrize("source, index, value", [
+    ("pump", 1, np.nan), ("line", 6, np.inf), ("receiver", 3, -1e-40), ("frequency", 5, np.nan),
+    ("frequency", 4, 1e4),
+])
+def test_rms_jitter_refuses_a_garbled_spectrum(source, index, value):
+    spectrum = band_limited_spectrum()
+    spectrum[source] = spectrum[source].copy()
+    spectrum[source][index] = value
+    with pytest.raises(ValueError):
+        model.rms_jitter(spectrum)
+
+
+def test_rms_jitter_refuses_a_short_density():
+    spectrum = band_limited_spectrum()
+    spectrum["line"] = spectrum["line"][:-1]
     with pytest.raises(ValueError):
         model.rms_jitter(spectrum)
 
@@ -1043,3 +1063,122 @@ def test_bench_figures_fail_on_a_missing_band_end(monkeypatch, tmp_path):
     del widths[(3, "hi")]
     with pytest.raises(ValueError):
         bench_figures(monkeypatch, tmp_path, widths, band_limited_spectrum())
+
+
+class ScriptedLoop:
+    """A stand-in for model.Loop that walks through given (delay, error) pairs, one a cycle."""
+
+    def __init__(self, steps, period=20 * NS):
+        self.steps, self.period, self.band, self.cycles = list(steps), period, 2, 0
+        self.delay, self.error = 2 * period, period
+
+    def cycle(self, band, preset, hold, enabled):
+        assert (band, preset, hold, enabled) == (2, False, False, True)
+        self.delay, self.error = self.steps[min(self.cycles, len(self.steps) - 1)]
+        self.cycles += 1
+
+
+GOOD = (20 * NS + 150 * PS, -150 * PS)
+
+
+def test_settles_after_sixteen_good_cycles_in_a_row():
+    loop = ScriptedLoop([(30 * NS, 2 * NS)] * 5 + [GOOD] * 20)
+    assert model_bench.settles(loop)
+    assert loop.cycles == 5 + model_bench.HELD_FOR
+    # a bad cycle restarts the count
+    loop = ScriptedLoop([GOOD] * 15 + [(30 * NS, 0.0)] + [GOOD] * 15)
+    assert not model_bench.settles(loop, limit=31)
+    assert model_bench.settles(ScriptedLoop([GOOD] * 15 + [(30 * NS, 0.0)] + [GOOD] * 16), limit=32)
+
+
+@pytest.mark.parametrize("bad_cycles, settled", [(284, True), (285, False)])
+def test_settles_within_three_hundred_cycles(bad_cycles, settled):
+    # a start counts as a false lock unless it has held for 16 cycles by cycle 300
+    assert model_bench.settles(ScriptedLoop([(30 * NS, 2 * NS)] * bad_cycles + [GOOD] * 40)) == settled
+
+
+@pytest.mark.parametrize("delay, error, good", [
+    (20 * NS + 190 * PS, 0.0, True), (20 * NS - 190 * PS, 0.0, True),
+    (20 * NS + 210 * PS, 0.0, False), (20 * NS - 210 * PS, 0.0, False),
+    (20 * NS, 190 * PS, True), (20 * NS, -190 * PS, True),
+    (20 * NS, 210 * PS, False), (20 * NS, -210 * PS, False),
+])
+def test_settles_within_one_percent_of_the_period(delay, error, good):
+    assert model_bench.settles(ScriptedLoop([(delay, error)] * 40), limit=40) == good
+
+
+def test_bench_figures_count_the_false_locks(monkeypatch, tmp_path):
+    widths = {(band, end): 5.0 for band in range(4) for end in ("lo", "hi")}
+    failures = [(0, 0.4, "held"), (3, 2.1, "free"), (1, 0.5, "free")]
+    found = bench_figures(monkeypatch, tmp_path, widths, band_limited_spectrum())
+    assert found["false_locks"] == 0
+    monkeypatch.setattr(model_bench, "start_sweep", lambda params: (96, failures))
+    found = model_bench.figures(type("Fit", (), {"corner": "tt"})(), tmp_path, tmp_path / "fit.json")
+    assert (found["starts"], found["false_locks"]) == (96, 3)
+
+
+@pytest.mark.parametrize("period_share, false_lock", [(1.009, 0), (0.991, 0), (1.011, 1), (0.989, 1)])
+def test_relock_figures_one_percent_of_the_period(period_share, false_lock):
+    period = 1 / 48e6
+    done = {"case": "relock", "locked_before": True, "cycles": 120, "delay": period_share * period, "period": period}
+    assert model_bench.relock_figures([done], 600) == (120, false_lock)
+
+
+def test_bench_bandwidths_in_percent_of_the_reference():
+    params = synthetic(i_up=[[1e-4] * 13] * 4, i_dn=[[1e-4] * 13] * 4)
+    widths = model_bench.bandwidths(params)
+    assert widths[(0, "lo")] == pytest.approx(50.0)
+    assert widths == pytest.approx({key: 100 * value for key, value in model.bandwidths(params).items()})
+
+
+class EdgeLine:
+    """Band edges at given frequencies: band b runs from lows[b] at v_lo to highs[b] at v_hi."""
+    v_lo, v_hi = 0.4, 0.75
+
+    def __init__(self, lows, highs):
+        self.lows, self.highs = lows, highs
+
+    def line_delay(self, band, vctrl):
+        return 1 / (self.lows[band] if vctrl == self.v_lo else self.highs[band])
+
+
+def test_lock_frequencies_take_every_edge_inside_the_range():
+    found = model_bench.lock_frequencies(EdgeLine([20e6, 26.2e6, 33e6, 47.3e6], [27e6, 36e6, 49.5e6, 62e6]))
+    assert found == [25e6, 26.2e6, 27e6, 30e6, 33e6, 35e6, 36e6, 40e6, 45e6, 47.3e6, 49.5e6, 50e6]
+
+
+def test_start_sweep_runs_held_and_free_from_the_line_minimum_to_2p2_periods(monkeypatch):
+    runs = []
+
+    class Recorder:
+        def __init__(self, params, fref, band, vctrl):
+            self.band, self.vctrl, self.fref = band, vctrl, fref
+
+        def cycle(self, band, preset, hold, enabled):
+            runs.append((self.band, 1 / self.fref, self.vctrl, "held" if hold else "cycle"))
+
+        def release(self, first):
+            runs.append((self.band, 1 / self.fref, self.vctrl, f"free {first}"))
+
+    params = synthetic()
+    monkeypatch.setattr(model, "Loop", Recorder)
+    monkeypatch.setattr(params, "vctrl_for", lambda band, delay: delay)
+    # the free starts of band 1 fail, every other start settles
+    monkeypatch.setattr(model_bench, "settles", lambda loop: not (loop.band == 1 and runs[-1][3] == "free fb"))
+    count, failures = model_bench.start_sweep(params, points=3)
+    assert count == 24 and len(runs) == 24
+    for band in range(4):
+        period = params.line_delay(band, params.v_hi)
+        starts = [params.line_delay(band, params.vdd), (params.line_delay(band, params.vdd) + 2.2 * period) / 2,
+                  2.2 * period]
+        mine = [run for run in runs if run[0] == band]
+        assert [run[1] for run in mine] == pytest.approx([period] * 6)
+        assert [run[2] for run in mine] == pytest.approx([start for start in starts for _ in range(2)])
+        assert [run[3] for run in mine] == ["held", "free fb"] * 3
+    # the default sweep makes the 1,600 starts of the harmonic_starts row, 200 a band in each state
+    runs.clear()
+    assert model_bench.start_sweep(params)[0] == 1600 and len(runs) == 1600
+    assert failures == [(1, pytest.approx(start / params.line_delay(1, params.v_hi)), "free")
+                        for start in [params.line_delay(1, params.vdd),
+                                      (params.line_delay(1, params.vdd) + 2.2 * params.line_delay(1, params.v_hi)) / 2,
+                                      2.2 * params.line_delay(1, params.v_hi)]]

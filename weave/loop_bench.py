@@ -476,6 +476,29 @@ def sequence_difference(transistor, modelled, step_index, step=PHASE_STEP):
     return float(numpy.max(numpy.abs(settled - model)) / step)
 
 
+def settling_figures(transistor, modelled, step_index):
+    """The agreement figures of the transistor run against the model, both over the same comparisons."""
+    transistor_cycles = mean_settling(transistor, step_index)
+    model_cycles = mean_settling(modelled, step_index)
+    return {"transistor_settle_cycles": transistor_cycles,
+            "model_settle_cycles": model_cycles,
+            "settle_error_pct": 100 * settling_difference(transistor, modelled, step_index),
+            "settle_step_share_pct": 100 * sequence_difference(transistor, modelled, step_index),
+            "settle_mean_error_pct": agreement_pct(transistor_cycles, model_cycles)}
+
+
+def bias_figures(bias):
+    """Printed figures of blocks.bias_lag's result; bias_lag_ns, the row's figure, is the unsigned area."""
+    values = [bias["area"], bias["mean_delay"], bias["lag"], bias["misfit"], *(row[2] for row in bias["tail"])]
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError(f"the bias response holds a value that is not finite: {bias}")
+    return {"bias_lag_ns": bias["area"] * 1e9,
+            "bias_mean_delay_ns": bias["mean_delay"] * 1e9,
+            "bias_model_lag_ns": bias["lag"] * 1e9,
+            "bias_tail_max_pct": 100 * max((abs(row[2]) for row in bias["tail"]), default=0.0),
+            "bias_lag_misfit_pct": 100 * bias["misfit"]}
+
+
 # settling run
 
 def wire_loads(nets):
@@ -639,12 +662,7 @@ def main():
     transistor_checks, transistor, refs, errors, step_index = transistor_figures(
         waves.read_wrdata(folder / "transistor.txt"), vdd, edges)
     modelled = model_errors(params, band, errors[0], errors.size, step_index)
-    settling = {"transistor_settle_cycles": mean_settling(errors, step_index),
-                "model_settle_cycles": mean_settling(modelled, step_index)}
-    settling["settle_error_pct"] = 100 * settling_difference(errors, modelled, step_index)
-    settling["settle_step_share_pct"] = 100 * sequence_difference(errors, modelled, step_index)
-    settling["settle_mean_error_pct"] = agreement_pct(settling["transistor_settle_cycles"],
-                                                      settling["model_settle_cycles"])
+    settling = settling_figures(errors, modelled, step_index)
 
     for name, times, values in (("settle_errors.txt", settle_refs, settle_errors),
                                 ("transistor_errors.txt", refs, errors), ("model_errors.txt", refs, modelled)):
@@ -670,11 +688,7 @@ def main():
         "loop_gain_late": gains[0] * k_dl,
         "loop_gain_early": gains[1] * k_dl,
         "pump_balance_ps": gains[2] * 1e12,
-        "bias_lag_ns": bias["area"] * 1e9,
-        "bias_mean_delay_ns": bias["mean_delay"] * 1e9,
-        "bias_model_lag_ns": bias["lag"] * 1e9,
-        "bias_tail_max_pct": 100 * max((abs(row[2]) for row in bias["tail"]), default=0.0),
-        "bias_lag_misfit_pct": 100 * bias["misfit"],
+        **bias_figures(bias),
         "spacing_gain_pct": 100 * spacing,
         "settle_line_misfit_pct": 100 * misfit,
         "max_step_ps": MAX_STEP * 1e12,
