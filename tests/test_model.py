@@ -1163,22 +1163,23 @@ def test_start_sweep_runs_held_and_free_from_the_line_minimum_to_2p2_periods(mon
     params = synthetic()
     monkeypatch.setattr(model, "Loop", Recorder)
     monkeypatch.setattr(params, "vctrl_for", lambda band, delay: delay)
-    # the free starts of band 1 fail, every other start settles
-    monkeypatch.setattr(model_bench, "settles", lambda loop: not (loop.band == 1 and runs[-1][3] == "free fb"))
+    # the fb-first starts of band 1 fail, every other start settles
+    monkeypatch.setattr(model_bench, "settles",
+                        lambda loop, logic=None: not (loop.band == 1 and runs[-1][3] == "free fb"))
     count, failures = model_bench.start_sweep(params, points=3)
-    assert count == 24 and len(runs) == 24
+    assert count == 36 and len(runs) == 36
     for band in range(4):
         period = params.line_delay(band, params.v_hi)
         starts = [params.line_delay(band, params.vdd), (params.line_delay(band, params.vdd) + 2.2 * period) / 2,
                   2.2 * period]
         mine = [run for run in runs if run[0] == band]
-        assert [run[1] for run in mine] == pytest.approx([period] * 6)
-        assert [run[2] for run in mine] == pytest.approx([start for start in starts for _ in range(2)])
-        assert [run[3] for run in mine] == ["held", "free fb"] * 3
-    # the default sweep makes the 1,600 starts of the harmonic_starts row, 200 a band in each state
+        assert [run[1] for run in mine] == pytest.approx([period] * 9)
+        assert [run[2] for run in mine] == pytest.approx([start for start in starts for _ in range(3)])
+        assert [run[3] for run in mine] == ["held", "free fb", "free ref"] * 3
+    # the default sweep makes the 2,400 starts of the harmonic_starts row, 200 a band in each start state
     runs.clear()
-    assert model_bench.start_sweep(params)[0] == 1600 and len(runs) == 1600
-    assert failures == [(1, pytest.approx(start / params.line_delay(1, params.v_hi)), "free")
+    assert model_bench.start_sweep(params)[0] == 2400 and len(runs) == 2400
+    assert failures == [(1, pytest.approx(start / params.line_delay(1, params.v_hi)), "fb-first")
                         for start in [params.line_delay(1, params.vdd),
                                       (params.line_delay(1, params.vdd) + 2.2 * params.line_delay(1, params.v_hi)) / 2,
                                       2.2 * params.line_delay(1, params.v_hi)]]
