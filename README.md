@@ -123,7 +123,7 @@ Both runs of bench `loop` step at most 20 ps throughout. The transistor run is 1
 
 ### Mutation pass
 
-`scripts/mutate.py` was run once over `weave/` at an earlier revision, before the one model, the rebuilt line's measurements and the mismatch bench. It has not been run again, so its counts (for example 18 of 18 mutants of `spice` and 89 of 90 of `waves` killed, while most survivors sat in the bench modules) describe that revision only. `scripts/mutate_rows.py` holds 33 written mutants of the code that assembles the figures deciding rows (the DJ window and grid, the agreement and its divisor, the bandwidth extremes, `fmin` and `fmax` from their bands, the clk_out count and the early and late flags in `locked`, the window's 5 mV threshold and the jitter's 10 kHz limit). Run over this tree, 32 are caught by the tests. The one that survives swaps the transistor and model sequences where bench `loop`'s `main()` assembles the agreement inline, so it waits for that to become a function of its own. The script is not part of CI. `model.rms_jitter` returns nan rather than failing on a nan in the spectrum, and its test stands as an expected failure.
+`scripts/mutate.py` was rerun one module per run and two runs at once, each mutant against the whole test suite with a time-out of 300 s. The modules went in the order of how directly they decide rows, and the pass stopped where its time ran out: `loop_bench` (all 421 mutants), `model_bench` (all 203), `model` (232 of 415, up to line 581) and `mismatch` (166 of 167). `window`, `line`, `waves`, `spice`, `pump`, `blocks` and the smaller modules were not run again, so their counts are those of an earlier revision (for example 18 of 18 mutants of `spice` and 89 of 90 of `waves` killed). Survivors in code that decides a row were killed by new tests, which were rerun on the final tree of that work. What survives is 134 of 421 mutants in `loop_bench`, 55 of 203 in `model_bench`, 49 of 232 in `model` and 39 of 166 in `mismatch`. In the bench modules these are run settings, deck text and wiring that only ngspice checks, printed figures that decide no row, messages, and nine equivalent mutants. Two in `loop_bench` still touch a row (the step check reads `vctrl` 1 ns before a comparison, and moving that to 2 ns is not seen), and the 49 in `model` were not sorted, among them 14 in the filling of the line at a start and 8 in `Loop._run`, which can move every row of the model. The five `model` mutants that hung the tests count as killed by the time-out. `scripts/mutate_rows.py` holds 33 written mutants of the code that assembles the row figures, and all 33 are caught, among them the swap of the transistor and model sequences, which `loop_bench.settling_figures` now makes testable. Neither script is part of CI.
 
 ### CI
 

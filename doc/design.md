@@ -190,6 +190,8 @@ The stages sit in one row in tap order: the replicas (XRP, XRN, XCN, XRX), then 
 
 `signoff/apus_weave_line.toml` signs off the drawn line alone: the kit's KLayout DRC deck (no violation), LVS by Magic and netgen (778 devices and 32 ports match), capacitance extraction, and bench `line` on the extracted line, with the schematic receiver brought in by `APUS_LINE_DRIVER` because that configuration hands the bench the line alone. Fault `line_open` leaves the replicas' `vbx` riser off the bus and fails LVS. In `signoff/apus_weave.toml` the line has its layout key, so every bench of the macro simulates the extracted line.
 
+Not checked on the drawn line: antennas and density, which signoff does not run for an analog block, and IR drop, because the capacitance-only extraction has no wire resistance. The supply tracks are 0.3 um like every other track, about 170 Ohm end to end by a sheet-resistance estimate, so wider rails are the next layout step. There is no LEF, and the pins are labels only. Each `ph` net also carries about 10.7 fF of its own drawn wiring besides the tap load dummies, which were sized for `dll_core`'s estimated 9 fF, so the dummies and `dll_core`'s wire estimates should be revisited with the macro's own layout.
+
 ### Re-centring on the drawn line
 
 As first drawn, with the schematic's 3.5 um cap_cmim on `st`, the extracted line ran 12 to 14 % slower at the top of the range and 8 to 10 % at the bottom (bench `line` on `signoff/apus_weave_line.toml`: fmax 66.2, 50.003 and 86.4 MHz at tt, slow and fast against 75.8, 58.2 and 97.7 on the schematic). The stage's restoring nodes carry a larger share of added wiring than `st`, so the top end lost more. We took the drawn wiring back out of the stage capacitor rather than adding bias current, because that keeps every band's current, the line's power and the pump current as they were. At slow, a 3.0 um cap gave fmax 55.8 MHz and a 2.8 um cap 58.3 MHz, with fmin 14.4 and 15.3 MHz (bench `line` on the drawn line at slow). The top of the range is bound by slow process at -40 C and the bottom by fast process at 125 C and 1.26 V, so 2.9 um was taken to share the margin: 54.8 MHz at slow process, -40 C, 1.14 V against 50, and 23.0 MHz at fast process, 125 C, 1.26 V against 25 (bench `line` on the drawn line at those crossings). A smaller `st` lowers K_DL by the same share, about 10 % at slow, which would take the smallest bandwidth at slow from 2.80 % of fref towards the 2.5 % row. The pump-current device XK therefore goes from 3.3 to 3.7 um, 0.62 of a starver unit, which brings the loop gain back to the schematic's.
