@@ -160,8 +160,8 @@ The plan was reviewed twice before design work. The first review worked concrete
    * - U5
      - Most of the code that assembles a row's figure had no test (18 mutants of a copy survived).
      - serious
-     - Open: belongs to the next piece of work.
-     - Open. New figure functions of this change have known-answer tests; the mutation pass is not rerun.
+     - Every figure that decides a row is assembled by a small function with a known-answer test, with unequal values in both orders where a worst is picked and garbled input that must fail; bench loop's settling agreement and bias figures moved into ``settling_figures`` and ``bias_figures``, and ``model.rms_jitter`` refuses a spectrum holding a nan.
+     - The test suite and ``scripts/mutate_rows.py`` (33 written mutants of the row code, all caught). ``scripts/mutate.py`` was rerun over ``loop_bench``, ``model_bench``, ``mismatch`` and part of ``model``, with the survivors in row code killed by new tests; the other modules were not rerun, and two ``loop_bench`` survivors and ``model``'s unsorted survivors are listed.
    * - U6
      - A reference that stops and restarts can leave the PFD paired the wrong way.
      - serious
