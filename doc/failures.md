@@ -382,7 +382,7 @@ A ref-first start could not be swept without the logic: 200 of the 800 ref-first
 
 The first version of that twin was called before each model cycle, so it read its first counted capture one cycle early, and its own test helper had the same offset, so the known-answer tests passed. Working the RTL's capture pipeline through by hand (edge e + 4 acts on the flags of cycle e + 2) showed the slip. The twin is now called after each cycle, and its tests expect the counts of the RTL cases.
 
-Case `at_15mhz` first asked for `cal_fail` at 15 MHz at typical and failed, because band 0 reaches 13.5 MHz with `vctrl` at the low clamp and 15 MHz locks at D = T with `sat_lo` high. The logic cannot tell that lock from one a few mV inside `v_lo` with a comparator offset. The check stays in as a known miss, and `cal_fail` there would need the low clamp moved nearer `v_lo`.
+Case `at_15mhz` first asked for `cal_fail` at 15 MHz at typical and failed, because band 0 reaches 13.5 MHz with `vctrl` at the low clamp (14.8 MHz on the drawn line's fit) and 15 MHz locks at D = T with `sat_lo` high. The logic cannot tell that lock from one a few mV inside `v_lo` with a comparator offset. The check stays in as a known miss, and `cal_fail` there would need the low clamp moved nearer `v_lo`.
 
 ## Drawn line
 
