@@ -174,7 +174,7 @@ Both runs step at most 20 ps throughout. The settling run stops 8.5 cycles after
 
 ## Mismatch
 
-Bench `mismatch` runs `refrx`, `line` and `mult` on transistors at 50 MHz and x12 with no trim (set pulses on even taps, reset on odd, `out_en` high), each tap loaded as in the macro and `clk_out` driving 100 fF. It looks for the lock point on the line alone (the band as the logic's search would pick it, then `vctrl` where one edge in a running line gives D = T), starts the reference high, lets it fall half a period before the first rise and reads that rise's cycle. Every rise of a running line has the previous fall 12 taps ahead of it, and a rise that enters a line at rest crosses it 17 to 40 ps faster, while the bias nodes move by under 0.15 mV from one cycle to the next. The 12 duty cycles and 24 spacings of that cycle go through `waves.duty_error_pct` and `waves.spacing_error_pct`. signoff runs it with 30 fixed-seed mismatch samples at typical and nominal at every corner. A sample does not repeat the band search, which depends on the corner and not on the sample. It measures its own D on the lock deck at the nominal typical lock point (band 3, 0.44145 V) and takes one Newton step with the typical slope (38.4 ns/V), and it falls back to the search if D misses T by over 3 %. The nominal typical run fails if its own search lands more than 0.5 mV from that point, so the constant must be measured again whenever the line or the receiver changes. Over six samples the worst duty and spacing moved by at most 0.13 and 0.16 points against the full search, inside the figures' own scatter over lock points 0.2 mV apart (up to 0.13 and 0.20 points on a sample), and a sample takes 13 to 15 % less CPU (hand runs of bench `mismatch` at tt, samples 1 to 6). Reading the first cycle after a fall in place of the second of three edges cut the x12 deck from about 2,210 to 1,710 time points and the lock deck from 1,314 to about 930. Over the 30 samples at tt the worst duty went from 1.82 to 1.72 % and the worst spacing from 4.21 to 3.95 %, with the means within 0.03 points and single samples within 0.18 points of duty and 0.40 of spacing. That is about the spread between two runs of the same bench whose Newton steps started 0.7 mV apart (up to 0.12 and 0.37 points), because a sample's figures follow its lock point and the lock deck carries about 15 ps of noise at its 50 ps step (bench `mismatch` at tt with 30 samples and nominal at slow and fast, schematic, against the clean-clone CI run of 4e78dbe).
+Bench `mismatch` runs `refrx`, `line` and `mult` on transistors at 50 MHz and x12 with no trim (set pulses on even taps, reset on odd, `out_en` high), each tap loaded as in the macro and `clk_out` driving 100 fF. It looks for the lock point on the line alone (the band as the logic's search would pick it, then `vctrl` where one edge in a running line gives D = T), starts the reference high, lets it fall half a period before the first rise and reads that rise's cycle. Every rise of a running line has the previous fall 12 taps ahead of it, and a rise that enters a line at rest crosses it 17 to 40 ps faster, while the bias nodes move by under 0.15 mV from one cycle to the next. The 12 duty cycles and 24 spacings of that cycle go through `waves.duty_error_pct` and `waves.spacing_error_pct`. signoff runs it with 30 fixed-seed mismatch samples at typical and nominal at every corner. A sample does not repeat the band search, which depends on the corner and not on the sample. It measures its own D on the lock deck at the nominal typical lock point (band 2, 0.64590 V on the drawn line) and takes one Newton step with the typical slope (31.0 ns/V), and it falls back to the search if D misses T by over 3 %. The nominal typical run fails if its own search lands more than 0.5 mV from that point, so the constant must be measured again whenever the line or the receiver changes. Over six samples the worst duty and spacing moved by at most 0.13 and 0.16 points against the full search, inside the figures' own scatter over lock points 0.2 mV apart (up to 0.13 and 0.20 points on a sample), and a sample takes 13 to 15 % less CPU (hand runs of bench `mismatch` at tt, samples 1 to 6). Reading the first cycle after a fall in place of the second of three edges cut the x12 deck from about 2,210 to 1,710 time points and the lock deck from 1,314 to about 930. Over the 30 samples at tt the worst duty went from 1.82 to 1.72 % and the worst spacing from 4.21 to 3.95 %, with the means within 0.03 points and single samples within 0.18 points of duty and 0.40 of spacing. That is about the spread between two runs of the same bench whose Newton steps started 0.7 mV apart (up to 0.12 and 0.37 points), because a sample's figures follow its lock point and the lock deck carries about 15 ps of noise at its 50 ps step (bench `mismatch` at tt with 30 samples and nominal at slow and fast, schematic, against the clean-clone CI run of 4e78dbe).
 
 With mismatch the line no longer gives D = T at the nominal `vctrl`, and a search on the whole deck would cost 70 to 110 s of CPU a step, so the spacings are read against D/24 instead of T/24. In lock the loop moves only `vctrl`, and every starved stage takes its current from the same bias, so the loop reaches D = T by scaling every stage delay by T/D, and a spacing's error against T/24 in lock is its error against D/24 here. The one spacing that the reference sets rather than the line, ph23 to the next ph0, is taken with the next ph0 moved onto ph24, as lock puts it. The multiplier's own delays do not scale, but they enter only through (1 - T/D), under 0.01 % for a 1 % miss, and a miss over 1.5 % of T fails the bench. Runs with D 24 ps short and 127 ps long agreed within 0.1 % of the period on duty and 0.25 % of the ideal spacing.
 
