@@ -9,9 +9,9 @@ On a fresh machine with the tools below, two commands do everything:
     bash .ci/run          # installs the Python packages, runs the tests, then signs off every configuration
     make setup test       # installs the Python packages and runs the tests only
 
-They need the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2` (ngspice models and OSDI PSP models), ngspice 45, Icarus Verilog 13, Python 3.11 and the sign-off command `signoff`. `.ci/run` stops at once if ngspice, Icarus or signoff is missing. Its wall time on 8 cores is given under CI below (about 48 minutes); the tests alone take a few seconds.
+They need the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2` (ngspice models, OSDI PSP models and the KLayout PCells), ngspice 45, Icarus Verilog 13, Python 3.11, a Python with the `klayout` module in `$PYTHON_EXE` (`make setup` draws the line with it into `build/layout/line.gds`), Magic and netgen for the layout checks, and the sign-off command `signoff`. `.ci/run` stops at once if ngspice, Icarus or signoff is missing. Its wall time on 8 cores is given under CI below (about 48 minutes); the tests alone take a few seconds.
 
-`signoff run signoff/apus_weave.toml` judges every row of the specification, and only a last line of SIGNOFF PASS is signed off. Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+`signoff run signoff/apus_weave.toml` judges every row of the specification on the extracted line, and `signoff run signoff/apus_weave_line.toml` signs off the drawn line alone (DRC, LVS, extraction and its range row). Only a last line of SIGNOFF PASS is signed off. Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 ```
  ref_in -> refrx -> ref_clk -----------------------------------------------> dll_ctrl (RTL)
@@ -25,7 +25,7 @@ They need the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2` (ngspice models and OS
      ph0 .. ph23 -> mult (24 pulse generators, combiner, keeper, buffer) -> clk_out
 ```
 
-Every analog block is a transistor netlist in `cells/` on sg13_lv_nmos, sg13_lv_pmos, rsil, rppd and cap_cmim only, and `cells/dll_core.spice` wires them with estimated wire loads. The control logic is `rtl/dll_ctrl.sv` and the phase-domain model `weave/model.py`. The design is described in `doc/design.md`, the review findings and their tests in `doc/design_review.rst`, and the failures met on the way in `doc/failures.md`. The plots `doc/tuning_curves.png`, `doc/lock_transient.png` and `doc/phase_noise.png` were made by `scripts/plots.py` from runs of the earlier line and are not redrawn for the rebuilt one yet.
+Every analog block is a transistor netlist in `cells/` on sg13_lv_nmos, sg13_lv_pmos, rsil, rppd and cap_cmim only, and `cells/dll_core.spice` wires them with estimated wire loads. The line with its bias is drawn by `layout/line.py` (520.78 x 171.69 um, 89,413 um2, `doc/line_layout.png`), and every bench of the macro simulates its extraction. `doc/port_note.md` justifies each change from the 0.18 um original by a short simulation. The control logic is `rtl/dll_ctrl.sv` and the phase-domain model `weave/model.py`. The design is described in `doc/design.md`, the review findings and their tests in `doc/design_review.rst`, and the failures met on the way in `doc/failures.md`. The plots `doc/tuning_curves.png`, `doc/lock_transient.png` and `doc/phase_noise.png` were made by `scripts/plots.py` from runs of the earlier line and are not redrawn for the rebuilt one yet.
 
 ## Results
 
