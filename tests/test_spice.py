@@ -249,3 +249,31 @@ def test_run_no_retry_on_other_errors(tmp_path, monkeypatch):
     with pytest.raises(SimulationError, match="no such vector"):
         spice.run(GMIN_DECK.format(extra=""), tmp_path, "divider")
     assert (tmp_path / "calls").read_text() == "run\n"
+
+
+# transient stuck on its time step, retried with a tighter truncation error
+
+STUCK = "echo 'doAnalyses: TRAN:  Timestep too small; time = 1.915e-07, timestep = 2.5e-23'"
+
+
+def test_run_retries_a_stuck_transient_with_trtol(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, f"if grep -q trtol \"$2\"; then echo 'vout = 0.9'; else {STUCK}; fi")
+    text, _ = spice.run(DIVIDER.format(extra=""), tmp_path, "divider")
+    assert spice.values(text, ["vout"]) == {"vout": 0.9}
+    assert "Timestep too small" in (tmp_path / "divider.stuck.log").read_text()
+    written = (tmp_path / "divider.spice").read_text()
+    assert written.index(".option trtol=1") < written.index(".control")
+
+
+def test_run_stuck_both_ways(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, f"echo run >> {tmp_path}/calls\n{STUCK}")
+    with pytest.raises(SimulationError, match="Timestep too small"):
+        spice.run(DIVIDER.format(extra=""), tmp_path, "divider")
+    assert (tmp_path / "calls").read_text() == "run\nrun\n"
+
+
+def test_run_op_failure_is_no_stuck_transient(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, f"echo run >> {tmp_path}/calls\n{OP_FAILURE}")
+    with pytest.raises(SimulationError, match="op failed"):
+        spice.run(DIVIDER.format(extra=""), tmp_path, "divider")
+    assert (tmp_path / "calls").read_text() == "run\n"

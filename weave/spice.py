@@ -15,6 +15,8 @@ ERROR = re.compile(
 )
 OP_FAILED = re.compile(r"Transient op failed|operating point could not be simulated")
 GMIN_FIRST = ".option noopiter "
+TRAN_STUCK = re.compile(r"TRAN:\s+Timestep too small")
+TIGHT_STEPS = ".option trtol=1"
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.M)
 
 
@@ -32,7 +34,23 @@ def run(deck, folder, name, minutes=60):
     (band 1 at v_lo - 10 mV at tt) and others where the plain Newton start fails (band 3
     at 0.325 V at fast), so a deck that starts with gmin stepping and fails its operating
     point is run once more with the plain start, its first log kept as name.first.log.
+
+    A transient that stops with its time step too small is run once more with the truncation
+    error tolerance at 1 (trapezoidal still), its first log kept as name.stuck.log. On the drawn
+    line, bench model's running line at slow stopped so at a reference fall.
     """
+    try:
+        return _run_started(deck, folder, name, minutes)
+    except SimulationError as problem:
+        if TIGHT_STEPS in deck or "\n.control" not in deck or not TRAN_STUCK.search(str(problem.log_text)):
+            raise
+        (Path(folder) / f"{name}.log").rename(Path(folder) / f"{name}.stuck.log")
+        head, _, tail = deck.partition("\n.control")
+        text, cpu = _run_started(f"{head}\n{TIGHT_STEPS}\n.control{tail}", folder, name, minutes)
+        return text, cpu + problem.cpu
+
+
+def _run_started(deck, folder, name, minutes):
     try:
         return _run_once(deck, folder, name, minutes)
     except SimulationError as problem:

@@ -158,7 +158,7 @@ A saturation flag read together with a sampler flag that points back into the ba
 
 The PFD and pump deck and the preset deck leave the line out. Its taps never toggle there, yet its 670 transistors were most of the decks' CPU, so the pump sees what it would see of the line: a current drawn from `icp` that follows `vctrl` through the line's own icp near the deck's `vctrl`, and 31 fF on `vctrl` for the input of the line's amplifier (26 fF at fast), which is 0.7 % of the loop capacitance. Bench `model` reads that icp from its line sweeps and bench `loop` from its pump sweep, and the current is a quadratic through the three points nearest the deck's `vctrl`, taken as a straight line there. The draw fades out below about 0.1 V on `icp`, as the line's output device does in triode, so that `icp` keeps a DC path when the pump takes no current from it (fault `pump_mirror`). Against the decks with the line, at both benches' lock points at tt, slow and fast, the gains moved by 0.23 % at most, the balance by 0.12 ps at most and the preset time constant by 0.2 %, close to the resolution of the printed `vctrl` readings (1 uV, or 0.1 % of a gain and 0.1 ps of balance). The PFD and pump deck now takes 20 to 31 s of CPU against 152 to 226 s, and the preset deck 2 to 4 s against 21 to 28 s.
 
-The bandwidth is the -3 dB point of aG/(z - 1 + aG) at both ends of every band, where G = 1 - beta(z - 1)/(z - q) is the lag's response and a comes from the measured pump gains, K_DL and the capacitance on `vctrl`. Without lag this is a/(z - 1 + a). Random jitter is an estimate: `.noise` gives the stage's and the pump's noise at the stage's bias points over a cycle, 20 to 50 small charge kicks in one transient give the stage's impulse sensitivity, and the loop's responses, with the same G, shape them. ngspice devices are silent in transient, so no noiseless run is read as random jitter. The harmonic sweep starts the loop from 200 delays in every band with the PFD held and released at ph8, and with a free PFD paired fb-first and ref-first, 2,400 starts a corner. `weave/sequencer.py` makes the logic's PRESET, TRACK and LOCKED decisions for one band during each start, as `dll_ctrl` does under `band_ovr_en`, including the wrong-pairing rule. It leaves out the 64-cycle time-out and the ph0 stall, which would move to another band, so a start that needs them counts as false. Without the logic, 200 of the 800 ref-first starts at tt stick at the line's minimum. The cocotb bench of the logic closes `dll_ctrl` around this model, fitted at typical on the drawn line (`tests/cases/model_tt.json`, written by `python3 -m weave.model_bench --write` from a run of bench `model` at tt on the extracted line), and for its one fast case at fast (`tests/cases/model_fast.json`, from the clean-clone CI run of 58b1872 on the schematic line, until bench `model` at fast has run on the drawn line).
+The bandwidth is the -3 dB point of aG/(z - 1 + aG) at both ends of every band, where G = 1 - beta(z - 1)/(z - q) is the lag's response and a comes from the measured pump gains, K_DL and the capacitance on `vctrl`. Without lag this is a/(z - 1 + a). Random jitter is an estimate: `.noise` gives the stage's and the pump's noise at the stage's bias points over a cycle, 20 to 50 small charge kicks in one transient give the stage's impulse sensitivity, and the loop's responses, with the same G, shape them. ngspice devices are silent in transient, so no noiseless run is read as random jitter. The harmonic sweep starts the loop from 200 delays in every band with the PFD held and released at ph8, and with a free PFD paired fb-first and ref-first, 2,400 starts a corner. `weave/sequencer.py` makes the logic's PRESET, TRACK and LOCKED decisions for one band during each start, as `dll_ctrl` does under `band_ovr_en`, including the wrong-pairing rule. It leaves out the 64-cycle time-out and the ph0 stall, which would move to another band, so a start that needs them counts as false. Without the logic, 200 of the 800 ref-first starts at tt stick at the line's minimum. The cocotb bench of the logic closes `dll_ctrl` around this model, fitted at typical on the drawn line (`tests/cases/model_tt.json`, written by `python3 -m weave.model_bench --write` from a run of bench `model` at tt on the extracted line), and for its one fast case at fast (`tests/cases/model_fast.json`, the same way from bench `model` at fast).
 
 ## Loop
 

@@ -401,3 +401,8 @@ With the bias bus at 0.6 um pitch, adjacent tracks ran together for up to 400 um
 Even at 5.8 fF on `st`, the drawn line at slow reached 50.003 MHz against the 50 MHz row, because the restoring nodes gained 5.6 to 9.6 fF each and the unstarved delay is a larger share of D at the top of a band. The stage capacitor went from 3.5 to 2.9 um and the pump-current device from 3.3 to 3.7 um (see the design's Layout section).
 
 The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder, so two layout runs at once could read each other's. `layout/line.py` gives each run its own folder.
+
+Bench `model`'s running line at slow stopped on the drawn line with its time step too small at a reference fall (trouble at the pump-current sink's branch), at both pump-current sizes tried. The same deck run by hand with the truncation error tolerance at 1 under trapezoidal integration, and with gear, both finished, with arrivals 28 ps apart. `weave/spice.py` now runs a transient that stops that way once more with `trtol=1`, keeping the first log as `NAME.stuck.log`.
+
+XK at 3.5 um in place of 3.7 um gave a bandwidth of 2.99 to 8.78 % of fref at fast against 3.21 to 9.41 % (bench `model` at fast on the drawn line). By the line's loop gains the smallest bandwidth at slow would then fall to about 2.65 %, so 3.7 um was kept, with the fast corner's top nearest its row.
+
