@@ -33,21 +33,21 @@ Every figure below is from the schematic (transistor netlists with estimated wir
 
 | figure | tt | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| lowest frequency, band 0 at v_lo | 16.4 MHz | 13.7 | 20.1 | 25 MHz or less | bench `line` |
-| highest frequency, band 3 at v_hi | 75.8 MHz | 58.2 | 97.7 | 50 MHz or more | bench `line` |
-| smallest band overlap | 20.8 % | 18.3 | 22.7 | 10 % | bench `line` |
-| smallest band overlap, both thresholds 30 mV inward | 9.5 % | 7.4 (miss) | 11.4 | 10 % | bench `line` |
-| ph24 high time, 50 % reference, worst band end | 49.2 % | 49.4 | 49.7 | 40 % (project row) | bench `line` |
-| line power with its bias, worst band end | 3.33 mW | 2.57 | 4.33 | 3.5 mW at tt (budget) | bench `line` |
+| lowest frequency, band 0 at v_lo | 17.8 MHz | 14.9 | 21.9 | 25 MHz or less | bench `line` |
+| highest frequency, band 3 at v_hi | 75.6 MHz | 57.0 | 98.3 | 50 MHz or more | bench `line` |
+| smallest band overlap | 19.5 % | 16.6 | 21.2 | 10 % | bench `line` |
+| smallest band overlap, both thresholds 30 mV inward | 8.9 % (miss) | 6.8 (miss) | 10.9 | 10 % | bench `line` |
+| ph24 high time, 50 % reference, worst band end | 49.5 % | 49.4 | 49.6 | 40 % (project row) | bench `line` |
+| line power with its bias, worst band end | 3.37 mW | 2.60 | 4.39 | 3.5 mW at tt (budget) | bench `line` |
 | detector with tap 23 at 0.9T / 1.1T | free / free | free / free | free / free | free | bench `window` |
 | detector with tap 23 at 1.6T / 2.0T | shorter / shorter | shorter / shorter | shorter / shorter | forced shorter | bench `window` |
 | harmonic or stuck locks of 2,400 starts | 0 | 0 | 0 | 0 | bench `model` |
-| loop bandwidth, both ends of every band | 3.11 to 7.96 % of fref | 2.80 to 7.41 | 3.22 to 8.54 | 2.5 to 10 % | bench `model` |
-| lock from reset, 25 to 50 MHz, thresholds +-15 mV | 107 cycles | 106 | 128 | 200 | bench `model`, RTL in Icarus |
-| random jitter, x12, 10 kHz to 25 MHz (estimate) | 3.16 ps rms | 3.22 | 3.35 | 15 ps at slow | bench `model` |
-| relock, 30 to 48 MHz step (stretch) | 61 cycles, no false lock | 71, none | 38, none | 300 | bench `model`, RTL in Icarus |
-| sampler window at the 50 MHz lock point, early / late | -77.3 / +69.5 ps | -74.2 / +66.4 | -85.2 / +57.0 | within 0.5 % of T (100 ps) | bench `model`, threshold deck |
-| pump balance and its margin inside the window, 50 / 25 MHz | +1.6 / -37.8 ps, margin 67.9 / 119.2 | +17.5 / -4.4, 48.9 / 158.3 | -20.6 / -75.5, 64.6 / 76.8 | | bench `model`, PFD and pump deck |
+| loop bandwidth, both ends of every band | 3.24 to 8.22 % of fref | 2.80 to 7.54 | 3.21 to 9.41 | 2.5 to 10 % | bench `model` |
+| lock from reset, 25 to 50 MHz, thresholds +-15 mV | 135 cycles | 105 | 128 | 200 | bench `model`, RTL in Icarus |
+| random jitter, x12, 10 kHz to 25 MHz (estimate) | 2.87 ps rms | 2.89 | 3.11 | 15 ps at slow | bench `model` |
+| relock, 30 to 48 MHz step (stretch) | 71 cycles, no false lock | 70, none | 37, none | 300 | bench `model`, RTL in Icarus |
+| sampler window at the 50 MHz lock point, early / late | -72.7 / +63.3 ps | -66.4 / +58.6 | -82.0 / +52.3 | within 0.5 % of T (100 ps) | bench `model`, threshold deck |
+| pump balance and its margin inside the window, 50 / 25 MHz | +3.3 / -35.0 ps, margin 60.0 / 117.3 | +18.2 / -0.5, 40.4 / 145.1 | -16.1 / -65.0, 65.9 / 82.6 | | bench `model`, PFD and pump deck |
 | closed loop locked | 1 | 1 | 1 | 1 | bench `loop`, both runs |
 | deterministic jitter, x12 | 18.7 ps p-p | 23.1 | 16.2 | 60 ps | bench `loop`, transistor run |
 | power at 50 MHz, x12 | 3.06 mW | 2.91 | 3.45 | 12 mW at tt | bench `loop`, transistor run |
@@ -61,12 +61,12 @@ Every figure below is from the schematic (transistor netlists with estimated wir
 | static phase error, transistor run | 3.2 ps | 5.9 | -3.2 | | bench `loop` |
 | vctrl ripple within a locked cycle | 0.63 mV | 0.78 | 0.68 | | bench `loop`, transistor run |
 | lock in the settling run, from reset | cycle 50 | 50 | 54 | | bench `loop`, settling run |
-| x12 duty error, nominal / worst of 30 samples | 0.50 % / 1.72 % | 0.75 | 0.43 | 4 % | bench `mismatch` |
-| x12 spacing error, nominal / worst of 30 samples | 1.13 % / 3.95 % | 1.64 | 1.06 | 8 % | bench `mismatch` |
+| x12 duty error, nominal / worst of 30 samples | 0.55 % / 1.70 % | 0.75 | 0.43 | 4 % | bench `mismatch` |
+| x12 spacing error, nominal / worst of 30 samples | 1.14 % / 4.37 % | 1.64 | 1.06 | 8 % | bench `mismatch` |
 | logic bench | 24 cases, 0 failed checks, 1 known miss (listed) | | | 0 failed | bench `logic`, model fitted at tt |
 | unknown outputs after reset | 0 | | | 0 | bench `reset` |
 
-Over the 30 mismatch samples at typical the duty error averages 1.04 % (sigma 0.31) and the spacing error 2.79 % (sigma 0.66) (CI run). The samples start from the typical lock point with one Newton step, and every deck now reads the first rise after a half-period fall of the reference, as on a running line. Their worst figures moved from 1.82 and 4.21 % (CI run of 4e78dbe) to 1.72 and 3.95 %, and single samples by up to 0.18 points of duty and 0.40 of spacing. That is about the spread between two runs of the bench whose Newton steps start 0.7 mV apart (up to 0.12 and 0.37 points, see `doc/design.md`). At tt the model's line sweeps moved the lock point by 12 uV when they changed to source stepping, and with it the running line's bias lag in bench `model` (1.92 to 1.87 ns) and the random jitter estimate (3.25 to 3.16 ps), both inside the scatter that their decks show on their own (design failures). The random jitter estimate moved up by 2.5 to 7.8 % when the charge-kick deck was made cheaper, which is about the old deck's own spread over reruns with a shifted timeline (3 % at tt, -2 to +6 % at fast).
+Over the 30 mismatch samples at typical the duty error averages 1.15 % (sigma 0.30) and the spacing error 3.00 % (sigma 0.63) (CI run), against 1.04 and 2.79 % on the schematic line (CI run of 58b1872). The samples start from the typical lock point with one Newton step, and every deck now reads the first rise after a half-period fall of the reference, as on a running line. Their worst figures moved from 1.82 and 4.21 % (CI run of 4e78dbe) to 1.72 and 3.95 %, and single samples by up to 0.18 points of duty and 0.40 of spacing. That is about the spread between two runs of the bench whose Newton steps start 0.7 mV apart (up to 0.12 and 0.37 points, see `doc/design.md`). At tt the model's line sweeps moved the lock point by 12 uV when they changed to source stepping, and with it the running line's bias lag in bench `model` (1.92 to 1.87 ns) and the random jitter estimate (3.25 to 3.16 ps), both inside the scatter that their decks show on their own (design failures). The random jitter estimate moved up by 2.5 to 7.8 % when the charge-kick deck was made cheaper, which is about the old deck's own spread over reruns with a shifted timeline (3 % at tt, -2 to +6 % at fast).
 
 The bias lag is read edge by edge on the running line after a 10 mV `vctrl` step: each edge loses its transit after the step less the share of the delay change it sees, and the figure sums those times without their signs. A first-order lag of time constant tau reads tau, and the overshoot at fast counts as lag. The model carries a lag matched to the edge in flight and the measured tail after it, and the bench fails if the edge in flight saw more of the step than any lag allows by over 2 %. The running line also measures the line's spacing gain: an edge launched 0.5 ns late on the one before runs 8 to 10 % of that gap faster through the first half of the line, and the edges after it are on time again. That, not the bias, is why the transistors' first error after the phase step is small, and with it in the model the settling figure fell from 31 to 49 % to the values above.
 
