@@ -29,7 +29,7 @@ Every analog block is a transistor netlist in `cells/` on sg13_lv_nmos, sg13_lv_
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with estimated wire loads) or from the phase-domain model fitted to schematic blocks at that corner, as its run says. "CI run" is the run of `.ci/run` on a clean clone of 58b1872 described under CI, from which every figure in this table comes.
+Every figure below is from the extracted line (capacitance only) with every other block as a schematic (transistor netlists with estimated wire loads), or from the phase-domain model fitted to those blocks at that corner, as its run says. "CI run" is the run of `.ci/run` on a clean clone of 06ee995 described under CI, from which every figure in this table comes.
 
 | figure | tt | slow | fast | limit | run |
 |---|---|---|---|---|---|
