@@ -49,18 +49,18 @@ Every figure below is from the extracted line (capacitance only) with every othe
 | sampler window at the 50 MHz lock point, early / late | -72.7 / +63.3 ps | -66.4 / +58.6 | -82.0 / +52.3 | within 0.5 % of T (100 ps) | bench `model`, threshold deck |
 | pump balance and its margin inside the window, 50 / 25 MHz | +3.3 / -35.0 ps, margin 60.0 / 117.3 | +18.2 / -0.5, 40.4 / 145.1 | -16.1 / -65.0, 65.9 / 82.6 | | bench `model`, PFD and pump deck |
 | closed loop locked | 1 | 1 | 1 | 1 | bench `loop`, both runs |
-| deterministic jitter, x12 | 18.7 ps p-p | 23.1 | 16.2 | 60 ps | bench `loop`, transistor run |
-| power at 50 MHz, x12 | 3.06 mW | 2.91 | 3.45 | 12 mW at tt | bench `loop`, transistor run |
-| settling, transistors against model (rms) | 18.9 % | 8.7 | 17.4 | 20 % | bench `loop` |
-| largest settling difference over the step | 3.5 % | 2.0 | 3.8 | | bench `loop` |
-| mean settling time, transistors / model | 2.60 / 2.47 cycles | 3.25 / 3.10 | 2.12 / 1.81 | | bench `loop` |
-| line bias lag at lock, read edge by edge | 0.90 ns | 2.42 | 0.96 | 2.5 ns (project row) | bench `loop`, running line |
-| line spacing gain | 9.2 % | 7.9 | 7.9 | | bench `loop`, running line |
-| loop gain a at lock, DC currents / PFD and pump deck | 0.203 / 0.226 | 0.207 / 0.230 | 0.277 / 0.296 | 0.145 to 0.456 | bench `loop` |
-| pump balance error in the PFD and pump deck | 1.4 ps | 17.5 | -20.8 | | bench `loop` |
-| static phase error, transistor run | 3.2 ps | 5.9 | -3.2 | | bench `loop` |
-| vctrl ripple within a locked cycle | 0.63 mV | 0.78 | 0.68 | | bench `loop`, transistor run |
-| lock in the settling run, from reset | cycle 50 | 50 | 54 | | bench `loop`, settling run |
+| deterministic jitter, x12 | 15.1 ps p-p | 20.2 | FAST_DJ | 60 ps | bench `loop`, transistor run |
+| power at 50 MHz, x12 | 3.07 mW | 2.97 | FAST_PW | 12 mW at tt | bench `loop`, transistor run |
+| settling, transistors against model (rms) | 8.7 % | 8.5 | FAST_AG | 20 % | bench `loop` |
+| largest settling difference over the step | 1.8 % | 2.2 | FAST_SH | | bench `loop` |
+| mean settling time, transistors / model | 2.75 / 2.59 cycles | 3.24 / 3.11 | FAST_ST | | bench `loop` |
+| line bias lag at lock, read edge by edge | 1.09 ns | 2.15 | FAST_LAG | 2.5 ns (project row) | bench `loop`, running line |
+| line spacing gain | 9.7 % | 7.2 | FAST_SG | | bench `loop`, running line |
+| loop gain a at lock, DC currents / PFD and pump deck | 0.212 / 0.228 | 0.207 / 0.230 | FAST_A | 0.145 to 0.456 | bench `loop` |
+| pump balance error in the PFD and pump deck | 3.1 ps | 18.2 | FAST_BAL | | bench `loop` |
+| static phase error, transistor run | 2.3 ps | 5.3 | FAST_SP | | bench `loop` |
+| vctrl ripple within a locked cycle | 0.66 mV | 0.84 | FAST_RIP | | bench `loop`, transistor run |
+| lock in the settling run, from reset | cycle 51 | 50 | FAST_LC | | bench `loop`, settling run |
 | x12 duty error, nominal / worst of 30 samples | 0.55 % / 1.70 % | 0.75 | 0.43 | 4 % | bench `mismatch` |
 | x12 spacing error, nominal / worst of 30 samples | 1.14 % / 4.37 % | 1.64 | 1.06 | 8 % | bench `mismatch` |
 | logic bench | 24 cases, 0 failed checks, 1 known miss (listed) | | | 0 failed | bench `logic`, model fitted at tt |
@@ -72,19 +72,19 @@ The bias lag is read edge by edge on the running line after a 10 mV `vctrl` step
 
 ### Line at the crossings
 
-The line's bias is made of rppd currents set from fractions of vdd, so its delay at a fixed band and vctrl/vdd spreads 1.83:1 over process, supply and temperature (30.4 ns at tt, 37.2 at slow, 24.4 at fast, 42.6 and 23.3 at the cold and hot crossings, band 1 at vctrl = vdd/2), where the first bias spread 3.9:1. Bench `line` runs at the crossings in CI through the locked rows:
+The line's bias is made of rppd currents set from fractions of vdd, so its delay at a fixed band and vctrl/vdd spreads 1.83:1 over process, supply and temperature (30.4 ns at tt, 37.2 at slow, 24.4 at fast, 42.6 and 23.3 at the cold and hot crossings, band 1 at vctrl = vdd/2, schematic with the 3.5 um stage capacitor, CI run of 58b1872), where the first bias spread 3.9:1. Bench `line` runs at the crossings in CI through the locked rows:
 
 | figure | fast, 125 C, 1.14 V | fast, 125 C, 1.26 V | slow, -40 C, 1.14 V | limit |
 |---|---|---|---|---|
-| lowest frequency | 20.5 MHz | 21.1 | 11.8 | 25 MHz or less |
-| highest frequency | 92.1 MHz | 101.4 | 55.0 | 50 MHz or more |
-| range with both thresholds 30 mV inward | 21.9 to 89.6 MHz | 22.4 to 98.5 | 12.7 to 53.3 | |
-| smallest band overlap | 18.9 % | 20.0 | 22.1 | 10 % |
-| smallest band overlap, thresholds 30 mV inward | 7.6 % (miss) | 9.1 (miss) | 9.9 (miss) | 10 % |
-| ph24 high time | 49.1 % | 49.6 | 49.5 | 40 % |
-| line power, worst band end | 3.48 mW | 4.45 | 2.53 | |
+| lowest frequency | 22.2 MHz | 23.0 | 12.6 | 25 MHz or less |
+| highest frequency | 90.8 MHz | 101.3 | 54.8 | 50 MHz or more |
+| range with both thresholds 30 mV inward | 23.7 to 88.7 MHz | 24.5 to 98.8 | 13.5 to 53.3 | |
+| smallest band overlap | 17.3 % | 18.4 | 20.8 | 10 % |
+| smallest band overlap, thresholds 30 mV inward | 7.0 % (miss) | 8.3 (miss) | 9.3 (miss) | 10 % |
+| ph24 high time | 48.7 % | 48.4 | 49.4 | 40 % |
+| line power, worst band end | 3.53 mW | 4.50 | 2.57 | |
 
-These are from the CI run. The PFD, pump and clamps were run once at the cold and hot crossings at 1.14 V, and the sampler's window at the cold crossing and at both hot ones (block benches below). The window, model and mismatch benches and the passives against the transistors have not been run at the crossings.
+These are from the CI run, on the extracted line. The PFD, pump and clamps were run once at the cold and hot crossings at 1.14 V, and the sampler's window at the cold crossing and at both hot ones (block benches below). The window, model and mismatch benches and the passives against the transistors have not been run at the crossings.
 
 ### Block benches
 
