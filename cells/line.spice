@@ -22,7 +22,7 @@ XP sp vbp vdd line_pstarve
 XMPI st in sp vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u $ switch, small beside the starver
 XMNI st in sn vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ switch, small beside the starver
 XN sn vbn vss line_nstarve
-XC st vss cap_cmim w=2.9u l=2.9u $ about 13 fF, with st's drawn wiring (5.8 fF) some 30 fF on st, so the delay goes as R*C
+XC st vss cap_cmim w=3.5u l=3.5u $ about 19 fF of some 30 fF on st, so the delay goes as R*C
 XMPR rs st vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u $ quick to follow the ramp on st
 XMNR rs st vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u $ quick to follow the ramp on st
 XMPO out rs vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u $ sharp edge for the next switches
@@ -236,7 +236,7 @@ XRP4 vbp vbp vdd line_pstarve
 XRP5 vbp vbp vdd line_pstarve
 
 * pump current
-XK icp vbn vss vss sg13_lv_nmos w=3.7u l=1u ng=1 ad=1.07p as=1.07p pd=7.98u ps=7.98u $ 0.62 of a starver unit by W, centres the loop gain window on the drawn line
+XK icp vbn vss vss sg13_lv_nmos w=3.3u l=1u ng=1 ad=0.96p as=0.96p pd=7.18u ps=7.18u $ 0.55 of a starver unit by W, centres the loop gain window
 
 * stages
 * Stage XS gives stage 0 the same starved input edge as every later stage.

@@ -201,7 +201,7 @@ The plan was reviewed twice before design work. The first review worked concrete
      - Level samples of ph24 alias with the reference duty, and the wrong-pairing rule could loop.
      - serious
      - The sampler decides on rising edges (a latch set by ph12 and cleared by ph24, sampled at ph0 - delta and ph0 + delta), and the model decides it the same way. ``long`` goes ahead of the wrong-pairing rule, and the band's 64-cycle count runs from its first entry, so that rule's PRESET never restarts it.
-     - ``make sampler_window``: 18 duty and delay cases right at every corner and both crossings. Bench ``logic``: 25 MHz with a 40 % duty reference on the fast fit locks, 120 MHz ends in ``cal_fail`` and locks once the reference is back, and ``pairing_counts`` shows a band that keeps re-presetting leaving after exactly 64 TRACK cycles. 15 MHz at typical locks at D = T in band 0, whose low clamp reaches 14.8 MHz, rather than ending in ``cal_fail``; that check stands as a known miss (listed).
+     - ``make sampler_window``: 18 duty and delay cases right at every corner and both crossings. Bench ``logic``: 25 MHz with a 40 % duty reference on the fast fit locks, 120 MHz ends in ``cal_fail`` and locks once the reference is back, and ``pairing_counts`` shows a band that keeps re-presetting leaving after exactly 64 TRACK cycles. 15 MHz at typical locks at D = T in band 0, whose low clamp reaches 13.5 MHz, rather than ending in ``cal_fail``; that check stands as a known miss (listed).
    * - V3
      - Four bands of 1.6:1 could not hold the plan's margin.
      - minor

@@ -399,7 +399,7 @@ def half_cell():
     # the cap sits over the NMOS row, its top plate on st's riser
     def caps(block):
         n_bottom = block.rows[0]
-        return [(2.9, 5540 - 1450, n_bottom + 300, "st", "mid", 5540, "vss", "bot", 4300)]
+        return [(3.5, 5540 - 1750, n_bottom + 300, "st", "mid", 5540, "vss", "bot", 4300)]
 
     # rs moves against st and out, so its tracks and riser keep away from theirs. Coupling between
     # nodes that swing apart counts twice.
@@ -520,7 +520,7 @@ def misc_cell():
         (ntap(), ptap()),
         (p(4, 1, "pb", "vdd", "pb"), n(2, 1, "nb", "vss", "nb")),
         (None, n(2, 1, "nb", "vss", "pb")),
-        (None, n(3.7, 1, "vbn", "vss", "icp")),
+        (None, n(3.3, 1, "vbn", "vss", "icp")),
         (p(2, 0.13, "band0", "vdd", "nor1"), n(0.5, 0.13, "band0", "vss", "en1b")),
         (p(2, 0.13, "band1", "nor1", "en1b"), n(0.5, 0.13, "band1", "vss", "en1b")),
         (p(1, 0.13, "band0", "vdd", "en3b"), n(1, 0.13, "band0", "and1", "en3b")),

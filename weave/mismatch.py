@@ -28,7 +28,7 @@ MISS_LIMIT = 0.015
 # repeating the band search, and the nominal run fails once its own search lands further than
 # TYPICAL_DRIFT from it, so the constant can't go stale unseen.
 TYPICAL = {"process": "tt", "vdd": 1.2, "temp": 27.0}
-TYPICAL_LOCK = (2, 0.64590, 1.548)
+TYPICAL_LOCK = (3, 0.44145, 1.919)
 TYPICAL_DRIFT = 0.5e-3
 # a sample whose line misses the period by more than this at the typical lock point gets the full search
 SAMPLE_REACH = 0.03

@@ -164,7 +164,7 @@ async def above_range(dut, current):
     await out_of_range(dut, current, 1.25 * fref_at(fit, 3, fit.v_hi), 50e6)
 
 
-# At tt, band 0 reaches 14.8 MHz at vclamp, so 15 MHz can lock at D = T with vctrl under v_lo. The
+# At tt, band 0 reaches 13.5 MHz at vclamp, so 15 MHz can lock at D = T with vctrl under v_lo. The
 # logic cannot tell that lock from one a few mV inside v_lo with a comparator offset. The first check
 # takes either ending, as long as a wrong-pairing PRESET does not repeat without end. The stricter
 # check that 15 MHz ends in cal_fail misses for that reason and is listed in signoff/pending.

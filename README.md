@@ -11,7 +11,7 @@ On a fresh machine with the tools below, two commands do everything:
 
 They need the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2` (ngspice models, OSDI PSP models and the KLayout PCells), ngspice 45, Icarus Verilog 13, Python 3.11, a Python with the `klayout` module in `$PYTHON_EXE` (`make setup` draws the line with it into `build/layout/line.gds`), Magic and netgen for the layout checks, and the sign-off command `signoff`. `.ci/run` stops at once if ngspice, Icarus or signoff is missing. Its wall time on 8 cores is given under CI below (about 48 minutes); the tests alone take a few seconds.
 
-`signoff run signoff/apus_weave.toml` judges every row of the specification on the extracted line, and `signoff run signoff/apus_weave_line.toml` signs off the drawn line alone (DRC, LVS, extraction and its range row). Only a last line of SIGNOFF PASS is signed off. Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+`signoff run signoff/apus_weave.toml` judges every row of the specification on the schematic line, and `signoff run signoff/apus_weave_line.toml` signs off the drawn line alone (DRC, LVS, extraction and its range row). Only a last line of SIGNOFF PASS is signed off. Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 ```
  ref_in -> refrx -> ref_clk -----------------------------------------------> dll_ctrl (RTL)
@@ -25,66 +25,66 @@ They need the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2` (ngspice models, OSDI 
      ph0 .. ph23 -> mult (24 pulse generators, combiner, keeper, buffer) -> clk_out
 ```
 
-Every analog block is a transistor netlist in `cells/` on sg13_lv_nmos, sg13_lv_pmos, rsil, rppd and cap_cmim only, and `cells/dll_core.spice` wires them with estimated wire loads. The line with its bias is drawn by `layout/line.py` (520.78 x 171.69 um, 89,413 um2, `doc/line_layout.png`), and every bench of the macro simulates its extraction. `doc/port_note.md` justifies each change from the 0.18 um original by a short simulation. The control logic is `rtl/dll_ctrl.sv` and the phase-domain model `weave/model.py`. The design is described in `doc/design.md`, the review findings and their tests in `doc/design_review.rst`, and the failures met on the way in `doc/failures.md`. The plots `doc/tuning_curves.png`, `doc/lock_transient.png` and `doc/phase_noise.png` were made by `scripts/plots.py` from runs of the earlier line and are not redrawn for the rebuilt one yet.
+Every analog block is a transistor netlist in `cells/` on sg13_lv_nmos, sg13_lv_pmos, rsil, rppd and cap_cmim only, and `cells/dll_core.spice` wires them with estimated wire loads. The line with its bias is drawn by `layout/line.py` (520.78 x 171.69 um, 89,413 um2, `doc/line_layout.png`) and signed off on its own, while the macro's benches still simulate its schematic (see Misses). `doc/port_note.md` justifies each change from the 0.18 um original by a short simulation. The control logic is `rtl/dll_ctrl.sv` and the phase-domain model `weave/model.py`. The design is described in `doc/design.md`, the review findings and their tests in `doc/design_review.rst`, and the failures met on the way in `doc/failures.md`. The plots `doc/tuning_curves.png`, `doc/lock_transient.png` and `doc/phase_noise.png` were made by `scripts/plots.py` from runs of the earlier line and are not redrawn for the rebuilt one yet.
 
 ## Results
 
-Every figure below is from the extracted line (capacitance only) with every other block as a schematic (transistor netlists with estimated wire loads), or from the phase-domain model fitted to those blocks at that corner, as its run says. "CI run" is the run of `.ci/run` on a clean clone of 06ee995 described under CI, from which every figure in this table comes.
+Every figure below is from the schematic (transistor netlists with estimated wire loads) or from the phase-domain model fitted to schematic blocks at that corner, as its run says. "CI run" is the run of `.ci/run` on a clean clone of 58b1872 described under CI, from which every figure in this table comes.
 
 | figure | tt | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| lowest frequency, band 0 at v_lo | 17.8 MHz | 14.9 | 21.9 | 25 MHz or less | bench `line` |
-| highest frequency, band 3 at v_hi | 75.6 MHz | 57.0 | 98.3 | 50 MHz or more | bench `line` |
-| smallest band overlap | 19.5 % | 16.6 | 21.2 | 10 % | bench `line` |
-| smallest band overlap, both thresholds 30 mV inward | 8.9 % (miss) | 6.8 (miss) | 10.9 | 10 % | bench `line` |
-| ph24 high time, 50 % reference, worst band end | 49.5 % | 49.4 | 49.6 | 40 % (project row) | bench `line` |
-| line power with its bias, worst band end | 3.37 mW | 2.60 | 4.39 | 3.5 mW at tt (budget) | bench `line` |
+| lowest frequency, band 0 at v_lo | 16.4 MHz | 13.7 | 20.1 | 25 MHz or less | bench `line` |
+| highest frequency, band 3 at v_hi | 75.8 MHz | 58.2 | 97.7 | 50 MHz or more | bench `line` |
+| smallest band overlap | 20.8 % | 18.3 | 22.7 | 10 % | bench `line` |
+| smallest band overlap, both thresholds 30 mV inward | 9.5 % | 7.4 (miss) | 11.4 | 10 % | bench `line` |
+| ph24 high time, 50 % reference, worst band end | 49.2 % | 49.4 | 49.7 | 40 % (project row) | bench `line` |
+| line power with its bias, worst band end | 3.33 mW | 2.57 | 4.33 | 3.5 mW at tt (budget) | bench `line` |
 | detector with tap 23 at 0.9T / 1.1T | free / free | free / free | free / free | free | bench `window` |
 | detector with tap 23 at 1.6T / 2.0T | shorter / shorter | shorter / shorter | shorter / shorter | forced shorter | bench `window` |
 | harmonic or stuck locks of 2,400 starts | 0 | 0 | 0 | 0 | bench `model` |
-| loop bandwidth, both ends of every band | 3.24 to 8.22 % of fref | 2.80 to 7.54 | 3.21 to 9.41 | 2.5 to 10 % | bench `model` |
-| lock from reset, 25 to 50 MHz, thresholds +-15 mV | 135 cycles | 105 | 128 | 200 | bench `model`, RTL in Icarus |
-| random jitter, x12, 10 kHz to 25 MHz (estimate) | 2.87 ps rms | 2.89 | 3.11 | 15 ps at slow | bench `model` |
-| relock, 30 to 48 MHz step (stretch) | 71 cycles, no false lock | 70, none | 37, none | 300 | bench `model`, RTL in Icarus |
-| sampler window at the 50 MHz lock point, early / late | -72.7 / +63.3 ps | -66.4 / +58.6 | -82.0 / +52.3 | within 0.5 % of T (100 ps) | bench `model`, threshold deck |
-| pump balance and its margin inside the window, 50 / 25 MHz | +3.3 / -35.0 ps, margin 60.0 / 117.3 | +18.2 / -0.5, 40.4 / 145.1 | -16.1 / -65.0, 65.9 / 82.6 | | bench `model`, PFD and pump deck |
+| loop bandwidth, both ends of every band | 3.11 to 7.96 % of fref | 2.80 to 7.41 | 3.22 to 8.54 | 2.5 to 10 % | bench `model` |
+| lock from reset, 25 to 50 MHz, thresholds +-15 mV | 107 cycles | 106 | 128 | 200 | bench `model`, RTL in Icarus |
+| random jitter, x12, 10 kHz to 25 MHz (estimate) | 3.16 ps rms | 3.22 | 3.35 | 15 ps at slow | bench `model` |
+| relock, 30 to 48 MHz step (stretch) | 61 cycles, no false lock | 71, none | 38, none | 300 | bench `model`, RTL in Icarus |
+| sampler window at the 50 MHz lock point, early / late | -77.3 / +69.5 ps | -74.2 / +66.4 | -85.2 / +57.0 | within 0.5 % of T (100 ps) | bench `model`, threshold deck |
+| pump balance and its margin inside the window, 50 / 25 MHz | +1.6 / -37.8 ps, margin 67.9 / 119.2 | +17.5 / -4.4, 48.9 / 158.3 | -20.6 / -75.5, 64.6 / 76.8 | | bench `model`, PFD and pump deck |
 | closed loop locked | 1 | 1 | 1 | 1 | bench `loop`, both runs |
-| deterministic jitter, x12 | 15.1 ps p-p | 20.2 | FAST_DJ | 60 ps | bench `loop`, transistor run |
-| power at 50 MHz, x12 | 3.07 mW | 2.97 | FAST_PW | 12 mW at tt | bench `loop`, transistor run |
-| settling, transistors against model (rms) | 8.7 % | 8.5 | FAST_AG | 20 % | bench `loop` |
-| largest settling difference over the step | 1.8 % | 2.2 | FAST_SH | | bench `loop` |
-| mean settling time, transistors / model | 2.75 / 2.59 cycles | 3.24 / 3.11 | FAST_ST | | bench `loop` |
-| line bias lag at lock, read edge by edge | 1.09 ns | 2.15 | FAST_LAG | 2.5 ns (project row) | bench `loop`, running line |
-| line spacing gain | 9.7 % | 7.2 | FAST_SG | | bench `loop`, running line |
-| loop gain a at lock, DC currents / PFD and pump deck | 0.212 / 0.228 | 0.207 / 0.230 | FAST_A | 0.145 to 0.456 | bench `loop` |
-| pump balance error in the PFD and pump deck | 3.1 ps | 18.2 | FAST_BAL | | bench `loop` |
-| static phase error, transistor run | 2.3 ps | 5.3 | FAST_SP | | bench `loop` |
-| vctrl ripple within a locked cycle | 0.66 mV | 0.84 | FAST_RIP | | bench `loop`, transistor run |
-| lock in the settling run, from reset | cycle 51 | 50 | FAST_LC | | bench `loop`, settling run |
-| x12 duty error, nominal / worst of 30 samples | 0.55 % / 1.70 % | 0.75 | 0.43 | 4 % | bench `mismatch` |
-| x12 spacing error, nominal / worst of 30 samples | 1.14 % / 4.37 % | 1.64 | 1.06 | 8 % | bench `mismatch` |
+| deterministic jitter, x12 | 18.7 ps p-p | 23.1 | 16.2 | 60 ps | bench `loop`, transistor run |
+| power at 50 MHz, x12 | 3.06 mW | 2.91 | 3.45 | 12 mW at tt | bench `loop`, transistor run |
+| settling, transistors against model (rms) | 18.9 % | 8.7 | 17.4 | 20 % | bench `loop` |
+| largest settling difference over the step | 3.5 % | 2.0 | 3.8 | | bench `loop` |
+| mean settling time, transistors / model | 2.60 / 2.47 cycles | 3.25 / 3.10 | 2.12 / 1.81 | | bench `loop` |
+| line bias lag at lock, read edge by edge | 0.90 ns | 2.42 | 0.96 | 2.5 ns (project row) | bench `loop`, running line |
+| line spacing gain | 9.2 % | 7.9 | 7.9 | | bench `loop`, running line |
+| loop gain a at lock, DC currents / PFD and pump deck | 0.203 / 0.226 | 0.207 / 0.230 | 0.277 / 0.296 | 0.145 to 0.456 | bench `loop` |
+| pump balance error in the PFD and pump deck | 1.4 ps | 17.5 | -20.8 | | bench `loop` |
+| static phase error, transistor run | 3.2 ps | 5.9 | -3.2 | | bench `loop` |
+| vctrl ripple within a locked cycle | 0.63 mV | 0.78 | 0.68 | | bench `loop`, transistor run |
+| lock in the settling run, from reset | cycle 50 | 50 | 54 | | bench `loop`, settling run |
+| x12 duty error, nominal / worst of 30 samples | 0.50 % / 1.72 % | 0.75 | 0.43 | 4 % | bench `mismatch` |
+| x12 spacing error, nominal / worst of 30 samples | 1.13 % / 3.95 % | 1.64 | 1.06 | 8 % | bench `mismatch` |
 | logic bench | 24 cases, 0 failed checks, 1 known miss (listed) | | | 0 failed | bench `logic`, model fitted at tt |
 | unknown outputs after reset | 0 | | | 0 | bench `reset` |
 
-Over the 30 mismatch samples at typical the duty error averages 1.15 % (sigma 0.30) and the spacing error 3.00 % (sigma 0.63) (CI run), against 1.04 and 2.79 % on the schematic line (CI run of 58b1872). The samples start from the typical lock point with one Newton step, and every deck now reads the first rise after a half-period fall of the reference, as on a running line. Their worst figures moved from 1.82 and 4.21 % (CI run of 4e78dbe) to 1.72 and 3.95 %, and single samples by up to 0.18 points of duty and 0.40 of spacing. That is about the spread between two runs of the bench whose Newton steps start 0.7 mV apart (up to 0.12 and 0.37 points, see `doc/design.md`). At tt the model's line sweeps moved the lock point by 12 uV when they changed to source stepping, and with it the running line's bias lag in bench `model` (1.92 to 1.87 ns) and the random jitter estimate (3.25 to 3.16 ps), both inside the scatter that their decks show on their own (design failures). The random jitter estimate moved up by 2.5 to 7.8 % when the charge-kick deck was made cheaper, which is about the old deck's own spread over reruns with a shifted timeline (3 % at tt, -2 to +6 % at fast).
+Over the 30 mismatch samples at typical the duty error averages 1.04 % (sigma 0.31) and the spacing error 2.79 % (sigma 0.66) (CI run). The samples start from the typical lock point with one Newton step, and every deck now reads the first rise after a half-period fall of the reference, as on a running line. Their worst figures moved from 1.82 and 4.21 % (CI run of 4e78dbe) to 1.72 and 3.95 %, and single samples by up to 0.18 points of duty and 0.40 of spacing. That is about the spread between two runs of the bench whose Newton steps start 0.7 mV apart (up to 0.12 and 0.37 points, see `doc/design.md`). At tt the model's line sweeps moved the lock point by 12 uV when they changed to source stepping, and with it the running line's bias lag in bench `model` (1.92 to 1.87 ns) and the random jitter estimate (3.25 to 3.16 ps), both inside the scatter that their decks show on their own (design failures). The random jitter estimate moved up by 2.5 to 7.8 % when the charge-kick deck was made cheaper, which is about the old deck's own spread over reruns with a shifted timeline (3 % at tt, -2 to +6 % at fast).
 
 The bias lag is read edge by edge on the running line after a 10 mV `vctrl` step: each edge loses its transit after the step less the share of the delay change it sees, and the figure sums those times without their signs. A first-order lag of time constant tau reads tau, and the overshoot at fast counts as lag. The model carries a lag matched to the edge in flight and the measured tail after it, and the bench fails if the edge in flight saw more of the step than any lag allows by over 2 %. The running line also measures the line's spacing gain: an edge launched 0.5 ns late on the one before runs 8 to 10 % of that gap faster through the first half of the line, and the edges after it are on time again. That, not the bias, is why the transistors' first error after the phase step is small, and with it in the model the settling figure fell from 31 to 49 % to the values above.
 
 ### Line at the crossings
 
-The line's bias is made of rppd currents set from fractions of vdd, so its delay at a fixed band and vctrl/vdd spreads 1.83:1 over process, supply and temperature (30.4 ns at tt, 37.2 at slow, 24.4 at fast, 42.6 and 23.3 at the cold and hot crossings, band 1 at vctrl = vdd/2, schematic with the 3.5 um stage capacitor, CI run of 58b1872), where the first bias spread 3.9:1. Bench `line` runs at the crossings in CI through the locked rows:
+The line's bias is made of rppd currents set from fractions of vdd, so its delay at a fixed band and vctrl/vdd spreads 1.83:1 over process, supply and temperature (30.4 ns at tt, 37.2 at slow, 24.4 at fast, 42.6 and 23.3 at the cold and hot crossings, band 1 at vctrl = vdd/2), where the first bias spread 3.9:1. Bench `line` runs at the crossings in CI through the locked rows:
 
 | figure | fast, 125 C, 1.14 V | fast, 125 C, 1.26 V | slow, -40 C, 1.14 V | limit |
 |---|---|---|---|---|
-| lowest frequency | 22.2 MHz | 23.0 | 12.6 | 25 MHz or less |
-| highest frequency | 90.8 MHz | 101.3 | 54.8 | 50 MHz or more |
-| range with both thresholds 30 mV inward | 23.7 to 88.7 MHz | 24.5 to 98.8 | 13.5 to 53.3 | |
-| smallest band overlap | 17.3 % | 18.4 | 20.8 | 10 % |
-| smallest band overlap, thresholds 30 mV inward | 7.0 % (miss) | 8.3 (miss) | 9.3 (miss) | 10 % |
-| ph24 high time | 48.7 % | 48.4 | 49.4 | 40 % |
-| line power, worst band end | 3.53 mW | 4.50 | 2.57 | |
+| lowest frequency | 20.5 MHz | 21.1 | 11.8 | 25 MHz or less |
+| highest frequency | 92.1 MHz | 101.4 | 55.0 | 50 MHz or more |
+| range with both thresholds 30 mV inward | 21.9 to 89.6 MHz | 22.4 to 98.5 | 12.7 to 53.3 | |
+| smallest band overlap | 18.9 % | 20.0 | 22.1 | 10 % |
+| smallest band overlap, thresholds 30 mV inward | 7.6 % (miss) | 9.1 (miss) | 9.9 (miss) | 10 % |
+| ph24 high time | 49.1 % | 49.6 | 49.5 | 40 % |
+| line power, worst band end | 3.48 mW | 4.45 | 2.53 | |
 
-These are from the CI run, on the extracted line. The PFD, pump and clamps were run once at the cold and hot crossings at 1.14 V, and the sampler's window at the cold crossing and at both hot ones (block benches below). The window, model and mismatch benches and the passives against the transistors have not been run at the crossings.
+These are from the CI run. The PFD, pump and clamps were run once at the cold and hot crossings at 1.14 V, and the sampler's window at the cold crossing and at both hot ones (block benches below). The window, model and mismatch benches and the passives against the transistors have not been run at the crossings.
 
 ### Block benches
 
@@ -109,6 +109,8 @@ These are from the CI run, on the extracted line. The PFD, pump and clamps were 
 These were run by hand on the committed blocks. The `mult` and `satcmp` netlists have not changed since their figures were taken, and `satcmp_levels` still stops at fast (listed).
 
 ### Misses
+
+The macro on the extracted line was tried in the clean-clone CI run of 06ee995, with the stage's cap_cmim cut from 3.5 to 2.9 um and XK raised from 3.3 to 3.7 um to re-centre the drawn line. Every row held at every corner and crossing except `model_agreement` at fast (23.8 % against 20 %), so the macro keeps the schematic line until that is mended, and the figures above stay those of the schematic. On its own configuration the drawn line with the schematic's sizes reaches 66.2, 50.003 and 86.4 MHz at tt, slow and fast (row `drawn_range_high`, at least 50 MHz), against 75.8, 58.2 and 97.7 MHz on the schematic.
 
 - **Lock window at the hot fast crossings.** The sampler's window now follows the period and holds the pump's balance at every point run, but at fast process, 125 C, 1.26 V and 25 MHz the balance (-118.3 ps) lies only 20 ps inside the early threshold (`make sampler_window`). The window still narrows toward low current at that crossing for a reason not found yet, and the pump's balance itself stays a budget item.
 - **Bias lag at 25 MHz.** On the running line at 25 MHz the lag read 3.59 ns at fast in band 0 and 2.38 ns at slow in band 1 with the earlier single-lag fit, against the 2.5 ns that the row holds at 50 MHz. They have not been read again with the edge-by-edge figure. At 50 MHz the figure is 2.42 ns at slow, close to the row.

@@ -29,7 +29,7 @@ Every analog block is a hand-written transistor netlist in `cells/`, one block a
 
 ## Line
 
-Each of the 25 stages is two inverting halves, and each half is an inverter starved on both sides (NMOS 6u/1u, PMOS 8u/0.45u) with about 13 fF of cap_cmim on its starved node `st` (2.9 um square, chosen on the drawn line, see Layout), followed by two restoring inverters. An edge therefore passes one N-limited and one P-limited starved transition in every stage, so the rising and falling delays stay equal whatever the thresholds and the P/N current ratio do at a corner, and the reference's high time survives the line (49.1 % or more at every corner and crossing, bench `line`). Together with the 5.8 fF of drawn wiring on `st`, the cap_cmim makes about two thirds of the starved node by the sum of the device estimates, so the stage delay goes as the node capacitance over the bias current. Note that `line_taps` at tt reads an effective node of 42 fF, because the starver's current sags during the ramp, so that share has not been measured.
+Each of the 25 stages is two inverting halves, and each half is an inverter starved on both sides (NMOS 6u/1u, PMOS 8u/0.45u) with 19 fF of cap_cmim on its starved node `st`, followed by two restoring inverters. An edge therefore passes one N-limited and one P-limited starved transition in every stage, so the rising and falling delays stay equal whatever the thresholds and the P/N current ratio do at a corner, and the reference's high time survives the line (49.1 % or more at every corner and crossing, bench `line`). The cap_cmim is about two thirds of the starved node by the sum of the device estimates, so the stage delay goes as the node capacitance over the bias current. Note that `line_taps` at tt reads an effective node of 42 fF, because the starver's current sags during the ramp, so that share has not been measured.
 
 An extra stage ahead of stage 0 gives ph0 the same starved input edge as every other tap, and a dummy stage after stage 24 gives tap 24 the same load. Every tap drives the next stage and a two-inverter buffer that makes `ph<k>`. Dummy gates and a small cap_cmim inside `line` bring every `ph` output up to the load of ph0, which carries the PFD, the sampler, the detector and a multiplier input. The dummies copy the receivers and the wire loads of `dll_core` (ph12 now carries a sampler input, like ph6, ph16 and ph23 carry detector inputs), so a change there needs the same change here.
 
@@ -158,7 +158,7 @@ A saturation flag read together with a sampler flag that points back into the ba
 
 The PFD and pump deck and the preset deck leave the line out. Its taps never toggle there, yet its 670 transistors were most of the decks' CPU, so the pump sees what it would see of the line: a current drawn from `icp` that follows `vctrl` through the line's own icp near the deck's `vctrl`, and 31 fF on `vctrl` for the input of the line's amplifier (26 fF at fast), which is 0.7 % of the loop capacitance. Bench `model` reads that icp from its line sweeps and bench `loop` from its pump sweep, and the current is a quadratic through the three points nearest the deck's `vctrl`, taken as a straight line there. The draw fades out below about 0.1 V on `icp`, as the line's output device does in triode, so that `icp` keeps a DC path when the pump takes no current from it (fault `pump_mirror`). Against the decks with the line, at both benches' lock points at tt, slow and fast, the gains moved by 0.23 % at most, the balance by 0.12 ps at most and the preset time constant by 0.2 %, close to the resolution of the printed `vctrl` readings (1 uV, or 0.1 % of a gain and 0.1 ps of balance). The PFD and pump deck now takes 20 to 31 s of CPU against 152 to 226 s, and the preset deck 2 to 4 s against 21 to 28 s.
 
-The bandwidth is the -3 dB point of aG/(z - 1 + aG) at both ends of every band, where G = 1 - beta(z - 1)/(z - q) is the lag's response and a comes from the measured pump gains, K_DL and the capacitance on `vctrl`. Without lag this is a/(z - 1 + a). Random jitter is an estimate: `.noise` gives the stage's and the pump's noise at the stage's bias points over a cycle, 20 to 50 small charge kicks in one transient give the stage's impulse sensitivity, and the loop's responses, with the same G, shape them. ngspice devices are silent in transient, so no noiseless run is read as random jitter. The harmonic sweep starts the loop from 200 delays in every band with the PFD held and released at ph8, and with a free PFD paired fb-first and ref-first, 2,400 starts a corner. `weave/sequencer.py` makes the logic's PRESET, TRACK and LOCKED decisions for one band during each start, as `dll_ctrl` does under `band_ovr_en`, including the wrong-pairing rule. It leaves out the 64-cycle time-out and the ph0 stall, which would move to another band, so a start that needs them counts as false. Without the logic, 200 of the 800 ref-first starts at tt stick at the line's minimum. The cocotb bench of the logic closes `dll_ctrl` around this model, fitted at typical on the drawn line (`tests/cases/model_tt.json`, written by `python3 -m weave.model_bench --write` from a run of bench `model` at tt on the extracted line), and for its one fast case at fast (`tests/cases/model_fast.json`, the same way from bench `model` at fast).
+The bandwidth is the -3 dB point of aG/(z - 1 + aG) at both ends of every band, where G = 1 - beta(z - 1)/(z - q) is the lag's response and a comes from the measured pump gains, K_DL and the capacitance on `vctrl`. Without lag this is a/(z - 1 + a). Random jitter is an estimate: `.noise` gives the stage's and the pump's noise at the stage's bias points over a cycle, 20 to 50 small charge kicks in one transient give the stage's impulse sensitivity, and the loop's responses, with the same G, shape them. ngspice devices are silent in transient, so no noiseless run is read as random jitter. The harmonic sweep starts the loop from 200 delays in every band with the PFD held and released at ph8, and with a free PFD paired fb-first and ref-first, 2,400 starts a corner. `weave/sequencer.py` makes the logic's PRESET, TRACK and LOCKED decisions for one band during each start, as `dll_ctrl` does under `band_ovr_en`, including the wrong-pairing rule. It leaves out the 64-cycle time-out and the ph0 stall, which would move to another band, so a start that needs them counts as false. Without the logic, 200 of the 800 ref-first starts at tt stick at the line's minimum. The cocotb bench of the logic closes `dll_ctrl` around this model, fitted at typical (`tests/cases/model_tt.json`, written by `python3 -m weave.model_bench --write` from the clean-clone CI run of 58b1872), and for its one fast case at fast (`tests/cases/model_fast.json`, from the same run).
 
 ## Loop
 
@@ -174,7 +174,7 @@ Both runs step at most 20 ps throughout. The settling run stops 8.5 cycles after
 
 ## Mismatch
 
-Bench `mismatch` runs `refrx`, `line` and `mult` on transistors at 50 MHz and x12 with no trim (set pulses on even taps, reset on odd, `out_en` high), each tap loaded as in the macro and `clk_out` driving 100 fF. It looks for the lock point on the line alone (the band as the logic's search would pick it, then `vctrl` where one edge in a running line gives D = T), starts the reference high, lets it fall half a period before the first rise and reads that rise's cycle. Every rise of a running line has the previous fall 12 taps ahead of it, and a rise that enters a line at rest crosses it 17 to 40 ps faster, while the bias nodes move by under 0.15 mV from one cycle to the next. The 12 duty cycles and 24 spacings of that cycle go through `waves.duty_error_pct` and `waves.spacing_error_pct`. signoff runs it with 30 fixed-seed mismatch samples at typical and nominal at every corner. A sample does not repeat the band search, which depends on the corner and not on the sample. It measures its own D on the lock deck at the nominal typical lock point (band 2, 0.64590 V on the drawn line) and takes one Newton step with the typical slope (31.0 ns/V), and it falls back to the search if D misses T by over 3 %. The nominal typical run fails if its own search lands more than 0.5 mV from that point, so the constant must be measured again whenever the line or the receiver changes. Over six samples the worst duty and spacing moved by at most 0.13 and 0.16 points against the full search, inside the figures' own scatter over lock points 0.2 mV apart (up to 0.13 and 0.20 points on a sample), and a sample takes 13 to 15 % less CPU (hand runs of bench `mismatch` at tt, samples 1 to 6). Reading the first cycle after a fall in place of the second of three edges cut the x12 deck from about 2,210 to 1,710 time points and the lock deck from 1,314 to about 930. Over the 30 samples at tt the worst duty went from 1.82 to 1.72 % and the worst spacing from 4.21 to 3.95 %, with the means within 0.03 points and single samples within 0.18 points of duty and 0.40 of spacing. That is about the spread between two runs of the same bench whose Newton steps started 0.7 mV apart (up to 0.12 and 0.37 points), because a sample's figures follow its lock point and the lock deck carries about 15 ps of noise at its 50 ps step (bench `mismatch` at tt with 30 samples and nominal at slow and fast, schematic, against the clean-clone CI run of 4e78dbe).
+Bench `mismatch` runs `refrx`, `line` and `mult` on transistors at 50 MHz and x12 with no trim (set pulses on even taps, reset on odd, `out_en` high), each tap loaded as in the macro and `clk_out` driving 100 fF. It looks for the lock point on the line alone (the band as the logic's search would pick it, then `vctrl` where one edge in a running line gives D = T), starts the reference high, lets it fall half a period before the first rise and reads that rise's cycle. Every rise of a running line has the previous fall 12 taps ahead of it, and a rise that enters a line at rest crosses it 17 to 40 ps faster, while the bias nodes move by under 0.15 mV from one cycle to the next. The 12 duty cycles and 24 spacings of that cycle go through `waves.duty_error_pct` and `waves.spacing_error_pct`. signoff runs it with 30 fixed-seed mismatch samples at typical and nominal at every corner. A sample does not repeat the band search, which depends on the corner and not on the sample. It measures its own D on the lock deck at the nominal typical lock point (band 3, 0.44145 V) and takes one Newton step with the typical slope (38.4 ns/V), and it falls back to the search if D misses T by over 3 %. The nominal typical run fails if its own search lands more than 0.5 mV from that point, so the constant must be measured again whenever the line or the receiver changes. Over six samples the worst duty and spacing moved by at most 0.13 and 0.16 points against the full search, inside the figures' own scatter over lock points 0.2 mV apart (up to 0.13 and 0.20 points on a sample), and a sample takes 13 to 15 % less CPU (hand runs of bench `mismatch` at tt, samples 1 to 6). Reading the first cycle after a fall in place of the second of three edges cut the x12 deck from about 2,210 to 1,710 time points and the lock deck from 1,314 to about 930. Over the 30 samples at tt the worst duty went from 1.82 to 1.72 % and the worst spacing from 4.21 to 3.95 %, with the means within 0.03 points and single samples within 0.18 points of duty and 0.40 of spacing. That is about the spread between two runs of the same bench whose Newton steps started 0.7 mV apart (up to 0.12 and 0.37 points), because a sample's figures follow its lock point and the lock deck carries about 15 ps of noise at its 50 ps step (bench `mismatch` at tt with 30 samples and nominal at slow and fast, schematic, against the clean-clone CI run of 4e78dbe).
 
 With mismatch the line no longer gives D = T at the nominal `vctrl`, and a search on the whole deck would cost 70 to 110 s of CPU a step, so the spacings are read against D/24 instead of T/24. In lock the loop moves only `vctrl`, and every starved stage takes its current from the same bias, so the loop reaches D = T by scaling every stage delay by T/D, and a spacing's error against T/24 in lock is its error against D/24 here. The one spacing that the reference sets rather than the line, ph23 to the next ph0, is taken with the next ph0 moved onto ph24, as lock puts it. The multiplier's own delays do not scale, but they enter only through (1 - T/D), under 0.01 % for a 1 % miss, and a miss over 1.5 % of T fails the bench. Runs with D 24 ps short and 127 ps long agreed within 0.1 % of the period on duty and 0.25 % of the ideal spacing.
 
@@ -188,13 +188,13 @@ The stages sit in one row in tap order: the replicas (XRP, XRN, XCN, XRX), then 
 
 `st` is the slow node, so its wiring was the one worked on. The input switches sit against the outer channels, so `st`'s drain wires are short, and `rs`, which swings against both `st` and `out`, keeps its tracks and riser away from theirs, since coupling between nodes that move apart counts about twice. Extraction gives `st` 5.8 fF, `rs` 5.6 fF and `out` 7.6 fF of wiring, and 3,332 fF over the whole line (`signoff run signoff/apus_weave_line.toml`, capacitance only). The bias nets carry more (`vbn` 307 fF, `vbp` 147 fF, `gv` 95 fF, `gf` 102 fF), which adds to their gate load and so to the bias lag.
 
-`signoff/apus_weave_line.toml` signs off the drawn line alone: the kit's KLayout DRC deck (no violation), LVS by Magic and netgen (778 devices and 32 ports match), capacitance extraction, and bench `line` on the extracted line, with the schematic receiver brought in by `APUS_LINE_DRIVER` because that configuration hands the bench the line alone. Fault `line_open` leaves the replicas' `vbx` riser off the bus and fails LVS. In `signoff/apus_weave.toml` the line has its layout key, so every bench of the macro simulates the extracted line.
+`signoff/apus_weave_line.toml` signs off the drawn line alone: the kit's KLayout DRC deck (no violation), LVS by Magic and netgen (778 devices and 32 ports match), capacitance extraction, and bench `line` on the extracted line, with the schematic receiver brought in by `APUS_LINE_DRIVER` because that configuration hands the bench the line alone. Fault `line_open` leaves the replicas' `vbx` riser off the bus and fails LVS. The macro's configuration `signoff/apus_weave.toml` still simulates the schematic line (see below).
 
 Not checked on the drawn line: antennas and density, which signoff does not run for an analog block, and IR drop, because the capacitance-only extraction has no wire resistance. The supply tracks are 0.3 um like every other track, about 170 Ohm end to end by a sheet-resistance estimate, so wider rails are the next layout step. There is no LEF, and the pins are labels only. Each `ph` net also carries about 10.7 fF of its own drawn wiring besides the tap load dummies, which were sized for `dll_core`'s estimated 9 fF, so the dummies and `dll_core`'s wire estimates should be revisited with the macro's own layout.
 
-### Re-centring on the drawn line
+### The macro on the drawn line
 
-As first drawn, with the schematic's 3.5 um cap_cmim on `st`, the extracted line ran 12 to 14 % slower at the top of the range and 8 to 10 % at the bottom (bench `line` on `signoff/apus_weave_line.toml`: fmax 66.2, 50.003 and 86.4 MHz at tt, slow and fast against 75.8, 58.2 and 97.7 on the schematic). The stage's restoring nodes carry a larger share of added wiring than `st`, so the top end lost more. We took the drawn wiring back out of the stage capacitor rather than adding bias current, because that keeps every band's current, the line's power and the pump current as they were. At slow, a 3.0 um cap gave fmax 55.8 MHz and a 2.8 um cap 58.3 MHz, with fmin 14.4 and 15.3 MHz (bench `line` on the drawn line at slow). The top of the range is bound by slow process at -40 C and the bottom by fast process at 125 C and 1.26 V, so 2.9 um was taken to share the margin: 54.8 MHz at slow process, -40 C, 1.14 V against 50, and 23.0 MHz at fast process, 125 C, 1.26 V against 25 (bench `line` on the drawn line at those crossings). A smaller `st` lowers K_DL by the same share, about 10 % at slow, which would take the smallest bandwidth at slow from 2.80 % of fref towards the 2.5 % row. The pump-current device XK therefore goes from 3.3 to 3.7 um, 0.62 of a starver unit, which brings the loop gain back to the schematic's.
+As drawn, with the schematic's 3.5 um cap_cmim on `st`, the extracted line runs 12 to 14 % slower at the top of the range and 8 to 10 % at the bottom (bench `line` on `signoff/apus_weave_line.toml`: fmax 66.2, 50.003 and 86.4 MHz at tt, slow and fast against 75.8, 58.2 and 97.7 on the schematic). The stage's restoring nodes carry a larger share of added wiring than `st`, so the top end loses more. We tried taking the drawn wiring back out of the stage capacitor rather than adding bias current, because that keeps every band's current, the line's power and the pump current. At slow, a 3.0 um cap gave fmax 55.8 MHz and a 2.8 um cap 58.3 MHz (bench `line` on the drawn line). The top of the range is bound by slow process at -40 C and the bottom by fast process at 125 C and 1.26 V, and 2.9 um shares the margin: 54.8 MHz and 23.0 MHz at those crossings against 50 and 25. A smaller `st` lowers K_DL by about 10 %, so the pump-current device XK went from 3.3 to 3.7 um to bring the loop gain back. With both changes and the line's layout key in `signoff/apus_weave.toml`, every macro row held at every corner and crossing except `model_agreement` at fast, 23.8 % against 20 % (clean-clone CI run of 06ee995). A row met on the schematic must be mended before the switch, so the macro and the drawn line keep the schematic's sizes until the cause at fast is found, and the switch is listed.
 
 ## Budgets
 

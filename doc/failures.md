@@ -382,7 +382,7 @@ A ref-first start could not be swept without the logic: 200 of the 800 ref-first
 
 The first version of that twin was called before each model cycle, so it read its first counted capture one cycle early, and its own test helper had the same offset, so the known-answer tests passed. Working the RTL's capture pipeline through by hand (edge e + 4 acts on the flags of cycle e + 2) showed the slip. The twin is now called after each cycle, and its tests expect the counts of the RTL cases.
 
-Case `at_15mhz` first asked for `cal_fail` at 15 MHz at typical and failed, because band 0 reaches 13.5 MHz with `vctrl` at the low clamp (14.8 MHz on the drawn line's fit) and 15 MHz locks at D = T with `sat_lo` high. The logic cannot tell that lock from one a few mV inside `v_lo` with a comparator offset. The check stays in as a known miss, and `cal_fail` there would need the low clamp moved nearer `v_lo`.
+Case `at_15mhz` first asked for `cal_fail` at 15 MHz at typical and failed, because band 0 reaches 13.5 MHz with `vctrl` at the low clamp and 15 MHz locks at D = T with `sat_lo` high. The logic cannot tell that lock from one a few mV inside `v_lo` with a comparator offset. The check stays in as a known miss, and `cal_fail` there would need the low clamp moved nearer `v_lo`.
 
 ## Drawn line
 
@@ -398,11 +398,11 @@ The first drawn line reached only 52.3 MHz at tt against 75.8 MHz on the schemat
 
 With the bias bus at 0.6 um pitch, adjacent tracks ran together for up to 400 um and coupled `gv` to `gf` by 29 fF, `va` to `vs` by 50 fF and `vbn` to `vbx` by 75 fF. The bus went to 1.2 um pitch, with `vdd` between `vbn` and `vbx`, which took these to 12, 28 and 19 fF.
 
-Even at 5.8 fF on `st`, the drawn line at slow reached 50.003 MHz against the 50 MHz row, because the restoring nodes gained 5.6 to 9.6 fF each and the unstarved delay is a larger share of D at the top of a band. The stage capacitor went from 3.5 to 2.9 um and the pump-current device from 3.3 to 3.7 um (see the design's Layout section).
+Even at 5.8 fF on `st`, the drawn line at slow reached 50.003 MHz against the 50 MHz row, because the restoring nodes gained 5.6 to 9.6 fF each and the unstarved delay is a larger share of D at the top of a band. Taking the stage capacitor from 3.5 to 2.9 um and the pump-current device from 3.3 to 3.7 um re-centred the range, but with the macro on the extracted line `model_agreement` at fast read 23.8 % against 20 % (clean-clone CI run of 06ee995), so both stay at the schematic's sizes for now (see the design's Layout section).
 
 The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder, so two layout runs at once could read each other's. `layout/line.py` gives each run its own folder.
 
 Bench `model`'s running line at slow stopped on the drawn line with its time step too small at a reference fall (trouble at the pump-current sink's branch), at both pump-current sizes tried. The same deck run by hand with the truncation error tolerance at 1 under trapezoidal integration, and with gear, both finished, with arrivals 28 ps apart. `weave/spice.py` now runs a transient that stops that way once more with `trtol=1`, keeping the first log as `NAME.stuck.log`.
 
-XK at 3.5 um in place of 3.7 um gave a bandwidth of 2.99 to 8.78 % of fref at fast against 3.21 to 9.41 % (bench `model` at fast on the drawn line). By the line's loop gains the smallest bandwidth at slow would then fall to about 2.65 %, so 3.7 um was kept, with the fast corner's top nearest its row.
+During that attempt, XK at 3.5 um in place of 3.7 um gave a bandwidth of 2.99 to 8.78 % of fref at fast against 3.21 to 9.41 % (bench `model` at fast on the drawn line). By the line's loop gains the smallest bandwidth at slow would then fall to about 2.65 %, so 3.7 um was kept, with the fast corner's top nearest its row.
 
