@@ -428,7 +428,8 @@ SITES = {"ikick0": ("xline.x2.xa.st", 0, 2, 0.9e-9), "ikick1": ("xline.x2.xb.st"
          "ikick2": ("xline.x4.xb.st", 1, 4, 3.0e-9)}
 
 
-def test_kick_deck_kicks(monkeypatch, tmp_path):
+def _kick_decks(monkeypatch, tmp_path, **options):
+    """The probe and kick decks that impulse_sensitivity writes, with the probe's answer faked."""
     decks = []
 
     def fake_run(deck, folder, name):
@@ -440,7 +441,12 @@ def test_kick_deck_kicks(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "run", fake_run)
     with pytest.raises(spice.SimulationError, match="stop after"):
         blocks.impulse_sensitivity(tmp_path, "header.spice", "cells.spice", 1.2, 3, 0.5, 20e-9, ["xa.st", "xb.st"],
-                                   "kicks")
+                                   "kicks", **options)
+    return decks
+
+
+def test_kick_deck_kicks(monkeypatch, tmp_path):
+    decks = _kick_decks(monkeypatch, tmp_path)
     assert "meas tran arrival when v(ph7)" in decks[0]
     assert all(f"v(xline.x{stage}.{path})" in decks[0] for stage, path in ((2, "xa.st"), (2, "xb.st"), (4, "xb.st")))
     peaks = _kick_peaks(decks[1])
@@ -460,18 +466,7 @@ def test_kick_deck_kicks(monkeypatch, tmp_path):
 
 
 def test_kick_deck_probes_and_kicks_a_flat_line(monkeypatch, tmp_path):
-    decks = []
-
-    def fake_run(deck, folder, name):
-        decks.append(deck)
-        if name.endswith("_probe"):
-            return PROBE, 1.0
-        raise spice.SimulationError("stop after the kick deck is written")
-
-    monkeypatch.setattr(spice, "run", fake_run)
-    with pytest.raises(spice.SimulationError, match="stop after"):
-        blocks.impulse_sensitivity(tmp_path, "header.spice", "cells.spice", 1.2, 3, 0.5, 20e-9, ["xa.st", "xb.st"],
-                                   "kicks", flat=True)
+    decks = _kick_decks(monkeypatch, tmp_path, flat=True)
     assert all(f"v(xline.x{stage}_{node})" in decks[0] for stage, node in ((2, "xa_st"), (2, "xb_st"), (4, "xb_st")))
     assert "xline.x2.xa.st" not in decks[0] + decks[1]
     assert sorted(_kick_peaks(decks[1])) == [("ikick0", "xline.x2_xa_st"), ("ikick1", "xline.x2_xb_st"),

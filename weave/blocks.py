@@ -662,13 +662,33 @@ PAIRED = ((2, (0, 2)), (4, (2, 7)))  # the same for the first and second node sh
 NOISE_POINTS = (0.25, 0.5, 0.75)
 
 
+def _instances(netlist_text):
+    """Subcircuit name -> [(instance, nets, model)] of its X lines."""
+    bodies, current = {}, None
+    for raw in netlist_text.splitlines():
+        words = raw.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            current = words[1].lower()
+            bodies[current] = []
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None and words[0][0] in "xX":
+            terms = [word for word in words[1:] if "=" not in word and not word.startswith("$")]
+            bodies[current].append((words[0].lower(), [term.lower() for term in terms[:-1]], terms[-1].lower()))
+    return bodies
+
+
 def flat_line(netlist_text):
     """True where the line is one flat subcircuit, as its extraction gives it, with x12/xa/st named x12_xa_st."""
-    names = {words[1].lower() for words in (raw.split() for raw in netlist_text.splitlines())
-             if len(words) > 1 and words[0].lower() == ".subckt"}
-    if "line_stage" in names:
+    return _is_flat(_instances(netlist_text))
+
+
+def _is_flat(bodies):
+    if "line_stage" in bodies:
         return False
-    if "line" not in names:
+    if "line" not in bodies:
         raise ValueError("no line subcircuit in the netlist")
     return True
 
@@ -683,21 +703,15 @@ def starved_nodes(netlist_text, top="line_stage"):
 
     In a flat line the paths are read from the nets of stage STAGE, whose names keep the hierarchy.
     """
-    if flat_line(netlist_text):
-        return _flat_starved_nodes(netlist_text)
-    bodies, current = {}, None
-    for raw in netlist_text.splitlines():
-        words = raw.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            current = words[1].lower()
-            bodies[current] = []
-        elif words[0].lower() == ".ends":
-            current = None
-        elif current is not None and words[0][0] in "xX":
-            terms = [word for word in words[1:] if "=" not in word and not word.startswith("$")]
-            bodies[current].append((words[0].lower(), [term.lower() for term in terms[:-1]], terms[-1].lower()))
+    bodies = _instances(netlist_text)
+    if _is_flat(bodies):
+        prefix = f"x{STAGE}_"
+        found = sorted({net[len(prefix):-len("_st")].replace("_", ".") + ".st"
+                        for _, nets, _ in bodies["line"] for net in nets
+                        if net.startswith(prefix) and net.endswith("_st")})
+        if not found:
+            raise ValueError(f"no starved node (st) of stage {STAGE} found in the flat line")
+        return found
 
     def below(name, depth=0):
         if depth > 4 or name not in bodies:
@@ -710,27 +724,6 @@ def starved_nodes(netlist_text, top="line_stage"):
     if not found:
         raise ValueError(f"no starved node (st) found below {top}")
     return found
-
-
-def _flat_starved_nodes(netlist_text):
-    inside, found = False, set()
-    prefix = f"x{STAGE}_"
-    for raw in netlist_text.splitlines():
-        words = raw.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1].lower() == "line"
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside:
-            for word in words[1:]:
-                net = word.lower()
-                if "=" not in net and net.startswith(prefix) and net.endswith("_st"):
-                    found.add(net[len(prefix):-len("_st")].replace("_", ".") + ".st")
-    if not found:
-        raise ValueError(f"no starved node (st) of stage {STAGE} found in the flat line")
-    return sorted(found)
 
 
 def _noise_runs(count, stem, folder):
