@@ -298,18 +298,24 @@ async def high_shares(dut, cycles):
     return shares
 
 
+async def stop_in_lock(dut, current):
+    """Lock at 50 MHz, settle, then stop the reference for 50 cycles; returns (bench, band, stop's first cycle)."""
+    bench, _ = await lock_from_reset(dut, current, 50e6)
+    await settle(bench, current, 20)
+    band = bench.history[-1]["band"]
+    start = len(bench.history)
+    bench.loop.set_reference(None)
+    await bench.run(50)
+    return bench, band, start
+
+
 # A stop leaves the logic LOCKED with no clock. The model holds DN from the last ph24 and so ends
 # at the low clamp, where the first ph0 after the restart pairs correctly.
 @cocotb.test()
 @case
 async def restart_at_low_rail(dut, current):
     fit = params()
-    bench, cycles = await lock_from_reset(dut, current, 50e6)
-    await settle(bench, current, 20)
-    band = bench.history[-1]["band"]
-    start = len(bench.history)
-    bench.loop.set_reference(None)
-    await bench.run(50)
+    bench, band, start = await stop_in_lock(dut, current)
     current.check("vctrl at vclamp", abs(bench.history[-1]["vctrl"] - fit.vclamp) < 1e-3,
                   bench.describe(bench.history[-1]))
     bench.loop.set_reference(20e-9)
@@ -325,12 +331,7 @@ async def restart_at_low_rail(dut, current):
 @case
 async def restart_at_high_rail(dut, current):
     fit = params()
-    bench, cycles = await lock_from_reset(dut, current, 50e6)
-    await settle(bench, current, 20)
-    band = bench.history[-1]["band"]
-    start = len(bench.history)
-    bench.loop.set_reference(None)
-    await bench.run(50)
+    bench, band, start = await stop_in_lock(dut, current)
     bench.loop = model.Loop(fit, 50e6, band=band, vctrl=fit.vclamph, seed=1)
     bench.loop.release("ref")
     restart = await relock(bench, current, "relocked")
