@@ -11,7 +11,7 @@ On a fresh machine with the tools below, two commands do everything:
 
 They need the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2` (ngspice models, OSDI PSP models and the KLayout PCells), ngspice 45, Icarus Verilog 13, Python 3.11, a Python with the `klayout` module in `$PYTHON_EXE` (`make setup` draws the line with it into `build/layout/line.gds`), Magic and netgen for the layout checks, and the sign-off command `signoff`. `.ci/run` stops at once if ngspice, Icarus or signoff is missing. Its wall time on 8 cores is given under CI below (about 48 minutes); the tests alone take a few seconds.
 
-`signoff run signoff/apus_weave.toml` judges every row of the specification on the schematic line, and `signoff run signoff/apus_weave_line.toml` signs off the drawn line alone (DRC, LVS, extraction and its range row). Only a last line of SIGNOFF PASS is signed off. Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+`signoff run signoff/apus_weave.toml` judges every row of the specification on the schematic line, and `signoff run signoff/apus_weave_line.toml` checks the drawn line alone (DRC, LVS, extraction and its two range rows) and ends SIGNOFF OPEN, because the drawn line misses 50 MHz at slow process, -40 C, 1.14 V (see Misses). Only a last line of SIGNOFF PASS is signed off. Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 ```
  ref_in -> refrx -> ref_clk -----------------------------------------------> dll_ctrl (RTL)
@@ -25,7 +25,7 @@ They need the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2` (ngspice models, OSDI 
      ph0 .. ph23 -> mult (24 pulse generators, combiner, keeper, buffer) -> clk_out
 ```
 
-Every analog block is a transistor netlist in `cells/` on sg13_lv_nmos, sg13_lv_pmos, rsil, rppd and cap_cmim only, and `cells/dll_core.spice` wires them with estimated wire loads. The line with its bias is drawn by `layout/line.py` (520.78 x 171.69 um, 89,413 um2, `doc/line_layout.png`) and signed off on its own, while the macro's benches still simulate its schematic (see Misses). `doc/port_note.md` justifies each change from the 0.18 um original by a short simulation. The control logic is `rtl/dll_ctrl.sv` and the phase-domain model `weave/model.py`. The design is described in `doc/design.md`, the review findings and their tests in `doc/design_review.rst`, and the failures met on the way in `doc/failures.md`. The plots `doc/tuning_curves.png`, `doc/lock_transient.png` and `doc/phase_noise.png` were made by `scripts/plots.py` from runs of the earlier line and are not redrawn for the rebuilt one yet.
+Every analog block is a transistor netlist in `cells/` on sg13_lv_nmos, sg13_lv_pmos, rsil, rppd and cap_cmim only, and `cells/dll_core.spice` wires them with estimated wire loads. The line with its bias is drawn by `layout/line.py` (520.78 x 171.69 um, 89,413 um2, `doc/line_layout.png`) and checked on its own configuration, while the macro's benches still simulate its schematic. As drawn it fails two rows that the schematic meets: 50 MHz at slow process, -40 C, 1.14 V, and, with the pump's gain taken at band 3's `v_lo`, fref/10 at fast at that end (see Misses). `doc/port_note.md` justifies each change from the 0.18 um original by a short simulation. The control logic is `rtl/dll_ctrl.sv` and the phase-domain model `weave/model.py`. The design is described in `doc/design.md`, the review findings and their tests in `doc/design_review.rst`, and the failures met on the way in `doc/failures.md`. The plots `doc/tuning_curves.png`, `doc/lock_transient.png` and `doc/phase_noise.png` were made by `scripts/plots.py` from runs of the earlier line and are not redrawn for the rebuilt one yet.
 
 ## Results
 
@@ -42,7 +42,7 @@ Every figure below is from the schematic (transistor netlists with estimated wir
 | detector with tap 23 at 0.9T / 1.1T | free / free | free / free | free / free | free | bench `window` |
 | detector with tap 23 at 1.6T / 2.0T | shorter / shorter | shorter / shorter | shorter / shorter | forced shorter | bench `window` |
 | harmonic or stuck locks of 2,400 starts | 0 | 0 | 0 | 0 | bench `model` |
-| loop bandwidth, both ends of every band | 3.11 to 7.96 % of fref | 2.80 to 7.41 | 3.22 to 8.54 | 2.5 to 10 % | bench `model` |
+| loop bandwidth, both ends of every band, with the pump's gain of the 50 MHz lock point | 3.11 to 7.96 % of fref | 2.80 to 7.41 | 3.22 to 8.54 | 2.5 to 10 % | bench `model` |
 | lock from reset, 25 to 50 MHz, thresholds +-15 mV | 107 cycles | 106 | 128 | 200 | bench `model`, RTL in Icarus |
 | random jitter, x12, 10 kHz to 25 MHz (estimate) | 3.16 ps rms | 3.22 | 3.35 | 15 ps at slow | bench `model` |
 | relock, 30 to 48 MHz step (stretch) | 61 cycles, no false lock | 71, none | 38, none | 300 | bench `model`, RTL in Icarus |
@@ -110,7 +110,7 @@ These were run by hand on the committed blocks. The `mult` and `satcmp` netlists
 
 ### Misses
 
-The macro on the extracted line was tried in the clean-clone CI run of 06ee995, with the stage's cap_cmim cut from 3.5 to 2.9 um and XK raised from 3.3 to 3.7 um to re-centre the drawn line. Every row held at every corner and crossing except `model_agreement` at fast (23.8 % against 20 %), so the macro keeps the schematic line until that is mended, and the figures above stay those of the schematic. On its own configuration the drawn line with the schematic's sizes reaches 66.2, 50.003 and 86.4 MHz at tt, slow and fast (row `drawn_range_high`, at least 50 MHz), against 75.8, 58.2 and 97.7 MHz on the schematic.
+The macro on the extracted line was tried in the clean-clone CI run of 06ee995, with the stage's cap_cmim cut from 3.5 to 2.9 um and XK raised from 3.3 to 3.7 um to re-centre the drawn line. Every row held at every corner and crossing except `model_agreement` at fast (23.8 % against 20 %), so the macro keeps the schematic line until that is mended, and the figures above stay those of the schematic. On its own configuration the drawn line with the schematic's sizes reaches 66.2, 50.003 and 86.4 MHz at tt, slow and fast (row `drawn_range_high`, at least 50 MHz), against 75.8, 58.2 and 97.7 MHz on the schematic. It fails 50 MHz at slow process, -40 C, 1.14 V, where band 3 reaches 47.77 MHz at `v_hi` (row `drawn_range_high_cold`, bench `line` on the extracted line, signoff run of the line's configuration on 3063081 with its locked rows), so a macro built from the layout as it stands would not lock at 50 MHz there. It also fails fref/10 at fast at band 3's `v_lo` once the pump's gain is taken at that end: about 10.9 % of fref at 51.0 MHz (11.1 % with the bias lag), where the gain carried from the lock point reads about 9.4 % (hand runs of the drawn line's delay and of bench `model`'s PFD and pump deck at fast, not rerun since). Both are listed under `layout_macro`, and the first as its own row.
 
 - **Lock window at the hot fast crossings.** The sampler's window now follows the period and holds the pump's balance at every point run, but at fast process, 125 C, 1.26 V and 25 MHz the balance (-118.3 ps) lies only 20 ps inside the early threshold (`make sampler_window`). The window still narrows toward low current at that crossing for a reason not found yet, and the pump's balance itself stays a budget item.
 - **Bias lag at 25 MHz.** On the running line at 25 MHz the lag read 3.59 ns at fast in band 0 and 2.38 ns at slow in band 1 with the earlier single-lag fit, against the 2.5 ns that the row holds at 50 MHz. They have not been read again with the edge-by-edge figure. At 50 MHz the figure is 2.42 ns at slow, close to the row.
@@ -131,7 +131,7 @@ Both runs of bench `loop` step at most 20 ps throughout. The transistor run is 1
 
 The run of `.ci/run` on a clean clone of 58b1872, with an empty HOME and a copy of the shared folder beside it, took 2,908 s of wall time on 8 cores and exited 0 with SIGNOFF OPEN. 687 tests passed and 1 is an expected failure (a listed miss). The spec check took 2,404 s and passed 34 of its 40 items, and the six that failed are the flow rows, which are pending. The faults check took 490 s and caught all three faults, each through a project row at typical alone: `band_search` through the logic bench (9 failed checks), `detector_tap` through `window_force_1p6_tt` (0) and `pump_mirror` through `bandwidth_high_tt` (50 % of fref). The specification's rows `window_force_1p6` and `bandwidth_high` still hold every corner in the spec check.
 
-A later clean-clone run, of 06ee995, had every macro bench on the extracted line re-centred as described under Misses. It passed 853 tests, and its spec check took 4,234 s and failed `model_agreement` at fast (23.8 %) beside the pending flow rows, so it ended SIGNOFF FAIL and the macro went back to the schematic line. Bench `loop` took 3,519 to 3,815 s of CPU a corner there, about 55 % more than on the schematic, and the whole run took 5,312 s of wall time and 33,475 s of bench CPU, with the drawn line's own configuration ending SIGNOFF PASS.
+A later clean-clone run, of 06ee995, had every macro bench on the extracted line re-centred as described under Misses. It passed 853 tests, and its spec check took 4,234 s and failed `model_agreement` at fast (23.8 %) beside the pending flow rows, so it ended SIGNOFF FAIL and the macro went back to the schematic line. Bench `loop` took 3,519 to 3,815 s of CPU a corner there, about 55 % more than on the schematic, and the whole run took 5,312 s of wall time and 33,475 s of bench CPU, with the re-centred drawn line's own configuration, which had no row at the cold crossing yet, ending SIGNOFF PASS.
 
 `.ci/run` prints each bench's CPU and the totals. The spec check's benches took 16,501 s: bench `loop` 2,228 to 2,430 s a corner (6,911 s), `model` 1,108 to 1,153 s (3,406 s), `mismatch` 78 to 97 s a sample and 103 to 122 s nominal (2,966 s for its 33 runs), `line` 274 to 304 s a corner and 272 to 386 s at each crossing (1,803 s), `window` 440 to 499 s (1,410 s), and `logic` and `reset` a few seconds. The faults check took 1,868 s more (bench `model` at tt 1,322 s, `window` at tt 539 s, `logic` 7 s), so CI took 18,369 s of bench CPU, against 22,024 s in the run of 4e78dbe and the 15,000 s that a 2-core host needs to finish inside 120 minutes. On a host twice as slow with 2 cores that is about 5 hours, and on this host the wall time is over the 45 minutes allowed and the specification's aim of 30. Both are listed. Each bench's time-out is about three times its wall time in this run (bench `loop` took about 38 minutes a corner and has 115, bench `model` about 20 and has 65, bench `window` 12 and has 35, bench `line` 5 and has 20, and a mismatch sample about 3 and has 15).
 

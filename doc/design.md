@@ -158,7 +158,7 @@ A saturation flag read together with a sampler flag that points back into the ba
 
 The PFD and pump deck and the preset deck leave the line out. Its taps never toggle there, yet its 670 transistors were most of the decks' CPU, so the pump sees what it would see of the line: a current drawn from `icp` that follows `vctrl` through the line's own icp near the deck's `vctrl`, and 31 fF on `vctrl` for the input of the line's amplifier (26 fF at fast), which is 0.7 % of the loop capacitance. Bench `model` reads that icp from its line sweeps and bench `loop` from its pump sweep, and the current is a quadratic through the three points nearest the deck's `vctrl`, taken as a straight line there. The draw fades out below about 0.1 V on `icp`, as the line's output device does in triode, so that `icp` keeps a DC path when the pump takes no current from it (fault `pump_mirror`). Against the decks with the line, at both benches' lock points at tt, slow and fast, the gains moved by 0.23 % at most, the balance by 0.12 ps at most and the preset time constant by 0.2 %, close to the resolution of the printed `vctrl` readings (1 uV, or 0.1 % of a gain and 0.1 ps of balance). The PFD and pump deck now takes 20 to 31 s of CPU against 152 to 226 s, and the preset deck 2 to 4 s against 21 to 28 s.
 
-The bandwidth is the -3 dB point of aG/(z - 1 + aG) at both ends of every band, where G = 1 - beta(z - 1)/(z - q) is the lag's response and a comes from the measured pump gains, K_DL and the capacitance on `vctrl`. Without lag this is a/(z - 1 + a). Random jitter is an estimate: `.noise` gives the stage's and the pump's noise at the stage's bias points over a cycle, 20 to 50 small charge kicks in one transient give the stage's impulse sensitivity, and the loop's responses, with the same G, shape them. ngspice devices are silent in transient, so no noiseless run is read as random jitter. The harmonic sweep starts the loop from 200 delays in every band with the PFD held and released at ph8, and with a free PFD paired fb-first and ref-first, 2,400 starts a corner. `weave/sequencer.py` makes the logic's PRESET, TRACK and LOCKED decisions for one band during each start, as `dll_ctrl` does under `band_ovr_en`, including the wrong-pairing rule. It leaves out the 64-cycle time-out and the ph0 stall, which would move to another band, so a start that needs them counts as false. Without the logic, 200 of the 800 ref-first starts at tt stick at the line's minimum. The cocotb bench of the logic closes `dll_ctrl` around this model, fitted at typical (`tests/cases/model_tt.json`, written by `python3 -m weave.model_bench --write` from the clean-clone CI run of 58b1872), and for its one fast case at fast (`tests/cases/model_fast.json`, from the same run).
+The PFD and pump deck runs at the 50 MHz lock point, and the ratio of its gains to the DC currents' is carried to every band and `vctrl`, but the deck reads higher at low `vctrl` (at fast 1.08 times the DC currents' gain at the lock point, 0.65 V, and 1.20 at band 3's `v_lo`, 0.42 V, in hand runs with the line's icp there), so the bandwidth at the `v_lo` ends reads low. The bandwidth is the -3 dB point of aG/(z - 1 + aG) at both ends of every band, where G = 1 - beta(z - 1)/(z - q) is the lag's response and a comes from the measured pump gains, K_DL and the capacitance on `vctrl`. Without lag this is a/(z - 1 + a). Random jitter is an estimate: `.noise` gives the stage's and the pump's noise at the stage's bias points over a cycle, 20 to 50 small charge kicks in one transient give the stage's impulse sensitivity, and the loop's responses, with the same G, shape them. ngspice devices are silent in transient, so no noiseless run is read as random jitter. The harmonic sweep starts the loop from 200 delays in every band with the PFD held and released at ph8, and with a free PFD paired fb-first and ref-first, 2,400 starts a corner. `weave/sequencer.py` makes the logic's PRESET, TRACK and LOCKED decisions for one band during each start, as `dll_ctrl` does under `band_ovr_en`, including the wrong-pairing rule. It leaves out the 64-cycle time-out and the ph0 stall, which would move to another band, so a start that needs them counts as false. Without the logic, 200 of the 800 ref-first starts at tt stick at the line's minimum. The cocotb bench of the logic closes `dll_ctrl` around this model, fitted at typical (`tests/cases/model_tt.json`, written by `python3 -m weave.model_bench --write` from the clean-clone CI run of 58b1872), and for its one fast case at fast (`tests/cases/model_fast.json`, from the same run).
 
 ## Loop
 
@@ -188,13 +188,13 @@ The stages sit in one row in tap order: the replicas (XRP, XRN, XCN, XRX), then 
 
 `st` is the slow node, so its wiring was the one worked on. The input switches sit against the outer channels, so `st`'s drain wires are short, and `rs`, which swings against both `st` and `out`, keeps its tracks and riser away from theirs, since coupling between nodes that move apart counts about twice. Extraction gives `st` 5.8 fF, `rs` 5.6 fF and `out` 7.6 fF of wiring, and 3,332 fF over the whole line (`signoff run signoff/apus_weave_line.toml`, capacitance only). The bias nets carry more (`vbn` 307 fF, `vbp` 147 fF, `gv` 95 fF, `gf` 102 fF), which adds to their gate load and so to the bias lag.
 
-`signoff/apus_weave_line.toml` signs off the drawn line alone: the kit's KLayout DRC deck (no violation), LVS by Magic and netgen (778 devices and 32 ports match), capacitance extraction, and bench `line` on the extracted line, with the schematic receiver brought in by `APUS_LINE_DRIVER` because that configuration hands the bench the line alone. Fault `line_open` leaves the replicas' `vbx` riser off the bus and fails LVS. The macro's configuration `signoff/apus_weave.toml` still simulates the schematic line (see below).
+`signoff/apus_weave_line.toml` checks the drawn line alone: the kit's KLayout DRC deck (no violation), LVS by Magic and netgen (778 devices and 32 ports match), capacitance extraction, and bench `line` on the extracted line at the corners and at slow process, -40 C, 1.14 V (rows `drawn_range_high` and `drawn_range_high_cold`), with the schematic receiver brought in by `APUS_LINE_DRIVER` because that configuration hands the bench the line alone. Fault `line_open` leaves the replicas' `vbx` riser off the bus and fails LVS. The macro's configuration `signoff/apus_weave.toml` still simulates the schematic line (see below).
 
 Not checked on the drawn line: antennas and density, which signoff does not run for an analog block, and IR drop, because the capacitance-only extraction has no wire resistance. The supply tracks are 0.3 um like every other track, about 170 Ohm end to end by a sheet-resistance estimate, so wider rails are the next layout step. There is no LEF, and the pins are labels only. Each `ph` net also carries about 10.7 fF of its own drawn wiring besides the tap load dummies, which were sized for `dll_core`'s estimated 9 fF, so the dummies and `dll_core`'s wire estimates should be revisited with the macro's own layout.
 
 ### The macro on the drawn line
 
-As drawn, with the schematic's 3.5 um cap_cmim on `st`, the extracted line runs 12 to 14 % slower at the top of the range and 8 to 10 % at the bottom (bench `line` on `signoff/apus_weave_line.toml`: fmax 66.2, 50.003 and 86.4 MHz at tt, slow and fast against 75.8, 58.2 and 97.7 on the schematic). The stage's restoring nodes carry a larger share of added wiring than `st`, so the top end loses more. We tried taking the drawn wiring back out of the stage capacitor rather than adding bias current, because that keeps every band's current, the line's power and the pump current. At slow, a 3.0 um cap gave fmax 55.8 MHz and a 2.8 um cap 58.3 MHz (bench `line` on the drawn line). The top of the range is bound by slow process at -40 C and the bottom by fast process at 125 C and 1.26 V, and 2.9 um shares the margin: 54.8 MHz and 23.0 MHz at those crossings against 50 and 25. A smaller `st` lowers K_DL by about 10 %, so the pump-current device XK went from 3.3 to 3.7 um to bring the loop gain back. With both changes and the line's layout key in `signoff/apus_weave.toml`, every macro row held at every corner and crossing except `model_agreement` at fast, 23.8 % against 20 % (clean-clone CI run of 06ee995). A row met on the schematic must be mended before the switch, so the macro and the drawn line keep the schematic's sizes until the cause at fast is found, and the switch is listed.
+As drawn, with the schematic's 3.5 um cap_cmim on `st`, the extracted line runs 12 to 14 % slower at the top of the range and 8 to 10 % at the bottom (bench `line` on `signoff/apus_weave_line.toml`: fmax 66.2, 50.003 and 86.4 MHz at tt, slow and fast against 75.8, 58.2 and 97.7 on the schematic). The stage's restoring nodes carry a larger share of added wiring than `st`, so the top end loses more. We tried taking the drawn wiring back out of the stage capacitor rather than adding bias current, because that keeps every band's current, the line's power and the pump current. At slow, a 3.0 um cap gave fmax 55.8 MHz and a 2.8 um cap 58.3 MHz (bench `line` on the drawn line). The top of the range is bound by slow process at -40 C and the bottom by fast process at 125 C and 1.26 V, and 2.9 um shares the margin: 54.8 MHz and 23.0 MHz at those crossings against 50 and 25. A smaller `st` lowers K_DL by about 10 %, so the pump-current device XK went from 3.3 to 3.7 um to bring the loop gain back. With both changes and the line's layout key in `signoff/apus_weave.toml`, every macro row held at every corner and crossing except `model_agreement` at fast, 23.8 % against 20 % (clean-clone CI run of 06ee995). A row met on the schematic must be mended before the switch, so the macro and the drawn line keep the schematic's sizes until the cause at fast is found, and the switch is listed. As drawn with those sizes, the line fails two rows that the schematic meets: band 3 reaches only 47.77 MHz at slow process, -40 C, 1.14 V (row `drawn_range_high_cold`, bench `line` on the extracted line, signoff run of the line's configuration on 3063081 with its locked rows), and with the pump's gain taken at band 3's `v_lo` at fast the bandwidth there reads about 10.9 % of fref against fref/10 (hand runs at fast, see Model).
 
 ## Budgets
 
@@ -202,7 +202,7 @@ As drawn, with the schematic's 3.5 um cap_cmim on `st`, the extracted line runs 
 
 | quantity | budget | as built (bench, corner, schematic) |
 |---|---|---|
-| range | 25 to 50 MHz at every corner and crossing, overlap 10 % | 16.4 to 75.8 MHz at tt, 13.7 to 58.2 at slow, 20.1 to 97.7 at fast, overlap 18.3 % or more at every corner and crossing; 11.8 to 55.0 MHz at slow process, -40 C and 20.5 to 101.4 MHz at fast process, 125 C (bench `line`, CI run); with both thresholds 30 mV inward the overlap falls to 7.4 % at slow and 7.6 % at fast process, 125 C, 1.14 V (miss) |
+| range, schematic line | 25 to 50 MHz at every corner and crossing, overlap 10 % | 16.4 to 75.8 MHz at tt, 13.7 to 58.2 at slow, 20.1 to 97.7 at fast, overlap 18.3 % or more at every corner and crossing; 11.8 to 55.0 MHz at slow process, -40 C and 20.5 to 101.4 MHz at fast process, 125 C (bench `line`, CI run); with both thresholds 30 mV inward the overlap falls to 7.4 % at slow and 7.6 % at fast process, 125 C, 1.14 V (miss) |
 | delay spread S | at most 2:1 at a fixed band and vctrl/vdd | 1.83:1 (band 1 at vctrl = 0.5 vdd over the corners and crossings, bench `line`) |
 | band span | 1.7 to 1.8:1 | 1.66 to 1.80 at tt, 1.55 to 1.76 at slow, 1.71 to 1.83 at fast (bench `line`) |
 | loop gain | 0.145 to 0.456, 0.26 aimed | 0.19 to 0.34 at tt, 0.19 to 0.35 at slow, 0.18 to 0.32 at fast at the band ends from DC currents (bench `line`), up to 0.40 at slow process, -40 C |

@@ -400,6 +400,8 @@ With the bias bus at 0.6 um pitch, adjacent tracks ran together for up to 400 um
 
 Even at 5.8 fF on `st`, the drawn line at slow reached 50.003 MHz against the 50 MHz row, because the restoring nodes gained 5.6 to 9.6 fF each and the unstarved delay is a larger share of D at the top of a band. Taking the stage capacitor from 3.5 to 2.9 um and the pump-current device from 3.3 to 3.7 um re-centred the range, but with the macro on the extracted line `model_agreement` at fast read 23.8 % against 20 % (clean-clone CI run of 06ee995), so both stay at the schematic's sizes for now (see the design's Layout section).
 
+The drawn line's own configuration first ran bench `line` at tt, slow and fast only, where slow passed by 3 kHz, so nothing ran it at slow process, -40 C, 1.14 V, the crossing that the macro's `range_high_cold` holds on the schematic, and the documents called the drawn line signed off. There band 3 reaches 47.77 MHz at `v_hi` (bench `line` on the extracted line), because of the drawn wiring. The locked row `drawn_range_high_cold` now runs that crossing and stays listed until the line is re-centred (`layout_macro`). The same reading found that the model carries the PFD and pump deck's gain from the 50 MHz lock point to every band and `vctrl`, while the deck reads 1.20 times the DC currents' gain at band 3's `v_lo` at fast against 1.08 at the lock point. With the gain taken at that end the drawn line's bandwidth there reads about 10.9 % of fref against fref/10, and the schematic's 8.8 % against 7.5 % as carried (hand runs at fast). The model still carries the one ratio, and a deck at each band end is not built.
+
 The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder, so two layout runs at once could read each other's. `layout/line.py` gives each run its own folder.
 
 Bench `model`'s running line at slow stopped on the drawn line with its time step too small at a reference fall (trouble at the pump-current sink's branch), at both pump-current sizes tried. The same deck run by hand with the truncation error tolerance at 1 under trapezoidal integration, and with gear, both finished, with arrivals 28 ps apart. `weave/spice.py` now runs a transient that stops that way once more with `trtol=1`, keeping the first log as `NAME.stuck.log`.
